@@ -1,0 +1,1 @@
+"""serec: improved-ECRL adiabatic standard cells for sky130A."""
