@@ -1,0 +1,213 @@
+"""The rule table: load tech/sky130_16t.yaml, check it against the kit, hand out numbers in nm.
+
+Kit minimums are read from the kit's own decks (Magic sky130A.tech and KLayout
+sky130A_mr.drc), so a table value below the kit is caught without a second copy of the rules.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+REPO = Path(__file__).resolve().parent.parent
+TABLE = REPO / "tech" / "sky130_16t.yaml"
+
+# Keys the drawing reads; a missing one is an error naming it.
+REQUIRED = {
+    "kit": None, "grid": None, "layers": None, "rules": None, "cells": None,
+    "template.site.name": None, "template.site.width": "len",
+    "template.tracks.count": "int", "template.tracks.pitch": "len", "template.tracks.offset": "len",
+    "template.row_height": "len",
+    "template.access.x_pitch": "len", "template.access.x_offset": "len",
+    "template.rails.met1_width": "len", "template.rails.li1_width": "len",
+    "template.power_clocks.width": "len", "template.power_clocks.tracks": None,
+    "template.nwell.bottom": "len", "template.nwell.top_extension": "len",
+    "template.implant_edge": "len", "template.ndiff_bottom": "len", "template.pdiff_bottom": "len",
+    "template.column_pitch": "len", "template.tap_contacts": "int", "template.npc_enclosure": "len", "template.tap_spacing": "len",
+}
+LAYERS = ["nwell", "nwell.label", "pwell.label", "diff", "tap", "poly", "licon1", "li1", "li1.label",
+          "li1.pin", "mcon", "met1", "met1.label", "met1.pin", "nsdm", "psdm", "npc", "hvtp",
+          "areaid.standardc", "prBoundary"]
+RULES = ["nwell.1", "nwell.2a", "difftap.1", "difftap.2", "difftap.3", "difftap.8", "difftap.9",
+         "difftap.10", "difftap.11", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1",
+         "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9", "licon.11",
+         "licon.14", "npc.1", "nsdm.2", "psdm.2", "nsdm.1", "psdm.1", "nsd.10b", "psd.10b", "li.1", "li.3",
+         "li.5", "li.6", "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6"]
+AREA_RULES = {"nsd.10b", "psd.10b", "li.6", "met1.6"}
+SKIP_KIT_STATEMENT = re.compile(r"MV|HV|SRAM|[Cc]ore|SONOS|varactor|resistor|diode|LVT|lvt")
+
+
+class RuleError(ValueError):
+    """A bad entry in the rule table; str() names the entry."""
+
+
+def _dig(d, dotted):
+    cur = d
+    for part in dotted.split("."):
+        if not isinstance(cur, dict) or part not in cur:
+            raise KeyError(dotted)
+        cur = cur[part]
+    return cur
+
+
+@lru_cache(maxsize=1)
+def kit_minimums() -> dict[str, float]:
+    """Rule name -> the kit's value (um, um^2 for areas), largest over the kit's LV statements."""
+    found: dict[str, float] = {}
+    magic = kit.tech_file("libs.tech", "magic", "sky130A.tech").read_text()
+    body = magic[magic.index("\ndrc\n"):]
+    body = re.sub(r"\\\n", " ", body[: body.index("\nend\n")])
+    for line in body.splitlines():
+        m = re.search(r'"([^"]*)\(([A-Za-z0-9/.]+)[^()]*\)"\s*$', line.strip())
+        if not m or SKIP_KIT_STATEMENT.search(m.group(1)):
+            continue
+        name = m.group(2).replace("diff/tap", "difftap")
+        head = line[: line.index('"')].split()
+        nums = [int(t) for t in head[1:] if t.isdigit()]
+        if head[0] not in ("width", "spacing", "surround", "overhang", "extend", "area", "edge4way") or not nums:
+            continue
+        val = nums[0] / (1e6 if head[0] == "area" else 1e3)
+        found[name] = max(found.get(name, 0.0), val)
+    deck = kit.tech_file("libs.tech", "klayout", "drc", "sky130A_mr.drc").read_text()
+    for name, desc, val in re.findall(r'"([a-z0-9]+\.[0-9a-z]+) : ([^":]*) : ([0-9.]+)um', deck):
+        if not SKIP_KIT_STATEMENT.search(desc):
+            found[name] = max(found.get(name, 0.0), float(val))
+    return found
+
+
+def check_table(data) -> list[str]:
+    """Every problem of a loaded table, one message per bad entry (empty list: good)."""
+    errs: list[str] = []
+    if not isinstance(data, dict):
+        return ["table: not a mapping"]
+    grid = data.get("grid")
+
+    def on_grid(v):
+        return isinstance(grid, (int, float)) and grid > 0 and abs(v / grid - round(v / grid)) < 1e-6
+
+    for key, kind in REQUIRED.items():
+        try:
+            v = _dig(data, key)
+        except KeyError:
+            errs.append(f"{key}: missing")
+            continue
+        if kind == "int" and (not isinstance(v, int) or v <= 0):
+            errs.append(f"{key}: must be a positive integer, got {v!r}")
+        if kind == "len":
+            if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+                errs.append(f"{key}: must be a positive length in um, got {v!r}")
+            elif not on_grid(v):
+                errs.append(f"{key}: {v} is off the {grid} um grid")
+    if not isinstance(grid, (int, float)) or grid <= 0:
+        errs.append(f"grid: must be positive, got {grid!r}")
+    if data.get("kit") != "sky130A":
+        errs.append(f"kit: {data.get('kit')!r} is unknown (nokit); serec knows sky130A")
+
+    layers = data.get("layers") or {}
+    for name in LAYERS:
+        v = layers.get(name)
+        if v is None:
+            errs.append(f"layers.{name}: missing")
+        elif not (isinstance(v, list) and len(v) == 2 and all(isinstance(i, int) and 0 <= i < 256 for i in v)):
+            errs.append(f"layers.{name}: must be [layer, datatype], got {v!r}")
+
+    rules = data.get("rules") or {}
+    kmin = kit_minimums()
+    for name in RULES:
+        if name not in rules:
+            errs.append(f"rules.{name}: missing")
+    for name, v in rules.items():
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            errs.append(f"rules.{name}: must be a positive number, got {v!r}")
+            continue
+        if name not in AREA_RULES and not on_grid(v):
+            errs.append(f"rules.{name}: {v} is off the {grid} um grid")
+        if name not in kmin:
+            errs.append(f"rules.{name}: not a rule of the kit")
+        elif v < kmin[name] - 1e-9:
+            errs.append(f"rules.{name}: {v} is below the kit's minimum {kmin[name]}")
+
+    if errs:
+        return errs
+    t = data["template"]
+    tr = t["tracks"]
+    if abs(t["row_height"] - tr["count"] * tr["pitch"]) > 1e-9:
+        errs.append(f"template.row_height: {t['row_height']} is not {tr['count']} x {tr['pitch']}")
+    if abs(tr["offset"] * 2 - tr["pitch"]) > 1e-9:
+        errs.append("template.tracks.offset: tracks must sit half a pitch off the rails")
+    r = rules
+    if t["power_clocks"]["width"] < r["mcon.1"] + 2 * r["met1.4"]:
+        errs.append("template.power_clocks.width: cannot hold an mcon inside met1.4")
+    for name, k in t["power_clocks"]["tracks"].items():
+        # rails take track 0 and the last; a clock next to a rail would crowd it
+        if not isinstance(k, int) or not 2 <= k <= tr["count"] - 3:
+            errs.append(f"template.power_clocks.tracks.{name}: {k!r} is not an inner track (2..{tr['count'] - 3})")
+    if t["rails"]["met1_width"] / 2 + r["met1.2"] > tr["offset"] + tr["pitch"] - (r["mcon.1"] / 2 + r["met1.4"]) + 1e-9:
+        errs.append("template.rails.met1_width: leaves no access on track 1")
+    nb = t["nwell"]["bottom"]
+    if not 0 < nb < t["row_height"] or t["row_height"] - nb + t["nwell"]["top_extension"] < r["nwell.1"]:
+        errs.append(f"template.nwell.bottom: {nb} makes no legal nwell in the row")
+    if t["pdiff_bottom"] < nb + r["difftap.8"] - 1e-9:
+        errs.append("template.pdiff_bottom: below nwell.bottom + difftap.8")
+    if t["ndiff_bottom"] < r["difftap.3"] / 2 - 1e-9:
+        errs.append("template.ndiff_bottom: flipped rows would break difftap.3")
+    if t["site"]["width"] != t["access"]["x_pitch"]:
+        errs.append("template.access.x_pitch: must equal the site width so the grid survives placement")
+    if t["column_pitch"] < r["licon.1"] / 2 + r["licon.11"] + r["poly.1a"] / 2:
+        errs.append("template.column_pitch: below the contacted gate pitch")
+    for cell, sizes in (data.get("cells") or {}).items():
+        for k, v in sizes.items():
+            lo = r["poly.1a"] if k.startswith("l") else r["difftap.2"]
+            if not isinstance(v, (int, float)) or v < lo - 1e-9:
+                errs.append(f"cells.{cell}.{k}: {v!r} is below {lo}")
+            elif not on_grid(v):
+                errs.append(f"cells.{cell}.{k}: {v} is off the {grid} um grid")
+    return errs
+
+
+def nm(v: float) -> int:
+    return int(round(v * 1000))
+
+
+@dataclass(frozen=True)
+class Rules:
+    data: dict
+
+    def __getitem__(self, name: str) -> int:
+        """A kit rule in nm (areas in nm^2)."""
+        v = self.data["rules"][name]
+        return int(round(v * 1e6)) if name in AREA_RULES else nm(v)
+
+    def t(self, dotted: str) -> int:
+        """A template length in nm."""
+        return nm(_dig(self.data["template"], dotted))
+
+    def tv(self, dotted: str):
+        return _dig(self.data["template"], dotted)
+
+    def layer(self, name: str) -> tuple[int, int]:
+        return tuple(self.data["layers"][name])
+
+    def sizes(self, cell: str) -> dict[str, int]:
+        return {k: nm(v) for k, v in self.data["cells"][cell].items()}
+
+    def track_y(self, k: int) -> int:
+        return self.t("tracks.offset") + k * self.t("tracks.pitch")
+
+
+def load(path: Path | str = TABLE) -> Rules:
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise RuleError(f"{path}: cannot read: {e}") from e
+    errs = check_table(data)
+    if errs:
+        raise RuleError("\n".join(f"{path}: {e}" for e in errs))
+    return Rules(data)
