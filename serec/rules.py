@@ -31,7 +31,7 @@ REQUIRED = {
     "template.implant_edge": "len", "template.ndiff_bottom": "len", "template.pdiff_bottom": "len",
     "template.column_pitch": "len", "template.tap_contacts": "int", "template.npc_enclosure": "len", "template.tap_spacing": "len",
 }
-LAYERS = ["nwell", "nwell.label", "pwell.label", "diff", "tap", "poly", "licon1", "li1", "li1.label",
+LAYERS = ["nwell", "nwell.label", "nwell.pin", "pwell.pin", "pwell.label", "diff", "tap", "poly", "licon1", "li1", "li1.label",
           "li1.pin", "mcon", "met1", "met1.label", "met1.pin", "nsdm", "psdm", "npc", "hvtp",
           "areaid.standardc", "prBoundary"]
 RULES = ["nwell.1", "nwell.2a", "difftap.1", "difftap.2", "difftap.3", "difftap.8", "difftap.9",

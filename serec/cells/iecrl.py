@@ -105,7 +105,11 @@ def draw_iecrl_buf(r: Rules, sizes: dict[str, int] | None = None) -> Canvas:
         x = {"A": g1, "AB": g3, "Y": d_y, "YB": d_yb}[net]
         cv.label("li1.label", net, x, r.track_y(k))
         cv.pins[net] = "input" if net in topo.inputs else "output"
+    # body pins, as the kit's cells have them; the tap ties them to the rails in a row
+    nw = r.t("nwell.bottom")
+    cv.rect("nwell.pin", 0, nw, width, H, "VPB")
     cv.label("nwell.label", "VPB", xo, H - r.t("rails.met1_width"))
+    cv.rect("pwell.pin", 0, 0, width, nw, "VNB")
     cv.label("pwell.label", "VNB", xo, 0)
     cv.pins["VPB"] = "nwell"
     cv.pins["VNB"] = "pwell"

@@ -5,12 +5,14 @@ at the clock's peaks.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from ..signoff.magic import subckt_ports
 
 VDD = 1.8
 
@@ -23,14 +25,6 @@ class Bench:
     edge: float = 0.5e-9        # input edge time, inside the valley
     high_min: float = 1.6       # high output at the peak, at least
     low_max: float = 0.1        # low output at the peak, below
-
-
-def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"{netlist}: no .subckt {cell}")
-    return [p for p in m.group(1).split() if "=" not in p]
 
 
 def deck(netlist: Path, cell: str, corner: str, b: Bench) -> str:
@@ -69,7 +63,8 @@ def deck(netlist: Path, cell: str, corner: str, b: Bench) -> str:
         f"Xdut {' '.join(conn[p] for p in ports)} {cell}",
         f"Cy y 0 {b.load:g}",
         f"Cyb yb 0 {b.load:g}",
-        f".tran {T / 500:.6g} {n * T:.6g}",
+        # start discharged, as after a recovery phase; a floating node then needs no DC solution
+        f".tran {T / 500:.6g} {n * T:.6g} uic",
         *meas,
         ".end", ""])
 
@@ -81,7 +76,7 @@ def run(netlist: Path, cell: str, corner: str, workdir: Path, b: Bench = Bench()
     sp.write_text(deck(netlist.resolve(), cell, corner, b))
     log = workdir / f"{cell}_{corner}.log"
     p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=workdir,
-                       capture_output=True, text=True, env={**_env(), "OMP_NUM_THREADS": "1"})
+                       capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     text = log.read_text() if log.exists() else ""
     bad = [l for l in text.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
     if p.returncode != 0 or bad or not text:
@@ -101,8 +96,3 @@ def run(netlist: Path, cell: str, corner: str, workdir: Path, b: Bench = Bench()
         if lo > b.low_max:
             failures.append(f"cycle {i} A={a}: low output {lo:.3f} V > {b.low_max} V")
     return {"corner": corner, "peaks": peaks, "failures": failures, "deck": sp, "log": log}
-
-
-def _env():
-    import os
-    return dict(os.environ)

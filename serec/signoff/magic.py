@@ -1,0 +1,173 @@
+"""Thin Magic wrappers for sign-off: DRC, GDS->mag, LVS extraction, parasitic extraction.
+
+Each function runs one Magic batch job (a Tcl file shipped next to this module) in
+its own run folder `workdir`: the GDS is copied there, Magic runs with that folder as
+its cwd, and every output stays there. Never share a workdir between runs.
+
+Magic -dnull exits 0 on an uncaught Tcl error, so every Tcl script catches its body
+and exits 1 itself; on top of that Python checks for the files the script must have
+written. Any failure raises MagicError (message names the log file).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from serec.kit import NoKit, tech_file
+
+HERE = Path(__file__).resolve().parent
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def _magic_exe() -> str:
+    exe = shutil.which("magic")
+    if exe is None:
+        raise NoKit("nokit: the magic executable is not on PATH")
+    return exe
+
+
+def _run(job: str, gds: Path, cell: str, workdir: Path, out: Path) -> Path:
+    """Run serec/signoff/magic_<job>.tcl on a copy of `gds` in `workdir`.
+
+    Returns the log path. Raises MagicError on a missing input, non-zero exit,
+    or a SEREC_ERROR line.
+    """
+    rcfile = tech_file("libs.tech", "magic", "sky130A.magicrc")
+    exe = _magic_exe()
+    script = HERE / f"magic_{job}.tcl"
+    if not script.is_file():
+        raise MagicError(f"magic {job}: script {script} is missing from the package")
+    gds = Path(gds)
+    if not gds.is_file():
+        raise MagicError(f"magic {job}: GDS file not found: {gds}")
+    if not re.fullmatch(r"[A-Za-z0-9_$.\-]+", cell):
+        raise MagicError(f"magic {job}: unusable cell name {cell!r}")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    local = workdir / "input.gds"
+    if gds.resolve() != local:
+        shutil.copyfile(gds, local)
+    env = dict(os.environ)
+    env.update(SEREC_GDS=str(local), SEREC_CELL=cell, SEREC_OUT=str(out))
+    log = workdir / f"magic_{job}.log"
+    cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
+    proc = subprocess.run(cmd, cwd=workdir, env=env, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace")
+    log.write_text(proc.stdout)
+    errs = [ln for ln in proc.stdout.splitlines() if ln.startswith("SEREC_ERROR")]
+    if proc.returncode != 0 or errs:
+        why = errs[-1] if errs else f"exit code {proc.returncode}"
+        raise MagicError(f"magic {job} on {cell} failed: {why}; log {log}")
+    return log
+
+
+def _need(path: Path, job: str, log: Path) -> Path:
+    if not path.is_file():
+        raise MagicError(f"magic {job}: expected output {path} was not written; log {log}")
+    return path
+
+
+def drc(gds: Path, cell: str, workdir: Path) -> dict[str, int]:
+    """Magic DRC in drc(full) style of `cell` (with its subcells).
+
+    Returns {rule description: error box count}; an empty dict means clean.
+    Raises MagicError if the GDS or the cell is missing or Magic fails.
+    """
+    workdir = Path(workdir).resolve()
+    out = workdir / "drc.txt"
+    log = _run("drc", gds, cell, workdir, out)
+    lines = _need(out, "drc", log).read_text().splitlines()
+    if not lines or lines[-1] != "END":
+        raise MagicError(f"magic drc: {out} is truncated; log {log}")
+    result: dict[str, int] = {}
+    for ln in lines[:-1]:
+        n, _, rule = ln.partition("\t")
+        result[rule] = result.get(rule, 0) + int(n)
+    return result
+
+
+def gds_to_mag(gds: Path, cell: str, outdir: Path) -> Path:
+    """Write outdir/<cell>.mag (and one .mag per subcell). Returns the top .mag path."""
+    outdir = Path(outdir).resolve()
+    log = _run("gds2mag", gds, cell, outdir, outdir)
+    _need(outdir / "serec_done", "gds2mag", log)
+    return _need(outdir / f"{cell}.mag", "gds2mag", log)
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
+
+
+def _join_continuations(text: str) -> list[str]:
+    out: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def subckt_ports(spice: Path, cell: str) -> list[str]:
+    """Port names of `.subckt <cell>` in a SPICE file (raises MagicError if absent)."""
+    for ln in _join_continuations(Path(spice).read_text()):
+        m = _SUBCKT.match(ln.strip())
+        if m and m.group(1) == cell:
+            return [t for t in m.group(2).split() if "=" not in t]
+    raise MagicError(f"no .subckt {cell} in {spice}")
+
+
+def _check_ports(spice: Path, cell: str, log: Path) -> None:
+    if not subckt_ports(spice, cell):
+        raise MagicError(
+            f"{spice}: .subckt {cell} has no ports. Magic makes a port only of a GDS "
+            f"label that sits on a pin shape (datatype 16, e.g. met1 68/16) in the top "
+            f"cell; log {log}")
+
+
+def extract_lvs(gds: Path, cell: str, workdir: Path) -> Path:
+    """Extract `cell` for LVS. Returns workdir/<cell>.spice with `.subckt <cell> <ports>`
+    (ports from GDS labels on pin shapes; subcells as their own subcircuits)."""
+    workdir = Path(workdir).resolve()
+    log = _run("extract_lvs", gds, cell, workdir, workdir)
+    _need(workdir / "serec_done", "extract_lvs", log)
+    spice = _need(workdir / f"{cell}.spice", "extract_lvs", log)
+    _check_ports(spice, cell, log)
+    return spice
+
+
+_FLOATING = re.compile(r"\s*\$\s*\*\*FLOATING\s*$")
+
+
+def extract_pex(gds: Path, cell: str, workdir: Path) -> Path:
+    """Parasitic extraction of `cell`: device netlist flattened, with R (extresist),
+    C to substrate and coupling C. Returns workdir/<cell>.pex.spice holding one
+    `.subckt <cell> <ports>` ready for ngspice with the kit's combined sky130.lib.spice.
+    Magic's trailing `$ **FLOATING` tags (rejected by ngspice) are stripped."""
+    workdir = Path(workdir).resolve()
+    raw = workdir / f"{cell}.pex.raw.spice"
+    log = _run("extract_pex", gds, cell, workdir, workdir)
+    _need(workdir / "serec_done", "extract_pex", log)
+    text = _need(raw, "extract_pex", log).read_text()
+    clean = "\n".join(_FLOATING.sub("", ln) for ln in text.splitlines()) + "\n"
+    spice = workdir / f"{cell}.pex.spice"
+    spice.write_text(clean)
+    _check_ports(spice, cell, log)
+    return spice
+
+
+def pex_elements(spice: Path) -> dict[str, int]:
+    """Count element lines by kind in a netlist: {'X': devices, 'R': .., 'C': ..}."""
+    counts: dict[str, int] = {}
+    for ln in _join_continuations(Path(spice).read_text()):
+        s = ln.strip()
+        if s and s[0].upper() in "XRCMDLQ":
+            k = s[0].upper()
+            counts[k] = counts.get(k, 0) + 1
+    return counts

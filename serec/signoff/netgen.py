@@ -1,0 +1,121 @@
+"""Thin netgen LVS wrapper for sign-off.
+
+netgen exits 0 on a mismatch, so the result is read from the LAST "Final result:"
+of its report, and property (W/L/...) errors are counted separately. A missing
+report or a missing "Final result:" raises NetgenError.
+
+Write the reference schematic as subcircuit calls to sky130_fd_pr__* devices
+(X... sky130_fd_pr__nfet_01v8 ... w=0.65 l=0.15), as Magic extracts them; the
+kit's raw CDL (M... nfet_01v8) does not match even a good cell.
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from serec.kit import NoKit, tech_file
+
+
+
+class NetgenError(RuntimeError):
+    pass
+
+
+def _final_line(report_text: str) -> str | None:
+    """The last 'Final result:' with its text (netgen may put the text on the next line)."""
+    lines = report_text.splitlines()
+    final = None
+    for i, ln in enumerate(lines):
+        if ln.startswith("Final result:"):
+            rest = ln[len("Final result:"):].strip()
+            j = i + 1
+            while not rest and j < len(lines):
+                rest = lines[j].strip()
+                j += 1
+            final = "Final result: " + rest
+    return final
+
+
+def _property_errors(report_text: str, json_path: Path) -> int:
+    """Number of device property mismatches, from the JSON report if it is there,
+    else from the text report; at least 1 if netgen says property errors were found."""
+    n = 0
+    if json_path.is_file():
+        try:
+            data = json.loads(json_path.read_text())
+        except json.JSONDecodeError:
+            data = []
+        for entry in data if isinstance(data, list) else [data]:
+            if isinstance(entry, dict):
+                n += len(entry.get("properties", []) or [])
+    n_text = len(re.findall(r"circuit1:.*circuit2:", report_text))
+    n = max(n, n_text)
+    if n == 0 and ("Property errors were found" in report_text
+                   or "with property errors" in report_text):
+        n = 1
+    return n
+
+
+def lvs(layout_spice: Path, layout_cell: str, schem_spice: Path, schem_cell: str,
+        workdir: Path) -> dict:
+    """Compare `layout_cell` in `layout_spice` with `schem_cell` in `schem_spice`.
+
+    Returns a dict:
+      match            final result says "Circuits match uniquely."
+      unique           final result contains "uniquely"
+      equivalent       final result says the circuits match (uniquely or not)
+      property_errors  number of device property (W/L/..) mismatches
+      ok               match and property_errors == 0  (the sign-off verdict)
+      final            the last "Final result: ..." line
+      report           path of netgen's report (report.json beside it)
+    Raises NetgenError if netgen does not produce a report with a final result.
+    """
+    setup = tech_file("libs.tech", "netgen", "sky130A_setup.tcl")
+    exe = shutil.which("netgen")
+    if exe is None:
+        raise NoKit("nokit: the netgen executable is not on PATH")
+    for p, c in ((layout_spice, layout_cell), (schem_spice, schem_cell)):
+        if not Path(p).is_file():
+            raise NetgenError(f"netgen lvs: netlist not found: {p}")
+        if not re.fullmatch(r"[A-Za-z0-9_$.\-]+", c):
+            raise NetgenError(f"netgen lvs: unusable cell name {c!r}")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    lay = workdir / "layout.spice"
+    sch = workdir / "schematic.spice"
+    for src, dst in ((layout_spice, lay), (schem_spice, sch)):
+        if Path(src).resolve() != dst:
+            shutil.copyfile(src, dst)
+    report = workdir / "report.out"
+    report_json = workdir / "report.json"
+    for stale in (report, report_json):
+        stale.unlink(missing_ok=True)
+    log = workdir / "netgen.log"
+    cmd = [exe, "-batch", "lvs", f"{lay.name} {layout_cell}", f"{sch.name} {schem_cell}",
+           str(setup), report.name, "-json"]
+    proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace")
+    log.write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise NetgenError(f"netgen lvs exited {proc.returncode}; log {log}")
+    if not report.is_file():
+        raise NetgenError(f"netgen lvs wrote no report (bad netlist or cell name?); log {log}")
+    text = report.read_text(errors="replace")
+    final = _final_line(text)
+    if final is None:
+        raise NetgenError(f"netgen lvs: no 'Final result:' in {report}; log {log}")
+    props = _property_errors(text, report_json)
+    match = "Circuits match uniquely" in final
+    return {
+        "match": match,
+        "unique": "uniquely" in final,
+        "equivalent": "Circuits match" in final,
+        "property_errors": props,
+        "ok": match and props == 0,
+        "final": final,
+        "report": report,
+    }
