@@ -56,7 +56,8 @@ def _pins(a) -> int:
 def _signoff(a) -> int:
     from .signoff import report
     res = report.signoff(a.cell, Path(a.out), rulesmod.load(a.table))
-    print(json.dumps(res["summary"], indent=1))
+    print(json.dumps(res["summary"]))
+    print(f"{a.cell}: {'PASS' if res['ok'] else 'FAIL'}")
     return 0 if res["ok"] else 1
 
 

@@ -1,4 +1,5 @@
 """The rule table: the good one passes, each broken copy fails naming its one bad entry."""
+import sys
 import subprocess
 from pathlib import Path
 
@@ -28,7 +29,7 @@ def _flat(d, pre=""):
 
 
 def test_table_is_good():
-    p = subprocess.run(["serec", "rules", "check", str(rulesmod.TABLE)], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "serec", "rules", "check", str(rulesmod.TABLE)], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     assert "ok" in p.stdout
 
@@ -39,7 +40,7 @@ def test_broken_copy_is_refused(case, entry):
     bad = _flat(yaml.safe_load((CASES / case).read_text()))
     changed = {k for k in good.keys() | bad.keys() if good.get(k) != bad.get(k)}
     assert changed == {entry}, f"{case} must differ from the table in {entry} only, differs in {changed}"
-    p = subprocess.run(["serec", "rules", "check", str(CASES / case)], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "serec", "rules", "check", str(CASES / case)], capture_output=True, text=True)
     assert p.returncode != 0
     errs = [l for l in p.stderr.splitlines() if l.strip()]
     assert errs and all(entry in l for l in errs), p.stderr
@@ -57,7 +58,7 @@ def test_unknown_kit_says_nokit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     rulesmod.kit_minimums.cache_clear()
     try:
-        p = subprocess.run(["serec", "rules", "check", str(rulesmod.TABLE)], capture_output=True, text=True)
+        p = subprocess.run([sys.executable, "-m", "serec", "rules", "check", str(rulesmod.TABLE)], capture_output=True, text=True)
         assert p.returncode != 0 and "nokit" in p.stderr
     finally:
         rulesmod.kit_minimums.cache_clear()

@@ -1,5 +1,6 @@
 """iecrl_buf sign-off: DRC (Magic full, KLayout deck) between taps and in an array, LVS, simulation
 of the extracted cell at tt and ss, pin access, committed LEF, and no equal kit cell."""
+import sys
 import subprocess
 
 import pytest
@@ -59,7 +60,7 @@ def test_extraction_has_parasitics(sims):
 
 
 def test_pin_access(rules, drawn):
-    p = subprocess.run(["serec", "pins", CELL], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "serec", "pins", CELL], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     pts = pins.access_points(rules, pins.parse_lef(lef(drawn[0]))[CELL])
     assert set(pts) == {"A", "AB", "Y", "YB"}
@@ -87,7 +88,7 @@ def test_no_equal_kit_cell(rules, cell, tmp_path):
 
 
 def test_draw_writes_every_view(tmp_path):
-    p = subprocess.run(["serec", "draw", CELL, "--out", str(tmp_path)], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "serec", "draw", CELL, "--out", str(tmp_path)], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     for ext in ("gds", "mag", "cdl", "lef"):
         f = tmp_path / f"{CELL}.{ext}"

@@ -3,18 +3,15 @@ from serec.signoff import flow, magic
 from serec.layout.canvas import write_gds
 
 
-def _ports_and_devices(spice, cell):
-    ports = magic.subckt_ports(spice, cell)
-    devices = [l for l in spice.read_text().splitlines() if l[:1] and l[0] in "XxMm"]
-    return set(ports), devices
-
-
 def test_tap_extracts_to_its_schematic(rules, tap, tmp_path):
-    gds = tmp_path / "tap.gds"
-    write_gds([tap.to_gds_cell()], gds)
-    got = _ports_and_devices(magic.extract_lvs(gds, "tap", tmp_path / "x"), "tap")
-    want = _ports_and_devices(flow.SCHEMATICS / "tap.spice", "tap")
-    assert got == want == ({"PC", "VPWR", "VGND"}, [])
+    res = flow.lvs(tap, tmp_path)
+    assert res["ok"], res["final"]
+    assert "'PC', 'VGND', 'VPWR'" in res["final"]
+
+
+def test_tap_check_fails_on_a_lost_port(tap, tmp_path):
+    tap.labels[:] = [l for l in tap.labels if l.text != "PC"]
+    assert not flow.lvs(tap, tmp_path)["ok"]
 
 
 def test_tap_ties_the_nwell(rules, buf, tap, tmp_path):

@@ -1,4 +1,5 @@
 """Damaged copies of a freshly drawn iecrl_buf, each caught by the check named."""
+import sys
 import subprocess
 
 import pytest
@@ -50,7 +51,7 @@ def test_lef_pin_shrunk_caught_by_pins(rules, buf, tmp_path):
     bad.write_text(damage.shrink_lef_pin(lef(buf), "A", rules))
     pts = pins.access_points(rules, pins.parse_lef(bad.read_text())["iecrl_buf"])
     assert len(pts["A"]) == 1, pts["A"]
-    p = subprocess.run(["serec", "pins", "iecrl_buf", "--lef", str(bad)], capture_output=True, text=True)
+    p = subprocess.run([sys.executable, "-m", "serec", "pins", "iecrl_buf", "--lef", str(bad)], capture_output=True, text=True)
     assert p.returncode != 0 and "REJECT A:" in p.stderr, p.stderr
 
 

@@ -52,13 +52,26 @@ def drc(cv: Canvas, tap: Canvas, out: Path) -> dict[str, dict[str, dict[str, int
     return res
 
 
+def _ports_and_devices(spice: Path, cell: str) -> tuple[set[str], list[str]]:
+    devices = [l for l in spice.read_text().splitlines() if l[:1] and l[0] in "XxMm"]
+    return set(magic.subckt_ports(spice, cell)), devices
+
+
 def lvs(cv: Canvas, out: Path, schematic: Path | None = None) -> dict:
-    """Magic extraction of the cell against its hand-written schematic, through netgen."""
+    """Magic extraction of the cell against its hand-written schematic, through netgen.
+    netgen will not compare cells without devices (tap, fill): for those the extracted
+    ports must equal the schematic's and neither may hold a device."""
     out.mkdir(parents=True, exist_ok=True)
     gds = out / f"{cv.name}.gds"
     write_gds([cv.to_gds_cell()], gds)
     layout = magic.extract_lvs(gds, cv.name, out / "extract")
-    return netgen.lvs(layout, cv.name, schematic or SCHEMATICS / f"{cv.name}.spice", cv.name, out / "netgen")
+    schematic = schematic or SCHEMATICS / f"{cv.name}.spice"
+    if TOPOLOGIES[cv.name].devices:
+        return netgen.lvs(layout, cv.name, schematic, cv.name, out / "netgen")
+    got, want = _ports_and_devices(layout, cv.name), _ports_and_devices(schematic, cv.name)
+    ok = got == want and not got[1]
+    return {"match": ok, "unique": ok, "property_errors": 0, "ok": ok,
+            "final": f"no devices; ports {sorted(got[0])} against {sorted(want[0])}"}
 
 
 def simulate(cv: Canvas, out: Path, corners=("tt", "ss"), b: bench.Bench = bench.Bench()) -> list[dict]:

@@ -1,0 +1,33 @@
+# serec: two commands on a fresh machine
+#   make library   install what serec needs, draw every cell, sign each off (reports in build/signoff)
+#   make test      the test suite (what .ci/run runs)
+PY         ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CELLS      := iecrl_buf tap
+JOBS       ?= $(shell nproc)
+
+.PHONY: setup library test clean
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	$(PY) -m pip install --quiet -e .
+	@# the kit's own scripts run under $(PYTHON_EXE); give it gdstk too
+	if [ -x "$(PYTHON_EXE)" ]; then $(PYTHON_EXE) -m pip install --quiet gdstk; fi
+	$(PY) -c "import gdstk, yaml, pytest"
+	mkdir -p build && touch $@
+
+library: setup
+	$(MAKE) -j$(JOBS) $(CELLS:%=build/signoff/%.ok)
+
+# one cell per job: cells run in parallel, each tool run on one core in its own folder
+build/signoff/%.ok: build/.setup
+	$(PY) -m serec draw $* --out build/cells
+	$(PY) -m serec signoff $* --out build/signoff/$* > build/signoff/$*.txt || (cat build/signoff/$*.txt; exit 1)
+	tail -n 1 build/signoff/$*.txt
+	touch $@
+
+test: setup
+	$(PY) -m pytest -p no:cacheprovider tests
+
+clean:
+	rm -rf build

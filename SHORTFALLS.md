@@ -1,0 +1,21 @@
+# Shortfalls: figures of ../shared/SPEC.md not yet met
+
+One row per unmet figure. A row leaves only in the commit that makes its figure pass in CI.
+No release is cut while a row remains.
+
+| # | Figure of the spec | State |
+|---|---|---|
+| 1 | Central cells iecrl_nand2, iecrl_xor2, iecrl_dff drawn and signed off (DRC, LVS, extracted simulation) | not drawn |
+| 2 | Conventional CMOS inverter, tie and fill cells | not drawn (tap exists) |
+| 3 | iecrl_or2/nor2 and iecrl_mux2 in X1/X2/X4, hvt (--pload hvt) and long-L variants, 2N-2N2P NAND2 (about 20 cells); `serec draw --drive/--pload` | not drawn; options absent |
+| 4 | D flip-flop on two-phase power clocks (second power-clock track) holding its level through the low phase | absent |
+| 5 | Verilog view per cell with specify blocks (PC a clock pin, delays from the Liberty) | absent |
+| 6 | Liberty from our ngspice runs (`serec char core --corners tt,ss`); OpenSTA reads it; committed figures within 1% / 0.5 ps of regenerated; one arc per cell re-simulated within 5% / 2 ps | absent |
+| 7 | One-page datasheet per cell | absent |
+| 8 | Energy per cycle (net from the power-clock source over whole cycles) at 5, 10, 20, 40, 60, 100 MHz beside sky130_fd_sc_hd__nand2_1, __xor2_1, __dfxtp_1 driving the same load | absent |
+| 9 | Sizing loop `serec size` (draw, extract with parasitics, simulate, adjust W/L; Pareto front; every iterate to CSV); improves cost over its start on iecrl_xor2; long-L starts 20% above minimum L | absent |
+| 10 | demo3ff (three flip-flops, about a dozen gates, s27 style) placed and routed in OpenROAD using every row cell; merged GDS passes DRC and LVS; simulates correctly from extracted GDS | absent |
+| 11 | Extracted simulation compared against each cell's Verilog model (today iecrl_buf is checked against its truth table directly) | partial |
+| 12 | Cells with no logic get a stated DC or transient test (today tap: extracted ports, no devices, and nwell.4 cleared in a row) | partial |
+| 13 | Faults caught: IN/INB swapped on iecrl_xor2; mux select and data exchanged; two inputs of an asymmetric cell swapped or an inner node cut; a LEF pin moved off its shape; a Liberty delay halved | cells and views absent |
+| 14 | CI within 60 minutes on 2 cores as well as 8, measured | measured on 8 cores only |
