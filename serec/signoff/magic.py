@@ -94,11 +94,17 @@ def drc(gds: Path, cell: str, workdir: Path) -> dict[str, int]:
 
 
 def gds_to_mag(gds: Path, cell: str, outdir: Path) -> Path:
-    """Write outdir/<cell>.mag (and one .mag per subcell). Returns the top .mag path."""
+    """Write outdir/<cell>.mag (and one .mag per subcell). Returns the top .mag path.
+    Magic runs in its own folder outdir/magic_<cell>, so cells drawn into one outdir in
+    parallel never share a cwd; the .mag files are copied out when it is done."""
     outdir = Path(outdir).resolve()
-    log = _run("gds2mag", gds, cell, outdir, outdir)
-    _need(outdir / "serec_done", "gds2mag", log)
-    return _need(outdir / f"{cell}.mag", "gds2mag", log)
+    run = outdir / f"magic_{cell}"
+    log = _run("gds2mag", gds, cell, run, run)
+    _need(run / "serec_done", "gds2mag", log)
+    _need(run / f"{cell}.mag", "gds2mag", log)
+    for mag in run.glob("*.mag"):
+        shutil.copyfile(mag, outdir / mag.name)
+    return outdir / f"{cell}.mag"
 
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
