@@ -21,6 +21,7 @@ library: setup
 
 # one cell per job: cells run in parallel, each tool run on one core in its own folder
 build/signoff/%.ok: build/.setup
+	mkdir -p build/signoff
 	$(PY) -m serec draw $* --out build/cells
 	$(PY) -m serec signoff $* --out build/signoff/$* > build/signoff/$*.txt || (cat build/signoff/$*.txt; exit 1)
 	tail -n 1 build/signoff/$*.txt
