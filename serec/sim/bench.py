@@ -71,6 +71,7 @@ def deck(netlist: Path, cell: str, corner: str, b: Bench) -> str:
 
 def run(netlist: Path, cell: str, corner: str, workdir: Path, b: Bench = Bench()) -> dict:
     """Simulate; returns {'peaks': [(A, Y, YB), ...], 'failures': [...]} (empty failures: pass)."""
+    workdir = Path(workdir).resolve()  # ngspice runs there: paths must not be relative
     workdir.mkdir(parents=True, exist_ok=True)
     sp = workdir / f"{cell}_{corner}.sp"
     sp.write_text(deck(netlist.resolve(), cell, corner, b))
