@@ -22,3 +22,11 @@ def test_tap_ties_the_nwell(rules, buf, tap, tmp_path):
     assert any("nwell.4" in k for k in alone) and any("LU.3" in k for k in alone), alone
     gds_row, top = flow.abutment_layouts(buf, tap, tmp_path / "row")["row"]
     assert magic.drc(gds_row, top, tmp_path / "row" / "magic") == {}
+
+
+def test_signoff_command_passes_the_tap(tmp_path):
+    import subprocess
+    import sys
+    p = subprocess.run([sys.executable, "-m", "serec", "signoff", "tap", "--out", str(tmp_path)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and "tap: PASS" in p.stdout, p.stdout + p.stderr

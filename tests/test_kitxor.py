@@ -1,27 +1,16 @@
 """Kit-copy check: a copied kit cell (even renamed) is found, a 5 nm shift is not,
 and an absent or empty cell raises."""
-from pathlib import Path
 
 import gdstk
 import pytest
 
-from serec.kit import NoKit, tech_file
-from serec.signoff import kitxor
+from serec.kit import NoKit
 from serec.signoff.kitxor import KitXorError, compare, equal_kit_cells
+
+from kitcells import kit_cell
 
 INV = "sky130_fd_sc_hd__inv_1"
 OR2 = "sky130_fd_sc_hd__or2_1"
-
-
-def kit_cell(name: str, out: Path, rename: str | None = None, move=None) -> Path:
-    lib = gdstk.read_gds(str(tech_file(*kitxor.KIT_GDS)))
-    cell = next(c for c in lib.cells if c.name == name).copy(rename or name)
-    if move:
-        move(cell)
-    new = gdstk.Library(unit=lib.unit, precision=lib.precision)
-    new.add(cell)
-    new.write_gds(str(out))
-    return out
 
 
 def shift_poly(c, dx=0.005):

@@ -1,31 +1,17 @@
 """KLayout DRC wrapper: a kit cell is clean, damaged copies fail under the right rule,
 and every way the deck can fail silently raises instead."""
-from pathlib import Path
 
 import gdstk
 import pytest
 
-from serec.kit import NoKit, tech_file
+from serec.kit import NoKit
 from serec.signoff import klayout_drc
 from serec.signoff.klayout_drc import DrcError, drc, parse_report
 
-KIT = ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+from kitcells import kit_cell
+
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
-
-
-def kit_cell(name: str, out: Path, move=None) -> Path:
-    """Write kit cell `name` alone to `out`; `move(cell)` may damage it first."""
-    lib = gdstk.read_gds(str(tech_file(*KIT)))
-    cell = next(c for c in lib.cells if c.name == name)
-    assert not cell.dependencies(True), "kit cell expected flat"
-    new = gdstk.Library(unit=lib.unit, precision=lib.precision)
-    cell = cell.copy(name)
-    if move:
-        move(cell)
-    new.add(cell)
-    new.write_gds(str(out))
-    return out
 
 
 def shapes(cell, layer):
@@ -45,7 +31,7 @@ def test_li1_moved_gives_li3(tmp_path):
         pad = next(p for p in shapes(c, 67)
                    if p.bounding_box() == ((0.32, 1.075), (0.65, 1.315)))
         pad.translate(0, 0.05)
-    gds = kit_cell(INV, tmp_path / "inv_bad.gds", move)
+    gds = kit_cell(INV, tmp_path / "inv_bad.gds", move=move)
     counts = drc(gds, INV, tmp_path / "run")
     assert counts.get("li.3", 0) > 0, counts
 
@@ -58,7 +44,7 @@ def test_poly_moved_gives_poly2(tmp_path):
     def move(c):
         right = next(p for p in shapes(c, 66) if p.bounding_box()[0][0] > 0.8)
         right.translate(-0.1, 0)
-    bad = kit_cell(NAND, tmp_path / "nand_bad.gds", move)
+    bad = kit_cell(NAND, tmp_path / "nand_bad.gds", move=move)
     counts = drc(bad, NAND, tmp_path / "bad")
     assert counts.get("poly.2", 0) == 1, counts
 
@@ -67,7 +53,7 @@ def test_without_rule_groups_raises(tmp_path, monkeypatch):
     # Without feol/beol/offgrid the deck writes a report with no rules and
     # exits 0; the wrapper must refuse it.
     gds = kit_cell(INV, tmp_path / "inv_bad.gds",
-                   lambda c: shapes(c, 66)[0].translate(0.3, 0))
+                   move=lambda c: shapes(c, 66)[0].translate(0.3, 0))
     monkeypatch.setattr(klayout_drc, "FLAGS", ("thr=1",))
     with pytest.raises(DrcError, match="checked nothing"):
         drc(gds, INV, tmp_path / "run")

@@ -1,44 +1,25 @@
 """Magic sign-off wrappers on a kit cell (sky130_fd_sc_hd__inv_1), good and damaged."""
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from serec.kit import NoKit, pdk_root, tech_file
+from serec.kit import tech_file
 
 CELL = "sky130_fd_sc_hd__inv_1"
 
-try:
-    KIT_GDS = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-    HAVE_KIT = KIT_GDS.is_file() and shutil.which("magic") is not None
-except NoKit:
-    HAVE_KIT = False
-pytestmark = pytest.mark.skipif(not HAVE_KIT, reason="nokit: sky130A kit or magic missing")
+from serec.signoff import magic
 
-from serec.signoff import magic  # noqa: E402
+from kitcells import kit_cell
 
 TAP_FAULTS = {  # a lone cell without tap cells; seen in drc(full) only
     "All nwells must contain metal-connected N+ taps (nwell.4)": 1,
     "P-diff distance to N-tap must be < 15.0um (LU.3)": 2,
     "N-diff distance to P-tap must be < 15.0um (LU.2)": 2,
 }
-
-
-def write_cell(path: Path, damage=None) -> Path:
-    """Write only CELL from the kit library to `path`, optionally damaged."""
-    lib = gdstk.read_gds(str(KIT_GDS))
-    cell = next(c for c in lib.cells if c.name == CELL)
-    out = gdstk.Library(unit=lib.unit, precision=lib.precision)
-    cell = cell.copy(CELL)
-    if damage:
-        damage(cell)
-    out.add(cell)
-    out.write_gds(str(path))
-    return path
 
 
 def met1_near_rail(cell):
@@ -58,7 +39,7 @@ def short_a_to_y(cell):
 
 
 def test_drc_good_cell_shows_only_tap_faults(tmp_path):
-    gds = write_cell(tmp_path / "inv.gds")
+    gds = kit_cell(CELL, tmp_path / "inv.gds")
     errs = magic.drc(gds, CELL, tmp_path / "run")
     # a lone kit cell is clean except the tap / latch-up checks of drc(full)
     assert errs == TAP_FAULTS
@@ -66,7 +47,7 @@ def test_drc_good_cell_shows_only_tap_faults(tmp_path):
 
 @pytest.mark.parametrize("damage,rule", [(met1_near_rail, "(met1.2)"), (li1_spacing, "(li.3)")])
 def test_drc_damaged_cell_adds_errors(tmp_path, damage, rule):
-    gds = write_cell(tmp_path / "bad.gds", damage)
+    gds = kit_cell(CELL, tmp_path / "bad.gds", move=damage)
     errs = magic.drc(gds, CELL, tmp_path / "run")
     extra = {k: v for k, v in errs.items() if k not in TAP_FAULTS}
     assert sum(errs.values()) > sum(TAP_FAULTS.values())
@@ -74,7 +55,7 @@ def test_drc_damaged_cell_adds_errors(tmp_path, damage, rule):
 
 
 def test_drc_missing_gds_or_cell_raises(tmp_path):
-    gds = write_cell(tmp_path / "inv.gds")
+    gds = kit_cell(CELL, tmp_path / "inv.gds")
     with pytest.raises(magic.MagicError, match="not found"):
         magic.drc(tmp_path / "nothere.gds", CELL, tmp_path / "r1")
     with pytest.raises(magic.MagicError, match="is not in"):
@@ -84,7 +65,8 @@ def test_drc_missing_gds_or_cell_raises(tmp_path):
 def test_tcl_script_exits_nonzero_on_its_own(tmp_path):
     """The Tcl guard itself (not only Python's): missing GDS -> exit 1, not Magic's 0."""
     env = dict(os.environ, SEREC_GDS=str(tmp_path / "nothere.gds"), SEREC_CELL=CELL,
-               SEREC_OUT=str(tmp_path / "drc.txt"))
+               SEREC_OUT=str(tmp_path / "drc.txt"),
+               SEREC_TCL=str(Path(magic.__file__).parent))
     rc = tech_file("libs.tech", "magic", "sky130A.magicrc")
     script = Path(magic.__file__).with_name("magic_drc.tcl")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
@@ -96,7 +78,7 @@ def test_tcl_script_exits_nonzero_on_its_own(tmp_path):
 
 
 def test_gds_to_mag(tmp_path):
-    gds = write_cell(tmp_path / "inv.gds")
+    gds = kit_cell(CELL, tmp_path / "inv.gds")
     mag = magic.gds_to_mag(gds, CELL, tmp_path / "mag")
     assert mag == (tmp_path / "mag" / f"{CELL}.mag").resolve()
     text = mag.read_text()
@@ -111,7 +93,7 @@ def _devices(spice: Path):
 
 
 def test_extract_lvs(tmp_path):
-    gds = write_cell(tmp_path / "inv.gds")
+    gds = kit_cell(CELL, tmp_path / "inv.gds")
     spice = magic.extract_lvs(gds, CELL, tmp_path / "run")
     assert sorted(magic.subckt_ports(spice, CELL)) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     devs = _devices(spice)
@@ -123,14 +105,14 @@ def test_extract_lvs(tmp_path):
 
 
 def test_extract_lvs_sees_a_short(tmp_path):
-    gds = write_cell(tmp_path / "short.gds", short_a_to_y)
+    gds = kit_cell(CELL, tmp_path / "short.gds", move=short_a_to_y)
     spice = magic.extract_lvs(gds, CELL, tmp_path / "run")
     for d in _devices(spice):
         assert d[1] == d[2]  # gate and drain are one net now
 
 
 def test_extract_pex(tmp_path):
-    gds = write_cell(tmp_path / "inv.gds")
+    gds = kit_cell(CELL, tmp_path / "inv.gds")
     spice = magic.extract_pex(gds, CELL, tmp_path / "run")
     assert sorted(magic.subckt_ports(spice, CELL)) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     n = magic.pex_elements(spice)
@@ -143,9 +125,7 @@ def test_extract_pex(tmp_path):
 
 def test_extract_pex_in_ngspice(tmp_path):
     """The PEX netlist loads in ngspice with the kit's combined lib and switches."""
-    if shutil.which("ngspice") is None:
-        pytest.skip("no ngspice")
-    gds = write_cell(tmp_path / "inv.gds")
+    gds = kit_cell(CELL, tmp_path / "inv.gds")
     spice = magic.extract_pex(gds, CELL, tmp_path / "run")
     ports = magic.subckt_ports(spice, CELL)
     conn = {"A": "a", "Y": "y", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}

@@ -1,23 +1,15 @@
 """netgen LVS wrapper: Magic-extracted kit inverter against small reference schematics."""
-import shutil
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from serec.kit import NoKit, pdk_root
 
 CELL = "sky130_fd_sc_hd__inv_1"
 
-try:
-    KIT_GDS = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-    HAVE_KIT = (KIT_GDS.is_file() and shutil.which("magic") is not None
-                and shutil.which("netgen") is not None)
-except NoKit:
-    HAVE_KIT = False
-pytestmark = pytest.mark.skipif(not HAVE_KIT, reason="nokit: sky130A kit, magic or netgen missing")
+from serec.signoff import magic, netgen
 
-from serec.signoff import magic, netgen  # noqa: E402
+from kitcells import kit_cell
 
 # Devices as Magic extracts them: subcircuit calls, sizes in um without 'u' (scale 1u).
 GOOD = f"""* reference inverter
@@ -29,14 +21,8 @@ XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 
 
 def extract(d: Path, damage=None) -> Path:
-    lib = gdstk.read_gds(str(KIT_GDS))
-    out = gdstk.Library(unit=lib.unit, precision=lib.precision)
-    cell = next(c for c in lib.cells if c.name == CELL).copy(CELL)
-    if damage:
-        damage(cell)
-    out.add(cell)
-    out.write_gds(str(d / "inv.gds"))
-    return magic.extract_lvs(d / "inv.gds", CELL, d / "run")
+    gds = kit_cell(CELL, d / "inv.gds", move=damage)
+    return magic.extract_lvs(gds, CELL, d / "run")
 
 
 @pytest.fixture(scope="module")

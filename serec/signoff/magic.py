@@ -54,7 +54,7 @@ def _run(job: str, gds: Path, cell: str, workdir: Path, out: Path) -> Path:
     if gds.resolve() != local:
         shutil.copyfile(gds, local)
     env = dict(os.environ)
-    env.update(SEREC_GDS=str(local), SEREC_CELL=cell, SEREC_OUT=str(out))
+    env.update(SEREC_GDS=str(local), SEREC_CELL=cell, SEREC_OUT=str(out), SEREC_TCL=str(HERE))
     log = workdir / f"magic_{job}.log"
     cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
     proc = subprocess.run(cmd, cwd=workdir, env=env, stdin=subprocess.DEVNULL,

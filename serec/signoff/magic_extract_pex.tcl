@@ -5,18 +5,10 @@
 # Out: SEREC_OUT/<cell>.pex.raw.spice (Magic's text, with **FLOATING tags);
 #      file SEREC_OUT/serec_done.
 if {[catch {
-    set gds  $::env(SEREC_GDS)
-    set cell $::env(SEREC_CELL)
-    set out  $::env(SEREC_OUT)
-    if {![file isfile $gds]} { error "GDS file not found: $gds" }
-    gds read $gds
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "cell $cell is not in $gds (cells: [cellname list allcells])"
-    }
-    load $cell
-    select top cell
-    cd $out
-    extract path $out
+    source [file join $::env(SEREC_TCL) magic_load.tcl]
+    serec_load
+    cd $::out
+    extract path $::out
     extract do capacitance
     extract do coupling
     extract do resistance
@@ -26,16 +18,16 @@ if {[catch {
     ext2sim
     extresist tolerance 10
     extresist all
-    if {![file isfile [file join $out $cell.res.ext]]} { error "extresist wrote no $cell.res.ext" }
+    if {![file isfile [file join $::out $::cell.res.ext]]} { error "extresist wrote no $::cell.res.ext" }
     ext2spice format ngspice
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice rthresh 0
     ext2spice extresist on
-    ext2spice -p $out -o [file join $out $cell.pex.raw.spice]
-    if {![file isfile [file join $out $cell.pex.raw.spice]]} { error "ext2spice wrote no netlist" }
-    set f [open [file join $out serec_done] w]; puts $f END; close $f
+    ext2spice -p $::out -o [file join $::out $::cell.pex.raw.spice]
+    if {![file isfile [file join $::out $::cell.pex.raw.spice]]} { error "ext2spice wrote no netlist" }
+    set f [open [file join $::out serec_done] w]; puts $f END; close $f
 } err]} {
     puts stderr "SEREC_ERROR: $err"
     exit 1

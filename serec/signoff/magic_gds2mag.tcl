@@ -2,21 +2,14 @@
 # In (environment): SEREC_GDS, SEREC_CELL, SEREC_OUT (output folder, also the cwd).
 # Out: SEREC_OUT/<cell>.mag and one .mag per subcell; file SEREC_OUT/serec_done.
 if {[catch {
-    set gds  $::env(SEREC_GDS)
-    set cell $::env(SEREC_CELL)
-    set out  $::env(SEREC_OUT)
-    if {![file isfile $gds]} { error "GDS file not found: $gds" }
-    gds read $gds
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "cell $cell is not in $gds (cells: [cellname list allcells])"
-    }
-    load $cell
-    cd $out
+    source [file join $::env(SEREC_TCL) magic_load.tcl]
+    serec_load
+    cd $::out
     writeall force
-    if {![file isfile [file join $out $cell.mag]]} {
-        error "writeall did not write [file join $out $cell.mag]"
+    if {![file isfile [file join $::out $::cell.mag]]} {
+        error "writeall did not write [file join $::out $::cell.mag]"
     }
-    set f [open [file join $out serec_done] w]; puts $f END; close $f
+    set f [open [file join $::out serec_done] w]; puts $f END; close $f
 } err]} {
     puts stderr "SEREC_ERROR: $err"
     exit 1
