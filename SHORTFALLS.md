@@ -18,4 +18,4 @@ No release is cut while a row remains.
 | 11 | Extracted simulation compared against each cell's Verilog model (today iecrl_buf is checked against its truth table directly) | partial |
 | 12 | Cells with no logic get a stated DC or transient test (today tap: extracted ports, no devices, and nwell.4 cleared in a row) | partial |
 | 13 | Faults caught: IN/INB swapped on iecrl_xor2; mux select and data exchanged; two inputs of an asymmetric cell swapped or an inner node cut; a LEF pin moved off its shape; a Liberty delay halved | cells and views absent |
-| 14 | CI within 60 minutes on 2 cores as well as 8, measured | measured on 8 cores only |
+| 14 | CI within 60 minutes on 2 cores as well as 8 | measured by hand (see the closing note of issue 2), not enforced by CI |
