@@ -197,6 +197,14 @@ class Rules:
     def sizes(self, cell: str) -> dict[str, int]:
         return {k: nm(v) for k, v in self.data["cells"][cell].items()}
 
+    @property
+    def grid(self) -> int:
+        """The manufacturing grid in nm."""
+        return nm(self.data["grid"])
+
+    def snap_up(self, v: int) -> int:
+        return -(-v // self.grid) * self.grid
+
     def track_y(self, k: int) -> int:
         return self.t("tracks.offset") + k * self.t("tracks.pitch")
 

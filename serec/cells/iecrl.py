@@ -13,10 +13,6 @@ from ..rules import Rules
 from .netlist import IECRL_BUF
 
 
-def _snap_up(v: int, grid: int = 5) -> int:
-    return ceil_to(v, grid)
-
-
 def draw_iecrl_buf(r: Rules, sizes: dict[str, int] | None = None) -> Canvas:
     topo = IECRL_BUF
     sz = sizes or r.sizes(topo.name)
@@ -26,7 +22,7 @@ def draw_iecrl_buf(r: Rules, sizes: dict[str, int] | None = None) -> Canvas:
     cp = r.t("column_pitch")
     lic, li_w = r["licon.1"], r["li.1"]
     half_ext = lic // 2 + r["licon.5a"]          # diffusion past an end contact
-    margin = _snap_up(r["difftap.3"] // 2 + r["difftap.3"] % 2)  # half a diff space to the boundary
+    margin = r.snap_up(r["difftap.3"] // 2 + r["difftap.3"] % 2)  # half a diff space to the boundary
 
     # Columns: first on the access grid whose diffusion clears the boundary margin.
     xo, xp = r.t("access.x_offset"), r.t("access.x_pitch")
@@ -66,8 +62,8 @@ def draw_iecrl_buf(r: Rules, sizes: dict[str, int] | None = None) -> Canvas:
     while r.track_y(k) - lic // 2 - r["licon.14"] < nt:
         k += 1
     hA = r.track_y(k)
-    h2 = _snap_up(hA + max(pad + r["li.3"] + li_w // 2, 2 * poly_half_y + r["poly.2"]))
-    h1 = _snap_up(h2 + max(li_w, lic) + r["li.3"])
+    h2 = r.snap_up(hA + max(pad + r["li.3"] + li_w // 2, 2 * poly_half_y + r["poly.2"]))
+    h1 = r.snap_up(h2 + max(li_w, lic) + r["li.3"])
     need = h1 + lic // 2 + r["licon.9"]
     if pb < need:
         raise ValueError(f"template.pdiff_bottom {pb} nm is below {need} nm that the gap needs")

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 from ..layout.canvas import Canvas
-from ..layout.parts import ceil_to, contact_rows, frame, li_pad_half
+from ..layout.parts import contact_rows, frame, li_pad_half
 from ..rules import Rules
 from .netlist import TAP
 
@@ -13,7 +13,7 @@ def tap_length(r: Rules) -> int:
     n = r.tv("tap_contacts")
     length = n * c + (n - 1) * s + 2 * r["licon.7"]
     area = max(r["nsd.10b"], r["psd.10b"])
-    return max(length, ceil_to(-(-area // c), 5))
+    return max(length, r.snap_up(-(-area // c)))
 
 
 def draw_tap(r: Rules, sizes=None) -> Canvas:

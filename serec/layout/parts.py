@@ -50,7 +50,7 @@ def contact_rows(r, y0: int, y1: int, enclosure: int) -> list[int]:
     if span + 2 * enclosure > y1 - y0:
         raise ValueError(f"diffusion {y1 - y0} nm cannot hold one licon with enclosure {enclosure}")
     first = y0 + (y1 - y0 - span) // 2 + c // 2
-    first -= first % 5  # the kit's 5 nm grid
+    first -= first % r.grid
     return [first + i * (c + s) for i in range(n)]
 
 

@@ -16,6 +16,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from serec.signoff import CELL_NAME
 from serec.kit import NoKit, tech_file
 
 HERE = Path(__file__).resolve().parent
@@ -46,7 +47,7 @@ def _run(job: str, gds: Path, cell: str, workdir: Path, out: Path) -> Path:
     gds = Path(gds)
     if not gds.is_file():
         raise MagicError(f"magic {job}: GDS file not found: {gds}")
-    if not re.fullmatch(r"[A-Za-z0-9_$.\-]+", cell):
+    if not CELL_NAME.fullmatch(cell):
         raise MagicError(f"magic {job}: unusable cell name {cell!r}")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)

@@ -16,6 +16,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from serec.signoff import CELL_NAME
 from serec.kit import NoKit, tech_file
 
 
@@ -80,7 +81,7 @@ def lvs(layout_spice: Path, layout_cell: str, schem_spice: Path, schem_cell: str
     for p, c in ((layout_spice, layout_cell), (schem_spice, schem_cell)):
         if not Path(p).is_file():
             raise NetgenError(f"netgen lvs: netlist not found: {p}")
-        if not re.fullmatch(r"[A-Za-z0-9_$.\-]+", c):
+        if not CELL_NAME.fullmatch(c):
             raise NetgenError(f"netgen lvs: unusable cell name {c!r}")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)

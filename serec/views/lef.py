@@ -1,7 +1,7 @@
 """LEF views from a drawn cell: pins from the pin layers, everything else as obstruction."""
 from __future__ import annotations
 
-from ..layout.canvas import Canvas
+from ..layout.canvas import Canvas, Rect
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 USE = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "clock": ("INPUT", "CLOCK"),
@@ -23,7 +23,7 @@ def site_lef(r) -> str:
             f"  SIZE {s['width']:.3f} BY {r.tv('row_height'):.3f} ;\nEND {s['name']}\n\nEND LIBRARY\n")
 
 
-def lef(cv: Canvas, wellcap: bool = False) -> str:
+def lef(cv: Canvas) -> str:
     r, W, H = cv.rules, cv.width, cv.height
     out = [HEADER, f"MACRO {cv.name}",
            f"  CLASS {'CORE WELLTAP' if cv.name == 'tap' else 'CORE'} ;",
@@ -39,8 +39,7 @@ def lef(cv: Canvas, wellcap: bool = False) -> str:
         if kind == "nwell":
             shapes = [("nwell", s) for s in cv.on("nwell")]
         elif kind == "pwell":
-            shapes = [("pwell", type(s)("pwell", 0, 0, W, r.t("nwell.bottom")))
-                      for s in cv.on("nwell")[:1]]
+            shapes = [("pwell", Rect("pwell", 0, 0, W, r.t("nwell.bottom")))]
         else:
             shapes = [(s.layer.split(".")[0], s) for s in cv.rects if s.layer.endswith(".pin") and s.net == net]
         for layer in sorted({l for l, _ in shapes}):
