@@ -37,7 +37,7 @@ LAYERS = ["nwell", "nwell.label", "nwell.pin", "pwell.pin", "pwell.label", "diff
 RULES = ["nwell.1", "nwell.2a", "difftap.1", "difftap.2", "difftap.3", "difftap.8", "difftap.9",
          "difftap.10", "difftap.11", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1",
          "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9", "licon.11",
-         "licon.14", "npc.1", "nsdm.2", "psdm.2", "nsdm.1", "psdm.1", "nsd.10b", "psd.10b", "li.1", "li.3",
+         "licon.14", "licon.4", "npc.1", "npc.2", "nsdm.2", "psdm.2", "nsdm.1", "psdm.1", "nsd.10b", "psd.10b", "li.1", "li.3",
          "li.5", "li.6", "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6"]
 AREA_RULES = {"nsd.10b", "psd.10b", "li.6", "met1.6"}
 SKIP_KIT_STATEMENT = re.compile(r"MV|HV|SRAM|[Cc]ore|SONOS|varactor|resistor|diode|LVT|lvt")
@@ -75,7 +75,7 @@ def kit_minimums() -> dict[str, float]:
         val = nums[0] / (1e6 if head[0] == "area" else 1e3)
         found[name] = max(found.get(name, 0.0), val)
     deck = kit.tech_file("libs.tech", "klayout", "drc", "sky130A_mr.drc").read_text()
-    for name, desc, val in re.findall(r'"([a-z0-9]+\.[0-9a-z]+) : ([^":]*) : ([0-9.]+)um', deck):
+    for name, desc, val in re.findall(r'"([a-z0-9]+\.[0-9a-z]+)\s*:\s*([^":]*) : ([0-9.]+)um', deck):
         if not SKIP_KIT_STATEMENT.search(desc):
             found[name] = max(found.get(name, 0.0), float(val))
     return found

@@ -1,7 +1,10 @@
 """The cells serec draws, by name."""
-from .iecrl import draw_iecrl_buf
-from .netlist import TOPOLOGIES
+from functools import partial
+
+from .iecrl import draw_iecrl
+from .netlist import IECRL, TOPOLOGIES
 from .tap import draw_tap
 
-DRAW = {"iecrl_buf": draw_iecrl_buf, "tap": draw_tap}
-LOGIC = ["iecrl_buf"]
+DRAW = {name: partial(draw_iecrl, topo=topo) for name, topo in IECRL.items()}
+DRAW["tap"] = draw_tap
+LOGIC = list(IECRL)
