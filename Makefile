@@ -3,10 +3,9 @@
 #   make test      the test suite (what .ci/run runs)
 PY         ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-CELLS      := iecrl_buf tap
 JOBS       ?= $(shell nproc)
 
-.PHONY: setup library test clean
+.PHONY: setup library signoff test clean
 setup: build/.setup
 
 build/.setup: pyproject.toml
@@ -16,14 +15,17 @@ build/.setup: pyproject.toml
 	$(PY) -c "import gdstk, yaml, pytest"
 	mkdir -p build && touch $@
 
+# the cell list comes from serec itself, once it is installed
 library: setup
-	$(MAKE) -j$(JOBS) $(CELLS:%=build/signoff/%.ok)
+	$(MAKE) -j$(JOBS) signoff CELLS="$$($(PY) -m serec cells)"
+
+signoff: $(CELLS:%=build/signoff/%.ok)
 
 # one cell per job: cells run in parallel, each tool run on one core in its own folder
 build/signoff/%.ok: build/.setup
 	mkdir -p build/signoff
-	$(PY) -m serec draw $* --out build/cells
-	$(PY) -m serec signoff $* --out build/signoff/$* > build/signoff/$*.txt || (cat build/signoff/$*.txt; exit 1)
+	$(PY) -m serec draw $* --out build/cells/$*
+	$(PY) -m serec signoff $* --views build/cells/$* --out build/signoff/$* > build/signoff/$*.txt || (cat build/signoff/$*.txt; exit 1)
 	tail -n 1 build/signoff/$*.txt
 	touch $@
 

@@ -33,7 +33,7 @@ MACRO tap
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 4.135 0.920 4.365 ;
+        RECT 0.000 4.120 0.920 4.380 ;
     END
   END PC
   OBS
@@ -41,7 +41,7 @@ MACRO tap
         RECT 0.000 -0.085 0.920 0.085 ;
         RECT 0.000 5.355 0.920 5.525 ;
         RECT 0.375 0.000 0.545 1.010 ;
-        RECT 0.375 2.710 0.545 5.440 ;
+        RECT 0.375 2.910 0.545 5.440 ;
   END
 END tap
 

@@ -1,14 +1,23 @@
-"""serec command line."""
+"""serec command line. Bad input gets one line naming it and a non-zero exit, never a traceback,
+and leaves no half-written output."""
 from __future__ import annotations
 
 import argparse
 import json
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 from . import pins as pinsmod
 from . import rules as rulesmod
 from .kit import NoKit
+
+VIEWS = Path("build/cells")
+
+
+class UsageError(RuntimeError):
+    pass
 
 
 def _rules_check(a) -> int:
@@ -26,28 +35,50 @@ def _rules_check(a) -> int:
     return 1 if errs else 0
 
 
-def _draw(a) -> int:
-    from .signoff import flow
-    r = rulesmod.load(a.table)
-    views = flow.write_views(flow.draw(r, a.cell), Path(a.out))
-    for k, p in views.items():
-        print(f"{k}: {p}")
+def _cells(a) -> int:
+    from .cells import DRAW
+    print(" ".join(DRAW))
     return 0
 
 
-def _pins(a) -> int:
+def _draw(a) -> int:
     from .signoff import flow
-    from .views.lef import lef
     r = rulesmod.load(a.table)
-    text = Path(a.lef).read_text() if a.lef else lef(flow.draw(r, a.cell))
-    macros = pinsmod.parse_lef(text)
+    cv = flow.draw(r, a.cell)
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    # write into a scratch folder beside the target, then move: a failure leaves nothing behind
+    with tempfile.TemporaryDirectory(dir=out, prefix=".draw_") as tmp:
+        views = flow.write_views(cv, Path(tmp))
+        for k, p in views.items():
+            dst = out / p.name
+            shutil.move(str(p), dst)
+            print(f"{k}: {dst}")
+    return 0
+
+
+def _need(path: Path, what: str) -> Path:
+    if not path.is_file():
+        raise UsageError(f"no {what}: {path} (run serec draw first)")
+    return path
+
+
+def _pins(a) -> int:
+    r = rulesmod.load(a.table)
+    views = Path(a.views)
+    lef_file = _need(Path(a.lef) if a.lef else views / f"{a.cell}.lef", f"LEF for {a.cell}")
+    gds_file = _need(Path(a.gds) if a.gds else views / f"{a.cell}.gds", f"GDS for {a.cell}")
+    macros = pinsmod.parse_lef(lef_file.read_text())
     if a.cell not in macros:
-        print(f"no MACRO {a.cell} in the LEF", file=sys.stderr)
-        return 1
+        raise UsageError(f"{lef_file}: no MACRO {a.cell}")
+    try:
+        shapes = pinsmod.gds_pin_shapes(r, gds_file, a.cell)
+    except Exception as e:
+        raise UsageError(f"{gds_file}: {e}") from e
     pts = pinsmod.access_points(r, macros[a.cell])
     for p, v in sorted(pts.items()):
         print(f"{p}: {len(v)} " + " ".join(f"({x / 1e3:.3f},{y / 1e3:.3f})" for x, y in v))
-    bad = pinsmod.verdict(pts)
+    bad = pinsmod.verdict(pts) + pinsmod.lef_off_shape(macros[a.cell], shapes)
     for b in bad:
         print(f"REJECT {b}", file=sys.stderr)
     return 1 if bad else 0
@@ -55,7 +86,11 @@ def _pins(a) -> int:
 
 def _signoff(a) -> int:
     from .signoff import report
-    res = report.signoff(a.cell, Path(a.out), rulesmod.load(a.table))
+    r = rulesmod.load(a.table)
+    corners = [c for c in a.corners.split(",") if c]
+    for c in corners:
+        r.corner(c)
+    res = report.signoff(a.cell, Path(a.views), Path(a.out), r, corners)
     print(json.dumps(res["summary"]))
     print(f"{a.cell}: {'PASS' if res['ok'] else 'FAIL'}")
     return 0 if res["ok"] else 1
@@ -68,26 +103,33 @@ def main(argv=None) -> int:
     rc = sub.add_parser("rules").add_subparsers(dest="what", required=True).add_parser("check")
     rc.add_argument("table")
     rc.set_defaults(func=_rules_check)
+    sub.add_parser("cells", help="names of the cells serec draws").set_defaults(func=_cells)
     d = sub.add_parser("draw")
     d.add_argument("cell")
-    d.add_argument("--out", default="build/cells")
+    d.add_argument("--out", default=str(VIEWS))
     d.set_defaults(func=_draw)
     p = sub.add_parser("pins")
     p.add_argument("cell")
-    p.add_argument("--lef", help="check this LEF instead of the freshly drawn cell's")
+    p.add_argument("--views", default=str(VIEWS), help="folder of the drawn views (default build/cells)")
+    p.add_argument("--lef", help="check this LEF instead of VIEWS/<cell>.lef")
+    p.add_argument("--gds", help="the GDS the LEF pins must lie on (default VIEWS/<cell>.gds)")
     p.set_defaults(func=_pins)
     s = sub.add_parser("signoff")
     s.add_argument("cell")
+    s.add_argument("--views", default=str(VIEWS), help="folder of the drawn views (default build/cells)")
     s.add_argument("--out", default="build/signoff")
+    s.add_argument("--corners", default="tt,ss")
     s.set_defaults(func=_signoff)
     a = ap.parse_args(argv)
+    from .cells.iecrl import NoLayout
+    from .signoff.flow import SignoffInputError
     try:
         return a.func(a)
     except NoKit as e:
         print(str(e), file=sys.stderr)
         return 2
-    except rulesmod.RuleError as e:
-        print(str(e), file=sys.stderr)
+    except (rulesmod.RuleError, SignoffInputError, UsageError, NoLayout) as e:
+        print(f"serec: {e}", file=sys.stderr)
         return 1
 
 

@@ -110,3 +110,32 @@ def verdict(points: dict[str, list[tuple[int, int]]]) -> list[str]:
             if shared:
                 bad.append(f"{p}/{p}B share track(s) x={','.join(f'{x / 1e3:.3f}' for x in sorted(shared))}")
     return bad
+
+
+def gds_pin_shapes(r: Rules, gds, cell: str) -> dict[str, list[gdstk.Polygon]]:
+    """li1 pin shapes (li1.pin) of `cell` in a GDS, by the net of the li1 label that sits on them."""
+    lib = gdstk.read_gds(str(gds))
+    c = next((x for x in lib.cells if x.name == cell), None)
+    if c is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    lay, dt = r.layer("li1.pin")
+    llay, ldt = r.layer("li1.label")
+    shapes = [p for p in c.polygons if (p.layer, p.datatype) == (lay, dt)]
+    out: dict[str, list[gdstk.Polygon]] = {}
+    for lb in c.labels:
+        if (lb.layer, lb.texttype) != (llay, ldt):
+            continue
+        for p in shapes:
+            if gdstk.inside([lb.origin], p)[0]:
+                out.setdefault(lb.text, []).append(p)
+    return out
+
+
+def lef_off_shape(macro: LefMacro, shapes: dict[str, list[gdstk.Polygon]]) -> list[str]:
+    """Every li1 rectangle of a LEF pin that does not lie wholly on the GDS pin shapes of its net."""
+    bad = []
+    for pin, layers in sorted(macro.pins.items()):
+        for rect in layers.get("li1", []):
+            if not _inside(rect, shapes.get(pin, [])):
+                bad.append(f"{pin}: LEF rect {tuple(v / 1e3 for v in rect)} is off its li1 pin shape in the GDS")
+    return bad

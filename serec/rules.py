@@ -38,7 +38,7 @@ RULES = ["nwell.1", "nwell.2a", "difftap.1", "difftap.2", "difftap.3", "difftap.
          "difftap.10", "difftap.11", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1",
          "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9", "licon.11",
          "licon.14", "licon.4", "npc.1", "npc.2", "nsdm.2", "psdm.2", "nsdm.1", "psdm.1", "nsd.10b", "psd.10b", "li.1", "li.3",
-         "li.5", "li.6", "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6"]
+         "li.5", "li.6", "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6", "via.1a", "via.4a"]
 AREA_RULES = {"nsd.10b", "psd.10b", "li.6", "met1.6"}
 SKIP_KIT_STATEMENT = re.compile(r"MV|HV|SRAM|[Cc]ore|SONOS|varactor|resistor|diode|LVT|lvt")
 
@@ -67,6 +67,8 @@ def kit_minimums() -> dict[str, float]:
         m = re.search(r'"([^"]*)\(([A-Za-z0-9/.]+)[^()]*\)"\s*$', line.strip())
         if not m or SKIP_KIT_STATEMENT.search(m.group(1)):
             continue
+        if "*" in line[line.index('"'):]:
+            continue   # Magic's via1 width is via.1a + 2 * via.4a, the met1 landing: not via.1a
         name = m.group(2).replace("diff/tap", "difftap")
         head = line[: line.index('"')].split()
         nums = [int(t) for t in head[1:] if t.isdigit()]
@@ -75,7 +77,7 @@ def kit_minimums() -> dict[str, float]:
         val = nums[0] / (1e6 if head[0] == "area" else 1e3)
         found[name] = max(found.get(name, 0.0), val)
     deck = kit.tech_file("libs.tech", "klayout", "drc", "sky130A_mr.drc").read_text()
-    for name, desc, val in re.findall(r'"([a-z0-9]+\.[0-9a-z]+)\s*:\s*([^":]*) : ([0-9.]+)um', deck):
+    for name, desc, val in re.findall(r'"([a-z0-9]+\.[0-9a-z]+)(?:_[a-z])?\s*:\s*([^":]*) : ([0-9.]+)um', deck):
         if not SKIP_KIT_STATEMENT.search(desc):
             found[name] = max(found.get(name, 0.0), float(val))
     return found
@@ -144,6 +146,8 @@ def check_table(data) -> list[str]:
     r = rules
     if t["power_clocks"]["width"] < r["mcon.1"] + 2 * r["met1.4"]:
         errs.append("template.power_clocks.width: cannot hold an mcon inside met1.4")
+    if t["power_clocks"]["width"] < r["via.1a"] + 2 * r["via.4a"] - 1e-9:
+        errs.append("template.power_clocks.width: a via1 cannot land on it (via.1a + 2 x via.4a)")
     for name, k in t["power_clocks"]["tracks"].items():
         # rails take track 0 and the last; a clock next to a rail would crowd it
         if not isinstance(k, int) or not 2 <= k <= tr["count"] - 3:
@@ -161,6 +165,7 @@ def check_table(data) -> list[str]:
         errs.append("template.access.x_pitch: must equal the site width so the grid survives placement")
     if t["column_pitch"] < r["licon.1"] / 2 + r["licon.11"] + r["poly.1a"] / 2:
         errs.append("template.column_pitch: below the contacted gate pitch")
+    errs += check_corners(data)
     for cell, sizes in (data.get("cells") or {}).items():
         for k, v in sizes.items():
             lo = r["poly.1a"] if k.startswith("l") else r["difftap.2"]
@@ -168,6 +173,39 @@ def check_table(data) -> list[str]:
                 errs.append(f"cells.{cell}.{k}: {v!r} is below {lo}")
             elif not on_grid(v):
                 errs.append(f"cells.{cell}.{k}: {v} is off the {grid} um grid")
+    return errs
+
+
+CORNER_KEYS = {"models": str, "temp": (int, float), "pc_peak": (int, float), "vpwr": (int, float),
+               "magic_ext": str, "openrcx": str}
+SIGNOFF_KEYS = ("load_ff", "level_high", "level_low", "pc_freq_mhz")
+
+
+def check_corners(data) -> list[str]:
+    errs = []
+    corners = data.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        return ["corners: missing"]
+    for name, c in corners.items():
+        if not isinstance(c, dict):
+            errs.append(f"corners.{name}: not a mapping")
+            continue
+        for k, typ in CORNER_KEYS.items():
+            if k not in c:
+                errs.append(f"corners.{name}.{k}: missing")
+            elif not isinstance(c[k], typ) or isinstance(c[k], bool):
+                errs.append(f"corners.{name}.{k}: {c[k]!r} is not a {'name' if typ is str else 'number'}")
+        if c.get("models") not in (None, name):
+            errs.append(f"corners.{name}.models: {c.get('models')!r} is not the corner's own models")
+    so = data.get("signoff")
+    if not isinstance(so, dict):
+        return errs + ["signoff: missing"]
+    for k in SIGNOFF_KEYS:
+        v = so.get(k)
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) or v <= 0:
+            errs.append(f"signoff.{k}: must be a positive number, got {v!r}")
+    if not errs and so["level_low"] >= so["level_high"]:
+        errs.append("signoff.level_low: not below level_high")
     return errs
 
 
@@ -194,6 +232,16 @@ class Rules:
     def layer(self, name: str) -> tuple[int, int]:
         return tuple(self.data["layers"][name])
 
+    def corner(self, name: str) -> dict:
+        """A sign-off corner by name; an unknown one is a RuleError that names the known ones."""
+        corners = self.data["corners"]
+        if name not in corners:
+            raise RuleError(f"unknown corner {name!r} (the table has {', '.join(corners)})")
+        return dict(corners[name], name=name)
+
+    def signoff(self, key: str) -> float:
+        return self.data["signoff"][key]
+
     def sizes(self, cell: str) -> dict[str, int]:
         return {k: nm(v) for k, v in self.data["cells"][cell].items()}
 
@@ -214,7 +262,8 @@ def load(path: Path | str = TABLE) -> Rules:
     try:
         data = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as e:
-        raise RuleError(f"{path}: cannot read: {e}") from e
+        why = " ".join(str(e).split())   # YAML errors span lines; one line names the problem
+        raise RuleError(f"{path}: cannot read: {why}") from e
     errs = check_table(data)
     if errs:
         raise RuleError("\n".join(f"{path}: {e}" for e in errs))

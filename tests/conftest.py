@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).parent))
 from serec import rules as rulesmod  # noqa: E402
 from serec.cells import DRAW  # noqa: E402
 
+GATES = ["iecrl_buf", "iecrl_nand2", "iecrl_xor2"]
+
 
 @pytest.fixture(scope="session")
 def rules():
@@ -15,10 +17,16 @@ def rules():
 
 
 @pytest.fixture
-def buf(rules):
-    return DRAW["iecrl_buf"](rules)
+def draw(rules):
+    """A freshly drawn cell by name (a new Canvas each call, free to damage)."""
+    return lambda name: DRAW[name](rules)
 
 
 @pytest.fixture
-def tap(rules):
-    return DRAW["tap"](rules)
+def buf(draw):
+    return draw("iecrl_buf")
+
+
+@pytest.fixture
+def tap(draw):
+    return draw("tap")

@@ -16,15 +16,34 @@ def _one(cv: Canvas, layer: str, net: str, pick=lambda rs: rs[0]):
     return pick(rs)
 
 
+def _facing(cv: Canvas, layer: str, space: int):
+    """The closest pair of shapes of two nets on `layer` that face each other across a gap
+    of at least `space`: (a, b, axis, gap), a below/left of b."""
+    rs = [s for s in cv.rects if s.layer == layer and s.net]
+    best = None
+    for a in rs:
+        for b in rs:
+            if a.net == b.net:
+                continue
+            if min(a.x1, b.x1) > max(a.x0, b.x0) and b.y0 >= a.y1:      # one above the other
+                cand = (b.y0 - a.y1, a, b, "y")
+            elif min(a.y1, b.y1) > max(a.y0, b.y0) and b.x0 >= a.x1:    # side by side
+                cand = (b.x0 - a.x1, a, b, "x")
+            else:
+                continue
+            if cand[0] >= space and (best is None or cand[0] < best[0]):
+                best = cand
+    assert best, f"{cv.name}: no facing {layer} shapes"
+    return best[1], best[2], best[3], best[0]
+
+
 def poly_spacing_cut(cv: Canvas, by: int = 30) -> int:
-    """Grow the AB gate contact pad up toward the P1 pad above it, `by` nm past poly.2.
+    """Grow a poly shape toward the nearest poly of another net, `by` nm past poly.2.
     Returns the resulting gap in nm."""
     r = cv.rules
-    ab_pad = _one(cv, "poly", "AB", lambda rs: max(rs, key=lambda s: s.y1))
-    p1 = min(cv.on("poly", "YB"), key=lambda s: s.y0)
-    gap = p1.y0 - ab_pad.y1
-    assert gap >= r["poly.2"], "the undamaged cell already breaks poly.2"
-    _swap(cv, ab_pad, replace(ab_pad, y1=ab_pad.y1 + gap - r["poly.2"] + by))
+    a, b, axis, gap = _facing(cv, "poly", r["poly.2"])
+    grow = gap - r["poly.2"] + by
+    _swap(cv, a, replace(a, y1=a.y1 + grow) if axis == "y" else replace(a, x1=a.x1 + grow))
     return r["poly.2"] - by
 
 
@@ -40,18 +59,30 @@ def met1_spacing_cut(cv: Canvas, by: int = 30) -> int:
 
 
 def cut_cross_coupling(cv: Canvas) -> None:
-    """Remove the li1 bar that takes Y to the gate of P2."""
-    bar = _one(cv, "li1", "Y", lambda rs: max(rs, key=lambda s: s.x1 - s.x0))
-    cv.rects.remove(bar)
-    for p in [s for s in cv.on("li1.pin", "Y") if (s.x0, s.y0, s.x1, s.y1) == (bar.x0, bar.y0, bar.x1, bar.y1)]:
-        cv.rects.remove(p)
+    """Cut the poly that joins the gate of P2 to Y: P2's gate is left floating."""
+    stub = cv.tags["stub:P2"]
+    assert stub.net == "Y"
+    cv.rects.remove(stub)
 
 
-def remove_only_contact(cv: Canvas, net: str = "A") -> None:
+def remove_only_contact(cv: Canvas, net: str) -> None:
     """Remove the single licon joining input `net` to its gate."""
     lic = cv.on("licon1", net)
     assert len(lic) == 1, f"{net} has {len(lic)} licons, not one"
     cv.rects.remove(lic[0])
+
+
+def cut_inner_node(cv: Canvas, dev_a: str, dev_b: str) -> None:
+    """Split the shared diffusion between two series gates: the stack's inner node is cut."""
+    r = cv.rules
+    ga, gb = sorted((cv.tags[f"gate:{dev_a}"], cv.tags[f"gate:{dev_b}"]), key=lambda g: g.x0)
+    diff = [s for s in cv.on("diff") if s.x0 < ga.x0 and s.x1 > gb.x1 and s.y0 < ga.y1 and s.y1 > ga.y0]
+    assert len(diff) == 1, "the two gates do not share one diffusion"
+    d = diff[0]
+    mid = (ga.x1 + gb.x0) // 2
+    half = r["difftap.3"] // 2
+    cv.rects.remove(d)
+    cv.rects += [replace(d, x1=mid - half), replace(d, x0=mid + half)]
 
 
 def swap_inputs(cv: Canvas, a: str = "A", b: str = "AB") -> None:
@@ -61,24 +92,50 @@ def swap_inputs(cv: Canvas, a: str = "A", b: str = "AB") -> None:
     cv.rects[:] = [replace(s, net=ren[s.net]) if s.layer.endswith(".pin") and s.net in ren else s for s in cv.rects]
 
 
-def shrink_lef_pin(lef_text: str, pin: str, rules) -> str:
-    """Cut a pin's li1 port down to one track: one access-point tall, one column wide."""
-    lines = lef_text.splitlines()
-    out, inside, done = [], False, False
-    for ln in lines:
+def _pin_rects(lef_text: str, pin: str) -> list[int]:
+    """Line numbers of the RECT lines of `pin`."""
+    out, inside = [], False
+    for i, ln in enumerate(lef_text.splitlines()):
         tok = ln.split()
         if tok[:2] == ["PIN", pin]:
             inside = True
         elif tok[:2] == ["END", pin]:
             inside = False
-        if inside and tok and tok[0] == "RECT":
-            if done:
-                continue
-            x0, y0 = float(tok[1]), float(tok[2])
-            mc = rules["mcon.1"] / 1e3
-            y = min(rules.track_y(k) / 1e3 for k in range(16) if rules.track_y(k) / 1e3 - mc / 2 >= y0)
-            ln = f"        RECT {x0:.3f} {y - mc / 2:.3f} {float(tok[3]):.3f} {y + mc / 2:.3f} ;"
-            done = True
-        out.append(ln)
-    assert done, f"no RECT for pin {pin}"
-    return "\n".join(out) + "\n"
+        elif inside and tok and tok[0] == "RECT":
+            out.append(i)
+    assert out, f"no RECT for pin {pin}"
+    return out
+
+
+def _set_rect(lef_text: str, i: int, f) -> str:
+    lines = lef_text.splitlines()
+    tok = lines[i].split()
+    x0, y0, x1, y1 = f(*(float(v) for v in tok[1:5]))
+    lines[i] = f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;"
+    return "\n".join(lines) + "\n"
+
+
+def shrink_lef_pin(lef_text: str, pin: str, rules) -> str:
+    """Cut a pin's li1 port down to one access point: one mcon square on its lowest track."""
+    mc = rules["mcon.1"] / 1e3
+    i = _pin_rects(lef_text, pin)[0]
+
+    def f(x0, y0, x1, y1):
+        y = min(rules.track_y(k) / 1e3 for k in range(16) if rules.track_y(k) / 1e3 - mc / 2 >= y0 - 1e-9)
+        x = min(rules.t("access.x_offset") / 1e3 + k * rules.t("access.x_pitch") / 1e3 for k in range(64)
+                if rules.t("access.x_offset") / 1e3 + k * rules.t("access.x_pitch") / 1e3 - mc / 2 >= x0 - 1e-9)
+        return x - mc / 2, y - mc / 2, x + mc / 2, y + mc / 2
+    return _set_rect(lef_text, i, f)
+
+
+def move_lef_pin(lef_text: str, pin: str, dx_nm: int) -> str:
+    """Shift a pin's first LEF rectangle sideways by dx_nm (the GDS is left as drawn)."""
+    d = dx_nm / 1e3
+    return _set_rect(lef_text, _pin_rects(lef_text, pin)[0], lambda x0, y0, x1, y1: (x0 + d, y0, x1 + d, y1))
+
+
+def pin_onto_partner_track(lef_text: str, pin: str, partner: str) -> str:
+    """Move `pin`'s first rectangle onto the column of `partner`'s first rectangle."""
+    lines = lef_text.splitlines()
+    px0, _, px1, _ = (float(v) for v in lines[_pin_rects(lef_text, partner)[0]].split()[1:5])
+    return _set_rect(lef_text, _pin_rects(lef_text, pin)[0], lambda x0, y0, x1, y1: (px0, y0, px1, y1))

@@ -15,6 +15,8 @@ BROKEN = {
     "rules_offgrid.yaml": "rules.met1.2",
     "rules_row_height.yaml": "template.row_height",
     "rules_below_kit.yaml": "rules.licon.11",
+    "rules_corner_temp.yaml": "corners.ss.temp",
+    "rules_pc_width.yaml": "template.power_clocks.width",   # 0.23 um: no via1 lands on it
 }
 
 

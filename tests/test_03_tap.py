@@ -27,6 +27,9 @@ def test_tap_ties_the_nwell(rules, buf, tap, tmp_path):
 def test_signoff_command_passes_the_tap(tmp_path):
     import subprocess
     import sys
-    p = subprocess.run([sys.executable, "-m", "serec", "signoff", "tap", "--out", str(tmp_path)],
+    p = subprocess.run([sys.executable, "-m", "serec", "draw", "tap", "--out", str(tmp_path / "v")],
                        capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    p = subprocess.run([sys.executable, "-m", "serec", "signoff", "tap", "--views", str(tmp_path / "v"),
+                        "--out", str(tmp_path / "so")], capture_output=True, text=True)
     assert p.returncode == 0 and "tap: PASS" in p.stdout, p.stdout + p.stderr

@@ -1,6 +1,6 @@
-"""Damaged copies of a freshly drawn iecrl_buf, each caught by the check named."""
-import sys
+"""Damaged copies of freshly drawn gates, each caught by the check named."""
 import subprocess
+import sys
 
 import pytest
 
@@ -11,57 +11,74 @@ from serec.views.lef import lef
 
 
 @pytest.mark.parametrize("cut", [damage.poly_spacing_cut, damage.met1_spacing_cut])
-def test_spacing_cut_caught_by_both_drc_tools(buf, tap, cut, tmp_path):
-    gap = cut(buf)
+def test_spacing_cut_in_nand2_caught_by_both_drc_tools(draw, tap, cut, tmp_path):
+    cv = draw("iecrl_nand2")
+    gap = cut(cv)
     rule = "poly.2" if "poly" in cut.__name__ else "met1.2"
-    res = flow.drc(buf, tap, tmp_path)
+    res = flow.drc(cv, tap, tmp_path)
     for layout in ("row", "array"):
         magic, klayout = res[layout]["magic"], res[layout]["klayout"]
         assert any(f"({rule})" in k for k in magic), f"Magic missed a {gap} nm gap: {magic}"
-        kl_rule = rule.replace("met1.", "m1.")
-        assert klayout.get(kl_rule, 0) > 0, f"KLayout missed a {gap} nm gap: {klayout}"
+        assert klayout.get(rule.replace("met1.", "m1."), 0) > 0, f"KLayout missed a {gap} nm gap: {klayout}"
 
 
 def test_cross_coupling_cut_caught_by_lvs(buf, tmp_path):
     damage.cut_cross_coupling(buf)
-    res = flow.lvs(buf, tmp_path)
-    assert not res["match"], res["final"]
+    assert not flow.lvs(buf, tmp_path)["match"]
 
 
-def test_cross_coupling_cut_caught_by_simulation(buf, tmp_path):
+def test_cross_coupling_cut_caught_by_simulation(buf, rules, tmp_path):
     damage.cut_cross_coupling(buf)
-    sims = flow.simulate(buf, tmp_path, corners=("tt",))
-    assert sims[0]["failures"], sims[0]["peaks"]
+    assert flow.simulate(buf, tmp_path, rules, corners=("tt",))[0]["failures"]
 
 
-def test_only_contact_removed_caught_by_lvs(buf, tmp_path):
-    damage.remove_only_contact(buf, "A")
-    res = flow.lvs(buf, tmp_path)
-    assert not res["match"], res["final"]
+def test_xor2_inputs_swapped_caught_by_simulation(draw, rules, tmp_path):
+    cv = draw("iecrl_xor2")
+    damage.swap_inputs(cv, "A", "AB")
+    s = flow.simulate(cv, tmp_path, rules, corners=("tt",))[0]
+    assert len(s["failures"]) >= len(s["peaks"]), s["failures"]   # every peak is inverted
 
 
-def test_inputs_swapped_caught_by_simulation(buf, tmp_path):
-    damage.swap_inputs(buf, "A", "AB")
-    sims = flow.simulate(buf, tmp_path, corners=("tt",))
-    assert sims[0]["failures"], sims[0]["peaks"]
+def test_nand2_inner_node_cut_caught_by_lvs(draw, tmp_path):
+    cv = draw("iecrl_nand2")
+    damage.cut_inner_node(cv, "NY_1", "NY_2")
+    assert not flow.lvs(cv, tmp_path)["match"]
+
+
+def test_nand2_inner_node_cut_caught_by_simulation(draw, rules, tmp_path):
+    cv = draw("iecrl_nand2")
+    damage.cut_inner_node(cv, "NY_1", "NY_2")
+    s = flow.simulate(cv, tmp_path, rules, corners=("tt",))[0]
+    # Y can no longer be pulled low: the A = B = 1 peaks fail, the others pass
+    bad = {tuple(sorted(v.items())) for v, _ in s["peaks"] if any(str(v) in f for f in s["failures"])}
+    assert bad == {(("A", 1), ("B", 1))}, s["failures"]
+
+
+def test_nand2_only_contact_of_b_removed_caught_by_lvs(draw, tmp_path):
+    cv = draw("iecrl_nand2")
+    damage.remove_only_contact(cv, "B")
+    assert not flow.lvs(cv, tmp_path)["match"]
+
+
+def test_xor2_lef_pin_moved_off_its_shape(rules, tmp_path):
+    views = tmp_path / "v"
+    p = subprocess.run([sys.executable, "-m", "serec", "draw", "iecrl_xor2", "--out", str(views)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    bad = tmp_path / "moved.lef"
+    bad.write_text(damage.move_lef_pin((views / "iecrl_xor2.lef").read_text(), "B", rules.grid))
+    p = subprocess.run([sys.executable, "-m", "serec", "pins", "iecrl_xor2", "--views", str(views), "--lef", str(bad)],
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "REJECT B: LEF rect" in p.stderr, p.stderr
 
 
 def test_lef_pin_shrunk_caught_by_pins(rules, buf, tmp_path):
-    bad = tmp_path / "iecrl_buf.lef"
-    bad.write_text(damage.shrink_lef_pin(lef(buf), "A", rules))
-    pts = pins.access_points(rules, pins.parse_lef(bad.read_text())["iecrl_buf"])
+    bad = damage.shrink_lef_pin(lef(buf), "A", rules)
+    pts = pins.access_points(rules, pins.parse_lef(bad)["iecrl_buf"])
     assert len(pts["A"]) == 1, pts["A"]
-    p = subprocess.run([sys.executable, "-m", "serec", "pins", "iecrl_buf", "--lef", str(bad)], capture_output=True, text=True)
-    assert p.returncode != 0 and "REJECT A:" in p.stderr, p.stderr
+    assert any(v.startswith("A: 1 access point") for v in pins.verdict(pts))
 
 
 def test_true_complement_on_one_track_caught_by_pins(rules, buf):
-    """YB's port moved onto Y's column: the pair shares a track."""
-    text = lef(buf)
-    m = pins.parse_lef(text)["iecrl_buf"]
-    y_x0, _, y_x1, _ = m.pins["Y"]["li1"][0]
-    yb_x0, _, yb_x1, _ = m.pins["YB"]["li1"][0]
-    moved = text.replace(f"RECT {yb_x0 / 1e3:.3f}", f"RECT {y_x0 / 1e3:.3f}", 1).replace(
-        f" {yb_x1 / 1e3:.3f} 3.045", f" {y_x1 / 1e3:.3f} 3.045", 1)
+    moved = damage.pin_onto_partner_track(lef(buf), "YB", "Y")
     pts = pins.access_points(rules, pins.parse_lef(moved)["iecrl_buf"])
     assert any("Y/YB share" in v for v in pins.verdict(pts)), pins.verdict(pts)

@@ -254,7 +254,9 @@ def _fixed(r: Rules, plan: Plan, grid: Grid, router: Router):
             elif it[0] == "g":
                 net, l = it[1], s.l
                 e = r["poly.8"]
-                router.add(Rect(PO, x - l // 2, s.y0 - e, x + l - l // 2, s.y1 + e, net))
+                gate = Rect(PO, x - l // 2, s.y0 - e, x + l - l // 2, s.y1 + e, net)
+                router.add(gate)
+                router.tags[f"gate:{it[2]}"] = gate
                 w = r["poly.1a"]
                 clear = r["poly.4"]
                 opts = []
@@ -262,10 +264,10 @@ def _fixed(r: Rules, plan: Plan, grid: Grid, router: Router):
                 below = [k for k, y in enumerate(grid.ys) if y + w - w // 2 <= s.y0 - clear][-2:]
                 for k in above:
                     stub = Rect(PO, x - l // 2, s.y1 + clear, x + l - l // 2, grid.ys[k] + w - w // 2, net)
-                    opts.append(Option(c, k, PO, (stub,)))
+                    opts.append(Option(c, k, PO, (stub,), tag=f"stub:{it[2]}"))
                 for k in below:
                     stub = Rect(PO, x - l // 2, grid.ys[k] - w // 2, x + l - l // 2, s.y0 - clear, net)
-                    opts.append(Option(c, k, PO, (stub,)))
+                    opts.append(Option(c, k, PO, (stub,), tag=f"stub:{it[2]}"))
                 for k, y in enumerate(grid.ys):
                     if s.y0 - e <= y <= s.y1 + e:
                         router.occupied[(c, k, PO)] = net
@@ -454,5 +456,5 @@ def draw_iecrl(r: Rules, sizes: dict[str, int] | None = None, *, topo: Topology)
     cv.label("pwell.label", "VNB", xo, 0)
     cv.pins["VPB"] = "nwell"
     cv.pins["VNB"] = "pwell"
-    cv.plan = plan
+    cv.tags.update({k: Rect(LAYER.get(v.layer, v.layer), v.x0, v.y0, v.x1, v.y1, v.net) for k, v in router.tags.items()})
     return cv

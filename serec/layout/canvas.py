@@ -39,6 +39,7 @@ class Canvas:
     rects: list[Rect] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
     pins: dict[str, str] = field(default_factory=dict)  # net -> LEF direction/use key
+    tags: dict[str, Rect] = field(default_factory=dict)  # named shapes (gates, stubs) for tests
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         r = Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net)

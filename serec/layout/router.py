@@ -41,6 +41,7 @@ class Option:
     layer: str
     extra: tuple[Rect, ...] = ()
     more: tuple[tuple[int, int, str], ...] = ()   # nodes the extra shapes cover
+    tag: str = ""                                  # name under which the extra shapes are kept
 
 
 @dataclass
@@ -104,6 +105,7 @@ class Router:
         self.occupied: dict[tuple[int, int, str], str] = {}   # node -> net, for drawn nodes
         self.contacts: set[tuple[int, int]] = set()
         self.routes: dict[str, list] = {}
+        self.tags: dict[str, Rect] = {}
 
     # -- shapes ------------------------------------------------------------------------------
     BIN = 500   # nm: shapes are binned by layer and a square of the plane
@@ -226,8 +228,10 @@ class Router:
                     heapq.heappush(heap, (nd + h(t), nd, t))
         return None
 
-    def _commit(self, net, path, extra=(), more=()):
+    def _commit(self, net, path, extra=(), more=(), tag=""):
         drawn = []
+        if tag and extra:
+            self.tags[tag] = extra[0]
         for m in more:
             self.occupied[m] = net
         for i, s in enumerate(path):
@@ -261,7 +265,7 @@ class Router:
         else:
             for o in first.options:   # the first option that can be drawn seeds the tree
                 if all(self.legal(x) for x in (*o.extra, self.node(o.c, o.r, o.layer, net.name))):
-                    self._commit(net.name, [(o.c, o.r, o.layer)], o.extra, o.more)
+                    self._commit(net.name, [(o.c, o.r, o.layer)], o.extra, o.more, o.tag)
                     tree.add((o.c, o.r, o.layer))
                     break
             else:
@@ -278,7 +282,7 @@ class Router:
             if path is None:
                 return False
             g, o = targets[path[-1]]
-            self._commit(net.name, path, o.extra, o.more)
+            self._commit(net.name, path, o.extra, o.more, o.tag)
             tree |= set(path)
             if g.fixed:
                 tree |= {(x.c, x.r, x.layer) for x in g.options}

@@ -1,7 +1,15 @@
-"""Sign-off of one cell, step by step; each step returns counts a test can assert on."""
+"""Sign-off of drawn cells, step by step; each step returns counts a test can assert on.
+
+Every step takes a drawn cell as GDS (`Drawn`): the views `serec draw` wrote, or a freshly drawn
+(or deliberately damaged) Canvas written out by `drawn()`.
+"""
 from __future__ import annotations
 
+from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
+
+import gdstk
 
 from ..cells import DRAW, TOPOLOGIES
 from ..layout.arrays import abutment_array, between_taps
@@ -14,6 +22,59 @@ from . import klayout_drc, magic, netgen
 
 SCHEMATICS = REPO / "schematics"
 LEF_DIR = REPO / "lef"
+
+
+class SignoffInputError(RuntimeError):
+    """A missing or unusable input file; str() is the one line to print."""
+
+
+@lru_cache(maxsize=64)
+def _read(path: str, mtime: float) -> gdstk.Library:
+    return gdstk.read_gds(path)
+
+
+@dataclass(frozen=True)
+class Drawn:
+    name: str
+    gds: Path
+    width: int     # nm, from the cell's prBoundary
+    height: int
+
+    def cell(self) -> gdstk.Cell:
+        lib = _read(str(self.gds), self.gds.stat().st_mtime)
+        return next(c for c in lib.cells if c.name == self.name)
+
+
+def from_gds(gds: Path, name: str, r: Rules) -> Drawn:
+    """A drawn cell read back from its GDS; SignoffInputError names what is missing."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise SignoffInputError(f"no GDS for {name}: {gds} (run serec draw {name} first)")
+    try:
+        lib = _read(str(gds), gds.stat().st_mtime)
+    except Exception as e:  # gdstk raises plain RuntimeError on a bad file
+        raise SignoffInputError(f"{gds}: not a readable GDS ({e})") from e
+    cell = next((c for c in lib.cells if c.name == name), None)
+    if cell is None:
+        raise SignoffInputError(f"{gds}: no cell {name} in it")
+    lay, dt = r.layer("prBoundary")
+    bound = [p for p in cell.polygons if p.layer == lay and p.datatype == dt]
+    if not bound:
+        raise SignoffInputError(f"{gds}: cell {name} has no prBoundary")
+    (x0, y0), (x1, y1) = bound[0].bounding_box()
+    return Drawn(name, gds.resolve(), round((x1 - x0) * 1e3), round((y1 - y0) * 1e3))
+
+
+def drawn(cv: Canvas, out: Path) -> Drawn:
+    """Write a Canvas to out/<name>.gds and return it as a drawn cell."""
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / f"{cv.name}.gds"
+    write_gds([cv.to_gds_cell()], gds)
+    return Drawn(cv.name, gds.resolve(), cv.width, cv.height)
+
+
+def _as_drawn(x, out: Path) -> Drawn:
+    return x if isinstance(x, Drawn) else drawn(x, out)
 
 
 def write_views(cv: Canvas, out: Path, mag: bool = True) -> dict[str, Path]:
@@ -31,25 +92,40 @@ def write_views(cv: Canvas, out: Path, mag: bool = True) -> dict[str, Path]:
     return views
 
 
-def abutment_layouts(cv: Canvas, tap: Canvas, out: Path) -> dict[str, tuple[Path, str]]:
+def abutment_layouts(cell, tap, out: Path) -> dict[str, tuple[Path, str]]:
     """tap|cell|tap and a three-row array with a flipped row, as GDS files."""
     out.mkdir(parents=True, exist_ok=True)
+    cell, tap = _as_drawn(cell, out / "cells"), _as_drawn(tap, out / "cells")
     res = {}
-    for kind, make in (("row", between_taps), ("array", abutment_array)):
-        top = f"{kind}_{cv.name}"
-        path = out / f"{top}.gds"
-        write_gds(make(top, cv, tap), path)
-        res[kind] = (path, top)
+    for kind, cells in (("row", between_taps(f"row_{cell.name}", cell, tap)),
+                        ("array", abutment_array(f"array_{cell.name}", [cell], tap))):
+        path = out / f"{kind}_{cell.name}.gds"
+        write_gds(cells, path)
+        res[kind] = (path, f"{kind}_{cell.name}")
     return res
 
 
-def drc(cv: Canvas, tap: Canvas, out: Path) -> dict[str, dict[str, dict[str, int]]]:
+def run_drc(gds: Path, top: str, out: Path) -> dict[str, dict[str, int]]:
+    return {"magic": magic.drc(gds, top, out / "magic"), "klayout": klayout_drc.drc(gds, top, out / "klayout")}
+
+
+def drc(cell, tap, out: Path) -> dict[str, dict[str, dict[str, int]]]:
     """{'row'|'array': {'magic': {rule: n}, 'klayout': {rule: n}}}; all empty when clean."""
-    res = {}
-    for kind, (gds, top) in abutment_layouts(cv, tap, out).items():
-        res[kind] = {"magic": magic.drc(gds, top, out / f"magic_{kind}"),
-                     "klayout": klayout_drc.drc(gds, top, out / f"klayout_{kind}")}
-    return res
+    return {kind: run_drc(gds, top, out / kind) for kind, (gds, top) in abutment_layouts(cell, tap, out).items()}
+
+
+def mixed_array(cells: list, tap, out: Path, name: str = "array_mixed") -> tuple[Path, str]:
+    """Every given cell in one three-row array (flipped middle row, mirrored cells)."""
+    out.mkdir(parents=True, exist_ok=True)
+    ds = [_as_drawn(c, out / "cells") for c in cells]
+    path = out / f"{name}.gds"
+    write_gds(abutment_array(name, ds, _as_drawn(tap, out / "cells"), rows=3, per_row=len(ds)), path)
+    return path, name
+
+
+def drc_clean(res: dict) -> bool:
+    """True when every tool on every layout found zero errors (a count of 1 fails)."""
+    return all(sum(tool.values()) == 0 for layout in res.values() for tool in layout.values())
 
 
 def _ports_and_devices(spice: Path, cell: str) -> tuple[set[str], list[str]]:
@@ -57,30 +133,32 @@ def _ports_and_devices(spice: Path, cell: str) -> tuple[set[str], list[str]]:
     return set(magic.subckt_ports(spice, cell)), devices
 
 
-def lvs(cv: Canvas, out: Path, schematic: Path | None = None) -> dict:
+def lvs(cell, out: Path, schematic: Path | None = None) -> dict:
     """Magic extraction of the cell against its hand-written schematic, through netgen.
     netgen will not compare cells without devices (tap, fill): for those the extracted
     ports must equal the schematic's and neither may hold a device."""
-    out.mkdir(parents=True, exist_ok=True)
-    gds = out / f"{cv.name}.gds"
-    write_gds([cv.to_gds_cell()], gds)
-    layout = magic.extract_lvs(gds, cv.name, out / "extract")
-    schematic = schematic or SCHEMATICS / f"{cv.name}.spice"
-    if TOPOLOGIES[cv.name].devices:
-        return netgen.lvs(layout, cv.name, schematic, cv.name, out / "netgen")
-    got, want = _ports_and_devices(layout, cv.name), _ports_and_devices(schematic, cv.name)
+    d = _as_drawn(cell, out)
+    layout = magic.extract_lvs(d.gds, d.name, out / "extract")
+    schematic = schematic or SCHEMATICS / f"{d.name}.spice"
+    if TOPOLOGIES[d.name].devices:
+        return netgen.lvs(layout, d.name, schematic, d.name, out / "netgen")
+    got, want = _ports_and_devices(layout, d.name), _ports_and_devices(schematic, d.name)
     ok = got == want and not got[1]
     return {"match": ok, "unique": ok, "property_errors": 0, "ok": ok,
             "final": f"no devices; ports {sorted(got[0])} against {sorted(want[0])}"}
 
 
-def simulate(cv: Canvas, out: Path, corners=("tt", "ss"), b: bench.Bench = bench.Bench()) -> list[dict]:
-    """Parasitic extraction, then one ngspice session per corner with every vector."""
-    out.mkdir(parents=True, exist_ok=True)
-    gds = out / f"{cv.name}.gds"
-    write_gds([cv.to_gds_cell()], gds)
-    pex = magic.extract_pex(gds, cv.name, out / "pex")
-    return [bench.run(pex, cv.name, c, out / f"sim_{c}", b) for c in corners]
+def simulate(cell, out: Path, r: Rules, corners=("tt", "ss")) -> list[dict]:
+    """Per corner: parasitic extraction in the corner's Magic style, then one ngspice session
+    at the corner's models and temperature with every vector."""
+    specs = [r.corner(c) for c in corners]          # an unknown corner fails before any run
+    d = _as_drawn(cell, out)
+    b = bench.Bench.from_rules(r)
+    res = []
+    for c in specs:
+        pex = magic.extract_pex(d.gds, d.name, out / f"pex_{c['name']}", style=c["magic_ext"])
+        res.append(bench.run(pex, TOPOLOGIES[d.name], c, out / f"sim_{c['name']}", b))
+    return res
 
 
 def committed_lef(name: str) -> Path:
@@ -88,4 +166,6 @@ def committed_lef(name: str) -> Path:
 
 
 def draw(r: Rules, cell: str) -> Canvas:
+    if cell not in DRAW:
+        raise SignoffInputError(f"unknown cell {cell!r} (serec draws {', '.join(DRAW)})")
     return DRAW[cell](r)

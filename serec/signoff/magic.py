@@ -33,7 +33,7 @@ def _magic_exe() -> str:
     return exe
 
 
-def _run(job: str, gds: Path, cell: str, workdir: Path, out: Path) -> Path:
+def _run(job: str, gds: Path, cell: str, workdir: Path, out: Path, extra_env: dict | None = None) -> Path:
     """Run serec/signoff/magic_<job>.tcl on a copy of `gds` in `workdir`.
 
     Returns the log path. Raises MagicError on a missing input, non-zero exit,
@@ -55,7 +55,7 @@ def _run(job: str, gds: Path, cell: str, workdir: Path, out: Path) -> Path:
     if gds.resolve() != local:
         shutil.copyfile(gds, local)
     env = dict(os.environ)
-    env.update(SEREC_GDS=str(local), SEREC_CELL=cell, SEREC_OUT=str(out), SEREC_TCL=str(HERE))
+    env.update(SEREC_GDS=str(local), SEREC_CELL=cell, SEREC_OUT=str(out), SEREC_TCL=str(HERE), **(extra_env or {}))
     log = workdir / f"magic_{job}.log"
     cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
     proc = subprocess.run(cmd, cwd=workdir, env=env, stdin=subprocess.DEVNULL,
@@ -152,14 +152,18 @@ def extract_lvs(gds: Path, cell: str, workdir: Path) -> Path:
 _FLOATING = re.compile(r"\s*\$\s*\*\*FLOATING\s*$")
 
 
-def extract_pex(gds: Path, cell: str, workdir: Path) -> Path:
+def extract_pex(gds: Path, cell: str, workdir: Path, style: str = "ngspice()") -> Path:
     """Parasitic extraction of `cell`: device netlist flattened, with R (extresist),
     C to substrate and coupling C. Returns workdir/<cell>.pex.spice holding one
     `.subckt <cell> <ports>` ready for ngspice with the kit's combined sky130.lib.spice.
+    `style` is the kit's extraction style (ngspice() typical, ngspice(hrhc) high R and C);
+    Magic refuses an unknown style and the job fails.
     Magic's trailing `$ **FLOATING` tags (rejected by ngspice) are stripped."""
     workdir = Path(workdir).resolve()
     raw = workdir / f"{cell}.pex.raw.spice"
-    log = _run("extract_pex", gds, cell, workdir, workdir)
+    log = _run("extract_pex", gds, cell, workdir, workdir, {"SEREC_EXT_STYLE": style})
+    if f'Extraction style is now "{style}"' not in log.read_text():
+        raise MagicError(f"magic extract_pex: extraction style {style!r} was not set; log {log}")
     _need(workdir / "serec_done", "extract_pex", log)
     text = _need(raw, "extract_pex", log).read_text()
     clean = "\n".join(_FLOATING.sub("", ln) for ln in text.splitlines()) + "\n"

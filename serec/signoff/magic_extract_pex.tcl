@@ -1,6 +1,6 @@
 # serec sign-off: parasitic extraction of one cell (C to substrate, coupling C,
 # and R from extresist), flattened into one ngspice subcircuit.
-# In (environment): SEREC_GDS, SEREC_CELL, SEREC_OUT (run folder, also the cwd:
+# In (environment): SEREC_GDS, SEREC_CELL, SEREC_EXT_STYLE, SEREC_OUT (run folder, also the cwd:
 #      ext2sim and extresist write <cell>.sim / .nodes / .res.ext there).
 # Out: SEREC_OUT/<cell>.pex.raw.spice (Magic's text, with **FLOATING tags);
 #      file SEREC_OUT/serec_done.
@@ -8,6 +8,9 @@ if {[catch {
     source [file join $::env(SEREC_TCL) magic_load.tcl]
     serec_load
     cd $::out
+    # the corner's extraction style; Magic only prints a note on an unknown one, so the
+    # Python wrapper looks for its "Extraction style is now" line in the log
+    extract style $::env(SEREC_EXT_STYLE)
     extract path $::out
     extract do capacitance
     extract do coupling

@@ -1,4 +1,4 @@
-"""`serec signoff CELL`: every sign-off step of one cell, summarised as counts in one JSON."""
+"""`serec signoff CELL`: every sign-off step of one drawn cell, summarised as counts in one JSON."""
 from __future__ import annotations
 
 import json
@@ -7,30 +7,37 @@ from pathlib import Path
 from .. import pins
 from ..cells import TOPOLOGIES
 from ..rules import Rules
-from ..views.lef import lef
 from . import flow, kitxor
 
 
-def signoff(cell: str, out: Path, r: Rules) -> dict:
+def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -> dict:
+    """Sign off views/<cell>.gds and views/<cell>.lef (as `serec draw` wrote them)."""
+    specs = [r.corner(c) for c in corners]            # unknown corner: refused before any run
+    d = flow.from_gds(views / f"{cell}.gds", cell, r)
+    lef_file = views / f"{cell}.lef"
+    if not lef_file.is_file():
+        raise flow.SignoffInputError(f"no LEF for {cell}: {lef_file} (run serec draw {cell} first)")
     out.mkdir(parents=True, exist_ok=True)
-    cv, tap = flow.draw(r, cell), flow.draw(r, "tap")
-    views = flow.write_views(cv, out / "views")
-    s: dict = {"cell": cell, "width_um": cv.width / 1e3, "area_um2": cv.width * cv.height / 1e6}
-    s["drc"] = flow.drc(cv, tap, out / "drc")
-    l = flow.lvs(cv, out / "lvs")
+    tap = flow.drawn(flow.draw(r, "tap"), out / "tap")
+    s: dict = {"cell": cell, "width_um": d.width / 1e3, "sites": d.width // r.t("site.width"),
+               "area_um2": d.width * d.height / 1e6}
+    s["drc"] = flow.drc(d, tap, out / "drc")
+    l = flow.lvs(d, out / "lvs")
     s["lvs"] = {k: l[k] for k in ("ok", "final", "property_errors")}
-    s["lef_equals_committed"] = flow.committed_lef(cell).is_file() and \
-        flow.committed_lef(cell).read_text() == views["lef"].read_text()
-    s["equal_kit_cells"] = kitxor.equal_kit_cells(views["gds"], cell)
+    lef_text = lef_file.read_text()
+    s["lef_equals_committed"] = flow.committed_lef(cell).is_file() and flow.committed_lef(cell).read_text() == lef_text
+    s["equal_kit_cells"] = kitxor.equal_kit_cells(d.gds, cell)
+    ok = flow.drc_clean(s["drc"]) and l["ok"] and s["lef_equals_committed"] and not s["equal_kit_cells"]
     topo = TOPOLOGIES[cell]
-    ok = (all(v == {} for kind in s["drc"].values() for v in kind.values()) and l["ok"]
-          and s["lef_equals_committed"] and not s["equal_kit_cells"])
     if topo.inputs:
-        pts = pins.access_points(r, pins.parse_lef(lef(cv))[cell])
+        macro = pins.parse_lef(lef_text)[cell]
+        pts = pins.access_points(r, macro)
         s["pins"] = {p: len(v) for p, v in pts.items()}
-        s["pins_rejected"] = pins.verdict(pts)
-        s["sim"] = {x["corner"]: {"peaks": [[a, round(y, 4), round(yb, 4)] for a, y, yb in x["peaks"]],
-                                  "failures": x["failures"]} for x in flow.simulate(cv, out / "sim")}
+        s["pins_rejected"] = pins.verdict(pts) + pins.lef_off_shape(macro, pins.gds_pin_shapes(r, d.gds, cell))
+        sims = flow.simulate(d, out / "sim", r, corners=[c["name"] for c in specs])
+        s["sim"] = {x["corner"]: {"worst_high": min(max(v.values()) for _, v in x["peaks"]),
+                                  "worst_low": max(min(v.values()) for _, v in x["peaks"]),
+                                  "vectors": len(x["peaks"]), "failures": x["failures"]} for x in sims}
         ok = ok and not s["pins_rejected"] and not any(v["failures"] for v in s["sim"].values())
     (out / f"{cell}.json").write_text(json.dumps(s, indent=1) + "\n")
     return {"ok": ok, "summary": s}

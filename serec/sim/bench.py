@@ -1,7 +1,9 @@
 """Transient bench of a dual-rail I-ECRL cell on a triangular power clock, one ngspice run per corner.
 
-All vectors run in one session: the inputs change in the clock's valleys and every output is read
-at the clock's peaks.
+All vectors run in one session: every vector of the cell's true inputs, counted up and then down
+(so each vector is seen twice and each input both rises and falls). Inputs and their complements
+change in the clock's valleys; Y and YB are read at every clock peak and judged against the cell's
+functional model (the `logic` of its topology) and the level limits of the rule table.
 """
 from __future__ import annotations
 
@@ -12,71 +14,101 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from ..cells import logic as logicmod
+from ..cells.netlist import Topology
 from ..signoff.magic import subckt_ports
-
-VDD = 1.8
 
 
 @dataclass(frozen=True)
 class Bench:
-    freq: float = 20e6          # power-clock frequency
-    load: float = 5e-15         # capacitance on each output
-    vectors: tuple[int, ...] = (1, 1, 0, 0, 1, 0)   # value of A in each clock cycle
+    freq: float                 # power-clock frequency, Hz
+    load: float                 # capacitance on each output, F
+    high_min: float             # high output at the peak, at least (V)
+    low_max: float              # low output at the peak, at most (V)
     edge: float = 0.5e-9        # input edge time, inside the valley
-    high_min: float = 1.6       # high output at the peak, at least
-    low_max: float = 0.1        # low output at the peak, below
+
+    @classmethod
+    def from_rules(cls, r) -> "Bench":
+        return cls(freq=r.signoff("pc_freq_mhz") * 1e6, load=r.signoff("load_ff") * 1e-15,
+                   high_min=r.signoff("level_high"), low_max=r.signoff("level_low"))
 
 
-def deck(netlist: Path, cell: str, corner: str, b: Bench) -> str:
+def sequence(topo: Topology) -> list[dict[str, int]]:
+    """Every vector of the true inputs, counting up, then the same counting down."""
+    vs = logicmod.vectors(topo.true_inputs)
+    return vs + vs[::-1]
+
+
+def judge(topo: Topology, vec: dict[str, int], levels: dict[str, float], b: Bench) -> list[str]:
+    """Failures of one clock peak: each true output against the functional model and the levels."""
+    out = []
+    for y, expr in topo.logic.items():
+        want = logicmod.evaluate(expr, vec)
+        hi, lo = (y, y + "B") if want else (y + "B", y)
+        if levels[hi] < b.high_min:
+            out.append(f"{vec}: {hi} high {levels[hi]:.4f} V < {b.high_min} V")
+        if levels[lo] > b.low_max:
+            out.append(f"{vec}: {lo} low {levels[lo]:.4f} V > {b.low_max} V")
+    return out
+
+
+def _pwl(points) -> str:
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
     lib = kit.tech_file("libs.tech", "combined", "sky130.lib.spice")
     T = 1 / b.freq
-    n = len(b.vectors)
-    pc = " ".join(f"{i * T / 2:.6g} {VDD if i % 2 else 0}" for i in range(2 * n + 1))
-    a_pts, ab_pts = [], []
-    for i, v in enumerate(b.vectors):
-        t = i * T
-        hi = VDD if v else 0.0
-        a_pts += [f"{t:.6g} {hi}", f"{t + T - b.edge / 2:.6g} {hi}"]
-        ab_pts += [f"{t:.6g} {VDD - hi}", f"{t + T - b.edge / 2:.6g} {VDD - hi}"]
-    # the first point must be at 0; later points shift by half an edge so inputs move in the valley
-    a_pts[0], ab_pts[0] = a_pts[0].replace(a_pts[0].split()[0], "0", 1), ab_pts[0].replace(ab_pts[0].split()[0], "0", 1)
-    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC": "pc",
-            "A": "a", "AB": "ab", "Y": "y", "YB": "yb"}
-    ports = subckt_ports(netlist, cell)
+    n = len(vectors)
+    peak, vdd = corner["pc_peak"], corner["vpwr"]
+    pc = [(i * T / 2, peak if i % 2 else 0.0) for i in range(2 * n + 1)]
+    sources = []
+    for p in topo.true_inputs:
+        for pin, inv in ((p, False), (p + "B", True)):
+            pts = []
+            for i, vec in enumerate(vectors):
+                v = vdd if vec[p] != inv else 0.0
+                # hold through the cycle; move half an edge before the next valley's centre
+                pts += [(0.0 if i == 0 else i * T + b.edge / 2, v), ((i + 1) * T - b.edge / 2, v)]
+            sources.append(f"V{pin.lower()} {pin.lower()} 0 PWL({_pwl(pts)})")
+    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC": "pc"}
+    conn.update({p: p.lower() for p in topo.inputs + topo.outputs})
+    ports = subckt_ports(netlist, topo.name)
     missing = [p for p in ports if p not in conn]
     if missing:
-        raise ValueError(f"{cell}: ports {missing} have no connection in the bench")
-    meas = []
-    for i in range(n):
-        tp = (i + 0.5) * T
-        for node in ("y", "yb"):
-            meas.append(f".meas tran {node}_{i} FIND v({node}) AT={tp:.6g}")
+        raise ValueError(f"{topo.name}: ports {missing} have no connection in the bench")
+    meas = [f".meas tran {o.lower()}_{i} FIND v({o.lower()}) AT={(i + 0.5) * T:.6g}"
+            for i in range(n) for o in topo.outputs]
     return "\n".join([
-        f"* {cell} at {corner}: triangular PC 0..{VDD} V at {b.freq:g} Hz, {b.load:g} F per output",
-        f".lib {lib} {corner}",
+        f"* {topo.name} at {corner['name']}: triangular PC 0..{peak} V at {b.freq:g} Hz, "
+        f"{b.load:g} F per output, {corner['temp']} C",
+        f".lib {lib} {corner['models']}",
         f".include {netlist}",
         ".option num_threads=1",
-        f"Vvpwr vpwr 0 {VDD}",
-        f"Vpc pc 0 PWL({pc})",
-        f"Va a 0 PWL({' '.join(a_pts)})",
-        f"Vab ab 0 PWL({' '.join(ab_pts)})",
-        f"Xdut {' '.join(conn[p] for p in ports)} {cell}",
-        f"Cy y 0 {b.load:g}",
-        f"Cyb yb 0 {b.load:g}",
+        f".temp {corner['temp']}",
+        f"Vvpwr vpwr 0 {vdd}",
+        f"Vpc pc 0 PWL({_pwl(pc)})",
+        *sources,
+        f"Xdut {' '.join(conn[p] for p in ports)} {topo.name}",
+        *[f"C{o.lower()} {o.lower()} 0 {b.load:g}" for o in topo.outputs],
         # start discharged, as after a recovery phase; a floating node then needs no DC solution
         f".tran {T / 500:.6g} {n * T:.6g} uic",
         *meas,
         ".end", ""])
 
 
-def run(netlist: Path, cell: str, corner: str, workdir: Path, b: Bench = Bench()) -> dict:
-    """Simulate; returns {'peaks': [(A, Y, YB), ...], 'failures': [...]} (empty failures: pass)."""
+def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, vectors=None) -> dict:
+    """Simulate; returns {'corner', 'peaks': [(vector, {output: V})], 'failures': [...]}.
+    No failures: every peak is right and within the levels."""
+    vectors = vectors or sequence(topo)
     workdir = Path(workdir).resolve()  # ngspice runs there: paths must not be relative
     workdir.mkdir(parents=True, exist_ok=True)
-    sp = workdir / f"{cell}_{corner}.sp"
-    sp.write_text(deck(netlist.resolve(), cell, corner, b))
-    log = workdir / f"{cell}_{corner}.log"
-    p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=workdir,
+    name = f"{topo.name}_{corner['name']}"
+    sp = workdir / f"{name}.sp"
+    sp.write_text(deck(Path(netlist).resolve(), topo, corner, b, vectors))
+    log = workdir / f"{name}.log"
+    log.unlink(missing_ok=True)
+    p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=workdir, stdin=subprocess.DEVNULL,
                        capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     text = log.read_text() if log.exists() else ""
     bad = [l for l in text.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
@@ -85,15 +117,11 @@ def run(netlist: Path, cell: str, corner: str, workdir: Path, b: Bench = Bench()
     vals = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
     peaks, failures = [], []
-    for i, a in enumerate(b.vectors):
+    for i, vec in enumerate(vectors):
         try:
-            y, yb = vals[f"y_{i}"], vals[f"yb_{i}"]
+            levels = {o: vals[f"{o.lower()}_{i}"] for o in topo.outputs}
         except KeyError as e:
             raise RuntimeError(f"{log}: measurement {e} missing") from e
-        peaks.append((a, y, yb))
-        hi, lo = (y, yb) if a else (yb, y)
-        if hi < b.high_min:
-            failures.append(f"cycle {i} A={a}: high output {hi:.3f} V < {b.high_min} V")
-        if lo > b.low_max:
-            failures.append(f"cycle {i} A={a}: low output {lo:.3f} V > {b.low_max} V")
-    return {"corner": corner, "peaks": peaks, "failures": failures, "deck": sp, "log": log}
+        peaks.append((vec, levels))
+        failures += [f"cycle {i} {f}" for f in judge(topo, vec, levels, b)]
+    return {"corner": corner["name"], "peaks": peaks, "failures": failures, "deck": sp, "log": log}

@@ -56,6 +56,8 @@ rules:
   licon.11: 0.055      # diff licon spacing to gate
   licon.14: 0.19       # poly licon spacing to diff
   npc.1: 0.27          # npc width
+  npc.2: 0.27          # npc spacing
+  licon.4: 0.09        # diff licon spacing to npc
   nsdm.2: 0.38         # nsdm width
   psdm.2: 0.38         # psdm width
   nsdm.1: 0.38         # nsdm spacing
@@ -73,6 +75,8 @@ rules:
   met1.4: 0.03         # met1 enclosure of mcon
   met1.5: 0.06         # met1 enclosure of mcon, one direction
   met1.6: 0.083        # met1 area (um^2)
+  via.1a: 0.15         # via1 size
+  via.4a: 0.055        # met1 enclosure of via1
 
 # The 16-track template
 template:
@@ -82,17 +86,30 @@ template:
   access: {x_pitch: 0.46, x_offset: 0.23}          # vertical grid of pin access (met2/li1 tracks)
   rails: {met1_width: 0.48, li1_width: 0.17}       # VGND at y=0, VPWR at y=row_height
   power_clocks:
-    width: 0.23                                    # met1, holds an mcon with met1.4/met1.5
+    width: 0.26                                    # met1: a via1 (0.15) with 0.055 on each side lands on it
     tracks: {PC: 12}
-  nwell: {bottom: 2.46, top_extension: 0.19}
-  implant_edge: 2.46                               # nsdm below, psdm above (taps swap them)
+  nwell: {bottom: 2.69, top_extension: 0.19}
+  implant_edge: 2.69                               # nsdm below, psdm above (taps swap them)
   ndiff_bottom: 0.30
-  pdiff_bottom: 2.67
+  pdiff_bottom: 2.87
   npc_enclosure: 0.1                               # npc around poly licons (Magic grows NPC 0.1 on output)
   tap_contacts: 2                                  # licons per tap diffusion (a count)
   column_pitch: 0.46                               # contact and gate columns on the access grid
   tap_spacing: 14.72                               # max tap-to-tap distance in a row (LU.2/LU.3: 15 um)
 
+# Sign-off corners and constants: they must equal the Sign-off constants table of
+# ../shared/SPEC.md (a test compares them). Temperatures in C, voltages in V.
+corners:
+  tt: {models: tt, temp: 25, pc_peak: 1.80, vpwr: 1.80, magic_ext: "ngspice()", openrcx: nom}
+  ss: {models: ss, temp: 100, pc_peak: 1.80, vpwr: 1.80, magic_ext: "ngspice(hrhc)", openrcx: max}
+signoff:
+  load_ff: 10          # on each output pin (Y and YB each), for levels, function and energy
+  level_high: 1.60     # V at the clock peak, at least
+  level_low: 0.10      # V at the clock peak, at most
+  pc_freq_mhz: 20      # power-clock frequency of the functional bench
+
 # Default device sizes per cell (W, L in um)
 cells:
   iecrl_buf: {wn: 0.84, ln: 0.15, wp: 0.42, lp: 0.15}
+  iecrl_nand2: {wn: 0.42, ln: 0.15, wp: 0.42, lp: 0.15}
+  iecrl_xor2: {wn: 0.42, ln: 0.15, wp: 0.42, lp: 0.15}

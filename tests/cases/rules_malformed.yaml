@@ -1,0 +1,4 @@
+kit: sky130A
+grid: 0.005
+layers: {nwell: [64, 20]
+  rules: [

@@ -1,0 +1,143 @@
+"""The central I-ECRL gates, each signed off: DRC (Magic full, KLayout deck) between taps and in an
+array, LVS against the hand schematic, the extracted cell simulated at tt and ss over every vector
+against its functional model, pin access, committed LEF, and no equal kit cell."""
+import subprocess
+import sys
+
+import pytest
+
+from conftest import GATES
+from serec import pins
+from serec.cells import TOPOLOGIES
+from serec.signoff import flow, kitxor, netgen
+from serec.views.lef import lef, site_lef
+
+
+@pytest.fixture(scope="module", params=GATES)
+def gate(request, rules, tmp_path_factory):
+    """(name, Drawn) of a gate drawn once for this module."""
+    name = request.param
+    return name, flow.drawn(flow.draw(rules, name), tmp_path_factory.mktemp(name))
+
+
+@pytest.fixture(scope="module")
+def tap_drawn(rules, tmp_path_factory):
+    return flow.drawn(flow.draw(rules, "tap"), tmp_path_factory.mktemp("tap"))
+
+
+@pytest.fixture(scope="module")
+def drc(gate, tap_drawn, tmp_path_factory):
+    return flow.drc(gate[1], tap_drawn, tmp_path_factory.mktemp("drc"))
+
+
+@pytest.mark.parametrize("layout", ["row", "array"])
+@pytest.mark.parametrize("tool", ["magic", "klayout"])
+def test_drc_clean(gate, drc, layout, tool):
+    assert drc[layout][tool] == {}, f"{tool} DRC on {layout}_{gate[0]}: {drc[layout][tool]}"
+
+
+def test_lvs_unique_match(gate, tmp_path):
+    res = flow.lvs(gate[1], tmp_path)
+    assert res["match"] and res["unique"], res["final"]
+    assert res["property_errors"] == 0
+
+
+@pytest.fixture(scope="module")
+def sims(gate, rules, tmp_path_factory):
+    return {s["corner"]: s for s in flow.simulate(gate[1], tmp_path_factory.mktemp("sim"), rules)}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_extracted_cell_matches_its_model(gate, sims, corner, rules):
+    s = sims[corner]
+    topo = TOPOLOGIES[gate[0]]
+    assert not s["failures"], s["failures"]
+    seen = {tuple(sorted(v.items())) for v, _ in s["peaks"]}
+    assert len(seen) == 2 ** len(topo.true_inputs), "every input vector must be simulated"
+    assert f".temp {rules.corner(corner)['temp']}" in s["deck"].read_text()
+
+
+def test_extraction_has_parasitics(sims):
+    text = next(iter(sims.values()))["deck"].read_text()
+    inc = [l.split(None, 1)[1] for l in text.splitlines() if l.startswith(".include")][0]
+    net = open(inc).read().splitlines()
+    assert any(l.startswith("C") for l in net), "no parasitic capacitors"
+    assert any(l.startswith("R") for l in net), "no parasitic resistors"
+
+
+def test_each_corner_extracts_in_its_own_style(sims, rules):
+    for corner, s in sims.items():
+        inc = [l.split(None, 1)[1] for l in s["deck"].read_text().splitlines() if l.startswith(".include")][0]
+        log = (__import__("pathlib").Path(inc).parent / "magic_extract_pex.log").read_text()
+        assert f'Extraction style is now "{rules.corner(corner)["magic_ext"]}"' in log
+
+
+def test_pin_access_and_lef_on_shapes(rules, gate, tmp_path):
+    name = gate[0]
+    p = subprocess.run([sys.executable, "-m", "serec", "draw", name, "--out", str(tmp_path)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    p = subprocess.run([sys.executable, "-m", "serec", "pins", name, "--views", str(tmp_path)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    macro = pins.parse_lef((tmp_path / f"{name}.lef").read_text())[name]
+    pts = pins.access_points(rules, macro)
+    topo = TOPOLOGIES[name]
+    assert set(pts) == set(topo.inputs + topo.outputs)
+    assert all(len(set(v)) >= 2 for v in pts.values())
+    assert pins.verdict(pts) == []
+    assert pins.lef_off_shape(macro, pins.gds_pin_shapes(rules, tmp_path / f"{name}.gds", name)) == []
+
+
+@pytest.mark.parametrize("cell", GATES + ["tap"])
+def test_committed_lef_is_regenerated(rules, cell):
+    committed = flow.committed_lef(cell)
+    assert committed.exists(), f"{committed} is not committed"
+    assert committed.read_text() == lef(flow.draw(rules, cell))
+
+
+def test_committed_site_lef(rules):
+    assert flow.committed_lef(rules.tv("site.name")).read_text() == site_lef(rules)
+
+
+@pytest.mark.parametrize("cell", GATES + ["tap"])
+def test_no_equal_kit_cell(rules, cell, tmp_path):
+    views = flow.write_views(flow.draw(rules, cell), tmp_path, mag=False)
+    stats = kitxor.compare(views["gds"], cell)
+    assert stats["kit_cells_compared"] > 400
+    assert stats["equal"] == []
+
+
+def test_draw_writes_every_view(gate, tmp_path):
+    name = gate[0]
+    p = subprocess.run([sys.executable, "-m", "serec", "draw", name, "--out", str(tmp_path)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    for ext in ("gds", "mag", "cdl", "lef"):
+        f = tmp_path / f"{name}.{ext}"
+        assert f.exists() and f.stat().st_size > 0, f
+    assert "sky130_fd_pr__pfet_01v8" in (tmp_path / f"{name}.cdl").read_text()
+    assert not [x for x in tmp_path.iterdir() if x.name.startswith(".draw_")], "scratch folder left behind"
+
+
+def test_cdl_matches_hand_schematic(rules, gate, tmp_path):
+    name = gate[0]
+    views = flow.write_views(flow.draw(rules, name), tmp_path / "v", mag=False)
+    res = netgen.lvs(views["cdl"], name, flow.SCHEMATICS / f"{name}.spice", name, tmp_path / "n")
+    assert res["ok"], res["final"]
+
+
+def test_mixed_array_of_all_gates_is_clean(rules, tap_drawn, tmp_path):
+    """All three gates side by side in three rows (middle row flipped, cells mirrored)."""
+    cells = [flow.drawn(flow.draw(rules, g), tmp_path / g) for g in GATES]
+    gds, top = flow.mixed_array(cells, tap_drawn, tmp_path)
+    res = flow.run_drc(gds, top, tmp_path / "drc")
+    assert res == {"magic": {}, "klayout": {}}, res
+
+
+def test_signoff_command(rules, tmp_path):
+    """`serec signoff` on drawn views: every step passes (the buffer, the smallest gate)."""
+    views = tmp_path / "views"
+    for c in ("iecrl_buf",):
+        p = subprocess.run([sys.executable, "-m", "serec", "draw", c, "--out", str(views)], capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        p = subprocess.run([sys.executable, "-m", "serec", "signoff", c, "--views", str(views), "--out", str(tmp_path / "so")],
+                           capture_output=True, text=True)
+        assert p.returncode == 0 and f"{c}: PASS" in p.stdout, p.stdout + p.stderr

@@ -1,0 +1,61 @@
+"""The generator: topologies agree with their functions, layouts come from the topology and the
+rule table alone, and drawing is deterministic."""
+import pytest
+
+from conftest import GATES
+from serec.cells import DRAW, TOPOLOGIES, logic
+from serec.cells.netlist import check, iecrl
+from serec.layout.canvas import write_gds
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_networks_agree_with_the_function(name):
+    assert check(TOPOLOGIES[name]) == []
+
+
+def test_a_wrong_network_is_caught():
+    bad = iecrl("bad_nand2", ("A", "AB", "B", "BB"), {"Y": "!(A & B)"},
+                {"Y": ("S", "A", "B"), "YB": ("S", "AB", "BB")})     # AND-ed complements: wrong
+    errs = check(bad)
+    assert errs and all("YB" in e for e in errs)
+
+
+@pytest.mark.parametrize("expr,vec,want", [
+    ("!(A & B)", {"A": 1, "B": 1}, 0), ("A ^ B", {"A": 1, "B": 0}, 1),
+    ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0), ("~A ^ B", {"A": 1, "B": 1}, 1)])
+def test_logic_evaluator(expr, vec, want):
+    assert logic.evaluate(expr, vec) == want
+
+
+def test_logic_evaluator_refuses_unknown_names():
+    with pytest.raises(ValueError):
+        logic.evaluate("A & Q", {"A": 1})
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_devices_follow_the_topology(rules, name):
+    """One gate per device of the topology, each on the net the topology gives it."""
+    cv = DRAW[name](rules)
+    topo = TOPOLOGIES[name]
+    gates = {k[5:]: v for k, v in cv.tags.items() if k.startswith("gate:")}
+    assert set(gates) == {d.name for d in topo.devices}
+    for d in topo.devices:
+        assert gates[d.name].net == d.g
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_drawing_is_deterministic(rules, name, tmp_path):
+    from serec.cells import iecrl as gen
+    a = DRAW[name](rules)
+    gen._PLANS.clear()
+    b = DRAW[name](rules)
+    write_gds([a.to_gds_cell()], tmp_path / "a.gds")
+    write_gds([b.to_gds_cell()], tmp_path / "b.gds")
+    assert sorted(a.rects, key=repr) == sorted(b.rects, key=repr)
+
+
+def test_cells_fit_the_row_and_the_site(rules):
+    for name in GATES + ["tap"]:
+        cv = DRAW[name](rules)
+        assert cv.height == rules.t("row_height")
+        assert cv.width % rules.t("site.width") == 0
