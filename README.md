@@ -6,8 +6,9 @@ The target is ../shared/SPEC.md; what of it is not met yet is listed in [SHORTFA
 
 ## Two commands on a fresh machine
 
-    make library     # installs serec (pip -e .) and gdstk for $PYTHON_EXE, draws every cell,
-                     # signs each off; views in build/cells, reports in build/signoff/<cell>.json
+    make library     # installs serec (pip -e .) and gdstk for $PYTHON_EXE, then draws and signs off
+                     # every cell in parallel, one cell a job; views in build/cells/<cell>,
+                     # reports in build/signoff/<cell>/<cell>.json
     make test        # the test suite (pytest); .ci/run prints SHORTFALLS.md and runs this
 
 Both need the kit at `$PDK_ROOT/sky130A` (default /opt/pdk) and magic, netgen, klayout and
@@ -17,41 +18,75 @@ The pip packages are gdstk, PyYAML and pytest (pyproject.toml); all are served b
 ## Commands
 
     serec rules check tech/sky130_16t.yaml   exit 0, or one line per bad entry and exit 1
-    serec draw iecrl_buf --out DIR           DIR/iecrl_buf.{gds,mag,cdl,lef} and DIR/serec16t.lef (site)
-    serec draw tap --out DIR
-    serec pins iecrl_buf [--lef FILE]        met1 access points per li1 pin; exit 1 if rejected
-    serec signoff iecrl_buf --out DIR        DRC, LVS, extraction + simulation, pins, LEF, kit XOR
+    serec cells                              the cells serec draws
+    serec draw CELL --out DIR                DIR/CELL.{gds,mag,cdl,lef} and DIR/serec16t.lef (site)
+    serec pins CELL [--views DIR]            met1 access points per li1 pin, and every LEF pin
+                                             rectangle on the GDS pin shapes; exit 1 if rejected
+    serec signoff CELL [--views DIR] [--out DIR] [--corners tt,ss]
+                                             DRC, LVS, extraction + simulation per corner, pins,
+                                             LEF, kit XOR of the drawn views (default build/cells)
 
-`python3 -m serec ...` is the same command.
+`python3 -m serec ...` is the same command. Bad input (unknown cell or corner, a missing or
+malformed table, a missing GDS or LEF) gets one line naming it and exit 1, and writes nothing:
+`draw` builds its views in a scratch folder and moves them in only when all are written.
 
 ## The rule table
 
 `tech/sky130_16t.yaml` holds every layout number: GDS layers by the kit's names, the kit rules
-the drawing uses (by the kit's rule names, um), the 16-track template and default device
-sizes. `serec rules check` compares each rule with the kit's own value, read from the kit's
-Magic tech file and KLayout deck (largest of the kit's low-voltage statements of that rule),
-and checks presence, sign, the 5 nm grid, row height = 16 x 0.34 um and the template's
-relations (pdiff inside nwell by difftap.8, clock tracks inside the row, ...).
+the drawing uses (by the kit's rule names, um), the 16-track template, default device sizes per
+cell, and the sign-off corners and constants. `serec rules check` compares each rule with the
+kit's own value, read from the kit's Magic tech file and KLayout deck (largest of the kit's
+low-voltage statements of that rule; Magic's composite via1 width is not taken for via.1a), and
+checks presence, sign, the 5 nm grid, row height = 16 x 0.34 um, the corners, and the template's
+relations (pdiff inside nwell by difftap.8, a via1 lands on the power-clock track, ...).
 
 Template: rows 5.44 um (16 met1 tracks of 0.34 um, first at 0.17), site `serec16t` 0.46 um,
 VGND/VPWR met1 rails 0.48 um on the row edges with li1 rails under them, the power clock PC
-on met1 track 12 (0.23 um wide, full cell width, abutting like a rail), nwell from 2.46 um
-to 0.19 um past the top edge, nsdm below / psdm above 2.46 um (the tap swaps them, its edge
-lowered by psdm.1 so implants never meet corner to corner), areaid.standardc over each cell.
-Tap cells every 14.72 um or closer (LU.2/LU.3: 15 um).
+on met1 track 12 (0.26 um wide so a via1 lands on it, full cell width, abutting like a rail),
+nwell from 2.69 um to 0.19 um past the top edge, nsdm below / psdm above 2.69 um (the tap swaps
+them, its edge lowered by psdm.1 so implants never meet corner to corner), areaid.standardc over
+each cell. Tap cells every 14.72 um or closer (LU.2/LU.3: 15 um).
+
+Corners (the Sign-off constants of ../shared/SPEC.md; a test compares them): tt = tt models at
+25 C, Magic extraction style ngspice(); ss = ss models at 100 C, style ngspice(hrhc); both with
+a 1.80 V power-clock peak and VPWR 1.80 V. Every extracted simulation uses its corner's pair.
+
+## The generator: how a topology becomes a layout
+
+A cell is its topology (`serec/cells/netlist.py`): the PMOS latch P1/P2 (cross-coupled, sources
+on PC) plus one NMOS pull-down network per output, written as series/parallel expressions of
+input nets, with its function held once beside it (`logic`, Verilog syntax). A check proves on
+every input vector that the network of Y conducts exactly when Y must be low. From the topology
+and the rule table, `serec/cells/iecrl.py`:
+
+1. orders each network along a diffusion strip by an Euler walk (shared source/drain where the
+   walk allows, an empty column where it breaks; a series inner node gets no contact); gates
+   and contacts sit on the 0.46 um access grid;
+2. tries floorplans narrowest first: both networks in one NMOS strip, or stacked (one strip
+   each, a channel of poly-contact rows between) under the latch strip Y|P1|PC|P2|YB, at every
+   order and offset, ranked by the columns where a net would have to cross another strip;
+3. routes every net with a grid router (`serec/layout/router.py`) on li1 and poly, nodes on the
+   access grid x and the met1 tracks y: VGND to its rail, PC to an mcon on its track, Y/YB
+   across strips and latch gates, each input over its gates. Every shape is checked against
+   the rule table's spacings as it is placed and again as merged polygons at the end;
+4. gives each signal pin two li1 access points, off the tracks of its complement.
+The first plan that routes and passes is the cell; the same inputs always give the same cell.
 
 ## Cells
 
-- **iecrl_buf** (3.22 x 5.44 um): dual rail, inputs A/AB, outputs Y/YB. P1/P2 cross-coupled
-  sky130_fd_pr__pfet_01v8 (w 0.42, l 0.15) with sources on PC; N1/N2 nfet_01v8 (w 0.84,
-  l 0.15) pull-downs to VGND. Columns drain|gate|source|gate|drain on the 0.46 um access grid,
-  same order in both strips; the cross-coupling runs as two li1 bars between the strips.
-  Body pins VPB/VNB as in the kit's cells; the tap ties them to VPWR/VGND in a row.
-- **tap** (0.92 x 5.44 um): ntap to VPWR, ptap to VGND, PC passing through.
+| cell | function | sites | width um | area um2 | kit cell for scale |
+|---|---|---|---|---|---|
+| iecrl_buf | Y = A, YB = !A | 7 | 3.22 | 17.52 | |
+| iecrl_nand2 | Y = !(A & B), YB = A & B | 8 | 3.68 | 20.02 | sky130_fd_sc_hd__nand2_1 3.75 um2 (5.3x) |
+| iecrl_xor2 | Y = A ^ B, YB = !(A ^ B) | 13 | 5.98 | 32.53 | sky130_fd_sc_hd__xor2_1 8.76 um2 (3.7x) |
+| tap | ties nwell to VPWR, substrate to VGND; PC passes | 2 | 0.92 | 5.00 | |
 
-Topology lives in `serec/cells/netlist.py` (CDL is written from it). The LVS reference is
-the hand-written SPICE in `schematics/` (subcircuit calls to sky130_fd_pr__*), never derived
-from the layout or the topology; a test also runs netgen between the CDL and it.
+Inputs A/AB (B/BB), outputs Y/YB, power clock PC, VPWR, VGND and the body pins VPB/VNB as in the
+kit's cells (the tap ties them to the rails in a row). Devices: sky130_fd_pr__nfet_01v8 pull-downs
+(iecrl_buf w 0.84, the stacked gates w 0.42), sky130_fd_pr__pfet_01v8 P1/P2 w 0.42, all l 0.15.
+CDL is written from the topology; the LVS reference is the hand-written SPICE in `schematics/`
+(subcircuit calls to sky130_fd_pr__*), never derived from the layout or the topology; a test
+also runs netgen between the CDL and it.
 
 ## Pin access (`serec pins`)
 
@@ -61,48 +96,59 @@ horizontal met1 track (0.17 + k x 0.34 um) — where an mcon square (mcon.1) cen
 point lies wholly inside the pin's li1 port shapes, and the met1 pad around it (met1.5 along x,
 met1.4 along y) stays inside the cell's width and keeps met1.2 from every met1 shape of other
 pins and obstructions (measured square, slightly stricter than Euclidean at corners). Points are
-counted from the LEF. A cell is rejected if a pin has fewer than two distinct access points, or
-if a true/complement pair (Y/YB, A/AB) shares a track: a vertical grid line holding access
-points of both.
+counted from the LEF. A cell is rejected if a pin has fewer than two distinct access points, if
+a true/complement pair (Y/YB, A/AB) shares a track (a vertical grid line holding access points
+of both), or if a LEF pin rectangle does not lie wholly on the li1 pin shapes (li1.pin, 67/16)
+that carry its label in the GDS.
 
 ## Sign-off, as the tests run it
 
+Central gates first (iecrl_buf, iecrl_nand2, iecrl_xor2), then the tap:
 - DRC: Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` with feol, beol and
-  offgrid, on tap|cell|tap and on a 3-row array (middle row flipped, middle cell of each row
-  mirrored). Zero errors. The KLayout report's items are counted by us; a missing rule group
-  (no poly.2, m1.2 or poly_OFFGRID category) is an error. A lone cell shows nwell.4/LU.2/LU.3
-  in full DRC, as it must; the tests assert this too.
+  offgrid, on tap|cell|tap, on a 3-row array of each cell, and on a mixed 3-row array of all
+  three gates (middle row flipped, middle cell of each row mirrored, each row starting one cell
+  further along). Zero errors. The KLayout report's items are counted by us; a missing rule
+  group (no poly.2, m1.2 or poly_OFFGRID category) is an error. A lone cell shows
+  nwell.4/LU.2/LU.3 in full DRC, as it must; the tests assert this too.
 - LVS: Magic extraction (`ext2spice lvs`) against `schematics/<cell>.spice` in netgen with
   the kit's setup; pass = "Circuits match uniquely." and no property errors. netgen will not
   compare a cell without devices: for the tap the extracted ports must equal the schematic's,
   with no device on either side.
-- Simulation: Magic extraction with C, coupling C and extresist R, flattened; one ngspice
-  session per corner (tt and ss, 27 C, one thread), `.tran ... uic` from a discharged start.
-  Power clock: triangle 0 to 1.8 V at 20 MHz. Inputs A/AB change in the clock's valleys over
-  six cycles (A = 1 1 0 0 1 0); each output is loaded with 5 fF. At every clock peak the high
-  output must be at least 1.6 V and the low output below 0.1 V, with Y following A.
+- Simulation: per corner, Magic extraction in the corner's style with C, coupling C and
+  extresist R, flattened; one ngspice session per corner (its models and temperature, one
+  thread), `.tran ... uic` from a discharged start. Power clock: triangle 0 to 1.8 V at 20 MHz.
+  Every vector of the true inputs, counted up then down, changes in the clock's valleys; each
+  output carries 10 fF. At every peak the output the functional model says is high must be at
+  least 1.60 V and the other at most 0.10 V.
 - `serec pins`, committed LEF (lef/) equal to the regenerated, and a KLayout XOR of diff,
   poly, li1 and met1 against every cell of sky130_fd_sc_hd: no equal cell.
+- Limits, each with a case just past it on each side and one just inside: levels at
+  1.599/1.601 V and 0.099/0.101 V, access points 1/2, DRC counts 1/0 (and both DRC tools at
+  exactly poly.2 and one 5 nm step closer), a LEF pin rectangle moved by one 5 nm step.
 - Damaged copies, made by the tests from a freshly drawn cell: poly and met1 spacing cut below
-  the rule (both DRC tools), P1-P2 cross-coupling cut (LVS and simulation), the only licon of A
-  removed (LVS), A/AB swapped (simulation), a LEF pin shrunk to one track and a complement pin
-  moved onto its partner's track (`pins`). Each wrapper is also shown failing on a damaged kit
-  cell (tests/test_signoff_*.py).
+  the rule in iecrl_nand2 (both DRC tools), P1-P2 cross-coupling cut in iecrl_buf (LVS and
+  simulation), A/AB swapped on iecrl_xor2 (simulation), the inner node of iecrl_nand2's series
+  stack cut (LVS, and simulation fails exactly the A = B = 1 vectors), the only contact of B in
+  iecrl_nand2 removed (LVS), a LEF pin of iecrl_xor2 moved off its shape and a LEF pin shrunk to
+  one track, a complement pin moved onto its partner's track (`pins`). Each wrapper is also
+  shown failing on a damaged kit cell (tests/test_signoff_*.py).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed
-measurements). Magic makes a port only of a label on a pin shape (datatype 16), so every pin
-label sits on one.
+measurements; Magic only prints a note on an unknown extraction style, so the wrapper checks the
+style took). Magic makes a port only of a label on a pin shape (datatype 16), so every pin label
+sits on one.
 
 ## Layout of the repo
 
     tech/sky130_16t.yaml    the rule table
     serec/rules.py          load and check it
-    serec/cells/            topologies and cell drawings
-    serec/layout/           canvas, shared frame and contacts, abutment arrays
+    serec/cells/            topologies (netlist.py), functional model (logic.py), the generator (iecrl.py), tap
+    serec/layout/           canvas, shared frame and contacts, grid router, abutment arrays
     serec/views/            CDL, LEF
     serec/signoff/          Magic, KLayout, netgen wrappers (a Tcl file per Magic job), flow
     serec/sim/              ngspice bench
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
-    tests/cases/            broken rule tables
+    tests/cases/            broken rule tables we wrote
+    tests/fixtures/         taken from elsewhere: the Sign-off constants section of ../shared/SPEC.md

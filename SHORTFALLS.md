@@ -5,7 +5,7 @@ No release is cut while a row remains.
 
 | # | Figure of the spec | State |
 |---|---|---|
-| 1 | Central cells iecrl_nand2, iecrl_xor2, iecrl_dff drawn and signed off (DRC, LVS, extracted simulation) | not drawn |
+| 1 | Central cell iecrl_dff drawn and signed off (DRC, LVS, extracted simulation); iecrl_buf, iecrl_nand2, iecrl_xor2 are | iecrl_dff not drawn |
 | 2 | Conventional CMOS inverter, tie and fill cells | not drawn (tap exists) |
 | 3 | iecrl_or2/nor2 and iecrl_mux2 in X1/X2/X4, hvt (--pload hvt) and long-L variants, 2N-2N2P NAND2 (about 20 cells); `serec draw --drive/--pload` | not drawn; options absent |
 | 4 | D flip-flop on two-phase power clocks (second power-clock track) holding its level through the low phase | absent |
@@ -15,7 +15,8 @@ No release is cut while a row remains.
 | 8 | Energy per cycle (net from the power-clock source over whole cycles) at 5, 10, 20, 40, 60, 100 MHz beside sky130_fd_sc_hd__nand2_1, __xor2_1, __dfxtp_1 driving the same load | absent |
 | 9 | Sizing loop `serec size` (draw, extract with parasitics, simulate, adjust W/L; Pareto front; every iterate to CSV); improves cost over its start on iecrl_xor2; long-L starts 20% above minimum L | absent |
 | 10 | demo3ff (three flip-flops, about a dozen gates, s27 style) placed and routed in OpenROAD using every row cell; merged GDS passes DRC and LVS; simulates correctly from extracted GDS | absent |
-| 11 | Extracted simulation compared against each cell's Verilog model (today iecrl_buf is checked against its truth table directly) | partial |
+| 11 | Extracted simulation compared against each cell's Verilog model | the functional model (`logic` beside the topology, Verilog syntax) is what the benches check; the Verilog view that will print it is absent |
 | 12 | Cells with no logic get a stated DC or transient test (today tap: extracted ports, no devices, and nwell.4 cleared in a row) | partial |
-| 13 | Faults caught: IN/INB swapped on iecrl_xor2; mux select and data exchanged; two inputs of an asymmetric cell swapped or an inner node cut; a LEF pin moved off its shape; a Liberty delay halved | cells and views absent |
+| 13 | Faults caught: mux select and data exchanged; a Liberty delay halved (IN/INB swapped on iecrl_xor2, an inner node of iecrl_nand2 cut and a LEF pin moved off its shape are caught) | mux and Liberty absent |
 | 14 | CI within 60 minutes on 2 cores as well as 8 | measured by hand (see the closing note of issue 2), not enforced by CI |
+| 15 | A test compares SDC, derates, limits (max fanout, max capacitance), Liberty file names and corner-RC pairs with the Sign-off constants table (corners, load and levels are compared) | SDC, derates, limits and Liberty not yet in the project |
