@@ -11,7 +11,6 @@ share no track: no vertical grid line may hold access points of both.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 
 import gdstk

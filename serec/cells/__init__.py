@@ -7,4 +7,3 @@ from .tap import draw_tap
 
 DRAW = {name: partial(draw_iecrl, topo=topo) for name, topo in IECRL.items()}
 DRAW["tap"] = draw_tap
-LOGIC = list(IECRL)

@@ -220,7 +220,6 @@ def _fixed(r: Rules, plan: Plan, grid: Grid, router: Router):
     router.add(Rect(LI, 0, -lw // 2, grid.width, lw // 2, "VGND"))
     router.add(Rect(LI, 0, H - lw // 2, grid.width, H + lw // 2, "VPWR"))
     groups: dict[str, list[Group]] = {}
-    diff = []
     for s in plan.strips:
         # diffusion runs between breaks
         run = []
@@ -230,7 +229,6 @@ def _fixed(r: Rules, plan: Plan, grid: Grid, router: Router):
                     x0, x1 = grid.xs[run[0]] - half_ext, grid.xs[run[-1]] + half_ext
                     d = Rect(f"diff.{s.kind}", x0, s.y0, x1, s.y1, None)
                     router.add(d)
-                    diff.append(d)
                 run = []
             else:
                 run.append(c)
@@ -282,7 +280,7 @@ def _fixed(r: Rules, plan: Plan, grid: Grid, router: Router):
             groups[net].append(Group([Option(c, k, LI, (Rect("mcon", grid.xs[c] - mc // 2, y - mc // 2,
                                                                grid.xs[c] + mc - mc // 2, y + mc - mc // 2, net),))
                                       for c in range(grid.cols)], name="track"))
-    return groups, diff
+    return groups
 
 
 def _pin_group(r: Rules, grid: Grid, router: Router, net: str) -> Group:
@@ -305,7 +303,7 @@ def _route(r: Rules, topo: Topology, plan: Plan, tries: int = 6):
     order = sorted(topo.ports, key=lambda n: (n in topo.inputs, n))
     for _ in range(tries):
         router = Router(grid)
-        groups, diff = _fixed(r, plan, grid, router)
+        groups = _fixed(r, plan, grid, router)
         for n in topo.inputs:
             groups[n].append(_pin_group(r, grid, router, n))
         nets = [n for n in order if n in groups and len(groups[n]) > 1]

@@ -1,11 +1,7 @@
-"""Pieces every serec cell shares: the row frame, contact stacks, poly contacts."""
+"""Pieces every serec cell shares: the row frame and contact stacks."""
 from __future__ import annotations
 
 from .canvas import Canvas
-
-
-def ceil_to(v: int, step: int) -> int:
-    return -(-v // step) * step
 
 
 def frame(cv: Canvas, tap_implants: bool = False) -> None:
@@ -53,14 +49,6 @@ def contact_rows(r, y0: int, y1: int, enclosure: int) -> list[int]:
     first -= first % r.grid
     return [first + i * (c + s) for i in range(n)]
 
-
-def poly_contact(cv: Canvas, x: int, y: int, net: str) -> None:
-    """licon on a poly pad: licon.8a sideways, licon.8 up and down."""
-    r = cv.rules
-    c = r["licon.1"]
-    cv.square("licon1", x, y, c, net)
-    ex, ey = c // 2 + r["licon.8a"], c // 2 + r["licon.8"]
-    cv.rect("poly", x - ex, y - ey, x + ex, y + ey, net)
 
 
 def li_pad_half(r) -> int:

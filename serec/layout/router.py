@@ -104,7 +104,6 @@ class Router:
         self._bins: dict[tuple[str, int], list[Rect]] = {}
         self.occupied: dict[tuple[int, int, str], str] = {}   # node -> net, for drawn nodes
         self.contacts: set[tuple[int, int]] = set()
-        self.routes: dict[str, list] = {}
         self.tags: dict[str, Rect] = {}
 
     # -- shapes ------------------------------------------------------------------------------
@@ -251,7 +250,6 @@ class Router:
         drawn += list(extra)
         for x in drawn:
             self.add(x)
-        self.routes.setdefault(net, []).append(path)
 
     def route(self, net: Net) -> bool:
         """Join every group of `net`; False if one cannot be reached (nothing is undone)."""
