@@ -96,6 +96,13 @@ def _signoff(a) -> int:
     return 0 if res["ok"] else 1
 
 
+def _on_views(p: argparse.ArgumentParser) -> argparse.ArgumentParser:
+    """A command that reads a drawn cell's views."""
+    p.add_argument("cell")
+    p.add_argument("--views", default=str(VIEWS), help="folder of the drawn views (default build/cells)")
+    return p
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="serec")
     ap.add_argument("--table", default=str(rulesmod.TABLE), help="rule table (default tech/sky130_16t.yaml)")
@@ -108,15 +115,11 @@ def main(argv=None) -> int:
     d.add_argument("cell")
     d.add_argument("--out", default=str(VIEWS))
     d.set_defaults(func=_draw)
-    p = sub.add_parser("pins")
-    p.add_argument("cell")
-    p.add_argument("--views", default=str(VIEWS), help="folder of the drawn views (default build/cells)")
+    p = _on_views(sub.add_parser("pins"))
     p.add_argument("--lef", help="check this LEF instead of VIEWS/<cell>.lef")
     p.add_argument("--gds", help="the GDS the LEF pins must lie on (default VIEWS/<cell>.gds)")
     p.set_defaults(func=_pins)
-    s = sub.add_parser("signoff")
-    s.add_argument("cell")
-    s.add_argument("--views", default=str(VIEWS), help="folder of the drawn views (default build/cells)")
+    s = _on_views(sub.add_parser("signoff"))
     s.add_argument("--out", default="build/signoff")
     s.add_argument("--corners", default="tt,ss")
     s.set_defaults(func=_signoff)

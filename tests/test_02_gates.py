@@ -3,6 +3,7 @@ array, LVS against the hand schematic, the extracted cell simulated at tt and ss
 against its functional model, pin access, committed LEF, and no equal kit cell."""
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -68,7 +69,7 @@ def test_extraction_has_parasitics(sims):
 def test_each_corner_extracts_in_its_own_style(sims, rules):
     for corner, s in sims.items():
         inc = [l.split(None, 1)[1] for l in s["deck"].read_text().splitlines() if l.startswith(".include")][0]
-        log = (__import__("pathlib").Path(inc).parent / "magic_extract_pex.log").read_text()
+        log = (Path(inc).parent / "magic_extract_pex.log").read_text()
         assert f'Extraction style is now "{rules.corner(corner)["magic_ext"]}"' in log
 
 

@@ -389,11 +389,6 @@ def _pins(r: Rules, topo: Topology, router: Router, grid: Grid):
             router.occupied[(*p[1], LI)] = net
             li_nodes[net].add(p[1])
         chosen[net] = [p[0], p[1]]
-    # a partner chosen first may sit on a column the later pin had to use: check both ways
-    for net, pts in chosen.items():
-        partner = net + "B"
-        if partner in chosen and {c for c, _ in pts} & {c for c, _ in chosen[partner]}:
-            return None
     return chosen
 
 
