@@ -1,6 +1,8 @@
 """The central I-ECRL gates, each signed off: DRC (Magic full, KLayout deck) between taps and in an
 array, LVS against the hand schematic, the extracted cell simulated at tt and ss over every vector
 against its functional model, pin access, committed LEF, and no equal kit cell."""
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +12,9 @@ import pytest
 from conftest import GATES
 from serec import pins
 from serec.cells import TOPOLOGIES
+from serec.kit import tech_file
 from serec.signoff import flow, kitxor, netgen
+from serec.sim.bench import worst_levels
 from serec.views.lef import lef, site_lef
 
 
@@ -71,6 +75,70 @@ def test_each_corner_extracts_in_its_own_style(sims, rules):
         inc = [l.split(None, 1)[1] for l in s["deck"].read_text().splitlines() if l.startswith(".include")][0]
         log = (Path(inc).parent / "magic_extract_pex.log").read_text()
         assert f'Extraction style is now "{rules.corner(corner)["magic_ext"]}"' in log
+
+
+# The level figures checked against benches written by hand (tests/cases/levels_*.sp), with the
+# functions and input sequences typed apart from serec's logic and bench: (deck, Y of the inputs).
+CASES = Path(__file__).parent / "cases"
+BY_HAND = {"iecrl_buf": ("levels_1in.sp", [(0,), (1,), (1,), (0,)], lambda a: a),
+           "iecrl_nand2": ("levels_2in.sp", [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)],
+                           lambda a, b: 1 - (a & b)),
+           "iecrl_xor2": ("levels_2in.sp", [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)],
+                          lambda a, b: a ^ b)}
+# Measured: the two benches agree within 1 uV and 0.03 %; over its vectors a cell's highs
+# spread 0.07 to 0.6 mV and its lows 2.6 % to 2.3x, so taking the best for the worst is seen.
+TOL_HIGH = 20e-6    # V
+TOL_LOW = 0.02      # relative
+
+
+def hand_bench(name: str, netlist: Path, corner: dict, out: Path) -> list[tuple[float, float]]:
+    """(level the hand-written function says is high, the other) at each peak of the hand deck."""
+    deck, seq, fn = BY_HAND[name]
+    text = open(netlist).read()
+    ports = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I).group(1).split()
+    wire = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "clk", "Y": "out_y", "YB": "out_yb",
+            "A": "in_a", "AB": "in_ab", "B": "in_b", "BB": "in_bb"}
+    sp = out / "hand.sp"
+    out.mkdir(parents=True, exist_ok=True)
+    sp.write_text((CASES / deck).read_text().format(
+        lib=tech_file("libs.tech", "combined", "sky130.lib.spice"), models=corner["models"], netlist=netlist,
+        temp=corner["temp"], xdut=f"Xcell {' '.join(wire[p] for p in ports)} {name}"))
+    p = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                       env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert p.returncode == 0 and not re.search(r"\berror\b|failed", p.stdout + p.stderr, re.I), p.stdout[-2000:]
+    # `print` writes "name = value" with single spaces; the .meas echo pads its names
+    got = [float(v) for v in re.findall(r"^hyb? = (\S+)$", p.stdout, re.M)]
+    pairs = list(zip(got[0::2], got[1::2]))
+    assert len(pairs) == len(seq), p.stdout[-2000:]
+    return [(y, yb) if fn(*vec) else (yb, y) for vec, (y, yb) in zip(seq, pairs)]
+
+
+def figures_disagree(fig: dict, hand: list[tuple[float, float]]) -> list[str]:
+    """The reported worst levels against the hand bench's, beyond TOL_HIGH / TOL_LOW."""
+    hi, lo = min(h for h, _ in hand), max(l for _, l in hand)
+    bad = []
+    if abs(fig["worst_high"] - hi) > TOL_HIGH:
+        bad.append(f"worst high {fig['worst_high']:.6f} V, hand bench {hi:.6f} V")
+    if abs(fig["worst_low"] - lo) > TOL_LOW * lo:
+        bad.append(f"worst low {fig['worst_low']:.4e} V, hand bench {lo:.4e} V")
+    return bad
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_level_figures_match_a_hand_written_bench(gate, sims, corner, rules, tmp_path):
+    s = sims[corner]
+    inc = [l.split(None, 1)[1] for l in s["deck"].read_text().splitlines() if l.startswith(".include")][0]
+    hand = hand_bench(gate[0], Path(inc), rules.corner(corner), tmp_path)
+    assert all(h >= 1.60 and l <= 0.10 for h, l in hand), hand      # right sense at every peak
+    fig = worst_levels(s["peaks"])
+    assert figures_disagree(fig, hand) == []
+    # the comparison is tight enough to see a factor of 2 and a swapped sense
+    assert figures_disagree({**fig, "worst_high": fig["worst_high"] / 2}, hand)
+    assert figures_disagree({**fig, "worst_low": fig["worst_low"] * 2}, hand)
+    assert figures_disagree({"worst_high": fig["worst_low"], "worst_low": fig["worst_high"]}, hand)
+    # ... and the best level taken for the worst, on highs and on lows
+    assert figures_disagree({**fig, "worst_high": max(max(v.values()) for _, v in s["peaks"])}, hand)
+    assert figures_disagree({**fig, "worst_low": min(min(v.values()) for _, v in s["peaks"])}, hand)
 
 
 def test_pin_access_and_lef_on_shapes(rules, gate, tmp_path):

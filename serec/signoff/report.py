@@ -7,6 +7,7 @@ from pathlib import Path
 from .. import pins
 from ..cells import TOPOLOGIES
 from ..rules import Rules
+from ..sim import bench
 from . import flow, kitxor
 
 
@@ -35,9 +36,8 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -
         s["pins"] = {p: len(v) for p, v in pts.items()}
         s["pins_rejected"] = pins.verdict(pts) + pins.lef_off_shape(macro, pins.gds_pin_shapes(r, d.gds, cell))
         sims = flow.simulate(d, out / "sim", r, corners=[c["name"] for c in specs])
-        s["sim"] = {x["corner"]: {"worst_high": min(max(v.values()) for _, v in x["peaks"]),
-                                  "worst_low": max(min(v.values()) for _, v in x["peaks"]),
-                                  "vectors": len(x["peaks"]), "failures": x["failures"]} for x in sims}
+        s["sim"] = {x["corner"]: {**bench.worst_levels(x["peaks"]), "vectors": len(x["peaks"]),
+                                  "failures": x["failures"]} for x in sims}
         ok = ok and not s["pins_rejected"] and not any(v["failures"] for v in s["sim"].values())
     (out / f"{cell}.json").write_text(json.dumps(s, indent=1) + "\n")
     return {"ok": ok, "summary": s}

@@ -52,6 +52,12 @@ def judge(topo: Topology, vec: dict[str, int], levels: dict[str, float], b: Benc
     return out
 
 
+def worst_levels(peaks) -> dict[str, float]:
+    """The figures of a run: the lowest high and the highest low over all its peaks."""
+    return {"worst_high": min(max(v.values()) for _, v in peaks),
+            "worst_low": max(min(v.values()) for _, v in peaks)}
+
+
 def _pwl(points) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 

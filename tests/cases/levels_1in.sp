@@ -1,0 +1,29 @@
+* Independent level bench for a one-input dual-rail cell, written by hand apart from serec/sim.
+* A runs 0 1 1 0, one value per 50 ns power-clock cycle (20 MHz triangle, 0 to 1.8 V),
+* changing in the valleys; Y and YB, 10 fF each, read at every peak.
+* The test fills in {lib} {models} {netlist} {temp} and the {xdut} line.
+.lib {lib} {models}
+.include {netlist}
+.temp {temp}
+.option num_threads=1
+Vdd vdd 0 1.8
+Vclk clk 0 PULSE(0 1.8 0 25n 25n 0 50n)
+Va in_a 0 PWL(0 0 49.75n 0 50.25n 1.8 149.75n 1.8 150.25n 0)
+Vab in_ab 0 PWL(0 1.8 49.75n 1.8 50.25n 0 149.75n 0 150.25n 1.8)
+{xdut}
+Cly out_y 0 10f
+Clyb out_yb 0 10f
+.tran 0.02n 200n uic
+.control
+set numdgt=9
+run
+let k = 0
+while k < 4
+  let t = 25n + k * 50n
+  meas tran hy FIND v(out_y) AT=$&t
+  meas tran hyb FIND v(out_yb) AT=$&t
+  print k hy hyb
+  let k = k + 1
+end
+.endc
+.end
