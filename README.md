@@ -120,6 +120,11 @@ Central gates first (iecrl_buf, iecrl_nand2, iecrl_xor2), then the tap:
   Every vector of the true inputs, counted up then down, changes in the clock's valleys; each
   output carries 10 fF. At every peak the output the functional model says is high must be at
   least 1.60 V and the other at most 0.10 V.
+- The reported figures (`worst_high`, `worst_low` per corner in the sign-off JSON) are compared
+  with benches written by hand apart from serec/sim (`tests/cases/levels_1in.sp`,
+  `levels_2in.sp`: their own sources, input sequence, functions and measurements) on the same
+  extracted netlist: within 20 uV and 2 % (measured: 1 uV and 0.03 %), tight enough that a
+  halved or doubled figure, a swapped sense and the best level taken for the worst all fail.
 - `serec pins`, committed LEF (lef/) equal to the regenerated, and a KLayout XOR of diff,
   poly, li1 and met1 against every cell of sky130_fd_sc_hd: no equal cell.
 - Limits, each with a case just past it on each side and one just inside: levels at
@@ -150,5 +155,5 @@ sits on one.
     serec/sim/              ngspice bench
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
-    tests/cases/            broken rule tables we wrote
+    tests/cases/            broken rule tables and the hand-written level benches we wrote
     tests/fixtures/         taken from elsewhere: the Sign-off constants section of ../shared/SPEC.md
