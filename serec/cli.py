@@ -87,10 +87,8 @@ def _pins(a) -> int:
 def _signoff(a) -> int:
     from .signoff import report
     r = rulesmod.load(a.table)
-    corners = [c for c in a.corners.split(",") if c]
-    for c in corners:
-        r.corner(c)
-    res = report.signoff(a.cell, Path(a.views), Path(a.out), r, corners)
+    # report.signoff refuses an unknown corner before it writes anything
+    res = report.signoff(a.cell, Path(a.views), Path(a.out), r, [c for c in a.corners.split(",") if c])
     print(json.dumps(res["summary"]))
     print(f"{a.cell}: {'PASS' if res['ok'] else 'FAIL'}")
     return 0 if res["ok"] else 1

@@ -63,17 +63,14 @@ def test_extracted_cell_matches_its_model(gate, sims, corner, rules):
 
 
 def test_extraction_has_parasitics(sims):
-    text = next(iter(sims.values()))["deck"].read_text()
-    inc = [l.split(None, 1)[1] for l in text.splitlines() if l.startswith(".include")][0]
-    net = open(inc).read().splitlines()
+    net = next(iter(sims.values()))["netlist"].read_text().splitlines()
     assert any(l.startswith("C") for l in net), "no parasitic capacitors"
     assert any(l.startswith("R") for l in net), "no parasitic resistors"
 
 
 def test_each_corner_extracts_in_its_own_style(sims, rules):
     for corner, s in sims.items():
-        inc = [l.split(None, 1)[1] for l in s["deck"].read_text().splitlines() if l.startswith(".include")][0]
-        log = (Path(inc).parent / "magic_extract_pex.log").read_text()
+        log = (s["netlist"].parent / "magic_extract_pex.log").read_text()
         assert f'Extraction style is now "{rules.corner(corner)["magic_ext"]}"' in log
 
 
@@ -127,8 +124,7 @@ def figures_disagree(fig: dict, hand: list[tuple[float, float]]) -> list[str]:
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_level_figures_match_a_hand_written_bench(gate, sims, corner, rules, tmp_path):
     s = sims[corner]
-    inc = [l.split(None, 1)[1] for l in s["deck"].read_text().splitlines() if l.startswith(".include")][0]
-    hand = hand_bench(gate[0], Path(inc), rules.corner(corner), tmp_path)
+    hand = hand_bench(gate[0], s["netlist"], rules.corner(corner), tmp_path)
     assert all(h >= 1.60 and l <= 0.10 for h, l in hand), hand      # right sense at every peak
     fig = worst_levels(s["peaks"])
     assert figures_disagree(fig, hand) == []

@@ -18,6 +18,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from serec.kit import tech_file
+from serec.signoff.klayout_drc import read_cell
 
 KIT_GDS = ("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
@@ -69,20 +70,8 @@ def _kit(kit_path: str):
 
 
 def _ours(gds: Path, cell: str, kit_dbu: float) -> dict:
-    import klayout.db as kdb
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise KitXorError(f"kitxor: no GDS file {gds}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except Exception as e:
-        raise KitXorError(f"kitxor: cannot read {gds}: {e}") from e
-    if not layout.has_cell(cell):
-        raise KitXorError(f"kitxor: cell {cell!r} is not in {gds}")
-    scale = layout.dbu / kit_dbu
-    regs = _regions(layout, layout.cell(cell), scale)
+    layout, top = read_cell(gds, cell, KitXorError, "kitxor")
+    regs = _regions(layout, top, layout.dbu / kit_dbu)
     if all(r.is_empty() for r in regs.values()):
         raise KitXorError(f"kitxor: cell {cell!r} in {gds} has no shapes on "
                           f"{', '.join(f'{l}/{d}' for l, d in LAYERS.values())}")

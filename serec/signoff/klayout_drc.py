@@ -37,21 +37,27 @@ class DrcError(RuntimeError):
     pass
 
 
-def check_cell(gds: Path, cell: str) -> None:
-    """Raise unless `gds` holds `cell` and that cell (with its subcells) has shapes."""
+def read_cell(gds: Path, cell: str, error: type[Exception], who: str):
+    """(layout, cell) of `cell` in `gds` read by KLayout; `error` ("<who>: ...") names a missing
+    file, an unreadable one or a missing cell."""
     import klayout.db as kdb
 
     gds = Path(gds)
     if not gds.is_file():
-        raise DrcError(f"drc: no GDS file {gds}")
+        raise error(f"{who}: no GDS file {gds}")
     layout = kdb.Layout()
     try:
         layout.read(str(gds))
     except Exception as e:  # klayout raises RuntimeError on a bad file
-        raise DrcError(f"drc: cannot read {gds}: {e}") from e
-    top = layout.cell(cell) if layout.has_cell(cell) else None
-    if top is None:
-        raise DrcError(f"drc: cell {cell!r} is not in {gds}")
+        raise error(f"{who}: cannot read {gds}: {e}") from e
+    if not layout.has_cell(cell):
+        raise error(f"{who}: cell {cell!r} is not in {gds}")
+    return layout, layout.cell(cell)
+
+
+def check_cell(gds: Path, cell: str) -> None:
+    """Raise unless `gds` holds `cell` and that cell (with its subcells) has shapes."""
+    _, top = read_cell(gds, cell, DrcError, "drc")
     if top.bbox().empty():
         raise DrcError(f"drc: cell {cell!r} in {gds} has no shapes")
 

@@ -104,14 +104,15 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
 
 
 def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, vectors=None) -> dict:
-    """Simulate; returns {'corner', 'peaks': [(vector, {output: V})], 'failures': [...]}.
+    """Simulate; returns {'corner', 'peaks': [(vector, {output: V})], 'failures': [...], 'netlist', 'deck', 'log'}.
     No failures: every peak is right and within the levels."""
     vectors = vectors or sequence(topo)
     workdir = Path(workdir).resolve()  # ngspice runs there: paths must not be relative
+    netlist = Path(netlist).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     name = f"{topo.name}_{corner['name']}"
     sp = workdir / f"{name}.sp"
-    sp.write_text(deck(Path(netlist).resolve(), topo, corner, b, vectors))
+    sp.write_text(deck(netlist, topo, corner, b, vectors))
     log = workdir / f"{name}.log"
     log.unlink(missing_ok=True)
     p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=workdir, stdin=subprocess.DEVNULL,
@@ -130,4 +131,4 @@ def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, ve
             raise RuntimeError(f"{log}: measurement {e} missing") from e
         peaks.append((vec, levels))
         failures += [f"cycle {i} {f}" for f in judge(topo, vec, levels, b)]
-    return {"corner": corner["name"], "peaks": peaks, "failures": failures, "deck": sp, "log": log}
+    return {"corner": corner["name"], "peaks": peaks, "failures": failures, "netlist": netlist, "deck": sp, "log": log}
