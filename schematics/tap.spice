@@ -1,3 +1,3 @@
-* tap reference schematic, written by hand: no devices; PC passes through.
-.subckt tap PC VPWR VGND
+* tap reference schematic, written by hand: no devices; the power clocks PC and PC2 pass through.
+.subckt tap PC PC2 VPWR VGND
 .ends tap

@@ -148,10 +148,20 @@ def check_table(data) -> list[str]:
         errs.append("template.power_clocks.width: cannot hold an mcon inside met1.4")
     if t["power_clocks"]["width"] < r["via.1a"] + 2 * r["via.4a"] - 1e-9:
         errs.append("template.power_clocks.width: a via1 cannot land on it (via.1a + 2 x via.4a)")
+    pw, rail = t["power_clocks"]["width"], t["rails"]["met1_width"]
+    ys = {}
     for name, k in t["power_clocks"]["tracks"].items():
-        # rails take track 0 and the last; a clock next to a rail would crowd it
-        if not isinstance(k, int) or not 2 <= k <= tr["count"] - 3:
-            errs.append(f"template.power_clocks.tracks.{name}: {k!r} is not an inner track (2..{tr['count'] - 3})")
+        if not isinstance(k, int) or not 0 <= k < tr["count"]:
+            errs.append(f"template.power_clocks.tracks.{name}: {k!r} is not a track (0..{tr['count'] - 1})")
+            continue
+        y = tr["offset"] + k * tr["pitch"]
+        # met1.2 from both rails, like any neighbour
+        if min(y - pw / 2 - rail / 2, t["row_height"] - rail / 2 - (y + pw / 2)) < r["met1.2"] - 1e-9:
+            errs.append(f"template.power_clocks.tracks.{name}: track {k} is within met1.2 of a rail")
+        for other, yo in ys.items():
+            if abs(y - yo) - pw < r["met1.2"] - 1e-9:
+                errs.append(f"template.power_clocks.tracks.{name}: within met1.2 of {other}")
+        ys[name] = y
     if t["rails"]["met1_width"] / 2 + r["met1.2"] > tr["offset"] + tr["pitch"] - (r["mcon.1"] / 2 + r["met1.4"]) + 1e-9:
         errs.append("template.rails.met1_width: leaves no access on track 1")
     nb = t["nwell"]["bottom"]
@@ -166,6 +176,7 @@ def check_table(data) -> list[str]:
     if t["column_pitch"] < r["licon.1"] / 2 + r["licon.11"] + r["poly.1a"] / 2:
         errs.append("template.column_pitch: below the contacted gate pitch")
     errs += check_corners(data)
+    errs += check_clocking(data)
     for cell, sizes in (data.get("cells") or {}).items():
         for k, v in sizes.items():
             lo = r["poly.1a"] if k.startswith("l") else r["difftap.2"]
@@ -209,6 +220,28 @@ def check_corners(data) -> list[str]:
     return errs
 
 
+CLOCK_KEYS = ("offset", "rise", "high", "fall")
+
+
+def check_clocking(data) -> list[str]:
+    """One waveform per power-clock track, in fractions of the period that fit in one period."""
+    clk = data.get("clocking")
+    tracks = data["template"]["power_clocks"]["tracks"]
+    if not isinstance(clk, dict):
+        return ["clocking: missing"]
+    errs = [f"clocking.{n}: missing for power-clock track {n}" for n in tracks if n not in clk]
+    errs += [f"clocking.{n}: no power-clock track carries it" for n in clk if n not in tracks]
+    for n, w in clk.items():
+        if not isinstance(w, dict) or set(w) != set(CLOCK_KEYS):
+            errs.append(f"clocking.{n}: needs exactly {', '.join(CLOCK_KEYS)}")
+            continue
+        if any(not isinstance(w[k], (int, float)) or isinstance(w[k], bool) or not 0 <= w[k] < 1 for k in CLOCK_KEYS):
+            errs.append(f"clocking.{n}: every fraction must lie in [0, 1)")
+        elif w["rise"] <= 0 or w["fall"] <= 0 or w["rise"] + w["high"] + w["fall"] > 1 + 1e-12:
+            errs.append(f"clocking.{n}: rise and fall must be positive and rise + high + fall at most 1")
+    return errs
+
+
 def nm(v: float) -> int:
     return int(round(v * 1000))
 
@@ -238,6 +271,16 @@ class Rules:
         if name not in corners:
             raise RuleError(f"unknown corner {name!r} (the table has {', '.join(corners)})")
         return dict(corners[name], name=name)
+
+    def clock(self, name: str) -> dict:
+        """A power clock's waveform, fractions of the period (offset, rise, high, fall)."""
+        return dict(self.data["clocking"][name])
+
+    @property
+    def clocks(self) -> tuple[str, ...]:
+        """The power-clock nets, in track order."""
+        tr = self.tv("power_clocks.tracks")
+        return tuple(sorted(tr, key=tr.get))
 
     def signoff(self, key: str) -> float:
         return self.data["signoff"][key]

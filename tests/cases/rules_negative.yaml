@@ -87,7 +87,7 @@ template:
   rails: {met1_width: 0.48, li1_width: 0.17}       # VGND at y=0, VPWR at y=row_height
   power_clocks:
     width: 0.26                                    # met1: a via1 (0.15) with 0.055 on each side lands on it
-    tracks: {PC: 12}
+    tracks: {PC: 12, PC2: 14}                      # every other track: gates on PC, the dff's second stage on PC2
   nwell: {bottom: 2.69, top_extension: 0.19}
   implant_edge: 2.69                               # nsdm below, psdm above (taps swap them)
   ndiff_bottom: 0.30
@@ -107,6 +107,13 @@ signoff:
   level_high: 1.60     # V at the clock peak, at least
   level_low: 0.10      # V at the clock peak, at most
   pc_freq_mhz: 20      # power-clock frequency of the functional bench
+
+# Power-clock waveforms, one per clock track, in fractions of the period T (the scheme is chosen
+# by simulation: reports/clocking.md). A clock is 0 V until `offset`, then each period ramps up
+# over `rise`, holds its peak for `high`, ramps down over `fall` and rests at 0 V for the rest.
+clocking:
+  PC: {offset: 0.0, rise: 0.5, high: 0.0, fall: 0.5}     # the gates' single-phase triangle
+  PC2: {offset: 0.5, rise: 0.5, high: 0.0, fall: 0.5}    # the flip-flop's second stage
 
 # Default device sizes per cell (W, L in um)
 cells:
