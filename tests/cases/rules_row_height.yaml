@@ -120,3 +120,6 @@ cells:
   iecrl_buf: {wn: 0.84, ln: 0.15, wp: 0.42, lp: 0.15}
   iecrl_nand2: {wn: 0.42, ln: 0.15, wp: 0.42, lp: 0.15}
   iecrl_xor2: {wn: 0.42, ln: 0.15, wp: 0.42, lp: 0.15}
+  iecrl_dff: {wn: 0.84, ln: 0.15, wp: 0.42, lp: 0.15}
+  cmos_inv: {wn: 0.65, ln: 0.15, wp: 1.00, lp: 0.15}     # a 1x drive
+  tie: {wn: 0.42, ln: 0.15, wp: 0.42, lp: 0.15}
