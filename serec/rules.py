@@ -156,7 +156,7 @@ def check_table(data) -> list[str]:
             continue
         y = tr["offset"] + k * tr["pitch"]
         # met1.2 from both rails, like any neighbour
-        if min(y - pw / 2 - rail / 2, t["row_height"] - rail / 2 - (y + pw / 2)) < r["met1.2"] - 1e-9:
+        if min(y - pw / 2 - rail / 2, tr["count"] * tr["pitch"] - rail / 2 - (y + pw / 2)) < r["met1.2"] - 1e-9:
             errs.append(f"template.power_clocks.tracks.{name}: track {k} is within met1.2 of a rail")
         for other, yo in ys.items():
             if abs(y - yo) - pw < r["met1.2"] - 1e-9:
