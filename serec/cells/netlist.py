@@ -1,10 +1,13 @@
 """Cell topologies: the schematic of each cell, in one place. Layout, CDL and LEF derive from it.
 
-An I-ECRL cell is the PMOS latch (P1/P2 cross-coupled, sources on the power clock PC) plus one
-NMOS pull-down network per output, written as a series/parallel expression of gate nets:
-("S", x, y) in series, ("P", x, y) in parallel, a leaf is the net on a gate. The network of Y
-conducts exactly when Y must be low. The function (`logic`, Verilog syntax, true inputs only) is
-held beside the networks; `check` proves the two agree on every input vector.
+A cell is one or more stages. An I-ECRL stage is the PMOS latch (cross-coupled, sources on its
+power clock) plus one NMOS pull-down network per output; a static CMOS stage has an NMOS network
+to VGND and a PMOS network to VPWR per output. A network is a series/parallel expression of gate
+nets: ("S", x, y) in series, ("P", x, y) in parallel, a leaf is the net on a gate. The NMOS
+network of an output conducts exactly when it must be low, the PMOS network exactly when it must
+be high. Each stage holds its function (`logic`, Verilog syntax); `check` proves the networks
+and the functions agree on every input vector. The flip-flop is two I-ECRL buffer stages on two
+power clocks (Zhang/Hu/Yu, ../shared/reference/000_d1cb8df2b6ddee4f.txt lines 70-74).
 """
 from __future__ import annotations
 
@@ -15,6 +18,8 @@ from . import logic as logicmod
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
           "pfet_hvt": "sky130_fd_pr__pfet_01v8_hvt"}
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+CLOCKS = ("PC", "PC2")      # the template's power-clock tracks (a test holds them to the table)
+RAIL = {"nfet": ("VGND", "VNB", "wn", "ln"), "pfet": ("VPWR", "VPB", "wp", "lp")}
 
 
 @dataclass(frozen=True)
@@ -30,16 +35,37 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Stage:
+    outputs: tuple[str, ...]
+    logic: dict                      # output -> expression of the stage's gate nets
+    pull: dict                       # output -> NMOS network to VGND
+    up: dict = field(default_factory=dict)   # output -> PMOS network to VPWR (static CMOS)
+    clock: str | None = None         # power clock of the latch (I-ECRL)
+    devices: tuple[Device, ...] = ()
+
+    @property
+    def nmos(self) -> tuple[Device, ...]:
+        return tuple(d for d in self.devices if d.kind == "nfet")
+
+    @property
+    def pmos(self) -> tuple[Device, ...]:
+        """The latch of an I-ECRL stage, the pull-up networks of a CMOS one: one diffusion strip."""
+        return tuple(d for d in self.devices if d.kind != "nfet")
+
+
+@dataclass(frozen=True)
 class Topology:
     name: str
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
-    clocks: tuple[str, ...]     # power clocks
+    clocks: tuple[str, ...]     # power-clock tracks the cell carries
     supplies: tuple[str, ...]   # rails and bodies
-    devices: tuple[Device, ...]
-    logic: dict = field(default_factory=dict)       # output -> expression of the true inputs
-    pull: dict = field(default_factory=dict)        # output -> pull-down network
-    latch: tuple[Device, ...] = ()                  # the PMOS latch (a subset of devices)
+    stages: tuple[Stage, ...] = ()
+    logic: dict = field(default_factory=dict)   # the cell's function: output -> expression of its inputs
+
+    @property
+    def devices(self) -> tuple[Device, ...]:
+        return tuple(d for s in self.stages for d in s.devices)
 
     @property
     def ports(self) -> tuple[str, ...]:
@@ -47,11 +73,19 @@ class Topology:
 
     @property
     def true_inputs(self) -> tuple[str, ...]:
-        return tuple(p for p in self.inputs if not p.endswith("B") or p[:-1] not in self.inputs)
+        return _true(self.inputs)
 
-    def networks(self) -> dict[str, tuple[Device, ...]]:
-        """Output net -> the NMOS devices of its pull-down network."""
-        return {o: tuple(d for d in self.devices if d.kind == "nfet" and _owner(d) == o) for o in self.pull}
+    @property
+    def sequential(self) -> bool:
+        """Outputs come from a later power clock than the inputs are sampled on."""
+        return len({s.clock for s in self.stages}) > 1
+
+    def stage_of(self, net: str) -> Stage:
+        return next(s for s in self.stages if net in s.outputs)
+
+
+def _true(nets) -> tuple[str, ...]:
+    return tuple(p for p in nets if not p.endswith("B") or p[:-1] not in nets)
 
 
 def _owner(d: Device) -> str:
@@ -62,39 +96,57 @@ def _leaves(expr) -> list[str]:
     return [expr] if isinstance(expr, str) else [x for e in expr[1:] for x in _leaves(e)]
 
 
-def _build(expr, top: str, bottom: str, out: str, devs: list, inner: list) -> None:
+def _build(expr, top: str, bottom: str, out: str, kind: str, devs: list, inner: list) -> None:
     """Devices of `expr` between nets top (drain side) and bottom (source side)."""
     if isinstance(expr, str):
-        devs.append(Device(f"N{out}_{len(devs) + 1}", "nfet", d=top, g=expr, s=bottom, b="VNB", w="wn", l="ln"))
+        rail, body, w, l = RAIL[kind]
+        devs.append(Device(f"{kind[0].upper()}{out}_{len(devs) + 1}", kind, d=top, g=expr, s=bottom, b=body, w=w, l=l))
         return
     op, *parts = expr
     if op == "P":
         for p in parts:
-            _build(p, top, bottom, out, devs, inner)
+            _build(p, top, bottom, out, kind, devs, inner)
     elif op == "S":
         nodes = [top]
         for _ in parts[:-1]:
-            inner.append(f"{out}_n{len(inner) + 1}")
+            inner.append(f"{out}_{kind[0]}{len(inner) + 1}")
             nodes.append(inner[-1])
         nodes.append(bottom)
         for p, a, b in zip(parts, nodes, nodes[1:]):
-            _build(p, a, b, out, devs, inner)
+            _build(p, a, b, out, kind, devs, inner)
     else:
         raise ValueError(f"network operator {op!r} is not S or P")
 
 
-def iecrl(name: str, inputs: tuple[str, ...], logic: dict, pull: dict) -> Topology:
-    outputs = tuple(o for y in logic for o in (y, y + "B"))
-    ndev: list = []
-    for o in outputs:
+def _networks(nets: dict, kind: str) -> list[Device]:
+    out = []
+    for o, expr in nets.items():
         devs: list = []
-        _build(pull[o], o, "VGND", o, devs, [])
-        ndev += devs
-    y, yb = outputs[0], outputs[1]
-    latch = (Device("P1", "pfet", d=y, g=yb, s="PC", b="VPB", w="wp", l="lp"),
-             Device("P2", "pfet", d=yb, g=y, s="PC", b="VPB", w="wp", l="lp"))
-    return Topology(name=name, inputs=inputs, outputs=outputs, clocks=("PC",), supplies=SUPPLIES,
-                    devices=tuple(ndev) + latch, logic=dict(logic), pull=dict(pull), latch=latch)
+        _build(expr, o, RAIL[kind][0], o, kind, devs, [])
+        out += devs
+    return out
+
+
+def iecrl_stage(logic: dict, pull: dict, clock: str, latch: tuple[str, str]) -> Stage:
+    """Latch devices named latch[0]/latch[1] on `clock`, one NMOS network per output."""
+    y, yb = (o for y in logic for o in (y, y + "B"))
+    p = (Device(latch[0], "pfet", d=y, g=yb, s=clock, b="VPB", w="wp", l="lp"),
+         Device(latch[1], "pfet", d=yb, g=y, s=clock, b="VPB", w="wp", l="lp"))
+    return Stage(outputs=(y, yb), logic=dict(logic), pull=dict(pull), clock=clock,
+                 devices=tuple(_networks(pull, "nfet")) + p)
+
+
+def iecrl(name: str, inputs: tuple[str, ...], logic: dict, pull: dict) -> Topology:
+    st = iecrl_stage(logic, pull, "PC", ("P1", "P2"))
+    return Topology(name=name, inputs=inputs, outputs=st.outputs, clocks=CLOCKS, supplies=SUPPLIES,
+                    stages=(st,), logic=dict(logic))
+
+
+def cmos(name: str, inputs: tuple[str, ...], logic: dict, pull: dict, up: dict) -> Topology:
+    st = Stage(outputs=tuple(logic), logic=dict(logic), pull=dict(pull), up=dict(up),
+               devices=tuple(_networks(pull, "nfet") + _networks(up, "pfet")))
+    return Topology(name=name, inputs=inputs, outputs=st.outputs, clocks=CLOCKS, supplies=SUPPLIES,
+                    stages=(st,), logic=dict(logic))
 
 
 def conducts(expr, values: dict[str, int]) -> bool:
@@ -107,19 +159,29 @@ def conducts(expr, values: dict[str, int]) -> bool:
 
 
 def check(topo: Topology) -> list[str]:
-    """Every disagreement between the networks and the function, one line each (empty: agree)."""
+    """Every disagreement between a stage's networks and its function, one line each (empty: agree)."""
     errs = []
-    for vec in logicmod.vectors(topo.true_inputs):
-        rails = {**vec, **{p + "B": 1 - v for p, v in vec.items()}}
-        for y, expr in topo.logic.items():
-            want = logicmod.evaluate(expr, vec)
-            for out, low_when in ((y, 0), (y + "B", 1)):
-                if conducts(topo.pull[out], rails) != (want == low_when):
-                    errs.append(f"{topo.name}: network of {out} is wrong at {vec} ({y} = {want})")
-        unknown = set(_leaves(tuple(["P"] + list(topo.pull.values())))) - set(rails)
-        if unknown:
-            errs.append(f"{topo.name}: gate nets {sorted(unknown)} are not inputs")
-            break
+    for st in topo.stages:
+        gates = sorted(set(_leaves(tuple(["P"] + list(st.pull.values()) + list(st.up.values())))))
+        true = _true(tuple(gates))
+        for vec in logicmod.vectors(true):
+            rails = {**vec, **{p + "B": 1 - v for p, v in vec.items()}}
+            unknown = set(gates) - set(rails)
+            if unknown:
+                errs.append(f"{topo.name}: gate nets {sorted(unknown)} are not dual-rail inputs")
+                break
+            for y, expr in st.logic.items():
+                want = logicmod.evaluate(expr, vec)
+                pairs = [(y, want, st.pull, 0)]
+                if st.clock:        # dual rail: the complement's network too
+                    pairs.append((y + "B", 1 - want, st.pull, 0))
+                else:
+                    pairs.append((y, want, st.up, 1))
+                for out, value, nets, on_when in pairs:
+                    # NMOS conducts on a high gate and pulls low; PMOS on a low gate and pulls high
+                    on = conducts(nets[out], rails if on_when == 0 else {k: 1 - v for k, v in rails.items()})
+                    if on != (value == on_when):
+                        errs.append(f"{topo.name}: network of {out} is wrong at {vec} ({y} = {want})")
     return errs
 
 
@@ -130,9 +192,23 @@ IECRL_NAND2 = iecrl("iecrl_nand2", ("A", "AB", "B", "BB"), {"Y": "!(A & B)"},
 IECRL_XOR2 = iecrl("iecrl_xor2", ("A", "AB", "B", "BB"), {"Y": "A ^ B"},
                    {"Y": ("P", ("S", "A", "B"), ("S", "AB", "BB")),
                     "YB": ("P", ("S", "A", "BB"), ("S", "AB", "B"))})
+# D flip-flop: a buffer on PC (D -> M) then a buffer on PC2 (M -> Q); Q is D a clock phase later.
+IECRL_DFF = Topology(
+    name="iecrl_dff", inputs=("D", "DB"), outputs=("Q", "QB"), clocks=CLOCKS, supplies=SUPPLIES,
+    stages=(iecrl_stage({"M": "D"}, {"M": "DB", "MB": "D"}, "PC", ("P1", "P2")),
+            iecrl_stage({"Q": "M"}, {"Q": "MB", "QB": "M"}, "PC2", ("P3", "P4"))),
+    logic={"Q": "D"})
 
-# Tap: ties nwell to VPWR and substrate to VGND; carries the power-clock track through.
-TAP = Topology(name="tap", inputs=(), outputs=(), clocks=("PC",), supplies=("VPWR", "VGND"), devices=())
+# Static CMOS on VPWR/VGND: they carry the power-clock tracks through but do not use them.
+CMOS_INV = cmos("cmos_inv", ("A",), {"Y": "!A"}, {"Y": "A"}, {"Y": "A"})
+# Tie: the PMOS pulls HI up while LO is low, the NMOS pulls LO down while HI is high.
+TIE = Topology(name="tie", inputs=(), outputs=("HI", "LO"), clocks=CLOCKS, supplies=SUPPLIES,
+               stages=(Stage(outputs=("HI", "LO"), logic={}, pull={"LO": "HI"}, up={"HI": "LO"},
+                             devices=tuple(_networks({"LO": "HI"}, "nfet") + _networks({"HI": "LO"}, "pfet"))),))
 
-IECRL = {t.name: t for t in (IECRL_BUF, IECRL_NAND2, IECRL_XOR2)}
-TOPOLOGIES = {**IECRL, TAP.name: TAP}
+# Tap: ties nwell to VPWR and substrate to VGND; carries the power-clock tracks through.
+TAP = Topology(name="tap", inputs=(), outputs=(), clocks=CLOCKS, supplies=("VPWR", "VGND"))
+
+IECRL = {t.name: t for t in (IECRL_BUF, IECRL_NAND2, IECRL_XOR2, IECRL_DFF)}
+CMOS = {t.name: t for t in (CMOS_INV, TIE)}
+TOPOLOGIES = {**IECRL, **CMOS, TAP.name: TAP}

@@ -1,17 +1,19 @@
-"""The I-ECRL cell generator: a topology and its sizes in, a drawn cell out.
+"""The cell generator: a topology and its sizes in, a drawn cell out (I-ECRL and static CMOS).
 
 How a topology becomes a layout:
-1. Strips. Each pull-down network is ordered along a diffusion strip by an Euler walk over its
-   devices (source/drain nets shared where the walk allows, an empty column where it breaks);
-   an inner series node shared by two neighbours gets no contact. The PMOS latch is one strip
-   Y | P1 | PC | P2 | YB. Columns, gates and contacts alike, sit on the access grid.
-2. Floorplan. Either both networks share one NMOS strip, or they are stacked (one strip each,
-   with a channel of poly-contact rows between them) to keep the cell narrow; the latch sits in
-   the n-well above. Every order, stacking, offset and width is a candidate, narrowest first.
-3. Routing. The grid router (serec/layout/router.py) joins every net in li1 and poly: VGND to
-   the rail, PC to an mcon on its met1 track, Y/YB across the strips and the latch gates, and
-   each input across its gates. The first candidate that routes and passes the merged-shape
-   checks is the cell.
+1. Strips. Each NMOS network of a stage is ordered along a diffusion strip by an Euler walk over
+   its devices (source/drain nets shared where the walk allows, an empty column where it
+   breaks); an inner series node shared by two neighbours gets no contact. The stage's PMOS
+   devices (the latch Y | P1 | PC | P2 | YB, or a CMOS pull-up) are one strip in the n-well.
+   Columns, gates and contacts alike, sit on the access grid.
+2. Floorplan. Either a stage's networks share one NMOS strip, or they are stacked (one strip
+   each, with a channel of poly-contact rows between them) to keep the cell narrow. Every order,
+   stacking, offset and width is a candidate, narrowest first. A cell of several stages (the
+   flip-flop) puts them side by side, sharing the empty column between them.
+3. Routing. The grid router (serec/layout/router.py) joins every net in li1 and poly: VGND and
+   VPWR to their rails, each power clock to an mcon on its met1 track, outputs across the strips
+   and the latch gates, a stage's outputs to the next stage's gates, and each input across its
+   gates. The first candidate that routes and passes the merged-shape checks is the cell.
 4. Pins. Each signal pin is two li1 access points on the net, chosen so that a true and a
    complement pin never share a vertical track.
 No layout number lives here: every length comes from the rule table.
@@ -25,10 +27,11 @@ from ..layout.canvas import Canvas, Rect
 from ..layout.parts import contact_rows, frame
 from ..layout.router import LI, PO, Grid, Group, Net, Option, Router, closing_violations
 from ..rules import Rules
-from .netlist import Device, Topology
+from .netlist import Device, Stage, Topology, _owner
 
 MAX_TRIES = 400
 PER_BUCKET = 12
+COMBINE = 20      # plans of each stage tried in combination
 
 
 class NoLayout(RuntimeError):
@@ -69,11 +72,13 @@ def strip_orders(devs: tuple[Device, ...], internal: set[str], inner_cols: bool)
 
 
 def _internal(topo: Topology) -> set[str]:
+    """Inner series nodes: on two sources/drains, on no gate, not a port."""
     count: dict[str, int] = {}
     for d in topo.devices:
         for n in (d.d, d.s):
             count[n] = count.get(n, 0) + 1
-    return {n for n, k in count.items() if k == 2 and n not in topo.ports}
+    gates = {d.g for d in topo.devices}
+    return {n for n, k in count.items() if k == 2 and n not in topo.ports and n not in gates}
 
 
 @dataclass(frozen=True)
@@ -99,12 +104,6 @@ class Plan:
     strips: tuple[Strip, ...]
 
 
-def _latch_items(topo: Topology) -> list[tuple]:
-    p1, p2 = topo.latch
-    fwd = (("c", p1.d), ("g", p1.g, p1.name), ("c", p1.s), ("g", p2.g, p2.name), ("c", p2.d))
-    return [fwd, fwd[::-1]]
-
-
 def _channel_y(r: Rules, below_top: int, rows: int) -> int | None:
     """Bottom of a strip stacked over one ending at `below_top`, leaving `rows` poly-contact rows."""
     lic = r["licon.1"]
@@ -115,26 +114,29 @@ def _channel_y(r: Rules, below_top: int, rows: int) -> int | None:
     return r.snap_up(free[rows - 1] + lic - lic // 2 + r["licon.14"])
 
 
-def _floorplans(r: Rules, topo: Topology, sz: dict[str, int]):
+def _floorplans(r: Rules, st: Stage, internal: set[str], sz: dict[str, int]):
     """(name, [(items options, y0)] per NMOS strip) for one shared strip and for stacking."""
-    nets = topo.networks()
-    internal = _internal(topo)
+    nets: dict[str, list[Device]] = {}
+    for d in st.nmos:
+        nets.setdefault(_owner(d), []).append(d)
     nb, wn = r.t("ndiff_bottom"), sz["wn"]
     top_max = r.t("nwell.bottom") - r["difftap.9"]
     plans = []
     for inner in (False, True):
-        per = {o: strip_orders(d, internal, inner) for o, d in nets.items()}
-        o1, o2 = list(nets)
-        single = []
-        for a, b in ((o1, o2), (o2, o1)):
-            for x in per[a]:
-                for y in per[b]:
-                    if x[-1] == y[0]:
-                        single.append(x + y[1:])
-                    else:
-                        single.append(x + (("x",),) + y)
+        per = {o: strip_orders(tuple(d), internal, inner) for o, d in nets.items()}
+        single = [()]
+        for order in itertools.permutations(per):
+            joined = [()]
+            for o in order:
+                joined = [x + y[1:] if x and x[-1] == y[0] else x + ((("x",),) if x else ()) + y
+                          for x in joined for y in per[o]]
+            single += joined
+        single = sorted(set(single) - {()})
         if nb + wn <= top_max:
-            plans.append(("single", [(sorted(set(single)), nb)]))
+            plans.append(("single", [(single, nb)]))
+        if len(per) != 2:
+            continue
+        o1, o2 = list(per)
         for rows in (2, 3, 1):
             yu = _channel_y(r, nb + wn, rows)
             if yu is None or yu + wn > top_max:
@@ -144,11 +146,14 @@ def _floorplans(r: Rules, topo: Topology, sz: dict[str, int]):
     return plans
 
 
-def _candidates(r: Rules, topo: Topology, sz: dict[str, int]):
-    """Plans in the order they are tried: narrowest first, then the shortest estimated wiring."""
+def _stage_plans(r: Rules, topo: Topology, st: Stage, sz: dict[str, int]):
+    """One stage's plans, (key, Plan) narrowest first, then the shortest estimated wiring;
+    a few of each crossing count, width and floorplan, so every kind gets its turn."""
     pb = r.t("pdiff_bottom")
+    internal = _internal(topo)
+    p_orders = strip_orders(st.pmos, internal, False)
     cands = []
-    for rank, (name, strips) in enumerate(_floorplans(r, topo, sz)):
+    for rank, (name, strips) in enumerate(_floorplans(r, st, internal, sz)):
         if len(strips) == 1:
             combos = [((it, 0),) for it in strips[0][0]]
         else:
@@ -159,23 +164,41 @@ def _candidates(r: Rules, topo: Topology, sz: dict[str, int]):
             nstrips = [Strip(it, 1 + s - base, y0, sz["wn"], sz["ln"], "n")
                        for (it, s), (_, y0) in zip(combo, strips)]
             span = max(s.offset + len(s.items) for s in nstrips)
-            for p_items in _latch_items(topo):
+            for p_items in p_orders:
                 for po in range(1, max(span, 1 + len(p_items)) - len(p_items) + 2):
                     ps = Strip(p_items, po, pb, sz["wp"], sz["lp"], "p")
                     allst = nstrips + [ps]
                     cols = max(s.offset + len(s.items) for s in allst) + 1
                     for extra in (0, 1):
-                        cands.append(((_crossings(allst), cols + extra, rank, _wire_estimate(allst)), Plan(cols + extra, tuple(allst))))
+                        cands.append(((_crossings(allst), cols + extra, rank, _wire_estimate(allst)),
+                                      Plan(cols + extra, tuple(allst))))
     cands.sort(key=lambda c: c[0])
-    # a few of each crossing count, width and floorplan, so every kind gets its turn
     seen: dict = {}
     out = []
     for key, p in cands:
-        b = (key[0], key[1], key[2])
+        b = key[:3]
         seen[b] = seen.get(b, 0) + 1
         if seen[b] <= PER_BUCKET:
-            out.append(p)
+            out.append((key, p))
     return out
+
+
+def _candidates(r: Rules, topo: Topology, sz: dict[str, int]) -> list[Plan]:
+    """Plans in the order they are tried. Stages sit side by side, each next one starting on
+    the previous one's empty last column."""
+    per = [_stage_plans(r, topo, st, sz) for st in topo.stages]
+    if len(per) == 1:
+        return [p for _, p in per[0]]
+    combos = []
+    for parts in itertools.product(*(ps[:COMBINE] for ps in per)):
+        strips, shift = [], 0
+        for _, p in parts:
+            strips += [Strip(s.items, s.offset + shift, s.y0, s.w, s.l, s.kind) for s in p.strips]
+            shift += p.cols - 1
+        key = tuple(sum(k[i] for k, _ in parts) for i in range(4))
+        combos.append(((key[0], key[1], key[3], key[2]), Plan(shift + 1, tuple(strips))))
+    combos.sort(key=lambda c: c[0])
+    return [p for _, p in combos]
 
 
 def _crossings(strips) -> int:
@@ -203,7 +226,7 @@ def _wire_estimate(strips) -> int:
     where: dict[str, list[int]] = {}
     for s in strips:
         for c, it in s.columns():
-            if it[0] in "cg" and it[1] not in ("VGND",):
+            if it[0] in "cg" and it[1] not in ("VGND", "VPWR"):
                 where.setdefault(it[1], []).append(c)
     return sum(max(v) - min(v) for v in where.values())
 
@@ -270,9 +293,11 @@ def _fixed(r: Rules, plan: Plan, grid: Grid, router: Router):
                     if s.y0 - e <= y <= s.y1 + e:
                         router.occupied[(c, k, PO)] = net
                 groups.setdefault(net, []).append(Group(opts, name=f"{net}.g@{c}"))
-    # VGND joins its rail (a node on row 0 touches it); PC lands an mcon on its met1 track
-    if "VGND" in groups:
-        groups["VGND"].append(Group([Option(c, 0, LI) for c in range(grid.cols)], name="rail"))
+    # VGND and VPWR join their rails (a node on the first or last row touches it); each power
+    # clock lands an mcon on its met1 track
+    for net, k in (("VGND", 0), ("VPWR", len(grid.ys) - 1)):
+        if net in groups:
+            groups[net].append(Group([Option(c, k, LI) for c in range(grid.cols)], name="rail"))
     mc = r["mcon.1"]
     for net, k in r.tv("power_clocks.tracks").items():
         if net in groups:
@@ -300,12 +325,13 @@ def _route(r: Rules, topo: Topology, plan: Plan, tries: int = 6):
     """Route every net of the plan; a net that fails goes first in the next try."""
     site = r.t("site.width")
     grid = Grid(r, plan.cols, plan.cols * site, r.t("row_height"))
-    order = sorted(topo.ports, key=lambda n: (n in topo.inputs, n))
+    order = None
     for _ in range(tries):
         router = Router(grid)
         groups = _fixed(r, plan, grid, router)
         for n in topo.inputs:
             groups[n].append(_pin_group(r, grid, router, n))
+        order = order or sorted(groups, key=lambda n: (n in topo.inputs, n))
         nets = [n for n in order if n in groups and len(groups[n]) > 1]
         failed = next((n for n in nets if not router.route(Net(n, groups[n]))), None)
         if failed is None:
@@ -424,7 +450,7 @@ def _search(r: Rules, topo: Topology, sz: dict):
 LAYER = {"licon.poly": "licon1", "licon.diff": "licon1", "diff.n": "diff", "diff.p": "diff"}
 
 
-def draw_iecrl(r: Rules, sizes: dict[str, int] | None = None, *, topo: Topology) -> Canvas:
+def draw_cell(r: Rules, sizes: dict[str, int] | None = None, *, topo: Topology) -> Canvas:
     sz = sizes or r.sizes(topo.name)
     plan, router, grid, pins = _plan_and_route(r, topo, tuple(sorted(sz.items())))
     cv = Canvas(r, topo.name, width=grid.width, height=grid.height)

@@ -57,7 +57,7 @@ A cell is its topology (`serec/cells/netlist.py`): the PMOS latch P1/P2 (cross-c
 on PC) plus one NMOS pull-down network per output, written as series/parallel expressions of
 input nets, with its function held once beside it (`logic`, Verilog syntax). A check proves on
 every input vector that the network of Y conducts exactly when Y must be low. From the topology
-and the rule table, `serec/cells/iecrl.py`:
+and the rule table, `serec/cells/generator.py`:
 
 1. orders each network along a diffusion strip by an Euler walk (shared source/drain where the
    walk allows, an empty column where it breaks; a series inner node gets no contact); gates
@@ -148,7 +148,7 @@ sits on one.
 
     tech/sky130_16t.yaml    the rule table
     serec/rules.py          load and check it
-    serec/cells/            topologies (netlist.py), functional model (logic.py), the generator (iecrl.py), tap
+    serec/cells/            topologies (netlist.py), functional model (logic.py), the generator (generator.py), tap, fill
     serec/layout/           canvas, shared frame and contacts, grid router, abutment arrays
     serec/views/            CDL, LEF
     serec/signoff/          Magic, KLayout, netgen wrappers (a Tcl file per Magic job), flow
