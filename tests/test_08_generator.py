@@ -45,7 +45,7 @@ def test_devices_follow_the_topology(rules, name):
 
 @pytest.mark.parametrize("name", GATES)
 def test_drawing_is_deterministic(rules, name, tmp_path):
-    from serec.cells import iecrl as gen
+    from serec.cells import generator as gen
     a = DRAW[name](rules)
     gen._PLANS.clear()
     b = DRAW[name](rules)
