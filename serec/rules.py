@@ -189,7 +189,7 @@ def check_table(data) -> list[str]:
 
 CORNER_KEYS = {"models": str, "temp": (int, float), "pc_peak": (int, float), "vpwr": (int, float),
                "magic_ext": str, "openrcx": str}
-SIGNOFF_KEYS = ("load_ff", "level_high", "level_low", "pc_freq_mhz")
+SIGNOFF_KEYS = ("load_ff", "level_high", "level_low", "pc_freq_mhz", "stored_min")
 
 
 def check_corners(data) -> list[str]:

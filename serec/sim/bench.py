@@ -1,19 +1,23 @@
-"""Transient bench of a dual-rail I-ECRL cell on a triangular power clock, one ngspice run per corner.
+"""Transient bench of a dual-rail I-ECRL cell on the table's power clocks, one ngspice run per corner.
 
-All vectors run in one session: every vector of the cell's true inputs, counted up and then down
-(so each vector is seen twice and each input both rises and falls). Inputs and their complements
-change in the clock's valleys; Y and YB are read at every clock peak and judged against the cell's
-functional model (the `logic` of its topology) and the level limits of the rule table.
+All vectors run in one session: for a gate every vector of its true inputs, counted up and then
+down (so each vector is seen twice and each input both rises and falls); for the flip-flop a
+fixed D sequence holding every transition. Inputs and their complements change in the valleys of
+PC (the gates' clock). An output is read at the first peak of its own stage's clock at or after
+PC's peak of the vector's cycle, and judged against the cell's functional model (the `logic` of
+its topology) and the level limits of the rule table. A flip-flop's stored level (its high
+output as its clock ends the low phase) is read too.
 """
 from __future__ import annotations
 
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
+from . import clocks as clk
 from ..cells import logic as logicmod
 from ..cells.netlist import Topology
 from ..signoff.magic import subckt_ports
@@ -25,18 +29,48 @@ class Bench:
     load: float                 # capacitance on each output, F
     high_min: float             # high output at the peak, at least (V)
     low_max: float              # low output at the peak, at most (V)
+    clocking: dict = field(default_factory=dict)   # power clock -> waveform (fractions of the period)
+    stored_min: float = 0.0     # a flip-flop's stored high at the end of the low phase, at least (V)
     edge: float = 0.5e-9        # input edge time, inside the valley
 
     @classmethod
     def from_rules(cls, r) -> "Bench":
         return cls(freq=r.signoff("pc_freq_mhz") * 1e6, load=r.signoff("load_ff") * 1e-15,
-                   high_min=r.signoff("level_high"), low_max=r.signoff("level_low"))
+                   high_min=r.signoff("level_high"), low_max=r.signoff("level_low"),
+                   clocking={n: r.clock(n) for n in r.clocks}, stored_min=r.signoff("stored_min"))
+
+
+# The flip-flop's D, one bit a cycle: 0->1, 1->1, 1->0, 0->0 each seen more than once.
+D_SEQUENCE = "011001011100"
 
 
 def sequence(topo: Topology) -> list[dict[str, int]]:
-    """Every vector of the true inputs, counting up, then the same counting down."""
+    """A gate: every vector of the true inputs, counting up, then the same counting down.
+    A flip-flop: D_SEQUENCE."""
+    if topo.sequential:
+        (d,) = topo.true_inputs
+        return [{d: int(b)} for b in D_SEQUENCE]
     vs = logicmod.vectors(topo.true_inputs)
     return vs + vs[::-1]
+
+
+def read_time(topo: Topology, out: str, cycle: int, b: Bench) -> float:
+    """When `out` is read for the vector of `cycle`: its clock's first peak at or after the
+    first stage's peak of that cycle."""
+    T = 1 / b.freq
+    first = clk.peak_time(b.clocking[topo.stages[0].clock], cycle, T)
+    w = b.clocking[topo.stage_of(out).clock]
+    j = cycle - 2
+    while clk.peak_time(w, j, T) < first - 1e-15:
+        j += 1
+    return clk.peak_time(w, j, T)
+
+
+def stored_time(topo: Topology, out: str, cycle: int, b: Bench) -> float:
+    """End of the low phase after `out` was read for `cycle`: its clock's next rise."""
+    T = 1 / b.freq
+    w = b.clocking[topo.stage_of(out).clock]
+    return read_time(topo, out, cycle, b) + (1 - w["rise"] - w["high"] / 2) * T
 
 
 def judge(topo: Topology, vec: dict[str, int], levels: dict[str, float], b: Bench) -> list[str]:
@@ -50,6 +84,12 @@ def judge(topo: Topology, vec: dict[str, int], levels: dict[str, float], b: Benc
         if levels[lo] > b.low_max:
             out.append(f"{vec}: {lo} low {levels[lo]:.4f} V > {b.low_max} V")
     return out
+
+
+def judge_stored(held: dict[str, float], b: Bench) -> list[str]:
+    """A stored bit: the higher output at the end of the low phase must keep b.stored_min."""
+    o, v = max(held.items(), key=lambda kv: kv[1])
+    return [] if v >= b.stored_min else [f"{o} stored {v:.4f} V < {b.stored_min} V"]
 
 
 def worst_levels(peaks) -> dict[str, float]:
@@ -67,8 +107,10 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
     T = 1 / b.freq
     n = len(vectors)
     peak, vdd = corner["pc_peak"], corner["vpwr"]
-    pc = [(i * T / 2, peak if i % 2 else 0.0) for i in range(2 * n + 1)]
-    sources = []
+    reads = {(o, i): read_time(topo, o, i, b) for i in range(n) for o in topo.outputs}
+    stores = {(o, i): stored_time(topo, o, i, b) for i in range(n) for o in topo.outputs} if topo.sequential else {}
+    stop = max([*reads.values(), *stores.values()]) + T / 20
+    sources = [f"V{c.lower()} {c.lower()} 0 PWL({_pwl(clk.points(w, T, stop, peak))})" for c, w in b.clocking.items()]
     for p in topo.true_inputs:
         for pin, inv in ((p, False), (p + "B", True)):
             pts = []
@@ -77,35 +119,35 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
                 # hold through the cycle; move half an edge before the next valley's centre
                 pts += [(0.0 if i == 0 else i * T + b.edge / 2, v), ((i + 1) * T - b.edge / 2, v)]
             sources.append(f"V{pin.lower()} {pin.lower()} 0 PWL({_pwl(pts)})")
-    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC": "pc"}
-    conn.update({p: p.lower() for p in topo.inputs + topo.outputs})
+    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    conn.update({p: p.lower() for p in topo.inputs + topo.outputs + tuple(b.clocking)})
     ports = subckt_ports(netlist, topo.name)
     missing = [p for p in ports if p not in conn]
     if missing:
         raise ValueError(f"{topo.name}: ports {missing} have no connection in the bench")
-    meas = [f".meas tran {o.lower()}_{i} FIND v({o.lower()}) AT={(i + 0.5) * T:.6g}"
-            for i in range(n) for o in topo.outputs]
+    meas = [f".meas tran {o.lower()}_{i} FIND v({o.lower()}) AT={t:.6g}" for (o, i), t in reads.items()]
+    meas += [f".meas tran stored_{o.lower()}_{i} FIND v({o.lower()}) AT={t:.6g}" for (o, i), t in stores.items()]
     return "\n".join([
-        f"* {topo.name} at {corner['name']}: triangular PC 0..{peak} V at {b.freq:g} Hz, "
+        f"* {topo.name} at {corner['name']}: power clocks {', '.join(b.clocking)} 0..{peak} V at {b.freq:g} Hz, "
         f"{b.load:g} F per output, {corner['temp']} C",
         f".lib {lib} {corner['models']}",
         f".include {netlist}",
         ".option num_threads=1",
         f".temp {corner['temp']}",
         f"Vvpwr vpwr 0 {vdd}",
-        f"Vpc pc 0 PWL({_pwl(pc)})",
         *sources,
         f"Xdut {' '.join(conn[p] for p in ports)} {topo.name}",
         *[f"C{o.lower()} {o.lower()} 0 {b.load:g}" for o in topo.outputs],
         # start discharged, as after a recovery phase; a floating node then needs no DC solution
-        f".tran {T / 500:.6g} {n * T:.6g} uic",
+        f".tran {T / 500:.6g} {stop:.6g} uic",
         *meas,
         ".end", ""])
 
 
 def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, vectors=None) -> dict:
-    """Simulate; returns {'corner', 'peaks': [(vector, {output: V})], 'failures': [...], 'netlist', 'deck', 'log'}.
-    No failures: every peak is right and within the levels."""
+    """Simulate; returns {'corner', 'peaks': [(vector, {output: V})], 'stored': [(vector, V)],
+    'failures': [...], 'netlist', 'deck', 'log'}. No failures: every peak is right and within the
+    levels, and a flip-flop's stored high at least b.stored_min."""
     vectors = vectors or sequence(topo)
     workdir = Path(workdir).resolve()  # ngspice runs there: paths must not be relative
     netlist = Path(netlist).resolve()
@@ -123,12 +165,17 @@ def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, ve
         raise RuntimeError(f"ngspice failed on {sp} (rc {p.returncode}): {bad[:5] or p.stderr[-500:]}")
     vals = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-    peaks, failures = [], []
+    peaks, stored, failures = [], [], []
     for i, vec in enumerate(vectors):
         try:
             levels = {o: vals[f"{o.lower()}_{i}"] for o in topo.outputs}
+            held = {o: vals[f"stored_{o.lower()}_{i}"] for o in topo.outputs} if topo.sequential else {}
         except KeyError as e:
             raise RuntimeError(f"{log}: measurement {e} missing") from e
         peaks.append((vec, levels))
         failures += [f"cycle {i} {f}" for f in judge(topo, vec, levels, b)]
-    return {"corner": corner["name"], "peaks": peaks, "failures": failures, "netlist": netlist, "deck": sp, "log": log}
+        if held:
+            stored.append((vec, max(held.values())))
+            failures += [f"cycle {i} {f}" for f in judge_stored(held, b)]
+    return {"corner": corner["name"], "peaks": peaks, "stored": stored, "failures": failures,
+            "netlist": netlist, "deck": sp, "log": log}
