@@ -30,14 +30,17 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -
     s["equal_kit_cells"] = kitxor.equal_kit_cells(d.gds, cell)
     ok = flow.drc_clean(s["drc"]) and l["ok"] and s["lef_equals_committed"] and not s["equal_kit_cells"]
     topo = TOPOLOGIES[cell]
-    if topo.inputs:
+    if topo.inputs or topo.outputs:
         macro = pins.parse_lef(lef_text)[cell]
         pts = pins.access_points(r, macro)
         s["pins"] = {p: len(v) for p, v in pts.items()}
         s["pins_rejected"] = pins.verdict(pts) + pins.lef_off_shape(macro, pins.gds_pin_shapes(r, d.gds, cell))
+        ok = ok and not s["pins_rejected"]
+    if any(st.clock for st in topo.stages):
         sims = flow.simulate(d, out / "sim", r, corners=[c["name"] for c in specs])
         s["sim"] = {x["corner"]: {**bench.worst_levels(x["peaks"]), "vectors": len(x["peaks"]),
+                                  **({"worst_stored": min(v for _, v in x["stored"])} if x["stored"] else {}),
                                   "failures": x["failures"]} for x in sims}
-        ok = ok and not s["pins_rejected"] and not any(v["failures"] for v in s["sim"].values())
+        ok = ok and not any(v["failures"] for v in s["sim"].values())
     (out / f"{cell}.json").write_text(json.dumps(s, indent=1) + "\n")
     return {"ok": ok, "summary": s}
