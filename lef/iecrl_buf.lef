@@ -36,6 +36,15 @@ MACRO iecrl_buf
         RECT 0.000 4.120 3.220 4.380 ;
     END
   END PC
+  PIN PC2
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 4.800 3.220 5.060 ;
+    END
+  END PC2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

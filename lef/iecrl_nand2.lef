@@ -36,6 +36,15 @@ MACRO iecrl_nand2
         RECT 0.000 4.120 3.680 4.380 ;
     END
   END PC
+  PIN PC2
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 4.800 3.680 5.060 ;
+    END
+  END PC2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;

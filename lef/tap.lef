@@ -36,6 +36,15 @@ MACRO tap
         RECT 0.000 4.120 0.920 4.380 ;
     END
   END PC
+  PIN PC2
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 4.800 0.920 5.060 ;
+    END
+  END PC2
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 0.920 0.085 ;

@@ -58,11 +58,21 @@ def met1_spacing_cut(cv: Canvas, by: int = 30) -> int:
     return r["met1.2"] - by
 
 
-def cut_cross_coupling(cv: Canvas) -> None:
-    """Cut the poly that joins the gate of P2 to Y: P2's gate is left floating."""
-    stub = cv.tags["stub:P2"]
-    assert stub.net == "Y"
+def cut_gate(cv: Canvas, device: str, net: str) -> None:
+    """Cut the poly stub that joins `device`'s gate to `net`: the gate is left floating."""
+    stub = cv.tags[f"stub:{device}"]
+    assert stub.net == net, f"{device}'s gate is on {stub.net}, not {net}"
     cv.rects.remove(stub)
+
+
+def cut_cross_coupling(cv: Canvas) -> None:
+    """P2's gate cut from Y: the latch is no longer cross-coupled."""
+    cut_gate(cv, "P2", "Y")
+
+
+def cut_between_stages(cv: Canvas) -> None:
+    """The flip-flop's M cut from stage 2 (the gate of QB's pull-down)."""
+    cut_gate(cv, "NQB_1", "M")
 
 
 def remove_only_contact(cv: Canvas, net: str) -> None:

@@ -1,12 +1,14 @@
-"""Damaged copies of freshly drawn gates, each caught by the check named."""
+"""Damaged copies of freshly drawn cells, each caught by the check named."""
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
 import damage
 from serec import pins
 from serec.signoff import flow
+from serec.sim.bench import Bench
 from serec.views.lef import lef
 
 
@@ -82,3 +84,30 @@ def test_true_complement_on_one_track_caught_by_pins(rules, buf):
     moved = damage.pin_onto_partner_track(lef(buf), "YB", "Y")
     pts = pins.access_points(rules, pins.parse_lef(moved)["iecrl_buf"])
     assert any("Y/YB share" in v for v in pins.verdict(pts)), pins.verdict(pts)
+
+
+def test_dff_cut_between_stages_caught_by_lvs(draw, tmp_path):
+    cv = draw("iecrl_dff")
+    damage.cut_between_stages(cv)
+    assert not flow.lvs(cv, tmp_path)["match"]
+
+
+def test_dff_cut_between_stages_caught_by_simulation(draw, rules, tmp_path):
+    cv = draw("iecrl_dff")
+    damage.cut_between_stages(cv)
+    s = flow.simulate(cv, tmp_path, rules, corners=("tt",))[0]
+    assert s["failures"], "a floating stage-2 gate went unseen"
+
+
+def test_dff_clocks_swapped_caught_by_simulation(draw, rules, tmp_path):
+    """PC's waveform on PC2 and PC2's on PC: stage 2 evaluates before stage 1."""
+    b = Bench.from_rules(rules)
+    swapped = replace(b, clocking={"PC": b.clocking["PC2"], "PC2": b.clocking["PC"]})
+    s = flow.simulate(draw("iecrl_dff"), tmp_path, rules, corners=("tt",), b=swapped)[0]
+    assert s["failures"], "swapped clocks went unseen"
+
+
+def test_inverter_input_contact_removed_caught_by_lvs(draw, tmp_path):
+    cv = draw("cmos_inv")
+    damage.remove_only_contact(cv, "A")
+    assert not flow.lvs(cv, tmp_path)["match"]

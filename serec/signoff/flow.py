@@ -148,12 +148,12 @@ def lvs(cell, out: Path, schematic: Path | None = None) -> dict:
             "final": f"no devices; ports {sorted(got[0])} against {sorted(want[0])}"}
 
 
-def simulate(cell, out: Path, r: Rules, corners=("tt", "ss")) -> list[dict]:
+def simulate(cell, out: Path, r: Rules, corners=("tt", "ss"), b: bench.Bench | None = None) -> list[dict]:
     """Per corner: parasitic extraction in the corner's Magic style, then one ngspice session
-    at the corner's models and temperature with every vector."""
+    at the corner's models and temperature with every vector (bench `b`, default the table's)."""
     specs = [r.corner(c) for c in corners]          # an unknown corner fails before any run
     d = _as_drawn(cell, out)
-    b = bench.Bench.from_rules(r)
+    b = b or bench.Bench.from_rules(r)
     res = []
     for c in specs:
         pex = magic.extract_pex(d.gds, d.name, out / f"pex_{c['name']}", style=c["magic_ext"])
