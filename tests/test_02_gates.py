@@ -1,6 +1,7 @@
-"""The central I-ECRL gates, each signed off: DRC (Magic full, KLayout deck) between taps and in an
-array, LVS against the hand schematic, the extracted cell simulated at tt and ss over every vector
-against its functional model, pin access, committed LEF, and no equal kit cell."""
+"""The central cells with devices, each signed off: DRC (Magic full, KLayout deck) between taps and
+in an array, LVS against the hand schematic, pin access, committed LEF, no equal kit cell; and each
+I-ECRL cell (the gates and the flip-flop) simulated from its extraction at tt and ss against its
+functional model. The CMOS cells' own DC and transient tests are in test_11_cmos.py."""
 import os
 import re
 import subprocess
@@ -9,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import GATES
+from conftest import IECRL_CELLS, WITH_DEVICES
+from serec.cells import DRAW
 from serec import pins
 from serec.cells import TOPOLOGIES
 from serec.kit import tech_file
@@ -18,11 +20,20 @@ from serec.sim.bench import worst_levels
 from serec.views.lef import lef, site_lef
 
 
-@pytest.fixture(scope="module", params=GATES)
-def gate(request, rules, tmp_path_factory):
-    """(name, Drawn) of a gate drawn once for this module."""
-    name = request.param
+def _drawn(rules, name, tmp_path_factory):
     return name, flow.drawn(flow.draw(rules, name), tmp_path_factory.mktemp(name))
+
+
+@pytest.fixture(scope="module", params=WITH_DEVICES)
+def cell(request, rules, tmp_path_factory):
+    """(name, Drawn) of a cell with devices, drawn once for this module."""
+    return _drawn(rules, request.param, tmp_path_factory)
+
+
+@pytest.fixture(scope="module", params=IECRL_CELLS)
+def gate(request, rules, tmp_path_factory):
+    """(name, Drawn) of an I-ECRL cell (gate or flip-flop), drawn once for this module."""
+    return _drawn(rules, request.param, tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
@@ -31,18 +42,18 @@ def tap_drawn(rules, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def drc(gate, tap_drawn, tmp_path_factory):
-    return flow.drc(gate[1], tap_drawn, tmp_path_factory.mktemp("drc"))
+def drc(cell, tap_drawn, tmp_path_factory):
+    return flow.drc(cell[1], tap_drawn, tmp_path_factory.mktemp("drc"))
 
 
 @pytest.mark.parametrize("layout", ["row", "array"])
 @pytest.mark.parametrize("tool", ["magic", "klayout"])
-def test_drc_clean(gate, drc, layout, tool):
-    assert drc[layout][tool] == {}, f"{tool} DRC on {layout}_{gate[0]}: {drc[layout][tool]}"
+def test_drc_clean(cell, drc, layout, tool):
+    assert drc[layout][tool] == {}, f"{tool} DRC on {layout}_{cell[0]}: {drc[layout][tool]}"
 
 
-def test_lvs_unique_match(gate, tmp_path):
-    res = flow.lvs(gate[1], tmp_path)
+def test_lvs_unique_match(cell, tmp_path):
+    res = flow.lvs(cell[1], tmp_path)
     assert res["match"] and res["unique"], res["final"]
     assert res["property_errors"] == 0
 
@@ -137,8 +148,8 @@ def test_level_figures_match_a_hand_written_bench(gate, sims, corner, rules, tmp
     assert figures_disagree({**fig, "worst_low": min(min(v.values()) for _, v in s["peaks"])}, hand)
 
 
-def test_pin_access_and_lef_on_shapes(rules, gate, tmp_path):
-    name = gate[0]
+def test_pin_access_and_lef_on_shapes(rules, cell, tmp_path):
+    name = cell[0]
     p = subprocess.run([sys.executable, "-m", "serec", "draw", name, "--out", str(tmp_path)], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     p = subprocess.run([sys.executable, "-m", "serec", "pins", name, "--views", str(tmp_path)], capture_output=True, text=True)
@@ -152,27 +163,27 @@ def test_pin_access_and_lef_on_shapes(rules, gate, tmp_path):
     assert pins.lef_off_shape(macro, pins.gds_pin_shapes(rules, tmp_path / f"{name}.gds", name)) == []
 
 
-@pytest.mark.parametrize("cell", GATES + ["tap"])
-def test_committed_lef_is_regenerated(rules, cell):
-    committed = flow.committed_lef(cell)
+@pytest.mark.parametrize("name", list(DRAW))
+def test_committed_lef_is_regenerated(rules, name):
+    committed = flow.committed_lef(name)
     assert committed.exists(), f"{committed} is not committed"
-    assert committed.read_text() == lef(flow.draw(rules, cell))
+    assert committed.read_text() == lef(flow.draw(rules, name))
 
 
 def test_committed_site_lef(rules):
     assert flow.committed_lef(rules.tv("site.name")).read_text() == site_lef(rules)
 
 
-@pytest.mark.parametrize("cell", GATES + ["tap"])
-def test_no_equal_kit_cell(rules, cell, tmp_path):
-    views = flow.write_views(flow.draw(rules, cell), tmp_path, mag=False)
-    stats = kitxor.compare(views["gds"], cell)
+@pytest.mark.parametrize("name", list(DRAW))
+def test_no_equal_kit_cell(rules, name, tmp_path):
+    views = flow.write_views(flow.draw(rules, name), tmp_path, mag=False)
+    stats = kitxor.compare(views["gds"], name)
     assert stats["kit_cells_compared"] > 400
     assert stats["equal"] == []
 
 
-def test_draw_writes_every_view(gate, tmp_path):
-    name = gate[0]
+def test_draw_writes_every_view(cell, tmp_path):
+    name = cell[0]
     p = subprocess.run([sys.executable, "-m", "serec", "draw", name, "--out", str(tmp_path)], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     for ext in ("gds", "mag", "cdl", "lef"):
@@ -182,16 +193,16 @@ def test_draw_writes_every_view(gate, tmp_path):
     assert not [x for x in tmp_path.iterdir() if x.name.startswith(".draw_")], "scratch folder left behind"
 
 
-def test_cdl_matches_hand_schematic(rules, gate, tmp_path):
-    name = gate[0]
+def test_cdl_matches_hand_schematic(rules, cell, tmp_path):
+    name = cell[0]
     views = flow.write_views(flow.draw(rules, name), tmp_path / "v", mag=False)
     res = netgen.lvs(views["cdl"], name, flow.SCHEMATICS / f"{name}.spice", name, tmp_path / "n")
     assert res["ok"], res["final"]
 
 
-def test_mixed_array_of_all_gates_is_clean(rules, tap_drawn, tmp_path):
-    """All three gates side by side in three rows (middle row flipped, cells mirrored)."""
-    cells = [flow.drawn(flow.draw(rules, g), tmp_path / g) for g in GATES]
+def test_mixed_array_of_all_cells_is_clean(rules, tap_drawn, tmp_path):
+    """Every cell with devices side by side in three rows (middle row flipped, cells mirrored)."""
+    cells = [flow.drawn(flow.draw(rules, g), tmp_path / g) for g in WITH_DEVICES]
     gds, top = flow.mixed_array(cells, tap_drawn, tmp_path)
     res = flow.run_drc(gds, top, tmp_path / "drc")
     assert res == {"magic": {}, "klayout": {}}, res

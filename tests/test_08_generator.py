@@ -2,13 +2,13 @@
 rule table alone, and drawing is deterministic."""
 import pytest
 
-from conftest import GATES
+from conftest import WITH_DEVICES
 from serec.cells import DRAW, TOPOLOGIES, logic
-from serec.cells.netlist import check, iecrl
+from serec.cells.netlist import IECRL_DFF, Topology, check, cmos, iecrl, iecrl_stage
 from serec.layout.canvas import write_gds
 
 
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", WITH_DEVICES)
 def test_networks_agree_with_the_function(name):
     assert check(TOPOLOGIES[name]) == []
 
@@ -18,6 +18,20 @@ def test_a_wrong_network_is_caught():
                 {"Y": ("S", "A", "B"), "YB": ("S", "AB", "BB")})     # AND-ed complements: wrong
     errs = check(bad)
     assert errs and all("YB" in e for e in errs)
+
+
+def test_a_wrong_cmos_network_is_caught():
+    bad = cmos("bad_nand2", ("A", "B"), {"Y": "!(A & B)"}, {"Y": ("S", "A", "B")}, {"Y": ("S", "A", "B")})
+    errs = check(bad)       # the pull-up must be A, B in parallel
+    assert errs and all("network of Y" in e for e in errs)
+
+
+def test_a_wrong_flip_flop_stage_is_caught():
+    s1, s2 = IECRL_DFF.stages
+    bad2 = iecrl_stage({"Q": "M"}, {"Q": "M", "QB": "MB"}, "PC2", ("P3", "P4"))   # stage 2 inverts
+    bad = Topology(**{**IECRL_DFF.__dict__, "stages": (s1, bad2)})
+    errs = check(bad)
+    assert errs and all("network of Q" in e for e in errs)
 
 
 @pytest.mark.parametrize("expr,vec,want", [
@@ -32,7 +46,7 @@ def test_logic_evaluator_refuses_unknown_names():
         logic.evaluate("A & Q", {"A": 1})
 
 
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", WITH_DEVICES)
 def test_devices_follow_the_topology(rules, name):
     """One gate per device of the topology, each on the net the topology gives it."""
     cv = DRAW[name](rules)
@@ -43,7 +57,7 @@ def test_devices_follow_the_topology(rules, name):
         assert gates[d.name].net == d.g
 
 
-@pytest.mark.parametrize("name", GATES)
+@pytest.mark.parametrize("name", WITH_DEVICES)
 def test_drawing_is_deterministic(rules, name, tmp_path):
     from serec.cells import generator as gen
     a = DRAW[name](rules)
@@ -55,7 +69,7 @@ def test_drawing_is_deterministic(rules, name, tmp_path):
 
 
 def test_cells_fit_the_row_and_the_site(rules):
-    for name in GATES + ["tap"]:
+    for name in DRAW:
         cv = DRAW[name](rules)
         assert cv.height == rules.t("row_height")
         assert cv.width % rules.t("site.width") == 0
