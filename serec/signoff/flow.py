@@ -15,7 +15,7 @@ from ..cells import DRAW, TOPOLOGIES
 from ..layout.arrays import abutment_array, between_taps
 from ..layout.canvas import Canvas, write_gds
 from ..rules import REPO, Rules
-from ..sim import bench
+from ..sim import bench, pipeline
 from ..views.cdl import cdl
 from ..views.lef import lef, site_lef
 from . import klayout_drc, magic, netgen
@@ -159,6 +159,20 @@ def simulate(cell, out: Path, r: Rules, corners=("tt", "ss"), b: bench.Bench | N
         pex = magic.extract_pex(d.gds, d.name, out / f"pex_{c['name']}", style=c["magic_ext"])
         res.append(bench.run(pex, TOPOLOGIES[d.name], c, out / f"sim_{c['name']}", b))
     return res
+
+
+def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=pipeline.FREQS_MHZ,
+            b: bench.Bench | None = None) -> list[dict]:
+    """The cascade bench (serec.sim.pipeline) on the cells' R+C extractions, each corner in its
+    own Magic style, every frequency of the list."""
+    specs = [r.corner(c) for c in corners]
+    nets: dict[str, dict[str, Path]] = {}
+    for c in specs:
+        for cell in pipeline.CELLS:
+            d = drawn(draw(r, cell), out / "cells")
+            nets.setdefault(c["name"], {})[cell] = magic.extract_pex(d.gds, cell, out / f"pex_{c['name']}_{cell}",
+                                                                    style=c["magic_ext"])
+    return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz)
 
 
 def committed_lef(name: str) -> Path:
