@@ -6,11 +6,15 @@ from serec.layout.canvas import write_gds
 def test_tap_extracts_to_its_schematic(rules, tap, tmp_path):
     res = flow.lvs(tap, tmp_path)
     assert res["ok"], res["final"]
-    assert "'PC', 'VGND', 'VPWR'" in res["final"]
+    assert "'PC', 'PC2', 'VGND', 'VPWR'" in res["final"]
 
 
-def test_tap_check_fails_on_a_lost_port(tap, tmp_path):
-    tap.labels[:] = [l for l in tap.labels if l.text != "PC"]
+import pytest
+
+
+@pytest.mark.parametrize("port", ["PC", "PC2"])
+def test_tap_check_fails_on_a_lost_port(tap, tmp_path, port):
+    tap.labels[:] = [l for l in tap.labels if l.text != port]
     assert not flow.lvs(tap, tmp_path)["ok"]
 
 

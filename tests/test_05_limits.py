@@ -5,7 +5,7 @@ import damage
 from serec import pins
 from serec.cells import TOPOLOGIES
 from serec.signoff import flow
-from serec.sim.bench import Bench, judge
+from serec.sim.bench import Bench, judge, judge_stored
 from serec.views.lef import lef
 
 
@@ -27,6 +27,15 @@ BUF = TOPOLOGIES["iecrl_buf"]
 def test_level_limits(bench, a, high, low, ok):
     levels = {"Y": high, "YB": low} if a else {"Y": low, "YB": high}
     assert (judge(BUF, {"A": a}, levels, bench) == []) == ok
+
+
+@pytest.mark.parametrize("dv,ok", [(0.001, True), (0.0, True), (-0.001, False)])
+@pytest.mark.parametrize("high", ["Q", "QB"])
+def test_stored_level_limit(bench, dv, ok, high):
+    """The flip-flop's stored high, on either output, against signoff.stored_min; the low output
+    beside it is never taken for the stored level."""
+    held = {"Q": 0.0, "QB": 0.0, high: bench.stored_min + dv}
+    assert (judge_stored(held, bench) == []) == ok
 
 
 def test_level_check_sees_a_swapped_edge(bench):

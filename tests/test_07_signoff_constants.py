@@ -69,3 +69,27 @@ def test_parser_catches_a_changed_corner(rules, spec):
     """The comparison is not blind: a corner one degree off is seen."""
     bad = parse_corner(spec["corner.ss"].replace("100 C", "101 C"))
     assert bad != {k: v for k, v in rules.corner("ss").items() if k != "name"}
+
+
+def pc_waveform(text: str) -> tuple[float, float, float]:
+    """(period, rising edge, falling edge) in ns from the sdc rows."""
+    return number(text[0], "ns"), *(float(v) for v in re.findall(r"\(([\d.]+) ns\)", text[1]))
+
+
+def test_gate_clock_is_the_sdc_waveform(rules, spec):
+    """sdc.pc_waveform: rising edge at the start of PC's ramp, falling edge at its peak."""
+    period, rise, fall = pc_waveform((spec["sdc.pc_period"], spec["sdc.pc_waveform"]))
+    assert (period, rise, fall) == (50, 0, 25)
+    assert 1e3 / rules.signoff("pc_freq_mhz") == period
+    w = rules.clock("PC")
+    assert w["offset"] * period == rise
+    assert (w["offset"] + w["rise"] + w["high"] / 2) * period == fall
+    # the check is not blind: a clock shifted a quarter period, or a trapezoid, is seen
+    assert ({**w, "offset": 0.25}["offset"]) * period != rise
+    assert (w["offset"] + 0.25 + 0.25 / 2) * period != fall
+
+
+def test_clock_tracks_are_the_cells_clock_pins(rules):
+    from serec.cells.netlist import CLOCKS
+    assert rules.clocks == CLOCKS
+    assert set(rules.data["clocking"]) == set(CLOCKS)
