@@ -9,6 +9,9 @@ USE = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "clock": ("
        "pwell": ("INOUT", "GROUND")}
 
 
+CLASS = {"tap": "CORE WELLTAP", **{f"fill{n}": "CORE SPACER" for n in (1, 2, 4, 8)}}
+
+
 def _f(v: int) -> str:
     return f"{v / 1000:.3f}"
 
@@ -26,7 +29,7 @@ def site_lef(r) -> str:
 def lef(cv: Canvas) -> str:
     r, W, H = cv.rules, cv.width, cv.height
     out = [HEADER, f"MACRO {cv.name}",
-           f"  CLASS {'CORE WELLTAP' if cv.name == 'tap' else 'CORE'} ;",
+           f"  CLASS {CLASS.get(cv.name, 'CORE')} ;",
            "  ORIGIN 0.000 0.000 ;", f"  FOREIGN {cv.name} 0.000 0.000 ;",
            f"  SIZE {_f(W)} BY {_f(H)} ;", "  SYMMETRY X Y ;", f"  SITE {r.tv('site.name')} ;"]
     pin_shapes: set = set()
