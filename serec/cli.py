@@ -94,6 +94,20 @@ def _signoff(a) -> int:
     return 0 if res["ok"] else 1
 
 
+def _clocks(a) -> int:
+    from .sim import clocking, clocks
+    r = rulesmod.load(a.table)
+    if not a.study:
+        print(clocks.ascii_plot({n: r.clock(n) for n in r.clocks}), end="")
+        return 0
+    res = clocking.study(r, Path(a.work), jobs=a.jobs)
+    out = Path(a.study)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(clocking.report(res, r))
+    print(f"{out}: {len(res['rows'])} runs in {res['wall_s']:.0f} s")
+    return 0
+
+
 def _on_views(p: argparse.ArgumentParser) -> argparse.ArgumentParser:
     """A command that reads a drawn cell's views."""
     p.add_argument("cell")
@@ -121,6 +135,11 @@ def main(argv=None) -> int:
     s.add_argument("--out", default="build/signoff")
     s.add_argument("--corners", default="tt,ss")
     s.set_defaults(func=_signoff)
+    k = sub.add_parser("clocks", help="the table's power clocks as text; --study: the flip-flop clocking study")
+    k.add_argument("--study", metavar="REPORT", help="run the study, write its report (e.g. reports/clocking.md)")
+    k.add_argument("--work", default="build/clocking", help="one folder per ngspice run under it")
+    k.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
+    k.set_defaults(func=_clocks)
     a = ap.parse_args(argv)
     from .cells.iecrl import NoLayout
     from .signoff.flow import SignoffInputError

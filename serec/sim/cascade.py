@@ -1,0 +1,124 @@
+"""A transient bench of several instances: subcircuits wired by node name, power clocks from
+waveform dicts (serec.sim.clocks), dual-rail inputs from bit sequences, loads and
+`FIND v(node) AT=t` measurements. One ngspice run, one thread, in its own folder.
+
+Internal nodes of an instance are measured as `x<instance>.<node>` (ngspice's flat names).
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from ..signoff.magic import subckt_ports
+from . import clocks
+
+
+@dataclass(frozen=True)
+class Inst:
+    name: str                   # instance name; the deck calls it x<name>
+    cell: str                   # subckt name
+    netlist: Path               # file holding .subckt cell
+    conn: dict[str, str]        # port -> node; every port of the subckt must be wired
+
+
+@dataclass
+class Cascade:
+    corner: dict                # rules.corner(): models, temp, pc_peak, vpwr, name
+    period: float               # s
+    cycles: int                 # simulated periods
+    insts: list[Inst] = field(default_factory=list)
+    clocks: dict[str, dict] = field(default_factory=dict)     # node -> waveform (fractions of T)
+    inputs: dict[str, tuple] = field(default_factory=dict)    # node -> (bits, waveform of the valleys)
+    loads: dict[str, float] = field(default_factory=dict)     # node -> F
+    meas: dict[str, tuple[str, float]] = field(default_factory=dict)  # name -> (node, time)
+    edge: float = 0.5e-9        # input edge time, centred in the valley
+    steps: int = 2000           # max time steps a period (T/500 stalled, 'timestep too small', at 100 MHz)
+
+    @property
+    def stop(self) -> float:
+        return self.cycles * self.period
+
+    def valley(self, w: dict, i: int) -> float:
+        """Centre of the 0 V phase just before the clock's i-th ramp (its start when there is none)."""
+        low = 1 - w["rise"] - w["high"] - w["fall"]
+        return (w["offset"] + i - low / 2) * self.period
+
+    def dual_rail(self, node: str, bits, w: dict) -> list[str]:
+        """Sources for node and node+'b': bit i holds from the valley before ramp i to the next."""
+        vdd = self.corner["vpwr"]
+        out = []
+        for n, inv in ((node, 0), (node + "b", 1)):
+            lv = [vdd if b != inv else 0.0 for b in bits]
+            pts = [(0.0, lv[0])]
+            for i in range(1, len(lv)):
+                t = self.valley(w, i)
+                if t - self.edge / 2 <= pts[-1][0]:
+                    raise ValueError(f"input {node}: valley {i} at {t:g} s leaves no room for the edge")
+                pts += [(t - self.edge / 2, lv[i - 1]), (t + self.edge / 2, lv[i])]
+            out.append(f"V{n} {n} 0 PWL({_pwl(pts)})")
+        return out
+
+    def deck(self, title: str = "cascade") -> str:
+        c = self.corner
+        lib = kit.tech_file("libs.tech", "combined", "sky130.lib.spice")
+        incs = dict.fromkeys(str(Path(i.netlist).resolve()) for i in self.insts)
+        lines = [f"* {title} at {c['name']}: {1 / self.period:g} Hz, {self.cycles} periods, {c['temp']} C",
+                 f".lib {lib} {c['models']}", *[f".include {p}" for p in incs],
+                 ".option num_threads=1", f".temp {c['temp']}", f"Vvpwr vpwr 0 {c['vpwr']}"]
+        for node, w in self.clocks.items():
+            lines.append(f"V{node} {node} 0 PWL({_pwl(clocks.points(w, self.period, self.stop, c['pc_peak']))})")
+        for node, (bits, w) in self.inputs.items():
+            if len(bits) < self.cycles:
+                raise ValueError(f"input {node}: {len(bits)} bits for {self.cycles} periods")
+            lines += self.dual_rail(node, bits[:self.cycles], w)
+        for i in self.insts:
+            ports = subckt_ports(Path(i.netlist), i.cell)
+            missing = [p for p in ports if p not in i.conn]
+            if missing or set(i.conn) - set(ports):
+                raise ValueError(f"instance {i.name} ({i.cell}): ports {missing} unwired, "
+                                 f"{sorted(set(i.conn) - set(ports))} unknown")
+            lines.append(f"X{i.name} {' '.join(i.conn[p] for p in ports)} {i.cell}")
+        lines += [f"C{n} {n} 0 {f:g}" for n, f in self.loads.items()]
+        # start discharged, as after a recovery phase: a floating node then needs no DC solution
+        lines.append(f".tran {self.period / self.steps:.6g} {self.stop:.6g} uic")
+        for name, (node, t) in self.meas.items():
+            if not 0 <= float(f"{t:.6g}") < float(f"{self.stop:.6g}"):   # ngspice fails AT=stop
+                raise ValueError(f"measurement {name} at {t:g} s is outside [0, {self.stop:g}) s")
+            lines.append(f".meas tran {name} FIND v({node}) AT={t:.6g}")
+        return "\n".join(lines + [".end", ""])
+
+    def run(self, workdir: Path, name: str = "cascade") -> dict[str, float]:
+        workdir = Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        sp = workdir / f"{name}.sp"
+        sp.write_text(self.deck(name))
+        return run_deck(sp, list(self.meas))
+
+
+def _pwl(points) -> str:
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def run_deck(sp: Path, names: list[str]) -> dict[str, float]:
+    """Run ngspice (batch, one thread) on deck `sp` in its folder; return the named `.meas` values.
+    ngspice exits 0 on a failed measurement: any 'error'/'failed' line in the log, a non-zero exit
+    or a missing name raises RuntimeError naming the log."""
+    sp = Path(sp).resolve()
+    log = sp.with_suffix(".log")
+    log.unlink(missing_ok=True)
+    p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=sp.parent, stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    text = log.read_text() if log.exists() else ""
+    bad = [ln for ln in text.splitlines() if re.search(r"\berror\b|failed", ln, re.I)]
+    if p.returncode != 0 or bad or not text:
+        raise RuntimeError(f"ngspice failed, log {log} (rc {p.returncode}): {bad[:5] or p.stderr[-500:]}")
+    vals = {m.group(1).lower(): float(m.group(2))
+            for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+    missing = [n for n in names if n.lower() not in vals]
+    if missing:
+        raise RuntimeError(f"{log}: measurements missing: {missing[:5]}")
+    return {n: vals[n.lower()] for n in names}

@@ -1,0 +1,83 @@
+"""Clocking: the table's power clocks run gate -> dff -> gate in one cycle on the hand schematics
+at tt and ss; the flip-flop with its two clock pins swapped fails that bench; the level judge at
+its limits; `serec clocks` is the text in README.md."""
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from serec.cli import main
+from serec.sim import clocking
+from serec.sim.cascade import Cascade, Inst
+
+REPO = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss"]
+
+
+@pytest.fixture(scope="module")
+def runs(rules, tmp_path_factory):
+    """(wiring, corner) -> chain result at pc_freq_mhz. 'swapped': the dff's stage 1 on PC2's
+    waveform and stage 2 on PC's; Q is still judged at PC2's peaks, where the scheme says it is valid."""
+    f = rules.signoff("pc_freq_mhz") * 1e6
+    pc, pc2 = rules.clock("PC"), rules.clock("PC2")
+    work = tmp_path_factory.mktemp("clocking")
+    wiring = {"table": (pc, pc2), "swapped": (pc2, pc)}
+    with ThreadPoolExecutor(clocking.MAX_JOBS) as ex:
+        futs = {(w, c): ex.submit(clocking.chain, rules, c, f, *wiring[w], work / f"{w}_{c}", q_clock=pc2)
+                for w in wiring for c in CORNERS}
+        return {k: v.result() for k, v in futs.items()}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_table_clocking_runs_gate_dff_gate_in_one_cycle(runs, corner):
+    r = runs[("table", corner)]
+    assert r["latency"] == 1
+    assert r["failures"] == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_swapped_dff_clock_pins_fail(runs, corner):
+    # Measured on PC/PC2 = triangles T/2 apart: g2 still follows D one cycle late (the chain's
+    # clock hand-offs are the same set), but Q is near 0 V at PC2's peaks, so the Q checks fail.
+    r = runs[("swapped", corner)]
+    assert r["failures"]
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+@pytest.mark.parametrize("high,low,ok", [
+    (1.600, 0.100, True), (1.601, 0.099, True),      # on the limits, and inside
+    (1.599, 0.100, False), (1.600, 0.101, False),    # just past, each rail
+])
+def test_judge_at_its_limits(rules, bit, high, low, ok):
+    hmin, lmax = rules.signoff("level_high"), rules.signoff("level_low")
+    assert (hmin, lmax) == (1.60, 0.10)
+    true_v, comp_v = (high, low) if bit else (low, high)
+    assert (clocking.judge("Y", bit, true_v, comp_v, hmin, lmax) == []) == ok
+
+
+def test_judge_sees_the_wrong_rail(rules):
+    assert clocking.judge("Y", 0, 1.79, 0.0, 1.6, 0.1)
+
+
+def test_cascade_fails_loudly_on_a_bad_measurement(rules, tmp_path):
+    """ngspice exits 0 when a .meas fails; the runner must not."""
+    rail = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    pc = rules.clock("PC")
+    c = Cascade(rules.corner("tt"), 50e-9, 2)
+    c.insts = [Inst("g", "iecrl_buf", REPO / "schematics" / "iecrl_buf.spice",
+                    {"A": "a", "AB": "ab", "Y": "y", "YB": "yb", "PC": "pc", "PC2": "pc", **rail})]
+    c.clocks = {"pc": pc}
+    c.inputs = {"a": ([1, 0], pc)}
+    c.meas = {"y0": ("y", 25e-9), "bad": ("xg.nosuchnode", 25e-9)}
+    with pytest.raises(RuntimeError, match=r"\.log"):
+        c.run(tmp_path)
+
+
+def test_clocks_text_is_in_readme(capsys):
+    assert main(["clocks"]) == 0
+    text = capsys.readouterr().out
+    readme = (REPO / "README.md").read_text()
+    block = readme.split("<!-- clocks -->\n", 1)[1].split("<!-- /clocks -->", 1)[0]
+    lines = block.splitlines()
+    assert lines[0] == "```" and lines[-1] == "```", "the block is one fenced text block"
+    assert "\n".join(lines[1:-1]) + "\n" == text

@@ -47,6 +47,32 @@ nwell from 2.69 um to 0.19 um past the top edge, nsdm below / psdm above 2.69 um
 them, its edge lowered by psdm.1 so implants never meet corner to corner), areaid.standardc over
 each cell. Tap cells every 14.72 um or closer (LU.2/LU.3: 15 um).
 
+Power clocks, from the table's `clocking:` (`serec clocks` prints this; a test compares them).
+Gates run on PC; the flip-flop's stage 1 on PC, stage 2 on PC2. The choice is measured by
+`serec clocks --study reports/clocking.md` (gate -> dff -> gate on the hand schematics, 5 to
+100 MHz, tt and ss):
+
+<!-- clocks -->
+```
+PC  (offset 0 T, rise 0.5, high 0, fall 0.5)
+1 |             ******                          ******
+  |          ***      ****                  ****      ***
+  |       ***             ***            ***             ***
+  |    ***                   ***      ***                   ***
+0 |****                         ******                         ****
+  +|--------------|--------------|--------------|--------------|---
+   0              0.5            1              1.5            2  T
+PC2  (offset 0.5 T, rise 0.5, high 0, fall 0.5)
+1 |                             ******                         ****
+  |                          ***      ***                   ***
+  |                       ***            ***             ***
+  |                   ****                  ****      ***
+0 |*******************                          ******
+  +|--------------|--------------|--------------|--------------|---
+   0              0.5            1              1.5            2  T
+```
+<!-- /clocks -->
+
 Corners (the Sign-off constants of ../shared/SPEC.md; a test compares them): tt = tt models at
 25 C, Magic extraction style ngspice(); ss = ss models at 100 C, style ngspice(hrhc); both with
 a 1.80 V power-clock peak and VPWR 1.80 V. Every extracted simulation uses its corner's pair.
