@@ -141,7 +141,7 @@ def main(argv=None) -> int:
     k.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
     k.set_defaults(func=_clocks)
     a = ap.parse_args(argv)
-    from .cells.iecrl import NoLayout
+    from .cells.generator import NoLayout
     from .signoff.flow import SignoffInputError
     try:
         return a.func(a)

@@ -9,6 +9,7 @@ in cycle k - 1, and the second flip-flop takes X in cycle k: its Q is read at it
 """
 from __future__ import annotations
 
+import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -94,7 +95,7 @@ def run(netlists: dict[str, dict[str, Path]], corners: list[dict], b: bench.Benc
     cycles = len(SEQ["d"])
     args = [(netlists[c["name"]], c, f * 1e6, b, cycles, Path(work) / f"{c['name']}_{f:g}MHz")
             for c in corners for f in freqs_mhz]
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as ex:      # one ngspice run a core
         return list(ex.map(_one, args))
 
 
