@@ -92,20 +92,24 @@ BY_HAND = {"iecrl_buf": ("levels_1in.sp", [(0,), (1,), (1,), (0,)], lambda a: a)
            "iecrl_nand2": ("levels_2in.sp", [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)],
                            lambda a, b: 1 - (a & b)),
            "iecrl_xor2": ("levels_2in.sp", [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)],
-                          lambda a, b: a ^ b)}
+                          lambda a, b: a ^ b),
+           "iecrl_dff": ("levels_dff.sp", [(d,) for d in (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0)], lambda d: d)}
+TOL_STORED = 0.002  # V
 # Measured: the two benches agree within 1 uV and 0.03 %; over its vectors a cell's highs
 # spread 0.07 to 0.6 mV and its lows 2.6 % to 2.3x, so taking the best for the worst is seen.
 TOL_HIGH = 20e-6    # V
 TOL_LOW = 0.02      # relative
 
 
-def hand_bench(name: str, netlist: Path, corner: dict, out: Path) -> list[tuple[float, float]]:
-    """(level the hand-written function says is high, the other) at each peak of the hand deck."""
+def hand_bench(name: str, netlist: Path, corner: dict, out: Path) -> tuple[list[tuple[float, float]], list[float]]:
+    """(level the hand-written function says is high, the other) at each peak of the hand deck,
+    and the stored levels it prints (flip-flop only: the higher output at each)."""
     deck, seq, fn = BY_HAND[name]
     text = open(netlist).read()
     ports = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I).group(1).split()
-    wire = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "clk", "Y": "out_y", "YB": "out_yb",
-            "A": "in_a", "AB": "in_ab", "B": "in_b", "BB": "in_bb"}
+    wire = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "clk", "PC2": "clk2", "Y": "out_y",
+            "YB": "out_yb", "A": "in_a", "AB": "in_ab", "B": "in_b", "BB": "in_bb", "D": "in_d", "DB": "in_db",
+            "Q": "out_q", "QB": "out_qb"}
     sp = out / "hand.sp"
     out.mkdir(parents=True, exist_ok=True)
     sp.write_text((CASES / deck).read_text().format(
@@ -118,13 +122,18 @@ def hand_bench(name: str, netlist: Path, corner: dict, out: Path) -> list[tuple[
     got = [float(v) for v in re.findall(r"^hyb? = (\S+)$", p.stdout, re.M)]
     pairs = list(zip(got[0::2], got[1::2]))
     assert len(pairs) == len(seq), p.stdout[-2000:]
-    return [(y, yb) if fn(*vec) else (yb, y) for vec, (y, yb) in zip(seq, pairs)]
+    held = [float(v) for v in re.findall(r"^syb? = (\S+)$", p.stdout, re.M)]
+    stored = [max(a, b) for a, b in zip(held[0::2], held[1::2])]
+    return [(y, yb) if fn(*vec) else (yb, y) for vec, (y, yb) in zip(seq, pairs)], stored
 
 
-def figures_disagree(fig: dict, hand: list[tuple[float, float]]) -> list[str]:
-    """The reported worst levels against the hand bench's, beyond TOL_HIGH / TOL_LOW."""
+def figures_disagree(fig: dict, hand: list[tuple[float, float]], stored: list[float] = ()) -> list[str]:
+    """The reported worst levels (and worst stored level) against the hand bench's, beyond
+    TOL_HIGH / TOL_LOW / TOL_STORED."""
     hi, lo = min(h for h, _ in hand), max(l for _, l in hand)
     bad = []
+    if stored and abs(fig["worst_stored"] - min(stored)) > TOL_STORED:
+        bad.append(f"worst stored {fig['worst_stored']:.4f} V, hand bench {min(stored):.4f} V")
     if abs(fig["worst_high"] - hi) > TOL_HIGH:
         bad.append(f"worst high {fig['worst_high']:.6f} V, hand bench {hi:.6f} V")
     if abs(fig["worst_low"] - lo) > TOL_LOW * lo:
@@ -135,10 +144,17 @@ def figures_disagree(fig: dict, hand: list[tuple[float, float]]) -> list[str]:
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_level_figures_match_a_hand_written_bench(gate, sims, corner, rules, tmp_path):
     s = sims[corner]
-    hand = hand_bench(gate[0], s["netlist"], rules.corner(corner), tmp_path)
+    hand, stored = hand_bench(gate[0], s["netlist"], rules.corner(corner), tmp_path)
     assert all(h >= 1.60 and l <= 0.10 for h, l in hand), hand      # right sense at every peak
     fig = worst_levels(s["peaks"])
-    assert figures_disagree(fig, hand) == []
+    if s["stored"]:
+        assert len(stored) == len(s["stored"]) == 5, (stored, s["stored"])
+        fig["worst_stored"] = min(v for _, v in s["stored"])
+        assert figures_disagree(fig, hand, stored) == []
+        # a halved stored level, and the best taken for the worst, are seen
+        assert figures_disagree({**fig, "worst_stored": fig["worst_stored"] / 2}, hand, stored)
+        assert figures_disagree({**fig, "worst_stored": max(v for _, v in s["stored"])}, hand, stored)
+    assert figures_disagree(fig, hand, stored) == []
     # the comparison is tight enough to see a factor of 2 and a swapped sense
     assert figures_disagree({**fig, "worst_high": fig["worst_high"] / 2}, hand)
     assert figures_disagree({**fig, "worst_low": fig["worst_low"] * 2}, hand)

@@ -6,7 +6,7 @@ fixed D sequence holding every transition. Inputs and their complements change i
 PC (the gates' clock). An output is read at the first peak of its own stage's clock at or after
 PC's peak of the vector's cycle, and judged against the cell's functional model (the `logic` of
 its topology) and the level limits of the rule table. A flip-flop's stored level (its high
-output as its clock ends the low phase) is read too.
+output as its clock ends the low phase, in cycles where it keeps its bit) is judged too.
 """
 from __future__ import annotations
 
@@ -40,6 +40,9 @@ class Bench:
                    clocking={n: r.clock(n) for n in r.clocks}, stored_min=r.signoff("stored_min"))
 
 
+# Time steps a period: 0.02 ns at 20 MHz. Levels move by tens of uV between 0.1 and 0.02 ns.
+STEPS = 2500
+
 # The flip-flop's D, one bit a cycle: 0->1, 1->1, 1->0, 0->0 each seen more than once.
 D_SEQUENCE = "011001011100"
 
@@ -64,6 +67,15 @@ def read_time(topo: Topology, out: str, cycle: int, b: Bench) -> float:
     while clk.peak_time(w, j, T) < first - 1e-15:
         j += 1
     return clk.peak_time(w, j, T)
+
+
+def kept(topo: Topology, vectors) -> list[int]:
+    """Cycles after which a flip-flop keeps its bit (the next D is the same): the stored level is
+    read at the end of those low phases. When D changes, stage 1 writes the new bit while stage 2
+    is low, so there is nothing to hold."""
+    if not topo.sequential:
+        return []
+    return [i for i in range(len(vectors) - 1) if vectors[i + 1] == vectors[i]]
 
 
 def stored_time(topo: Topology, out: str, cycle: int, b: Bench) -> float:
@@ -108,7 +120,7 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
     n = len(vectors)
     peak, vdd = corner["pc_peak"], corner["vpwr"]
     reads = {(o, i): read_time(topo, o, i, b) for i in range(n) for o in topo.outputs}
-    stores = {(o, i): stored_time(topo, o, i, b) for i in range(n) for o in topo.outputs} if topo.sequential else {}
+    stores = {(o, i): stored_time(topo, o, i, b) for i in kept(topo, vectors) for o in topo.outputs}
     stop = max([*reads.values(), *stores.values()]) + T / 20
     sources = [f"V{c.lower()} {c.lower()} 0 PWL({_pwl(clk.points(w, T, stop, peak))})" for c, w in b.clocking.items()]
     for p in topo.true_inputs:
@@ -139,7 +151,7 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
         f"Xdut {' '.join(conn[p] for p in ports)} {topo.name}",
         *[f"C{o.lower()} {o.lower()} 0 {b.load:g}" for o in topo.outputs],
         # start discharged, as after a recovery phase; a floating node then needs no DC solution
-        f".tran {T / 500:.6g} {stop:.6g} uic",
+        f".tran {T / STEPS:.6g} {stop:.6g} uic",
         *meas,
         ".end", ""])
 
@@ -166,10 +178,11 @@ def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, ve
     vals = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
     peaks, stored, failures = [], [], []
+    keep = kept(topo, vectors)
     for i, vec in enumerate(vectors):
         try:
             levels = {o: vals[f"{o.lower()}_{i}"] for o in topo.outputs}
-            held = {o: vals[f"stored_{o.lower()}_{i}"] for o in topo.outputs} if topo.sequential else {}
+            held = {o: vals[f"stored_{o.lower()}_{i}"] for o in topo.outputs} if i in keep else {}
         except KeyError as e:
             raise RuntimeError(f"{log}: measurement {e} missing") from e
         peaks.append((vec, levels))

@@ -1,13 +1,17 @@
 * Independent level bench for a two-input dual-rail cell, written by hand apart from serec/sim.
 * A B run 00 01 10 11 11 10 01 00, one vector per 50 ns power-clock cycle (20 MHz triangle,
 * 0 to 1.8 V), changing in the valleys; Y and YB, 10 fF each, read at every peak.
+* The clock is a repeated PWL, not PULSE: ngspice 45's PULSE with PW 0 and TR + TF = PER never
+* returns to 0 V in the valleys (seen: 0.9 V).
 * The test fills in {lib} {models} {netlist} {temp} and the {xdut} line.
 .lib {lib} {models}
 .include {netlist}
 .temp {temp}
 .option num_threads=1
 Vdd vdd 0 1.8
-Vclk clk 0 PULSE(0 1.8 0 25n 25n 0 50n)
+Vclk clk 0 PWL(0 0 25n 1.8 50n 0) r=0
+* the flip-flop's second clock passes through every cell on its own track: drive it too
+Vclk2 clk2 0 PWL(0 0 25n 0 50n 1.8 75n 0) r=25n
 Va in_a 0 PWL(0 0 99.75n 0 100.25n 1.8 299.75n 1.8 300.25n 0)
 Vab in_ab 0 PWL(0 1.8 99.75n 1.8 100.25n 0 299.75n 0 300.25n 1.8)
 Vb in_b 0 PWL(0 0 49.75n 0 50.25n 1.8 99.75n 1.8 100.25n 0 149.75n 0 150.25n 1.8 249.75n 1.8 250.25n 0 299.75n 0 300.25n 1.8 349.75n 1.8 350.25n 0)
