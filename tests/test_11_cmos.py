@@ -1,4 +1,4 @@
-"""CMOS benches (serec/sim/cmos.py) on the hand schematics of cmos_inv and tie, at tt and ss: the
+"""CMOS benches (serec/sim/cmos.py) on the R+C extractions of cmos_inv and tie, at tt and ss: the
 figures pass their windows (serec/sim/cmos_limits.yaml), agree with benches written by hand apart
 from serec/sim (tests/cases/cmos_*.sp: own sources, own method, own measurements) tightly enough
 to see a factor of 2, a rise/fall swap and a best figure taken for the worst; each window has cases
@@ -28,13 +28,11 @@ TOL_LEVEL = 0.5e-3  # V; the tie's LO is 24 mV or more, its HI 96 mV or more bel
 
 @pytest.fixture(scope="module")
 def figs(rules, tmp_path_factory):
-    """{corner: (inverter figures, tie figures)}: four sessions per corner, one at a time."""
-    out = {}
-    for c in CORNERS:
-        w = tmp_path_factory.mktemp(f"cmos_{c}")
-        out[c] = (cmos.check_inverter(INV, rules.corner(c), w, rules.signoff("load_ff"), LIM),
-                  cmos.check_tie(TIE, rules.corner(c), w, LIM))
-    return out
+    """{corner: (inverter figures, tie figures)} on each cell's R+C extraction in the corner's
+    style (the figures carry the netlist they came from)."""
+    runs = {name: flow.simulate_cmos(flow.draw(rules, name), tmp_path_factory.mktemp(name), rules, CORNERS)
+            for name in ("cmos_inv", "tie")}
+    return {c: (runs["cmos_inv"][i], runs["tie"][i]) for i, c in enumerate(CORNERS)}
 
 
 def hand(deck: str, netlist: Path, cell: str, corner: dict, wire: dict, out: Path, names: list[str]) -> dict:
@@ -72,7 +70,7 @@ def vm_disagrees(fig: dict, hand_vm: float) -> bool:
 @pytest.mark.parametrize("corner", CORNERS)
 def test_switching_point_matches_a_hand_bench(rules, figs, corner, tmp_path):
     fig = figs[corner][0]
-    vm = hand("cmos_vtc.sp", INV, "cmos_inv", rules.corner(corner), {"A": "m", "Y": "m"}, tmp_path, ["v(m)"])["v(m)"]
+    vm = hand("cmos_vtc.sp", figs[corner][0]["netlist"], "cmos_inv", rules.corner(corner), {"A": "m", "Y": "m"}, tmp_path, ["v(m)"])["v(m)"]
     assert not vm_disagrees(fig, vm), (fig["vm"], vm)
     assert vm_disagrees({"vm": fig["vm"] * 2}, vm) and vm_disagrees({"vm": fig["vm"] / 2}, vm)
     assert vm_disagrees({"vm": fig["vpwr"] - fig["vm"]}, vm)       # the mirrored point
@@ -86,7 +84,7 @@ def delays_disagree(fig: dict, lh: float, hl: float) -> bool:
 def test_delays_match_a_hand_bench(rules, figs, corner, tmp_path):
     assert LIM["inverter"]["ramp_ps"] == 100 and rules.signoff("load_ff") == 10   # the hand bench's edges and load
     fig = figs[corner][0]
-    h = hand("cmos_delay.sp", INV, "cmos_inv", rules.corner(corner), {"A": "in", "Y": "out"}, tmp_path, ["lh", "hl"])
+    h = hand("cmos_delay.sp", figs[corner][0]["netlist"], "cmos_inv", rules.corner(corner), {"A": "in", "Y": "out"}, tmp_path, ["lh", "hl"])
     assert not delays_disagree(fig, h["lh"], h["hl"]), (fig, h)
     for k in ("tplh", "tphl", "tp"):
         assert delays_disagree({**fig, k: fig[k] * 2}, h["lh"], h["hl"])
@@ -103,7 +101,7 @@ def levels_disagree(fig: dict, hi: float, lo: float) -> bool:
 def test_tie_levels_match_a_hand_bench(rules, figs, corner, tmp_path):
     assert LIM["tie"]["load_ua"] == 10                                      # the hand bench's load
     fig = figs[corner][1]
-    h = hand("cmos_tie.sp", TIE, "tie", rules.corner(corner), {"HI": "hi", "LO": "lo"}, tmp_path, ["v(hi)", "v(lo)"])
+    h = hand("cmos_tie.sp", figs[corner][1]["netlist"], "tie", rules.corner(corner), {"HI": "hi", "LO": "lo"}, tmp_path, ["v(hi)", "v(lo)"])
     hi, lo = h["v(hi)"], h["v(lo)"]
     assert not levels_disagree(fig, hi, lo), (fig, h)
     assert levels_disagree({**fig, "lo": fig["lo"] * 2}, hi, lo) and levels_disagree({**fig, "lo": fig["lo"] / 2}, hi, lo)

@@ -15,7 +15,7 @@ from ..cells import DRAW, TOPOLOGIES
 from ..layout.arrays import abutment_array, between_taps
 from ..layout.canvas import Canvas, write_gds
 from ..rules import REPO, Rules
-from ..sim import bench, pipeline
+from ..sim import bench, cmos, pipeline
 from ..views.cdl import cdl
 from ..views.lef import lef, site_lef
 from . import klayout_drc, magic, netgen
@@ -154,10 +154,29 @@ def simulate(cell, out: Path, r: Rules, corners=("tt", "ss"), b: bench.Bench | N
     specs = [r.corner(c) for c in corners]          # an unknown corner fails before any run
     d = _as_drawn(cell, out)
     b = b or bench.Bench.from_rules(r)
+    return [bench.run(extract(d, out, r, c["name"]), TOPOLOGIES[d.name], c, out / f"sim_{c['name']}", b)
+            for c in specs]
+    return res
+
+
+def extract(cell, out: Path, r: Rules, corner: str) -> Path:
+    """The cell's R+C extraction in the corner's Magic style."""
+    d = _as_drawn(cell, out)
+    return magic.extract_pex(d.gds, d.name, out / f"pex_{corner}", style=r.corner(corner)["magic_ext"])
+
+
+def simulate_cmos(cell, out: Path, r: Rules, corners=("tt", "ss")) -> list[dict]:
+    """A static CMOS cell's own tests per corner on its R+C extraction: the inverter's switching
+    point and delays at the sign-off load, the tie's levels under its DC load (serec.sim.cmos)."""
+    specs = [r.corner(c) for c in corners]
+    d = _as_drawn(cell, out)
     res = []
     for c in specs:
-        pex = magic.extract_pex(d.gds, d.name, out / f"pex_{c['name']}", style=c["magic_ext"])
-        res.append(bench.run(pex, TOPOLOGIES[d.name], c, out / f"sim_{c['name']}", b))
+        net = extract(d, out, r, c["name"])
+        work = out / f"sim_{c['name']}"
+        fig = (cmos.check_inverter(net, c, work, r.signoff("load_ff")) if d.name == "cmos_inv"
+               else cmos.check_tie(net, c, work))
+        res.append({**fig, "corner": c["name"], "netlist": net})
     return res
 
 
@@ -169,9 +188,7 @@ def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=pipeline.FREQS_
     nets: dict[str, dict[str, Path]] = {}
     for c in specs:
         for cell in pipeline.CELLS:
-            d = drawn(draw(r, cell), out / "cells")
-            nets.setdefault(c["name"], {})[cell] = magic.extract_pex(d.gds, cell, out / f"pex_{c['name']}_{cell}",
-                                                                    style=c["magic_ext"])
+            nets.setdefault(c["name"], {})[cell] = extract(draw(r, cell), out / cell, r, c["name"])
     return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz)
 
 

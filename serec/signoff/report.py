@@ -42,5 +42,9 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -
                                   **({"worst_stored": min(v for _, v in x["stored"])} if x["stored"] else {}),
                                   "failures": x["failures"]} for x in sims}
         ok = ok and not any(v["failures"] for v in s["sim"].values())
+    elif topo.devices:
+        sims = flow.simulate_cmos(d, out / "sim", r, corners=[c["name"] for c in specs])
+        s["sim"] = {x["corner"]: {k: v for k, v in x.items() if k not in ("corner", "netlist")} for x in sims}
+        ok = ok and not any(v["failures"] for v in s["sim"].values())
     (out / f"{cell}.json").write_text(json.dumps(s, indent=1) + "\n")
     return {"ok": ok, "summary": s}
