@@ -1,6 +1,8 @@
 """Clocking: the table's power clocks run gate -> dff -> gate in one cycle on the hand schematics
 at tt and ss; the flip-flop with its two clock pins swapped fails that bench; the level judge at
-its limits; `serec clocks` is the text in README.md."""
+its limits; `serec clocks` is the text in README.md; the resolve threshold of iecrl_buf (the
+smallest DC input level it turns into a full output, overturning the opposite bit) is found at tt
+and ss on the hand schematic, and holds 10 mV either side of it."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +14,7 @@ from serec.sim.cascade import Cascade, Inst
 
 REPO = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss"]
+SCHEMATIC = REPO / "schematics" / "iecrl_buf.spice"
 
 
 @pytest.fixture(scope="module")
@@ -81,3 +84,40 @@ def test_clocks_text_is_in_readme(capsys):
     lines = block.splitlines()
     assert lines[0] == "```" and lines[-1] == "```", "the block is one fenced text block"
     assert "\n".join(lines[1:-1]) + "\n" == text
+
+
+@pytest.fixture(scope="module")
+def thresholds(rules, tmp_path_factory):
+    """corner -> resolve_levels of the hand schematic (each corner's bisection in its own folders)."""
+    work = tmp_path_factory.mktemp("resolve")
+    with ThreadPoolExecutor(len(CORNERS)) as ex:
+        futs = {c: ex.submit(clocking.resolve_levels, SCHEMATIC, c, rules, work / c) for c in CORNERS}
+        return {c: f.result() for c, f in futs.items()}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_resolve_threshold_is_found(thresholds, corner):
+    t = thresholds[corner]
+    assert 0 < t["threshold"] < 1.8
+    assert t["threshold"] == max(t["A"], t["AB"])
+    assert t["runs"] == 1 + clocking.RESOLVE_STEPS      # a count of runs, not a time
+    assert 0 < t["step"] <= 0.005
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_resolve_threshold_holds_either_side(thresholds, rules, corner, tmp_path):
+    """Each case 10 mV above its threshold resolves; 10 mV below it does not (one run)."""
+    t = thresholds[corner]
+    pts = {f"{c}_{side}": (c, t[c] + d) for c in clocking.RESOLVE_CASES for side, d in (("above", 0.010), ("below", -0.010))}
+    res = clocking.resolve_run(SCHEMATIC, corner, rules, pts, tmp_path)
+    for c in clocking.RESOLVE_CASES:
+        assert res[f"{c}_above"] == [], res[f"{c}_above"]
+        assert res[f"{c}_below"], f"{c} at {t[c] - 0.010:.4f} V resolved, below its threshold {t[c]:.4f} V"
+
+
+def test_resolve_run_judges_the_wanted_rail(rules, tmp_path):
+    """A full level resolves in both cases; no level (0 V) leaves the opposite bit, which fails."""
+    res = clocking.resolve_run(SCHEMATIC, "tt", rules, {"a_full": ("A", 1.8), "ab_full": ("AB", 1.8),
+                                                        "a_none": ("A", 0.0), "ab_none": ("AB", 0.0)}, tmp_path)
+    assert res["a_full"] == [] and res["ab_full"] == []
+    assert res["a_none"] and res["ab_none"]

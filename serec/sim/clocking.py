@@ -5,6 +5,10 @@ stage 2 on its PC2 pin, each wired to a candidate clock) -> iecrl_buf g2 on PC, 
 output. D changes in PC's valleys. At PC's peak of cycle k, g1 must hold D(k) and g2 D(k-1);
 at each peak of the flip-flop's output clock Q must hold D of the latest PC peak before it.
 Candidates are in clocking_candidates.yaml; `serec clocks --study` runs them and writes the report.
+
+Beside it, the resolve threshold (resolve_levels, resolve_threshold): the smallest DC input level an
+iecrl_buf on PC turns into full output levels when it held the opposite bit, on any netlist of the
+buffer (the hand schematic, or its Magic R+C extraction); the study reports both at every corner.
 """
 from __future__ import annotations
 
@@ -15,16 +19,18 @@ from pathlib import Path
 
 import yaml
 
+from .. import kit
 from ..rules import REPO
+from ..signoff.magic import subckt_ports
 from . import clocks
-from .cascade import Cascade, Inst
+from .cascade import Cascade, Inst, run_deck
 
 CANDIDATES = Path(__file__).with_name("clocking_candidates.yaml")
 SCHEMATICS = REPO / "schematics"
 # 16 cycles; each transition 0->1, 1->0, 1->1, 0->0 at least three times
 SEQ = (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1)
 FREQS_MHZ = (5, 10, 20, 40, 60, 100)
-MAX_JOBS = 4            # ngspice processes at once: the machine is shared
+MAX_JOBS = 3            # ngspice processes at once: the machine is shared
 DECIDE = 0.25           # a stage decides once its clock passes about |Vtp|: a quarter of the peak
 
 
@@ -130,17 +136,25 @@ def _run(job):
     return dict(r, cand=name, mhz=mhz)
 
 
-def study(rules, work: Path, jobs: int = MAX_JOBS, freqs=FREQS_MHZ, path: Path = CANDIDATES) -> dict:
-    """Every candidate at every frequency at tt; those passing anywhere at tt again at ss."""
+def study(rules, work: Path, jobs: int = MAX_JOBS, freqs=FREQS_MHZ, path: Path = CANDIDATES,
+          corners=("tt", "ss")) -> dict:
+    """Every candidate at every frequency at tt; those passing anywhere at tt again at ss.
+    Beside them, the resolve threshold of iecrl_buf at every corner on its hand schematic and on
+    its Magic R+C extraction (`thresholds`)."""
     jobs = max(1, min(jobs, MAX_JOBS))
     cands = load_candidates(rules, path)
     t0 = time.time()
+    nets = threshold_netlists(rules, Path(work) / "resolve", corners)     # Magic, before any ngspice
     rows = []
     with ThreadPoolExecutor(jobs) as ex:
+        thr = [(kind, c, ex.submit(resolve_levels, net, c, rules, Path(work) / "resolve" / f"{kind}_{c}"))
+               for (kind, c), net in nets.items()]
         rows += ex.map(_run, [(rules, n, c, "tt", f, Path(work)) for n, c in cands.items() for f in freqs])
         good = [n for n in cands if any(not r["failures"] for r in rows if r["cand"] == n)]
         rows += ex.map(_run, [(rules, n, cands[n], "ss", f, Path(work)) for n in good for f in freqs])
-    return {"cands": cands, "rows": rows, "freqs": list(freqs), "wall_s": time.time() - t0}
+        thresholds = [dict(f.result(), netlist=kind, corner=c) for kind, c, f in thr]
+    return {"cands": cands, "rows": rows, "freqs": list(freqs), "wall_s": time.time() - t0, "jobs": jobs,
+            "thresholds": thresholds}
 
 
 def _w(w: dict) -> str:
@@ -175,7 +189,7 @@ def report(res: dict, rules) -> str:
            f"*M seen*: min over cycles of max(M, MB) inside the dff when stage 2's ramp starts / when stage 2's clock "
            f"reaches {DECIDE:g} of its peak (about |Vtp|, where it decides); *Q seen*: the same for Q/QB at g2's ramp. "
            "Every candidate runs at tt; those passing at any frequency at tt run at ss as well.", "",
-           f"Study wall time {res['wall_s']:.0f} s, at most {MAX_JOBS} ngspice runs at once.", "",
+           f"Study wall time {res['wall_s']:.0f} s, at most {res.get('jobs', MAX_JOBS)} ngspice runs at once.", "",
            "## Candidates", "",
            "| candidate | stage 1 (pin PC) | stage 2 (pin PC2) | tracks | what |", "|---|---|---|---|---|"]
     for n, c in cands.items():
@@ -222,4 +236,174 @@ def report(res: dict, rules) -> str:
                 f"  PC: {_w(pc)}", f"  PC2: {_w(c['stage2'])}", "```"]
     else:
         out += [f"Needs a third track: stage 1 {_w(c['stage1'])}, stage 2 {_w(c['stage2'])}."]
+    if res.get("thresholds"):
+        out += [""] + threshold_section(res["thresholds"], rules, best, mine)
     return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# Resolve threshold: how high must a stored level be for the next stage to resolve it?
+#
+# A buffer on PC first holds the opposite bit for one period at full input levels; in PC's next
+# valley its input changes to a DC level V on A with AB at 0 V (case "A": Y must go high; the
+# mirror, case "AB": AB at V, A at 0 V, YB must go high). At every later peak of PC its high rail
+# must reach level_high and its low rail stay at or below level_low (sign-off load on each
+# output, pc_freq_mhz). The threshold is the smallest such V, found by bisection on [0, PC's
+# peak]; the worse (higher) of the two cases is the buffer's.
+#
+# Why the opposite bit first: the latch keeps its previous state when its input is weak (its old
+# high output stays at about |Vtp| through the low phase and holds the other PMOS off), so the
+# level must overturn the previous bit. Measured on the schematic at tt from a discharged start
+# with the level applied at t = 0 instead: the step of the sources at t = 0 (uic) kicked the
+# outputs apart, and with A anywhere from 0.05 V to 0.50 V the buffer resolved the wrong way
+# in its first cycle and never recovered; a discharged start decides nothing.
+
+RESOLVE_STEPS = 9       # halvings of [0, 1.8 V]: 1.8 / 2**9 = 3.5 mV, within the 5 mV asked
+RESOLVE_CYCLES = 4      # periods simulated: cycle 0 holds the opposite bit, 1..3 the level
+RESOLVE_CASES = ("A", "AB")
+
+
+def resolve_run(netlist: Path, corner: str, rules, points: dict[str, tuple[str, float]], work: Path,
+                cell: str = "iecrl_buf") -> dict[str, list[str]]:
+    """One ngspice run of independent buffers on the table's clocks, one per point
+    name -> (case, V): after a period holding the opposite bit at full levels, case "A" holds A
+    at V and AB at 0 V (Y must be high), "AB" the mirror. Returns name -> failures at PC's
+    peaks of cycles 1 .. RESOLVE_CYCLES - 1 (empty: the buffer resolves the level)."""
+    c = rules.corner(corner)
+    netlist = Path(netlist).resolve()
+    T = 1 / (rules.signoff("pc_freq_mhz") * 1e6)
+    stop = RESOLVE_CYCLES * T
+    load = rules.signoff("load_ff") * 1e-15
+    hmin, lmax = rules.signoff("level_high"), rules.signoff("level_low")
+    pc = rules.clock("PC")
+    edge = 0.5e-9
+    change = (pc["offset"] + 1 - (1 - pc["rise"] - pc["high"] - pc["fall"]) / 2) * T    # PC's first valley
+    ports = subckt_ports(netlist, cell)
+    lib = kit.tech_file("libs.tech", "combined", "sky130.lib.spice")
+    lines = [f"* resolve threshold of {cell} at {corner}: {1 / T:g} Hz, {RESOLVE_CYCLES} periods, the opposite bit "
+             f"in the first, then a DC level from {change:.6g} s",
+             f".lib {lib} {c['models']}", f".include {netlist}", ".option num_threads=1", f".temp {c['temp']}",
+             f"Vvpwr vpwr 0 {c['vpwr']}"]
+    for n in rules.clocks:
+        pts = clocks.points(rules.clock(n), T, stop, c["pc_peak"])
+        lines.append(f"V{n.lower()} {n.lower()} 0 PWL({' '.join(f'{t:.6g} {v:.6g}' for t, v in pts)})")
+    peaks = [clocks.peak_time(pc, k, T) for k in range(1, RESOLVE_CYCLES)]
+    meas = []
+    for i, (name, (case, v)) in enumerate(points.items()):
+        if case not in RESOLVE_CASES:
+            raise ValueError(f"point {name}: case {case!r} is not one of {RESOLVE_CASES}")
+        lvl, oth = f"lv{i}", f"ot{i}"     # the input taking the level, the other input
+        conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "Y": f"y{i}", "YB": f"yb{i}",
+                "A": lvl if case == "A" else oth, "AB": oth if case == "A" else lvl,
+                **{n: n.lower() for n in rules.clocks}}
+        missing = [p for p in ports if p not in conn]
+        if missing:
+            raise ValueError(f"{netlist}: ports {missing} of {cell} have no connection")
+        t0, t1, vdd = change - edge / 2, change + edge / 2, c["vpwr"]
+        lines += [f"* point {name}: the opposite bit, then {case} at {v:.6g} V and the other input at 0 V",
+                  f"V{lvl} {lvl} 0 PWL(0 0 {t0:.6g} 0 {t1:.6g} {v:.6g})",
+                  f"V{oth} {oth} 0 PWL(0 {vdd:g} {t0:.6g} {vdd:g} {t1:.6g} 0)",
+                  f"X{i} {' '.join(conn[p] for p in ports)} {cell}", f"Cy{i} y{i} 0 {load:g}", f"Cyb{i} yb{i} 0 {load:g}"]
+        for k, t in enumerate(peaks):
+            meas += [(f"y{i}_{k}", f"y{i}", t), (f"yb{i}_{k}", f"yb{i}", t)]
+    lines.append(f".tran {T / 2000:.6g} {stop:.6g} uic")
+    lines += [f".meas tran {m} FIND v({node}) AT={t:.6g}" for m, node, t in meas]
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    sp = work / f"resolve_{corner}.sp"
+    sp.write_text("\n".join(lines + [".end", ""]))
+    vals = run_deck(sp, [m for m, _, _ in meas])
+    out = {}
+    for i, (name, (case, v)) in enumerate(points.items()):
+        out[name] = [f for k, t in enumerate(peaks)
+                     for f in judge(f"{case}={v:.4f} V peak {t * 1e9:.4g} ns", int(case == "A"),
+                                    vals[f"y{i}_{k}"], vals[f"yb{i}_{k}"], hmin, lmax)]
+    return out
+
+
+def resolve_levels(netlist: Path, corner: str, rules, work: Path, steps: int = RESOLVE_STEPS) -> dict:
+    """Bisection of each case's resolve threshold, both cases in lockstep (one ngspice run a
+    step), after one run at the ends 0 V and PC's peak; always 1 + steps runs.
+    Returns {"A": V, "AB": V, "threshold": the worse, "step": final interval width, "runs": n}.
+    A case already resolving at 0 V has threshold 0; one not resolving at the peak raises."""
+    peak = rules.corner(corner)["pc_peak"]
+    work = Path(work)
+    ends = resolve_run(netlist, corner, rules, {f"{c}_{e}": (c, v) for c in RESOLVE_CASES
+                                                  for e, v in (("lo", 0.0), ("hi", peak))}, work / "run_0")
+    lo, hi = {}, {}
+    for c in RESOLVE_CASES:
+        if ends[f"{c}_hi"]:
+            raise RuntimeError(f"{netlist} at {corner}: does not resolve with {c} at the clock peak: {ends[f'{c}_hi']}")
+        lo[c], hi[c] = (None, 0.0) if not ends[f"{c}_lo"] else (0.0, peak)
+    for s in range(1, steps + 1):
+        mid = {c: (lo[c] + hi[c]) / 2 for c in RESOLVE_CASES if lo[c] is not None}
+        if not mid:
+            break
+        res = resolve_run(netlist, corner, rules, {c: (c, v) for c, v in mid.items()}, work / f"run_{s}")
+        for c, v in mid.items():
+            if res[c]:
+                lo[c] = v
+            else:
+                hi[c] = v
+    width = max(hi[c] - lo[c] for c in RESOLVE_CASES if lo[c] is not None) if any(
+        lo[c] is not None for c in RESOLVE_CASES) else 0.0
+    return {"A": hi["A"], "AB": hi["AB"], "threshold": max(hi.values()), "step": width, "runs": 1 + steps}
+
+
+def resolve_threshold(netlist: Path, corner: str, rules, work: Path, steps: int = RESOLVE_STEPS) -> float:
+    """The smallest DC input level (V) a buffer on PC resolves, the worse of A and its mirror AB."""
+    return resolve_levels(netlist, corner, rules, work, steps)["threshold"]
+
+
+NETLIST_KINDS = {"schematic": "hand schematic schematics/iecrl_buf.spice",
+                 "extracted": "Magic R+C extraction of the drawn cell, in the corner's style"}
+
+
+def threshold_netlists(rules, work: Path, corners=("tt", "ss")) -> dict[tuple[str, str], Path]:
+    """(kind, corner) -> iecrl_buf netlist: the hand schematic, and the drawn cell's Magic R+C
+    extraction in each corner's style."""
+    from ..signoff import flow, magic
+    specs = [rules.corner(c) for c in corners]
+    d = flow.drawn(flow.draw(rules, "iecrl_buf"), Path(work) / "cell")
+    out = {("schematic", c["name"]): SCHEMATICS / "iecrl_buf.spice" for c in specs}
+    for c in specs:
+        out[("extracted", c["name"])] = magic.extract_pex(d.gds, "iecrl_buf", Path(work) / f"pex_{c['name']}",
+                                                          style=c["magic_ext"])
+    return out
+
+
+def threshold_section(thr: list[dict], rules, best: str | None = None, best_rows=()) -> list[str]:
+    """The report's section on the resolve threshold (rows of resolve_levels plus netlist, corner)."""
+    hmin, lmax = rules.signoff("level_high"), rules.signoff("level_low")
+    steps = thr[0]["runs"] - 1
+    peak = rules.corner(thr[0]["corner"])["pc_peak"]
+    out = ["## Resolve threshold: how high a stored level must be", "",
+           "A stage's stored high must be high enough for the next stage to resolve it. **Bench** "
+           f"(`resolve_levels`): an iecrl_buf on PC at {rules.signoff('pc_freq_mhz'):g} MHz, "
+           f"{rules.signoff('load_ff'):g} fF on Y and on YB, `.tran ... uic`, {RESOLVE_CYCLES} periods. In the first "
+           "period it holds the opposite bit at full input levels; in PC's next valley the input changes to a DC "
+           "level V on A with AB at 0 V (case A: Y must go high), or the mirror (case AB: AB at V, A at 0 V, YB must "
+           f"go high). At every later peak of PC the high rail must reach {hmin} V and the other stay at or below "
+           f"{lmax} V. The threshold is the smallest V that passes: one run at 0 V and {peak:g} V, then {steps} "
+           f"halvings ({1 + steps} ngspice runs, final interval {peak / 2 ** steps * 1000:.1f} mV; the smallest level "
+           "seen to pass is given). The buffer's threshold is the worse of the two cases.", "",
+           "Why the opposite bit first: a weakly driven latch keeps its previous state (its old high output stays "
+           "at about |Vtp| through the low phase and holds the other PMOS off), so the level has to overturn the "
+           "previous bit. From a discharged start with the level applied at t = 0 instead (seen once on the "
+           "schematic at tt while this bench was written), the sources' step at t = 0 kicked the outputs apart and with A anywhere from 0.05 V to "
+           "0.50 V the buffer resolved the wrong way in its first period and never recovered.", "",
+           "| netlist | corner | case A (AB at 0 V) V | case AB (A at 0 V) V | threshold V |", "|---|---|---|---|---|"]
+    for t in thr:
+        out.append(f"| {t['netlist']} | {t['corner']} | {t['A']:.3f} | {t['AB']:.3f} | {t['threshold']:.3f} |")
+    worst = max(thr, key=lambda t: t["threshold"])
+    out += ["", "Netlists: " + "; ".join(f"{k}: {v}" for k, v in NETLIST_KINDS.items()) + ".", "",
+            f"**Worst: {worst['threshold']:.3f} V** ({worst['netlist']}, {worst['corner']}). A stored high below this "
+            "does not let the next stage overturn its previous bit in one cycle; a flip-flop's stored-level limit "
+            f"must be at least this (the rule table's `signoff.stored_min` is {rules.signoff('stored_min'):g} V)."]
+    if best and best_rows:
+        m = min(r["m_decide"] for r in best_rows)
+        q = min(r["q_decide"] for r in best_rows)
+        out += ["", f"With the recommended {best} no stage decides on a stored level: stage 2 decides with M at "
+                f"{m:.2f} V or more and g2 with Q at {q:.2f} V or more (the table above), "
+                f"{min(m, q) - worst['threshold']:.2f} V above the worst threshold."]
+    return out

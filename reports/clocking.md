@@ -12,7 +12,7 @@ gate -> dff -> gate works in one cycle?
 
 **Bench.** Hand schematics, 10 fF on every output, `.tran ... uic` from a discharged start, one ngspice run per point (one thread). Dual-rail D = 0110010111000101 changes in PC's valleys -> iecrl_buf g1 on PC -> iecrl_dff -> iecrl_buf g2 on PC. Judged: g1 at every PC peak (D(k)); g2 at PC peak k >= 1 (D(k-1), one-cycle latency); Q at every peak of stage 2's clock (D of the latest PC peak before it). High rail >= 1.6 V, low rail <= 0.1 V. *Latency*: the delay g2's logic follows (1 required). *M seen*: min over cycles of max(M, MB) inside the dff when stage 2's ramp starts / when stage 2's clock reaches 0.25 of its peak (about |Vtp|, where it decides); *Q seen*: the same for Q/QB at g2's ramp. Every candidate runs at tt; those passing at any frequency at tt run at ss as well.
 
-Study wall time 291 s, at most 4 ngspice runs at once.
+Study wall time 382 s, at most 3 ngspice runs at once.
 
 ## Candidates
 
@@ -222,3 +222,22 @@ Rule-table entries (tech/sky130_16t.yaml, `clocking:`):
   PC: {offset: 0, rise: 0.5, high: 0, fall: 0.5}
   PC2: {offset: 0.5, rise: 0.5, high: 0, fall: 0.5}
 ```
+
+## Resolve threshold: how high a stored level must be
+
+A stage's stored high must be high enough for the next stage to resolve it. **Bench** (`resolve_levels`): an iecrl_buf on PC at 20 MHz, 10 fF on Y and on YB, `.tran ... uic`, 4 periods. In the first period it holds the opposite bit at full input levels; in PC's next valley the input changes to a DC level V on A with AB at 0 V (case A: Y must go high), or the mirror (case AB: AB at V, A at 0 V, YB must go high). At every later peak of PC the high rail must reach 1.6 V and the other stay at or below 0.1 V. The threshold is the smallest V that passes: one run at 0 V and 1.8 V, then 9 halvings (10 ngspice runs, final interval 3.5 mV; the smallest level seen to pass is given). The buffer's threshold is the worse of the two cases.
+
+Why the opposite bit first: a weakly driven latch keeps its previous state (its old high output stays at about |Vtp| through the low phase and holds the other PMOS off), so the level has to overturn the previous bit. From a discharged start with the level applied at t = 0 instead (seen once on the schematic at tt while this bench was written), the sources' step at t = 0 kicked the outputs apart and with A anywhere from 0.05 V to 0.50 V the buffer resolved the wrong way in its first period and never recovered.
+
+| netlist | corner | case A (AB at 0 V) V | case AB (A at 0 V) V | threshold V |
+|---|---|---|---|---|
+| schematic | tt | 0.675 | 0.675 | 0.675 |
+| schematic | ss | 0.654 | 0.654 | 0.654 |
+| extracted | tt | 0.686 | 0.686 | 0.686 |
+| extracted | ss | 0.664 | 0.664 | 0.664 |
+
+Netlists: schematic: hand schematic schematics/iecrl_buf.spice; extracted: Magic R+C extraction of the drawn cell, in the corner's style.
+
+**Worst: 0.686 V** (extracted, tt). A stored high below this does not let the next stage overturn its previous bit in one cycle; a flip-flop's stored-level limit must be at least this (the rule table's `signoff.stored_min` is 0.3 V).
+
+With the recommended b_tri_50 no stage decides on a stored level: stage 2 decides with M at 1.35 V or more and g2 with Q at 1.35 V or more (the table above), 0.67 V above the worst threshold.
