@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from serec.cli import main
+from serec.signoff import flow
 from serec.sim import clocking
 from serec.sim.cascade import Cascade, Inst
 
@@ -87,11 +88,19 @@ def test_clocks_text_is_in_readme(capsys):
 
 
 @pytest.fixture(scope="module")
-def thresholds(rules, tmp_path_factory):
-    """corner -> resolve_levels of the hand schematic (each corner's bisection in its own folders)."""
+def buf_pex(rules, tmp_path_factory):
+    """corner -> the drawn iecrl_buf's R+C extraction in the corner's style."""
+    work = tmp_path_factory.mktemp("buf")
+    d = flow.drawn(flow.draw(rules, "iecrl_buf"), work)
+    return {c: flow.extract(d, work, rules, c) for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def thresholds(rules, buf_pex, tmp_path_factory):
+    """corner -> resolve_levels of the extracted buffer (each corner's bisection in its own folders)."""
     work = tmp_path_factory.mktemp("resolve")
     with ThreadPoolExecutor(len(CORNERS)) as ex:
-        futs = {c: ex.submit(clocking.resolve_levels, SCHEMATIC, c, rules, work / c) for c in CORNERS}
+        futs = {c: ex.submit(clocking.resolve_levels, buf_pex[c], c, rules, work / c) for c in CORNERS}
         return {c: f.result() for c, f in futs.items()}
 
 
@@ -105,11 +114,21 @@ def test_resolve_threshold_is_found(thresholds, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_resolve_threshold_holds_either_side(thresholds, rules, corner, tmp_path):
+def test_stored_level_limit_is_above_the_threshold(thresholds, rules, corner):
+    """signoff.stored_min is justified: a flip-flop's stored level at that limit still resolves
+    the next stage (the limit one threshold-step lower would not be)."""
+    t = thresholds[corner]["threshold"]
+    assert rules.signoff("stored_min") >= t, f"stored_min {rules.signoff('stored_min')} V below the {corner} threshold {t:.4f} V"
+    assert rules.signoff("stored_min") - 0.005 < max(v["threshold"] for v in thresholds.values()), \
+        "stored_min is more than 5 mV above the worst threshold: state why"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_resolve_threshold_holds_either_side(thresholds, buf_pex, rules, corner, tmp_path):
     """Each case 10 mV above its threshold resolves; 10 mV below it does not (one run)."""
     t = thresholds[corner]
     pts = {f"{c}_{side}": (c, t[c] + d) for c in clocking.RESOLVE_CASES for side, d in (("above", 0.010), ("below", -0.010))}
-    res = clocking.resolve_run(SCHEMATIC, corner, rules, pts, tmp_path)
+    res = clocking.resolve_run(buf_pex[corner], corner, rules, pts, tmp_path)
     for c in clocking.RESOLVE_CASES:
         assert res[f"{c}_above"] == [], res[f"{c}_above"]
         assert res[f"{c}_below"], f"{c} at {t[c] - 0.010:.4f} V resolved, below its threshold {t[c]:.4f} V"

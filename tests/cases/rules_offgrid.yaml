@@ -107,7 +107,9 @@ signoff:
   level_high: 1.60     # V at the clock peak, at least
   level_low: 0.10      # V at the clock peak, at most
   pc_freq_mhz: 20      # power-clock frequency of the functional bench
-  stored_min: 0.30     # V: a flip-flop's stored high at the end of its clock's low phase, at least (provisional)
+  stored_min: 0.69     # V: a flip-flop's stored high at the end of its clock's low phase, at least: the
+                       # level an iecrl_buf on PC still resolves (R+C extraction: 0.686 V tt, 0.664 V ss;
+                       # reports/clocking.md, Resolve threshold)
 
 # Power-clock waveforms, one per clock track, in fractions of the period T (the scheme is chosen
 # by simulation: reports/clocking.md). A clock is 0 V until `offset`, then each period ramps up
