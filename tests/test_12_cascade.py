@@ -51,7 +51,7 @@ def test_pc_freq_passes(cascade, rules, corner):
 
 
 def test_committed_report_is_regenerated(cascade, rules):
-    text = cascade_report.report(cascade["results"], cascade["out"], rules)
+    text = cascade_report.report(cascade["results"], rules)
     (cascade["out"] / "cascade.md").write_text(text)
     committed = REPO / "reports" / "cascade.md"
     assert committed.exists(), "reports/cascade.md is not committed"
@@ -133,7 +133,7 @@ def hand(cascade, rules):
     flow.cascade extracted and simulated."""
     jobs = {}
     for c in CORNERS:
-        nets = {cell: cascade_report.netlist_path(cascade["out"], c, cell) for cell in pipeline.CELLS}
+        nets = _result(cascade, c, pipeline.FREQS_MHZ[0])["netlists"]
         assert all(p.is_file() for p in nets.values()), nets
         for f in figure_and_next(cascade["results"], c):
             if f is not None:
@@ -177,8 +177,7 @@ def test_hand_bench_levels_agree(cascade, hand, corner):
     for f in figure_and_next(cascade["results"], corner):
         if f is None:
             continue
-        r = _result(cascade, corner, f)
-        fig = cascade_report.worst_levels(cascade_report.measurements(cascade_report.log_path(cascade["out"], corner, f)))
+        r = fig = _result(cascade, corner, f)
         h = hand[(corner, f)]
         assert bool(h["failures"]) == bool(r["failures"]), (corner, f, h["failures"], r["failures"])
         assert failing_reads(h["failures"]) == failing_reads(r["failures"]), (corner, f, h["failures"], r["failures"])

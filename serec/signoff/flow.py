@@ -181,7 +181,7 @@ def simulate_cmos(cell, out: Path, r: Rules, corners=("tt", "ss")) -> list[dict]
 
 
 def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=pipeline.FREQS_MHZ,
-            b: bench.Bench | None = None) -> list[dict]:
+            b: bench.Bench | None = None, jobs: int | None = None) -> list[dict]:
     """The cascade bench (serec.sim.pipeline) on the cells' R+C extractions, each corner in its
     own Magic style, every frequency of the list."""
     specs = [r.corner(c) for c in corners]
@@ -189,7 +189,7 @@ def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=pipeline.FREQS_
     for c in specs:
         for cell in pipeline.CELLS:
             nets.setdefault(c["name"], {})[cell] = extract(draw(r, cell), out / cell, r, c["name"])
-    return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz)
+    return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz, jobs)
 
 
 def committed_lef(name: str) -> Path:

@@ -5,13 +5,11 @@ and frequency: failing reads, worst levels, and the highest passing frequency pe
     python -m serec.sim.cascade_report reports/cascade.md [--work build/cascade]
 
 tests/test_12_cascade.py regenerates the report and compares it with the committed one.
-The worst levels are read back from the bench's own ngspice logs (`.meas` values) and judged by
-its own model (pipeline.expected): the lowest high rail and the highest low rail over every read.
+The worst levels are pipeline's: the lowest high rail and the highest low rail over every read.
 """
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 import time
 from pathlib import Path
@@ -19,44 +17,10 @@ from pathlib import Path
 from . import pipeline
 
 CORNERS = ("tt", "ss")
-_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def log_path(out: Path, corner: str, mhz: float) -> Path:
-    """The ngspice log of one run of flow.cascade(r, out, ...) (pipeline.run under out/sim)."""
-    return Path(out) / "sim" / f"{corner}_{mhz:g}MHz" / f"cascade_{corner}_{mhz:g}MHz.log"
-
-
-def netlist_path(out: Path, corner: str, cell: str) -> Path:
-    """The R+C extraction of `cell` that flow.cascade(r, out, ...) simulated at `corner`
-    (flow.extract under out/<cell>)."""
-    return Path(out) / cell / f"pex_{corner}" / f"{cell}.pex.spice"
-
-
-def measurements(log: Path) -> dict[str, float]:
-    """The `.meas` values of an ngspice log, by lower-case name."""
-    text = Path(log).read_text()
-    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(text)}
-
-
-def worst_levels(vals: dict[str, float], cycles: int = len(pipeline.SEQ["d"])) -> dict[str, float]:
-    """Over every read the model expects: the lowest rail that must be high, the highest that must be low."""
-    highs, lows = [], []
-    for node, want in pipeline.expected(cycles).items():
-        for k, v in want.items():
-            hi, lo = (node, node + "b") if v else (node + "b", node)
-            highs.append(vals[f"{hi}_{k}"])
-            lows.append(vals[f"{lo}_{k}"])
-    return {"worst_high": min(highs), "worst_low": max(lows)}
-
-
-def figures(results: list[dict], out: Path) -> list[dict]:
-    """pipeline's results with the worst levels of each run added."""
-    return [dict(r, **worst_levels(measurements(log_path(out, r["corner"], r["freq_mhz"])))) for r in results]
-
-
-def report(results: list[dict], out: Path, rules) -> str:
-    rows = figures(results, out)
+def report(results: list[dict], rules) -> str:
+    rows = results
     corners = list(dict.fromkeys(r["corner"] for r in rows))
     freqs = sorted({r["freq_mhz"] for r in rows})
     at = {(r["corner"], r["freq_mhz"]): r for r in rows}
@@ -117,7 +81,7 @@ def main(argv=None) -> int:
     work = Path(a.work).resolve()
     res = flow.cascade(r, work, CORNERS, pipeline.FREQS_MHZ)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.report).write_text(report(res, work, r))
+    Path(a.report).write_text(report(res, r))
     print(f"{a.report}: {len(res)} runs in {time.time() - t0:.0f} s")
     return 0
 

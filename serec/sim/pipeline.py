@@ -69,15 +69,23 @@ def build(netlists: dict[str, Path], corner: dict, freq: float, b: bench.Bench, 
     return cas
 
 
-def judge(vals: dict[str, float], cycles: int, b: bench.Bench) -> list[str]:
-    out = []
+def _rails(vals: dict[str, float], cycles: int):
+    """(node, cycle, model bit, rail that must be high, its level, the other, its level) per read."""
     for node, want in expected(cycles).items():
         for k, v in want.items():
             hi, lo = (node, node + "b") if v else (node + "b", node)
-            h, l = vals[f"{hi}_{k}"], vals[f"{lo}_{k}"]
-            if h < b.high_min or l > b.low_max:
-                out.append(f"cycle {k} {node}={v}: {hi} {h:.3f} V, {lo} {l:.3f} V")
-    return out
+            yield node, k, v, hi, vals[f"{hi}_{k}"], lo, vals[f"{lo}_{k}"]
+
+
+def judge(vals: dict[str, float], cycles: int, b: bench.Bench) -> list[str]:
+    return [f"cycle {k} {node}={v}: {hi} {h:.3f} V, {lo} {l:.3f} V"
+            for node, k, v, hi, h, lo, l in _rails(vals, cycles) if h < b.high_min or l > b.low_max]
+
+
+def worst_levels(vals: dict[str, float], cycles: int) -> dict[str, float]:
+    """Over every read: the lowest rail that must be high, the highest that must be low."""
+    reads = list(_rails(vals, cycles))
+    return {"worst_high": min(r[4] for r in reads), "worst_low": max(r[6] for r in reads)}
 
 
 def _one(args) -> dict:
@@ -85,7 +93,7 @@ def _one(args) -> dict:
     cas = build(netlists, corner, freq, b, cycles)
     vals = cas.run(work, f"cascade_{corner['name']}_{freq / 1e6:g}MHz")
     return {"corner": corner["name"], "freq_mhz": freq / 1e6, "failures": judge(vals, cycles, b),
-            "reads": len(vals)}
+            "reads": len(vals), **worst_levels(vals, cycles), "netlists": netlists}
 
 
 def run(netlists: dict[str, dict[str, Path]], corners: list[dict], b: bench.Bench, work: Path,
