@@ -25,6 +25,11 @@ The pip packages are gdstk, PyYAML and pytest (pyproject.toml); all are served b
     serec signoff CELL [--views DIR] [--out DIR] [--corners tt,ss]
                                              DRC, LVS, extraction + simulation per corner, pins,
                                              LEF, kit XOR of the drawn views (default build/cells)
+    serec clocks [--study REPORT]            the table's power clocks as text; --study runs the
+                                             clocking candidates and the resolve threshold
+    python3 -m serec.sim.cascade_report reports/cascade.md
+                                             the cascade bench on the extracted cells, every
+                                             corner and frequency of the list
 
 `python3 -m serec ...` is the same command. Bad input (unknown cell or corner, a missing or
 malformed table, a missing GDS or LEF) gets one line naming it and exit 1, and writes nothing:
@@ -41,16 +46,33 @@ checks presence, sign, the 5 nm grid, row height = 16 x 0.34 um, the corners, an
 relations (pdiff inside nwell by difftap.8, a via1 lands on the power-clock track, ...).
 
 Template: rows 5.44 um (16 met1 tracks of 0.34 um, first at 0.17), site `serec16t` 0.46 um,
-VGND/VPWR met1 rails 0.48 um on the row edges with li1 rails under them, the power clock PC
-on met1 track 12 (0.26 um wide so a via1 lands on it, full cell width, abutting like a rail),
-nwell from 2.69 um to 0.19 um past the top edge, nsdm below / psdm above 2.69 um (the tap swaps
+VGND/VPWR met1 rails 0.48 um on the row edges with li1 rails under them, two power-clock tracks
+on every other met1 track, PC on track 12 and PC2 on track 14 (0.26 um wide so a via1 lands on
+them, full cell width, abutting like rails; `serec rules check` holds each met1.2 from the rails
+and from the other), nwell from 2.69 um to 0.19 um past the top edge, nsdm below / psdm above 2.69 um (the tap swaps
 them, its edge lowered by psdm.1 so implants never meet corner to corner), areaid.standardc over
 each cell. Tap cells every 14.72 um or closer (LU.2/LU.3: 15 um).
 
-Power clocks, from the table's `clocking:` (`serec clocks` prints this; a test compares them).
-Gates run on PC; the flip-flop's stage 1 on PC, stage 2 on PC2. The choice is measured by
-`serec clocks --study reports/clocking.md` (gate -> dff -> gate on the hand schematics, 5 to
-100 MHz, tt and ss):
+Every cell carries both tracks, whether it uses them or not: gates use PC, the flip-flop PC and
+PC2, the CMOS, tap and fill cells pass both through. Which phase a track carries is decided per
+row by the block's power grid (pdngen stripes on the tracks of R0 and MX rows), never by the
+cell. So Phase 2's four-phase ECRL pipelines fit without redrawing a cell: each pipeline stage
+sits in its own rows, and row i's PC track is wired to phase i mod 4 (its PC2 track to phase
+i + 1 mod 4 where a flip-flop there needs the next one).
+
+**Clocking.** Gates run on a single-phase triangle PC: rising edge at 0, peak at T/2 (SPEC's
+sdc.pc_waveform), outputs valid at the peak. The flip-flop is two I-ECRL buffer stages: stage 1
+on PC (it samples the gates' outputs on the same ramp, like one more gate), stage 2 on PC2, the
+same triangle shifted by T/2, so Q peaks as PC returns to 0 and the next gates decide on Q early
+in their ramp, while it is still above 1.35 V: D of cycle k is seen by the gates in cycle k + 1.
+The choice was measured, not assumed: `serec clocks --study reports/clocking.md` runs gate ->
+dff -> gate on the hand schematics for 14 candidate clockings at 5 to 100 MHz, tt and ss. The
+paper's zero-gap non-overlapping triangles failed at every frequency (stage 2 reads stage 1's
+stored 0.47-0.75 V too weakly, Q keeps its old state); T/2-shifted triangles, a T/2 trapezoid
+and a T/4 shift all passed everywhere with two tracks, and the T/2 triangle had the widest level
+margin (84 mV at ss, 100 MHz) and needs one waveform shape for every clock. Three-clock
+schemes also passed but need a third track. Each clock, from the table's `clocking:` (fractions
+of the period; `serec clocks` prints this and a test compares it with this README):
 
 <!-- clocks -->
 ```
@@ -105,14 +127,22 @@ The first plan that routes and passes is the cell; the same inputs always give t
 | iecrl_buf | Y = A, YB = !A | 7 | 3.22 | 17.52 | |
 | iecrl_nand2 | Y = !(A & B), YB = A & B | 8 | 3.68 | 20.02 | sky130_fd_sc_hd__nand2_1 3.75 um2 (5.3x) |
 | iecrl_xor2 | Y = A ^ B, YB = !(A ^ B) | 13 | 5.98 | 32.53 | sky130_fd_sc_hd__xor2_1 8.76 um2 (3.7x) |
-| tap | ties nwell to VPWR, substrate to VGND; PC passes | 2 | 0.92 | 5.00 | |
+| iecrl_dff | Q/QB = D/DB of the previous PC cycle (stage 1 on PC, stage 2 on PC2) | 13 | 5.98 | 32.53 | sky130_fd_sc_hd__dfxtp_1 20.02 um2 (1.6x) |
+| cmos_inv | Y = !A (static CMOS on VPWR/VGND) | 5 | 2.30 | 12.51 | sky130_fd_sc_hd__inv_1 3.75 um2 (3.3x) |
+| tie | HI = 1, LO = 0 (static CMOS) | 5 | 2.30 | 12.51 | |
+| tap | ties nwell to VPWR, substrate to VGND; PC, PC2 pass | 2 | 0.92 | 5.00 | |
+| fill1, fill2, fill4, fill8 | rails, PC/PC2 tracks, nwell and implants only (LEF CLASS CORE SPACER) | 1, 2, 4, 8 | | 2.50 a site | |
 
-Inputs A/AB (B/BB), outputs Y/YB, power clock PC, VPWR, VGND and the body pins VPB/VNB as in the
-kit's cells (the tap ties them to the rails in a row). Devices: sky130_fd_pr__nfet_01v8 pull-downs
-(iecrl_buf w 0.84, the stacked gates w 0.42), sky130_fd_pr__pfet_01v8 P1/P2 w 0.42, all l 0.15.
+Inputs A/AB (B/BB, D/DB), outputs Y/YB (Q/QB), power clocks PC and PC2 on every cell, VPWR,
+VGND and the body pins VPB/VNB as in the kit's cells (the tap ties them to the rails in a row).
+Devices: sky130_fd_pr__nfet_01v8 pull-downs (iecrl_buf and iecrl_dff w 0.84, the stacked gates
+w 0.42), sky130_fd_pr__pfet_01v8 latches w 0.42, all l 0.15; cmos_inv nfet w 0.65 / pfet w 1.00
+(a 1x drive), tie nfet and pfet w 0.42 (the pfet pulls HI up while LO is low, the nfet LO down
+while HI is high). The flip-flop is two buffer stages side by side in one cell, sharing the
+empty column between them; the generator draws it, like the CMOS cells, from its topology.
 CDL is written from the topology; the LVS reference is the hand-written SPICE in `schematics/`
 (subcircuit calls to sky130_fd_pr__*), never derived from the layout or the topology; a test
-also runs netgen between the CDL and it.
+also runs netgen between the CDL and it. The fill cells' schematics hold ports only.
 
 ## Pin access (`serec pins`)
 
@@ -129,40 +159,71 @@ that carry its label in the GDS.
 
 ## Sign-off, as the tests run it
 
-Central gates first (iecrl_buf, iecrl_nand2, iecrl_xor2), then the tap:
+Central cells first (iecrl_buf, iecrl_nand2, iecrl_xor2, iecrl_dff, cmos_inv, tie), then the
+tap and fill cells, then the clocking, the CMOS benches and the cascade:
 - DRC: Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` with feol, beol and
-  offgrid, on tap|cell|tap, on a 3-row array of each cell, and on a mixed 3-row array of all
-  three gates (middle row flipped, middle cell of each row mirrored, each row starting one cell
-  further along). Zero errors. The KLayout report's items are counted by us; a missing rule
-  group (no poly.2, m1.2 or poly_OFFGRID category) is an error. A lone cell shows
-  nwell.4/LU.2/LU.3 in full DRC, as it must; the tests assert this too.
+  offgrid, on tap|cell|tap, on a 3-row array of each cell, and on a mixed 3-row array of every
+  cell with devices (middle row flipped, middle cell of each row mirrored, each row starting one
+  cell further along); fill cells in a row of taps, gates and fills and in a 3-row array. Zero
+  errors. The KLayout report's items are counted by us; a missing rule group (no poly.2, m1.2 or
+  poly_OFFGRID category) is an error. A lone cell shows nwell.4/LU.2/LU.3 in full DRC, as it
+  must; the tests assert this too.
 - LVS: Magic extraction (`ext2spice lvs`) against `schematics/<cell>.spice` in netgen with
   the kit's setup; pass = "Circuits match uniquely." and no property errors. netgen will not
-  compare a cell without devices: for the tap the extracted ports must equal the schematic's,
-  with no device on either side.
-- Simulation: per corner, Magic extraction in the corner's style with C, coupling C and
+  compare a cell without devices: for the tap and fill cells the extracted ports must equal the
+  schematic's, with no device on either side.
+- I-ECRL simulation: per corner, Magic extraction in the corner's style with C, coupling C and
   extresist R, flattened; one ngspice session per corner (its models and temperature, one
-  thread), `.tran ... uic` from a discharged start. Power clock: triangle 0 to 1.8 V at 20 MHz.
-  Every vector of the true inputs, counted up then down, changes in the clock's valleys; each
-  output carries 10 fF. At every peak the output the functional model says is high must be at
-  least 1.60 V and the other at most 0.10 V.
-- The reported figures (`worst_high`, `worst_low` per corner in the sign-off JSON) are compared
-  with benches written by hand apart from serec/sim (`tests/cases/levels_1in.sp`,
-  `levels_2in.sp`: their own sources, input sequence, functions and measurements) on the same
-  extracted netlist: within 20 uV and 2 % (measured: 1 uV and 0.03 %), tight enough that a
-  halved or doubled figure, a swapped sense and the best level taken for the worst all fail.
+  thread, 0.02 ns steps at 20 MHz), `.tran ... uic` from a discharged start. Power clocks from
+  the table's `clocking:` at 20 MHz, 0 to 1.8 V. Gates: every vector of the true inputs, counted
+  up then down; the flip-flop: D = 011001011100 (0->1, 1->1, 1->0, 0->0 each seen). Inputs
+  change in PC's valleys; each output carries 10 fF. Each output is read at its own clock's
+  first peak at or after PC's peak of the vector's cycle (Q/QB at PC2's peak): the output the
+  functional model says is high must be at least 1.60 V and the other at most 0.10 V.
+- The flip-flop's stored level: in each cycle after which it keeps its bit (the next D is the
+  same), the higher of Q/QB at the end of PC2's low phase (its valley) must be at least
+  `signoff.stored_min` = 0.69 V. The limit is what the next stage needs: the smallest DC input
+  level an extracted iecrl_buf on PC still resolves is 0.686 V at tt and 0.664 V at ss
+  (`serec clocks --study`, Resolve threshold; a test re-measures it, holds stored_min at or above
+  it and shows 10 mV above resolving and 10 mV below not). Measured: 0.736 V tt, 0.693 V ss.
+  When D changes, stage 1 writes the new bit while stage 2 is low, so nothing is held then; the
+  next gates have already decided on Q at 1.35 V or more (reports/clocking.md).
+- The reported figures (`worst_high`, `worst_low`, and the flip-flop's `worst_stored`, per
+  corner in the sign-off JSON) are compared with benches written by hand apart from serec/sim
+  (`tests/cases/levels_1in.sp`, `levels_2in.sp`, `levels_dff.sp`: their own clocks, sources,
+  input sequence, functions and measurements) on the same extracted netlist: within 20 uV, 2 %
+  and 2 mV (measured: equal to the printed digits), tight enough that a halved or doubled
+  figure, a swapped sense and the best level taken for the worst all fail. The hand decks'
+  clocks are repeated PWLs: ngspice 45's PULSE with PW 0 and TR + TF = PER stays near 0.9 V in
+  its valleys (seen here; the earlier 1in/2in decks had it and agreed only at the peaks).
+- CMOS cells (serec/sim/cmos.py, on the R+C extraction, tt and ss; windows in
+  serec/sim/cmos_limits.yaml with their reasons): cmos_inv switching point within VPWR/2 +- 50 mV
+  (measured 0.862 V tt, 0.891 V ss) and each edge at most 140 ps into 10 fF from a 100 ps input
+  ramp (tpLH/tpHL 105/70 ps tt, 115/86 ps ss); tie HI >= 1.60 V and LO <= 0.10 V with 10 uA
+  drawn from HI and pushed into LO (1.685/0.031 V tt, 1.658/0.047 V ss). Each figure is checked
+  against a hand bench (tests/cases/cmos_*.sp) by a different method.
+- The cascade dff -> iecrl_buf -> iecrl_nand2 -> iecrl_xor2 -> dff on the extracted cells
+  (serec/sim/pipeline.py; 10 fF on every output besides the next gates) at 5 to 100 MHz:
+  highest frequency with every read right 40 MHz at tt, 20 MHz at ss (reports/cascade.md,
+  regenerated and compared by the tests; a hand deck, tests/cases/cascade_hand.sp, passes at
+  the figure and fails at the next frequency on the same reads).
 - `serec pins`, committed LEF (lef/) equal to the regenerated, and a KLayout XOR of diff,
   poly, li1 and met1 against every cell of sky130_fd_sc_hd: no equal cell.
 - Limits, each with a case just past it on each side and one just inside: levels at
-  1.599/1.601 V and 0.099/0.101 V, access points 1/2, DRC counts 1/0 (and both DRC tools at
-  exactly poly.2 and one 5 nm step closer), a LEF pin rectangle moved by one 5 nm step.
+  1.599/1.601 V and 0.099/0.101 V, the stored level 1 mV either side of stored_min, the resolve
+  threshold 10 mV either side, access points 1/2, DRC counts 1/0 (and both DRC tools at exactly
+  poly.2 and one 5 nm step closer; a fill's nwell split at nwell.2a and one step under), a LEF
+  pin rectangle moved by one 5 nm step, the CMOS windows and the clock-track clearances.
 - Damaged copies, made by the tests from a freshly drawn cell: poly and met1 spacing cut below
   the rule in iecrl_nand2 (both DRC tools), P1-P2 cross-coupling cut in iecrl_buf (LVS and
   simulation), A/AB swapped on iecrl_xor2 (simulation), the inner node of iecrl_nand2's series
   stack cut (LVS, and simulation fails exactly the A = B = 1 vectors), the only contact of B in
-  iecrl_nand2 removed (LVS), a LEF pin of iecrl_xor2 moved off its shape and a LEF pin shrunk to
-  one track, a complement pin moved onto its partner's track (`pins`). Each wrapper is also
-  shown failing on a damaged kit cell (tests/test_signoff_*.py).
+  iecrl_nand2 removed (LVS), the flip-flop's M cut from stage 2 (LVS and simulation), its two
+  clocks swapped in the bench (simulation), cmos_inv's input contact removed (LVS), a fill
+  cell's nwell split and a one-site gap in a row (DRC: nwell.2a), a LEF pin of iecrl_xor2
+  moved off its shape and a LEF pin shrunk to one track, a complement pin moved onto its
+  partner's track (`pins`). Each wrapper is also shown failing on a damaged kit cell
+  (tests/test_signoff_*.py).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed
@@ -178,8 +239,10 @@ sits on one.
     serec/layout/           canvas, shared frame and contacts, grid router, abutment arrays
     serec/views/            CDL, LEF
     serec/signoff/          Magic, KLayout, netgen wrappers (a Tcl file per Magic job), flow
-    serec/sim/              ngspice bench
+    serec/sim/              ngspice benches: cells (bench), clocks, multi-cell decks (cascade),
+                            the clocking study, the cascade (pipeline), CMOS cells (cmos)
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
-    tests/cases/            broken rule tables and the hand-written level benches we wrote
+    tests/cases/            broken rule tables and the hand-written benches we wrote
+    reports/                clocking study (serec clocks --study), cascade (python -m serec.sim.cascade_report)
     tests/fixtures/         taken from elsewhere: the Sign-off constants section of ../shared/SPEC.md
