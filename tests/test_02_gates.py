@@ -2,7 +2,6 @@
 in an array, LVS against the hand schematic, pin access, committed LEF, no equal kit cell; and each
 I-ECRL cell (the gates and the flip-flop) simulated from its extraction at tt and ss against its
 functional model. The CMOS cells' own DC and transient tests are in test_11_cmos.py."""
-import os
 import re
 import subprocess
 import sys
@@ -10,11 +9,11 @@ from pathlib import Path
 
 import pytest
 
+import handdeck
 from conftest import IECRL_CELLS, WITH_DEVICES
 from serec.cells import DRAW
 from serec import pins
 from serec.cells import TOPOLOGIES
-from serec.kit import tech_file
 from serec.signoff import flow, kitxor, netgen
 from serec.sim.bench import worst_levels
 from serec.views.lef import lef, site_lef
@@ -87,7 +86,6 @@ def test_each_corner_extracts_in_its_own_style(sims, rules):
 
 # The level figures checked against benches written by hand (tests/cases/levels_*.sp), with the
 # functions and input sequences typed apart from serec's logic and bench: (deck, Y of the inputs).
-CASES = Path(__file__).parent / "cases"
 BY_HAND = {"iecrl_buf": ("levels_1in.sp", [(0,), (1,), (1,), (0,)], lambda a: a),
            "iecrl_nand2": ("levels_2in.sp", [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)],
                            lambda a, b: 1 - (a & b)),
@@ -105,24 +103,16 @@ def hand_bench(name: str, netlist: Path, corner: dict, out: Path) -> tuple[list[
     """(level the hand-written function says is high, the other) at each peak of the hand deck,
     and the stored levels it prints (flip-flop only: the higher output at each)."""
     deck, seq, fn = BY_HAND[name]
-    text = open(netlist).read()
-    ports = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I).group(1).split()
     wire = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "clk", "PC2": "clk2", "Y": "out_y",
             "YB": "out_yb", "A": "in_a", "AB": "in_ab", "B": "in_b", "BB": "in_bb", "D": "in_d", "DB": "in_db",
             "Q": "out_q", "QB": "out_qb"}
-    sp = out / "hand.sp"
-    out.mkdir(parents=True, exist_ok=True)
-    sp.write_text((CASES / deck).read_text().format(
-        lib=tech_file("libs.tech", "combined", "sky130.lib.spice"), models=corner["models"], netlist=netlist,
-        temp=corner["temp"], xdut=f"Xcell {' '.join(wire[p] for p in ports)} {name}"))
-    p = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert p.returncode == 0 and not re.search(r"\berror\b|failed", p.stdout + p.stderr, re.I), p.stdout[-2000:]
+    stdout = handdeck.run(deck, out, models=corner["models"], netlist=netlist, temp=corner["temp"],
+                          xdut=handdeck.instance("Xcell", name, netlist, wire))
     # `print` writes "name = value" with single spaces; the .meas echo pads its names
-    got = [float(v) for v in re.findall(r"^hyb? = (\S+)$", p.stdout, re.M)]
+    got = [float(v) for v in re.findall(r"^hyb? = (\S+)$", stdout, re.M)]
     pairs = list(zip(got[0::2], got[1::2]))
-    assert len(pairs) == len(seq), p.stdout[-2000:]
-    held = [float(v) for v in re.findall(r"^syb? = (\S+)$", p.stdout, re.M)]
+    assert len(pairs) == len(seq), stdout[-2000:]
+    held = [float(v) for v in re.findall(r"^syb? = (\S+)$", stdout, re.M)]
     stored = [max(a, b) for a, b in zip(held[0::2], held[1::2])]
     return [(y, yb) if fn(*vec) else (yb, y) for vec, (y, yb) in zip(seq, pairs)], stored
 

@@ -3,18 +3,15 @@ figures pass their windows (serec/sim/cmos_limits.yaml), agree with benches writ
 from serec/sim (tests/cases/cmos_*.sp: own sources, own method, own measurements) tightly enough
 to see a factor of 2, a rise/fall swap and a best figure taken for the worst; each window has cases
 just past it on each side and just inside; damaged schematics fail the checks."""
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from serec.kit import tech_file
+import handdeck
 from serec.signoff import flow
 from serec.sim import cmos
 
-CASES = Path(__file__).parent / "cases"
 INV = flow.SCHEMATICS / "cmos_inv.spice"
 TIE = flow.SCHEMATICS / "tie.spice"
 CORNERS = ["tt", "ss"]
@@ -37,21 +34,13 @@ def figs(rules, tmp_path_factory):
 
 def hand(deck: str, netlist: Path, cell: str, corner: dict, wire: dict, out: Path, names: list[str]) -> dict:
     """Run a hand bench of tests/cases on `netlist`; the printed values of `names`."""
-    text = netlist.read_text()
-    ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I).group(1).split()
     wire = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "0", "PC2": "0", **wire}
-    out.mkdir(parents=True, exist_ok=True)
-    sp = out / deck
-    sp.write_text((CASES / deck).read_text().format(
-        lib=tech_file("libs.tech", "combined", "sky130.lib.spice"), models=corner["models"], netlist=netlist,
-        temp=corner["temp"], xdut=f"Xcell {' '.join(wire[p] for p in ports)} {cell}"))
-    p = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       env={**os.environ, "OMP_NUM_THREADS": "1"})
-    assert p.returncode == 0 and not re.search(r"\berror\b|failed", p.stdout + p.stderr, re.I), p.stdout[-2000:]
+    stdout = handdeck.run(deck, out, deck, models=corner["models"], netlist=netlist, temp=corner["temp"],
+                          xdut=handdeck.instance("Xcell", cell, netlist, wire))
     got = {}
     for n in names:
-        m = re.findall(rf"^{re.escape(n)} = (\S+)$", p.stdout, re.M)
-        assert len(m) == 1, (n, p.stdout[-2000:])
+        m = re.findall(rf"^{re.escape(n)} = (\S+)$", stdout, re.M)
+        assert len(m) == 1, (n, stdout[-2000:])
         got[n] = float(m[0])
     return got
 

@@ -4,22 +4,18 @@ pc_freq_mhz passes at every corner, the committed reports/cascade.md equals the 
 and the figure (the highest passing frequency per corner) is checked by a bench written by hand
 apart from serec/sim (tests/cases/cascade_hand.sp): at the figure it passes and at the next
 frequency of the list it fails, as the cascade bench says, and its worst levels agree."""
-import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from serec.kit import tech_file
+import handdeck
 from serec.signoff import flow
-from serec.signoff.magic import subckt_ports
 from serec.sim import cascade_report, pipeline
 
 REPO = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss"]
 HAND_JOBS = 3           # hand-deck ngspice runs at once
 
@@ -84,19 +80,11 @@ INSTANCES = {
 def hand_bench(nets: dict[str, Path], corner: dict, mhz: float, out: Path) -> dict:
     """Run the hand deck at `mhz`; {'failures': [...], 'worst_high', 'worst_low'} by the hand model."""
     assert (corner["vpwr"], corner["pc_peak"]) == (1.8, 1.8), "the hand deck types 1.8 V"
-    fill = {k: f"{inst} {' '.join((RAILS | conn)[p] for p in subckt_ports(nets[cell], cell))} {cell}"
-            for k, (inst, cell, conn) in INSTANCES.items()}
-    out.mkdir(parents=True, exist_ok=True)
-    sp = out / f"hand_{corner['name']}_{mhz:g}MHz.sp"
-    sp.write_text((CASES / "cascade_hand.sp").read_text().format(
-        lib=tech_file("libs.tech", "combined", "sky130.lib.spice"), models=corner["models"], temp=corner["temp"],
-        period=f"{1 / (mhz * 1e6):.9g}", includes="\n".join(f".include {p}" for p in sorted(set(map(str, nets.values())))),
-        **fill))
-    p = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                       env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (out / sp.with_suffix(".out").name).write_text(p.stdout + p.stderr)
-    assert p.returncode == 0 and not re.search(r"\berror\b|failed", p.stdout + p.stderr, re.I), p.stdout[-2000:]
-    got = {n: [float(v) for v in re.findall(rf"^h{n} = (\S+)$", p.stdout, re.M)]
+    fill = {k: handdeck.instance(inst, cell, nets[cell], RAILS | conn) for k, (inst, cell, conn) in INSTANCES.items()}
+    stdout = handdeck.run("cascade_hand.sp", out, f"hand_{corner['name']}_{mhz:g}MHz.sp", models=corner["models"],
+                          temp=corner["temp"], period=f"{1 / (mhz * 1e6):.9g}",
+                          includes="\n".join(f".include {p}" for p in sorted(set(map(str, nets.values())))), **fill)
+    got = {n: [float(v) for v in re.findall(rf"^h{n} = (\S+)$", stdout, re.M)]
            for n in ("q1", "q1b", "x", "xb", "q2", "q2b")}
     assert all(len(v) == 16 for v in got.values()), {n: len(v) for n, v in got.items()}
     failures, highs, lows = [], [], []

@@ -10,14 +10,11 @@ output as its clock ends the low phase, in cycles where it keeps its bit) is jud
 """
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
-from . import clocks as clk
+from . import clocks as clk, ngspice
 from ..cells import logic as logicmod
 from ..cells.netlist import Topology
 from ..signoff.magic import subckt_ports
@@ -161,34 +158,19 @@ def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, ve
     'failures': [...], 'netlist', 'deck', 'log'}. No failures: every peak is right and within the
     levels, and a flip-flop's stored high at least b.stored_min."""
     vectors = vectors or sequence(topo)
-    workdir = Path(workdir).resolve()  # ngspice runs there: paths must not be relative
-    netlist = Path(netlist).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    name = f"{topo.name}_{corner['name']}"
-    sp = workdir / f"{name}.sp"
-    sp.write_text(deck(netlist, topo, corner, b, vectors))
-    log = workdir / f"{name}.log"
-    log.unlink(missing_ok=True)
-    p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=workdir, stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    text = log.read_text() if log.exists() else ""
-    bad = [l for l in text.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
-    if p.returncode != 0 or bad or not text:
-        raise RuntimeError(f"ngspice failed on {sp} (rc {p.returncode}): {bad[:5] or p.stderr[-500:]}")
-    vals = {m.group(1).lower(): float(m.group(2))
-            for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-    peaks, stored, failures = [], [], []
+    netlist = Path(netlist).resolve()      # ngspice runs in workdir: paths must not be relative
+    sp = ngspice.write(deck(netlist, topo, corner, b, vectors), workdir, f"{topo.name}_{corner['name']}")
     keep = kept(topo, vectors)
+    vals = ngspice.run(sp, [f"{o.lower()}_{i}" for i in range(len(vectors)) for o in topo.outputs]
+                       + [f"stored_{o.lower()}_{i}" for i in keep for o in topo.outputs])
+    peaks, stored, failures = [], [], []
     for i, vec in enumerate(vectors):
-        try:
-            levels = {o: vals[f"{o.lower()}_{i}"] for o in topo.outputs}
-            held = {o: vals[f"stored_{o.lower()}_{i}"] for o in topo.outputs} if i in keep else {}
-        except KeyError as e:
-            raise RuntimeError(f"{log}: measurement {e} missing") from e
+        levels = {o: vals[f"{o.lower()}_{i}"] for o in topo.outputs}
+        held = {o: vals[f"stored_{o.lower()}_{i}"] for o in topo.outputs} if i in keep else {}
         peaks.append((vec, levels))
         failures += [f"cycle {i} {f}" for f in judge(topo, vec, levels, b)]
         if held:
             stored.append((vec, max(held.values())))
             failures += [f"cycle {i} {f}" for f in judge_stored(held, b)]
     return {"corner": corner["name"], "peaks": peaks, "stored": stored, "failures": failures,
-            "netlist": netlist, "deck": sp, "log": log}
+            "netlist": netlist, "deck": sp, "log": sp.with_suffix(".log")}

@@ -6,15 +6,12 @@ Internal nodes of an instance are measured as `x<instance>.<node>` (ngspice's fl
 """
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
 from ..signoff.magic import subckt_ports
-from . import clocks
+from . import clocks, ngspice
 
 
 @dataclass(frozen=True)
@@ -92,33 +89,8 @@ class Cascade:
         return "\n".join(lines + [".end", ""])
 
     def run(self, workdir: Path, name: str = "cascade") -> dict[str, float]:
-        workdir = Path(workdir).resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        sp = workdir / f"{name}.sp"
-        sp.write_text(self.deck(name))
-        return run_deck(sp, list(self.meas))
+        return ngspice.run(ngspice.write(self.deck(name), workdir, name), list(self.meas))
 
 
 def _pwl(points) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-
-
-def run_deck(sp: Path, names: list[str]) -> dict[str, float]:
-    """Run ngspice (batch, one thread) on deck `sp` in its folder; return the named `.meas` values.
-    ngspice exits 0 on a failed measurement: any 'error'/'failed' line in the log, a non-zero exit
-    or a missing name raises RuntimeError naming the log."""
-    sp = Path(sp).resolve()
-    log = sp.with_suffix(".log")
-    log.unlink(missing_ok=True)
-    p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=sp.parent, stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    text = log.read_text() if log.exists() else ""
-    bad = [ln for ln in text.splitlines() if re.search(r"\berror\b|failed", ln, re.I)]
-    if p.returncode != 0 or bad or not text:
-        raise RuntimeError(f"ngspice failed, log {log} (rc {p.returncode}): {bad[:5] or p.stderr[-500:]}")
-    vals = {m.group(1).lower(): float(m.group(2))
-            for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-    missing = [n for n in names if n.lower() not in vals]
-    if missing:
-        raise RuntimeError(f"{log}: measurements missing: {missing[:5]}")
-    return {n: vals[n.lower()] for n in names}

@@ -22,8 +22,8 @@ import yaml
 from .. import kit
 from ..rules import REPO
 from ..signoff.magic import subckt_ports
-from . import clocks
-from .cascade import Cascade, Inst, run_deck
+from . import clocks, ngspice
+from .cascade import Cascade, Inst
 
 CANDIDATES = Path(__file__).with_name("clocking_candidates.yaml")
 SCHEMATICS = REPO / "schematics"
@@ -312,7 +312,7 @@ def resolve_run(netlist: Path, corner: str, rules, points: dict[str, tuple[str, 
     work.mkdir(parents=True, exist_ok=True)
     sp = work / f"resolve_{corner}.sp"
     sp.write_text("\n".join(lines + [".end", ""]))
-    vals = run_deck(sp, [m for m, _, _ in meas])
+    vals = ngspice.run(sp, [m for m, _, _ in meas])
     out = {}
     for i, (name, (case, v)) in enumerate(points.items()):
         out[name] = [f for k, t in enumerate(peaks)

@@ -8,15 +8,13 @@ tracks PC/PC2 (unused by CMOS cells) on ground; an unknown port is an error.
 """
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import yaml
 
 from .. import kit
 from ..signoff.magic import subckt_ports
+from . import ngspice
 
 LIMITS = Path(__file__).with_name("cmos_limits.yaml")
 WIRE = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC": "0", "PC2": "0",
@@ -44,24 +42,8 @@ def _deck(netlist: Path, cell: str, corner: dict, title: str, body: list[str]) -
 
 
 def _run(deck: str, name: str, workdir: Path, want: list[str]) -> dict[str, float]:
-    """Run one ngspice session in workdir; the values of the `want` measurements.
-    ngspice exits 0 on a failed .meas, so the log is searched for errors and every value must be there."""
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    sp, log = workdir / f"{name}.sp", workdir / f"{name}.log"
-    sp.write_text(deck)
-    log.unlink(missing_ok=True)
-    p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=workdir, stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    text = log.read_text() if log.exists() else ""
-    bad = [l for l in text.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
-    if p.returncode != 0 or bad or not text:
-        raise RuntimeError(f"ngspice failed on {sp} (rc {p.returncode}): {bad[:5] or p.stderr[-500:]}")
-    vals = {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-    lost = [w for w in want if w not in vals]
-    if lost:
-        raise RuntimeError(f"{log}: measurements {lost} missing")
-    return {w: vals[w] for w in want}
+    """One ngspice session in workdir; the values of the `want` measurements."""
+    return ngspice.run(ngspice.write(deck, workdir, name), want)
 
 
 def switching_point(netlist: Path, corner: dict, workdir: Path, cell: str = "cmos_inv") -> dict:
