@@ -1,4 +1,5 @@
-"""tap: the extracted cell has the hand schematic's ports and no devices; LEF and XOR are in test_02."""
+"""tap: the extracted cell has the hand schematic's ports and no devices; LEF and XOR are in test_02.
+`serec signoff` passes the tap and a fill cell (the fill cells' own tests are in test_10)."""
 from serec.signoff import flow, magic
 from serec.layout.canvas import write_gds
 
@@ -28,12 +29,13 @@ def test_tap_ties_the_nwell(rules, buf, tap, tmp_path):
     assert magic.drc(gds_row, top, tmp_path / "row" / "magic") == {}
 
 
-def test_signoff_command_passes_the_tap(tmp_path):
+@pytest.mark.parametrize("cell", ["tap", "fill1"])
+def test_signoff_command_passes_a_cell_without_devices(tmp_path, cell):
     import subprocess
     import sys
-    p = subprocess.run([sys.executable, "-m", "serec", "draw", "tap", "--out", str(tmp_path / "v")],
+    p = subprocess.run([sys.executable, "-m", "serec", "draw", cell, "--out", str(tmp_path / "v")],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    p = subprocess.run([sys.executable, "-m", "serec", "signoff", "tap", "--views", str(tmp_path / "v"),
+    p = subprocess.run([sys.executable, "-m", "serec", "signoff", cell, "--views", str(tmp_path / "v"),
                         "--out", str(tmp_path / "so")], capture_output=True, text=True)
-    assert p.returncode == 0 and "tap: PASS" in p.stdout, p.stdout + p.stderr
+    assert p.returncode == 0 and f"{cell}: PASS" in p.stdout, p.stdout + p.stderr

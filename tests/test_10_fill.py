@@ -2,8 +2,6 @@
 row of taps and gates and in a three-row array with a flipped row, no devices and the hand
 schematic's ports, committed LEF (CLASS CORE SPACER), no equal kit cell. Damaged copies: an nwell
 split in a fill, a one-site gap in place of fill1, a lost port, a stray device, a kit fill copied."""
-import subprocess
-import sys
 from dataclasses import replace
 
 import pytest
@@ -159,12 +157,3 @@ def test_no_equal_kit_cell(rules, name, tmp_path):
 def test_kit_fill_copied_is_found(tmp_path):
     gds = kit_cell("sky130_fd_sc_hd__fill_1", tmp_path / "fill1.gds", rename="fill1")
     assert kitxor.equal_kit_cells(gds, "fill1") == ["sky130_fd_sc_hd__fill_1"]
-
-
-def test_signoff_command_passes_a_fill(tmp_path):
-    p = subprocess.run([sys.executable, "-m", "serec", "draw", "fill1", "--out", str(tmp_path / "v")],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    p = subprocess.run([sys.executable, "-m", "serec", "signoff", "fill1", "--views", str(tmp_path / "v"),
-                        "--out", str(tmp_path / "so")], capture_output=True, text=True)
-    assert p.returncode == 0 and "fill1: PASS" in p.stdout, p.stdout + p.stderr
