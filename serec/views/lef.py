@@ -1,6 +1,7 @@
 """LEF views from a drawn cell: pins from the pin layers, everything else as obstruction."""
 from __future__ import annotations
 
+from ..cells.fill import FILL
 from ..layout.canvas import Canvas, Rect
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
@@ -9,7 +10,7 @@ USE = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "clock": ("
        "pwell": ("INOUT", "GROUND")}
 
 
-CLASS = {"tap": "CORE WELLTAP", **{f"fill{n}": "CORE SPACER" for n in (1, 2, 4, 8)}}
+CLASS = {"tap": "CORE WELLTAP", **{name: "CORE SPACER" for name in FILL}}
 
 
 def _f(v: int) -> str:
