@@ -138,7 +138,7 @@ def main(argv=None) -> int:
     k = sub.add_parser("clocks", help="the table's power clocks as text; --study: the flip-flop clocking study")
     k.add_argument("--study", metavar="REPORT", help="run the study, write its report (e.g. reports/clocking.md)")
     k.add_argument("--work", default="build/clocking", help="one folder per ngspice run under it")
-    k.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (at most 4)")
+    k.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
     k.set_defaults(func=_clocks)
     a = ap.parse_args(argv)
     from .cells.generator import NoLayout

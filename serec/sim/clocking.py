@@ -13,6 +13,7 @@ buffer (the hand schematic, or its Magic R+C extraction); the study reports both
 from __future__ import annotations
 
 import math
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,7 +31,6 @@ SCHEMATICS = REPO / "schematics"
 # 16 cycles; each transition 0->1, 1->0, 1->1, 0->0 at least three times
 SEQ = (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1)
 FREQS_MHZ = (5, 10, 20, 40, 60, 100)
-MAX_JOBS = 3            # ngspice processes at once: the machine is shared
 DECIDE = 0.25           # a stage decides once its clock passes about |Vtp|: a quarter of the peak
 
 
@@ -136,12 +136,12 @@ def _run(job):
     return dict(r, cand=name, mhz=mhz)
 
 
-def study(rules, work: Path, jobs: int = MAX_JOBS, freqs=FREQS_MHZ, path: Path = CANDIDATES,
+def study(rules, work: Path, jobs: int | None = None, freqs=FREQS_MHZ, path: Path = CANDIDATES,
           corners=("tt", "ss")) -> dict:
     """Every candidate at every frequency at tt; those passing anywhere at tt again at ss.
     Beside them, the resolve threshold of iecrl_buf at every corner on its hand schematic and on
     its Magic R+C extraction (`thresholds`)."""
-    jobs = max(1, min(jobs, MAX_JOBS))
+    jobs = max(1, jobs or os.cpu_count())      # one ngspice run a core
     cands = load_candidates(rules, path)
     t0 = time.time()
     nets = threshold_netlists(rules, Path(work) / "resolve", corners)     # Magic, before any ngspice
@@ -189,7 +189,7 @@ def report(res: dict, rules) -> str:
            f"*M seen*: min over cycles of max(M, MB) inside the dff when stage 2's ramp starts / when stage 2's clock "
            f"reaches {DECIDE:g} of its peak (about |Vtp|, where it decides); *Q seen*: the same for Q/QB at g2's ramp. "
            "Every candidate runs at tt; those passing at any frequency at tt run at ss as well.", "",
-           f"Study wall time {res['wall_s']:.0f} s, at most {res.get('jobs', MAX_JOBS)} ngspice runs at once.", "",
+           f"Study wall time {res['wall_s']:.0f} s, at most {res['jobs']} ngspice runs at once.", "",
            "## Candidates", "",
            "| candidate | stage 1 (pin PC) | stage 2 (pin PC2) | tracks | what |", "|---|---|---|---|---|"]
     for n, c in cands.items():
