@@ -12,7 +12,7 @@ gate -> dff -> gate works in one cycle?
 
 **Bench.** Hand schematics, 10 fF on every output, `.tran ... uic` from a discharged start, one ngspice run per point (one thread). Dual-rail D = 0110010111000101 changes in PC's valleys -> iecrl_buf g1 on PC -> iecrl_dff -> iecrl_buf g2 on PC. Judged: g1 at every PC peak (D(k)); g2 at PC peak k >= 1 (D(k-1), one-cycle latency); Q at every peak of stage 2's clock (D of the latest PC peak before it). High rail >= 1.6 V, low rail <= 0.1 V. *Latency*: the delay g2's logic follows (1 required). *M seen*: min over cycles of max(M, MB) inside the dff when stage 2's ramp starts / when stage 2's clock reaches 0.25 of its peak (about |Vtp|, where it decides); *Q seen*: the same for Q/QB at g2's ramp. Every candidate runs at tt; those passing at any frequency at tt run at ss as well.
 
-Study wall time 382 s, at most 3 ngspice runs at once.
+Study wall time 166 s, at most 8 ngspice runs at once.
 
 ## Candidates
 
@@ -238,6 +238,6 @@ Why the opposite bit first: a weakly driven latch keeps its previous state (its 
 
 Netlists: schematic: hand schematic schematics/iecrl_buf.spice; extracted: Magic R+C extraction of the drawn cell, in the corner's style.
 
-**Worst: 0.686 V** (extracted, tt). A stored high below this does not let the next stage overturn its previous bit in one cycle; a flip-flop's stored-level limit must be at least this (the rule table's `signoff.stored_min` is 0.3 V).
+**Worst: 0.686 V** (extracted, tt). A stored high below this does not let the next stage overturn its previous bit in one cycle; a flip-flop's stored-level limit must be at least this (the rule table's `signoff.stored_min` is 0.69 V).
 
 With the recommended b_tri_50 no stage decides on a stored level: stage 2 decides with M at 1.35 V or more and g2 with Q at 1.35 V or more (the table above), 0.67 V above the worst threshold.
