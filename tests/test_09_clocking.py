@@ -3,7 +3,6 @@ at tt and ss; the flip-flop with its two clock pins swapped fails that bench; th
 its limits; `serec clocks` is the text in README.md; the resolve threshold of iecrl_buf (the
 smallest DC input level it turns into a full output, overturning the opposite bit) is found at tt
 and ss on the hand schematic, and holds 10 mV either side of it."""
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import pytest
 
 from serec.cli import main
 from serec.signoff import flow
-from serec.sim import clocking
+from serec.sim import clocking, ngspice
 from serec.sim.cascade import Cascade, Inst
 
 REPO = Path(__file__).resolve().parent.parent
@@ -27,7 +26,7 @@ def runs(rules, tmp_path_factory):
     pc, pc2 = rules.clock("PC"), rules.clock("PC2")
     work = tmp_path_factory.mktemp("clocking")
     wiring = {"table": (pc, pc2), "swapped": (pc2, pc)}
-    with ThreadPoolExecutor(os.cpu_count()) as ex:      # one ngspice run a core
+    with ThreadPoolExecutor(ngspice.cores()) as ex:
         futs = {(w, c): ex.submit(clocking.chain, rules, c, f, *wiring[w], work / f"{w}_{c}", q_clock=pc2)
                 for w in wiring for c in CORNERS}
         return {k: v.result() for k, v in futs.items()}

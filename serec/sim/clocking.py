@@ -13,7 +13,6 @@ buffer (the hand schematic, or its Magic R+C extraction); the study reports both
 from __future__ import annotations
 
 import math
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -141,7 +140,7 @@ def study(rules, work: Path, jobs: int | None = None, freqs=FREQS_MHZ, path: Pat
     """Every candidate at every frequency at tt; those passing anywhere at tt again at ss.
     Beside them, the resolve threshold of iecrl_buf at every corner on its hand schematic and on
     its Magic R+C extraction (`thresholds`)."""
-    jobs = max(1, jobs or os.cpu_count())      # one ngspice run a core
+    jobs = max(1, jobs or ngspice.cores())
     cands = load_candidates(rules, path)
     t0 = time.time()
     nets = threshold_netlists(rules, Path(work) / "resolve", corners)     # Magic, before any ngspice

@@ -13,6 +13,11 @@ from pathlib import Path
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
+def cores() -> int:
+    """The cores this process may run on (taskset counts, unlike os.cpu_count): one run each."""
+    return len(os.sched_getaffinity(0))
+
+
 def write(deck: str, workdir: Path, name: str) -> Path:
     """workdir/<name>.sp holding `deck` (workdir made absolute: ngspice runs there)."""
     workdir = Path(workdir).resolve()

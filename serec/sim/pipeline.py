@@ -9,13 +9,12 @@ in cycle k - 1, and the second flip-flop takes X in cycle k: its Q is read at it
 """
 from __future__ import annotations
 
-import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
 from ..cells import TOPOLOGIES
-from . import bench
+from . import bench, ngspice
 from .cascade import Cascade, Inst
 
 CELLS = ("iecrl_dff", "iecrl_buf", "iecrl_nand2", "iecrl_xor2")
@@ -103,7 +102,7 @@ def run(netlists: dict[str, dict[str, Path]], corners: list[dict], b: bench.Benc
     cycles = len(SEQ["d"])
     args = [(netlists[c["name"]], c, f * 1e6, b, cycles, Path(work) / f"{c['name']}_{f:g}MHz")
             for c in corners for f in freqs_mhz]
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as ex:      # one ngspice run a core
+    with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
         return list(ex.map(_one, args))
 
 
