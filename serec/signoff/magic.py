@@ -16,7 +16,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from serec.signoff import CELL_NAME
+from serec.signoff import stage
 from serec.kit import NoKit, tech_file
 
 HERE = Path(__file__).resolve().parent
@@ -44,16 +44,8 @@ def _run(job: str, gds: Path, cell: str, workdir: Path, out: Path, extra_env: di
     script = HERE / f"magic_{job}.tcl"
     if not script.is_file():
         raise MagicError(f"magic {job}: script {script} is missing from the package")
-    gds = Path(gds)
-    if not gds.is_file():
-        raise MagicError(f"magic {job}: GDS file not found: {gds}")
-    if not CELL_NAME.fullmatch(cell):
-        raise MagicError(f"magic {job}: unusable cell name {cell!r}")
     workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    local = workdir / "input.gds"
-    if gds.resolve() != local:
-        shutil.copyfile(gds, local)
+    (local,) = stage([(gds, cell, "input.gds")], workdir, MagicError, f"magic {job}", "GDS file")
     env = dict(os.environ)
     env.update(SEREC_GDS=str(local), SEREC_CELL=cell, SEREC_OUT=str(out), SEREC_TCL=str(HERE), **(extra_env or {}))
     log = workdir / f"magic_{job}.log"

@@ -16,7 +16,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from serec.signoff import CELL_NAME
+from serec.signoff import stage
 from serec.kit import NoKit, tech_file
 
 
@@ -78,18 +78,9 @@ def lvs(layout_spice: Path, layout_cell: str, schem_spice: Path, schem_cell: str
     exe = shutil.which("netgen")
     if exe is None:
         raise NoKit("nokit: the netgen executable is not on PATH")
-    for p, c in ((layout_spice, layout_cell), (schem_spice, schem_cell)):
-        if not Path(p).is_file():
-            raise NetgenError(f"netgen lvs: netlist not found: {p}")
-        if not CELL_NAME.fullmatch(c):
-            raise NetgenError(f"netgen lvs: unusable cell name {c!r}")
     workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    lay = workdir / "layout.spice"
-    sch = workdir / "schematic.spice"
-    for src, dst in ((layout_spice, lay), (schem_spice, sch)):
-        if Path(src).resolve() != dst:
-            shutil.copyfile(src, dst)
+    lay, sch = stage([(layout_spice, layout_cell, "layout.spice"), (schem_spice, schem_cell, "schematic.spice")],
+                     workdir, NetgenError, "netgen lvs", "netlist")
     report = workdir / "report.out"
     report_json = workdir / "report.json"
     for stale in (report, report_json):
