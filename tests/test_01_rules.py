@@ -9,25 +9,23 @@ import yaml
 from serec import rules as rulesmod
 
 CASES = Path(__file__).parent / "cases"
-BROKEN = {
-    "rules_missing_key.yaml": "rules.li.3",
-    "rules_negative.yaml": "rules.poly.2",
-    "rules_offgrid.yaml": "rules.met1.2",
-    "rules_row_height.yaml": "template.row_height",
-    "rules_below_kit.yaml": "rules.licon.11",
-    "rules_corner_temp.yaml": "corners.ss.temp",
-    "rules_pc_width.yaml": "template.power_clocks.width",   # 0.23 um: no via1 lands on it
-}
+BROKEN = yaml.safe_load((CASES / "rules_broken.yaml").read_text())
 
 
-def _flat(d, pre=""):
-    out = {}
-    for k, v in d.items():
-        if isinstance(v, dict):
-            out.update(_flat(v, f"{pre}{k}."))
-        else:
-            out[f"{pre}{k}"] = v
-    return out
+def broken_table(case: dict) -> dict:
+    """The table with the case's one entry changed or removed."""
+    data = yaml.safe_load(rulesmod.TABLE.read_text())
+    *up, key = case["path"]
+    node = data
+    for k in up:
+        node = node[k]
+    assert key in node, f"{case['path']} is not an entry of the table"
+    if case.get("remove"):
+        del node[key]
+    else:
+        assert node[key] != case["value"], f"{case['path']} already holds {case['value']!r}"
+        node[key] = case["value"]
+    return data
 
 
 def test_table_is_good():
@@ -36,13 +34,13 @@ def test_table_is_good():
     assert "ok" in p.stdout
 
 
-@pytest.mark.parametrize("case,entry", sorted(BROKEN.items()))
-def test_broken_copy_is_refused(case, entry):
-    good = _flat(yaml.safe_load(rulesmod.TABLE.read_text()))
-    bad = _flat(yaml.safe_load((CASES / case).read_text()))
-    changed = {k for k in good.keys() | bad.keys() if good.get(k) != bad.get(k)}
-    assert changed == {entry}, f"{case} must differ from the table in {entry} only, differs in {changed}"
-    p = subprocess.run([sys.executable, "-m", "serec", "rules", "check", str(CASES / case)], capture_output=True, text=True)
+@pytest.mark.parametrize("name", sorted(BROKEN))
+def test_broken_copy_is_refused(name, tmp_path):
+    case = BROKEN[name]
+    entry = case.get("names", ".".join(map(str, case["path"])))
+    table = tmp_path / f"rules_{name}.yaml"
+    table.write_text(yaml.safe_dump(broken_table(case), sort_keys=False))
+    p = subprocess.run([sys.executable, "-m", "serec", "rules", "check", str(table)], capture_output=True, text=True)
     assert p.returncode != 0
     errs = [l for l in p.stderr.splitlines() if l.strip()]
     assert errs and all(entry in l for l in errs), p.stderr

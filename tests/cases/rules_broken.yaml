@@ -1,0 +1,18 @@
+# Broken copies of tech/sky130_16t.yaml, one changed entry each: `path` (the keys down to it) set
+# to `value`, or removed (`remove: true`). `serec rules check` must refuse each, every error line
+# naming `names` (default: the changed entry). The table itself is the case just inside.
+below_kit: {path: [rules, licon.11], value: 0.05}
+corner_temp: {path: [corners, ss, temp], value: hot}
+missing_key: {path: [rules, li.3], remove: true}
+negative: {path: [rules, poly.2], value: -0.21}
+offgrid: {path: [rules, met1.2], value: 0.142}
+pc_width: {path: [template, power_clocks, width], value: 0.23}     # 0.23 um: no via1 lands on it
+row_height: {path: [template, row_height], value: 5.1}
+# PC2 on track 14 keeps exactly met1.2 from the VPWR rail: one track up, or one 5 nm step wider,
+# does not; on track 13 it is within met1.2 of PC on 12
+pc2_rail_track: {path: [template, power_clocks, tracks, PC2], value: 15, names: template.power_clocks.tracks.PC2}
+pc2_one_step_wider: {path: [template, power_clocks, width], value: 0.265, names: template.power_clocks.tracks.PC2}
+pc2_beside_pc: {path: [template, power_clocks, tracks, PC2], value: 13, names: template.power_clocks.tracks.PC2}
+# PC's rise + high + fall is exactly one period: a hundredth more does not fit
+pc_longer_than_a_period: {path: [clocking, PC, high], value: 0.01, names: clocking.PC}
+pc2_no_waveform: {path: [clocking, PC2], remove: true, names: clocking.PC2}

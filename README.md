@@ -243,6 +243,7 @@ sits on one.
                             the clocking study, the cascade (pipeline), CMOS cells (cmos)
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
-    tests/cases/            broken rule tables and the hand-written benches we wrote
+    tests/cases/            the rule table's broken entries (rules_broken.yaml: each applied to the
+                            table by the test), a malformed table, the hand-written benches
     reports/                clocking study (serec clocks --study), cascade (python -m serec.sim.cascade_report)
     tests/fixtures/         taken from elsewhere: the Sign-off constants section of ../shared/SPEC.md
