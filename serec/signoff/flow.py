@@ -156,7 +156,6 @@ def simulate(cell, out: Path, r: Rules, corners=("tt", "ss"), b: bench.Bench | N
     b = b or bench.Bench.from_rules(r)
     return [bench.run(extract(d, out, r, c["name"]), TOPOLOGIES[d.name], c, out / f"sim_{c['name']}", b)
             for c in specs]
-    return res
 
 
 def extract(cell, out: Path, r: Rules, corner: str) -> Path:
@@ -185,10 +184,8 @@ def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=pipeline.FREQS_
     """The cascade bench (serec.sim.pipeline) on the cells' R+C extractions, each corner in its
     own Magic style, every frequency of the list."""
     specs = [r.corner(c) for c in corners]
-    nets: dict[str, dict[str, Path]] = {}
-    for c in specs:
-        for cell in pipeline.CELLS:
-            nets.setdefault(c["name"], {})[cell] = extract(draw(r, cell), out / cell, r, c["name"])
+    cells = {cell: drawn(draw(r, cell), out / cell) for cell in pipeline.CELLS}
+    nets = {c["name"]: {cell: extract(d, out / cell, r, c["name"]) for cell, d in cells.items()} for c in specs}
     return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz, jobs)
 
 

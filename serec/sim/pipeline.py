@@ -44,8 +44,18 @@ def expected(cycles: int) -> dict[str, dict[int, int]]:
 def build(netlists: dict[str, Path], corner: dict, freq: float, b: bench.Bench, cycles: int) -> Cascade:
     T = 1 / freq
     b = replace(b, freq=freq)
-    pc = b.clocking["PC"]
-    cas = Cascade(corner=corner, period=T, cycles=cycles + 1, clocks={c.lower(): w for c, w in b.clocking.items()})
+    dff, gate = TOPOLOGIES["iecrl_dff"], TOPOLOGIES["iecrl_xor2"]
+    exp = expected(cycles)
+    meas = {}
+    for k in range(cycles):
+        for o in ("", "b"):
+            if k in exp["q1"]:
+                meas[f"q1{o}_{k}"] = ("q1" + o, bench.read_time(dff, "Q", k, b))
+            if k in exp["x"]:
+                meas[f"x{o}_{k}"] = ("x" + o, bench.read_time(gate, "Y", k, b))
+                meas[f"q2{o}_{k}"] = ("q2" + o, bench.read_time(dff, "Q", k, b))
+    cas = Cascade(corner=corner, period=T, cycles=int(max(t for _, t in meas.values()) / T) + 1,
+                  clocks={c.lower(): w for c, w in b.clocking.items()}, meas=meas)
     chain = [("dff1", "iecrl_dff", ("d",), ("q1",)), ("buf", "iecrl_buf", ("q1",), ("y1",)),
              ("nand", "iecrl_nand2", ("y1", "e"), ("n1",)), ("xor", "iecrl_xor2", ("n1", "f"), ("x",)),
              ("dff2", "iecrl_dff", ("x",), ("q2",))]
@@ -53,18 +63,8 @@ def build(netlists: dict[str, Path], corner: dict, freq: float, b: bench.Bench, 
         cas.insts.append(Inst(name, cell, netlists[cell], _wire(cell, ins, outs, b.clocking)))
         for o in outs:
             cas.loads.update({o: b.load, o + "b": b.load})
-    dff, gate = TOPOLOGIES["iecrl_dff"], TOPOLOGIES["iecrl_xor2"]
-    exp = expected(cycles)
-    for k in range(cycles):
-        for o in ("", "b"):
-            if k in exp["q1"]:
-                cas.meas[f"q1{o}_{k}"] = ("q1" + o, bench.read_time(dff, "Q", k, b))
-            if k in exp["x"]:
-                cas.meas[f"x{o}_{k}"] = ("x" + o, bench.read_time(gate, "Y", k, b))
-                cas.meas[f"q2{o}_{k}"] = ("q2" + o, bench.read_time(dff, "Q", k, b))
-    cas.cycles = int(max(t for _, t in cas.meas.values()) / T) + 1
     for node, bits in SEQ.items():      # the last bit held to the end
-        cas.inputs[node] = ([int(c) for c in bits.ljust(cas.cycles, bits[-1])], pc)
+        cas.inputs[node] = ([int(c) for c in bits.ljust(cas.cycles, bits[-1])], b.clocking["PC"])
     return cas
 
 
