@@ -1,0 +1,85 @@
+"""One cell in one ngspice session: the deck every multi-point bench (characterization, energy)
+loads once, then drives point by point with `alter`.
+
+Node and source names, by port: VPWR/VPB on `vpwr` (source Vvpwr), VGND/VNB on ground, every
+other port on a node of its lower-case name driven by a PWL source `V<port>` (power clocks and
+inputs alike, so a CMOS cell's unused clock tracks sit at 0 V) or, for an output, loaded by a
+capacitor `C<port>`. Ports are read from the netlist's subcircuit; an unknown port is an error.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import kit
+from ..cells.netlist import CLOCKS, Topology
+from ..signoff.magic import subckt_ports
+from . import clocks as clk
+from .session import Session
+
+RAILS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+def _pwl(points) -> str:
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+
+
+class Harness:
+    def __init__(self, netlist: Path, topo: Topology, corner: dict, workdir: Path, load: float,
+                 ports: list[str] | None = None):
+        """`ports`: the subcircuit's port order (default: read from `netlist`)."""
+        self.topo, self.corner = topo, corner
+        self.netlist = Path(netlist).resolve()
+        self.ports = ports or subckt_ports(self.netlist, topo.name)
+        known = set(RAILS) | set(topo.inputs) | set(topo.outputs) | set(CLOCKS)
+        unknown = [p for p in self.ports if p not in known]
+        if unknown:
+            raise ValueError(f"{topo.name}: ports {unknown} have no place in the harness")
+        self.driven = [p for p in self.ports if p in CLOCKS or p in topo.inputs]
+        self.outputs = [p for p in self.ports if p in topo.outputs]
+        workdir = Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        deck = workdir / f"{topo.name}_{corner['name']}.sp"
+        deck.write_text("\n".join([
+            f"* {topo.name} at {corner['name']} ({corner['models']}, {corner['temp']} C): one session, "
+            "sources and loads set point by point",
+            f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
+            f".include {self.netlist}",
+            ".option num_threads=1",
+            f".temp {corner['temp']}",
+            f"Vvpwr vpwr 0 {corner['vpwr']}",
+            *[f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in self.driven],
+            f"Xdut {' '.join(RAILS.get(p, p.lower()) for p in self.ports)} {topo.name}",
+            *[f"C{p.lower()} {p.lower()} 0 {load:.6g}" for p in self.outputs],
+            ".end", ""]))
+        self.session = Session(deck)
+
+    def drive(self, port: str, points) -> None:
+        """The port's source as a PWL of (s, V) points."""
+        if port not in self.driven:
+            raise ValueError(f"{self.topo.name}: {port} is not a driven port")
+        self.session.cmd(f"alter @v{port.lower()}[pwl] = [ {_pwl(points)} ]")
+
+    def clocks(self, clocking: dict, period: float, stop: float) -> None:
+        """Every power-clock port from its waveform (fractions of the period), 0..corner peak;
+        a clock the table does not give stays at 0 V."""
+        for c in CLOCKS:
+            if c in self.driven:
+                pts = clk.points(clocking[c], period, stop, self.corner["pc_peak"]) if c in clocking else [(0, 0)]
+                self.drive(c, pts)
+
+    def load(self, out: str, farads: float) -> None:
+        self.session.cmd(f"alter c{out.lower()} = {farads:.6g}")
+
+    def tran(self, step: float, stop: float, meas: dict[str, str], lets: dict[str, str] | None = None) -> dict[str, float]:
+        """A transient from a discharged start (uic), steps at most `step`; the named measurements
+        (on the waveforms and the `lets` vectors, see Session.measure)."""
+        return self.session.measure(f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", meas, lets)
+
+    def close(self) -> None:
+        self.session.close()
+
+    def __enter__(self) -> "Harness":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()

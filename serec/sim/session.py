@@ -1,0 +1,89 @@
+"""One interactive ngspice session (pipe mode, one thread) that runs many analyses on one deck.
+
+The deck (models, the cell, its sources) is loaded once; each point then changes sources or loads
+with `alter` and runs its own analysis, so a cell's whole characterization at one corner is one
+session, as SPEC asks. Every command's output is kept in the session's log. ngspice exits 0 and
+goes on after an error: any 'error' or 'failed' line in a command's answer raises SessionError
+naming the log, and so does a missing measurement.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+_BAD = re.compile(r"\berror\b|failed|singular|timestep too small", re.I)
+
+
+class SessionError(RuntimeError):
+    pass
+
+
+class Session:
+    def __init__(self, deck: Path):
+        self.deck = Path(deck).resolve()
+        self.log = self.deck.with_suffix(".log")
+        self._n = 0
+        self._logf = self.log.open("w")
+        self._p = subprocess.Popen(["ngspice", "-p"], cwd=self.deck.parent, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        self.cmd(f"source {self.deck}")
+
+    def cmd(self, *lines: str) -> str:
+        """Run the commands; their answer. SessionError on any error line or a dead process."""
+        self._n += 1
+        mark = f"__serec_{self._n}__"
+        text = "\n".join(lines)
+        self._logf.write(f"### {text}\n")
+        try:
+            self._p.stdin.write(text + f"\necho {mark}\n")
+            self._p.stdin.flush()
+        except BrokenPipeError as e:
+            raise SessionError(f"ngspice ended, log {self.log}") from e
+        out = []
+        for line in self._p.stdout:
+            if line.strip() == mark:
+                break
+            out.append(line)
+        else:
+            self._logf.write("".join(out))
+            self._logf.flush()
+            raise SessionError(f"ngspice ended during {lines[0]!r}, log {self.log}")
+        ans = "".join(out)
+        self._logf.write(ans)
+        self._logf.flush()
+        bad = [ln for ln in ans.splitlines() if _BAD.search(ln)]
+        if bad:
+            raise SessionError(f"ngspice: {bad[:3]} after {lines[0]!r}, log {self.log}")
+        return ans
+
+    def measure(self, analysis: str, meas: dict[str, str], lets: dict[str, str] | None = None) -> dict[str, float]:
+        """Run `analysis` (e.g. 'tran 10p 100n 0 10p uic'), then `let name = expr` for each of
+        `lets` (vectors the measurements may use, e.g. a power), then each `.meas` body by name."""
+        # each analysis leaves a plot behind: drop them, or memory grows with every point
+        ans = self.cmd(analysis, *[f"let {k} = {v}" for k, v in (lets or {}).items()], *[f"meas {body.split()[0]} {name} {' '.join(body.split()[1:])}"
+                                   for name, body in meas.items()], "destroy all")
+        vals = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(ans)}
+        missing = [n for n in meas if n.lower() not in vals]
+        if missing:
+            raise SessionError(f"measurements missing {missing[:5]}, log {self.log}")
+        return {n: vals[n.lower()] for n in meas}
+
+    def close(self) -> None:
+        if self._p.poll() is None:
+            try:
+                self._p.stdin.write("quit\n")
+                self._p.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self._p.wait(timeout=60)
+        self._logf.close()
+
+    def __enter__(self) -> "Session":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
