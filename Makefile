@@ -1,11 +1,12 @@
 # serec: two commands on a fresh machine
-#   make library   install what serec needs, draw every cell, sign each off (reports in build/signoff)
+#   make library   install what serec needs, draw every cell, sign each off (reports in build/signoff),
+#                  then characterize the central cells: Liberty in build/lib, Verilog in build/verilog
 #   make test      the test suite (what .ci/run runs)
 PY         ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS       ?= $(shell nproc)
 
-.PHONY: setup library signoff test clean
+.PHONY: setup library signoff char test clean
 setup: build/.setup
 
 build/.setup: pyproject.toml
@@ -18,6 +19,12 @@ build/.setup: pyproject.toml
 # the cell list comes from serec itself, once it is installed
 library: setup
 	$(MAKE) -j$(JOBS) signoff CELLS="$$($(PY) -m serec cells)"
+	$(MAKE) char
+
+# cells and corners in parallel inside serec (one ngspice session each); `serec char core` without
+# --out/--verilog rewrites the committed lib/ and verilog/
+char: setup
+	$(PY) -m serec char core --corners tt,ss --out build/lib --verilog build/verilog --work build/char --jobs $(JOBS)
 
 signoff: $(CELLS:%=build/signoff/%.ok)
 

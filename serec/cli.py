@@ -108,6 +108,26 @@ def _clocks(a) -> int:
     return 0
 
 
+def _char(a) -> int:
+    from .signoff import charflow
+    r = rulesmod.load(a.table)
+    corners = [c for c in a.corners.split(",") if c]
+    for c in corners:
+        r.corner(c)                      # an unknown corner fails before any run
+    if a.group != "core":
+        raise UsageError(f"unknown cell group {a.group!r} (serec char knows: core)")
+    res = charflow.run(r, corners, Path(a.work), Path(a.out), jobs=a.jobs)
+    for c, v in res.items():
+        print(f"{v['liberty']}: {len(v['cells'])} cells, corner {c} done after {v['wall_s']:.0f} s")
+    libs = [Path(a.out) / r.corner(c)["liberty"] for c in r.data["corners"]]
+    if all(p.is_file() for p in libs):
+        # the Verilog views take their delays from every corner's Liberty (min:typ:max)
+        from .views.verilog import write_all
+        for p in write_all(libs, Path(a.verilog), rules=r):
+            print(f"verilog: {p}")
+    return 0
+
+
 def _on_views(p: argparse.ArgumentParser) -> argparse.ArgumentParser:
     """A command that reads a drawn cell's views."""
     p.add_argument("cell")
@@ -140,6 +160,15 @@ def main(argv=None) -> int:
     k.add_argument("--work", default="build/clocking", help="one folder per ngspice run under it")
     k.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
     k.set_defaults(func=_clocks)
+    ch = sub.add_parser("char", help="Liberty from ngspice runs on the extracted cells")
+    ch.add_argument("group", help="core: the central cells")
+    ch.add_argument("--corners", default="tt,ss")
+    ch.add_argument("--out", default="lib", help="folder of the Liberty files (default lib)")
+    ch.add_argument("--work", default="build/char", help="one folder per cell and corner under it")
+    ch.add_argument("--jobs", type=int, help="cells at once (default: one a core)")
+    ch.add_argument("--verilog", default="verilog", help="folder of the Verilog views, written once every "
+                    "corner's Liberty is in --out (default verilog)")
+    ch.set_defaults(func=_char)
     a = ap.parse_args(argv)
     from .cells.generator import NoLayout
     from .signoff.flow import SignoffInputError

@@ -188,7 +188,11 @@ def check_table(data) -> list[str]:
 
 
 CORNER_KEYS = {"models": str, "temp": (int, float), "pc_peak": (int, float), "vpwr": (int, float),
-               "magic_ext": str, "openrcx": str}
+               "magic_ext": str, "openrcx": str, "liberty": str, "derate": (str, dict)}
+CHAR_LISTS = ("loads_ff", "freqs_mhz", "cmos_slews_ns")
+CHAR_KEYS = ("cmos_signoff_slew_ns", "max_fanout", "max_capacitance_ff", "steps", "search_steps",
+             "regen_pct", "regen_ps", "resim_pct", "resim_ps")
+SDC_KEYS = ("clock_uncertainty_ns", "input_delay_ns", "output_load_ff")
 SIGNOFF_KEYS = ("load_ff", "level_high", "level_low", "pc_freq_mhz", "stored_min")
 
 
@@ -208,6 +212,10 @@ def check_corners(data) -> list[str]:
                 errs.append(f"corners.{name}.{k}: {c[k]!r} is not a {'name' if typ is str else 'number'}")
         if c.get("models") not in (None, name):
             errs.append(f"corners.{name}.models: {c.get('models')!r} is not the corner's own models")
+        d = c.get("derate")
+        if isinstance(d, str) and d != "none" or isinstance(d, dict) and (
+                set(d) != {"early", "late"} or not all(_num(v) and v > 0 for v in d.values()) or d["early"] > d["late"]):
+            errs.append(f"corners.{name}.derate: 'none' or {{early, late}} with 0 < early <= late, got {d!r}")
     so = data.get("signoff")
     if not isinstance(so, dict):
         return errs + ["signoff: missing"]
@@ -217,6 +225,45 @@ def check_corners(data) -> list[str]:
             errs.append(f"signoff.{k}: must be a positive number, got {v!r}")
     if not errs and so["level_low"] >= so["level_high"]:
         errs.append("signoff.level_low: not below level_high")
+    return errs + check_char(data)
+
+
+def _num(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def check_char(data) -> list[str]:
+    """The characterization grid and limits, and the SDC constants."""
+    ch, sdc = data.get("char"), data.get("sdc")
+    if not isinstance(ch, dict):
+        return ["char: missing"]
+    errs = []
+    for k in CHAR_LISTS:
+        v = ch.get(k)
+        if not isinstance(v, list) or len(v) < 2 or not all(_num(x) and x > 0 for x in v) or v != sorted(set(v)):
+            errs.append(f"char.{k}: must be two or more positive numbers, rising, got {v!r}")
+    for k in CHAR_KEYS:
+        if not _num(ch.get(k)) or ch[k] <= 0:
+            errs.append(f"char.{k}: must be a positive number, got {ch.get(k)!r}")
+    for k in ("slew_pct", "slew_fall_pct"):
+        sl = ch.get(k)
+        if not (isinstance(sl, list) and len(sl) == 2 and all(_num(x) for x in sl) and 0 < sl[0] < sl[1] < 100):
+            errs.append(f"char.{k}: must be [lower, upper] with 0 < lower < upper < 100, got {sl!r}")
+    if not errs:
+        if ch["max_capacitance_ff"] != ch["loads_ff"][-1]:
+            errs.append("char.max_capacitance_ff: must be the largest characterized load")
+        if ch["cmos_signoff_slew_ns"] not in ch["cmos_slews_ns"]:
+            errs.append("char.cmos_signoff_slew_ns: not one of cmos_slews_ns")
+        so = data.get("signoff") or {}
+        if so.get("pc_freq_mhz") not in ch["freqs_mhz"]:
+            errs.append("char.freqs_mhz: must hold signoff.pc_freq_mhz")
+        if so.get("load_ff") not in ch["loads_ff"]:
+            errs.append("char.loads_ff: must hold signoff.load_ff")
+    if not isinstance(sdc, dict):
+        return errs + ["sdc: missing"]
+    for k in SDC_KEYS:
+        if not _num(sdc.get(k)) or sdc[k] < 0:
+            errs.append(f"sdc.{k}: must be a number >= 0, got {sdc.get(k)!r}")
     return errs
 
 
@@ -284,6 +331,12 @@ class Rules:
 
     def signoff(self, key: str) -> float:
         return self.data["signoff"][key]
+
+    def char(self, key: str):
+        return self.data["char"][key]
+
+    def sdc(self, key: str) -> float:
+        return self.data["sdc"][key]
 
     def sizes(self, cell: str) -> dict[str, int]:
         return {k: nm(v) for k, v in self.data["cells"][cell].items()}

@@ -53,7 +53,7 @@ def test_corners_equal_the_spec(rules, spec):
     assert set(specced) == {"tt", "ss"}
     assert set(rules.data["corners"]) == set(specced)
     for name, want in specced.items():
-        got = {k: v for k, v in rules.corner(name).items() if k != "name"}
+        got = {k: v for k, v in rules.corner(name).items() if k in want}
         assert got == want, f"corner {name}: {got} != spec {want}"
 
 
@@ -93,3 +93,106 @@ def test_clock_tracks_are_the_cells_clock_pins(rules):
     from serec.cells.netlist import CLOCKS
     assert rules.clocks == CLOCKS
     assert set(rules.data["clocking"]) == set(CLOCKS)
+
+
+def numbers(text: str, unit: str) -> list[float]:
+    return [float(v) for v in re.findall(r"([\d.]+)", text.split(unit)[0])]
+
+
+def test_liberty_files_and_derates_equal_the_spec(rules, spec):
+    assert [rules.corner(c)["liberty"] for c in ("tt", "ss")] == [f.strip() for f in spec["liberty.files"].split(",")]
+    m = re.fullmatch(r"ss: set_timing_derate -early ([\d.]+) -late ([\d.]+); tt: none", spec["derate"])
+    assert m, spec["derate"]
+    assert rules.corner("ss")["derate"] == {"early": float(m.group(1)), "late": float(m.group(2))}
+    assert rules.corner("tt")["derate"] == "none"
+
+
+def test_char_grid_limits_and_tolerances_equal_the_spec(rules, spec):
+    assert rules.char("loads_ff") == numbers(spec["char.loads"], "fF")
+    assert rules.char("freqs_mhz") == numbers(spec["char.freqs"], "MHz")
+    assert rules.char("max_fanout") == int(spec["limit.max_fanout"])
+    assert rules.char("max_capacitance_ff") == number(spec["limit.max_capacitance"], "fF")
+    assert "largest characterized load" in spec["limit.max_capacitance"]
+    assert rules.char("max_capacitance_ff") == max(rules.char("loads_ff"))
+    assert (rules.char("regen_pct"), rules.char("regen_ps")) == (number(spec["tol.liberty_regen"], "%"),
+                                                                 number(spec["tol.liberty_regen"], "ps"))
+    assert (rules.char("resim_pct"), rules.char("resim_ps")) == (number(spec["tol.resim"], "%"),
+                                                               number(spec["tol.resim"], "ps"))
+    assert "whichever is larger" in spec["tol.resim"]
+
+
+def sdc_values(text: str) -> dict:
+    """The numbers of a serec SDC, by command."""
+    v: dict = {"clocks": {}, "transition": {}, "input_delay": set(), "load": set(), "output_delay": set()}
+    for ln in text.splitlines():
+        if m := re.match(r"create_clock -name (\w+) -period ([\d.]+) -waveform \{([\d.]+) ([\d.]+)\}", ln):
+            v["clocks"][m.group(1)] = tuple(float(x) for x in m.group(2, 3, 4))
+        elif m := re.match(r"set_clock_transition ([\d.]+) \[get_clocks (\w+)\]", ln):
+            v["transition"][m.group(2)] = float(m.group(1))
+        elif m := re.match(r"set_clock_uncertainty ([\d.]+)", ln):
+            v["uncertainty"] = float(m.group(1))
+        elif m := re.match(r"set_input_delay ([\d.]+) -clock PC ", ln):
+            v["input_delay"].add(float(m.group(1)))
+        elif m := re.match(r"set_load ([\d.]+) ", ln):
+            v["load"].add(float(m.group(1)))
+        elif m := re.match(r"set_output_delay ([\d.]+) -clock (\w+) -clock_fall", ln):
+            v["output_delay"].add(float(m.group(1)))
+        elif m := re.match(r"set_max_fanout ([\d.]+)", ln):
+            v["max_fanout"] = float(m.group(1))
+        elif m := re.match(r"set_max_capacitance ([\d.]+)", ln):
+            v["max_capacitance"] = float(m.group(1))
+        elif m := re.match(r"set_timing_derate -(early|late) ([\d.]+)", ln):
+            v.setdefault("derate", {})[m.group(1)] = float(m.group(2))
+    return v
+
+
+def spec_sdc(spec) -> dict:
+    period, rise, fall = pc_waveform((spec["sdc.pc_period"], spec["sdc.pc_waveform"]))
+    return {"pc": (period, rise, fall), "uncertainty": number(spec["sdc.clock_uncertainty"], "ns"),
+            "input_delay": number(spec["sdc.input_delay"], "ns"), "load_pf": number(spec["sdc.output_load"], "fF") / 1000,
+            "max_fanout": float(spec["limit.max_fanout"]), "max_cap_pf": number(spec["limit.max_capacitance"], "fF") / 1000}
+
+
+def check_sdc(v: dict, want: dict, corner: dict) -> list[str]:
+    bad = []
+    period, rise, fall = want["pc"]
+    if v["clocks"].get("PC") != (period, rise, fall):
+        bad.append(f"PC {v['clocks'].get('PC')} != {want['pc']}")
+    if v["clocks"].get("PC2") != (period, rise + period / 2, fall + period / 2):
+        bad.append(f"PC2 {v['clocks'].get('PC2')} is not PC shifted by half a period (the clocking scheme)")
+    for k, w in (("uncertainty", want["uncertainty"]), ("max_fanout", want["max_fanout"]), ("max_capacitance", want["max_cap_pf"])):
+        if v.get(k) != w:
+            bad.append(f"{k} {v.get(k)} != {w}")
+    if v["input_delay"] != {want["input_delay"]}:
+        bad.append(f"input delays {v['input_delay']}")
+    if v["load"] != {want["load_pf"]}:
+        bad.append(f"output loads {v['load']}")
+    d = corner["derate"]
+    if v.get("derate") != (None if d == "none" else d):
+        bad.append(f"derate {v.get('derate')} != {d}")
+    return bad
+
+
+def test_sdc_equals_the_spec(rules, spec):
+    """The SDC serec writes for a block (here the cascade's ports) at each corner."""
+    from serec.views.sdc import sdc
+    want = spec_sdc(spec)
+    for corner in ("tt", "ss"):
+        text = sdc(rules, corner, {"x": "PC", "q": "PC2", "y": None}, ["d", "e"])
+        assert check_sdc(sdc_values(text), want, rules.corner(corner)) == [], text
+
+
+def test_sdc_check_sees_each_change(rules, spec):
+    """Each SDC value one step off, or a derate on the wrong corner, is seen."""
+    from serec.views.sdc import sdc
+    want = spec_sdc(spec)
+    text = sdc(rules, "ss", {"x": "PC"}, ["d"])
+    for old, new in (("-period 50 ", "-period 50.1 "), ("{0 25}", "{0 25.5}"), ("{25 50}", "{25 49.9}"),
+                     ("set_clock_uncertainty 0.25", "set_clock_uncertainty 0.26"),
+                     ("set_input_delay 0 ", "set_input_delay 0.1 "), ("set_load 0.01 ", "set_load 0.011 "),
+                     ("set_max_fanout 4", "set_max_fanout 5"), ("set_max_capacitance 0.04", "set_max_capacitance 0.041"),
+                     ("-early 0.95", "-early 0.96"), ("-late 1.05", "-late 1.04")):
+        assert old in text, old
+        assert check_sdc(sdc_values(text.replace(old, new)), want, rules.corner("ss")), f"{old} -> {new} not seen"
+    tt = sdc(rules, "tt", {"x": "PC"}, ["d"])
+    assert check_sdc(sdc_values(tt + "set_timing_derate -early 0.95\n"), want, rules.corner("tt"))

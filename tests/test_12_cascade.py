@@ -25,7 +25,7 @@ def cascade(rules, tmp_path_factory):
     """flow.cascade at tt and ss over the whole frequency list: results, its folder, wall time."""
     out = tmp_path_factory.mktemp("cascade")
     t0 = time.time()
-    res = flow.cascade(rules, out, CORNERS, pipeline.FREQS_MHZ)
+    res = flow.cascade(rules, out, CORNERS)
     return {"results": res, "out": out, "wall_s": time.time() - t0}
 
 
@@ -34,9 +34,9 @@ def _result(cascade, corner, mhz):
     return r
 
 
-def test_every_point_ran(cascade):
+def test_every_point_ran(cascade, rules):
     got = sorted((r["corner"], r["freq_mhz"]) for r in cascade["results"])
-    assert got == sorted((c, f) for c in CORNERS for f in pipeline.FREQS_MHZ)
+    assert got == sorted((c, f) for c in CORNERS for f in rules.char("freqs_mhz"))
     assert all(r["reads"] == 2 * (16 + 15 + 15) for r in cascade["results"])   # Q1 16, X 15, Q2 15, two rails
 
 
@@ -111,7 +111,8 @@ def failing_reads(failures: list[str]) -> set[str]:
 def figure_and_next(results, corner):
     """The highest passing frequency of the list and the next one above it (None where there is none)."""
     best = pipeline.highest(results, corner)
-    above = [f for f in pipeline.FREQS_MHZ if best is None or f > best]
+    freqs = sorted({r["freq_mhz"] for r in results if r["corner"] == corner})
+    above = [f for f in freqs if best is None or f > best]
     return best, (above[0] if above else None)
 
 
@@ -121,7 +122,7 @@ def hand(cascade, rules):
     flow.cascade extracted and simulated."""
     jobs = {}
     for c in CORNERS:
-        nets = _result(cascade, c, pipeline.FREQS_MHZ[0])["netlists"]
+        nets = _result(cascade, c, rules.char("freqs_mhz")[0])["netlists"]
         assert all(p.is_file() for p in nets.values()), nets
         for f in figure_and_next(cascade["results"], c):
             if f is not None:

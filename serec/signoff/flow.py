@@ -179,14 +179,50 @@ def simulate_cmos(cell, out: Path, r: Rules, corners=("tt", "ss")) -> list[dict]
     return res
 
 
-def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=pipeline.FREQS_MHZ,
+def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=None,
             b: bench.Bench | None = None, jobs: int | None = None) -> list[dict]:
     """The cascade bench (serec.sim.pipeline) on the cells' R+C extractions, each corner in its
     own Magic style, every frequency of the list."""
+    freqs_mhz = freqs_mhz or tuple(r.char("freqs_mhz"))
     specs = [r.corner(c) for c in corners]
     cells = {cell: drawn(draw(r, cell), out / cell) for cell in pipeline.CELLS}
     nets = {c["name"]: {cell: extract(d, out / cell, r, c["name"]) for cell, d in cells.items()} for c in specs}
     return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz, jobs)
+
+
+CHAR_CORE = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "cmos_inv", "tie")
+
+
+def characterize(cell: str, corner: str, r: Rules, out: Path) -> dict:
+    """The Liberty figures of one cell at one corner (serec.sim.char) on its R+C extraction in the
+    corner's Magic style, every point in one ngspice session in its own folder; an I-ECRL gate's
+    data arcs in one more per input, with its driving chain of iecrl_buf, drawn and extracted alike."""
+    from ..sim import char, energy
+    from ..sim.harness import Harness
+    c = r.corner(corner)
+    topo = TOPOLOGIES[cell]
+    spec = char.Spec.from_rules(r)
+    work = out / cell
+    net = extract(drawn(draw(r, cell), work), work, r, corner)
+    if topo.stages and topo.stages[0].clock:
+        energy_of = lambda h, f: energy.per_cycle(h, spec.clocking, f, "toggle")   # noqa: E731
+        with Harness(net, topo, c, work / "session", spec.load) as h:
+            if topo.sequential:
+                return char.iecrl(h, topo, spec, c, energy_of)
+            buf = net if cell == "iecrl_buf" else extract(drawn(draw(r, "iecrl_buf"), work / "buf"), work / "buf", r, corner)
+            chains = {}
+            try:
+                for p in topo.true_inputs:
+                    lines, sources = char.chain_deck(topo, p, magic.subckt_ports(net, cell),
+                                                     magic.subckt_ports(buf, "iecrl_buf"), spec.load)
+                    chains[p] = Harness(net, topo, c, work / f"chain_{p}", spec.load, includes=(buf,),
+                                        extra=tuple(lines), sources=tuple(sources), dut=False)
+                return char.iecrl(h, topo, spec, c, energy_of, chains)
+            finally:
+                for hc in chains.values():
+                    hc.close()
+    with Harness(net, topo, c, work / "session", spec.load) as h:
+        return (char.cmos if topo.inputs else char.tie)(h, topo, spec, c)
 
 
 def committed_lef(name: str) -> Path:

@@ -79,7 +79,7 @@ def main(argv=None) -> int:
     r = load()
     t0 = time.time()
     work = Path(a.work).resolve()
-    res = flow.cascade(r, work, CORNERS, pipeline.FREQS_MHZ)
+    res = flow.cascade(r, work, CORNERS)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(report(res, r))
     print(f"{a.report}: {len(res)} runs in {time.time() - t0:.0f} s")

@@ -29,7 +29,6 @@ CANDIDATES = Path(__file__).with_name("clocking_candidates.yaml")
 SCHEMATICS = REPO / "schematics"
 # 16 cycles; each transition 0->1, 1->0, 1->1, 0->0 at least three times
 SEQ = (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1)
-FREQS_MHZ = (5, 10, 20, 40, 60, 100)
 DECIDE = 0.25           # a stage decides once its clock passes about |Vtp|: a quarter of the peak
 
 
@@ -135,11 +134,12 @@ def _run(job):
     return dict(r, cand=name, mhz=mhz)
 
 
-def study(rules, work: Path, jobs: int | None = None, freqs=FREQS_MHZ, path: Path = CANDIDATES,
+def study(rules, work: Path, jobs: int | None = None, freqs=None, path: Path = CANDIDATES,
           corners=("tt", "ss")) -> dict:
     """Every candidate at every frequency at tt; those passing anywhere at tt again at ss.
     Beside them, the resolve threshold of iecrl_buf at every corner on its hand schematic and on
     its Magic R+C extraction (`thresholds`)."""
+    freqs = freqs or tuple(rules.char("freqs_mhz"))
     jobs = max(1, jobs or ngspice.cores())
     cands = load_candidates(rules, path)
     t0 = time.time()

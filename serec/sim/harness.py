@@ -25,8 +25,12 @@ def _pwl(points) -> str:
 
 class Harness:
     def __init__(self, netlist: Path, topo: Topology, corner: dict, workdir: Path, load: float,
-                 ports: list[str] | None = None):
-        """`ports`: the subcircuit's port order (default: read from `netlist`)."""
+                 ports: list[str] | None = None, includes: tuple[Path, ...] = (), extra: tuple[str, ...] = (),
+                 sources: tuple[str, ...] = (), dut: bool = True):
+        """`ports`: the subcircuit's port order (default: read from `netlist`). `includes`, `extra`:
+        more netlists and deck lines (other instances around the cell); `sources`: the PWL sources
+        among `extra` that `drive` may set, by node name. `dut` False leaves the cell itself out
+        (its sources stay, for copies of it in `extra`)."""
         self.topo, self.corner = topo, corner
         self.netlist = Path(netlist).resolve()
         self.ports = ports or subckt_ports(self.netlist, topo.name)
@@ -44,13 +48,17 @@ class Harness:
             "sources and loads set point by point",
             f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
             f".include {self.netlist}",
+            *[f".include {Path(i).resolve()}" for i in includes if Path(i).resolve() != self.netlist],
             ".option num_threads=1",
+            ".option klu",            # the interactive default is SPARSE: KLU is faster on extracted cells
             f".temp {corner['temp']}",
             f"Vvpwr vpwr 0 {corner['vpwr']}",
             *[f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in self.driven],
-            f"Xdut {' '.join(RAILS.get(p, p.lower()) for p in self.ports)} {topo.name}",
-            *[f"C{p.lower()} {p.lower()} 0 {load:.6g}" for p in self.outputs],
+            *([f"Xdut {' '.join(RAILS.get(p, p.lower()) for p in self.ports)} {topo.name}",
+               *[f"C{p.lower()} {p.lower()} 0 {load:.6g}" for p in self.outputs]] if dut else []),
+            *extra,
             ".end", ""]))
+        self.driven += list(sources)
         self.session = Session(deck)
 
     def drive(self, port: str, points) -> None:
@@ -68,12 +76,14 @@ class Harness:
                 self.drive(c, pts)
 
     def load(self, out: str, farads: float) -> None:
+        """The capacitor on output `out` (or on any node of `extra` that has one, C<node>)."""
         self.session.cmd(f"alter c{out.lower()} = {farads:.6g}")
 
-    def tran(self, step: float, stop: float, meas: dict[str, str], lets: dict[str, str] | None = None) -> dict[str, float]:
+    def tran(self, step: float, stop: float, meas: dict[str, str], lets: dict[str, str] | None = None,
+             optional: frozenset = frozenset()) -> dict[str, float | None]:
         """A transient from a discharged start (uic), steps at most `step`; the named measurements
-        (on the waveforms and the `lets` vectors, see Session.measure)."""
-        return self.session.measure(f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", meas, lets)
+        (on the waveforms and the `lets` vectors; `optional` ones may be None, see Session.measure)."""
+        return self.session.measure(f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", meas, lets, optional)
 
     def close(self) -> None:
         self.session.close()

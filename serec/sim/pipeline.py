@@ -20,7 +20,6 @@ from .cascade import Cascade, Inst
 CELLS = ("iecrl_dff", "iecrl_buf", "iecrl_nand2", "iecrl_xor2")
 # Fixed inputs, one bit a PC cycle: D holds every transition, E and F every pair with Q1.
 SEQ = {"d": "0110010111000110", "e": "1101101100111011", "f": "0011011000101101"}
-FREQS_MHZ = (5, 10, 20, 40, 60, 100)
 
 
 def _wire(cell: str, ins: tuple[str, ...], outs: tuple[str, ...], clocks: dict) -> dict[str, str]:
@@ -96,7 +95,7 @@ def _one(args) -> dict:
 
 
 def run(netlists: dict[str, dict[str, Path]], corners: list[dict], b: bench.Bench, work: Path,
-        freqs_mhz=FREQS_MHZ, jobs: int | None = None) -> list[dict]:
+        freqs_mhz, jobs: int | None = None) -> list[dict]:
     """Every corner at every frequency, one ngspice run each in its own folder, runs in parallel.
     netlists: corner name -> cell -> netlist file."""
     cycles = len(SEQ["d"])

@@ -21,6 +21,20 @@ class SessionError(RuntimeError):
     pass
 
 
+# ngspice's two lines for a measurement that found nothing
+_MISSED = (re.compile(r"^Error: measure\s+(\w+)\s+\w+\(\w+\) : out of interval"),
+           re.compile(r"^\s*meas \w+ (\w+) .* failed!$"))
+
+
+def _optional(line: str, names: frozenset) -> bool:
+    """Is `line` ngspice's report of a measurement in `names` that found nothing?"""
+    for pat in _MISSED:
+        m = pat.match(line)
+        if m and m.group(1).lower() in names:
+            return True
+    return False
+
+
 class Session:
     def __init__(self, deck: Path):
         self.deck = Path(deck).resolve()
@@ -32,8 +46,9 @@ class Session:
                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
         self.cmd(f"source {self.deck}")
 
-    def cmd(self, *lines: str) -> str:
-        """Run the commands; their answer. SessionError on any error line or a dead process."""
+    def cmd(self, *lines: str, optional: frozenset = frozenset()) -> str:
+        """Run the commands; their answer. SessionError on any error line or a dead process, but
+        for the failure of a measurement named in `optional` (it is then absent from the answer)."""
         self._n += 1
         mark = f"__serec_{self._n}__"
         text = "\n".join(lines)
@@ -55,22 +70,34 @@ class Session:
         ans = "".join(out)
         self._logf.write(ans)
         self._logf.flush()
-        bad = [ln for ln in ans.splitlines() if _BAD.search(ln)]
+        bad = [ln for ln in ans.splitlines() if _BAD.search(ln) and not _optional(ln, optional)]
         if bad:
             raise SessionError(f"ngspice: {bad[:3]} after {lines[0]!r}, log {self.log}")
         return ans
 
-    def measure(self, analysis: str, meas: dict[str, str], lets: dict[str, str] | None = None) -> dict[str, float]:
+    def measure(self, analysis: str, meas: dict[str, str], lets: dict[str, str] | None = None,
+                optional: frozenset = frozenset()) -> dict[str, float | None]:
         """Run `analysis` (e.g. 'tran 10p 100n 0 10p uic'), then `let name = expr` for each of
-        `lets` (vectors the measurements may use, e.g. a power), then each `.meas` body by name."""
+        `lets` (vectors the measurements may use, e.g. a power), then each `.meas` body by name.
+        A measurement named in `optional` may find nothing (a crossing that never comes): None."""
         # each analysis leaves a plot behind: drop them, or memory grows with every point
         ans = self.cmd(analysis, *[f"let {k} = {v}" for k, v in (lets or {}).items()], *[f"meas {body.split()[0]} {name} {' '.join(body.split()[1:])}"
-                                   for name, body in meas.items()], "destroy all")
+                                   for name, body in meas.items()], "destroy all",
+                       optional=frozenset(n.lower() for n in optional))
         vals = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(ans)}
-        missing = [n for n in meas if n.lower() not in vals]
+        missing = [n for n in meas if n.lower() not in vals and n not in optional]
         if missing:
             raise SessionError(f"measurements missing {missing[:5]}, log {self.log}")
-        return {n: vals[n.lower()] for n in meas}
+        return {n: vals.get(n.lower()) for n in meas}
+
+    def op(self, lets: dict[str, str]) -> dict[str, float]:
+        """An operating point, then each `let name = expr` printed by name."""
+        ans = self.cmd("op", *[f"let {k} = {v}" for k, v in lets.items()], *[f"print {k}" for k in lets], "destroy all")
+        vals = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(ans)}
+        missing = [n for n in lets if n.lower() not in vals]
+        if missing:
+            raise SessionError(f"operating point values missing {missing}, log {self.log}")
+        return {n: vals[n.lower()] for n in lets}
 
     def close(self) -> None:
         if self._p.poll() is None:

@@ -1,0 +1,536 @@
+"""Liberty characterization of one cell at one corner, every point in ONE ngspice session
+(serec.sim.harness): the figures serec.views.liberty writes.
+
+The timing model (README, Liberty header). A power clock is a clock pin; STA's rising edge of it
+is the start of its ramp and its falling edge the peak, as the SDC states them, and every figure
+related to a clock is measured from those instants. A data rail has *arrived* when it
+reaches signoff.level_high and has gone when it falls below it again (the library's thresholds
+are that fraction of the peak, rising and falling), so "valid at the peak" is an arrival at or
+before the peak.
+Per I-ECRL output rail O and clock C of its stage:
+  rising_edge C -> O    O valid after the start of C's ramp, inputs set in the valley before
+                        (cell_rise, rise_transition; the worst input vector, the latch flipping);
+  falling_edge C -> O   O below level_high again after C's peak (cell_fall, fall_transition);
+  R -> O, combinational, positive unate, for each input rail R that decides O (a gate only):
+                        R arriving late, shaped like the clock's ramp and valid when this cell's
+                        own output would be (as from an identical cell), to O valid: the single-
+                        phase cascade's through arc;
+Per input rail R, against the clock of the first stage (tables over the clock's transition):
+  setup_rising          minus the latest arrival of R after the ramp starts (R rising late with
+                        the clock's slope, as a single-phase cascade's rails do, its complement
+                        low) with every output still right at its read: negative, the input may
+                        arrive during the ramp; where the cell still works with the latest input
+                        the bench can bring (one that just reaches level_high as the clock turns,
+                        after the peak), that is the figure;
+  setup_falling         the same limit against the peak, so a path launched by this very edge
+                        (a gate feeding a gate on the same clock) is checked in the same cycle;
+  hold_rising           the earliest R may fall below level_high after the ramp starts (falling
+                        with the clock's slope, as a driver's rail recovers), every output still
+                        right at its read: negative where it may start falling before the ramp.
+Where a cell is wrong even with its input at its best, setup and hold are a period (no path meets
+them).
+An output is right at its read (serec.sim.bench.read_time) when the rail the functional model
+makes high is at least level_high and the other at most level_low. Transitions are between
+char.slew_pct of the peak. Loads are char.loads_ff on every output at once; the tables index the
+clock transition (its ramp between the slew fractions) by frequency, char.freqs_mhz.
+Pin capacitance: the charge an input's source delivers over its edge in the valley, over VPWR;
+a clock's, the charge its source delivers over the ramp with no load, over the peak. Leakage:
+the mean power from every source at the operating point with the clocks at their peak, over the
+input vectors (0 below ngspice's current resolution, ABSTOL at VPWR).
+Energy: serec.sim.energy.per_cycle at the sign-off load, inputs toggling every cycle.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..cells import logic as logicmod
+from ..cells.netlist import Topology
+from . import bench, clocks as clk
+from .harness import Harness
+
+
+@dataclass(frozen=True)
+class Spec:
+    freqs: tuple[float, ...]        # Hz
+    loads: tuple[float, ...]        # F
+    slew: tuple[float, float]       # fractions of the peak, rising
+    slew_fall: tuple[float, float]  # fractions of the peak, falling
+    high: float                     # V: arrived high (the sign-off level)
+    low: float                      # V: right when low, at a read
+    load: float                     # F: the sign-off load (setup, hold, energy, capacitance)
+    freq: float                     # Hz: the sign-off frequency (capacitance)
+    clocking: dict
+    steps: int
+    search: int
+    cmos_slews: tuple[float, ...]   # s, between the slew fractions
+    edge: float = 0.5e-9            # s: an input's edge in the valley
+
+    @classmethod
+    def from_rules(cls, r) -> "Spec":
+        lo, hi = r.char("slew_pct")
+        flo, fhi = r.char("slew_fall_pct")
+        return cls(freqs=tuple(f * 1e6 for f in r.char("freqs_mhz")), loads=tuple(c * 1e-15 for c in r.char("loads_ff")),
+                   slew=(lo / 100, hi / 100), slew_fall=(flo / 100, fhi / 100), high=r.signoff("level_high"),
+                   low=r.signoff("level_low"),
+                   load=r.signoff("load_ff") * 1e-15, freq=r.signoff("pc_freq_mhz") * 1e6, clocking={n: r.clock(n) for n in r.clocks},
+                   steps=r.char("steps"), search=r.char("search_steps"),
+                   cmos_slews=tuple(s * 1e-9 for s in r.char("cmos_slews_ns")))
+
+    def transition(self, freq: float, clock: str = "PC") -> float:
+        """The clock's transition between the slew fractions: a share of its ramp."""
+        return (self.slew[1] - self.slew[0]) * self.clocking[clock]["rise"] / freq
+
+
+def _rails(vec: dict[str, int]) -> dict[str, int]:
+    return {**vec, **{p + "B": 1 - v for p, v in vec.items()}}
+
+
+def _bench(spec: Spec, freq: float) -> bench.Bench:
+    return bench.Bench(freq=freq, load=spec.load, high_min=spec.high, low_max=spec.low, clocking=spec.clocking)
+
+
+class Cell:
+    """An I-ECRL cell in its session: two-cycle runs, cycle 0 sets the opposite state, cycle 1 is
+    the point measured (its first stage's ramp starts at T)."""
+
+    def __init__(self, h: Harness, topo: Topology, spec: Spec, corner: dict):
+        self.h, self.topo, self.spec, self.corner = h, topo, spec, corner
+        self.peak, self.vdd = corner["pc_peak"], corner["vpwr"]
+        self.first = topo.stages[0].clock
+        self.freq = None
+        self.load = None
+        self.missed: list[str] = []      # points written late (see `late`)
+        self.chained = None              # the true input a chain drives (data arcs), if any
+
+    # ---- stimulus
+    def at(self, freq: float) -> None:
+        if freq != self.freq:
+            T = 1 / freq
+            self.h.clocks(self.spec.clocking, T, 3 * T)
+            self.freq = freq
+
+    @property
+    def T(self) -> float:
+        return 1 / self.freq
+
+    def ramp_start(self, clock: str | None = None, cycle: int = 1) -> float:
+        return clk.rise_time(self.spec.clocking[clock or self.first], cycle, self.T)
+
+    def peak_time(self, clock: str, cycle: int = 1) -> float:
+        return clk.peak_time(self.spec.clocking[clock], cycle, self.T)
+
+    def read(self, out: str) -> float:
+        return bench.read_time(self.topo, out, 1, _bench(self.spec, self.freq))
+
+    def set_inputs(self, v0: dict[str, int], v1: dict[str, int], late: str | None = None, delay: float = 0.0,
+                   drop: str | None = None, at: float = 0.0) -> None:
+        """Rails of vector v0 in cycle 0 and v1 in cycle 1, changed in the valley at T. `late`:
+        that rail instead stays low into cycle 1 and rises `delay` after the ramp starts with the
+        clock's slope (clipped by the clock's fall), its complement low all cycle. `drop`: that
+        rail falls from `at` after the ramp starts (before it, if negative) with the clock's slope."""
+        T, e, t1 = self.T, self.spec.edge, self.ramp_start()
+        r0, r1 = _rails(v0), _rails(v1)
+        w = self.spec.clocking[self.first]
+        up, down = w["rise"] * T, w["fall"] * T
+        for pin in self.topo.inputs:
+            a, b = r0[pin] * self.vdd, r1[pin] * self.vdd
+            pts = [(0.0, a), (t1 - e / 2, a), (t1 + e / 2, b)]
+            comp = late and (pin == late[:-1] if late.endswith("B") else pin == late + "B")
+            if pin == late:
+                # the delayed ramp meets the clock's fall at `top` and follows it down
+                pts = [(0.0, a), (t1 - e / 2, a), (t1 + e / 2, 0.0), (t1 + delay, 0.0)]
+                top = t1 + (1 + up / down + delay / up) / (1 / up + 1 / down)
+                v = self.peak * (top - t1 - delay) / up
+                pts += [(top, v), (top + v / self.peak * down, 0.0)]
+            elif comp:
+                pts[-1] = (t1 + e / 2, 0.0)
+            elif pin == drop:
+                # high from the valley (or, to fall before the ramp, from an edge just before),
+                # then falling with the clock's slope, as a driver's rail recovering with its clock
+                rise = min(t1, t1 + at - e)
+                pts = [(0.0, a), (rise - e / 2, a), (rise + e / 2, b), (t1 + at, b), (t1 + at + b / self.peak * down, 0.0)]
+            self.h.drive(pin, pts)
+
+    def run(self, meas: dict[str, str], optional=frozenset(), stop: float = 0.0) -> dict[str, float | None]:
+        """One two-cycle run to past the outputs' fall below level_high (or to `stop`, if later)."""
+        T = self.T
+        stop = max(stop, max(self.read(o) for o in self.topo.outputs) + 0.4 * T)
+        return self.h.tran(T / self.spec.steps, stop, meas, optional=frozenset(optional))
+
+    def late(self, o: str) -> dict[str, float]:
+        """A point where rail `o` does not reach the upper slew threshold before it is read: it is
+        written one full period late (STA then finds it late at any clock), its transitions the
+        clock's own ramps, its fall at the peak."""
+        w = self.spec.clocking[self.topo.stage_of(o).clock]
+        return {"rise": self.T, "rise_tr": self.spec.transition(self.freq, self.topo.stage_of(o).clock),
+                "fall": 0.0, "fall_tr": (self.spec.slew_fall[1] - self.spec.slew_fall[0]) * w["fall"] * self.T}
+
+    # ---- judging
+    def right(self, v1: dict[str, int]) -> bool:
+        """Every output rail at its read: the model's high rail >= high, the other <= low."""
+        m = {o: f"tran FIND v({o.lower()}) AT={self.read(o):.9g}" for o in self.topo.outputs}
+        lv = self.run(m)
+        for y, expr in self.topo.logic.items():
+            want = logicmod.evaluate(expr, v1)
+            hi, lo = (y, y + "B") if want else (y + "B", y)
+            if lv[hi] < self.spec.high or lv[lo] > self.spec.low:
+                return False
+        return True
+
+    def high_rail(self, v: dict[str, int]) -> dict[str, str]:
+        """Output -> the rail the model makes high for vector v."""
+        out = {}
+        for y, expr in self.topo.logic.items():
+            out[y] = y if logicmod.evaluate(expr, v) else y + "B"
+        return out
+
+    def opposite(self, v: dict[str, int]) -> dict[str, int]:
+        """A vector that makes every output the other value (the latch flips)."""
+        for u in logicmod.vectors(self.topo.true_inputs):
+            if all(logicmod.evaluate(e, u) != logicmod.evaluate(e, v) for e in self.topo.logic.values()):
+                return u
+        raise ValueError(f"{self.topo.name}: no vector flips every output of {v}")
+
+    def deciding(self) -> list[tuple[str, str, dict, dict]]:
+        """(input rail R, output rail O, v1, v0) where R is high in v1, O is the high rail, and
+        v0 = v1 with R's pair flipped makes the output the other value: R decides O."""
+        out = []
+        for v in logicmod.vectors(self.topo.true_inputs):
+            for p in self.topo.true_inputs:
+                u = {**v, p: 1 - v[p]}
+                for y, e in self.topo.logic.items():
+                    if logicmod.evaluate(e, u) != logicmod.evaluate(e, v):
+                        rail = p if v[p] else p + "B"
+                        out.append((rail, self.high_rail(v)[y], v, u))
+        return out
+
+    # ---- measurements
+    def _cross(self, o: str, v: float, edge: str, after: float) -> str:
+        return f"tran WHEN v({o.lower()})={v:.6g} {edge}=1 TD={after:.9g}"
+
+    def _start(self, o: str, v: float, t0: float) -> str:
+        """The last rising crossing of v before the peak after t0: where a rail's rise begins (a
+        rail may already lift before its ramp, the flip-flop's stage 2 as stage 1 changes)."""
+        return (f"tran WHEN v({o.lower()})={v:.6g} RISE=LAST FROM={t0 - self.T / 2:.9g} "
+                f"TO={t0 + self.spec.clocking[self.first]['rise'] * self.T:.9g}")
+
+    def clock_arcs(self, load: float) -> dict:
+        """Per output rail, the worst (largest) over the vectors that make it high: rise delay and
+        transition after its clock's ramp start; fall delay and transition after its peak."""
+        for o in self.topo.outputs:
+            self.h.load(o, load)
+        self.load = load
+        lo, hi = (s * self.peak for s in self.spec.slew)
+        flo, fhi = (s * self.peak for s in self.spec.slew_fall)
+        res: dict = {}
+        for v in logicmod.vectors(self.topo.true_inputs):
+            self.set_inputs(self.opposite(v), v)
+            for y, o in self.high_rail(v).items():
+                c = self.topo.stage_of(o).clock
+                t0, tp = self.ramp_start(c), self.peak_time(c)
+                meas = {"r": self._cross(o, self.spec.high, "RISE", t0), "r0": self._start(o, lo, t0),
+                        "r1": self._cross(o, hi, "RISE", t0), "f": self._cross(o, self.spec.high, "FALL", tp),
+                        "f1": self._cross(o, fhi, "FALL", tp), "f0": self._cross(o, flo, "FALL", tp)}
+                m = self.run(meas, optional=meas)
+                if m["r1"] is None or m["r1"] > self.read(o):
+                    fig = self.late(o)
+                    self.missed.append(f"{o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF")
+                else:
+                    missing = [k for k, v in m.items() if v is None]
+                    if missing:
+                        raise RuntimeError(f"{self.topo.name}: {o} valid but {missing} not found, log {self.h.session.log}")
+                    fig = {"rise": m["r"] - t0, "rise_tr": m["r1"] - m["r0"], "fall": m["f"] - tp, "fall_tr": m["f0"] - m["f1"]}
+                prev = res.setdefault(o, fig)
+                res[o] = {k: max(prev[k], fig[k]) for k in fig}
+        return res
+
+    def data_arcs(self, load: float) -> dict:
+        """(R, O) -> rise delay and transition, and R's own transition: R and its complement come
+        from the second of two iecrl_buf (the chain, `chain_deck`) whose first has its inputs set
+        in the valley, so R arrives as in a single-phase cascade, lagging, its rails returning
+        only to |Vtp|; the cell's other inputs are set in the valley. Delay: O valid after R is."""
+        lo, hi = (s * self.peak for s in self.spec.slew)
+        self.h.drive("PCC", clk.points(self.spec.clocking[self.first], self.T, 3 * self.T, self.peak))
+        res: dict = {}
+        t0 = self.ramp_start()
+        self.load = load
+        for r, o, v1, v0 in self.deciding():
+            p = r[:-1] if r.endswith("B") and r[:-1] in self.topo.inputs else r
+            if p != self.chained:
+                continue
+            rn, on = f"ch2_{p.lower()}{'b' if r != p else ''}", f"{o.lower()}_{p.lower()}"
+            for q in self.topo.outputs:
+                self.h.load(f"{q}_{p}", load)
+            self.set_inputs(v0, v1)
+            e = self.spec.edge
+            for rail, inv in (("", 0), ("B", 1)):
+                a, b = (v0[p] ^ inv) * self.vdd, (v1[p] ^ inv) * self.vdd
+                self.h.drive(f"CH_{p}{rail}", [(0.0, a), (t0 - e / 2, a), (t0 + e / 2, b)])
+            outs = {"o": self._cross(on, self.spec.high, "RISE", t0), "o0": self._start(on, lo, t0),
+                    "o1": self._cross(on, hi, "RISE", t0)}
+            m = self.run({"i": self._cross(rn, self.spec.high, "RISE", t0), "i0": self._start(rn, lo, t0),
+                          "i1": self._cross(rn, hi, "RISE", t0), **outs}, optional=outs)
+            if m["o1"] is None or m["o1"] > self.read(o):
+                late = self.late(o)
+                fig = {"rise": t0 + late["rise"] - m["i"], "rise_tr": late["rise_tr"], "in_tr": m["i1"] - m["i0"]}
+                self.missed.append(f"{r} -> {o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF")
+            else:
+                fig = {"rise": m["o"] - m["i"], "rise_tr": m["o1"] - m["o0"], "in_tr": m["i1"] - m["i0"]}
+            prev = res.setdefault((r, o), fig)
+            res[(r, o)] = {k: max(prev[k], fig[k]) for k in fig}
+        self.h.drive("PCC", [(0.0, 0.0)])        # the chain rests: the other points do not need it
+        return res
+
+    def _search(self, ok, lo: float, hi: float, want_late: bool) -> float:
+        """Bisection between lo and hi of the boundary where ok(x) changes; want_late: ok holds
+        below the boundary (setup), else above it (hold). Returns the passing side's end, None
+        when even the best end fails."""
+        if want_late and not ok(lo) or not want_late and not ok(hi):
+            return None                  # wrong even with the input at its best
+        if want_late and ok(hi) or not want_late and ok(lo):
+            return hi if want_late else lo
+        for _ in range(self.spec.search):
+            mid = (lo + hi) / 2
+            if ok(mid) == want_late:
+                lo = mid
+            else:
+                hi = mid
+        return lo if want_late else hi
+
+    def constraints(self) -> dict:
+        """Per input rail: setup against the ramp start and against the peak, hold against the ramp
+        start (seconds; the worst over the vectors where the rail decides an output)."""
+        for o in self.topo.outputs:
+            self.h.load(o, self.spec.load)
+        T = self.T
+        w = self.spec.clocking[self.first]
+        up, down = w["rise"] * T, w["fall"] * T
+        t_pk = self.peak_time(self.first) - self.ramp_start()
+        h = self.spec.high / self.peak
+        reach = (1 - h) * (up + down)        # a later start meets the clock's fall below level_high
+        res: dict = {}
+        seen = set()
+        for r, o, v1, v0 in self.deciding():
+            key = (r, tuple(sorted(v1.items())))
+            if key in seen:
+                continue
+            seen.add(key)
+
+            def late_ok(d):
+                self.set_inputs(v0, v1, late=r, delay=d)
+                return self.right(v1)
+
+            # R rises late with the clock's slope (as the rails of a single-phase cascade do):
+            # the latest start the bench can make still reaches level_high as the clock turns
+            d = self._search(late_ok, 0.0, reach, want_late=True)
+
+            def drop_ok(t):
+                self.set_inputs(v0, v1, drop=r, at=t)
+                return self.right(v1)
+
+            # from a rail half down as the ramp starts to one falling from the peak; an earlier
+            # start is not tried (a rail gone before the ramp can pass by the charge the last
+            # cycle left, which is no hold time)
+            t = self._search(drop_ok, -up / 2, t_pk, want_late=False) if d is not None else None
+            if d is None or t is None:
+                # the cell is wrong here however its input comes: a setup a period before the
+                # ramp and a hold a period after it, which no path meets
+                fig = {"setup_rising": T, "setup_falling": t_pk + T, "hold_rising": T}
+                self.missed.append(f"{r}: wrong at {self.freq / 1e6:g} MHz with the input at its best")
+            else:
+                arrive = d + h * up                                  # R reaches level_high
+                gone = t + (1 - h) * down                            # R back below level_high
+                fig = {"setup_rising": -arrive, "setup_falling": t_pk - arrive, "hold_rising": gone}
+            prev = res.setdefault(r, fig)
+            res[r] = {k: max(prev[k], fig[k]) for k in fig}
+        return res
+
+
+def chain_deck(topo: Topology, p: str, ports: list[str], buf_ports: list[str], load: float) -> tuple[list[str], list[str]]:
+    """Deck lines and source names of the data-arc chain of true input p: two iecrl_buf on their
+    own clock `pcc` from sources CH_<p>/CH_<p>B, the second driving p and pB of a copy of the
+    cell whose other inputs are the harness's sources; the copy's outputs are <O>_<p>, loaded by
+    C<O>_<p>; each buffer output carries `load`. (A harness without the cell itself holds it.)"""
+    lines, sources = ["Vpcc pcc 0 PWL(0 0 1 0)"], ["PCC"]
+    rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC2": "0"}
+    for p in (p,):
+        q = p.lower()
+        sources += [f"CH_{p}", f"CH_{p}B"]
+        lines += [f"Vch_{q} ch_{q} 0 PWL(0 0 1 0)", f"Vch_{q}b ch_{q}b 0 PWL(0 0 1 0)"]
+        prev = f"ch_{q}"
+        for k in (1, 2):
+            node = f"ch{k}_{q}"
+            conn = {**rails, "PC": "pcc", "A": prev, "AB": prev + "b", "Y": node, "YB": node + "b"}
+            lines += [f"Xch{k}_{q} {' '.join(conn[x] for x in buf_ports)} iecrl_buf",
+                      f"Cch{k}_{q} {node} 0 {load:.6g}", f"Cch{k}_{q}b {node}b 0 {load:.6g}"]
+            prev = node
+        conn = {**rails, "PC": "pcc", **{x: x.lower() for x in topo.inputs},
+                p: prev, p + "B": prev + "b", **{o: f"{o.lower()}_{q}" for o in topo.outputs}}
+        lines.append(f"Xcopy_{q} {' '.join(conn[x] for x in ports)} {topo.name}")
+        lines += [f"C{o.lower()}_{q} {o.lower()}_{q} 0 {load:.6g}" for o in topo.outputs]
+    return lines, sources
+
+
+def _charge(pin: str, t0: float, t1: float) -> str:
+    """The charge a source delivers into the circuit between t0 and t1 (ngspice's i(V) flows in)."""
+    return f"tran INTEG i(v{pin.lower()}) FROM={t0:.9g} TO={t1:.9g}"
+
+
+def _caps(c: Cell) -> dict[str, float]:
+    """Input rails: the largest charge over an edge in the valley (the rail rising, every vector),
+    over VPWR. Clocks: the charge over their ramp with no output load, over the peak."""
+    spec, T = c.spec, c.T
+    t1, e = c.ramp_start(), spec.edge
+    caps: dict[str, float] = {}
+    for o in c.topo.outputs:
+        c.h.load(o, spec.load)
+    for v in logicmod.vectors(c.topo.true_inputs):
+        for p in c.topo.true_inputs:
+            c.set_inputs({**v, p: 1 - v[p]}, v)
+            rail = p if v[p] else p + "B"
+            q = -c.run({"q": _charge(rail, t1 - e, t1 + e)})["q"]
+            caps[rail] = max(caps.get(rail, 0.0), q / c.vdd)
+    for o in c.topo.outputs:
+        c.h.load(o, 0.0)
+    v = logicmod.vectors(c.topo.true_inputs)[0]
+    c.set_inputs(c.opposite(v), v)
+    for clock in ("PC", "PC2"):
+        w = spec.clocking[clock]
+        s = clk.rise_time(w, 1, T)
+        # the run must hold the whole ramp: ngspice cuts an INTEG window at the end of the run
+        caps[clock] = -c.run({"q": _charge(clock, s, s + w["rise"] * T)}, stop=s + w["rise"] * T)["q"] / c.peak
+    for o in c.topo.outputs:
+        c.h.load(o, spec.load)
+    return caps
+
+
+# ngspice resolves a current to its abstol (1 pA by default): a leakage below that at VPWR is
+# written 0 (the tie's devices are all on, at zero bias: its figure is noise of either sign)
+ABSTOL = 1e-12
+
+
+def _leakage(h: Harness, topo: Topology, vectors: list[dict], clock_peak: float) -> float:
+    """Mean over the vectors of the power every source delivers at the operating point with the
+    clocks at `clock_peak` and the inputs at the vector."""
+    srcs = ["vpwr"] + [p.lower() for p in h.driven if p in topo.inputs or p in ("PC", "PC2")]
+    power = " + ".join(f"v({n})*i(v{n})" for n in srcs)
+    total = 0.0
+    for v in vectors:
+        for clock in ("PC", "PC2"):
+            if clock in h.driven:
+                h.drive(clock, [(0.0, clock_peak)])
+        rails = _rails(v)
+        for p in topo.inputs:
+            h.drive(p, [(0.0, rails[p] * h.corner["vpwr"])])
+        total += h.session.op({"ptot": f"-({power})"})["ptot"]
+    mean = total / len(vectors)
+    return 0.0 if abs(mean) < ABSTOL * h.corner["vpwr"] else mean
+
+
+def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chains: dict | None = None) -> dict:
+    """Every figure of an I-ECRL cell (see the module's text); `energy_of(h, freq)` gives the energy
+    per cycle of each clock (serec.sim.energy.per_cycle at the sign-off load, inputs toggling).
+    `chains`: true input -> the session of its data-arc chain (chain_deck), a gate's others:
+    simulating the chains at every point would cost five times the time."""
+    c = Cell(h, topo, spec, corner)
+    ccs = []
+    for p, hc in (chains or {}).items():
+        ccs.append(Cell(hc, topo, spec, corner))
+        ccs[-1].chained = p
+    fig: dict = {"kind": "iecrl", "cell": topo.name, "corner": corner["name"], "freqs": list(spec.freqs),
+                 "loads": list(spec.loads), "clock_tr": {k: [spec.transition(f, k) for f in spec.freqs] for k in ("PC", "PC2")},
+                 "clock_arcs": {}, "data_arcs": {}, "constraints": {}, "energy": {"PC": [], "PC2": []}}
+    for i, f in enumerate(spec.freqs):
+        c.at(f)
+        for cc in ccs:
+            cc.at(f)
+        for load in spec.loads:
+            for o, v in c.clock_arcs(load).items():
+                d = fig["clock_arcs"].setdefault(o, {"clock": topo.stage_of(o).clock})
+                for k, x in v.items():
+                    d.setdefault(k, [[] for _ in spec.freqs])[i].append(x)
+            for (r, o), v in (x for cc in ccs for x in cc.data_arcs(load).items()):
+                d = fig["data_arcs"].setdefault(f"{r}>{o}", {"related": r, "output": o, "in_tr": [None] * len(spec.freqs)})
+                for k in ("rise", "rise_tr"):
+                    d.setdefault(k, [[] for _ in spec.freqs])[i].append(v[k])
+                if load == spec.load:
+                    d["in_tr"][i] = v["in_tr"]
+        for r, v in c.constraints().items():
+            d = fig["constraints"].setdefault(r, {"clock": c.first})
+            for k, x in v.items():
+                d.setdefault(k, []).append(x)
+        for o in topo.outputs:
+            h.load(o, spec.load)
+        e = energy_of(h, f)
+        c.freq = None                 # the energy bench set the clocks its own way
+        for k in ("PC", "PC2"):
+            fig["energy"][k].append(e[k])
+    c.at(spec.freq)
+    fig["late"] = c.missed + [m for cc in ccs for m in cc.missed]
+    fig["cap"] = _caps(c)
+    fig["leakage"] = _leakage(h, topo, logicmod.vectors(topo.true_inputs), corner["pc_peak"])
+    return fig
+
+
+def _clock_caps(h: Harness, peak: float) -> dict[str, float]:
+    """A static cell's power-clock tracks (passed through, unused): the charge each takes as it is
+    ramped to `peak` over 1 ns, the other at 0 V, over the peak."""
+    caps = {}
+    for clock in ("PC", "PC2"):
+        for other in ("PC", "PC2"):
+            h.drive(other, [(0.0, 0.0), (1e-9, peak if other == clock else 0.0)])
+        caps[clock] = -h.tran(1e-12, 2e-9, {"q": _charge(clock, 0, 2e-9)})["q"] / peak
+        h.drive(clock, [(0.0, 0.0)])
+    return caps
+
+
+def cmos(h: Harness, topo: Topology, spec: Spec, corner: dict) -> dict:
+    """A static CMOS cell with one input (the inverter): per input transition and load, the input
+    ramps up then down (each ramp its transition over the slew fractions); delays between the
+    library thresholds, output transitions, the supply's energy per output edge less, rising,
+    the load's C V^2 (internal energy); the input's capacitance and the leakage."""
+    (a,), (y,) = topo.inputs, topo.outputs
+    vdd = corner["vpwr"]
+    lo, hi = (s * vdd for s in spec.slew)
+    flo, fhi = (s * vdd for s in spec.slew_fall)
+    fig: dict = {"kind": "cmos", "cell": topo.name, "corner": corner["name"], "slews": list(spec.cmos_slews),
+                 "loads": list(spec.loads), "related": a, "output": y, "sense": "negative_unate"}
+    keys = ("rise", "fall", "rise_tr", "fall_tr", "rise_energy", "fall_energy")
+    tab = {k: [[] for _ in spec.cmos_slews] for k in keys}
+    cap = 0.0
+    # the output settles from the discharged start before the first edge; each edge then has 2 ns
+    ta, tb, stop = 1e-9, 3e-9, 5e-9
+    mid = (ta + tb) / 2
+    power = "-v(vpwr)*i(vvpwr)"
+    for i, s in enumerate(spec.cmos_slews):
+        ramp = s / (spec.slew[1] - spec.slew[0])
+        h.drive(a, [(0.0, 0.0), (ta, 0.0), (ta + ramp, vdd), (tb, vdd), (tb + ramp, 0.0)])
+        for load in spec.loads:
+            h.load(y, load)
+            yl = y.lower()
+            m = h.tran(1e-12, stop, {
+                "ai": f"tran WHEN v({a.lower()})={spec.high:.6g} RISE=1 TD={ta:.9g}",
+                "af": f"tran WHEN v({a.lower()})={spec.high:.6g} FALL=1 TD={tb:.9g}",
+                "yf": f"tran WHEN v({yl})={spec.high:.6g} FALL=1 TD={ta:.9g}",
+                "yr": f"tran WHEN v({yl})={spec.high:.6g} RISE=1 TD={tb:.9g}",
+                "f1": f"tran WHEN v({yl})={fhi:.6g} FALL=1 TD={ta:.9g}", "f0": f"tran WHEN v({yl})={flo:.6g} FALL=1 TD={ta:.9g}",
+                "r0": f"tran WHEN v({yl})={lo:.6g} RISE=1 TD={tb:.9g}", "r1": f"tran WHEN v({yl})={hi:.6g} RISE=1 TD={tb:.9g}",
+                "ef": f"tran INTEG pv FROM={ta:.9g} TO={mid:.9g}", "er": f"tran INTEG pv FROM={mid:.9g} TO={stop:.9g}",
+                "qr": _charge(a, ta, mid), "qf": _charge(a, mid, stop)}, {"pv": power})
+            for k, x in (("fall", m["yf"] - m["ai"]), ("rise", m["yr"] - m["af"]), ("fall_tr", m["f0"] - m["f1"]),
+                         ("rise_tr", m["r1"] - m["r0"]), ("fall_energy", m["ef"]),
+                         ("rise_energy", m["er"] - load * vdd * vdd)):
+                tab[k][i].append(x)
+            cap = max(cap, -m["qr"] / vdd, m["qf"] / vdd)
+    fig.update(tab)
+    fig["cap"] = {a: cap, **_clock_caps(h, corner["pc_peak"])}
+    for o in topo.outputs:
+        h.load(o, spec.load)
+    fig["leakage"] = _leakage(h, topo, logicmod.vectors(topo.true_inputs), 0.0)
+    return fig
+
+
+def tie(h: Harness, topo: Topology, spec: Spec, corner: dict) -> dict:
+    """A tie cell: its leakage (no inputs, no arcs)."""
+    return {"kind": "tie", "cell": topo.name, "corner": corner["name"], "cap": _clock_caps(h, corner["pc_peak"]),
+            "leakage": _leakage(h, topo, [{}], 0.0)}

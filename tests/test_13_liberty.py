@@ -1,0 +1,205 @@
+"""The Liberty files (serec char): OpenSTA reads both; OpenSTA on the cascade of the dff issue agrees
+with the simulated cascade (reports/cascade.md) at every corner and frequency; the committed figures
+equal a fresh characterization within tol.liberty_regen (CI regenerates); damaged copies are caught."""
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from serec.rules import REPO
+from serec.signoff import charflow, sta
+from serec.views import libparse
+from serec.views.sdc import sdc
+
+LIB = REPO / "lib"
+CASES = Path(__file__).parent / "cases"
+CASCADE = REPO / "reports" / "cascade.md"
+# the cascade's ports: the outputs the bench reads are due at their clock's peak; the others only carry the load
+OUTPUTS = {"q1": "PC2", "q1b": "PC2", "x": "PC", "xb": "PC", "q2": "PC2", "q2b": "PC2",
+           "y1": None, "y1b": None, "n1": None, "n1b": None}
+INPUTS = ["d", "db", "e", "eb", "f", "fb"]
+
+
+def committed(rules, corner: str) -> Path:
+    return LIB / rules.corner(corner)["liberty"]
+
+
+def cascade_verdicts() -> dict[tuple[str, float], bool]:
+    """(corner, MHz) -> every read right, from the committed cascade report's table."""
+    text = CASCADE.read_text()
+    head = re.search(r"^\| corner \|(.+)\| highest passing \|$", text, re.M).group(1)
+    freqs = [float(f.split()[0]) for f in head.split("|")]
+    out = {}
+    for corner, cells in re.findall(r"^\| (tt|ss) \|((?: [^|]+ \|){%d}) [\d.]+ MHz \|$" % len(freqs), text, re.M):
+        for f, v in zip(freqs, cells.split("|")):
+            out[(corner, f)] = v.strip() == "ok"
+    return out
+
+
+def sta_at(rules, corner: str, lib: Path, freq_mhz: float, work: Path) -> dict:
+    text = sdc(rules, corner, OUTPUTS, INPUTS, freq_mhz * 1e6)
+    return sta.run([lib], CASES / "cascade_sta.v", "cascade", text, work / f"{corner}_{freq_mhz:g}")
+
+
+def test_sta_reads_both_libraries(rules, tmp_path):
+    for corner in ("tt", "ss"):
+        res = sta_at(rules, corner, committed(rules, corner), rules.signoff("pc_freq_mhz"), tmp_path)
+        assert math.isfinite(res["setup"]) and math.isfinite(res["hold"])
+        assert "iecrl_xor2" in res["report"] or "iecrl_nand2" in res["report"], res["report"]
+
+
+def test_sta_wrapper_fails_on_a_broken_library(rules, tmp_path):
+    """A Liberty OpenSTA cannot read, or a netlist cell it lacks, is an error, not a pass."""
+    broken = tmp_path / "broken.lib"
+    broken.write_text(committed(rules, "tt").read_text().replace("cell (iecrl_xor2)", "cell (iecrl_xor9)"))
+    with pytest.raises(sta.StaError):
+        sta_at(rules, "tt", broken, 20, tmp_path)
+    cut = tmp_path / "cut.lib"
+    cut.write_text(committed(rules, "tt").read_text()[:-200])
+    with pytest.raises(sta.StaError):
+        sta_at(rules, "tt", cut, 20, tmp_path / "cut")
+
+
+def verdicts(rules, tmp_path, libs: dict[str, Path]) -> dict[tuple[str, float], tuple[bool, float, float]]:
+    out = {}
+    for corner, lib in libs.items():
+        for f in rules.char("freqs_mhz"):
+            res = sta_at(rules, corner, lib, f, tmp_path)
+            out[(corner, float(f))] = (res["setup"] >= 0 and res["hold"] >= 0, res["setup"], res["hold"])
+    return out
+
+
+def test_sta_agrees_with_the_simulated_cascade(rules, tmp_path):
+    """At each corner and frequency of the list, OpenSTA meets timing exactly where every read of
+    the simulated cascade was right."""
+    sim = cascade_verdicts()
+    assert len(sim) == 2 * len(rules.char("freqs_mhz"))
+    got = verdicts(rules, tmp_path, {c: committed(rules, c) for c in ("tt", "ss")})
+    wrong = {k: (v, sim[k]) for k, v in got.items() if v[0] != sim[k]}
+    assert not wrong, f"STA (meets, setup ns, hold ns) against the simulation: {wrong}"
+    # both verdicts occur at each corner, so agreement is not a constant
+    for corner in ("tt", "ss"):
+        assert {v[0] for k, v in got.items() if k[0] == corner} == {True, False}
+
+
+def test_sta_sees_a_slower_xor(rules, tmp_path):
+    """The agreement is not blind: the XOR's through arcs twice as slow fail tt at 40 MHz, where
+    the cascade passed."""
+    text = committed(rules, "tt").read_text()
+    cell = text[text.index("cell (iecrl_xor2)"):]
+    cell = cell[:cell.index("\n  cell (")] if "\n  cell (" in cell else cell
+    slow = _scale_through_arcs(cell, 2.0)
+    lib = tmp_path / "slow.lib"
+    lib.write_text(text.replace(cell, slow))
+    res = sta_at(rules, "tt", lib, 40, tmp_path / "slow")
+    assert res["setup"] < 0, res["report"]
+
+
+def _scale_through_arcs(cell: str, k: float) -> str:
+    """The cell's combinational cell_rise tables with every value times k (and at least +1 ns)."""
+    out, pos = [], 0
+    for m in re.finditer(r"timing_type : combinational;\s*cell_rise \(\w+\) \{\s*index_1 \([^)]*\);\s*values \(([^;]*)\);", cell):
+        vals = m.group(1)
+        new = re.sub(r"-?[\d.]+(?:e-?\d+)?", lambda v: f"{max(float(v.group()) * k, float(v.group()) + 1):.6g}", vals)
+        out.append(cell[pos:m.start(1)] + new)
+        pos = m.end(1)
+    assert out, "no through arc found"
+    return "".join(out) + cell[pos:]
+
+
+# ---- regeneration: every committed figure against a fresh run
+
+def regen_within(got: float, want: float, is_time: bool, pct: float, ps: float) -> bool:
+    """tol.liberty_regen: within pct % of the fresh value, or (times, in ns) within ps."""
+    slack = abs(want) * pct / 100
+    if is_time:
+        slack = max(slack, ps / 1000)
+    return abs(got - want) <= slack + 1e-15
+
+
+TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"}
+
+
+def _numeric(v) -> float | None:
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        return None
+
+
+def figures(lib: libparse.Group):
+    """(path, value, is_time) of every number a library holds in its cells."""
+    for cell in lib.groups("cell"):
+        for path, g in _walk(cell, cell.arg):
+            for a in g.attributes():
+                v = None if a.complex else _numeric(a.value)
+                if v is not None:
+                    yield f"{path}/{a.name}", v, False
+            if g.name in TIME_TABLES or g.name in ("rise_power", "fall_power"):
+                t = libparse.table(g)
+                for i, row in enumerate(t.rows):
+                    for j, v in enumerate(row):
+                        yield f"{path}[{i},{j}]", v, g.name in TIME_TABLES
+                for i, v in enumerate(t.index_1):
+                    yield f"{path}/index_1[{i}]", v, True
+
+
+def _walk(g, path):
+    """Every group under g with a path that names it uniquely (timing groups by pin and type)."""
+    yield path, g
+    seen: dict[str, int] = {}
+    for c in g.groups():
+        key = f"{c.name}({','.join(c.args)}){c.get('related_pin', '')}{c.get('timing_type', '')}"
+        seen[key] = seen.get(key, 0) + 1
+        yield from _walk(c, f"{path}/{key}#{seen[key]}")
+
+
+def compare(got_lib: Path, want_lib: Path, rules) -> list[str]:
+    pct, ps = rules.char("regen_pct"), rules.char("regen_ps")
+    got = {p: (v, t) for p, v, t in figures(libparse.read(got_lib))}
+    want = {p: (v, t) for p, v, t in figures(libparse.read(want_lib))}
+    bad = [f"{p}: missing" for p in want if p not in got] + [f"{p}: not in the fresh run" for p in got if p not in want]
+    for p, (v, t) in want.items():
+        if p in got and not regen_within(got[p][0], v, t, pct, ps):
+            bad.append(f"{p}: committed {got[p][0]:.6g} against fresh {v:.6g}")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def fresh(rules, tmp_path_factory):
+    """Both corners characterized again from the drawn cells (CI regenerates)."""
+    work = tmp_path_factory.mktemp("char")
+    res = charflow.run(rules, ("tt", "ss"), work / "work", work / "lib")
+    return {c: v["liberty"] for c, v in res.items()}
+
+
+def test_committed_liberty_equals_a_fresh_run(rules, fresh):
+    for corner, lib in fresh.items():
+        bad = compare(committed(rules, corner), lib, rules)
+        assert not bad, f"{corner}: {len(bad)} figures off, first {bad[:5]}"
+
+
+def test_regen_gate_just_past_each_limit(rules):
+    pct, ps = rules.char("regen_pct"), rules.char("regen_ps")
+    want = 10.0                                      # ns: 1 % is 100 ps, above the 0.5 ps floor
+    for sign in (1, -1):
+        assert regen_within(want * (1 + sign * 0.0099), want, True, pct, ps)
+        assert not regen_within(want * (1 + sign * 0.0101), want, True, pct, ps)
+        small = 0.010                                # ns: 1 % is 0.1 ps, the 0.5 ps floor rules
+        assert regen_within(small + sign * 0.00049, small, True, pct, ps)
+        assert not regen_within(small + sign * 0.00051, small, True, pct, ps)
+        assert regen_within(2.0 * (1 + sign * 0.0099), 2.0, False, pct, ps)       # pF, pJ, nW: 1 % only
+        assert not regen_within(2.0 * (1 + sign * 0.0101), 2.0, False, pct, ps)
+        assert not regen_within(0.010 + sign * 0.00049, 0.010, False, pct, ps)   # no floor for them
+
+
+def test_regen_compare_catches_damaged_copies(rules, fresh, tmp_path):
+    """Each damaged copy of the committed tt file differs from the fresh run."""
+    from libdamage import DAMAGES
+    text = committed(rules, "tt").read_text()
+    for name, damage in DAMAGES.items():
+        bad = tmp_path / f"{name}.lib"
+        bad.write_text(damage(text))
+        assert bad.read_text() != text, name
+        assert compare(bad, fresh["tt"], rules), f"{name} not caught"
