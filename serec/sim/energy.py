@@ -1,0 +1,290 @@
+"""Energy per cycle of one cell in one open ngspice session, for the energy report and for the
+Liberty characterizer's clock-pin internal power.
+
+**What is counted.** For every source the net energy it delivers over whole cycles, the integral
+of -v*i over `cycles` whole periods, after `SETTLE` settling periods from the start (an I-ECRL
+cell discharged, `uic`; a kit cell at its DC operating point) and starting `OFFSET` of a period
+into the next, where nothing switches:
+what a source takes back (an I-ECRL power clock recovering the output charge on its falling ramp)
+is subtracted. Divided by the number of cycles. An I-ECRL cell's figure (`total`) is what its
+power clocks deliver, PC + PC2; a kit cell's is what VPWR (with VPB on it) delivers. Apart from
+it: VPWR of an I-ECRL cell (its n-wells only), the energy the ideal input sources deliver into
+the input pins (`inputs`, both rails of a dual-rail input; the kit flip-flop's CLK among them
+and also on its own), and an I-ECRL clock's gross delivered energy (the integral of the positive
+part of its power, `gross`: net plus what it took back).
+
+**Activity.** "toggle": the first true input (A; the flip-flop's D) changes every cycle, 0 1 0 1
+..., the other true inputs held at the value that lets the output follow it (`held`:
+iecrl_nand2 and nand2_1 B = 1, iecrl_xor2 and xor2_1 B = 0), so every output changes every
+cycle. "constant": the toggled input held at 1 and the others as with "toggle". Dual-rail inputs
+move with their complements (A and AB), in PC's valleys as the sign-off bench does (edges
+bench.Bench.edge long, centred on the end of each cycle); the kit cells' inputs at the same
+instants with the CMOS benches' input ramp (cmos_limits.yaml inverter.ramp_ps), and the kit
+flip-flop's CLK a square wave at the same frequency, rising half a period after D moves, in both
+activities. A power clock the cell does not use (PC2 of a gate) is held at 0 V, so it delivers 0.
+
+**Outputs** are read every measured cycle, I-ECRL outputs at their clock's peak as the sign-off
+bench reads them, kit outputs at the end of the cycle; `worst_high`/`worst_low` are the lowest
+high and highest low of the reads as the cell's function says (the caller holds them to limits).
+
+Harness (serec.sim.harness) carries an I-ECRL cell; KitBench below carries a kit cell in the
+same deck style (same rails, sources named V<port>, loads C<port>), on serec.sim.session.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kit
+from ..cells import logic as logicmod
+from ..signoff.magic import subckt_ports
+from . import bench
+from .session import Session
+
+ACTIVITIES = ("toggle", "constant")
+# The window: CYCLES whole periods starting OFFSET periods after SETTLE periods from the start.
+# One settling period was enough: against four, every figure moved by at most 0.07 % (extracted
+# iecrl_buf, iecrl_dff and dfxtp_1 at tt, 5 and 100 MHz, both activities). OFFSET puts the window's
+# ends where no input or CLK edge is in progress (with the window's ends on the edges, the kit
+# flip-flop's input energy read 2.0 to 2.5 fJ instead of 1.6 fJ) and every power clock ramps smoothly.
+SETTLE = 1
+CYCLES = 2          # measured periods (even, so the window holds whole toggling patterns)
+OFFSET = 0.25
+STEPS = 2000        # the time step is at most T / STEPS (T / 500 stalls at 100 MHz)
+
+
+@dataclass(frozen=True)
+class KitCell:
+    """A kit cell's function as this bench drives it: `inputs` are its data inputs, `clock` its
+    clock pin (sampled on the rising edge) or None, `logic` output -> expression of the inputs."""
+    name: str
+    inputs: tuple[str, ...]
+    logic: dict
+    clock: str | None = None
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        return tuple(self.logic)
+
+    @property
+    def sequential(self) -> bool:
+        return self.clock is not None
+
+    @property
+    def true_inputs(self) -> tuple[str, ...]:
+        return self.inputs
+
+
+# The kit cells serec's cells are compared with (sky130_fd_sc_hd: Y = !(A & B), X = A ^ B, and a
+# positive-edge D flip-flop), each beside the serec cell of the same function.
+KIT_CELLS = {k.name: k for k in (
+    KitCell("sky130_fd_sc_hd__nand2_1", ("A", "B"), {"Y": "!(A & B)"}),
+    KitCell("sky130_fd_sc_hd__xor2_1", ("A", "B"), {"X": "A ^ B"}),
+    KitCell("sky130_fd_sc_hd__dfxtp_1", ("D",), {"Q": "D"}, clock="CLK"),
+)}
+PAIRS = {"iecrl_nand2": "sky130_fd_sc_hd__nand2_1", "iecrl_xor2": "sky130_fd_sc_hd__xor2_1",
+         "iecrl_dff": "sky130_fd_sc_hd__dfxtp_1"}
+
+
+def held(cell) -> dict[str, int]:
+    """Values of the true inputs other than the toggled one (the first) under which every output
+    follows the toggled input: the first such vector counting up."""
+    first, *rest = cell.true_inputs
+    for vec in logicmod.vectors(tuple(rest)) if rest else [{}]:
+        outs = [[logicmod.evaluate(e, {**vec, first: a}) for a in (0, 1)] for e in cell.logic.values()]
+        if all(o[0] != o[1] for o in outs):
+            return dict(vec)
+    raise ValueError(f"{cell.name}: no held inputs let every output follow {first}")
+
+
+def vectors(cell, activity: str, n: int) -> list[dict[str, int]]:
+    """The true inputs of each of n cycles: the toggled input 0 1 0 1 ... ("toggle") or 1
+    ("constant"), the others held (see `held`)."""
+    if activity not in ACTIVITIES:
+        raise ValueError(f"activity {activity!r} is not one of {', '.join(ACTIVITIES)}")
+    first = cell.true_inputs[0]
+    rest = held(cell)
+    return [{**rest, first: (i % 2 if activity == "toggle" else 1)} for i in range(n)]
+
+
+def input_points(bits: list[int], period: float, edge: float, high: float) -> list[tuple[float, float]]:
+    """PWL of an input holding bits[i] through cycle i, each change an `edge` long ramp centred
+    on the cycle boundary (PC's valley)."""
+    pts = []
+    for i, b in enumerate(bits):
+        v = high if b else 0.0
+        pts += [(0.0 if i == 0 else i * period + edge / 2, v), ((i + 1) * period - edge / 2, v)]
+    return pts
+
+
+def square_points(period: float, stop: float, ramp: float, high: float) -> list[tuple[float, float]]:
+    """A clock pin's PWL: low, rising at T/2 of every cycle and falling at its end (ramps centred)."""
+    pts, i = [(0.0, 0.0)], 0
+    while i * period < stop:
+        up, down = (i + 0.5) * period, (i + 1) * period
+        pts += [(up - ramp / 2, 0.0), (up + ramp / 2, high), (down - ramp / 2, high), (down + ramp / 2, 0.0)]
+        i += 1
+    return pts
+
+
+def _window(freq: float, cycles: int) -> tuple[float, float, float]:
+    if cycles < 2 or cycles % 2:
+        raise ValueError(f"cycles must be even and at least 2 (the toggling pattern repeats every two), not {cycles}")
+    T = 1 / freq
+    t0 = (SETTLE + OFFSET) * T
+    return T, t0, t0 + cycles * T
+
+
+def _measure(h, sources: dict[str, tuple[str, str]], reads: dict[str, tuple[str, float]],
+             gross: tuple[str, ...], T: float, t0: float, t1: float, stop: float) -> dict[str, float]:
+    """One transient: net energy of each source (name -> (node, source)) over [t0, t1], gross
+    energy of the `gross` ones, and each read (name -> (node, time)). Joules and volts."""
+    lets, meas = {}, {}
+    for n, (node, src) in sources.items():
+        lets[f"p_{n}"] = f"-v({node})*i({src})"
+        meas[f"e_{n}"] = f"tran INTEG p_{n} FROM={t0:.9g} TO={t1:.9g}"
+    for n in gross:
+        lets[f"q_{n}"] = f"(p_{n}+abs(p_{n}))/2"
+        meas[f"g_{n}"] = f"tran INTEG q_{n} FROM={t0:.9g} TO={t1:.9g}"
+    for n, (node, t) in reads.items():
+        meas[f"r_{n}"] = f"tran FIND v({node}) AT={t:.9g}"
+    return h.tran(T / STEPS, stop, meas, lets)
+
+
+def _levels(cell, vecs, got) -> dict:
+    """Reads of the measured cycles [(cycle, vector)] judged by the function: every read, the
+    lowest high and the highest low (None where no output was that level)."""
+    highs, lows, peaks = [], [], []
+    for k, vec in vecs:
+        lv = {o: got[f"r_{o.lower()}_{k}"] for o in cell.outputs}
+        peaks.append((vec, lv))
+        for y, expr in cell.logic.items():
+            want = logicmod.evaluate(expr, vec)
+            if y + "B" in lv:       # dual rail
+                hi, lo = (y, y + "B") if want else (y + "B", y)
+                highs.append(lv[hi])
+                lows.append(lv[lo])
+            else:
+                (highs if want else lows).append(lv[y])
+    return {"peaks": peaks, "worst_high": min(highs) if highs else None, "worst_low": max(lows) if lows else None}
+
+
+def per_cycle(h, clocking: dict, freq: float, activity: str, cycles: int = CYCLES) -> dict:
+    """Energy per cycle of the I-ECRL cell in Harness `h` (see the module's text) at `freq` Hz:
+    {'PC', 'PC2' (J, net, each power clock; 0 for a clock the cell does not use), 'total' (PC +
+    PC2), 'VPWR', 'inputs' (J), 'gross' {used clock: J}, 'freq', 'activity', 'cycles', 'vectors' (the
+    true inputs of every cycle), 'peaks', 'worst_high', 'worst_low'}. `clocking` is the rule
+    table's (power clock -> waveform); the outputs carry the loads the harness holds. Every
+    source of the harness is measured, so sources it adds (Harness `sources`) are left as set."""
+    topo = h.topo
+    T, t0, t1 = _window(freq, cycles)
+    n = SETTLE + cycles + 1              # the window ends in the cycle after the last whole one
+    stop = t1
+    used = {s.clock for s in topo.stages}
+    h.clocks({c: w for c, w in clocking.items() if c in used}, T, stop)
+    vecs = vectors(topo, activity, n)
+    vdd, edge = h.corner["vpwr"], bench.Bench.edge
+    for p in topo.true_inputs:
+        bits = [v[p] for v in vecs]
+        h.drive(p, input_points(bits, T, edge, vdd))
+        h.drive(p + "B", input_points([1 - b for b in bits], T, edge, vdd))
+    b = bench.Bench(freq=freq, load=0.0, high_min=0.0, low_max=0.0, clocking=clocking)
+    measured = list(range(SETTLE, SETTLE + cycles))
+    reads = {f"{o.lower()}_{k}": (o.lower(), bench.read_time(topo, o, k, b)) for k in measured for o in topo.outputs}
+    sources = {p.lower(): (p.lower(), f"v{p.lower()}") for p in h.driven}
+    sources["vpwr"] = ("vpwr", "vvpwr")
+    clocks = tuple(c.lower() for c in clocking if c in h.driven and c in used)
+    got = _measure(h, sources, reads, clocks, T, t0, t1, stop)
+    e = {k: got[f"e_{k}"] / cycles for k in sources}
+    res = {c: e.get(c.lower(), 0.0) for c in ("PC", "PC2")}
+    res.update(total=res["PC"] + res["PC2"], VPWR=e["vpwr"],
+               inputs=sum(e[p.lower()] for p in topo.inputs),
+               gross={c.upper(): got[f"g_{c}"] / cycles for c in clocks},
+               freq=freq, activity=activity, cycles=cycles, vectors=vecs)
+    res.update(_levels(topo, [(k, vecs[k]) for k in measured], got))
+    return res
+
+
+class KitBench:
+    """A kit cell in one ngspice session, in Harness's deck style: VPWR/VPB on `vpwr` (source
+    Vvpwr), VGND/VNB on ground, every input and clock pin on a node of its lower-case name driven
+    by a PWL source V<pin>, every output loaded by C<pin> of `load` farads."""
+
+    def __init__(self, netlist: Path, cell: KitCell, corner: dict, workdir: Path, load: float):
+        self.cell, self.corner = cell, corner
+        self.netlist = Path(netlist).resolve()
+        self.ports = subckt_ports(self.netlist, cell.name)
+        rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+        self.driven = [p for p in self.ports if p in cell.inputs or p == cell.clock]
+        self.outputs = [p for p in self.ports if p in cell.outputs]
+        unknown = [p for p in self.ports if p not in rails and p not in self.driven and p not in self.outputs]
+        missing = [p for p in (*cell.inputs, *cell.outputs, *([cell.clock] if cell.clock else [])) if p not in self.ports]
+        if unknown or missing:
+            raise ValueError(f"{cell.name}: ports {unknown} have no place in the bench, {missing} are missing")
+        workdir = Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        deck = workdir / f"{cell.name}_{corner['name']}.sp"
+        deck.write_text("\n".join([
+            f"* {cell.name} at {corner['name']} ({corner['models']}, {corner['temp']} C): one session, "
+            "sources set point by point",
+            f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
+            f".include {self.netlist}",
+            ".option num_threads=1",
+            f".temp {corner['temp']}",
+            f"Vvpwr vpwr 0 {corner['vpwr']}",
+            *[f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in self.driven],
+            f"Xdut {' '.join(rails.get(p, p.lower()) for p in self.ports)} {cell.name}",
+            *[f"C{p.lower()} {p.lower()} 0 {load:.6g}" for p in self.outputs],
+            ".end", ""]))
+        self.session = Session(deck)
+
+    def drive(self, port: str, points) -> None:
+        if port not in self.driven:
+            raise ValueError(f"{self.cell.name}: {port} is not a driven port")
+        pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
+        self.session.cmd(f"alter @v{port.lower()}[pwl] = [ {pwl} ]")
+
+    def tran(self, step: float, stop: float, meas: dict[str, str], lets: dict[str, str] | None = None) -> dict[str, float]:
+        """A transient from the cell's DC operating point with the sources' values at 0 s (a
+        static CMOS cell has one). From a discharged start instead, nodes left floating between
+        off devices kept charging through the window: xor2_1 held constant read about 0.015 fJ a
+        cycle at 20 and at 100 MHz, falling as the window grew, where its leakage is 0.0007 and
+        0.00015 fJ."""
+        return self.session.measure(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", meas, lets)
+
+    def close(self) -> None:
+        self.session.close()
+
+    def __enter__(self) -> "KitBench":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()
+
+
+def kit_per_cycle(k: KitBench, freq: float, activity: str, ramp: float, cycles: int = CYCLES) -> dict:
+    """Energy per cycle of the kit cell in KitBench `k` at `freq` Hz, inputs ramped over `ramp`
+    seconds: {'VPWR' (J, net), 'total' (= VPWR), 'inputs' (J, every driven pin, CLK included),
+    'CLK' (J, 0 without a clock pin), 'freq', 'activity', 'cycles', 'vectors', 'peaks',
+    'worst_high', 'worst_low'}. Outputs are read at the end of each measured cycle."""
+    cell = k.cell
+    T, t0, t1 = _window(freq, cycles)
+    n = SETTLE + cycles + 1
+    stop = t1
+    vecs = vectors(cell, activity, n)
+    vdd = k.corner["vpwr"]
+    for p in cell.inputs:
+        k.drive(p, input_points([v[p] for v in vecs], T, ramp, vdd))
+    if cell.clock:
+        k.drive(cell.clock, square_points(T, stop, ramp, vdd))
+    measured = list(range(SETTLE, SETTLE + cycles))
+    reads = {f"{o.lower()}_{c}": (o.lower(), (c + 1) * T - ramp) for c in measured for o in cell.outputs}
+    sources = {p.lower(): (p.lower(), f"v{p.lower()}") for p in k.driven}
+    sources["vpwr"] = ("vpwr", "vvpwr")
+    got = _measure(k, sources, reads, (), T, t0, t1, stop)
+    e = {s: got[f"e_{s}"] / cycles for s in sources}
+    res = {"VPWR": e["vpwr"], "total": e["vpwr"], "inputs": sum(e[p.lower()] for p in k.driven),
+           "CLK": e[cell.clock.lower()] if cell.clock else 0.0,
+           "freq": freq, "activity": activity, "cycles": cycles, "vectors": vecs}
+    res.update(_levels(cell, [(c, vecs[c]) for c in measured], got))
+    return res
