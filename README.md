@@ -8,11 +8,12 @@ The target is ../shared/SPEC.md; what of it is not met yet is listed in [SHORTFA
 
     make library     # installs serec (pip -e .) and gdstk for $PYTHON_EXE, then draws and signs off
                      # every cell in parallel, one cell a job; views in build/cells/<cell>,
-                     # reports in build/signoff/<cell>/<cell>.json
+                     # reports in build/signoff/<cell>/<cell>.json; then characterizes the central
+                     # cells at tt and ss: Liberty in build/lib, Verilog in build/verilog
     make test        # the test suite (pytest); .ci/run prints SHORTFALLS.md and runs this
 
-Both need the kit at `$PDK_ROOT/sky130A` (default /opt/pdk) and magic, netgen, klayout and
-ngspice on PATH. Without the kit every command and test stops with a message starting `nokit`.
+Both need the kit at `$PDK_ROOT/sky130A` (default /opt/pdk) and magic, netgen, klayout,
+ngspice, sta (OpenSTA), iverilog and yosys on PATH. Without the kit every command and test stops with a message starting `nokit`.
 The pip packages are gdstk, PyYAML and pytest (pyproject.toml); all are served by PyPI.
 
 ## Commands
@@ -30,6 +31,13 @@ The pip packages are gdstk, PyYAML and pytest (pyproject.toml); all are served b
     python3 -m serec.sim.cascade_report reports/cascade.md
                                              the cascade bench on the extracted cells, every
                                              corner and frequency of the list
+    serec char core [--corners tt,ss] [--out lib] [--verilog verilog] [--work build/char] [--jobs N]
+                                             Liberty of the central cells from ngspice on their
+                                             R+C extraction (lib/serec_<corner>.lib), then the
+                                             Verilog views (verilog/<cell>.v) from both files
+    python3 -m serec.sim.energy_report reports/energy.md
+                                             energy per cycle beside the kit's nand2_1, xor2_1,
+                                             dfxtp_1 (table and reports/energy.svg)
 
 `python3 -m serec ...` is the same command. Bad input (unknown cell or corner, a missing or
 malformed table, a missing GDS or LEF) gets one line naming it and exit 1, and writes nothing:
@@ -231,19 +239,94 @@ measurements; Magic only prints a note on an unknown extraction style, so the wr
 style took). Magic makes a port only of a label on a pin shape (datatype 16), so every pin label
 sits on one.
 
+## Liberty, Verilog and STA (`serec char core`)
+
+`serec char core --corners tt,ss` characterizes the central cells (iecrl_buf, iecrl_nand2,
+iecrl_xor2, iecrl_dff, cmos_inv, tie) on their Magic R+C extraction in each corner's style and
+writes lib/serec_tt_025C_1v80.lib and lib/serec_ss_100C_1v80.lib, then verilog/<cell>.v from both.
+Cells and corners run in parallel, one interactive ngspice session a cell and corner (pipe mode,
+one thread, `alter` between points, serec/sim/session.py and harness.py); a gate's through arcs
+run in one more session per input, beside the chain that drives it. The grid and limits are the
+table's `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
+
+**Timing model** (also the Liberty header; serec/sim/char.py measures it):
+- A power clock (PC, PC2) is a clock pin (`clock : true`). Its rising edge is the start of its
+  ramp and its falling edge its peak, as the SDC states them, and every figure related to a clock
+  is measured from those instants. A data rail has *arrived* when it reaches level_high (1.60 V)
+  and is gone when it falls below it again: the library's thresholds are 88.9 % of the peak,
+  rising and falling; transitions are 10-90 % rising and, falling, 90-80 % (an I-ECRL rail
+  follows its clock down only to about |Vtp|, 0.73 V at tt and 20 MHz, and floats there).
+- Each I-ECRL output: a `rising_edge` arc from its clock (the output valid after the start of the
+  ramp, inputs set in the valley before it, the latch flipping; the worst input vector) and a
+  `falling_edge` arc (back below level_high after the peak).
+- Each input: `setup_rising` and `hold_rising` against the first stage's clock, and
+  `setup_falling`, the same limit against the peak. Setup is minus the latest arrival of an
+  input rising late with the clock's slope (as the rails of a single-phase cascade do) that still
+  leaves every output right at its read; where the cell still works with the latest such input
+  the bench can bring, the setup is that bench limit. Hold is the earliest the rail may fall
+  below level_high, falling with the clock's slope as a recovering driver's rail does.
+  setup_falling makes STA check a path launched by an edge (a gate feeding a gate on the same
+  clock) against the peak of the same cycle; STA checks setup_rising against the next edge.
+- What a single-phase cascade needs: each gate has combinational, positive-unate through arcs
+  from every input rail to the output rail it raises (in dual rail every arc is positive: A
+  raises YB of a NAND, AB raises Y). They are measured with the rail driven by a chain of two
+  iecrl_buf on the same clock whose first has its inputs set in the valley, so it arrives lagging
+  as in a cascade, its rails returning only to |Vtp|. STA then takes an output's arrival as the
+  later of its clock arc and its inputs' arrivals plus the through arcs, and a block output must
+  be valid at its clock's peak (SDC: output delay 0 against the falling edge).
+- Tables of the I-ECRL cells are indexed by the clock transition (10-90 % of its ramp, one per
+  frequency of char.freqs_mhz) and the load on every output; through arcs by the measured
+  transition of the driving rail at each frequency. A point where an output does not reach 90 %
+  of the peak before its read is written one full period late (listed in the Liberty header), and
+  where a cell is wrong even with its input at its best (the flip-flop at 100 MHz) setup and
+  hold are a full period: STA finds both late at any clock.
+- Pin capacitance: the charge an input's source delivers over its edge, over VPWR; a clock's, over
+  its ramp with no load, over the peak. Leakage: the mean power of every source with the clocks
+  held at their peak, over the input vectors. Energy per cycle (serec/sim/energy.py, net of what
+  returns, 10 fF per output, inputs toggling every cycle) is the clock pin's `internal_power`
+  (rise_power; fall_power 0). max_capacitance 40 fF (the largest load) and max_fanout 4 on every
+  output. The flip-flop's `ff` group is clocked on PC2 with next_state D (stage 2 takes M, which
+  holds D, as PC2 rises at PC's peak).
+- CMOS cells: ordinary combinational arcs over input transition (char.cmos_slews_ns) and load,
+  measured at the same thresholds; internal power is the supply's energy per output edge less,
+  rising, the load's C V^2.
+
+**Verilog** (serec/views/verilog.py, header of each file): an I-ECRL stage is level-sensitive on
+its clock, transparent while the clock is 1 (from the rising edge at the ramp start to the peak)
+with {Y, YB} = {f, !f} of the true inputs (f is the topology's `logic`; a pair whose rails are not
+complementary gives x), holding while the clock is 0; the rails' return to zero is not modelled
+(a digital RTZ simulation races at the phase boundaries). The flip-flop: stage 1 transparent
+while PC is 1, stage 2 while PC2 is 1. Specify blocks carry the Liberty's rising_edge and through
+arcs and setup_rising/hold_rising as `$setuphold`, (tt:tt:ss) at the sign-off point (20 MHz clock,
+10 fF; through arcs at the driving rail's transition of that frequency; the inverter at 0.1 ns);
+falling_edge arcs and setup_falling are not in the model. tests/test_15_verilog.py compiles every
+view in iverilog, runs a testbench per cell generated from the functional model on every vector,
+compares every specify number with the Liberty, and has Yosys read both files (`read_liberty
+-lib`) without a warning.
+
+**STA.** serec/views/sdc.py writes the SDC from the table (SPEC sdc.*, derate, limit.*; test_07
+compares each value). tests/test_13_liberty.py runs OpenSTA on the dff issue's cascade
+(tests/cases/cascade_sta.v, the bench's netlist by hand) at every corner and frequency of the list.
+
 ## Layout of the repo
 
     tech/sky130_16t.yaml    the rule table
     serec/rules.py          load and check it
     serec/cells/            topologies (netlist.py), functional model (logic.py), the generator (generator.py), tap, fill
     serec/layout/           canvas, shared frame and contacts, grid router, abutment arrays
-    serec/views/            CDL, LEF
-    serec/signoff/          Magic, KLayout, netgen wrappers (a Tcl file per Magic job), flow
+    serec/views/            CDL, LEF, Liberty (liberty.py; libparse.py reads it), Verilog, SDC
+    serec/signoff/          Magic, KLayout, netgen, OpenSTA wrappers (a Tcl file per Magic job), flow,
+                            the characterization run (charflow)
     serec/sim/              ngspice benches: cells (bench), clocks, multi-cell decks (cascade),
-                            the clocking study, the cascade (pipeline), CMOS cells (cmos)
+                            the clocking study, the cascade (pipeline), CMOS cells (cmos); one
+                            interactive session a cell (session, harness) for the characterization
+                            (char) and the energy per cycle (energy, energy_report)
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
+    lib/                    committed Liberty, one file a corner (serec char core)
+    verilog/                committed Verilog view of each cell (written from lib/)
     tests/cases/            the rule table's broken entries (rules_broken.yaml: each applied to the
                             table by the test), a malformed table, the hand-written benches
-    reports/                clocking study (serec clocks --study), cascade (python -m serec.sim.cascade_report)
+    reports/                clocking study (serec clocks --study), cascade (python -m serec.sim.cascade_report),
+                            energy per cycle (python -m serec.sim.energy_report, with energy.svg)
     tests/fixtures/         taken from elsewhere: the Sign-off constants section of ../shared/SPEC.md
