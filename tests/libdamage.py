@@ -138,11 +138,14 @@ def set_capacitance(text: str, cell: str, pin: str, value: float) -> str:
     return _set_attribute(text, lib.group("cell", cell).group("pin", pin), "capacitance", value)
 
 
-def set_leakage(text: str, cell: str, value: float) -> str:
-    """A cell's cell_leakage_power set to `value` (library units): e.g. a figure below ngspice's
-    current resolution written as computed instead of 0."""
+def set_leakage(text: str, cell: str, watts: float) -> str:
+    """A cell's cell_leakage_power set to `watts` (W, written in the library's leakage unit): e.g. a
+    figure below ngspice's current resolution written as computed instead of 0."""
     lib = libparse.parse(text)
-    return _set_attribute(text, lib.group("cell", cell), "cell_leakage_power", value)
+    m = re.fullmatch(r"\s*([0-9.]*)\s*([munpf]?)W\s*", lib.get("leakage_power_unit"))
+    assert m, f"leakage_power_unit {lib.get('leakage_power_unit')!r} is not a multiple of W"
+    unit = float(m.group(1) or 1) * {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m.group(2)]
+    return _set_attribute(text, lib.group("cell", cell), "cell_leakage_power", watts / unit)
 
 
 def changed_lines(before: str, after: str) -> list[int]:
@@ -150,3 +153,27 @@ def changed_lines(before: str, after: str) -> list[int]:
     a, b = before.split("\n"), after.split("\n")
     assert len(a) == len(b), "a damage must not add or remove lines"
     return [i + 1 for i, (x, y) in enumerate(zip(a, b)) if x != y]
+
+
+# The damaged copies of a Liberty text, by name (tests/test_16_resim.py names the comparison each is
+# caught by; tests/test_13_liberty.py checks the regeneration compare catches each one too).
+DAMAGES = {
+    # (a) a delay halved
+    "delay_halved_nand2": lambda t: halve_delay(t, "iecrl_nand2", "Y", "PC", "rising_edge"),
+    "delay_halved_inv": lambda t: halve_delay(t, "cmos_inv", "Y", "A", "combinational"),
+    "delay_halved_dff_fall": lambda t: halve_delay(t, "iecrl_dff", "Q", "PC2", "falling_edge", "cell_fall"),
+    # (b) cell_rise swapped with cell_fall: the CMOS inverter, and an I-ECRL output's edge pair
+    "rise_fall_swapped_inv": lambda t: swap_rise_fall(t, "cmos_inv", "Y", "A"),
+    "edges_swapped_dff": lambda t: swap_edges(t, "iecrl_dff", "Q", "PC2"),
+    "edges_swapped_buf": lambda t: swap_edges(t, "iecrl_buf", "Y", "PC"),
+    # (c) a setup value replaced by the hold value
+    "setup_from_hold_xor2": lambda t: setup_from_hold(t, "iecrl_xor2", "A", "PC"),
+    # (d) a clock's energy doubled
+    "energy_doubled_nand2": lambda t: scale_energy(t, "iecrl_nand2", "PC", 2.0),
+    "energy_doubled_dff_pc2": lambda t: scale_energy(t, "iecrl_dff", "PC2", 2.0),
+    # (e) a leakage below ngspice's resolution written as computed, not 0: the tie's figure of the
+    # earlier characterization (the mean of a transient, 8.6e-16 W, noise) ...
+    "leakage_noise_tie": lambda t: set_leakage(t, "tie", 8.6e-16),
+    # ... and a leakage of the earlier definition (iecrl_xor2's 100 ns transient mean, 263 pW)
+    "leakage_transient_xor2": lambda t: set_leakage(t, "iecrl_xor2", 2.62583e-10),
+}

@@ -64,3 +64,10 @@ def test_draw_of_an_unroutable_cell_leaves_nothing(tmp_path):
     out = tmp_path / "out"
     one_line_error(serec("--table", table, "draw", "iecrl_xor2", "--out", out), "iecrl_xor2")
     assert not out.exists() or not any(out.iterdir())
+
+
+@pytest.mark.parametrize("args,word", [(("char", "nosuch"), "nosuch"), (("char", "core", "--corners", "tt,ff9"), "ff9")])
+def test_char_bad_input_writes_nothing(tmp_path, args, word):
+    out, work, ver = tmp_path / "lib", tmp_path / "work", tmp_path / "verilog"
+    one_line_error(serec(*args, "--out", out, "--work", work, "--verilog", ver), word)
+    assert not out.exists() and not work.exists() and not ver.exists()

@@ -35,10 +35,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
 from ..cells import logic as logicmod
 from ..signoff.magic import subckt_ports
 from . import bench
+from .harness import RAILS, alter_pwl, write_deck
 from .session import Session
 
 ACTIVITIES = ("toggle", "constant")
@@ -214,35 +214,20 @@ class KitBench:
         self.cell, self.corner = cell, corner
         self.netlist = Path(netlist).resolve()
         self.ports = subckt_ports(self.netlist, cell.name)
-        rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+        rails = RAILS
         self.driven = [p for p in self.ports if p in cell.inputs or p == cell.clock]
         self.outputs = [p for p in self.ports if p in cell.outputs]
         unknown = [p for p in self.ports if p not in rails and p not in self.driven and p not in self.outputs]
         missing = [p for p in (*cell.inputs, *cell.outputs, *([cell.clock] if cell.clock else [])) if p not in self.ports]
         if unknown or missing:
             raise ValueError(f"{cell.name}: ports {unknown} have no place in the bench, {missing} are missing")
-        workdir = Path(workdir).resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        deck = workdir / f"{cell.name}_{corner['name']}.sp"
-        deck.write_text("\n".join([
-            f"* {cell.name} at {corner['name']} ({corner['models']}, {corner['temp']} C): one session, "
-            "sources set point by point",
-            f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
-            f".include {self.netlist}",
-            ".option num_threads=1",
-            f".temp {corner['temp']}",
-            f"Vvpwr vpwr 0 {corner['vpwr']}",
-            *[f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in self.driven],
-            f"Xdut {' '.join(rails.get(p, p.lower()) for p in self.ports)} {cell.name}",
-            *[f"C{p.lower()} {p.lower()} 0 {load:.6g}" for p in self.outputs],
-            ".end", ""]))
+        deck = write_deck(workdir, cell.name, corner, self.netlist, self.ports, self.driven, self.outputs, load)
         self.session = Session(deck)
 
     def drive(self, port: str, points) -> None:
         if port not in self.driven:
             raise ValueError(f"{self.cell.name}: {port} is not a driven port")
-        pwl = " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
-        self.session.cmd(f"alter @v{port.lower()}[pwl] = [ {pwl} ]")
+        alter_pwl(self.session, port, points)
 
     def tran(self, step: float, stop: float, meas: dict[str, str], lets: dict[str, str] | None = None) -> dict[str, float]:
         """A transient from the cell's DC operating point with the sources' values at 0 s (a

@@ -23,6 +23,37 @@ def _pwl(points) -> str:
     return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
 
 
+def write_deck(workdir: Path, name: str, corner: dict, netlist: Path, ports: list[str], driven: list[str],
+               outputs: list[str], load: float, includes=(), extra=(), dut: bool = True) -> Path:
+    """workdir/<name>_<corner>.sp: the corner's models, the netlist, VPWR, a PWL source on every
+    driven port (at 0 V until set), the cell `Xdut` wired by port name with `load` on each output,
+    and `extra` lines."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}_{corner['name']}.sp"
+    deck.write_text("\n".join([
+        f"* {name} at {corner['name']} ({corner['models']}, {corner['temp']} C): one session, "
+        "sources and loads set point by point",
+        f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
+        f".include {Path(netlist).resolve()}",
+        *[f".include {Path(i).resolve()}" for i in includes if Path(i).resolve() != Path(netlist).resolve()],
+        ".option num_threads=1",
+        ".option klu",            # the interactive default is SPARSE: KLU is faster on extracted cells
+        f".temp {corner['temp']}",
+        f"Vvpwr vpwr 0 {corner['vpwr']}",
+        *[f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in driven],
+        *([f"Xdut {' '.join(RAILS.get(p, p.lower()) for p in ports)} {name}"] if dut else []),
+        *[f"C{p.lower()} {p.lower()} 0 {load:.6g}" for p in outputs],
+        *extra,
+        ".end", ""]))
+    return deck
+
+
+def alter_pwl(session: Session, port: str, points) -> None:
+    """Set the PWL source of `port` (V<port>) to (s, V) points."""
+    session.cmd(f"alter @v{port.lower()}[pwl] = [ {_pwl(points)} ]")
+
+
 class Harness:
     def __init__(self, netlist: Path, topo: Topology, corner: dict, workdir: Path, load: float,
                  ports: list[str] | None = None, includes: tuple[Path, ...] = (), extra: tuple[str, ...] = (),
@@ -40,24 +71,8 @@ class Harness:
             raise ValueError(f"{topo.name}: ports {unknown} have no place in the harness")
         self.driven = [p for p in self.ports if p in CLOCKS or p in topo.inputs]
         self.outputs = [p for p in self.ports if p in topo.outputs]
-        workdir = Path(workdir).resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        deck = workdir / f"{topo.name}_{corner['name']}.sp"
-        deck.write_text("\n".join([
-            f"* {topo.name} at {corner['name']} ({corner['models']}, {corner['temp']} C): one session, "
-            "sources and loads set point by point",
-            f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
-            f".include {self.netlist}",
-            *[f".include {Path(i).resolve()}" for i in includes if Path(i).resolve() != self.netlist],
-            ".option num_threads=1",
-            ".option klu",            # the interactive default is SPARSE: KLU is faster on extracted cells
-            f".temp {corner['temp']}",
-            f"Vvpwr vpwr 0 {corner['vpwr']}",
-            *[f"V{p.lower()} {p.lower()} 0 PWL(0 0 1 0)" for p in self.driven],
-            *([f"Xdut {' '.join(RAILS.get(p, p.lower()) for p in self.ports)} {topo.name}",
-               *[f"C{p.lower()} {p.lower()} 0 {load:.6g}" for p in self.outputs]] if dut else []),
-            *extra,
-            ".end", ""]))
+        deck = write_deck(workdir, topo.name, corner, self.netlist, self.ports, self.driven,
+                          self.outputs if dut else [], load, includes, extra, dut)
         self.driven += list(sources)
         self.session = Session(deck)
 
@@ -65,7 +80,7 @@ class Harness:
         """The port's source as a PWL of (s, V) points."""
         if port not in self.driven:
             raise ValueError(f"{self.topo.name}: {port} is not a driven port")
-        self.session.cmd(f"alter @v{port.lower()}[pwl] = [ {_pwl(points)} ]")
+        alter_pwl(self.session, port, points)
 
     def clocks(self, clocking: dict, period: float, stop: float) -> None:
         """Every power-clock port from its waveform (fractions of the period), 0..corner peak;

@@ -16,3 +16,17 @@ pc2_beside_pc: {path: [template, power_clocks, tracks, PC2], value: 13, names: t
 # PC's rise + high + fall is exactly one period: a hundredth more does not fit
 pc_longer_than_a_period: {path: [clocking, PC, high], value: 0.01, names: clocking.PC}
 pc2_no_waveform: {path: [clocking, PC2], remove: true, names: clocking.PC2}
+# the characterization grid, limits and SDC constants (serec char, the SDC)
+loads_not_rising: {path: [char, loads_ff], value: [2, 10, 5, 20, 40]}
+max_cap_not_largest_load: {path: [char, max_capacitance_ff], value: 39.99, names: char.max_capacitance_ff}
+freqs_without_signoff: {path: [char, freqs_mhz], value: [5, 10, 40, 60, 100], names: char.freqs_mhz}
+loads_without_signoff: {path: [char, loads_ff], value: [2, 5, 20, 40], names: char.loads_ff}
+cmos_slew_off_list: {path: [char, cmos_signoff_slew_ns], value: 0.11}
+slew_upside_down: {path: [char, slew_pct], value: [90, 10]}
+slew_fall_at_100: {path: [char, slew_fall_pct], value: [80, 100]}
+no_search_steps: {path: [char, search_steps], remove: true}
+derate_early_late_swapped: {path: [corners, ss, derate], value: {early: 1.05, late: 0.95}}
+derate_word: {path: [corners, tt, derate], value: nothing}
+liberty_name_missing: {path: [corners, tt, liberty], remove: true}
+sdc_missing: {path: [sdc], remove: true}
+uncertainty_negative: {path: [sdc, clock_uncertainty_ns], value: -0.25}

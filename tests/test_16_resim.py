@@ -1,0 +1,291 @@
+"""The Liberty against an independent re-simulation (issue 7, items 4, 6, 7; SPEC tol.resim): the
+central cells drawn afresh and extracted with R and C at tt (serec.signoff.flow), simulated by the
+hand-written decks tests/cases/resim_*.sp (their own clocks, stimulus, searches and measurements,
+nothing from serec/sim; see tests/resim.py for what is shared), and every figure of resim.FIGURES
+compared with lib/serec_tt_025C_1v80.lib by the gate `within_resim` (5 % or, for a time, 2 ps,
+whichever is larger: char.resim_pct / resim_ps). One arc per cell, and every Liberty entry type
+(delay, transition, setup, hold, capacitance, energy, leakage) at least once. The gate is shown at
+its limits on each side; damaged copies of the Liberty text (tests/libdamage.py: a delay halved,
+cell_rise swapped with cell_fall, rising_edge with falling_edge, a setup value replaced by the hold
+value, an energy doubled, the best vector's capacitance for the worst's, the tie's leakage written
+as computed where it is below ngspice's resolution and so 0, the xor2's leakage of the earlier
+transient definition) are each caught by the comparison aimed at them and by no other; every
+compared figure doubled or halved (a figure 0 on both sides: ngspice's resolution written
+instead), and each of a rise/fall, edge, setup/hold or PC/PC2 pair put in the other's place,
+fails the gate."""
+import time
+
+import pytest
+
+import libdamage
+import resim
+from serec.kit import NoKit
+from serec.sim import ngspice
+from serec.views import libparse
+
+
+@pytest.fixture(scope="module")
+def sims(tmp_path_factory):
+    """Every deck's results on freshly extracted cells; the wall time of drawing, extracting and
+    simulating, cells in parallel on the cores this process may use."""
+    out = tmp_path_factory.mktemp("resim")
+    t0 = time.time()
+    res = resim.run_all(out, ngspice.cores())
+    res["wall_s"] = time.time() - t0
+    print(f"\nresim: drawn, extracted and simulated in {res['wall_s']:.1f} s on {ngspice.cores()} cores")
+    return res
+
+
+@pytest.fixture(scope="module")
+def libtext():
+    assert resim.LIB.is_file(), f"{resim.LIB} is missing (serec char core --corners tt)"
+    return resim.LIB.read_text()
+
+
+@pytest.fixture(scope="module")
+def lib(libtext):
+    return libparse.parse(libtext, str(resim.LIB))
+
+
+def test_decks_were_typed_from_this_rule_table(rules):
+    for (kind, key), want in resim.DECK_CONSTANTS.items():
+        assert resim.table_value(kind, key, rules) == want, \
+            f"{kind}.{key} is no longer what tests/cases/resim_*.sp were written for: rewrite the decks"
+    assert resim.LIB.name == rules.corner(resim.CORNER)["liberty"]
+
+
+def test_every_deck_ran(sims):
+    assert set(sims) - {"wall_s"} == set(resim.DECKS)
+
+
+def test_the_bench_drives_the_cells_right(sims, rules):
+    """What the decks measure is what they meant to: outputs right at their reads (the arcs
+    measured the vector they name), the searches' ends pass and fail as they must, the leakage
+    copies settled in the state of their vector, the leakage rule zeroing only what it must."""
+    for deck, hi, lo in (("resim_buf.sp", ["res_y_read"], ["res_yb_read"]),
+                         ("resim_nand2.sp", ["res_y_read_00", "res_y_read_01", "res_y_read_10"],
+                          ["res_yb_read_00", "res_yb_read_01", "res_yb_read_10"]),
+                         ("resim_xor2.sp", ["res_y_read_01", "res_y_read_10", "res_y100_read_01", "res_y100_read_10"],
+                          ["res_yb_read_01", "res_yb_read_10", "res_yb100_read_01", "res_yb100_read_10"]),
+                         ("resim_dff.sp", ["res_q_read"], ["res_qb_read"])):
+        for k in hi:
+            assert sims[deck][k] >= rules.signoff("level_high"), (deck, k, sims[deck][k])
+        for k in lo:
+            assert sims[deck][k] <= rules.signoff("level_low"), (deck, k, sims[deck][k])
+    _searches_ran_right(sims["resim_xor2_setup_hold.sp"], rules)
+    assert sims["resim_buf.sp"]["res_lk_y41"] > 1.7 and sims["resim_buf.sp"]["res_lk_yb40"] > 1.7
+    for v in ("00", "01", "10", "11"):
+        assert sims["resim_xor2.sp"][f"res_lk_hi_{v}"] > 1.7 and sims["resim_xor2.sp"][f"res_lk_lo_{v}"] < 0.01
+    assert sims["resim_tie.sp"]["res_hi"] > 1.7 and abs(sims["resim_tie.sp"]["res_lo"]) < 0.01
+    floor = resim.leakage_resolution(rules)
+    for deck in ("resim_buf.sp", "resim_xor2.sp", "resim_dff.sp", "resim_inv.sp"):
+        assert abs(sims[deck]["res_leakage_op"]) >= floor and sims[deck]["res_leakage"] == sims[deck]["res_leakage_op"]
+    # the tie's operating-point power is noise below the resolution: its figure is 0
+    assert abs(sims["resim_tie.sp"]["res_leakage_op"]) < floor and sims["resim_tie.sp"]["res_leakage"] == 0
+
+
+def _searches_ran_right(xs: dict, rules) -> None:
+    """The setup and hold searches of resim_xor2_setup_hold.sp: both vectors right with the input
+    at its best and at the last right instants; a vector still right at its search's far end has
+    that end as its figure (setup d = reach, hold x = -up/2), any other converged to under 1 ps
+    (setup) and 5 ps (hold); the worst, which is compared, is a limit of the cell, not an end."""
+    assert xs["res_ends_pass"] == 1 and xs["res_last_right"] == 1
+    f = rules.signoff("pc_freq_mhz") * 1e6
+    up, down = rules.clock("PC")["rise"] / f, rules.clock("PC")["fall"] / f
+    h = rules.signoff("level_high") / rules.corner(resim.CORNER)["pc_peak"]
+    reach = (1 - h) * (up + down)
+    worst_s = max(("b0", "b1"), key=lambda b: xs[f"res_setup_rising_{b}"])
+    worst_h = max(("b0", "b1"), key=lambda b: xs[f"res_hold_rising_{b}"])
+    for b in ("b0", "b1"):
+        if xs[f"res_reach_right_{b}"]:
+            assert xs[f"res_setup_step_{b}"] == 0 and b != worst_s
+            assert abs(xs[f"res_setup_rising_{b}"] + reach + h * up) < 1e-12, xs[f"res_setup_rising_{b}"]
+        else:
+            assert 0 < xs[f"res_setup_step_{b}"] < 1e-3, xs[f"res_setup_step_{b}"]    # ns
+        if xs[f"res_early_right_{b}"]:
+            assert xs[f"res_hold_step_{b}"] == 0 and b != worst_h
+            assert abs(xs[f"res_hold_rising_{b}"] - (-up / 2 + (1 - h) * down)) < 1e-12, xs[f"res_hold_rising_{b}"]
+        else:
+            assert 0 < xs[f"res_hold_step_{b}"] < 5e-3, xs[f"res_hold_step_{b}"]
+
+
+def test_every_cell_and_entry_type_is_compared():
+    assert {f.cell for f in resim.FIGURES} >= {"iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "cmos_inv", "tie"}
+    assert {f.kind for f in resim.FIGURES} == set(resim.KINDS)
+    names = [f.name for f in resim.FIGURES]
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("fig", resim.FIGURES, ids=[f.name.replace(" ", "_") for f in resim.FIGURES])
+def test_liberty_agrees_with_the_resimulation(lib, sims, fig):
+    (row,) = resim.compare(lib, sims, [fig])
+    assert row.ok, f"{fig.name}: Liberty {resim.si(row.lib, fig.is_time, fig.kind)}, " \
+                   f"resim {resim.si(row.sim, fig.is_time, fig.kind)} ({row.diff})"
+
+
+def test_a_factor_of_two_is_caught_on_every_figure(lib, sims):
+    """Each comparison is tight enough that the Liberty figure doubled or halved fails it. A
+    figure that is 0 on both sides (a leakage below ngspice's current resolution, the tie's)
+    stays 0 when doubled: there the least figure the characterizer writes other than 0, the
+    resolution itself, fails instead, of either sign."""
+    floor = resim.leakage_resolution()
+    for row in resim.compare(lib, sims):
+        if row.sim == 0:
+            assert row.figure.kind == "leakage" and row.lib == 0, row.figure.name
+            for v in (floor, -floor):
+                assert not resim.within_resim(v, row.sim, row.figure.is_time), (row.figure.name, v)
+            continue
+        for k in (2.0, 0.5):
+            assert not resim.within_resim(k * row.lib, row.sim, row.figure.is_time), (row.figure.name, k)
+
+
+# Pairs a swap would exchange: rise/fall, rising/falling edge, setup/hold, the two clocks.
+SWAPS = [
+    ("iecrl_buf Y rising_edge cell_rise", "iecrl_buf Y falling_edge cell_fall"),
+    ("iecrl_buf Y rising_edge rise_transition", "iecrl_buf Y falling_edge fall_transition"),
+    ("iecrl_dff Q rising_edge cell_rise", "iecrl_dff Q falling_edge cell_fall"),
+    ("iecrl_dff Q rising_edge rise_transition", "iecrl_dff Q falling_edge fall_transition"),
+    ("cmos_inv Y cell_rise", "cmos_inv Y cell_fall"),
+    ("cmos_inv Y rise_transition", "cmos_inv Y fall_transition"),
+    ("iecrl_xor2 A setup_rising", "iecrl_xor2 A hold_rising"),
+    ("iecrl_xor2 A setup_rising", "iecrl_xor2 A setup_falling"),
+    ("iecrl_dff PC internal_power rise_power", "iecrl_dff PC2 internal_power rise_power"),
+    ("iecrl_dff PC capacitance", "iecrl_dff PC2 capacitance"),
+]
+
+
+@pytest.mark.parametrize("a,b", SWAPS, ids=[f"{a}~{b.split()[-1]}".replace(" ", "_") for a, b in SWAPS])
+def test_a_swap_is_caught(lib, sims, a, b):
+    """Either figure of a pair written in the other's place fails against the other's bench value."""
+    rows = {r.figure.name: r for r in resim.compare(lib, sims)}
+    ra, rb = rows[a], rows[b]
+    assert not resim.within_resim(rb.lib, ra.sim, ra.figure.is_time)
+    assert not resim.within_resim(ra.lib, rb.sim, rb.figure.is_time)
+
+
+def test_print_the_comparison(lib, sims):
+    """The table of every compared figure (seen with pytest -s)."""
+    rows = resim.compare(lib, sims)
+    print("\n" + resim.table_text(rows))
+    assert len(rows) == len(resim.FIGURES)
+
+
+# ---- the gate at its limits -----------------------------------------------------------------
+PS = 1e-12
+D = 1e-3          # "a little": a thousandth of the limit
+
+
+@pytest.mark.parametrize("lib,sim,is_time,ok", [
+    # 5 % decides (a time of 100 ps: 5 ps > 2 ps), above and below, just past and just inside
+    (105 * PS * (1 + D / 105), 100 * PS, True, False), (105 * PS * (1 - D / 105), 100 * PS, True, True),
+    (95 * PS * (1 - D / 95), 100 * PS, True, False), (95 * PS * (1 + D / 95), 100 * PS, True, True),
+    # 2 ps decides (a time of 10 ps: 5 % is 0.5 ps), above and below
+    ((12 + 2 * D) * PS, 10 * PS, True, False), ((12 - 2 * D) * PS, 10 * PS, True, True),
+    ((8 - 2 * D) * PS, 10 * PS, True, False), ((8 + 2 * D) * PS, 10 * PS, True, True),
+    # a negative time (cmos_inv's cell_fall is about -12 ps): 2 ps either side
+    ((-12 + 2 + 2 * D) * PS, -12 * PS, True, False), ((-12 + 2 - 2 * D) * PS, -12 * PS, True, True),
+    ((-12 - 2 - 2 * D) * PS, -12 * PS, True, False), ((-12 - 2 + 2 * D) * PS, -12 * PS, True, True),
+    # a long time (a setup of -24 ns): 5 % = 1.2 ns
+    (-24e-9 * (1.05 + D), -24e-9, True, False), (-24e-9 * (1.05 - D), -24e-9, True, True),
+    (-24e-9 * (0.95 - D), -24e-9, True, False), (-24e-9 * (0.95 + D), -24e-9, True, True),
+    # not a time: 5 % only, no 2 ps (or 2e-12 of anything) floor
+    (1e-15 * (1.05 + D), 1e-15, False, False), (1e-15 * (1.05 - D), 1e-15, False, True),
+    (1e-15 * (0.95 - D), 1e-15, False, False), (1e-15 * (0.95 + D), 1e-15, False, True),
+    (1.06e-12, 1e-12, False, False), (1e-12 + 1.9e-12, 1e-12, False, False),
+    # where 5 % and 2 ps meet (40 ps)
+    ((40 + 2 + 2 * D) * PS, 40 * PS, True, False), ((40 + 2 - 2 * D) * PS, 40 * PS, True, True),
+])
+def test_gate_at_its_limits(lib, sim, is_time, ok):
+    assert resim.within_resim(lib, sim, is_time) is ok
+
+
+def test_gate_takes_its_limits_from_the_rule_table(rules):
+    assert (rules.char("resim_pct"), rules.char("resim_ps")) == (5, 2)
+
+
+@pytest.mark.parametrize("name", ["iecrl_nand2 Y rising_edge cell_rise", "cmos_inv Y cell_fall",
+                                  "iecrl_xor2 A hold_rising", "iecrl_nand2 PC internal_power rise_power"])
+def test_gate_at_its_limits_on_measured_figures(sims, name):
+    """Just past and just inside the gate around the bench's own value."""
+    (fig,) = [f for f in resim.FIGURES if f.name == name]
+    sim = fig.sim(sims)
+    lim = resim.rules().char("resim_pct") / 100 * abs(sim)
+    if fig.is_time:
+        lim = max(lim, resim.rules().char("resim_ps") * PS)
+    for side in (1, -1):
+        assert not resim.within_resim(sim + side * lim * (1 + D), sim, fig.is_time)
+        assert resim.within_resim(sim + side * lim * (1 - D), sim, fig.is_time)
+
+
+# ---- damaged copies ---------------------------------------------------------------------------
+# each of libdamage.DAMAGES -> the comparisons that must catch it (and no other)
+CAUGHT_BY = {
+    "delay_halved_nand2": {"iecrl_nand2 Y rising_edge cell_rise"},
+    "delay_halved_inv": {"cmos_inv Y cell_rise"},
+    "delay_halved_dff_fall": {"iecrl_dff Q falling_edge cell_fall"},
+    "rise_fall_swapped_inv": {"cmos_inv Y cell_rise", "cmos_inv Y cell_fall"},
+    "edges_swapped_dff": {"iecrl_dff Q rising_edge cell_rise", "iecrl_dff Q falling_edge cell_fall"},
+    "edges_swapped_buf": {"iecrl_buf Y rising_edge cell_rise", "iecrl_buf Y falling_edge cell_fall"},
+    "setup_from_hold_xor2": {"iecrl_xor2 A setup_rising"},
+    "energy_doubled_nand2": {"iecrl_nand2 PC internal_power rise_power"},
+    "energy_doubled_dff_pc2": {"iecrl_dff PC2 internal_power rise_power"},
+    "leakage_noise_tie": {"tie cell_leakage_power"},
+    "leakage_transient_xor2": {"iecrl_xor2 cell_leakage_power"},
+}
+
+
+def test_every_damage_has_its_catcher():
+    assert set(CAUGHT_BY) == set(libdamage.DAMAGES)
+
+
+@pytest.mark.parametrize("damage", list(CAUGHT_BY))
+def test_damaged_liberty_is_caught(libtext, lib, sims, damage):
+    want = CAUGHT_BY[damage]
+    bad = libdamage.DAMAGES[damage](libtext)
+    assert libdamage.changed_lines(libtext, bad), "the damage changed nothing"
+    good_rows = {r.figure.name: r for r in resim.compare(lib, sims)}
+    rows = resim.compare(libparse.parse(bad, "damaged"), sims)
+    caught = {r.figure.name for r in rows if not r.ok and good_rows[r.figure.name].ok}
+    # the aimed-at figures pass on the real Liberty and fail on the damaged one; nothing else moved
+    assert all(good_rows[n].ok for n in want), {n: good_rows[n].diff for n in want}
+    assert caught == want, f"{damage}: caught by {sorted(caught)}, wanted {sorted(want)}"
+    changed = {r.figure.name for r in rows if r.lib != good_rows[r.figure.name].lib}
+    assert changed == want, changed
+
+
+def test_best_vector_capacitance_is_caught(libtext, lib, sims):
+    """A min taken for a max: iecrl_nand2's A capacitance written from the vector with the least
+    charge (B = 0) instead of the most (B = 1)."""
+    name = "iecrl_nand2 A capacitance"
+    (fig,) = [f for f in resim.FIGURES if f.name == name]
+    best = min(v for k, v in sims["resim_nand2.sp"].items() if k.startswith("res_cap_a_"))
+    bad = libdamage.set_capacitance(libtext, "iecrl_nand2", "A", best / resim.units(lib)["cap"])
+    assert len(libdamage.changed_lines(libtext, bad)) == 1
+    (good,) = resim.compare(lib, sims, [fig])
+    (row,) = resim.compare(libparse.parse(bad, "damaged"), sims, [fig])
+    assert good.ok and not row.ok, (good.diff, row.diff)
+
+
+# A min taken for a max, as the best vector's bench value in the Liberty's place: the figures whose
+# vectors differ by more than the gate (at 20 MHz and 10 fF the clock arcs' vectors differ by under
+# 1 ps in delay and 2.1 % in transition, setup_rising's by 0.3 ns of 27.5 (1 %): there a min for a
+# max is within tol.resim; hold_rising's differ by 14 %, setup_falling's by 0.29 ns of 2.5)
+BEST_FOR_WORST = [("iecrl_nand2 A capacitance", "resim_nand2.sp", "res_cap_a_"),
+                  ("iecrl_xor2 Y rising_edge rise_transition at 100 MHz, 2 fF", "resim_xor2.sp", "res_y100_rise_tr_"),
+                  ("iecrl_xor2 A setup_falling", "resim_xor2_setup_hold.sp", "res_setup_falling_"),
+                  ("iecrl_xor2 A hold_rising", "resim_xor2_setup_hold.sp", "res_hold_rising_")]
+
+
+@pytest.mark.parametrize("name,deck,prefix", BEST_FOR_WORST, ids=[n.replace(" ", "_") for n, _, _ in BEST_FOR_WORST])
+def test_best_vector_for_the_worst_is_caught(sims, name, deck, prefix):
+    (fig,) = [f for f in resim.FIGURES if f.name == name]
+    vals = [v for k, v in sims[deck].items() if k.startswith(prefix)]
+    assert fig.sim(sims) == max(vals)
+    assert not resim.within_resim(min(vals), max(vals), fig.is_time), vals
+
+
+def test_no_kit_says_nokit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nothing"))
+    with pytest.raises(NoKit, match="nokit"):
+        resim.run_all(tmp_path / "work", 1)
+    assert not (tmp_path / "work").exists(), "nothing may be written without the kit"
