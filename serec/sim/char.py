@@ -12,9 +12,10 @@ Per I-ECRL output rail O and clock C of its stage:
                         (cell_rise, rise_transition; the worst input vector, the latch flipping);
   falling_edge C -> O   O below level_high again after C's peak (cell_fall, fall_transition);
   R -> O, combinational, positive unate, for each input rail R that decides O (a gate only):
-                        R arriving late, shaped like the clock's ramp and valid when this cell's
-                        own output would be (as from an identical cell), to O valid: the single-
-                        phase cascade's through arc;
+                        R and its complement driven by the second of two iecrl_buf on the same
+                        clock (chain_deck), the first's inputs set in the valley, so R arrives
+                        lagging as in a single-phase cascade; from R valid to O valid, indexed
+                        by R's measured transition: the cascade's through arc;
 Per input rail R, against the clock of the first stage (tables over the clock's transition):
   setup_rising          minus the latest arrival of R after the ramp starts (R rising late with
                         the clock's slope, as a single-phase cascade's rails do, its complement
@@ -31,7 +32,8 @@ Where a cell is wrong even with its input at its best, setup and hold are a peri
 them).
 An output is right at its read (serec.sim.bench.read_time) when the rail the functional model
 makes high is at least level_high and the other at most level_low. Transitions are between
-char.slew_pct of the peak. Loads are char.loads_ff on every output at once; the tables index the
+char.slew_pct of the peak rising, char.slew_fall_pct falling. A point where an output does not
+reach the upper slew fraction before its read is written a full period late (Cell.late). Loads are char.loads_ff on every output at once; the tables index the
 clock transition (its ramp between the slew fractions) by frequency, char.freqs_mhz.
 Pin capacitance: the charge an input's source delivers over its edge in the valley, over VPWR;
 a clock's, the charge its source delivers over the ramp with no load, over the peak. Leakage:
