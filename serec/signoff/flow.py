@@ -196,7 +196,8 @@ CHAR_CORE = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "cmos_inv", 
 def characterize(cell: str, corner: str, r: Rules, out: Path) -> dict:
     """The Liberty figures of one cell at one corner (serec.sim.char) on its R+C extraction in the
     corner's Magic style, every point in one ngspice session in its own folder; an I-ECRL gate's
-    data arcs in one more per input, with its driving chain of iecrl_buf, drawn and extracted alike."""
+    through arcs on one more circuit per input in that session, with its driving chain of
+    iecrl_buf, drawn and extracted alike."""
     from ..sim import char, energy
     from ..sim.harness import Harness
     c = r.corner(corner)
@@ -211,16 +212,12 @@ def characterize(cell: str, corner: str, r: Rules, out: Path) -> dict:
                 return char.iecrl(h, topo, spec, c, energy_of)
             buf = net if cell == "iecrl_buf" else extract(drawn(draw(r, "iecrl_buf"), work / "buf"), work / "buf", r, corner)
             chains = {}
-            try:
-                for p in topo.true_inputs:
-                    lines, sources = char.chain_deck(topo, p, magic.subckt_ports(net, cell),
-                                                     magic.subckt_ports(buf, "iecrl_buf"), spec.load)
-                    chains[p] = Harness(net, topo, c, work / f"chain_{p}", spec.load, includes=(buf,),
-                                        extra=tuple(lines), sources=tuple(sources), dut=False)
-                return char.iecrl(h, topo, spec, c, energy_of, chains)
-            finally:
-                for hc in chains.values():
-                    hc.close()
+            for p in topo.true_inputs:
+                lines, sources = char.chain_deck(topo, p, magic.subckt_ports(net, cell),
+                                                 magic.subckt_ports(buf, "iecrl_buf"), spec.load)
+                chains[p] = Harness(net, topo, c, work / f"chain_{p}", spec.load, includes=(buf,),
+                                    extra=tuple(lines), sources=tuple(sources), dut=False, session=h.session)
+            return char.iecrl(h, topo, spec, c, energy_of, chains)
     with Harness(net, topo, c, work / "session", spec.load) as h:
         return (char.cmos if topo.inputs else char.tie)(h, topo, spec, c)
 

@@ -1,5 +1,6 @@
 """Liberty characterization of one cell at one corner, every point in ONE ngspice session
-(serec.sim.harness): the figures serec.views.liberty writes.
+(serec.sim.harness; a gate's through arcs on circuits of their own in it): the figures
+serec.views.liberty writes.
 
 The timing model (README, Liberty header). A power clock is a clock pin; STA's rising edge of it
 is the start of its ramp and its falling edge the peak, as the SDC states them, and every figure
@@ -424,7 +425,7 @@ def _leakage(h: Harness, topo: Topology, vectors: list[dict], clock_peak: float)
         rails = _rails(v)
         for p in topo.inputs:
             h.drive(p, [(0.0, rails[p] * h.corner["vpwr"])])
-        total += h.session.op({"ptot": f"-({power})"})["ptot"]
+        total += h.op({"ptot": f"-({power})"})["ptot"]
     mean = total / len(vectors)
     return 0.0 if abs(mean) < ABSTOL * h.corner["vpwr"] else mean
 
@@ -432,8 +433,8 @@ def _leakage(h: Harness, topo: Topology, vectors: list[dict], clock_peak: float)
 def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chains: dict | None = None) -> dict:
     """Every figure of an I-ECRL cell (see the module's text); `energy_of(h, freq)` gives the energy
     per cycle of each clock (serec.sim.energy.per_cycle at the sign-off load, inputs toggling).
-    `chains`: true input -> the session of its data-arc chain (chain_deck), a gate's others:
-    simulating the chains at every point would cost five times the time."""
+    `chains`: true input -> the harness of its data-arc chain (chain_deck), a circuit of its own
+    in the same session: simulating the chains at every point would cost five times the time."""
     c = Cell(h, topo, spec, corner)
     ccs = []
     for p, hc in (chains or {}).items():

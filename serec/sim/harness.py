@@ -32,8 +32,8 @@ def write_deck(workdir: Path, name: str, corner: dict, netlist: Path, ports: lis
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}_{corner['name']}.sp"
     deck.write_text("\n".join([
-        f"* {name} at {corner['name']} ({corner['models']}, {corner['temp']} C): one session, "
-        "sources and loads set point by point",
+        # the title names the deck: circuits sharing a session are told apart by it
+        f"* {deck} ({corner['models']}, {corner['temp']} C): sources and loads set point by point",
         f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
         f".include {Path(netlist).resolve()}",
         *[f".include {Path(i).resolve()}" for i in includes if Path(i).resolve() != Path(netlist).resolve()],
@@ -57,11 +57,12 @@ def alter_pwl(session: Session, port: str, points) -> None:
 class Harness:
     def __init__(self, netlist: Path, topo: Topology, corner: dict, workdir: Path, load: float,
                  ports: list[str] | None = None, includes: tuple[Path, ...] = (), extra: tuple[str, ...] = (),
-                 sources: tuple[str, ...] = (), dut: bool = True):
+                 sources: tuple[str, ...] = (), dut: bool = True, session: Session | None = None):
         """`ports`: the subcircuit's port order (default: read from `netlist`). `includes`, `extra`:
         more netlists and deck lines (other instances around the cell); `sources`: the PWL sources
         among `extra` that `drive` may set, by node name. `dut` False leaves the cell itself out
-        (its sources stay, for copies of it in `extra`)."""
+        (its sources stay, for copies of it in `extra`). `session`: load the deck into that
+        session as one more circuit (one ngspice session a cell holds every circuit it needs)."""
         self.topo, self.corner = topo, corner
         self.netlist = Path(netlist).resolve()
         self.ports = ports or subckt_ports(self.netlist, topo.name)
@@ -74,12 +75,15 @@ class Harness:
         deck = write_deck(workdir, topo.name, corner, self.netlist, self.ports, self.driven,
                           self.outputs if dut else [], load, includes, extra, dut)
         self.driven += list(sources)
-        self.session = Session(deck)
+        self.owner = session is None
+        self.session = Session(deck) if self.owner else session
+        self.title = self.session.load(deck) if not self.owner else self.session.current
 
     def drive(self, port: str, points) -> None:
         """The port's source as a PWL of (s, V) points."""
         if port not in self.driven:
             raise ValueError(f"{self.topo.name}: {port} is not a driven port")
+        self.session.use(self.title)
         alter_pwl(self.session, port, points)
 
     def clocks(self, clocking: dict, period: float, stop: float) -> None:
@@ -92,16 +96,24 @@ class Harness:
 
     def load(self, out: str, farads: float) -> None:
         """The capacitor on output `out` (or on any node of `extra` that has one, C<node>)."""
+        self.session.use(self.title)
         self.session.cmd(f"alter c{out.lower()} = {farads:.6g}")
 
     def tran(self, step: float, stop: float, meas: dict[str, str], lets: dict[str, str] | None = None,
              optional: frozenset = frozenset()) -> dict[str, float | None]:
         """A transient from a discharged start (uic), steps at most `step`; the named measurements
         (on the waveforms and the `lets` vectors; `optional` ones may be None, see Session.measure)."""
+        self.session.use(self.title)
         return self.session.measure(f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", meas, lets, optional)
 
+    def op(self, lets: dict[str, str]) -> dict[str, float]:
+        """An operating point; each `let name = expr` by name (see Session.op)."""
+        self.session.use(self.title)
+        return self.session.op(lets)
+
     def close(self) -> None:
-        self.session.close()
+        if self.owner:
+            self.session.close()
 
     def __enter__(self) -> "Harness":
         return self

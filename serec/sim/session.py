@@ -44,7 +44,30 @@ class Session:
         self._p = subprocess.Popen(["ngspice", "-p"], cwd=self.deck.parent, stdin=subprocess.PIPE,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
-        self.cmd(f"source {self.deck}")
+        self.current = None
+        self.load(self.deck)
+
+    def load(self, deck: Path) -> str:
+        """Load one more circuit (a deck whose first line, its title, no other circuit shares)
+        into the session; it becomes the current one. Its title back, for `use`."""
+        deck = Path(deck).resolve()
+        title = deck.read_text().splitlines()[0].lstrip("*").strip()
+        self.cmd(f"source {deck}")
+        self.current = title
+        return title
+
+    def use(self, title: str) -> None:
+        """Make the circuit of that title current (ngspice numbers circuits newest first)."""
+        if title == self.current:
+            return
+        listing = self.cmd("setcirc")
+        # ngspice lists them as '[Current]<tab>N<tab>* title', the title in lower case
+        found = [ln.split("\t")[1] for ln in listing.splitlines()
+                 if ln.count("\t") >= 2 and ln.split("\t")[2].lstrip("*").strip() == title.lower()]
+        if len(found) != 1:
+            raise SessionError(f"no single circuit titled {title!r} in the session, log {self.log}")
+        self.cmd(f"setcirc {found[0]}")
+        self.current = title
 
     def cmd(self, *lines: str, optional: frozenset = frozenset()) -> str:
         """Run the commands; their answer. SessionError on any error line or a dead process, but

@@ -168,7 +168,8 @@ that carry its label in the GDS.
 ## Sign-off, as the tests run it
 
 Central cells first (iecrl_buf, iecrl_nand2, iecrl_xor2, iecrl_dff, cmos_inv, tie), then the
-tap and fill cells, then the clocking, the CMOS benches and the cascade:
+tap and fill cells, then the clocking, the CMOS benches and the cascade, then the Liberty (with
+the flip-flop's arcs), the energy report, the Verilog views and the re-simulation:
 - DRC: Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` with feol, beol and
   offgrid, on tap|cell|tap, on a 3-row array of each cell, and on a mixed 3-row array of every
   cell with devices (middle row flipped, middle cell of each row mirrored, each row starting one
@@ -222,6 +223,7 @@ tap and fill cells, then the clocking, the CMOS benches and the cascade:
   threshold 10 mV either side, access points 1/2, DRC counts 1/0 (and both DRC tools at exactly
   poly.2 and one 5 nm step closer; a fill's nwell split at nwell.2a and one step under), a LEF
   pin rectangle moved by one 5 nm step, the CMOS windows and the clock-track clearances.
+- Liberty, Verilog, STA and energy: see "Liberty, Verilog and STA" below and reports/energy.md.
 - Damaged copies, made by the tests from a freshly drawn cell: poly and met1 spacing cut below
   the rule in iecrl_nand2 (both DRC tools), P1-P2 cross-coupling cut in iecrl_buf (LVS and
   simulation), A/AB swapped on iecrl_xor2 (simulation), the inner node of iecrl_nand2's series
@@ -281,8 +283,9 @@ table's `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constant
   where a cell is wrong even with its input at its best (the flip-flop at 100 MHz) setup and
   hold are a full period: STA finds both late at any clock.
 - Pin capacitance: the charge an input's source delivers over its edge, over VPWR; a clock's, over
-  its ramp with no load, over the peak. Leakage: the mean power of every source with the clocks
-  held at their peak, over the input vectors. Energy per cycle (serec/sim/energy.py, net of what
+  its ramp with no load, over the peak. Leakage: the mean power of every source at the operating
+  point with the clocks at their peak, over the input vectors; below ngspice's current
+  resolution (abstol, 1 pA, at VPWR) it is written 0 (the tie: both devices on at zero bias). Energy per cycle (serec/sim/energy.py, net of what
   returns, 10 fF per output, inputs toggling every cycle) is the clock pin's `internal_power`
   (rise_power; fall_power 0). max_capacitance 40 fF (the largest load) and max_fanout 4 on every
   output. The flip-flop's `ff` group is clocked on PC2 with next_state D (stage 2 takes M, which
@@ -305,8 +308,23 @@ compares every specify number with the Liberty, and has Yosys read both files (`
 -lib`) without a warning.
 
 **STA.** serec/views/sdc.py writes the SDC from the table (SPEC sdc.*, derate, limit.*; test_07
-compares each value). tests/test_13_liberty.py runs OpenSTA on the dff issue's cascade
-(tests/cases/cascade_sta.v, the bench's netlist by hand) at every corner and frequency of the list.
+compares each value and sees each one changed): PC and PC2 with the table's waveforms, their
+ramp as the clock transition, uncertainty 0.25 ns, inputs 0 ns after PC's rise, 10 fF and
+"valid at the peak" (output delay 0 against the driving clock's falling edge) on block outputs,
+max fanout 4 and max capacitance 40 fF, and at ss `set_timing_derate -early 0.95 -late 1.05`.
+An input changing at PC's rise is the data of the ramp that edge starts (a zero-cycle path), so
+its hold check is moved back one cycle (`set_multicycle_path -hold 1` from the inputs).
+tests/test_13_liberty.py runs OpenSTA (OpenROAD's sta 3.1) on the dff issue's cascade
+(tests/cases/cascade_sta.v, the bench's netlist written by hand) at every corner and frequency of
+the list: it meets setup and hold exactly where every read of the simulated cascade was right
+(tt up to 40 MHz, ss up to 20 MHz; reports/cascade.md), and fails tt at 40 MHz with the XOR's
+through arcs made twice as slow. It also regenerates both Liberty files and compares every number
+with the committed ones (tol.liberty_regen: 1 % or, for times, 0.5 ps), and the damaged copies
+(tests/libdamage.py) differ. tests/test_16_resim.py re-simulates one arc of every cell and every
+entry type (delay, transition, setup, hold, capacitance, energy, leakage) in hand decks written
+apart from serec/sim (tests/cases/resim_*.sp) and holds the committed Liberty to them within 5 %
+or 2 ps, whichever is larger: a delay halved, cell_rise swapped with cell_fall, a setup replaced
+by the hold, an energy doubled and a best vector taken for the worst each fail it.
 
 ## Layout of the repo
 
