@@ -247,8 +247,9 @@ sits on one.
 iecrl_xor2, iecrl_dff, cmos_inv, tie) on their Magic R+C extraction in each corner's style and
 writes lib/serec_tt_025C_1v80.lib and lib/serec_ss_100C_1v80.lib, then verilog/<cell>.v from both.
 Cells and corners run in parallel, one interactive ngspice session a cell and corner (pipe mode,
-one thread, `alter` between points, serec/sim/session.py and harness.py); a gate's through arcs
-run in one more session per input, beside the chain that drives it. The grid and limits are the
+one thread, `alter` between points, serec/sim/session.py and harness.py) for all its points; a
+gate's through arcs run on circuits of their own in that session (`setcirc`), one per input with
+the chain that drives it, so the chain is not simulated at every other point. The grid and limits are the
 table's `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
 
 **Timing model** (also the Liberty header; serec/sim/char.py measures it):
