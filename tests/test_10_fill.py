@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from kitcells import kit_cell
+from serec.kitcell import write_gds as kit_cell
 from serec.cells import DRAW, TOPOLOGIES
 from serec.layout.arrays import abutment_array
 from serec.layout.canvas import Canvas, write_gds

@@ -7,7 +7,7 @@ import pytest
 from serec.kit import NoKit
 from serec.signoff.kitxor import KitXorError, compare, equal_kit_cells
 
-from kitcells import kit_cell
+from serec.kitcell import write_gds as kit_cell
 
 INV = "sky130_fd_sc_hd__inv_1"
 OR2 = "sky130_fd_sc_hd__or2_1"

@@ -24,15 +24,6 @@ def _one(args) -> dict:
     return fig
 
 
-def areas(r: Rules, cells) -> dict[str, float]:
-    """um^2 of each cell, from its drawn prBoundary."""
-    out = {}
-    for c in cells:
-        cv = flow.draw(r, c)
-        out[c] = cv.width * cv.height * 1e-6
-    return out
-
-
 def run(r: Rules, corners, work: Path, out: Path, cells=flow.CHAR_CORE, jobs: int | None = None,
         table: Path = TABLE) -> dict[str, dict]:
     """Characterize `cells` at every corner, all (cell, corner) pairs in parallel, slowest cells
@@ -54,11 +45,10 @@ def run(r: Rules, corners, work: Path, out: Path, cells=flow.CHAR_CORE, jobs: in
             done[corner] = time.time() - t0
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    area = areas(r, cells)
     res = {}
     for c in corners:
         lib = out / c["liberty"]
         cf = [figs[(cell, c["name"])] for cell in cells]
-        lib.write_text(liberty.library(c, cf, area, r))
+        lib.write_text(liberty.library(c, cf, r))
         res[c["name"]] = {"liberty": lib, "cells": list(cells), "wall_s": done[c["name"]], "figs": cf}
     return res

@@ -204,22 +204,22 @@ def characterize(cell: str, corner: str, r: Rules, out: Path) -> dict:
     topo = TOPOLOGIES[cell]
     spec = char.Spec.from_rules(r)
     work = out / cell
-    net = extract(drawn(draw(r, cell), work), work, r, corner)
-    if topo.stages and topo.stages[0].clock:
-        energy_of = lambda h, f: energy.per_cycle(h, spec.clocking, f, "toggle")   # noqa: E731
-        with Harness(net, topo, c, work / "session", spec.load) as h:
-            if topo.sequential:
-                return char.iecrl(h, topo, spec, c, energy_of)
-            buf = net if cell == "iecrl_buf" else extract(drawn(draw(r, "iecrl_buf"), work / "buf"), work / "buf", r, corner)
-            chains = {}
-            for p in topo.true_inputs:
-                lines, sources = char.chain_deck(topo, p, magic.subckt_ports(net, cell),
-                                                 magic.subckt_ports(buf, "iecrl_buf"), spec.load)
-                chains[p] = Harness(net, topo, c, work / f"chain_{p}", spec.load, includes=(buf,),
-                                    extra=tuple(lines), sources=tuple(sources), dut=False, session=h.session)
-            return char.iecrl(h, topo, spec, c, energy_of, chains)
+    d = drawn(draw(r, cell), work)
+    net = extract(d, work, r, corner)
     with Harness(net, topo, c, work / "session", spec.load) as h:
-        return (char.cmos if topo.inputs else char.tie)(h, topo, spec, c)
+        if not (topo.stages and topo.stages[0].clock):
+            fig = (char.cmos if topo.inputs else char.tie)(h, topo, spec, c)
+        else:
+            chains = {}
+            if not topo.sequential:
+                buf = net if cell == "iecrl_buf" else extract(drawn(draw(r, "iecrl_buf"), work / "buf"), work / "buf", r, corner)
+                for p in topo.true_inputs:
+                    lines, sources = char.chain_deck(topo, p, magic.subckt_ports(net, cell),
+                                                     magic.subckt_ports(buf, "iecrl_buf"), spec.load)
+                    chains[p] = Harness(net, topo, c, work / f"chain_{p}", spec.load, includes=(buf,),
+                                        extra=tuple(lines), sources=tuple(sources), dut=False, session=h.session)
+            fig = char.iecrl(h, topo, spec, c, lambda h, f: energy.per_cycle(h, spec.clocking, f, "toggle"), chains)
+    return {**fig, "area": d.width * d.height * 1e-6}          # um^2, from the prBoundary
 
 
 def committed_lef(name: str) -> Path:

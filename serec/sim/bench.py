@@ -20,6 +20,20 @@ from ..cells.netlist import Topology
 from ..signoff.magic import subckt_ports
 
 
+# How every bench wires a cell's rails and bodies: VPWR and VPB on the `vpwr` node, VGND and VNB on ground.
+RAILS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+def input_points(bits, period: float, edge: float, high: float) -> list[tuple[float, float]]:
+    """PWL of an input holding bits[i] through cycle i, each change an `edge` long ramp centred
+    on the cycle boundary (PC's valley)."""
+    pts = []
+    for i, b in enumerate(bits):
+        v = high if b else 0.0
+        pts += [(0.0 if i == 0 else i * period + edge / 2, v), ((i + 1) * period - edge / 2, v)]
+    return pts
+
+
 @dataclass(frozen=True)
 class Bench:
     freq: float                 # power-clock frequency, Hz
@@ -122,13 +136,9 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
     sources = [f"V{c.lower()} {c.lower()} 0 PWL({_pwl(clk.points(w, T, stop, peak))})" for c, w in b.clocking.items()]
     for p in topo.true_inputs:
         for pin, inv in ((p, False), (p + "B", True)):
-            pts = []
-            for i, vec in enumerate(vectors):
-                v = vdd if vec[p] != inv else 0.0
-                # hold through the cycle; move half an edge before the next valley's centre
-                pts += [(0.0 if i == 0 else i * T + b.edge / 2, v), ((i + 1) * T - b.edge / 2, v)]
+            pts = input_points([vec[p] != inv for vec in vectors], T, b.edge, vdd)
             sources.append(f"V{pin.lower()} {pin.lower()} 0 PWL({_pwl(pts)})")
-    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    conn = dict(RAILS)
     conn.update({p: p.lower() for p in topo.inputs + topo.outputs + tuple(b.clocking)})
     ports = subckt_ports(netlist, topo.name)
     missing = [p for p in ports if p not in conn]

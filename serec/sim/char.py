@@ -81,11 +81,17 @@ class Spec:
 
     def transition(self, freq: float, clock: str = "PC") -> float:
         """The clock's transition between the slew fractions: a share of its ramp."""
-        return (self.slew[1] - self.slew[0]) * self.clocking[clock]["rise"] / freq
+        return clk.transition(self.clocking[clock], 1 / freq, self.slew)
 
 
 def _rails(vec: dict[str, int]) -> dict[str, int]:
     return {**vec, **{p + "B": 1 - v for p, v in vec.items()}}
+
+
+def _worst(res: dict, key, fig: dict) -> None:
+    """Keep in res[key] the largest of each figure over the vectors seen (the worst)."""
+    prev = res.setdefault(key, fig)
+    res[key] = {k: max(prev[k], fig[k]) for k in fig}
 
 
 def _bench(spec: Spec, freq: float) -> bench.Bench:
@@ -243,8 +249,7 @@ class Cell:
                     if missing:
                         raise RuntimeError(f"{self.topo.name}: {o} valid but {missing} not found, log {self.h.session.log}")
                     fig = {"rise": m["r"] - t0, "rise_tr": m["r1"] - m["r0"], "fall": m["f"] - tp, "fall_tr": m["f0"] - m["f1"]}
-                prev = res.setdefault(o, fig)
-                res[o] = {k: max(prev[k], fig[k]) for k in fig}
+                _worst(res, o, fig)
         return res
 
     def data_arcs(self, load: float) -> dict:
@@ -279,8 +284,7 @@ class Cell:
                 self.missed.append(f"{r} -> {o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF")
             else:
                 fig = {"rise": m["o"] - m["i"], "rise_tr": m["o1"] - m["o0"], "in_tr": m["i1"] - m["i0"]}
-            prev = res.setdefault((r, o), fig)
-            res[(r, o)] = {k: max(prev[k], fig[k]) for k in fig}
+            _worst(res, (r, o), fig)
         self.h.drive("PCC", [(0.0, 0.0)])        # the chain rests: the other points do not need it
         return res
 
@@ -344,8 +348,7 @@ class Cell:
                 arrive = d + h * up                                  # R reaches level_high
                 gone = t + (1 - h) * down                            # R back below level_high
                 fig = {"setup_rising": -arrive, "setup_falling": t_pk - arrive, "hold_rising": gone}
-            prev = res.setdefault(r, fig)
-            res[r] = {k: max(prev[k], fig[k]) for k in fig}
+            _worst(res, r, fig)
         return res
 
 
@@ -355,7 +358,7 @@ def chain_deck(topo: Topology, p: str, ports: list[str], buf_ports: list[str], l
     cell whose other inputs are the harness's sources; the copy's outputs are <O>_<p>, loaded by
     C<O>_<p>; each buffer output carries `load`. (A harness without the cell itself holds it.)"""
     lines, sources = ["Vpcc pcc 0 PWL(0 0 1 0)"], ["PCC"]
-    rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC2": "0"}
+    rails = {**bench.RAILS, "PC2": "0"}
     for p in (p,):
         q = p.lower()
         sources += [f"CH_{p}", f"CH_{p}B"]

@@ -23,6 +23,7 @@ from .. import kit
 from ..rules import REPO
 from ..signoff.magic import subckt_ports
 from . import clocks, ngspice
+from .bench import RAILS
 from .cascade import Cascade, Inst
 
 CANDIDATES = Path(__file__).with_name("clocking_candidates.yaml")
@@ -78,7 +79,7 @@ def chain(rules, corner: str, freq: float, stage1: dict, stage2: dict, workdir: 
     for key, w in (("pc", pc), ("s1", stage1), ("s2", stage2)):
         node[key] = next((k for k, v in c.clocks.items() if v == w), key)
         c.clocks[node[key]] = w
-    rail = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    rail = RAILS
     buf, dff = SCHEMATICS / "iecrl_buf.spice", SCHEMATICS / "iecrl_dff.spice"
     c.insts = [
         Inst("g1", "iecrl_buf", buf, {"A": "d", "AB": "db", "Y": "a", "YB": "ab", "PC": "pc", "PC2": "pc", **rail}),
@@ -292,7 +293,7 @@ def resolve_run(netlist: Path, corner: str, rules, points: dict[str, tuple[str, 
         if case not in RESOLVE_CASES:
             raise ValueError(f"point {name}: case {case!r} is not one of {RESOLVE_CASES}")
         lvl, oth = f"lv{i}", f"ot{i}"     # the input taking the level, the other input
-        conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "Y": f"y{i}", "YB": f"yb{i}",
+        conn = {**RAILS, "Y": f"y{i}", "YB": f"yb{i}",
                 "A": lvl if case == "A" else oth, "AB": oth if case == "A" else lvl,
                 **{n: n.lower() for n in rules.clocks}}
         missing = [p for p in ports if p not in conn]

@@ -48,6 +48,11 @@ def rise_time(w: dict, cycle: int, period: float) -> float:
     return (w["offset"] + cycle) * period
 
 
+def transition(w: dict, period: float, slew: tuple[float, float]) -> float:
+    """The clock's transition: its ramp up between the slew fractions of the peak."""
+    return (slew[1] - slew[0]) * w["rise"] * period
+
+
 def ascii_plot(clocking: dict[str, dict], cycles: int = 2, width: int = 64, height: int = 5) -> str:
     """The clocks over `cycles` periods as text, one panel per clock, time axis in periods."""
     lines = []

@@ -15,10 +15,10 @@ import yaml
 from .. import kit
 from ..signoff.magic import subckt_ports
 from . import ngspice
+from .bench import RAILS
 
 LIMITS = Path(__file__).with_name("cmos_limits.yaml")
-WIRE = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC": "0", "PC2": "0",
-        "A": "a", "Y": "y", "HI": "hi", "LO": "lo"}
+WIRE = {**RAILS, "PC": "0", "PC2": "0", "A": "a", "Y": "y", "HI": "hi", "LO": "lo"}
 
 
 def limits(path: Path = LIMITS) -> dict:

@@ -38,7 +38,8 @@ from pathlib import Path
 from ..cells import logic as logicmod
 from ..signoff.magic import subckt_ports
 from . import bench
-from .harness import RAILS, alter_pwl, write_deck
+from .bench import RAILS, input_points
+from .harness import alter_pwl, write_deck
 from .session import Session
 
 ACTIVITIES = ("toggle", "constant")
@@ -105,16 +106,6 @@ def vectors(cell, activity: str, n: int) -> list[dict[str, int]]:
     first = cell.true_inputs[0]
     rest = held(cell)
     return [{**rest, first: (i % 2 if activity == "toggle" else 1)} for i in range(n)]
-
-
-def input_points(bits: list[int], period: float, edge: float, high: float) -> list[tuple[float, float]]:
-    """PWL of an input holding bits[i] through cycle i, each change an `edge` long ramp centred
-    on the cycle boundary (PC's valley)."""
-    pts = []
-    for i, b in enumerate(bits):
-        v = high if b else 0.0
-        pts += [(0.0 if i == 0 else i * period + edge / 2, v), ((i + 1) * period - edge / 2, v)]
-    return pts
 
 
 def square_points(period: float, stop: float, ramp: float, high: float) -> list[tuple[float, float]]:

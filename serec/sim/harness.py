@@ -14,9 +14,8 @@ from .. import kit
 from ..cells.netlist import CLOCKS, Topology
 from ..signoff.magic import subckt_ports
 from . import clocks as clk
+from .bench import RAILS
 from .session import Session
-
-RAILS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
 def _pwl(points) -> str:

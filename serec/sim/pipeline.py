@@ -24,7 +24,7 @@ SEQ = {"d": "0110010111000110", "e": "1101101100111011", "f": "0011011000101101"
 
 def _wire(cell: str, ins: tuple[str, ...], outs: tuple[str, ...], clocks: dict) -> dict[str, str]:
     topo = TOPOLOGIES[cell]
-    conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", **{c: c.lower() for c in clocks}}
+    conn = {**bench.RAILS, **{c: c.lower() for c in clocks}}
     for port, node in zip(topo.inputs, [n for i in ins for n in (i, i + "b")]):
         conn[port] = node
     for port, node in zip(topo.outputs, [n for o in outs for n in (o, o + "b")]):

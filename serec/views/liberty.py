@@ -64,7 +64,7 @@ def _rising(idx: list[float], rows: list) -> tuple[list[float], list]:
     return [idx[i] for i in order], [rows[i] for i in order]
 
 
-def rail_function(expr: str, inputs: tuple[str, ...], true_inputs: tuple[str, ...], want: int) -> str:
+def rail_function(expr: str, true_inputs: tuple[str, ...], want: int) -> str:
     """The rail that is high when `expr` equals `want`, as a sum of products of input rails."""
     terms = []
     for v in logicmod.vectors(true_inputs):
@@ -79,10 +79,10 @@ def _pg(ind: str) -> list[str]:
                             ("VPB", "VPWR", "nwell"), ("VNB", "VGND", "pwell"))]
 
 
-def _iecrl(f: dict, area: float, limits: dict) -> list[str]:
+def _iecrl(f: dict, limits: dict) -> list[str]:
     topo = TOPOLOGIES[f["cell"]]
     ind = "    "
-    out = [f"  cell ({topo.name}) {{", f"{ind}area : {_fmt(area)};",
+    out = [f"  cell ({topo.name}) {{", f"{ind}area : {_fmt(f['area'])};",
            f"{ind}cell_leakage_power : {_fmt(f['leakage'] * NW)};", *_pg(ind)]
     if topo.sequential:
         out.append(f'{ind}ff (IQ, IQN) {{ clocked_on : "{topo.stages[-1].clock}"; next_state : "{topo.true_inputs[0]}"; }}')
@@ -110,7 +110,7 @@ def _iecrl(f: dict, area: float, limits: dict) -> list[str]:
         a = f["clock_arcs"][o]
         y = o[:-1] if o.endswith("B") and o[:-1] in topo.outputs else o
         fn = "IQ" if topo.sequential and o == y else "IQN" if topo.sequential else \
-            rail_function(topo.logic[y], topo.inputs, topo.true_inputs, int(o == y))
+            rail_function(topo.logic[y], topo.true_inputs, int(o == y))
         tr = f["clock_tr"][a["clock"]]
         out += [f"{ind}pin ({o}) {{", f"{ind}  direction : output;", f'{ind}  function : "{fn}";',
                 f"{ind}  max_capacitance : {_fmt(limits['max_capacitance'] * PF)};", f"{ind}  max_fanout : {limits['max_fanout']};"]
@@ -134,10 +134,10 @@ def _iecrl(f: dict, area: float, limits: dict) -> list[str]:
     return out + ["  }"]
 
 
-def _cmos(f: dict, area: float, limits: dict) -> list[str]:
+def _cmos(f: dict, limits: dict) -> list[str]:
     topo = TOPOLOGIES[f["cell"]]
     ind = "    "
-    out = [f"  cell ({topo.name}) {{", f"{ind}area : {_fmt(area)};",
+    out = [f"  cell ({topo.name}) {{", f"{ind}area : {_fmt(f['area'])};",
            f"{ind}cell_leakage_power : {_fmt(f['leakage'] * NW)};", *_pg(ind)]
     for clock in ("PC", "PC2"):
         out.append(f"{ind}pin ({clock}) {{ direction : input; capacitance : {_fmt(f['cap'][clock] * PF)}; }}")
@@ -160,7 +160,7 @@ def _cmos(f: dict, area: float, limits: dict) -> list[str]:
     return out + ["  }"]
 
 
-def library(corner: dict, figs: list[dict], areas: dict[str, float], r) -> str:
+def library(corner: dict, figs: list[dict], r) -> str:
     """The Liberty text of one corner from the cells' figures (serec.sim.char), in the order given."""
     name = Path(corner["liberty"]).stem
     ch = r.char
@@ -214,5 +214,5 @@ def library(corner: dict, figs: list[dict], areas: dict[str, float], r) -> str:
            "    variable_2 : total_output_net_capacitance;",
            f"    index_1 ({_row([s for s in ch('cmos_slews_ns')])});", f"    index_2 ({_row([c * PF for c in loads])});", "  }"]
     for f in figs:
-        out += (_iecrl if f["kind"] == "iecrl" else _cmos)(f, areas[f["cell"]], limits)
+        out += (_iecrl if f["kind"] == "iecrl" else _cmos)(f, limits)
     return "\n".join(out + ["}", ""])

@@ -11,6 +11,8 @@ hold check is moved back one cycle.
 """
 from __future__ import annotations
 
+from ..sim import clocks as clk
+
 
 def _fmt(v: float) -> str:
     return f"{v:.6g}"
@@ -23,13 +25,13 @@ def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float 
     c = r.corner(corner)
     freq = freq or r.signoff("pc_freq_mhz") * 1e6
     T = 1e9 / freq
-    lo, hi = r.char("slew_pct")
+    slew = tuple(p / 100 for p in r.char("slew_pct"))
     out = [f"# serec SDC, corner {corner}: power clocks at {freq / 1e6:g} MHz (rule table sdc.*, clocking, char.*)"]
     for name in r.clocks:
         w = r.clock(name)
-        rise = w["offset"] * T
-        out.append(f"create_clock -name {name} -period {_fmt(T)} -waveform {{{_fmt(rise)} {_fmt(rise + (w['rise'] + w['high'] / 2) * T)}}} [get_ports {name}]")
-        out.append(f"set_clock_transition {_fmt((hi - lo) / 100 * w['rise'] * T)} [get_clocks {name}]")
+        edges = f"{_fmt(clk.rise_time(w, 0, T))} {_fmt(clk.peak_time(w, 0, T))}"
+        out.append(f"create_clock -name {name} -period {_fmt(T)} -waveform {{{edges}}} [get_ports {name}]")
+        out.append(f"set_clock_transition {_fmt(clk.transition(w, T, slew))} [get_clocks {name}]")
     out.append(f"set_clock_uncertainty {_fmt(r.sdc('clock_uncertainty_ns'))} [all_clocks]")
     for p in inputs:
         out.append(f"set_input_delay {_fmt(r.sdc('input_delay_ns'))} -clock PC [get_ports {p}]")

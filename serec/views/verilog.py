@@ -61,6 +61,7 @@ from .. import rules as rulesmod
 from ..cells import DRAW, TOPOLOGIES
 from ..cells import logic as logicmod
 from ..cells.netlist import Topology
+from ..sim import clocks as clk
 from . import libparse as lp
 
 # min:typ:max of every specify number, by corner (a Liberty is the corner whose corners.<c>.liberty names it).
@@ -146,8 +147,7 @@ class Point:
         if clock not in self.r.clocks:
             raise VerilogError(f"{lib.where}: {clock} is not a power clock of the rule table ({', '.join(self.r.clocks)})")
         period_ns = 1000.0 / self.r.signoff("pc_freq_mhz")
-        ramp_ns = self.r.clock(clock)["rise"] * period_ns
-        return (hi - lo) / 100.0 * ramp_ns / float(self.time_ns)
+        return clk.transition(self.r.clock(clock), period_ns, (lo / 100, hi / 100)) / float(self.time_ns)
 
     @property
     def cmos_ns(self) -> Decimal:
