@@ -8,7 +8,7 @@ from serec.kit import NoKit
 from serec.signoff import klayout_drc
 from serec.signoff.klayout_drc import DrcError, drc, parse_report
 
-from kitcells import kit_cell
+from serec.kitcell import write_gds as kit_cell
 
 INV = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"

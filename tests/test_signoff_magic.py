@@ -13,7 +13,7 @@ CELL = "sky130_fd_sc_hd__inv_1"
 
 from serec.signoff import magic
 
-from kitcells import kit_cell
+from serec.kitcell import write_gds as kit_cell
 
 TAP_FAULTS = {  # a lone cell without tap cells; seen in drc(full) only
     "All nwells must contain metal-connected N+ taps (nwell.4)": 1,

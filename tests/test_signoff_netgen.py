@@ -9,7 +9,7 @@ CELL = "sky130_fd_sc_hd__inv_1"
 
 from serec.signoff import magic, netgen
 
-from kitcells import kit_cell
+from serec.kitcell import write_gds as kit_cell
 
 # Devices as Magic extracts them: subcircuit calls, sizes in um without 'u' (scale 1u).
 GOOD = f"""* reference inverter
