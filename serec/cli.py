@@ -49,14 +49,34 @@ def _cells(a) -> int:
     return 0
 
 
+def _variant(a) -> str:
+    """The cell --drive and --pload name (SPEC, Pins: iecrl_mux2_4_hvt), or the cell as given."""
+    if a.drive is None and a.pload is None:
+        return a.cell
+    from .cells import BASES, variants
+    if a.cell not in BASES:
+        raise UsageError(f"--drive and --pload take an I-ECRL cell by its base name ({', '.join(BASES)}), "
+                         f"not {a.cell!r}")
+    drive = a.drive or 1
+    if drive not in variants.DRIVES:
+        raise UsageError(f"--drive {drive}: the drives are {', '.join(map(str, variants.DRIVES))}")
+    pload = a.pload or "svt"
+    if pload not in variants.PLOADS:
+        raise UsageError(f"--pload {pload!r}: the P1/P2 options are {', '.join(variants.PLOADS)}")
+    return variants.name(a.cell, drive, pload)
+
+
 def _draw(a) -> int:
     from .signoff import flow
     r = rulesmod.load(a.table)
+    cell = _variant(a)
     if a.sizes:
         from .sizing import read_sizes
+        if cell != a.cell and (a.drive or 1) != 1:
+            raise UsageError("--sizes sets an X1 cell's sizes; a drive's are the table's")
         # every size is checked against the cell's box before anything is drawn or written
         r = r.with_sizes(a.cell, read_sizes(Path(a.sizes)))
-    cv = flow.draw(r, a.cell)
+    cv = flow.draw(r, cell)
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     # write into a scratch folder beside the target, then move: a failure leaves nothing behind
@@ -178,7 +198,10 @@ def _size(a) -> int:
     stall = sizing.number("--stall", a.stall, int) if a.stall else sizing.loop_setting(r, "stall")
     jobs = sizing.number("--jobs", a.jobs, int) if a.jobs else len(os.sched_getaffinity(0))
     sizes = sizing.check(r, a.cell, corners, freq, cost, a.pload, iterations, stall, start, jobs)
-    o = sizing.Options(cell=a.cell, corners=corners, freq=freq, cost=cost, pload=a.pload,
+    load = sizing.number("--load", a.load, float) * 1e-15 if a.load else r.signoff("load_ff") * 1e-15
+    if not (load > 0 and load < float("inf")):
+        raise sizing.SizingError(f"--load must be a positive capacitance in fF, not {a.load!r}")
+    o = sizing.Options(cell=a.cell, corners=corners, freq=freq, cost=cost, pload=a.pload, load=load,
                        iterations=iterations, stall=stall, jobs=jobs,
                        out=Path(a.out) if a.out else Path("build/size") / a.cell, start=sizes)
     res = sizing.run(r, o, echo=lambda line: print(line, flush=True))
@@ -211,6 +234,8 @@ def main(argv=None) -> int:
     d = sub.add_parser("draw")
     d.add_argument("cell")
     d.add_argument("--out", default=str(VIEWS))
+    d.add_argument("--drive", type=int, help="1, 2 or 4 (X1 default): the drive variant, sizes from the table")
+    d.add_argument("--pload", help="P1/P2: svt (pfet_01v8, default), hvt (pfet_01v8_hvt), ll (long L)")
     d.add_argument("--sizes", help="a YAML of device sizes (um; keys of the table's cells: entry) inside "
                    "the cell's size box (sizing: in the table); default the table's sizes")
     d.set_defaults(func=_draw)
@@ -248,6 +273,7 @@ def main(argv=None) -> int:
     sz.add_argument("--freq", default="20e6", help="power-clock frequency, Hz (default 20e6)")
     sz.add_argument("--cost", default="energy,delay,area,access", help="cost terms, comma-separated")
     sz.add_argument("--pload", default="svt", help="P1/P2: svt (pfet_01v8), ll (long L), hvt")
+    sz.add_argument("--load", help="fF on each output (default the sign-off load, signoff.load_ff)")
     sz.add_argument("--iterations", help="iterate budget, a count (default: the table's sizing.loop)")
     sz.add_argument("--stall", help="stop after this many iterates in a row add nothing to the front")
     sz.add_argument("--start", help="a sizes YAML to start from (default: the table's sizes)")

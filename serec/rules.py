@@ -39,9 +39,10 @@ RULES = ["nwell.1", "nwell.2a", "difftap.1", "difftap.2", "difftap.3", "difftap.
          "difftap.10", "difftap.11", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1",
          "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9", "licon.11",
          "licon.14", "licon.4", "npc.1", "npc.2", "nsdm.2", "psdm.2", "nsdm.1", "psdm.1", "nsd.10b", "psd.10b", "li.1", "li.3",
-         "li.5", "li.6", "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6", "via.1a", "via.4a"]
+         "li.5", "li.6", "mcon.1", "mcon.2", "met1.1", "met1.2", "met1.4", "met1.5", "met1.6", "via.1a", "via.4a",
+         "hvtp.1", "hvtp.2", "hvtp.4"]
 AREA_RULES = {"nsd.10b", "psd.10b", "li.6", "met1.6"}
-SKIP_KIT_STATEMENT = re.compile(r"MV|HV|SRAM|[Cc]ore|SONOS|varactor|resistor|diode|LVT|lvt")
+SKIP_KIT_STATEMENT = re.compile(r"MV|HV(?!TP)|SRAM|[Cc]ore|SONOS|varactor|resistor|diode|LVT|lvt")
 
 
 class RuleError(ValueError):
@@ -474,7 +475,30 @@ class Rules:
         return self.data["sdc"][key]
 
     def sizes(self, cell: str) -> dict[str, int]:
-        return {k: nm(v) for k, v in self.data["cells"][cell].items()}
+        """A cell's device sizes in nm: its cells: entry, or a variant's (serec.cells.variants):
+        its drive's entry (cells.<base>_<drive>), with P1/P2 L at least the long-L length for ll."""
+        cells = self.data["cells"]
+        if cell in cells:
+            return {k: nm(v) for k, v in cells[cell].items()}
+        from .cells import variant_of, variants
+        v = variant_of(cell)
+        if v is None:
+            raise RuleError(f"no sizes for {cell!r} in the table's cells:")
+        base, drive, pload = v
+        key = variants.sizes_key(base, drive)
+        if key not in cells:
+            raise RuleError(f"{cell}: the table has no X{drive} sizes of {base} (cells.{key})")
+        sz = {k: nm(x) for k, x in cells[key].items()}
+        if pload == "ll":
+            sz["lp"] = max(sz["lp"], nm(self.long_l()))
+        return sz
+
+    def long_l(self) -> float:
+        """The long-L option's P1/P2 length (um): size_loop.ll_factor above the lp box's minimum,
+        on its step (0.15 -> 0.18 um)."""
+        e = self.data["sizing"]["keys"]["lp"]
+        lo, step = e["min"], e["step"]
+        return round(lo + round((lo * self.data["size_loop"]["ll_factor"] - lo) / step) * step, 6)
 
     def size_box(self, cell: str) -> dict[str, tuple[float, float, float]]:
         """A sized cell's box: size key -> (min, max, step) in um. The range of a key given as

@@ -30,6 +30,7 @@ import math
 import os
 import re
 import shutil
+import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
@@ -37,7 +38,7 @@ from pathlib import Path
 
 import yaml
 
-from .cells import IECRL, TOPOLOGIES
+from .cells import TOPOLOGIES
 from .rules import RuleError, Rules
 
 TERMS = {"energy": "min", "delay": "min", "area": "min", "access": "max"}
@@ -59,6 +60,7 @@ class Options:
     freq: float
     cost: tuple[str, ...]
     pload: str
+    load: float                     # F on each output (the sign-off load unless --load)
     iterations: int                 # the budget and the stall count: the command line's or size_loop's
     stall: int
     jobs: int
@@ -81,8 +83,9 @@ def number(name: str, text, kind=float):
 def check(r: Rules, cell: str, corners, freq, cost, pload: str, iterations, stall, start: dict | None,
           jobs: int = 1) -> dict:
     """Every input of the loop, before anything is written: the start's sizes (um)."""
-    if cell not in IECRL:
-        raise SizingError(f"unknown cell {cell!r} (serec size takes the I-ECRL cells: {', '.join(IECRL)})")
+    sized = r.data["sizing"]["cells"]
+    if cell not in sized:
+        raise SizingError(f"unknown cell {cell!r} (serec size takes the cells with a size box: {', '.join(sized)})")
     for c in corners:
         r.corner(c)
     if not corners:
@@ -100,11 +103,9 @@ def check(r: Rules, cell: str, corners, freq, cost, pload: str, iterations, stal
         raise SizingError(f"--jobs must be at least 1, not {jobs}")
     if pload not in PLOADS:
         raise SizingError(f"unknown --pload {pload!r} ({', '.join(PLOADS)})")
-    if pload == "hvt":
-        raise SizingError("--pload hvt: P1/P2 as pfet_01v8_hvt are not drawn yet (SHORTFALLS row 3)")
     sizes = {k: v / 1e3 for k, v in r.sizes(cell).items()}
     if pload == "ll":
-        sizes["lp"] = ll_length(r)
+        sizes["lp"] = r.long_l()
     sizes.update(start or {})
     r.with_sizes(cell, sizes)            # RuleError: a key or value the box refuses
     box = box_of(r, cell, pload)
@@ -113,17 +114,11 @@ def check(r: Rules, cell: str, corners, freq, cost, pload: str, iterations, stal
     return sizes
 
 
-def ll_length(r: Rules) -> float:
-    """The long-L option's P1/P2 length: the table's factor above the minimum L, on the step."""
-    lo, _, step = r.size_box(next(iter(IECRL)))["lp"]
-    return round(round(lo * loop_setting(r, "ll_factor") / step) * step, 6)
-
-
 def box_of(r: Rules, cell: str, pload: str) -> dict:
     box = dict(r.size_box(cell))
     if pload == "ll":
         lo, hi, step = box["lp"]
-        box["lp"] = (ll_length(r), hi, step)
+        box["lp"] = (r.long_l(), hi, step)
     return box
 
 
@@ -156,8 +151,11 @@ def _first_line(e: BaseException) -> str:
     return text[:300]
 
 
-def evaluate(index: int, r: Rules, cell: str, sizes: dict, corners: tuple, freq: float, work: Path) -> dict:
-    """One iterate in folder `work`: the CSV row (see COLUMNS) plus 'seconds'."""
+def evaluate(index: int, r: Rules, cell: str, sizes: dict, corners: tuple, freq: float, work: Path,
+             load: float | None = None, pload: str = "svt") -> dict:
+    """One iterate in folder `work`: the CSV row (see COLUMNS) plus 'seconds'. The cell is drawn
+    as its `pload` variant (serec.cells.variants) at `sizes`; load: F on each output (default the
+    sign-off load)."""
     from . import pins
     from .signoff import flow
     from .sim import cost
@@ -168,7 +166,8 @@ def evaluate(index: int, r: Rules, cell: str, sizes: dict, corners: tuple, freq:
     work.mkdir(parents=True)
     steps: list[str] = []
     try:
-        so = flow.sized(r, cell, sizes, work, tap=_tap(r, work.parent / f"tap_{os.getpid()}"), steps=steps)
+        so = flow.sized(r, cell, sizes, work, tap=_tap(r, work.parent / f"tap_{os.getpid()}"), steps=steps,
+                        pload=pload)
         rs, d, lvs = so["rules"], so["drawn"], so["lvs"]
         row["sites"] = d.width // rs.t("site.width")
         row["drc_magic"], row["drc_klayout"] = (sum(so["drc"][t].values()) for t in ("magic", "klayout"))
@@ -185,7 +184,7 @@ def evaluate(index: int, r: Rules, cell: str, sizes: dict, corners: tuple, freq:
         for c in corners:
             steps.append(f"sim {c}")
             net = flow.extract(d, work, rs, c)
-            res = cost.corner_costs(net, TOPOLOGIES[cell], rs.corner(c), rs, freq, work / f"sim_{c}")
+            res = cost.corner_costs(net, TOPOLOGIES[d.name], rs.corner(c), rs, freq, work / f"sim_{c}", load)
             row[f"energy_{c}_fJ"] = round(res["energy"] * 1e15, DIGITS["energy"])
             row[f"delay_{c}_ps"] = round(res["lag"] * 1e12, DIGITS["delay"]) if res["lag"] is not None else ""
             row[f"worst_high_{c}"] = round(res["worst_high"], 4)
@@ -346,7 +345,7 @@ def run(r: Rules, o: Options, echo=print) -> dict:
         jobs = {first + i: s for i, s in enumerate(sizes_list)}
         done: dict[int, dict] = {}
         with ProcessPoolExecutor(max_workers=max(1, min(o.jobs, len(jobs)))) as ex:
-            pending = {ex.submit(evaluate, i, r, o.cell, s, o.corners, o.freq, out / f"it{i:03d}"): i
+            pending = {ex.submit(evaluate, i, r, o.cell, s, o.corners, o.freq, out / f"it{i:03d}", o.load, o.pload): i
                        for i, s in jobs.items()}
             while pending:
                 fin, _ = wait(pending, return_when=FIRST_COMPLETED)
@@ -414,18 +413,75 @@ def plot(rows, fr, start, chosen, o: Options, path: Path) -> None:
         ax.scatter(*xy([chosen]), s=90, marker="*", c="tab:blue", label="chosen")
     ax.set_xlabel(f"lag, worst of {'/'.join(o.corners)} (ps)")
     ax.set_ylabel("energy per cycle, worst corner (fJ)")
-    ax.set_title(f"serec size {o.cell}, {o.freq / 1e6:g} MHz")
+    ax.set_title(f"serec size {o.cell} ({o.pload}), {o.freq / 1e6:g} MHz, {o.load * 1e15:g} fF")
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)
 
 
-def apply(table: Path, cell: str, sizes: dict) -> None:
-    """Write the sizes into the table's cells.<cell> entry, keeping the rest of the file."""
+def apply(table: Path, cell: str, sizes: dict, add: bool = False) -> None:
+    """Write the sizes into the table's cells.<cell> entry, keeping the rest of the file; add: a
+    missing entry is added after the last one of cells:."""
     text = Path(table).read_text()
     pat = re.compile(rf"^(  {re.escape(cell)}: )\{{[^}}]*\}}", re.M)
+    if not pat.search(text) and add:
+        last = list(re.finditer(r"^  [a-z0-9_]+: \{(w|l)[^}]*\}.*$", text[:text.index("\nsizing:")], re.M))[-1]
+        text = text[:last.end()] + f"\n  {cell}: {{}}" + text[last.end():]
     if not pat.search(text):
         raise SizingError(f"{table}: no one-line cells.{cell} entry to write")
     new = pat.sub(lambda m: m.group(1) + "{" + ", ".join(f"{k}: {sizes[k]:g}" for k in KEYS) + "}", text, count=1)
     Path(table).write_text(new)
+
+
+# -- drives (X2, X4) -------------------------------------------------------------------------
+
+DRIVE_CORNERS = ("tt", "ss")
+
+
+def read_csv(path: Path) -> list[dict]:
+    with Path(path).open(newline="") as f:
+        return list(csv.DictReader(f))
+
+
+def pick_drive(r: Rules, cell: str, x1: dict, rows: list[dict], corners=DRIVE_CORNERS) -> dict | None:
+    """The drive rule (README, Drives): of the feasible iterates of a run at k times the sign-off
+    load with P1/P2 at the minimum L (the hvt and ll variants change only P1/P2's Vt and L), those
+    whose lag (worst corner) is no worse than the X1 cell's at the sign-off load (`x1`, its run's
+    one iterate); of those the smallest cell: the fewest sites, then the least device width
+    (wn + wp), then the least energy. None if no iterate qualifies."""
+    ref = terms(x1, corners, ("delay",))
+    if ref is None:
+        raise SizingError(f"{cell}: the X1 iterate is infeasible or has no lag")
+    lo = r.size_box(cell)["lp"][0]
+    ok = []
+    for row in rows:
+        t = terms(row, corners, ("delay", "area", "energy"))
+        if t is not None and abs(float(row["lp"]) - lo) < 1e-9 and t[0] <= ref[0]:
+            ok.append(((t[1], round(float(row["wn"]) + float(row["wp"]), 6), t[2], int(row["iterate"])), row))
+    return min(ok, key=lambda x: x[0])[1] if ok else None
+
+
+def _pick_main(argv: list[str]) -> int:
+    """python3 -m serec.sizing pick CELL DIR [--apply]: the drive rule on DIR/CELL_x1_iterates.csv
+    and DIR/CELL_x{2,4}_iterates.csv; --apply writes cells.CELL_2 and cells.CELL_4 into the table."""
+    from . import rules as rulesmod
+    cell, folder = argv[0], Path(argv[1])
+    r = rulesmod.load()
+    x1 = read_csv(folder / f"{cell}_x1_iterates.csv")[0]
+    for k in (2, 4):
+        row = pick_drive(r, cell, x1, read_csv(folder / f"{cell}_x{k}_iterates.csv"))
+        if row is None:
+            print(f"{cell} X{k}: no front point meets the rule", file=sys.stderr)
+            return 1
+        sizes = {key: float(row[key]) for key in KEYS}
+        print(f"{cell}_{k}: iterate {row['iterate']}, " + ", ".join(f"{key} {v:g}" for key, v in sizes.items()))
+        if "--apply" in argv:
+            apply(rulesmod.TABLE, f"{cell}_{k}", sizes, add=True)
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 4 and (len(sys.argv) < 2 or sys.argv[1] != "pick"):
+        sys.exit("usage: python3 -m serec.sizing pick CELL DIR [--apply]")
+    sys.exit(_pick_main(sys.argv[2:]))

@@ -51,3 +51,61 @@ def parse(stdout: str) -> dict[str, float]:
     assert not twice, f"printed more than once: {twice}"
     assert got, f"no results printed: {stdout[-2000:]}"
     return {n: v[0] for n, v in got.items()}
+
+
+# The level figures checked against benches written by hand (tests/cases/levels_*.sp), with the
+# functions and input sequences typed apart from serec's logic and bench: (deck, Y of the inputs).
+# A drive or P1/P2 variant (iecrl_mux2_4_hvt) runs its base's deck.
+SEQ_2IN = [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)]
+SEQ_3IN = [(0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0), (1, 1, 1),
+           (1, 1, 1), (1, 1, 0), (1, 0, 1), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 1), (0, 0, 0)]   # A0 A1 S
+BY_HAND = {"iecrl_buf": ("levels_1in.sp", [(0,), (1,), (1,), (0,)], lambda a: a),
+           "iecrl_nand2": ("levels_2in.sp", SEQ_2IN, lambda a, b: 1 - (a & b)),
+           "iecrl_xor2": ("levels_2in.sp", SEQ_2IN, lambda a, b: a ^ b),
+           "iecrl_dff": ("levels_dff.sp", [(d,) for d in (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0)], lambda d: d),
+           "iecrl_or2": ("levels_2in.sp", SEQ_2IN, lambda a, b: a | b),
+           "n2n2p_nand2": ("levels_2in.sp", SEQ_2IN, lambda a, b: 1 - (a & b)),
+           "iecrl_mux2": ("levels_3in.sp", SEQ_3IN, lambda a0, a1, s: a1 if s else a0)}
+TOL_STORED = 0.002  # V
+# Measured: the two benches agree within 1 uV and 0.03 %; over its vectors a cell's highs
+# spread 0.07 to 0.6 mV and its lows 2.6 % to 2.3x, so taking the best for the worst is seen.
+TOL_HIGH = 20e-6    # V
+TOL_LOW = 0.02      # relative
+WIRE = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "clk", "PC2": "clk2", "Y": "out_y",
+        "YB": "out_yb", "A": "in_a", "AB": "in_ab", "B": "in_b", "BB": "in_bb", "D": "in_d", "DB": "in_db",
+        "Q": "out_q", "QB": "out_qb", "A0": "in_a0", "A0B": "in_a0b", "A1": "in_a1", "A1B": "in_a1b",
+        "S": "in_s", "SB": "in_sb"}
+
+
+def base(name: str) -> str:
+    """The cell whose deck a cell runs: itself, or a variant's base (longest name that prefixes it)."""
+    return max((b for b in BY_HAND if name == b or name.startswith(b + "_")), key=len)
+
+
+def levels(name: str, netlist: Path, corner: dict, out: Path) -> tuple[list[tuple[float, float]], list[float]]:
+    """(level the hand-written function says is high, the other) at each peak of the hand deck,
+    and the stored levels it prints (flip-flop only: the higher output at each)."""
+    deck, seq, fn = BY_HAND[base(name)]
+    stdout = run(deck, out, models=corner["models"], netlist=netlist, temp=corner["temp"],
+                 xdut=instance("Xcell", name, netlist, WIRE))
+    # `print` writes "name = value" with single spaces; the .meas echo pads its names
+    got = [float(v) for v in re.findall(r"^hyb? = (\S+)$", stdout, re.M)]
+    pairs = list(zip(got[0::2], got[1::2]))
+    assert len(pairs) == len(seq), stdout[-2000:]
+    held = [float(v) for v in re.findall(r"^syb? = (\S+)$", stdout, re.M)]
+    stored = [max(a, b) for a, b in zip(held[0::2], held[1::2])]
+    return [(y, yb) if fn(*vec) else (yb, y) for vec, (y, yb) in zip(seq, pairs)], stored
+
+
+def figures_disagree(fig: dict, hand: list[tuple[float, float]], stored: list[float] = ()) -> list[str]:
+    """The reported worst levels (and worst stored level) against the hand bench's, beyond
+    TOL_HIGH / TOL_LOW / TOL_STORED."""
+    hi, lo = min(h for h, _ in hand), max(l for _, l in hand)
+    bad = []
+    if stored and abs(fig["worst_stored"] - min(stored)) > TOL_STORED:
+        bad.append(f"worst stored {fig['worst_stored']:.4f} V, hand bench {min(stored):.4f} V")
+    if abs(fig["worst_high"] - hi) > TOL_HIGH:
+        bad.append(f"worst high {fig['worst_high']:.6f} V, hand bench {hi:.6f} V")
+    if abs(fig["worst_low"] - lo) > TOL_LOW * lo:
+        bad.append(f"worst low {fig['worst_low']:.4e} V, hand bench {lo:.4e} V")
+    return bad

@@ -51,6 +51,9 @@ def test_kit_minimums_come_from_the_kit():
     assert kmin["poly.2"] == pytest.approx(0.21)
     assert kmin["met1.2"] == pytest.approx(0.14)
     assert kmin["li.6"] == pytest.approx(0.0561)
+    # hvtp: KLayout's width and spacing, Magic's hvt-to-standard pfet gate spacing (its "HVTP" is
+    # not a high-voltage statement)
+    assert (kmin["hvtp.1"], kmin["hvtp.2"], kmin["hvtp.4"]) == pytest.approx((0.38, 0.38, 0.36))
     assert all(n in kmin for n in rulesmod.RULES)
 
 

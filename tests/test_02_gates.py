@@ -2,16 +2,14 @@
 in an array, LVS against the hand schematic, pin access, committed LEF, no equal kit cell; and each
 I-ECRL cell (the gates and the flip-flop) simulated from its extraction at tt and ss against its
 functional model. The CMOS cells' own DC and transient tests are in test_11_cmos.py."""
-import re
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 import handdeck
 from conftest import IECRL_CELLS, WITH_DEVICES
-from serec.cells import DRAW
+from serec.cells import CENTRAL
 from serec import pins
 from serec.cells import TOPOLOGIES
 from serec.signoff import flow, kitxor, netgen
@@ -84,74 +82,27 @@ def test_each_corner_extracts_in_its_own_style(sims, rules):
         assert f'Extraction style is now "{rules.corner(corner)["magic_ext"]}"' in log
 
 
-# The level figures checked against benches written by hand (tests/cases/levels_*.sp), with the
-# functions and input sequences typed apart from serec's logic and bench: (deck, Y of the inputs).
-BY_HAND = {"iecrl_buf": ("levels_1in.sp", [(0,), (1,), (1,), (0,)], lambda a: a),
-           "iecrl_nand2": ("levels_2in.sp", [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)],
-                           lambda a, b: 1 - (a & b)),
-           "iecrl_xor2": ("levels_2in.sp", [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)],
-                          lambda a, b: a ^ b),
-           "iecrl_dff": ("levels_dff.sp", [(d,) for d in (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0)], lambda d: d)}
-TOL_STORED = 0.002  # V
-# Measured: the two benches agree within 1 uV and 0.03 %; over its vectors a cell's highs
-# spread 0.07 to 0.6 mV and its lows 2.6 % to 2.3x, so taking the best for the worst is seen.
-TOL_HIGH = 20e-6    # V
-TOL_LOW = 0.02      # relative
-
-
-def hand_bench(name: str, netlist: Path, corner: dict, out: Path) -> tuple[list[tuple[float, float]], list[float]]:
-    """(level the hand-written function says is high, the other) at each peak of the hand deck,
-    and the stored levels it prints (flip-flop only: the higher output at each)."""
-    deck, seq, fn = BY_HAND[name]
-    wire = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "clk", "PC2": "clk2", "Y": "out_y",
-            "YB": "out_yb", "A": "in_a", "AB": "in_ab", "B": "in_b", "BB": "in_bb", "D": "in_d", "DB": "in_db",
-            "Q": "out_q", "QB": "out_qb"}
-    stdout = handdeck.run(deck, out, models=corner["models"], netlist=netlist, temp=corner["temp"],
-                          xdut=handdeck.instance("Xcell", name, netlist, wire))
-    # `print` writes "name = value" with single spaces; the .meas echo pads its names
-    got = [float(v) for v in re.findall(r"^hyb? = (\S+)$", stdout, re.M)]
-    pairs = list(zip(got[0::2], got[1::2]))
-    assert len(pairs) == len(seq), stdout[-2000:]
-    held = [float(v) for v in re.findall(r"^syb? = (\S+)$", stdout, re.M)]
-    stored = [max(a, b) for a, b in zip(held[0::2], held[1::2])]
-    return [(y, yb) if fn(*vec) else (yb, y) for vec, (y, yb) in zip(seq, pairs)], stored
-
-
-def figures_disagree(fig: dict, hand: list[tuple[float, float]], stored: list[float] = ()) -> list[str]:
-    """The reported worst levels (and worst stored level) against the hand bench's, beyond
-    TOL_HIGH / TOL_LOW / TOL_STORED."""
-    hi, lo = min(h for h, _ in hand), max(l for _, l in hand)
-    bad = []
-    if stored and abs(fig["worst_stored"] - min(stored)) > TOL_STORED:
-        bad.append(f"worst stored {fig['worst_stored']:.4f} V, hand bench {min(stored):.4f} V")
-    if abs(fig["worst_high"] - hi) > TOL_HIGH:
-        bad.append(f"worst high {fig['worst_high']:.6f} V, hand bench {hi:.6f} V")
-    if abs(fig["worst_low"] - lo) > TOL_LOW * lo:
-        bad.append(f"worst low {fig['worst_low']:.4e} V, hand bench {lo:.4e} V")
-    return bad
-
-
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_level_figures_match_a_hand_written_bench(gate, sims, corner, rules, tmp_path):
     s = sims[corner]
-    hand, stored = hand_bench(gate[0], s["netlist"], rules.corner(corner), tmp_path)
+    hand, stored = handdeck.levels(gate[0], s["netlist"], rules.corner(corner), tmp_path)
     assert all(h >= 1.60 and l <= 0.10 for h, l in hand), hand      # right sense at every peak
     fig = worst_levels(s["peaks"])
     if s["stored"]:
         assert len(stored) == len(s["stored"]) == 5, (stored, s["stored"])
         fig["worst_stored"] = min(v for _, v in s["stored"])
-        assert figures_disagree(fig, hand, stored) == []
+        assert handdeck.figures_disagree(fig, hand, stored) == []
         # a halved stored level, and the best taken for the worst, are seen
-        assert figures_disagree({**fig, "worst_stored": fig["worst_stored"] / 2}, hand, stored)
-        assert figures_disagree({**fig, "worst_stored": max(v for _, v in s["stored"])}, hand, stored)
-    assert figures_disagree(fig, hand, stored) == []
+        assert handdeck.figures_disagree({**fig, "worst_stored": fig["worst_stored"] / 2}, hand, stored)
+        assert handdeck.figures_disagree({**fig, "worst_stored": max(v for _, v in s["stored"])}, hand, stored)
+    assert handdeck.figures_disagree(fig, hand, stored) == []
     # the comparison is tight enough to see a factor of 2 and a swapped sense
-    assert figures_disagree({**fig, "worst_high": fig["worst_high"] / 2}, hand)
-    assert figures_disagree({**fig, "worst_low": fig["worst_low"] * 2}, hand)
-    assert figures_disagree({"worst_high": fig["worst_low"], "worst_low": fig["worst_high"]}, hand)
+    assert handdeck.figures_disagree({**fig, "worst_high": fig["worst_high"] / 2}, hand)
+    assert handdeck.figures_disagree({**fig, "worst_low": fig["worst_low"] * 2}, hand)
+    assert handdeck.figures_disagree({"worst_high": fig["worst_low"], "worst_low": fig["worst_high"]}, hand)
     # ... and the best level taken for the worst, on highs and on lows
-    assert figures_disagree({**fig, "worst_high": max(max(v.values()) for _, v in s["peaks"])}, hand)
-    assert figures_disagree({**fig, "worst_low": min(min(v.values()) for _, v in s["peaks"])}, hand)
+    assert handdeck.figures_disagree({**fig, "worst_high": max(max(v.values()) for _, v in s["peaks"])}, hand)
+    assert handdeck.figures_disagree({**fig, "worst_low": min(min(v.values()) for _, v in s["peaks"])}, hand)
 
 
 def test_pin_access_and_lef_on_shapes(rules, cell, tmp_path):
@@ -169,7 +120,7 @@ def test_pin_access_and_lef_on_shapes(rules, cell, tmp_path):
     assert pins.lef_off_shape(macro, pins.gds_pin_shapes(rules, tmp_path / f"{name}.gds", name)) == []
 
 
-@pytest.mark.parametrize("name", list(DRAW))
+@pytest.mark.parametrize("name", CENTRAL)
 def test_committed_lef_is_regenerated(rules, name):
     committed = flow.committed_lef(name)
     assert committed.exists(), f"{committed} is not committed"
@@ -180,7 +131,7 @@ def test_committed_site_lef(rules):
     assert flow.committed_lef(rules.tv("site.name")).read_text() == site_lef(rules)
 
 
-@pytest.mark.parametrize("name", list(DRAW))
+@pytest.mark.parametrize("name", CENTRAL)
 def test_no_equal_kit_cell(rules, name, tmp_path):
     views = flow.write_views(flow.draw(rules, name), tmp_path, mag=False)
     stats = kitxor.compare(views["gds"], name)

@@ -3,7 +3,7 @@ rule table alone, and drawing is deterministic."""
 import pytest
 
 from conftest import WITH_DEVICES
-from serec.cells import DRAW, TOPOLOGIES, logic
+from serec.cells import CENTRAL, DRAW, TOPOLOGIES, logic
 from serec.cells.netlist import IECRL_DFF, Topology, check, cmos, iecrl, iecrl_stage
 from serec.layout.canvas import write_gds
 
@@ -69,7 +69,7 @@ def test_drawing_is_deterministic(rules, name, tmp_path):
 
 
 def test_cells_fit_the_row_and_the_site(rules):
-    for name in DRAW:
+    for name in CENTRAL:      # the other cells: tests/test_21_more_cells.py
         cv = DRAW[name](rules)
         assert cv.height == rules.t("row_height")
         assert cv.width % rules.t("site.width") == 0

@@ -40,7 +40,7 @@ from pathlib import Path
 import pytest
 
 from serec import rules as rulesmod
-from serec.cells import DRAW, TOPOLOGIES
+from serec.cells import CENTRAL, TOPOLOGIES
 from serec.cells import logic as logicmod
 from serec.sim.bench import D_SEQUENCE, sequence
 from serec.views import libparse as lp
@@ -51,8 +51,8 @@ CASES = REPO / "tests" / "cases"
 SMALL = CASES / "liberty_small.lib"
 LIB_FILES = ("serec_tt_025C_1v80.lib", "serec_ss_100C_1v80.lib")     # SPEC: liberty.files
 
-PHYSICAL = tuple(c for c in DRAW if not TOPOLOGIES[c].inputs and not TOPOLOGIES[c].outputs)
-CELLS = tuple(DRAW)
+PHYSICAL = tuple(c for c in CENTRAL if not TOPOLOGIES[c].inputs and not TOPOLOGIES[c].outputs)
+CELLS = tuple(CENTRAL)      # the cells the Liberty holds (the rest: SHORTFALLS row 3)
 LOGIC_CELLS = tuple(c for c in CELLS if c not in PHYSICAL)
 
 

@@ -26,7 +26,7 @@ import yaml
 from conftest import IECRL_CELLS
 from serec import pins
 from serec import rules as rulesmod
-from serec.cells import TOPOLOGIES
+from serec.cells import BASES, TOPOLOGIES
 from serec.cells import generator as gen
 from serec.signoff import flow, netgen
 
@@ -198,7 +198,7 @@ def test_the_points_are_the_box_corners_and_one_inside(rules):
 
 def test_size_box_comes_from_the_table(rules):
     keys, own = rules.data["sizing"]["keys"], rules.data["sizing"].get("cell_max", {})
-    for cell in IECRL_CELLS:
+    for cell in BASES:
         box = rules.size_box(cell)
         assert set(box) == set(rules.data["cells"][cell])
         for k, (lo, hi, step) in box.items():
@@ -207,7 +207,7 @@ def test_size_box_comes_from_the_table(rules):
             top = e["max"] if "max" in e else e["max_x"] * rules.data["cells"][cell][k]
             assert hi == pytest.approx(min(top, own.get(cell, {}).get(k, top)))
     assert rules.size_box("iecrl_buf")["ln"][0] == rules.size_box("iecrl_buf")["ln"][1]   # ln is not sized
-    assert set(rules.data["sizing"]["cells"]) == set(IECRL_CELLS)
+    assert set(rules.data["sizing"]["cells"]) == set(BASES)      # every I-ECRL cell has a box
 
 
 def test_with_sizes_keeps_the_rest(rules):

@@ -79,7 +79,7 @@ def test_limits_just_inside(rules):
 
 def test_long_l_starts_20_percent_above_minimum(rules):
     lo = rules.size_box("iecrl_xor2")["lp"][0]
-    assert sizing.ll_length(rules) == pytest.approx(1.2 * lo) == pytest.approx(0.18)
+    assert rules.long_l() == pytest.approx(1.2 * lo) == pytest.approx(0.18)
     assert sizing.check(rules, "iecrl_xor2", CORNERS, 20e6, COST, "ll", 1, 1, None)["lp"] == pytest.approx(0.18)
     with pytest.raises(sizing.SizingError):
         sizing.check(rules, "iecrl_xor2", CORNERS, 20e6, COST, "ll", 1, 1, {"lp": 0.17})

@@ -36,6 +36,7 @@ from ..layout.router import (LI, PO, Grid, Group, Net, Option, Router, closing_v
                              narrow_parts, notch_fills)
 from ..rules import Rules, nm
 from .netlist import Device, Stage, Topology, _owner
+from .variants import HVT_KIND
 
 MAX_TRIES = 400
 PER_BUCKET = 12
@@ -543,7 +544,10 @@ _PLANS: dict = {}
 
 
 def _plan_and_route(r: Rules, topo: Topology, sizes: tuple):
-    key = (id(r), topo.name, sizes)
+    # keyed by the circuit, not the name or the PMOS threshold: an _hvt variant routes as its base
+    circuit = (topo.inputs, topo.outputs, tuple((st.clock, tuple((d.name, d.kind == "nfet", d.d, d.g, d.s, d.b, d.w, d.l)
+                                                                 for d in st.devices)) for st in topo.stages))
+    key = (id(r), circuit, sizes)
     if key not in _PLANS:
         _PLANS[key] = (r, _search(r, topo, dict(sizes)))   # r kept alive so its id stays unique
     return _PLANS[key][1]
@@ -613,4 +617,29 @@ def draw_cell(r: Rules, sizes: dict[str, int] | None = None, *, topo: Topology) 
     cv.pins["VPB"] = "nwell"
     cv.pins["VNB"] = "pwell"
     cv.tags.update({k: Rect(LAYER.get(v.layer, v.layer), v.x0, v.y0, v.x1, v.y1, v.net) for k, v in router.tags.items()})
+    if any(d.kind == HVT_KIND for d in topo.devices):
+        _hvtp(r, topo, cv, router)
     return cv
+
+
+def _hvtp(r: Rules, topo: Topology, cv: Canvas, router) -> None:
+    """hvtp over the cell's whole width (abutting hvt cells merge; a standard neighbour has none),
+    from the n-well's bottom to half hvtp.2 below the row's edge (a flipped row's hvtp keeps
+    hvtp.2). Each hvt gate must lie hvtp.4 / 2 inside it (Magic grows hvtp that far around a gate)
+    and hvtp.4 from the cell's sides, where a neighbour's standard pfet gate may sit."""
+    y0, y1 = r.t("nwell.bottom"), cv.height - r["hvtp.2"] // 2
+    enc = r["hvtp.4"] // 2
+    hvt = {d.name for d in topo.devices if d.kind == HVT_KIND}
+    for key, g in router.tags.items():
+        dev = key.split(":", 1)[1].split(".")[0] if key.startswith("gate:") else None
+        if dev not in hvt:
+            continue
+        # the gate is poly over the diffusion: poly.8 endcaps beyond it on both ends
+        gy0, gy1 = g.y0 + r["poly.8"], g.y1 - r["poly.8"]
+        if gy0 - enc < y0 or gy1 + enc > y1:
+            raise NoLayout(f"{topo.name}: hvt gate {dev} lies within hvtp.4/2 of the hvtp edge")
+        if g.x0 < r["hvtp.4"] or cv.width - g.x1 < r["hvtp.4"]:
+            raise NoLayout(f"{topo.name}: hvt gate {dev} lies within hvtp.4 of the cell's side")
+    if y1 - y0 < r["hvtp.1"] or cv.width < r["hvtp.1"]:
+        raise NoLayout(f"{topo.name}: hvtp narrower than hvtp.1")
+    cv.rect("hvtp", 0, y0, cv.width, y1, None)

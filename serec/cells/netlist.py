@@ -127,17 +127,21 @@ def _networks(nets: dict, kind: str) -> list[Device]:
     return out
 
 
-def iecrl_stage(logic: dict, pull: dict, clock: str, latch: tuple[str, str]) -> Stage:
-    """Latch devices named latch[0]/latch[1] on `clock`, one NMOS network per output."""
+def iecrl_stage(logic: dict, pull: dict, clock: str, latch: tuple[str, str], cross_n: bool = False) -> Stage:
+    """Latch devices named latch[0]/latch[1] on `clock`, one NMOS network per output. cross_n: the
+    2N-2N2P latch, a cross-coupled NMOS pair from each output to VGND beside its network (named
+    as a device of that output's network, so the generator lays it on the same strip)."""
     y, yb = (o for y in logic for o in (y, y + "B"))
     p = (Device(latch[0], "pfet", d=y, g=yb, s=clock, b="VPB", w="wp", l="lp"),
          Device(latch[1], "pfet", d=yb, g=y, s=clock, b="VPB", w="wp", l="lp"))
+    n = (Device(f"N{y}_x", "nfet", d=y, g=yb, s="VGND", b="VNB", w="wn", l="ln"),
+         Device(f"N{yb}_x", "nfet", d=yb, g=y, s="VGND", b="VNB", w="wn", l="ln")) if cross_n else ()
     return Stage(outputs=(y, yb), logic=dict(logic), pull=dict(pull), clock=clock,
-                 devices=tuple(_networks(pull, "nfet")) + p)
+                 devices=tuple(_networks(pull, "nfet")) + n + p)
 
 
-def iecrl(name: str, inputs: tuple[str, ...], logic: dict, pull: dict) -> Topology:
-    st = iecrl_stage(logic, pull, "PC", ("P1", "P2"))
+def iecrl(name: str, inputs: tuple[str, ...], logic: dict, pull: dict, cross_n: bool = False) -> Topology:
+    st = iecrl_stage(logic, pull, "PC", ("P1", "P2"), cross_n)
     return Topology(name=name, inputs=inputs, outputs=st.outputs, clocks=CLOCKS, supplies=SUPPLIES,
                     stages=(st,), logic=dict(logic))
 
@@ -192,6 +196,17 @@ IECRL_NAND2 = iecrl("iecrl_nand2", ("A", "AB", "B", "BB"), {"Y": "!(A & B)"},
 IECRL_XOR2 = iecrl("iecrl_xor2", ("A", "AB", "B", "BB"), {"Y": "A ^ B"},
                    {"Y": ("P", ("S", "A", "B"), ("S", "AB", "BB")),
                     "YB": ("P", ("S", "A", "BB"), ("S", "AB", "B"))})
+# OR2/NOR2 (Zhang/Hu/Yu Fig. 4): both complements low pull Y low; either input pulls YB low.
+IECRL_OR2 = iecrl("iecrl_or2", ("A", "AB", "B", "BB"), {"Y": "A | B"},
+                  {"Y": ("S", "AB", "BB"), "YB": ("P", "A", "B")})
+# MUX2 (Fig. 4): Y = S ? A1 : A0; the selected input's complement pulls Y low, its true rail YB.
+IECRL_MUX2 = iecrl("iecrl_mux2", ("A0", "A0B", "A1", "A1B", "S", "SB"), {"Y": "(S & A1) | (!S & A0)"},
+                   {"Y": ("P", ("S", "S", "A1B"), ("S", "SB", "A0B")),
+                    "YB": ("P", ("S", "S", "A1"), ("S", "SB", "A0"))})
+# 2N-2N2P NAND2 for comparison (Jain/Tokekar/Neema 5.2): iecrl_nand2's networks and latch plus a
+# cross-coupled NMOS pair from each output to VGND.
+N2N2P_NAND2 = iecrl("n2n2p_nand2", ("A", "AB", "B", "BB"), {"Y": "!(A & B)"},
+                    {"Y": ("S", "A", "B"), "YB": ("P", "AB", "BB")}, cross_n=True)
 # D flip-flop: a buffer on PC (D -> M) then a buffer on PC2 (M -> Q); Q is D a clock phase later.
 IECRL_DFF = Topology(
     name="iecrl_dff", inputs=("D", "DB"), outputs=("Q", "QB"), clocks=CLOCKS, supplies=SUPPLIES,
@@ -210,5 +225,14 @@ TIE = Topology(name="tie", inputs=(), outputs=("HI", "LO"), clocks=CLOCKS, suppl
 TAP = Topology(name="tap", inputs=(), outputs=(), clocks=CLOCKS, supplies=("VPWR", "VGND"))
 
 IECRL = {t.name: t for t in (IECRL_BUF, IECRL_NAND2, IECRL_XOR2, IECRL_DFF)}
+# the cells after the central ones: the paper's other gates (in every drive and P1/P2 option,
+# serec.cells.variants) and the comparison gate
+IECRL_MORE = {t.name: t for t in (IECRL_OR2, IECRL_MUX2, N2N2P_NAND2)}
 CMOS = {t.name: t for t in (CMOS_INV, TIE)}
-TOPOLOGIES = {**IECRL, **CMOS, TAP.name: TAP}
+TOPOLOGIES = {**IECRL, **CMOS, TAP.name: TAP, **IECRL_MORE}
+# every drive and P1/P2 variant of every I-ECRL cell (serec draw --drive --pload); the library
+# holds those of LIBRARY_VARIANTS
+from . import variants  # noqa: E402
+VARIANTS = variants.all_of({**IECRL, **IECRL_MORE})
+TOPOLOGIES.update(VARIANTS)
+LIBRARY_VARIANTS = ("iecrl_or2", "iecrl_mux2")

@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from .. import pins
-from ..cells import DRAW, TOPOLOGIES
+from ..cells import DRAW, TOPOLOGIES, drawer, variant_of, variants
 from ..layout.arrays import abutment_array, between_taps
 from ..layout.canvas import Canvas, write_gds
 from ..rules import REPO, Rules
@@ -134,13 +134,30 @@ def _ports_and_devices(spice: Path, cell: str) -> tuple[set[str], list[str]]:
     return set(magic.subckt_ports(spice, cell)), devices
 
 
-def lvs(cell, out: Path, schematic: Path | None = None) -> dict:
-    """Magic extraction of the cell against its hand-written schematic, through netgen.
+def reference(cell: str, r: Rules, out: Path) -> Path:
+    """The LVS reference of a cell: its hand schematic, or for a variant (serec.cells.variants)
+    its base's hand schematic at the variant's sizes from the table, P1/P2 hvt for _hvt."""
+    hand = SCHEMATICS / f"{cell}.spice"
+    if hand.is_file():
+        return hand
+    v = variant_of(cell)
+    if v is None:
+        raise SignoffInputError(f"no hand schematic for {cell}: {hand}")
+    base, _, pload = v
+    return netgen.sized_schematic(base, {k: x / 1e3 for k, x in r.sizes(cell).items()}, out, name=cell,
+                                  hvt=pload == "hvt")
+
+
+def lvs(cell, out: Path, schematic: Path | None = None, r: Rules | None = None) -> dict:
+    """Magic extraction of the cell against its hand-written schematic (a variant's: `reference`,
+    at the sizes of `r`, default the table), through netgen.
     netgen will not compare cells without devices (tap, fill): for those the extracted
     ports must equal the schematic's and neither may hold a device."""
     d = _as_drawn(cell, out)
     layout = magic.extract_lvs(d.gds, d.name, out / "extract")
-    schematic = schematic or SCHEMATICS / f"{d.name}.spice"
+    if schematic is None:
+        from ..rules import load
+        schematic = reference(d.name, r or load(), out / "reference")
     if TOPOLOGIES[d.name].devices:
         return netgen.lvs(layout, d.name, schematic, d.name, out / "netgen")
     got, want = _ports_and_devices(layout, d.name), _ports_and_devices(schematic, d.name)
@@ -223,7 +240,8 @@ def characterize(cell: str, corner: str, r: Rules, out: Path) -> dict:
     return {**fig, "area": d.width * d.height * 1e-6}          # um^2, from the prBoundary
 
 
-def sized(r: Rules, cell: str, sizes: dict, work: Path, tap: Drawn | None = None, steps: list | None = None) -> dict:
+def sized(r: Rules, cell: str, sizes: dict, work: Path, tap: Drawn | None = None, steps: list | None = None,
+          pload: str = "svt") -> dict:
     """`cell` drawn at `sizes` (um, Rules.with_sizes) and its cell-level sign-off in `work`: the
     views, DRC in both tools on the cell between two taps, LVS against the hand schematic with the
     sizes put in, the met1 access points of its LEF pins. Each step's name is appended to `steps`
@@ -232,18 +250,20 @@ def sized(r: Rules, cell: str, sizes: dict, work: Path, tap: Drawn | None = None
     steps = steps if steps is not None else []
     steps.append("draw")
     rs = r.with_sizes(cell, sizes)
-    cv = draw(rs, cell)
+    name = variants.name(cell, 1, pload)         # the P1/P2 option's variant, at these sizes
+    cv = draw(rs, name)
     views = write_views(cv, work / "views", mag=False)
-    d = Drawn(cell, views["gds"].resolve(), cv.width, cv.height)
+    d = Drawn(name, views["gds"].resolve(), cv.width, cv.height)
     steps.append("drc")
     tap = tap or drawn(draw(r, "tap"), work / "tap")
     gds, top = abutment_layouts(d, tap, work / "drc")["row"]
     res = {"rules": rs, "canvas": cv, "drawn": d, "views": views, "drc": run_drc(gds, top, work / "drc" / "row"),
-           "sizes": {k: v / 1e3 for k, v in rs.sizes(cell).items()}}
+           "sizes": {k: v / 1e3 for k, v in rs.sizes(name).items()}}
     steps.append("lvs")
-    res["lvs"] = lvs(d, work / "lvs", schematic=netgen.sized_schematic(cell, res["sizes"], work / "schematic"))
+    res["lvs"] = lvs(d, work / "lvs", schematic=netgen.sized_schematic(cell, res["sizes"], work / "schematic",
+                                                                     name=name, hvt=pload == "hvt"))
     steps.append("pins")
-    res["macro"] = pins.parse_lef(views["lef"].read_text())[cell]
+    res["macro"] = pins.parse_lef(views["lef"].read_text())[name]
     res["points"] = pins.access_points(rs, res["macro"])
     return res
 
@@ -253,6 +273,10 @@ def committed_lef(name: str) -> Path:
 
 
 def draw(r: Rules, cell: str) -> Canvas:
-    if cell not in DRAW:
-        raise SignoffInputError(f"unknown cell {cell!r} (serec draws {', '.join(DRAW)})")
-    return DRAW[cell](r)
+    """A library cell (DRAW) or any variant of an I-ECRL cell (serec.cells.variants)."""
+    try:
+        fn = drawer(cell)
+    except KeyError:
+        raise SignoffInputError(f"unknown cell {cell!r} (the library: {', '.join(DRAW)}; and the I-ECRL cells' "
+                                f"variants, _2/_4 and _hvt/_ll)") from None
+    return fn(r)

@@ -27,12 +27,17 @@ class NetgenError(RuntimeError):
 # size keys of a device by the kit model it calls: W and L of the pull-downs, of P1/P2
 SIZE_KEYS = {"sky130_fd_pr__nfet_01v8": ("wn", "ln"), "sky130_fd_pr__pfet_01v8": ("wp", "lp"),
              "sky130_fd_pr__pfet_01v8_hvt": ("wp", "lp")}
+PFET, HVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
 
-def sized_schematic(cell: str, sizes_um: dict[str, float], out_dir: Path) -> Path:
+def sized_schematic(cell: str, sizes_um: dict[str, float], out_dir: Path, name: str | None = None,
+                    hvt: bool = False) -> Path:
     """The hand schematic schematics/<cell>.spice with each device's w= and l= replaced by the
     sizes (um; nfet: wn/ln, pfet: wp/lp; a missing key keeps the hand value), written to
-    out_dir/<cell>.spice. Everything else, nets and devices alike, stays as written by hand."""
+    out_dir/<name>.spice. A variant (name, default the cell) renames the subcircuit; hvt makes
+    every pfet_01v8 a pfet_01v8_hvt (I-ECRL cells have PMOS only in their latches). Everything
+    else, nets and devices alike, stays as written by hand."""
+    name = name or cell
     from serec.rules import REPO
     src = REPO / "schematics" / f"{cell}.spice"
     keys = {k for pair in SIZE_KEYS.values() for k in pair}
@@ -41,7 +46,7 @@ def sized_schematic(cell: str, sizes_um: dict[str, float], out_dir: Path) -> Pat
         raise ValueError(f"{cell}: unknown size key {bad[0]!r} (keys: {', '.join(sorted(keys))})")
     if not src.is_file():
         raise NetgenError(f"no hand schematic for {cell}: {src}")
-    out, changed = [f"* {cell}: {src.name} with the sizes {sizes_um} (serec sized_schematic)"], 0
+    out, changed = [f"* {name}: {src.name} with the sizes {sizes_um}{', P1/P2 hvt' if hvt else ''} (serec sized_schematic)"], 0
     for line in src.read_text().splitlines():
         tok = line.split()
         model = next((x for x in tok if x in SIZE_KEYS), None)
@@ -53,14 +58,18 @@ def sized_schematic(cell: str, sizes_um: dict[str, float], out_dir: Path) -> Pat
                 raise NetgenError(f"{src}: device line without w= and l=: {line}")
             tok = [f"{x.split('=')[0]}={new[x.split('=')[0].lower()]:g}"
                    if "=" in x and new.get(x.split("=")[0].lower()) is not None else x for x in tok]
+            if hvt:
+                tok = [HVT if x == PFET else x for x in tok]
             line = " ".join(tok)
             changed += 1
+        elif name != cell and tok[:2] in ([".subckt", cell], [".SUBCKT", cell], [".ends", cell], [".ENDS", cell]):
+            line = " ".join([tok[0], name] + tok[2:])
         out.append(line)
     if not changed:
         raise NetgenError(f"{src}: no sky130_fd_pr__ device to size")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    dst = out_dir / f"{cell}.spice"
+    dst = out_dir / f"{name}.spice"
     dst.write_text("\n".join(out) + "\n")
     return dst
 

@@ -12,7 +12,9 @@ from . import flow, kitxor
 
 
 def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -> dict:
-    """Sign off views/<cell>.gds and views/<cell>.lef (as `serec draw` wrote them)."""
+    """Sign off views/<cell>.gds and views/<cell>.lef (as `serec draw` wrote them). {'ok', 'summary'
+    (what OUT/<cell>.json holds), 'sims' (each corner's simulation as serec.signoff.flow returns it,
+    its extracted netlist among them)}."""
     specs = [r.corner(c) for c in corners]            # unknown corner: refused before any run
     d = flow.from_gds(views / f"{cell}.gds", cell, r)
     lef_file = views / f"{cell}.lef"
@@ -23,13 +25,14 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -
     s: dict = {"cell": cell, "width_um": d.width / 1e3, "sites": d.width // r.t("site.width"),
                "area_um2": d.width * d.height / 1e6}
     s["drc"] = flow.drc(d, tap, out / "drc")
-    l = flow.lvs(d, out / "lvs")
+    l = flow.lvs(d, out / "lvs", r=r)
     s["lvs"] = {k: l[k] for k in ("ok", "final", "property_errors")}
     lef_text = lef_file.read_text()
     s["lef_equals_committed"] = flow.committed_lef(cell).is_file() and flow.committed_lef(cell).read_text() == lef_text
     s["equal_kit_cells"] = kitxor.equal_kit_cells(d.gds, cell)
     ok = flow.drc_clean(s["drc"]) and l["ok"] and s["lef_equals_committed"] and not s["equal_kit_cells"]
     topo = TOPOLOGIES[cell]
+    sims = []
     if topo.inputs or topo.outputs:
         macro = pins.parse_lef(lef_text)[cell]
         pts = pins.access_points(r, macro)
@@ -47,4 +50,4 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -
         s["sim"] = {x["corner"]: {k: v for k, v in x.items() if k not in ("corner", "netlist")} for x in sims}
         ok = ok and not any(v["failures"] for v in s["sim"].values())
     (out / f"{cell}.json").write_text(json.dumps(s, indent=1) + "\n")
-    return {"ok": ok, "summary": s}
+    return {"ok": ok, "summary": s, "sims": sims}

@@ -9,7 +9,7 @@ vector in ONE ngspice session (serec.sim.harness) on the cell's extraction:
   rises through it; the figure is the worst over the reads.
 - energy: serec.sim.energy.per_cycle with each true input toggling in turn, the others held where
   every output follows it; the figure is the largest.
-Both at the sign-off load on every output and at the loop's frequency.
+Both at the loop's load on every output (the sign-off load unless told) and frequency.
 """
 from __future__ import annotations
 
@@ -70,11 +70,13 @@ def _lag_and_levels(h: Harness, topo: Topology, b: bench.Bench) -> dict:
             **bench.worst_levels(peaks)}
 
 
-def corner_costs(netlist: Path, topo: Topology, corner: dict, r, freq: float, workdir: Path) -> dict:
+def corner_costs(netlist: Path, topo: Topology, corner: dict, r, freq: float, workdir: Path,
+                 load: float | None = None) -> dict:
     """{'corner', 'energy' (J, the largest over the toggled inputs), 'energy_by_input', 'lag' (s,
     the worst read; None when a high rail never arrives), 'lags', 'worst_high', 'worst_low' (V, over
     every read of both benches), 'failures' (level and function failures, one line each)}."""
-    b = replace(bench.Bench.from_rules(r), freq=freq)
+    b = bench.Bench.from_rules(r)
+    b = replace(b, freq=freq, load=b.load if load is None else load)
     with Harness(netlist, topo, corner, workdir, b.load) as h:
         lv = _lag_and_levels(h, topo, b)
         en = {p: energy.per_cycle(h, b.clocking, freq, "toggle", toggled=p) for p in topo.true_inputs}

@@ -52,3 +52,8 @@ size_loop_move_off_step: {path: [size_loop, moves, wn], value: 0.3}
 size_loop_move_missing: {path: [size_loop, moves], value: {wn: 0.42, wp: 0.42}, names: size_loop.moves}
 size_loop_ll_off_step: {path: [size_loop, ll_factor], value: 1.25}
 size_loop_ll_not_longer: {path: [size_loop, ll_factor], value: 1.0}
+# hvtp (the hvt cells' P1/P2): the kit's hvtp.1 and hvtp.2 (KLayout) and hvtp.4 (Magic), one step below
+hvtp_narrow: {path: [rules, hvtp.1], value: 0.375}
+hvtp_close: {path: [rules, hvtp.2], value: 0.375}
+hvtp_gate_close: {path: [rules, hvtp.4], value: 0.355}
+hvtp_missing: {path: [rules, hvtp.2], remove: true}

@@ -25,13 +25,17 @@ The pip packages are gdstk, PyYAML, pytest and matplotlib (pyproject.toml); all 
     serec draw CELL --out DIR [--sizes FILE] DIR/CELL.{gds,mag,cdl,lef} and DIR/serec16t.lef (site);
                                              FILE: device sizes in um (keys of the table's cells:
                                              entry, e.g. {wn: 1.05, lp: 0.18}) inside the cell's size box
+    serec draw CELL --drive 1|2|4 --pload svt|hvt|ll
+                                             an I-ECRL cell's drive and P1/P2 variant, named as SPEC
+                                             says (iecrl_mux2 --drive 4 --pload hvt: iecrl_mux2_4_hvt);
+                                             the variant's name as CELL is the same
     serec pins CELL [--views DIR]            met1 access points per li1 pin, and every LEF pin
                                              rectangle on the GDS pin shapes; exit 1 if rejected
     serec signoff CELL [--views DIR] [--out DIR] [--corners tt,ss]
                                              DRC, LVS, extraction + simulation per corner, pins,
                                              LEF, kit XOR of the drawn views (default build/cells)
-    serec size CELL [--corners tt,ss] [--freq 20e6] [--cost energy,delay,area,access] [--pload svt|ll]
-               [--iterations N] [--start SIZES] [--jobs N] [--out DIR] [--apply]
+    serec size CELL [--corners tt,ss] [--freq 20e6] [--cost energy,delay,area,access] [--pload svt|hvt|ll]
+               [--load FF] [--iterations N] [--start SIZES] [--jobs N] [--out DIR] [--apply]
                                              the sizing loop (see Sizing): every iterate a CSV
                                              row, the Pareto front, the chosen sizes as a YAML
     serec clocks [--study REPORT]            the table's power clocks as text; --study runs the
@@ -195,7 +199,9 @@ sorted at the end), `front.csv`, `chosen.yaml` (a sizes file for `serec draw --s
 `front.png`; one progress line per iterate on the terminal. **The chosen point**: of the front
 points no worse than the start in any term, the best by the terms in the order given (energy
 first); if the start is infeasible, the best front point. `--apply` writes it into the table's
-`cells:` entry. `--pload hvt` is refused until P1/P2 can be drawn as pfet_01v8_hvt (SHORTFALLS).
+`cells:` entry. `--pload hvt` draws every iterate as the cell's _hvt variant (P1/P2 pfet_01v8_hvt
+under hvtp), `--pload ll` starts P1/P2's L at the long-L length; `--load` puts that many fF on each
+output instead of the sign-off 10 fF (the drives below).
 
 iecrl_xor2, `serec size iecrl_xor2 --corners tt,ss --freq 20e6 --cost energy,delay,area,access`
 (20 iterates, none infeasible; stopped after 8 in a row added nothing; 27 s an iterate on one core):
@@ -239,6 +245,58 @@ empty column between them; the generator draws it, like the CMOS cells, from its
 CDL is written from the topology; the LVS reference is the hand-written SPICE in `schematics/`
 (subcircuit calls to sky130_fd_pr__*), never derived from the layout or the topology; a test
 also runs netgen between the CDL and it. The fill cells' schematics hold ports only.
+
+### The other cells: OR2 and MUX2 in three drives and two P1/P2 options, and the 2N-2N2P NAND2
+
+After the central cells (`serec cells` lists them in this order; CI signs them off after the
+central cells, the block and the Liberty arcs: tests/test_21_more_cells.py):
+
+| cell | function | sites | area um2 | kit cells for scale (area um2) |
+|---|---|---|---|---|
+| iecrl_or2, _2, _4 (each also _hvt, _ll) | Y = A \| B, YB = !(A \| B) | 8 | 20.02 | or2_1 6.26, or2_2 6.26, or2_4 8.76 |
+| iecrl_mux2, _2, _4 (each also _hvt, _ll) | Y = S ? A1 : A0, YB its complement | 13 | 32.53 | mux2_1 11.26, mux2_2 11.26, mux2_4 15.01 |
+| n2n2p_nand2 | Y = !(A & B), YB = A & B (2N-2N2P) | 11 | 27.53 | nand2_1 3.75 |
+
+The circuits are the paper's NMOS function blocks under the I-ECRL latch
+(../shared/reference/000_d1cb8df2b6ddee4f.txt line 56, Fig. 4 at line 67): iecrl_or2's AB and BB in
+series pull Y low and A or B pulls YB low; iecrl_mux2's select device sits on the output in series
+with the data device to VGND (S-A1B and SB-A0B pull Y low, S-A1 and SB-A0 pull YB low). The
+2N-2N2P gate (../shared/reference/001_17dc90813353c147.txt lines 91 and 105) is iecrl_nand2's networks
+and latch plus a cross-coupled NMOS pair from each output to VGND, on the same single-phase PC, with
+iecrl_nand2's pins. Hand schematics: schematics/iecrl_or2.spice, iecrl_mux2.spice and
+n2n2p_nand2.spice. A variant's LVS reference is its base's hand schematic with the variant's sizes
+from the table and, for _hvt, P1/P2 on sky130_fd_pr__pfet_01v8_hvt (netgen.sized_schematic): an
+hvt cell without its hvtp, a long-L cell at 0.15 um or an X4 cell with X1 devices fails LVS.
+
+- **_hvt** (the paper's DTCMOS, lines 92-94, Fig. 7 at line 96): P1/P2 (every latch PMOS) are
+  sky130_fd_pr__pfet_01v8_hvt. The cell carries hvtp (78/44) over its whole width, from the
+  n-well's bottom to half of hvtp.2 below the row's edge: abutting hvt cells merge, a flipped
+  row's hvtp keeps hvtp.2, a standard neighbour has none. Each hvt gate must lie hvtp.4 / 2 inside
+  it (Magic grows hvtp that far around an hvt gate) and hvtp.4 from the cell's sides (where a
+  neighbour's standard pfet gate may be); the generator refuses a cell that breaks either. The
+  table holds hvtp.1 and hvtp.2 (the KLayout deck's) and hvtp.4 (Magic's, 0.36 um: its HVTP
+  statements are no longer skipped as high-voltage ones), compared with the kit by `rules check`.
+- **_ll** (gate-length biasing, lines 84-86, Fig. 6 at line 89): P1/P2 L is `size_loop.ll_factor` x the
+  minimum, 0.18 um (at least; a drive whose own lp is longer keeps it).
+- **Drives** (`cells.<cell>_2`, `cells.<cell>_4` in the table; _hvt and _ll share their drive's
+  entry). The rule: for Xk, `serec size CELL --load 10k` (k x the sign-off load) from the X1 sizes
+  scaled by k; of its feasible iterates with P1/P2 at the minimum L, those whose lag (worst corner)
+  is no worse than the X1 cell's at 10 fF; of those the smallest cell: the fewest sites, then the
+  least device width wn + wp, then the least energy (serec.sizing.pick_drive). Xk so drives k
+  times the load as fast as X1 drives one. `bench/drive_sizes.sh [--apply] CELL...` runs it
+  (the X1 iterate, then both runs; CI does not rerun it) and copies the runs' CSVs to
+  reports/drives/, which a test reads to hold the table's entries to the rule.
+
+| cell | X1 lag at 10 fF, tt / ss ps | X2 (wn, wp) at 20 fF | X4 (wn, wp) at 40 fF |
+|---|---|---|---|
+| iecrl_or2 | 172.9 / 216.8 | 0.42, 0.84: 155.8 / 186.4 ps, 23.81 / 22.39 fJ | 0.42, 1.47: 164.8 / 194.3 ps, 46.32 / 43.09 fJ |
+| iecrl_mux2 | 162.1 / 200.7 | 0.42, 0.84: 149.5 / 176.9 ps, 24.12 / 22.67 fJ | 0.42, 1.47: 166.4 / 197.6 ps, 47.72 / 44.80 fJ |
+
+The lag is the high rail's rise through P1/P2, so the drives widen P1/P2 and keep the pull-downs:
+a wider pull-down adds two sites and energy without shortening the rise. Up to the box's 1.68 um,
+a wider latch also lowered the energy at 20 and 40 fF (the outputs charge through less PMOS
+resistance): the least-energy point met the lag with room to spare, so the rule asks for the
+smallest device that meets it instead.
 
 ## Pin access (`serec pins`)
 

@@ -5,9 +5,8 @@ No release is cut while a row remains.
 
 | # | Figure of the spec | State |
 |---|---|---|
-| 3 | iecrl_or2/nor2 and iecrl_mux2 in X1/X2/X4, hvt (--pload hvt) and long-L variants, 2N-2N2P NAND2 (about 20 cells); `serec draw --drive/--pload`, `serec size --pload hvt` | not drawn; options absent (`serec size --pload hvt` refuses) |
+| 3 | Liberty, Verilog and datasheets of the issue-14 cells: iecrl_or2 and iecrl_mux2 in X1/X2/X4 x svt/hvt/ll (18 cells) and n2n2p_nand2 (drawn and signed off: tests/test_21_more_cells.py) | absent: `serec char` and the Verilog views cover the central cells only (issue 15) |
 | 7 | One-page datasheet per cell | absent |
-| 13 | Faults caught: mux select and data exchanged (IN/INB swapped on iecrl_xor2, an inner node of iecrl_nand2 cut, a LEF pin moved off its shape and a Liberty delay halved are caught) | mux absent |
 | 14 | CI within 60 minutes on 2 cores as well as 8 | measured by hand (see the closing note of issue 2), not enforced by CI |
 | 15 | Phase 2: four-phase ECRL pipelines | absent (the template has two clock tracks a row; README says how four phases fit) |
 | 16 | Phase 2: a power-clock-aware placement pass | absent (demo3ff places with OpenROAD's own placer; every row carries PC and PC2) |
