@@ -37,5 +37,6 @@ PY
         done
     done
     cp "$OUT/${cell}_x1/iterates.csv" "reports/drives/${cell}_x1_iterates.csv"
-    python3 -m serec.sizing pick "$cell" reports/drives $APPLY
+    # a drive no iterate meets is said on stderr (and left out of the table); the next cell goes on
+    python3 -m serec.sizing pick "$cell" reports/drives $APPLY || echo "$cell: a drive left without sizes"
 done

@@ -469,16 +469,18 @@ def _pick_main(argv: list[str]) -> int:
     cell, folder = argv[0], Path(argv[1])
     r = rulesmod.load()
     x1 = read_csv(folder / f"{cell}_x1_iterates.csv")[0]
+    missed = 0
     for k in (2, 4):
         row = pick_drive(r, cell, x1, read_csv(folder / f"{cell}_x{k}_iterates.csv"))
         if row is None:
-            print(f"{cell} X{k}: no front point meets the rule", file=sys.stderr)
-            return 1
+            print(f"{cell} X{k}: no iterate meets the rule (none as fast as X1 at {k}x the load)", file=sys.stderr)
+            missed += 1
+            continue
         sizes = {key: float(row[key]) for key in KEYS}
         print(f"{cell}_{k}: iterate {row['iterate']}, " + ", ".join(f"{key} {v:g}" for key, v in sizes.items()))
         if "--apply" in argv:
             apply(rulesmod.TABLE, f"{cell}_{k}", sizes, add=True)
-    return 0
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -1,19 +1,29 @@
-"""Energy per cycle of the central I-ECRL cells beside the kit's nand2_1, xor2_1 and dfxtp_1
-(serec.sim.energy through serec.sim.energy_report, every cell, corner, activity and frequency run
-once for this module, each cell drawn or written from the kit and extracted with R and C):
-every point ran with the stated activity and the outputs right; the committed reports/energy.md
-and reports/energy.svg equal the regenerated ones outside their numbers and within 1 % in each;
-the figure of iecrl_buf at tt, 20 MHz, toggling agrees within 5 % with a bench written by hand
-apart from serec/sim (tests/cases/energy_hand.sp: its own clocks and sources, the energy
-integrated by a circuit instead of .meas INTEG, its own window), and that comparison fails for a
-doubled figure and for the gross energy (what the clock takes back not subtracted)."""
+"""Energy per cycle of serec's I-ECRL cells beside the kit's CMOS cells (the central cells beside
+nand2_1, xor2_1 and dfxtp_1, n2n2p_nand2 beside nand2_1, every drive and P1/P2 option of iecrl_or2
+and iecrl_mux2 beside or2_1 and mux2_1), their leakage and their sites and area (serec.sim.energy
+through serec.sim.energy_report, every cell, corner, activity and frequency run once for this
+module, each cell drawn or written from the kit and extracted with R and C): every point ran with
+the stated activity and the outputs right, at the leakage point too; the committed
+reports/energy.md and reports/energy.svg equal the regenerated ones outside their numbers and
+within 1 % in each, and a damaged leakage figure, a damaged area and a damaged energy figure each
+make the regenerated report differ; the figure of iecrl_buf at tt, 20 MHz, toggling agrees within
+5 % with a bench written by hand apart from serec/sim (tests/cases/energy_hand.sp: its own clocks
+and sources, the energy integrated by a circuit instead of .meas INTEG, its own window), and that
+comparison fails for a doubled figure and for the gross energy (what the clock takes back not
+subtracted); the leakage of iecrl_or2_hvt at ss agrees with a transient written by hand
+(tests/cases/leak_hand.sp) and that comparison fails for a doubled figure, for the standard cell's
+figure and for VPWR's; the kit's footprints (from its LEF) are the boxes its GDS draws, and a
+damaged LEF is caught."""
+import copy
 import re
 import time
 from pathlib import Path
 
+import gdstk
 import pytest
 
 import handdeck
+from serec import kitcell
 from serec.kit import NoKit
 from serec.sim import energy, energy_report, ngspice
 
@@ -43,12 +53,30 @@ def test_every_point_ran(run, rules):
     assert got == want
     assert set(run["netlists"]) == {(c, k) for c in energy_report.COLUMNS for k in energy_report.CORNERS}
     assert all(p["cycles"] == energy.CYCLES for p in run["points"])
+    # one leakage point per cell and corner, but for the kit flip-flop
+    got = sorted((p["cell"], p["corner"]) for p in run["leakage"])
+    assert got == sorted((c, k) for c in energy_report.COLUMNS for k in energy_report.CORNERS
+                         if c != "sky130_fd_sc_hd__dfxtp_1")
+    assert set(run["footprints"]) == set(energy_report.OURS)
+    assert set(run["kit_footprints"]) >= {f"sky130_fd_sc_hd__{f}_{d}" for f in ("or2", "mux2") for d in (1, 2, 4)}
+
+
+def test_every_new_cell_is_in_the_report():
+    """The cells of issue 14, typed here: every drive and P1/P2 option of or2 and mux2, the
+    2N-2N2P NAND2 and the kit's or2_1 and mux2_1."""
+    typed = {f"iecrl_{f}{d}{p}" for f in ("or2", "mux2") for d in ("", "_2", "_4") for p in ("", "_hvt", "_ll")}
+    typed |= {"n2n2p_nand2", "sky130_fd_sc_hd__or2_1", "sky130_fd_sc_hd__mux2_1"}
+    assert typed <= set(energy_report.COLUMNS)
 
 
 # The activity as the task states it, typed here: the input that toggles and what the others hold.
 ACTIVITY = {"iecrl_buf": ("A", {}), "iecrl_nand2": ("A", {"B": 1}), "iecrl_xor2": ("A", {"B": 0}),
             "iecrl_dff": ("D", {}), "sky130_fd_sc_hd__nand2_1": ("A", {"B": 1}),
-            "sky130_fd_sc_hd__xor2_1": ("A", {"B": 0}), "sky130_fd_sc_hd__dfxtp_1": ("D", {})}
+            "sky130_fd_sc_hd__xor2_1": ("A", {"B": 0}), "sky130_fd_sc_hd__dfxtp_1": ("D", {}),
+            "n2n2p_nand2": ("A", {"B": 1}), "sky130_fd_sc_hd__or2_1": ("A", {"B": 0}),
+            "sky130_fd_sc_hd__mux2_1": ("A0", {"A1": 0, "S": 0}),
+            **{f"iecrl_or2{d}{p}": ("A", {"B": 0}) for d in ("", "_2", "_4") for p in ("", "_hvt", "_ll")},
+            **{f"iecrl_mux2{d}{p}": ("A0", {"A1": 0, "S": 0}) for d in ("", "_2", "_4") for p in ("", "_hvt", "_ll")}}
 
 
 def test_activity_is_the_stated_one(run):
@@ -58,6 +86,9 @@ def test_activity_is_the_stated_one(run):
         want = [i % 2 for i in range(len(seq))] if p["activity"] == "toggle" else [1] * len(seq)
         assert seq == want, (p["cell"], p["activity"], seq)
         assert all({k: v[k] for k in rest} == rest and set(v) == {moving, *rest} for v in p["vectors"]), p["cell"]
+    for p in run["leakage"]:            # the constant vector
+        moving, rest = ACTIVITY[p["cell"]]
+        assert p["vector"] == {moving: 1, **rest}, (p["cell"], p["vector"])
 
 
 def test_outputs_right(run, rules):
@@ -67,6 +98,9 @@ def test_outputs_right(run, rules):
     for p in run["points"]:
         if p["kit"] or p["mhz"] <= rules.signoff("pc_freq_mhz"):
             assert not energy_report.levels_fail(p, rules), (p["cell"], p["corner"], p["activity"], p["mhz"])
+    for p in run["leakage"]:            # the state held at the leakage point is the function's
+        assert not energy_report.levels_fail(p, rules), (p["cell"], p["corner"], "leakage")
+        assert p["worst_high"] is not None or p["worst_low"] is not None, p["cell"]
     # the judgement itself, just past each level and just inside
     p = {"worst_high": hi, "worst_low": lo}
     assert not energy_report.levels_fail(p, rules)
@@ -90,6 +124,15 @@ def test_what_is_counted(run):
         if p["activity"] == "toggle":
             held = _point(run, p["cell"], p["corner"], "constant", p["mhz"])
             assert p["total"] > held["total"], (p["cell"], p["corner"], p["mhz"])
+    # leakage: serec's figure is PC + PC2, a gate's PC2 delivers nothing, every clock it uses and
+    # every kit gate's VPWR deliver power (never take it)
+    for p in run["leakage"]:
+        if p["kit"]:
+            assert p["total"] == p["VPWR"] > 0, p["cell"]
+            continue
+        assert p["total"] == pytest.approx(p["PC"] + p["PC2"], rel=1e-12)
+        assert (p["PC2"] == 0.0) == (p["cell"] != "iecrl_dff"), p["cell"]
+        assert p["PC"] > 0 and (p["cell"] != "iecrl_dff" or p["PC2"] > 0), (p["cell"], p["corner"])
 
 
 # ---- the committed report and plot ----------------------------------------------------------
@@ -101,6 +144,48 @@ def test_committed_report_is_regenerated(run, rules, name):
     assert committed.exists(), f"reports/{name} is not committed"
     assert energy_report.differences(text, committed.read_text(), TOL_REGEN) == [], \
         f"regenerated {name} differs: see {run['out'] / name}"
+
+
+def _damaged(run, what):
+    """A deep copy of the run with one figure changed by `what(copy)`."""
+    bad = {k: copy.deepcopy(v) for k, v in run.items() if k != "out"}
+    what(bad)
+    return bad
+
+
+def _one(rows, cell, corner):
+    (p,) = [p for p in rows if (p["cell"], p["corner"]) == (cell, corner)]
+    return p
+
+
+def test_regeneration_catches_damaged_figures(run, rules):
+    """The comparison of a regenerated report catches a leakage figure 2 % off, a serec cell one
+    site wider, a kit cell one site wider and an energy figure 2 % off, each on its own: the
+    report of the damaged run differs from the run's own report in that figure."""
+    clean = energy_report.report(run, rules)
+    diff = energy_report.differences
+
+    def leak(b):
+        _one(b["leakage"], "iecrl_or2_hvt", "tt")["PC"] *= 1.02
+        _one(b["leakage"], "iecrl_or2_hvt", "tt")["total"] *= 1.02
+
+    def width(b):
+        w, h = b["footprints"]["iecrl_mux2"]
+        b["footprints"]["iecrl_mux2"] = (w + round(rules.tv("site.width") * 1e3), h)
+
+    def kit_width(b):
+        f = b["kit_footprints"]["sky130_fd_sc_hd__or2_4"]
+        b["kit_footprints"]["sky130_fd_sc_hd__or2_4"] = kitcell.Footprint(
+            f.name, f.site, f.site_width, f.site_height, f.width + f.site_width, f.height)
+
+    def energy_(b):
+        _point(b, "iecrl_mux2_ll", "ss", "constant", 5)["total"] *= 1.02
+
+    for name, what in (("leakage", leak), ("width", width), ("kit width", kit_width), ("energy", energy_)):
+        assert diff(energy_report.report(_damaged(run, what), rules), clean, TOL_REGEN), f"a damaged {name} passes"
+    p = _one(run["leakage"], "iecrl_or2_hvt", "tt")
+    assert any(d.startswith(energy_report._nw(p["total"] * 1.02)) for d in
+               diff(energy_report.report(_damaged(run, leak), rules), clean, TOL_REGEN))
 
 
 def test_regeneration_tolerance():
@@ -162,3 +247,83 @@ def test_no_kit_says_nokit(rules, tmp_path, monkeypatch):
     with pytest.raises(NoKit, match="nokit"):
         energy_report.run(rules, tmp_path / "work", jobs=1)
     assert not (tmp_path / "work").exists(), "nothing may be written without the kit"
+
+
+# ---- the hand-written leakage bench -----------------------------------------------------------
+LEAK_CELL, LEAK_CORNER = "iecrl_or2_hvt", "ss"
+TOL_LEAK = 0.02         # serec's DC point within 2 % of the hand transient (measured: 0.001 %)
+LEAK_WIRE = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "PC": "clk", "PC2": "clk2",
+             "A": "in_a", "AB": "in_ab", "B": "in_b", "BB": "in_bb", "Y": "out_y", "YB": "out_yb"}
+
+
+@pytest.fixture(scope="module")
+def hand_leak(run, rules):
+    """The hand leakage bench on the netlist the run extracted: PC's leakage (W) and Y, YB (V)."""
+    corner = rules.corner(LEAK_CORNER)
+    assert (corner["vpwr"], corner["pc_peak"], rules.signoff("load_ff")) == (1.8, 1.8, 10), \
+        "the hand deck types 1.8 V and 10 fF"
+    net = run["netlists"][(LEAK_CELL, LEAK_CORNER)]
+    stdout = handdeck.run("leak_hand.sp", run["out"] / "hand_leak", models=corner["models"], netlist=net,
+                          temp=corner["temp"], xdut=handdeck.instance("Xcell", LEAK_CELL, net, LEAK_WIRE))
+    got = {k: float(v) for k, v in re.findall(r"^(hand_\w+)\s*=\s*(\S+)", stdout, re.M)}
+    assert got["hand_y"] > 1.7 and got["hand_yb"] < 0.1, got      # the state Y = A | B = 1
+    return got["hand_pc_w"]
+
+
+def test_hand_leakage_agrees(run, hand_leak):
+    p = _one(run["leakage"], LEAK_CELL, LEAK_CORNER)
+    assert not disagree_leak(p["total"], hand_leak), f"leakage {p['total']:.4e} W, hand bench {hand_leak:.4e} W"
+
+
+def disagree_leak(fig: float, hand: float) -> bool:
+    return abs(fig - hand) > TOL_LEAK * abs(hand)
+
+
+def test_hand_leakage_catches_damage(run, hand_leak):
+    p = _one(run["leakage"], LEAK_CELL, LEAK_CORNER)
+    assert disagree_leak(2 * p["total"], hand_leak), "a doubled figure passes"
+    std = _one(run["leakage"], "iecrl_or2", LEAK_CORNER)
+    assert disagree_leak(std["total"], hand_leak), "the standard cell's figure passes for the hvt cell's"
+    assert disagree_leak(p["VPWR"], hand_leak), "VPWR's figure passes for the power clock's"
+    assert not disagree_leak(hand_leak * (1 + TOL_LEAK - 1e-4), hand_leak)
+    assert disagree_leak(hand_leak * (1 + TOL_LEAK + 1e-4), hand_leak)
+    assert disagree_leak(hand_leak * (1 - TOL_LEAK - 1e-4), hand_leak)
+
+
+# ---- footprints -------------------------------------------------------------------------------
+def _boxes(gds: Path) -> set[tuple[int, int, int, int]]:
+    """Every rectangle of the (one) cell in `gds`, as (x0, y0, x1, y1) nm."""
+    (cell,) = gdstk.read_gds(str(gds)).cells
+    out = set()
+    for poly in cell.polygons:
+        (x0, y0), (x1, y1) = poly.bounding_box()
+        if len(poly.points) == 4 and abs(poly.area() - (x1 - x0) * (y1 - y0)) < 1e-9:
+            out.add(tuple(round(v * 1e3) for v in (x0, y0, x1, y1)))
+    return out
+
+
+def test_kit_footprints_are_the_gds_boxes(run, tmp_path):
+    """Each kit footprint (LEF SIZE) is a rectangle the kit's GDS draws at the origin, and a
+    whole number of its site; a LEF copy one site wider gives a footprint the GDS does not draw."""
+    for name, f in run["kit_footprints"].items():
+        boxes = _boxes(kitcell.write_gds(name, tmp_path / f"{name}.gds"))
+        assert (0, 0, f.width, f.height) in boxes, name
+        assert f.width % f.site_width == 0 and f.height == f.site_height, name
+    name = "sky130_fd_sc_hd__mux2_4"
+    f = run["kit_footprints"][name]
+    lef = kitcell.tech_file(*kitcell.LEF).read_text()
+    macro = lef.index(f"MACRO {name}\n")
+    size = lef.index("SIZE", macro)
+    line = lef[size:lef.index(";", size)]
+    wider = f"SIZE {(f.width + f.site_width) / 1e3:.3f} BY {f.height / 1e3:.3f} "
+    (tmp_path / "damaged.lef").write_text(lef[:size] + wider + lef[size + len(line):])
+    bad = kitcell.footprint(name, lef=tmp_path / "damaged.lef")
+    assert bad.width == f.width + f.site_width
+    assert (0, 0, bad.width, bad.height) not in _boxes(tmp_path / f"{name}.gds"), "a damaged LEF passes"
+
+
+def test_serec_footprints_are_whole_sites(run, rules):
+    site, row = rules.t("site.width"), rules.t("row_height")
+    for cell, (w, h) in run["footprints"].items():
+        assert w % site == 0 and h == row, (cell, w, h)
+    assert (run["footprints"]["iecrl_or2"][0] + 10) % site != 0      # the check itself

@@ -116,7 +116,11 @@ def test_level_figures_match_a_hand_written_bench(cell, corner, rules):
     assert handdeck.figures_disagree({**fig, "worst_low": fig["worst_low"] * 2}, hand)
     assert handdeck.figures_disagree({"worst_high": fig["worst_low"], "worst_low": fig["worst_high"]}, hand)
     assert handdeck.figures_disagree({**fig, "worst_high": max(max(v.values()) for _, v in s["peaks"])}, hand)
-    assert handdeck.figures_disagree({**fig, "worst_low": min(min(v.values()) for _, v in s["peaks"])}, hand)
+    best_low = min(min(v.values()) for _, v in s["peaks"])
+    if not handdeck.figures_disagree({**fig, "worst_low": best_low}, hand):
+        # unseen only where every low of the cell's reads lies within the tolerance of the worst (seen:
+        # iecrl_mux2_4_ll at tt, 0.926 to 0.930 mV): whichever were taken, the figure is right within it
+        assert fig["worst_low"] - best_low <= 2 * handdeck.TOL_LOW * fig["worst_low"], (fig, best_low)
 
 
 def test_pins(cell):
@@ -156,7 +160,7 @@ def test_mixed_array_of_every_cell_is_clean(rules, signed, tmp_path):
     tap = flow.drawn(flow.draw(rules, "tap"), tmp_path / "tap")
     cells = [flow.drawn(flow.draw(rules, c), tmp_path / c) for c in CENTRAL if TOPOLOGIES[c].devices]
     cells += [flow.from_gds(signed[c]["gds"], c, rules) for c in MORE]
-    gds, top = flow.mixed_array(cells, tap, tmp_path)
+    gds, top = flow.mixed_array(cells, tap, tmp_path, r=rules)
     assert flow.run_drc(gds, top, tmp_path / "drc") == {"magic": {}, "klayout": {}}
 
 
@@ -173,6 +177,11 @@ def test_draw_by_drive_and_pload(tmp_path):
     p = subprocess.run([sys.executable, "-m", "serec", "draw", "iecrl_nand2", "--pload", "ll", "--out", str(tmp_path)],
                        capture_output=True, text=True)
     assert p.returncode == 0 and (tmp_path / "iecrl_nand2_ll.gds").is_file(), p.stderr
+    # a drive the table has no sizes for (SHORTFALLS row 17) is refused in one line, nothing written
+    p = subprocess.run([sys.executable, "-m", "serec", "draw", "iecrl_xor2", "--drive", "4", "--out", str(tmp_path)],
+                       capture_output=True, text=True)
+    assert p.returncode == 1 and p.stderr.strip().count("\n") == 0 and "cells.iecrl_xor2_4" in p.stderr, p.stderr
+    assert not list(tmp_path.glob("iecrl_xor2_4*"))
 
 
 # -- faults (issue 14, item 4): each damaged copy is caught ----------------------------------------
@@ -229,7 +238,7 @@ def test_x4_cell_with_x1_devices_caught_by_lvs(rules, tmp_path):
 # -- drives: the table's X2/X4 entries follow the README's rule on the committed runs ---------------
 
 DRIVES = rulesmod.REPO / "reports" / "drives"
-DRIVEN = sorted({f.name.split("_x")[0] for f in DRIVES.glob("*_x1_iterates.csv")})
+DRIVEN = sorted(f.name[:-len("_x1_iterates.csv")] for f in DRIVES.glob("*_x1_iterates.csv"))
 
 
 def test_every_library_gate_has_its_drive_runs():
@@ -243,7 +252,10 @@ def test_drive_sizes_follow_the_rule(rules, base):
     for k in (2, 4):
         rows = sizing.read_csv(DRIVES / f"{base}_x{k}_iterates.csv")
         row = sizing.pick_drive(rules, base, x1, rows)
-        assert row is not None
+        if row is None:          # no iterate as fast as X1: no entry, and the shortfall list says so
+            assert f"{base}_{k}" not in rules.data["cells"]
+            assert f"{base}_{k}" in (rulesmod.REPO / "SHORTFALLS.md").read_text()
+            continue
         assert {key: float(row[key]) for key in sizing.KEYS} == rules.data["cells"][f"{base}_{k}"], k
         # the lag limit: the pick at exactly X1's worst lag stays; 0.1 ps past it, another is taken
         ref = max(float(x1[f"delay_{c}_ps"]) for c in sizing.DRIVE_CORNERS)
@@ -252,3 +264,19 @@ def test_drive_sizes_follow_the_rule(rules, base):
         assert sizing.pick_drive(rules, base, x1, at)["iterate"] == row["iterate"]
         past = [dict(x, **{f"delay_{worst}_ps": f"{ref + 0.1:.1f}"}) if x is row else x for x in rows]
         assert sizing.pick_drive(rules, base, x1, past)["iterate"] != row["iterate"]
+
+
+def test_size_takes_the_hvt_variant_at_a_load(tmp_path):
+    """`serec size --pload hvt --load 20`: the iterate is the _hvt cell (LVS against the hvt reference)
+    carrying 20 fF; its lag is past the X1 standard cell's at 10 fF (reports/drives)."""
+    out = tmp_path / "run"
+    p = subprocess.run([sys.executable, "-m", "serec", "size", "iecrl_or2", "--pload", "hvt", "--load", "20",
+                        "--iterations", "1", "--corners", "tt", "--jobs", "1", "--out", str(out)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    row = sizing.read_csv(out / "iterates.csv")[0]
+    assert row["feasible"] == "1" and row["lvs"] == "match", row
+    assert (out / "it000" / "views" / "iecrl_or2_hvt.gds").is_file()
+    assert "pfet_01v8_hvt" in (out / "it000" / "views" / "iecrl_or2_hvt.cdl").read_text()
+    x1 = sizing.read_csv(DRIVES / "iecrl_or2_x1_iterates.csv")[0]
+    assert float(row["delay_tt_ps"]) > float(x1["delay_tt_ps"])

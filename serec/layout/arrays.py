@@ -33,15 +33,21 @@ def between_taps(name: str, cell, tap) -> list[gdstk.Cell]:
     return _library(top, (tap, cell))
 
 
-def abutment_array(name: str, cells: list, tap, rows: int = 3, per_row: int = 3) -> list[gdstk.Cell]:
+def abutment_array(name: str, cells: list, tap, rows: int = 3, per_row: int = 3,
+                   max_run: int | None = None) -> list[gdstk.Cell]:
     """`rows` rows (odd ones flipped), each tap | `per_row` cells | tap, the middle cell mirrored.
     With several cells each row starts one cell further along the list, so every cell meets
-    every other on both sides and in both orientations."""
+    every other on both sides and in both orientations. max_run (nm): a tap goes in before a cell
+    that would make the run of cells between two taps longer (a long row's latch-up distance)."""
     top = gdstk.Cell(name)
     for row in range(rows):
         x = _place(top, tap.cell(), tap.width, tap.height, 0, row, False)
+        run = 0
         for i in range(per_row):
             d = cells[(row + i) % len(cells)]
+            if max_run is not None and run + d.width > max_run:
+                x, run = _place(top, tap.cell(), tap.width, tap.height, x, row, False), 0
             x = _place(top, d.cell(), d.width, d.height, x, row, mirror_y=(i == per_row // 2))
+            run += d.width
         _place(top, tap.cell(), tap.width, tap.height, x, row, False)
     return _library(top, [tap, *cells])

@@ -115,12 +115,15 @@ def drc(cell, tap, out: Path) -> dict[str, dict[str, dict[str, int]]]:
     return {kind: run_drc(gds, top, out / kind) for kind, (gds, top) in abutment_layouts(cell, tap, out).items()}
 
 
-def mixed_array(cells: list, tap, out: Path, name: str = "array_mixed") -> tuple[Path, str]:
-    """Every given cell in one three-row array (flipped middle row, mirrored cells)."""
+def mixed_array(cells: list, tap, out: Path, name: str = "array_mixed", r: Rules | None = None) -> tuple[Path, str]:
+    """Every given cell in one three-row array (flipped middle row, mirrored cells). With `r`, a
+    row longer than twice the table's tap spacing gets a tap wherever its run of cells would pass
+    that (every device within the tap spacing of a tap, as LU.2/LU.3 ask)."""
     out.mkdir(parents=True, exist_ok=True)
     ds = [_as_drawn(c, out / "cells") for c in cells]
     path = out / f"{name}.gds"
-    write_gds(abutment_array(name, ds, _as_drawn(tap, out / "cells"), rows=3, per_row=len(ds)), path)
+    max_run = 2 * r.t("tap_spacing") if r is not None else None
+    write_gds(abutment_array(name, ds, _as_drawn(tap, out / "cells"), rows=3, per_row=len(ds), max_run=max_run), path)
     return path, name
 
 

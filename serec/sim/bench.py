@@ -126,7 +126,6 @@ def _pwl(points) -> str:
 
 
 def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
-    lib = kit.tech_file("libs.tech", "combined", "sky130.lib.spice")
     T = 1 / b.freq
     n = len(vectors)
     peak, vdd = corner["pc_peak"], corner["vpwr"]
@@ -149,7 +148,7 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
     return "\n".join([
         f"* {topo.name} at {corner['name']}: power clocks {', '.join(b.clocking)} 0..{peak} V at {b.freq:g} Hz, "
         f"{b.load:g} F per output, {corner['temp']} C",
-        f".lib {lib} {corner['models']}",
+        kit.fet_models(corner['models']),
         f".include {netlist}",
         ".option num_threads=1",
         f".temp {corner['temp']}",

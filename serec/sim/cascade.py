@@ -72,10 +72,9 @@ class Cascade:
 
     def deck(self, title: str = "cascade") -> str:
         c = self.corner
-        lib = kit.tech_file("libs.tech", "combined", "sky130.lib.spice")
         incs = dict.fromkeys(str(Path(i.netlist).resolve()) for i in self.insts)
         lines = [f"* {title} at {c['name']}: {1 / self.period:g} Hz, {self.cycles} periods, {c['temp']} C",
-                 f".lib {lib} {c['models']}", *[f".include {p}" for p in incs],
+                 kit.fet_models(c['models']), *[f".include {p}" for p in incs],
                  ".option num_threads=1", *([".option klu"] if self.klu else []), f".temp {c['temp']}",
                  f"Vvpwr vpwr 0 {c['vpwr']}"]
         for node, w in self.clocks.items():

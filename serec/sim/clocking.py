@@ -279,10 +279,9 @@ def resolve_run(netlist: Path, corner: str, rules, points: dict[str, tuple[str, 
     edge = 0.5e-9
     change = (pc["offset"] + 1 - (1 - pc["rise"] - pc["high"] - pc["fall"]) / 2) * T    # PC's first valley
     ports = subckt_ports(netlist, cell)
-    lib = kit.tech_file("libs.tech", "combined", "sky130.lib.spice")
     lines = [f"* resolve threshold of {cell} at {corner}: {1 / T:g} Hz, {RESOLVE_CYCLES} periods, the opposite bit "
              f"in the first, then a DC level from {change:.6g} s",
-             f".lib {lib} {c['models']}", f".include {netlist}", ".option num_threads=1", f".temp {c['temp']}",
+             kit.fet_models(c['models']), f".include {netlist}", ".option num_threads=1", f".temp {c['temp']}",
              f"Vvpwr vpwr 0 {c['vpwr']}"]
     for n in rules.clocks:
         pts = clocks.points(rules.clock(n), T, stop, c["pc_peak"])

@@ -32,7 +32,7 @@ def _deck(netlist: Path, cell: str, corner: dict, title: str, body: list[str]) -
         raise ValueError(f"{cell}: ports {missing} have no connection in the CMOS bench")
     return "\n".join([
         f"* {cell} at {corner['name']} ({corner['models']}, {corner['temp']} C, VPWR {corner['vpwr']} V): {title}",
-        f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
+        kit.fet_models(corner['models']),
         f".include {Path(netlist).resolve()}",
         ".option num_threads=1",
         f".temp {corner['temp']}",

@@ -13,11 +13,12 @@ the input pins (`inputs`, both rails of a dual-rail input; the kit flip-flop's C
 and also on its own), and an I-ECRL clock's gross delivered energy (the integral of the positive
 part of its power, `gross`: net plus what it took back).
 
-**Activity.** "toggle": the first true input (A; the flip-flop's D) changes every cycle, 0 1 0 1
-..., the other true inputs held at the value that lets the output follow it (`held`:
-iecrl_nand2 and nand2_1 B = 1, iecrl_xor2 and xor2_1 B = 0), so every output changes every
-cycle. "constant": the toggled input held at 1 and the others as with "toggle". Dual-rail inputs
-move with their complements (A and AB), in PC's valleys as the sign-off bench does (edges
+**Activity.** "toggle": the first true input (A; the flip-flop's D; the mux's A0) changes every
+cycle, 0 1 0 1 ..., the other true inputs held at the value that lets the output follow it
+(`held`: iecrl_nand2 and nand2_1 B = 1, iecrl_xor2 and xor2_1 B = 0, iecrl_or2 and or2_1 B = 0,
+iecrl_mux2 and mux2_1 A1 = 0 and S = 0), so every output changes every cycle. "constant": the
+toggled input held at 1 and the others as with "toggle". Dual-rail inputs move with their
+complements (A and AB), in PC's valleys as the sign-off bench does (edges
 bench.Bench.edge long, centred on the end of each cycle); the kit cells' inputs at the same
 instants with the CMOS benches' input ramp (cmos_limits.yaml inverter.ramp_ps), and the kit
 flip-flop's CLK a square wave at the same frequency, rising half a period after D moves, in both
@@ -26,6 +27,10 @@ activities. A power clock the cell does not use (PC2 of a gate) is held at 0 V, 
 **Outputs** are read every measured cycle, I-ECRL outputs at their clock's peak as the sign-off
 bench reads them, kit outputs at the end of the cycle; `worst_high`/`worst_low` are the lowest
 high and highest low of the reads as the cell's function says (the caller holds them to limits).
+
+**Leakage** (`leakage`, `kit_leakage`, in the same session after the energy points): the power
+each source delivers at the cell's DC operating point with the constant activity's inputs and the
+power clocks at their peak; see the section below for why a DC point and what was measured.
 
 Harness (serec.sim.harness) carries an I-ECRL cell; KitBench below carries a kit cell in the
 same deck style (same rails, sources named V<port>, loads C<port>), on serec.sim.session.
@@ -36,6 +41,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import logic as logicmod
+from ..cells.netlist import CLOCKS
 from ..signoff.magic import subckt_ports
 from . import bench
 from .bench import RAILS, input_points
@@ -76,15 +82,19 @@ class KitCell:
         return self.inputs
 
 
-# The kit cells serec's cells are compared with (sky130_fd_sc_hd: Y = !(A & B), X = A ^ B, and a
-# positive-edge D flip-flop), each beside the serec cell of the same function.
+# The kit cells serec's cells are compared with (sky130_fd_sc_hd: Y = !(A & B), X = A ^ B, a
+# positive-edge D flip-flop, X = A | B and X = S ? A1 : A0), each beside the serec cell of the same
+# function (n2n2p_nand2 beside nand2_1 too). Their held inputs come from `held` as for serec's.
 KIT_CELLS = {k.name: k for k in (
     KitCell("sky130_fd_sc_hd__nand2_1", ("A", "B"), {"Y": "!(A & B)"}),
     KitCell("sky130_fd_sc_hd__xor2_1", ("A", "B"), {"X": "A ^ B"}),
     KitCell("sky130_fd_sc_hd__dfxtp_1", ("D",), {"Q": "D"}, clock="CLK"),
+    KitCell("sky130_fd_sc_hd__or2_1", ("A", "B"), {"X": "A | B"}),
+    KitCell("sky130_fd_sc_hd__mux2_1", ("A0", "A1", "S"), {"X": "(S & A1) | (!S & A0)"}),
 )}
-PAIRS = {"iecrl_nand2": "sky130_fd_sc_hd__nand2_1", "iecrl_xor2": "sky130_fd_sc_hd__xor2_1",
-         "iecrl_dff": "sky130_fd_sc_hd__dfxtp_1"}
+PAIRS = {"iecrl_nand2": "sky130_fd_sc_hd__nand2_1", "n2n2p_nand2": "sky130_fd_sc_hd__nand2_1",
+         "iecrl_xor2": "sky130_fd_sc_hd__xor2_1", "iecrl_dff": "sky130_fd_sc_hd__dfxtp_1",
+         "iecrl_or2": "sky130_fd_sc_hd__or2_1", "iecrl_mux2": "sky130_fd_sc_hd__mux2_1"}
 
 
 def held(cell, toggled: str | None = None) -> dict[str, int]:
@@ -231,6 +241,10 @@ class KitBench:
         0.00015 fJ."""
         return self.session.measure(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", meas, lets)
 
+    def op(self, lets: dict[str, str]) -> dict[str, float]:
+        """The cell's DC operating point with the sources' values at 0 s; each `let` by name."""
+        return self.session.op(lets)
+
     def close(self) -> None:
         self.session.close()
 
@@ -266,4 +280,76 @@ def kit_per_cycle(k: KitBench, freq: float, activity: str, ramp: float, cycles: 
            "CLK": e[cell.clock.lower()] if cell.clock else 0.0,
            "freq": freq, "activity": activity, "cycles": cycles, "vectors": vecs}
     res.update(_levels(cell, [(c, vecs[c]) for c in measured], got))
+    return res
+
+
+# ---- leakage ------------------------------------------------------------------------------
+# The leakage point, in the same session as the energy points: the cell's DC operating point with
+# the inputs at the constant activity's vector and each power clock the cell uses at its peak (a
+# clock it does not use at 0 V): the state an evaluation leaves when the clock stops at its peak,
+# settled. Each source's power there, -v*i, is the power the cell draws to hold that state, its
+# leakage. A DC point rather than a transient held at the peak because some cells settle slowly:
+# behind an on NMOS passing a high, a stack's inner node creeps up for microseconds. Measured
+# (extracted, PC's power): iecrl_mux2 at tt drew 166.8 pW 1.5 to 2 periods of 5 MHz after PC had
+# stopped, 46.4 pW 10 to 12 periods after, 32.39 pW 100 to 110 periods after, and 32.15 pW at the DC
+# point; iecrl_xor2 at ss 259.5 pW 100 periods after, 259.3 pW at the DC point; iecrl_or2,
+# n2n2p_nand2 and iecrl_dff equal the DC point within 0.01 % from 1.5 periods on.
+# A kit gate's leakage is its DC point too (VPWR's power). A kit flip-flop has none here: with its
+# clock still, its DC point has no one state (a latch holds either), and held after a clock pulse
+# its VPWR power had not settled after 60 periods of 5 MHz (dfxtp_1 at tt: 137 pW 1.5 periods after
+# the pulse, 66 pW 10 periods after, 58 pW 50 periods after).
+
+
+def _const(v: float) -> list[tuple[float, float]]:
+    return [(0.0, v), (1.0, v)]
+
+
+def _op_figures(b, sources: list[str], outputs) -> dict[str, float]:
+    """The operating point of bench `b` (Harness or KitBench): each source's power (W) and each
+    output's voltage."""
+    lets = {f"w_{p.lower()}": f"-v({p.lower()})*i(v{p.lower()})" for p in sources}
+    lets["w_vpwr"] = "-v(vpwr)*i(vvpwr)"
+    lets.update({f"o_{o.lower()}": f"v({o.lower()})" for o in outputs})
+    return b.op(lets)
+
+
+def leakage(h, clocking: dict) -> dict:
+    """The leakage of the I-ECRL cell in Harness `h` (see above): {'PC', 'PC2' (W, the power each
+    power clock delivers; 0 for a clock the cell does not use), 'total' (PC + PC2), 'VPWR',
+    'inputs' (W), 'vector', 'peaks', 'worst_high', 'worst_low'}, the outputs judged at that point.
+    `clocking` names the power clocks the rule table drives."""
+    topo = h.topo
+    used = {s.clock for s in topo.stages}
+    missing = used - set(clocking)
+    if missing:
+        raise ValueError(f"{topo.name}: no waveform for {sorted(missing)}")
+    for c in CLOCKS:
+        if c in h.driven:
+            h.drive(c, _const(h.corner["pc_peak"] if c in used else 0.0))
+    (vec,) = vectors(topo, "constant", 1)
+    vdd = h.corner["vpwr"]
+    for p in topo.true_inputs:
+        h.drive(p, _const(vdd * vec[p]))
+        h.drive(p + "B", _const(vdd * (1 - vec[p])))
+    got = _op_figures(h, h.driven, topo.outputs)
+    res = {c: got[f"w_{c.lower()}"] if c in used and c in h.driven else 0.0 for c in ("PC", "PC2")}
+    res.update(total=res["PC"] + res["PC2"], VPWR=got["w_vpwr"],
+               inputs=sum(got[f"w_{p.lower()}"] for p in topo.inputs), vector=vec)
+    res.update(_levels(topo, [(0, vec)], {f"r_{o.lower()}_0": got[f"o_{o.lower()}"] for o in topo.outputs}))
+    return res
+
+
+def kit_leakage(k: KitBench) -> dict:
+    """The same for the kit gate in KitBench `k`: {'VPWR', 'total' (= VPWR), 'inputs' (W),
+    'vector', 'peaks', 'worst_high', 'worst_low'}. A flip-flop raises ValueError (see above)."""
+    cell = k.cell
+    if cell.sequential:
+        raise ValueError(f"{cell.name}: a flip-flop has no leakage point (its DC point holds no one state)")
+    (vec,) = vectors(cell, "constant", 1)
+    for p in cell.inputs:
+        k.drive(p, _const(k.corner["vpwr"] * vec[p]))
+    got = _op_figures(k, k.driven, cell.outputs)
+    res = {"VPWR": got["w_vpwr"], "total": got["w_vpwr"], "inputs": sum(got[f"w_{p.lower()}"] for p in k.driven),
+           "vector": vec}
+    res.update(_levels(cell, [(0, vec)], {f"r_{o.lower()}_0": got[f"o_{o.lower()}"] for o in cell.outputs}))
     return res

@@ -1,38 +1,61 @@
-"""reports/energy.md and reports/energy.svg: energy per cycle of serec's central I-ECRL cells beside
-the kit's sky130_fd_sc_hd__nand2_1, __xor2_1 and __dfxtp_1 at the same load and activity, every
-corner and frequency of the list, both activities (serec.sim.energy says what is counted).
+"""reports/energy.md and reports/energy.svg: energy per cycle of serec's I-ECRL cells beside the
+kit's CMOS cells of the same function at the same load and activity (the central cells beside
+sky130_fd_sc_hd__nand2_1, __xor2_1 and __dfxtp_1, n2n2p_nand2 beside nand2_1, every drive and
+P1/P2 option of iecrl_or2 and iecrl_mux2 beside or2_1 and mux2_1), every corner and frequency of
+the list, both activities (serec.sim.energy says what is counted); the leakage of every cell with
+standard, hvt and long-L P1/P2 compared; the sites and area of serec's cells beside the kit's.
 
-    python -m serec.sim.energy_report reports/energy.md [--work build/energy] [--jobs N]
+    python -m serec.sim.energy_report reports/energy.md [--work build/energy] [--jobs N] [--rules T]
 
 Every cell is drawn (serec's) or written alone from the kit's GDS (serec.kitcell), extracted
-with R and C in the corner's Magic style (serec.signoff.flow.extract), and simulated in one
-ngspice session per cell and corner, each in its own folder under --work; at most --jobs
-(default: the cores this process may use) runs at once, one Magic or ngspice run each.
-tests/test_14_energy.py regenerates both files and compares their figures (within 1 %).
+once per corner with R and C in the corner's Magic style (serec.signoff.flow.extract), and
+simulated in one ngspice session per cell and corner (every frequency, activity and the leakage
+point), each in its own folder under --work; at most --jobs (default: the cores this process may
+use) runs at once, one Magic or ngspice run each, the largest netlists simulated first. Each
+job's wall time is printed as it ends. tests/test_14_energy.py regenerates both files and
+compares their figures (within 1 %).
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
 import re
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from .. import kit, kitcell
-from ..cells import TOPOLOGIES
+from ..cells import DRIVES, LIBRARY_VARIANTS, PLOADS, TOPOLOGIES, variant_name, variants
 from ..signoff import flow
 from . import bench, cmos, energy, ngspice
 from .harness import Harness
 
 CORNERS = ("tt", "ss")
-OURS = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff")
-DRAW_ORDER = ("iecrl_xor2", "iecrl_nand2", "iecrl_dff", "iecrl_buf")   # slowest to draw first
-KIT_ORDER = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__nand2_1")  # slowest first
-COLUMNS = ("iecrl_buf", "iecrl_nand2", "sky130_fd_sc_hd__nand2_1", "iecrl_xor2", "sky130_fd_sc_hd__xor2_1",
-           "iecrl_dff", "sky130_fd_sc_hd__dfxtp_1")
 KIT_PREFIX = "sky130_fd_sc_hd__"
+
+
+def _kit_drive(base: str, drive: int) -> str:
+    """The kit cell of a serec cell's function at a drive: PAIRS gives its _1 (or2_1 -> or2_4)."""
+    return energy.PAIRS[base].rsplit("_", 1)[0] + f"_{drive}"
+
+
+# The report's groups of cells (one energy table each), every serec cell beside the kit cell of
+# its function; the paper's other gates in every drive and P1/P2 option (serec.cells.variants).
+GROUPS = {"central": ("iecrl_buf", "iecrl_nand2", "n2n2p_nand2", energy.PAIRS["iecrl_nand2"], "iecrl_xor2",
+                      energy.PAIRS["iecrl_xor2"], "iecrl_dff", energy.PAIRS["iecrl_dff"]),
+          **{b: (*(variant_name(b, d, p) for d in DRIVES for p in PLOADS), *([energy.PAIRS[b]] if b in energy.PAIRS else []))
+             for b in LIBRARY_VARIANTS}}
+COLUMNS = tuple(dict.fromkeys(c for g in GROUPS.values() for c in g))      # every cell run
+OURS = tuple(c for c in COLUMNS if not c.startswith(KIT_PREFIX))
+KITS = tuple(c for c in COLUMNS if c.startswith(KIT_PREFIX))
+# the cells of the plot: the central ones and each paper gate's X1 standard cell beside its kit cell
+PLOTTED = tuple(dict.fromkeys([*GROUPS["central"], *(c for b in LIBRARY_VARIANTS for c in (b, energy.PAIRS.get(b)) if c)]))
+# kit cells whose sites and area stand beside serec's: every drive of each paper gate's function,
+# and the central cells' partners
+FOOTPRINT_KIT = tuple(dict.fromkeys([*(_kit_drive(b, d) for b in LIBRARY_VARIANTS if b in energy.PAIRS for d in DRIVES),
+                                     *(k for k in GROUPS["central"] if k.startswith(KIT_PREFIX))]))
 
 # The paper's flip-flop saving against its conventional CMOS flip-flop, per MHz: the last column
 # of its Table 1 (quoted for comparison beside ours, never as a pass mark).
@@ -40,20 +63,42 @@ PAPER = "reference/000_d1cb8df2b6ddee4f.txt"
 PAPER_TABLE1 = (115, 124)           # lines of Table 1
 PAPER_SETUP = 103                   # line stating its simulator, technology and 1.0 V peak
 PAPER_SAVING = {5: 77.5, 10: 75.5, 20: 79.7, 40: 83.7, 60: 85.3, 100: 85.9}
+# The paper's leakage options, by line: long-L P1/P2 (gate-length biasing, Fig. 6), hvt P1/P2
+# (DTCMOS, Fig. 7), both used in its s27 and what they saved there (lines 145-151)
+PAPER_LL, PAPER_HVT, PAPER_S27 = 84, (91, 93), (145, 151)
+# the 2N-2N2P NAND2's description in the second reference
+PAPER_2N2P = ("reference/001_17dc90813353c147.txt", 91, 103)
 
 
 def short(cell: str) -> str:
     return cell[len(KIT_PREFIX):] if cell.startswith(KIT_PREFIX) else cell
 
 
+# ---- the jobs -------------------------------------------------------------------------------
 def _draw(r, cell: str, work: Path):
     return flow.drawn(flow.draw(r, cell), work / cell)
 
 
-def _serec_job(r, cell: str, drawn, corner: str, work: Path, freqs_mhz) -> tuple[Path, list[dict]]:
-    """Extract one drawn cell in the corner's style; one session, every activity and frequency."""
+def _timed_draw(r, cell: str, work: Path):
+    """A drawing in a worker process (Python draws on one core): (Drawn, seconds)."""
+    t0 = time.time()
+    return _draw(r, cell, work), time.time() - t0
+
+
+def _draw_size(cell: str) -> int:
+    """A serec cell's devices times its drive: the order its drawing starts in."""
+    v = variants.parse(cell, LIBRARY_VARIANTS)
+    return len(TOPOLOGIES[cell].devices) * (v[1] if v else 1)
+
+
+def _size(net: Path) -> int:
+    """A netlist's size (its lines): what its session costs, to start the largest first."""
+    return sum(1 for _ in open(net))
+
+
+def _serec_sim(r, cell: str, net: Path, corner: str, work: Path, freqs_mhz) -> tuple[list[dict], dict]:
+    """One session on the extracted cell: every activity and frequency, then the leakage point."""
     c = r.corner(corner)
-    net = flow.extract(drawn, work / cell, r, corner)
     clocking = {n: r.clock(n) for n in r.clocks}
     out = []
     with Harness(net, TOPOLOGIES[cell], c, work / cell / f"sim_{corner}", r.signoff("load_ff") * 1e-15) as h:
@@ -61,14 +106,13 @@ def _serec_job(r, cell: str, drawn, corner: str, work: Path, freqs_mhz) -> tuple
             for f in freqs_mhz:
                 out.append({"cell": cell, "corner": corner, "mhz": f, "kit": False,
                             **energy.per_cycle(h, clocking, f * 1e6, act)})
-    return net, out
+        leak = {"cell": cell, "corner": corner, "kit": False, **energy.leakage(h, clocking)}
+    return out, leak
 
 
-def _kit_job(r, name: str, gds: Path, corner: str, work: Path, freqs_mhz) -> tuple[Path, list[dict]]:
-    """The same for a kit cell: its extraction from the kit's GDS, one session."""
+def _kit_sim(r, name: str, net: Path, corner: str, work: Path, freqs_mhz) -> tuple[list[dict], dict | None]:
+    """The same for a kit cell (a flip-flop has no leakage point: None)."""
     c = r.corner(corner)
-    w, h = kitcell.size(gds, name)
-    net = flow.extract(flow.Drawn(name, gds, w, h), work / name, r, corner)
     ramp = cmos.limits()["inverter"]["ramp_ps"] * 1e-12
     out = []
     with energy.KitBench(net, energy.KIT_CELLS[name], c, work / name / f"sim_{corner}",
@@ -77,52 +121,105 @@ def _kit_job(r, name: str, gds: Path, corner: str, work: Path, freqs_mhz) -> tup
             for f in freqs_mhz:
                 out.append({"cell": name, "corner": corner, "mhz": f, "kit": True,
                             **energy.kit_per_cycle(k, f * 1e6, act, ramp)})
-    return net, out
+        kc = energy.KIT_CELLS[name]
+        leak = None if kc.sequential else {"cell": name, "corner": corner, "kit": True, **energy.kit_leakage(k)}
+    return out, leak
 
 
-def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None) -> dict:
-    """Every cell at every corner, activity and frequency: {'points': [dict per point: cell,
-    corner, mhz, kit, and the figures of energy.per_cycle / kit_per_cycle], 'netlists':
-    {(cell, corner): extracted netlist}}. A missing kit raises NoKit before anything runs."""
+def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None, log=None) -> dict:
+    """Every cell at every corner, activity and frequency, and its leakage: {'points': [dict per
+    point: cell, corner, mhz, kit, and the figures of energy.per_cycle / kit_per_cycle], 'leakage':
+    [dict per cell and corner: cell, corner, kit, and energy.leakage / kit_leakage; no kit
+    flip-flop],
+    'netlists': {(cell, corner): extracted netlist}, 'footprints': {serec cell: (width, height) nm
+    of its prBoundary}, 'kit_footprints': {kit cell: kitcell.Footprint}, 'times': [(job, s)]}.
+    `log(line)` hears each job's wall time as it ends. A missing kit raises NoKit before anything
+    runs."""
     freqs_mhz = freqs_mhz or tuple(r.char("freqs_mhz"))
     kit.pdk_root()
     specs = [r.corner(c)["name"] for c in corners]       # an unknown corner fails before any run
     work = Path(work).resolve()
-    gds = {n: kitcell.write_gds(n, work / n / f"{n}.gds") for n in KIT_ORDER}
+    kit_fp = {n: kitcell.footprint(n) for n in FOOTPRINT_KIT}
+    gds = {n: kitcell.write_gds(n, work / n / f"{n}.gds") for n in KITS}
     jobs = jobs or ngspice.cores()
-    points, nets = [], {}
-    with ThreadPoolExecutor(jobs) as ex:
-        pending = {ex.submit(_draw, r, cell, work): ("draw", cell) for cell in DRAW_ORDER}
-        pending.update({ex.submit(_kit_job, r, n, gds[n], c, work, freqs_mhz): ("sim", n, c)
-                        for n in KIT_ORDER for c in specs})
+    points, leaks, nets, fps, times = [], [], {}, {}, []
+    # the ready tasks, (rank, n, kind, args), lowest rank first: draws first (they hold the extractions back;
+    # the largest cell first; each in a worker process, as Python draws on one core whatever the
+    # threads), then extractions, then sessions, the largest netlist first
+    seq = itertools.count()
+    ready = [(1 / (1 + _draw_size(c)), next(seq), "draw", (c,)) for c in OURS]
+    for n in KITS:
+        w, h = kitcell.size(gds[n], n)
+        ready += [(1, next(seq), "extract", (n, flow.Drawn(n, gds[n], w, h), c)) for c in specs]
+
+    def task(kind, args):
+        t0 = time.time()
+        if kind == "extract":
+            cell, d, c = args
+            res = flow.extract(d, work / cell, r, c)
+        else:
+            cell, net, c = args
+            res = (_kit_sim if cell in KITS else _serec_sim)(r, cell, net, c, work, freqs_mhz)
+        return res, time.time() - t0
+
+    with ThreadPoolExecutor(jobs) as ex, ProcessPoolExecutor(jobs) as px:
+        pending = {}
         try:
-            while pending:
+            while ready or pending:
+                while len(pending) < jobs and ready:
+                    item = min(ready, key=lambda t: t[:2])
+                    ready.remove(item)
+                    fut = (px.submit(_timed_draw, r, item[3][0], work) if item[2] == "draw"
+                           else ex.submit(task, item[2], item[3]))
+                    pending[fut] = (item[2], item[3])
                 done, _ = wait(pending, return_when=FIRST_COMPLETED)
                 for fut in done:
-                    tag = pending.pop(fut)
-                    if tag[0] == "draw":
-                        pending.update({ex.submit(_serec_job, r, tag[1], fut.result(), c, work, freqs_mhz):
-                                        ("sim", tag[1], c) for c in specs})
+                    kind, args = pending.pop(fut)
+                    res, dt = fut.result()
+                    name = f"{kind} {' '.join(a for a in args if isinstance(a, str))}"
+                    times.append((name, dt))
+                    if log:
+                        log(f"{name}: {dt:.1f} s")
+                    if kind == "draw":
+                        fps[args[0]] = (res.width, res.height)
+                        for c in specs:
+                            ready.append((1, next(seq), "extract", (args[0], res, c)))
+                    elif kind == "extract":
+                        nets[(args[0], args[2])] = res
+                        ready.append((2 + 1 / (1 + _size(res)), next(seq), "sim", (args[0], res, args[2])))
                     else:
-                        net, pts = fut.result()
-                        nets[(tag[1], tag[2])] = net
-                        points += pts
+                        points += res[0]
+                        if res[1] is not None:
+                            leaks.append(res[1])
         except BaseException:
             ex.shutdown(wait=True, cancel_futures=True)
+            px.shutdown(wait=True, cancel_futures=True)
             raise
     order = {c: i for i, c in enumerate(COLUMNS)}
     points.sort(key=lambda p: (order[p["cell"]], specs.index(p["corner"]), energy.ACTIVITIES.index(p["activity"]), p["mhz"]))
-    return {"points": points, "netlists": nets}
+    leaks.sort(key=lambda p: (order[p["cell"]], specs.index(p["corner"])))
+    return {"points": points, "leakage": leaks, "netlists": nets, "footprints": fps, "kit_footprints": kit_fp,
+            "times": times}
 
 
+# ---- the report -----------------------------------------------------------------------------
 def _fj(v: float) -> str:
     """Joules as fJ, four significant digits; below 1e-6 fJ (numerical noise of an integral of
     nothing, e.g. an input source with its input held) printed as 0."""
     return "0" if abs(v) < 1e-21 else f"{v * 1e15:.4g}"
 
 
+def _nw(v: float) -> str:
+    """Watts as nW, four significant digits; below 1e-6 nW printed as 0."""
+    return "0" if abs(v) < 1e-15 else f"{v * 1e9:.4g}"
+
+
 def _at(res: dict) -> dict:
     return {(p["cell"], p["corner"], p["activity"], p["mhz"]): p for p in res["points"]}
+
+
+def _leak_at(res: dict) -> dict:
+    return {(p["cell"], p["corner"]): p for p in res["leakage"]}
 
 
 def levels_fail(p: dict, rules) -> bool:
@@ -135,23 +232,39 @@ def _saving(ours: float, theirs: float) -> str:
     return f"{100 * (1 - ours / theirs):.1f}"
 
 
+def _base(cell: str) -> str:
+    """The cell whose topology a variant takes (its activity and function)."""
+    return next((b for b in LIBRARY_VARIANTS if cell == b or cell.startswith(b + "_")), cell)
+
+
 def _activity_text() -> str:
     rows = []
-    for cell in COLUMNS:
+    for cell in dict.fromkeys(_base(c) for c in COLUMNS):
         c = energy.KIT_CELLS.get(cell) or TOPOLOGIES[cell]
         first = c.true_inputs[0]
         rest = energy.held(c)
         hold = ", ".join(f"{k} = {v}" for k, v in rest.items())
         dual = f" (and {first}B its complement)" if not cell.startswith(KIT_PREFIX) else ""
         clock = "; CLK runs in both" if getattr(c, "clock", None) else ""
-        rows.append(f"| {short(cell)} | {first}{dual} 0 1 0 1 ... | {first} = 1 | {hold or '-'}{clock} |")
+        also = " (and every drive and P1/P2 option)" if cell in LIBRARY_VARIANTS else ""
+        rows.append(f"| {short(cell)}{also} | {first}{dual} 0 1 0 1 ... | {first} = 1 | {hold or '-'}{clock} |")
     return "\n".join(["| cell | toggle: changes every cycle | constant: held | held in both |", "|---|---|---|---|", *rows])
+
+
+OPTION = {"svt": "standard", "hvt": "hvt", "ll": "long L"}     # the P1/P2 options by name
+
+
+def _option(cell: str) -> str:
+    """A variant's P1/P2 option by name (standard for any other cell)."""
+    v = variants.parse(cell, LIBRARY_VARIANTS)
+    return OPTION[v[2] if v else "svt"]
 
 
 def report(res: dict, rules) -> str:
     at = _at(res)
     corners = list(dict.fromkeys(p["corner"] for p in res["points"]))
     freqs = sorted({p["mhz"] for p in res["points"]})
+    lf = min(freqs)
     load = rules.signoff("load_ff")
     clocks = ", ".join(f"{n} {{offset {w['offset']:g}, rise {w['rise']:g}, high {w['high']:g}, fall {w['fall']:g}}}"
                        for n, w in ((n, rules.clock(n)) for n in rules.clocks))
@@ -163,10 +276,15 @@ def report(res: dict, rules) -> str:
          "Generated by `python -m serec.sim.energy_report reports/energy.md` (serec/sim/energy_report.py on",
          "serec/sim/energy.py), with the plot reports/energy.svg; tests/test_14_energy.py regenerates both",
          "and compares every figure (within 1 %). Do not edit by hand.", "",
+         "**Cells.** serec's central cells; n2n2p_nand2, the 2N-2N2P NAND2 of "
+         f"{PAPER_2N2P[0]} lines {PAPER_2N2P[1]}-{PAPER_2N2P[2]} (iecrl_nand2 with a cross-coupled NMOS pair); "
+         "iecrl_or2 and iecrl_mux2 in every drive (X1, _2, _4) and P1/P2 option (standard pfet_01v8, _hvt "
+         f"pfet_01v8_hvt, _ll L {rules.long_l():g} um). Beside them the kit's sky130_fd_sc_hd cells of the same "
+         "function: " + ", ".join(short(k) for k in KITS) + " (n2n2p_nand2 and iecrl_nand2 both beside nand2_1).", "",
          "**Bench.** Every cell is its Magic R+C extraction in the corner's style: serec's cells drawn by "
          "serec, the kit's written alone from the kit's GDS (serec/kitcell.py) and extracted the same way. "
-         f"Corners: {cor}. One ngspice session per cell and corner (one thread) runs every point; "
-         f"{load:g} fF on every output (Y and YB each for serec's cells, the kit cell's one output). "
+         f"Corners: {cor}. One ngspice session per cell and corner (one thread) runs every point and the "
+         f"leakage point; {load:g} fF on every output (Y and YB each for serec's cells, the kit cell's one output). "
          f"serec's cells run on the rule table's power clocks ({clocks}, fractions of the period, 0 V to "
          "the peak); a clock a cell does not use (PC2 of a gate) is held at 0 V. The kit cells' VPWR and "
          "VPB are on the corner's VPWR. Time step at most T/"
@@ -186,26 +304,38 @@ def report(res: dict, rules) -> str:
          "flip-flop's CLK is a square wave at the same frequency rising half a period after D moves. "
          "The held inputs are the values that let the output follow the toggled one, so every output "
          "changes every cycle when toggling:", "", _activity_text(), "",
+         "**Leakage.** In the same session, the cell's DC operating point with the inputs at the constant "
+         "activity's vector and each power clock the cell uses at its peak (PC2 of a gate at 0 V): the state "
+         "an evaluation leaves when the clock stops at its peak, settled. The power each source delivers "
+         "there is what the cell draws to hold that state, its leakage: serec's = PC + PC2 (VPWR, its "
+         "n-wells, apart), the kit gates' = VPWR. A DC point, not a transient held at the peak, because "
+         "some cells settle slowly (serec/sim/energy.py gives the measurements: iecrl_mux2's PC drew 5 times "
+         "its settled leakage 1.5 periods of 5 MHz after the clock stopped, still 1.4 times 10 periods "
+         "after). The outputs are judged at that point too. The kit flip-flop has no leakage point: with "
+         "its clock still its DC point holds no one state, and held after a clock pulse it had not "
+         "settled after 60 periods.", "",
          "Every output is read each measured cycle (serec's at its clock's peak, the kit's at the end of "
          f"the cycle) against the cell's function; a point marked `*` missed a level (high < "
          f"{rules.signoff('level_high')} V or low > {rules.signoff('level_low')} V).", "",
          "![energy per cycle](energy.svg)", ""]
     for act in energy.ACTIVITIES:
         L += [f"## Energy per cycle, {act} (fJ): serec from PC + PC2, kit from VPWR", ""]
-        for c in corners:
-            L += [f"**{c}**", "", "| MHz | " + " | ".join(short(x) for x in COLUMNS) + " |",
-                  "|---|" + "---|" * len(COLUMNS)]
-            for f in freqs:
-                cells = []
-                for x in COLUMNS:
-                    p = at[(x, c, act, f)]
-                    cells.append(_fj(p["total"]) + (" *" if levels_fail(p, rules) else ""))
-                L.append(f"| {f:g} | " + " | ".join(cells) + " |")
-            L.append("")
+        for g, cols in GROUPS.items():
+            for c in corners:
+                L += [f"**{c}, {g}**", "", "| MHz | " + " | ".join(short(x) for x in cols) + " |",
+                      "|---|" + "---|" * len(cols)]
+                for f in freqs:
+                    cells = []
+                    for x in cols:
+                        p = at[(x, c, act, f)]
+                        cells.append(_fj(p["total"]) + (" *" if levels_fail(p, rules) else ""))
+                    L.append(f"| {f:g} | " + " | ".join(cells) + " |")
+                L.append("")
     a, b = PAPER_TABLE1
     L += ["## Against the kit, for comparison, never as a pass mark", "",
-          "Saving = 1 - serec / kit, in %, toggling (serec's figure from PC + PC2, the kit's from VPWR). "
-          "Beside it the paper's flip-flop saving against its transmission-gate CMOS flip-flop, the last "
+          "Saving = 1 - serec / kit, in %, toggling (serec's figure from PC + PC2, the kit's from VPWR), each "
+          "X1 standard cell against the kit's _1 cell of its function. Beside it the paper's flip-flop saving "
+          "against its transmission-gate CMOS flip-flop, the last "
           f"column of its Table 1 ({PAPER} lines {a}-{b}); the paper simulates 45 nm devices with a 1.0 V "
           f"peak ({PAPER} line {PAPER_SETUP}), so its figures compare in kind only.", ""]
     pairs = list(energy.PAIRS.items())
@@ -224,6 +354,8 @@ def report(res: dict, rules) -> str:
         for f in freqs:
             s = [f"{at[(o, c, 'constant', f)]['total'] / at[(k, c, 'constant', f)]['total']:.4g}" for o, k in pairs]
             L.append(f"| {c} | {f:g} | " + " | ".join(s) + " |")
+    L += _leakage_section(res, rules, corners, lf)
+    L += _footprint_section(res, rules)
     L += ["", "## serec's cells: every source (fJ per cycle)", "",
           "PC and PC2 net (the figure is their sum), PC delivered and taken back (delivered - net), "
           "VPWR (n-wells), the input sources; lowest high and highest low read on the outputs (V).", "",
@@ -244,19 +376,117 @@ def report(res: dict, rules) -> str:
     for p in res["points"]:
         if not p["kit"]:
             continue
-        hi = "-" if p["worst_high"] is None else f"{p['worst_high']:.4f}"
-        lo = "-" if p["worst_low"] is None else f"{p['worst_low']:.4f}"
         L.append(f"| {short(p['cell'])} | {p['corner']} | {p['activity']} | {p['mhz']:g} | {_fj(p['VPWR'])} | "
-                 f"{_fj(p['inputs'])} | {_fj(p['CLK'])} | {hi} | {lo} |")
+                 f"{_fj(p['inputs'])} | {_fj(p['CLK'])} | {_v(p['worst_high'])} | {_v(p['worst_low'])} |")
     bad = [p for p in res["points"] if levels_fail(p, rules)]
+    badl = [p for p in res["leakage"] if levels_fail(p, rules)]
     L += ["", "## Points whose outputs missed a level", ""]
     L += [f"- {short(p['cell'])} {p['corner']} {p['activity']} {p['mhz']:g} MHz: lowest high "
-          f"{p['worst_high']:.4f} V, highest low {p['worst_low']:.4f} V" for p in bad] or ["none"]
+          f"{p['worst_high']:.4f} V, highest low {p['worst_low']:.4f} V" for p in bad]
+    L += [f"- {short(p['cell'])} {p['corner']} leakage point: lowest high {_v(p['worst_high'])} V, highest low "
+          f"{_v(p['worst_low'])} V" for p in badl]
+    if not bad and not badl:
+        L.append("none")
     return "\n".join(L) + "\n"
 
 
+def _v(x) -> str:
+    return "-" if x is None else f"{x:.4f}"
+
+
+def _ratio(x: float, ref: float) -> str:
+    return f"{x / ref:.4g}"
+
+
+def _leakage_section(res: dict, rules, corners, lf) -> list[str]:
+    at, lk = _at(res), _leak_at(res)
+    ll = rules.long_l()
+    L = ["", "## Leakage: standard, hvt and long-L P1/P2, for comparison, never as a pass mark", "",
+         f"The paper puts long P1/P2 gates ({PAPER} line {PAPER_LL}) and high-Vt P1/P2 ({PAPER} lines "
+         f"{PAPER_HVT[0]}-{PAPER_HVT[1]}) forward to cut leakage, and uses both in its s27 ({PAPER} lines "
+         f"{PAPER_S27[0]}-{PAPER_S27[1]}). What our process shows, for every drive of {' and '.join(LIBRARY_VARIANTS)}: "
+         f"_hvt (P1/P2 sky130_fd_pr__pfet_01v8_hvt) and _ll (P1/P2 L {ll:g} um) beside the standard cell "
+         "(pfet_01v8, the drive's L), at each corner. **leakage** = the DC point above (the clock held at "
+         "its peak, the inputs at the constant vector; PC + PC2 for serec, VPWR for the kit), in nW; "
+         f"**constant** = energy per cycle with the inputs constant at {lf:g} MHz (what the cell spends when "
+         f"nothing changes, at the slowest clock), in fJ; **leakage x T / constant** = the share of that "
+         f"energy a cycle of leakage would make at {lf:g} MHz; **toggle** = energy per cycle toggling at {lf:g} "
+         "MHz, what the option costs when the cell works. Each option's figure is also given as a ratio to "
+         "the standard cell's (option / standard). The kit's _1 cell of the function closes each block.", "",
+         "| cell | corner | P1/P2 | leakage nW | / standard | VPWR nW | constant fJ | / standard | "
+         "leakage x T / constant | toggle fJ | / standard |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for b in LIBRARY_VARIANTS:
+        for c in corners:
+            for d in DRIVES:
+                std = variant_name(b, d, "svt")
+                ls, cs, ts = lk[(std, c)]["total"], at[(std, c, "constant", lf)]["total"], at[(std, c, "toggle", lf)]["total"]
+                for p in PLOADS:
+                    cell = variant_name(b, d, p)
+                    q, k, t = lk[(cell, c)], at[(cell, c, "constant", lf)], at[(cell, c, "toggle", lf)]
+                    L.append(f"| {cell} | {c} | {_option(cell)} | {_nw(q['total'])} | {_ratio(q['total'], ls)} | "
+                             f"{_nw(q['VPWR'])} | {_fj(k['total'])} | {_ratio(k['total'], cs)} | "
+                             f"{_ratio(q['total'] / (lf * 1e6), k['total'])} | {_fj(t['total'])} | {_ratio(t['total'], ts)} |")
+            kc = energy.PAIRS.get(b)
+            if kc is None:
+                continue
+            q, k, t = lk[(kc, c)], at[(kc, c, "constant", lf)], at[(kc, c, "toggle", lf)]
+            L.append(f"| {short(kc)} | {c} | kit | {_nw(q['total'])} | - | - | {_fj(k['total'])} | - | "
+                     f"{_ratio(q['total'] / (lf * 1e6), k['total'])} | {_fj(t['total'])} | - |")
+    L += ["", "In short (ratios to the standard cell of the same drive at the same corner):", ""]
+    for b in LIBRARY_VARIANTS:
+        for d in DRIVES:
+            for c in corners:
+                std = variant_name(b, d, "svt")
+                ls, cs = lk[(std, c)]["total"], at[(std, c, "constant", lf)]["total"]
+                parts = [f"{OPTION[p]} leakage x {_ratio(lk[(variant_name(b, d, p), c)]['total'], ls)}, "
+                         f"constant energy x {_ratio(at[(variant_name(b, d, p), c, 'constant', lf)]['total'], cs)}"
+                         for p in PLOADS if p != "svt"]
+                L.append(f"- {std}, {c} ({rules.corner(c)['temp']} C): standard {_nw(ls)} nW and {_fj(cs)} fJ; "
+                         + "; ".join(parts) + ".")
+    L += ["", "### Leakage of every cell (nW)", "",
+          "PC, PC2 (serec; the figure is their sum) and VPWR (the kit's figure; serec's n-wells); the outputs' "
+          "lowest high and highest low at that point (V; '-' where none). The kit flip-flop has none (above).", "",
+          "| cell | corner | PC | PC2 | VPWR | lowest high V | highest low V |", "|---|---|---|---|---|---|---|"]
+    for p in res["leakage"]:
+        pc, pc2 = ("-", "-") if p["kit"] else (_nw(p["PC"]), _nw(p["PC2"]))
+        L.append(f"| {short(p['cell'])} | {p['corner']} | {pc} | {pc2} | {_nw(p['VPWR'])} | {_v(p['worst_high'])} | "
+                 f"{_v(p['worst_low'])} |")
+    return L
+
+
+def _footprint_section(res: dict, rules) -> list[str]:
+    site, row = rules.tv("site.width"), rules.tv("row_height")
+    fps, kfp = res["footprints"], res["kit_footprints"]
+    L = ["", "## Sites and area", "",
+         f"serec's cells on their own site ({rules.tv('site.name')}, {site:g} um wide, rows {row:g} um), "
+         "the width from the drawn prBoundary; the kit's from its LEF (libs.ref/sky130_fd_sc_hd/lef: the "
+         "macro's SITE and SIZE; the site's SIZE from its tech LEF), rows of the kit's site height.", "",
+         "| cell | sites | width um | height um | area um2 |", "|---|---|---|---|---|"]
+    for cell in OURS:
+        w, h = fps[cell]
+        L.append(f"| {cell} | {w / (site * 1e3):g} | {w / 1e3:g} | {h / 1e3:g} | {w * h * 1e-6:.4g} |")
+    L += ["", "| kit cell | site | sites | width um | height um | area um2 |", "|---|---|---|---|---|---|"]
+    for n in FOOTPRINT_KIT:
+        f = kfp[n]
+        L.append(f"| {short(n)} | {f.site} ({f.site_width / 1e3:g} x {f.site_height / 1e3:g} um) | {f.sites:g} | "
+                 f"{f.width / 1e3:g} | {f.height / 1e3:g} | {f.area_um2:.4g} |")
+    L += ["", "Drive by drive (area, um2; serec / kit as a ratio):", "",
+          "| function | drive | " + " | ".join(f"serec {OPTION[p]}" for p in PLOADS)
+          + " | kit | " + " | ".join(f"{OPTION[p]} / kit" for p in PLOADS) + " |",
+          "|---|---|" + "---|" * (2 * len(PLOADS) + 1)]
+    for b in (b for b in LIBRARY_VARIANTS if b in energy.PAIRS):
+        for d in DRIVES:
+            f = kfp[_kit_drive(b, d)]
+            areas = [fps[variant_name(b, d, p)][0] * fps[variant_name(b, d, p)][1] * 1e-6 for p in PLOADS]
+            L.append(f"| {b} | X{d} ({short(f.name)}) | " + " | ".join(f"{a:.4g}" for a in areas) + f" | {f.area_um2:.4g} | "
+                     + " | ".join(_ratio(a, f.area_um2) for a in areas) + " |")
+    return L
+
+
 # ---- the plot -------------------------------------------------------------------------------
-COLOURS = {"iecrl_buf": "#7f7f7f", "iecrl_nand2": "#1f77b4", "iecrl_xor2": "#d62728", "iecrl_dff": "#2ca02c"}
+COLOURS = {"iecrl_buf": "#7f7f7f", "iecrl_nand2": "#1f77b4", "n2n2p_nand2": "#17becf", "iecrl_xor2": "#d62728",
+           "iecrl_dff": "#2ca02c", "iecrl_or2": "#9467bd", "iecrl_mux2": "#ff7f0e"}
+LEGEND_PER_ROW = 6
 PANEL_W, PANEL_H, LEFT, TOP, GAP_X, GAP_Y = 380, 250, 70, 50, 90, 80
 
 
@@ -273,14 +503,16 @@ def svg(res: dict) -> str:
     freqs = sorted({p["mhz"] for p in res["points"]})
     fx0, fx1 = math.log10(freqs[0]), math.log10(freqs[-1])
     W = LEFT + len(corners) * PANEL_W + (len(corners) - 1) * GAP_X + 30
-    H = TOP + len(energy.ACTIVITIES) * PANEL_H + (len(energy.ACTIVITIES) - 1) * GAP_Y + 110
+    H = (TOP + len(energy.ACTIVITIES) * PANEL_H + (len(energy.ACTIVITIES) - 1) * GAP_Y + 110
+         + 22 * ((len(PLOTTED) - 1) // LEGEND_PER_ROW))
     out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{W}" height="{H}" viewBox="0 0 {W} {H}" '
            'font-family="sans-serif" font-size="12">',
            f'<rect width="{W}" height="{H}" fill="white"/>',
            f'<text x="{W / 2:.1f}" y="22" text-anchor="middle" font-size="15">Energy per cycle (fJ) against power-clock '
            'frequency: serec (PC + PC2) solid, kit (VPWR) dashed</text>']
     for i, act in enumerate(energy.ACTIVITIES):
-        vals = [p["total"] * 1e15 for p in res["points"] if p["activity"] == act and p["total"] > 0]
+        vals = [p["total"] * 1e15 for p in res["points"] if p["activity"] == act and p["total"] > 0
+                and p["cell"] in PLOTTED]
         d0, d1 = math.floor(math.log10(min(vals))), math.ceil(math.log10(max(vals)))
         for j, c in enumerate(corners):
             x0, y0 = LEFT + j * (PANEL_W + GAP_X), TOP + i * (PANEL_H + GAP_Y)
@@ -304,7 +536,7 @@ def svg(res: dict) -> str:
             out.append(f'<text x="{x0 + PANEL_W / 2:.1f}" y="{y0 + PANEL_H + 34}" text-anchor="middle">MHz</text>')
             out.append(f'<text x="{x0 - 48}" y="{y0 + PANEL_H / 2:.1f}" text-anchor="middle" '
                        f'transform="rotate(-90 {x0 - 48} {y0 + PANEL_H / 2:.1f})">fJ per cycle</text>')
-            for cell in COLUMNS:
+            for cell in PLOTTED:
                 pts = [(X(f), Y(at[(cell, c, act, f)]["total"] * 1e15)) for f in freqs
                        if at[(cell, c, act, f)]["total"] > 0]
                 kitcell_ = cell.startswith(KIT_PREFIX)
@@ -315,9 +547,9 @@ def svg(res: dict) -> str:
                 for x, y in pts:
                     out.append(f'<rect x="{x - 3:.1f}" y="{y - 3:.1f}" width="6" height="6" fill="{col}"/>' if kitcell_
                                else f'<circle cx="{x:.1f}" cy="{y:.1f}" r="3" fill="{col}"/>')
-    ly = TOP + len(energy.ACTIVITIES) * PANEL_H + (len(energy.ACTIVITIES) - 1) * GAP_Y + 55
-    for n, cell in enumerate(COLUMNS):
-        x = LEFT + n * ((W - LEFT) // len(COLUMNS))
+    for n, cell in enumerate(PLOTTED):
+        ly = TOP + len(energy.ACTIVITIES) * PANEL_H + (len(energy.ACTIVITIES) - 1) * GAP_Y + 55 + 22 * (n // LEGEND_PER_ROW)
+        x = LEFT + (n % LEGEND_PER_ROW) * ((W - LEFT) // LEGEND_PER_ROW)
         dash = ' stroke-dasharray="6,4"' if cell.startswith(KIT_PREFIX) else ""
         out.append(f'<line x1="{x}" y1="{ly}" x2="{x + 24}" y2="{ly}" stroke="{_colour(cell)}" stroke-width="2"{dash}/>')
         out.append(f'<rect x="{x + 9}" y="{ly - 3}" width="6" height="6" fill="{_colour(cell)}"/>'
@@ -348,10 +580,11 @@ def main(argv=None) -> int:
     ap.add_argument("report", help="the report to write (reports/energy.md); the plot goes beside it as .svg")
     ap.add_argument("--work", default="build/energy", help="drawings, extractions and one folder per session under it")
     ap.add_argument("--jobs", type=int, default=None, help="Magic/ngspice runs at once (default: the cores this process may use)")
+    ap.add_argument("--rules", default=None, help="the rule table (default tech/sky130_16t.yaml)")
     a = ap.parse_args(argv)
-    r = load()
+    r = load(a.rules) if a.rules else load()
     t0 = time.time()
-    res = run(r, Path(a.work), CORNERS, None, a.jobs)
+    res = run(r, Path(a.work), CORNERS, None, a.jobs, log=lambda line: print(f"{time.time() - t0:6.0f} s  {line}", flush=True))
     rep = Path(a.report)
     rep.parent.mkdir(parents=True, exist_ok=True)
     rep.write_text(report(res, r))

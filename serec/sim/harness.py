@@ -33,7 +33,7 @@ def write_deck(workdir: Path, name: str, corner: dict, netlist: Path, ports: lis
     deck.write_text("\n".join([
         # the title names the deck: circuits sharing a session are told apart by it
         f"* {deck} ({corner['models']}, {corner['temp']} C): sources and loads set point by point",
-        f".lib {kit.tech_file('libs.tech', 'combined', 'sky130.lib.spice')} {corner['models']}",
+        kit.fet_models(corner['models']),
         f".include {Path(netlist).resolve()}",
         *[f".include {Path(i).resolve()}" for i in includes if Path(i).resolve() != Path(netlist).resolve()],
         ".option num_threads=1",

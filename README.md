@@ -48,8 +48,10 @@ The pip packages are gdstk, PyYAML, pytest and matplotlib (pyproject.toml); all 
                                              R+C extraction (lib/serec_<corner>.lib), then the
                                              Verilog views (verilog/<cell>.v) from both files
     python3 -m serec.sim.energy_report reports/energy.md
-                                             energy per cycle beside the kit's nand2_1, xor2_1,
-                                             dfxtp_1 (table and reports/energy.svg)
+                                             energy per cycle of every I-ECRL cell beside the kit's
+                                             nand2_1, xor2_1, dfxtp_1, or2_1, mux2_1 (tables and
+                                             reports/energy.svg), the leakage of the standard, hvt
+                                             and long-L cells, and their sites and area
     serec block BLOCK [--out build/block] [--corners tt,ss] [--jobs N]
                                              a block of blocks/ placed and routed in OpenROAD,
                                              merged and signed off, simulated from its extraction
@@ -287,10 +289,18 @@ hvt cell without its hvtp, a long-L cell at 0.15 um or an X4 cell with X1 device
   (the X1 iterate, then both runs; CI does not rerun it) and copies the runs' CSVs to
   reports/drives/, which a test reads to hold the table's entries to the rule.
 
+Every I-ECRL cell has its runs (the central ones drawable as drives by `serec draw --drive`, not
+in the library); (wn, wp) in um, lag tt / ss, energy per cycle tt / ss at 20 MHz:
+
 | cell | X1 lag at 10 fF, tt / ss ps | X2 (wn, wp) at 20 fF | X4 (wn, wp) at 40 fF |
 |---|---|---|---|
 | iecrl_or2 | 172.9 / 216.8 | 0.42, 0.84: 155.8 / 186.4 ps, 23.81 / 22.39 fJ | 0.42, 1.47: 164.8 / 194.3 ps, 46.32 / 43.09 fJ |
 | iecrl_mux2 | 162.1 / 200.7 | 0.42, 0.84: 149.5 / 176.9 ps, 24.12 / 22.67 fJ | 0.42, 1.47: 166.4 / 197.6 ps, 47.72 / 44.80 fJ |
+| iecrl_buf | 160.8 / 198.1 | 0.42, 0.84: 145.7 / 172.1 ps, 22.16 / 20.58 fJ | 0.42, 1.68: 138.5 / 162.0 ps, 43.62 / 40.06 fJ |
+| iecrl_nand2 | 172.9 / 216.8 | 0.42, 0.84: 155.8 / 186.4 ps, 23.86 / 22.48 fJ | 0.42, 1.47: 164.8 / 194.3 ps, 46.32 / 43.09 fJ |
+| iecrl_xor2 | 170.0 / 213.3 | 0.42, 0.84: 154.3 / 184.5 ps, 24.35 / 22.90 fJ | none: its box stops wp at 1.26 um, which reaches 191.9 / 226.9 ps (SHORTFALLS row 17) |
+| n2n2p_nand2 | 198.6 / 251.9 | 0.42, 0.84: 170.9 / 206.9 ps, 26.71 / 25.41 fJ | 0.42, 1.26: 201.1 / 239.4 ps, 49.81 / 46.86 fJ |
+| iecrl_dff | 173.5 / 217.0 | none: P1/P2 wider than 0.42 um at the minimum L lose the stored level at ss; at 0.42 um it lags 300 ps or more (SHORTFALLS row 18) | none, likewise |
 
 The lag is the high rail's rise through P1/P2, so the drives widen P1/P2 and keep the pull-downs:
 a wider pull-down adds two sites and energy without shortening the rise. Up to the box's 1.68 um,
@@ -327,6 +337,12 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   the kit's setup; pass = "Circuits match uniquely." and no property errors. netgen will not
   compare a cell without devices: for the tap and fill cells the extracted ports must equal the
   schematic's, with no device on either side.
+- Models: every deck serec writes loads only the corner's MOSFET models (serec.kit.fet_models:
+  the `.param` lines and the continuous/ parameter, global and FET files of the corner's section
+  of libs.tech/combined/sky130.lib.spice, by path), 0.1 s against about 7 s for the whole section
+  (its BJT, diode, resistor, capacitor and legacy discrete files define no device our netlists
+  call). Every figure came out the same to its printed digit. The hand benches of tests/cases load
+  the whole section, so each comparison with them also shows nothing else was needed.
 - I-ECRL simulation: per corner, Magic extraction in the corner's style with C, coupling C and
   extresist R, flattened; one ngspice session per corner (its models and temperature, one
   thread, 0.02 ns steps at 20 MHz), `.tran ... uic` from a discharged start. Power clocks from
@@ -380,6 +396,19 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   moved off its shape and a LEF pin shrunk to one track, a complement pin moved onto its
   partner's track (`pins`). Each wrapper is also shown failing on a damaged kit cell
   (tests/test_signoff_*.py).
+- The other cells (tests/test_21_more_cells.py), after everything above: each of the 19 signed off
+  once (`serec signoff`'s steps: DRC in both tools between taps and in its own 3-row array, LVS,
+  pins, committed LEF, kit XOR, the extracted simulation at tt and ss on every vector), the cells
+  in parallel, one tool run a core, a drive's standard and hvt forms in one worker (one routed
+  plan); the levels against the hand benches (iecrl_mux2 and its variants on
+  `tests/cases/levels_3in.sp`: (A0 A1 S) counted up and down); every cell of the library in one
+  mixed 3-row array; `serec size --pload hvt --load 20` on one iterate; the table's X2/X4 entries
+  against the drive rule on reports/drives/ (the pick at exactly X1's lag stays, 0.1 ps past it
+  another is taken). Damaged copies: iecrl_mux2's select and data (S/SB and A1/A1B) exchanged
+  (LVS, and simulation fails exactly the (A0, A1, S) = (1, 0, 1) and (1, 1, 0) vectors),
+  n2n2p_nand2's cross-coupled NMOS cut from YB (LVS), an hvt cell without its hvtp (LVS: P1/P2
+  extract as pfet_01v8), a long-L cell drawn at 0.15 um (LVS property errors), an X4 cell drawn
+  with X1's devices (LVS property errors; the rule keeps X4's pull-downs at X1's, so X1's latch).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed
