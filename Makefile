@@ -43,7 +43,7 @@ build/signoff/%.ok: build/.setup
 	touch $@
 
 test: setup
-	$(PY) -m pytest -p no:cacheprovider tests
+	$(PY) -m pytest -p no:cacheprovider --durations=25 tests
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from serec.kit import tech_file
+from serec.kit import fet_models, tech_file
 
 CASES = Path(__file__).parent / "cases"
 
@@ -20,11 +20,17 @@ def instance(name: str, cell: str, netlist: Path, wire: dict[str, str]) -> str:
 
 
 def run(deck: str, out: Path, sp_name: str = "hand.sp", **fields) -> str:
-    """ngspice's output of tests/cases/<deck> with `fields` (and the kit's {lib}) filled in."""
+    """ngspice's output of tests/cases/<deck> with `fields` (and the kit's {lib}) filled in. The
+    deck's `.lib {lib} CORNER` line loads the corner's MOSFET models only (serec.kit.fet_models,
+    held equal to the whole section by tests/test_10_models.py): about 0.1 s instead of 7 s."""
     out.mkdir(parents=True, exist_ok=True)
     sp = out / sp_name
-    sp.write_text((CASES / deck).read_text().format(lib=tech_file("libs.tech", "combined", "sky130.lib.spice"),
-                                                    **fields))
+    text = (CASES / deck).read_text()
+    m = re.search(r"^\.lib \{lib\} (\S+)$", text, re.M)
+    if m:
+        corner = fields["models"] if m.group(1) == "{models}" else m.group(1)
+        text = text[:m.start()] + fet_models(corner) + text[m.end():]
+    sp.write_text(text.format(lib=tech_file("libs.tech", "combined", "sky130.lib.spice"), **fields))
     p = subprocess.run(["ngspice", "-b", str(sp)], cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                        env={**os.environ, "OMP_NUM_THREADS": "1"})
     (out / sp.with_suffix(".out").name).write_text(p.stdout + p.stderr)

@@ -337,12 +337,14 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   the kit's setup; pass = "Circuits match uniquely." and no property errors. netgen will not
   compare a cell without devices: for the tap and fill cells the extracted ports must equal the
   schematic's, with no device on either side.
-- Models: every deck serec writes loads only the corner's MOSFET models (serec.kit.fet_models:
-  the `.param` lines and the continuous/ parameter, global and FET files of the corner's section
-  of libs.tech/combined/sky130.lib.spice, by path), 0.1 s against about 7 s for the whole section
-  (its BJT, diode, resistor, capacitor and legacy discrete files define no device our netlists
-  call). Every figure came out the same to its printed digit. The hand benches of tests/cases load
-  the whole section, so each comparison with them also shows nothing else was needed.
+- Models: every deck (serec's and the hand benches of tests/cases) loads only the corner's MOSFET
+  models (serec.kit.fet_models: the `.param` lines and the continuous/ parameter, global and FET
+  files of the corner's section of libs.tech/combined/sky130.lib.spice, and the special FETs its
+  corners/ file names, by path): 0.1 s against about 7 s for the whole section, whose BJT, diode,
+  resistor, capacitor and legacy discrete files define no device the netlists call.
+  tests/test_10_models.py holds it to the whole section: every device serec's and the kit's cells
+  call, at tt and ss, gives the same currents to 12 digits; the other corner's models, or a loader
+  without the special FETs, are caught. Every committed figure regenerated within its tolerance.
 - I-ECRL simulation: per corner, Magic extraction in the corner's style with C, coupling C and
   extresist R, flattened; one ngspice session per corner (its models and temperature, one
   thread, 0.02 ns steps at 20 MHz), `.tran ... uic` from a discharged start. Power clocks from
