@@ -1,7 +1,7 @@
 # serec: two commands on a fresh machine
 #   make library   install what serec needs, draw every cell, sign each off (reports in build/signoff),
 #                  place, route and sign off the block demo3ff (build/block/demo3ff),
-#                  then characterize the central cells: Liberty in build/lib, Verilog in build/verilog
+#                  then characterize every cell: Liberty in build/lib, Verilog in build/verilog
 #   make test      the test suite (what .ci/run runs)
 PY         ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -9,6 +9,10 @@ JOBS       ?= $(shell nproc)
 
 .PHONY: setup library signoff block char test clean
 setup: build/.setup
+	@# the datasheet tests read PDFs with poppler's pdftotext and pdfinfo (Debian's poppler-utils)
+	@command -v pdftotext >/dev/null || { export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get install -y -qq poppler-utils >/dev/null 2>&1 || \
+	  { apt-get update -qq && apt-get install -y -qq poppler-utils >/dev/null; }; }
 
 build/.setup: pyproject.toml
 	$(PY) -m pip install --quiet -e .
@@ -22,15 +26,29 @@ library: setup
 	$(MAKE) -j$(JOBS) signoff CELLS="$$($(PY) -m serec cells)"
 	$(MAKE) block
 	$(MAKE) char
+	$(MAKE) datasheets
 
 # the routed block: OpenROAD, then its sign-off steps in parallel (one tool run a core)
 block: setup
 	$(PY) -m serec block demo3ff --out build/block --jobs $(JOBS)
 
-# cells and corners in parallel inside serec (one ngspice session each); `serec char core` without
+# cells and corners in parallel inside serec (one ngspice session each); `serec char all` without
 # --out/--verilog rewrites the committed lib/ and verilog/
 char: setup
-	$(PY) -m serec char core --corners tt,ss --out build/lib --verilog build/verilog --work build/char --jobs $(JOBS)
+	$(PY) -m serec char all --corners tt,ss --out build/lib --verilog build/verilog --work build/char --jobs $(JOBS)
+
+# one PDF page per cell in build/datasheets: the GDS and sign-off JSON `make signoff` wrote, the
+# Liberty of DATASHEET_LIB (default the committed lib/; build/lib is `make char`'s) and reports/energy.md
+DATASHEET_LIB ?= lib
+.PHONY: datasheets datasheet-pdfs
+datasheets: setup
+	$(MAKE) -j$(JOBS) datasheet-pdfs CELLS="$$($(PY) -m serec cells)"
+
+datasheet-pdfs: $(CELLS:%=build/datasheets/%.pdf)
+
+build/datasheets/%.pdf: build/signoff/%.ok $(wildcard $(DATASHEET_LIB)/*.lib) reports/energy.md
+	$(PY) -m serec datasheet $* --out build/datasheets --lib $(DATASHEET_LIB) --signoff build/signoff/$* \
+	  --gds build/cells/$*/$*.gds
 
 signoff: $(CELLS:%=build/signoff/%.ok)
 

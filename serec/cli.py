@@ -146,17 +146,31 @@ def _char(a) -> int:
     corners = [c for c in a.corners.split(",") if c]
     for c in corners:
         r.corner(c)                      # an unknown corner fails before any run
-    if a.group != "core":
-        raise UsageError(f"unknown cell group {a.group!r} (serec char knows: core)")
-    res = charflow.run(r, corners, Path(a.work), Path(a.out), jobs=a.jobs)
+    if a.group not in charflow.GROUPS:
+        raise UsageError(f"unknown cell group {a.group!r} (serec char knows: {', '.join(charflow.GROUPS)})")
+    res = charflow.run(r, corners, Path(a.work), Path(a.out), cells=charflow.GROUPS[a.group], jobs=a.jobs)
     for c, v in res.items():
         print(f"{v['liberty']}: {len(v['cells'])} cells, corner {c} done after {v['wall_s']:.0f} s")
     libs = [Path(a.out) / r.corner(c)["liberty"] for c in r.data["corners"]]
     if all(p.is_file() for p in libs):
         # the Verilog views take their delays from every corner's Liberty (min:typ:max)
         from .views.verilog import write_all
-        for p in write_all(libs, Path(a.verilog), rules=r):
+        for p in write_all(libs, Path(a.verilog), cells=charflow.GROUPS[a.group], rules=r):
             print(f"verilog: {p}")
+    return 0
+
+
+def _datasheet(a) -> int:
+    from .views import datasheet as ds
+    r = rulesmod.load(a.table)
+    so = Path(a.signoff) if a.signoff else Path("build/signoff") / a.cell
+    libs = {c: Path(a.lib) / r.corner(c)["liberty"] for c in r.data["corners"]}
+    inp = ds.Inputs(a.cell, libs, so / f"{a.cell}.json", Path(a.energy), Path(a.gds) if a.gds else None)
+    try:
+        pdf, placed = ds.write(inp, r, Path(a.out))
+    except ds.DatasheetError as e:
+        raise UsageError(str(e)) from None
+    print(f"{pdf}: one page, {len(placed)} figures")
     return 0
 
 
@@ -253,7 +267,8 @@ def main(argv=None) -> int:
     k.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
     k.set_defaults(func=_clocks)
     ch = sub.add_parser("char", help="Liberty from ngspice runs on the extracted cells")
-    ch.add_argument("group", help="core: the central cells")
+    ch.add_argument("group", help="core: the central cells (with tap and fill); more: the issue-14 cells "
+                    "(iecrl_or2, iecrl_mux2 and their variants, n2n2p_nand2); all: both")
     ch.add_argument("--corners", default="tt,ss")
     ch.add_argument("--out", default="lib", help="folder of the Liberty files (default lib)")
     ch.add_argument("--work", default="build/char", help="one folder per cell and corner under it")
@@ -261,6 +276,14 @@ def main(argv=None) -> int:
     ch.add_argument("--verilog", default="verilog", help="folder of the Verilog views, written once every "
                     "corner's Liberty is in --out (default verilog)")
     ch.set_defaults(func=_char)
+    ds = sub.add_parser("datasheet", help="a one-page PDF of the cell: OUT/CELL.pdf")
+    ds.add_argument("cell")
+    ds.add_argument("--out", default="build/datasheets")
+    ds.add_argument("--lib", default="lib", help="folder of the corners' Liberty files (default lib)")
+    ds.add_argument("--signoff", help="folder holding CELL.json of serec signoff (default build/signoff/CELL)")
+    ds.add_argument("--energy", default="reports/energy.md", help="the energy report (default reports/energy.md)")
+    ds.add_argument("--gds", help="the cell's GDS (default: the cell drawn afresh)")
+    ds.set_defaults(func=_datasheet)
     bl = sub.add_parser("block", help="place and route a block of blocks/ in OpenROAD, then sign it off")
     bl.add_argument("block", help="a folder of blocks/ (demo3ff)")
     bl.add_argument("--out", default="build/block", help="run folder: OUT/BLOCK (default build/block)")

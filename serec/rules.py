@@ -179,6 +179,7 @@ def check_table(data) -> list[str]:
         errs.append("template.column_pitch: below the contacted gate pitch")
     errs += check_corners(data)
     errs += check_clocking(data)
+    errs += check_energy_settle(data)
     cell_errs = []
     for cell, sizes in (data.get("cells") or {}).items():
         for k, v in sizes.items():
@@ -325,7 +326,7 @@ def check_sizing(data, on_grid) -> list[str]:
 CORNER_KEYS = {"models": str, "temp": (int, float), "pc_peak": (int, float), "vpwr": (int, float),
                "magic_ext": str, "openrcx": str, "liberty": str, "derate": (str, dict)}
 CHAR_LISTS = ("loads_ff", "freqs_mhz", "cmos_slews_ns")
-CHAR_KEYS = ("cmos_signoff_slew_ns", "max_fanout", "max_capacitance_ff", "steps", "search_steps",
+CHAR_KEYS = ("cmos_signoff_slew_ns", "max_fanout", "max_capacitance_ff", "steps", "cap_steps", "search_steps",
              "regen_pct", "regen_ps", "resim_pct", "resim_ps")
 SDC_KEYS = ("clock_uncertainty_ns", "input_delay_ns", "output_load_ff")
 SIGNOFF_KEYS = ("load_ff", "level_high", "level_low", "pc_freq_mhz", "stored_min")
@@ -424,6 +425,29 @@ def check_clocking(data) -> list[str]:
     return errs
 
 
+def check_energy_settle(data) -> list[str]:
+    """The settling counts of the energy bench: a tolerance in (0, 100) %, a whole number of periods
+    (at least 1) per cell, and one for every I-ECRL cell of the library."""
+    es = data.get("energy_settle")
+    if not isinstance(es, dict):
+        return ["energy_settle: missing"]
+    errs = []
+    tol = es.get("tolerance_pct")
+    if not _num(tol) or not 0 < tol < 100:
+        errs.append(f"energy_settle.tolerance_pct: must be a number in (0, 100), got {tol!r}")
+    cells = es.get("cells")
+    if not isinstance(cells, dict):
+        return errs + ["energy_settle.cells: missing"]
+    for cell, k in cells.items():
+        if not isinstance(k, int) or isinstance(k, bool) or k < 1:
+            errs.append(f"energy_settle.cells.{cell}: must be a whole number of periods, at least 1, got {k!r}")
+    from .cells import DRAW, TOPOLOGIES      # the generator imports this module: look it up when asked
+    clocked = [c for c in DRAW if c in TOPOLOGIES and any(s.clock for s in TOPOLOGIES[c].stages)]
+    errs += [f"energy_settle.cells.{c}: missing (every I-ECRL cell of the library needs its count)"
+             for c in clocked if c not in cells]
+    return errs
+
+
 def nm(v: float) -> int:
     return int(round(v * 1000))
 
@@ -473,6 +497,23 @@ class Rules:
 
     def sdc(self, key: str) -> float:
         return self.data["sdc"][key]
+
+    def energy_settle(self, cell: str) -> int:
+        """Settling periods before `cell`'s energy window (energy_settle.cells; a variant of an
+        I-ECRL cell without its own takes its base cell's). RuleError for any other cell."""
+        cells = self.data["energy_settle"]["cells"]
+        if cell in cells:
+            return cells[cell]
+        from .cells import variant_of
+        v = variant_of(cell)
+        if v is None or v[0] not in cells:
+            raise RuleError(f"no settling count for {cell!r} in the table's energy_settle.cells")
+        return cells[v[0]]
+
+    @property
+    def settle_tolerance(self) -> float:
+        """energy_settle.tolerance_pct as a fraction: how far a settled energy figure may move."""
+        return self.data["energy_settle"]["tolerance_pct"] / 100
 
     def sizes(self, cell: str) -> dict[str, int]:
         """A cell's device sizes in nm: its cells: entry, or a variant's (serec.cells.variants):

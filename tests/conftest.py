@@ -1,5 +1,8 @@
+import os
 import subprocess
 import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -7,7 +10,15 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent))
 
 from serec import rules as rulesmod  # noqa: E402
-from serec.cells import DRAW  # noqa: E402
+from serec.cells import CENTRAL, DRAW  # noqa: E402
+
+
+def pytest_configure(config):
+    """One plan memo a session (serec.cells.generator.PLAN_CACHE), in the environment before any
+    worker starts: a cell routed once is drawn again from its recorded candidate in every process."""
+    from serec.cells.generator import PLAN_CACHE
+    os.environ.setdefault(PLAN_CACHE, tempfile.mkdtemp(prefix="serec_plans_"))
+
 
 GATES = ["iecrl_buf", "iecrl_nand2", "iecrl_xor2"]      # combinational I-ECRL
 IECRL_CELLS = GATES + ["iecrl_dff"]
@@ -18,6 +29,32 @@ WITH_DEVICES = IECRL_CELLS + CMOS_CELLS
 @pytest.fixture(scope="session")
 def rules():
     return rulesmod.load()
+
+
+@pytest.fixture(scope="session")
+def signed_more(tmp_path_factory) -> dict:
+    """The cells after the central ones signed off once a session (tests/more_cells.py)."""
+    import more_cells
+    return more_cells.sign_off_all(tmp_path_factory.mktemp("more"))
+
+
+def _sign_off_central(cell: str, out: Path) -> dict:
+    """One central cell drawn and signed off (`serec signoff`'s steps) in out/CELL."""
+    from serec.signoff import flow, report
+    r = rulesmod.load()
+    views = flow.write_views(flow.draw(r, cell), out / cell / "views", mag=False)
+    so = report.signoff(cell, out / cell / "views", out / cell / "signoff", r)
+    return {**so, "gds": views["gds"], "json": out / cell / "signoff" / f"{cell}.json"}
+
+
+@pytest.fixture(scope="session")
+def signed_central(tmp_path_factory) -> dict:
+    """The central cells signed off once a session, in parallel, one worker a core: the DRC and
+    simulations test_02 checks, test_11's CMOS figures and the datasheets read this one run."""
+    out = tmp_path_factory.mktemp("central")
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        futs = {c: ex.submit(_sign_off_central, c, out) for c in CENTRAL}
+        return {c: f.result() for c, f in futs.items()}
 
 
 @pytest.fixture

@@ -1,7 +1,9 @@
 """Damaged copies of a Liberty text, each aimed at one check (SPEC's CI damaged copies: "a Liberty
 delay halved"; issue 7: a cell_rise swapped with the cell_fall, a setup value replaced by the hold
 value, an energy figure doubled, and a figure of the best vector taken for the worst), and a
-leakage below ngspice's current resolution written as computed instead of 0.
+leakage below ngspice's current resolution written as computed instead of 0. And for the own-lag
+comparisons (issue 15): the bare clock crossing written as the delay, a lag doubled, and two loads'
+columns exchanged, over any number of clock arcs at once (tests/test_16_resim.py, LAG_DAMAGES).
 
 Each helper takes the Liberty text and returns a new text in which only the named table's (or
 attribute's) numbers changed, everything else byte for byte the same; the result still reads with
@@ -10,6 +12,7 @@ so a helper fails loudly if what it should damage is not there.
 """
 from __future__ import annotations
 
+import itertools
 import re
 
 from serec.views import libparse
@@ -70,6 +73,51 @@ def scale_table(text: str, cell: str, pin: str, related: str, ttype: str, table:
     """Every value of one timing table multiplied by `factor`."""
     lib = libparse.parse(text)
     return _map_values(text, _timing(lib, cell, pin, related, ttype).group(table), lambda v: v * factor)
+
+
+def _map_entries(text: str, group: libparse.Group, fn) -> str:
+    """Each entry of a table replaced by the word fn(row, column, word as printed) returns: rows
+    are the quoted strings of `values`, columns their numbers."""
+    a, b = _values_span(text, group)
+    rows = iter(range(len(libparse.table(group).rows)))
+
+    def row(m: re.Match) -> str:
+        i, cols = next(rows), itertools.count()
+        return NUM.sub(lambda n: fn(i, next(cols), n.group(0)), m.group(0))
+
+    return text[:a] + re.sub(r'"[^"]*"', row, text[a:b]) + text[b:]
+
+
+def _map_lag_tables(text: str, arcs, fn) -> str:
+    """fn(clock, table, row, column, word) -> word over each (cell, pin, clock) arc's rising_edge
+    cell_rise table. One parse serves every arc: a damage keeps every line where it was."""
+    lib = libparse.parse(text)
+    for cell, pin, clock in arcs:
+        g = _timing(lib, cell, pin, clock, "rising_edge").group("cell_rise")
+        t = libparse.table(g)
+        text = _map_entries(text, g, lambda i, j, w: fn(clock, t, i, j, w))
+    return text
+
+
+def bare_crossing(text: str, arcs, crossing) -> str:
+    """(f) A Liberty that wrote the bare clock crossing: each (cell, pin, clock) arc's rising_edge
+    cell_rise entry set to crossing(clock, index_1), the ideal clock's crossing of level_high at
+    that row's clock transition (library units): an own lag of 0 everywhere."""
+    return _map_lag_tables(text, arcs, lambda c, t, i, j, w: f"{crossing(c, t.index_1[i]):.6g}")
+
+
+def lag_doubled(text: str, arcs, crossing) -> str:
+    """(g) Each arc's own lag doubled: cell_rise = crossing + 2 x (cell_rise - crossing)."""
+    return _map_lag_tables(text, arcs, lambda c, t, i, j, w: f"{2 * float(w) - crossing(c, t.index_1[i]):.6g}")
+
+
+def loads_swapped(text: str, arcs, load_a: float, load_b: float) -> str:
+    """(h) Each arc's cell_rise columns of two loads (index_2 values, library units) exchanged,
+    the printed words moved unchanged."""
+    def word(c, t, i, j, w):
+        ja, jb = (libparse.index_of(t.text_index_2, x) for x in (load_a, load_b))
+        return t.text_rows[i][{ja: jb, jb: ja}.get(j, j)]
+    return _map_lag_tables(text, arcs, word)
 
 
 def halve_delay(text: str, cell: str, pin: str, related: str, ttype: str, table: str = "cell_rise") -> str:

@@ -1,6 +1,7 @@
-"""The independent re-simulation bench of the Liberty (issue 7, items 4, 6 and 7): SPEC's
-"one arc per cell re-simulates in a bench written separately from the characterizer within 5 %
-or 2 ps, whichever is larger" (tol.resim), and at least one figure of every Liberty entry type.
+"""The independent re-simulation bench of the Liberty (issue 7, items 4, 6 and 7; issue 15,
+item 2): SPEC's "one arc per cell re-simulates in a bench written separately from the
+characterizer within 5 % or 2 ps, whichever is larger" (tol.resim), and at least one figure of
+every Liberty entry type.
 
 Written apart from serec/sim on purpose: nothing here or in the decks imports serec.sim.char,
 .harness, .session or .energy. What is shared with the characterizer is the *definitions* of the
@@ -13,7 +14,8 @@ test), the Liberty is read by serec.views.libparse, the decks are run by tests/h
 How the bench differs from the characterizer (one interactive session per cell that alters its
 sources point by point): one batch deck per cell with every figure in its own copy of the cell
 in one transient (its own sources, typed as repeated PWLs); steps of 20 ps, 50 ps in the setup
-and hold searches (the characterizer's T/1000 = 50 ps); the worst over the vectors taken here
+and hold searches, 0.1 ns in the own-lag decks (their lags within 0.25 ps of 20 ps steps'; the
+characterizer: T/250, 0.2 ns at 20 MHz); the worst over the vectors taken here
 from each vector's own copy; energy over cycles 2 and 3 valley to valley (the characterizer:
 1.25 T to 3.25 T); leakage from one operating point of one copy per vector with its own supplies
 (the characterizer: an operating point per vector in its session), with the same rule for a mean
@@ -25,6 +27,25 @@ by side in ngspice's control loop, 13 halvings (setup reach/8192 = 0.7 ps, hold 
 and clipped by PC's fall, the dropping rail falling with PC's slope) moved by DC sources, the
 arrival measured on the waveform (the characterizer: 10 halvings, 5.4 ps and 37 ps at 20 MHz,
 the arrival computed from the PWL it wrote).
+
+The cell's own lag (issue 15, item 2). An I-ECRL output follows its power clock's ramp, so its
+delay is mostly the ramp: at 20 MHz the ideal clock reaches level_high 22.22 ns after the ramp
+starts, of a cell_rise of about 22.4 ns; 5 % of the delay is 1.1 ns, while what the cell adds is
+53 to 190 ps at the sign-off point (25 ps to 1.2 ns over the points below). So an arc's delay is
+compared as the cell's OWN LAG: the Liberty's entry minus the ideal clock's crossing of the same
+threshold (`ideal_crossing`, from the rule table), against the bench's output crossing minus its
+own clock source's crossing (each deck measures both). The sign-off point's cell_rise and
+cell_fall comparisons (20 MHz, 10 fF) are own lags for that reason (cell_fall's ideal crossing is
+2.78 ns after the peak: 5 % of 2.94 ns is 147 ps, of its lag of 0.16 ns 8 ps); and one arc of
+every cell with an I-ECRL clock arc (the central gates and flip-flop and every cell of
+serec.cells.MORE, each variant on its base's deck, tests/cases/resim_lag_*.sp) is compared at
+LAG_POINTS: 2 and 40 fF (the ends of the load axis) at 20 MHz (the sign-off frequency) and 40 MHz.
+40 MHz because it is the fastest of char.freqs_mhz at which every cell's output reaches the upper
+slew fraction before its read at 40 fF (at 60 MHz eight cells, and at 100 MHz more, are written a
+full period late there: a figure of no lag), and the lag at 40 fF of an X1 cell grows 26 to 59 %
+from 20 to 40 MHz (X2 hvt and ll 11 to 20 %), so a row of the other frequency is seen, where
+5, 10 and 20 MHz differ by 2 to 3 % (hvt X1 19 %). An X4 cell's lag hardly depends on the
+frequency (1 to 2 %): there the two frequencies check the same figure twice.
 
 `within_resim(lib, sim, is_time)` is the gate; `run_all` draws, extracts and simulates;
 `FIGURES` lists every comparison (its Liberty lookup and its bench value), `compare` applies
@@ -40,8 +61,10 @@ from pathlib import Path
 from typing import Callable
 
 import handdeck
+import more_cells
 from serec import kit
 from serec import rules as rulesmod
+from serec.cells import MORE
 from serec.signoff import flow
 from serec.views import libparse
 
@@ -63,6 +86,29 @@ DECKS = {
 }
 # drawn and extracted in this order (iecrl_xor2's generator takes the longest by far)
 CELLS = ("iecrl_xor2", "iecrl_nand2", "iecrl_dff", "iecrl_buf", "cmos_inv", "tie")
+
+# The own-lag comparisons: (MHz, fF) points, and the cells with an I-ECRL clock arc compared there
+LAG_POINTS = [(20, 2), (20, 40), (40, 2), (40, 40)]
+LAG_CELLS = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", *MORE)
+# base cell (handdeck.base) -> its own-lag deck, the output rail compared and that rail's clock;
+# a drive or P1/P2 variant runs its base's deck on its own netlist (wired by port name)
+LAG_DECKS = {
+    "iecrl_buf": ("resim_lag_buf.sp", "Y", "PC"),
+    "iecrl_nand2": ("resim_lag_nand2.sp", "Y", "PC"),
+    "iecrl_xor2": ("resim_lag_xor2.sp", "Y", "PC"),
+    "iecrl_dff": ("resim_lag_dff.sp", "Q", "PC2"),
+    "iecrl_or2": ("resim_lag_or2.sp", "Y", "PC"),
+    "iecrl_mux2": ("resim_lag_mux2.sp", "Y", "PC"),
+    "n2n2p_nand2": ("resim_lag_nand2.sp", "Y", "PC"),      # iecrl_nand2's pins and function
+}
+
+
+def lag_deck(cell: str) -> tuple[str, str, str]:
+    return LAG_DECKS[handdeck.base(cell)]
+
+
+# every run: key -> (deck, cell); a lag deck's run is keyed by the cell it ran on
+RUNS = {**{d: (d, c) for d, c in DECKS.items()}, **{f"lag:{c}": (lag_deck(c)[0], c) for c in LAG_CELLS}}
 
 # The rule-table values the decks' numbers were typed from (signoff, char, clocking, corner):
 # if the table changes, the decks must be rewritten, and test_16 says so.
@@ -105,49 +151,72 @@ def leakage_resolution(r=None) -> float:
 
 
 # ---- the gate ---------------------------------------------------------------------------------
-def within_resim(lib: float, sim: float, is_time: bool) -> bool:
-    """SPEC tol.resim: a Liberty figure agrees with the re-simulation when |lib - sim| is at most
-    resim_pct % of |sim| or, for a time, resim_ps ps if that is larger (SI units: s, F, J, W)."""
+def resim_limit(sim: float, is_time: bool) -> float:
+    """SPEC tol.resim's limit around a bench value: resim_pct % of |sim| or, for a time, resim_ps
+    ps if that is larger (SI units: s, F, J, W)."""
     r = rules()
     limit = r.char("resim_pct") / 100 * abs(sim)
-    if is_time:
-        limit = max(limit, r.char("resim_ps") * 1e-12)
-    return abs(lib - sim) <= limit
+    return max(limit, r.char("resim_ps") * 1e-12) if is_time else limit
+
+
+def within_resim(lib: float, sim: float, is_time: bool) -> bool:
+    """A Liberty figure agrees with the re-simulation when |lib - sim| is within resim_limit."""
+    return abs(lib - sim) <= resim_limit(sim, is_time)
 
 
 # ---- running the decks ------------------------------------------------------------------------
-def run_deck(deck: str, netlist: Path, out: Path) -> dict[str, float]:
-    """One deck of tests/cases on the extracted cell (batch ngspice, one thread); its results."""
-    cell = DECKS[deck]
-    stdout = handdeck.run(deck, Path(out) / Path(deck).stem, deck, netlist=Path(netlist).resolve(),
+def run_deck(deck: str, cell: str, netlist: Path, out: Path) -> dict[str, float]:
+    """One deck of tests/cases on a cell's extraction (batch ngspice, one thread); its results."""
+    stdout = handdeck.run(deck, Path(out) / f"{Path(deck).stem}_{cell}", deck, netlist=Path(netlist).resolve(),
                           xdut=handdeck.instance("Xc", cell, netlist, handdeck.wire(netlist, cell)))
     return handdeck.parse(stdout)
 
 
-def extract(cell: str, out: Path) -> Path:
-    """A freshly drawn cell's R+C extraction in the corner's Magic style (serec.signoff.flow)."""
+def extract(cells: list[str], out: Path) -> dict[str, Path]:
+    """Freshly drawn cells' R+C extractions in the corner's Magic style (serec.signoff.flow), in
+    one process: a drive's standard and hvt forms share the generator's routed plan."""
     r = rules()
-    work = Path(out) / cell
-    return flow.extract(flow.drawn(flow.draw(r, cell), work), work, r, CORNER)
+    return {c: flow.extract(flow.drawn(flow.draw(r, c), Path(out) / c), Path(out) / c, r, CORNER) for c in cells}
 
 
-def run_all(out: Path, jobs: int) -> dict[str, dict[str, float]]:
-    """Draw and extract every cell and run every deck, at most `jobs` processes at once (each
-    drawing, extraction or ngspice run uses one core); each deck starts as soon as its cell's
-    netlist exists. {deck: results}. A missing kit raises NoKit ('nokit') before anything runs."""
+def draw_groups(cells) -> list[list[str]]:
+    """The cells to draw, in groups drawn by one process each, the longest first: the new cells'
+    groups (tests/more_cells.py: the mux2 drawings take longest), then CELLS."""
+    cells = set(cells)
+    groups = [[c for c in g if c in cells] for g in more_cells._jobs()]
+    return [g for g in groups if g] + [[c] for c in CELLS if c in cells]
+
+
+def run_all(out: Path, jobs: int, netlists: dict[str, Path] | None = None) -> dict[str, dict[str, float]]:
+    """Every run of RUNS, at most `jobs` processes at once (each drawing, extraction or ngspice run
+    uses one core): the cells of `netlists` (cell -> its R+C extraction at CORNER, made by another
+    test of the session) on those, the others drawn and extracted here; each cell's decks start as
+    soon as its netlist exists. {run key: results}. A missing kit raises NoKit ('nokit') before
+    anything runs."""
     kit.tech_file("libs.tech", "combined", "sky130.lib.spice")
     out = Path(out)
+    netlists = dict(netlists or {})
+    needed = {c for _, c in RUNS.values()}
     res: dict[str, dict[str, float]] = {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        pending = {ex.submit(extract, c, out / "cells"): ("extract", c) for c in CELLS}
+        pending = {}
+
+        def start(cell: str, netlist: Path) -> None:
+            for key, (deck, c) in RUNS.items():
+                if c == cell:
+                    pending[ex.submit(run_deck, deck, cell, netlist, out / "decks")] = ("deck", key)
+
+        for g in draw_groups(needed - set(netlists)):
+            pending[ex.submit(extract, g, out / "cells")] = ("extract", g)
+        for c in needed & set(netlists):
+            start(c, netlists[c])
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for f in done:
                 what, name = pending.pop(f)
                 if what == "extract":
-                    for deck, cell in DECKS.items():
-                        if cell == name:
-                            pending[ex.submit(run_deck, deck, f.result(), out / "decks")] = ("deck", deck)
+                    for c, net in f.result().items():
+                        start(c, net)
                 else:
                     res[name] = f.result()
     return res
@@ -181,14 +250,20 @@ def _timing(lib, cell: str, pin: str, related: str, ttype: str) -> libparse.Grou
     return found[0]
 
 
+def clock_transition(clock: str, mhz: float, r=None) -> float:
+    """The clock's transition at `mhz` (its ramp between the slew fractions, s): the index_1 of
+    that frequency's row."""
+    r = r or rules()
+    lo, hi = r.char("slew_pct")
+    return (hi - lo) / 100 * r.clock(clock)["rise"] / (mhz * 1e6)
+
+
 def signoff_point(r=None) -> dict[str, float]:
     """The table point every I-ECRL figure is read at, in seconds and farads: the clock's
     transition (its ramp between the slew fractions) at pc_freq_mhz, the sign-off load; and the
     CMOS point: cmos_signoff_slew_ns."""
     r = r or rules()
-    lo, hi = r.char("slew_pct")
-    f = r.signoff("pc_freq_mhz") * 1e6
-    return {"clock_tr": (hi - lo) / 100 * r.clock("PC")["rise"] / f, "load": r.signoff("load_ff") * 1e-15,
+    return {"clock_tr": clock_transition("PC", r.signoff("pc_freq_mhz"), r), "load": r.signoff("load_ff") * 1e-15,
             "cmos_slew": r.char("cmos_signoff_slew_ns") * 1e-9}
 
 
@@ -199,9 +274,7 @@ def arc_group(lib, cell: str, pin: str, related: str, ttype: str, table: str) ->
 def fastest_point(r=None) -> dict[str, float]:
     """The table's corner of the fastest clock and the smallest load (s, F)."""
     r = r or rules()
-    lo, hi = r.char("slew_pct")
-    return {"clock_tr": (hi - lo) / 100 * r.clock("PC")["rise"] / (max(r.char("freqs_mhz")) * 1e6),
-            "load": min(r.char("loads_ff")) * 1e-15}
+    return {"clock_tr": clock_transition("PC", max(r.char("freqs_mhz")), r), "load": min(r.char("loads_ff")) * 1e-15}
 
 
 def _arc(cell, pin, related, ttype, table, cmos=False, point=signoff_point):
@@ -210,6 +283,31 @@ def _arc(cell, pin, related, ttype, table, cmos=False, point=signoff_point):
         x1 = (signoff_point()["cmos_slew"] if cmos else p["clock_tr"]) / u["time"]
         return libparse.table(arc_group(lib, cell, pin, related, ttype, table)).at(x1, p["load"] / u["cap"]) * u["time"]
     return get
+
+
+def ideal_crossing(clock: str, mhz: float, edge: str = "rising_edge", r=None) -> float:
+    """When the ideal power clock crosses level_high (s): rising, after its ramp starts
+    ((1.6 / 1.8) of the ramp, 22.22 ns at 20 MHz); falling, after its peak (0.2 / 1.8 of the fall)."""
+    r = r or rules()
+    w, h = r.clock(clock), r.signoff("level_high") / r.corner(CORNER)["pc_peak"]
+    return (h * w["rise"] if edge == "rising_edge" else (1 - h) * w["fall"]) / (mhz * 1e6)
+
+
+def _lag(cell, pin, clock, edge="rising_edge", mhz=None, ff=None):
+    """The Liberty's own lag of an I-ECRL clock arc at a table entry (never interpolated): its
+    cell_rise (cell_fall) minus the ideal clock's crossing; the sign-off point by default."""
+    def get(lib):
+        r, u = rules(), units(lib)
+        f, c = mhz or r.signoff("pc_freq_mhz"), (ff or r.signoff("load_ff")) * 1e-15
+        table = "cell_rise" if edge == "rising_edge" else "cell_fall"
+        entry = libparse.table(arc_group(lib, cell, pin, clock, edge, table)).at(clock_transition(clock, f) / u["time"], c / u["cap"])
+        return entry * u["time"] - ideal_crossing(clock, f, edge)
+    return get
+
+
+def _ref(clock, edge="rising_edge", mhz=None):
+    """The crossing `_lag` subtracts (s)."""
+    return lambda: ideal_crossing(clock, mhz or rules().signoff("pc_freq_mhz"), edge)
 
 
 def _constraint(cell, pin, clock, ttype, table):
@@ -242,11 +340,11 @@ def _one(deck, name):
     return lambda res: res[deck][name]
 
 
-def _worst(deck, prefix):
+def _worst(deck, prefix, least=2):
     """The largest over the vectors (the characterizer's worst), from res_<prefix><vector>."""
     def get(res):
         vs = [v for k, v in res[deck].items() if k.startswith(prefix)]
-        assert len(vs) >= 2, f"{deck}: fewer than two vectors of {prefix}"
+        assert len(vs) >= least, f"{deck}: fewer than {least} vectors of {prefix}"
         return max(vs)
     return get
 
@@ -259,15 +357,17 @@ class Figure:
     lib: Callable                          # parsed Liberty -> SI value
     sim: Callable                          # {deck: results} -> SI value
     is_time: bool
+    ref: Callable = lambda: 0.0            # an own lag: the ideal crossing taken off the entry (s)
 
 
 B, N, X, D, I, T = "resim_buf.sp", "resim_nand2.sp", "resim_xor2.sp", "resim_dff.sp", "resim_inv.sp", "resim_tie.sp"
 XS = "resim_xor2_setup_hold.sp"
 FIGURES = [
     # iecrl_buf: PC -> Y both edges (one vector makes Y high), A/AB/PC/PC2 capacitance, leakage
-    Figure("iecrl_buf Y rising_edge cell_rise", "iecrl_buf", "delay", _arc("iecrl_buf", "Y", "PC", "rising_edge", "cell_rise"), _one(B, "res_y_cell_rise"), True),
+    Figure("iecrl_buf Y rising_edge cell_rise lag", "iecrl_buf", "delay", _lag("iecrl_buf", "Y", "PC"), _one(B, "res_y_lag"), True, _ref("PC")),
     Figure("iecrl_buf Y rising_edge rise_transition", "iecrl_buf", "transition", _arc("iecrl_buf", "Y", "PC", "rising_edge", "rise_transition"), _one(B, "res_y_rise_tr"), True),
-    Figure("iecrl_buf Y falling_edge cell_fall", "iecrl_buf", "delay", _arc("iecrl_buf", "Y", "PC", "falling_edge", "cell_fall"), _one(B, "res_y_cell_fall"), True),
+    Figure("iecrl_buf Y falling_edge cell_fall lag", "iecrl_buf", "delay", _lag("iecrl_buf", "Y", "PC", "falling_edge"), _one(B, "res_y_fall_lag"), True,
+           _ref("PC", "falling_edge")),
     Figure("iecrl_buf Y falling_edge fall_transition", "iecrl_buf", "transition", _arc("iecrl_buf", "Y", "PC", "falling_edge", "fall_transition"), _one(B, "res_y_fall_tr"), True),
     Figure("iecrl_buf A capacitance", "iecrl_buf", "capacitance", _cap("iecrl_buf", "A"), _one(B, "res_cap_a"), False),
     Figure("iecrl_buf AB capacitance", "iecrl_buf", "capacitance", _cap("iecrl_buf", "AB"), _one(B, "res_cap_ab"), False),
@@ -276,12 +376,12 @@ FIGURES = [
     Figure("iecrl_buf cell_leakage_power", "iecrl_buf", "leakage", _leakage("iecrl_buf"), _one(B, "res_leakage"), False),
     # iecrl_nand2: PC -> Y rising_edge, worst of the three vectors that make Y high; A's
     # capacitance, the larger of B = 0 and B = 1; PC's energy per cycle
-    Figure("iecrl_nand2 Y rising_edge cell_rise", "iecrl_nand2", "delay", _arc("iecrl_nand2", "Y", "PC", "rising_edge", "cell_rise"), _worst(N, "res_y_cell_rise_"), True),
+    Figure("iecrl_nand2 Y rising_edge cell_rise lag", "iecrl_nand2", "delay", _lag("iecrl_nand2", "Y", "PC"), _worst(N, "res_y_lag_"), True, _ref("PC")),
     Figure("iecrl_nand2 Y rising_edge rise_transition", "iecrl_nand2", "transition", _arc("iecrl_nand2", "Y", "PC", "rising_edge", "rise_transition"), _worst(N, "res_y_rise_tr_"), True),
     Figure("iecrl_nand2 A capacitance", "iecrl_nand2", "capacitance", _cap("iecrl_nand2", "A"), _worst(N, "res_cap_a_"), False),
     Figure("iecrl_nand2 PC internal_power rise_power", "iecrl_nand2", "energy", _energy("iecrl_nand2", "PC"), _one(N, "res_energy_pc"), False),
     # iecrl_xor2: PC -> Y rising_edge, worst of two vectors; A's setup and hold against PC, leakage
-    Figure("iecrl_xor2 Y rising_edge cell_rise", "iecrl_xor2", "delay", _arc("iecrl_xor2", "Y", "PC", "rising_edge", "cell_rise"), _worst(X, "res_y_cell_rise_"), True),
+    Figure("iecrl_xor2 Y rising_edge cell_rise lag", "iecrl_xor2", "delay", _lag("iecrl_xor2", "Y", "PC"), _worst(X, "res_y_lag_"), True, _ref("PC")),
     Figure("iecrl_xor2 Y rising_edge rise_transition", "iecrl_xor2", "transition", _arc("iecrl_xor2", "Y", "PC", "rising_edge", "rise_transition"), _worst(X, "res_y_rise_tr_"), True),
     # ... and at 100 MHz, 2 fF, where the two vectors' transitions differ by more than the gate
     Figure("iecrl_xor2 Y rising_edge rise_transition at 100 MHz, 2 fF", "iecrl_xor2", "transition",
@@ -293,9 +393,10 @@ FIGURES = [
     # figure most: the earlier Liberty's 100 ns transient mean was 263 pW)
     Figure("iecrl_xor2 cell_leakage_power", "iecrl_xor2", "leakage", _leakage("iecrl_xor2"), _one(X, "res_leakage"), False),
     # iecrl_dff: PC2 -> Q both edges, D/PC/PC2 capacitance, both clocks' energy, leakage
-    Figure("iecrl_dff Q rising_edge cell_rise", "iecrl_dff", "delay", _arc("iecrl_dff", "Q", "PC2", "rising_edge", "cell_rise"), _one(D, "res_q_cell_rise"), True),
+    Figure("iecrl_dff Q rising_edge cell_rise lag", "iecrl_dff", "delay", _lag("iecrl_dff", "Q", "PC2"), _one(D, "res_q_lag"), True, _ref("PC2")),
     Figure("iecrl_dff Q rising_edge rise_transition", "iecrl_dff", "transition", _arc("iecrl_dff", "Q", "PC2", "rising_edge", "rise_transition"), _one(D, "res_q_rise_tr"), True),
-    Figure("iecrl_dff Q falling_edge cell_fall", "iecrl_dff", "delay", _arc("iecrl_dff", "Q", "PC2", "falling_edge", "cell_fall"), _one(D, "res_q_cell_fall"), True),
+    Figure("iecrl_dff Q falling_edge cell_fall lag", "iecrl_dff", "delay", _lag("iecrl_dff", "Q", "PC2", "falling_edge"), _one(D, "res_q_fall_lag"), True,
+           _ref("PC2", "falling_edge")),
     Figure("iecrl_dff Q falling_edge fall_transition", "iecrl_dff", "transition", _arc("iecrl_dff", "Q", "PC2", "falling_edge", "fall_transition"), _one(D, "res_q_fall_tr"), True),
     Figure("iecrl_dff D capacitance", "iecrl_dff", "capacitance", _cap("iecrl_dff", "D"), _one(D, "res_cap_d"), False),
     Figure("iecrl_dff PC capacitance", "iecrl_dff", "capacitance", _cap("iecrl_dff", "PC"), _one(D, "res_cap_pc"), False),
@@ -312,6 +413,18 @@ FIGURES = [
     # tie: leakage
     Figure("tie cell_leakage_power", "tie", "leakage", _leakage("tie"), _one(T, "res_leakage"), False),
 ]
+
+
+def lag_name(cell: str, mhz: int, ff: int) -> str:
+    return f"{cell} {lag_deck(cell)[1]} rising_edge cell_rise lag at {mhz} MHz, {ff} fF"
+
+
+# one arc of every cell with an I-ECRL clock arc, its own lag at each of LAG_POINTS: the worst over
+# the vectors the deck runs (every one that makes the rail high)
+LAGS = [Figure(lag_name(c, f, ff), c, "delay", _lag(c, lag_deck(c)[1], lag_deck(c)[2], mhz=f, ff=ff),
+               _worst(f"lag:{c}", f"res_lag_{f}_{ff}_", least=1), True, _ref(lag_deck(c)[2], mhz=f))
+        for c in LAG_CELLS for f, ff in LAG_POINTS]
+FIGURES += LAGS
 KINDS = ("delay", "transition", "setup", "hold", "capacitance", "energy", "leakage")
 
 
@@ -353,3 +466,18 @@ def table_text(rows: list[Row]) -> str:
         out.append(f"| {f.name} | {si(r.lib, f.is_time, f.kind)} | {si(r.sim, f.is_time, f.kind)} | {r.diff} | "
                    f"{'yes' if r.ok else 'NO'} |")
     return "\n".join(out)
+
+
+def lag_table_text(rows: list[Row]) -> str:
+    """The own lags of LAGS, a cell a row: Liberty / bench (ps) at each of LAG_POINTS, and the
+    largest difference as the gate sees it (in % of its limit)."""
+    by = {r.figure.name: r for r in rows}
+    out = ["| cell | " + " | ".join(f"{f} MHz, {c} fF: Liberty / bench ps" for f, c in LAG_POINTS) + " | worst, % of the limit |",
+           "|---|" + "---|" * (len(LAG_POINTS) + 1)]
+    for cell in LAG_CELLS:
+        rs = [by[lag_name(cell, f, c)] for f, c in LAG_POINTS]
+        worst = max(abs(r.lib - r.sim) / resim_limit(r.sim, True) for r in rs)
+        out.append(f"| {cell} | " + " | ".join(f"{r.lib * 1e12:.2f} / {r.sim * 1e12:.2f}" for r in rs)
+                   + f" | {100 * worst:.0f} %{'' if all(r.ok for r in rs) else ' NO'} |")
+    return "\n".join(out)
+

@@ -39,8 +39,9 @@ def tap_drawn(rules, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def drc(cell, tap_drawn, tmp_path_factory):
-    return flow.drc(cell[1], tap_drawn, tmp_path_factory.mktemp("drc"))
+def drc(cell, signed_central):
+    """flow.drc of the cell between taps and in an array, from the session's sign-off run."""
+    return signed_central[cell[0]]["summary"]["drc"]
 
 
 @pytest.mark.parametrize("layout", ["row", "array"])
@@ -56,8 +57,9 @@ def test_lvs_unique_match(cell, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def sims(gate, rules, tmp_path_factory):
-    return {s["corner"]: s for s in flow.simulate(gate[1], tmp_path_factory.mktemp("sim"), rules)}
+def sims(gate, signed_central):
+    """flow.simulate at tt and ss, from the session's sign-off run."""
+    return {s["corner"]: s for s in signed_central[gate[0]]["sims"]}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

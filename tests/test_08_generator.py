@@ -73,3 +73,35 @@ def test_cells_fit_the_row_and_the_site(rules):
         cv = DRAW[name](rules)
         assert cv.height == rules.t("row_height")
         assert cv.width % rules.t("site.width") == 0
+
+
+def _shapes(cv):
+    return sorted((p.layer, p.datatype, tuple(map(tuple, p.points.round(4).tolist()))) for p in cv.to_gds_cell().polygons)
+
+
+def test_the_plan_memo_draws_the_same_cell(rules, tmp_path, monkeypatch):
+    """serec.cells.generator's plan memo: a drawing from the recorded candidate equals the searched
+    one; a record naming a candidate that does not route (or one past MAX_TRIES), or a record of
+    another table, falls back to the search and still draws the same cell."""
+    import json
+    from serec import rules as rulesmod
+    from serec.cells import generator as gen
+    monkeypatch.setenv(gen.PLAN_CACHE, str(tmp_path))
+    gen._PLANS.clear()
+    first = DRAW["iecrl_nand2"](rules)
+    (memo,) = tmp_path.glob("iecrl_nand2_*.json")
+    fi, pi, second = json.loads(memo.read_text())
+    calls = []
+    real = gen._try
+    monkeypatch.setattr(gen, "_try", lambda *a: calls.append(a[2:]) or real(*a))
+    for record in ([fi, pi, second], [0, 0, False], [fi, gen.MAX_TRIES, second]):
+        memo.write_text(json.dumps(record))
+        gen._PLANS.clear()
+        calls.clear()
+        assert _shapes(DRAW["iecrl_nand2"](rules)) == _shapes(first), record
+        if record == [fi, pi, second]:
+            assert len(calls) == 1                 # straight to the recorded candidate
+        elif (fi, pi, second) != (0, 0, False):
+            assert len(calls) > 1                  # a wrong record: the search ran
+    other = rulesmod.Rules({**rules.data, "char": {**rules.data["char"], "steps": 251}})
+    assert gen._memo_file(other, TOPOLOGIES["iecrl_nand2"], rules.sizes("iecrl_nand2")) != memo

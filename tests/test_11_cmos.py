@@ -24,12 +24,12 @@ TOL_LEVEL = 0.5e-3  # V; the tie's LO is 24 mV or more, its HI 96 mV or more bel
 
 
 @pytest.fixture(scope="module")
-def figs(rules, tmp_path_factory):
+def figs(signed_central):
     """{corner: (inverter figures, tie figures)} on each cell's R+C extraction in the corner's
-    style (the figures carry the netlist they came from)."""
-    runs = {name: flow.simulate_cmos(flow.draw(rules, name), tmp_path_factory.mktemp(name), rules, CORNERS)
-            for name in ("cmos_inv", "tie")}
-    return {c: (runs["cmos_inv"][i], runs["tie"][i]) for i, c in enumerate(CORNERS)}
+    style (the figures carry the netlist they came from): flow.simulate_cmos of the session's
+    sign-off run."""
+    runs = {name: {s["corner"]: s for s in signed_central[name]["sims"]} for name in ("cmos_inv", "tie")}
+    return {c: (runs["cmos_inv"][c], runs["tie"][c]) for c in CORNERS}
 
 
 def hand(deck: str, netlist: Path, cell: str, corner: dict, wire: dict, out: Path, names: list[str]) -> dict:

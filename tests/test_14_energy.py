@@ -13,10 +13,17 @@ comparison fails for a doubled figure and for the gross energy (what the clock t
 subtracted); the leakage of iecrl_or2_hvt at ss agrees with a transient written by hand
 (tests/cases/leak_hand.sp) and that comparison fails for a doubled figure, for the standard cell's
 figure and for VPWR's; the kit's footprints (from its LEF) are the boxes its GDS draws, and a
-damaged LEF is caught."""
+damaged LEF is caught. Settling (issue 15): every point was taken after its cell's count in the rule
+table (energy_settle); on the run's extraction of iecrl_xor2 (tt) and iecrl_dff (ss) at 100 MHz,
+toggling, the figure after the table's count moves by at most the table's tolerance over two more
+periods while the one after a period fewer moves by more (a count one lower and one higher are each
+caught); the table's check refuses a missing section, a bad tolerance, a count that is not a whole
+number of periods from 1 and a library cell without a count. iecrl_dff's split by ramp (the report's
+explanation of its 5 MHz figure) adds up to each clock's net energy per cycle."""
 import copy
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -24,8 +31,11 @@ import pytest
 
 import handdeck
 from serec import kitcell
+from serec import rules as rulesmod
+from serec.cells import TOPOLOGIES
 from serec.kit import NoKit
 from serec.sim import energy, energy_report, ngspice
+from serec.sim.harness import Harness
 
 REPO = Path(__file__).resolve().parent.parent
 TOL_REGEN = 0.01        # each regenerated figure within 1 % of the committed one
@@ -116,7 +126,7 @@ def test_what_is_counted(run):
             assert p["total"] == p["VPWR"]
             assert (p["CLK"] > 0) == (p["cell"] == "sky130_fd_sc_hd__dfxtp_1")
             continue
-        assert p["total"] == pytest.approx(p["PC"] + p["PC2"], rel=1e-12)
+        assert p["total"] == pytest.approx(p["PC"] + p["PC2"], rel=1e-12, abs=0)
         assert (p["PC2"] == 0.0) == (p["cell"] != "iecrl_dff")
         for c, g in p["gross"].items():
             assert g > p[c] > 0, (p["cell"], p["corner"], p["activity"], p["mhz"], c)
@@ -130,7 +140,7 @@ def test_what_is_counted(run):
         if p["kit"]:
             assert p["total"] == p["VPWR"] > 0, p["cell"]
             continue
-        assert p["total"] == pytest.approx(p["PC"] + p["PC2"], rel=1e-12)
+        assert p["total"] == pytest.approx(p["PC"] + p["PC2"], rel=1e-12, abs=0)
         assert (p["PC2"] == 0.0) == (p["cell"] != "iecrl_dff"), p["cell"]
         assert p["PC"] > 0 and (p["cell"] != "iecrl_dff" or p["PC2"] > 0), (p["cell"], p["corner"])
 
@@ -327,3 +337,143 @@ def test_serec_footprints_are_whole_sites(run, rules):
     for cell, (w, h) in run["footprints"].items():
         assert w % site == 0 and h == row, (cell, w, h)
     assert (run["footprints"]["iecrl_or2"][0] + 10) % site != 0      # the check itself
+
+
+# ---- settling ---------------------------------------------------------------------------------
+def unsettled(points, rules) -> list[str]:
+    """Points not taken after their cell's settling count in the rule table."""
+    return [f"{p['cell']} {p['corner']} {p['activity']} {p['mhz']:g}: {p['settle']}" for p in points
+            if p["settle"] != rules.energy_settle(p["cell"])]
+
+
+def test_points_taken_after_the_tables_count(run, rules):
+    assert unsettled(run["points"], rules) == []
+    bad = _damaged(run, lambda b: _point(b, "iecrl_xor2", "ss", "toggle", 100).update(settle=energy.SETTLE))
+    assert unsettled(bad["points"], rules), "a point taken after one period fewer passes"
+
+
+# Points of reports/energy_settle.md that set a count above one: iecrl_xor2's largest move, and
+# iecrl_dff's at ss, just past the tolerance (0.18 % after one period, 0.003 % after two); 100 MHz
+# is also the cheapest transient.
+SETTLE_POINTS = (("iecrl_xor2", "tt"), ("iecrl_dff", "ss"))
+SETTLE_MHZ = 100
+
+
+def settle_faults(series: dict[int, float], count: int, tol: float) -> list[str]:
+    """What is wrong with `count` as a settling count on `series` (periods -> energy per cycle):
+    the figure after `count` periods moves by more than `tol` over two more, or the one after a
+    period fewer does not (the count is more than the figure needs)."""
+    def move(k):
+        return abs(series[k] - series[k + 2]) / abs(series[k + 2])
+    faults = []
+    if move(count) > tol:
+        faults.append(f"after {count} periods the figure still moves {move(count):.3%}")
+    if count > energy.SETTLE and move(count - 1) <= tol:
+        faults.append(f"after {count - 1} periods the figure already moves only {move(count - 1):.3%}")
+    return faults
+
+
+@pytest.fixture(scope="module")
+def settling(run, rules):
+    """(cell, corner) -> (the table's count, {periods: figure}) for count - 2 .. count + 3
+    periods, one transient each on the netlist the run extracted, the cells side by side."""
+    clocking = {n: rules.clock(n) for n in rules.clocks}
+
+    def series(cell, corner):
+        count = rules.energy_settle(cell)
+        ks = tuple(range(max(count - 2, 0), count + 4))
+        with Harness(run["netlists"][(cell, corner)], TOPOLOGIES[cell], rules.corner(corner),
+                     run["out"] / "settle" / cell, rules.signoff("load_ff") * 1e-15) as h:
+            figs = energy.windows(h, clocking, SETTLE_MHZ * 1e6, "toggle", ks)
+        return count, {k: p["total"] for k, p in zip(ks, figs)}
+
+    with ThreadPoolExecutor(min(len(SETTLE_POINTS), ngspice.cores())) as ex:
+        return dict(zip(SETTLE_POINTS, ex.map(lambda cc: series(*cc), SETTLE_POINTS)))
+
+
+def test_tables_settling_count_holds(settling, rules):
+    for (cell, corner), (count, series) in settling.items():
+        assert count > energy.SETTLE, f"{cell} no longer needs more than {energy.SETTLE} period"
+        assert settle_faults(series, count, rules.settle_tolerance) == [], (cell, corner)
+
+
+def test_settling_check_catches_a_wrong_count(settling, rules):
+    """A count one lower has not settled, one higher settles a period late: each is caught."""
+    tol = rules.settle_tolerance
+    for (cell, corner), (count, series) in settling.items():
+        assert any("still moves" in f for f in settle_faults(series, count - 1, tol)), (cell, corner)
+        assert any("already moves" in f for f in settle_faults(series, count + 1, tol)), (cell, corner)
+
+
+def test_report_figure_is_the_settled_window(run, settling, rules):
+    """The report's figure (per_cycle after the table's count) is the settling bench's figure
+    after that count (windows), not the one after a period fewer."""
+    for (cell, corner), (count, series) in settling.items():
+        p = _point(run, cell, corner, "toggle", SETTLE_MHZ)
+        assert p["total"] == pytest.approx(series[count], rel=1e-4, abs=0), (cell, corner)
+        assert p["total"] != pytest.approx(series[count - 1], rel=rules.settle_tolerance, abs=0), (cell, corner)
+
+
+def test_settle_table_is_checked(rules):
+    assert rulesmod.check_energy_settle(rules.data) == []
+    cells = "energy_settle.cells"
+    for change, entry in (
+            (lambda d: d.pop("energy_settle"), "energy_settle: missing"),
+            (lambda d: d["energy_settle"].update(tolerance_pct=0), "energy_settle.tolerance_pct"),
+            (lambda d: d["energy_settle"].update(tolerance_pct=100), "energy_settle.tolerance_pct"),
+            (lambda d: d["energy_settle"]["cells"].update(iecrl_xor2=0), f"{cells}.iecrl_xor2"),
+            (lambda d: d["energy_settle"]["cells"].update(iecrl_xor2=1.5), f"{cells}.iecrl_xor2"),
+            (lambda d: d["energy_settle"]["cells"].update(iecrl_xor2=True), f"{cells}.iecrl_xor2"),
+            (lambda d: d["energy_settle"]["cells"].pop("iecrl_or2_4_hvt"), f"{cells}.iecrl_or2_4_hvt: missing")):
+        data = copy.deepcopy(rules.data)
+        change(data)
+        errs = rulesmod.check_table(data)
+        assert errs and all(entry in e for e in errs), (entry, errs)
+
+
+def test_settle_lookup(rules):
+    """A cell's own count; a variant without one takes its base's; any other cell is refused."""
+    own = rules.data["energy_settle"]["cells"]
+    assert rules.energy_settle("iecrl_xor2") == own["iecrl_xor2"]
+    assert "iecrl_xor2_2" not in own and rules.energy_settle("iecrl_xor2_2") == own["iecrl_xor2"]
+    other = rulesmod.Rules(copy.deepcopy(rules.data))
+    other.data["energy_settle"]["cells"]["iecrl_xor2"] += 1
+    assert other.energy_settle("iecrl_xor2_2") == own["iecrl_xor2"] + 1
+    with pytest.raises(rulesmod.RuleError, match="cmos_inv"):
+        rules.energy_settle("cmos_inv")
+    assert energy.settle_count("iecrl_xor2") == own["iecrl_xor2"]
+    assert energy.settle_count("iecrl_xor2", other) == own["iecrl_xor2"] + 1
+
+
+# ---- the flip-flop's split by ramp ------------------------------------------------------------
+def split_faults(run) -> list[str]:
+    """Splits whose rising and falling ramps do not add up to the clock's net energy per cycle
+    (the same cycles, each ramp integrated on its own) within 0.1 % of what the rising ramp
+    delivers (the net is a small difference of the two), or whose falling ramp delivers less than
+    nothing or more than the rising one."""
+    faults = []
+    for x in run["ramps"]:
+        p = _point(run, x["cell"], x["corner"], x["activity"], x["mhz"])
+        where = f"{x['cell']} {x['corner']} {x['activity']} {x['mhz']:g}"
+        for c, r in x["clocks"].items():
+            if abs(r["rise"] + r["fall"] - p[c]) > 1e-3 * r["rise"]:
+                faults.append(f"{where} {c}: ramps add to {r['rise'] + r['fall']:.4e} J, net {p[c]:.4e} J")
+            if not 0 <= r["fall_gross"] < r["rise"]:
+                faults.append(f"{where} {c}: falling delivered {r['fall_gross']:.4e} J")
+    return faults
+
+
+def test_dff_split_by_ramp(run, rules):
+    lowest = sorted(rules.char("freqs_mhz"))[:energy_report.RAMP_FREQS]
+    assert {x["cell"] for x in run["ramps"]} == set(energy_report.RAMPS)
+    assert {(x["corner"], x["activity"], x["mhz"]) for x in run["ramps"]} == \
+        {(c, a, f) for c in energy_report.CORNERS for a in energy.ACTIVITIES for f in lowest}
+    assert split_faults(run) == []
+    bad = _damaged(run, lambda b: b["ramps"][0]["clocks"]["PC2"].update(fall=0.0))
+    assert split_faults(bad), "a falling ramp that gives nothing back passes"
+    # the explanation's premise, at every corner: toggling, PC2's falling ramp gives back less at
+    # the lowest frequency than at the next, and delivers more while falling
+    for c in energy_report.CORNERS:
+        by = {x["mhz"]: x["clocks"]["PC2"] for x in run["ramps"] if (x["corner"], x["activity"]) == (c, "toggle")}
+        slow, fast = by[lowest[0]], by[lowest[1]]
+        assert -slow["fall"] < -fast["fall"] and slow["fall_gross"] > fast["fall_gross"], c

@@ -1,4 +1,5 @@
-"""Verilog views with specify blocks, written by serec.views.verilog from the Liberty (issue 7, item 3).
+"""Verilog views with specify blocks, written by serec.views.verilog from the Liberty (issue 7, item 3),
+for every cell of the library (issue 15, item 1).
 
 (a) iverilog -g2012 -gspecify compiles every view, alone (with and without USE_POWER_PINS) and all
     together, with no message but Icarus's note that it does not run timing checks; the ports are
@@ -18,8 +19,10 @@
 (c) the test reads the Liberty files and the Verilog and compares every specify number with its
     Liberty entry at the sign-off point, computed here on its own (min:typ:max = tt:tt:ss), both
     ways: nothing missing, nothing extra.
-(d) Yosys reads each Liberty file (read_liberty -lib) with no warning and no error, and makes a
-    module of each cell with the cell's pins as ports.
+(d) Yosys reads each Liberty file (read_liberty -lib, then read_liberty, which also builds each
+    cell's functions) with no warning and no error, and makes a module of each cell with the cell's
+    pins as ports; OpenSTA reads each (read_liberty) with no warning and no error. The Liberty
+    holds every cell of the library, the physical ones with area and pg pins and no timing.
 (e) the committed views equal the regenerated ones.
 The Liberty under test is the committed lib/; the reader's own tests read tests/cases/liberty_small.lib.
 Each check is shown failing on a damaged copy. The writer's own refusals (a sign-off point off the
@@ -40,7 +43,7 @@ from pathlib import Path
 import pytest
 
 from serec import rules as rulesmod
-from serec.cells import CENTRAL, TOPOLOGIES
+from serec.cells import LIBRARY, MORE, TOPOLOGIES
 from serec.cells import logic as logicmod
 from serec.sim.bench import D_SEQUENCE, sequence
 from serec.views import libparse as lp
@@ -51,8 +54,8 @@ CASES = REPO / "tests" / "cases"
 SMALL = CASES / "liberty_small.lib"
 LIB_FILES = ("serec_tt_025C_1v80.lib", "serec_ss_100C_1v80.lib")     # SPEC: liberty.files
 
-PHYSICAL = tuple(c for c in CENTRAL if not TOPOLOGIES[c].inputs and not TOPOLOGIES[c].outputs)
-CELLS = tuple(CENTRAL)      # the cells the Liberty holds (the rest: SHORTFALLS row 3)
+CELLS = tuple(LIBRARY)      # every cell: the Liberty holds them all, each has a view
+PHYSICAL = tuple(c for c in CELLS if not TOPOLOGIES[c].inputs and not TOPOLOGIES[c].outputs)
 LOGIC_CELLS = tuple(c for c in CELLS if c not in PHYSICAL)
 
 
@@ -87,15 +90,40 @@ def parsed(libs) -> dict[str, lp.Group]:
 @pytest.fixture(scope="module")
 def views(libs, rules, tmp_path_factory) -> Path:
     d = tmp_path_factory.mktemp("verilog")
-    written = vmod.write_all(libs, d, cells=CELLS, rules=rules)
+    written = vmod.write_all(libs, d, rules=rules)       # the default: every cell of the library
     assert sorted(p.name for p in written) == sorted(f"{c}.v" for c in CELLS)
     return d
 
 
+def holding_problems(lib: lp.Group) -> list[str]:
+    """The library's cells are every cell of the library, once each; a physical cell has an area, pg
+    pins and no timing group and no output (nothing a flow could time)."""
+    names = [c.arg for c in lib.groups("cell")]
+    out = []
+    if set(names) != set(CELLS):
+        out.append(f"{lib.arg}: cells {sorted(set(names) ^ set(CELLS))} differ from the library")
+    out += [f"{lib.arg}: cell {n} twice" for n in sorted({n for n in names if names.count(n) > 1})]
+    for c in lib.groups("cell"):
+        if c.arg in PHYSICAL:
+            if not c.has("area") or not c.groups("pg_pin"):
+                out.append(f"{lib.arg}: physical cell {c.arg} without area or pg_pin")
+            if any(p.groups("timing") or p.get("direction", "").strip() != "input" for p in c.groups("pin")):
+                out.append(f"{lib.arg}: physical cell {c.arg} has timing or an output")
+    return out
+
+
 def test_liberty_holds_the_cells(parsed):
-    """The Liberty under test characterizes exactly the logic cells the views are checked for."""
-    for corner, lib in parsed.items():
-        assert sorted(c.arg for c in lib.groups("cell")) == sorted(LOGIC_CELLS), corner
+    for lib in parsed.values():
+        assert holding_problems(lib) == []
+
+
+def test_holding_check_fails_on_damaged_liberty(libs):
+    text = Path(libs[0]).read_text()
+    gone = re.sub(r"cell \(fill4\)", "cell (fill4_old)", text, count=1)
+    assert gone != text and len(holding_problems(lp.parse(gone, "gone.lib"))) == 1
+    k = text.index("cell (tap)")
+    timed = text[:k] + text[k:].replace("{", "{\n    pin (PC) { direction : input; timing () { related_pin : \"PC2\"; } }", 1)
+    assert holding_problems(lp.parse(timed, "timed.lib")) == [f"{lp.parse(text, 'x').arg}: physical cell tap has timing or an output"]
 
 
 # --- (a) iverilog compiles every view -----------------------------------------------------------------
@@ -310,6 +338,11 @@ def test_bench_reads_every_vector(rules):
     normal = [r for r in reads if not r[2].get("_x")]
     assert len(normal) == 2 * 2 * 4 and {tuple(sorted(r[2].items())) for r in normal} == \
         {tuple(sorted(v.items())) for v in logicmod.vectors(("A", "B"))}
+    _, reads = bench("iecrl_mux2", rules)
+    normal = [r for r in reads if not r[2].get("_x")]
+    assert len(normal) == 2 * 2 * 8 and {tuple(sorted(r[2].items())) for r in normal} == \
+        {tuple(sorted(v.items())) for v in logicmod.vectors(("A0", "A1", "S"))}
+    assert len([r for r in reads if r[2].get("_x")]) == 2 * 2 * 3      # each of 3 pairs both 1, both 0
     _, reads = bench("iecrl_dff", rules)
     assert "".join(str(r[2]["D"]) for r in reads if r[0] == "P" and not r[2].get("_x")) == D_SEQUENCE
 
@@ -327,6 +360,12 @@ DAMAGES = [
     ("cmos_inv", "Y = A", "assign Y = !A;", "assign Y = A;", "at the peak"),
     ("tie", "HI and LO exchanged", "assign HI = 1'b1;\n    assign LO = 1'b0;",
      "assign HI = 1'b0;\n    assign LO = 1'b1;", "HI = 0"),
+    ("iecrl_mux2", "S and A1 swapped", "? ((S & A1) | (!S & A0))", "? ((A1 & S) | (!A1 & A0))", "{'A0': 1, 'A1': 0, 'S': 1}"),
+    ("iecrl_mux2_4_ll", "no check of the S pair", "((S ^ SB) & (A1 ^ A1B) & (A0 ^ A0B)) === 1'b1 ?",
+     "((A1 ^ A1B) & (A0 ^ A0B)) === 1'b1 ?", "with S/SB equal"),
+    ("iecrl_or2_2_hvt", "OR made AND", "? (A | B)", "? (A & B)", "{'A': 0, 'B': 1}"),
+    ("n2n2p_nand2", "Y and YB exchanged", "    assign Y = Y_r;\n    assign YB = YB_r;",
+     "    assign Y = YB_r;\n    assign YB = Y_r;", "at the peak"),
 ]
 
 
@@ -540,10 +579,18 @@ def test_specify_equals_liberty(views, parsed, rules, cell):
 
 
 def test_specify_covers_the_arcs(views, parsed, rules):
-    """The comparison is not empty: the gates carry edge, through and setup/hold entries, the
-    flip-flop edge and setup/hold, the inverter one arc with rise and fall."""
-    kinds = {c: {k[0] for k in liberty_entries(c, parsed, rules)} for c in LOGIC_CELLS}
-    assert kinds["iecrl_nand2"] == {"edge", "comb=>", "setuphold"}
+    """The comparison is not empty: every I-ECRL gate carries edge, through and setup/hold entries
+    (an edge to each output, a check on each input rail), the flip-flop edge and setup/hold, the
+    inverter one arc with rise and fall."""
+    entries = {c: liberty_entries(c, parsed, rules) for c in LOGIC_CELLS}
+    kinds = {c: {k[0] for k in e} for c, e in entries.items()}
+    gates = [c for c in LOGIC_CELLS if TOPOLOGIES[c].stages[0].clock and not TOPOLOGIES[c].sequential]
+    assert set(MORE) < set(gates)
+    for c in gates:
+        t = TOPOLOGIES[c]
+        assert kinds[c] == {"edge", "comb=>", "setuphold"}, c
+        assert {k[2] for k in entries[c] if k[0] == "edge"} == set(t.outputs), c
+        assert {k[2] for k in entries[c] if k[0] == "setuphold"} == set(t.inputs), c
     assert kinds["iecrl_dff"] == {"edge", "setuphold"}
     assert kinds["cmos_inv"] == {"comb-=>"}
     assert kinds["tie"] == set()
@@ -588,6 +635,11 @@ HALVED = [
     ("ss", "iecrl_dff", "hold_rising", "fall_constraint", 1),
     ("tt", "cmos_inv", "combinational", "cell_rise", 0),
     ("ss", "cmos_inv", "combinational", "cell_fall", 0),
+    ("tt", "iecrl_mux2", "rising_edge", "cell_rise", 1),
+    ("ss", "iecrl_mux2_4_hvt", "combinational", "cell_rise", 5),
+    ("tt", "iecrl_mux2_2_ll", "setup_rising", "rise_constraint", 4),
+    ("ss", "iecrl_or2_4", "hold_rising", "fall_constraint", 3),
+    ("tt", "n2n2p_nand2", "combinational", "cell_rise", 2),
 ]
 
 
@@ -635,27 +687,36 @@ def test_damaged_specify_is_caught(views, parsed, rules):
     s, h = re.search(r"A, ([^,]+), ([^)]+)\)", hold).groups()
     swapped = text.replace(hold, hold.replace(f"A, {s}, {h})", f"A, {h}, {s})"))
     assert swapped != text and specify_problems(swapped, "iecrl_nand2", parsed, rules)
+    # a variant's view with its base's numbers (a copy of the X1 svt specify block)
+    block = re.compile(r"^    specify$.*?^    endspecify$", re.S | re.M)
+    variant = (views / "iecrl_or2_4_hvt.v").read_text()
+    copied = block.sub(lambda m: block.search((views / "iecrl_or2.v").read_text()).group(0), variant)
+    assert copied != variant and specify_problems(copied, "iecrl_or2_4_hvt", parsed, rules)
 
 
-# --- (d) Yosys reads each Liberty file -----------------------------------------------------------------
+# --- (d) Yosys and OpenSTA read each Liberty file ---------------------------------------------------------
+def _complaints(text: str, path: Path) -> list[str]:
+    """Lines of a tool's output with a warning or an error in them (the file's own name aside)."""
+    text = text.replace(str(path), "<lib>")
+    return [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
+
+
 def yosys_problems(path: Path) -> list[str]:
-    """read_liberty -lib: a non-zero exit, any line with Warning or ERROR, or modules and ports that
-    are not the Liberty's cells and pins."""
+    """read_liberty -lib, then read_liberty into an empty design (which builds every function and
+    flip-flop): a non-zero exit, any line with a warning or an error, or modules and ports (-lib)
+    that are not the Liberty's cells and pins."""
     env = {**os.environ, "TMPDIR": "/tmp"}
-    p = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}; select -list =*"], capture_output=True,
-                       text=True, env=env)
+    p = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}; select -list =*; design -reset; read_liberty {path}"],
+                       capture_output=True, text=True, env=env)
     text = p.stdout + p.stderr
-    out = [l for l in text.splitlines() if "warning" in l.lower() or "error" in l.lower()]
-    if p.returncode != 0:
-        out.append(f"yosys exit {p.returncode}")
-        return out
-    got: dict[str, set] = {}
-    for l in text.splitlines():
-        m = re.fullmatch(r"([A-Za-z_]\w*)/([A-Za-z_]\w*)", l.strip())
-        if m:
-            got.setdefault(m.group(1), set()).add(m.group(2))
+    out = _complaints(text, path) + ([f"yosys exit {p.returncode}"] if p.returncode else [])
     lib = lp.read(path)
     want = {c.arg: {p.arg for p in c.groups("pin")} for c in lib.groups("cell")}
+    got: dict[str, set] = {}
+    for l in text.splitlines():
+        m = re.fullmatch(r"([A-Za-z_]\w*)(?:/([A-Za-z_]\w*))?", l.strip())
+        if m and (m.group(2) or m.group(1) in want):       # a module without ports is its name alone
+            got.setdefault(m.group(1), set()).update([m.group(2)] if m.group(2) else [])
     if got != want:
         out.append(f"yosys modules {got}, Liberty cells {want}")
     return out
@@ -673,8 +734,66 @@ def test_yosys_check_fails_on_damaged_liberty(libs, tmp_path):
     assert any("ERROR" in p for p in yosys_problems(bad))
     internal = tmp_path / "internal_pin.lib"      # Yosys -lib makes no port of an internal pin
     internal.write_text(text.replace("direction : input;", "direction : internal;", 1))
-    got = yosys_problems(internal)
-    assert got and all("modules" in p for p in got), got
+    assert any("modules" in p for p in yosys_problems(internal))
+    # a function naming a pin the cell does not have: only the full read (not -lib) sees it
+    k = text.index("cell (iecrl_mux2)")
+    unknown = tmp_path / "unknown_pin.lib"
+    unknown.write_text(text[:k] + re.sub(r'function : "\(', 'function : "(S2 & ', text[k:], count=1))
+    got = yosys_problems(unknown)
+    assert got == ["ERROR: Can't resolve wire name S2 in iecrl_mux2.", "yosys exit 1"], got
+    twice = tmp_path / "twice.lib"                # a cell defined twice
+    k = text.index("cell (iecrl_or2_2)")
+    twice.write_text(text[:k] + text[k:].replace("cell (iecrl_or2_2)", "cell (iecrl_or2)", 1))
+    assert any("ERROR" in p and "iecrl_or2" in p for p in yosys_problems(twice))
+
+
+def sta_problems(path: Path, work: Path) -> list[str]:
+    """OpenSTA's read_liberty alone: a non-zero exit, any line with a warning or an error, or library
+    cells and pins that are not the Liberty's (the pins with the state variables of its ff groups)."""
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / "read.tcl"
+    tcl.write_text(f"read_liberty {path}\n"
+                   "foreach c [get_lib_cells */*] { set ps {}\n"
+                   "  foreach p [get_lib_pins -quiet [get_full_name $c]/*] { lappend ps [get_name $p] }\n"
+                   "  puts \"cell [get_name $c]: [lsort $ps]\" }\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=work, capture_output=True, text=True)
+    out = _complaints(p.stdout + p.stderr, path)
+    if p.returncode != 0:
+        return out + [f"sta exit {p.returncode}"]
+    got = {m.group(1): set(m.group(2).split()) for m in re.finditer(r"^cell (\S+): (.*)$", p.stdout, re.M)}
+    lib = lp.read(path)
+    want = {c.arg: {q.arg for q in c.groups("pin")} | {a.strip() for g in c.groups("ff") for a in g.args}
+            for c in lib.groups("cell")}
+    if got != want:
+        out.append(f"sta library cells {got}, Liberty cells {want}")
+    return out
+
+
+def test_sta_reads_the_liberty(libs, tmp_path):
+    for k, p in enumerate(libs):
+        assert sta_problems(p, tmp_path / str(k)) == [], p
+
+
+# Liberty damages OpenSTA warns about (it reads an unknown attribute or group without a word, as
+# does Yosys): an unknown timing_type, a function naming no pin, a table on a template the library
+# does not define, a time unit it does not know.
+STA_DAMAGES = [
+    ("timing_type", "timing_type : rising_edge;", "timing_type : rising_edgy;", "Warning"),
+    ("function", 'function : "(', 'function : "(S2 & ', "unknown port S2"),
+    ("template", "rise_power (serec_clock_power)", "rise_power (serec_clock_pwr)", "template serec_clock_pwr not found"),
+    ("unit", 'time_unit : "1ns";', 'time_unit : "1nx";', "unknown unit suffix"),
+]
+
+
+@pytest.mark.parametrize("what,old,new,says", STA_DAMAGES, ids=[d[0] for d in STA_DAMAGES])
+def test_sta_check_fails_on_damaged_liberty(libs, tmp_path, what, old, new, says):
+    text = Path(libs[1]).read_text()
+    k = text.index("cell (iecrl_mux2_4_ll)") if what != "unit" else 0
+    bad = tmp_path / Path(libs[1]).name
+    bad.write_text(text[:k] + text[k:].replace(old, new, 1))
+    assert bad.read_text() != text
+    got = sta_problems(bad, tmp_path / "work")
+    assert got and says in got[0], got        # (OpenSTA 3.1.0 then crashes on exit after the function's)
 
 
 # --- (e) committed views --------------------------------------------------------------------------------
@@ -756,6 +875,13 @@ def test_writer_refuses_a_missing_cell(libs, rules, tmp_path):
     bad.write_text(text.replace("cell (iecrl_dff)", "cell (iecrl_dff_gone)", 1))
     with pytest.raises(vmod.VerilogError, match="0 cells iecrl_dff"):
         vmod.write_all([bad, libs[1]], tmp_path / "out", cells=["iecrl_dff"], rules=rules)
+    # the default (every cell, as `serec char` writes them) with one variant missing from ss
+    text = Path(libs[1]).read_text()
+    bad = tmp_path / Path(libs[1]).name
+    bad.write_text(text.replace("cell (iecrl_mux2_2_ll)", "cell (iecrl_mux2_2_ll_gone)", 1))
+    with pytest.raises(vmod.VerilogError, match="0 cells iecrl_mux2_2_ll"):
+        vmod.write_all([libs[0], bad], tmp_path / "out", rules=rules)
+    assert not (tmp_path / "out").exists()
 
 
 def test_writer_refuses_an_unknown_arc(libs, rules, tmp_path):

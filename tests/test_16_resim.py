@@ -1,38 +1,58 @@
-"""The Liberty against an independent re-simulation (issue 7, items 4, 6, 7; SPEC tol.resim): the
-central cells drawn afresh and extracted with R and C at tt (serec.signoff.flow), simulated by the
+"""The Liberty against an independent re-simulation (issue 7, items 4, 6, 7; issue 15, item 2; SPEC
+tol.resim): the cells drawn afresh and extracted with R and C at tt (serec.signoff.flow; the
+session's sign-off runs' extractions where another test makes them anyway), simulated by the
 hand-written decks tests/cases/resim_*.sp (their own clocks, stimulus, searches and measurements,
 nothing from serec/sim; see tests/resim.py for what is shared), and every figure of resim.FIGURES
 compared with lib/serec_tt_025C_1v80.lib by the gate `within_resim` (5 % or, for a time, 2 ps,
-whichever is larger: char.resim_pct / resim_ps). One arc per cell, and every Liberty entry type
-(delay, transition, setup, hold, capacitance, energy, leakage) at least once. The gate is shown at
-its limits on each side; damaged copies of the Liberty text (tests/libdamage.py: a delay halved,
-cell_rise swapped with cell_fall, rising_edge with falling_edge, a setup value replaced by the hold
-value, an energy doubled, the best vector's capacitance for the worst's, the tie's leakage written
-as computed where it is below ngspice's resolution and so 0, the xor2's leakage of the earlier
-transient definition) are each caught by the comparison aimed at them and by no other; every
-compared figure doubled or halved (a figure 0 on both sides: ngspice's resolution written
-instead), and each of a rise/fall, edge, setup/hold or PC/PC2 pair put in the other's place,
-fails the gate."""
+whichever is larger: char.resim_pct / resim_ps). Every Liberty entry type (delay, transition,
+setup, hold, capacitance, energy, leakage) at least once; an I-ECRL clock arc's delay as the cell's
+own lag (the entry minus the ideal clock's crossing of level_high), for one arc of every cell with
+one at 2 and 40 fF and 20 and 40 MHz (resim.LAG_POINTS), and at the sign-off point. The gate is
+shown at its limits on each side; damaged copies of the Liberty text (tests/libdamage.py: a delay
+halved, cell_rise swapped with cell_fall, rising_edge with falling_edge, a setup value replaced by
+the hold value, an energy doubled, the best vector's capacitance for the worst's, the tie's
+leakage written as computed where it is below ngspice's resolution and so 0, the xor2's leakage
+of the earlier transient definition; and on every compared arc: the bare clock crossing written as
+the delay, the lag doubled, the 2 and 40 fF columns exchanged) are each caught by the comparisons
+aimed at them and by no other; every compared figure doubled or halved (a figure 0 on both sides:
+ngspice's resolution written instead), and each of a rise/fall, edge, setup/hold or PC/PC2 pair
+put in the other's place, fails the gate."""
 import time
 
 import pytest
 
 import libdamage
 import resim
+from serec.cells import CENTRAL, MORE, TOPOLOGIES, logic
 from serec.kit import NoKit
 from serec.sim import ngspice
 from serec.views import libparse
 
 
+def _shared_netlists(request) -> dict:
+    """The tt extractions of the session's sign-off runs (tests/conftest.py: signed_central,
+    signed_more) where a test of another module uses that run anyway, so the session draws each
+    cell once; run alone, this module draws and extracts only what it simulates."""
+    nets = {}
+    for fixture in ("signed_central", "signed_more"):
+        if any(fixture in getattr(it, "fixturenames", ()) and it.module is not request.module
+               for it in request.session.items):
+            for cell, so in request.getfixturevalue(fixture).items():
+                nets.update({cell: s["netlist"] for s in so["sims"] if s["corner"] == resim.CORNER})
+    return nets
+
+
 @pytest.fixture(scope="module")
-def sims(tmp_path_factory):
-    """Every deck's results on freshly extracted cells; the wall time of drawing, extracting and
-    simulating, cells in parallel on the cores this process may use."""
+def sims(tmp_path_factory, request):
+    """Every run's results; the wall time of drawing, extracting and simulating, cells in parallel
+    on the cores this process may use."""
     out = tmp_path_factory.mktemp("resim")
+    nets = _shared_netlists(request)
     t0 = time.time()
-    res = resim.run_all(out, ngspice.cores())
+    res = resim.run_all(out, ngspice.cores(), nets)
     res["wall_s"] = time.time() - t0
-    print(f"\nresim: drawn, extracted and simulated in {res['wall_s']:.1f} s on {ngspice.cores()} cores")
+    print(f"\nresim: {len(resim.RUNS)} runs, {len({c for _, c in resim.RUNS.values()} - set(nets))} cells drawn and "
+          f"extracted here, in {res['wall_s']:.1f} s on {ngspice.cores()} cores")
     return res
 
 
@@ -55,7 +75,7 @@ def test_decks_were_typed_from_this_rule_table(rules):
 
 
 def test_every_deck_ran(sims):
-    assert set(sims) - {"wall_s"} == set(resim.DECKS)
+    assert set(sims) - {"wall_s"} == set(resim.RUNS)
 
 
 def test_the_bench_drives_the_cells_right(sims, rules):
@@ -72,6 +92,7 @@ def test_the_bench_drives_the_cells_right(sims, rules):
             assert sims[deck][k] >= rules.signoff("level_high"), (deck, k, sims[deck][k])
         for k in lo:
             assert sims[deck][k] <= rules.signoff("level_low"), (deck, k, sims[deck][k])
+    _lag_copies_right(sims, rules)
     _searches_ran_right(sims["resim_xor2_setup_hold.sp"], rules)
     assert sims["resim_buf.sp"]["res_lk_y41"] > 1.7 and sims["resim_buf.sp"]["res_lk_yb40"] > 1.7
     for v in ("00", "01", "10", "11"):
@@ -82,6 +103,27 @@ def test_the_bench_drives_the_cells_right(sims, rules):
         assert abs(sims[deck]["res_leakage_op"]) >= floor and sims[deck]["res_leakage"] == sims[deck]["res_leakage_op"]
     # the tie's operating-point power is noise below the resolution: its figure is 0
     assert abs(sims["resim_tie.sp"]["res_leakage_op"]) < floor and sims["resim_tie.sp"]["res_leakage"] == 0
+
+
+def _lag_copies_right(sims: dict, rules) -> None:
+    """Every own-lag copy: its high rail at least the upper slew fraction of the peak at the read
+    (so it got there before: the characterizer's point is a lag, not written a period late), the
+    other at most level_low; one copy per point and vector, the vectors exactly those the cell's
+    function makes its rail high for (the deck's labels: the true inputs in order)."""
+    hi = rules.char("slew_pct")[1] / 100 * rules.corner(resim.CORNER)["pc_peak"]
+    for cell in resim.LAG_CELLS:
+        res = sims[f"lag:{cell}"]
+        topo = TOPOLOGIES[cell]
+        out = resim.lag_deck(cell)[1]
+        want = {"".join(str(v[p]) for p in topo.true_inputs) for v in logic.vectors(topo.true_inputs)
+                if logic.evaluate(topo.logic[out], v)}
+        for f, ff in resim.LAG_POINTS:
+            got = {k.rsplit("_", 1)[1] for k in res if k.startswith(f"res_lag_{f}_{ff}_")}
+            assert got == want, (cell, f, ff, got, want)
+            for v in got:
+                assert res[f"res_hi_{f}_{ff}_{v}"] >= hi, (cell, f, ff, v, res[f"res_hi_{f}_{ff}_{v}"])
+                assert res[f"res_lo_{f}_{ff}_{v}"] <= rules.signoff("level_low"), (cell, f, ff, v)
+        assert len(res) == 3 * len(want) * len(resim.LAG_POINTS) + len({f for f, _ in resim.LAG_POINTS}), sorted(res)
 
 
 def _searches_ran_right(xs: dict, rules) -> None:
@@ -116,6 +158,70 @@ def test_every_cell_and_entry_type_is_compared():
     assert len(names) == len(set(names))
 
 
+def test_every_cell_with_a_clock_arc_has_its_own_lag_compared(rules):
+    """Every cell of the library with an I-ECRL clock arc, at two loads and two frequencies that
+    are table entries: the ends of the load axis, the sign-off frequency and one twice as fast."""
+    clocked = [c for c in (*CENTRAL, *MORE) if TOPOLOGIES[c].stages and TOPOLOGIES[c].stages[0].clock]
+    assert sorted(resim.LAG_CELLS) == sorted(clocked)
+    assert {f.cell for f in resim.LAGS} == set(clocked)
+    freqs, loads = sorted({f for f, _ in resim.LAG_POINTS}), sorted({c for _, c in resim.LAG_POINTS})
+    assert loads == [min(rules.char("loads_ff")), max(rules.char("loads_ff"))]
+    assert freqs[0] == rules.signoff("pc_freq_mhz") and set(freqs) <= set(rules.char("freqs_mhz")) and freqs[1] >= 2 * freqs[0]
+    assert len(resim.LAG_POINTS) == 4 and len(resim.LAGS) == 4 * len(clocked)
+
+
+def test_ideal_crossing_is_the_clock_at_level_high(rules):
+    """22.22 ns after the ramp starts at 20 MHz (1.6 V of the 1.8 V peak, half a period ramp);
+    11.11 ns at 40 MHz; 2.78 ns after the peak falling; PC2 as PC."""
+    assert resim.ideal_crossing("PC", 20) == pytest.approx(22.2222e-9, abs=1e-13)
+    assert resim.ideal_crossing("PC", 40) == pytest.approx(11.1111e-9, abs=1e-13)
+    assert resim.ideal_crossing("PC2", 20) == resim.ideal_crossing("PC", 20)
+    assert resim.ideal_crossing("PC", 20, "falling_edge") == pytest.approx(2.7778e-9, abs=1e-13)
+    assert resim.clock_transition("PC", 20) == pytest.approx(20e-9) and resim.clock_transition("PC", 40) == pytest.approx(10e-9)
+
+
+def _lag_clocks_right(sims: dict, rules=None) -> None:
+    """Each lag deck's own clock source crosses level_high where `ideal_crossing` (the crossing
+    taken off the Liberty's entries) says, to the 7 digits the deck prints: the two sides of a lag
+    share their reference."""
+    for cell in resim.LAG_CELLS:
+        for f in {f for f, _ in resim.LAG_POINTS}:
+            got = sims[f"lag:{cell}"][f"res_clock_{f}"]
+            assert abs(got - resim.ideal_crossing(resim.lag_deck(cell)[2], f)) < 1e-14, (cell, f, got)
+
+
+def test_the_decks_clocks_cross_where_the_liberty_lag_says(sims):
+    _lag_clocks_right(sims)
+
+
+def _damaged(sims: dict, run: str, fn) -> dict:
+    out = {**sims, run: dict(sims[run])}
+    fn(out[run])
+    return out
+
+
+# damaged results of a lag deck -> the check that must fail on them
+LAG_RUN_DAMAGES = {
+    # a vector that makes Y high left out of a deck (iecrl_mux2's S = 1, A1 = 1, A0 = 0)
+    "vector_missing": (lambda r: [r.pop(k) for k in [k for k in r if k.endswith("_011")]], _lag_copies_right),
+    # a copy whose rail had not reached 90 % of the peak at the read (a point written a period late)
+    "rail_late": (lambda r: r.update(res_hi_40_40_111=1.619), _lag_copies_right),
+    # the low rail not low at the read
+    "low_not_low": (lambda r: r.update(res_lo_20_2_100=0.101), _lag_copies_right),
+    # a clock typed a picosecond off (the 40 MHz ramp of 12.5 ns written 12.501 ns: 0.9 ps later)
+    "clock_off": (lambda r: r.update(res_clock_40=r["res_clock_40"] + 0.9e-12), _lag_clocks_right),
+}
+
+
+@pytest.mark.parametrize("damage", list(LAG_RUN_DAMAGES))
+def test_lag_deck_checks_catch_damaged_results(sims, rules, damage):
+    """Each check of the lag decks' results passes on them and fails on a damaged copy (iecrl_mux2's run)."""
+    fn, check = LAG_RUN_DAMAGES[damage]
+    check(sims, rules)
+    with pytest.raises(AssertionError):
+        check(_damaged(sims, "lag:iecrl_mux2", fn), rules)
+
+
 @pytest.mark.parametrize("fig", resim.FIGURES, ids=[f.name.replace(" ", "_") for f in resim.FIGURES])
 def test_liberty_agrees_with_the_resimulation(lib, sims, fig):
     (row,) = resim.compare(lib, sims, [fig])
@@ -141,9 +247,9 @@ def test_a_factor_of_two_is_caught_on_every_figure(lib, sims):
 
 # Pairs a swap would exchange: rise/fall, rising/falling edge, setup/hold, the two clocks.
 SWAPS = [
-    ("iecrl_buf Y rising_edge cell_rise", "iecrl_buf Y falling_edge cell_fall"),
+    ("iecrl_buf Y rising_edge cell_rise lag", "iecrl_buf Y falling_edge cell_fall lag"),
     ("iecrl_buf Y rising_edge rise_transition", "iecrl_buf Y falling_edge fall_transition"),
-    ("iecrl_dff Q rising_edge cell_rise", "iecrl_dff Q falling_edge cell_fall"),
+    ("iecrl_dff Q rising_edge cell_rise lag", "iecrl_dff Q falling_edge cell_fall lag"),
     ("iecrl_dff Q rising_edge rise_transition", "iecrl_dff Q falling_edge fall_transition"),
     ("cmos_inv Y cell_rise", "cmos_inv Y cell_fall"),
     ("cmos_inv Y rise_transition", "cmos_inv Y fall_transition"),
@@ -156,17 +262,20 @@ SWAPS = [
 
 @pytest.mark.parametrize("a,b", SWAPS, ids=[f"{a}~{b.split()[-1]}".replace(" ", "_") for a, b in SWAPS])
 def test_a_swap_is_caught(lib, sims, a, b):
-    """Either figure of a pair written in the other's place fails against the other's bench value."""
+    """Either figure of a pair written in the other's place fails against the other's bench value
+    (an own lag: the other's entry, less this figure's crossing)."""
     rows = {r.figure.name: r for r in resim.compare(lib, sims)}
     ra, rb = rows[a], rows[b]
-    assert not resim.within_resim(rb.lib, ra.sim, ra.figure.is_time)
-    assert not resim.within_resim(ra.lib, rb.sim, rb.figure.is_time)
+    entry_a, entry_b = ra.lib + ra.figure.ref(), rb.lib + rb.figure.ref()
+    assert not resim.within_resim(entry_b - ra.figure.ref(), ra.sim, ra.figure.is_time)
+    assert not resim.within_resim(entry_a - rb.figure.ref(), rb.sim, rb.figure.is_time)
 
 
 def test_print_the_comparison(lib, sims):
     """The table of every compared figure (seen with pytest -s)."""
     rows = resim.compare(lib, sims)
     print("\n" + resim.table_text(rows))
+    print("\n" + resim.lag_table_text(rows))
     assert len(rows) == len(resim.FIGURES)
 
 
@@ -203,10 +312,15 @@ def test_gate_takes_its_limits_from_the_rule_table(rules):
     assert (rules.char("resim_pct"), rules.char("resim_ps")) == (5, 2)
 
 
-@pytest.mark.parametrize("name", ["iecrl_nand2 Y rising_edge cell_rise", "cmos_inv Y cell_fall",
-                                  "iecrl_xor2 A hold_rising", "iecrl_nand2 PC internal_power rise_power"])
+@pytest.mark.parametrize("name", ["iecrl_nand2 Y rising_edge cell_rise lag", "cmos_inv Y cell_fall",
+                                  "iecrl_xor2 A hold_rising", "iecrl_nand2 PC internal_power rise_power",
+                                  "iecrl_buf Y rising_edge cell_rise lag at 20 MHz, 2 fF",
+                                  "iecrl_or2_4 Y rising_edge cell_rise lag at 20 MHz, 2 fF",
+                                  "iecrl_mux2 Y rising_edge cell_rise lag at 40 MHz, 40 fF"])
 def test_gate_at_its_limits_on_measured_figures(sims, name):
-    """Just past and just inside the gate around the bench's own value."""
+    """Just past and just inside the gate around the bench's own value; among them own lags where
+    the 2 ps floor decides (iecrl_or2_4 at 2 fF: about 26 ps) and where 5 % does (iecrl_buf at
+    2 fF, about 60 ps: 3 ps; iecrl_mux2 at 40 MHz, 40 fF, about 0.7 ns: 36 ps)."""
     (fig,) = [f for f in resim.FIGURES if f.name == name]
     sim = fig.sim(sims)
     lim = resim.rules().char("resim_pct") / 100 * abs(sim)
@@ -220,12 +334,14 @@ def test_gate_at_its_limits_on_measured_figures(sims, name):
 # ---- damaged copies ---------------------------------------------------------------------------
 # each of libdamage.DAMAGES -> the comparisons that must catch it (and no other)
 CAUGHT_BY = {
-    "delay_halved_nand2": {"iecrl_nand2 Y rising_edge cell_rise"},
+    "delay_halved_nand2": {"iecrl_nand2 Y rising_edge cell_rise lag", *(resim.lag_name("iecrl_nand2", f, c) for f, c in resim.LAG_POINTS)},
     "delay_halved_inv": {"cmos_inv Y cell_rise"},
-    "delay_halved_dff_fall": {"iecrl_dff Q falling_edge cell_fall"},
+    "delay_halved_dff_fall": {"iecrl_dff Q falling_edge cell_fall lag"},
     "rise_fall_swapped_inv": {"cmos_inv Y cell_rise", "cmos_inv Y cell_fall"},
-    "edges_swapped_dff": {"iecrl_dff Q rising_edge cell_rise", "iecrl_dff Q falling_edge cell_fall"},
-    "edges_swapped_buf": {"iecrl_buf Y rising_edge cell_rise", "iecrl_buf Y falling_edge cell_fall"},
+    "edges_swapped_dff": {"iecrl_dff Q rising_edge cell_rise lag", "iecrl_dff Q falling_edge cell_fall lag",
+                          *(resim.lag_name("iecrl_dff", f, c) for f, c in resim.LAG_POINTS)},
+    "edges_swapped_buf": {"iecrl_buf Y rising_edge cell_rise lag", "iecrl_buf Y falling_edge cell_fall lag",
+                          *(resim.lag_name("iecrl_buf", f, c) for f, c in resim.LAG_POINTS)},
     "setup_from_hold_xor2": {"iecrl_xor2 A setup_rising"},
     "energy_doubled_nand2": {"iecrl_nand2 PC internal_power rise_power"},
     "energy_doubled_dff_pc2": {"iecrl_dff PC2 internal_power rise_power"},
@@ -251,6 +367,56 @@ def test_damaged_liberty_is_caught(libtext, lib, sims, damage):
     assert caught == want, f"{damage}: caught by {sorted(caught)}, wanted {sorted(want)}"
     changed = {r.figure.name for r in rows if r.lib != good_rows[r.figure.name].lib}
     assert changed == want, changed
+
+
+# The own-lag damages (issue 15), each on every compared clock arc at once: each lag comparison
+# sees its own table damaged. The bare crossing and the doubled lag also move the sign-off point's
+# cell_rise lags; the exchanged columns leave 10 fF where it was.
+def _crossing(clock, x1):
+    """The ideal crossing at the clock transition x1 (library time units, both)."""
+    return x1 * resim.ideal_crossing(clock, 1) / resim.clock_transition(clock, 1)
+
+
+LAG_ARCS = [(c, *resim.lag_deck(c)[1:]) for c in resim.LAG_CELLS]
+SIGNOFF_LAGS = {f"{c} {p} rising_edge cell_rise lag" for c, p in
+                (("iecrl_buf", "Y"), ("iecrl_nand2", "Y"), ("iecrl_xor2", "Y"), ("iecrl_dff", "Q"))}
+# damage -> (the damaged text, the figures other than resim.LAGS it must move)
+LAG_DAMAGES = {
+    "bare_crossing": (lambda t: libdamage.bare_crossing(t, LAG_ARCS, _crossing), SIGNOFF_LAGS),
+    "lag_doubled": (lambda t: libdamage.lag_doubled(t, LAG_ARCS, _crossing), SIGNOFF_LAGS),
+    "loads_2_40_swapped": (lambda t: libdamage.loads_swapped(t, LAG_ARCS, *_lag_loads(t)), set()),
+}
+
+
+def _lag_loads(text):
+    """The two loads of LAG_POINTS in the library's capacitance unit."""
+    unit = resim.units(libparse.parse(text))["cap"]
+    return [c * 1e-15 / unit for c in sorted({c for _, c in resim.LAG_POINTS})]
+
+
+@pytest.mark.parametrize("damage", list(LAG_DAMAGES))
+def test_lag_damage_is_caught(libtext, lib, sims, damage):
+    """Every own-lag comparison of every cell passes on the Liberty and fails on the damaged copy;
+    no other figure moved (the sign-off lags too where the damage reaches 10 fF)."""
+    fn, also = LAG_DAMAGES[damage]
+    bad = fn(libtext)
+    good = {r.figure.name: r for r in resim.compare(lib, sims)}
+    rows = resim.compare(libparse.parse(bad, "damaged"), sims)
+    want = {f.name for f in resim.LAGS} | also
+    assert all(good[n].ok for n in want), {n: good[n].diff for n in want if not good[n].ok}
+    caught = {r.figure.name for r in rows if not r.ok and good[r.figure.name].ok}
+    assert caught == want, f"{damage}: not caught {sorted(want - caught)}, also {sorted(caught - want)}"
+    assert {r.figure.name for r in rows if r.lib != good[r.figure.name].lib} == want
+
+
+def test_lag_damages_change_only_the_clock_arcs(libtext):
+    """Each lag damage rewrote exactly the compared arcs' cell_rise entries: a line of every table
+    row of each arc (6 frequencies), nothing else."""
+    lines = libtext.split("\n")
+    for name, (fn, _) in LAG_DAMAGES.items():
+        changed = libdamage.changed_lines(libtext, fn(libtext))
+        assert len(changed) == len(resim.LAG_CELLS) * len(resim.rules().char("freqs_mhz")), (name, len(changed))
+        assert all(lines[i - 1].lstrip().startswith('"') for i in changed), name
 
 
 def test_best_vector_capacitance_is_caught(libtext, lib, sims):

@@ -7,12 +7,9 @@ the R+C-extracted simulation at tt and ss on every vector, the levels against a 
 abutment array. Each cell is signed off once (`serec signoff`'s steps: one draw, one extraction
 per corner), the cells in parallel, one tool run a core; every test here reads that one run."""
 import copy
-import os
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
-from pathlib import Path
 
 import pytest
 
@@ -21,44 +18,15 @@ import handdeck
 from serec import rules as rulesmod
 from serec import sizing
 from serec.cells import CENTRAL, MORE, TOPOLOGIES, variant_of
-from serec.signoff import flow, report
+from serec.signoff import flow
 
 HVT = [c for c in MORE if c.endswith("_hvt")]
 
 
-def _sign_off(cells: list[str], out: Path) -> dict:
-    """Cells' views and sign-off, each in its own folder, and the hand bench on each corner's
-    extraction. One worker takes a cell's standard and hvt forms together: they share one routed
-    plan (the generator's cache), only the hvtp differs."""
-    r = rulesmod.load()
-    res = {}
-    for cell in cells:
-        cv = flow.draw(r, cell)
-        views = flow.write_views(cv, out / cell / "views", mag=False)
-        so = report.signoff(cell, out / cell / "views", out / cell / "signoff", r)
-        hand = {s["corner"]: handdeck.levels(cell, s["netlist"], r.corner(s["corner"]), out / cell / f"hand_{s['corner']}")
-                for s in so["sims"]}
-        res[cell] = {**so, "hand": hand, "width": cv.width, "height": cv.height, "gds": views["gds"],
-                     "cdl": views["cdl"].read_text(), "hvtp": [x for x in cv.rects if x.layer == "hvtp"]}
-    return res
-
-
-def _jobs() -> list[list[str]]:
-    """The new cells in groups (a drive's standard and hvt forms; its long-L form; n2n2p_nand2),
-    the mux2 groups first: they take longest to draw."""
-    groups: dict[tuple, list[str]] = {}
-    for c in MORE:
-        base, drive, pload = variant_of(c) or (c, 1, "svt")
-        groups.setdefault((base, drive, pload == "ll"), []).append(c)
-    return sorted(groups.values(), key=lambda g: ("mux2" not in g[0], g[0]))
-
-
-@pytest.fixture(scope="session")
-def signed(tmp_path_factory) -> dict:
-    out = tmp_path_factory.mktemp("more")
-    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        futs = [ex.submit(_sign_off, g, out) for g in _jobs()]
-        return {c: v for f in futs for c, v in f.result().items()}
+@pytest.fixture(scope="module")
+def signed(signed_more) -> dict:
+    """The session's one sign-off run of the new cells (tests/more_cells.py)."""
+    return signed_more
 
 
 @pytest.fixture(params=MORE)

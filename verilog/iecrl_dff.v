@@ -82,10 +82,10 @@ module iecrl_dff (D, DB, Q, QB, PC, PC2
     assign QB = QB_r;
 
     specify
-        (posedge PC2 => (Q : D)) = (22.3957:22.3957:22.4392);
-        (posedge PC2 => (QB : !(D))) = (22.3885:22.3885:22.4298);
-        $setuphold(posedge PC, D, -27.7778:-27.7778:-27.7778, -1.07964:-1.07964:-2.2149);
-        $setuphold(posedge PC, DB, -27.7778:-27.7778:-27.7778, -1.18951:-1.18951:-2.50787);
+        (posedge PC2 => (Q : D)) = (22.3957:22.3957:22.4393);
+        (posedge PC2 => (QB : !(D))) = (22.3886:22.3886:22.4298);
+        $setuphold(posedge PC, D, -27.7778:-27.7778:-27.7778, -1.09795:-1.09795:-2.23321);
+        $setuphold(posedge PC, DB, -27.7778:-27.7778:-27.7778, -1.20782:-1.20782:-2.54449);
     endspecify
 endmodule
 `endcelldefine

@@ -27,8 +27,12 @@ No layout number lives here: every length comes from the rule table.
 """
 from __future__ import annotations
 
+import hashlib
 import itertools
+import json
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..layout.canvas import Canvas, Rect
 from ..layout.parts import contact_rows, frame
@@ -563,25 +567,56 @@ def folds(r: Rules, topo: Topology, sz: dict) -> list[dict]:
     return sorted(out, key=lambda f: (f["n"][0] + f["p"][0], f["p"][0]))
 
 
+# The search is deterministic: the same table, circuit and sizes always route the same first
+# candidate. Where SEREC_PLAN_CACHE names a folder (the test session sets one), the search writes
+# there which candidate that was, keyed by a hash of all three, and a later drawing in any process
+# routes that candidate first: iecrl_mux2 draws in about 1 s instead of 25 (213 candidates tried).
+# A candidate that does not route as recorded falls back to the whole search.
+PLAN_CACHE = "SEREC_PLAN_CACHE"
+
+
+def _memo_file(r: Rules, topo: Topology, sz: dict) -> Path | None:
+    folder = os.environ.get(PLAN_CACHE)
+    if not folder:
+        return None
+    circuit = (topo.inputs, topo.outputs, [(st.clock, [repr(d) for d in st.devices]) for st in topo.stages])
+    text = json.dumps([r.data, circuit, sorted(sz.items())], sort_keys=True, default=str)
+    return Path(folder) / f"{topo.name}_{hashlib.sha256(text.encode()).hexdigest()[:20]}.json"
+
+
+def _try(r: Rules, topo: Topology, plan, second: bool):
+    res = _route(r, topo, plan, second=second)
+    if res is None:
+        return None
+    router, grid = res
+    pins = _pins(r, topo, router, grid)
+    if pins is None or not _clean(r, router):
+        return None
+    return plan, router, grid, pins
+
+
 def _search(r: Rules, topo: Topology, sz: dict):
     """The first plan that routes, fewest fingers first. Each plan is routed the first way (every
     rail a single terminal: the cells as first drawn), then, if that fails, the second way."""
     ways = folds(r, topo, sz)
-    for fold in ways:
-        tried = 0
-        for plan in _candidates(r, topo, sz, fold):
-            tried += 1
-            if tried > MAX_TRIES:
-                break
+    memo = _memo_file(r, topo, sz)
+    if memo is not None and memo.is_file():
+        fi, pi, second = json.loads(memo.read_text())
+        plan = (next(itertools.islice(_candidates(r, topo, sz, ways[fi]), pi, None), None)
+                if fi < len(ways) and pi < MAX_TRIES else None)
+        found = plan is not None and _try(r, topo, plan, second)
+        if found:
+            return found
+    for fi, fold in enumerate(ways):
+        for pi, plan in enumerate(itertools.islice(_candidates(r, topo, sz, fold), MAX_TRIES)):
             for second in (False, True):
-                res = _route(r, topo, plan, second=second)
-                if res is None:
-                    continue
-                router, grid = res
-                pins = _pins(r, topo, router, grid)
-                if pins is None or not _clean(r, router):
-                    continue
-                return plan, router, grid, pins
+                found = _try(r, topo, plan, second)
+                if found:
+                    if memo is not None:
+                        tmp = memo.with_suffix(f".{os.getpid()}.tmp")
+                        tmp.write_text(json.dumps([fi, pi, second]))
+                        tmp.replace(memo)
+                    return found
     widths = f"wn {sz['wn'] / 1e3:g} um, wp {sz['wp'] / 1e3:g} um"
     if not ways:
         raise NoLayout(f"{topo.name}: no finger width fits ({widths}; difftap.2 to the table's widest finger)")

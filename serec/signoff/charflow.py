@@ -1,48 +1,126 @@
-"""`serec char`: every central cell characterized at a corner, cells in parallel (one ngspice
-session each, one thread), then the corner's Liberty file written from their figures.
+"""`serec char`: cells characterized at each corner, then each corner's Liberty file written from
+their figures. Each cell is drawn once for every corner, the chains' iecrl_buf extracted once a
+corner; every (cell, corner) is one ngspice session in its own folder, one thread, in parallel,
+slowest first (a gate's run starts as soon as its drawing and its corner's buffer are there).
 
-The figures of each cell are kept as JSON beside its session (build/char/<corner>/<cell>.json):
-the Liberty is written from them, and the tests compare a fresh run with the committed file.
+The figures of each cell are kept as JSON beside its session (<work>/<corner>/<cell>.json): the
+Liberty is written from them, and the tests compare a fresh run with the committed file.
 """
 from __future__ import annotations
 
 import json
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
+from ..cells import MORE, TOPOLOGIES
 from ..rules import TABLE, Rules, load
 from ..sim import ngspice
 from ..views import liberty
 from . import flow
 
+# `serec char GROUP`: the central cells with devices and the physical ones; the issue-14 cells
+GROUPS = {"core": (*flow.CHAR_CORE, *flow.CHAR_PHYSICAL), "more": tuple(MORE)}
+GROUPS["all"] = GROUPS["core"] + GROUPS["more"]
+CHAIN = "iecrl_buf"
+
+
+def _draw(args) -> str:
+    cell, table, work = args
+    t0 = time.time()
+    r = load(table)
+    return str(flow.drawn(flow.draw(r, cell), Path(work)).gds), time.time() - t0
+
+
+def _extract(args) -> str:
+    gds, cell, corner, table, work = args
+    r = load(table)
+    return str(flow.extract(flow.from_gds(Path(gds), cell, r), Path(work), r, corner))
+
 
 def _one(args) -> dict:
-    cell, corner, table, work = args
-    fig = flow.characterize(cell, corner, load(table), Path(work))
-    (Path(work) / f"{cell}.json").write_text(json.dumps(fig, indent=1))
-    return fig
-
-
-def run(r: Rules, corners, work: Path, out: Path, cells=flow.CHAR_CORE, jobs: int | None = None,
-        table: Path = TABLE) -> dict[str, dict]:
-    """Characterize `cells` at every corner, all (cell, corner) pairs in parallel, slowest cells
-    first; write out/<each corner's liberty file>. Per corner: its file, cells, figures and the
-    wall time until its last cell was done."""
-    corners = [r.corner(c) for c in corners]          # an unknown corner fails before any run
-    work = Path(work).resolve()
+    cell, corner, table, work, gds, net, buf = args
     t0 = time.time()
-    args = [(cell, c["name"], str(table), str(work / c["name"])) for cell in cells for c in corners]
-    for a in args:
-        Path(a[3]).mkdir(parents=True, exist_ok=True)
+    fig = flow.characterize(cell, corner, load(table), Path(work), gds=gds and Path(gds), net=net and Path(net),
+                            buf=buf and Path(buf))
+    (Path(work) / f"{cell}.json").write_text(json.dumps(fig, indent=1))
+    # one thread a run, one run a core: its wall time is its core-seconds (bench/char_cost.py)
+    return {**fig, "seconds": time.time() - t0}
+
+
+def _cost(cell: str) -> int:
+    """Rough order of a cell's run: its vectors times its inputs (slowest first)."""
+    topo = TOPOLOGIES[cell]
+    return (2 ** len(topo.true_inputs)) * (1 + len(topo.true_inputs)) if topo.devices else 0
+
+
+def run(r: Rules, corners, work: Path, out: Path, cells=GROUPS["core"], jobs: int | None = None,
+        table: Path = TABLE, given: dict | None = None) -> dict[str, dict]:
+    """Characterize `cells` at every corner; write out/<each corner's liberty file> with them in
+    the order given. `given`: cell -> {"gds": its drawing, "nets": {corner: its R+C extraction}}
+    made already (a test's sign-off run): those are not drawn or extracted again. Per corner: its
+    file, cells, figures and the wall time until its last cell was done."""
+    corners = [r.corner(c) for c in corners]          # an unknown corner fails before any run
+    names = [c["name"] for c in corners]
+    work = Path(work).resolve()
+    given = given or {}
+    t0 = time.time()
+    gds = {c: str(v["gds"]) for c, v in given.items() if c in cells and v.get("gds")}
+    nets = {(c, k): str(n) for c, v in given.items() if c in cells for k, n in v.get("nets", {}).items()}
+    gates = [c for c in cells if TOPOLOGIES[c].stages and TOPOLOGIES[c].stages[0].clock
+             and not TOPOLOGIES[c].sequential]
+    bufs: dict[str, str] = {}
+    drawn_s: dict[str, float] = {}
     done: dict[str, float] = {}
     figs: dict[tuple[str, str], dict] = {}
+    started: set = set()
     with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
-        futs = {ex.submit(_one, a): a for a in args}
-        for f in as_completed(futs):
-            cell, corner = futs[f][:2]
-            figs[(cell, corner)] = f.result()
-            done[corner] = time.time() - t0
+        pending = {}
+
+        def submit(fn, a, what):
+            pending[ex.submit(fn, a)] = what
+
+        to_draw = [c for c in cells if c not in gds]
+        if gates and CHAIN not in gds and CHAIN not in to_draw:
+            to_draw.insert(0, CHAIN)
+        for c in sorted(to_draw, key=lambda c: (c != CHAIN, -_cost(c))):
+            submit(_draw, (c, str(table), str(work / "cells" / c)), ("draw", c))
+
+        def ready():
+            """Start every (cell, corner) run whose inputs are there, the costliest first."""
+            for c in sorted(cells, key=lambda c: -_cost(c)):
+                for k in names:
+                    if (c, k) in started or c not in gds or (c in gates and k not in bufs):
+                        continue
+                    started.add((c, k))
+                    submit(_one, (c, k, str(table), str(work / k), gds[c], nets.get((c, k)),
+                                  bufs.get(k) if c in gates else None), ("char", (c, k)))
+
+        def chain_ready():
+            if gates and CHAIN in gds:
+                for k in names:
+                    if ("buf", k) not in started:
+                        started.add(("buf", k))
+                        if (CHAIN, k) in nets:
+                            bufs[k] = nets[(CHAIN, k)]
+                        else:
+                            submit(_extract, (gds[CHAIN], CHAIN, k, str(table), str(work / k / "chain_buf")), ("buf", k))
+
+        chain_ready()
+        ready()
+        while pending:
+            fin, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in fin:
+                what, key = pending.pop(f)
+                if what == "draw":
+                    gds[key], drawn_s[key] = f.result()
+                elif what == "buf":
+                    bufs[key] = f.result()
+                else:
+                    figs[key] = f.result()
+                    done[key[1]] = time.time() - t0
+            chain_ready()
+            ready()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     res = {}
@@ -50,5 +128,6 @@ def run(r: Rules, corners, work: Path, out: Path, cells=flow.CHAR_CORE, jobs: in
         lib = out / c["liberty"]
         cf = [figs[(cell, c["name"])] for cell in cells]
         lib.write_text(liberty.library(c, cf, r))
-        res[c["name"]] = {"liberty": lib, "cells": list(cells), "wall_s": done[c["name"]], "figs": cf}
+        res[c["name"]] = {"liberty": lib, "cells": list(cells), "wall_s": done.get(c["name"], 0.0), "figs": cf,
+                          "draw_s": drawn_s}
     return res

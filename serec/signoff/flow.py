@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from .. import pins
-from ..cells import DRAW, TOPOLOGIES, drawer, variant_of, variants
+from ..cells import DRAW, SITES, TOPOLOGIES, drawer, variant_of, variants
 from ..layout.arrays import abutment_array, between_taps
 from ..layout.canvas import Canvas, write_gds
 from ..rules import REPO, Rules
@@ -212,28 +212,36 @@ def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=None,
 
 
 CHAR_CORE = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "cmos_inv", "tie")
+# cells without devices: in the Liberty with their area and supplies only, as the kit's tap and fill
+CHAR_PHYSICAL = ("tap", *(f"fill{n}" for n in SITES))
 
 
-def characterize(cell: str, corner: str, r: Rules, out: Path) -> dict:
+def characterize(cell: str, corner: str, r: Rules, out: Path, gds: Path | None = None, net: Path | None = None,
+                 buf: Path | None = None) -> dict:
     """The Liberty figures of one cell at one corner (serec.sim.char) on its R+C extraction in the
     corner's Magic style, every point in one ngspice session in its own folder; an I-ECRL gate's
     through arcs on one more circuit per input in that session, with its driving chain of
-    iecrl_buf, drawn and extracted alike."""
+    iecrl_buf, drawn and extracted alike. `gds`: the cell as drawn already (else drawn here);
+    `net`: its extraction at this corner already made; `buf`: the chain's iecrl_buf extracted at
+    this corner (the corners' runs of every cell share one drawing and one buffer)."""
     from ..sim import char, energy
     from ..sim.harness import Harness
     c = r.corner(corner)
     topo = TOPOLOGIES[cell]
     spec = char.Spec.from_rules(r)
     work = out / cell
-    d = drawn(draw(r, cell), work)
-    net = extract(d, work, r, corner)
+    d = from_gds(Path(gds), cell, r) if gds else drawn(draw(r, cell), work)
+    if not topo.devices:
+        return {"kind": "physical", "cell": cell, "corner": corner, "area": d.width * d.height * 1e-6}
+    net = net or extract(d, work, r, corner)
     with Harness(net, topo, c, work / "session", spec.load) as h:
         if not (topo.stages and topo.stages[0].clock):
             fig = (char.cmos if topo.inputs else char.tie)(h, topo, spec, c)
         else:
             chains = {}
             if not topo.sequential:
-                buf = net if cell == "iecrl_buf" else extract(drawn(draw(r, "iecrl_buf"), work / "buf"), work / "buf", r, corner)
+                buf = buf or (net if cell == "iecrl_buf" else
+                              extract(drawn(draw(r, "iecrl_buf"), work / "buf"), work / "buf", r, corner))
                 for p in topo.true_inputs:
                     lines, sources = char.chain_deck(topo, p, magic.subckt_ports(net, cell),
                                                      magic.subckt_ports(buf, "iecrl_buf"), spec.load)

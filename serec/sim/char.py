@@ -63,8 +63,9 @@ class Spec:
     load: float                     # F: the sign-off load (setup, hold, energy, capacitance)
     freq: float                     # Hz: the sign-off frequency (capacitance)
     clocking: dict
-    steps: int
+    steps: int                      # time steps a period at most (arcs, setup and hold)
     search: int
+    cap_steps: int                  # the same for the capacitance runs (an input edge of `edge`)
     cmos_slews: tuple[float, ...]   # s, between the slew fractions
     edge: float = 0.5e-9            # s: an input's edge in the valley
 
@@ -76,7 +77,7 @@ class Spec:
                    slew=(lo / 100, hi / 100), slew_fall=(flo / 100, fhi / 100), high=r.signoff("level_high"),
                    low=r.signoff("level_low"),
                    load=r.signoff("load_ff") * 1e-15, freq=r.signoff("pc_freq_mhz") * 1e6, clocking={n: r.clock(n) for n in r.clocks},
-                   steps=r.char("steps"), search=r.char("search_steps"),
+                   steps=r.char("steps"), search=r.char("search_steps"), cap_steps=r.char("cap_steps"),
                    cmos_slews=tuple(s * 1e-9 for s in r.char("cmos_slews_ns")))
 
     def transition(self, freq: float, clock: str = "PC") -> float:
@@ -110,6 +111,7 @@ class Cell:
         self.load = None
         self.missed: list[str] = []      # points written late (see `late`)
         self.chained = None              # the true input a chain drives (data arcs), if any
+        self.found: dict = {}            # (search, key) -> (period, boundary) last found (a guess)
 
     # ---- stimulus
     def at(self, freq: float) -> None:
@@ -160,11 +162,13 @@ class Cell:
                 pts = [(0.0, a), (rise - e / 2, a), (rise + e / 2, b), (t1 + at, b), (t1 + at + b / self.peak * down, 0.0)]
             self.h.drive(pin, pts)
 
-    def run(self, meas: dict[str, str], optional=frozenset(), stop: float = 0.0) -> dict[str, float | None]:
-        """One two-cycle run to past the outputs' fall below level_high (or to `stop`, if later)."""
+    def run(self, meas: dict[str, str], optional=frozenset(), stop: float = 0.0, tail: float = 0.4,
+            steps: int | None = None) -> dict[str, float | None]:
+        """One two-cycle run to `tail` periods past the outputs' reads (0.4: past their fall below
+        level_high), or to `stop` if later; steps of at most T / `steps` (default spec.steps)."""
         T = self.T
-        stop = max(stop, max(self.read(o) for o in self.topo.outputs) + 0.4 * T)
-        return self.h.tran(T / self.spec.steps, stop, meas, optional=frozenset(optional))
+        stop = max(stop, max(self.read(o) for o in self.topo.outputs) + tail * T)
+        return self.h.tran(T / (steps or self.spec.steps), stop, meas, optional=frozenset(optional))
 
     def late(self, o: str) -> dict[str, float]:
         """A point where rail `o` does not reach the upper slew threshold before it is read: it is
@@ -178,7 +182,8 @@ class Cell:
     def right(self, v1: dict[str, int]) -> bool:
         """Every output rail at its read: the model's high rail >= high, the other <= low."""
         m = {o: f"tran FIND v({o.lower()}) AT={self.read(o):.9g}" for o in self.topo.outputs}
-        lv = self.run(m)
+        # nothing after the reads is looked at: the run ends one time step past the last
+        lv = self.run(m, tail=1 / self.spec.steps)
         for y, expr in self.topo.logic.items():
             want = logicmod.evaluate(expr, v1)
             hi, lo = (y, y + "B") if want else (y + "B", y)
@@ -240,7 +245,9 @@ class Cell:
                 meas = {"r": self._cross(o, self.spec.high, "RISE", t0), "r0": self._start(o, lo, t0),
                         "r1": self._cross(o, hi, "RISE", t0), "f": self._cross(o, self.spec.high, "FALL", tp),
                         "f1": self._cross(o, fhi, "FALL", tp), "f0": self._cross(o, flo, "FALL", tp)}
-                m = self.run(meas, optional=meas)
+                # the falls are looked for down to slew_fall's lower fraction, which the clock passes
+                # a tenth of a period after its peak: a quarter of a period holds them with a lag
+                m = self.run(meas, optional=meas, tail=0.25)
                 if m["r1"] is None or m["r1"] > self.read(o):
                     fig = self.late(o)
                     self.missed.append(f"{o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF")
@@ -276,8 +283,10 @@ class Cell:
                 self.h.drive(f"CH_{p}{rail}", [(0.0, a), (t0 - e / 2, a), (t0 + e / 2, b)])
             outs = {"o": self._cross(on, self.spec.high, "RISE", t0), "o0": self._start(on, lo, t0),
                     "o1": self._cross(on, hi, "RISE", t0)}
+            # only rising crossings are looked at: the driving rail's may come after the read (it
+            # lags), but before the clock falls below it, a twentieth of a period after the peak
             m = self.run({"i": self._cross(rn, self.spec.high, "RISE", t0), "i0": self._start(rn, lo, t0),
-                          "i1": self._cross(rn, hi, "RISE", t0), **outs}, optional=outs)
+                          "i1": self._cross(rn, hi, "RISE", t0), **outs}, optional=outs, tail=0.25)
             if m["o1"] is None or m["o1"] > self.read(o):
                 late = self.late(o)
                 fig = {"rise": t0 + late["rise"] - m["i"], "rise_tr": late["rise_tr"], "in_tr": m["i1"] - m["i0"]}
@@ -288,21 +297,59 @@ class Cell:
         self.h.drive("PCC", [(0.0, 0.0)])        # the chain rests: the other points do not need it
         return res
 
-    def _search(self, ok, lo: float, hi: float, want_late: bool) -> float:
-        """Bisection between lo and hi of the boundary where ok(x) changes; want_late: ok holds
-        below the boundary (setup), else above it (hold). Returns the passing side's end, None
-        when even the best end fails."""
-        if want_late and not ok(lo) or not want_late and not ok(hi):
-            return None                  # wrong even with the input at its best
-        if want_late and ok(hi) or not want_late and ok(lo):
-            return hi if want_late else lo
-        for _ in range(self.spec.search):
-            mid = (lo + hi) / 2
-            if ok(mid) == want_late:
-                lo = mid
+    def _search(self, ok, lo: float, hi: float, want_late: bool, guess: float | None, res: float) -> float:
+        """The boundary between lo and hi where ok(x) changes, to `res`; want_late:
+        ok holds below the boundary (setup), else above it (hold). Returns the passing side's end,
+        None when even the best end fails. Without a guess: both ends, then bisection. With one (the
+        last frequency's boundary scaled to this period): ok(guess), then steps away from it of 16
+        x res, doubling, until ok changes or an end is reached, then bisection: the same resolution
+        in fewer runs when the guess is close."""
+        best, worst = (lo, hi) if want_late else (hi, lo)
+        if guess is None:
+            if not ok(best):
+                return None                  # wrong even with the input at its best
+            if ok(worst):
+                return worst
+            good, bad = best, worst
+        else:
+            x = min(max(guess, lo), hi)
+            step = 16 * res
+            if ok(x):
+                good, bad, away = x, None, worst
             else:
-                hi = mid
-        return lo if want_late else hi
+                good, bad, away = None, x, best
+            sign = 1 if away > x else -1
+            while (bad if good is not None else good) is None:
+                nxt = x + sign * step
+                if sign * (nxt - away) >= 0:
+                    nxt = away
+                passed = ok(nxt)
+                if good is not None and passed:
+                    good = nxt
+                elif good is not None:
+                    bad = nxt
+                elif passed:
+                    good = nxt
+                else:
+                    bad = nxt
+                if nxt == away and (bad if good is not None else good) is None:
+                    # ran into an end on the same side: the cell passes at the worst end, or fails
+                    # at the best
+                    return nxt if passed else None
+                x, step = nxt, 2 * step
+        while abs(bad - good) > res:
+            mid = (good + bad) / 2
+            if ok(mid):
+                good = mid
+            else:
+                bad = mid
+        return good
+
+    def _guess(self, search: str, key) -> float | None:
+        """Where a search ended at the last frequency, scaled to this period (the clock's ramps
+        scale with it); None at the first frequency or where the cell was wrong."""
+        f = self.found.get((search, key))
+        return None if f is None else f[1] * self.T / f[0]
 
     def constraints(self) -> dict:
         """Per input rail: setup against the ramp start and against the peak, hold against the ramp
@@ -317,40 +364,64 @@ class Cell:
         reach = (1 - h) * (up + down)        # a later start meets the clock's fall below level_high
         res: dict = {}
         seen = set()
+        # per rail, the worst boundaries so far: the earliest latest start `d` and the latest
+        # earliest fall `t`; a further vector is searched only where it fails at them (it is then
+        # worse, its boundary on the passing side of theirs), so every rail's worst is still found
+        worst: dict[str, dict] = {}
+        setup_res, hold_res = reach / 2 ** self.spec.search, (t_pk + up / 2) / 2 ** self.spec.search
         for r, o, v1, v0 in self.deciding():
             key = (r, tuple(sorted(v1.items())))
             if key in seen:
                 continue
             seen.add(key)
+            w_r = worst.get(r)
+            if w_r is not None and w_r["wrong"]:
+                continue                                 # nothing is worse than wrong
 
             def late_ok(d):
                 self.set_inputs(v0, v1, late=r, delay=d)
                 return self.right(v1)
 
-            # R rises late with the clock's slope (as the rails of a single-phase cascade do):
-            # the latest start the bench can make still reaches level_high as the clock turns
-            d = self._search(late_ok, 0.0, reach, want_late=True)
-
             def drop_ok(t):
                 self.set_inputs(v0, v1, drop=r, at=t)
                 return self.right(v1)
 
+            # R rises late with the clock's slope (as the rails of a single-phase cascade do):
+            # the latest start the bench can make still reaches level_high as the clock turns
+            if w_r is None:
+                d = self._search(late_ok, 0.0, reach, True, self._guess("setup", key), setup_res)
+            elif late_ok(w_r["d"]):
+                d = w_r["d"]                             # no worse than the vectors before
+            else:
+                d = self._search(late_ok, 0.0, w_r["d"], True, self._guess("setup", key), setup_res)
             # from a rail half down as the ramp starts to one falling from the peak; an earlier
             # start is not tried (a rail gone before the ramp can pass by the charge the last
             # cycle left, which is no hold time)
-            t = self._search(drop_ok, -up / 2, t_pk, want_late=False) if d is not None else None
+            if d is None:
+                t = None
+            elif w_r is None:
+                t = self._search(drop_ok, -up / 2, t_pk, False, self._guess("hold", key), hold_res)
+            elif drop_ok(w_r["t"]):
+                t = w_r["t"]
+            else:
+                t = self._search(drop_ok, w_r["t"], t_pk, False, self._guess("hold", key), hold_res)
+            if d is not None and (w_r is None or d != w_r["d"]):
+                self.found[("setup", key)] = (T, d)
+            if t is not None and (w_r is None or t != w_r["t"]):
+                self.found[("hold", key)] = (T, t)
             if d is None or t is None:
                 # the cell is wrong here however its input comes: a setup a period before the
                 # ramp and a hold a period after it, which no path meets
                 fig = {"setup_rising": T, "setup_falling": t_pk + T, "hold_rising": T}
                 self.missed.append(f"{r}: wrong at {self.freq / 1e6:g} MHz with the input at its best")
+                worst[r] = {"wrong": True}
             else:
                 arrive = d + h * up                                  # R reaches level_high
                 gone = t + (1 - h) * down                            # R back below level_high
                 fig = {"setup_rising": -arrive, "setup_falling": t_pk - arrive, "hold_rising": gone}
+                worst[r] = {"wrong": False, "d": d, "t": t}
             _worst(res, r, fig)
         return res
-
 
 def chain_deck(topo: Topology, p: str, ports: list[str], buf_ports: list[str], load: float) -> tuple[list[str], list[str]]:
     """Deck lines and source names of the data-arc chain of true input p: two iecrl_buf on their
@@ -394,7 +465,7 @@ def _caps(c: Cell) -> dict[str, float]:
         for p in c.topo.true_inputs:
             c.set_inputs({**v, p: 1 - v[p]}, v)
             rail = p if v[p] else p + "B"
-            q = -c.run({"q": _charge(rail, t1 - e, t1 + e)})["q"]
+            q = -c.run({"q": _charge(rail, t1 - e, t1 + e)}, steps=spec.cap_steps)["q"]
             caps[rail] = max(caps.get(rail, 0.0), q / c.vdd)
     for o in c.topo.outputs:
         c.h.load(o, 0.0)
@@ -404,7 +475,8 @@ def _caps(c: Cell) -> dict[str, float]:
         w = spec.clocking[clock]
         s = clk.rise_time(w, 1, T)
         # the run must hold the whole ramp: ngspice cuts an INTEG window at the end of the run
-        caps[clock] = -c.run({"q": _charge(clock, s, s + w["rise"] * T)}, stop=s + w["rise"] * T)["q"] / c.peak
+        caps[clock] = -c.run({"q": _charge(clock, s, s + w["rise"] * T)}, stop=s + w["rise"] * T,
+                             steps=spec.cap_steps)["q"] / c.peak
     for o in c.topo.outputs:
         c.h.load(o, spec.load)
     return caps

@@ -2,9 +2,10 @@
 Liberty characterizer's clock-pin internal power.
 
 **What is counted.** For every source the net energy it delivers over whole cycles, the integral
-of -v*i over `cycles` whole periods, after `SETTLE` settling periods from the start (an I-ECRL
-cell discharged, `uic`; a kit cell at its DC operating point) and starting `OFFSET` of a period
-into the next, where nothing switches:
+of -v*i over `cycles` whole periods, after the cell's settling periods from the start (an I-ECRL
+cell discharged, `uic`; a kit cell at its DC operating point; the count is the rule table's
+energy_settle, see `settle_count`) and starting `OFFSET` of a period into the next, where nothing
+switches:
 what a source takes back (an I-ECRL power clock recovering the output charge on its falling ramp)
 is subtracted. Divided by the number of cycles. An I-ECRL cell's figure (`total`) is what its
 power clocks deliver, PC + PC2; a kit cell's is what VPWR (with VPB on it) delivers. Apart from
@@ -42,6 +43,7 @@ from pathlib import Path
 
 from ..cells import logic as logicmod
 from ..cells.netlist import CLOCKS
+from ..rules import load as load_rules
 from ..signoff.magic import subckt_ports
 from . import bench
 from .bench import RAILS, input_points
@@ -49,12 +51,12 @@ from .harness import alter_pwl, write_deck
 from .session import Session
 
 ACTIVITIES = ("toggle", "constant")
-# The window: CYCLES whole periods starting OFFSET periods after SETTLE periods from the start.
-# One settling period was enough: against four, every figure moved by at most 0.07 % (extracted
-# iecrl_buf, iecrl_dff and dfxtp_1 at tt, 5 and 100 MHz, both activities). OFFSET puts the window's
-# ends where no input or CLK edge is in progress (with the window's ends on the edges, the kit
-# flip-flop's input energy read 2.0 to 2.5 fJ instead of 1.6 fJ) and every power clock ramps smoothly.
-SETTLE = 1
+# The window: CYCLES whole periods starting OFFSET periods after the cell's settling periods from
+# the start (settle_count: the rule table's energy_settle, measured per cell by
+# bench/energy_settle.py). OFFSET puts the window's ends where no input or CLK edge is in progress
+# (with the window's ends on the edges, the kit flip-flop's input energy read 2.0 to 2.5 fJ instead
+# of 1.6 fJ) and every power clock ramps smoothly.
+SETTLE = 1          # the fewest settling periods a figure is taken after (serec.sim.kitblock's too)
 CYCLES = 2          # measured periods (even, so the window holds whole toggling patterns)
 OFFSET = 0.25
 STEPS = 2000        # the time step is at most T / STEPS (T / 500 stalls at 100 MHz)
@@ -129,27 +131,59 @@ def square_points(period: float, stop: float, ramp: float, high: float) -> list[
     return pts
 
 
-def _window(freq: float, cycles: int) -> tuple[float, float, float]:
+def settle_count(cell: str, rules=None) -> int:
+    """The settling periods of `cell` (serec's or the kit's) before its energy window: the rule
+    table's energy_settle (Rules.energy_settle), of `rules` or else the default table."""
+    return (rules or load_rules()).energy_settle(cell)
+
+
+def settle_moves(series) -> list[float]:
+    """How far a figure moves over two more settling periods: for a figure after k = 0, 1, ...
+    periods (`series`, as `windows` gives them), |after k - after k + 2| / |after k + 2| for each k
+    with a k + 2 (the window two periods on shares no period with it)."""
+    return [abs(series[k] - series[k + 2]) / abs(series[k + 2]) for k in range(len(series) - 2)]
+
+
+def settled(series, tol: float) -> int | None:
+    """The fewest settling periods (at least SETTLE) from which every move of `series`
+    (settle_moves) is at most `tol`; None if the last one is not (measure further)."""
+    m = settle_moves(series)
+    k = len(m)
+    while k > 0 and m[k - 1] <= tol:
+        k -= 1
+    return None if k == len(m) else max(k, SETTLE)
+
+
+def _windows(freq: float, cycles: int, settles) -> tuple[float, list[tuple[float, float]]]:
+    """The period and each window [t0, t1] (s), one per settling count."""
     if cycles < 2 or cycles % 2:
         raise ValueError(f"cycles must be even and at least 2 (the toggling pattern repeats every two), not {cycles}")
+    if not settles or any(not isinstance(k, int) or k < 0 for k in settles):
+        raise ValueError(f"settling counts must be whole numbers of periods, got {settles!r}")
     T = 1 / freq
-    t0 = (SETTLE + OFFSET) * T
-    return T, t0, t0 + cycles * T
+    return T, [((k + OFFSET) * T, (k + OFFSET + cycles) * T) for k in settles]
 
 
 def _measure(h, sources: dict[str, tuple[str, str]], reads: dict[str, tuple[str, float]],
-             gross: tuple[str, ...], T: float, t0: float, t1: float, stop: float) -> dict[str, float]:
-    """One transient: net energy of each source (name -> (node, source)) over [t0, t1], gross
-    energy of the `gross` ones, and each read (name -> (node, time)). Joules and volts."""
+             gross: tuple[str, ...], T: float, wins: list[tuple[float, float]], stop: float,
+             extra: dict[str, str] | None = None) -> dict[str, float]:
+    """One transient: net energy of each source (name -> (node, source)) over each window [t0, t1]
+    (`e_<name>_<window>`), gross energy of the `gross` ones (`g_...`), each read (name -> (node,
+    time)) and the `extra` measurements (they may use each source's power p_<name> and each gross
+    one's positive part q_<name>). Joules and volts."""
     lets, meas = {}, {}
     for n, (node, src) in sources.items():
         lets[f"p_{n}"] = f"-v({node})*i({src})"
-        meas[f"e_{n}"] = f"tran INTEG p_{n} FROM={t0:.9g} TO={t1:.9g}"
     for n in gross:
         lets[f"q_{n}"] = f"(p_{n}+abs(p_{n}))/2"
-        meas[f"g_{n}"] = f"tran INTEG q_{n} FROM={t0:.9g} TO={t1:.9g}"
+    for w, (t0, t1) in enumerate(wins):
+        for n in sources:
+            meas[f"e_{n}_{w}"] = f"tran INTEG p_{n} FROM={t0:.9g} TO={t1:.9g}"
+        for n in gross:
+            meas[f"g_{n}_{w}"] = f"tran INTEG q_{n} FROM={t0:.9g} TO={t1:.9g}"
     for n, (node, t) in reads.items():
         meas[f"r_{n}"] = f"tran FIND v({node}) AT={t:.9g}"
+    meas.update(extra or {})
     return h.tran(T / STEPS, stop, meas, lets)
 
 
@@ -171,19 +205,10 @@ def _levels(cell, vecs, got) -> dict:
     return {"peaks": peaks, "worst_high": min(highs) if highs else None, "worst_low": max(lows) if lows else None}
 
 
-def per_cycle(h, clocking: dict, freq: float, activity: str, cycles: int = CYCLES,
-              toggled: str | None = None) -> dict:
-    """Energy per cycle of the I-ECRL cell in Harness `h` (see the module's text) at `freq` Hz:
-    {'PC', 'PC2' (J, net, each power clock; 0 for a clock the cell does not use), 'total' (PC +
-    PC2), 'VPWR', 'inputs' (J), 'gross' {used clock: J}, 'freq', 'activity', 'cycles', 'vectors' (the
-    true inputs of every cycle), 'peaks', 'worst_high', 'worst_low'}. `clocking` is the rule
-    table's (power clock -> waveform); the outputs carry the loads the harness holds. Every
-    source of the harness is measured, so sources it adds (Harness `sources`) are left as set.
-    `toggled`: the true input that toggles (default the first), the others held (see `held`)."""
+def _stimulus(h, clocking: dict, T: float, stop: float, activity: str, n: int, toggled: str | None):
+    """The power clocks the cell uses (the others at 0 V) and the dual-rail inputs of n cycles
+    of the activity (see the module's text) up to `stop`: (the vectors, the clocks used)."""
     topo = h.topo
-    T, t0, t1 = _window(freq, cycles)
-    n = SETTLE + cycles + 1              # the window ends in the cycle after the last whole one
-    stop = t1
     used = {s.clock for s in topo.stages}
     h.clocks({c: w for c, w in clocking.items() if c in used}, T, stop)
     vecs = vectors(topo, activity, n, toggled)
@@ -192,21 +217,108 @@ def per_cycle(h, clocking: dict, freq: float, activity: str, cycles: int = CYCLE
         bits = [v[p] for v in vecs]
         h.drive(p, input_points(bits, T, edge, vdd))
         h.drive(p + "B", input_points([1 - b for b in bits], T, edge, vdd))
+    return vecs, used
+
+
+def per_cycle(h, clocking: dict, freq: float, activity: str, cycles: int = CYCLES,
+              toggled: str | None = None, settle: int | None = None, split: bool = False) -> dict:
+    """Energy per cycle of the I-ECRL cell in Harness `h` (see the module's text) at `freq` Hz:
+    {'PC', 'PC2' (J, net, each power clock; 0 for a clock the cell does not use), 'total' (PC +
+    PC2), 'VPWR', 'inputs' (J), 'gross' {used clock: J}, 'freq', 'activity', 'cycles', 'settle',
+    'vectors' (the true inputs of every cycle), 'peaks', 'worst_high', 'worst_low'}. `clocking` is
+    the rule table's (power clock -> waveform); the outputs carry the loads the harness holds. Every
+    source of the harness is measured, so sources it adds (Harness `sources`) are left as set.
+    `toggled`: the true input that toggles (default the first), the others held (see `held`).
+    `settle`: settling periods before the window (default the cell's, settle_count). `split`: also
+    'ramps', the same cycles split by clock ramp (see `windows`)."""
+    settle = settle_count(h.topo.name) if settle is None else settle
+    return windows(h, clocking, freq, activity, (settle,), cycles, toggled, split)[0]
+
+
+def windows(h, clocking: dict, freq: float, activity: str, settles, cycles: int = CYCLES,
+            toggled: str | None = None, split: bool = False) -> list[dict]:
+    """per_cycle's figures after each of several settling counts, from one transient that runs to
+    the end of the last window (a window's figure does not depend on what follows it): one dict
+    per count, in the order of `settles`. With `split`, the first count's dict also holds 'ramps':
+    where each power clock's energy goes in the `cycles` cycles after that count, clock -> {'rise',
+    'fall' (J per cycle, net on its rising and on its falling ramp: delivered, taken back as a
+    negative), 'fall_gross' (J per cycle it delivers while falling), 'high_at_mid_fall' (V, the
+    lowest over those cycles of the output rail its stage drove high, read halfway down the falling
+    ramp; None for a stage without output pins), 'clock_at_mid_fall' (V)}; the transient then runs
+    on to the end of the last falling ramp."""
+    topo = h.topo
+    T, wins = _windows(freq, cycles, settles)
+    stop = max(t1 for _, t1 in wins)
+    edges = _ramp_edges(topo, clocking, T, settles[0], cycles) if split else {}
+    stop = max([stop] + [e[-1][3] for e in edges.values()])
+    # the last window ends in the cycle after its last whole one
+    vecs, used = _stimulus(h, clocking, T, stop, activity, max(max(settles) + cycles, int(stop / T)) + 1, toggled)
     b = bench.Bench(freq=freq, load=0.0, high_min=0.0, low_max=0.0, clocking=clocking)
-    measured = list(range(SETTLE, SETTLE + cycles))
+    measured = sorted({k for s in settles for k in range(s, s + cycles)})
     reads = {f"{o.lower()}_{k}": (o.lower(), bench.read_time(topo, o, k, b)) for k in measured for o in topo.outputs}
     sources = {p.lower(): (p.lower(), f"v{p.lower()}") for p in h.driven}
     sources["vpwr"] = ("vpwr", "vvpwr")
     clocks = tuple(c.lower() for c in clocking if c in h.driven and c in used)
-    got = _measure(h, sources, reads, clocks, T, t0, t1, stop)
-    e = {k: got[f"e_{k}"] / cycles for k in sources}
-    res = {c: e.get(c.lower(), 0.0) for c in ("PC", "PC2")}
-    res.update(total=res["PC"] + res["PC2"], VPWR=e["vpwr"],
-               inputs=sum(e[p.lower()] for p in topo.inputs),
-               gross={c.upper(): got[f"g_{c}"] / cycles for c in clocks},
-               freq=freq, activity=activity, cycles=cycles, vectors=vecs)
-    res.update(_levels(topo, [(k, vecs[k]) for k in measured], got))
-    return res
+    got = _measure(h, sources, reads, clocks, T, wins, stop, _ramp_meas(topo, edges))
+    out = []
+    for w, s in enumerate(settles):
+        e = {k: got[f"e_{k}_{w}"] / cycles for k in sources}
+        res = {c: e.get(c.lower(), 0.0) for c in ("PC", "PC2")}
+        res.update(total=res["PC"] + res["PC2"], VPWR=e["vpwr"],
+                   inputs=sum(e[p.lower()] for p in topo.inputs),
+                   gross={c.upper(): got[f"g_{c}_{w}"] / cycles for c in clocks},
+                   freq=freq, activity=activity, cycles=cycles, settle=s, vectors=vecs[:s + cycles + 1])
+        res.update(_levels(topo, [(k, vecs[k]) for k in range(s, s + cycles)], got))
+        out.append(res)
+    if split:
+        out[0]["ramps"] = _ramp_figures(topo, edges, got, cycles)
+    return out
+
+
+def _rails(topo, clock: str) -> list[str]:
+    """The cell's output pins driven by the stage on `clock` (none for the flip-flop's PC)."""
+    return [o for s in topo.stages if s.clock == clock for o in s.outputs if o in topo.outputs]
+
+
+def _ramp_edges(topo, clocking: dict, T: float, settle: int, cycles: int) -> dict:
+    """clock -> per cycle after `settle`: (rise start, rise end, fall start, fall end), s, for
+    each power clock the cell uses."""
+    edges = {}
+    for c in (c for c in clocking if any(s.clock == c for s in topo.stages)):
+        w = clocking[c]
+        fall = w["offset"] + w["rise"] + w["high"]
+        edges[c] = [((k + w["offset"]) * T, (k + w["offset"] + w["rise"]) * T, (k + fall) * T,
+                     (k + fall + w["fall"]) * T) for k in range(settle, settle + cycles)]
+    return edges
+
+
+def _ramp_meas(topo, edges: dict) -> dict[str, str]:
+    """The measurements of the split by ramp (on _measure's power vectors p_<clock>, q_<clock>)."""
+    meas = {}
+    for c, es in edges.items():
+        n = c.lower()
+        for k, (r0, r1, f0, f1) in enumerate(es):
+            meas[f"rise_{n}_{k}"] = f"tran INTEG p_{n} FROM={r0:.9g} TO={r1:.9g}"
+            meas[f"fall_{n}_{k}"] = f"tran INTEG p_{n} FROM={f0:.9g} TO={f1:.9g}"
+            meas[f"fallg_{n}_{k}"] = f"tran INTEG q_{n} FROM={f0:.9g} TO={f1:.9g}"
+            meas[f"mid_{n}_{k}"] = f"tran FIND v({n}) AT={(f0 + f1) / 2:.9g}"
+            for o in _rails(topo, c):
+                meas[f"top_{o.lower()}_{k}"] = f"tran FIND v({o.lower()}) AT={f0:.9g}"
+                meas[f"mid_{o.lower()}_{k}"] = f"tran FIND v({o.lower()}) AT={(f0 + f1) / 2:.9g}"
+    return meas
+
+
+def _ramp_figures(topo, edges: dict, got: dict, cycles: int) -> dict:
+    out = {}
+    for c in edges:
+        n, ks = c.lower(), range(cycles)
+        outs = [o.lower() for o in _rails(topo, c)]
+        high = [got[f"mid_{max(outs, key=lambda o: got[f'top_{o}_{k}'])}_{k}"] for k in ks] if outs else []
+        out[c] = {"rise": sum(got[f"rise_{n}_{k}"] for k in ks) / cycles,
+                  "fall": sum(got[f"fall_{n}_{k}"] for k in ks) / cycles,
+                  "fall_gross": sum(got[f"fallg_{n}_{k}"] for k in ks) / cycles,
+                  "high_at_mid_fall": min(high) if high else None, "clock_at_mid_fall": got[f"mid_{n}_0"]}
+    return out
 
 
 class KitBench:
@@ -255,32 +367,44 @@ class KitBench:
         self.close()
 
 
-def kit_per_cycle(k: KitBench, freq: float, activity: str, ramp: float, cycles: int = CYCLES) -> dict:
+def kit_per_cycle(k: KitBench, freq: float, activity: str, ramp: float, cycles: int = CYCLES,
+                  settle: int | None = None) -> dict:
     """Energy per cycle of the kit cell in KitBench `k` at `freq` Hz, inputs ramped over `ramp`
     seconds: {'VPWR' (J, net), 'total' (= VPWR), 'inputs' (J, every driven pin, CLK included),
-    'CLK' (J, 0 without a clock pin), 'freq', 'activity', 'cycles', 'vectors', 'peaks',
-    'worst_high', 'worst_low'}. Outputs are read at the end of each measured cycle."""
+    'CLK' (J, 0 without a clock pin), 'freq', 'activity', 'cycles', 'settle', 'vectors', 'peaks',
+    'worst_high', 'worst_low'}. Outputs are read at the end of each measured cycle. `settle`:
+    settling periods before the window (default the cell's, settle_count)."""
+    settle = settle_count(k.cell.name) if settle is None else settle
+    return kit_windows(k, freq, activity, ramp, (settle,), cycles)[0]
+
+
+def kit_windows(k: KitBench, freq: float, activity: str, ramp: float, settles, cycles: int = CYCLES) -> list[dict]:
+    """kit_per_cycle's figures after each of several settling counts, from one transient (as
+    `windows`)."""
     cell = k.cell
-    T, t0, t1 = _window(freq, cycles)
-    n = SETTLE + cycles + 1
-    stop = t1
+    T, wins = _windows(freq, cycles, settles)
+    n = max(settles) + cycles + 1
+    stop = max(t1 for _, t1 in wins)
     vecs = vectors(cell, activity, n)
     vdd = k.corner["vpwr"]
     for p in cell.inputs:
         k.drive(p, input_points([v[p] for v in vecs], T, ramp, vdd))
     if cell.clock:
         k.drive(cell.clock, square_points(T, stop, ramp, vdd))
-    measured = list(range(SETTLE, SETTLE + cycles))
+    measured = sorted({c for s in settles for c in range(s, s + cycles)})
     reads = {f"{o.lower()}_{c}": (o.lower(), (c + 1) * T - ramp) for c in measured for o in cell.outputs}
     sources = {p.lower(): (p.lower(), f"v{p.lower()}") for p in k.driven}
     sources["vpwr"] = ("vpwr", "vvpwr")
-    got = _measure(k, sources, reads, (), T, t0, t1, stop)
-    e = {s: got[f"e_{s}"] / cycles for s in sources}
-    res = {"VPWR": e["vpwr"], "total": e["vpwr"], "inputs": sum(e[p.lower()] for p in k.driven),
-           "CLK": e[cell.clock.lower()] if cell.clock else 0.0,
-           "freq": freq, "activity": activity, "cycles": cycles, "vectors": vecs}
-    res.update(_levels(cell, [(c, vecs[c]) for c in measured], got))
-    return res
+    got = _measure(k, sources, reads, (), T, wins, stop)
+    out = []
+    for w, s in enumerate(settles):
+        e = {p: got[f"e_{p}_{w}"] / cycles for p in sources}
+        res = {"VPWR": e["vpwr"], "total": e["vpwr"], "inputs": sum(e[p.lower()] for p in k.driven),
+               "CLK": e[cell.clock.lower()] if cell.clock else 0.0,
+               "freq": freq, "activity": activity, "cycles": cycles, "settle": s, "vectors": vecs[:s + cycles + 1]}
+        res.update(_levels(cell, [(c, vecs[c]) for c in range(s, s + cycles)], got))
+        out.append(res)
+    return out
 
 
 # ---- leakage ------------------------------------------------------------------------------

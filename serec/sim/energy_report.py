@@ -96,22 +96,33 @@ def _size(net: Path) -> int:
     return sum(1 for _ in open(net))
 
 
-def _serec_sim(r, cell: str, net: Path, corner: str, work: Path, freqs_mhz) -> tuple[list[dict], dict]:
-    """One session on the extracted cell: every activity and frequency, then the leakage point."""
+# Cells whose energy is also split by clock ramp (energy.per_cycle's split, in the same transient)
+# at the lowest frequencies: the flip-flop, whose figure falls from 5 to 10 MHz (the report says why).
+RAMPS, RAMP_FREQS = ("iecrl_dff",), 3
+
+
+def _serec_sim(r, cell: str, net: Path, corner: str, work: Path, freqs_mhz) -> tuple[list[dict], dict, list[dict]]:
+    """One session on the extracted cell: every activity and frequency (a RAMPS cell also split by
+    ramp at the RAMP_FREQS lowest, in the same transients), then the leakage point."""
     c = r.corner(corner)
     clocking = {n: r.clock(n) for n in r.clocks}
-    out = []
+    settle = r.energy_settle(cell)
+    lowest = sorted(freqs_mhz)[:RAMP_FREQS] if cell in RAMPS else ()
+    out, split = [], []
     with Harness(net, TOPOLOGIES[cell], c, work / cell / f"sim_{corner}", r.signoff("load_ff") * 1e-15) as h:
         for act in energy.ACTIVITIES:
             for f in freqs_mhz:
-                out.append({"cell": cell, "corner": corner, "mhz": f, "kit": False,
-                            **energy.per_cycle(h, clocking, f * 1e6, act)})
+                p = {"cell": cell, "corner": corner, "mhz": f, "kit": False,
+                     **energy.per_cycle(h, clocking, f * 1e6, act, settle=settle, split=f in lowest)}
+                if "ramps" in p:
+                    split.append({"cell": cell, "corner": corner, "mhz": f, "activity": act, "clocks": p.pop("ramps")})
+                out.append(p)
         leak = {"cell": cell, "corner": corner, "kit": False, **energy.leakage(h, clocking)}
-    return out, leak
+    return out, leak, split
 
 
-def _kit_sim(r, name: str, net: Path, corner: str, work: Path, freqs_mhz) -> tuple[list[dict], dict | None]:
-    """The same for a kit cell (a flip-flop has no leakage point: None)."""
+def _kit_sim(r, name: str, net: Path, corner: str, work: Path, freqs_mhz) -> tuple[list[dict], dict | None, list]:
+    """The same for a kit cell (a flip-flop has no leakage point: None; no split by ramp)."""
     c = r.corner(corner)
     ramp = cmos.limits()["inverter"]["ramp_ps"] * 1e-12
     out = []
@@ -120,17 +131,18 @@ def _kit_sim(r, name: str, net: Path, corner: str, work: Path, freqs_mhz) -> tup
         for act in energy.ACTIVITIES:
             for f in freqs_mhz:
                 out.append({"cell": name, "corner": corner, "mhz": f, "kit": True,
-                            **energy.kit_per_cycle(k, f * 1e6, act, ramp)})
+                            **energy.kit_per_cycle(k, f * 1e6, act, ramp, settle=r.energy_settle(name))})
         kc = energy.KIT_CELLS[name]
         leak = None if kc.sequential else {"cell": name, "corner": corner, "kit": True, **energy.kit_leakage(k)}
-    return out, leak
+    return out, leak, []
 
 
 def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None, log=None) -> dict:
     """Every cell at every corner, activity and frequency, and its leakage: {'points': [dict per
     point: cell, corner, mhz, kit, and the figures of energy.per_cycle / kit_per_cycle], 'leakage':
     [dict per cell and corner: cell, corner, kit, and energy.leakage / kit_leakage; no kit
-    flip-flop],
+    flip-flop], 'ramps': [dict per RAMPS cell, corner, activity and frequency: cell, corner, mhz,
+    activity, 'clocks' (energy.windows' split)],
     'netlists': {(cell, corner): extracted netlist}, 'footprints': {serec cell: (width, height) nm
     of its prBoundary}, 'kit_footprints': {kit cell: kitcell.Footprint}, 'times': [(job, s)]}.
     `log(line)` hears each job's wall time as it ends. A missing kit raises NoKit before anything
@@ -142,7 +154,7 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
     kit_fp = {n: kitcell.footprint(n) for n in FOOTPRINT_KIT}
     gds = {n: kitcell.write_gds(n, work / n / f"{n}.gds") for n in KITS}
     jobs = jobs or ngspice.cores()
-    points, leaks, nets, fps, times = [], [], {}, {}, []
+    points, leaks, split, nets, fps, times = [], [], [], {}, {}, []
     # the ready tasks, (rank, n, kind, args), lowest rank first: draws first (they hold the extractions back;
     # the largest cell first; each in a worker process, as Python draws on one core whatever the
     # threads), then extractions, then sessions, the largest netlist first
@@ -191,6 +203,7 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
                         points += res[0]
                         if res[1] is not None:
                             leaks.append(res[1])
+                        split += res[2]
         except BaseException:
             ex.shutdown(wait=True, cancel_futures=True)
             px.shutdown(wait=True, cancel_futures=True)
@@ -198,7 +211,8 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
     order = {c: i for i, c in enumerate(COLUMNS)}
     points.sort(key=lambda p: (order[p["cell"]], specs.index(p["corner"]), energy.ACTIVITIES.index(p["activity"]), p["mhz"]))
     leaks.sort(key=lambda p: (order[p["cell"]], specs.index(p["corner"])))
-    return {"points": points, "leakage": leaks, "netlists": nets, "footprints": fps, "kit_footprints": kit_fp,
+    split.sort(key=lambda p: (order[p["cell"]], specs.index(p["corner"]), energy.ACTIVITIES.index(p["activity"]), p["mhz"]))
+    return {"points": points, "leakage": leaks, "ramps": split, "netlists": nets, "footprints": fps, "kit_footprints": kit_fp,
             "times": times}
 
 
@@ -291,8 +305,8 @@ def report(res: dict, rules) -> str:
          f"{energy.STEPS}; serec's cells from a discharged start (`uic`: an I-ECRL output has no DC state), "
          "the kit's from their DC operating point.", "",
          "**What is counted.** The net energy a source delivers over whole cycles: the integral of "
-         f"-v*i over {energy.CYCLES} periods, after {energy.SETTLE} settling period and starting "
-         f"{energy.OFFSET:g} of a period into the next (where no input moves), divided by {energy.CYCLES}; "
+         f"-v*i over {energy.CYCLES} periods, after the cell's settling periods ({_settle_text(rules)}) and "
+         f"starting {energy.OFFSET:g} of a period into the next (where no input moves), divided by {energy.CYCLES}; "
          "what a source takes back is subtracted. **serec** = what the power clocks PC + PC2 deliver. "
          "**kit** = what VPWR delivers. Apart from these (tables below): serec's VPWR (its n-wells only), "
          "each power clock's gross delivered energy and what it took back, and the energy the ideal input "
@@ -354,6 +368,7 @@ def report(res: dict, rules) -> str:
         for f in freqs:
             s = [f"{at[(o, c, 'constant', f)]['total'] / at[(k, c, 'constant', f)]['total']:.4g}" for o, k in pairs]
             L.append(f"| {c} | {f:g} | " + " | ".join(s) + " |")
+    L += _ramp_section(res, corners)
     L += _leakage_section(res, rules, corners, lf)
     L += _footprint_section(res, rules)
     L += ["", "## serec's cells: every source (fJ per cycle)", "",
@@ -390,12 +405,86 @@ def report(res: dict, rules) -> str:
     return "\n".join(L) + "\n"
 
 
+def _settle_text(rules) -> str:
+    """Where the settling counts come from and the report's cells grouped by count, the most
+    common last: '... 2 for iecrl_xor2, iecrl_dff; 1 for every other cell'."""
+    by = {}
+    for c in COLUMNS:
+        by.setdefault(rules.energy_settle(c), []).append(short(c))
+    common = max(by, key=lambda k: len(by[k]))
+    parts = [f"{k} for {', '.join(cs)}" for k, cs in sorted(by.items(), reverse=True) if k != common]
+    tol = f"{rules.settle_tolerance * 100:g}"
+    return ("the rule table's energy_settle, measured by bench/energy_settle.py (reports/energy_settle.md) as "
+            f"the periods after which a figure moves by at most {tol} % over two more: "
+            + "; ".join(parts + [f"{common} for every other cell"]))
+
+
 def _v(x) -> str:
     return "-" if x is None else f"{x:.4f}"
 
 
 def _ratio(x: float, ref: float) -> str:
     return f"{x / ref:.4g}"
+
+
+def _ramp_section(res: dict, corners) -> list[str]:
+    """Why the flip-flop draws more at the lowest frequency than at the next: its figure split by
+    clock and by ramp (res['ramps']), the explanation with the figures of the first corner."""
+    if not res.get("ramps"):
+        return []
+    (cell,) = RAMPS
+    sp = {(p["corner"], p["activity"], p["mhz"]): p["clocks"] for p in res["ramps"] if p["cell"] == cell}
+    at = _at(res)
+    fs = sorted({k[2] for k in sp})
+    f0, f1, f2 = fs[:3]
+    c, c2 = corners[0], corners[-1]
+    slave = TOPOLOGIES[cell].stages[-1]
+    clk = slave.clock
+    (first,) = [s.clock for s in TOPOLOGIES[cell].stages if s is not slave]
+    q = slave.outputs[0]
+    pull = next(d for d in slave.devices if d.kind == "nfet" and d.d == q)
+    up = next(d for d in slave.devices if d.kind == "pfet" and d.d == q)
+
+    def e(corner, act, f, what, sign=1):
+        return _fj(sign * sp[(corner, act, f)][clk][what])
+
+    def tot(corner, f, k="total"):
+        return _fj(at[(cell, corner, "toggle", f)][k])
+
+    def v(corner, act, f):
+        return f"{sp[(corner, act, f)][clk]['high_at_mid_fall']:.2f}"
+
+    L = ["", f"## Why {cell} draws more per cycle at {f0:g} MHz than at {f1:g} MHz", "",
+         f"Toggling, {cell} draws {tot(c, f0)} fJ a cycle at {f0:g} MHz against {tot(c, f1)} fJ at {f1:g} MHz ({c}; "
+         f"{c2}: {tot(c2, f0)} against {tot(c2, f1)}). {first} behaves as every gate's clock, its figure rising with the "
+         f"frequency ({tot(c, f0, first)} against {tot(c, f1, first)} fJ); {clk}'s does not ({tot(c, f0, clk)} against "
+         f"{tot(c, f1, clk)} fJ). Split by ramp over the same cycles (serec.sim.energy.windows, split), {clk}'s falling ramp "
+         f"gives back {e(c, 'toggle', f0, 'fall', -1)} fJ at {f0:g} MHz against {e(c, 'toggle', f1, 'fall', -1)} fJ at "
+         f"{f1:g} MHz and itself delivers {e(c, 'toggle', f0, 'fall_gross')} fJ while falling ({e(c, 'toggle', f1, 'fall_gross')} "
+         f"at {f1:g} MHz, {e(c, 'toggle', f2, 'fall_gross')} at {f2:g} MHz; {e(c, 'constant', f0, 'fall_gross')} with the "
+         f"inputs held), and halfway down that ramp the output rail that was high reads {v(c, 'toggle', f0)} V at {f0:g} MHz "
+         f"against {v(c, 'toggle', f1)} V at {f1:g} MHz, {clk} being at "
+         f"{sp[(c, 'toggle', f0)][clk]['clock_at_mid_fall']:.2f} V there ({v(c, 'constant', f0)} V with the inputs held; "
+         f"{c2}: {v(c2, 'toggle', f0)} V against {v(c2, 'toggle', f1)} V). So the stored level does not leak away over a "
+         f"longer low phase: it is pulled to ground while {clk} is recovering it. {clk}'s falling ramp is {first}'s rising "
+         f"one, in which the master stage evaluates the next D. When D has changed, the master's new high rail rises with "
+         f"{first} once {first} passes the PMOS threshold and turns on the slave's pull-down of the rail still high "
+         f"({pull.name}, gate {pull.g}, on {q}): that rail is drained to ground instead of following {clk} back, and until "
+         f"{clk} falls below the threshold the PMOS still on ({up.name}, gate {up.g}) carries current from {clk} into the "
+         f"same pull-down. Both happen over a fixed stretch of the ramps with currents set by the ramps' voltages, so the "
+         f"charge lost grows with the period, while the ramps' resistive loss falls with it: at {f2:g} MHz the stretch is too "
+         f"short to drain much; from {f1:g} down to {f0:g} MHz the drain grows by more than the resistive loss falls. With the "
+         f"inputs held no pull-down opens, and the figure rises with the frequency as every gate's does.", "",
+         f"| corner | activity | MHz | {first} net | {clk} net | {clk} rising | {clk} falling | {clk} delivered falling | "
+         f"high rail at mid-fall V | {clk} at mid-fall V |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, act, f), x in sorted(sp.items(), key=lambda kv: (corners.index(kv[0][0]), energy.ACTIVITIES.index(kv[0][1]), kv[0][2])):
+        p = at[(cell, corner, act, f)]
+        L.append(f"| {corner} | {act} | {f:g} | {_fj(p[first])} | {_fj(p[clk])} | {_fj(x[clk]['rise'])} | "
+                 f"{_fj(x[clk]['fall'])} | {_fj(x[clk]['fall_gross'])} | {x[clk]['high_at_mid_fall']:.4f} | "
+                 f"{x[clk]['clock_at_mid_fall']:.4f} |")
+    L += ["", f"(fJ per cycle; rising and falling: {clk}'s net energy on each ramp, taken back negative; the high rail "
+          "is the lowest over the measured cycles.)"]
+    return L
 
 
 def _leakage_section(res: dict, rules, corners, lf) -> list[str]:

@@ -32,7 +32,7 @@ STA sees a cascade ripple through a cycle. Tables of I-ECRL cells are indexed by
 transition ({slew_lo:g}-{slew_hi:g} % of its ramp), one per characterization frequency, and the
 load on every output. Internal power on a clock pin: net energy per cycle (what returns
 subtracted) at {load:g} fF per output, inputs toggling every cycle, in rise_power. CMOS cells:
-ordinary combinational arcs."""
+ordinary combinational arcs. Tap and fill cells: area and supplies only (dont_use, dont_touch)."""
 
 
 def _fmt(v: float) -> str:
@@ -134,6 +134,14 @@ def _iecrl(f: dict, limits: dict) -> list[str]:
     return out + ["  }"]
 
 
+def _physical(f: dict, limits: dict) -> list[str]:
+    """A cell without devices (tap, fill): its area and supplies, no pins, kept out of synthesis and
+    untouched by optimisation, so a flow can read one Liberty per corner for every cell it places."""
+    ind = "    "
+    return [f"  cell ({f['cell']}) {{", f"{ind}area : {_fmt(f['area'])};", f"{ind}dont_touch : true;",
+            f"{ind}dont_use : true;", f"{ind}cell_leakage_power : 0;", *_pg(ind), "  }"]
+
+
 def _cmos(f: dict, limits: dict) -> list[str]:
     topo = TOPOLOGIES[f["cell"]]
     ind = "    "
@@ -214,5 +222,5 @@ def library(corner: dict, figs: list[dict], r) -> str:
            "    variable_2 : total_output_net_capacitance;",
            f"    index_1 ({_row([s for s in ch('cmos_slews_ns')])});", f"    index_2 ({_row([c * PF for c in loads])});", "  }"]
     for f in figs:
-        out += (_iecrl if f["kind"] == "iecrl" else _cmos)(f, limits)
+        out += {"iecrl": _iecrl, "physical": _physical}.get(f["kind"], _cmos)(f, limits)
     return "\n".join(out + ["}", ""])

@@ -44,7 +44,7 @@ entry at the sign-off point, never interpolated (a point off the table is an err
   the model follows the rails through the whole ramp, and Verilog's $setup takes no negative
   limit). Any other timing_type is an error, so nothing is dropped unseen.
 
-`write_all(libs, out)` writes every cell serec draws; `python3 -m serec.views.verilog --lib A.lib
+`write_all(libs, out)` writes every cell of the library (serec.cells.LIBRARY); `python3 -m serec.views.verilog --lib A.lib
 --lib B.lib --out verilog/` does the same from the command line.
 """
 from __future__ import annotations
@@ -58,7 +58,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from .. import rules as rulesmod
-from ..cells import CENTRAL, TOPOLOGIES
+from ..cells import LIBRARY, TOPOLOGIES
 from ..cells import logic as logicmod
 from ..cells.netlist import Topology
 from ..sim import clocks as clk
@@ -564,12 +564,12 @@ def _wrap(paragraph: str, width: int = 95) -> str:
 
 
 def write_all(libs: list[Path], out: Path, cells=None, rules: rulesmod.Rules | None = None) -> list[Path]:
-    """Write out/<cell>.v for every cell in `cells` (default: the central cells, which the Liberty holds) from the Liberty
-    files `libs` (one per corner of MTM). Returns the files written. Any problem is a VerilogError
-    and nothing is written."""
+    """Write out/<cell>.v for every cell in `cells` (default: every cell of the library, serec.cells.LIBRARY)
+    from the Liberty files `libs` (one per corner of MTM). Returns the files written. Any problem (a
+    cell with logic that a Liberty does not hold among them) is a VerilogError and nothing is written."""
     r = rules or rulesmod.load()
     parsed = load_libs([Path(p) for p in libs], r)
-    names = list(CENTRAL) if cells is None else list(cells)
+    names = list(LIBRARY) if cells is None else list(cells)
     unknown = [c for c in names if c not in TOPOLOGIES]
     if unknown:
         raise VerilogError(f"unknown cells {unknown}")
@@ -589,7 +589,7 @@ def main(argv=None) -> int:
                                  description="Write verilog/<cell>.v for every cell from the Liberty files.")
     ap.add_argument("--lib", action="append", required=True, help="a Liberty file (one per corner: tt and ss)")
     ap.add_argument("--out", required=True, help="directory for <cell>.v")
-    ap.add_argument("--cell", action="append", help="only this cell (repeatable); default the central cells")
+    ap.add_argument("--cell", action="append", help="only this cell (repeatable); default every cell of the library")
     ap.add_argument("--rules", default=str(rulesmod.TABLE), help="the rule table")
     a = ap.parse_args(argv)
     try:

@@ -7,6 +7,9 @@
 * are this file's own.
 * Every figure comes from its own copy of the cell in one transient (each copy has the sources
 * it needs), so one run covers them all; the leakage from a DC operating point.
+* The arcs' delays are compared as the cell's own lag: the output's crossing of 1.6 V minus the
+* ideal clock's crossing of 1.6 V on the same ramp (rising) or after the same peak (falling), both
+* measured here, the clock on its own source (22.22 ns after the ramp starts, 2.78 ns after the peak).
 * PC: 20 MHz triangle 0..1.8 V, ramp 0..25 ns, peak 25 ns, valley 50 ns (repeated PWL; ngspice 45's
 * PULSE with PW 0 does not return to 0 V). PC2: the same triangle 25 ns later.
 * Cycle 0 is 0..50 ns, cycle 1 50..100 ns; inputs move in the valley at 50 ns in 0.5 ns.
@@ -58,6 +61,8 @@ Cyb41 yb41 0 10f
 .control
 set numdgt=9
 tran 0.02n 110n 0 0.02n uic
+meas tran x WHEN v(clk)=1.6 RISE=1 TD=50n
+meas tran xf WHEN v(clk)=1.6 FALL=1 TD=75n
 meas tran r WHEN v(y1)=1.6 RISE=1 TD=50n
 meas tran r10 WHEN v(y1)=0.18 RISE=LAST FROM=25n TO=75n
 meas tran r90 WHEN v(y1)=1.62 RISE=1 TD=50n
@@ -70,9 +75,9 @@ meas tran qpc INTEG i(vpc3) FROM=50n TO=75n
 meas tran qpc2 INTEG i(vpc23) FROM=75n TO=100n
 meas tran y1read FIND v(y1) AT=75n
 meas tran yb1read FIND v(yb1) AT=75n
-let res_y_cell_rise = r - 50n
+let res_y_lag = r - x
 let res_y_rise_tr = r90 - r10
-let res_y_cell_fall = f - 75n
+let res_y_fall_lag = f - xf
 let res_y_fall_tr = f80 - f90
 let res_cap_a = -qa / 1.8
 let res_cap_ab = -qab / 1.8
@@ -80,7 +85,7 @@ let res_cap_pc = -qpc / 1.8
 let res_cap_pc2 = -qpc2 / 1.8
 let res_y_read = y1read
 let res_yb_read = yb1read
-print res_y_cell_rise res_y_rise_tr res_y_cell_fall res_y_fall_tr
+print res_y_lag res_y_rise_tr res_y_fall_lag res_y_fall_tr
 print res_cap_a res_cap_ab res_cap_pc res_cap_pc2 res_y_read res_yb_read
 destroy all
 op

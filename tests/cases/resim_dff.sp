@@ -11,6 +11,9 @@
 * leakage = the mean over D = 0, 1 of the power every source delivers with both clocks at 1.8 V.
 * 20 MHz, 10 fF on each output. Sources, instances and measurements are this file's own; every
 * figure comes from its own copy of the cell in one transient, the leakage from an operating point.
+* The arcs' delays are compared as the cell's own lag: Q's crossing of 1.6 V minus the ideal
+* clock's (PC2's) crossing of 1.6 V on the same ramp (rising) or after the same peak (falling),
+* both measured here, PC2 on its own source (22.22 ns after the ramp starts, 2.78 after the peak).
 * PC: 20 MHz triangle 0..1.8 V, ramp 0..25 ns, peak 25 ns, valley 50 ns (repeated PWL). PC2: the
 * same triangle 25 ns later (ramp 75..100 ns in cycle 1). D moves in PC's valleys in 0.5 ns.
 * The test fills in {lib}, {netlist} and the {xdut} line (the cell wired by port name).
@@ -56,6 +59,8 @@ X41 0 lkd lkc lkc2 lki 0 q41 qb41 dut
 .control
 set numdgt=9
 tran 0.02n 200n 0 0.02n uic
+meas tran x WHEN v(clk2)=1.6 RISE=1 TD=75n
+meas tran xf WHEN v(clk2)=1.6 FALL=1 TD=100n
 meas tran r WHEN v(q1)=1.6 RISE=1 TD=75n
 meas tran r10 WHEN v(q1)=0.18 RISE=LAST FROM=50n TO=100n
 meas tran r90 WHEN v(q1)=1.62 RISE=1 TD=75n
@@ -73,9 +78,9 @@ let p2 = -v(pcb3) * i(vpcb3)
 * clock is counted over two whole periods of its own)
 meas tran e1 INTEG p1 FROM=100n TO=200n
 meas tran e2 INTEG p2 FROM=100n TO=200n
-let res_q_cell_rise = r - 75n
+let res_q_lag = r - x
 let res_q_rise_tr = r90 - r10
-let res_q_cell_fall = f - 100n
+let res_q_fall_lag = f - xf
 let res_q_fall_tr = f80 - f90
 let res_cap_d = -qd / 1.8
 let res_cap_pc = -qpc / 1.8
@@ -84,7 +89,7 @@ let res_energy_pc = e1 / 2
 let res_energy_pc2 = e2 / 2
 let res_q_read = qread
 let res_qb_read = qbread
-print res_q_cell_rise res_q_rise_tr res_q_cell_fall res_q_fall_tr
+print res_q_lag res_q_rise_tr res_q_fall_lag res_q_fall_tr
 print res_cap_d res_cap_pc res_cap_pc2 res_energy_pc res_energy_pc2 res_q_read res_qb_read
 destroy all
 op

@@ -6,6 +6,9 @@
 * clock pin's internal power is the net energy per cycle PC delivers with A toggling every cycle
 * and B held at 1). The sources, the instances and the measurements are this file's own.
 * Each figure comes from its own copy of the cell in one transient.
+* The arcs' delays are compared as the cell's own lag: the output's crossing of 1.6 V minus the
+* ideal clock's crossing of 1.6 V on the same ramp (rising) or after the same peak (falling), both
+* measured here, the clock on its own source (22.22 ns after the ramp starts, 2.78 ns after the peak).
 * PC: 20 MHz triangle 0..1.8 V, ramp 0..25 ns, peak 25 ns, valley 50 ns (repeated PWL). PC2: the
 * same triangle 25 ns later. Inputs move in PC's valleys in 0.5 ns.
 * The test fills in {lib}, {netlist} and the {xdut} line (the cell wired by port name).
@@ -57,6 +60,7 @@ tran 0.02n 200n 0 0.02n uic
 * the whole cycles 2 and 3, valley to valley
 let ppc = -v(pce) * i(vpce)
 meas tran epc INTEG ppc FROM=100n TO=200n
+meas tran x WHEN v(clk)=1.6 RISE=1 TD=50n
 meas tran r00 WHEN v(y00)=1.6 RISE=1 TD=50n
 meas tran r01 WHEN v(y01)=1.6 RISE=1 TD=50n
 meas tran r10 WHEN v(y10)=1.6 RISE=1 TD=50n
@@ -74,9 +78,9 @@ meas tran read10 FIND v(y10) AT=75n
 meas tran readb00 FIND v(yb00) AT=75n
 meas tran readb01 FIND v(yb01) AT=75n
 meas tran readb10 FIND v(yb10) AT=75n
-let res_y_cell_rise_00 = r00 - 50n
-let res_y_cell_rise_01 = r01 - 50n
-let res_y_cell_rise_10 = r10 - 50n
+let res_y_lag_00 = r00 - x
+let res_y_lag_01 = r01 - x
+let res_y_lag_10 = r10 - x
 let res_y_rise_tr_00 = e00 - s00
 let res_y_rise_tr_01 = e01 - s01
 let res_y_rise_tr_10 = e10 - s10
@@ -89,7 +93,7 @@ let res_y_read_10 = read10
 let res_yb_read_00 = readb00
 let res_yb_read_01 = readb01
 let res_yb_read_10 = readb10
-print res_y_cell_rise_00 res_y_cell_rise_01 res_y_cell_rise_10
+print res_y_lag_00 res_y_lag_01 res_y_lag_10
 print res_y_rise_tr_00 res_y_rise_tr_01 res_y_rise_tr_10
 print res_cap_a_b0 res_cap_a_b1 res_energy_pc
 print res_y_read_00 res_y_read_01 res_y_read_10 res_yb_read_00 res_yb_read_01 res_yb_read_10

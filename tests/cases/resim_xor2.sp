@@ -7,6 +7,9 @@
 * the vectors that make Y high (AB = 01, 10), each after a cycle of AB = 00 (Y low); 20 MHz,
 * 10 fF on each output. Sources, instances and measurements are this file's own: both vectors
 * run side by side in one transient, each in its own copy of the cell.
+* The arcs' delays are compared as the cell's own lag: the output's crossing of 1.6 V minus the
+* ideal clock's crossing of 1.6 V on the same ramp (rising) or after the same peak (falling), both
+* measured here, the clock on its own source (22.22 ns after the ramp starts, 2.78 ns after the peak).
 * Also the same two vectors at 100 MHz with 2 fF (the table's fastest clock and smallest load),
 * on their own clocks, where the two vectors' rise transitions differ by more than 5 %: a figure
 * of the better vector in place of the worse's shows there.
@@ -69,6 +72,7 @@ Cyblk11 yblk11 0 10f
 .control
 set numdgt=9
 tran 0.02n 76n 0 0.02n uic
+meas tran x WHEN v(clk)=1.6 RISE=1 TD=50n
 meas tran r01 WHEN v(y01)=1.6 RISE=1 TD=50n
 meas tran r10 WHEN v(y10)=1.6 RISE=1 TD=50n
 meas tran s01 WHEN v(y01)=0.18 RISE=LAST FROM=25n TO=75n
@@ -87,15 +91,15 @@ meas tran readf01 FIND v(yf01) AT=15n
 meas tran readf10 FIND v(yf10) AT=15n
 meas tran readfb01 FIND v(ybf01) AT=15n
 meas tran readfb10 FIND v(ybf10) AT=15n
-let res_y_cell_rise_01 = r01 - 50n
-let res_y_cell_rise_10 = r10 - 50n
+let res_y_lag_01 = r01 - x
+let res_y_lag_10 = r10 - x
 let res_y_rise_tr_01 = e01 - s01
 let res_y_rise_tr_10 = e10 - s10
 let res_y_read_01 = read01
 let res_y_read_10 = read10
 let res_yb_read_01 = readb01
 let res_yb_read_10 = readb10
-print res_y_cell_rise_01 res_y_cell_rise_10 res_y_rise_tr_01 res_y_rise_tr_10
+print res_y_lag_01 res_y_lag_10 res_y_rise_tr_01 res_y_rise_tr_10
 let res_y100_rise_tr_01 = ef01 - sf01
 let res_y100_rise_tr_10 = ef10 - sf10
 let res_y100_read_01 = readf01

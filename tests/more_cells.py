@@ -1,0 +1,46 @@
+"""The sign-off run of the cells after the central ones (serec.cells.MORE), made once a test session
+(tests/conftest.py: `signed_more`) and read by every test of them: tests/test_21_more_cells.py, the
+Liberty regeneration of these cells (tests/test_22_liberty_more.py), their datasheets."""
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import handdeck
+from serec import rules as rulesmod
+from serec.cells import MORE, variant_of
+from serec.signoff import flow, report
+
+def _sign_off(cells: list[str], out: Path) -> dict:
+    """Cells' views and sign-off, each in its own folder, and the hand bench on each corner's
+    extraction. One worker takes a cell's standard and hvt forms together: they share one routed
+    plan (the generator's cache), only the hvtp differs."""
+    r = rulesmod.load()
+    res = {}
+    for cell in cells:
+        cv = flow.draw(r, cell)
+        views = flow.write_views(cv, out / cell / "views", mag=False)
+        so = report.signoff(cell, out / cell / "views", out / cell / "signoff", r)
+        hand = {s["corner"]: handdeck.levels(cell, s["netlist"], r.corner(s["corner"]), out / cell / f"hand_{s['corner']}")
+                for s in so["sims"]}
+        res[cell] = {**so, "hand": hand, "width": cv.width, "height": cv.height, "gds": views["gds"],
+                     "cdl": views["cdl"].read_text(), "hvtp": [x for x in cv.rects if x.layer == "hvtp"]}
+    return res
+
+
+def _jobs() -> list[list[str]]:
+    """The new cells in groups (a drive's standard and hvt forms; its long-L form; n2n2p_nand2),
+    the mux2 groups first: they take longest to draw."""
+    groups: dict[tuple, list[str]] = {}
+    for c in MORE:
+        base, drive, pload = variant_of(c) or (c, 1, "svt")
+        groups.setdefault((base, drive, pload == "ll"), []).append(c)
+    return sorted(groups.values(), key=lambda g: ("mux2" not in g[0], g[0]))
+
+
+def sign_off_all(out: Path) -> dict:
+    """Every new cell signed off once, the groups in parallel, one worker a core."""
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        futs = [ex.submit(_sign_off, g, out) for g in _jobs()]
+        return {c: v for f in futs for c, v in f.result().items()}
+
+

@@ -43,10 +43,25 @@ The pip packages are gdstk, PyYAML, pytest and matplotlib (pyproject.toml); all 
     python3 -m serec.sim.cascade_report reports/cascade.md
                                              the cascade bench on the extracted cells, every
                                              corner and frequency of the list
-    serec char core [--corners tt,ss] [--out lib] [--verilog verilog] [--work build/char] [--jobs N]
-                                             Liberty of the central cells from ngspice on their
-                                             R+C extraction (lib/serec_<corner>.lib), then the
-                                             Verilog views (verilog/<cell>.v) from both files
+    serec char all|core|more [--corners tt,ss] [--out lib] [--verilog verilog] [--work build/char] [--jobs N]
+                                             Liberty from ngspice on the cells' R+C extraction
+                                             (lib/serec_<corner>.lib): core = the central cells
+                                             with tap and fill, more = the issue-14 cells, all =
+                                             both; then the Verilog views (verilog/<cell>.v)
+    serec datasheet CELL [--out build/datasheets] [--lib lib] [--signoff build/signoff/CELL] [--energy reports/energy.md] [--gds F]
+                                             a one-page PDF of the cell: function and pins, a
+                                             KLayout picture of its GDS, devices and sizes, sites
+                                             and area, pin capacitances, its own lag at 10 fF per
+                                             frequency, energy per cycle beside its kit cell,
+                                             worst levels and sign-off verdicts (make library
+                                             writes every cell's to build/datasheets)
+    python3 bench/energy_settle.py --corners tt,ss --upto 8 [--out reports/energy_settle.md]
+                                             the settling periods each cell's energy figure needs
+                                             from its start (the rule table's energy_settle);
+                                             exits 1 where the table's count disagrees
+    python3 bench/char_cost.py [--rev REV] CELL ...
+                                             core-seconds of the characterization per cell and
+                                             corner, at this tree or at a git revision
     python3 -m serec.sim.energy_report reports/energy.md
                                              energy per cycle of every I-ECRL cell beside the kit's
                                              nand2_1, xor2_1, dfxtp_1, or2_1, mux2_1 (tables and
@@ -485,16 +500,36 @@ reference flipped (the compare); an input sequence without its initialising cycl
 reference refuses it); router 1, a DRC count of 1, slack -0.1 ps against 0, levels 0.1 mV past
 each limit.
 
-## Liberty, Verilog and STA (`serec char core`)
+## Liberty, Verilog and STA (`serec char all`)
 
-`serec char core --corners tt,ss` characterizes the central cells (iecrl_buf, iecrl_nand2,
-iecrl_xor2, iecrl_dff, cmos_inv, tie) on their Magic R+C extraction in each corner's style and
-writes lib/serec_tt_025C_1v80.lib and lib/serec_ss_100C_1v80.lib, then verilog/<cell>.v from both.
+`serec char all --corners tt,ss` characterizes every cell with devices (the central iecrl_buf,
+iecrl_nand2, iecrl_xor2, iecrl_dff, cmos_inv, tie; then iecrl_or2 and iecrl_mux2 in every drive
+and P1/P2 option, and n2n2p_nand2) on its Magic R+C extraction in each corner's style and writes
+lib/serec_tt_025C_1v80.lib and lib/serec_ss_100C_1v80.lib, with tap and fill as cells of area and
+supplies only (dont_use), so a flow reads one Liberty per corner; then verilog/<cell>.v from both.
+Each cell is drawn once for both corners and the chains' iecrl_buf extracted once a corner.
 Cells and corners run in parallel, one interactive ngspice session a cell and corner (pipe mode,
 one thread, `alter` between points, serec/sim/session.py and harness.py) for all its points; a
 gate's through arcs run on circuits of their own in that session (`setcirc`), one per input with
 the chain that drives it, so the chain is not simulated at every other point. The grid and limits are the
 table's `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
+
+**What a characterization costs** (issue 15; `python3 bench/char_cost.py [--rev REV] CELL ...` prints
+core-seconds per cell and corner, user + sys of the run and of the ngspice and Magic it starts). A
+run's cost is in proportion to its time steps (a two-cycle run of iecrl_or2: 184 / 95 / 50 ms at
+T/1000, T/500, T/250), so: steps of at most T/250 (char.steps; the capacitance runs, whose input
+edge is 0.5 ns, keep T/1000, char.cap_steps): against T/1000 every clock arc moved 0.4 ps at most,
+the through arcs 2.2 ps, setup 1.1 ps, hold less than its search's resolution. Runs end where
+nothing more is read: a setup or hold point one step after the outputs' read; a clock arc a quarter
+period after the peak (its fall is read down to 80 % of the peak, which the clock passes a tenth of a
+period after it), and a through arc as late (its driving rail, lagging, may reach 90 % after the
+read, at ss and 100 MHz, but not after the clock falls below it). A setup or hold search starts from the boundary it
+found at the previous frequency, scaled to this period, and steps out from it until the verdict
+changes before bisecting, to the same resolution (1/1024 of the search range); a rail decided by
+several vectors is searched on a further vector only where that vector fails at the boundary found
+so far (it is then the worse one), so each rail's worst is still the one written. Each cell is
+drawn once for both corners. The tests' regeneration of the issue-14 cells starts from their
+sign-off run's drawings and extractions (tests/test_22_liberty_more.py).
 
 **Timing model** (also the Liberty header; serec/sim/char.py measures it):
 - A power clock (PC, PC2) is a clock pin (`clock : true`). Its rising edge is the start of its
@@ -565,11 +600,28 @@ the list: it meets setup and hold exactly where every read of the simulated casc
 (tt up to 40 MHz, ss up to 20 MHz; reports/cascade.md), and fails tt at 40 MHz with the XOR's
 through arcs made twice as slow. It also regenerates both Liberty files and compares every number
 with the committed ones (tol.liberty_regen: 1 % or, for times, 0.5 ps), and the damaged copies
-(tests/libdamage.py) differ. tests/test_16_resim.py re-simulates one arc of every cell and every
-entry type (delay, transition, setup, hold, capacitance, energy, leakage) in hand decks written
-apart from serec/sim (tests/cases/resim_*.sp) and holds the committed Liberty to them within 5 %
-or 2 ps, whichever is larger: a delay halved, cell_rise swapped with cell_fall, a setup replaced
-by the hold, an energy doubled and a best vector taken for the worst each fail it.
+(tests/libdamage.py) differ; tests/test_22_liberty_more.py does the same for the issue-14 cells,
+starting from their sign-off run's drawings and extractions. tests/test_16_resim.py re-simulates
+one arc of every cell and every entry type (delay, transition, setup, hold, capacitance, energy,
+leakage) in hand decks written apart from serec/sim (tests/cases/resim_*.sp) and holds the
+committed Liberty to them within 5 % or 2 ps, whichever is larger: a delay halved, cell_rise
+swapped with cell_fall, a setup replaced by the hold, an energy doubled and a best vector taken
+for the worst each fail it. An I-ECRL delay is mostly its clock's ramp (22.22 of the 22.4 ns
+cell_rise at 20 MHz), so the clock arcs are compared as the cell's **own lag**: the Liberty's
+table entry minus the ideal clock's crossing of level_high, against the output's crossing minus
+the deck's clock crossing. Every cell with a clock arc (the four central I-ECRL cells and the 19
+issue-14 cells, each variant on its base's deck tests/cases/resim_lag_*.sp) is compared so at 2
+and 40 fF and at 20 and 40 MHz (40 MHz: the fastest frequency where every cell's output is still
+measured at 40 fF); a Liberty that wrote the bare clock crossing, a lag doubled and the 2 and
+40 fF columns swapped each fail every one of these comparisons.
+
+**Datasheets** (`serec datasheet CELL`, serec/views/datasheet.py): one A4 page per cell, drawn with
+matplotlib, the cell's picture rendered from its GDS by KLayout's Python. Every number on the page
+is a figure of a source (the Liberty files, reports/energy.md, the sign-off JSON, the rule table),
+and tests/test_23_datasheet.py reads each PDF back (poppler's pdfinfo and pdftotext, which `make
+setup` installs from Debian) and compares every number with its source, re-read apart from the
+generator: one page each, no number unaccounted for, none left out; a figure changed, two figures
+swapped and a two-page PDF are each caught.
 
 ## Layout of the repo
 
@@ -590,7 +642,7 @@ by the hold, an energy doubled and a best vector taken for the worst each fail i
                             terms of one cell at one corner in one session (cost)
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
-    lib/                    committed Liberty, one file a corner (serec char core)
+    lib/                    committed Liberty, one file a corner (serec char all)
     verilog/                committed Verilog view of each cell (written from lib/)
     tests/cases/            the rule table's broken entries (rules_broken.yaml: each applied to the
                             table by the test), a malformed table, the hand-written benches

@@ -8,7 +8,7 @@ and compares every figure (within 1 %). Do not edit by hand.
 
 **Bench.** Every cell is its Magic R+C extraction in the corner's style: serec's cells drawn by serec, the kit's written alone from the kit's GDS (serec/kitcell.py) and extracted the same way. Corners: tt: tt models, 25 C, Magic style ngspice(), power-clock peak 1.80 V, VPWR 1.80 V; ss: ss models, 100 C, Magic style ngspice(hrhc), power-clock peak 1.80 V, VPWR 1.80 V. One ngspice session per cell and corner (one thread) runs every point and the leakage point; 10 fF on every output (Y and YB each for serec's cells, the kit cell's one output). serec's cells run on the rule table's power clocks (PC {offset 0, rise 0.5, high 0, fall 0.5}, PC2 {offset 0.5, rise 0.5, high 0, fall 0.5}, fractions of the period, 0 V to the peak); a clock a cell does not use (PC2 of a gate) is held at 0 V. The kit cells' VPWR and VPB are on the corner's VPWR. Time step at most T/2000; serec's cells from a discharged start (`uic`: an I-ECRL output has no DC state), the kit's from their DC operating point.
 
-**What is counted.** The net energy a source delivers over whole cycles: the integral of -v*i over 2 periods, after 1 settling period and starting 0.25 of a period into the next (where no input moves), divided by 2; what a source takes back is subtracted. **serec** = what the power clocks PC + PC2 deliver. **kit** = what VPWR delivers. Apart from these (tables below): serec's VPWR (its n-wells only), each power clock's gross delivered energy and what it took back, and the energy the ideal input sources deliver into the input pins (both rails of a dual-rail input; the kit flip-flop's CLK counted there, and given on its own).
+**What is counted.** The net energy a source delivers over whole cycles: the integral of -v*i over 2 periods, after the cell's settling periods (the rule table's energy_settle, measured by bench/energy_settle.py (reports/energy_settle.md) as the periods after which a figure moves by at most 0.1 % over two more: 2 for iecrl_xor2, iecrl_dff; 1 for every other cell) and starting 0.25 of a period into the next (where no input moves), divided by 2; what a source takes back is subtracted. **serec** = what the power clocks PC + PC2 deliver. **kit** = what VPWR delivers. Apart from these (tables below): serec's VPWR (its n-wells only), each power clock's gross delivered energy and what it took back, and the energy the ideal input sources deliver into the input pins (both rails of a dual-rail input; the kit flip-flop's CLK counted there, and given on its own).
 
 **Activity.** Inputs change at the end of each cycle, in PC's valley: serec's dual-rail inputs (A and AB together) with 0.5 ns edges as the sign-off bench drives them, the kit's with 100 ps ramps (the CMOS benches' input ramp); the kit flip-flop's CLK is a square wave at the same frequency rising half a period after D moves. The held inputs are the values that let the output follow the toggled one, so every output changes every cycle when toggling:
 
@@ -39,23 +39,23 @@ Every output is read each measured cycle (serec's at its clock's peak, the kit's
 
 | MHz | iecrl_buf | iecrl_nand2 | n2n2p_nand2 | nand2_1 | iecrl_xor2 | xor2_1 | iecrl_dff | dfxtp_1 |
 |---|---|---|---|---|---|---|---|---|
-| 5 | 10.14 | 10.38 | 11.96 | 20.46 | 9.633 | 30.69 | 18.61 | 88.12 |
-| 10 | 11.38 | 11.66 | 13.48 | 20.9 | 10.84 | 30.55 | 17.97 | 85.94 |
-| 20 | 12.96 | 13.32 | 15.46 | 20.85 | 12.43 | 30.41 | 19.18 | 87.23 |
-| 40 | 15.11 | 15.61 | 18.21 | 20.94 | 14.61 | 30.42 | 21.58 | 86.97 |
-| 60 | 16.76 | 17.4 | 20.37 | 20.95 | 16.3 | 30.41 | 23.62 | 86.89 |
-| 100 | 19.46 | 20.36 | 23.94 | 20.96 | 19.09 | 30.4 | 27.06 | 86.86 |
+| 5 | 10.14 | 10.38 | 11.96 | 20.46 | 9.524 | 30.69 | 18.61 | 88.12 |
+| 10 | 11.38 | 11.66 | 13.48 | 20.9 | 10.68 | 30.55 | 17.97 | 85.94 |
+| 20 | 12.96 | 13.32 | 15.46 | 20.85 | 12.19 | 30.41 | 19.18 | 87.23 |
+| 40 | 15.11 | 15.61 | 18.21 | 20.94 | 14.27 | 30.42 | 21.58 | 86.97 |
+| 60 | 16.76 | 17.4 | 20.37 | 20.95 | 15.88 | 30.41 | 23.62 | 86.89 |
+| 100 | 19.46 | 20.36 | 23.94 | 20.96 | 18.54 | 30.4 | 27.05 | 86.86 |
 
 **ss, central**
 
 | MHz | iecrl_buf | iecrl_nand2 | n2n2p_nand2 | nand2_1 | iecrl_xor2 | xor2_1 | iecrl_dff | dfxtp_1 |
 |---|---|---|---|---|---|---|---|---|
-| 5 | 9.608 | 10.02 | 11.65 | 21.23 | 9.24 | 31.9 | 21.99 | 91.75 |
-| 10 | 11.03 | 11.5 | 13.44 | 21.61 | 10.66 | 31.77 | 19.01 | 91.36 |
-| 20 | 12.86 | 13.47 | 15.83 | 21.52 | 12.54 | 31.59 | 19.65 | 90.67 |
-| 40 | 15.38 | 16.24 | 19.2 | 21.59 | 15.19 | 31.65 | 22.28 | 90.89 |
-| 60 | 17.34 | 18.43 | 21.87 | 21.6 | 17.26 | 31.64 | 24.68 | 90.87 |
-| 100 | 20.56 | 22.08 | 26.33 | 21.61 | 20.71 | 31.63 | 28.84 | 90.84 |
+| 5 | 9.608 | 10.02 | 11.65 | 21.23 | 9.121 | 31.9 | 21.99 | 91.75 |
+| 10 | 11.03 | 11.5 | 13.44 | 21.61 | 10.48 | 31.77 | 19.01 | 91.36 |
+| 20 | 12.86 | 13.47 | 15.83 | 21.52 | 12.27 | 31.59 | 19.65 | 90.67 |
+| 40 | 15.38 | 16.24 | 19.2 | 21.59 | 14.77 | 31.65 | 22.28 | 90.89 |
+| 60 | 17.34 | 18.43 | 21.87 | 21.6 | 16.73 | 31.64 | 24.68 | 90.87 |
+| 100 | 20.56 | 22.08 | 26.33 | 21.61 | 19.98 | 31.63 | 28.78 | 90.84 |
 
 **tt, iecrl_or2**
 
@@ -123,7 +123,7 @@ Every output is read each measured cycle (serec's at its clock's peak, the kit's
 | 20 | 1.903 | 2.029 | 2.56 | 0.000667 | 2.295 | 0.00182 | 2.501 | 36.78 |
 | 40 | 2.519 | 2.721 | 3.473 | 0.0003335 | 3.018 | 0.0009101 | 3.282 | 36.81 |
 | 60 | 3.044 | 3.31 | 4.242 | 0.0002223 | 3.616 | 0.0006067 | 3.946 | 36.82 |
-| 100 | 3.932 | 4.295 | 5.504 | 0.0001334 | 4.595 | 0.000364 | 5.068 | 36.83 |
+| 100 | 3.932 | 4.295 | 5.504 | 0.0001334 | 4.595 | 0.000364 | 5.067 | 36.83 |
 
 **tt, iecrl_or2**
 
@@ -175,18 +175,18 @@ Saving = 1 - serec / kit, in %, toggling (serec's figure from PC + PC2, the kit'
 
 | corner | MHz | iecrl_nand2 vs nand2_1 % | n2n2p_nand2 vs nand2_1 % | iecrl_xor2 vs xor2_1 % | iecrl_dff vs dfxtp_1 % | iecrl_or2 vs or2_1 % | iecrl_mux2 vs mux2_1 % | paper Table 1, flip-flop % |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 | 49.2 | 41.5 | 68.6 | 78.9 | 60.9 | 59.7 | 77.5 |
-| tt | 10 | 44.2 | 35.5 | 64.5 | 79.1 | 56.0 | 55.5 | 75.5 |
-| tt | 20 | 36.1 | 25.8 | 59.1 | 78.0 | 49.6 | 49.1 | 79.7 |
-| tt | 40 | 25.5 | 13.0 | 52.0 | 75.2 | 41.0 | 40.2 | 83.7 |
-| tt | 60 | 17.0 | 2.8 | 46.4 | 72.8 | 34.2 | 33.3 | 85.3 |
-| tt | 100 | 2.9 | -14.2 | 37.2 | 68.8 | 23.0 | 21.9 | 85.9 |
-| ss | 5 | 52.8 | 45.1 | 71.0 | 76.0 | 62.7 | 62.9 | 77.5 |
-| ss | 10 | 46.8 | 37.8 | 66.5 | 79.2 | 57.5 | 57.6 | 75.5 |
-| ss | 20 | 37.4 | 26.5 | 60.3 | 78.3 | 50.3 | 50.1 | 79.7 |
-| ss | 40 | 24.8 | 11.1 | 52.0 | 75.5 | 40.1 | 39.8 | 83.7 |
-| ss | 60 | 14.7 | -1.2 | 45.4 | 72.8 | 32.0 | 31.7 | 85.3 |
-| ss | 100 | -2.2 | -21.8 | 34.5 | 68.3 | 18.5 | 18.1 | 85.9 |
+| tt | 5 | 49.2 | 41.5 | 69.0 | 78.9 | 60.9 | 59.7 | 77.5 |
+| tt | 10 | 44.2 | 35.5 | 65.0 | 79.1 | 56.0 | 55.5 | 75.5 |
+| tt | 20 | 36.1 | 25.8 | 59.9 | 78.0 | 49.6 | 49.1 | 79.7 |
+| tt | 40 | 25.5 | 13.0 | 53.1 | 75.2 | 41.0 | 40.2 | 83.7 |
+| tt | 60 | 17.0 | 2.8 | 47.8 | 72.8 | 34.2 | 33.3 | 85.3 |
+| tt | 100 | 2.9 | -14.2 | 39.0 | 68.9 | 23.0 | 21.9 | 85.9 |
+| ss | 5 | 52.8 | 45.1 | 71.4 | 76.0 | 62.7 | 62.9 | 77.5 |
+| ss | 10 | 46.8 | 37.8 | 67.0 | 79.2 | 57.5 | 57.6 | 75.5 |
+| ss | 20 | 37.4 | 26.5 | 61.2 | 78.3 | 50.3 | 50.1 | 79.7 |
+| ss | 40 | 24.8 | 11.1 | 53.3 | 75.5 | 40.1 | 39.8 | 83.7 |
+| ss | 60 | 14.7 | -1.2 | 47.1 | 72.8 | 32.0 | 31.7 | 85.3 |
+| ss | 100 | -2.2 | -21.8 | 36.8 | 68.3 | 18.5 | 18.1 | 85.9 |
 
 Held constant, the kit's gates draw only their leakage (its flip-flop still clocks), while an I-ECRL cell still charges an output and recovers part of it every cycle; serec / kit, as a ratio:
 
@@ -195,7 +195,7 @@ Held constant, the kit's gates draw only their leakage (its flip-flop still cloc
 | tt | 5 | 501.8 | 607.9 | 459.5 | 0.04645 | 513 | 298.8 |
 | tt | 10 | 1168 | 1429 | 1061 | 0.0509 | 1187 | 687.8 |
 | tt | 20 | 2877 | 3561 | 2583 | 0.06145 | 2899 | 1666 |
-| tt | 40 | 7561 | 9468 | 6673 | 0.07879 | 7544 | 4281 |
+| tt | 40 | 7561 | 9468 | 6673 | 0.07878 | 7544 | 4281 |
 | tt | 60 | 1.369e+04 | 1.723e+04 | 1.192e+04 | 0.0939 | 1.358e+04 | 7622 |
 | tt | 100 | 2.955e+04 | 3.727e+04 | 2.52e+04 | 0.1199 | 2.915e+04 | 1.607e+04 |
 | ss | 5 | 506.1 | 623.1 | 214.3 | 0.04824 | 289.1 | 195.3 |
@@ -204,6 +204,27 @@ Held constant, the kit's gates draw only their leakage (its flip-flop still cloc
 | ss | 40 | 8160 | 1.041e+04 | 3316 | 0.08917 | 4554 | 2969 |
 | ss | 60 | 1.489e+04 | 1.908e+04 | 5960 | 0.1072 | 8269 | 5317 |
 | ss | 100 | 3.22e+04 | 4.126e+04 | 1.262e+04 | 0.1376 | 1.782e+04 | 1.123e+04 |
+
+## Why iecrl_dff draws more per cycle at 5 MHz than at 10 MHz
+
+Toggling, iecrl_dff draws 18.61 fJ a cycle at 5 MHz against 17.97 fJ at 10 MHz (tt; ss: 21.99 against 19.01). PC behaves as every gate's clock, its figure rising with the frequency (3.071 against 3.406 fJ); PC2's does not (15.54 against 14.57 fJ). Split by ramp over the same cycles (serec.sim.energy.windows, split), PC2's falling ramp gives back 15.45 fJ at 5 MHz against 20.19 fJ at 10 MHz and itself delivers 6.014 fJ while falling (1.7 at 10 MHz, 0.1946 at 20 MHz; 0.01109 with the inputs held), and halfway down that ramp the output rail that was high reads 0.46 V at 5 MHz against 0.93 V at 10 MHz, PC2 being at 0.90 V there (0.92 V with the inputs held; ss: 0.01 V against 0.83 V). So the stored level does not leak away over a longer low phase: it is pulled to ground while PC2 is recovering it. PC2's falling ramp is PC's rising one, in which the master stage evaluates the next D. When D has changed, the master's new high rail rises with PC once PC passes the PMOS threshold and turns on the slave's pull-down of the rail still high (NQ_1, gate MB, on Q): that rail is drained to ground instead of following PC2 back, and until PC2 falls below the threshold the PMOS still on (P3, gate QB) carries current from PC2 into the same pull-down. Both happen over a fixed stretch of the ramps with currents set by the ramps' voltages, so the charge lost grows with the period, while the ramps' resistive loss falls with it: at 20 MHz the stretch is too short to drain much; from 10 down to 5 MHz the drain grows by more than the resistive loss falls. With the inputs held no pull-down opens, and the figure rises with the frequency as every gate's does.
+
+| corner | activity | MHz | PC net | PC2 net | PC2 rising | PC2 falling | PC2 delivered falling | high rail at mid-fall V | PC2 at mid-fall V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | toggle | 5 | 3.071 | 15.54 | 30.99 | -15.45 | 6.014 | 0.4630 | 0.9000 |
+| tt | toggle | 10 | 3.406 | 14.57 | 34.75 | -20.19 | 1.7 | 0.9286 | 0.9000 |
+| tt | toggle | 20 | 3.771 | 15.41 | 37.33 | -21.91 | 0.1946 | 0.9471 | 0.9000 |
+| tt | constant | 5 | 0.288 | 1.239 | 25.86 | -24.62 | 0.01109 | 0.9194 | 0.9000 |
+| tt | constant | 10 | 0.3213 | 1.435 | 25.57 | -24.13 | 0.02154 | 0.9334 | 0.9000 |
+| tt | constant | 20 | 0.3683 | 1.755 | 25.25 | -23.5 | 0.03822 | 0.9547 | 0.9000 |
+| ss | toggle | 5 | 2.843 | 19.15 | 29.01 | -9.856 | 12.16 | 0.0118 | 0.9000 |
+| ss | toggle | 10 | 3.216 | 15.79 | 34.62 | -18.83 | 3.819 | 0.8271 | 0.9000 |
+| ss | toggle | 20 | 3.64 | 16.01 | 38.42 | -22.41 | 0.6214 | 0.9500 | 0.9000 |
+| ss | constant | 5 | 0.3351 | 1.384 | 27.96 | -26.57 | 0.01328 | 0.9181 | 0.9000 |
+| ss | constant | 10 | 0.3806 | 1.641 | 27.64 | -26 | 0.0234 | 0.9322 | 0.9000 |
+| ss | constant | 20 | 0.4466 | 2.055 | 27.3 | -25.24 | 0.04531 | 0.9547 | 0.9000 |
+
+(fJ per cycle; rising and falling: PC2's net energy on each ramp, taken back negative; the high rail is the lowest over the measured cycles.)
 
 ## Leakage: standard, hvt and long-L P1/P2, for comparison, never as a pass mark
 
@@ -455,58 +476,58 @@ PC and PC2 net (the figure is their sum), PC delivered and taken back (delivered
 | n2n2p_nand2 | ss | toggle | 100 | 26.33 | 0 | 46.22 | 19.89 | 0 | 0.004178 | 0.219 | 1.6996 | 0.0019 |
 | n2n2p_nand2 | ss | constant | 5 | 1.662 | 0 | 28.59 | 26.93 | 0 | 0.007278 | 1.473e-05 | 1.7960 | 0.0001 |
 | n2n2p_nand2 | ss | constant | 10 | 2.004 | 0 | 28.22 | 26.22 | 0 | 0.005754 | 1.272e-05 | 1.7921 | 0.0002 |
-| n2n2p_nand2 | ss | constant | 20 | 2.56 | 0 | 27.83 | 25.27 | 0 | 0.005027 | 6.444e-06 | 1.7840 | 0.0003 |
+| n2n2p_nand2 | ss | constant | 20 | 2.56 | 0 | 27.83 | 25.27 | 0 | 0.005027 | 6.443e-06 | 1.7840 | 0.0003 |
 | n2n2p_nand2 | ss | constant | 40 | 3.473 | 0 | 27.36 | 23.89 | 0 | 0.004594 | 4.653e-06 | 1.7675 | 0.0006 |
 | n2n2p_nand2 | ss | constant | 60 | 4.242 | 0 | 26.99 | 22.75 | 0 | 0.004587 | 4.438e-06 | 1.7503 | 0.0010 |
 | n2n2p_nand2 | ss | constant | 100 | 5.504 | 0 | 26.25 | 20.74 | 0 | 0.004178 | 2.479e-06 | 1.7124 | 0.0017 |
-| iecrl_xor2 | tt | toggle | 5 | 9.633 | 0 | 31.88 | 22.25 | 0 | -0.007911 | 0.07361 | 1.7973 | 0.0001 |
-| iecrl_xor2 | tt | toggle | 10 | 10.84 | 0 | 32.58 | 21.74 | 0 | 0.000359 | -0.02861 | 1.7947 | 0.0002 |
-| iecrl_xor2 | tt | toggle | 20 | 12.43 | 0 | 33.51 | 21.09 | 0 | -0.006788 | -0.09543 | 1.7893 | 0.0004 |
-| iecrl_xor2 | tt | toggle | 40 | 14.61 | 0 | 34.81 | 20.2 | 0 | -0.01074 | -0.1202 | 1.7783 | 0.0007 |
-| iecrl_xor2 | tt | toggle | 60 | 16.3 | 0 | 35.8 | 19.5 | 0 | -0.01202 | -0.1294 | 1.7671 | 0.0011 |
-| iecrl_xor2 | tt | toggle | 100 | 19.09 | 0 | 37.4 | 18.31 | 0 | -0.01305 | -0.1391 | 1.7426 | 0.0018 |
+| iecrl_xor2 | tt | toggle | 5 | 9.524 | 0 | 31.78 | 22.25 | 0 | 0.0005044 | 0.08196 | 1.7973 | 0.0001 |
+| iecrl_xor2 | tt | toggle | 10 | 10.68 | 0 | 32.42 | 21.74 | 0 | 0.01091 | -0.01779 | 1.7947 | 0.0002 |
+| iecrl_xor2 | tt | toggle | 20 | 12.19 | 0 | 33.28 | 21.09 | 0 | 0.004961 | -0.08335 | 1.7893 | 0.0004 |
+| iecrl_xor2 | tt | toggle | 40 | 14.27 | 0 | 34.47 | 20.2 | 0 | 0.001918 | -0.1073 | 1.7783 | 0.0007 |
+| iecrl_xor2 | tt | toggle | 60 | 15.88 | 0 | 35.38 | 19.5 | 0 | 0.001183 | -0.1158 | 1.7671 | 0.0011 |
+| iecrl_xor2 | tt | toggle | 100 | 18.54 | 0 | 36.86 | 18.31 | 0 | 0.0009811 | -0.1246 | 1.7427 | 0.0018 |
 | iecrl_xor2 | tt | constant | 5 | 1.372 | 0 | 24.27 | 22.9 | 0 | 0.003986 | -0.000146 | 1.7973 | 0.0001 |
 | iecrl_xor2 | tt | constant | 10 | 1.585 | 0 | 23.94 | 22.36 | 0 | 0.003432 | -0.0001003 | 1.7947 | 0.0002 |
-| iecrl_xor2 | tt | constant | 20 | 1.929 | 0 | 23.6 | 21.67 | 0 | 0.002755 | -6.472e-05 | 1.7893 | 0.0003 |
-| iecrl_xor2 | tt | constant | 40 | 2.492 | 0 | 23.23 | 20.74 | 0 | 0.001203 | -6.832e-05 | 1.7783 | 0.0006 |
-| iecrl_xor2 | tt | constant | 60 | 2.967 | 0 | 22.96 | 20 | 0 | 0.0006933 | -3.013e-05 | 1.7671 | 0.0009 |
-| iecrl_xor2 | tt | constant | 100 | 3.765 | 0 | 22.51 | 18.75 | 0 | 0.0006931 | -6.427e-05 | 1.7436 | 0.0016 |
-| iecrl_xor2 | ss | toggle | 5 | 9.24 | 0 | 33.31 | 24.07 | 0 | -0.008965 | 0.1379 | 1.7967 | 0.0001 |
-| iecrl_xor2 | ss | toggle | 10 | 10.66 | 0 | 34.12 | 23.46 | 0 | -0.003881 | 0.01684 | 1.7933 | 0.0003 |
-| iecrl_xor2 | ss | toggle | 20 | 12.54 | 0 | 35.23 | 22.69 | 0 | -0.009924 | -0.04255 | 1.7865 | 0.0006 |
-| iecrl_xor2 | ss | toggle | 40 | 15.19 | 0 | 36.79 | 21.6 | 0 | -0.01482 | -0.06931 | 1.7726 | 0.0011 |
-| iecrl_xor2 | ss | toggle | 60 | 17.26 | 0 | 38 | 20.74 | 0 | -0.01595 | -0.08012 | 1.7582 | 0.0017 |
-| iecrl_xor2 | ss | toggle | 100 | 20.71 | 0 | 39.93 | 19.23 | 0 | -0.01767 | -0.08936 | 1.7230 | 0.0029 |
+| iecrl_xor2 | tt | constant | 20 | 1.929 | 0 | 23.6 | 21.67 | 0 | 0.002756 | -6.467e-05 | 1.7893 | 0.0003 |
+| iecrl_xor2 | tt | constant | 40 | 2.492 | 0 | 23.23 | 20.74 | 0 | 0.001204 | -6.766e-05 | 1.7783 | 0.0006 |
+| iecrl_xor2 | tt | constant | 60 | 2.967 | 0 | 22.96 | 20 | 0 | 0.0007021 | -6.1e-05 | 1.7671 | 0.0009 |
+| iecrl_xor2 | tt | constant | 100 | 3.765 | 0 | 22.51 | 18.75 | 0 | 0.0007025 | -5.72e-05 | 1.7436 | 0.0016 |
+| iecrl_xor2 | ss | toggle | 5 | 9.121 | 0 | 33.19 | 24.07 | 0 | 0.001677 | 0.1469 | 1.7967 | 0.0001 |
+| iecrl_xor2 | ss | toggle | 10 | 10.48 | 0 | 33.94 | 23.46 | 0 | 0.009806 | 0.02891 | 1.7933 | 0.0003 |
+| iecrl_xor2 | ss | toggle | 20 | 12.27 | 0 | 34.96 | 22.69 | 0 | 0.005545 | -0.02898 | 1.7865 | 0.0006 |
+| iecrl_xor2 | ss | toggle | 40 | 14.77 | 0 | 36.37 | 21.6 | 0 | 0.00187 | -0.05481 | 1.7726 | 0.0011 |
+| iecrl_xor2 | ss | toggle | 60 | 16.73 | 0 | 37.46 | 20.74 | 0 | 0.00152 | -0.06488 | 1.7582 | 0.0017 |
+| iecrl_xor2 | ss | toggle | 100 | 19.98 | 0 | 39.21 | 19.23 | 0 | 0.001098 | -0.07294 | 1.7235 | 0.0029 |
 | iecrl_xor2 | ss | constant | 5 | 1.561 | 0 | 26.48 | 24.92 | 0 | 0.006417 | -0.0002462 | 1.7967 | 0.0001 |
 | iecrl_xor2 | ss | constant | 10 | 1.843 | 0 | 26.13 | 24.28 | 0 | 0.00483 | -0.0001999 | 1.7933 | 0.0002 |
-| iecrl_xor2 | ss | constant | 20 | 2.295 | 0 | 25.75 | 23.45 | 0 | 0.003836 | -0.0001341 | 1.7865 | 0.0005 |
-| iecrl_xor2 | ss | constant | 40 | 3.018 | 0 | 25.31 | 22.29 | 0 | 0.001082 | -6.226e-05 | 1.7726 | 0.0010 |
-| iecrl_xor2 | ss | constant | 60 | 3.616 | 0 | 24.98 | 21.36 | 0 | 0.001092 | -5.473e-05 | 1.7583 | 0.0015 |
-| iecrl_xor2 | ss | constant | 100 | 4.595 | 0 | 24.37 | 19.78 | 0 | 0.001013 | -0.0001048 | 1.7276 | 0.0025 |
-| iecrl_dff | tt | toggle | 5 | 3.071 | 15.54 | 13.5 | 10.42 | 37 | 0.0002208 | 0.3079 | 1.7965 | -0.0019 |
-| iecrl_dff | tt | toggle | 10 | 3.406 | 14.57 | 13.73 | 10.33 | 36.45 | -0.009139 | 0.2326 | 1.7938 | -0.0002 |
-| iecrl_dff | tt | toggle | 20 | 3.771 | 15.41 | 13.98 | 10.21 | 37.52 | -0.02082 | 0.2222 | 1.7882 | -0.0003 |
-| iecrl_dff | tt | toggle | 40 | 4.168 | 17.41 | 14.23 | 10.06 | 39.37 | 0.003738 | 0.2019 | 1.7770 | -0.0004 |
-| iecrl_dff | tt | toggle | 60 | 4.435 | 19.18 | 14.39 | 9.957 | 40.67 | 0.002347 | 0.2072 | 1.7655 | -0.0004 |
-| iecrl_dff | tt | toggle | 100 | 4.834 | 22.23 | 14.62 | 9.786 | 42.67 | 0.002106 | 0.209 | 1.7405 | 0.0001 |
+| iecrl_xor2 | ss | constant | 20 | 2.295 | 0 | 25.75 | 23.45 | 0 | 0.003837 | -0.000134 | 1.7865 | 0.0005 |
+| iecrl_xor2 | ss | constant | 40 | 3.018 | 0 | 25.31 | 22.29 | 0 | 0.001084 | -6.106e-05 | 1.7726 | 0.0010 |
+| iecrl_xor2 | ss | constant | 60 | 3.616 | 0 | 24.98 | 21.36 | 0 | 0.001104 | -7.716e-05 | 1.7583 | 0.0015 |
+| iecrl_xor2 | ss | constant | 100 | 4.595 | 0 | 24.37 | 19.78 | 0 | 0.001032 | -9.212e-05 | 1.7276 | 0.0025 |
+| iecrl_dff | tt | toggle | 5 | 3.071 | 15.54 | 13.5 | 10.42 | 37 | -0.0002168 | 0.3078 | 1.7965 | -0.0019 |
+| iecrl_dff | tt | toggle | 10 | 3.406 | 14.57 | 13.73 | 10.33 | 36.45 | -0.009136 | 0.2326 | 1.7938 | -0.0002 |
+| iecrl_dff | tt | toggle | 20 | 3.771 | 15.41 | 13.98 | 10.21 | 37.52 | -0.02154 | 0.2222 | 1.7882 | -0.0003 |
+| iecrl_dff | tt | toggle | 40 | 4.168 | 17.41 | 14.23 | 10.06 | 39.37 | 0.003748 | 0.2019 | 1.7770 | -0.0004 |
+| iecrl_dff | tt | toggle | 60 | 4.435 | 19.18 | 14.39 | 9.957 | 40.66 | 0.002433 | 0.2071 | 1.7655 | -0.0004 |
+| iecrl_dff | tt | toggle | 100 | 4.834 | 22.22 | 14.62 | 9.786 | 42.66 | 0.00227 | 0.209 | 1.7405 | 0.0001 |
 | iecrl_dff | tt | constant | 5 | 0.288 | 1.239 | 10.94 | 10.65 | 25.87 | 0.005727 | -5.118e-06 | 1.7973 | 0.0030 |
-| iecrl_dff | tt | constant | 10 | 0.3213 | 1.435 | 10.87 | 10.55 | 25.59 | 0.004209 | -8.623e-06 | 1.7945 | 0.0028 |
-| iecrl_dff | tt | constant | 20 | 0.3683 | 1.755 | 10.79 | 10.42 | 25.29 | 0.003529 | -1.316e-06 | 1.7890 | 0.0028 |
-| iecrl_dff | tt | constant | 40 | 0.4407 | 2.289 | 10.71 | 10.26 | 24.95 | 0.003017 | -7.112e-06 | 1.7778 | 0.0030 |
-| iecrl_dff | tt | constant | 60 | 0.5023 | 2.75 | 10.65 | 10.15 | 24.71 | 0.003027 | 1.096e-05 | 1.7663 | 0.0033 |
-| iecrl_dff | tt | constant | 100 | 0.6113 | 3.543 | 10.58 | 9.965 | 24.28 | 0.002676 | -2.554e-05 | 1.7422 | 0.0038 |
-| iecrl_dff | ss | toggle | 5 | 2.843 | 19.15 | 14.41 | 11.57 | 41.16 | 0.006383 | 0.3137 | 1.7959 | 0.0015 |
-| iecrl_dff | ss | toggle | 10 | 3.216 | 15.79 | 14.68 | 11.46 | 38.44 | -0.0188 | 0.2305 | 1.7924 | 0.0026 |
-| iecrl_dff | ss | toggle | 20 | 3.64 | 16.01 | 14.97 | 11.33 | 39.04 | -0.003951 | 0.2301 | 1.7855 | 0.0025 |
-| iecrl_dff | ss | toggle | 40 | 4.139 | 18.14 | 15.28 | 11.15 | 41.21 | 0.003196 | 0.2116 | 1.7713 | 0.0025 |
-| iecrl_dff | ss | toggle | 60 | 4.487 | 20.2 | 15.5 | 11.01 | 42.8 | 0.002868 | 0.2143 | 1.7566 | 0.0027 |
-| iecrl_dff | ss | toggle | 100 | 5.015 | 23.82 | 15.81 | 10.79 | 45.14 | 0.001186 | 0.2182 | 1.7211 | 0.0044 |
+| iecrl_dff | tt | constant | 10 | 0.3213 | 1.435 | 10.87 | 10.55 | 25.59 | 0.004208 | -8.845e-06 | 1.7945 | 0.0028 |
+| iecrl_dff | tt | constant | 20 | 0.3683 | 1.755 | 10.79 | 10.42 | 25.29 | 0.003533 | -1.223e-06 | 1.7890 | 0.0028 |
+| iecrl_dff | tt | constant | 40 | 0.4406 | 2.289 | 10.71 | 10.26 | 24.95 | 0.00303 | -7.1e-06 | 1.7778 | 0.0030 |
+| iecrl_dff | tt | constant | 60 | 0.5022 | 2.75 | 10.65 | 10.15 | 24.71 | 0.003029 | 1.002e-05 | 1.7663 | 0.0033 |
+| iecrl_dff | tt | constant | 100 | 0.611 | 3.543 | 10.58 | 9.965 | 24.28 | 0.002746 | -2.548e-05 | 1.7422 | 0.0038 |
+| iecrl_dff | ss | toggle | 5 | 2.843 | 19.15 | 14.41 | 11.57 | 41.16 | 0.006398 | 0.3137 | 1.7959 | 0.0015 |
+| iecrl_dff | ss | toggle | 10 | 3.216 | 15.79 | 14.68 | 11.46 | 38.44 | -0.01808 | 0.2305 | 1.7924 | 0.0026 |
+| iecrl_dff | ss | toggle | 20 | 3.64 | 16.01 | 14.97 | 11.33 | 39.04 | -0.004902 | 0.2301 | 1.7855 | 0.0025 |
+| iecrl_dff | ss | toggle | 40 | 4.139 | 18.14 | 15.28 | 11.15 | 41.21 | 0.003218 | 0.2116 | 1.7713 | 0.0025 |
+| iecrl_dff | ss | toggle | 60 | 4.487 | 20.19 | 15.5 | 11.01 | 42.79 | 0.003328 | 0.2143 | 1.7566 | 0.0027 |
+| iecrl_dff | ss | toggle | 100 | 5.014 | 23.77 | 15.81 | 10.79 | 45.08 | 0.002218 | 0.2182 | 1.7212 | 0.0044 |
 | iecrl_dff | ss | constant | 5 | 0.3351 | 1.384 | 12.29 | 11.96 | 27.97 | 0.009333 | -4.156e-06 | 1.7966 | 0.0050 |
-| iecrl_dff | ss | constant | 10 | 0.3806 | 1.641 | 12.21 | 11.83 | 27.67 | 0.006178 | -8.781e-06 | 1.7931 | 0.0047 |
-| iecrl_dff | ss | constant | 20 | 0.4466 | 2.055 | 12.13 | 11.68 | 27.34 | 0.004275 | -2.115e-06 | 1.7861 | 0.0046 |
-| iecrl_dff | ss | constant | 40 | 0.5489 | 2.733 | 12.03 | 11.48 | 26.95 | 0.003439 | -2.616e-06 | 1.7719 | 0.0048 |
-| iecrl_dff | ss | constant | 60 | 0.6357 | 3.311 | 11.97 | 11.33 | 26.65 | 0.003322 | -1.849e-05 | 1.7573 | 0.0051 |
-| iecrl_dff | ss | constant | 100 | 0.788 | 4.28 | 11.87 | 11.09 | 26.09 | 0.003129 | -9.61e-06 | 1.7261 | 0.0058 |
+| iecrl_dff | ss | constant | 10 | 0.3806 | 1.641 | 12.21 | 11.83 | 27.67 | 0.006178 | -8.764e-06 | 1.7931 | 0.0047 |
+| iecrl_dff | ss | constant | 20 | 0.4466 | 2.055 | 12.13 | 11.68 | 27.34 | 0.004276 | -2.092e-06 | 1.7861 | 0.0046 |
+| iecrl_dff | ss | constant | 40 | 0.5488 | 2.733 | 12.03 | 11.48 | 26.95 | 0.003455 | -2.601e-06 | 1.7719 | 0.0048 |
+| iecrl_dff | ss | constant | 60 | 0.6355 | 3.311 | 11.97 | 11.33 | 26.65 | 0.003358 | -1.955e-05 | 1.7573 | 0.0051 |
+| iecrl_dff | ss | constant | 100 | 0.7874 | 4.28 | 11.87 | 11.09 | 26.09 | 0.00325 | -9.62e-06 | 1.7261 | 0.0058 |
 | iecrl_or2 | tt | toggle | 5 | 10.42 | 0 | 31.56 | 21.14 | 0 | 0.002343 | 0.2806 | 1.7973 | 0.0001 |
 | iecrl_or2 | tt | toggle | 10 | 11.7 | 0 | 32.36 | 20.67 | 0 | 0.01804 | 0.2578 | 1.7946 | 0.0002 |
 | iecrl_or2 | tt | toggle | 20 | 13.36 | 0 | 33.43 | 20.07 | 0 | 0.004793 | 0.2416 | 1.7891 | 0.0003 |
