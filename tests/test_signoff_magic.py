@@ -151,3 +151,37 @@ Cl y 0 2f
     m = re.search(r"tpd\s*=\s*([-\d.eE+]+)", log)
     assert m, log
     assert 1e-12 < float(m.group(1)) < 200e-12
+
+
+NETLIST = """* test
+.subckt c A B
+X0 A B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 B A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+C0 A VGND 0.1f
+C1 B VGND 0.2f
+R0 A A.t1 12.5
+R1 B B.t1 7.5
+.ends
+"""
+
+
+def test_canonical_netlist_is_one_order():
+    """Magic writes one extraction in a changing order; serec sorts each kind of element, so any
+    order of the same elements gives the same text, and a changed value does not."""
+    lines = NETLIST.splitlines()
+    shuffled = "\n".join(lines[:2] + [lines[3], lines[2], lines[5], lines[4].replace("C0", "C7"),
+                                       lines[7].replace("R1", "R0"), lines[6].replace("R0", "R1")] + lines[8:]) + "\n"
+    assert shuffled != NETLIST
+    assert magic.canonical(shuffled) == magic.canonical(NETLIST)
+    assert magic.canonical(NETLIST.replace("0.2f", "0.3f")) != magic.canonical(NETLIST)
+    assert magic.canonical(NETLIST).splitlines()[:2] == lines[:2] and magic.canonical(NETLIST).endswith(".ends\n")
+
+
+def test_extract_pex_twice_gives_the_same_text(tmp_path):
+    """Two extractions of one GDS, written in Magic's changing order, are the same netlist."""
+    from serec.rules import load
+    from serec.signoff import flow
+    r = load()
+    d = flow.drawn(flow.draw(r, "iecrl_nand2"), tmp_path / "cell")
+    a, b = (flow.extract(d, tmp_path / f"x{i}", r, "tt").read_text() for i in (0, 1))
+    assert a == b

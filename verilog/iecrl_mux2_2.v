@@ -105,7 +105,7 @@ module iecrl_mux2_2 (A0, A0B, A1, A1B, S, SB, Y, YB, PC, PC2
         $setuphold(posedge PC, A1, -26.0037:-26.0037:-23.9638, 0.495063:0.495063:0.531684);
         $setuphold(posedge PC, A1B, -25.057:-25.057:-23.3154, 0.366889:0.366889:0.3852);
         $setuphold(posedge PC, S, -24.3589:-24.3589:-22.9519, 1.26411:1.26411:1.11762);
-        $setuphold(posedge PC, SB, -23.9339:-23.9339:-22.4473, 1.50214:1.50214:1.48383);
+        $setuphold(posedge PC, SB, -23.9339:-23.9339:-22.448, 1.50214:1.50214:1.48383);
     endspecify
 endmodule
 `endcelldefine

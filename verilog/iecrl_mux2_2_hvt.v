@@ -104,7 +104,7 @@ module iecrl_mux2_2_hvt (A0, A0B, A1, A1B, S, SB, Y, YB, PC, PC2
         $setuphold(posedge PC, A0B, -27.3817:-27.3817:-25.7758, 2.23456:2.23456:2.43598);
         $setuphold(posedge PC, A1, -27.0888:-27.0888:-25.4991, 2.36274:2.36274:2.56415);
         $setuphold(posedge PC, A1B, -26.3916:-26.3916:-25.0949, 2.21625:2.21625:2.41767);
-        $setuphold(posedge PC, S, -25.8565:-25.8565:-24.8128, 3.05854:3.05854:3.05854);
+        $setuphold(posedge PC, S, -25.8576:-25.8576:-24.8128, 3.05854:3.05854:3.05854);
         $setuphold(posedge PC, SB, -25.4273:-25.4273:-24.3056, 3.07685:3.07685:3.1684);
     endspecify
 endmodule

@@ -41,6 +41,7 @@ def _extract(args) -> str:
 def _one(args) -> dict:
     cell, corner, table, work, gds, net, buf = args
     t0 = time.time()
+    Path(work).mkdir(parents=True, exist_ok=True)
     fig = flow.characterize(cell, corner, load(table), Path(work), gds=gds and Path(gds), net=net and Path(net),
                             buf=buf and Path(buf))
     (Path(work) / f"{cell}.json").write_text(json.dumps(fig, indent=1))

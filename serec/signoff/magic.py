@@ -158,11 +158,38 @@ def extract_pex(gds: Path, cell: str, workdir: Path, style: str = "ngspice()") -
         raise MagicError(f"magic extract_pex: extraction style {style!r} was not set; log {log}")
     _need(workdir / "serec_done", "extract_pex", log)
     text = _need(raw, "extract_pex", log).read_text()
-    clean = "\n".join(_FLOATING.sub("", ln) for ln in text.splitlines()) + "\n"
+    clean = canonical("\n".join(_FLOATING.sub("", ln) for ln in text.splitlines()) + "\n")
     spice = workdir / f"{cell}.pex.spice"
     spice.write_text(clean)
     _check_ports(spice, cell, log)
     return spice
+
+
+def canonical(text: str) -> str:
+    """A netlist's elements in one order whatever order Magic wrote them in: Magic writes the same
+    extraction (the same elements, nodes and values) in an order that changes from run to run, and
+    ngspice's figures move with the order (its roundoff and time steps: a through arc at 5 MHz,
+    2 fF by 0.24 ns between two extractions of one GDS). Each kind (X, R, C) keeps its place; its
+    lines are sorted by what follows the element's name and renamed in that order."""
+    lines = _join_continuations(text)
+    out: list[str] = []
+    groups: dict[str, list[str]] = {}
+    for ln in lines:
+        k = ln[:1].upper()
+        if k in "XRC" and ln[:1] and ln.split()[0][1:].isdigit():
+            if k not in groups:
+                groups[k] = []
+                out.append(k)              # the kind's place
+            groups[k].append(ln.split(None, 1)[1])
+        else:
+            out.append(ln)
+    body = []
+    for ln in out:
+        if ln in groups and len(ln) == 1:
+            body += [f"{ln}{i} {rest}" for i, rest in enumerate(sorted(groups[ln]))]
+        else:
+            body.append(ln)
+    return "\n".join(body) + "\n"
 
 
 def pex_elements(spice: Path) -> dict[str, int]:

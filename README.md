@@ -225,10 +225,10 @@ iecrl_xor2, `serec size iecrl_xor2 --corners tt,ss --freq 20e6 --cost energy,del
 
 | iterate | wn | wp | lp | sites | energy tt / ss fJ | lag tt / ss ps | access | |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.42 | 0.42 | 0.15 | 13 | 14.145 / 14.269 | 170.0 / 213.3 | 2 | start (the table's X1) |
-| 2 | 0.42 | 0.84 | 0.15 | 13 | 13.304 / 12.465 | 91.3 / 111.0 | 2 | front, chosen |
-| 11 | 0.42 | 1.05 | 0.15 | 13 | 13.398 / 12.369 | 73.8 / 89.2 | 2 | front |
-| 5 | 0.42 | 1.26 | 0.15 | 13 | 13.414 / 12.339 | 64.4 / 77.9 | 2 | front |
+| 0 | 0.42 | 0.42 | 0.15 | 13 | 14.147 / 14.27 | 170.0 / 213.3 | 2 | start (the table's X1) |
+| 2 | 0.42 | 0.84 | 0.15 | 13 | 13.305 / 12.466 | 91.3 / 111.0 | 2 | front, chosen |
+| 11 | 0.42 | 1.05 | 0.15 | 13 | 13.399 / 12.369 | 73.8 / 89.2 | 2 | front |
+| 5 | 0.42 | 1.26 | 0.15 | 13 | 13.415 / 12.339 | 64.4 / 77.9 | 2 | front |
 
 ![xor2 front](reports/size_iecrl_xor2.png)
 
@@ -529,7 +529,11 @@ changes before bisecting, to the same resolution (1/1024 of the search range); a
 several vectors is searched on a further vector only where that vector fails at the boundary found
 so far (it is then the worse one), so each rail's worst is still the one written. Each cell is
 drawn once for both corners. The tests' regeneration of the issue-14 cells starts from their
-sign-off run's drawings and extractions (tests/test_22_liberty_more.py).
+sign-off run's drawings and extractions (tests/test_22_liberty_more.py). Magic writes the same R+C extraction
+in an order that changes from run to run, and ngspice's figures move with it (its roundoff and time
+steps: one through arc at 5 MHz and 2 fF moved 0.24 ns, some 60-100 MHz setups 3.5 % between two
+extractions of one GDS), so each extraction's elements are sorted (serec.signoff.magic.canonical)
+and a characterization repeats exactly.
 
 **Timing model** (also the Liberty header; serec/sim/char.py measures it):
 - A power clock (PC, PC2) is a clock pin (`clock : true`). Its rising edge is the start of its

@@ -20,8 +20,8 @@ Written by `python3 -m serec.signoff.block_report` from one `serec block demo3ff
 
 | corner | OpenRCX | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
 |---|---|---|---|---|---|
-| tt | nom | 2.3326 | g18i (rising edge-triggered flip-flop clocked by PC) -> G18 (output port clocked by PC) | 1.5821 | ff7 (falling edge-triggered flip-flop clocked by PC2) -> b7i (rising edge-triggered flip-flop clocked by PC) |
-| ss | max | 1.1573 | g18i (rising edge-triggered flip-flop clocked by PC) -> G18 (output port clocked by PC) | 1.1298 | ff7 (falling edge-triggered flip-flop clocked by PC2) -> b7i (rising edge-triggered flip-flop clocked by PC) |
+| tt | nom | 2.3325 | g18i (rising edge-triggered flip-flop clocked by PC) -> G18 (output port clocked by PC) | 1.6004 | ff7 (falling edge-triggered flip-flop clocked by PC2) -> b7i (rising edge-triggered flip-flop clocked by PC) |
+| ss | max | 1.1573 | g18i (rising edge-triggered flip-flop clocked by PC) -> G18 (output port clocked by PC) | 1.1481 | ff7 (falling edge-triggered flip-flop clocked by PC2) -> b7i (rising edge-triggered flip-flop clocked by PC) |
 
 ## Simulated from the extracted GDS (Magic R+C, the corner's style; 20 MHz)
 
