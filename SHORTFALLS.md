@@ -5,7 +5,6 @@ No release is cut while a row remains.
 
 | # | Figure of the spec | State |
 |---|---|---|
-| 14 | CI within 60 minutes on 2 cores as well as 8 | .ci/run prints its wall time and fails past 3600 s. On 8 cores issue 15's suite took 30.5 min; on 2 cores (taskset -c 0,1) it is expected above 60 min: the regeneration of the 19 issue-14 cells' Liberty alone is about 3400 core-seconds (iecrl_mux2 and its 8 variants about 270 each, both corners) on top of the 48-min suite of issue 14 (measured on 2 cores today), so the figure is not met there |
 | 15 | Phase 2: four-phase ECRL pipelines | absent (the template has two clock tracks a row; README says how four phases fit) |
 | 16 | Phase 2: a power-clock-aware placement pass | absent (demo3ff places with OpenROAD's own placer; every row carries PC and PC2) |
 | 17 | Size boxes of at least 0.42 um to 4x the X1 default (issue 13): iecrl_xor2's P1/P2 W; and so iecrl_xor2_4, the X4 drive of `serec draw iecrl_xor2 --drive 4` | its box ends at wp 1.26 um (3x): at wn 1.68 with wp 1.47 or 1.68 no folding routes within the tap spacing; wn up to 1.47 with wp 1.47/1.68 drew but is not in the box (sizing.cell_max). At 40 fF no point of the box is as fast as X1 at 10 fF (best 191.9 / 226.9 ps tt / ss against 170.0 / 213.3 ps, reports/drives/): the table has no iecrl_xor2_4 and drawing it is refused |
