@@ -20,6 +20,28 @@ def pytest_configure(config):
     os.environ.setdefault(PLAN_CACHE, tempfile.mkdtemp(prefix="serec_plans_"))
 
 
+_WARM: list = []
+
+
+def pytest_collection_finish(session):
+    """Where the session runs the sized cells or the cells after the central ones, tests/warm.py
+    draws their longest searches ahead into the plan memo at the lowest priority, on cores the
+    tests leave idle; it is ended with the session."""
+    if any(it.module.__name__ == "test_17_sizes" or "signed_more" in getattr(it, "fixturenames", ())
+           for it in session.items):
+        _WARM.append(subprocess.Popen([sys.executable, str(Path(__file__).parent / "warm.py")],
+                                      stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                      stderr=subprocess.DEVNULL, start_new_session=True))
+
+
+def pytest_unconfigure(config):
+    import signal
+    for p in _WARM:
+        if p.poll() is None:
+            os.killpg(p.pid, signal.SIGTERM)        # its own process group: it and its workers
+        p.wait()
+
+
 GATES = ["iecrl_buf", "iecrl_nand2", "iecrl_xor2"]      # combinational I-ECRL
 IECRL_CELLS = GATES + ["iecrl_dff"]
 CMOS_CELLS = ["cmos_inv", "tie"]
@@ -38,9 +60,29 @@ def signed_more(tmp_path_factory) -> dict:
     return more_cells.sign_off_all(tmp_path_factory.mktemp("more"))
 
 
+# cells without devices signed off by the commands themselves (`serec draw`, `serec signoff`), as a
+# user runs them: test_03_tap checks those commands on this run (a sign-off has no simulation to
+# hand on for these cells, so the command's summary is all the tests read)
+SIGNOFF_BY_COMMAND = ("tap", "fill1")
+
+
+def _sign_off_command(cell: str, out: Path) -> dict:
+    import json
+    views = out / cell / "views"
+    draw = serec("draw", cell, "--out", views)
+    sign = serec("signoff", cell, "--views", views, "--out", out / cell / "signoff")
+    lines = sign.stdout.splitlines()
+    summary = json.loads(lines[0]) if draw.returncode == 0 and len(lines) == 2 else {}
+    return {"ok": sign.returncode == 0, "summary": summary, "lvs": summary.get("lvs"), "sims": [],
+            "gds": views / f"{cell}.gds", "json": out / cell / "signoff" / f"{cell}.json",
+            "commands": {"draw": draw, "signoff": sign}}
+
+
 def _sign_off_central(cell: str, out: Path) -> dict:
     """One central cell drawn and signed off (`serec signoff`'s steps) in out/CELL."""
     from serec.signoff import flow, report
+    if cell in SIGNOFF_BY_COMMAND:
+        return _sign_off_command(cell, out)
     r = rulesmod.load()
     views = flow.write_views(flow.draw(r, cell), out / cell / "views", mag=False)
     so = report.signoff(cell, out / cell / "views", out / cell / "signoff", r)
@@ -55,6 +97,20 @@ def signed_central(tmp_path_factory) -> dict:
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         futs = {c: ex.submit(_sign_off_central, c, out) for c in CENTRAL}
         return {c: f.result() for c, f in futs.items()}
+
+
+def shared_signoffs(request) -> dict:
+    """cell -> {"gds": its drawing, "nets": {corner: its R+C extraction}} of the session's sign-off
+    runs (signed_central, signed_more) where a test of another module uses that run anyway, so the
+    session draws and extracts each cell once; a module run alone gets {} for a run no other module
+    needs, and draws and extracts only what it uses."""
+    given = {}
+    for fixture in ("signed_central", "signed_more"):
+        if any(fixture in getattr(it, "fixturenames", ()) and it.module is not request.module
+               for it in request.session.items):
+            for cell, so in request.getfixturevalue(fixture).items():
+                given[cell] = {"gds": so["gds"], "nets": {s["corner"]: s["netlist"] for s in so["sims"]}}
+    return given
 
 
 @pytest.fixture

@@ -50,8 +50,9 @@ def test_drc_clean(cell, drc, layout, tool):
     assert drc[layout][tool] == {}, f"{tool} DRC on {layout}_{cell[0]}: {drc[layout][tool]}"
 
 
-def test_lvs_unique_match(cell, tmp_path):
-    res = flow.lvs(cell[1], tmp_path)
+def test_lvs_unique_match(cell, signed_central):
+    """flow.lvs of the cell, from the session's sign-off run."""
+    res = signed_central[cell[0]]["lvs"]
     assert res["match"] and res["unique"], res["final"]
     assert res["property_errors"] == 0
 

@@ -1,11 +1,13 @@
 """tap: the extracted cell has the hand schematic's ports and no devices; LEF and XOR are in test_02.
 `serec signoff` passes the tap and a fill cell (the fill cells' own tests are in test_03a_fill)."""
+from conftest import SIGNOFF_BY_COMMAND
 from serec.signoff import flow, magic
 from serec.layout.canvas import write_gds
 
 
-def test_tap_extracts_to_its_schematic(rules, tap, tmp_path):
-    res = flow.lvs(tap, tmp_path)
+def test_tap_extracts_to_its_schematic(signed_central):
+    """flow.lvs of the tap, from the session's sign-off run (`serec signoff`'s summary)."""
+    res = signed_central["tap"]["lvs"]
     assert res["ok"], res["final"]
     assert "'PC', 'PC2', 'VGND', 'VPWR'" in res["final"]
 
@@ -30,12 +32,11 @@ def test_tap_ties_the_nwell(rules, buf, tap, tmp_path):
 
 
 @pytest.mark.parametrize("cell", ["tap", "fill1"])
-def test_signoff_command_passes_a_cell_without_devices(tmp_path, cell):
-    import subprocess
-    import sys
-    p = subprocess.run([sys.executable, "-m", "serec", "draw", cell, "--out", str(tmp_path / "v")],
-                       capture_output=True, text=True)
+def test_signoff_command_passes_a_cell_without_devices(signed_central, cell):
+    """`serec draw` and `serec signoff` as the session's sign-off run ran them (conftest
+    SIGNOFF_BY_COMMAND)."""
+    assert cell in SIGNOFF_BY_COMMAND
+    p = signed_central[cell]["commands"]["draw"]
     assert p.returncode == 0, p.stderr
-    p = subprocess.run([sys.executable, "-m", "serec", "signoff", cell, "--views", str(tmp_path / "v"),
-                        "--out", str(tmp_path / "so")], capture_output=True, text=True)
+    p = signed_central[cell]["commands"]["signoff"]
     assert p.returncode == 0 and f"{cell}: PASS" in p.stdout, p.stdout + p.stderr

@@ -73,8 +73,9 @@ def test_three_row_array_of_gates_and_fills_is_clean(rules, tap_drawn, tmp_path)
 
 
 @pytest.mark.parametrize("name", FILLS)
-def test_each_fill_between_taps_and_in_an_array(rules, tap_drawn, name, tmp_path):
-    res = flow.drc(flow.draw(rules, name), tap_drawn, tmp_path)
+def test_each_fill_between_taps_and_in_an_array(name, signed_central):
+    """flow.drc of the fill between taps and in an array, from the session's sign-off run."""
+    res = signed_central[name]["summary"]["drc"]
     assert res == {k: {"magic": {}, "klayout": {}} for k in ("row", "array")}, res
 
 
@@ -107,8 +108,9 @@ def test_nwell_split_by_a_site_in_a_fill(rules, tap_drawn, tmp_path):
 
 
 @pytest.mark.parametrize("name", FILLS)
-def test_fill_extracts_to_its_schematic(name, draw, tmp_path):
-    res = flow.lvs(draw(name), tmp_path)
+def test_fill_extracts_to_its_schematic(name, signed_central):
+    """flow.lvs of the fill, from the session's sign-off run."""
+    res = signed_central[name]["lvs"]
     assert res["ok"], res["final"]
     assert "['PC', 'PC2', 'VGND', 'VPWR'] against ['PC', 'PC2', 'VGND', 'VPWR']" in res["final"]
 

@@ -4,6 +4,7 @@ runs it at 20 MHz, tt; every read equals the function, the energy a cycle equals
 by hand (tests/cases/demo3ff_kit_hand.sp) within 1 % and the committed report's within 1 %; the
 hand bench's reads equal the serec block's gate-level reference (the same function)."""
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -11,27 +12,40 @@ import pytest
 import handdeck
 from serec.kit import tech_file
 from serec.signoff import block, block_report
-from serec.sim import kitblock
+from serec.sim import kitblock, ngspice
 
 REPORT = Path(__file__).resolve().parent.parent / "reports" / "demo3ff.md"
 TOL = 0.01
 
 
-@pytest.fixture(scope="module")
-def kit20(rules, tmp_path_factory):
-    (p,) = kitblock.kit_energy(rules.corner("tt"), [20], tmp_path_factory.mktemp("kit"))
-    return p
-
-
-@pytest.fixture(scope="module")
-def hand(rules, tmp_path_factory):
-    c = rules.corner("tt")
-    out = handdeck.run("demo3ff_kit_hand.sp", tmp_path_factory.mktemp("kithand"), models=c["models"],
-                       temp=c["temp"], kit_spice=tech_file(*kitblock.KIT_SPICE))
+def _hand(c: dict, work: Path) -> dict:
+    out = handdeck.run("demo3ff_kit_hand.sp", work, models=c["models"], temp=c["temp"],
+                       kit_spice=tech_file(*kitblock.KIT_SPICE))
     r17 = [float(v) for v in re.findall(r"^r17 = (\S+)$", out, re.M)]
     r18 = [float(v) for v in re.findall(r"^r18 = (\S+)$", out, re.M)]
     return {"reads": [{"G17": a, "G18": b} for a, b in zip(r17, r18)],
             "energy": float(re.search(r"^ecycle = (\S+)$", out, re.M).group(1))}
+
+
+@pytest.fixture(scope="module")
+def runs(rules, tmp_path_factory):
+    """The kit version at 20 MHz (Yosys, then one ngspice run) and the hand bench (one ngspice run),
+    side by side where two cores are there: neither reads the other."""
+    c = rules.corner("tt")
+    with ThreadPoolExecutor(max_workers=min(2, ngspice.cores())) as ex:
+        kit = ex.submit(kitblock.kit_energy, c, [20], tmp_path_factory.mktemp("kit"))
+        hand = ex.submit(_hand, c, tmp_path_factory.mktemp("kithand"))
+        return {"kit20": kit.result()[0], "hand": hand.result()}
+
+
+@pytest.fixture(scope="module")
+def kit20(runs):
+    return runs["kit20"]
+
+
+@pytest.fixture(scope="module")
+def hand(runs):
+    return runs["hand"]
 
 
 def test_synthesis_uses_kit_cells_only(kit20):

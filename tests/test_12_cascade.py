@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 import handdeck
+from conftest import shared_signoffs
 from serec.signoff import flow
 from serec.sim import cascade_report, pipeline
 
@@ -21,11 +22,12 @@ HAND_JOBS = 3           # hand-deck ngspice runs at once
 
 
 @pytest.fixture(scope="module")
-def cascade(rules, tmp_path_factory):
-    """flow.cascade at tt and ss over the whole frequency list: results, its folder, wall time."""
+def cascade(rules, tmp_path_factory, request):
+    """flow.cascade at tt and ss over the whole frequency list: results, its folder, wall time; on
+    the extractions of the session's sign-off run where another module makes them anyway."""
     out = tmp_path_factory.mktemp("cascade")
     t0 = time.time()
-    res = flow.cascade(rules, out, CORNERS)
+    res = flow.cascade(rules, out, CORNERS, given=shared_signoffs(request))
     return {"results": res, "out": out, "wall_s": time.time() - t0}
 
 

@@ -112,10 +112,14 @@ def _scale_through_arcs(cell: str, k: float) -> str:
 # ---- regeneration: every committed figure against a fresh run
 
 @pytest.fixture(scope="module")
-def fresh(rules, tmp_path_factory):
-    """Both corners characterized again from the drawn cells (CI regenerates)."""
+def fresh(rules, signed_central, tmp_path_factory):
+    """Both corners characterized again (CI regenerates), from the drawings and R+C extractions of
+    the session's sign-off run of the central cells, as `serec char` starts each corner from one
+    drawing: the sign-off has drawn and extracted them already (the extraction is canonical, so a
+    second one of the same GDS would be the same text)."""
     work = tmp_path_factory.mktemp("char")
-    res = charflow.run(rules, ("tt", "ss"), work / "work", work / "lib", cells=charflow.GROUPS["core"])
+    given = {c: {"gds": v["gds"], "nets": {s["corner"]: s["netlist"] for s in v["sims"]}} for c, v in signed_central.items()}
+    res = charflow.run(rules, ("tt", "ss"), work / "work", work / "lib", cells=charflow.GROUPS["core"], given=given)
     for c, v in res.items():
         print(f"\nchar core {c}: " + ", ".join(f"{f['cell']} {f['seconds']:.0f} s" for f in v["figs"] if "seconds" in f))
     return {c: v["liberty"] for c, v in res.items()}

@@ -30,6 +30,7 @@ import gdstk
 import pytest
 
 import handdeck
+from conftest import shared_signoffs
 from serec import kitcell
 from serec import rules as rulesmod
 from serec.cells import TOPOLOGIES
@@ -43,11 +44,14 @@ TOL_HAND = 0.05         # per_cycle within 5 % of the hand bench (measured: 0.02
 
 
 @pytest.fixture(scope="module")
-def run(rules, tmp_path_factory):
-    """energy_report.run at tt and ss, every frequency: results, its folder, wall time."""
+def run(rules, tmp_path_factory, request):
+    """energy_report.run at tt and ss, every frequency: results, its folder, wall time. serec's
+    cells that the session's sign-off runs draw and extract anyway start from those drawings and
+    extractions (conftest.shared_signoffs); the rest are drawn and extracted here."""
     out = tmp_path_factory.mktemp("energy")
+    given = shared_signoffs(request)
     t0 = time.time()
-    res = energy_report.run(rules, out, energy_report.CORNERS, None, ngspice.cores())
+    res = energy_report.run(rules, out, energy_report.CORNERS, None, ngspice.cores(), given=given)
     return {**res, "out": out, "wall_s": time.time() - t0}
 
 

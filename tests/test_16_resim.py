@@ -23,23 +23,11 @@ import pytest
 
 import libdamage
 import resim
+from conftest import shared_signoffs
 from serec.cells import CENTRAL, MORE, TOPOLOGIES, logic
 from serec.kit import NoKit
 from serec.sim import ngspice
 from serec.views import libparse
-
-
-def _shared_netlists(request) -> dict:
-    """The tt extractions of the session's sign-off runs (tests/conftest.py: signed_central,
-    signed_more) where a test of another module uses that run anyway, so the session draws each
-    cell once; run alone, this module draws and extracts only what it simulates."""
-    nets = {}
-    for fixture in ("signed_central", "signed_more"):
-        if any(fixture in getattr(it, "fixturenames", ()) and it.module is not request.module
-               for it in request.session.items):
-            for cell, so in request.getfixturevalue(fixture).items():
-                nets.update({cell: s["netlist"] for s in so["sims"] if s["corner"] == resim.CORNER})
-    return nets
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +35,8 @@ def sims(tmp_path_factory, request):
     """Every run's results; the wall time of drawing, extracting and simulating, cells in parallel
     on the cores this process may use."""
     out = tmp_path_factory.mktemp("resim")
-    nets = _shared_netlists(request)
+    # the tt extractions of the session's sign-off runs, where another module makes them anyway
+    nets = {c: v["nets"][resim.CORNER] for c, v in shared_signoffs(request).items() if resim.CORNER in v["nets"]}
     t0 = time.time()
     res = resim.run_all(out, ngspice.cores(), nets)
     res["wall_s"] = time.time() - t0

@@ -29,31 +29,41 @@ ITERATIONS = 10         # a bounded count: the start, its neighbours and one mor
 RESIM_PCT, RESIM_PS = 5.0, 2.0
 
 
-def _size(out: Path, *extra) -> subprocess.CompletedProcess:
-    p = subprocess.run([sys.executable, "-m", "serec", "size", CELL, "--corners", ",".join(CORNERS), "--freq", str(FREQ),
-                        "--cost", ",".join(COST), "--iterations", str(ITERATIONS), "--out", str(out), *map(str, extra)],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return p
+def _size(out: Path, jobs: int, *extra) -> subprocess.Popen:
+    """`serec size` started (not waited for) with `jobs` iterates at once."""
+    return subprocess.Popen([sys.executable, "-m", "serec", "size", CELL, "--corners", ",".join(CORNERS), "--freq", str(FREQ),
+                             "--cost", ",".join(COST), "--iterations", str(ITERATIONS), "--jobs", str(jobs),
+                             "--out", str(out), *map(str, extra)],
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True)
 
 
 @pytest.fixture(scope="module")
-def good(tmp_path_factory):
-    out = tmp_path_factory.mktemp("size") / CELL
-    p = _size(out)
-    return out, p.stdout
-
-
-@pytest.fixture(scope="module")
-def bad(tmp_path_factory):
+def loops(tmp_path_factory):
+    """The two runs (from the table's start and from the bad one), at once, each with half the
+    cores (at least one): a loop's start and last iterates run alone, so side by side the two keep
+    the cores busy. The CSVs do not depend on --jobs (test_same_command_same_csv)."""
     r = rulesmod.load()
     box = r.size_box(CELL)
     d = tmp_path_factory.mktemp("size_bad")
     start = d / "start.yaml"
     start.write_text(f"wn: {box['wn'][1]}\n")
-    out = d / CELL
-    p = _size(out, "--start", start)
-    return out, p.stdout
+    jobs = max(1, len(os.sched_getaffinity(0)) // 2)
+    runs = {"good": (tmp_path_factory.mktemp("size") / CELL, ()), "bad": (d / CELL, ("--start", start))}
+    procs = {k: _size(out, jobs, *extra) for k, (out, extra) in runs.items()}
+    outs = {k: p.communicate() for k, p in procs.items()}
+    for k, p in procs.items():
+        assert p.returncode == 0, f"{k}: " + "".join(outs[k])
+    return {k: (runs[k][0], outs[k][0]) for k in runs}
+
+
+@pytest.fixture(scope="module")
+def good(loops):
+    return loops["good"]
+
+
+@pytest.fixture(scope="module")
+def bad(loops):
+    return loops["bad"]
 
 
 def _rows(out):

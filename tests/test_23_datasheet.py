@@ -189,7 +189,7 @@ def libs_in(folder: Path, rules) -> dict:
     return {c: folder / rules.corner(c)["liberty"] for c in rules.data["corners"]}
 
 
-@pytest.fixture
+@pytest.fixture(scope="module")
 def signed_cell(request):
     """cell -> (its sign-off JSON, its GDS) from the session's sign-off run that holds it."""
     def get(cell):
@@ -206,10 +206,30 @@ def sheet(cell, rules, signed_cell, out: Path, lib: Path = LIB):
     return ds.write(ds.Inputs(cell, libs_in(lib, rules), so, ENERGY, gds), rules, out), so
 
 
+def _write(args):
+    """One cell's page, in a worker process: (pdf, placed)."""
+    cell, libs, so, gds, out = args
+    from serec.rules import load
+    return ds.write(ds.Inputs(cell, libs, so, ENERGY, gds), load(TABLE), out)
+
+
+@pytest.fixture(scope="module")
+def sheets(rules, signed_cell, tmp_path_factory):
+    """Every cell's page written once (as `sheet` writes it), the cells in parallel, one worker a
+    core: cell -> ((pdf, placed), its sign-off JSON, the folder it was written to)."""
+    from concurrent.futures import ProcessPoolExecutor
+    import os
+    base = tmp_path_factory.mktemp("sheets")
+    jobs = {c: (c, libs_in(LIB, rules), *signed_cell(c), base / c) for c in LIBRARY}
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        futs = {c: ex.submit(_write, a) for c, a in jobs.items()}
+        return {c: (f.result(), jobs[c][2], jobs[c][4]) for c, f in futs.items()}
+
+
 @pytest.mark.parametrize("cell", LIBRARY)
-def test_datasheet_is_one_page_and_every_figure_is_its_source(cell, rules, signed_cell, tmp_path):
-    (pdf, placed), so = sheet(cell, rules, signed_cell, tmp_path)
-    assert pdf == tmp_path / f"{cell}.pdf"
+def test_datasheet_is_one_page_and_every_figure_is_its_source(cell, rules, sheets):
+    (pdf, placed), so, out = sheets[cell]
+    assert pdf == out / f"{cell}.pdf"
     assert pages(pdf) == 1
     src = Sources(cell, libs_in(LIB, rules), so)
     assert disagreements(pdf, placed, src) == []

@@ -201,13 +201,17 @@ def simulate_cmos(cell, out: Path, r: Rules, corners=("tt", "ss")) -> list[dict]
 
 
 def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=None,
-            b: bench.Bench | None = None, jobs: int | None = None) -> list[dict]:
+            b: bench.Bench | None = None, jobs: int | None = None, given: dict | None = None) -> list[dict]:
     """The cascade bench (serec.sim.pipeline) on the cells' R+C extractions, each corner in its
-    own Magic style, every frequency of the list."""
+    own Magic style, every frequency of the list. `given`: cell -> {"nets": {corner: its R+C
+    extraction}} made already (a sign-off run): those are not drawn or extracted again."""
     freqs_mhz = freqs_mhz or tuple(r.char("freqs_mhz"))
     specs = [r.corner(c) for c in corners]
-    cells = {cell: drawn(draw(r, cell), out / cell) for cell in pipeline.CELLS}
-    nets = {c["name"]: {cell: extract(d, out / cell, r, c["name"]) for cell, d in cells.items()} for c in specs}
+    given = given or {}
+    have = {cell for cell in pipeline.CELLS if all(c["name"] in given.get(cell, {}).get("nets", {}) for c in specs)}
+    cells = {cell: drawn(draw(r, cell), out / cell) for cell in pipeline.CELLS if cell not in have}
+    nets = {c["name"]: {cell: (Path(given[cell]["nets"][c["name"]]) if cell in have else extract(cells[cell], out / cell, r, c["name"]))
+                        for cell in pipeline.CELLS} for c in specs}
     return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz, jobs)
 
 

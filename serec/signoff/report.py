@@ -13,8 +13,8 @@ from . import flow, kitxor
 
 def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -> dict:
     """Sign off views/<cell>.gds and views/<cell>.lef (as `serec draw` wrote them). {'ok', 'summary'
-    (what OUT/<cell>.json holds), 'sims' (each corner's simulation as serec.signoff.flow returns it,
-    its extracted netlist among them)}."""
+    (what OUT/<cell>.json holds), 'lvs' (flow.lvs's whole result), 'sims' (each corner's simulation
+    as serec.signoff.flow returns it, its extracted netlist among them)}."""
     specs = [r.corner(c) for c in corners]            # unknown corner: refused before any run
     d = flow.from_gds(views / f"{cell}.gds", cell, r)
     lef_file = views / f"{cell}.lef"
@@ -50,4 +50,4 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -
         s["sim"] = {x["corner"]: {k: v for k, v in x.items() if k not in ("corner", "netlist")} for x in sims}
         ok = ok and not any(v["failures"] for v in s["sim"].values())
     (out / f"{cell}.json").write_text(json.dumps(s, indent=1) + "\n")
-    return {"ok": ok, "summary": s, "sims": sims}
+    return {"ok": ok, "summary": s, "lvs": l, "sims": sims}

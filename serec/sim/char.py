@@ -284,9 +284,13 @@ class Cell:
             outs = {"o": self._cross(on, self.spec.high, "RISE", t0), "o0": self._start(on, lo, t0),
                     "o1": self._cross(on, hi, "RISE", t0)}
             # only rising crossings are looked at: the driving rail's may come after the read (it
-            # lags), but before the clock falls below it, a twentieth of a period after the peak
+            # lags), but before its clock falls below level_high, (1 - high/peak) of the clock's
+            # fall after the peak (1/18 of a period for the table's triangle); the run goes on to a
+            # tenth of a period past the read. The time steps up to a crossing do not depend on
+            # where the run stops (ngspice's first step and largest step are set by the step given),
+            # so a longer tail (0.25 of a period, measured on iecrl_mux2 at ss) gives the same figures.
             m = self.run({"i": self._cross(rn, self.spec.high, "RISE", t0), "i0": self._start(rn, lo, t0),
-                          "i1": self._cross(rn, hi, "RISE", t0), **outs}, optional=outs, tail=0.25)
+                          "i1": self._cross(rn, hi, "RISE", t0), **outs}, optional=outs, tail=0.1)
             if m["o1"] is None or m["o1"] > self.read(o):
                 late = self.late(o)
                 fig = {"rise": t0 + late["rise"] - m["i"], "rise_tr": late["rise_tr"], "in_tr": m["i1"] - m["i0"]}
@@ -378,13 +382,22 @@ class Cell:
             if w_r is not None and w_r["wrong"]:
                 continue                                 # nothing is worse than wrong
 
+            # each point is run once: a search that starts from a guess at an end of its range, or
+            # from the worst boundary already tried, would otherwise run that same point again
+            # (a run is deterministic: the same point gives the same verdict)
+            tried: dict = {}
+
             def late_ok(d):
-                self.set_inputs(v0, v1, late=r, delay=d)
-                return self.right(v1)
+                if ("late", d) not in tried:
+                    self.set_inputs(v0, v1, late=r, delay=d)
+                    tried[("late", d)] = self.right(v1)
+                return tried[("late", d)]
 
             def drop_ok(t):
-                self.set_inputs(v0, v1, drop=r, at=t)
-                return self.right(v1)
+                if ("drop", t) not in tried:
+                    self.set_inputs(v0, v1, drop=r, at=t)
+                    tried[("drop", t)] = self.right(v1)
+                return tried[("drop", t)]
 
             # R rises late with the clock's slope (as the rails of a single-phase cascade do):
             # the latest start the bench can make still reaches level_high as the clock turns

@@ -137,7 +137,8 @@ def _kit_sim(r, name: str, net: Path, corner: str, work: Path, freqs_mhz) -> tup
     return out, leak, []
 
 
-def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None, log=None) -> dict:
+def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None, log=None,
+        given: dict | None = None) -> dict:
     """Every cell at every corner, activity and frequency, and its leakage: {'points': [dict per
     point: cell, corner, mhz, kit, and the figures of energy.per_cycle / kit_per_cycle], 'leakage':
     [dict per cell and corner: cell, corner, kit, and energy.leakage / kit_leakage; no kit
@@ -145,8 +146,10 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
     activity, 'clocks' (energy.windows' split)],
     'netlists': {(cell, corner): extracted netlist}, 'footprints': {serec cell: (width, height) nm
     of its prBoundary}, 'kit_footprints': {kit cell: kitcell.Footprint}, 'times': [(job, s)]}.
-    `log(line)` hears each job's wall time as it ends. A missing kit raises NoKit before anything
-    runs."""
+    `log(line)` hears each job's wall time as it ends. `given`: serec cell -> {"gds": its drawing,
+    "nets": {corner: its R+C extraction}} made already (a sign-off run, as serec.signoff.charflow
+    takes them): a cell given with every corner's extraction is neither drawn nor extracted again.
+    A missing kit raises NoKit before anything runs."""
     freqs_mhz = freqs_mhz or tuple(r.char("freqs_mhz"))
     kit.pdk_root()
     specs = [r.corner(c)["name"] for c in corners]       # an unknown corner fails before any run
@@ -159,7 +162,14 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
     # the largest cell first; each in a worker process, as Python draws on one core whatever the
     # threads), then extractions, then sessions, the largest netlist first
     seq = itertools.count()
-    ready = [(1 / (1 + _draw_size(c)), next(seq), "draw", (c,)) for c in OURS]
+    given = {c: v for c, v in (given or {}).items() if c in OURS and all(k in v.get("nets", {}) for k in specs)}
+    ready = [(1 / (1 + _draw_size(c)), next(seq), "draw", (c,)) for c in OURS if c not in given]
+    for c, v in given.items():
+        d = flow.from_gds(Path(v["gds"]), c, r)
+        fps[c] = (d.width, d.height)
+        for k in specs:
+            nets[(c, k)] = Path(v["nets"][k])
+            ready.append((2 + 1 / (1 + _size(nets[(c, k)])), next(seq), "sim", (c, nets[(c, k)], k)))
     for n in KITS:
         w, h = kitcell.size(gds[n], n)
         ready += [(1, next(seq), "extract", (n, flow.Drawn(n, gds[n], w, h), c)) for c in specs]
