@@ -168,12 +168,26 @@ def table(rows: list[list], head: list[str]) -> list[str]:
     return out + ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
 
 
+def side_by_side(runs: list[tuple[str, dict]]) -> list[str]:
+    """Each test file's wall and CPU seconds in every run, and .ci/run's wall time, in one table."""
+    files = sorted({f for _, s in runs for f in s["per_file"]},
+                   key=lambda f: -max(s["per_file"].get(f, (0, 0, 0))[0] for _, s in runs))
+    head = ["test file"] + [f"{n} wall s / CPU s" for n, _ in runs]
+    rows = [[f] + [("{:.0f} / {:.0f}".format(*s["per_file"][f][:2]) if f in s["per_file"] else "-") for _, s in runs]
+            for f in files]
+    rows.append(["all tests"] + ["{:.0f} / {:.0f}".format(sum(v[0] for v in s["per_file"].values()),
+                                                          sum(v[1] for v in s["per_file"].values())) for _, s in runs])
+    return table(rows, head)
+
+
 def report(folders: list[Path]) -> str:
     names = cells()
     lines = []
+    runs = []
     for folder in folders:
         d = load(folder)
         s = summarise(d, names)
+        runs.append((folder.name, s))
         i = d["info"]
         lines += [f"## {folder.name}: rev {i.get('rev', '?')}, cpus {i.get('cpus', '?')} ({i.get('ncpu', '?')} cores)", "",
                   f".ci/run: exit {i.get('exit', '?')}, wall {i.get('wall', 0):.0f} s ({i.get('wall', 0) / 60:.1f} min); "
@@ -197,6 +211,8 @@ def report(folders: list[Path]) -> str:
         lines += ["", "All runs: " + ", ".join(f"{t} {tot[t]}" for t in TOOLS if tot[t]) +
                   "; of these on an input the same tool had already read (by digest): " +
                   (", ".join(f"{t} {s['again'][t]}" for t in COUNTED if s["again"][t]) or "none"), ""]
+    if len(runs) > 1:
+        lines += ["## Side by side", ""] + side_by_side(runs) + [""]
     return "\n".join(lines)
 
 

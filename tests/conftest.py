@@ -99,6 +99,48 @@ def signed_central(tmp_path_factory) -> dict:
         return {c: f.result() for c, f in futs.items()}
 
 
+def _given(signed: dict) -> dict:
+    """cell -> {"gds", "nets": {corner: R+C extraction}} of a sign-off run (charflow's `given`)."""
+    return {c: {"gds": v["gds"], "nets": {s["corner"]: s["netlist"] for s in v["sims"]}} for c, v in signed.items()}
+
+
+def _characterize(group: str, signed: dict, work: Path) -> dict:
+    """`serec char GROUP` at tt and ss from the drawings and R+C extractions of the session's
+    sign-off run of those cells, as `serec char` starts each corner from one drawing (the
+    extraction is canonical: a second one of the same GDS would be the same text). Per corner:
+    charflow.run's result (the Liberty file, the figures of every cell)."""
+    from serec.signoff import charflow
+    res = charflow.run(rulesmod.load(), ("tt", "ss"), work / "work", work / "lib", cells=charflow.GROUPS[group],
+                       given=_given(signed))
+    for c, v in res.items():
+        print(f"\nchar {group} {c}: wall {v['wall_s']:.0f} s; "
+              + ", ".join(f"{f['cell']} {f['seconds']:.0f} s" for f in v["figs"] if "seconds" in f))
+    return res
+
+
+@pytest.fixture(scope="session")
+def char_core(signed_central, tmp_path_factory) -> dict:
+    """The central cells characterized once a session (the Liberty regeneration of test_13, the
+    energy report's toggling points)."""
+    return _characterize("core", signed_central, tmp_path_factory.mktemp("char"))
+
+
+@pytest.fixture(scope="session")
+def char_more(signed_more, tmp_path_factory) -> dict:
+    """The cells after the central ones characterized once a session (test_22's regeneration, the
+    energy report's toggling points)."""
+    return _characterize("more", signed_more, tmp_path_factory.mktemp("char_more"))
+
+
+def shared(request, fixture: str):
+    """The session fixture's value where a test of another module uses it anyway, else None: a
+    module run alone does not start a long run only to save part of its own."""
+    if any(fixture in getattr(it, "fixturenames", ()) and it.module is not request.module
+           for it in request.session.items):
+        return request.getfixturevalue(fixture)
+    return None
+
+
 def shared_signoffs(request) -> dict:
     """cell -> {"gds": its drawing, "nets": {corner: its R+C extraction}} of the session's sign-off
     runs (signed_central, signed_more) where a test of another module uses that run anyway, so the
@@ -106,11 +148,19 @@ def shared_signoffs(request) -> dict:
     needs, and draws and extracts only what it uses."""
     given = {}
     for fixture in ("signed_central", "signed_more"):
-        if any(fixture in getattr(it, "fixturenames", ()) and it.module is not request.module
-               for it in request.session.items):
-            for cell, so in request.getfixturevalue(fixture).items():
-                given[cell] = {"gds": so["gds"], "nets": {s["corner"]: s["netlist"] for s in so["sims"]}}
+        given.update(_given(shared(request, fixture) or {}))
     return given
+
+
+def shared_toggling(request) -> dict:
+    """(cell, corner) -> the toggling energy points of the session's characterizations (char_core,
+    char_more: serec.sim.char's 'energy_points', run on the sign-off runs' extractions) where a
+    test of another module uses them anyway."""
+    out = {}
+    for fixture in ("char_core", "char_more"):
+        for corner, v in (shared(request, fixture) or {}).items():
+            out.update({(f["cell"], corner): f["energy_points"] for f in v["figs"] if "energy_points" in f})
+    return out
 
 
 @pytest.fixture

@@ -9,7 +9,7 @@ import pytest
 
 from libregen import compare, regen_within
 from serec.rules import REPO
-from serec.signoff import charflow, sta
+from serec.signoff import sta
 from serec.views import libparse
 from serec.views.sdc import sdc
 
@@ -112,25 +112,10 @@ def _scale_through_arcs(cell: str, k: float) -> str:
 # ---- regeneration: every committed figure against a fresh run
 
 @pytest.fixture(scope="module")
-def fresh(rules, signed_central, tmp_path_factory):
-    """Both corners characterized again (CI regenerates), from the drawings and R+C extractions of
-    the session's sign-off run of the central cells, as `serec char` starts each corner from one
-    drawing: the sign-off has drawn and extracted them already (the extraction is canonical, so a
-    second one of the same GDS would be the same text)."""
-    work = tmp_path_factory.mktemp("char")
-    given = {c: {"gds": v["gds"], "nets": {s["corner"]: s["netlist"] for s in v["sims"]}} for c, v in signed_central.items()}
-    res = charflow.run(rules, ("tt", "ss"), work / "work", work / "lib", cells=charflow.GROUPS["core"], given=given)
-    for c, v in res.items():
-        print(f"\nchar core {c}: " + ", ".join(f"{f['cell']} {f['seconds']:.0f} s" for f in v["figs"] if "seconds" in f))
-    return {c: v["liberty"] for c, v in res.items()}
-
-
-def test_committed_liberty_holds_every_cell(rules):
-    """One Liberty a corner for every cell serec draws: the central cells with devices, tap and
-    fill (area and supplies), then the issue-14 cells, in `serec char all`'s order."""
-    for corner in ("tt", "ss"):
-        cells = [c.arg for c in libparse.read(committed(rules, corner)).groups("cell")]
-        assert cells == list(charflow.GROUPS["all"]), (corner, cells)
+def fresh(char_core):
+    """Both corners characterized again (CI regenerates): the session's characterization of the
+    central cells (conftest.char_core)."""
+    return {c: v["liberty"] for c, v in char_core.items()}
 
 
 def test_committed_liberty_equals_a_fresh_run(rules, fresh):

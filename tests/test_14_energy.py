@@ -30,7 +30,7 @@ import gdstk
 import pytest
 
 import handdeck
-from conftest import shared_signoffs
+from conftest import shared_signoffs, shared_toggling
 from serec import kitcell
 from serec import rules as rulesmod
 from serec.cells import TOPOLOGIES
@@ -47,11 +47,16 @@ TOL_HAND = 0.05         # per_cycle within 5 % of the hand bench (measured: 0.02
 def run(rules, tmp_path_factory, request):
     """energy_report.run at tt and ss, every frequency: results, its folder, wall time. serec's
     cells that the session's sign-off runs draw and extract anyway start from those drawings and
-    extractions (conftest.shared_signoffs); the rest are drawn and extracted here."""
+    extractions (conftest.shared_signoffs), and their toggling points are the session's
+    characterizations' (conftest.shared_toggling: the same energy.per_cycle on the same
+    extraction, which char runs at the sign-off load); the rest are drawn, extracted and run here."""
     out = tmp_path_factory.mktemp("energy")
     given = shared_signoffs(request)
+    # the toggling points the session's characterizations ran on those same extractions
+    toggled = {k: v for k, v in shared_toggling(request).items() if k[0] in given}
     t0 = time.time()
-    res = energy_report.run(rules, out, energy_report.CORNERS, None, ngspice.cores(), given=given)
+    res = energy_report.run(rules, out, energy_report.CORNERS, None, ngspice.cores(), given=given, toggled=toggled)
+    res["toggled_given"] = sorted(toggled)
     return {**res, "out": out, "wall_s": time.time() - t0}
 
 
@@ -254,6 +259,20 @@ def test_hand_bench_catches_damage(run, hand):
     assert not disagree(hand * (1 - TOL_HAND + 1e-4), hand)
     assert disagree(hand * (1 + TOL_HAND + 1e-4), hand)
     assert disagree(hand * (1 - TOL_HAND - 1e-4), hand)
+
+
+@pytest.mark.parametrize("cell,corner,mhz", [("iecrl_buf", "tt", 20), ("iecrl_mux2_4_ll", "ss", 100)])
+def test_toggling_point_equals_a_run_here(run, rules, tmp_path, cell, corner, mhz):
+    """A toggling point of the report (taken from the session's characterization where it ran on
+    the same extraction: run["toggled_given"]) equals energy.per_cycle run here, in a session of
+    its own, on the extraction the report used: the same figures to the digit ngspice prints."""
+    p = _point(run, cell, corner, "toggle", mhz)
+    with Harness(run["netlists"][(cell, corner)], TOPOLOGIES[cell], rules.corner(corner), tmp_path,
+                 rules.signoff("load_ff") * 1e-15) as h:
+        got = energy.per_cycle(h, {n: rules.clock(n) for n in rules.clocks}, mhz * 1e6, "toggle",
+                               settle=rules.energy_settle(cell))
+    assert {k: p[k] for k in ("PC", "PC2", "total", "VPWR", "inputs")} == \
+        {k: got[k] for k in ("PC", "PC2", "total", "VPWR", "inputs")}, (cell, corner, mhz)
 
 
 def test_no_kit_says_nokit(rules, tmp_path, monkeypatch):

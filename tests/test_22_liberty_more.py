@@ -1,4 +1,4 @@
-"""The Liberty of the cells after the central ones (issue 15): iecrl_or2 and iecrl_mux2 in every drive
+"""The Liberty of the cells after the central ones: iecrl_or2 and iecrl_mux2 in every drive
 and P1/P2 option, and n2n2p_nand2, characterized again at both corners (CI regenerates) and every
 committed figure of theirs within tol.liberty_regen of the fresh run. Their sign-off run
 (tests/more_cells.py, once a session) has drawn and extracted them: the characterization starts from
@@ -14,13 +14,10 @@ LIB = REPO / "lib"
 
 
 @pytest.fixture(scope="module")
-def fresh(rules, signed_more, tmp_path_factory):
-    work = tmp_path_factory.mktemp("char_more")
-    given = {c: {"gds": v["gds"], "nets": {s["corner"]: s["netlist"] for s in v["sims"]}} for c, v in signed_more.items()}
-    res = charflow.run(rules, ("tt", "ss"), work / "work", work / "lib", cells=charflow.GROUPS["more"], given=given)
-    for c, v in res.items():
-        print(f"\nchar more {c}: wall {v['wall_s']:.0f} s; " + ", ".join(f"{f['cell']} {f['seconds']:.0f} s" for f in v["figs"]))
-    return {c: v["liberty"] for c, v in res.items()}
+def fresh(char_more):
+    """Both corners characterized again (CI regenerates): the session's characterization of these
+    cells (conftest.char_more), from their sign-off run's drawings and extractions."""
+    return {c: v["liberty"] for c, v in char_more.items()}
 
 
 def test_the_group_is_the_new_cells():

@@ -7,7 +7,7 @@ A drawing from the memo routes the recorded candidate first, which gives the sam
 whole search (tests/test_08_generator.py: test_the_plan_memo_draws_the_same_cell); a drawing the
 warm-up has not reached yet is searched in full by the test that needs it, so the tests' results
 do not depend on how far it got. conftest starts it when the session starts and ends it (by its
-process id) when the session ends.
+process group) when the session ends; it ends itself when the session is gone.
 
     python3 tests/warm.py          (SEREC_PLAN_CACHE set; workers: one fewer than the cores, at least 1)
 
@@ -19,8 +19,9 @@ widest corners about 150 s each, then iecrl_xor2's and iecrl_nand2's).
 from __future__ import annotations
 
 import os
+import signal
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -62,18 +63,25 @@ def main() -> int:
         print(f"warm: {PLAN_CACHE} is not set: nothing to warm", file=sys.stderr)
         return 2
     _low()
+    session = os.getppid()          # the test session that started it
     jobs = max(1, len(os.sched_getaffinity(0)) - 1)
+    failed = 0
     with ProcessPoolExecutor(max_workers=jobs, initializer=_low) as ex:
         # the cells after the central ones first: their sign-off comes first (energy report)
         futs = [ex.submit(_cell, c) for c in sorted(MORE, key=lambda c: "mux2" not in c)]
         futs += [ex.submit(_sized, j) for j in SIZED]
-        failed = 0
-        for f in futs:
-            try:
-                f.result()
-            except Exception as e:      # the test that needs it searches again and says why
-                failed += 1
-                print(f"warm: {type(e).__name__}: {e}", file=sys.stderr)
+        pending = set(futs)
+        while pending:
+            done, pending = wait(pending, timeout=2, return_when=FIRST_COMPLETED)
+            for f in done:
+                try:
+                    f.result()
+                except Exception as e:      # the test that needs it searches again and says why
+                    failed += 1
+                    print(f"warm: {type(e).__name__}: {e}", file=sys.stderr)
+            if os.getppid() != session:
+                # the session ended without ending us (killed): end this process group with it
+                os.killpg(0, signal.SIGTERM)
     return 1 if failed else 0
 
 

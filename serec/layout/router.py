@@ -107,6 +107,7 @@ class Router:
         self._w = {LI: r["li.1"], PO: r["poly.1a"]}
         self._nodes = grid.cache.setdefault("node", {})
         self._edges = grid.cache.setdefault("edge", {})
+        self._contact_shapes = grid.cache.setdefault("contact", {})
         self.shapes: list[Rect] = []
         self._bins: dict[tuple[str, int], list[Rect]] = {}
         self.occupied: dict[tuple[int, int, str], str] = {}   # node -> net, for drawn nodes
@@ -188,6 +189,13 @@ class Router:
 
     def contact(self, c, r, net) -> list[Rect]:
         """licon1 on poly at a node: li1 pad (li.5 along x), poly pad (licon.8a along x, licon.8 along y), npc."""
+        key = (c, r, net)
+        shapes = self._contact_shapes.get(key)
+        if shapes is None:
+            shapes = self._contact_shapes[key] = tuple(self._contact(c, r, net))
+        return list(shapes)
+
+    def _contact(self, c, r, net) -> list[Rect]:
         R = self.r
         lic = R["licon.1"]
         x, y = self.g.xs[c], self.g.ys[r]
@@ -218,11 +226,14 @@ class Router:
             owner = self.occupied.get((c2, r2, layer))
             if owner is not None and owner != net:
                 continue
-            key = ("m", c, r, c2, r2, layer)
+            # the edge's rectangle holds both its nodes' squares (same width), and a net's shape is
+            # only ever excused against shapes of its own net, whatever their distance: where the
+            # edge keeps every spacing so does the node it reaches, so the edge alone decides,
+            # and either way along it
+            key = ("m", min((c, r), (c2, r2)), max((c, r), (c2, r2)), layer)
             ok = cache.get(key)
             if ok is None:
-                ok = cache[key] = (self.legal(self.node(c2, r2, layer, net))
-                                   and self.legal(self.edge_rect((c, r), (c2, r2), layer, net)))
+                ok = cache[key] = self.legal(self.edge_rect((c, r), (c2, r2), layer, net))
             if ok:
                 yield (c2, r2, layer), step
         other = PO if layer == LI else LI
@@ -235,10 +246,17 @@ class Router:
         """A* from any source state to any target state; returns the list of states or None."""
         if not targets:
             return None
-        tlist = list(targets)
+        # the estimate depends on a state's node only: each node's is worked out once a search,
+        # over the targets' distinct nodes
+        tnodes = {(t[0], t[1]) for t in targets}
+        est: dict = {}
 
         def h(s):
-            return min(abs(s[0] - t[0]) * 10 + abs(s[1] - t[1]) * 10 for t in tlist)
+            k = (s[0], s[1])
+            v = est.get(k)
+            if v is None:
+                v = est[k] = min(abs(k[0] - a) * 10 + abs(k[1] - b) * 10 for a, b in tnodes)
+            return v
 
         dist = {s: 0 for s in sources}
         prev = {}

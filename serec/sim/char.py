@@ -520,7 +520,8 @@ def _leakage(h: Harness, topo: Topology, vectors: list[dict], clock_peak: float)
 
 def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chains: dict | None = None) -> dict:
     """Every figure of an I-ECRL cell (see the module's text); `energy_of(h, freq)` gives the energy
-    per cycle of each clock (serec.sim.energy.per_cycle at the sign-off load, inputs toggling).
+    per cycle of each clock (serec.sim.energy.per_cycle at the sign-off load, inputs toggling),
+    kept whole too ('energy_points', one per frequency: the energy report's toggling points).
     `chains`: true input -> the harness of its data-arc chain (chain_deck), a circuit of its own
     in the same session: simulating the chains at every point would cost five times the time."""
     c = Cell(h, topo, spec, corner)
@@ -530,7 +531,8 @@ def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chain
         ccs[-1].chained = p
     fig: dict = {"kind": "iecrl", "cell": topo.name, "corner": corner["name"], "freqs": list(spec.freqs),
                  "loads": list(spec.loads), "clock_tr": {k: [spec.transition(f, k) for f in spec.freqs] for k in ("PC", "PC2")},
-                 "clock_arcs": {}, "data_arcs": {}, "constraints": {}, "energy": {"PC": [], "PC2": []}}
+                 "clock_arcs": {}, "data_arcs": {}, "constraints": {}, "energy": {"PC": [], "PC2": []},
+                 "energy_points": []}
     for i, f in enumerate(spec.freqs):
         c.at(f)
         for cc in ccs:
@@ -556,6 +558,7 @@ def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chain
         c.freq = None                 # the energy bench set the clocks its own way
         for k in ("PC", "PC2"):
             fig["energy"][k].append(e[k])
+        fig["energy_points"].append(e)        # the whole point, as serec.sim.energy_report takes it
     c.at(spec.freq)
     fig["late"] = c.missed + [m for cc in ccs for m in cc.missed]
     fig["cap"] = _caps(c)

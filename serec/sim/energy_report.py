@@ -101,19 +101,29 @@ def _size(net: Path) -> int:
 RAMPS, RAMP_FREQS = ("iecrl_dff",), 3
 
 
-def _serec_sim(r, cell: str, net: Path, corner: str, work: Path, freqs_mhz) -> tuple[list[dict], dict, list[dict]]:
+def _serec_sim(r, cell: str, net: Path, corner: str, work: Path, freqs_mhz,
+               toggled: list[dict] | None = None) -> tuple[list[dict], dict, list[dict]]:
     """One session on the extracted cell: every activity and frequency (a RAMPS cell also split by
-    ramp at the RAMP_FREQS lowest, in the same transients), then the leakage point."""
+    ramp at the RAMP_FREQS lowest, in the same transients), then the leakage point. `toggled`: the
+    toggling points already run (energy.per_cycle's dicts, one per frequency of freqs_mhz), taken
+    as they are."""
     c = r.corner(corner)
     clocking = {n: r.clock(n) for n in r.clocks}
     settle = r.energy_settle(cell)
     lowest = sorted(freqs_mhz)[:RAMP_FREQS] if cell in RAMPS else ()
     out, split = [], []
+    given = {}
+    if toggled is not None:
+        if cell in RAMPS or [round(p["freq"] / 1e6, 9) for p in toggled] != [float(f) for f in freqs_mhz] \
+                or any(p["activity"] != "toggle" or p["settle"] != settle for p in toggled):
+            raise ValueError(f"{cell} {corner}: the toggling points given are not this report's")
+        given = {f: p for f, p in zip(freqs_mhz, toggled)}
     with Harness(net, TOPOLOGIES[cell], c, work / cell / f"sim_{corner}", r.signoff("load_ff") * 1e-15) as h:
         for act in energy.ACTIVITIES:
             for f in freqs_mhz:
+                got = given.get(f) if act == "toggle" else None
                 p = {"cell": cell, "corner": corner, "mhz": f, "kit": False,
-                     **energy.per_cycle(h, clocking, f * 1e6, act, settle=settle, split=f in lowest)}
+                     **(got or energy.per_cycle(h, clocking, f * 1e6, act, settle=settle, split=f in lowest))}
                 if "ramps" in p:
                     split.append({"cell": cell, "corner": corner, "mhz": f, "activity": act, "clocks": p.pop("ramps")})
                 out.append(p)
@@ -138,7 +148,7 @@ def _kit_sim(r, name: str, net: Path, corner: str, work: Path, freqs_mhz) -> tup
 
 
 def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None, log=None,
-        given: dict | None = None) -> dict:
+        given: dict | None = None, toggled: dict | None = None) -> dict:
     """Every cell at every corner, activity and frequency, and its leakage: {'points': [dict per
     point: cell, corner, mhz, kit, and the figures of energy.per_cycle / kit_per_cycle], 'leakage':
     [dict per cell and corner: cell, corner, kit, and energy.leakage / kit_leakage; no kit
@@ -149,6 +159,9 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
     `log(line)` hears each job's wall time as it ends. `given`: serec cell -> {"gds": its drawing,
     "nets": {corner: its R+C extraction}} made already (a sign-off run, as serec.signoff.charflow
     takes them): a cell given with every corner's extraction is neither drawn nor extracted again.
+    `toggled`: (serec cell, corner) -> its toggling points already run on that extraction (a
+    characterization's 'energy_points', serec.sim.char), not run again; a RAMPS cell's are not
+    taken (its lowest frequencies are split by ramp in the same transients).
     A missing kit raises NoKit before anything runs."""
     freqs_mhz = freqs_mhz or tuple(r.char("freqs_mhz"))
     kit.pdk_root()
@@ -163,6 +176,8 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
     # threads), then extractions, then sessions, the largest netlist first
     seq = itertools.count()
     given = {c: v for c, v in (given or {}).items() if c in OURS and all(k in v.get("nets", {}) for k in specs)}
+    # toggling points are taken only where they were run on the extraction this report uses
+    toggled = {k: v for k, v in (toggled or {}).items() if k[0] in given and k[0] not in RAMPS}
     ready = [(1 / (1 + _draw_size(c)), next(seq), "draw", (c,)) for c in OURS if c not in given]
     for c, v in given.items():
         d = flow.from_gds(Path(v["gds"]), c, r)
@@ -181,7 +196,10 @@ def run(r, work: Path, corners=CORNERS, freqs_mhz=None, jobs: int | None = None,
             res = flow.extract(d, work / cell, r, c)
         else:
             cell, net, c = args
-            res = (_kit_sim if cell in KITS else _serec_sim)(r, cell, net, c, work, freqs_mhz)
+            if cell in KITS:
+                res = _kit_sim(r, cell, net, c, work, freqs_mhz)
+            else:
+                res = _serec_sim(r, cell, net, c, work, freqs_mhz, toggled.get((cell, c)))
         return res, time.time() - t0
 
     with ThreadPoolExecutor(jobs) as ex, ProcessPoolExecutor(jobs) as px:

@@ -46,7 +46,7 @@ The pip packages are gdstk, PyYAML, pytest and matplotlib (pyproject.toml); all 
     serec char all|core|more [--corners tt,ss] [--out lib] [--verilog verilog] [--work build/char] [--jobs N]
                                              Liberty from ngspice on the cells' R+C extraction
                                              (lib/serec_<corner>.lib): core = the central cells
-                                             with tap and fill, more = the issue-14 cells, all =
+                                             with tap and fill, more = the cells after them, all =
                                              both; then the Verilog views (verilog/<cell>.v)
     serec datasheet CELL [--out build/datasheets] [--lib lib] [--signoff build/signoff/CELL] [--energy reports/energy.md] [--gds F]
                                              a one-page PDF of the cell: function and pins, a
@@ -236,7 +236,7 @@ A wider latch (wp) both lowers the lag and, up to 0.84 um, the energy: the outpu
 lower PMOS resistance, so less of the clock's energy is lost on the way. Wider pull-downs (wn 0.63
 and up) cost two sites and 1.2 to 2.6 fJ more; a longer L (lp 0.16 to 0.20) costs energy and lag.
 Every front point is better than the table's X1 in energy and lag but equal in area and access, so
-none is better in *every* term and the library's default stays (issue 13, item 9).
+none is better in *every* term and the library's default stays.
 Speed: `bench/size_speed.sh` times one iterate on one core and the whole run on 8 and 2 cores.
 
 ## Cells
@@ -514,7 +514,7 @@ gate's through arcs run on circuits of their own in that session (`setcirc`), on
 the chain that drives it, so the chain is not simulated at every other point. The grid and limits are the
 table's `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
 
-**What a characterization costs** (issue 15; `python3 bench/char_cost.py [--rev REV] CELL ...` prints
+**What a characterization costs** (`python3 bench/char_cost.py [--rev REV] CELL ...` prints
 core-seconds per cell and corner, user + sys of the run and of the ngspice and Magic it starts). A
 run's cost is in proportion to its time steps (a two-cycle run of iecrl_or2: 184 / 95 / 50 ms at
 T/1000, T/500, T/250), so: steps of at most T/250 (char.steps; the capacitance runs, whose input
@@ -522,14 +522,19 @@ edge is 0.5 ns, keep T/1000, char.cap_steps): against T/1000 every clock arc mov
 the through arcs 2.2 ps, setup 1.1 ps, hold less than its search's resolution. Runs end where
 nothing more is read: a setup or hold point one step after the outputs' read; a clock arc a quarter
 period after the peak (its fall is read down to 80 % of the peak, which the clock passes a tenth of a
-period after it), and a through arc as late (its driving rail, lagging, may reach 90 % after the
-read, at ss and 100 MHz, but not after the clock falls below it). A setup or hold search starts from the boundary it
+period after it), and a through arc a tenth of a period after the read (its driving rail, lagging,
+may reach 90 % after the read, at ss and 100 MHz, but not after its clock falls below level_high,
+1/18 of a period after the peak). Where a run stops does not change the time steps before it
+(ngspice's first and largest steps are set by the step given): through arcs run to a quarter period
+gave the same figures to the last digit (iecrl_mux2, ss). A setup or hold search starts from the boundary it
 found at the previous frequency, scaled to this period, and steps out from it until the verdict
 changes before bisecting, to the same resolution (1/1024 of the search range); a rail decided by
 several vectors is searched on a further vector only where that vector fails at the boundary found
-so far (it is then the worse one), so each rail's worst is still the one written. Each cell is
-drawn once for both corners. The tests' regeneration of the issue-14 cells starts from their
-sign-off run's drawings and extractions (tests/test_22_liberty_more.py). Magic writes the same R+C extraction
+so far (it is then the worse one), so each rail's worst is still the one written; a point a search
+has run already (a guess at an end of the range, the worst boundary tried before) is not run
+again. Each cell is drawn once for both corners. The tests characterize each cell once a session
+(tests/conftest.py: char_core, char_more), from the sign-off run's drawings and extractions; that
+run serves the Liberty regeneration and the energy report's toggling points. Magic writes the same R+C extraction
 in an order that changes from run to run, and ngspice's figures move with it (its roundoff and time
 steps: one through arc at 5 MHz and 2 fF moved 0.24 ns, some 60-100 MHz setups 3.5 % between two
 extractions of one GDS), so each extraction's elements are sorted (serec.signoff.magic.canonical)
@@ -598,14 +603,14 @@ ramp as the clock transition, uncertainty 0.25 ns, inputs 0 ns after PC's rise, 
 max fanout 4 and max capacitance 40 fF, and at ss `set_timing_derate -early 0.95 -late 1.05`.
 An input changing at PC's rise is the data of the ramp that edge starts (a zero-cycle path), so
 its hold check is moved back one cycle (`set_multicycle_path -hold 1` from the inputs).
-tests/test_13_liberty.py runs OpenSTA (OpenROAD's sta 3.1) on the dff issue's cascade
+tests/test_13_liberty.py runs OpenSTA (OpenROAD's sta 3.1) on the flip-flop cascade of reports/cascade.md
 (tests/cases/cascade_sta.v, the bench's netlist written by hand) at every corner and frequency of
 the list: it meets setup and hold exactly where every read of the simulated cascade was right
 (tt up to 40 MHz, ss up to 20 MHz; reports/cascade.md), and fails tt at 40 MHz with the XOR's
 through arcs made twice as slow. It also regenerates both Liberty files and compares every number
 with the committed ones (tol.liberty_regen: 1 % or, for times, 0.5 ps), and the damaged copies
-(tests/libdamage.py) differ; tests/test_22_liberty_more.py does the same for the issue-14 cells,
-starting from their sign-off run's drawings and extractions. tests/test_16_resim.py re-simulates
+(tests/libdamage.py) differ; tests/test_22_liberty_more.py does the same for the cells after the
+central ones, starting from their sign-off run's drawings and extractions. tests/test_16_resim.py re-simulates
 one arc of every cell and every entry type (delay, transition, setup, hold, capacitance, energy,
 leakage) in hand decks written apart from serec/sim (tests/cases/resim_*.sp) and holds the
 committed Liberty to them within 5 % or 2 ps, whichever is larger: a delay halved, cell_rise
@@ -614,7 +619,7 @@ for the worst each fail it. An I-ECRL delay is mostly its clock's ramp (22.22 of
 cell_rise at 20 MHz), so the clock arcs are compared as the cell's **own lag**: the Liberty's
 table entry minus the ideal clock's crossing of level_high, against the output's crossing minus
 the deck's clock crossing. Every cell with a clock arc (the four central I-ECRL cells and the 19
-issue-14 cells, each variant on its base's deck tests/cases/resim_lag_*.sp) is compared so at 2
+cells after them, each variant on its base's deck tests/cases/resim_lag_*.sp) is compared so at 2
 and 40 fF and at 20 and 40 MHz (40 MHz: the fastest frequency where every cell's output is still
 measured at 40 fF); a Liberty that wrote the bare clock crossing, a lag doubled and the 2 and
 40 fF columns swapped each fail every one of these comparisons.
