@@ -9,7 +9,7 @@ import pytest
 
 from libregen import compare, regen_within
 from serec.rules import REPO
-from serec.signoff import sta
+from serec.signoff import charflow, sta
 from serec.views import libparse
 from serec.views.sdc import sdc
 
@@ -116,6 +116,14 @@ def fresh(char_core):
     """Both corners characterized again (CI regenerates): the session's characterization of the
     central cells (conftest.char_core)."""
     return {c: v["liberty"] for c, v in char_core.items()}
+
+
+def test_committed_liberty_holds_every_cell(rules):
+    """One Liberty a corner for every cell serec draws: the central cells with devices, tap and
+    fill (area and supplies), then the cells after them, in `serec char all`'s order."""
+    for corner in ("tt", "ss"):
+        cells = [c.arg for c in libparse.read(committed(rules, corner)).groups("cell")]
+        assert cells == list(charflow.GROUPS["all"]), (corner, cells)
 
 
 def test_committed_liberty_equals_a_fresh_run(rules, fresh):
