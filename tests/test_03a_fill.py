@@ -2,11 +2,15 @@
 row of taps and gates and in a three-row array with a flipped row, no devices and the hand
 schematic's ports, committed LEF (CLASS CORE SPACER), no equal kit cell. Damaged copies: an nwell
 split in a fill, a one-site gap in place of fill1, a lost port, a stray device, a kit fill copied."""
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from serec.kitcell import write_gds as kit_cell
+from serec import rules as rulesmod
 from serec.cells import DRAW, TOPOLOGIES
 from serec.layout.arrays import abutment_array
 from serec.layout.canvas import Canvas, write_gds
@@ -17,11 +21,6 @@ FILLS = ["fill1", "fill2", "fill4", "fill8"]
 # A row of taps, gates and every fill, 13.8 um between its taps (the table's tap spacing is 14.72).
 ROW = ["iecrl_buf", "fill1", "iecrl_nand2", "fill2", "fill4", "fill8"]
 NWELL_2A = "N-well spacing < 1.27um (nwell.2a)"     # Magic's description of the kit rule
-
-
-@pytest.fixture(scope="module")
-def tap_drawn(rules, tmp_path_factory):
-    return flow.drawn(flow.draw(rules, "tap"), tmp_path_factory.mktemp("tap"))
 
 
 def row_drc(rules, names, tap, out, swap=None):
@@ -61,15 +60,47 @@ def test_fill_is_the_frame_alone(rules, name):
     assert (nw.x0, nw.x1) == (0, cv.width)
 
 
-def test_row_of_taps_gates_and_fills_is_clean(rules, tap_drawn, tmp_path):
-    assert row_drc(rules, ROW, tap_drawn, tmp_path) == {"magic": {}, "klayout": {}}
+# the layouts whose DRC the tests below judge: the row, the array, and the damaged rows
+SPLITS = (5, 0, -5)            # fill8's nwell gap: nwell.2a less this (nm)
+CASES = ("row", "array", "gap", *(f"split{by}" for by in SPLITS), "split_site")
 
 
-def test_three_row_array_of_gates_and_fills_is_clean(rules, tap_drawn, tmp_path):
+def case_drc(case: str, out: Path) -> dict:
+    """flow.run_drc's counts of one layout of CASES, drawn here (in a worker process)."""
+    rules = rulesmod.load()
+    tap = flow.drawn(flow.draw(rules, "tap"), out / "tap")
+    if case == "row":
+        return row_drc(rules, ROW, tap, out)
+    if case == "array":
+        # three rows (middle flipped), each starting one cell further along ROW, middle cell mirrored
+        cells = [flow.drawn(flow.draw(rules, n), out / n) for n in ROW]
+        gds, top = flow.mixed_array(cells, tap, out, name="array_fills")
+        return flow.run_drc(gds, top, out / "drc")
+    if case == "gap":
+        # an empty site in place of fill1
+        return row_drc(rules, ["gap1" if n == "fill1" else n for n in ROW], tap, out, swap={"gap1": empty_site(rules)})
+    cv = DRAW["fill8"](rules)
+    split_nwell(cv, rules.t("site.width") if case == "split_site" else rules["nwell.2a"] - int(case[5:]))
+    return row_drc(rules, ROW, tap, out, swap={"fill8": cv})
+
+
+@pytest.fixture(scope="module")
+def drcs(tmp_path_factory) -> dict:
+    """The DRC of every layout of CASES once, side by side (one worker a core: each runs Magic,
+    then KLayout)."""
+    base = tmp_path_factory.mktemp("fill_drc")
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        futs = {c: ex.submit(case_drc, c, base / c) for c in CASES}
+        return {c: f.result() for c, f in futs.items()}
+
+
+def test_row_of_taps_gates_and_fills_is_clean(drcs):
+    assert drcs["row"] == {"magic": {}, "klayout": {}}
+
+
+def test_three_row_array_of_gates_and_fills_is_clean(drcs):
     """Three rows (middle flipped), each starting one cell further along ROW, middle cell mirrored."""
-    cells = [flow.drawn(flow.draw(rules, n), tmp_path / n) for n in ROW]
-    gds, top = flow.mixed_array(cells, tap_drawn, tmp_path, name="array_fills")
-    assert flow.run_drc(gds, top, tmp_path / "drc") == {"magic": {}, "klayout": {}}
+    assert drcs["array"] == {"magic": {}, "klayout": {}}
 
 
 @pytest.mark.parametrize("name", FILLS)
@@ -79,31 +110,27 @@ def test_each_fill_between_taps_and_in_an_array(name, signed_central):
     assert res == {k: {"magic": {}, "klayout": {}} for k in ("row", "array")}, res
 
 
-def test_one_site_gap_splits_the_nwell(rules, tap_drawn, tmp_path):
+def test_one_site_gap_splits_the_nwell(drcs):
     """The row with an empty site in place of fill1: both tools see the nwell split (nwell.2a)."""
-    res = row_drc(rules, ["gap1" if n == "fill1" else n for n in ROW], tap_drawn, tmp_path,
-                  swap={"gap1": empty_site(rules)})
+    res = drcs["gap"]
     assert res["magic"].get(NWELL_2A, 0) >= 1, res
     assert res["klayout"].get("nwell.2a", 0) >= 1, res
 
 
 @pytest.mark.parametrize("by,caught", [(5, True), (0, False), (-5, False)])
-def test_nwell_split_in_a_fill_at_the_spacing_limit(rules, tap_drawn, tmp_path, by, caught):
+def test_nwell_split_in_a_fill_at_the_spacing_limit(rules, drcs, by, caught):
     """fill8's nwell cut in two, in the row: a gap one grid step under nwell.2a fails in both tools;
     a gap of exactly nwell.2a, or one step wider, leaves two legal (tapped) nwells and passes."""
-    cv = DRAW["fill8"](rules)
-    split_nwell(cv, rules["nwell.2a"] - by)
-    res = row_drc(rules, ROW, tap_drawn, tmp_path, swap={"fill8": cv})
+    assert by in SPLITS and abs(by) in (0, rules.grid)
+    res = drcs[f"split{by}"]
     if caught:
         assert res["magic"].get(NWELL_2A, 0) >= 1 and res["klayout"].get("nwell.2a", 0) >= 1, res
     else:
         assert res == {"magic": {}, "klayout": {}}, res
 
 
-def test_nwell_split_by_a_site_in_a_fill(rules, tap_drawn, tmp_path):
-    cv = DRAW["fill8"](rules)
-    split_nwell(cv, rules.t("site.width"))
-    res = row_drc(rules, ROW, tap_drawn, tmp_path, swap={"fill8": cv})
+def test_nwell_split_by_a_site_in_a_fill(drcs):
+    res = drcs["split_site"]
     assert res["magic"].get(NWELL_2A, 0) >= 1 and res["klayout"].get("nwell.2a", 0) >= 1, res
 
 

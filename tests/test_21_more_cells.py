@@ -178,9 +178,9 @@ def test_n2n2p_cross_coupled_nmos_cut_caught_by_lvs(draw, tmp_path):
     assert not flow.lvs(cv, tmp_path)["match"]
 
 
-def test_hvt_cell_without_hvtp_caught_by_lvs(draw, tmp_path):
+def test_hvt_cell_without_hvtp_caught_by_lvs(draw, signed_more, tmp_path):
+    assert signed_more["iecrl_or2_hvt"]["lvs"]["ok"]          # the undamaged cell: its sign-off's LVS
     cv = draw("iecrl_or2_hvt")
-    assert flow.lvs(cv, tmp_path / "good")["ok"]
     cv.rects[:] = [x for x in cv.rects if x.layer != "hvtp"]
     res = flow.lvs(cv, tmp_path / "bad")
     assert not res["match"], res["final"]          # P1/P2 extract as pfet_01v8: another device type
@@ -192,15 +192,15 @@ def test_long_l_cell_drawn_at_minimum_l_caught_by_lvs(draw, tmp_path):
     assert res["match"] and res["property_errors"] > 0 and not res["ok"], res
 
 
-def test_x4_cell_with_x1_devices_caught_by_lvs(rules, tmp_path):
+def test_x4_cell_with_x1_devices_caught_by_lvs(rules, signed_more, tmp_path):
     """The drive rule keeps X4's pull-downs at X1's (its lag is P1/P2's rise): an X4 drawn with X1's
-    devices is one with X1's latch."""
+    devices is one with X1's latch. The undamaged cell: its sign-off's LVS."""
     data = copy.deepcopy(rules.data)
     assert data["cells"]["iecrl_or2_4"]["wn"] == data["cells"]["iecrl_or2"]["wn"]
     data["cells"]["iecrl_or2_4"] = dict(data["cells"]["iecrl_or2"])
     cv = flow.draw(rulesmod.Rules(data), "iecrl_or2_4")
     assert flow.lvs(cv, tmp_path / "bad", r=rules)["property_errors"] > 0
-    assert flow.lvs(flow.draw(rules, "iecrl_or2_4"), tmp_path / "good", r=rules)["ok"]
+    assert signed_more["iecrl_or2_4"]["lvs"]["ok"]
 
 
 # -- drives: the table's X2/X4 entries follow the README's rule on the committed runs ---------------
