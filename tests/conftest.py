@@ -21,22 +21,53 @@ def pytest_configure(config):
 
 
 _WARM: list = []
+_MORE: dict = {}
+
+
+def _needed(session, fixture: str) -> bool:
+    return any(fixture in getattr(it, "fixturenames", ()) for it in session.items)
 
 
 def pytest_collection_finish(session):
-    """Where the session runs the sized cells or the cells after the central ones, tests/warm.py
-    draws their longest searches ahead into the plan memo at the lowest priority, on cores the
-    tests leave idle; it is ended with the session."""
-    if any(it.module.__name__ == "test_17_sizes" or "signed_more" in getattr(it, "fixturenames", ())
-           for it in session.items):
-        _WARM.append(subprocess.Popen([sys.executable, str(Path(__file__).parent / "warm.py")],
-                                      stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                                      stderr=subprocess.DEVNULL, start_new_session=True))
+    """Work the session will need, started at once at the lowest priority (nice 19), so that it
+    takes the cores the tests leave idle (their serial stretches, the ends of their pools) rather
+    than waiting for its own module; the tests still judge it in their order:
+    - where the session signs off the cells after the central ones (signed_more), their sign-off
+      and, where it characterizes them (char_more), their characterization: tests/more_cells.py,
+      whose results the fixtures below wait for;
+    - where it runs the sized cells, tests/warm.py draws their longest routing searches into the
+      plan memo.
+    Both end with the session."""
+    def start(script, *args):
+        return subprocess.Popen([sys.executable, str(Path(__file__).parent / script), *map(str, args)],
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                                start_new_session=True)
+    if _needed(session, "signed_more"):
+        out = Path(tempfile.mkdtemp(prefix="serec_more_"))
+        _MORE.update(out=out, proc=start("more_cells.py", out, *(["char"] if _needed(session, "char_more") else [])))
+    if any(it.module.__name__ == "test_17_sizes" for it in session.items):
+        _WARM.append(start("warm.py"))
+
+
+def _more_result() -> dict:
+    """The results of tests/more_cells.py's run for this session (waited for)."""
+    import pickle
+    if "result" not in _MORE:
+        if "proc" not in _MORE:
+            raise RuntimeError("the session did not start tests/more_cells.py (no test collected needs it)")
+        code = _MORE["proc"].wait()
+        res = _MORE["out"] / "result.pickle"
+        if code != 0 or not res.is_file():
+            err = _MORE["out"] / "error.txt"
+            raise RuntimeError(f"tests/more_cells.py exited {code}: "
+                               + (err.read_text() if err.is_file() else "no error.txt written"))
+        _MORE["result"] = pickle.loads(res.read_bytes())
+    return _MORE["result"]
 
 
 def pytest_unconfigure(config):
     import signal
-    for p in _WARM:
+    for p in _WARM + [_MORE["proc"]] * ("proc" in _MORE):
         if p.poll() is None:
             os.killpg(p.pid, signal.SIGTERM)        # its own process group: it and its workers
         p.wait()
@@ -54,10 +85,10 @@ def rules():
 
 
 @pytest.fixture(scope="session")
-def signed_more(tmp_path_factory) -> dict:
-    """The cells after the central ones signed off once a session (tests/more_cells.py)."""
-    import more_cells
-    return more_cells.sign_off_all(tmp_path_factory.mktemp("more"))
+def signed_more() -> dict:
+    """The cells after the central ones signed off once a session (tests/more_cells.py, started
+    with the session at the lowest priority: pytest_collection_finish)."""
+    return _more_result()["signed"]
 
 
 # cells without devices signed off by the commands themselves (`serec draw`, `serec signoff`), as a
@@ -126,10 +157,13 @@ def char_core(signed_central, tmp_path_factory) -> dict:
 
 
 @pytest.fixture(scope="session")
-def char_more(signed_more, tmp_path_factory) -> dict:
+def char_more(signed_more) -> dict:
     """The cells after the central ones characterized once a session (test_22's regeneration, the
-    energy report's toggling points)."""
-    return _characterize("more", signed_more, tmp_path_factory.mktemp("char_more"))
+    energy report's toggling points), from their sign-off run, by the same background run."""
+    res = _more_result()
+    if "char" not in res:
+        raise RuntimeError("tests/more_cells.py ran without `char`: no collected test needed char_more")
+    return res["char"]
 
 
 def shared(request, fixture: str):

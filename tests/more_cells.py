@@ -44,3 +44,49 @@ def sign_off_all(out: Path) -> dict:
         return {c: v for f in futs for c, v in f.result().items()}
 
 
+
+
+# ---- the session's run of these cells, started early at the lowest priority -------------------
+# `python3 tests/more_cells.py OUT [char]`: sign_off_all into OUT/more, then (with `char`) their
+# characterization at tt and ss from that run (conftest._characterize, into OUT/char_more); the
+# results pickled to OUT/result.pickle, or the error to OUT/error.txt. conftest starts it when the
+# session starts (nice 19: it takes the cores the tests leave idle) and its fixtures signed_more and
+# char_more wait for it; it ends itself when the session is gone.
+
+def _watch(session: int) -> None:
+    """End this process group when the test session that started it is gone (killed)."""
+    import signal
+    import threading
+    import time
+
+    def run():
+        while os.getppid() == session:
+            time.sleep(2)
+        os.killpg(0, signal.SIGTERM)
+    threading.Thread(target=run, daemon=True).start()
+
+
+def main(argv: list[str]) -> int:
+    import pickle
+    import traceback
+    out = Path(argv[0])
+    os.nice(19)                      # the pool's workers and the tools they start inherit it
+    _watch(os.getppid())
+    try:
+        res = {"signed": sign_off_all(out / "more")}
+        if "char" in argv[1:]:
+            import conftest
+            res["char"] = conftest._characterize("more", res["signed"], out / "char_more")
+        tmp = out / "result.pickle.tmp"
+        tmp.write_bytes(pickle.dumps(res))
+        tmp.replace(out / "result.pickle")
+        return 0
+    except BaseException:
+        (out / "error.txt").write_text(traceback.format_exc())
+        return 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    sys.exit(main(sys.argv[1:]))

@@ -11,10 +11,9 @@ process group) when the session ends; it ends itself when the session is gone.
 
     python3 tests/warm.py          (SEREC_PLAN_CACHE set; workers: one fewer than the cores, at least 1)
 
-What is drawn, in the order the session needs it: the cells after the central ones
-(serec.cells.MORE, signed off once a session by tests/more_cells.py; iecrl_mux2's variants about 25 s
-each), then the sized points of tests/test_17_sizes.py whose search takes longest (iecrl_dff's
-widest corners about 150 s each, then iecrl_xor2's and iecrl_nand2's).
+What is drawn: the sized points of tests/test_17_sizes.py whose search takes longest (iecrl_dff's
+widest corners, then iecrl_xor2's and iecrl_nand2's). The cells after the central ones are drawn by
+their own early run (tests/more_cells.py).
 """
 from __future__ import annotations
 
@@ -26,9 +25,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-# the sized points whose drawing searches longest (seconds measured without a memo on this machine:
-# iecrl_dff wn_hi-wp_hi 150 and 143, iecrl_xor2 35 to 9, iecrl_nand2 9 to 5; every other point 2 s
-# or less)
+# the sized points whose drawing searches longest (seconds measured without a memo on this machine,
+# before the router's speed-up of 7462dff: iecrl_dff wn_hi-wp_hi 150 and 143, iecrl_xor2 35 to 9,
+# iecrl_nand2 9 to 5; every other point 2 s or less)
 SIZED = [("iecrl_dff", "wn_hi-wp_hi-lp_hi"), ("iecrl_dff", "wn_hi-wp_hi-lp_lo"),
          ("iecrl_xor2", "wn_lo-wp_lo-lp_hi"), ("iecrl_xor2", "wn_hi-wp_hi-lp_hi"),
          ("iecrl_xor2", "wn_lo-wp_lo-lp_lo"), ("iecrl_xor2", "wn_lo-wp_hi-lp_lo"),
@@ -46,18 +45,11 @@ def _sized(job: tuple[str, str]) -> None:
     flow.draw(r.with_sizes(cell, test_17_sizes.points(r, cell)[point]), cell)
 
 
-def _cell(name: str) -> None:
-    from serec import rules as rulesmod
-    from serec.signoff import flow
-    flow.draw(rulesmod.load(), name)
-
-
 def _low() -> None:
     os.nice(19)
 
 
 def main() -> int:
-    from serec.cells import MORE
     from serec.cells.generator import PLAN_CACHE
     if not os.environ.get(PLAN_CACHE):
         print(f"warm: {PLAN_CACHE} is not set: nothing to warm", file=sys.stderr)
@@ -67,9 +59,7 @@ def main() -> int:
     jobs = max(1, len(os.sched_getaffinity(0)) - 1)
     failed = 0
     with ProcessPoolExecutor(max_workers=jobs, initializer=_low) as ex:
-        # the cells after the central ones first: their sign-off comes first (energy report)
-        futs = [ex.submit(_cell, c) for c in sorted(MORE, key=lambda c: "mux2" not in c)]
-        futs += [ex.submit(_sized, j) for j in SIZED]
+        futs = [ex.submit(_sized, j) for j in SIZED]
         pending = set(futs)
         while pending:
             done, pending = wait(pending, timeout=2, return_when=FIRST_COMPLETED)

@@ -427,6 +427,26 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   extract as pfet_01v8), a long-L cell drawn at 0.15 um (LVS property errors), an X4 cell drawn
   with X1's devices (LVS property errors; the rule keeps X4's pull-downs at X1's, so X1's latch).
 
+**What a test session runs once** (tests/conftest.py). Every cell is drawn, signed off and
+extracted once a session: the central cells by `signed_central` (tap and fill1 through the `serec
+draw` and `serec signoff` commands, which test_03_tap judges), the cells after them by
+`signed_more`; each group is characterized once (`char_core`, `char_more`) from those drawings and
+extractions. What drew, extracted, simulated or checked the same cells again takes these runs
+instead: the Liberty regeneration (test_13, test_22), the energy report (test_14: the drawings and
+extractions, and its toggling points, which are the characterization's: the same energy.per_cycle
+on the same extraction), the cascade (test_12), the re-simulation (test_16), test_02's LVS, the
+fill cells' DRC and LVS, the datasheets. Runs that share nothing go side by side: the two xor2
+sizing loops (half the cores each), the kit-cell block and its hand bench, the fill cells' DRC
+layouts, every datasheet page. Two runs start with the session at the lowest priority (nice 19),
+so they take the cores the tests leave idle rather than waiting for their module, and end with it:
+the cells after the central ones are signed off and characterized by tests/more_cells.py (their
+tests still come after the central cells, the block and the Liberty arcs, and wait for it), and
+tests/warm.py draws the longest routing searches of the sized cells into the session's plan memo
+(a drawing from the memo is the same layout). `python3 bench/ci_cost.py run [--cpus 0,1] --out
+DIR` runs .ci/run on a fresh clone of HEAD as CI does and `python3 bench/ci_cost.py report DIR`
+prints each test file's wall and CPU seconds and the Magic, netgen, KLayout and ngspice runs per
+cell; reports/ci_cost.md holds its figures, each with the commit and command.
+
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed
 measurements; Magic only prints a note on an unknown extraction style, so the wrapper checks the
