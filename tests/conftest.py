@@ -39,9 +39,12 @@ def pytest_collection_finish(session):
       plan memo.
     Both end with the session."""
     def start(script, *args):
+        # a process group of its own (to be ended as one) but the session's own: the kernel shares
+        # the CPU between sessions (autogroups) before nice counts, so a session of its own would
+        # take half of it whatever its nice
         return subprocess.Popen([sys.executable, str(Path(__file__).parent / script), *map(str, args)],
                                 stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
-                                start_new_session=True)
+                                process_group=0)
     if _needed(session, "signed_more"):
         out = Path(tempfile.mkdtemp(prefix="serec_more_"))
         _MORE.update(out=out, proc=start("more_cells.py", out, *(["char"] if _needed(session, "char_more") else [])))

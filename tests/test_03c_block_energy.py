@@ -12,7 +12,7 @@ import pytest
 import handdeck
 from serec.kit import tech_file
 from serec.signoff import block, block_report
-from serec.sim import kitblock, ngspice
+from serec.sim import kitblock
 
 REPORT = Path(__file__).resolve().parent.parent / "reports" / "demo3ff.md"
 TOL = 0.01
@@ -28,24 +28,23 @@ def _hand(c: dict, work: Path) -> dict:
 
 
 @pytest.fixture(scope="module")
-def runs(rules, tmp_path_factory):
-    """The kit version at 20 MHz (Yosys, then one ngspice run) and the hand bench (one ngspice run),
-    side by side where two cores are there: neither reads the other."""
-    c = rules.corner("tt")
-    with ThreadPoolExecutor(max_workers=min(2, ngspice.cores())) as ex:
-        kit = ex.submit(kitblock.kit_energy, c, [20], tmp_path_factory.mktemp("kit"))
-        hand = ex.submit(_hand, c, tmp_path_factory.mktemp("kithand"))
-        return {"kit20": kit.result()[0], "hand": hand.result()}
+def hand_run(rules, tmp_path_factory):
+    """The hand bench (one ngspice run), started in a thread of its own: it runs beside the kit
+    version's run (kit20), which it does not read."""
+    with ThreadPoolExecutor(max_workers=1) as ex:
+        yield ex.submit(_hand, rules.corner("tt"), tmp_path_factory.mktemp("kithand"))
 
 
 @pytest.fixture(scope="module")
-def kit20(runs):
-    return runs["kit20"]
+def kit20(rules, hand_run, tmp_path_factory):
+    """The kit version at 20 MHz (Yosys, then one ngspice run)."""
+    (p,) = kitblock.kit_energy(rules.corner("tt"), [20], tmp_path_factory.mktemp("kit"))
+    return p
 
 
 @pytest.fixture(scope="module")
-def hand(runs):
-    return runs["hand"]
+def hand(hand_run):
+    return hand_run.result()
 
 
 def test_synthesis_uses_kit_cells_only(kit20):
