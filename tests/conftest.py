@@ -70,7 +70,7 @@ def _more_result() -> dict:
 
 def pytest_unconfigure(config):
     import signal
-    for p in _WARM + [_MORE["proc"]] * ("proc" in _MORE):
+    for p in _WARM + ([_MORE["proc"]] if "proc" in _MORE else []):
         if p.poll() is None:
             os.killpg(p.pid, signal.SIGTERM)        # its own process group: it and its workers
         p.wait()
