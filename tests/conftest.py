@@ -52,20 +52,23 @@ def pytest_collection_finish(session):
         _WARM.append(start("warm.py"))
 
 
-def _more_result() -> dict:
-    """The results of tests/more_cells.py's run for this session (waited for)."""
+def _more_result(part: str):
+    """One part ('signed', 'char') of tests/more_cells.py's run for this session, waited for: the
+    sign-off is there before the characterization that follows it ends."""
     import pickle
-    if "result" not in _MORE:
+    import time
+    if part not in _MORE:
         if "proc" not in _MORE:
             raise RuntimeError("the session did not start tests/more_cells.py (no test collected needs it)")
-        code = _MORE["proc"].wait()
-        res = _MORE["out"] / "result.pickle"
-        if code != 0 or not res.is_file():
+        res = _MORE["out"] / f"{part}.pickle"
+        while not res.is_file() and _MORE["proc"].poll() is None:
+            time.sleep(1)
+        if not res.is_file():
             err = _MORE["out"] / "error.txt"
-            raise RuntimeError(f"tests/more_cells.py exited {code}: "
+            raise RuntimeError(f"tests/more_cells.py exited {_MORE['proc'].returncode} without its {part} results: "
                                + (err.read_text() if err.is_file() else "no error.txt written"))
-        _MORE["result"] = pickle.loads(res.read_bytes())
-    return _MORE["result"]
+        _MORE[part] = pickle.loads(res.read_bytes())
+    return _MORE[part]
 
 
 def pytest_unconfigure(config):
@@ -91,7 +94,7 @@ def rules():
 def signed_more() -> dict:
     """The cells after the central ones signed off once a session (tests/more_cells.py, started
     with the session at the lowest priority: pytest_collection_finish)."""
-    return _more_result()["signed"]
+    return _more_result("signed")
 
 
 # cells without devices signed off by the commands themselves (`serec draw`, `serec signoff`), as a
@@ -163,10 +166,9 @@ def char_core(signed_central, tmp_path_factory) -> dict:
 def char_more(signed_more) -> dict:
     """The cells after the central ones characterized once a session (test_22's regeneration, the
     energy report's toggling points), from their sign-off run, by the same background run."""
-    res = _more_result()
-    if "char" not in res:
+    if "char" not in _MORE["proc"].args:
         raise RuntimeError("tests/more_cells.py ran without `char`: no collected test needed char_more")
-    return res["char"]
+    return _more_result("char")
 
 
 def shared(request, fixture: str):
@@ -178,13 +180,14 @@ def shared(request, fixture: str):
     return None
 
 
-def shared_signoffs(request) -> dict:
+def shared_signoffs(request, fixtures=("signed_central", "signed_more")) -> dict:
     """cell -> {"gds": its drawing, "nets": {corner: its R+C extraction}} of the session's sign-off
-    runs (signed_central, signed_more) where a test of another module uses that run anyway, so the
-    session draws and extracts each cell once; a module run alone gets {} for a run no other module
-    needs, and draws and extracts only what it uses."""
+    runs (`fixtures`: signed_central, signed_more) where a test of another module uses that run
+    anyway, so the session draws and extracts each cell once; a module run alone gets {} for a run
+    no other module needs, and draws and extracts only what it uses. A module that needs only the
+    central cells names signed_central alone: it does not wait for the other run."""
     given = {}
-    for fixture in ("signed_central", "signed_more"):
+    for fixture in fixtures:
         given.update(_given(shared(request, fixture) or {}))
     return given
 

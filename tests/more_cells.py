@@ -47,11 +47,12 @@ def sign_off_all(out: Path) -> dict:
 
 
 # ---- the session's run of these cells, started early at the lowest priority -------------------
-# `python3 tests/more_cells.py OUT [char]`: sign_off_all into OUT/more, then (with `char`) their
-# characterization at tt and ss from that run (conftest._characterize, into OUT/char_more); the
-# results pickled to OUT/result.pickle, or the error to OUT/error.txt. conftest starts it when the
-# session starts (nice 19: it takes the cores the tests leave idle) and its fixtures signed_more and
-# char_more wait for it; it ends itself when the session is gone.
+# `python3 tests/more_cells.py OUT [char]`: sign_off_all into OUT/more, its results pickled to
+# OUT/signed.pickle as soon as they are there, then (with `char`) their characterization at tt and
+# ss from that run (conftest._characterize, into OUT/char_more) pickled to OUT/char.pickle; an error
+# goes to OUT/error.txt. conftest starts it when the session starts (nice 19: it takes the cores the
+# tests leave idle) and its fixtures signed_more and char_more each wait for their part; it ends
+# itself when the session is gone.
 
 def _watch(session: int) -> None:
     """End this process group when the test session that started it is gone (killed)."""
@@ -72,14 +73,17 @@ def main(argv: list[str]) -> int:
     out = Path(argv[0])
     os.nice(19)                      # the pool's workers and the tools they start inherit it
     _watch(os.getppid())
+    def put(name, value):
+        tmp = out / f"{name}.pickle.tmp"
+        tmp.write_bytes(pickle.dumps(value))
+        tmp.replace(out / f"{name}.pickle")
+
     try:
-        res = {"signed": sign_off_all(out / "more")}
+        signed = sign_off_all(out / "more")
+        put("signed", signed)
         if "char" in argv[1:]:
             import conftest
-            res["char"] = conftest._characterize("more", res["signed"], out / "char_more")
-        tmp = out / "result.pickle.tmp"
-        tmp.write_bytes(pickle.dumps(res))
-        tmp.replace(out / "result.pickle")
+            put("char", conftest._characterize("more", signed, out / "char_more"))
         return 0
     except BaseException:
         (out / "error.txt").write_text(traceback.format_exc())

@@ -27,7 +27,7 @@ def cascade(rules, tmp_path_factory, request):
     the extractions of the session's sign-off run where another module makes them anyway."""
     out = tmp_path_factory.mktemp("cascade")
     t0 = time.time()
-    res = flow.cascade(rules, out, CORNERS, given=shared_signoffs(request))
+    res = flow.cascade(rules, out, CORNERS, given=shared_signoffs(request, ("signed_central",)))
     return {"results": res, "out": out, "wall_s": time.time() - t0}
 
 
