@@ -13,7 +13,10 @@ things ride along that change nothing in the run itself:
 - a folder of small wrappers put first on PATH logs every start of magic, netgen, klayout, ngspice,
   openroad, sta, yosys and iverilog (time, folder, arguments and a digest of the input it reads,
   where the arguments name it) to DIR/tools.tsv, then runs the tool itself (exec).
-.ci/run's own output goes to DIR/ci.txt and its wall time to DIR/run.json.
+.ci/run's own output goes to DIR/ci.txt, its wall time and the CPU seconds of all it ran (the kernel's
+count for the process tree, as it is waited for) to DIR/run.json. A test file's CPU counts the
+processes it waited for: work a test session starts early and waits for at its end (tests/warm.py,
+tests/more_cells.py) is in the run's total only.
 
 `report` reads such folders and prints, for each: .ci/run's wall time and exit, each test file's
 wall and CPU seconds (its tests' setup, call and teardown), the ten slowest tests, and the tool runs
@@ -92,10 +95,12 @@ def run(rev: str, cpus: str | None, out: Path) -> int:
         cmd = ["taskset", "-c", cpus] + cmd
     t0 = time.time()
     with open(out / "ci.txt", "w") as f:
-        rc = subprocess.run(cmd, cwd=clone, env=env, stdin=subprocess.DEVNULL, stdout=f,
-                            stderr=subprocess.STDOUT).returncode
+        p = subprocess.Popen(cmd, cwd=clone, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)      # the CPU of the whole run, every process it waited for
+        rc = os.waitstatus_to_exitcode(status)
     wall = time.time() - t0
     (out / "run.json").write_text(json.dumps({"rev": sha, "cpus": cpus or "all", "wall": wall, "exit": rc,
+                                              "cpu": ru.ru_utime + ru.ru_stime,
                                               "ncpu": len(cpus.split(",")) if cpus else os.cpu_count()}))
     print(f"ci_cost: {sha} on cpus {cpus or 'all'}: .ci/run exit {rc}, {wall:.0f} s; python3 bench/ci_cost.py report {out}")
     return rc
@@ -177,7 +182,11 @@ def side_by_side(runs: list[tuple[str, dict]]) -> list[str]:
             for f in files]
     rows.append(["all tests"] + ["{:.0f} / {:.0f}".format(sum(v[0] for v in s["per_file"].values()),
                                                           sum(v[1] for v in s["per_file"].values())) for _, s in runs])
-    return table(rows, head)
+    out = table(rows, head)
+    cells_ = sorted({c for _, s in runs for c in s["by_cell"]}, key=lambda c: (c.startswith("("), c))
+    head = ["cell"] + [f"{n}: " + " / ".join(COUNTED) for n, _ in runs]
+    rows = [[c] + [" / ".join(str(s["by_cell"].get(c, {}).get(t, 0)) for t in COUNTED) for _, s in runs] for c in cells_]
+    return out + ["", "Tool runs per cell, side by side:", ""] + table(rows, head)
 
 
 def report(folders: list[Path]) -> str:
@@ -190,8 +199,8 @@ def report(folders: list[Path]) -> str:
         runs.append((folder.name, s))
         i = d["info"]
         lines += [f"## {folder.name}: rev {i.get('rev', '?')}, cpus {i.get('cpus', '?')} ({i.get('ncpu', '?')} cores)", "",
-                  f".ci/run: exit {i.get('exit', '?')}, wall {i.get('wall', 0):.0f} s ({i.get('wall', 0) / 60:.1f} min); "
-                  f"tests: {dict(s['outcomes'])}", ""]
+                  f".ci/run: exit {i.get('exit', '?')}, wall {i.get('wall', 0):.0f} s ({i.get('wall', 0) / 60:.1f} min)"
+                  + (f", CPU {i['cpu']:.0f} s in all" if "cpu" in i else "") + f"; tests: {dict(s['outcomes'])}", ""]
         files = sorted(s["per_file"].items(), key=lambda kv: -kv[1][0])
         lines += table([[f, n, f"{w:.1f}", f"{c:.1f}"] for f, (w, c, n) in files],
                        ["test file", "tests", "wall s", "CPU s"])

@@ -22,6 +22,7 @@ def pytest_configure(config):
 
 _WARM: list = []
 _MORE: dict = {}
+EARLY_MIN_CORES = 3
 
 
 def _needed(session, fixture: str) -> bool:
@@ -37,7 +38,13 @@ def pytest_collection_finish(session):
       whose results the fixtures below wait for;
     - where it runs the sized cells, tests/warm.py draws their longest routing searches into the
       plan memo.
-    Both end with the session."""
+    Both end with the session. Only where the session has at least EARLY_MIN_CORES cores: on two,
+    the tests' own pools keep both busy nearly all the time, so an early run finds little idle and
+    slows them (.ci/run at 3010345 with taskset -c 0,1: 2460 s in, test_14 was still waiting on 12
+    of the 38 characterizations, on course for more than 60 minutes); there the fixtures run in
+    their turn."""
+    if len(os.sched_getaffinity(0)) < EARLY_MIN_CORES:
+        return
     def start(script, *args):
         # a process group of its own (to be ended as one) but the session's own: the kernel shares
         # the CPU between sessions (autogroups) before nice counts, so a session of its own would
@@ -91,9 +98,12 @@ def rules():
 
 
 @pytest.fixture(scope="session")
-def signed_more() -> dict:
-    """The cells after the central ones signed off once a session (tests/more_cells.py, started
-    with the session at the lowest priority: pytest_collection_finish)."""
+def signed_more(tmp_path_factory) -> dict:
+    """The cells after the central ones signed off once a session (tests/more_cells.py: started
+    with the session at the lowest priority where pytest_collection_finish did, else here)."""
+    if "proc" not in _MORE:
+        import more_cells
+        return more_cells.sign_off_all(tmp_path_factory.mktemp("more"))
     return _more_result("signed")
 
 
@@ -163,9 +173,12 @@ def char_core(signed_central, tmp_path_factory) -> dict:
 
 
 @pytest.fixture(scope="session")
-def char_more(signed_more) -> dict:
+def char_more(signed_more, tmp_path_factory) -> dict:
     """The cells after the central ones characterized once a session (test_22's regeneration, the
-    energy report's toggling points), from their sign-off run, by the same background run."""
+    energy report's toggling points), from their sign-off run: by the same early run where there
+    is one, else here."""
+    if "proc" not in _MORE:
+        return _characterize("more", signed_more, tmp_path_factory.mktemp("char_more"))
     if "char" not in _MORE["proc"].args:
         raise RuntimeError("tests/more_cells.py ran without `char`: no collected test needed char_more")
     return _more_result("char")

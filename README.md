@@ -445,7 +445,9 @@ tests/warm.py draws the longest routing searches of the sized cells into the ses
 (a drawing from the memo is the same layout). `python3 bench/ci_cost.py run [--cpus 0,1] --out
 DIR` runs .ci/run on a fresh clone of HEAD as CI does and `python3 bench/ci_cost.py report DIR`
 prints each test file's wall and CPU seconds and the Magic, netgen, KLayout and ngspice runs per
-cell; reports/ci_cost.md holds its figures, each with the commit and command.
+cell; reports/ci_cost.md holds its figures, each with the commit and command. Measured so at
+3010345: .ci/run took 1400 s (23.3 min) on this machine's 8 cores, against 1756 s for b54d80c, the
+commit before these changes (its CI run); on 2 cores (taskset -c 0,1): @AFTER2_README@.
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed
