@@ -437,8 +437,10 @@ extractions, and its toggling points, which are the characterization's: the same
 on the same extraction), the cascade (test_12), the re-simulation (test_16), test_02's LVS, the
 fill cells' DRC and LVS, the datasheets. Runs that share nothing go side by side: the two xor2
 sizing loops (half the cores each), the kit-cell block and its hand bench, the fill cells' DRC
-layouts, every datasheet page. Two runs start with the session at the lowest priority (nice 19),
-so they take the cores the tests leave idle rather than waiting for their module, and end with it:
+layouts, every datasheet page. Where the session has 3 cores or more, two runs start with it at
+the lowest priority (nice 19), so they take the cores the tests leave idle rather than waiting for
+their module, and end with it (on 2 cores the tests' pools leave next to nothing idle, and the
+fixtures run in their turn):
 the cells after the central ones are signed off and characterized by tests/more_cells.py (their
 tests still come after the central cells, the block and the Liberty arcs, and wait for it), and
 tests/warm.py draws the longest routing searches of the sized cells into the session's plan memo
@@ -446,8 +448,11 @@ tests/warm.py draws the longest routing searches of the sized cells into the ses
 DIR` runs .ci/run on a fresh clone of HEAD as CI does and `python3 bench/ci_cost.py report DIR`
 prints each test file's wall and CPU seconds and the Magic, netgen, KLayout and ngspice runs per
 cell; reports/ci_cost.md holds its figures, each with the commit and command. Measured so at
-3010345: .ci/run took 1400 s (23.3 min) on this machine's 8 cores, against 1756 s for b54d80c, the
-commit before these changes (its CI run); on 2 cores (taskset -c 0,1): @AFTER2_README@.
+7925595: .ci/run took 1437 s (24.0 min) on this machine's 8 cores, against 1756 s for b54d80c, the
+commit before these changes (its CI run); on 2 cores (taskset -c 0,1) b54d80c took 3957 s
+(65.9 min, other work beside it at times) and this tree has not been timed there in full (see
+reports/ci_cost.md: an earlier form with the early runs on 2 cores was on course for more than
+60 minutes, and is why they start only from 3 cores).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed

@@ -1,0 +1,615 @@
+# What CI costs
+
+Made by `python3 bench/ci_cost.py run [--rev REV] [--cpus 0,1] --out DIR` (.ci/run on a fresh clone
+of REV with HOME empty and CI=true, pinned with taskset where --cpus is given) and
+`python3 bench/ci_cost.py report DIR ...` (the tables below), on this project's 8-core machine.
+Runs, each a fresh clone:
+
+| run | commit | cores | .ci/run wall | what else ran on the machine |
+|---|---|---|---|---|
+| before2 | b54d80c | 2 (taskset -c 0,1) | 3957 s (65.9 min), exit 1 (over .ci/walltime's 3600 s), 1467 passed | other work on cores 2-7 during parts of it: profiling runs of one characterization and one drawing at a time, and for about seven minutes of its last half hour every library cell and sized point drawn twice over six cores; test_22's figure (1514 s, 2978 core-s) is higher than the 1236 s the last landing's note measured for it on 2 cores |
+| after8a | 7462dff | 8 | 1636 s (27.3 min), exit 0, 1468 passed | nothing |
+| after8b | 3010345 | 8 | 1400 s (23.3 min), exit 0, 1469 passed | nothing |
+| after2c | 3010345 | 2 (taskset -c 0,1) | stopped at 2460 s (41 min) in test_14, every test before it passed: it was waiting on 12 of the 38 characterizations of its early run, on course for more than 60 minutes | nothing |
+| final8 | 7925595 | 8 | 1437 s (24.0 min), exit 0, 1469 passed; CPU of the whole run 8708 s | nothing |
+
+The last landing's own CI run of b54d80c on this machine's 8 cores took 1756 s (the tracker's
+record of that stop; its per-test figures are not kept). after2c's tests up to test_13 took 852 s
+(wall) against 890 s in before2; the early run at nice 19 had signed off the cells after the
+central ones only 1420 s into the run, so on 2 cores it mostly slowed the tests beside it. From
+7925595 on, the early runs start only where the session has 3 cores or more; on 2 the fixtures
+run in their turn, as at 7462dff, and that form has not been timed on 2 cores in full (this
+session's time ran out): the 2-core target of 45 minutes is not shown met. Between after8a and after8b the cells
+after the central ones moved to an early run at nice 19 (tests/more_cells.py): test_14 fell from
+490 to 154 s, and the tests before it took longer (test_03b 115 -> 187 s, test_02 110 -> 121 s) as
+that run shares the machine with them.
+
+A test file's CPU seconds count the processes its tests waited for; the early runs
+(tests/more_cells.py, tests/warm.py) are waited for at the session's end, so their CPU is in no
+test file's figure (the "all tests" row of an after run leaves it out).
+
+Collected test ids (`python3 -m pytest --collect-only -q tests`), b54d80c against this commit:
+nothing dropped; two added (tests/test_14_energy.py::test_toggling_point_equals_a_run_here
+[iecrl_buf-tt-20] and [iecrl_mux2_4_ll-ss-100]).
+
+Runs of one tool on an input it had read already in the same session (by digest), left on
+purpose: the determinism checks (`serec size` run twice, an extraction run twice, the same
+iterate with a tool failing and at another frequency), the wrappers' own tests on kit cells,
+`serec signoff iecrl_buf` as a command (test_02: the command itself is what is tested), three
+xor2 iterates that both sizing loops and test_17 reach with the same sizes, and one iecrl_or2_hvt
+iterate (test_21).
+
+Measured and not done:
+- Every load of a table point in one transient: ngspice's time grows with the circuit, so five
+  copies of iecrl_mux2 with five loads took 0.369 s of analysis where one took 0.073 s (5.0x).
+- KLayout: 2.3 s of every run is the program starting (its Ruby and Python bindings; an empty
+  script takes as long); RUBYOPT=--disable-gems changes nothing.
+- The characterization's numerics (time step, search resolution): its hold figures are resolved
+  to 1/1024 of their search range (about 30 ps at 20 MHz), coarser than tol.liberty_regen (1 % or
+  0.5 ps), so any change of step or search moves them past that tolerance. What changed runs
+  exactly the same transients to the same figures.
+
+## before2: rev b54d80c, cpus 0,1 (2 cores)
+
+.ci/run: exit 1, wall 3957 s (65.9 min); tests: {'passed': 1467}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_22_liberty_more.py | 5 | 1513.7 | 2977.8 |
+| test_14_energy.py | 23 | 364.5 | 724.2 |
+| test_20_size_xor2.py | 10 | 350.6 | 490.7 |
+| test_17_sizes.py | 141 | 305.1 | 603.4 |
+| test_16_resim.py | 205 | 278.3 | 537.2 |
+| test_13_liberty.py | 8 | 168.7 | 313.1 |
+| test_02_gates.py | 97 | 145.0 | 229.2 |
+| test_12_cascade.py | 8 | 130.4 | 253.0 |
+| test_03b_block.py | 32 | 127.3 | 194.8 |
+| test_23_datasheet.py | 36 | 106.4 | 106.7 |
+| test_03c_block_energy.py | 5 | 88.2 | 88.1 |
+| test_03a_fill.py | 31 | 82.1 | 82.5 |
+| test_04_damaged.py | 15 | 40.5 | 40.8 |
+| test_21_more_cells.py | 290 | 35.4 | 36.1 |
+| test_03_tap.py | 6 | 28.3 | 29.0 |
+| test_19_sizing.py | 22 | 25.0 | 27.1 |
+| test_signoff_klayout.py | 11 | 23.4 | 23.5 |
+| test_01_rules.py | 50 | 21.7 | 28.3 |
+| test_09_clocking.py | 22 | 21.1 | 36.9 |
+| test_15_verilog.py | 277 | 18.6 | 18.9 |
+| test_08_generator.py | 28 | 17.4 | 17.4 |
+| test_signoff_magic.py | 12 | 12.7 | 12.7 |
+| test_10_models.py | 4 | 12.1 | 12.1 |
+| test_05_limits.py | 28 | 11.1 | 11.2 |
+| test_18_sizebench.py | 29 | 5.2 | 6.2 |
+| test_06_cli.py | 9 | 5.1 | 6.6 |
+| test_11_cmos.py | 29 | 4.7 | 4.7 |
+| test_signoff_netgen.py | 7 | 1.1 | 1.1 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_22_liberty_more.py::test_committed_liberty_equals_a_fresh_run[tt] | 1512.0 | 2976.1 |
+| tests/test_14_energy.py::test_every_point_ran | 360.9 | 719.2 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 299.3 | 596.3 |
+| tests/test_16_resim.py::test_every_deck_ran | 270.1 | 529.0 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 169.0 | 237.9 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 161.5 | 306.0 |
+| tests/test_20_size_xor2.py::test_a_bad_start_improves | 131.7 | 188.6 |
+| tests/test_12_cascade.py::test_every_point_ran | 97.4 | 187.6 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 85.0 | 166.3 |
+| tests/test_03b_block.py::test_block_passes | 76.6 | 144.0 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 10 | 4 | 2 | 12 | 35 |
+| demo3ff | 9 | 4 | 2 | 2 | 47 |
+| fill1 | 4 | 0 | 4 | 0 | 11 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 32 | 22 | 20 | 11 | 91 |
+| iecrl_dff | 27 | 11 | 9 | 11 | 67 |
+| iecrl_mux2 | 7 | 2 | 2 | 10 | 28 |
+| iecrl_mux2_2 | 7 | 1 | 2 | 9 | 25 |
+| iecrl_mux2_2_hvt | 7 | 1 | 2 | 9 | 25 |
+| iecrl_mux2_2_ll | 7 | 1 | 2 | 9 | 25 |
+| iecrl_mux2_4 | 7 | 1 | 2 | 9 | 25 |
+| iecrl_mux2_4_hvt | 7 | 1 | 2 | 9 | 25 |
+| iecrl_mux2_4_ll | 7 | 1 | 2 | 9 | 26 |
+| iecrl_mux2_hvt | 7 | 1 | 2 | 9 | 25 |
+| iecrl_mux2_ll | 7 | 1 | 2 | 9 | 25 |
+| iecrl_nand2 | 28 | 12 | 15 | 9 | 76 |
+| iecrl_or2 | 7 | 1 | 2 | 9 | 25 |
+| iecrl_or2_2 | 7 | 1 | 2 | 9 | 25 |
+| iecrl_or2_2_hvt | 7 | 1 | 2 | 9 | 26 |
+| iecrl_or2_2_ll | 7 | 1 | 2 | 9 | 25 |
+| iecrl_or2_4 | 7 | 3 | 2 | 9 | 27 |
+| iecrl_or2_4_hvt | 8 | 1 | 2 | 9 | 26 |
+| iecrl_or2_4_ll | 7 | 1 | 2 | 9 | 25 |
+| iecrl_or2_hvt | 7 | 4 | 3 | 9 | 29 |
+| iecrl_or2_ll | 7 | 2 | 2 | 9 | 26 |
+| iecrl_xor2 | 109 | 30 | 29 | 56 | 230 |
+| n2n2p_nand2 | 7 | 2 | 2 | 9 | 27 |
+| tap | 18 | 0 | 13 | 0 | 34 |
+| tie | 10 | 3 | 2 | 9 | 29 |
+| (none) | 119 | 7 | 14 | 88 | 260 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_02_gates.py | 70 | 19 | 25 | 24 | 138 |
+| test_03_tap.py | 13 | 0 | 4 | 0 | 17 |
+| test_03a_fill.py | 21 | 0 | 15 | 0 | 36 |
+| test_03b_block.py | 13 | 4 | 2 | 3 | 47 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 8 | 0 | 0 | 16 | 24 |
+| test_13_liberty.py | 14 | 0 | 0 | 12 | 43 |
+| test_14_energy.py | 56 | 0 | 0 | 60 | 116 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 95 | 19 | 38 | 106 | 258 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 9 | 3 | 3 | 2 | 17 |
+| test_20_size_xor2.py | 98 | 26 | 26 | 50 | 200 |
+| test_21_more_cells.py | 14 | 8 | 2 | 2 | 26 |
+| test_22_liberty_more.py | 2 | 0 | 0 | 38 | 40 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 509, netgen 120, klayout 155, ngspice 370, openroad 7, sta 25, yosys 7, iverilog 197; of these on an input the same tool had already read (by digest): magic 6, netgen 24, ngspice 1
+
+## after8a: rev 7462dff, cpus all (8 cores)
+
+.ci/run: exit 0, wall 1636 s (27.3 min); tests: {'passed': 1468}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_14_energy.py | 25 | 490.3 | 3597.4 |
+| test_20_size_xor2.py | 10 | 193.3 | 550.0 |
+| test_12_cascade.py | 8 | 135.4 | 764.1 |
+| test_03b_block.py | 32 | 115.5 | 182.0 |
+| test_02_gates.py | 97 | 110.5 | 258.9 |
+| test_13_liberty.py | 7 | 90.8 | 318.2 |
+| test_23_datasheet.py | 36 | 68.3 | 149.0 |
+| test_03c_block_energy.py | 5 | 42.5 | 83.7 |
+| test_signoff_klayout.py | 11 | 39.9 | 40.2 |
+| test_21_more_cells.py | 290 | 37.9 | 42.7 |
+| test_04_damaged.py | 15 | 37.6 | 39.6 |
+| test_03a_fill.py | 31 | 36.5 | 36.6 |
+| test_17_sizes.py | 141 | 35.5 | 225.3 |
+| test_16_resim.py | 205 | 28.0 | 108.9 |
+| test_19_sizing.py | 22 | 26.1 | 40.4 |
+| test_01_rules.py | 50 | 22.4 | 44.0 |
+| test_15_verilog.py | 277 | 17.6 | 19.6 |
+| test_09_clocking.py | 22 | 17.3 | 36.7 |
+| test_signoff_magic.py | 12 | 16.9 | 16.9 |
+| test_08_generator.py | 28 | 14.8 | 14.8 |
+| test_10_models.py | 4 | 11.7 | 11.7 |
+| test_05_limits.py | 28 | 10.4 | 10.4 |
+| test_18_sizebench.py | 29 | 7.7 | 8.7 |
+| test_06_cli.py | 9 | 5.2 | 15.6 |
+| test_11_cmos.py | 29 | 4.6 | 4.6 |
+| test_03_tap.py | 6 | 2.9 | 2.9 |
+| test_22_liberty_more.py | 5 | 2.4 | 2.4 |
+| test_signoff_netgen.py | 7 | 1.2 | 1.3 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.1 | 0.1 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_14_energy.py::test_every_point_ran | 484.9 | 3590.7 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 139.9 | 479.5 |
+| tests/test_12_cascade.py::test_every_point_ran | 106.1 | 703.6 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 84.1 | 311.5 |
+| tests/test_03b_block.py::test_block_passes | 64.7 | 131.1 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 56.4 | 192.7 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 42.3 | 83.5 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 35.2 | 35.2 |
+| tests/test_20_size_xor2.py::test_same_command_same_csv | 32.5 | 49.7 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 29.9 | 210.2 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 31 |
+| demo3ff | 9 | 4 | 2 | 2 | 47 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 26 | 21 | 20 | 11 | 84 |
+| iecrl_dff | 21 | 10 | 9 | 11 | 60 |
+| iecrl_mux2 | 5 | 2 | 2 | 10 | 26 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 9 | 24 |
+| iecrl_mux2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_nand2 | 22 | 11 | 15 | 9 | 69 |
+| iecrl_or2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 9 | 24 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_4 | 5 | 3 | 2 | 9 | 25 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 9 | 24 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_hvt | 5 | 4 | 3 | 9 | 27 |
+| iecrl_or2_ll | 5 | 2 | 2 | 9 | 24 |
+| iecrl_xor2 | 103 | 29 | 29 | 56 | 223 |
+| n2n2p_nand2 | 5 | 2 | 2 | 9 | 25 |
+| tap | 9 | 0 | 3 | 0 | 15 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 103 | 7 | 14 | 90 | 246 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_02_gates.py | 66 | 13 | 25 | 24 | 128 |
+| test_03_tap.py | 4 | 0 | 0 | 0 | 4 |
+| test_03a_fill.py | 9 | 0 | 7 | 0 | 16 |
+| test_03b_block.py | 13 | 4 | 2 | 3 | 47 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 95 | 19 | 38 | 92 | 244 |
+| test_13_liberty.py | 0 | 0 | 0 | 12 | 29 |
+| test_14_energy.py | 12 | 0 | 0 | 100 | 112 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 9 | 3 | 3 | 2 | 17 |
+| test_20_size_xor2.py | 98 | 26 | 26 | 50 | 200 |
+| test_21_more_cells.py | 14 | 8 | 2 | 2 | 26 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 416, netgen 114, klayout 143, ngspice 372, openroad 7, sta 25, yosys 7, iverilog 197; of these on an input the same tool had already read (by digest): magic 3, netgen 18, ngspice 1
+
+## after8b: rev 3010345, cpus all (8 cores)
+
+.ci/run: exit 0, wall 1400 s (23.3 min); tests: {'passed': 1469}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_20_size_xor2.py | 10 | 195.0 | 564.6 |
+| test_03b_block.py | 32 | 186.6 | 294.7 |
+| test_14_energy.py | 25 | 154.0 | 344.0 |
+| test_02_gates.py | 97 | 120.6 | 313.1 |
+| test_13_liberty.py | 8 | 116.0 | 356.7 |
+| test_03c_block_energy.py | 5 | 80.4 | 139.4 |
+| test_12_cascade.py | 8 | 72.2 | 292.7 |
+| test_04_damaged.py | 15 | 60.4 | 61.7 |
+| test_23_datasheet.py | 36 | 53.7 | 116.7 |
+| test_17_sizes.py | 141 | 46.3 | 322.3 |
+| test_21_more_cells.py | 290 | 37.7 | 42.5 |
+| test_01_rules.py | 50 | 33.5 | 71.5 |
+| test_16_resim.py | 205 | 32.9 | 130.0 |
+| test_19_sizing.py | 22 | 27.1 | 41.4 |
+| test_09_clocking.py | 22 | 23.4 | 48.1 |
+| test_08_generator.py | 28 | 22.4 | 22.4 |
+| test_signoff_klayout.py | 11 | 22.3 | 22.4 |
+| test_15_verilog.py | 277 | 18.5 | 20.5 |
+| test_05_limits.py | 28 | 15.7 | 15.6 |
+| test_10_models.py | 4 | 13.4 | 13.4 |
+| test_03a_fill.py | 31 | 13.3 | 65.1 |
+| test_signoff_magic.py | 12 | 13.0 | 13.0 |
+| test_18_sizebench.py | 29 | 7.7 | 8.7 |
+| test_06_cli.py | 9 | 7.5 | 16.3 |
+| test_11_cmos.py | 29 | 5.2 | 5.2 |
+| test_03_tap.py | 6 | 4.6 | 4.6 |
+| test_22_liberty_more.py | 5 | 2.3 | 2.3 |
+| test_signoff_netgen.py | 7 | 1.1 | 1.1 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_14_energy.py::test_every_point_ran | 148.8 | 337.4 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 143.9 | 496.3 |
+| tests/test_03b_block.py::test_block_passes | 111.6 | 220.2 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 106.5 | 347.3 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 79.9 | 138.9 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 52.3 | 52.0 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 43.9 | 221.4 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 40.8 | 307.4 |
+| tests/test_12_cascade.py::test_every_point_ran | 40.7 | 219.9 |
+| tests/test_20_size_xor2.py::test_same_command_same_csv | 32.0 | 49.1 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 31 |
+| demo3ff | 9 | 4 | 2 | 2 | 47 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 26 | 21 | 20 | 11 | 84 |
+| iecrl_dff | 21 | 10 | 9 | 11 | 60 |
+| iecrl_mux2 | 5 | 2 | 2 | 10 | 26 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 9 | 24 |
+| iecrl_mux2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_nand2 | 22 | 11 | 15 | 9 | 69 |
+| iecrl_or2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 9 | 24 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_4 | 5 | 2 | 2 | 9 | 24 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 9 | 24 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_hvt | 5 | 3 | 3 | 9 | 26 |
+| iecrl_or2_ll | 5 | 2 | 2 | 9 | 24 |
+| iecrl_xor2 | 103 | 29 | 29 | 56 | 223 |
+| n2n2p_nand2 | 5 | 2 | 2 | 9 | 25 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 102 | 7 | 15 | 90 | 246 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| (between tests) | 1 | 0 | 0 | 0 | 1 |
+| test_01_rules.py | 3 | 0 | 2 | 0 | 5 |
+| test_02_gates.py | 124 | 24 | 52 | 65 | 265 |
+| test_03_tap.py | 6 | 0 | 0 | 2 | 8 |
+| test_03a_fill.py | 14 | 1 | 10 | 2 | 27 |
+| test_03b_block.py | 41 | 11 | 8 | 42 | 127 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 4 | 13 |
+| test_04_damaged.py | 15 | 5 | 4 | 11 | 35 |
+| test_05_limits.py | 2 | 0 | 2 | 3 | 7 |
+| test_06_cli.py | 2 | 0 | 0 | 1 | 3 |
+| test_08_generator.py | 0 | 0 | 0 | 3 | 3 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 8 | 8 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 18 | 18 |
+| test_13_liberty.py | 0 | 0 | 0 | 16 | 33 |
+| test_14_energy.py | 10 | 0 | 0 | 69 | 79 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 9 | 3 | 3 | 2 | 17 |
+| test_20_size_xor2.py | 98 | 26 | 26 | 50 | 200 |
+| test_21_more_cells.py | 12 | 6 | 2 | 2 | 22 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 414, netgen 112, klayout 143, ngspice 372, openroad 7, sta 25, yosys 7, iverilog 197; of these on an input the same tool had already read (by digest): magic 4, netgen 16, ngspice 1
+
+## final8: rev 7925595, cpus all (8 cores)
+
+.ci/run: exit 0, wall 1437 s (24.0 min), CPU 8708 s in all; tests: {'passed': 1469}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_03b_block.py | 32 | 188.3 | 296.7 |
+| test_20_size_xor2.py | 10 | 181.3 | 524.2 |
+| test_14_energy.py | 25 | 150.1 | 316.8 |
+| test_02_gates.py | 97 | 137.2 | 340.8 |
+| test_13_liberty.py | 8 | 121.9 | 395.9 |
+| test_03c_block_energy.py | 5 | 82.7 | 163.8 |
+| test_12_cascade.py | 8 | 75.0 | 328.2 |
+| test_04_damaged.py | 15 | 67.8 | 69.1 |
+| test_23_datasheet.py | 36 | 56.4 | 128.8 |
+| test_17_sizes.py | 141 | 45.3 | 299.8 |
+| test_21_more_cells.py | 290 | 40.5 | 45.4 |
+| test_01_rules.py | 50 | 35.7 | 73.7 |
+| test_16_resim.py | 205 | 29.0 | 122.9 |
+| test_09_clocking.py | 22 | 27.4 | 55.1 |
+| test_19_sizing.py | 22 | 26.8 | 41.0 |
+| test_signoff_klayout.py | 11 | 23.7 | 23.8 |
+| test_08_generator.py | 28 | 19.5 | 19.4 |
+| test_05_limits.py | 28 | 19.1 | 18.9 |
+| test_10_models.py | 4 | 18.1 | 17.9 |
+| test_15_verilog.py | 277 | 16.9 | 18.8 |
+| test_signoff_magic.py | 12 | 13.0 | 13.0 |
+| test_03a_fill.py | 31 | 12.9 | 65.3 |
+| test_06_cli.py | 9 | 8.6 | 17.2 |
+| test_18_sizebench.py | 29 | 8.3 | 9.3 |
+| test_11_cmos.py | 29 | 7.2 | 7.1 |
+| test_03_tap.py | 6 | 5.2 | 5.1 |
+| test_22_liberty_more.py | 5 | 2.4 | 2.4 |
+| test_signoff_netgen.py | 7 | 1.1 | 1.1 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_14_energy.py::test_every_point_ran | 145.5 | 310.6 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 129.5 | 454.9 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 113.8 | 387.9 |
+| tests/test_03b_block.py::test_block_passes | 104.1 | 212.8 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 81.4 | 81.2 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 59.3 | 59.2 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 50.8 | 239.0 |
+| tests/test_12_cascade.py::test_figure_holds_on_a_hand_written_bench[tt] | 40.0 | 95.8 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 39.0 | 284.1 |
+| tests/test_12_cascade.py::test_every_point_ran | 35.0 | 232.3 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 31 |
+| demo3ff | 9 | 4 | 2 | 2 | 47 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 26 | 21 | 20 | 11 | 84 |
+| iecrl_dff | 21 | 10 | 9 | 11 | 60 |
+| iecrl_mux2 | 5 | 2 | 2 | 10 | 26 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 9 | 24 |
+| iecrl_mux2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_nand2 | 22 | 11 | 15 | 9 | 69 |
+| iecrl_or2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 9 | 24 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_4 | 5 | 2 | 2 | 9 | 24 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 9 | 24 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_hvt | 5 | 3 | 3 | 9 | 26 |
+| iecrl_or2_ll | 5 | 2 | 2 | 9 | 24 |
+| iecrl_xor2 | 103 | 29 | 29 | 56 | 223 |
+| n2n2p_nand2 | 5 | 2 | 2 | 9 | 25 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 102 | 7 | 15 | 90 | 246 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_01_rules.py | 4 | 0 | 3 | 0 | 7 |
+| test_02_gates.py | 132 | 25 | 53 | 71 | 281 |
+| test_03_tap.py | 8 | 1 | 5 | 2 | 16 |
+| test_03a_fill.py | 12 | 0 | 7 | 0 | 19 |
+| test_03b_block.py | 33 | 10 | 4 | 38 | 110 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 10 | 19 |
+| test_04_damaged.py | 15 | 5 | 4 | 12 | 36 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 2 | 4 |
+| test_08_generator.py | 0 | 0 | 0 | 1 | 1 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 14 | 14 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 17 | 34 |
+| test_14_energy.py | 10 | 0 | 0 | 68 | 78 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 9 | 3 | 3 | 2 | 17 |
+| test_20_size_xor2.py | 98 | 26 | 26 | 50 | 200 |
+| test_21_more_cells.py | 12 | 6 | 2 | 2 | 22 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 414, netgen 112, klayout 143, ngspice 372, openroad 7, sta 25, yosys 7, iverilog 197; of these on an input the same tool had already read (by digest): magic 4, netgen 16, ngspice 1
+
+## Side by side
+
+| test file | before2 wall s / CPU s | after8a wall s / CPU s | after8b wall s / CPU s | final8 wall s / CPU s |
+|---|---|---|---|---|
+| test_22_liberty_more.py | 1514 / 2978 | 2 / 2 | 2 / 2 | 2 / 2 |
+| test_14_energy.py | 364 / 724 | 490 / 3597 | 154 / 344 | 150 / 317 |
+| test_20_size_xor2.py | 351 / 491 | 193 / 550 | 195 / 565 | 181 / 524 |
+| test_17_sizes.py | 305 / 603 | 36 / 225 | 46 / 322 | 45 / 300 |
+| test_16_resim.py | 278 / 537 | 28 / 109 | 33 / 130 | 29 / 123 |
+| test_03b_block.py | 127 / 195 | 115 / 182 | 187 / 295 | 188 / 297 |
+| test_13_liberty.py | 169 / 313 | 91 / 318 | 116 / 357 | 122 / 396 |
+| test_02_gates.py | 145 / 229 | 111 / 259 | 121 / 313 | 137 / 341 |
+| test_12_cascade.py | 130 / 253 | 135 / 764 | 72 / 293 | 75 / 328 |
+| test_23_datasheet.py | 106 / 107 | 68 / 149 | 54 / 117 | 56 / 129 |
+| test_03c_block_energy.py | 88 / 88 | 43 / 84 | 80 / 139 | 83 / 164 |
+| test_03a_fill.py | 82 / 82 | 36 / 37 | 13 / 65 | 13 / 65 |
+| test_04_damaged.py | 41 / 41 | 38 / 40 | 60 / 62 | 68 / 69 |
+| test_21_more_cells.py | 35 / 36 | 38 / 43 | 38 / 43 | 41 / 45 |
+| test_signoff_klayout.py | 23 / 23 | 40 / 40 | 22 / 22 | 24 / 24 |
+| test_01_rules.py | 22 / 28 | 22 / 44 | 34 / 71 | 36 / 74 |
+| test_03_tap.py | 28 / 29 | 3 / 3 | 5 / 5 | 5 / 5 |
+| test_09_clocking.py | 21 / 37 | 17 / 37 | 23 / 48 | 27 / 55 |
+| test_19_sizing.py | 25 / 27 | 26 / 40 | 27 / 41 | 27 / 41 |
+| test_08_generator.py | 17 / 17 | 15 / 15 | 22 / 22 | 20 / 19 |
+| test_05_limits.py | 11 / 11 | 10 / 10 | 16 / 16 | 19 / 19 |
+| test_15_verilog.py | 19 / 19 | 18 / 20 | 19 / 21 | 17 / 19 |
+| test_10_models.py | 12 / 12 | 12 / 12 | 13 / 13 | 18 / 18 |
+| test_signoff_magic.py | 13 / 13 | 17 / 17 | 13 / 13 | 13 / 13 |
+| test_06_cli.py | 5 / 7 | 5 / 16 | 8 / 16 | 9 / 17 |
+| test_18_sizebench.py | 5 / 6 | 8 / 9 | 8 / 9 | 8 / 9 |
+| test_11_cmos.py | 5 / 5 | 5 / 5 | 5 / 5 | 7 / 7 |
+| test_signoff_netgen.py | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| test_kitxor.py | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| test_24_ci_time.py | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| test_07_signoff_constants.py | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| all tests | 3944 / 6913 | 1624 / 6627 | 1387 / 3350 | 1421 / 3422 |
+
+Tool runs per cell, side by side:
+
+| cell | before2: magic / netgen / klayout / ngspice | after8a: magic / netgen / klayout / ngspice | after8b: magic / netgen / klayout / ngspice | final8: magic / netgen / klayout / ngspice |
+|---|---|---|---|---|
+| cmos_inv | 10 / 4 / 2 / 12 | 7 / 3 / 2 / 12 | 7 / 3 / 2 / 12 | 7 / 3 / 2 / 12 |
+| demo3ff | 9 / 4 / 2 / 2 | 9 / 4 / 2 / 2 | 9 / 4 / 2 / 2 | 9 / 4 / 2 / 2 |
+| fill1 | 4 / 0 / 4 / 0 | 4 / 0 / 2 / 0 | 4 / 0 / 2 / 0 | 4 / 0 / 2 / 0 |
+| fill2 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| fill4 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| fill8 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| iecrl_buf | 32 / 22 / 20 / 11 | 26 / 21 / 20 / 11 | 26 / 21 / 20 / 11 | 26 / 21 / 20 / 11 |
+| iecrl_dff | 27 / 11 / 9 / 11 | 21 / 10 / 9 / 11 | 21 / 10 / 9 / 11 | 21 / 10 / 9 / 11 |
+| iecrl_mux2 | 7 / 2 / 2 / 10 | 5 / 2 / 2 / 10 | 5 / 2 / 2 / 10 | 5 / 2 / 2 / 10 |
+| iecrl_mux2_2 | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_mux2_2_hvt | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_mux2_2_ll | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_mux2_4 | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_mux2_4_hvt | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_mux2_4_ll | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_mux2_hvt | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_mux2_ll | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_nand2 | 28 / 12 / 15 / 9 | 22 / 11 / 15 / 9 | 22 / 11 / 15 / 9 | 22 / 11 / 15 / 9 |
+| iecrl_or2 | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_or2_2 | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_or2_2_hvt | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_or2_2_ll | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_or2_4 | 7 / 3 / 2 / 9 | 5 / 3 / 2 / 9 | 5 / 2 / 2 / 9 | 5 / 2 / 2 / 9 |
+| iecrl_or2_4_hvt | 8 / 1 / 2 / 9 | 6 / 1 / 2 / 9 | 6 / 1 / 2 / 9 | 6 / 1 / 2 / 9 |
+| iecrl_or2_4_ll | 7 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 | 5 / 1 / 2 / 9 |
+| iecrl_or2_hvt | 7 / 4 / 3 / 9 | 5 / 4 / 3 / 9 | 5 / 3 / 3 / 9 | 5 / 3 / 3 / 9 |
+| iecrl_or2_ll | 7 / 2 / 2 / 9 | 5 / 2 / 2 / 9 | 5 / 2 / 2 / 9 | 5 / 2 / 2 / 9 |
+| iecrl_xor2 | 109 / 30 / 29 / 56 | 103 / 29 / 29 / 56 | 103 / 29 / 29 / 56 | 103 / 29 / 29 / 56 |
+| n2n2p_nand2 | 7 / 2 / 2 / 9 | 5 / 2 / 2 / 9 | 5 / 2 / 2 / 9 | 5 / 2 / 2 / 9 |
+| tap | 18 / 0 / 13 / 0 | 9 / 0 / 3 / 0 | 8 / 0 / 2 / 0 | 8 / 0 / 2 / 0 |
+| tie | 10 / 3 / 2 / 9 | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 |
+| (none) | 119 / 7 / 14 / 88 | 103 / 7 / 14 / 90 | 102 / 7 / 15 / 90 | 102 / 7 / 15 / 90 |
+
