@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The X2 and X4 sizes of the library's drive variants (issue 14, item 2): for each cell, the X1
+# The X2 and X4 sizes of the library's drive variants: for each cell, the X1
 # cell's lag at the sign-off load (10 fF, one iterate), then serec size at 2x and 4x that load
 # (20 and 40 fF) from the X1 sizes scaled by 2 and 4, and the rule of serec.sizing.pick_drive
 # (README, Drives) applied to each run's iterates. The runs' iterates.csv and front.csv are copied

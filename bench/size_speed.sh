@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Speed of the sizing loop (issue 13, item 7), a benchmark, not a test: the time of one iecrl_xor2
+# Speed of the sizing loop, a benchmark, not a test: the time of one iecrl_xor2
 # iterate on one core (--iterations 1: draw, DRC, LVS, pins, extraction and simulation at tt and ss),
 # then the whole xor2 run of the README on 8 cores and on 2 (taskset -c 0,1). Each figure is the
 # process's own wall and CPU time (/usr/bin/time); run it on an otherwise idle machine.

@@ -1,4 +1,4 @@
-// demo3ff: a block of serec cells in the style of ISCAS s27, written by hand (the netlist
+// demo3ff: a block of serec cells in the style of ISCAS s27, a structural netlist of our own (the netlist
 // OpenROAD places and routes, OpenSTA times and iverilog simulates with serec's Verilog views).
 // Three iecrl_dff hold the state; eleven I-ECRL gates (iecrl_buf, iecrl_nand2, iecrl_xor2)
 // compute the next state and two outputs; a cmos_inv makes the complement rail of the

@@ -275,10 +275,11 @@ central cells, the block and the Liberty arcs: tests/test_21_more_cells.py):
 | n2n2p_nand2 | Y = !(A & B), YB = A & B (2N-2N2P) | 11 | 27.53 | nand2_1 3.75 |
 
 The circuits are the paper's NMOS function blocks under the I-ECRL latch
-(../shared/reference/000_d1cb8df2b6ddee4f.txt line 56, Fig. 4 at line 67): iecrl_or2's AB and BB in
+("Adiabatic Computing for CMOS Integrated Circuits with Dual-threshold CMOS and Gate-length
+Biasing Techniques", Improved ECRL circuits based on adiabatic computing, Fig. 4): iecrl_or2's AB and BB in
 series pull Y low and A or B pulls YB low; iecrl_mux2's select device sits on the output in series
 with the data device to VGND (S-A1B and SB-A0B pull Y low, S-A1 and SB-A0 pull YB low). The
-2N-2N2P gate (../shared/reference/001_17dc90813353c147.txt lines 91 and 105) is iecrl_nand2's networks
+2N-2N2P gate ("Energy efficient MOS digital circuit for low power VLSI design", 5.2 2N-2N2P) is iecrl_nand2's networks
 and latch plus a cross-coupled NMOS pair from each output to VGND, on the same single-phase PC, with
 iecrl_nand2's pins. Hand schematics: schematics/iecrl_or2.spice, iecrl_mux2.spice and
 n2n2p_nand2.spice. A variant's LVS reference is its base's hand schematic with the variant's sizes
@@ -377,7 +378,7 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   When D changes, stage 1 writes the new bit while stage 2 is low, so nothing is held then; the
   next gates have already decided on Q at 1.35 V or more (reports/clocking.md).
 - The reported figures (`worst_high`, `worst_low`, and the flip-flop's `worst_stored`, per
-  corner in the sign-off JSON) are compared with benches written by hand apart from serec/sim
+  corner in the sign-off JSON) are compared with benches written apart from serec/sim
   (`tests/cases/levels_1in.sp`, `levels_2in.sp`, `levels_dff.sp`: their own clocks, sources,
   input sequence, functions and measurements) on the same extracted netlist: within 20 uV, 2 %
   and 2 mV (measured: equal to the printed digits), tight enough that a halved or doubled
@@ -462,7 +463,7 @@ sits on one.
 
 ## The block demo3ff (`serec block demo3ff`)
 
-The proof that the cells are a library: blocks/demo3ff/demo3ff.v, a netlist written by hand in
+The proof that the cells are a library: blocks/demo3ff/demo3ff.v, a structural netlist written in
 the style of ISCAS s27 (its header states the function): three iecrl_dff, eleven I-ECRL gates
 (2 iecrl_buf, 7 iecrl_nand2, 2 iecrl_xor2), a cmos_inv making the complement rail of the
 single-rail input G3, and a tie whose constant rails turn a NAND into the buffer of Q7. The
@@ -631,7 +632,7 @@ max fanout 4 and max capacitance 40 fF, and at ss `set_timing_derate -early 0.95
 An input changing at PC's rise is the data of the ramp that edge starts (a zero-cycle path), so
 its hold check is moved back one cycle (`set_multicycle_path -hold 1` from the inputs).
 tests/test_13_liberty.py runs OpenSTA (OpenROAD's sta 3.1) on the flip-flop cascade of reports/cascade.md
-(tests/cases/cascade_sta.v, the bench's netlist written by hand) at every corner and frequency of
+(tests/cases/cascade_sta.v, the bench's netlist as a structural Verilog file written for it) at every corner and frequency of
 the list: it meets setup and hold exactly where every read of the simulated cascade was right
 (tt up to 40 MHz, ss up to 20 MHz; reports/cascade.md), and fails tt at 40 MHz with the XOR's
 through arcs made twice as slow. It also regenerates both Liberty files and compares every number
