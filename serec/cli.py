@@ -175,12 +175,18 @@ def _datasheet(a) -> int:
 
 
 def _block(a) -> int:
-    from .signoff import block
+    from .block import flow as block
     r = rulesmod.load(a.table)
     corners = [c for c in a.corners.split(",") if c]
     for c in corners:
         r.corner(c)                      # an unknown corner fails before any run
-    res = block.run(a.block, Path(a.out) / a.block, r, corners, jobs=a.jobs, table=Path(a.table))
+    from .block import route
+    from .signoff import klayout_drc, magic, netgen, sta
+    try:
+        res = block.run(a.block, Path(a.out) / a.block, r, corners, jobs=a.jobs, table=Path(a.table),
+                        folder=Path(a.dir) if a.dir else None)
+    except (route.OpenRoadError, magic.MagicError, netgen.NetgenError, klayout_drc.DrcError, sta.StaError) as e:
+        raise UsageError(f"{a.block}: {' '.join(str(e).split())}") from None
     rt = res["route"]
     logic = sum(n for c, n in rt["cells"].items() if c not in res["physical_cells"])
     print(f"route: {logic} cells and {sum(res['physical_cells'].values())} tap/fill, die {rt['die']} um, core "
@@ -192,6 +198,7 @@ def _block(a) -> int:
         print(f"sta {c} (OpenRCX {s['openrcx']}): worst setup slack {s['setup_ns']} ns ({' -> '.join(s['paths']['max'])}), "
               f"hold {s['hold_ns']} ns ({' -> '.join(s['paths']['min'])})")
     for c, s in res["sim"].items():
+        print(f"sim {c}: R+C extraction against the LVS extraction: {s['same_circuit']['final']}")
         print(f"sim {c}: {s['reads'] - 2 * len(s['failures'])} of {s['reads']} reads right, worst high "
               f"{s['worst_high']:.3f} V, worst low {s['worst_low'] * 1e3:.1f} mV, {s['energy']['total'] * 1e15:.2f} fJ a cycle")
     for f in res["failures"]:
@@ -285,7 +292,8 @@ def main(argv=None) -> int:
     ds.add_argument("--gds", help="the cell's GDS (default: the cell drawn afresh)")
     ds.set_defaults(func=_datasheet)
     bl = sub.add_parser("block", help="place and route a block of blocks/ in OpenROAD, then sign it off")
-    bl.add_argument("block", help="a folder of blocks/ (demo3ff)")
+    bl.add_argument("block", help="the block's name: a folder of blocks/ (demo3ff, allcells) or of --dir")
+    bl.add_argument("--dir", help="the block's folder (default blocks/BLOCK): BLOCK.v, config.yaml, stimulus.yaml")
     bl.add_argument("--out", default="build/block", help="run folder: OUT/BLOCK (default build/block)")
     bl.add_argument("--corners", default="tt,ss")
     bl.add_argument("--jobs", type=int, help="sign-off steps at once (default: one a core)")

@@ -18,6 +18,9 @@ def pytest_configure(config):
     worker starts: a cell routed once is drawn again from its recorded candidate in every process."""
     from serec.cells.generator import PLAN_CACHE
     os.environ.setdefault(PLAN_CACHE, tempfile.mkdtemp(prefix="serec_plans_"))
+    import listed                     # SHORTFALLS.md's listed misses (tests/listed.py)
+    if not config.pluginmanager.is_registered(listed):
+        config.pluginmanager.register(listed, "serec_listed")
 
 
 _WARM: list = []

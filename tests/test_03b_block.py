@@ -17,9 +17,11 @@ import pytest
 
 import blockdamage
 import handdeck
-from serec.signoff import block, block_report, klayout_drc, magic, netgen
+from serec.block import design, route
+from serec.block import flow as block
+from serec.block import sim as blocksim
+from serec.signoff import block_report, klayout_drc, magic, netgen
 from serec.sim import bench
-from serec.sim import block as blocksim
 from serec.sim.energy_report import differences
 from serec.views import structural
 from test_07_signoff_constants import check_sdc, sdc_values, spec_sdc, table, FIXTURE
@@ -34,8 +36,8 @@ def run(rules, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def blk():
-    return block.load_block(NAME)
+def blk(rules):
+    return design.load_block(NAME, rules)
 
 
 # --- the routed block signed off ----------------------------------------------------------------
@@ -70,6 +72,49 @@ def test_lvs_unique_match(run):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_simulated_circuit_is_the_signed_off_one(run, corner):
+    """The R+C extraction's devices on the nets its resistors join match the LVS extraction."""
+    same = run["sim"][corner]["same_circuit"]
+    assert same["ok"] and same["final"] == "Final result: Circuits match uniquely.", same
+
+
+def _pex_with(run, tmp_path, keep) -> Path:
+    src = Path(run["sim"]["tt"]["netlist"])
+    bad = tmp_path / src.name
+    bad.write_text("\n".join(ln for ln in src.read_text().splitlines() if keep(ln)) + "\n")
+    return bad
+
+
+def test_floating_supply_in_the_rc_extraction_is_caught(run, tmp_path):
+    """One instance's VGND left floating in the R+C netlist (its resistors to VGND removed), the
+    LVS extraction whole: the compare fails."""
+    inst = "g8i"
+    cut = lambda ln: ln.startswith("R") and any(t.startswith(f"{inst}/VGND") for t in ln.split()[1:3])
+    bad = _pex_with(run, tmp_path, lambda ln: not cut(ln))
+    assert bad.read_text() != Path(run["sim"]["tt"]["netlist"]).read_text()
+    same = block.same_circuit(bad, Path(run["lvs"]["layout"]), NAME, tmp_path / "same")
+    assert not same["ok"], same
+    whole = block.same_circuit(Path(run["sim"]["tt"]["netlist"]), Path(run["lvs"]["layout"]), NAME, tmp_path / "whole")
+    assert whole["ok"], whole
+
+
+@pytest.mark.parametrize("damage", ["garbled_line", "no_subckt", "no_device", "missing"])
+def test_rc_compare_that_cannot_run_fails(run, tmp_path, damage):
+    src = Path(run["sim"]["tt"]["netlist"])
+    if damage == "garbled_line":
+        bad = tmp_path / "pex.spice"
+        bad.write_text(src.read_text().replace("\nX0 ", "\nQ0 ", 1))
+    elif damage == "no_subckt":
+        bad = _pex_with(run, tmp_path, lambda ln: not ln.startswith(".subckt"))
+    elif damage == "no_device":
+        bad = _pex_with(run, tmp_path, lambda ln: not ln.startswith("X"))
+    else:
+        bad = tmp_path / "none.spice"
+    with pytest.raises((netgen.NetgenError, OSError)):
+        block.same_circuit(bad, Path(run["lvs"]["layout"]), NAME, tmp_path / "same")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sta_on_the_routed_block(run, rules, corner):
     s = run["sta"][corner]
     assert s["openrcx"] == rules.corner(corner)["openrcx"]
@@ -101,14 +146,14 @@ def test_reference_needs_the_initialising_cycles(blk, rules, tmp_path):
     reference refuses such a sequence."""
     stim = copy.deepcopy(blk.stimulus)
     stim["inputs"] = {k: ("00" + v[2:]) for k, v in stim["inputs"].items()}
-    bad = block.Block(blk.name, blk.folder, blk.module, stim, blk.config)
+    bad = design.Block(blk.name, blk.folder, blk.module, stim, blk.config)
     with pytest.raises(RuntimeError, match="start state"):
         block.reference(bad, rules, bench.Bench.from_rules(rules).freq, tmp_path)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_committed_sdc_is_the_tables_and_the_specs(blk, rules, corner):
-    text = blk.sdc_file(corner).read_text()
+def test_sdc_the_run_wrote_is_the_tables_and_the_specs(run, blk, rules, corner):
+    text = Path(run["sta"][corner]["sdc"]).read_text()
     assert text == blk.sdc(rules, corner)
     assert check_sdc(sdc_values(text), spec_sdc(table(FIXTURE.read_text())), rules.corner(corner)) == []
     for p in blk.module.outputs:
@@ -122,6 +167,7 @@ def test_verdict_limits(run):
     assert block.verdict(good) == []
     for path, value in ((("route", "final_violations"), 1), (("drc", "magic"), {"met1.2": 1}),
                         (("drc", "klayout"), {"m1.2": 1}), (("lvs", "ok"), False),
+                        (("sim", "ss", "same_circuit", "ok"), False), (("timed", "misses"), ["cycle 3 G17: x, function 1"]),
                         (("sta", "tt", "setup_ns"), -0.0001), (("sta", "ss", "hold_ns"), -0.0001)):
         bad = copy.deepcopy(run)
         d = bad
@@ -150,26 +196,27 @@ def _merge(run, def_file, tmp_path):
     return magic.merge(def_file, Path(run["cells"]), tmp_path / "merge" / f"{NAME}.gds", NAME)
 
 
-def _lvs(run, def_file, tmp_path):
+def _lvs(run, def_file, tmp_path, blk, rules):
     gds = _merge(run, def_file, tmp_path)
     layout = magic.extract_lvs(gds, NAME, tmp_path / "extract")
     schem = tmp_path / "schematic.spice"
-    schem.write_text(structural.spice(block.load_block(NAME).module, block.flow.SCHEMATICS,
-                                      block.physical_counts(Path(def_file))))
+    phys = block.physical_counts(Path(def_file))
+    refs = block.references(blk.module.cells() | set(phys), rules, tmp_path / "reference")
+    schem.write_text(structural.spice(blk.module, refs, phys, blk.clocks))
     return netgen.lvs(layout, NAME, schem, NAME, tmp_path / "netgen")
 
 
-def test_wire_moved_to_its_partner_fails_lvs(run, tmp_path):
+def test_wire_moved_to_its_partner_fails_lvs(run, tmp_path, blk, rules):
     bad = tmp_path / "wire.def"
     blockdamage.wire_to_partner(run["route"]["def"], bad, net="g8")
-    assert not _lvs(run, bad, tmp_path)["ok"]
+    assert not _lvs(run, bad, tmp_path, blk, rules)["ok"]
 
 
 @pytest.mark.parametrize("net", ["PC", "PC2"])
-def test_clock_strap_cut_fails_lvs(run, tmp_path, net):
+def test_clock_strap_cut_fails_lvs(run, tmp_path, net, blk, rules):
     bad = tmp_path / "strap.def"
     blockdamage.strap_cut(run["route"]["def"], bad, net=net)
-    assert not _lvs(run, bad, tmp_path)["ok"]
+    assert not _lvs(run, bad, tmp_path, blk, rules)["ok"]
 
 
 def test_fill_removed_fails_drc(run, tmp_path):
@@ -267,6 +314,28 @@ def test_committed_report_is_this_run(run):
         assert abs(got - s["energy"]["total"] * 1e15) <= 0.01 * got, (c, got, s["energy"]["total"])
 
 
+BLOCKS_REPORT = REPORT.parent / "blocks.md"
+
+
+def test_every_cell_right_and_timed_and_agreeing(run):
+    """demo3ff's cells (serec.block.verdicts): reads right, STA meets, the two agree, at tt and ss;
+    the tie has no timed path."""
+    bad = {(c, k): v for c, per in run["verdicts"].items() for k, v in per.items()
+           if not v["reads"]["right"] or (c != "tie" and not (v["sta"]["ok"] and v["agree"]))}
+    assert bad == {}
+    assert all(run["verdicts"]["tie"][k]["sta"]["ok"] is None for k in ("tt", "ss"))
+
+
+def test_committed_blocks_table_is_this_run(run):
+    """demo3ff's section of reports/blocks.md (python3 -m serec.block.table) against this run,
+    every figure within tol.liberty_regen's 1 %."""
+    from serec.block import table
+    got = table.section(run)
+    assert differences(got, table.section_of(BLOCKS_REPORT.read_text(), NAME), 0.01) == []
+    flipped = got.replace("| right |", "| wrong |", 1)
+    assert flipped != got and differences(flipped, got, 0.01)
+
+
 def test_report_comparison_sees_a_changed_figure(run):
     text = block_report.summary(run)
     for old, new in (("| 96 of 96 |", "| 95 of 96 |"), ("Circuits match uniquely.", "Circuits do not match.")):
@@ -285,7 +354,7 @@ def test_no_kit_says_nokit(rules, tmp_path, monkeypatch):
 
 
 def test_unknown_block_is_refused(rules, tmp_path):
-    with pytest.raises(block.flow.SignoffInputError, match="unknown block 'nosuch'"):
+    with pytest.raises(design.BlockInputError, match="unknown block 'nosuch'"):
         block.run("nosuch", tmp_path / "nosuch", rules)
 
 
@@ -294,8 +363,8 @@ def test_unknown_block_is_refused(rules, tmp_path):
 def _config(tmp_path, changes) -> Path:
     """blocks/demo3ff/config.yaml with `changes` ({(key, ...): value}) in a file of its own."""
     import yaml
-    cfg = yaml.safe_load((block.BLOCKS / NAME / "config.yaml").read_text())
-    cfg["verilog"] = str(block.BLOCKS / NAME / f"{NAME}.v")
+    cfg = yaml.safe_load((design.BLOCKS / NAME / "config.yaml").read_text())
+    cfg["verilog"] = str(design.BLOCKS / NAME / f"{NAME}.v")
     for path, v in changes.items():
         d = cfg
         for k in path[:-1]:
@@ -313,6 +382,99 @@ def _config(tmp_path, changes) -> Path:
     ({("pdn", "strap_offset", "PC2"): 5.26}, "serec_check_clearance"),           # PC2's strap onto VGND's and PC's
 ], ids=["util_max", "util_min", "tap_spacing", "pc2_strap_clearance"])
 def test_flow_checks_fail(tmp_path, changes, why):
-    from serec.signoff import openroad
-    with pytest.raises(openroad.OpenRoadError, match=why):
-        openroad.run(NAME, tmp_path / "run", config=_config(tmp_path, changes))
+    with pytest.raises(route.OpenRoadError, match=why):
+        route.run(NAME, tmp_path / "run", config=_config(tmp_path, changes))
+
+
+# --- bad input: one line, exit 1, before any tool runs, nothing written -----------------------------
+
+TOOLS = ("openroad", "magic", "netgen", "klayout", "sta", "ngspice", "iverilog", "vvp")
+
+
+def _bad_block(tmp_path, edit) -> Path:
+    """A copy of blocks/demo3ff with `edit(folder)` applied."""
+    import shutil
+    folder = tmp_path / NAME
+    shutil.copytree(design.BLOCKS / NAME, folder, ignore=shutil.ignore_patterns("kit"))
+    edit(folder)
+    return folder
+
+
+def _sub(path: Path, old: str, new: str) -> None:
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new, 1))
+
+
+BAD = {
+    "unknown_cell": (lambda f: _sub(f / "demo3ff.v", "iecrl_xor2 g14i", "iecrl_xor9 g14i"), ["g14i", "iecrl_xor9"]),
+    "pin_the_cell_lacks": (lambda f: _sub(f / "demo3ff.v", ".Y(g8b),", ".Y(g8b), .Z(g8b),"), ["g8i", "no pin Z"]),
+    "pin_left_open": (lambda f: _sub(f / "demo3ff.v", ".BB(b6b), .Y(g8b)", ".Y(g8b)"), ["g8i", "pin BB"]),
+    "output_the_netlist_lacks": (lambda f: _sub(f / "stimulus.yaml", "outputs: [G17, G18]", "outputs: [G17, G19]"),
+                                 ["G19", "not an output port"]),
+    "input_the_netlist_lacks": (lambda f: _sub(f / "stimulus.yaml", '  G3: "', '  G9: "110101111010011011101011"\n  G3: "'),
+                                ["input G9", "not a data input port"]),
+    "clock_not_on_a_track": (lambda f: _sub(f / "config.yaml", "clocks: [PC, PC2]", "clocks: [PC, PHI]"),
+                             ["PHI", "not on a power-clock track"]),
+    "clock_pin_on_another_net": (lambda f: _sub(f / "demo3ff.v", ".Y(g8b), .YB(g8), .PC(PC), .PC2(PC2)",
+                                                ".Y(g8b), .YB(g8), .PC(PC), .PC2(PC)"), ["g8i", "clock pin PC2"]),
+    "no_stimulus": (lambda f: (f / "stimulus.yaml").unlink(), ["no stimulus"]),
+    "no_config": (lambda f: (f / "config.yaml").unlink(), ["no config"]),
+    "no_netlist": (lambda f: (f / "demo3ff.v").unlink(), ["no netlist"]),
+    "unequal_sequences": (lambda f: _sub(f / "stimulus.yaml", '  G3: "1', '  G3: "'), ["differ in length"]),
+    "every_cycle_unread": (lambda f: (f / "stimulus.yaml").write_text((f / "stimulus.yaml").read_text() + "unread: 24\n"),
+                           ["unread 24"]),
+    "garbled_config": (lambda f: (f / "config.yaml").write_text("block: [demo3ff\n"), ["config.yaml", "not YAML"]),
+}
+
+
+def _serec_block(folder: Path, out: Path, fake: Path | None) -> "subprocess.CompletedProcess":
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ)
+    if fake is not None:
+        fake.mkdir()
+        for t in TOOLS:
+            (fake / t).write_text(f"#!/bin/sh\necho {t} >> {fake / 'ran'}\nexit 1\n")
+            (fake / t).chmod(0o755)
+        env["PATH"] = f"{fake}{os.pathsep}{env['PATH']}"
+    return subprocess.run([sys.executable, "-m", "serec", "block", NAME, "--dir", str(folder), "--out", str(out)],
+                          capture_output=True, text=True, env=env, cwd=Path(__file__).resolve().parent.parent)
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_block_input_is_one_line_before_any_tool(tmp_path, case):
+    from conftest import one_line_error
+    edit, words = BAD[case]
+    folder = _bad_block(tmp_path, edit)
+    p = _serec_block(folder, tmp_path / "out", tmp_path / "fake")
+    one_line_error(p, *words)
+    assert p.returncode == 1
+    assert not (tmp_path / "fake" / "ran").exists(), (tmp_path / "fake" / "ran").read_text()
+    assert not (tmp_path / "out").exists(), "a refused block left files"
+
+
+def test_reads_the_start_state_decides_are_refused_in_one_line(tmp_path):
+    """Without G0 = G1 = 1 in its first cycles demo3ff's reads depend on the flip-flops' start: the
+    gate-level reference (iverilog, the only tool run) refuses it and nothing is left behind; with
+    those cycles named as unread start-up cycles the same sequence is taken."""
+    from conftest import one_line_error
+    import yaml
+
+    def early_zeros(f, unread=None):
+        stim = yaml.safe_load((f / "stimulus.yaml").read_text())
+        stim["inputs"] = {k: "00" + v[2:] for k, v in stim["inputs"].items()}
+        if unread is not None:
+            stim["unread"] = unread
+        (f / "stimulus.yaml").write_text(yaml.safe_dump(stim))
+
+    folder = _bad_block(tmp_path, early_zeros)
+    p = _serec_block(folder, tmp_path / "out", None)
+    one_line_error(p, "start state")
+    assert p.returncode == 1 and not (tmp_path / "out").exists()
+    ok = _bad_block(tmp_path / "ok", lambda f: early_zeros(f, unread=4))
+    rules = __import__("serec.rules", fromlist=["load"]).load()
+    blk = design.load_block(NAME, rules, ok)
+    ref = block.reference(blk, rules, bench.Bench.from_rules(rules).freq, tmp_path / "rtl")
+    assert sorted(ref) == list(range(4, blk.cycles))

@@ -11,7 +11,9 @@ import pytest
 
 import handdeck
 from serec.kit import tech_file
-from serec.signoff import block, block_report
+from serec.block import design
+from serec.block import flow as block
+from serec.signoff import block_report
 from serec.sim import kitblock
 
 REPORT = Path(__file__).resolve().parent.parent / "reports" / "demo3ff.md"
@@ -70,7 +72,7 @@ def test_kit_energy_equals_the_hand_bench(kit20, hand):
 def test_hand_reads_equal_the_serec_reference(rules, hand, tmp_path):
     """The kit version and the I-ECRL block compute one function: the hand bench's reads equal the
     serec block's gate-level reference at every cycle."""
-    blk = block.load_block("demo3ff")
+    blk = design.load_block("demo3ff", rules)
     ref = block.reference(blk, rules, 20e6, tmp_path)
     assert len(hand["reads"]) == len(ref)
     for k, row in ref.items():

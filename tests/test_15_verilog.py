@@ -66,7 +66,7 @@ def COMMITTED(cell: str) -> Path:
 CONSTANTS = {"tie": {"HI": "1", "LO": "0"}}
 EPS = 0.001          # ns: reads this long before an edge (the views' time precision, 1 ps)
 GAP = 0.01           # ns either side of a clock's rise plus its Liberty delay (test_edge_delays_take_effect)
-from serec.sim.rtlsim import IVERILOG_NOTE  # noqa: E402
+from serec.block.rtlsim import IVERILOG_NOTE  # noqa: E402
 
 
 # --- the Liberty pair and the views -----------------------------------------------------------------

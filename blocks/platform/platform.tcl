@@ -2,7 +2,8 @@
 # serec's own site, cell LEFs and Liberty from the repo. No sky130_fd_sc_hd cell is read:
 # the tech LEF holds layers and vias only (its sites unithd/unithddbl are never used for rows).
 # In: FLOW_HOME (the OpenROAD flow scripts, /opt/orfs/flow), SEREC_ROOT (optional, the repo;
-# defaults to two folders above this file), SEREC_CORNER_LIB (optional Liberty file name in lib/).
+# defaults to two folders above this file), SEREC_CELLS (every cell of `serec cells`, written by
+# serec/block/route.py), SEREC_CORNER_LIB (optional Liberty file name in lib/).
 set serec_platform_dir [file dirname [file normalize [info script]]]
 if {[info exists ::env(SEREC_ROOT)]} {
     set serec_root [file normalize $::env(SEREC_ROOT)]
@@ -12,8 +13,12 @@ if {[info exists ::env(SEREC_ROOT)]} {
 if {![info exists ::env(FLOW_HOME)]} { error "platform: FLOW_HOME is not set (the kit's OpenROAD flow, e.g. /opt/orfs/flow)" }
 set serec_tech_lef [file join $::env(FLOW_HOME) platforms sky130hd lef sky130_fd_sc_hd.tlef]
 
-# the cells OpenROAD places: logic (in the Liberty) and physical (tap, fill: LEF only)
-set serec_cells {iecrl_buf iecrl_nand2 iecrl_xor2 iecrl_dff cmos_inv tie tap fill1 fill2 fill4 fill8}
+# the cells OpenROAD may place: every cell of the library, logic (in the Liberty) and physical
+# (tap, fill: in the Liberty as area only)
+if {![info exists ::env(SEREC_CELLS)] || [llength $::env(SEREC_CELLS)] == 0} {
+    error "platform: SEREC_CELLS is not set (the cells of `serec cells`)"
+}
+set serec_cells $::env(SEREC_CELLS)
 set serec_tap_cell tap
 # filler_placement tries them in this order, widest first
 set serec_fill_cells {fill8 fill4 fill2 fill1}

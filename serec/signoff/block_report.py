@@ -20,8 +20,8 @@ from pathlib import Path
 
 from ..rules import TABLE, load as load_rules
 from ..sim import bench, ngspice
-from ..sim import block as blocksim
-from . import block
+from ..block import sim as blocksim
+from ..block import flow as block
 
 
 def _serec_point(args) -> dict:
@@ -40,7 +40,7 @@ def _kit_point(args) -> list[dict]:
 
 def energy(res: dict, r, work: Path, jobs: int | None = None, table: Path = TABLE) -> dict:
     """{'serec': [point per corner and frequency], 'kit': [...]} for a block run `res`."""
-    blk = block.load_block(res["block"])
+    blk = block.load_block(res["block"], r)
     ref = {int(k): v for k, v in res["reference"].items()}
     freqs = list(r.char("freqs_mhz"))
     corners = list(res["sim"])

@@ -247,7 +247,7 @@ def merge(def_file: Path, cell_gds_dir: Path, out: Path, cell: str | None = None
             raise MagicError(f"magic merge: {def_file} names no DESIGN")
         cell = m.group(1)
     if tech_lef is None:
-        from serec.signoff.openroad import tech_lef as kit_tech_lef
+        from serec.block.route import tech_lef as kit_tech_lef
         tech_lef = kit_tech_lef()
     masters = def_masters(def_file)
     if not masters:

@@ -158,3 +158,68 @@ def lvs(layout_spice: Path, layout_cell: str, schem_spice: Path, schem_cell: str
         "final": final,
         "report": report,
     }
+
+
+def without_parasitics(pex_spice: Path, cell: str, out: Path) -> Path:
+    """The devices of an R+C extraction (serec.signoff.magic.extract_pex) on the nets its
+    resistors join, the capacitors left out: every node a chain of parasitic resistors joins is
+    one net, named by the port on it (else by its shortest node name). Written to `out` as
+    `.subckt <cell> <ports>`, the netlist netgen compares with the LVS extraction of the same
+    layout: the circuit a transient simulates is then shown to be the one LVS signed off.
+    NetgenError on a line of another kind than a device (X), R, C, comment or the subcircuit's
+    own lines, on a port two ports share, or when there is no device."""
+    from serec.signoff.magic import _join_continuations
+    lines = _join_continuations(Path(pex_spice).read_text())
+    parent: dict[str, str] = {}
+
+    def find(n: str) -> str:
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    ports: list[str] | None = None
+    devices: list[tuple[str, list[str], list[str]]] = []
+    for ln in lines:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports = [t for t in tok[2:] if "=" not in t]
+        elif head in (".ends", ".end") or head.startswith("c"):
+            continue
+        elif head.startswith("r") and len(tok) >= 3:
+            a, b = find(tok[1]), find(tok[2])
+            if a != b:
+                parent[a] = b
+        elif head.startswith("x"):
+            i = next((k for k, t in enumerate(tok) if "=" in t), len(tok))
+            if i < 4:
+                raise NetgenError(f"{pex_spice}: not a device line: {ln[:80]}")
+            devices.append((tok[0], tok[1:i - 1], tok[i - 1:]))
+            for n in tok[1:i - 1]:
+                find(n)
+        else:
+            raise NetgenError(f"{pex_spice}: unexpected line: {ln[:80]}")
+    if ports is None:
+        raise NetgenError(f"{pex_spice}: no .subckt {cell}")
+    if not devices:
+        raise NetgenError(f"{pex_spice}: no device in .subckt {cell}")
+    name: dict[str, str] = {}
+    for p in ports:
+        root = find(p)
+        if root in name:
+            raise NetgenError(f"{pex_spice}: ports {name[root]} and {p} are one net through its resistors")
+        name[root] = p
+    for n in sorted(parent, key=lambda n: (len(n), n)):
+        name.setdefault(find(n), n)
+    text = [f"* {cell}: the devices of {Path(pex_spice).name} on the nets its resistors join (serec without_parasitics)",
+            f".subckt {cell} {' '.join(ports)}",
+            *[" ".join([d, *(name[find(n)] for n in nodes), *rest]) for d, nodes, rest in devices],
+            f".ends {cell}", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(text))
+    return out

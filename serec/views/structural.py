@@ -5,9 +5,9 @@ The reader takes what a hand-written or tool-written gate-level netlist holds: o
 and wire declarations, and cell instances with named connections (`.PIN(net)`); anything else
 (an `assign`, a positional connection, a second module) is refused with the line it is on.
 
-The SPICE netlist is written from the Verilog and the hand-written schematics (schematics/), never
-from the layout: every instance calls its cell's hand schematic with the ports in the schematic's
-order; the rails and bodies (VPWR, VGND, VPB, VNB) are not in the Verilog, so they are wired as
+The SPICE netlist is written from the Verilog and the cells' LVS references (the hand-written
+schematics of schematics/, a variant's at its sizes from the table), never from the layout: every
+instance calls its cell's reference with the ports in the reference's order; the rails and bodies (VPWR, VGND, VPB, VNB) are not in the Verilog, so they are wired as
 the block's power grid wires them, VPB to VPWR and VNB to VGND (the tap cells tie the wells).
 """
 from __future__ import annotations
@@ -126,21 +126,23 @@ def read(path: Path) -> Module:
     return parse(Path(path).read_text(), str(path))
 
 
-def spice(mod: Module, schematics: Path, extra_cells: dict[str, int] | None = None) -> str:
-    """The block as `.subckt <name> <ports> VPWR VGND` of calls to the hand schematics in
-    `schematics`, each included once. extra_cells: physical cells the placement added (tap,
-    fill), cell -> count, called with only their supply and clock pins wired (they hold no
-    device; the clocks are the block's PC and PC2)."""
+def spice(mod: Module, refs: dict[str, Path], extra_cells: dict[str, int] | None = None,
+          clocks=("PC", "PC2")) -> str:
+    """The block as `.subckt <name> <ports> VPWR VGND` of calls to each cell's LVS reference,
+    `refs` (cell -> SPICE file holding `.subckt <cell>`: the hand schematic, or for a variant the
+    one its single-cell sign-off uses), each included once. extra_cells: physical cells the
+    placement added (tap, fill), cell -> count, called with only their supply and clock pins
+    wired (they hold no device; the clocks are the block's clock ports of `clocks`)."""
     from ..signoff.magic import subckt_ports
     cells = sorted(mod.cells() | set(extra_cells or {}))
     ports = {}
     for c in cells:
-        f = Path(schematics) / f"{c}.spice"
-        if not f.is_file():
-            raise NetlistError(f"no hand schematic for {c}: {f}")
+        f = refs.get(c)
+        if f is None or not Path(f).is_file():
+            raise NetlistError(f"no LVS reference for {c}: {f}")
         ports[c] = subckt_ports(f, c)
-    lines = [f"* {mod.name}: written by serec.views.structural from its Verilog and the hand schematics",
-             *[f".include {(Path(schematics) / f'{c}.spice').resolve()}" for c in cells],
+    lines = [f"* {mod.name}: written by serec.views.structural from its Verilog and the cells' LVS references",
+             *[f".include {Path(refs[c]).resolve()}" for c in cells],
              f".subckt {mod.name} {' '.join(mod.ports)} VPWR VGND"]
     for i in mod.instances:
         nets = []
@@ -153,7 +155,7 @@ def spice(mod: Module, schematics: Path, extra_cells: dict[str, int] | None = No
         if extra:
             raise NetlistError(f"instance {i.name} ({i.cell}): pins {sorted(extra)} not in its schematic")
         lines.append(f"X{i.name} {' '.join(nets)} {i.cell}")
-    clocks = {p: p for p in ("PC", "PC2") if p in mod.ports}
+    clocks = {p: p for p in clocks if p in mod.ports}
     for c, n in sorted((extra_cells or {}).items()):
         for k in range(n):
             nets = [SUPPLY.get(p) or clocks.get(p) for p in ports[c]]

@@ -6,7 +6,7 @@ in PC's valleys as in every serec bench (a single-rail input alone), each source
 Cascade's series resistor, every output rail carries the sign-off load, and every output rail is
 read at PC's peak of each cycle (a block output is valid at its driver's peak; every output of a
 serec block is driven by a gate on PC). Each read is judged against the gate-level simulation
-(serec.sim.rtlsim): the rail that must be high at least level_high, the other at most level_low.
+(serec.block.rtlsim): the rail that must be high at least level_high, the other at most level_low.
 
 Energy per cycle: the net energy each power clock, VPWR and the input sources deliver over the
 cycles from `settle` on (whole cycles, starting serec.sim.energy.OFFSET of a period in, where no
@@ -18,9 +18,9 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..signoff.magic import subckt_ports
-from . import bench, clocks as clk
-from .cascade import Cascade, Inst
-from .energy import OFFSET
+from ..sim import bench, clocks as clk
+from ..sim.cascade import Cascade, Inst
+from ..sim.energy import OFFSET
 
 SERIES_OHM = 1.0        # TOOLS: ideal sources on an extracted block stopped ngspice at the first peak
 # Time steps a period at most, and KLU: on demo3ff's extraction at tt, 20 MHz (2875 R, 2380 C) SPARSE

@@ -24,9 +24,10 @@ from pathlib import Path
 import yaml
 
 from serec import rules as rulesmod
+from serec.cells import LIBRARY
 from serec.kit import NoKit, tool
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = rulesmod.REPO
 BLOCKS = ROOT / "blocks"
 FLOW = BLOCKS / "flow.tcl"
 FLOW_HOME = "/opt/orfs/flow"
@@ -120,6 +121,7 @@ def flow_env(block: str, out_dir: Path, cfg: dict, r: rulesmod.Rules) -> dict[st
     env = {
         "FLOW_HOME": os.environ.get("FLOW_HOME", FLOW_HOME),
         "SEREC_ROOT": str(ROOT),
+        "SEREC_CELLS": " ".join(LIBRARY),
         "SEREC_BLOCK": block,
         "SEREC_VERILOG": str(verilog),
         "SEREC_OUT": str(out_dir),

@@ -1,5 +1,6 @@
-"""Gate-level simulation of a block in iverilog with serec's Verilog views (their specify delays at
-the typical entry): the reference every read of the extracted block's transient is compared with.
+"""Gate-level simulation of a block in iverilog with serec's Verilog views: without their specify
+delays, the block's function cycle by cycle (the reference every read of the extracted block's
+transient is compared with); with them at their typical entry, the views' own timing verdict.
 
 The testbench drives the power clocks as the SDC states them (1 from the rising edge at the start
 of each ramp to the falling edge at its peak, serec.views.sdc), each input from its bit sequence
@@ -13,7 +14,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import clocks as clk
+from ..sim import clocks as clk
 
 _READ = re.compile(r"^READ (\d+) (.*)$", re.M)
 # iverilog's one message on serec's views: it ignores $setuphold (the views' setup and hold)
@@ -102,15 +103,17 @@ def testbench(mod, stim: dict, r, freq: float, start: dict[str, int] | None = No
 
 
 def run(netlist: Path, views: list[Path], mod, stim: dict, r, freq: float, work: Path,
-        start: dict[str, int] | None = None) -> dict[int, dict[str, str]]:
-    """Every cycle's reads: cycle -> {output pin: '0' | '1' | 'x' | 'z'}."""
+        start: dict[str, int] | None = None, timed: bool = True) -> dict[int, dict[str, str]]:
+    """Every cycle's reads: cycle -> {output pin: '0' | '1' | 'x' | 'z'}. timed: with the views'
+    specify delays at their typical entry (iverilog -gspecify -Ttyp); else without them (every
+    stage settles at once: the block's function, cycle by cycle)."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "tb.v"
     tb.write_text(testbench(mod, stim, r, freq, start))
     vvp = work / "tb.vvp"
-    cmd = ["iverilog", "-g2012", "-gspecify", "-Ttyp", "-o", str(vvp), "-s", "tb", str(tb), str(Path(netlist).resolve()),
-           *[str(Path(v).resolve()) for v in views]]
+    cmd = ["iverilog", "-g2012", "-Ttyp", *(["-gspecify"] if timed else []), "-o", str(vvp), "-s", "tb", str(tb),
+           str(Path(netlist).resolve()), *[str(Path(v).resolve()) for v in views]]
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=work)
     (work / "iverilog.log").write_text(p.stdout + p.stderr)
     problems = [l for l in (p.stdout + p.stderr).splitlines() if l.strip() and not IVERILOG_NOTE.match(l)]

@@ -1,0 +1,221 @@
+"""A block's own files, read and checked before any tool runs: blocks/NAME/NAME.v (a structural
+netlist of cells of `serec cells`), config.yaml (floorplan, taps, straps, seeds and the block's
+power-clock ports) and stimulus.yaml (the input sequence and the outputs read).
+
+Every problem is one line (BlockInputError) and nothing is written: an unknown cell, a pin its
+cell lacks or left open, a port the netlist lacks, a clock port that is not on a power-clock
+track of the template or a cell's clock pin on another net than its track's port, an output that
+no gate on PC drives (reads are at PC's peak), an input without a sequence, sequences of unequal
+length or of other characters than 0 and 1, unread start-up cycles that leave nothing to read,
+a missing or unreadable file.
+
+stimulus.yaml:
+  inputs:    port -> bit string, one bit a PC cycle (cycle 0 first)
+  dual_rail: the inputs whose complement port (name + B) is driven as their inverse
+  outputs:   the outputs read (each with its complement name + B), at PC's peak of every cycle
+  unread:    optional, the start-up cycles not read (default 0): the flip-flops' unknown start may
+             show there; every read from this cycle on must be known from every start state
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from ..cells import DRAW, TOPOLOGIES
+from ..rules import REPO, Rules
+from ..signoff.flow import SignoffInputError
+from ..views import sdc as sdcmod, structural
+
+BLOCKS = REPO / "blocks"
+VIEWS = REPO / "verilog"
+READ_CLOCK = "PC"            # every read is at this clock's peak
+
+
+class BlockInputError(SignoffInputError):
+    """A block file that cannot be used; str() is the one line to print."""
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    folder: Path
+    module: structural.Module
+    stimulus: dict
+    config: dict
+
+    @property
+    def netlist(self) -> Path:
+        return self.folder / self.config["verilog"]
+
+    @property
+    def clocks(self) -> list[str]:
+        """The block's power-clock ports (config `clocks`), each named as its track."""
+        return list(self.config["clocks"])
+
+    @property
+    def inputs(self) -> list[str]:
+        """The data inputs (every input port but the power clocks)."""
+        return [p for p in self.module.inputs if p not in self.clocks]
+
+    @property
+    def cycles(self) -> int:
+        return len(next(iter(self.stimulus["inputs"].values())))
+
+    @property
+    def unread(self) -> int:
+        return int(self.stimulus.get("unread", 0))
+
+    @property
+    def read_cycles(self) -> range:
+        return range(self.unread, self.cycles)
+
+    def output_clocks(self) -> dict[str, str | None]:
+        """Output port -> the power clock of the stage driving it (None: a static CMOS cell)."""
+        drivers = self.module.drivers(lambda c: TOPOLOGIES[c].outputs)
+        out = {}
+        for p in self.module.outputs:
+            if p not in drivers:
+                raise BlockInputError(f"{self.name}: output {p} has no driver")
+            inst, pin = drivers[p]
+            out[p] = TOPOLOGIES[inst.cell].stage_of(pin).clock
+        return out
+
+    def sdc(self, r: Rules, corner: str) -> str:
+        """The corner's SDC from the rule table (SPEC sdc.* rows, the corner's derate)."""
+        return sdcmod.sdc(r, corner, self.output_clocks(), self.inputs)
+
+    def views(self) -> list[Path]:
+        return [VIEWS / f"{c}.v" for c in sorted(self.module.cells())]
+
+
+def _yaml(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise BlockInputError(f"no {what}: {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise BlockInputError(f"{path}: not YAML ({' '.join(str(e).split())[:120]})") from e
+    if not isinstance(data, dict):
+        raise BlockInputError(f"{path}: not a mapping")
+    return data
+
+
+def known_blocks() -> list[str]:
+    return sorted(p.name for p in BLOCKS.iterdir() if (p / "config.yaml").is_file())
+
+
+def load_block(name: str, r: Rules, folder: Path | None = None) -> Block:
+    """Block `name` of blocks/ (or of `folder`), every file checked (module docstring)."""
+    folder = Path(folder) if folder else BLOCKS / name
+    if not folder.is_dir():
+        raise BlockInputError(f"unknown block {name!r} (blocks/: {', '.join(known_blocks())})")
+    cfg = _yaml(folder / "config.yaml", f"config of block {name}")
+    stim = _yaml(folder / "stimulus.yaml", f"stimulus of block {name}")
+    if cfg.get("block") != name:
+        raise BlockInputError(f"{folder / 'config.yaml'}: block {cfg.get('block')!r}, not {name!r}")
+    netlist = folder / str(cfg.get("verilog", f"{name}.v"))
+    cfg.setdefault("verilog", netlist.name)
+    if not netlist.is_file():
+        raise BlockInputError(f"no netlist of block {name}: {netlist}")
+    try:
+        mod = structural.read(netlist)
+    except structural.NetlistError as e:
+        raise BlockInputError(str(e)) from e
+    if mod.name != name:
+        raise BlockInputError(f"{netlist}: module {mod.name}, not {name}")
+    blk = Block(name, folder, mod, stim, cfg)
+    check_config(blk, r)
+    check_cells(blk)
+    check_stimulus(blk)
+    return blk
+
+
+def check_config(blk: Block, r: Rules) -> None:
+    from . import route
+    where = blk.folder / "config.yaml"
+    tracks = r.tv("power_clocks.tracks")
+    clocks = blk.config.get("clocks")
+    if not isinstance(clocks, list) or not clocks:
+        raise BlockInputError(f"{where}: no clocks (the block's power-clock ports, each named as its "
+                              f"track: {', '.join(tracks)})")
+    for c in clocks:
+        if c not in tracks:
+            raise BlockInputError(f"{where}: clock {c} is not on a power-clock track (the template's tracks: "
+                                  f"{', '.join(tracks)})")
+        if c not in blk.module.inputs:
+            raise BlockInputError(f"{where}: clock {c} is not an input port of {blk.name}")
+    try:
+        route.flow_env(blk.name, blk.folder, {**blk.config, "_dir": blk.folder}, r)
+    except KeyError as e:
+        raise BlockInputError(f"{where}: no {e.args[0]}") from e
+    except (TypeError, ValueError, route.OpenRoadError) as e:
+        raise BlockInputError(f"{where}: {e}") from e
+
+
+def check_cells(blk: Block) -> None:
+    """Every instance a library cell, every pin its cell's, every input and clock pin connected,
+    every clock pin on its track's port, every net driven once."""
+    drivers: dict[str, str] = {}
+    for i in blk.module.instances:
+        if i.cell not in DRAW or not TOPOLOGIES[i.cell].devices:
+            raise BlockInputError(f"{blk.name}: instance {i.name}: {i.cell} is not a logic cell of `serec cells`")
+        topo = TOPOLOGIES[i.cell]
+        pins = set(topo.inputs) | set(topo.outputs) | set(topo.clocks)
+        extra = sorted(set(i.conn) - pins)
+        if extra:
+            raise BlockInputError(f"{blk.name}: instance {i.name} ({i.cell}) has no pin {', '.join(extra)}")
+        for p in (*topo.inputs, *topo.clocks):
+            if p not in i.conn:
+                raise BlockInputError(f"{blk.name}: instance {i.name} ({i.cell}): pin {p} is not connected")
+        for p in topo.clocks:
+            if i.conn[p] != p or p not in blk.clocks:
+                raise BlockInputError(f"{blk.name}: instance {i.name} ({i.cell}): clock pin {p} on net "
+                                      f"{i.conn[p]}, not on the port of the {p} track (config clocks: "
+                                      f"{', '.join(blk.clocks)})")
+        for p in topo.outputs:
+            n = i.conn.get(p)
+            if n is None:
+                continue
+            if n in drivers or n in blk.module.inputs:
+                raise BlockInputError(f"{blk.name}: net {n} has two drivers ({drivers.get(n, 'an input')}, {i.name})")
+            drivers[n] = i.name
+
+
+def check_stimulus(blk: Block) -> None:
+    stim, where = blk.stimulus, blk.folder / "stimulus.yaml"
+    inputs, dual, outputs = stim.get("inputs"), stim.get("dual_rail", []), stim.get("outputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise BlockInputError(f"{where}: no inputs")
+    if not isinstance(outputs, list) or not outputs or not isinstance(dual, list):
+        raise BlockInputError(f"{where}: outputs and dual_rail must be lists, outputs not empty")
+    lengths = set()
+    for p, bits in inputs.items():
+        if p not in blk.inputs:
+            raise BlockInputError(f"{where}: input {p} is not a data input port of {blk.name}")
+        if not isinstance(bits, str) or not bits or set(bits) - {"0", "1"}:
+            raise BlockInputError(f"{where}: input {p}: {bits!r} is not a string of 0 and 1")
+        lengths.add(len(bits))
+    if len(lengths) != 1:
+        raise BlockInputError(f"{where}: the inputs' sequences differ in length ({sorted(lengths)})")
+    for p in dual:
+        if p not in inputs:
+            raise BlockInputError(f"{where}: dual_rail {p} has no sequence")
+        if p + "B" not in blk.inputs:
+            raise BlockInputError(f"{where}: dual_rail {p}: {blk.name} has no input {p}B")
+    driven = set(inputs) | {p + "B" for p in dual}
+    missing = [p for p in blk.inputs if p not in driven]
+    if missing:
+        raise BlockInputError(f"{where}: inputs {', '.join(missing)} of {blk.name} have no sequence")
+    clocks = blk.output_clocks()
+    for o in outputs:
+        for rail in (o, o + "B"):
+            if rail not in blk.module.outputs:
+                raise BlockInputError(f"{where}: output {rail} is not an output port of {blk.name}")
+            if clocks[rail] != READ_CLOCK:
+                raise BlockInputError(f"{where}: output {rail} is driven on {clocks[rail] or 'no power clock'}; "
+                                      f"reads are at {READ_CLOCK}'s peak")
+    unread = stim.get("unread", 0)
+    if not isinstance(unread, int) or isinstance(unread, bool) or not 0 <= unread < blk.cycles:
+        raise BlockInputError(f"{where}: unread {unread!r} is not a count of start-up cycles below {blk.cycles}")

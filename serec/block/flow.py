@@ -1,0 +1,240 @@
+"""`serec block NAME`: a block of serec cells (blocks/NAME/) placed and routed in OpenROAD, merged
+and signed off, and simulated from its extracted layout.
+
+The block's files are read and checked first (serec.block.design): a bad one is one line and
+nothing is written. Then, each step in its own folder under the run folder:
+  sdc      each corner's SDC, written from the rule table (SPEC sdc.* rows, the corner's derate)
+  cells    every cell the DEF places, drawn from the rule table (GDS)
+  route    the OpenROAD flow (blocks/flow.tcl on blocks/platform/, every cell's LEF and the
+           Liberty): DEF, ODB, router violations
+  merge    Magic: the cells' GDS, the tech LEF and the routed DEF into one GDS
+  drc      Magic drc(full) and the kit's KLayout deck on the merged GDS
+  lvs      Magic extraction of the merged GDS against the SPICE written from the Verilog and each
+           cell's LVS reference, the one its single-cell sign-off uses (serec.views.structural),
+           in netgen
+  sta_*    OpenRCX parasitics of the routed block at each corner's OpenRCX corner, OpenSTA with
+           the corner's Liberty and SDC
+  sim_*    Magic R+C extraction of the merged GDS in the corner's style; its devices on the nets
+           its resistors join compared in netgen with the LVS extraction (the simulated circuit is
+           the signed-off one); the block's transient at the sign-off frequency over its input
+           sequence, every read from the stimulus's first read cycle on against the block's
+           function (the gate-level simulation of the netlist with serec's Verilog views without
+           their delays, iverilog)
+  rtl      that function, and the same simulation with the views' delays (typical entry), whose
+           reads must equal it
+The result is one JSON of counts and figures (out/NAME.json); `ok` only when every check passed.
+"""
+from __future__ import annotations
+
+import itertools
+import json
+import shutil
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from ..cells import TOPOLOGIES
+from ..kit import pdk_root, tech_file
+from ..rules import REPO, TABLE, Rules, load as load_rules
+from ..signoff import flow, klayout_drc, magic, netgen, sta
+from ..sim import bench, ngspice
+from ..views import structural
+from . import route, rtlsim, verdicts
+from . import sim as blocksim
+from .design import Block, BlockInputError, load_block
+
+
+def reference(blk: Block, r: Rules, freq: float, work: Path, timed: bool = False) -> dict[int, dict[str, str]]:
+    """The gate-level reads of every read cycle (the stimulus's `unread` start-up cycles left
+    out), without the views' delays (the block's function) or with them (`timed`). The
+    flip-flops' start is unknown (x in Verilog, discharged in the transient): the netlist is
+    simulated from every start state and, without delays, every read must be the same known value in
+    all of them, so the input sequence, not the start, sets every read (RuntimeError otherwise);
+    with delays a read that differs between start states is given as 'start-dependent'."""
+    ff = rtlsim.flops(blk.module)
+    runs = []
+    for bits in itertools.product((0, 1), repeat=len(ff)):
+        tag = "".join(map(str, bits)) or "none"
+        reads = rtlsim.run(blk.netlist, blk.views(), blk.module, blk.stimulus, r, freq,
+                           Path(work) / f"{'timed' if timed else 'function'}_{tag}", dict(zip(ff, bits)), timed=timed)
+        runs.append({k: v for k, v in reads.items() if k in blk.read_cycles})
+    if timed:       # a read the start decides is a miss of the timed reads, not a refused stimulus
+        return {k: {o: v if all(r[k][o] == v for r in runs) else "start-dependent" for o, v in row.items()}
+                for k, row in runs[0].items()}
+    for other in runs[1:]:
+        if other != runs[0]:
+            diff = [k for k in runs[0] if runs[0][k] != other[k]]
+            raise RuntimeError(f"{blk.name}: reads of cycles {diff} depend on the flip-flops' start state")
+    blocksim.reference_rails(runs[0], blk.stimulus["outputs"])       # every read known
+    return runs[0]
+
+
+def timing_misses(timed: dict, ref: dict) -> list[str]:
+    """Every read where the gate-level simulation with the views' delays differs from the block's
+    function, one line each ("cycle K PORT: x, function 1")."""
+    return [f"cycle {k} {o}: {timed[k][o]}, function {v}" for k, row in ref.items() for o, v in row.items()
+            if timed[k][o] != v]
+
+
+def sdc_files(blk: Block, r: Rules, corners, out: Path) -> dict[str, Path]:
+    """Each corner's SDC from the table, written to out/<block>_<corner>.sdc."""
+    out.mkdir(parents=True, exist_ok=True)
+    files = {}
+    for c in corners:
+        files[c] = out / f"{blk.name}_{c}.sdc"
+        files[c].write_text(blk.sdc(r, c))
+    return files
+
+
+def references(cells, r: Rules, out: Path) -> dict[str, Path]:
+    """cell -> its LVS reference: a logic cell's is the one its single-cell sign-off uses
+    (serec.signoff.flow.reference), a physical cell's (tap, fill) its hand schematic."""
+    return {c: (flow.reference(c, r, out) if TOPOLOGIES[c].devices else flow.SCHEMATICS / f"{c}.spice")
+            for c in sorted(cells)}
+
+
+def physical_counts(def_file: Path) -> dict[str, int]:
+    """Instances per physical cell (no devices: tap, fill) the DEF places."""
+    return {c: n for c, n in magic.def_components(def_file).items() if not TOPOLOGIES[c].devices}
+
+
+def _sim(args) -> dict:
+    gds, top, table, corner, stim, ref, out = args
+    r = load_rules(table)
+    c = r.corner(corner)
+    net = magic.extract_pex(gds, top, Path(out) / "pex", style=c["magic_ext"])
+    b = bench.Bench.from_rules(r)
+    return {**blocksim.run(net, top, stim, ref, c, b.freq, b, Path(out)), "netlist": net}
+
+
+def _sta(args) -> dict:
+    odb, table, corner, netlist, top, sdc_file, ends, pairs, out = args
+    r = load_rules(table)
+    c = r.corner(corner)
+    rules_file = tech_file("libs.tech", "openlane", f"rules.openrcx.sky130A.{c['openrcx']}.calibre")
+    spef = route.rcx(odb, rules_file, Path(out) / f"{top}.spef")
+    res = sta.run([REPO / "lib" / c["liberty"]], netlist, top, Path(sdc_file).read_text(), Path(out), spef=spef,
+                  to=ends, pairs=pairs)
+    return {"corner": corner, "setup_ns": res["setup"], "hold_ns": res["hold"], "paths": res["paths"],
+            "to": res["to"], "pair": res["pair"],
+            "openrcx": c["openrcx"], "spef": str(spef), "sdc": str(sdc_file)}
+
+
+def _drc(args) -> dict:
+    tool, gds, top, out = args
+    return {tool: (magic.drc if tool == "magic" else klayout_drc.drc)(gds, top, Path(out))}
+
+
+def _lvs(args) -> dict:
+    gds, top, schematic, out = args
+    layout = magic.extract_lvs(gds, top, Path(out) / "extract")
+    res = netgen.lvs(layout, top, schematic, top, Path(out) / "netgen")
+    return {"lvs": {**{k: (str(v) if isinstance(v, Path) else v) for k, v in res.items()}, "layout": str(layout)}}
+
+
+def same_circuit(pex: Path, lvs_layout: Path, top: str, out: Path) -> dict:
+    """The R+C extraction's devices on the nets its resistors join (netgen.without_parasitics)
+    against the LVS extraction of the same GDS, in netgen: the nets, ports and devices the
+    transient simulates are the signed-off ones only on a unique match without property errors."""
+    out = Path(out)
+    flat = netgen.without_parasitics(pex, top, out / f"{top}.devices.spice")
+    res = netgen.lvs(flat, top, lvs_layout, top, out / "netgen")
+    return {k: (str(v) if isinstance(v, Path) else v) for k, v in res.items()}
+
+
+def signoff(blk: Block, merged: Path, def_file: Path, odb: Path, r: Rules, out: Path, sdc: dict[str, Path],
+            ref: dict, corners=("tt", "ss"), jobs: int | None = None, table: Path = TABLE) -> dict:
+    """Every check of a routed, merged block, the independent ones in parallel."""
+    out = Path(out).resolve()
+    top = blk.name
+    phys = physical_counts(def_file)
+    refs = references(blk.module.cells() | set(phys), r, out / "lvs" / "reference")
+    schematic = out / "lvs" / f"{top}.schematic.spice"
+    schematic.parent.mkdir(parents=True, exist_ok=True)
+    schematic.write_text(structural.spice(blk.module, refs, phys, blk.clocks))
+    tasks = [(_sim, (merged, top, str(table), c, blk.stimulus, ref, out / f"sim_{c}")) for c in corners]
+    tasks += [(_lvs, (merged, top, schematic, out / "lvs"))]
+    tasks += [(_drc, (t, merged, top, out / "drc" / t)) for t in ("magic", "klayout")]
+    ends, pairs = verdicts.sta_requests(blk)
+    tasks += [(_sta, (odb, str(table), c, blk.netlist, top, sdc[c], ends, pairs, out / f"sta_{c}")) for c in corners]
+    with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
+        futs = [(fn, ex.submit(fn, a)) for fn, a in tasks]
+        results = [(fn, f.result()) for fn, f in futs]
+    res: dict = {"reference": {str(k): v for k, v in ref.items()}, "physical_cells": phys,
+                 "sim": {}, "sta": {}, "drc": {}}
+    for fn, v in results:
+        if fn is _sim:
+            res["sim"][v["corner"]] = v
+        elif fn is _sta:
+            res["sta"][v["corner"]] = v
+        elif fn is _drc:
+            res["drc"].update(v)
+        else:
+            res.update(v)
+    for c, s in res["sim"].items():
+        s["same_circuit"] = same_circuit(s["netlist"], Path(res["lvs"]["layout"]), top, out / f"sim_{c}" / "same")
+    return res
+
+
+def verdict(res: dict) -> list[str]:
+    """What failed, one line each; empty when the block passes."""
+    bad = []
+    if res["route"]["final_violations"] != 0:
+        bad.append(f"router: {res['route']['final_violations']} violations")
+    for tool, counts in res["drc"].items():
+        if counts:
+            bad.append(f"{tool} DRC: {counts}")
+    if not res["lvs"]["ok"]:
+        bad.append(f"LVS: {res['lvs']['final']}, {res['lvs']['property_errors']} property errors")
+    for c, s in res["sim"].items():
+        same = s["same_circuit"]
+        if not same["ok"]:
+            bad.append(f"sim {c}: the R+C extraction is not the LVS extraction's circuit: {same['final']}, "
+                       f"{same['property_errors']} property errors")
+        bad += [f"sim {c}: {f}" for f in s["failures"]]
+    bad += [f"gate-level with the views' delays: {m}" for m in res["timed"]["misses"]]
+    for c, s in res["sta"].items():
+        if s["setup_ns"] < 0 or s["hold_ns"] < 0:
+            bad.append(f"STA {c}: setup {s['setup_ns']} ns, hold {s['hold_ns']} ns")
+    return bad
+
+
+def run(name: str, out: Path, r: Rules | None = None, corners=("tt", "ss"), jobs: int | None = None,
+        table: Path = TABLE, folder: Path | None = None) -> dict:
+    """The whole flow of block `name` (blocks/NAME, or `folder`) into `out`; the result also in
+    out/<name>.json. Every input is checked before anything is written (BlockInputError)."""
+    pdk_root()                                         # no kit: 'nokit' before any run
+    r = r or load_rules(table)
+    for c in corners:
+        r.corner(c)                                    # an unknown corner fails before any run
+    blk = load_block(name, r, folder)
+    out = Path(out).resolve()
+    t0 = time.time()
+    with tempfile.TemporaryDirectory(prefix="serec_rtl_") as tmp:   # nothing in `out` before it is known good
+        try:
+            freq = bench.Bench.from_rules(r).freq
+            ref = reference(blk, r, freq, Path(tmp) / "rtl")
+            timed = reference(blk, r, freq, Path(tmp) / "rtl", timed=True)
+        except (RuntimeError, ValueError) as e:        # a read the stimulus leaves unknown
+            raise BlockInputError(str(e)) from None
+        out.mkdir(parents=True, exist_ok=True)
+        shutil.rmtree(out / "rtl", ignore_errors=True)
+        shutil.move(str(Path(tmp) / "rtl"), str(out / "rtl"))
+    sdc = sdc_files(blk, r, corners, out / "sdc")
+    routed = route.run(name, out / "route", config=blk.folder / "config.yaml", rules=table)
+    cells = out / "cells"
+    for c in sorted(magic.def_masters(routed["def"])):       # every cell the DEF places, drawn anew
+        flow.drawn(flow.draw(r, c), cells)
+    merged = magic.merge(routed["def"], cells, out / "merge" / f"{name}.gds", name)
+    t_route = time.time() - t0
+    res = {"block": name, "route": {k: (str(v) if isinstance(v, Path) else v) for k, v in routed.items()},
+           "cells": str(cells), "merged": str(merged)}
+    res.update(signoff(blk, merged, routed["def"], routed["odb"], r, out, sdc, ref, corners, jobs, table))
+    res["timed"] = {"reads": {str(k): v for k, v in timed.items()}, "misses": timing_misses(timed, ref)}
+    res["verdicts"] = verdicts.cells(blk, res)
+    res["wall_s"] = {"route_and_merge": t_route, "total": time.time() - t0}
+    res["failures"] = verdict(res)
+    res["ok"] = not res["failures"]
+    (out / f"{name}.json").write_text(json.dumps(res, indent=1, default=str) + "\n")
+    return res

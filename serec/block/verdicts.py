@@ -1,0 +1,157 @@
+"""Each cell's verdicts in a signed-off block: were its reads right at each corner, and does STA's
+verdict on its paths agree with the simulation's.
+
+A block's reads are its outputs at PC's peak; a cell is judged by the instances of it the block has:
+- an instance that drives a read output pair is judged by its own reads (every read of its
+  outputs right) and by STA's worst setup and hold slack of the paths ending at those outputs;
+- an instance that drives none (a flip-flop, the static CMOS cells) is judged through its fan-out:
+  the read outputs its outputs reach, through any number of cells. Its reads are right when at
+  least one output of its fan-out was read right in every cycle (a wrong value at its output would
+  show there); the outputs whose driver is judged wrong say nothing of it. Its STA verdict is the
+  worst slack of the paths through its output pins to the outputs whose driver STA judges right,
+  and, for a flip-flop, of the paths ending at its D (the setup and hold checks on it).
+A cell's verdict is that of all its instances; STA has no verdict on a cell none of whose pins is
+on a timed path (the tie: the Liberty gives it no arc).
+"""
+from __future__ import annotations
+
+import re
+from collections import defaultdict
+
+from ..cells import TOPOLOGIES
+from .design import Block
+
+_FAIL = re.compile(r"^cycle (\d+) (\S+)=")
+
+
+def drivers(blk: Block) -> dict[str, str]:
+    """Read output (the true rail's name) -> the instance driving it."""
+    drv = blk.module.drivers(lambda c: TOPOLOGIES[c].outputs)
+    return {o: drv[o][0].name for o in blk.stimulus["outputs"]}
+
+
+def direct(blk: Block) -> dict[str, list[str]]:
+    """Instance -> the read outputs it drives (true rail names), for the instances that drive one."""
+    out: dict[str, list[str]] = defaultdict(list)
+    for o, inst in drivers(blk).items():
+        out[inst].append(o)
+    return dict(out)
+
+
+def fanout(blk: Block) -> dict[str, set[str]]:
+    """Instance -> the read outputs (true rail names) its outputs reach through any cells."""
+    readers: dict[str, list] = defaultdict(list)
+    for i in blk.module.instances:
+        for p, n in i.conn.items():
+            if p in TOPOLOGIES[i.cell].inputs:
+                readers[n].append(i)
+    rails = {r: o for o in blk.stimulus["outputs"] for r in (o, o + "B")}
+    res = {}
+    for i in blk.module.instances:
+        seen, todo, reach = {i.name}, [i], set()
+        while todo:
+            cur = todo.pop()
+            for p in TOPOLOGIES[cur.cell].outputs:
+                n = cur.conn.get(p)
+                if n is None:
+                    continue
+                if n in rails:
+                    reach.add(rails[n])
+                for r in readers[n]:
+                    if r.name not in seen:
+                        seen.add(r.name)
+                        todo.append(r)
+        res[i.name] = reach
+    return res
+
+
+def sta_requests(blk: Block) -> tuple[list[str], list[tuple[str, str]]]:
+    """What STA must report for the verdicts: ports and pins as endpoints (every output rail, every
+    flip-flop's D and DB), and (pin, output rail) pairs from each output pin of the instances that
+    drive no read output to every output rail of their fan-out."""
+    mod = blk.module
+    ends = list(mod.outputs)
+    for i in mod.instances:
+        if TOPOLOGIES[i.cell].sequential:
+            ends += [f"{i.name}/{p}" for p in TOPOLOGIES[i.cell].inputs]
+    d, fan = direct(blk), fanout(blk)
+    pairs = []
+    for i in mod.instances:
+        if i.name in d:
+            continue
+        for p in TOPOLOGIES[i.cell].outputs:
+            if p in i.conn:
+                pairs += [(f"{i.name}/{p}", r) for o in sorted(fan[i.name]) for r in (o, o + "B")]
+    return ends, pairs
+
+
+def _worst(values) -> float | None:
+    vals = [v for v in values if v is not None]
+    return min(vals) if vals else None
+
+
+def read_failures(sim: dict) -> dict[str, list[str]]:
+    """Read output -> the failure lines of the simulation naming it."""
+    out: dict[str, list[str]] = defaultdict(list)
+    for f in sim["failures"]:
+        m = _FAIL.match(f)
+        if not m:
+            raise ValueError(f"cannot read the simulation failure {f!r}")
+        out[m.group(2)].append(f)
+    return out
+
+
+def cells(blk: Block, res: dict) -> dict[str, dict]:
+    """cell -> corner -> {'reads': {'right', 'how', 'detail'}, 'sta': {'setup', 'hold', 'ok'},
+    'agree'}, for every logic cell of the block (module docstring)."""
+    d, fan, drv = direct(blk), fanout(blk), drivers(blk)
+    cycles = len(blk.read_cycles)
+    out: dict[str, dict] = {}
+    for corner, sim in res["sim"].items():
+        wrong = read_failures(sim)
+        sta = res["sta"][corner]
+        to = sta["to"]
+        right_outputs = {o for o in drv if not wrong.get(o)}
+
+        def port_slack(o: str, t: str):
+            return _worst(to[r][t] for r in (o, o + "B"))
+
+        sta_right = {o for o in drv if all(port_slack(o, t) is not None and port_slack(o, t) >= 0
+                                           for t in ("max", "min"))}
+        per_inst = {}
+        for i in blk.module.instances:
+            if i.name in d:
+                outs = d[i.name]
+                bad = [f for o in outs for f in wrong.get(o, [])]
+                reads = {"right": not bad, "how": f"its own reads ({', '.join(outs)})",
+                         "detail": f"{cycles * len(outs) - len({f.split(':')[0] for f in bad})} of {cycles * len(outs)} reads right"
+                                   + (f"; {bad[0]}" if bad else "")}
+                slack = {t: _worst(port_slack(o, t) for o in outs) for t in ("max", "min")}
+            else:
+                reach = sorted(fan[i.name])
+                good = [o for o in reach if o in right_outputs]
+                reads = {"right": bool(good), "how": "through its fan-out",
+                         "detail": f"{len(good)} of {len(reach)} outputs of its fan-out read right in every cycle"}
+                pins = [f"{i.name}/{p}" for p in TOPOLOGIES[i.cell].outputs if p in i.conn]
+                ends = [o for o in reach if o in sta_right]
+                slack = {}
+                for t in ("max", "min"):
+                    vals = [sta["pair"][f"{p}>{r}"][t] for p in pins for o in ends for r in (o, o + "B")]
+                    if TOPOLOGIES[i.cell].sequential:
+                        vals += [to[f"{i.name}/{p}"][t] for p in TOPOLOGIES[i.cell].inputs]
+                    slack[t] = _worst(vals)
+            per_inst[i.name] = (i.cell, reads, slack)
+        for cell in sorted(blk.module.cells()):
+            insts = [(n, v) for n, v in per_inst.items() if v[0] == cell]
+            right = all(v[1]["right"] for _, v in insts)
+            setup = _worst(v[2]["max"] for _, v in insts)
+            hold = _worst(v[2]["min"] for _, v in insts)
+            ok = None if setup is None and hold is None else (setup is not None and setup >= 0
+                                                              and hold is not None and hold >= 0)
+            out.setdefault(cell, {})[corner] = {
+                "instances": [n for n, _ in insts],
+                "reads": {"right": right, "by": {n: v[1] for n, v in insts}},
+                "sta": {"setup_ns": setup, "hold_ns": hold, "ok": ok},
+                "agree": None if ok is None else ok == right,
+            }
+    return out
