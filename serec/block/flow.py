@@ -99,6 +99,11 @@ def physical_counts(def_file: Path) -> dict[str, int]:
     return {c: n for c, n in magic.def_components(def_file).items() if not TOPOLOGIES[c].devices}
 
 
+def _draw(args) -> None:
+    table, cell, out = args
+    flow.drawn(flow.draw(load_rules(table), cell), out)
+
+
 def _sim(args) -> dict:
     gds, top, table, corner, stim, ref, out = args
     r = load_rules(table)
@@ -224,8 +229,9 @@ def run(name: str, out: Path, r: Rules | None = None, corners=("tt", "ss"), jobs
     sdc = sdc_files(blk, r, corners, out / "sdc")
     routed = route.run(name, out / "route", config=blk.folder / "config.yaml", rules=table)
     cells = out / "cells"
-    for c in sorted(magic.def_masters(routed["def"])):       # every cell the DEF places, drawn anew
-        flow.drawn(flow.draw(r, c), cells)
+    masters = sorted(magic.def_masters(routed["def"]))        # every cell the DEF places, drawn anew
+    with ProcessPoolExecutor(max_workers=min(jobs or ngspice.cores(), len(masters))) as ex:
+        list(ex.map(_draw, [(str(table), c, cells) for c in masters]))
     merged = magic.merge(routed["def"], cells, out / "merge" / f"{name}.gds", name)
     t_route = time.time() - t0
     res = {"block": name, "route": {k: (str(v) if isinstance(v, Path) else v) for k, v in routed.items()},

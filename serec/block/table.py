@@ -22,9 +22,15 @@ HEAD = "| cell | instances | routed, DRC, LVS | reads tt | reads ss | STA tt (se
 
 
 def _signed(res: dict) -> str:
-    ok = (res["route"]["final_violations"] == 0 and not any(res["drc"].values()) and res["lvs"]["ok"]
-          and all(s["same_circuit"]["ok"] for s in res["sim"].values()))
+    ok = res["route"]["final_violations"] == 0 and not any(res["drc"].values()) and res["lvs"]["ok"]
     return "yes" if ok else "no"
+
+
+def _same(res: dict) -> str:
+    bad = [c for c, s in res["sim"].items() if not s["same_circuit"]["ok"]]
+    return ("the simulated R+C extraction is the LVS extraction's circuit at tt and ss" if not bad else
+            f"the simulated R+C extraction is NOT the LVS extraction's circuit at {', '.join(bad)} "
+            f"({res['sim'][bad[0]]['same_circuit']['final']})")
 
 
 def _reads(v: dict) -> str:
@@ -64,8 +70,8 @@ def headline(res: dict) -> str:
     timed = [x for x in v.values() if any(x[c]["agree"] is not None for c in ("tt", "ss"))]
     agree = sum(1 for x in timed if all(x[c]["agree"] for c in ("tt", "ss")))
     return (f"{res['block']}: {n} logic cells, routed, DRC and LVS {'clean' if _signed(res) == 'yes' else 'NOT clean'}; "
-            f"reads right for {right['tt']} of {n} at tt and {right['ss']} of {n} at ss; STA agrees with the "
-            f"simulation on {agree} of the {len(timed)} cells it times")
+            f"{_same(res)}; reads right for {right['tt']} of {n} at tt and {right['ss']} of {n} at ss; STA "
+            f"agrees with the simulation on {agree} of the {len(timed)} cells it times")
 
 
 def section(res: dict) -> str:
@@ -83,10 +89,11 @@ def report(results: list[dict], commit: str, command: str) -> str:
     return "\n".join([
         "# Cells in blocks", "",
         f"Written by `{command}` at commit {commit}. For each block: every logic cell it holds, whether "
-        "the block was routed (router 0) and passed Magic and KLayout DRC, LVS and the R+C extraction's "
-        "compare with the LVS extraction; whether the cell's reads were right at tt and ss (its own reads "
-        "where it drives a read output, else through its fan-out); STA's worst setup and hold slack on its "
-        "paths (serec.block.verdicts); and whether STA's verdict and the simulation's agree.", "",
+        "the block was routed (router 0) and passed Magic and KLayout DRC and LVS; whether the cell's reads "
+        "were right at tt and ss (by the instances that drive a read output, else through their fan-out); "
+        "STA's worst setup and hold slack on its paths (serec.block.verdicts); and whether STA's verdict "
+        "and the simulation's agree. Each block's first line also says whether the R+C extraction it "
+        "simulates is the LVS extraction's circuit.", "",
         *[section(r) for r in results]])
 
 

@@ -10,8 +10,10 @@ A block's reads are its outputs at PC's peak; a cell is judged by the instances 
   show there); the outputs whose driver is judged wrong say nothing of it. Its STA verdict is the
   worst slack of the paths through its output pins to the outputs whose driver STA judges right,
   and, for a flip-flop, of the paths ending at its D (the setup and hold checks on it).
-A cell's verdict is that of all its instances; STA has no verdict on a cell none of whose pins is
-on a timed path (the tie: the Liberty gives it no arc).
+A cell with an instance that drives a read output is judged by those instances alone (the
+others' verdicts through their fan-out are in the result, not in the cell's); a cell with none by
+all its instances. STA has no verdict on a cell none of whose pins is on a timed path (the tie:
+the Liberty gives it no arc).
 """
 from __future__ import annotations
 
@@ -143,6 +145,8 @@ def cells(blk: Block, res: dict) -> dict[str, dict]:
             per_inst[i.name] = (i.cell, reads, slack)
         for cell in sorted(blk.module.cells()):
             insts = [(n, v) for n, v in per_inst.items() if v[0] == cell]
+            if any(n in d for n, _ in insts):          # judged by its read instances alone
+                insts = [(n, v) for n, v in insts if n in d]
             right = all(v[1]["right"] for _, v in insts)
             setup = _worst(v[2]["max"] for _, v in insts)
             hold = _worst(v[2]["min"] for _, v in insts)

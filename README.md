@@ -67,10 +67,14 @@ The pip packages are gdstk, PyYAML, pytest and matplotlib (pyproject.toml); all 
                                              nand2_1, xor2_1, dfxtp_1, or2_1, mux2_1 (tables and
                                              reports/energy.svg), the leakage of the standard, hvt
                                              and long-L cells, and their sites and area
-    serec block BLOCK [--out build/block] [--corners tt,ss] [--jobs N]
-                                             a block of blocks/ placed and routed in OpenROAD,
+    serec block BLOCK [--dir DIR] [--out build/block] [--corners tt,ss] [--jobs N]
+                                             a block (blocks/BLOCK, or DIR: its netlist, config and
+                                             stimulus; see Blocks) placed and routed in OpenROAD,
                                              merged and signed off, simulated from its extraction
                                              (OUT/BLOCK/BLOCK.json; exit 1 unless every check passed)
+    python3 -m serec.block.table reports/blocks.md [--blocks demo3ff,allcells]
+                                             every cell of every block: routed, DRC and LVS, reads
+                                             right at tt and ss, STA's verdict beside the simulation's
     python3 -m serec.signoff.block_report reports/demo3ff.md
                                              the block's sign-off in short and its energy per
                                              cycle beside the kit-cell version, every frequency
@@ -461,6 +465,39 @@ measurements; Magic only prints a note on an unknown extraction style, so the wr
 style took). Magic makes a port only of a label on a pin shape (datatype 16), so every pin label
 sits on one.
 
+## Blocks: how to write one (`serec block NAME`)
+
+A block is a folder blocks/NAME/ (or any folder, `serec block NAME --dir DIR`) of three files:
+
+- **NAME.v**, a structural Verilog netlist: one module NAME, port, input, output and wire
+  declarations, and instances of cells of `serec cells` with named pins (`.A(x)`); no assign, no
+  positional pins. Every I-ECRL signal is a pair of nets (x, xb) on the cell's true and
+  complement pins; every instance's PC and PC2 pins on the block's ports PC and PC2 (the tracks
+  they run on). The tap and fill cells are the flow's, not the netlist's.
+- **config.yaml**: `block: NAME`, `verilog: NAME.v`, `clocks: [PC, PC2]` (the block's power-clock
+  ports, each named as the template's track), the floorplan (rows, sites a row, core origin and
+  margin on the site and row grid, the utilisation range the flow must land in), `taps.distance`,
+  the straps (`pdn`), placement density and pin layers, routing layers, `or_seed` and the
+  router's iteration count. blocks/demo3ff/config.yaml says what each one does.
+- **stimulus.yaml**: `inputs` (port: a string of 0 and 1, one bit a PC cycle), `dual_rail` (the
+  inputs whose complement port, name + B, is driven as their inverse), `outputs` (the read outputs,
+  each with its complement name + B, each driven by a gate on PC: reads are at PC's peak) and
+  `unread`, the start-up cycles not read (default 0): every read from there on must be known from
+  every start state of the flip-flops.
+
+`serec block` checks all three before any tool runs (serec/block/design.py): an unknown cell, a
+pin its cell lacks or left open, a port the netlist lacks, a clock that is not on a track or a
+cell's clock pin on another net, an output no gate on PC drives, an input without a sequence, a
+missing or garbled file each get one line and exit 1, and nothing is written. A stimulus that
+leaves a read to the flip-flops' unknown start is refused the same way after the gate-level
+function (iverilog, the only tool run before it) and before OpenROAD. Then the flow of the
+block demo3ff below runs as it is, for any block; each cell's verdicts (serec/block/verdicts.py)
+and reports/blocks.md (`python3 -m serec.block.table`) say, for every cell of every block, whether
+it was routed and passed DRC and LVS, whether its reads were right at tt and ss, and STA's verdict
+on its paths beside the simulation's. A cell that drives a read output is judged by its own
+reads and the slack of the paths ending there; a cell that drives none (the flip-flop, the CMOS
+cells) through the outputs its fan-out reaches whose drivers are judged right.
+
 ## The block demo3ff (`serec block demo3ff`)
 
 The proof that the cells are a library: blocks/demo3ff/demo3ff.v, a structural netlist written in
@@ -472,7 +509,7 @@ flip-flop's Q is good only early in the next ramp, ../shared/TOOLS.md) and no pa
 than three gates between flip-flops, inputs and outputs, as in the measured cascade.
 
 **Flow** (blocks/flow.tcl, one OpenROAD script for any block, its inputs from the rule table and
-blocks/demo3ff/config.yaml; serec/signoff/openroad.py runs it with one thread and refuses any
+blocks/demo3ff/config.yaml; serec/block/route.py runs it with one thread and refuses any
 error line, a pdngen drop and disagreeing router counts). Our own platform (blocks/platform/):
 sky130hd's tech LEF by path (layers and vias only), our site, cell LEFs and Liberty, our
 make_tracks.tcl; never a kit cell. initialize_floorplan on serec16t (6 rows of 48 sites, core
@@ -491,20 +528,25 @@ strap changed no connectivity and nothing could catch it; with one, a cut leaves
 which LVS sees. The flow then checks that every row's rails and both clock tracks are reached by
 a via stack from a pinned strap of their own net, and fails otherwise.
 
-**Sign-off of the routed block** (serec/signoff/block.py; the steps after routing in parallel):
+**Sign-off of the routed block** (serec/block/flow.py; the steps after routing in parallel):
 Magic merges the cells' GDS, the tech LEF and the DEF into one GDS; Magic drc(full) and the
 kit's KLayout deck on it; netgen LVS of its Magic extraction against the SPICE written from the
-Verilog and the hand schematics (serec/views/structural.py; the tap and fill cells hold no
-device); OpenRCX on the routed database with the kit's rules of the corner (tt nom, ss max) and
-OpenSTA with our Liberty and the committed SDC (blocks/demo3ff/demo3ff_<corner>.sdc, equal to the
-table's and to SPEC's sdc.* rows; ss with the derate); and the Magic R+C extraction of the whole
-block simulated at tt and ss, 20 MHz, over the 24-cycle input sequence of
-blocks/demo3ff/stimulus.yaml (serec/sim/block.py: one ngspice run, one thread, KLU, each source
-through 1 ohm), every output rail read at PC's peak of every cycle against the gate-level
-simulation of the same netlist with our Verilog views in iverilog (serec/sim/rtlsim.py) and the
-levels of SPEC. The flip-flops start unknown (x in Verilog, discharged in the transient): the
-reference is run from all eight start states and every read must be the same known value in
-all of them (G0 = G1 = 1 in cycle 0 and G0 = 1 in cycle 1 set the state), else it refuses.
+Verilog and each cell's LVS reference, the one its single-cell sign-off uses (the hand schematic,
+a variant's at its sizes; serec/views/structural.py; the tap and fill cells hold no device);
+OpenRCX on the routed database with the kit's rules of the corner (tt nom, ss max) and OpenSTA
+with our Liberty and the corner's SDC, which the run writes from the table (SPEC's sdc.* rows; ss
+with the derate; a test holds it to SPEC); the Magic R+C extraction of the whole block compared
+with the LVS extraction in netgen (its devices on the nets its resistors join: the simulated
+circuit must be the signed-off one), then simulated at tt and ss, 20 MHz, over the 24-cycle
+input sequence of blocks/demo3ff/stimulus.yaml (serec/block/sim.py: one ngspice run, one
+thread, KLU, each source through 1 ohm), every output rail read at PC's peak of every cycle
+against the block's function and the levels of SPEC. The function is the gate-level simulation
+of the same netlist with our Verilog views in iverilog without their delays
+(serec/block/rtlsim.py); the same simulation with the views' delays (typical entry) must read
+the same, a check of its own. The flip-flops start unknown (x in Verilog, discharged in the
+transient): the function is run from all eight start states and every read must be the same
+known value in all of them (G0 = G1 = 1 in cycle 0 and G0 = 1 in cycle 1 set the state), else
+the run refuses the stimulus in one line before any other tool runs.
 
 Measured (reports/demo3ff.md, regenerated by `python3 -m serec.signoff.block_report`): 16 cells,
 20 taps and 33 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2), utilisation 64.2 % with the
@@ -668,15 +710,18 @@ swapped and a two-page PDF are each caught.
     serec/cells/            topologies (netlist.py), functional model (logic.py), the generator (generator.py), tap, fill
     serec/layout/           canvas, shared frame and contacts, grid router, abutment arrays
     serec/views/            CDL, LEF, Liberty (liberty.py; libparse.py reads it), Verilog, SDC
-    serec/signoff/          Magic, KLayout, netgen, OpenSTA, OpenROAD wrappers (a Tcl file per Magic job),
-                            flow, the characterization run (charflow), the block (block, block_report)
+    serec/signoff/          Magic, KLayout, netgen, OpenSTA wrappers (a Tcl file per Magic job), flow,
+                            the characterization run (charflow), demo3ff's energy report (block_report)
+    serec/block/            a block: its files checked (design), OpenROAD (route), the flow and its
+                            checks (flow), the function and timed reads in iverilog (rtlsim), the
+                            transient of its extraction (sim), each cell's verdicts (verdicts),
+                            reports/blocks.md (table)
     serec/sim/              ngspice benches: cells (bench), clocks, multi-cell decks (cascade),
                             the clocking study, the cascade (pipeline), CMOS cells (cmos); one
                             interactive session a cell (session, harness) for the characterization
-                            (char) and the energy per cycle (energy, energy_report); a block's
-                            transient (block), its gate-level reference in iverilog (rtlsim) and
-                            the kit-cell version of demo3ff (kitblock); the sizing loop's cost
-                            terms of one cell at one corner in one session (cost)
+                            (char) and the energy per cycle (energy, energy_report); the kit-cell
+                            version of demo3ff (kitblock); the sizing loop's cost terms of one cell
+                            at one corner in one session (cost)
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
     lib/                    committed Liberty, one file a corner (serec char all)
@@ -690,5 +735,5 @@ swapped and a two-page PDF are each caught.
     tests/fixtures/         taken from elsewhere: the Sign-off constants section of ../shared/SPEC.md
     blocks/                 blocks of serec cells: flow.tcl (OpenROAD), rcx.tcl (OpenRCX), platform/
                             (our platform: tech LEF by path, site, cells, Liberty, tracks, power grid),
-                            demo3ff/ (netlist, config, input sequence, SDC per corner, kit/: the
-                            kit-cell version's RTL and synthesis script)
+                            demo3ff/ (netlist, config, input sequence, kit/: the kit-cell
+                            version's RTL and synthesis script), allcells/ (every logic cell)
