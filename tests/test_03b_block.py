@@ -76,6 +76,7 @@ def test_simulated_circuit_is_the_signed_off_one(run, corner):
     """The R+C extraction's devices on the nets its resistors join match the LVS extraction."""
     same = run["sim"][corner]["same_circuit"]
     assert same["ok"] and same["final"] == "Final result: Circuits match uniquely.", same
+    assert same["detail"] == "", same
 
 
 def _pex_with(run, tmp_path, keep) -> Path:

@@ -186,7 +186,7 @@ def test_lvs_unique_match(run):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_simulated_circuit_is_the_signed_off_one(run, corner):
     same = run["sim"][corner]["same_circuit"]
-    assert same["ok"], same
+    assert same["ok"], f"{same['final']} {same['detail']}, {same['property_errors']} property errors"
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -20,7 +20,9 @@ def _run(tmp_path, rows: list[str], select: list[str]) -> subprocess.CompletedPr
     lst.write_text("# Shortfalls\n\n## Listed misses\n\n| test | what fails |\n|---|---|\n"
                    + "".join(f"| tests/cases/listed_cases.py::{r} | why |\n" for r in rows))
     env = {**os.environ, "SEREC_SHORTFALLS": str(lst), "PYTHONPATH": f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}"}
-    cmd = [sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-o", "python_files=listed_cases.py",
+    # a basetemp of its own: pytest's default one would remove older sessions' folders, this session's among them
+    cmd = [sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "--basetemp", str(tmp_path / "basetemp"),
+           "-o", "python_files=listed_cases.py",
            "--rootdir", str(TESTS.parent), "-q", str(CASES), *[f"--deselect=tests/cases/listed_cases.py::{t}" for t in
            {"test_fails_an_assertion", "test_passes", "test_crashes", "test_fails_too"} - set(select)]]
     return subprocess.run(cmd, cwd=TESTS.parent, env=env, capture_output=True, text=True, timeout=120)

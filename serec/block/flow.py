@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import re
 import shutil
 import tempfile
 import time
@@ -145,6 +146,13 @@ def same_circuit(pex: Path, lvs_layout: Path, top: str, out: Path) -> dict:
     out = Path(out)
     flat = netgen.without_parasitics(pex, top, out / f"{top}.devices.spice")
     res = netgen.lvs(flat, top, lvs_layout, top, out / "netgen")
+    text = Path(res["report"]).read_text(errors="replace")
+    nets = re.search(r"^Number of nets: (\d+).*?\|Number of nets: (\d+)", text, re.M)
+    alone = re.findall(r"^Net: (\S+)\s+\|\(no matching net\)", text, re.M)
+    alone += re.findall(r"^\(no matching net\)\s+\|Net: (\S+)", text, re.M)
+    res["detail"] = "; ".join(
+        ([f"{nets.group(1)} nets in the R+C extraction against {nets.group(2)}"] if nets and nets.group(1) != nets.group(2) else [])
+        + ([f"no match for {', '.join(alone)}"] if alone else []))
     return {k: (str(v) if isinstance(v, Path) else v) for k, v in res.items()}
 
 
@@ -195,8 +203,8 @@ def verdict(res: dict) -> list[str]:
     for c, s in res["sim"].items():
         same = s["same_circuit"]
         if not same["ok"]:
-            bad.append(f"sim {c}: the R+C extraction is not the LVS extraction's circuit: {same['final']}, "
-                       f"{same['property_errors']} property errors")
+            bad.append(f"sim {c}: the R+C extraction is not the LVS extraction's circuit: {same['final']} "
+                       f"({same['detail']}), {same['property_errors']} property errors")
         bad += [f"sim {c}: {f}" for f in s["failures"]]
     bad += [f"gate-level with the views' delays: {m}" for m in res["timed"]["misses"]]
     for c, s in res["sta"].items():

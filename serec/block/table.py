@@ -82,7 +82,7 @@ def section_of(text: str, block: str) -> str:
     """The committed report's section of `block` (its heading to the next)."""
     start = text.index(f"## {block}\n")
     end = text.find("\n## ", start + 1)
-    return text[start:end + 1 if end >= 0 else len(text)]
+    return text[start:end if end >= 0 else len(text)]
 
 
 def report(results: list[dict], commit: str, command: str) -> str:

@@ -455,9 +455,9 @@ prints each test file's wall and CPU seconds and the Magic, netgen, KLayout and 
 cell; reports/ci_cost.md holds its figures, each with the commit and command. Measured so at
 7925595: .ci/run took 1437 s (24.0 min) on this machine's 8 cores, against 1756 s for b54d80c, the
 commit before these changes (its CI run); on 2 cores (taskset -c 0,1) b54d80c took 3957 s
-(65.9 min, other work beside it at times) and this tree has not been timed there in full (see
-reports/ci_cost.md: an earlier form with the early runs on 2 cores was on course for more than
-60 minutes, and is why they start only from 3 cores).
+(65.9 min, other work beside it at times) and b42fe35 (7925595's code) 2721 s (45.4 min, other
+work on the other cores for part of it; reports/ci_cost.md: an earlier form with the early runs
+on 2 cores was on course for more than 60 minutes, and is why they start only from 3 cores).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed
@@ -569,6 +569,32 @@ cell removed where it leaves a gap (Magic nwell.2a, KLayout nwell.2a), one read 
 reference flipped (the compare); an input sequence without its initialising cycles (the
 reference refuses it); router 1, a DRC count of 1, slack -0.1 ps against 0, levels 0.1 mV past
 each limit.
+
+## The block allcells (`serec block allcells`)
+
+blocks/allcells/allcells.v uses every logic cell of `serec cells` (25; the tap and the four fills
+come from the flow), written so that every gate is fed by other library cells on the same PC
+ramp, as in a design: inputs A, B, C (dual rail) and D (single rail, a cmos_inv makes DB) are
+registered in four iecrl_dff (the fourth holds state, its D the xor of a buffered Q and B); each
+Q is taken by its iecrl_buf; fourteen depth-1 gates (iecrl_nand2, iecrl_xor2, iecrl_or2,
+iecrl_buf, one NAND with a tie input) read a buffer and an input; the 22 depth-2 gates, every
+kind and drive and P1/P2 option (nine iecrl_or2, nine iecrl_mux2, iecrl_nand2, iecrl_xor2,
+iecrl_buf, n2n2p_nand2), read the depth-1 gates and each drives one read output pair. No net
+drives more than four inputs. 8 rows of 100 sites; 24 cycles, the first two unread (the stateful
+flip-flop's start). tests/test_03d_allcells.py runs it right after demo3ff and holds the netlist
+to what it is for (every cell, depth 2 after a buffer for every kind and drive, no gate fed by
+inputs alone, the fanout limit; each seen to fail on a damaged copy).
+
+Measured (`python3 -m serec.block.table reports/blocks.md` at commit 70e0940, reports/blocks.md):
+46 cells, 46 taps and 78 fills in 8 rows, core 46.0 x 43.52 um, utilisation 67.5 % with the
+taps (56.0 % logic), router violations 23, 9, 3, 0; Magic 0, KLayout 0, LVS unique match. It
+does not yet work: the R+C extraction it simulates is not the LVS extraction's circuit (netgen:
+186 nets against 185, ff1's NMOS bodies on a net of their own, ff1/VNB, joined to VGND nowhere);
+reads right for 9 of 25 cells at tt and 2 of 25 at ss; STA's worst setup slack -35.0 ns at tt
+and -74.0 ns at ss, through the X4 cells (the Liberty writes their through delays past half a
+period) and iecrl_mux2_2 and iecrl_or2_2 at ss; STA agrees with the simulation on 9 of the 24
+cells it times. Every failing case is a listed miss of SHORTFALLS.md with its figures.
+`serec block allcells` takes 266 s on 6 cores (the two transients, 7106 R and 6744 C, most of it).
 
 ## Liberty, Verilog and STA (`serec char all`)
 

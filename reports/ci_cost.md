@@ -12,14 +12,16 @@ Runs, each a fresh clone:
 | after8b | 3010345 | 8 | 1400 s (23.3 min), exit 0, 1469 passed | nothing |
 | after2c | 3010345 | 2 (taskset -c 0,1) | stopped at 2460 s (41 min) in test_14, every test before it passed: it was waiting on 12 of the 38 characterizations of its early run, on course for more than 60 minutes | nothing |
 | final8 | 7925595 | 8 | 1437 s (24.0 min), exit 0, 1469 passed; CPU of the whole run 8708 s | nothing |
+| final2 | b42fe35 (7925595's code) | 2 (taskset -c 0,1) | 2721 s (45.4 min), exit 0, 1469 passed; CPU of the whole run 4895 s | at times other work on cores 2-7: block flows (`serec block allcells`, `python3 -m serec.block.table`) and block tests on up to six cores for about 25 of its 45 minutes |
 
 The last landing's own CI run of b54d80c on this machine's 8 cores took 1756 s (the tracker's
 record of that stop; its per-test figures are not kept). after2c's tests up to test_13 took 852 s
 (wall) against 890 s in before2; the early run at nice 19 had signed off the cells after the
 central ones only 1420 s into the run, so on 2 cores it mostly slowed the tests beside it. From
 7925595 on, the early runs start only where the session has 3 cores or more; on 2 the fixtures
-run in their turn, as at 7462dff, and that form has not been timed on 2 cores in full (this
-session's time ran out): the 2-core target of 45 minutes is not shown met. Between after8a and after8b the cells
+run in their turn, as at 7462dff. Timed on 2 cores in full (final2): 2721 s, 21 s over the
+2-core target of 45 minutes and within SPEC's 60; test_14's characterization of the cells after
+the central ones (char_more, in the foreground there) is 1419 s of it, 2781 CPU-seconds. Between after8a and after8b the cells
 after the central ones moved to an early run at nice 19 (tests/more_cells.py): test_14 fell from
 490 to 154 s, and the tests before it took longer (test_03b 115 -> 187 s, test_02 110 -> 121 s) as
 that run shares the machine with them.
@@ -526,6 +528,127 @@ Tool runs per test file:
 | test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
 | test_13_liberty.py | 0 | 0 | 0 | 17 | 34 |
 | test_14_energy.py | 10 | 0 | 0 | 68 | 78 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 9 | 3 | 3 | 2 | 17 |
+| test_20_size_xor2.py | 98 | 26 | 26 | 50 | 200 |
+| test_21_more_cells.py | 12 | 6 | 2 | 2 | 22 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 414, netgen 112, klayout 143, ngspice 372, openroad 7, sta 25, yosys 7, iverilog 197; of these on an input the same tool had already read (by digest): magic 4, netgen 16, ngspice 1
+
+## final2: rev b42fe35, cpus 0,1 (2 cores)
+
+.ci/run: exit 0, wall 2721 s (45.4 min), CPU 4895 s in all; tests: {'passed': 1469}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_14_energy.py | 25 | 1422.9 | 2786.6 |
+| test_20_size_xor2.py | 10 | 252.2 | 423.9 |
+| test_17_sizes.py | 141 | 208.6 | 410.9 |
+| test_02_gates.py | 97 | 117.6 | 189.2 |
+| test_13_liberty.py | 8 | 112.6 | 214.3 |
+| test_12_cascade.py | 8 | 97.4 | 186.9 |
+| test_03b_block.py | 32 | 92.1 | 139.9 |
+| test_23_datasheet.py | 36 | 72.3 | 100.1 |
+| test_21_more_cells.py | 290 | 39.9 | 40.5 |
+| test_16_resim.py | 205 | 39.1 | 68.1 |
+| test_03c_block_energy.py | 5 | 34.3 | 67.5 |
+| test_04_damaged.py | 15 | 32.5 | 32.8 |
+| test_19_sizing.py | 22 | 24.1 | 25.9 |
+| test_signoff_klayout.py | 11 | 22.2 | 22.3 |
+| test_03a_fill.py | 31 | 18.8 | 32.4 |
+| test_01_rules.py | 50 | 16.7 | 22.5 |
+| test_15_verilog.py | 277 | 16.7 | 17.0 |
+| test_09_clocking.py | 22 | 16.3 | 28.5 |
+| test_signoff_magic.py | 12 | 12.1 | 12.1 |
+| test_08_generator.py | 28 | 11.9 | 11.9 |
+| test_10_models.py | 4 | 10.0 | 10.0 |
+| test_05_limits.py | 28 | 8.7 | 8.8 |
+| test_18_sizebench.py | 29 | 7.1 | 8.0 |
+| test_11_cmos.py | 29 | 5.2 | 5.2 |
+| test_06_cli.py | 9 | 4.0 | 5.4 |
+| test_22_liberty_more.py | 5 | 3.2 | 3.2 |
+| test_03_tap.py | 6 | 2.2 | 2.2 |
+| test_signoff_netgen.py | 7 | 1.0 | 1.0 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_14_energy.py::test_every_point_ran | 1418.6 | 2781.0 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 203.6 | 404.7 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 198.7 | 356.4 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 107.5 | 209.2 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 74.2 | 143.4 |
+| tests/test_12_cascade.py::test_every_point_ran | 69.7 | 138.2 |
+| tests/test_03b_block.py::test_block_passes | 54.4 | 102.3 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 34.1 | 67.2 |
+| tests/test_20_size_xor2.py::test_same_command_same_csv | 33.3 | 47.3 |
+| tests/test_16_resim.py::test_every_deck_ran | 31.2 | 60.2 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 31 |
+| demo3ff | 9 | 4 | 2 | 2 | 47 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 26 | 21 | 20 | 11 | 84 |
+| iecrl_dff | 21 | 10 | 9 | 11 | 60 |
+| iecrl_mux2 | 5 | 2 | 2 | 10 | 26 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 9 | 24 |
+| iecrl_mux2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_nand2 | 22 | 11 | 15 | 9 | 69 |
+| iecrl_or2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 9 | 24 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_4 | 5 | 2 | 2 | 9 | 24 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 9 | 24 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_hvt | 5 | 3 | 3 | 9 | 26 |
+| iecrl_or2_ll | 5 | 2 | 2 | 9 | 24 |
+| iecrl_xor2 | 103 | 29 | 29 | 56 | 223 |
+| n2n2p_nand2 | 5 | 2 | 2 | 9 | 25 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 102 | 7 | 15 | 90 | 246 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_02_gates.py | 66 | 13 | 25 | 24 | 128 |
+| test_03_tap.py | 4 | 0 | 0 | 0 | 4 |
+| test_03a_fill.py | 9 | 0 | 7 | 0 | 16 |
+| test_03b_block.py | 13 | 4 | 2 | 3 | 47 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 12 | 29 |
+| test_14_energy.py | 107 | 19 | 38 | 176 | 340 |
 | test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
 | test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
 | test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
