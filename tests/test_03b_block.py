@@ -86,16 +86,22 @@ def _pex_with(run, tmp_path, keep) -> Path:
     return bad
 
 
-def test_floating_supply_in_the_rc_extraction_is_caught(run, tmp_path):
-    """One instance's VGND left floating in the R+C netlist (its resistors to VGND removed), the
-    LVS extraction whole: the compare fails."""
-    inst = "g8i"
-    cut = lambda ln: ln.startswith("R") and any(t.startswith(f"{inst}/VGND") for t in ln.split()[1:3])
-    bad = _pex_with(run, tmp_path, lambda ln: not cut(ln))
-    assert bad.read_text() != Path(run["sim"]["tt"]["netlist"]).read_text()
+def test_floating_body_in_the_rc_extraction_is_caught(run, tmp_path):
+    """The case blocks/allcells met before its R+C extraction was flattened: NMOS bodies on a node
+    no resistor joins to VGND. Here one NMOS's body is moved to a node of its own in a copy of the
+    R+C netlist, the LVS extraction whole: the compare fails; the netlist as extracted matches."""
+    src = Path(run["sim"]["tt"]["netlist"])
+    lines = src.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("X") and "sky130_fd_pr__nfet_01v8" in ln)
+    tok = lines[k].split()
+    assert tok[4].startswith("VGND"), lines[k]              # d g s b: the body on VGND
+    tok[4] = "floating_body"
+    lines[k] = " ".join(tok)
+    bad = tmp_path / src.name
+    bad.write_text("\n".join(lines) + "\n")
     same = block.same_circuit(bad, Path(run["lvs"]["layout"]), NAME, tmp_path / "same")
-    assert not same["ok"], same
-    whole = block.same_circuit(Path(run["sim"]["tt"]["netlist"]), Path(run["lvs"]["layout"]), NAME, tmp_path / "whole")
+    assert not same["ok"] and "floating_body" in same["detail"], same
+    whole = block.same_circuit(src, Path(run["lvs"]["layout"]), NAME, tmp_path / "whole")
     assert whole["ok"], whole
 
 

@@ -14,7 +14,7 @@ nothing is written. Then, each step in its own folder under the run folder:
            in netgen
   sta_*    OpenRCX parasitics of the routed block at each corner's OpenRCX corner, OpenSTA with
            the corner's Liberty and SDC
-  sim_*    Magic R+C extraction of the merged GDS in the corner's style; its devices on the nets
+  sim_*    Magic R+C extraction of the merged GDS, flattened, in the corner's style; its devices on the nets
            its resistors join compared in netgen with the LVS extraction (the simulated circuit is
            the signed-off one); the block's transient at the sign-off frequency over its input
            sequence, every read from the stimulus's first read cycle on against the block's
@@ -109,7 +109,7 @@ def _sim(args) -> dict:
     gds, top, table, corner, stim, ref, out = args
     r = load_rules(table)
     c = r.corner(corner)
-    net = magic.extract_pex(gds, top, Path(out) / "pex", style=c["magic_ext"])
+    net = magic.extract_pex(gds, top, Path(out) / "pex", style=c["magic_ext"], flatten=True)
     b = bench.Bench.from_rules(r)
     return {**blocksim.run(net, top, stim, ref, c, b.freq, b, Path(out)), "netlist": net}
 

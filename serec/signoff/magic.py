@@ -144,16 +144,18 @@ def extract_lvs(gds: Path, cell: str, workdir: Path) -> Path:
 _FLOATING = re.compile(r"\s*\$\s*\*\*FLOATING\s*$")
 
 
-def extract_pex(gds: Path, cell: str, workdir: Path, style: str = "ngspice()") -> Path:
+def extract_pex(gds: Path, cell: str, workdir: Path, style: str = "ngspice()", flatten: bool = False) -> Path:
     """Parasitic extraction of `cell`: device netlist flattened, with R (extresist),
     C to substrate and coupling C. Returns workdir/<cell>.pex.spice holding one
     `.subckt <cell> <ports>` ready for ngspice with the kit's combined sky130.lib.spice.
     `style` is the kit's extraction style (ngspice() typical, ngspice(hrhc) high R and C);
     Magic refuses an unknown style and the job fails.
-    Magic's trailing `$ **FLOATING` tags (rejected by ngspice) are stripped."""
+    Magic's trailing `$ **FLOATING` tags (rejected by ngspice) are stripped. `flatten`: the cell
+    flattened first (a routed block: extracted in its hierarchy, its wells and substrate can come
+    out joined otherwise than in the LVS extraction)."""
     workdir = Path(workdir).resolve()
     raw = workdir / f"{cell}.pex.raw.spice"
-    log = _run("extract_pex", gds, cell, workdir, workdir, {"SEREC_EXT_STYLE": style})
+    log = _run("extract_pex", gds, cell, workdir, workdir, {"SEREC_EXT_STYLE": style, "SEREC_FLATTEN": "1" if flatten else "0"})
     if f'Extraction style is now "{style}"' not in log.read_text():
         raise MagicError(f"magic extract_pex: extraction style {style!r} was not set; log {log}")
     _need(workdir / "serec_done", "extract_pex", log)
