@@ -60,8 +60,9 @@ def _fj(j: float) -> str:
 ENERGY = "## Energy per cycle (fJ)"
 
 
-def report(res: dict, en: dict) -> str:
-    return summary(res) + energy_section(en)
+def report(res: dict, en: dict, made: str = "") -> str:
+    """The whole report; `made`, a closing line naming the command and commit that made it."""
+    return summary(res) + energy_section(en) + (f"\n{made}\n" if made else "")
 
 
 def summary(res: dict) -> str:
@@ -108,7 +109,7 @@ def energy_section(en: dict) -> str:
     lines = [ENERGY, "",
               "serec: net energy from PC + PC2 + VPWR over the cycles from the third on (the flip-flops "
               "known), 10 fF on each output rail, inputs apart; reads judged against the gate-level "
-              "reference at every frequency. Kit: the same function synthesised by Yosys onto "
+              "function at every frequency. Kit: the same function synthesised by Yosys onto "
               "sky130_fd_sc_hd cells, simulated from the kit's SPICE, net energy from VPWR, 10 fF on "
               "each output.", "",
               "| MHz | corner | serec total | PC | PC2 | VPWR | serec reads wrong | kit | kit / serec |",
@@ -135,7 +136,11 @@ def main(argv=None) -> int:
     en = energy(res, r, work / "energy", a.jobs)
     (work / "energy.json").write_text(json.dumps(en, indent=1, default=str))
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    a.report.write_text(report(res, en))
+    import subprocess
+    from ..rules import REPO
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    a.report.write_text(report(res, en, f"Made by `python3 -m serec.signoff.block_report {a.report}` at commit {commit}."))
     print(f"{a.report}: {'PASS' if res['ok'] else 'FAIL'} {res['failures']}")
     return 0 if res["ok"] else 1
 

@@ -27,24 +27,26 @@ Written by `python3 -m serec.signoff.block_report` from one `serec block demo3ff
 
 | corner | reads right | worst high (V) | worst low (mV) |
 |---|---|---|---|
-| tt | 96 of 96 | 1.7859 | 0.734 |
-| ss | 96 of 96 | 1.7813 | 1.220 |
+| tt | 96 of 96 | 1.7861 | 0.735 |
+| ss | 96 of 96 | 1.7815 | 1.223 |
 
 ## Energy per cycle (fJ)
 
-serec: net energy from PC + PC2 + VPWR over the cycles from the third on (the flip-flops known), 10 fF on each output rail, inputs apart; reads judged against the gate-level reference at every frequency. Kit: the same function synthesised by Yosys onto sky130_fd_sc_hd cells, simulated from the kit's SPICE, net energy from VPWR, 10 fF on each output.
+serec: net energy from PC + PC2 + VPWR over the cycles from the third on (the flip-flops known), 10 fF on each output rail, inputs apart; reads judged against the gate-level function at every frequency. Kit: the same function synthesised by Yosys onto sky130_fd_sc_hd cells, simulated from the kit's SPICE, net energy from VPWR, 10 fF on each output.
 
 | MHz | corner | serec total | PC | PC2 | VPWR | serec reads wrong | kit | kit / serec |
 |---|---|---|---|---|---|---|---|---|
-| 5 | ss | 137.33 | 116.28 | 11.01 | 10.03 | 0 | 174.28 | 1.27 |
-| 5 | tt | 104.38 | 86.05 | 10.08 | 8.25 | 0 | 174.40 | 1.67 |
-| 10 | ss | 141.50 | 120.53 | 11.28 | 9.69 | 0 | 174.19 | 1.23 |
-| 10 | tt | 113.43 | 94.42 | 10.75 | 8.27 | 0 | 174.20 | 1.54 |
-| 20 | ss | 167.39 | 144.63 | 13.16 | 9.60 | 0 | 173.91 | 1.04 |
-| 20 | tt | 131.10 | 110.53 | 12.43 | 8.14 | 0 | 174.13 | 1.33 |
-| 40 | ss | 208.11 | 182.44 | 16.21 | 9.46 | 0 | 174.62 | 0.84 |
-| 40 | tt | 157.10 | 134.21 | 14.90 | 7.99 | 0 | 174.29 | 1.11 |
-| 60 | ss | 257.77 | 229.62 | 18.70 | 9.46 | 8 | 174.39 | 0.68 |
-| 60 | tt | 178.72 | 153.98 | 16.75 | 7.98 | 0 | 174.19 | 0.97 |
-| 100 | ss | 316.84 | 283.94 | 23.28 | 9.63 | 24 | 174.24 | 0.55 |
-| 100 | tt | 227.87 | 199.89 | 20.00 | 7.98 | 12 | 174.07 | 0.76 |
+| 5 | ss | 156.44 | 131.72 | 12.96 | 11.76 | 0 | 174.28 | 1.11 |
+| 5 | tt | 122.54 | 101.15 | 11.80 | 9.60 | 0 | 174.40 | 1.42 |
+| 10 | ss | 176.50 | 151.04 | 14.02 | 11.43 | 0 | 174.19 | 0.99 |
+| 10 | tt | 136.32 | 113.94 | 12.89 | 9.49 | 0 | 174.20 | 1.28 |
+| 20 | ss | 212.59 | 184.86 | 16.44 | 11.28 | 0 | 173.91 | 0.82 |
+| 20 | tt | 159.38 | 135.15 | 14.80 | 9.43 | 0 | 174.13 | 1.09 |
+| 40 | ss | 269.26 | 237.84 | 20.20 | 11.22 | 0 | 174.62 | 0.65 |
+| 40 | tt | 194.19 | 167.27 | 17.62 | 9.29 | 0 | 174.29 | 0.90 |
+| 60 | ss | 313.89 | 279.46 | 23.22 | 11.21 | 11 | 174.39 | 0.56 |
+| 60 | tt | 223.38 | 194.26 | 19.83 | 9.28 | 0 | 174.19 | 0.78 |
+| 100 | ss | 363.13 | 326.35 | 25.64 | 11.14 | 25 | 174.24 | 0.48 |
+| 100 | tt | 283.60 | 250.82 | 23.51 | 9.28 | 12 | 174.07 | 0.61 |
+
+Made by `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit 6f3a390.
