@@ -456,8 +456,10 @@ cell; reports/ci_cost.md holds its figures, each with the commit and command. Me
 7925595: .ci/run took 1437 s (24.0 min) on this machine's 8 cores, against 1756 s for b54d80c, the
 commit before these changes (its CI run); on 2 cores (taskset -c 0,1) b54d80c took 3957 s
 (65.9 min, other work beside it at times) and b42fe35 (7925595's code) 2721 s (45.4 min, other
-work on the other cores for part of it; reports/ci_cost.md: an earlier form with the early runs
-on 2 cores was on course for more than 60 minutes, and is why they start only from 3 cores).
+work on the other cores for part of it; an earlier form with the early runs on 2 cores was on
+course for more than 60 minutes, and is why they start only from 3 cores). With blocks/allcells,
+418e37d took 1046 s (17.4 min) on 8 cores and 2566 s (42.8 min) on 2, nothing else running
+(reports/ci_cost.md).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed

@@ -13,6 +13,9 @@ Runs, each a fresh clone:
 | after2c | 3010345 | 2 (taskset -c 0,1) | stopped at 2460 s (41 min) in test_14, every test before it passed: it was waiting on 12 of the 38 characterizations of its early run, on course for more than 60 minutes | nothing |
 | final8 | 7925595 | 8 | 1437 s (24.0 min), exit 0, 1469 passed; CPU of the whole run 8708 s | nothing |
 | final2 | b42fe35 (7925595's code) | 2 (taskset -c 0,1) | 2721 s (45.4 min), exit 0, 1469 passed; CPU of the whole run 4895 s | at times other work on cores 2-7: block flows (`serec block allcells`, `python3 -m serec.block.table`) and block tests on up to six cores for about 25 of its 45 minutes |
+| blocks8a | 901e11f (blocks/allcells added, its R+C extraction hierarchical) | 8 | 1220 s (20.3 min), exit 0, 1595 passed and 80 listed misses; CPU of the whole run 6220 s | nothing |
+| blocks8b | 418e37d (allcells' R+C extraction flattened) | 8 | 1046 s (17.4 min), exit 0, 1591 passed and 84 listed misses; CPU of the whole run 5276 s | nothing |
+| blocks2 | 418e37d | 2 (taskset -c 0,1) | 2566 s (42.8 min), exit 0, 1591 passed and 84 listed misses; CPU of the whole run 4705 s | nothing |
 
 The last landing's own CI run of b54d80c on this machine's 8 cores took 1756 s (the tracker's
 record of that stop; its per-test figures are not kept). after2c's tests up to test_13 took 852 s
@@ -20,11 +23,21 @@ record of that stop; its per-test figures are not kept). after2c's tests up to t
 central ones only 1420 s into the run, so on 2 cores it mostly slowed the tests beside it. From
 7925595 on, the early runs start only where the session has 3 cores or more; on 2 the fixtures
 run in their turn, as at 7462dff. Timed on 2 cores in full (final2): 2721 s, 21 s over the
-2-core target of 45 minutes and within SPEC's 60; test_14's characterization of the cells after
-the central ones (char_more, in the foreground there) is 1419 s of it, 2781 CPU-seconds. Between after8a and after8b the cells
+2-core target of 45 minutes and within SPEC's 60 (with other work beside it for part of the run);
+test_14's characterization of the cells after the central ones (char_more, in the foreground
+there) is 1419 s of it, 2781 CPU-seconds. With blocks/allcells added and nothing else running,
+418e37d took 2566 s (42.8 min) on 2 cores and 1046 s (17.4 min) on 8 (blocks2, blocks8b); the
+collected tests went from 1469 to 1675, and the only ids gone are test_03b's two
+test_committed_sdc_is_the_tables_and_the_specs cases, whose check (the SDC equal to the table's and
+to SPEC's rows) now runs on the SDC each block run writes, as
+test_sdc_the_run_wrote_is_the_tables_and_the_specs[tt, ss]. Between after8a and after8b the cells
 after the central ones moved to an early run at nice 19 (tests/more_cells.py): test_14 fell from
 490 to 154 s, and the tests before it took longer (test_03b 115 -> 187 s, test_02 110 -> 121 s) as
 that run shares the machine with them.
+
+From 901e11f on, the per-test counts of bench/ci_cost.py also hold the test cases of the small
+pytest sessions tests/test_25_listed.py starts (its plugin rides along in them): the "failed" there
+are those sessions' planted failures, not CI's; .ci/run's own last line gives CI's counts.
 
 A test file's CPU seconds count the processes its tests waited for; the early runs
 (tests/more_cells.py, tests/warm.py) are waited for at the session's end, so their CPU is in no
@@ -661,6 +674,257 @@ Tool runs per test file:
 | test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
 
 All runs: magic 414, netgen 112, klayout 143, ngspice 372, openroad 7, sta 25, yosys 7, iverilog 197; of these on an input the same tool had already read (by digest): magic 4, netgen 16, ngspice 1
+
+## blocks8b: rev 418e37d, cpus all (8 cores)
+
+.ci/run: exit 0, wall 1046 s (17.4 min), CPU 5276 s in all; tests: {'passed': 1682, 'failed': 3}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_03d_allcells.py | 174 | 338.0 | 700.4 |
+| test_20_size_xor2.py | 10 | 112.7 | 309.1 |
+| test_03b_block.py | 55 | 103.4 | 170.6 |
+| test_02_gates.py | 97 | 67.6 | 179.4 |
+| test_13_liberty.py | 8 | 60.6 | 203.0 |
+| test_12_cascade.py | 8 | 39.1 | 155.7 |
+| test_23_datasheet.py | 36 | 35.0 | 72.1 |
+| test_03c_block_energy.py | 5 | 33.6 | 65.8 |
+| test_14_energy.py | 25 | 27.9 | 192.7 |
+| test_04_damaged.py | 15 | 27.0 | 28.7 |
+| test_21_more_cells.py | 290 | 22.4 | 26.6 |
+| test_17_sizes.py | 141 | 21.7 | 138.7 |
+| test_19_sizing.py | 22 | 17.6 | 30.2 |
+| test_signoff_klayout.py | 11 | 16.9 | 17.0 |
+| test_01_rules.py | 50 | 16.5 | 51.6 |
+| test_16_resim.py | 205 | 14.1 | 53.6 |
+| test_15_verilog.py | 277 | 11.8 | 13.5 |
+| test_09_clocking.py | 22 | 11.5 | 24.5 |
+| test_08_generator.py | 28 | 9.5 | 9.5 |
+| test_signoff_magic.py | 12 | 8.9 | 8.9 |
+| test_10_models.py | 4 | 7.3 | 7.3 |
+| test_05_limits.py | 28 | 7.0 | 7.0 |
+| test_03a_fill.py | 31 | 6.5 | 35.0 |
+| test_18_sizebench.py | 29 | 5.5 | 6.2 |
+| test_06_cli.py | 9 | 3.3 | 12.4 |
+| test_11_cmos.py | 29 | 3.3 | 3.3 |
+| test_03_tap.py | 6 | 2.5 | 2.5 |
+| test_25_listed.py | 9 | 1.8 | 5.9 |
+| test_22_liberty_more.py | 5 | 1.7 | 1.7 |
+| test_signoff_netgen.py | 7 | 0.8 | 0.8 |
+| test_kitxor.py | 11 | 0.0 | 0.0 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 337.9 | 700.3 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 79.4 | 264.7 |
+| tests/test_03b_block.py::test_block_passes | 56.2 | 113.4 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 55.6 | 198.0 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 33.4 | 65.6 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 30.2 | 30.1 |
+| tests/test_14_energy.py::test_every_point_ran | 24.5 | 188.4 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 23.5 | 121.8 |
+| tests/test_20_size_xor2.py::test_same_command_same_csv | 20.3 | 31.4 |
+| tests/test_12_cascade.py::test_every_point_ran | 19.7 | 116.7 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 26 | 21 | 20 | 11 | 84 |
+| iecrl_dff | 21 | 10 | 9 | 11 | 60 |
+| iecrl_mux2 | 5 | 2 | 2 | 10 | 26 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 9 | 24 |
+| iecrl_mux2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_nand2 | 22 | 11 | 15 | 9 | 69 |
+| iecrl_or2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 9 | 24 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_4 | 5 | 2 | 2 | 9 | 24 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 9 | 24 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_hvt | 5 | 3 | 3 | 9 | 26 |
+| iecrl_or2_ll | 5 | 2 | 2 | 9 | 24 |
+| iecrl_xor2 | 103 | 29 | 29 | 56 | 223 |
+| n2n2p_nand2 | 5 | 2 | 2 | 9 | 25 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 107 | 10 | 16 | 92 | 262 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_01_rules.py | 2 | 0 | 2 | 0 | 4 |
+| test_02_gates.py | 117 | 23 | 45 | 64 | 249 |
+| test_03_tap.py | 7 | 0 | 1 | 0 | 8 |
+| test_03a_fill.py | 12 | 0 | 13 | 0 | 25 |
+| test_03b_block.py | 51 | 17 | 11 | 47 | 175 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 3 | 12 |
+| test_03d_allcells.py | 5 | 3 | 1 | 31 | 77 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 12 | 29 |
+| test_14_energy.py | 10 | 0 | 0 | 62 | 72 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 9 | 3 | 3 | 2 | 17 |
+| test_20_size_xor2.py | 98 | 26 | 26 | 50 | 200 |
+| test_21_more_cells.py | 12 | 6 | 2 | 2 | 22 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 419, netgen 119, klayout 144, ngspice 374, openroad 10, sta 27, yosys 7, iverilog 253; of these on an input the same tool had already read (by digest): magic 4, netgen 18, ngspice 1
+
+## blocks2: rev 418e37d, cpus 0,1 (2 cores)
+
+.ci/run: exit 0, wall 2566 s (42.8 min), CPU 4705 s in all; tests: {'passed': 1682, 'failed': 3}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_14_energy.py | 25 | 1194.9 | 2345.6 |
+| test_03d_allcells.py | 174 | 355.3 | 691.9 |
+| test_20_size_xor2.py | 10 | 176.9 | 305.5 |
+| test_17_sizes.py | 141 | 164.0 | 322.4 |
+| test_13_liberty.py | 8 | 97.5 | 185.2 |
+| test_03b_block.py | 55 | 92.1 | 138.5 |
+| test_02_gates.py | 97 | 90.5 | 144.0 |
+| test_12_cascade.py | 8 | 79.4 | 153.7 |
+| test_23_datasheet.py | 36 | 49.2 | 67.1 |
+| test_16_resim.py | 205 | 30.6 | 55.3 |
+| test_04_damaged.py | 15 | 30.3 | 30.6 |
+| test_03c_block_energy.py | 5 | 29.6 | 58.0 |
+| test_21_more_cells.py | 290 | 23.5 | 24.1 |
+| test_19_sizing.py | 22 | 16.9 | 18.7 |
+| test_signoff_klayout.py | 11 | 15.9 | 15.9 |
+| test_03a_fill.py | 31 | 15.0 | 25.8 |
+| test_09_clocking.py | 22 | 14.9 | 26.2 |
+| test_01_rules.py | 50 | 12.9 | 18.0 |
+| test_15_verilog.py | 277 | 12.2 | 12.5 |
+| test_08_generator.py | 28 | 11.4 | 11.4 |
+| test_signoff_magic.py | 12 | 8.9 | 8.9 |
+| test_10_models.py | 4 | 8.2 | 8.2 |
+| test_05_limits.py | 28 | 7.7 | 7.7 |
+| test_18_sizebench.py | 29 | 5.5 | 6.2 |
+| test_06_cli.py | 9 | 3.4 | 4.7 |
+| test_11_cmos.py | 29 | 3.2 | 3.2 |
+| test_22_liberty_more.py | 5 | 2.0 | 2.0 |
+| test_03_tap.py | 6 | 1.9 | 1.9 |
+| test_25_listed.py | 9 | 1.8 | 2.4 |
+| test_signoff_netgen.py | 7 | 0.8 | 0.8 |
+| test_kitxor.py | 11 | 0.0 | 0.0 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_14_energy.py::test_every_point_ran | 1191.4 | 2341.1 |
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 355.3 | 691.9 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 160.1 | 317.3 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 142.4 | 261.4 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 92.8 | 180.6 |
+| tests/test_12_cascade.py::test_every_point_ran | 57.7 | 115.0 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 54.1 | 105.2 |
+| tests/test_03b_block.py::test_block_passes | 51.5 | 96.3 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 29.4 | 57.8 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 26.7 | 26.7 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 26 | 21 | 20 | 11 | 84 |
+| iecrl_dff | 21 | 10 | 9 | 11 | 60 |
+| iecrl_mux2 | 5 | 2 | 2 | 10 | 26 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 9 | 24 |
+| iecrl_mux2_hvt | 5 | 1 | 2 | 9 | 23 |
+| iecrl_mux2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_nand2 | 22 | 11 | 15 | 9 | 69 |
+| iecrl_or2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2 | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 9 | 24 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_4 | 5 | 2 | 2 | 9 | 24 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 9 | 24 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 9 | 23 |
+| iecrl_or2_hvt | 5 | 3 | 3 | 9 | 26 |
+| iecrl_or2_ll | 5 | 2 | 2 | 9 | 24 |
+| iecrl_xor2 | 103 | 29 | 29 | 56 | 223 |
+| n2n2p_nand2 | 5 | 2 | 2 | 9 | 25 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 107 | 10 | 16 | 92 | 262 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_02_gates.py | 66 | 13 | 25 | 24 | 128 |
+| test_03_tap.py | 4 | 0 | 0 | 0 | 4 |
+| test_03a_fill.py | 9 | 0 | 7 | 0 | 16 |
+| test_03b_block.py | 13 | 8 | 2 | 3 | 75 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_03d_allcells.py | 5 | 3 | 1 | 2 | 48 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 12 | 29 |
+| test_14_energy.py | 107 | 19 | 38 | 176 | 340 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 9 | 3 | 3 | 2 | 17 |
+| test_20_size_xor2.py | 98 | 26 | 26 | 50 | 200 |
+| test_21_more_cells.py | 12 | 6 | 2 | 2 | 22 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 419, netgen 119, klayout 144, ngspice 374, openroad 10, sta 27, yosys 7, iverilog 253; of these on an input the same tool had already read (by digest): magic 4, netgen 18, ngspice 1
 
 ## Side by side
 
