@@ -1,7 +1,7 @@
 # serec block flow for OpenROAD: floorplan, taps, power grid with the two power clocks, placement,
 # fill, routing; one script for every block, its inputs in environment variables (written by
 # serec/block/route.py from tech/sky130_16t.yaml and blocks/<block>/config.yaml; the run
-# folder's env.sh holds them to repeat a run by hand):
+# folder's env.sh holds them, so `. env.sh && openroad ... flow.tcl` repeats the run):
 #   FLOW_HOME SEREC_ROOT SEREC_CELLS         the kit's OpenROAD flow, the repo, the library's cells
 #   SEREC_BLOCK SEREC_VERILOG SEREC_OUT      top module, its netlist, the run folder
 #   SEREC_SITE SEREC_ROW_HEIGHT SEREC_TRACK_COUNT SEREC_TRACK_PITCH SEREC_TRACK_OFFSET

@@ -19,6 +19,13 @@ from . import kit
 REPO = Path(__file__).resolve().parent.parent
 TABLE = REPO / "tech" / "sky130_16t.yaml"
 
+
+def head_commit() -> str:
+    """The repository's HEAD, short (what a written report names), or 'unknown' outside git."""
+    import subprocess
+    p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True)
+    return p.stdout.strip() or "unknown"
+
 # Keys the drawing reads; a missing one is an error naming it.
 REQUIRED = {
     "kit": None, "grid": None, "layers": None, "rules": None, "cells": None,

@@ -18,6 +18,7 @@ import pytest
 from serec.block import design, verdicts
 from serec.block import flow as block
 from serec.cells import LIBRARY, TOPOLOGIES, variant_of
+from serec.signoff import magic
 
 NAME = "allcells"
 LOGIC = [c for c in LIBRARY if TOPOLOGIES[c].devices]
@@ -65,22 +66,6 @@ def _depths(blk) -> dict[str, int | None]:
         return depth[name]
 
     return {n: d(n) for n, i in insts.items() if gate(i)}
-
-
-def _placements(def_file: Path) -> list[tuple[str, str, int, int]]:
-    """(instance, cell, x, y) of every placed component of a DEF."""
-    import re
-    out, inside = [], False
-    for ln in def_file.read_text().splitlines():
-        if ln.startswith("COMPONENTS"):
-            inside = True
-        elif ln.startswith("END COMPONENTS"):
-            break
-        elif inside:
-            m = re.match(r"^\s*-\s+(\S+)\s+(\S+).*\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", ln)
-            if m:
-                out.append((m.group(1), m.group(2), int(m.group(3)), int(m.group(4))))
-    return out
 
 
 def shallow(blk) -> dict[str, int]:
@@ -164,7 +149,7 @@ def test_every_cell_is_placed(run, blk):
 def test_hvt_and_long_l_cells_share_rows_with_standard_ones(run):
     """Some row holds an _hvt cell beside a standard I-ECRL cell, and some row an _ll one."""
     rows = defaultdict(set)
-    placed = _placements(Path(run["route"]["def"]))
+    placed = magic.def_placements(Path(run["route"]["def"]))
     assert len(placed) >= sum(run["route"]["cells"].values())
     for inst, cell, x, y in placed:
         rows[y].add(cell)

@@ -27,8 +27,9 @@ from ..cells import DRAW, TOPOLOGIES
 from ..rules import REPO, Rules
 from ..signoff.flow import SignoffInputError
 from ..views import sdc as sdcmod, structural
+from . import route
+from .route import BLOCKS
 
-BLOCKS = REPO / "blocks"
 VIEWS = REPO / "verilog"
 READ_CLOCK = "PC"            # every read is at this clock's peak
 
@@ -133,7 +134,6 @@ def load_block(name: str, r: Rules, folder: Path | None = None) -> Block:
 
 
 def check_config(blk: Block, r: Rules) -> None:
-    from . import route
     where = blk.folder / "config.yaml"
     tracks = r.tv("power_clocks.tracks")
     clocks = blk.config.get("clocks")

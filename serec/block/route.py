@@ -2,8 +2,8 @@
 
 The flow's inputs are environment variables: the template from tech/sky130_16t.yaml, the block's
 choices from blocks/<block>/config.yaml (die and core from its rows and sites, taps, straps,
-seeds). They are also written to <out>/env.sh, so `. env.sh && openroad ... flow.tcl` repeats a
-run by hand.
+seeds). They are also written to <out>/env.sh, so `. env.sh && openroad ... flow.tcl` repeats the
+run.
 
 OpenROAD can exit 0 after errors, so a run fails (OpenRoadError naming the log) on a non-zero
 exit, on any `[ERROR`, `[CRITICAL`, `Error:` or `SEREC_ERROR` line, on a pdngen warning that it

@@ -11,11 +11,10 @@ block's section to the run of their own session.
 from __future__ import annotations
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
-from ..rules import REPO, load as load_rules
+from ..rules import REPO, head_commit, load as load_rules
 from . import flow
 
 HEAD = "| cell | instances | routed, DRC, LVS | reads tt | reads ss | STA tt (setup / hold ns) | STA ss (setup / hold ns) | STA and simulation |"
@@ -104,8 +103,7 @@ def main(argv=None) -> int:
     ap.add_argument("--work", type=Path, default=REPO / "build" / "blocks")
     a = ap.parse_args(argv)
     r = load_rules()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = head_commit()
     results = []
     for b in a.blocks.split(","):
         res = flow.run(b, a.work / b, r)

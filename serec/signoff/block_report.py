@@ -136,11 +136,8 @@ def main(argv=None) -> int:
     en = energy(res, r, work / "energy", a.jobs)
     (work / "energy.json").write_text(json.dumps(en, indent=1, default=str))
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    import subprocess
-    from ..rules import REPO
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    a.report.write_text(report(res, en, f"Made by `python3 -m serec.signoff.block_report {a.report}` at commit {commit}."))
+    from ..rules import head_commit
+    a.report.write_text(report(res, en, f"Made by `python3 -m serec.signoff.block_report {a.report}` at commit {head_commit()}."))
     print(f"{a.report}: {'PASS' if res['ok'] else 'FAIL'} {res['failures']}")
     return 0 if res["ok"] else 1
 

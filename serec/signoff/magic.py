@@ -208,9 +208,11 @@ def pex_elements(spice: Path) -> dict[str, int]:
 _COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)")
 
 
-def def_components(def_file: Path) -> dict[str, int]:
-    """Instances per cell in a DEF's COMPONENTS."""
-    counts: dict[str, int] = {}
+_PLACED = re.compile(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)")
+
+
+def _def_components(def_file: Path):
+    """(instance, cell, line) of each component line of a DEF's COMPONENTS."""
     inside = False
     for ln in Path(def_file).read_text().splitlines():
         if ln.startswith("COMPONENTS"):
@@ -220,8 +222,25 @@ def def_components(def_file: Path) -> dict[str, int]:
         elif inside:
             m = _COMPONENT.match(ln)
             if m:
-                counts[m.group(2)] = counts.get(m.group(2), 0) + 1
+                yield m.group(1), m.group(2), ln
+
+
+def def_components(def_file: Path) -> dict[str, int]:
+    """Instances per cell in a DEF's COMPONENTS."""
+    counts: dict[str, int] = {}
+    for _, cell, _ in _def_components(def_file):
+        counts[cell] = counts.get(cell, 0) + 1
     return counts
+
+
+def def_placements(def_file: Path) -> list[tuple[str, str, int, int]]:
+    """(instance, cell, x, y in DEF units) of every placed or fixed component of a DEF."""
+    out = []
+    for inst, cell, ln in _def_components(def_file):
+        m = _PLACED.search(ln)
+        if m:
+            out.append((inst, cell, int(m.group(1)), int(m.group(2))))
+    return out
 
 
 def def_masters(def_file: Path) -> list[str]:

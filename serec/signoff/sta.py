@@ -20,16 +20,15 @@ class StaError(RuntimeError):
 _PATH = re.compile(r"^Startpoint: (.*)\nEndpoint: (.*)\nPath Group: .*\nPath Type: (max|min)", re.M)
 
 
-_ITEM = re.compile(r"^SEREC_BEGIN (to|through|pair) (\S+) (max|min)\n(.*?)^SEREC_END$", re.M | re.S)
+_ITEM = re.compile(r"^SEREC_BEGIN (to|pair) (\S+) (max|min)\n(.*?)^SEREC_END$", re.M | re.S)
 _END_ROW = re.compile(r"^(\S+) \(([^)]*)\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)\s*$", re.M)
 
 
-def _items(to: list[str], through: list[str], pairs: list[tuple[str, str]] = ()) -> list[str]:
-    """Tcl printing the worst setup and hold path to each port, through each pin, and through each
-    pin to each endpoint of `pairs` (a port, or a pin: a flip-flop's D), between markers."""
+def _items(to: list[str], pairs: list[tuple[str, str]] = ()) -> list[str]:
+    """Tcl printing the worst setup and hold path to each endpoint (a port, or a pin: a flip-flop's
+    D) and through each pin to each endpoint of `pairs`, between markers."""
     out = []
     asks = [("to", n, f"-to [{'get_pins' if '/' in n else 'get_ports'} {{{n}}}]") for n in to]
-    asks += [("through", n, f"-through [get_pins {{{n}}}]") for n in through]
     for pin, end in pairs:
         get = "get_pins" if "/" in end else "get_ports"
         asks.append(("pair", f"{pin}>{end}", f"-through [get_pins {{{pin}}}] -to [{get} {{{end}}}]"))
@@ -41,11 +40,11 @@ def _items(to: list[str], through: list[str], pairs: list[tuple[str, str]] = ())
     return out
 
 
-def _parse_items(text: str, to: list[str], through: list[str], log: Path, pairs: list[tuple[str, str]] = ()) -> dict:
-    """{'to': {port: {'max': slack | None, 'min': ...}}, 'through': {pin: ...}, 'pair':
-    {'pin>end': ...}}; None: STA found no path. StaError on a missing item or one whose report is
-    neither a path nor 'No paths found.'"""
-    res: dict = {"to": {}, "through": {}, "pair": {}}
+def _parse_items(text: str, to: list[str], log: Path, pairs: list[tuple[str, str]] = ()) -> dict:
+    """{'to': {endpoint: {'max': slack | None, 'min': ...}}, 'pair': {'pin>end': ...}}; None: STA
+    found no path. StaError on a missing item or one whose report is neither a path nor 'No paths
+    found.'"""
+    res: dict = {"to": {}, "pair": {}}
     for kind, name, typ, body in _ITEM.findall(text):
         rows = _END_ROW.findall(body)
         if len(rows) == 1:
@@ -55,7 +54,7 @@ def _parse_items(text: str, to: list[str], through: list[str], log: Path, pairs:
         else:
             raise StaError(f"sta: cannot read the {typ} report {kind} {name} in {log}")
         res[kind].setdefault(name, {})[typ] = slack
-    for kind, names in (("to", to), ("through", through), ("pair", [f"{a}>{b}" for a, b in pairs])):
+    for kind, names in (("to", to), ("pair", [f"{a}>{b}" for a, b in pairs])):
         missing = [n for n in names if set(res[kind].get(n, {})) != {"max", "min"}]
         if missing:
             raise StaError(f"sta: no report {kind} {missing[:3]} in {log}")
@@ -63,14 +62,13 @@ def _parse_items(text: str, to: list[str], through: list[str], log: Path, pairs:
 
 
 def run(libs: list[Path], netlist: Path, top: str, sdc_text: str, work: Path, extra: str = "",
-        spef: Path | None = None, to: list[str] = (), through: list[str] = (),
-        pairs: list[tuple[str, str]] = ()) -> dict:
+        spef: Path | None = None, to: list[str] = (), pairs: list[tuple[str, str]] = ()) -> dict:
     """Worst setup ('max') and hold ('min') slack in ns, the worst path of each ('paths': type ->
     (startpoint, endpoint)), the checks' report and the log. `spef`: the routed block's
-    parasitics (read_spef), else the netlist's wires are ideal. `to` (ports, or pins inst/pin) and `through`
-    (instance pins): the worst setup and hold slack of the paths ending at each port and of those
-    through each pin, res['to'][port]['max'] (None where STA has no path); `pairs` (pin, endpoint):
-    through the pin to the endpoint, res['pair']['pin>endpoint']."""
+    parasitics (read_spef), else the netlist's wires are ideal. `to` (ports, or pins inst/pin): the
+    worst setup and hold slack of the paths ending at each, res['to'][port]['max'] (None where STA
+    has no path); `pairs` (pin, endpoint): of the paths through the pin to the endpoint,
+    res['pair']['pin>endpoint']."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{top}.sdc").write_text(sdc_text)
@@ -86,7 +84,7 @@ def run(libs: list[Path], netlist: Path, top: str, sdc_text: str, work: Path, ex
         "puts \"worst max slack [sta::format_time [sta::worst_slack_cmd max] 4]\"",
         "puts \"worst min slack [sta::format_time [sta::worst_slack_cmd min] 4]\"",
         "report_check_types -max_capacitance -max_fanout -violators",
-        *_items(list(to), list(through), list(pairs)),
+        *_items(list(to), list(pairs)),
         extra, ""]))
     log = work / "sta.log"
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=work, capture_output=True, text=True)
@@ -98,5 +96,5 @@ def run(libs: list[Path], netlist: Path, top: str, sdc_text: str, work: Path, ex
     if set(slack) != {"max", "min"}:
         raise StaError(f"sta: no worst slack in {log}")
     paths = {t: (a.strip(), b.strip()) for a, b, t in _PATH.findall(p.stdout)}
-    items = _parse_items(p.stdout, list(to), list(through), log, list(pairs))
+    items = _parse_items(p.stdout, list(to), log, list(pairs))
     return {"setup": slack["max"], "hold": slack["min"], "paths": paths, "log": log, "report": p.stdout, **items}
