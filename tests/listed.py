@@ -46,11 +46,23 @@ def listed(text: str) -> list[str]:
 def pytest_configure(config):
     config._listed = set(listed(SHORTFALLS.read_text()))
     config._listed_seen = []
+    config._listed_deselected = set()
+
+
+def pytest_deselected(items):
+    """Tests left out by -k, -m or --deselect exist all the same."""
+    if items:
+        items[0].config._listed_deselected.update(i.nodeid for i in items)
+
+
+def known(session) -> set[str]:
+    """Every test id this session collected, the deselected ones among them."""
+    return {i.nodeid for i in session.items} | session.config._listed_deselected
 
 
 def pytest_collection_finish(session):
-    collected = {i.nodeid for i in session.items}
-    files = {i.nodeid.split("::")[0] for i in session.items}
+    collected = known(session)
+    files = {i.split("::")[0] for i in collected}
     session.config._listed_stale = sorted(i for i in session.config._listed
                                           if i.split("::")[0] in files and i not in collected)
 

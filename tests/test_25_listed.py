@@ -53,6 +53,12 @@ def test_an_unlisted_failure_fails(tmp_path):
     assert p.returncode == 1 and "1 failed" in p.stdout and "1 listed miss" in p.stdout, p.stdout
 
 
+def test_a_deselected_listed_case_is_no_stale_row(tmp_path):
+    """A session that leaves a listed case out (--deselect) still knows it exists."""
+    p = _run(tmp_path, ["test_fails_an_assertion", "test_fails_too"], ["test_fails_an_assertion"])
+    assert p.returncode == 0 and "NO SUCH TEST" not in p.stdout, p.stdout
+
+
 def test_a_row_naming_no_test_fails(tmp_path):
     p = _run(tmp_path, ["test_fails_an_assertion", "test_gone"], ["test_fails_an_assertion"])
     assert p.returncode == 1, p.stdout
@@ -78,6 +84,6 @@ def test_the_repository_list_names_tests_that_exist(request):
     """Every row of SHORTFALLS.md's list names a test this session collected (a full session:
     the suite is collected whole, as CI runs it)."""
     ids = listed.listed(listed.SHORTFALLS.read_text())
-    collected = {i.nodeid for i in request.session.items}
+    collected = listed.known(request.session)
     files = {i.split("::")[0] for i in collected}
     assert [i for i in ids if i.split("::")[0] in files and i not in collected] == []
