@@ -219,10 +219,13 @@ def _size(a) -> int:
     stall = sizing.number("--stall", a.stall, int) if a.stall else sizing.loop_setting(r, "stall")
     jobs = sizing.number("--jobs", a.jobs, int) if a.jobs else len(os.sched_getaffinity(0))
     sizes = sizing.check(r, a.cell, corners, freq, cost, a.pload, iterations, stall, start, jobs)
-    load = sizing.number("--load", a.load, float) * 1e-15 if a.load else r.signoff("load_ff") * 1e-15
+    drive = sizing.number("--drive", a.drive, int) if a.drive else 1
+    if drive not in sizing.DRIVES:
+        raise sizing.SizingError(f"--drive must be one of {', '.join(map(str, sizing.DRIVES))}, not {drive}")
+    load = sizing.number("--load", a.load, float) * 1e-15 if a.load else drive * r.signoff("load_ff") * 1e-15
     if not (load > 0 and load < float("inf")):
         raise sizing.SizingError(f"--load must be a positive capacitance in fF, not {a.load!r}")
-    o = sizing.Options(cell=a.cell, corners=corners, freq=freq, cost=cost, pload=a.pload, load=load,
+    o = sizing.Options(cell=a.cell, corners=corners, freq=freq, cost=cost, pload=a.pload, load=load, drive=drive,
                        iterations=iterations, stall=stall, jobs=jobs,
                        out=Path(a.out) if a.out else Path("build/size") / a.cell, start=sizes)
     res = sizing.run(r, o, echo=lambda line: print(line, flush=True))
@@ -304,7 +307,9 @@ def main(argv=None) -> int:
     sz.add_argument("--freq", default="20e6", help="power-clock frequency, Hz (default 20e6)")
     sz.add_argument("--cost", default="energy,delay,area,access", help="cost terms, comma-separated")
     sz.add_argument("--pload", default="svt", help="P1/P2: svt (pfet_01v8), ll (long L), hvt")
-    sz.add_argument("--load", help="fF on each output (default the sign-off load, signoff.load_ff)")
+    sz.add_argument("--drive", help="1, 2 or 4: the drive the sizes are for (its rated load, drive x "
+                    "signoff.load_ff, and its drivers in the driven bench); default 1")
+    sz.add_argument("--load", help="fF on each output (default the rated load, drive x signoff.load_ff)")
     sz.add_argument("--iterations", help="iterate budget, a count (default: the table's sizing.loop)")
     sz.add_argument("--stall", help="stop after this many iterates in a row add nothing to the front")
     sz.add_argument("--start", help="a sizes YAML to start from (default: the table's sizes)")

@@ -4,11 +4,13 @@ the Pareto front of the cost terms stops growing.
 One iterate (`evaluate`, in its own folder, in a worker process): draw the cell at the sizes
 (Rules.with_sizes), Magic drc(full) and the kit's KLayout deck on the cell between two taps,
 netgen LVS against the hand schematic with those sizes, the met1 access points of its LEF pins,
-then per corner Magic R+C extraction in the corner's style and one ngspice session with every
-vector (serec.sim.cost). Its cost terms, each at the worst corner: energy (fJ a cycle, lower is
-better), delay (the cell's own lag, ps, lower), area (sites, lower), access (the fewest met1
-access points of any signal pin, higher). An iterate that misses DRC, LVS, a level or a pin's
-access, or in which a tool fails, is infeasible with its reason and never on the front.
+then per corner Magic R+C extraction in the corner's style, one ngspice session with every
+vector (serec.sim.cost) and the driven bench (serec.sim.driven: every vector with the cell's inputs
+from library cells on the same ramp, an X1 iecrl_buf, the table's X1 of its kind and the iterate
+itself, at the loop's frequency, its outputs at the loop's load). Its cost terms, each at the
+worst corner: energy (fJ a cycle, lower is better), delay (the cell's own lag, ps, lower), area (sites, lower), access (the fewest met1
+access points of any signal pin, higher). An iterate that misses DRC, LVS, a level of either bench
+or a pin's access, or in which a tool fails, is infeasible with its reason and never on the front.
 
 The search (no random numbers, so the same command writes the same CSV): a pattern search over
 the table's size box. The start is expanded first: its neighbours one move up and down in each
@@ -41,6 +43,7 @@ import yaml
 from .cells import TOPOLOGIES
 from .rules import RuleError, Rules
 
+DRIVES = (1, 2, 4)
 TERMS = {"energy": "min", "delay": "min", "area": "min", "access": "max"}
 FREE = ("wn", "wp", "lp")            # what the loop moves; ln stays at the table's value
 KEYS = ("wn", "ln", "wp", "lp")
@@ -60,12 +63,13 @@ class Options:
     freq: float
     cost: tuple[str, ...]
     pload: str
-    load: float                     # F on each output (the sign-off load unless --load)
+    load: float                     # F on each output (the rated load, drive x sign-off load, unless --load)
     iterations: int                 # the budget and the stall count: the command line's or size_loop's
     stall: int
     jobs: int
     out: Path
     start: dict                     # sizes (um) the first iterate takes
+    drive: int = 1                  # the drive the sizes are for (serec.sim.driven's drivers)
 
 
 def loop_setting(r: Rules, key: str):
@@ -146,19 +150,47 @@ def _tap(r: Rules, work: Path):
     return _TAPS[work]
 
 
+_DRIVERS: dict = {}
+
+
+def _driver_nets(r: Rules, cell: str, corner: str, work: Path) -> dict[str, Path]:
+    """The driven bench's drivers of `cell` (serec.sim.driven.driver_cells: the X1 iecrl_buf and the
+    cell's X1 from the table) drawn and extracted at `corner` once a worker, in its own folder."""
+    from .signoff import flow
+    from .sim import driven
+    out = {}
+    for q, dc in driven.driver_cells(cell).items():
+        if q == "own":
+            continue
+        key = (work, dc, corner)
+        if key not in _DRIVERS:
+            d = flow.drawn(flow.draw(r, dc), work / dc)
+            _DRIVERS[key] = flow.extract(d, work / dc, r, corner)
+        out[dc] = _DRIVERS[key]
+    return out
+
+
 def _first_line(e: BaseException) -> str:
     text = " ".join(str(e).split()) or type(e).__name__
     return text[:300]
 
 
+def _bench_at(r: Rules, freq: float):
+    from dataclasses import replace
+    from .sim import bench
+    return replace(bench.Bench.from_rules(r), freq=freq)
+
+
 def evaluate(index: int, r: Rules, cell: str, sizes: dict, corners: tuple, freq: float, work: Path,
-             load: float | None = None, pload: str = "svt") -> dict:
+             load: float | None = None, pload: str = "svt", drive: int = 1) -> dict:
     """One iterate in folder `work`: the CSV row (see COLUMNS) plus 'seconds'. The cell is drawn
     as its `pload` variant (serec.cells.variants) at `sizes`; load: F on each output (default the
-    sign-off load)."""
+    sign-off load); drive: the drive the iterate stands for, which sets its drivers' loads in the
+    driven bench (serec.sim.driven: its inputs from the X1 iecrl_buf, the table's X1 of its kind
+    and itself, at the loop's frequency, its outputs at `load`)."""
     from . import pins
     from .signoff import flow
-    from .sim import cost
+    from .sim import cost, driven
     t0 = time.perf_counter()
     row = {"iterate": index, **{k: sizes[k] for k in KEYS}, "feasible": 0, "reason": ""}
     if work.exists():
@@ -190,6 +222,13 @@ def evaluate(index: int, r: Rules, cell: str, sizes: dict, corners: tuple, freq:
             row[f"worst_high_{c}"] = round(res["worst_high"], 4)
             row[f"worst_low_{c}"] = round(res["worst_low"], 4)
             reasons += [f"{c} {f}" for f in res["failures"][:2]]
+            steps.append(f"driven {c}")
+            nets = _driver_nets(r, d.name, c, work.parent / f"drivers_{os.getpid()}")
+            dv = driven.check(r, d.name, net, nets, rs.corner(c), work / f"driven_{c}",
+                              b=_bench_at(r, freq), load=load, drive=drive)
+            row[f"driven_high_{c}"] = round(dv["worst_high"], 4)
+            row[f"driven_low_{c}"] = round(dv["worst_low"], 4)
+            reasons += [f"{c} driven {f}" for f in dv["failures"][:2]]
         row["feasible"] = int(not reasons)
         row["reason"] = "; ".join(reasons)
     except Exception as e:       # a tool failing inside an iterate: infeasible, the loop goes on
@@ -279,7 +318,7 @@ def choose(rows: list[dict], start: dict, corners, cost) -> dict | None:
 
 def columns(corners) -> list[str]:
     per = [f"{k}_{c}_{u}" for k, u in (("energy", "fJ"), ("delay", "ps")) for c in corners]
-    lv = [f"{k}_{c}" for c in corners for k in ("worst_high", "worst_low")]
+    lv = [f"{k}_{c}" for c in corners for k in ("worst_high", "worst_low", "driven_high", "driven_low")]
     return ["iterate", *KEYS, "sites", *per, "access", *lv, "drc_magic", "drc_klayout", "lvs", "feasible", "reason"]
 
 
@@ -345,7 +384,8 @@ def run(r: Rules, o: Options, echo=print) -> dict:
         jobs = {first + i: s for i, s in enumerate(sizes_list)}
         done: dict[int, dict] = {}
         with ProcessPoolExecutor(max_workers=max(1, min(o.jobs, len(jobs)))) as ex:
-            pending = {ex.submit(evaluate, i, r, o.cell, s, o.corners, o.freq, out / f"it{i:03d}", o.load, o.pload): i
+            pending = {ex.submit(evaluate, i, r, o.cell, s, o.corners, o.freq, out / f"it{i:03d}", o.load, o.pload,
+                                  o.drive): i
                        for i, s in jobs.items()}
             while pending:
                 fin, _ = wait(pending, return_when=FIRST_COMPLETED)

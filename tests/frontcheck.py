@@ -3,7 +3,8 @@ SPEC's Sizing section alone, which rows are feasible, which dominate, and whethe
 exactly the set of feasible rows no feasible row dominates.
 
 Feasible (SPEC): DRC 0 in both tools, LVS match, every level within signoff.level_high/low at every
-corner, every pin with at least two access points. Terms, worst corner: energy and delay lower is
+corner, on the ideal bench and on the driven bench (driven_high/low), every pin with at least two
+access points. Terms, worst corner: energy and delay lower is
 better, area (sites) lower, access higher.
 """
 from __future__ import annotations
@@ -38,6 +39,9 @@ def why_infeasible(row: dict, high: float, low: float) -> list[str]:
         try:
             if float(row[f"worst_high_{c}"]) < high or float(row[f"worst_low_{c}"]) > low:
                 why.append(f"levels {c}")
+            # the driven bench's levels (the cell's inputs from library cells on the same ramp)
+            if float(row[f"driven_high_{c}"]) < high or float(row[f"driven_low_{c}"]) > low:
+                why.append(f"driven levels {c}")
             float(row[f"energy_{c}_fJ"]), float(row[f"delay_{c}_ps"])
         except ValueError:
             why.append(f"no figures {c}")

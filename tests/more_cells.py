@@ -19,7 +19,8 @@ def _sign_off(cells: list[str], out: Path) -> dict:
     for cell in cells:
         cv = flow.draw(r, cell)
         views = flow.write_views(cv, out / cell / "views", mag=False)
-        so = report.signoff(cell, out / cell / "views", out / cell / "signoff", r)
+        # the driven bench's drivers (iecrl_buf, the X1 of the cell's kind) drawn once a worker
+        so = report.signoff(cell, out / cell / "views", out / cell / "signoff", r, drivers=out / f"drivers_{os.getpid()}")
         hand = {s["corner"]: handdeck.levels(cell, s["netlist"], r.corner(s["corner"]), out / cell / f"hand_{s['corner']}")
                 for s in so["sims"]}
         res[cell] = {**so, "hand": hand, "width": cv.width, "height": cv.height, "gds": views["gds"],

@@ -73,6 +73,18 @@ def test_extracted_cell_matches_its_model(gate, sims, corner, rules):
     assert f".temp {rules.corner(corner)['temp']}" in s["deck"].read_text()
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_driven_bench_passes(gate, signed_central, corner):
+    """The cell's inputs from library cells on the same ramp (serec.sim.driven, a step of its
+    sign-off): every read right, every configuration run."""
+    name = gate[0]
+    s = signed_central[name]["summary"]["driven"][corner]
+    assert not s["failures"], s["failures"]
+    from serec.sim import driven
+    want = {q for q, dc in driven.driver_cells(name).items() if q == "own" or dc != name}
+    assert set(s["configs"]) == want
+
+
 def test_extraction_has_parasitics(sims):
     net = next(iter(sims.values()))["netlist"].read_text().splitlines()
     assert any(l.startswith("C") for l in net), "no parasitic capacitors"

@@ -18,7 +18,8 @@ def row(i, e=(10.0, 12.0), d=(170.0, 210.0), sites=13, access=2, feasible=1, hig
     r = {"iterate": i, "wn": 0.42, "ln": 0.15, "wp": 0.42, "lp": 0.15, **sizes, "sites": sites, "access": access,
          "drc_magic": 0, "drc_klayout": 0, "lvs": "match", "feasible": feasible, "reason": ""}
     for c, ev, dv in zip(CORNERS, e, d):
-        r.update({f"energy_{c}_fJ": ev, f"delay_{c}_ps": dv, f"worst_high_{c}": high, f"worst_low_{c}": low})
+        r.update({f"energy_{c}_fJ": ev, f"delay_{c}_ps": dv, f"worst_high_{c}": high, f"worst_low_{c}": low,
+                  f"driven_high_{c}": high, f"driven_low_{c}": low})
     return r
 
 
@@ -127,10 +128,17 @@ def test_the_independent_reading_catches_a_bad_front():
     # ... the reading does not
     assert any("iterate 4" in p and "infeasible" in p for p in frontcheck.problems(as_csv(rows), as_csv(fr), COST, 1.6, 0.1))
     ok = [r for r in fr if r["iterate"] != 4]
-    rows[4].update(worst_high_tt=1.6, worst_high_ss=1.6)            # just inside: feasible, on the front
+    rows[4].update(worst_high_tt=1.6, worst_high_ss=1.6,            # just inside: feasible, on the front
+                   driven_high_tt=1.6, driven_high_ss=1.6)
     assert frontcheck.problems(as_csv(rows), as_csv(sizing.front(rows, CORNERS, COST)), COST, 1.6, 0.1) == []
     rows[4].update(worst_high_tt=1.599, worst_high_ss=1.599)
     assert frontcheck.problems(as_csv(rows), as_csv(ok), COST, 1.6, 0.1) == []
+    # the driven bench's levels alone, at one corner: just inside and just past each limit
+    for key, v, bad in (("driven_high_ss", 1.6, False), ("driven_high_ss", 1.599, True),
+                        ("driven_low_tt", 0.1, False), ("driven_low_tt", 0.1001, True)):
+        one = [dict(r, **{key: v}) if r["iterate"] == 2 else r for r in rows]
+        assert any("iterate 2" in p and "infeasible" in p
+                   for p in frontcheck.problems(as_csv(one), as_csv(sizing.front(one, CORNERS, COST)), COST, 1.6, 0.1)) is bad
     # a dominated point left on the front
     assert any("dominated" in p for p in frontcheck.problems(as_csv(rows), as_csv(ok + [rows[3]]), COST, 1.6, 0.1))
     # a front point missing

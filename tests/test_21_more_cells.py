@@ -19,6 +19,7 @@ from serec import rules as rulesmod
 from serec import sizing
 from serec.cells import CENTRAL, MORE, TOPOLOGIES, variant_of
 from serec.signoff import flow
+from serec.sim import driven
 
 HVT = [c for c in MORE if c.endswith("_hvt")]
 
@@ -68,6 +69,16 @@ def test_extracted_cell_matches_its_model(cell, corner, rules):
     assert len(seen) == 2 ** len(TOPOLOGIES[name].true_inputs), "every input vector must be simulated"
     assert f".temp {rules.corner(corner)['temp']}" in s["deck"].read_text()
     assert any(ln.startswith("R") for ln in s["netlist"].read_text().splitlines()), "no parasitic resistors"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_driven_bench_passes(cell, corner):
+    """The cell's inputs from library cells on the same ramp (serec.sim.driven, a step of its
+    sign-off): an X1 iecrl_buf, its kind's X1 and itself, every read right."""
+    name, res = cell
+    s = res["summary"]["driven"][corner]
+    assert not s["failures"], s["failures"][:6]
+    assert set(s["configs"]) == ({"buf", "own"} if driven.drive_of(name) == 1 else {"buf", "x1", "own"})
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -185,6 +185,40 @@ def extract(cell, out: Path, r: Rules, corner: str) -> Path:
     return magic.extract_pex(d.gds, d.name, out / f"pex_{corner}", style=r.corner(corner)["magic_ext"])
 
 
+_DRIVER_NETS: dict = {}
+
+
+def _table_key(r: Rules) -> str:
+    import hashlib
+    import json
+    return hashlib.sha1(json.dumps(r.data, sort_keys=True, default=str).encode()).hexdigest()
+
+
+def driver_nets(r: Rules, cell: str, corner: str, out: Path) -> dict[str, Path]:
+    """The library cells that drive `cell` in the driven bench (serec.sim.driven.driver_cells, but
+    the cell itself) drawn from the table and R+C extracted at `corner` in `out`, each once a
+    process and folder."""
+    from ..sim import driven
+    nets = {}
+    for dc in dict.fromkeys(driven.driver_cells(cell).values()):
+        if dc == cell:
+            continue
+        key = (str(Path(out).resolve()), dc, corner, _table_key(r))
+        if key not in _DRIVER_NETS:
+            d = drawn(draw(r, dc), out / dc)
+            _DRIVER_NETS[key] = extract(d, out / dc, r, corner)
+        nets[dc] = _DRIVER_NETS[key]
+    return nets
+
+
+def simulate_driven(cell: str, nets: dict[str, Path], out: Path, r: Rules, drivers: Path) -> list[dict]:
+    """The driven bench (serec.sim.driven) of an I-ECRL cell per corner: `nets` corner -> its R+C
+    extraction (the sign-off bench's), its drivers drawn and extracted in `drivers`."""
+    from ..sim import driven
+    return [driven.check(r, cell, net, driver_nets(r, cell, c, drivers), r.corner(c), out / f"driven_{c}")
+            for c, net in nets.items()]
+
+
 def simulate_cmos(cell, out: Path, r: Rules, corners=("tt", "ss")) -> list[dict]:
     """A static CMOS cell's own tests per corner on its R+C extraction: the inverter's switching
     point and delays at the sign-off load, the tie's levels under its DC load (serec.sim.cmos)."""

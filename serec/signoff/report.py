@@ -11,10 +11,13 @@ from ..sim import bench
 from . import flow, kitxor
 
 
-def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -> dict:
+def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss"), drivers: Path | None = None) -> dict:
     """Sign off views/<cell>.gds and views/<cell>.lef (as `serec draw` wrote them). {'ok', 'summary'
     (what OUT/<cell>.json holds), 'lvs' (flow.lvs's whole result), 'sims' (each corner's simulation
-    as serec.signoff.flow returns it, its extracted netlist among them)}."""
+    as serec.signoff.flow returns it, its extracted netlist among them), 'driven' (each corner's
+    driven bench, serec.sim.driven)}. An I-ECRL cell's driven bench takes its drivers from the
+    table, drawn and extracted in `drivers` (default OUT/drivers; a folder shared by the sign-offs
+    of one process draws each once)."""
     specs = [r.corner(c) for c in corners]            # unknown corner: refused before any run
     d = flow.from_gds(views / f"{cell}.gds", cell, r)
     lef_file = views / f"{cell}.lef"
@@ -45,9 +48,16 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss")) -
                                   **({"worst_stored": min(v for _, v in x["stored"])} if x["stored"] else {}),
                                   "failures": x["failures"]} for x in sims}
         ok = ok and not any(v["failures"] for v in s["sim"].values())
+        dv = flow.simulate_driven(cell, {x["corner"]: x["netlist"] for x in sims}, out / "driven", r,
+                                  drivers or out / "drivers")
+        s["driven"] = {x["corner"]: {"worst_high": x["worst_high"], "worst_low": x["worst_low"],
+                                     "configs": {q: {k: v[k] for k in ("worst_high", "worst_low")}
+                                                 for q, v in x["configs"].items()},
+                                     "failures": x["failures"]} for x in dv}
+        ok = ok and not any(v["failures"] for v in s["driven"].values())
     elif topo.devices:
         sims = flow.simulate_cmos(d, out / "sim", r, corners=[c["name"] for c in specs])
         s["sim"] = {x["corner"]: {k: v for k, v in x.items() if k not in ("corner", "netlist")} for x in sims}
         ok = ok and not any(v["failures"] for v in s["sim"].values())
     (out / f"{cell}.json").write_text(json.dumps(s, indent=1) + "\n")
-    return {"ok": ok, "summary": s, "lvs": l, "sims": sims}
+    return {"ok": ok, "summary": s, "lvs": l, "sims": sims, "driven": dv if any(st.clock for st in topo.stages) else []}

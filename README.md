@@ -185,15 +185,18 @@ The first plan that routes and passes is the cell; the same inputs always give t
 ## Sizing (`serec size`)
 
     serec size CELL [--corners tt,ss] [--freq 20e6] [--cost energy,delay,area,access]
-               [--pload svt|ll] [--iterations N] [--stall K] [--start SIZES.yaml] [--jobs N]
-               [--out DIR] [--apply]
+               [--pload svt|hvt|ll] [--drive 1|2|4] [--load FF] [--iterations N] [--stall K]
+               [--start SIZES.yaml] [--jobs N] [--out DIR] [--apply]
 
 The loop (`serec/sizing.py`) adjusts the pull-down W (`wn`) and the P1/P2 W and L (`wp`, `lp`) of
 an I-ECRL cell inside its size box (the table's `sizing:`). One iterate, in its own folder, in a
 worker process: draw the cell at the sizes, Magic drc(full) and the kit's KLayout deck on the cell
 between two taps, netgen LVS against the hand schematic with those sizes, the met1 access points
-of its LEF pins, then per corner Magic R+C extraction in the corner's style and one ngspice session
-running every vector (`serec/sim/cost.py`). The cost terms, each at the worst corner (SPEC, Sizing):
+of its LEF pins, then per corner Magic R+C extraction in the corner's style, one ngspice session
+running every vector (`serec/sim/cost.py`) and the driven bench (below, Sign-off) with the iterate
+standing for `--drive`: its outputs at the loop's load (default the drive's rated load, drive x
+10 fF), its inputs from an X1 iecrl_buf, the table's X1 of its kind and the iterate itself. An
+iterate the driven bench fails is infeasible with the failing read as its reason. The cost terms, each at the worst corner (SPEC, Sizing):
 
 | term | what | better |
 |---|---|---|
@@ -373,6 +376,19 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   change in PC's valleys; each output carries 10 fF. Each output is read at its own clock's
   first peak at or after PC's peak of the vector's cycle (Q/QB at PC2's peak): the output the
   functional model says is high must be at least 1.60 V and the other at most 0.10 V.
+- The driven bench (`serec/sim/driven.py`), per corner on the same extraction: the cell's inputs
+  are not ideal sources settled in the valley but library cells on the same PC ramp, whose
+  outputs rise with the ramp the cell evaluates on, as in a block. Each input pair comes from a
+  driver whose own inputs change in PC's valleys; three configurations, each a circuit of its own
+  in one ngspice run: an X1 iecrl_buf, the cell's own kind at X1 (its P1/P2 option's X1), and the
+  cell itself (a flip-flop: the buffer only; an X1 cell: the buffer and itself). The cell's
+  outputs carry its rated load (10 fF x its drive), each driver's outputs its own rated load
+  besides the cell's inputs. Every vector of the bullet above, at 20 MHz (the SDC's period); a
+  driver with several inputs takes the vectors giving the wanted bit in turn. Pass: every read
+  right by the levels above (and the flip-flop's stored level below), and the high rail through
+  90 % of the peak (char.slew_pct's upper fraction) between its ramp's start and its read, the
+  instant after which the Liberty writes a through arc a full period late. The X2/X4 drives are
+  sized with it (Cells, Drives).
 - The flip-flop's stored level: in each cycle after which it keeps its bit (the next D is the
   same), the higher of Q/QB at the end of PC2's low phase (its valley) must be at least
   `signoff.stored_min` = 0.69 V. The limit is what the next stage needs: the smallest DC input
