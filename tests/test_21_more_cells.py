@@ -204,10 +204,9 @@ def test_long_l_cell_drawn_at_minimum_l_caught_by_lvs(draw, tmp_path):
 
 
 def test_x4_cell_with_x1_devices_caught_by_lvs(rules, signed_more, tmp_path):
-    """The drive rule keeps X4's pull-downs at X1's (its lag is P1/P2's rise): an X4 drawn with X1's
-    devices is one with X1's latch. The undamaged cell: its sign-off's LVS."""
+    """An X4 drawn with X1's devices (X1's pull-downs and latch) is caught by LVS against the X4's
+    reference. The undamaged cell: its sign-off's LVS."""
     data = copy.deepcopy(rules.data)
-    assert data["cells"]["iecrl_or2_4"]["wn"] == data["cells"]["iecrl_or2"]["wn"]
     data["cells"]["iecrl_or2_4"] = dict(data["cells"]["iecrl_or2"])
     cv = flow.draw(rulesmod.Rules(data), "iecrl_or2_4")
     assert flow.lvs(cv, tmp_path / "bad", r=rules)["property_errors"] > 0

@@ -227,7 +227,7 @@ def test_hand_bench_agrees_with_the_driven_bench(rules, nets, corner, sizes, tmp
     c = rules.corner(corner)
     buf, gate = nets[("table", "iecrl_buf", corner)], nets[(sizes, "iecrl_or2_4", corner)]
     b = bench.Bench.from_rules(rules)
-    assert b.freq == 20e6 and b.load == 10e-15
+    assert b.freq == pytest.approx(20e6) and b.load == pytest.approx(10e-15)      # what the deck types
     ours = driven.run("iecrl_or2_4", gate, [driven.Driver("buf", "iecrl_buf", buf, b.load)], c, b, 4 * b.load,
                       tmp_path / "serec", driven.slew_high(rules, c))
     hand = hand_bench(buf, gate, c, tmp_path / "hand")

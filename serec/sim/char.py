@@ -109,7 +109,7 @@ class Cell:
         self.first = topo.stages[0].clock
         self.freq = None
         self.load = None
-        self.missed: list[str] = []      # points written late (see `late`)
+        self.missed: list[tuple] = []    # points written late (see `late`): (point, level at the read, upper slew level)
         self.chained = None              # the true input a chain drives (data arcs), if any
         self.found: dict = {}            # (search, key) -> (period, boundary) last found (a guess)
 
@@ -244,13 +244,14 @@ class Cell:
                 t0, tp = self.ramp_start(c), self.peak_time(c)
                 meas = {"r": self._cross(o, self.spec.high, "RISE", t0), "r0": self._start(o, lo, t0),
                         "r1": self._cross(o, hi, "RISE", t0), "f": self._cross(o, self.spec.high, "FALL", tp),
-                        "f1": self._cross(o, fhi, "FALL", tp), "f0": self._cross(o, flo, "FALL", tp)}
+                        "f1": self._cross(o, fhi, "FALL", tp), "f0": self._cross(o, flo, "FALL", tp),
+                        "lv": f"tran FIND v({o.lower()}) AT={self.read(o):.9g}"}
                 # the falls are looked for down to slew_fall's lower fraction, which the clock passes
                 # a tenth of a period after its peak: a quarter of a period holds them with a lag
                 m = self.run(meas, optional=meas, tail=0.25)
                 if m["r1"] is None or m["r1"] > self.read(o):
                     fig = self.late(o)
-                    self.missed.append(f"{o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF")
+                    self.missed.append((f"{o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF", m["lv"], hi))
                 else:
                     missing = [k for k, v in m.items() if v is None]
                     if missing:
@@ -282,7 +283,7 @@ class Cell:
                 a, b = (v0[p] ^ inv) * self.vdd, (v1[p] ^ inv) * self.vdd
                 self.h.drive(f"CH_{p}{rail}", [(0.0, a), (t0 - e / 2, a), (t0 + e / 2, b)])
             outs = {"o": self._cross(on, self.spec.high, "RISE", t0), "o0": self._start(on, lo, t0),
-                    "o1": self._cross(on, hi, "RISE", t0)}
+                    "o1": self._cross(on, hi, "RISE", t0), "lv": f"tran FIND v({on}) AT={self.read(o):.9g}"}
             # only rising crossings are looked at: the driving rail's may come after the read (it
             # lags), but before its clock falls below level_high, (1 - high/peak) of the clock's
             # fall after the peak (1/18 of a period for the table's triangle); the run goes on to a
@@ -294,7 +295,7 @@ class Cell:
             if m["o1"] is None or m["o1"] > self.read(o):
                 late = self.late(o)
                 fig = {"rise": t0 + late["rise"] - m["i"], "rise_tr": late["rise_tr"], "in_tr": m["i1"] - m["i0"]}
-                self.missed.append(f"{r} -> {o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF")
+                self.missed.append((f"{r} -> {o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF", m["lv"], hi))
             else:
                 fig = {"rise": m["o"] - m["i"], "rise_tr": m["o1"] - m["o0"], "in_tr": m["i1"] - m["i0"]}
             _worst(res, (r, o), fig)
@@ -426,7 +427,7 @@ class Cell:
                 # the cell is wrong here however its input comes: a setup a period before the
                 # ramp and a hold a period after it, which no path meets
                 fig = {"setup_rising": T, "setup_falling": t_pk + T, "hold_rising": T}
-                self.missed.append(f"{r}: wrong at {self.freq / 1e6:g} MHz with the input at its best")
+                self.missed.append((f"{r}: wrong at {self.freq / 1e6:g} MHz with the input at its best", None, None))
                 worst[r] = {"wrong": True}
             else:
                 arrive = d + h * up                                  # R reaches level_high
@@ -435,6 +436,24 @@ class Cell:
                 worst[r] = {"wrong": False, "d": d, "t": t}
             _worst(res, r, fig)
         return res
+
+def late_lines(missed: list[tuple]) -> list[str]:
+    """One line per late point, in the order first seen, with the figure that makes it late: the
+    output's level at its read (the lowest over the vectors that were late there) against the upper
+    slew level."""
+    worst: dict[str, tuple] = {}
+    for point, level, hi in missed:
+        if point not in worst or (level is not None and (worst[point][0] is None or level < worst[point][0])):
+            worst[point] = (level, hi)
+    out = []
+    for point, (level, hi) in worst.items():
+        if hi is None:
+            out.append(point)
+        else:
+            got = "not measured" if level is None else f"{level:.3f} V"
+            out.append(f"{point}: {got} at its read, under {hi:.3f} V")
+    return out
+
 
 def chain_deck(topo: Topology, p: str, ports: list[str], buf_ports: list[str], load: float) -> tuple[list[str], list[str]]:
     """Deck lines and source names of the data-arc chain of true input p: two iecrl_buf on their
@@ -560,7 +579,7 @@ def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chain
             fig["energy"][k].append(e[k])
         fig["energy_points"].append(e)        # the whole point, as serec.sim.energy_report takes it
     c.at(spec.freq)
-    fig["late"] = c.missed + [m for cc in ccs for m in cc.missed]
+    fig["late"] = late_lines(c.missed + [m for cc in ccs for m in cc.missed])
     fig["cap"] = _caps(c)
     fig["leakage"] = _leakage(h, topo, logicmod.vectors(topo.true_inputs), corner["pc_peak"])
     return fig

@@ -147,14 +147,18 @@ def build(cell: str, netlist: Path, drivers: list[Driver], corner: dict, b: benc
 def judge(topo: Topology, reads: list[Read], got: dict[str, float], b: bench.Bench, slew_hi: float,
           corner: str = "") -> dict:
     """The verdict of measured reads (see the module's text): {'corner', 'configs': {label:
-    {'worst_high', 'worst_low', 'failures'}}, 'worst_high' (the lowest high over every
-    configuration), 'worst_low' (the highest low), 'failures' (one line each, its configuration
-    first)}. A measurement missing from `got` raises KeyError: nothing unread passes."""
+    {'worst_high', 'worst_low', 'failures'}}, 'worst_high' (the lowest level of a rail the function
+    makes high, over every read of every configuration: near 0 V where a read is wrong),
+    'worst_low' (the highest level of a rail it makes low), 'failures' (one line each, its
+    configuration first)}. A measurement missing from `got` raises KeyError: nothing unread passes."""
     configs: dict = {}
     for rd in reads:
-        c = configs.setdefault(rd.config, {"peaks": [], "failures": []})
+        c = configs.setdefault(rd.config, {"highs": [], "lows": [], "failures": []})
         levels = {o: got[m] for o, m in rd.levels.items()}
-        c["peaks"].append((rd.vector, levels))
+        for y, expr in topo.logic.items():
+            hi, lo = (y, y + "B") if logicmod.evaluate(expr, rd.vector) else (y + "B", y)
+            c["highs"].append(levels[hi])
+            c["lows"].append(levels[lo])
         fails = bench.judge(topo, rd.vector, levels, b)
         if rd.stored:
             fails += bench.judge_stored({o: got[m] for o, m in rd.stored.items()}, b)
@@ -164,7 +168,7 @@ def judge(topo: Topology, reads: list[Read], got: dict[str, float], b: bench.Ben
         c["failures"] += [f"{rd.config}: cycle {rd.cycle} {f}" for f in fails]
     out = {"corner": corner, "configs": {}, "failures": []}
     for q, c in configs.items():
-        out["configs"][q] = {**bench.worst_levels(c["peaks"]), "failures": c["failures"]}
+        out["configs"][q] = {"worst_high": min(c["highs"]), "worst_low": max(c["lows"]), "failures": c["failures"]}
         out["failures"] += c["failures"]
     out["worst_high"] = min(c["worst_high"] for c in out["configs"].values())
     out["worst_low"] = max(c["worst_low"] for c in out["configs"].values())

@@ -188,8 +188,9 @@ def library(corner: dict, figs: list[dict], r) -> str:
            " * characterized by serec char (ngspice on the Magic R+C extraction, style " + corner["magic_ext"] + ").",
            " *", *[" * " + ln for ln in text.splitlines()],
            " *", " * Points no path can meet (STA finds them late at any clock): an output not reaching 90 % of",
-           " * the peak before its read is written a full period late; an input with which the cell is",
-           " * wrong however it comes has a setup and a hold of a full period: "
+           " * the peak before its read is written a full period late (each line: the output's lowest level",
+           " * at its read over the vectors that were late there, and 90 % of the peak); an input with which",
+           " * the cell is wrong however it comes has a setup and a hold of a full period: "
            + ("none." if not any(f.get("late") for f in figs) else ""),
            *[f" *   {f['cell']}: {p}" for f in figs for p in dict.fromkeys(f.get("late", []))], " */",
            f"library ({name}) {{",
