@@ -6,7 +6,7 @@ MACRO iecrl_or2_2_ll
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN iecrl_or2_2_ll 0.000 0.000 ;
-  SIZE 3.680 BY 5.440 ;
+  SIZE 4.600 BY 5.440 ;
   SYMMETRY X Y ;
   SITE serec16t ;
   PIN VGND
@@ -15,7 +15,7 @@ MACRO iecrl_or2_2_ll
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -24,7 +24,7 @@ MACRO iecrl_or2_2_ll
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 3.680 5.680 ;
+        RECT 0.000 5.200 4.600 5.680 ;
     END
   END VPWR
   PIN PC
@@ -33,7 +33,7 @@ MACRO iecrl_or2_2_ll
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 4.120 3.680 4.380 ;
+        RECT 0.000 4.120 4.600 4.380 ;
     END
   END PC
   PIN PC2
@@ -42,7 +42,7 @@ MACRO iecrl_or2_2_ll
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 4.800 3.680 5.060 ;
+        RECT 0.000 4.800 4.600 5.060 ;
     END
   END PC2
   PIN A
@@ -50,7 +50,7 @@ MACRO iecrl_or2_2_ll
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.905 2.465 3.075 2.975 ;
+        RECT 1.065 1.445 1.235 1.955 ;
     END
   END A
   PIN AB
@@ -58,7 +58,7 @@ MACRO iecrl_or2_2_ll
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.105 1.235 1.615 ;
+        RECT 3.825 1.445 3.995 1.955 ;
     END
   END AB
   PIN B
@@ -66,7 +66,7 @@ MACRO iecrl_or2_2_ll
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 2.465 2.155 2.635 ;
+        RECT 1.985 1.445 2.155 1.955 ;
     END
   END B
   PIN BB
@@ -74,7 +74,7 @@ MACRO iecrl_or2_2_ll
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 1.105 2.615 1.615 ;
+        RECT 2.905 1.445 3.075 1.955 ;
     END
   END BB
   PIN Y
@@ -82,7 +82,7 @@ MACRO iecrl_or2_2_ll
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.425 0.775 0.935 ;
+        RECT 3.825 0.425 3.995 0.935 ;
     END
   END Y
   PIN YB
@@ -90,7 +90,7 @@ MACRO iecrl_or2_2_ll
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 2.125 1.235 2.635 ;
+        RECT 1.525 0.425 1.695 0.935 ;
     END
   END YB
   PIN VPB
@@ -98,7 +98,7 @@ MACRO iecrl_or2_2_ll
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.690 3.680 5.630 ;
+        RECT 0.000 2.690 4.600 5.630 ;
     END
   END VPB
   PIN VNB
@@ -106,95 +106,74 @@ MACRO iecrl_or2_2_ll
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.680 2.690 ;
+        RECT 0.000 0.000 4.600 2.690 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 3.680 0.085 ;
-        RECT 0.000 5.355 3.680 5.525 ;
-        RECT 0.605 0.345 0.775 0.675 ;
-        RECT 1.985 0.345 2.155 0.675 ;
-        RECT 1.065 1.850 1.235 2.180 ;
-        RECT 1.985 1.850 2.155 2.180 ;
-        RECT 2.905 1.850 3.075 2.180 ;
-        RECT 0.605 2.955 0.775 3.625 ;
+        RECT 0.000 -0.085 4.600 0.085 ;
+        RECT 0.000 5.355 4.600 5.525 ;
+        RECT 0.605 0.385 0.775 1.055 ;
+        RECT 1.525 0.385 1.695 1.055 ;
+        RECT 2.445 0.385 2.615 1.055 ;
+        RECT 3.825 0.385 3.995 1.055 ;
         RECT 1.525 2.955 1.695 3.625 ;
         RECT 2.445 2.955 2.615 3.625 ;
-        RECT 1.525 3.825 1.695 3.995 ;
-        RECT 1.525 3.485 1.695 3.995 ;
-        RECT 1.525 4.165 1.695 4.335 ;
-        RECT 1.525 3.825 1.695 4.335 ;
-        RECT 1.985 0.085 2.155 0.255 ;
-        RECT 1.985 0.085 2.155 0.595 ;
-        RECT 1.985 0.765 2.155 0.935 ;
-        RECT 1.985 0.425 2.155 0.935 ;
-        RECT 1.985 1.105 2.155 1.275 ;
-        RECT 1.985 0.765 2.155 1.275 ;
-        RECT 1.985 1.445 2.155 1.615 ;
-        RECT 1.985 1.105 2.155 1.615 ;
-        RECT 1.985 1.445 2.155 1.955 ;
-        RECT 1.445 2.465 1.775 2.635 ;
-        RECT 1.985 2.465 2.155 2.635 ;
-        RECT 1.065 2.465 1.235 2.635 ;
-        RECT 0.605 2.465 0.775 2.635 ;
-        RECT 0.605 2.465 1.235 2.635 ;
-        RECT 0.525 2.465 0.855 2.635 ;
-        RECT 1.065 2.805 1.235 2.975 ;
-        RECT 1.065 2.465 1.235 2.975 ;
-        RECT 1.065 3.145 1.235 3.315 ;
-        RECT 1.065 2.805 1.235 3.315 ;
-        RECT 1.065 3.485 1.235 3.655 ;
-        RECT 1.065 3.145 1.235 3.655 ;
-        RECT 1.065 3.825 1.235 3.995 ;
-        RECT 1.065 3.485 1.235 3.995 ;
-        RECT 1.065 4.165 1.235 4.335 ;
-        RECT 1.065 3.825 1.235 4.335 ;
-        RECT 1.065 4.505 1.235 4.675 ;
-        RECT 1.065 4.165 1.235 4.675 ;
-        RECT 1.525 4.505 1.695 4.675 ;
-        RECT 1.065 4.505 1.695 4.675 ;
-        RECT 1.985 4.505 2.155 4.675 ;
-        RECT 1.525 4.505 2.155 4.675 ;
-        RECT 1.985 4.165 2.155 4.335 ;
-        RECT 1.985 4.165 2.155 4.675 ;
-        RECT 1.985 3.825 2.155 3.995 ;
-        RECT 1.985 3.825 2.155 4.335 ;
-        RECT 1.985 3.485 2.155 3.655 ;
-        RECT 1.985 3.485 2.155 3.995 ;
-        RECT 1.985 3.485 2.615 3.655 ;
-        RECT 2.445 2.465 2.615 2.635 ;
-        RECT 2.445 2.465 2.615 2.975 ;
+        RECT 3.365 2.955 3.535 3.625 ;
+        RECT 2.445 3.825 2.615 3.995 ;
+        RECT 2.445 3.485 2.615 3.995 ;
+        RECT 2.445 4.165 2.615 4.335 ;
+        RECT 2.445 3.825 2.615 4.335 ;
+        RECT 0.605 0.085 0.775 0.255 ;
+        RECT 0.605 0.085 0.775 0.595 ;
+        RECT 2.445 0.085 2.615 0.255 ;
+        RECT 2.445 0.085 2.615 0.595 ;
+        RECT 3.365 0.765 3.535 0.935 ;
+        RECT 3.365 0.765 3.995 0.935 ;
+        RECT 3.365 1.105 3.535 1.275 ;
+        RECT 3.365 0.765 3.535 1.275 ;
+        RECT 3.365 1.445 3.535 1.615 ;
+        RECT 3.365 1.105 3.535 1.615 ;
+        RECT 3.365 1.785 3.535 1.955 ;
+        RECT 3.365 1.445 3.535 1.955 ;
+        RECT 3.365 2.125 3.535 2.295 ;
+        RECT 3.365 1.785 3.535 2.295 ;
+        RECT 3.365 2.465 3.535 2.635 ;
+        RECT 3.365 2.125 3.535 2.635 ;
+        RECT 3.365 2.465 3.535 2.975 ;
+        RECT 2.905 2.125 3.075 2.295 ;
+        RECT 2.905 2.125 3.535 2.295 ;
         RECT 2.445 2.125 2.615 2.295 ;
-        RECT 2.445 2.125 2.615 2.635 ;
         RECT 2.445 2.125 3.075 2.295 ;
-        RECT 0.985 1.105 1.315 1.275 ;
-        RECT 1.065 1.445 1.235 1.615 ;
-        RECT 0.605 0.765 0.775 0.935 ;
-        RECT 0.605 1.105 0.775 1.275 ;
-        RECT 0.605 0.765 0.775 1.275 ;
-        RECT 0.605 1.445 0.775 1.615 ;
-        RECT 0.605 1.105 0.775 1.615 ;
-        RECT 0.605 1.785 0.775 1.955 ;
-        RECT 0.605 1.445 0.775 1.955 ;
-        RECT 0.605 2.125 0.775 2.295 ;
-        RECT 0.605 1.785 0.775 2.295 ;
-        RECT 0.145 2.125 0.315 2.295 ;
-        RECT 0.145 2.125 0.775 2.295 ;
-        RECT 0.145 2.465 0.315 2.635 ;
-        RECT 0.145 2.125 0.315 2.635 ;
-        RECT 0.145 2.805 0.315 2.975 ;
-        RECT 0.145 2.465 0.315 2.975 ;
-        RECT 0.145 2.805 0.775 2.975 ;
-        RECT 0.605 3.825 0.775 3.995 ;
-        RECT 0.605 3.485 0.775 3.995 ;
-        RECT 0.605 4.165 0.775 4.335 ;
-        RECT 0.605 3.825 0.775 4.335 ;
-        RECT 0.525 4.165 0.855 4.335 ;
+        RECT 1.985 2.125 2.155 2.295 ;
+        RECT 1.985 2.125 2.615 2.295 ;
+        RECT 1.905 2.125 2.235 2.295 ;
+        RECT 1.525 1.105 1.695 1.275 ;
+        RECT 1.525 0.765 1.695 1.275 ;
+        RECT 1.525 1.445 1.695 1.615 ;
+        RECT 1.525 1.105 1.695 1.615 ;
+        RECT 1.525 1.785 1.695 1.955 ;
+        RECT 1.525 1.445 1.695 1.955 ;
+        RECT 1.525 2.125 1.695 2.295 ;
+        RECT 1.525 1.785 1.695 2.295 ;
+        RECT 1.525 2.465 1.695 2.635 ;
+        RECT 1.525 2.125 1.695 2.635 ;
+        RECT 1.525 2.465 1.695 2.975 ;
+        RECT 1.985 2.465 2.155 2.635 ;
+        RECT 1.525 2.465 2.155 2.635 ;
+        RECT 2.445 2.465 2.615 2.635 ;
+        RECT 1.985 2.465 2.615 2.635 ;
+        RECT 2.905 2.465 3.075 2.635 ;
+        RECT 2.445 2.465 3.075 2.635 ;
         RECT 2.825 2.465 3.155 2.635 ;
-        RECT 2.905 2.805 3.075 2.975 ;
-        RECT 2.365 1.105 2.695 1.275 ;
-        RECT 2.445 1.445 2.615 1.615 ;
+        RECT 0.985 1.445 1.315 1.615 ;
+        RECT 1.065 1.785 1.235 1.955 ;
+        RECT 3.745 1.445 4.075 1.615 ;
+        RECT 3.825 1.785 3.995 1.955 ;
+        RECT 1.905 1.445 2.235 1.615 ;
+        RECT 1.985 1.785 2.155 1.955 ;
+        RECT 2.825 1.445 3.155 1.615 ;
+        RECT 2.905 1.785 3.075 1.955 ;
   END
 END iecrl_or2_2_ll
 

@@ -277,7 +277,7 @@ def main(argv=None) -> int:
     k.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
     k.set_defaults(func=_clocks)
     ch = sub.add_parser("char", help="Liberty from ngspice runs on the extracted cells")
-    ch.add_argument("group", help="core: the central cells (with tap and fill); more: the issue-14 cells "
+    ch.add_argument("group", help="core: the central cells (with tap and fill); more: the cells after them "
                     "(iecrl_or2, iecrl_mux2 and their variants, n2n2p_nand2); all: both")
     ch.add_argument("--corners", default="tt,ss")
     ch.add_argument("--out", default="lib", help="folder of the Liberty files (default lib)")

@@ -155,3 +155,34 @@ def test_regen_compare_catches_damaged_copies(rules, fresh, tmp_path):
         bad.write_text(damage(text))
         assert bad.read_text() != text, name
         assert compare(bad, fresh["tt"], rules), f"{name} not caught"
+
+
+# -- the figures of the late points and of arcs over vectors ------------------------------------
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_late_line_names_the_lowest_level_in_either_order(order):
+    """A point late for several vectors: its line carries the lowest level at the read."""
+    from serec.sim import char
+    pts = [("A -> Y at 5 MHz, 40 fF", 0.20, 1.62), ("A -> Y at 5 MHz, 40 fF", 0.90, 1.62)]
+    if order == "high first":
+        pts.reverse()
+    assert char.late_lines(pts) == ["A -> Y at 5 MHz, 40 fF: 0.200 V at its read, under 1.620 V"]
+    assert char.late_lines([("S: wrong at 100 MHz with the input at its best", None, None)]) == \
+        ["S: wrong at 100 MHz with the input at its best"]
+
+
+@pytest.mark.parametrize("order", ["measured first", "unmeasured first"])
+def test_worst_over_vectors_takes_the_largest_and_skips_an_unmeasured_figure(order):
+    """An arc's figures over the vectors: the largest of each; a transition not measured (None, a
+    load where the chain's rail does not reach the upper slew level) counts for nothing."""
+    from serec.sim import char
+    figs = [{"rise": 2e-9, "in_tr": 1e-9}, {"rise": 3e-9, "in_tr": None}]
+    if order == "unmeasured first":
+        figs.reverse()
+    res = {}
+    for f in figs:
+        char._worst(res, "k", f)
+    assert res["k"] == {"rise": 3e-9, "in_tr": 1e-9}
+    res = {}
+    char._worst(res, "k", {"rise": 1e-9, "in_tr": None})
+    assert res["k"]["in_tr"] is None

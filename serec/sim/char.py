@@ -90,9 +90,10 @@ def _rails(vec: dict[str, int]) -> dict[str, int]:
 
 
 def _worst(res: dict, key, fig: dict) -> None:
-    """Keep in res[key] the largest of each figure over the vectors seen (the worst)."""
+    """Keep in res[key] the largest of each figure over the vectors seen (the worst); a figure not
+    measured (None) counts for nothing."""
     prev = res.setdefault(key, fig)
-    res[key] = {k: max(prev[k], fig[k]) for k in fig}
+    res[key] = {k: max((x for x in (prev[k], fig[k]) if x is not None), default=None) for k in fig}
 
 
 def _bench(spec: Spec, freq: float) -> bench.Bench:
@@ -290,14 +291,27 @@ class Cell:
             # tenth of a period past the read. The time steps up to a crossing do not depend on
             # where the run stops (ngspice's first step and largest step are set by the step given),
             # so a longer tail (0.25 of a period, measured on iecrl_mux2 at ss) gives the same figures.
-            m = self.run({"i": self._cross(rn, self.spec.high, "RISE", t0), "i0": self._start(rn, lo, t0),
-                          "i1": self._cross(rn, hi, "RISE", t0), **outs}, optional=outs, tail=0.1)
-            if m["o1"] is None or m["o1"] > self.read(o):
+            ins = {"i": self._cross(rn, self.spec.high, "RISE", t0), "i0": self._start(rn, lo, t0),
+                   "i1": self._cross(rn, hi, "RISE", t0)}
+            # the driving rail's own transition indexes the tables at the sign-off load only: there it
+            # must be measured; at another load the chain's X1 buffer may not bring it up to the upper
+            # slew level (or to level_high) before the run ends (iecrl_mux2_2_hvt's S at ss, 100 MHz,
+            # 40 fF): its transition is not measured (None), and a rail that never arrives makes
+            # the point late
+            at_signoff = abs(load - self.spec.load) < 1e-18
+            m = self.run({**ins, **outs}, optional=outs if at_signoff else {**outs, **ins}, tail=0.1)
+            in_tr = m["i1"] - m["i0"] if m["i1"] is not None and m["i0"] is not None else None
+            point = f"{r} -> {o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF"
+            if m["i"] is None:
                 late = self.late(o)
-                fig = {"rise": t0 + late["rise"] - m["i"], "rise_tr": late["rise_tr"], "in_tr": m["i1"] - m["i0"]}
-                self.missed.append((f"{r} -> {o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF", m["lv"], hi))
+                fig = {"rise": late["rise"], "rise_tr": late["rise_tr"], "in_tr": None}
+                self.missed.append((f"{point}: {r} never reaches {self.spec.high:g} V", None, None))
+            elif m["o1"] is None or m["o1"] > self.read(o):
+                late = self.late(o)
+                fig = {"rise": t0 + late["rise"] - m["i"], "rise_tr": late["rise_tr"], "in_tr": in_tr}
+                self.missed.append((point, m["lv"], hi))
             else:
-                fig = {"rise": m["o"] - m["i"], "rise_tr": m["o1"] - m["o0"], "in_tr": m["i1"] - m["i0"]}
+                fig = {"rise": m["o"] - m["i"], "rise_tr": m["o1"] - m["o0"], "in_tr": in_tr}
             _worst(res, (r, o), fig)
         self.h.drive("PCC", [(0.0, 0.0)])        # the chain rests: the other points do not need it
         return res

@@ -277,8 +277,8 @@ central cells, the block and the Liberty arcs: tests/test_21_more_cells.py):
 
 | cell | function | sites | area um2 | kit cells for scale (area um2) |
 |---|---|---|---|---|
-| iecrl_or2, _2, _4 (each also _hvt, _ll) | Y = A \| B, YB = !(A \| B) | 8 | 20.02 | or2_1 6.26, or2_2 6.26, or2_4 8.76 |
-| iecrl_mux2, _2, _4 (each also _hvt, _ll) | Y = S ? A1 : A0, YB its complement | 13 | 32.53 | mux2_1 11.26, mux2_2 11.26, mux2_4 15.01 |
+| iecrl_or2, _2, _4 (each also _hvt, _ll) | Y = A \| B, YB = !(A \| B) | 8, 10, 10 | 20.02, 25.02, 25.02 | or2_1 6.26, or2_2 6.26, or2_4 8.76 |
+| iecrl_mux2, _2, _4 (each also _hvt, _ll) | Y = S ? A1 : A0, YB its complement | 13, 15, 18 | 32.53, 37.54, 45.04 | mux2_1 11.26, mux2_2 11.26, mux2_4 15.01 |
 | n2n2p_nand2 | Y = !(A & B), YB = A & B (2N-2N2P) | 11 | 27.53 | nand2_1 3.75 |
 
 The circuits are the paper's NMOS function blocks under the I-ECRL latch
@@ -304,32 +304,44 @@ hvt cell without its hvtp, a long-L cell at 0.15 um or an X4 cell with X1 device
 - **_ll** (gate-length biasing, lines 84-86, Fig. 6 at line 89): P1/P2 L is `size_loop.ll_factor` x the
   minimum, 0.18 um (at least; a drive whose own lp is longer keeps it).
 - **Drives** (`cells.<cell>_2`, `cells.<cell>_4` in the table; _hvt and _ll share their drive's
-  entry). The rule: for Xk, `serec size CELL --load 10k` (k x the sign-off load) from the X1 sizes
-  scaled by k; of its feasible iterates with P1/P2 at the minimum L, those whose lag (worst corner)
-  is no worse than the X1 cell's at 10 fF; of those the smallest cell: the fewest sites, then the
-  least device width wn + wp, then the least energy (serec.sizing.pick_drive). Xk so drives k
-  times the load as fast as X1 drives one. `bench/drive_sizes.sh [--apply] CELL...` runs it
-  (the X1 iterate, then both runs; CI does not rerun it) and copies the runs' CSVs to
-  reports/drives/, which a test reads to hold the table's entries to the rule.
+  entry). The rule: for Xk, `serec size CELL --drive k` (k x the sign-off load, and the driven
+  bench with Xk's drivers: an X1 iecrl_buf, the table's X1 of the cell and the iterate itself on
+  the same ramp, Sign-off below) from the X1 sizes scaled by k; of its feasible iterates (both
+  benches right at tt and ss) with P1/P2 at the minimum L, those whose lag (worst corner) is no
+  worse than the X1 cell's at 10 fF; of those the smallest cell: the fewest sites, then the least
+  device width wn + wp, then the least energy (serec.sizing.pick_drive). Xk so drives k times the
+  load as fast as X1 drives one, and reads its inputs right when they come from gates on its own
+  ramp. `bench/drive_sizes.sh [--apply] CELL...` runs it (the X1 iterate, then both runs; CI does
+  not rerun it) and copies the runs' CSVs to reports/drives/, which a test reads to hold the
+  table's entries to the rule.
 
 Every I-ECRL cell has its runs (the central ones drawable as drives by `serec draw --drive`, not
-in the library); (wn, wp) in um, lag tt / ss, energy per cycle tt / ss at 20 MHz:
+in the library); (wn, wp) in um, sites, lag tt / ss, energy per cycle tt / ss at 20 MHz, and the
+driven bench's lowest high level tt / ss (`bash bench/drive_sizes.sh CELL`, run on the sources
+of commit 15297e7 but for an earlier form of serec/sim/driven.py with the same verdicts, whose
+driven_high/low columns were the higher and lower rail of each read, the same figures where every
+read is right; the CSVs in reports/drives/):
 
-| cell | X1 lag at 10 fF, tt / ss ps | X2 (wn, wp) at 20 fF | X4 (wn, wp) at 40 fF |
+| cell | X1 lag at 10 fF, tt / ss ps | X2 at 20 fF | X4 at 40 fF |
 |---|---|---|---|
-| iecrl_or2 | 172.9 / 216.8 | 0.42, 0.84: 155.8 / 186.4 ps, 23.81 / 22.39 fJ | 0.42, 1.47: 164.8 / 194.3 ps, 46.32 / 43.09 fJ |
-| iecrl_mux2 | 162.1 / 200.7 | 0.42, 0.84: 149.5 / 176.9 ps, 24.12 / 22.67 fJ | 0.42, 1.47: 166.4 / 197.6 ps, 47.72 / 44.80 fJ |
-| iecrl_buf | 160.8 / 198.1 | 0.42, 0.84: 145.7 / 172.1 ps, 22.16 / 20.58 fJ | 0.42, 1.68: 138.5 / 162.0 ps, 43.62 / 40.06 fJ |
-| iecrl_nand2 | 172.9 / 216.8 | 0.42, 0.84: 155.8 / 186.4 ps, 23.86 / 22.48 fJ | 0.42, 1.47: 164.8 / 194.3 ps, 46.32 / 43.09 fJ |
-| iecrl_xor2 | 170.0 / 213.3 | 0.42, 0.84: 154.3 / 184.5 ps, 24.35 / 22.90 fJ | none: its box stops wp at 1.26 um, which reaches 191.9 / 226.9 ps (SHORTFALLS row 17) |
-| n2n2p_nand2 | 198.6 / 251.9 | 0.42, 0.84: 170.9 / 206.9 ps, 26.71 / 25.41 fJ | 0.42, 1.26: 201.1 / 239.4 ps, 49.81 / 46.86 fJ |
-| iecrl_dff | 173.5 / 217.0 | none: P1/P2 wider than 0.42 um at the minimum L lose the stored level at ss; at 0.42 um it lags 300 ps or more (SHORTFALLS row 18) | none, likewise |
+| iecrl_or2 | 172.9 / 216.8 | 0.84, 0.84, 10 sites: 151.4 / 179.3 ps, 24.559 / 22.999 fJ, driven 1.7905 / 1.7886 V | 1.05, 1.47, 10 sites: 162.9 / 191.9 ps, 47.133 / 43.772 fJ, driven 1.7898 / 1.7878 V |
+| iecrl_mux2 | 162.1 / 200.7 | 0.84, 0.84, 15 sites: 161.1 / 193.1 ps, 26.573 / 25.184 fJ, driven 1.7898 / 1.7876 V | 1.47, 1.68, 18 sites: 163.9 / 196.1 ps, 52.816 / 49.694 fJ, driven 1.7896 / 1.7873 V |
+| iecrl_buf | 160.8 / 198.1 | 0.42, 0.84, 7 sites: 145.7 / 172.1 ps, 22.164 / 20.579 fJ, driven 1.7909 / 1.7891 V | 0.63, 1.68, 7 sites: 139.2 / 162.8 ps, 44.006 / 40.405 fJ, driven 1.7913 / 1.7897 V |
+| iecrl_nand2 | 172.9 / 216.8 | 0.84, 0.84, 10 sites: 151.4 / 179.3 ps, 24.559 / 22.999 fJ, driven 1.7905 / 1.7886 V | 1.05, 1.47, 10 sites: 161.8 / 190.0 ps, 47.474 / 44.095 fJ, driven 1.7898 / 1.7879 V |
+| iecrl_xor2 | 170.0 / 213.3 | 0.63, 1.05, 15 sites: 128.4 / 153.3 ps, 25.432 / 23.648 fJ, driven 1.7919 / 1.7902 V | none: at 40 fF wn 0.42 and 0.63 under its box's widest wp, 1.26 um, read wrong from an X1 iecrl_buf; the fastest point that works, 1.05, 1.26, lags 198.0 / 234.5 ps (SHORTFALLS row 17) |
+| n2n2p_nand2 | 198.6 / 251.9 | 0.84, 0.84, 14 sites: 168.5 / 201.1 ps, 28.154 / 26.587 fJ, driven 1.7895 / 1.7873 V | 1.05, 1.47, 14 sites: 172.5 / 203.3 ps, 51.794 / 48.32 fJ, driven 1.7892 / 1.7872 V |
+| iecrl_dff | 173.5 / 217.0 | none: P1/P2 wider than 0.42 um at the minimum L lose the stored level at ss (0.662 to 0.671 V); at 0.42 um it lags 300 ps or more (SHORTFALLS row 18) | none: the points with wp 1.68 hold 0.686 to 0.689 V at ss; the fastest that works, 2.1, 1.26, lags 192.3 / 227.2 ps |
 
-The lag is the high rail's rise through P1/P2, so the drives widen P1/P2 and keep the pull-downs:
-a wider pull-down adds two sites and energy without shortening the rise. Up to the box's 1.68 um,
-a wider latch also lowered the energy at 20 and 40 fF (the outputs charge through less PMOS
-resistance): the least-energy point met the lag with room to spare, so the rule asks for the
-smallest device that meets it instead.
+Before the driven bench, the rule kept X1's 0.42 um pull-downs under every latch (a wider
+pull-down adds sites and energy without shortening the high rail's rise through P1/P2). Fed from
+gates on its own ramp, such a drive computed wrong values: an input rail rising with the ramp turns
+its pull-down on too late, and the wide latch has resolved by then (iecrl_or2_4 at 0.42 / 1.47 um
+read 1 where 0 was due for A = B = 0 at tt and ss, its high rail at 0.04 V; in blocks/allcells
+every X4 gate fed by a gate on its ramp, and iecrl_or2_2_ll at ss, read wrong in some cycles). Sized on the driven bench, the
+pull-downs scale with the latch: wn 0.84 at X2 (iecrl_buf_2 0.42, iecrl_xor2_2 0.63) and 1.05 to
+1.47 at X4 (iecrl_buf_4 0.63), the narrowest the driven bench passes at the rule's lag. The
+library's drives grew: iecrl_or2_2 and _4 from 8 to 10 sites, iecrl_mux2_2 from 13 to 15 and
+iecrl_mux2_4 from 13 to 18.
 
 ## Pin access (`serec pins`)
 
@@ -686,6 +698,13 @@ and a characterization repeats exactly.
   as in a cascade, its rails returning only to |Vtp|. STA then takes an output's arrival as the
   later of its clock arc and its inputs' arrivals plus the through arcs, and a block output must
   be valid at its clock's peak (SDC: output delay 0 against the falling edge).
+- No point is late at 5, 10 or 20 MHz (the SDC's period) in either corner since the drives were
+  sized on the driven bench (`serec char all` at commit LATE_COMMIT; before, 131 points at tt,
+  most of them the X4 cells' through arcs at every frequency); the late points left are at 40 MHz
+  and above: 781 at tt (52 at 40 MHz, 162 at 60, 567 at 100) and 1086 at ss (101, 294, 691),
+  each listed in the Liberty header with the output's lowest level at its read against 90 % of
+  the peak: at 40 MHz only X1 cells at 40 fF, four times their rated load (at tt iecrl_nand2
+  A -> YB: 1.297 V), then more loads and cells at 60 MHz, and most points at 100 MHz.
 - Tables of the I-ECRL cells are indexed by the clock transition (10-90 % of its ramp, one per
   frequency of char.freqs_mhz) and the load on every output; through arcs by the measured
   transition of the driving rail at each frequency. A point where an output does not reach 90 %

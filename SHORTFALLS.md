@@ -7,8 +7,8 @@ No release is cut while a row remains.
 |---|---|---|
 | 15 | Phase 2: four-phase ECRL pipelines | absent (the template has two clock tracks a row; README says how four phases fit) |
 | 16 | Phase 2: a power-clock-aware placement pass | absent (demo3ff places with OpenROAD's own placer; every row carries PC and PC2) |
-| 17 | Size boxes of at least 0.42 um to 4x the X1 default (the sizing loop's boxes): iecrl_xor2's P1/P2 W; and so iecrl_xor2_4, the X4 drive of `serec draw iecrl_xor2 --drive 4` | its box ends at wp 1.26 um (3x): at wn 1.68 with wp 1.47 or 1.68 no folding routes within the tap spacing; wn up to 1.47 with wp 1.47/1.68 drew but is not in the box (sizing.cell_max). At 40 fF no point of the box is as fast as X1 at 10 fF (best 191.9 / 226.9 ps tt / ss against 170.0 / 213.3 ps, reports/drives/): the table has no iecrl_xor2_4 and drawing it is refused |
-| 18 | Drives of every I-ECRL cell: iecrl_dff_2 and iecrl_dff_4 (`serec draw iecrl_dff --drive 2/4`) | not in the table, drawing them is refused. With P1/P2 at the minimum L, at 20 fF every P1/P2 wider than 0.42 um loses the flip-flop's stored level at ss (0.662 to 0.670 V against stored_min 0.69 V) and at 0.42 um it lags 300 to 350 / 368 to 440 ps (tt / ss); at 40 fF the points fast enough (wp 1.68: 145 to 156 / 171 to 186 ps) hold 0.686 to 0.689 V at ss. X1 lags 173.5 / 217.0 ps at 10 fF (reports/drives/): the drive rule finds no size |
+| 17 | Size boxes of at least 0.42 um to 4x the X1 default (the sizing loop's boxes): iecrl_xor2's P1/P2 W; and so iecrl_xor2_4, the X4 drive of `serec draw iecrl_xor2 --drive 4` | its box ends at wp 1.26 um (3x): at wn 1.68 with wp 1.47 or 1.68 no folding routes within the tap spacing; wn up to 1.47 with wp 1.47/1.68 drew but is not in the box (sizing.cell_max). Measured again on the drive rule with the driven bench (`bash bench/drive_sizes.sh iecrl_xor2`, reports/drives/iecrl_xor2_x4_iterates.csv): at 40 fF, P1/P2 at the minimum L, wn 0.42 and 0.63 under wp 1.26 read wrong from an X1 iecrl_buf on the same ramp (0.05 V at tt, 0.14 V at ss where 1.6 V was due), and the fastest point that works, wn 1.05 wp 1.26, lags 198.0 / 234.5 ps (tt / ss) against X1's 170.0 / 213.3 ps at 10 fF: the table has no iecrl_xor2_4 and drawing it is refused |
+| 18 | Drives of every I-ECRL cell: iecrl_dff_2 and iecrl_dff_4 (`serec draw iecrl_dff --drive 2/4`) | not in the table, drawing them is refused. Measured again on the drive rule with the driven bench (`bash bench/drive_sizes.sh iecrl_dff`, reports/drives/iecrl_dff_x{2,4}_iterates.csv): with P1/P2 at the minimum L, at 20 fF every P1/P2 wider than 0.42 um loses the flip-flop's stored level at ss (0.662 to 0.671 V against stored_min 0.69 V, on both benches) and at 0.42 um it lags 300 to 350 / 368 to 440 ps (tt / ss); at 40 fF the points with wp 1.68 (145 to 156 / 171 to 186 ps) hold 0.686 to 0.689 V at ss and the fastest that works (wn 2.1, wp 1.26) lags 192.3 / 227.2 ps. X1 lags 173.5 / 217.0 ps at 10 fF: the drive rule finds no size. (Outside the rule's minimum L, wn 1.26 wp 1.26 at lp 0.2 works at 20 fF and lags 162.4 / 197.9 ps.) |
 | 20 | A block using every cell of the library, each gate fed by other library cells as in a real design, whose extraction simulates right at tt and ss, with STA's verdict agreeing with the simulation's (SPEC, CI) | blocks/allcells is routed (router 0), Magic and KLayout DRC 0, LVS unique, and its flattened R+C extraction is the LVS extraction's circuit, but it does not simulate right: reads right for 7 of 25 logic cells at tt and 1 of 25 at ss; many wrong reads are in cycles 2 and 3 in the flip-flops' fan-out (probed at tt in cycle 2: ff1's QB, high, falls to 0 V within 15 ns of the ramp on which its buffer reads it, as ff1's first stage takes the next D, and the buffer resolves to the wrong rail); STA's worst setup slack is -35.0 ns at tt and -74.0 ns at ss (the X4 cells, whose Liberty through delays pass half a period, and iecrl_mux2_2 and iecrl_or2_2 at ss); STA agrees with the simulation on 7 of 24 cells (reports/blocks.md, commit 6f3a390). Each failing case is a listed miss below |
 
 ## Listed misses
