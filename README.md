@@ -699,7 +699,7 @@ and a characterization repeats exactly.
   later of its clock arc and its inputs' arrivals plus the through arcs, and a block output must
   be valid at its clock's peak (SDC: output delay 0 against the falling edge).
 - No point is late at 5, 10 or 20 MHz (the SDC's period) in either corner since the drives were
-  sized on the driven bench (`serec char all` at commit LATE_COMMIT; before, 131 points at tt,
+  sized on the driven bench (`serec char all` at commit 1226537; before, 131 points at tt,
   most of them the X4 cells' through arcs at every frequency); the late points left are at 40 MHz
   and above: 781 at tt (52 at 40 MHz, 162 at 60, 567 at 100) and 1086 at ss (101, 294, 691),
   each listed in the Liberty header with the output's lowest level at its read against 90 % of
