@@ -31,6 +31,11 @@ from . import bench, clocks as clk
 from .cascade import Cascade, Inst
 
 DRIVERS = ("buf", "x1", "own")
+# Time steps a period: 0.05 ns at 20 MHz. Against the sign-off bench's 2500 (bench.STEPS), every
+# worst level of iecrl_or2_4, iecrl_mux2_4 and iecrl_xor2 at ss, and of the old iecrl_or2_4 (X1's
+# pull-downs, failing) at tt and ss, moved by at most 0.1 mV, in half the time; the hand bench
+# (tests/cases/driven_x4_hand.sp) runs at 2500 and is held to 2 mV of this one.
+STEPS = 1000
 
 
 @dataclass(frozen=True)
@@ -105,7 +110,7 @@ def build(cell: str, netlist: Path, drivers: list[Driver], corner: dict, b: benc
     stores = {(o, i): bench.stored_time(topo, o, i, b) for i in keep for o in topo.outputs}
     stop = max([*reads_at.values(), *stores.values()]) + T / 20
     cas = Cascade(corner=corner, period=T, cycles=int(stop / T) + 1,
-                  clocks={c.lower(): w for c, w in b.clocking.items()}, edge=b.edge, steps=bench.STEPS)
+                  clocks={c.lower(): w for c, w in b.clocking.items()}, edge=b.edge, steps=STEPS)
     reads, extra = [], []
     for d in drivers:
         kind, q = TOPOLOGIES[d.kind or d.cell], d.label

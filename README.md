@@ -395,8 +395,9 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   in one ngspice run: an X1 iecrl_buf, the cell's own kind at X1 (its P1/P2 option's X1), and the
   cell itself (a flip-flop: the buffer only; an X1 cell: the buffer and itself). The cell's
   outputs carry its rated load (10 fF x its drive), each driver's outputs its own rated load
-  besides the cell's inputs. Every vector of the bullet above, at 20 MHz (the SDC's period); a
-  driver with several inputs takes the vectors giving the wanted bit in turn. Pass: every read
+  besides the cell's inputs. Every vector of the bullet above, at 20 MHz (the SDC's period, 0.05 ns
+  steps: within 0.1 mV of 0.02 ns on the cells tried, in half the time); a driver with several
+  inputs takes the vectors giving the wanted bit in turn. Pass: every read
   right by the levels above (and the flip-flop's stored level below), and the high rail through
   90 % of the peak (char.slew_pct's upper fraction) between its ramp's start and its read, the
   instant after which the Liberty writes a through arc a full period late. The X2/X4 drives are
