@@ -186,3 +186,34 @@ def test_worst_over_vectors_takes_the_largest_and_skips_an_unmeasured_figure(ord
     res = {}
     char._worst(res, "k", {"rise": 1e-9, "in_tr": None})
     assert res["k"]["in_tr"] is None
+
+
+def late_points(text: str) -> list[tuple[str, float]]:
+    """(cell, MHz) of every late point the Liberty header lists (its 'Points no path can meet' block)."""
+    m = re.search(r"Points no path can meet.*?\*/", text, re.S)
+    assert m, "no late-point block in the header"
+    out = []
+    for ln in m.group(0).splitlines():
+        hit = re.match(r"^ \*   (\w+): .*? at ([\d.]+) MHz", ln)
+        if hit:
+            out.append((hit.group(1), float(hit.group(2))))
+    return out
+
+
+def late_at_or_below(text: str, mhz: float) -> list[tuple[str, float]]:
+    return [p for p in late_points(text) if p[1] <= mhz]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_no_point_is_late_at_the_sdc_period(rules, corner):
+    """Every through and clock arc of every cell is met at sdc.pc_period (signoff.pc_freq_mhz) and
+    below: no late point in the header at or under that frequency. A header with one such point
+    added (just at it) is caught; one just above it is not."""
+    mhz = rules.signoff("pc_freq_mhz")
+    text = committed(rules, corner).read_text()
+    assert late_points(text), "the header lists the late points above the SDC's frequency"
+    assert late_at_or_below(text, mhz) == []
+    block_end = text.index("\n */") + 1
+    for f, caught in ((mhz, True), (40.0, False)):
+        bad = text[:block_end] + f" *   iecrl_or2_4: A -> Y at {f:g} MHz, 40 fF: 1.000 V at its read, under 1.620 V\n" + text[block_end:]
+        assert bool(late_at_or_below(bad, mhz)) is caught, f
