@@ -224,8 +224,12 @@ def evaluate(index: int, r: Rules, cell: str, sizes: dict, corners: tuple, freq:
             reasons += [f"{c} {f}" for f in res["failures"][:2]]
             steps.append(f"driven {c}")
             nets = _driver_nets(r, d.name, c, work.parent / f"drivers_{os.getpid()}")
-            dv = driven.check(r, d.name, net, nets, rs.corner(c), work / f"driven_{c}",
-                              b=_bench_at(r, freq), load=load, drive=drive)
+            try:
+                dv = driven.check(r, d.name, net, nets, rs.corner(c), work / f"driven_{c}",
+                                  b=_bench_at(r, freq), load=load, drive=drive)
+            except Exception as e:     # the bench could not run (an input edge longer than the valley):
+                reasons.append(f"{c} driven bench: {_first_line(e)}")      # infeasible, the rest kept
+                continue
             row[f"driven_high_{c}"] = round(dv["worst_high"], 4)
             row[f"driven_low_{c}"] = round(dv["worst_low"], 4)
             reasons += [f"{c} driven {f}" for f in dv["failures"][:2]]

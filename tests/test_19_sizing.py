@@ -196,6 +196,8 @@ def test_a_failing_tool_or_a_missed_level_makes_the_iterate_infeasible(tmp_path,
     assert row["feasible"] == 0 and row["reason"].startswith("sim tt:") and "nosuch" in row["reason"], row
     row = sizing.evaluate(1, rules, "iecrl_buf", sizes, ("tt",), 2e9, tmp_path / "fast")
     assert row["feasible"] == 0 and "high" in row["reason"], row
+    # the driven bench cannot run at 2 GHz (its 0.5 ns input edges fill the valley): a reason too
+    assert "tt driven bench: " in row["reason"] and "edge" in row["reason"], row
     assert row["drc_magic"] == 0 and row["lvs"] == "match"
     row = sizing.evaluate(2, rules, "iecrl_buf", sizes, ("tt",), 20e6, tmp_path / "ok")
     assert row["feasible"] == 1 and row["reason"] == "", row

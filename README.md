@@ -616,23 +616,25 @@ Q is taken by its iecrl_buf; fourteen depth-1 gates (iecrl_nand2, iecrl_xor2, ie
 iecrl_buf, one NAND with a tie input) read a buffer and an input; the 22 depth-2 gates, every
 kind and drive and P1/P2 option (nine iecrl_or2, nine iecrl_mux2, iecrl_nand2, iecrl_xor2,
 iecrl_buf, n2n2p_nand2), read the depth-1 gates and each drives one read output pair. No net
-drives more than four inputs. 8 rows of 100 sites; 24 cycles, the first two unread (the stateful
+drives more than four inputs. 8 rows of 108 sites; 24 cycles, the first two unread (the stateful
 flip-flop's start). tests/test_03d_allcells.py runs it right after demo3ff and holds the netlist
 to what it is for (every cell, depth 2 after a buffer for every kind and drive, no gate fed by
 inputs alone, the fanout limit; each seen to fail on a damaged copy).
 
-Measured (`python3 -m serec.block.table reports/blocks.md` at commit 6f3a390, reports/blocks.md):
-46 cells, 46 taps and 78 fills in 8 rows, core 46.0 x 43.52 um, utilisation 67.5 % with the
-taps (56.0 % logic), router violations 23, 9, 3, 0; Magic 0, KLayout 0, LVS unique match, and
-its flattened R+C extraction the LVS extraction's circuit at tt and ss. It does not yet work:
-reads right for 7 of 25 cells at tt and 1 of 25 at ss; STA's worst setup slack -35.0 ns at tt
-and -74.0 ns at ss, through the X4 cells (the Liberty writes their through delays past half a
-period) and iecrl_mux2_2 and iecrl_or2_2 at ss; STA agrees with the simulation on 7 of the 24
-cells it times. Many wrong reads are in cycles 2 and 3 and in the flip-flops' fan-out: probed
-at tt in cycle 2, ff1's QB, high (Q = 0), falls to 0 V within 15 ns of the ramp on which its
-buffer bf1 reads it (ff1's first stage, taking the next D = 1, discharges it) and bf1 resolves
-to 1. Every failing case is a listed miss of SHORTFALLS.md with its figures. `serec block
-allcells` took 429 s on 8 cores (the two transients, 7279 R and 5059 C each, 369 s at tt).
+Measured (`python3 -m serec.block.table reports/blocks.md` at commit 4c78f7e, reports/blocks.md,
+with the drives sized on the driven bench): 46 cells, 46 taps and 86 fills in 8 rows, core 49.68
+x 43.52 um, utilisation 66.3 % with the taps (55.7 % logic), router violations 5, 2, 5, 1, 1, 0;
+Magic 0, KLayout 0, LVS unique match, and its flattened R+C extraction the LVS extraction's
+circuit at tt and ss. Reads right for 18 of 25 cells at tt and 24 of 25 at ss; STA meets at both
+corners for every timed cell (worst setup slack +2.13 ns at tt) and agrees with the simulation
+on 17 of the 24 cells it times. The wrong reads left: seven at tt, all in cycle 4 and each wholly
+the other value (iecrl_or2_ll, iecrl_or2_4_hvt, iecrl_mux2, iecrl_mux2_hvt, iecrl_mux2_2,
+iecrl_mux2_4_ll, iecrl_xor2, every one in the fan-out of the flip-flops' buffers, not yet probed),
+and one at ss (iecrl_mux2_hvt in cycle 18, its high rail at 1.394 V). Before the drives were
+sized on the driven bench (commit 6f3a390): 7 of 25 right at tt and 1 of 25 at ss, STA's worst
+setup slack -35.0 ns at tt and -74.0 ns at ss through the X4 cells, agreeing on 7 of 24. Every
+failing case is a listed miss of SHORTFALLS.md with its figures. `serec block allcells` took
+351 s on 8 cores.
 
 ## Liberty, Verilog and STA (`serec char all`)
 
