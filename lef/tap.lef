@@ -49,7 +49,7 @@ MACRO tap
       LAYER li1 ;
         RECT 0.000 -0.085 0.920 0.085 ;
         RECT 0.000 5.355 0.920 5.525 ;
-        RECT 0.375 0.000 0.545 1.010 ;
+        RECT 0.375 0.000 0.545 1.025 ;
         RECT 0.375 2.910 0.545 5.440 ;
   END
 END tap

@@ -1,6 +1,7 @@
-"""The sizing loop's proof on iecrl_xor2 (issue 13, item 4): `serec size iecrl_xor2 --corners tt,ss
---freq 20e6 --cost energy,delay,area,access` with a bounded count of iterates. Its front holds a
-feasible point that dominates the start; front.csv is the front of iterates.csv as the independent
+"""The sizing loop's proof on iecrl_xor2: `serec size iecrl_xor2 --corners tt,ss --freq 20e6 --cost
+energy,delay,area,access` with a bounded count of iterates. Its front holds a feasible point that
+dominates the start (SPEC's figure; a listed miss since the driven bench joined the feasibility:
+SHORTFALLS row 21); front.csv is the front of iterates.csv as the independent
 reading (frontcheck.py) sees it; an independent bench (sizebench.py, apart from serec/sim)
 re-simulates the start and the chosen point's energy and lag at each corner within 5 % or 2 ps.
 A second run from a deliberately bad start (pull-downs at their maximum) improves every term a

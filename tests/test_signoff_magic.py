@@ -175,6 +175,11 @@ def test_canonical_netlist_is_one_order():
     assert magic.canonical(shuffled) == magic.canonical(NETLIST)
     assert magic.canonical(NETLIST.replace("0.2f", "0.3f")) != magic.canonical(NETLIST)
     assert magic.canonical(NETLIST).splitlines()[:2] == lines[:2] and magic.canonical(NETLIST).endswith(".ends\n")
+    # a capacitor's and a resistor's two nodes written the other way round: the same text
+    swapped = NETLIST.replace("C0 A VGND 0.1f", "C0 VGND A 0.1f").replace("R1 B B.t1 7.5", "R1 B.t1 B 7.5")
+    assert swapped != NETLIST and magic.canonical(swapped) == magic.canonical(NETLIST)
+    # a transistor's terminals are not swapped (drain and source, gate and bulk differ)
+    assert magic.canonical(NETLIST.replace("X0 A B VGND", "X0 VGND B A")) != magic.canonical(NETLIST)
 
 
 def test_extract_pex_twice_gives_the_same_text(tmp_path):

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 from ..layout.canvas import Canvas
-from ..layout.parts import contact_rows, frame, li_pad_half
+from ..layout.parts import contact_rows, frame, li_pad_half, implant_bands
 from ..rules import Rules
 from .netlist import TAP
 
@@ -29,7 +29,10 @@ def draw_tap(r: Rules, sizes=None) -> Canvas:
     L = tap_length(r)
     pad = li_pad_half(r)
     lw2 = r["li.1"] // 2
-    for layer_y0, net in ((r.t("ndiff_bottom"), "VGND"), (r.t("pdiff_bottom"), "VPWR")):
+    band_n, band_p = implant_bands(r)
+    # the ptap at the row's ndiff line, or higher: psd.5b from the VGND edge's nsdm band
+    ptap_y0 = max(r.t("ndiff_bottom"), band_n + r["psd.5b"])
+    for layer_y0, net in ((ptap_y0, "VGND"), (r.t("pdiff_bottom"), "VPWR")):
         y0, y1 = layer_y0, layer_y0 + L
         cv.rect("tap", x - c // 2, y0, x + c - c // 2, y1, net)
         rows = contact_rows(r, y0, y1, r["licon.7"])
@@ -41,8 +44,12 @@ def draw_tap(r: Rules, sizes=None) -> Canvas:
             cv.rect("li1", x - lw2, rows[0] - pad, x + lw2, H, net)
     if r.t("pdiff_bottom") - r.t("nwell.bottom") < r["difftap.10"]:
         raise ValueError("ntap too close to the nwell edge (difftap.10)")
-    if r.t("implant_edge") - r["psdm.1"] - (r.t("ndiff_bottom") + L) < r["psdm.2"] // 2:
-        raise ValueError("ptap reaches the tap's lowered implant edge")
-    if r.t("nwell.bottom") - (r.t("ndiff_bottom") + L) < r["difftap.11"]:
+    if r.t("implant_edge") - r["psdm.1"] - (ptap_y0 + L) < r["psd.5b"]:
+        raise ValueError("ptap reaches the tap's lowered implant edge (psd.5b)")
+    if r.t("pdiff_bottom") - (r.t("implant_edge") - r["psdm.1"]) < r["nsd.5b"]:
+        raise ValueError("ntap reaches the tap's lowered implant edge (nsd.5b)")
+    if H - band_p - (r.t("pdiff_bottom") + L) < r["nsd.5b"]:
+        raise ValueError("ntap reaches the VPWR edge's psdm band (nsd.5b)")
+    if r.t("nwell.bottom") - (ptap_y0 + L) < r["difftap.11"]:
         raise ValueError("ptap too close to the nwell (difftap.11)")
     return cv

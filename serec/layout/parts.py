@@ -26,16 +26,34 @@ def frame(cv: Canvas, tap_implants: bool = False) -> None:
         cv.pins[net] = "clock"
     cv.rect("nwell", 0, r.t("nwell.bottom"), W, H + r.t("nwell.top_extension"))
     edge = r.t("implant_edge")
-    low, high = ("nsdm", "psdm")
+    # Every cell's implants reach a band beyond each row edge, half an implant width (nsdm below
+    # VGND, psdm above VPWR), as the kit's cells do: along a row edge every cell, the tap too,
+    # carries the same implant within the band on both sides, so the rows' implants merge and a
+    # lone row's edge is straight.
+    band_n, band_p = implant_bands(r)
     if tap_implants:
-        # Swapped implants, the edge lowered by psdm.1 so the neighbours' psdm never meets
-        # ours corner to corner; the nsdm of both then shares an edge and merges.
-        low, high = ("psdm", "nsdm")
+        # Swapped implants inside the bands, the edge lowered by psdm.1 so the neighbours' psdm
+        # never meets ours corner to corner; the nsdm of both then shares an edge and merges. Where
+        # a tap's side lines up with another tap's opposite side in the next row, the bands keep
+        # the implants from meeting corner to corner across the row edge, and two taps facing
+        # each other keep their swapped implants a spacing apart.
         edge -= r["psdm.1"]
-    cv.rect(low, 0, 0, W, edge)
-    cv.rect(high, 0, edge, W, H)
+        cv.rect("nsdm", 0, -band_n, W, band_n)
+        cv.rect("psdm", 0, band_n, W, edge)
+        cv.rect("nsdm", 0, edge, W, H - band_p)
+        cv.rect("psdm", 0, H - band_p, W, H + band_p)
+    else:
+        cv.rect("nsdm", 0, -band_n, W, edge)
+        cv.rect("psdm", 0, edge, W, H + band_p)
     cv.rect("areaid.standardc", 0, 0, W, H)
     cv.rect("prBoundary", 0, 0, W, H)
+
+
+def implant_bands(r) -> tuple[int, int]:
+    """Half widths (nm) of the row-edge implant bands: nsdm at VGND, psdm at VPWR. Half of the
+    implant's width on each side of the edge: a tap's band is a full width alone, and two facing
+    taps' swapped implants stay a spacing apart."""
+    return max(r["nsdm.2"], r["psdm.1"]) // 2, max(r["psdm.2"], r["nsdm.1"]) // 2
 
 
 def contact_rows(r, y0: int, y1: int, enclosure: int) -> list[int]:

@@ -171,8 +171,10 @@ def canonical(text: str) -> str:
     """A netlist's elements in one order whatever order Magic wrote them in: Magic writes the same
     extraction (the same elements, nodes and values) in an order that changes from run to run, and
     ngspice's figures move with the order (its roundoff and time steps: a through arc at 5 MHz,
-    2 fF by 0.24 ns between two extractions of one GDS). Each kind (X, R, C) keeps its place; its
-    lines are sorted by what follows the element's name and renamed in that order."""
+    2 fF by 0.24 ns between two extractions of one GDS); it also writes a resistor's or a
+    capacitor's two nodes in either order (iecrl_mux2_4's through arc at 5 MHz, 2 fF moved by 1 %
+    between two). Each kind (X, R, C) keeps its place; an R's or C's two nodes are put in name
+    order; the lines are sorted by what follows the element's name and renamed in that order."""
     lines = _join_continuations(text)
     out: list[str] = []
     groups: dict[str, list[str]] = {}
@@ -182,7 +184,12 @@ def canonical(text: str) -> str:
             if k not in groups:
                 groups[k] = []
                 out.append(k)              # the kind's place
-            groups[k].append(ln.split(None, 1)[1])
+            rest = ln.split(None, 1)[1]
+            if k in "RC":
+                f = rest.split()
+                if len(f) >= 3:
+                    rest = " ".join(sorted(f[:2]) + f[2:])
+            groups[k].append(rest)
         else:
             out.append(ln)
     body = []

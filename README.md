@@ -111,9 +111,13 @@ Template: rows 5.44 um (16 met1 tracks of 0.34 um, first at 0.17), site `serec16
 VGND/VPWR met1 rails 0.48 um on the row edges with li1 rails under them, two power-clock tracks
 on every other met1 track, PC on track 12 and PC2 on track 14 (0.26 um wide so a via1 lands on
 them, full cell width, abutting like rails; `serec rules check` holds each met1.2 from the rails
-and from the other), nwell from 2.69 um to 0.19 um past the top edge, nsdm below / psdm above 2.69 um (the tap swaps
-them, its edge lowered by psdm.1 so implants never meet corner to corner), areaid.standardc over
-each cell. Tap cells every 14.72 um or closer (LU.2/LU.3: 15 um).
+and from the other), nwell from 2.69 um to 0.19 um past the top edge, nsdm below / psdm above 2.69 um,
+each reaching 0.19 um (half its width) past the row edge, as the kit's cells do; the tap swaps
+them between bands of the rows' own implant 0.19 um either side of each row edge (its edge
+lowered by psdm.1 so implants never meet corner to corner; the bands keep a tap's implants from
+meeting another tap's corner to corner across a row edge where their sides line up, seen in the
+mixed array of every cell: nsdm.1/.2 and psdm.1/.2 in KLayout before), its ptap psd.5b above the
+VGND band; areaid.standardc over each cell. Tap cells every 14.72 um or closer (LU.2/LU.3: 15 um).
 
 Every cell carries both tracks, whether it uses them or not: gates use PC, the flip-flop PC and
 PC2, the CMOS, tap and fill cells pass both through. Which phase a track carries is decided per
@@ -218,32 +222,40 @@ stops after `size_loop.stall` (8) iterates in a row added nothing to the front, 
 CSV prints them (0.001 fJ, 0.1 ps).
 
 Written to DIR (default build/size/CELL): `iterates.csv`, a row as each iterate ends (sizes, sites,
-energy and lag per corner, access, worst levels per corner, DRC counts, LVS, verdict and reason;
+energy and lag per corner, access, worst levels per corner of the sign-off bench and of the driven
+bench (`driven_high`, `driven_low`), DRC counts, LVS, verdict and reason;
 sorted at the end), `front.csv`, `chosen.yaml` (a sizes file for `serec draw --sizes`) and
 `front.png`; one progress line per iterate on the terminal. **The chosen point**: of the front
 points no worse than the start in any term, the best by the terms in the order given (energy
 first); if the start is infeasible, the best front point. `--apply` writes it into the table's
 `cells:` entry. `--pload hvt` draws every iterate as the cell's _hvt variant (P1/P2 pfet_01v8_hvt
-under hvtp), `--pload ll` starts P1/P2's L at the long-L length; `--load` puts that many fF on each
-output instead of the sign-off 10 fF (the drives below).
+under hvtp), `--pload ll` starts P1/P2's L at the long-L length; `--drive K` sizes for the drive
+Xk: K x 10 fF on each output and the driven bench's drivers of an Xk; `--load` puts that many fF
+on each output instead (the drives below).
 
 iecrl_xor2, `serec size iecrl_xor2 --corners tt,ss --freq 20e6 --cost energy,delay,area,access`
-(20 iterates, none infeasible; stopped after 8 in a row added nothing; 27 s an iterate on one core):
+at commit 45cd8e0 (13 iterates, 3 infeasible, all by the driven bench; stopped when every front
+point was expanded at the smallest move; about 50 s an iterate on one core):
 
 | iterate | wn | wp | lp | sites | energy tt / ss fJ | lag tt / ss ps | access | |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0.42 | 0.42 | 0.15 | 13 | 14.147 / 14.27 | 170.0 / 213.3 | 2 | start (the table's X1) |
-| 2 | 0.42 | 0.84 | 0.15 | 13 | 13.305 / 12.466 | 91.3 / 111.0 | 2 | front, chosen |
-| 11 | 0.42 | 1.05 | 0.15 | 13 | 13.399 / 12.369 | 73.8 / 89.2 | 2 | front |
-| 5 | 0.42 | 1.26 | 0.15 | 13 | 13.415 / 12.339 | 64.4 / 77.9 | 2 | front |
+| 0 | 0.42 | 0.42 | 0.15 | 13 | 14.147 / 14.27 | 170.0 / 213.3 | 2 | start (the table's X1), front, chosen |
+| 9 | 0.42 | 0.63 | 0.16 | 13 | 14.284 / 13.643 | 117.6 / 141.1 | 2 | front |
+| 5 | 0.42 | 0.63 | 0.15 | 13 | 13.395 / 12.948 | 116.7 / 142.3 | 2 | infeasible: driven bench at ss, Y 0.27 V where high |
+| 2 | 0.42 | 0.84 | 0.15 | 13 | 13.305 / 12.466 | 91.3 / 111.0 | 2 | infeasible: driven bench at tt, Y 0.33 V where high |
+| 11 | 0.42 | 0.84 | 0.16 | 13 | 14.14 / 13.167 | 91.4 / 109.6 | 2 | infeasible: driven bench at ss, Y 0.22 V where high |
 
 ![xor2 front](reports/size_iecrl_xor2.png)
 
-A wider latch (wp) both lowers the lag and, up to 0.84 um, the energy: the outputs charge through a
-lower PMOS resistance, so less of the clock's energy is lost on the way. Wider pull-downs (wn 0.63
-and up) cost two sites and 1.2 to 2.6 fJ more; a longer L (lp 0.16 to 0.20) costs energy and lag.
-Every front point is better than the table's X1 in energy and lag but equal in area and access, so
-none is better in *every* term and the library's default stays.
+A wider latch (wp) lowers the lag and, up to 0.84 um, the energy (the outputs charge through a
+lower PMOS resistance), but over X1's 0.42 um pull-downs it reads wrong when its inputs come from
+a gate on its own ramp: the latch resolves before the late input's pull-down turns on (the driven
+bench, Sign-off). Before the driven bench was part of the feasibility, iterates 2, 5 and 11 were
+on the front and dominated the start. Now the one wider latch that works, wp 0.63 with lp 0.16,
+costs 0.014 fJ more at tt (its worst corner) for a lag a third shorter; wider pull-downs (wn 0.63
+and up) cost two sites and a longer L costs energy. Nothing dominates the table's X1: the loop
+does not improve the cost over its start on iecrl_xor2 (SHORTFALLS row 21) and the library's
+default stays.
 Speed: `bench/size_speed.sh` times one iterate on one core and the whole run on 8 and 2 cores.
 
 ## Cells
