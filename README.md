@@ -633,7 +633,7 @@ flip-flop's start). tests/test_03d_allcells.py runs it right after demo3ff and h
 to what it is for (every cell, depth 2 after a buffer for every kind and drive, no gate fed by
 inputs alone, the fanout limit; each seen to fail on a damaged copy).
 
-Measured (`python3 -m serec.block.table reports/blocks.md` at commit 4c78f7e, reports/blocks.md,
+Measured (`python3 -m serec.block.table reports/blocks.md` at commit 21396ba, reports/blocks.md,
 with the drives sized on the driven bench): 46 cells, 46 taps and 86 fills in 8 rows, core 49.68
 x 43.52 um, utilisation 66.3 % with the taps (55.7 % logic), router violations 5, 2, 5, 1, 1, 0;
 Magic 0, KLayout 0, LVS unique match, and its flattened R+C extraction the LVS extraction's
@@ -646,7 +646,7 @@ and one at ss (iecrl_mux2_hvt in cycle 18, its high rail at 1.394 V). Before the
 sized on the driven bench (commit 6f3a390): 7 of 25 right at tt and 1 of 25 at ss, STA's worst
 setup slack -35.0 ns at tt and -74.0 ns at ss through the X4 cells, agreeing on 7 of 24. Every
 failing case is a listed miss of SHORTFALLS.md with its figures. `serec block allcells` took
-351 s on 8 cores.
+351 s on 8 cores at 4c78f7e (other runs beside it for part of the time).
 
 ## Liberty, Verilog and STA (`serec char all`)
 

@@ -1,6 +1,6 @@
 # Cells in blocks
 
-Written by `python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells` at commit 4c78f7e. For each block: every logic cell it holds, whether the block was routed (router 0) and passed Magic and KLayout DRC and LVS; whether the cell's reads were right at tt and ss (by the instances that drive a read output, else through their fan-out); STA's worst setup and hold slack on its paths (serec.block.verdicts); and whether STA's verdict and the simulation's agree. Each block's first line also says whether the R+C extraction it simulates is the LVS extraction's circuit.
+Written by `python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells` at commit 21396ba. For each block: every logic cell it holds, whether the block was routed (router 0) and passed Magic and KLayout DRC and LVS; whether the cell's reads were right at tt and ss (by the instances that drive a read output, else through their fan-out); STA's worst setup and hold slack on its paths (serec.block.verdicts); and whether STA's verdict and the simulation's agree. Each block's first line also says whether the R+C extraction it simulates is the LVS extraction's circuit.
 
 ## demo3ff
 
