@@ -499,8 +499,12 @@ commit before these changes (its CI run); on 2 cores (taskset -c 0,1) b54d80c to
 (65.9 min, other work beside it at times) and b42fe35 (7925595's code) 2721 s (45.4 min, other
 work on the other cores for part of it; an earlier form with the early runs on 2 cores was on
 course for more than 60 minutes, and is why they start only from 3 cores). With blocks/allcells,
-418e37d took 1046 s (17.4 min) on 8 cores and 2566 s (42.8 min) on 2, nothing else running
-(reports/ci_cost.md).
+418e37d took 1046 s (17.4 min) on 8 cores and 2566 s (42.8 min) on 2, nothing else running.
+With the driven bench in every I-ECRL cell's sign-off and every sizing iterate, dcb341e took
+1360 s (22.7 min) on 8 cores and 3077 s (51.3 min) on 2, nothing else running: within SPEC's 60
+minutes, past the 45 of 418e37d's headroom (test_20's two xor2 sizing runs 177 -> 352 s on 2
+cores, their workers drawing and extracting the driven bench's drivers again each batch; the
+cells' sign-off in test_14's fixtures 1195 -> 1387 s) (reports/ci_cost.md).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed

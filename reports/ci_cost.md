@@ -16,6 +16,19 @@ Runs, each a fresh clone:
 | blocks8a | 901e11f (blocks/allcells added, its R+C extraction hierarchical) | 8 | 1220 s (20.3 min), exit 0, 1595 passed and 80 listed misses; CPU of the whole run 6220 s | nothing |
 | blocks8b | 418e37d (allcells' R+C extraction flattened) | 8 | 1046 s (17.4 min), exit 0, 1591 passed and 84 listed misses; CPU of the whole run 5276 s | nothing |
 | blocks2 | 418e37d | 2 (taskset -c 0,1) | 2566 s (42.8 min), exit 0, 1591 passed and 84 listed misses; CPU of the whole run 4705 s | nothing |
+| drives8a | 45cd8e0 (the drives sized on the driven bench) | 8 | 1432 s (23.9 min), exit 2: 5 failed (test_20's xor2 front no longer dominating its start, the README's xor2 table, test_21's mixed array with KLayout nsdm/psdm errors, test_22's regeneration of iecrl_mux2_4 and the halved-delay case on it), 1740 passed and 16 listed misses | nothing |
+| drives8b | dcb341e | 8 | 1360 s (22.7 min), exit 0, 1744 passed and 17 listed misses; CPU of the whole run 6557 s | nothing |
+| drives2 | dcb341e | 2 (taskset -c 0,1) | 3077 s (51.3 min), exit 0, 1744 passed and 17 listed misses; CPU of the whole run 5612 s | nothing |
+
+
+With the driven bench (a step of every I-ECRL cell's sign-off and of every sizing iterate) and the
+drives sized on it, dcb341e took 1360 s (22.7 min) on 8 cores and 3077 s (51.3 min) on 2 (drives8b,
+drives2), within SPEC's 60 minutes but past the 45-minute 2-core target of blocks2's time: on 2
+cores test_14 grew from 1195 to 1387 s (the cells after the central ones signed off in its
+fixtures, the driven bench among their steps) and test_20 from 177 to 352 s (its two xor2 sizing
+runs: each iterate runs the driven bench, and every batch's new workers draw and extract the
+bench's drivers again); test_26 (the driven bench's own tests) adds 52 s. Collected tests: 1675 ->
+1761.
 
 The last landing's own CI run of b54d80c on this machine's 8 cores took 1756 s (the tracker's
 record of that stop; its per-test figures are not kept). after2c's tests up to test_13 took 852 s
@@ -1000,3 +1013,335 @@ Tool runs per cell, side by side:
 | tie | 10 / 3 / 2 / 9 | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 |
 | (none) | 119 / 7 / 14 / 88 | 103 / 7 / 14 / 90 | 102 / 7 / 15 / 90 | 102 / 7 / 15 / 90 |
 
+## drives8b: rev dcb341e, cpus all (8 cores)
+
+.ci/run: exit 0, wall 1360 s (22.7 min), CPU 6557 s in all; tests: {'passed': 1769, 'failed': 3}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_03d_allcells.py | 174 | 386.3 | 771.9 |
+| test_20_size_xor2.py | 10 | 232.4 | 736.5 |
+| test_03b_block.py | 55 | 112.0 | 181.0 |
+| test_02_gates.py | 105 | 95.9 | 253.3 |
+| test_13_liberty.py | 14 | 63.2 | 213.9 |
+| test_26_driven.py | 33 | 54.5 | 55.9 |
+| test_12_cascade.py | 8 | 43.9 | 177.2 |
+| test_23_datasheet.py | 36 | 37.4 | 78.0 |
+| test_03c_block_energy.py | 5 | 33.4 | 65.6 |
+| test_21_more_cells.py | 328 | 31.1 | 35.4 |
+| test_14_energy.py | 25 | 30.2 | 209.6 |
+| test_04_damaged.py | 15 | 28.8 | 30.5 |
+| test_17_sizes.py | 141 | 25.6 | 163.1 |
+| test_01_rules.py | 50 | 23.7 | 57.9 |
+| test_19_sizing.py | 22 | 20.5 | 33.2 |
+| test_16_resim.py | 205 | 18.4 | 61.2 |
+| test_signoff_klayout.py | 11 | 17.7 | 17.7 |
+| test_15_verilog.py | 277 | 13.8 | 15.6 |
+| test_09_clocking.py | 22 | 12.8 | 27.4 |
+| test_08_generator.py | 28 | 11.1 | 11.1 |
+| test_signoff_magic.py | 12 | 9.1 | 9.1 |
+| test_10_models.py | 4 | 8.8 | 8.7 |
+| test_05_limits.py | 28 | 8.1 | 8.2 |
+| test_03a_fill.py | 31 | 6.4 | 35.5 |
+| test_18_sizebench.py | 29 | 6.0 | 6.7 |
+| test_06_cli.py | 9 | 3.9 | 13.1 |
+| test_11_cmos.py | 29 | 3.6 | 3.6 |
+| test_03_tap.py | 6 | 2.7 | 2.7 |
+| test_25_listed.py | 10 | 2.3 | 7.3 |
+| test_22_liberty_more.py | 5 | 1.8 | 1.8 |
+| test_signoff_netgen.py | 7 | 0.8 | 0.8 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 386.2 | 771.8 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 188.2 | 676.3 |
+| tests/test_03b_block.py::test_block_passes | 63.5 | 124.1 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 57.7 | 208.4 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 41.8 | 184.8 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 33.2 | 65.4 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 29.9 | 29.9 |
+| tests/test_20_size_xor2.py::test_same_command_same_csv | 29.8 | 45.8 |
+| tests/test_14_energy.py::test_every_point_ran | 26.6 | 204.9 |
+| tests/test_12_cascade.py::test_every_point_ran | 22.7 | 134.2 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 56 | 21 | 20 | 13 | 116 |
+| iecrl_dff | 23 | 10 | 9 | 13 | 64 |
+| iecrl_mux2 | 9 | 2 | 2 | 12 | 32 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 11 | 26 |
+| iecrl_mux2_hvt | 9 | 1 | 2 | 11 | 29 |
+| iecrl_mux2_ll | 9 | 1 | 2 | 11 | 29 |
+| iecrl_nand2 | 24 | 11 | 15 | 11 | 73 |
+| iecrl_or2 | 11 | 2 | 3 | 11 | 33 |
+| iecrl_or2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 11 | 26 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_4 | 9 | 3 | 4 | 13 | 35 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 11 | 26 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_hvt | 8 | 3 | 3 | 11 | 31 |
+| iecrl_or2_ll | 9 | 2 | 2 | 11 | 30 |
+| iecrl_xor2 | 185 | 29 | 29 | 98 | 347 |
+| n2n2p_nand2 | 5 | 2 | 2 | 11 | 27 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 116 | 10 | 16 | 116 | 295 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_01_rules.py | 8 | 0 | 7 | 0 | 15 |
+| test_02_gates.py | 139 | 23 | 39 | 76 | 277 |
+| test_03_tap.py | 5 | 0 | 0 | 2 | 7 |
+| test_03a_fill.py | 9 | 0 | 8 | 0 | 17 |
+| test_03b_block.py | 68 | 17 | 18 | 71 | 223 |
+| test_03c_block_energy.py | 2 | 0 | 0 | 12 | 23 |
+| test_03d_allcells.py | 5 | 3 | 1 | 32 | 78 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 12 | 29 |
+| test_14_energy.py | 10 | 0 | 0 | 62 | 72 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 10 | 3 | 3 | 3 | 19 |
+| test_20_size_xor2.py | 184 | 26 | 26 | 96 | 332 |
+| test_21_more_cells.py | 14 | 6 | 2 | 3 | 25 |
+| test_26_driven.py | 23 | 2 | 3 | 16 | 44 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 573, netgen 121, klayout 147, ngspice 486, openroad 10, sta 27, yosys 7, iverilog 253; of these on an input the same tool had already read (by digest): magic 29, netgen 16, ngspice 3
+
+## drives2: rev dcb341e, cpus 0,1 (2 cores)
+
+.ci/run: exit 0, wall 3077 s (51.3 min), CPU 5612 s in all; tests: {'passed': 1769, 'failed': 3}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_14_energy.py | 25 | 1386.9 | 2717.7 |
+| test_03d_allcells.py | 174 | 394.1 | 749.5 |
+| test_20_size_xor2.py | 10 | 352.1 | 639.3 |
+| test_17_sizes.py | 141 | 163.0 | 320.5 |
+| test_02_gates.py | 105 | 106.8 | 173.8 |
+| test_13_liberty.py | 14 | 104.4 | 198.3 |
+| test_03b_block.py | 55 | 103.8 | 155.1 |
+| test_12_cascade.py | 8 | 85.4 | 166.1 |
+| test_26_driven.py | 33 | 51.7 | 52.7 |
+| test_23_datasheet.py | 36 | 47.8 | 65.4 |
+| test_03c_block_energy.py | 5 | 33.3 | 65.4 |
+| test_16_resim.py | 205 | 33.0 | 59.0 |
+| test_04_damaged.py | 15 | 27.8 | 28.1 |
+| test_21_more_cells.py | 328 | 27.7 | 28.3 |
+| test_19_sizing.py | 22 | 18.7 | 20.5 |
+| test_03a_fill.py | 31 | 17.3 | 29.6 |
+| test_signoff_klayout.py | 11 | 16.0 | 16.0 |
+| test_09_clocking.py | 22 | 14.9 | 26.1 |
+| test_01_rules.py | 50 | 13.8 | 19.6 |
+| test_15_verilog.py | 277 | 12.4 | 12.6 |
+| test_08_generator.py | 28 | 11.0 | 11.0 |
+| test_signoff_magic.py | 12 | 9.1 | 9.1 |
+| test_10_models.py | 4 | 8.3 | 8.3 |
+| test_05_limits.py | 28 | 8.2 | 8.2 |
+| test_18_sizebench.py | 29 | 5.5 | 6.2 |
+| test_06_cli.py | 9 | 4.1 | 5.4 |
+| test_11_cmos.py | 29 | 3.5 | 3.5 |
+| test_03_tap.py | 6 | 2.2 | 2.2 |
+| test_25_listed.py | 10 | 2.2 | 2.9 |
+| test_22_liberty_more.py | 5 | 1.5 | 1.5 |
+| test_signoff_netgen.py | 7 | 0.7 | 0.7 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_14_energy.py::test_every_point_ran | 1383.4 | 2713.3 |
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 394.1 | 749.4 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 313.1 | 587.9 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 159.3 | 315.7 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 99.4 | 193.3 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 68.9 | 133.5 |
+| tests/test_12_cascade.py::test_every_point_ran | 62.3 | 124.3 |
+| tests/test_03b_block.py::test_block_passes | 58.0 | 107.6 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 33.1 | 65.1 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 29.5 | 29.5 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 44 | 21 | 20 | 13 | 104 |
+| iecrl_dff | 23 | 10 | 9 | 13 | 64 |
+| iecrl_mux2 | 7 | 2 | 2 | 12 | 30 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 11 | 26 |
+| iecrl_mux2_hvt | 7 | 1 | 2 | 11 | 27 |
+| iecrl_mux2_ll | 7 | 1 | 2 | 11 | 27 |
+| iecrl_nand2 | 24 | 11 | 15 | 11 | 73 |
+| iecrl_or2 | 11 | 2 | 3 | 11 | 33 |
+| iecrl_or2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 11 | 26 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_4 | 9 | 3 | 4 | 13 | 35 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 11 | 26 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_hvt | 8 | 3 | 3 | 11 | 31 |
+| iecrl_or2_ll | 7 | 2 | 2 | 11 | 28 |
+| iecrl_xor2 | 141 | 29 | 29 | 98 | 303 |
+| n2n2p_nand2 | 5 | 2 | 2 | 11 | 27 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 116 | 10 | 16 | 116 | 295 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_02_gates.py | 72 | 13 | 25 | 34 | 144 |
+| test_03_tap.py | 4 | 0 | 0 | 0 | 4 |
+| test_03a_fill.py | 9 | 0 | 7 | 0 | 16 |
+| test_03b_block.py | 13 | 8 | 2 | 3 | 75 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_03d_allcells.py | 5 | 3 | 1 | 2 | 48 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 12 | 29 |
+| test_14_energy.py | 123 | 19 | 38 | 214 | 394 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 185 |
+| test_16_resim.py | 0 | 0 | 0 | 30 | 30 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 10 | 3 | 3 | 3 | 19 |
+| test_20_size_xor2.py | 140 | 26 | 26 | 96 | 288 |
+| test_21_more_cells.py | 14 | 6 | 2 | 3 | 25 |
+| test_26_driven.py | 23 | 2 | 3 | 16 | 44 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 509, netgen 121, klayout 147, ngspice 486, openroad 10, sta 27, yosys 7, iverilog 253; of these on an input the same tool had already read (by digest): magic 9, netgen 16, ngspice 3
+
+## Side by side
+
+| test file | ci8b wall s / CPU s | ci2b wall s / CPU s |
+|---|---|---|
+| test_14_energy.py | 30 / 210 | 1387 / 2718 |
+| test_03d_allcells.py | 386 / 772 | 394 / 750 |
+| test_20_size_xor2.py | 232 / 736 | 352 / 639 |
+| test_17_sizes.py | 26 / 163 | 163 / 320 |
+| test_03b_block.py | 112 / 181 | 104 / 155 |
+| test_02_gates.py | 96 / 253 | 107 / 174 |
+| test_13_liberty.py | 63 / 214 | 104 / 198 |
+| test_12_cascade.py | 44 / 177 | 85 / 166 |
+| test_26_driven.py | 54 / 56 | 52 / 53 |
+| test_23_datasheet.py | 37 / 78 | 48 / 65 |
+| test_03c_block_energy.py | 33 / 66 | 33 / 65 |
+| test_16_resim.py | 18 / 61 | 33 / 59 |
+| test_21_more_cells.py | 31 / 35 | 28 / 28 |
+| test_04_damaged.py | 29 / 31 | 28 / 28 |
+| test_01_rules.py | 24 / 58 | 14 / 20 |
+| test_19_sizing.py | 21 / 33 | 19 / 21 |
+| test_signoff_klayout.py | 18 / 18 | 16 / 16 |
+| test_03a_fill.py | 6 / 35 | 17 / 30 |
+| test_09_clocking.py | 13 / 27 | 15 / 26 |
+| test_15_verilog.py | 14 / 16 | 12 / 13 |
+| test_08_generator.py | 11 / 11 | 11 / 11 |
+| test_signoff_magic.py | 9 / 9 | 9 / 9 |
+| test_10_models.py | 9 / 9 | 8 / 8 |
+| test_05_limits.py | 8 / 8 | 8 / 8 |
+| test_18_sizebench.py | 6 / 7 | 5 / 6 |
+| test_06_cli.py | 4 / 13 | 4 / 5 |
+| test_11_cmos.py | 4 / 4 | 3 / 3 |
+| test_03_tap.py | 3 / 3 | 2 / 2 |
+| test_25_listed.py | 2 / 7 | 2 / 3 |
+| test_22_liberty_more.py | 2 / 2 | 2 / 2 |
+| test_signoff_netgen.py | 1 / 1 | 1 / 1 |
+| test_kitxor.py | 0 / 0 | 0 / 0 |
+| test_24_ci_time.py | 0 / 0 | 0 / 0 |
+| test_07_signoff_constants.py | 0 / 0 | 0 / 0 |
+| listed_cases.py | 0 / 0 | 0 / 0 |
+| all tests | 1346 / 3294 | 3067 / 5603 |
+
+Tool runs per cell, side by side:
+
+| cell | ci8b: magic / netgen / klayout / ngspice | ci2b: magic / netgen / klayout / ngspice |
+|---|---|---|
+| cmos_inv | 7 / 3 / 2 / 12 | 7 / 3 / 2 / 12 |
+| demo3ff | 9 / 8 / 2 / 2 | 9 / 8 / 2 / 2 |
+| fill1 | 4 / 0 / 2 / 0 | 4 / 0 / 2 / 0 |
+| fill2 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| fill4 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| fill8 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| iecrl_buf | 56 / 21 / 20 / 13 | 44 / 21 / 20 / 13 |
+| iecrl_dff | 23 / 10 / 9 / 13 | 23 / 10 / 9 / 13 |
+| iecrl_mux2 | 9 / 2 / 2 / 12 | 7 / 2 / 2 / 12 |
+| iecrl_mux2_2 | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_2_hvt | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_2_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_4 | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_4_hvt | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_4_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_hvt | 9 / 1 / 2 / 11 | 7 / 1 / 2 / 11 |
+| iecrl_mux2_ll | 9 / 1 / 2 / 11 | 7 / 1 / 2 / 11 |
+| iecrl_nand2 | 24 / 11 / 15 / 11 | 24 / 11 / 15 / 11 |
+| iecrl_or2 | 11 / 2 / 3 / 11 | 11 / 2 / 3 / 11 |
+| iecrl_or2_2 | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_2_hvt | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_2_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_4 | 9 / 3 / 4 / 13 | 9 / 3 / 4 / 13 |
+| iecrl_or2_4_hvt | 6 / 1 / 2 / 11 | 6 / 1 / 2 / 11 |
+| iecrl_or2_4_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_hvt | 8 / 3 / 3 / 11 | 8 / 3 / 3 / 11 |
+| iecrl_or2_ll | 9 / 2 / 2 / 11 | 7 / 2 / 2 / 11 |
+| iecrl_xor2 | 185 / 29 / 29 / 98 | 141 / 29 / 29 / 98 |
+| n2n2p_nand2 | 5 / 2 / 2 / 11 | 5 / 2 / 2 / 11 |
+| tap | 8 / 0 / 2 / 0 | 8 / 0 / 2 / 0 |
+| tie | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 |
+| (none) | 116 / 10 / 16 / 116 | 116 / 10 / 16 / 116 |
