@@ -5,16 +5,17 @@
 // Every I-ECRL net is a dual-rail pair (x, xb). As in a real design, every logic gate is fed by
 // other library cells on the same PC ramp:
 //   inputs A, B, C (dual rail) and D (single rail; the cmos_inv makes DB) are registered:
-//     ff0..ff2 take A, B, C; ff3 takes n2 (state: the block needs its two start-up cycles);
-//   each flip-flop's Q is taken first by its buffer bf0..bf3 (b0..b3);
-//   depth 1 after the buffers, u1..u14: the central gates and iecrl_or2, each reading a buffer
-//     and an input or the tie (u7: a NAND with B tied high);
-//   depth 2 after the buffers, every kind and drive of the library: the nine iecrl_or2 and nine
-//     iecrl_mux2 drives and P1/P2 options, iecrl_nand2, iecrl_xor2, iecrl_buf and n2n2p_nand2,
-//     each reading depth-1 gates (m5, m6, m8 and m9 also a buffer or an input), each driving
-//     one output pair Yk/YkB, read at PC's peak.
+//     the iecrl_dffpc ff0..ff2 take A, B, C, their Q (b0..b2) valid at PC's peak like a gate's
+//     output; the iecrl_dff ff3 takes n2 (state: the block needs its two start-up cycles), its Q
+//     taken by its buffer bf3 (b3), as iecrl_dff's Q must be (README, Cells);
+//   depth 1, u1..u14: the central gates and iecrl_or2, each reading b0..b3 and an input or the
+//     tie (u7: a NAND with B tied high);
+//   depth 2, every kind and drive of the library: the nine iecrl_or2 and nine iecrl_mux2 drives
+//     and P1/P2 options, iecrl_nand2, iecrl_xor2, iecrl_buf and n2n2p_nand2, each reading depth-1
+//     gates (m5, m6, m8 and m9 also one of b0..b3 or an input), each driving one output pair
+//     Yk/YkB, read at PC's peak.
 // No net drives more than four gate inputs (limit.max_fanout); no path has more than three gates
-// from a flip-flop to an output (the buffer, a depth-1 and a depth-2 gate).
+// on PC from a flip-flop to an output (b0..b3, a depth-1 and a depth-2 gate).
 module allcells (A, AB, B, BB, C, CB, D, PC, PC2,
     Y1, Y1B, Y2, Y2B, Y3, Y3B, Y4, Y4B, Y5, Y5B, Y6, Y6B, Y7, Y7B, Y8, Y8B, Y9, Y9B, Y10, Y10B, Y11,
     Y11B, Y12, Y12B, Y13, Y13B, Y14, Y14B, Y15, Y15B, Y16, Y16B, Y17, Y17B, Y18, Y18B, Y19, Y19B,
@@ -23,19 +24,16 @@ module allcells (A, AB, B, BB, C, CB, D, PC, PC2,
   output Y1, Y1B, Y2, Y2B, Y3, Y3B, Y4, Y4B, Y5, Y5B, Y6, Y6B, Y7, Y7B, Y8, Y8B, Y9, Y9B, Y10, Y10B,
     Y11, Y11B, Y12, Y12B, Y13, Y13B, Y14, Y14B, Y15, Y15B, Y16, Y16B, Y17, Y17B, Y18, Y18B, Y19,
     Y19B, Y20, Y20B, Y21, Y21B, Y22, Y22B;
-  wire one, zero, DB, q0, q0b, q1, q1b, q2, q2b, q3, q3b, b0, b0b, b1, b1b, b2, b2b, b3, b3b, n1,
+  wire one, zero, DB, q3, q3b, b0, b0b, b1, b1b, b2, b2b, b3, b3b, n1,
     n1b, n2, n2b, n3, n3b, n4, n4b, n5, n5b, n6, n6b, n7, n7b, n8, n8b, n9, n9b, n10, n10b, n11,
     n11b, n12, n12b, n13, n13b, n14, n14b;
 
   tie tie0 (.HI(one), .LO(zero), .PC(PC), .PC2(PC2));
   cmos_inv invd (.A(D), .Y(DB), .PC(PC), .PC2(PC2));
-  iecrl_dff ff0 (.D(A), .DB(AB), .Q(q0), .QB(q0b), .PC(PC), .PC2(PC2));
-  iecrl_dff ff1 (.D(B), .DB(BB), .Q(q1), .QB(q1b), .PC(PC), .PC2(PC2));
-  iecrl_dff ff2 (.D(C), .DB(CB), .Q(q2), .QB(q2b), .PC(PC), .PC2(PC2));
+  iecrl_dffpc ff0 (.D(A), .DB(AB), .Q(b0), .QB(b0b), .PC(PC), .PC2(PC2));
+  iecrl_dffpc ff1 (.D(B), .DB(BB), .Q(b1), .QB(b1b), .PC(PC), .PC2(PC2));
+  iecrl_dffpc ff2 (.D(C), .DB(CB), .Q(b2), .QB(b2b), .PC(PC), .PC2(PC2));
   iecrl_dff ff3 (.D(n2), .DB(n2b), .Q(q3), .QB(q3b), .PC(PC), .PC2(PC2));
-  iecrl_buf bf0 (.A(q0), .AB(q0b), .Y(b0), .YB(b0b), .PC(PC), .PC2(PC2));
-  iecrl_buf bf1 (.A(q1), .AB(q1b), .Y(b1), .YB(b1b), .PC(PC), .PC2(PC2));
-  iecrl_buf bf2 (.A(q2), .AB(q2b), .Y(b2), .YB(b2b), .PC(PC), .PC2(PC2));
   iecrl_buf bf3 (.A(q3), .AB(q3b), .Y(b3), .YB(b3b), .PC(PC), .PC2(PC2));
   iecrl_nand2 u1 (.A(b0), .AB(b0b), .B(A), .BB(AB), .Y(n1), .YB(n1b), .PC(PC), .PC2(PC2));
   iecrl_xor2 u2 (.A(b1), .AB(b1b), .B(B), .BB(BB), .Y(n2), .YB(n2b), .PC(PC), .PC2(PC2));

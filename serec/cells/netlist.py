@@ -80,6 +80,14 @@ class Topology:
         """Outputs come from a later power clock than the inputs are sampled on."""
         return len({s.clock for s in self.stages}) > 1
 
+    @property
+    def holding(self) -> tuple[str, ...]:
+        """Outputs of a stage on another clock than the first stage's: they hold the stored bit
+        through their clock's low phase while the inputs' clock runs (iecrl_dff's Q/QB; none of
+        iecrl_dffpc, whose Q/QB are on PC again)."""
+        first = self.stages[0].clock if self.stages else None
+        return tuple(o for o in self.outputs if self.stage_of(o).clock != first)
+
     def stage_of(self, net: str) -> Stage:
         return next(s for s in self.stages if net in s.outputs)
 
@@ -213,6 +221,17 @@ IECRL_DFF = Topology(
     stages=(iecrl_stage({"M": "D"}, {"M": "DB", "MB": "D"}, "PC", ("P1", "P2")),
             iecrl_stage({"Q": "M"}, {"Q": "MB", "QB": "M"}, "PC2", ("P3", "P4"))),
     logic={"Q": "D"})
+# D flip-flop read like a gate: iecrl_dff's two stages (D -> M on PC, M -> S on PC2), then a
+# 2N-2N2P buffer on PC (S -> Q), so Q is valid at PC's peak as every gate output is, one PC cycle
+# after D. S is good only early in PC's ramp (stage 1, taking the next D, discharges it); the third
+# stage decides on S then, and its cross-coupled NMOS hold its low rail once S has gone, where an
+# I-ECRL stage's low rail would float up (README, Cells: the flip-flop read on PC).
+IECRL_DFFPC = Topology(
+    name="iecrl_dffpc", inputs=("D", "DB"), outputs=("Q", "QB"), clocks=CLOCKS, supplies=SUPPLIES,
+    stages=(iecrl_stage({"M": "D"}, {"M": "DB", "MB": "D"}, "PC", ("P1", "P2")),
+            iecrl_stage({"S": "M"}, {"S": "MB", "SB": "M"}, "PC2", ("P3", "P4")),
+            iecrl_stage({"Q": "S"}, {"Q": "SB", "QB": "S"}, "PC", ("P5", "P6"), cross_n=True)),
+    logic={"Q": "D"})
 
 # Static CMOS on VPWR/VGND: they carry the power-clock tracks through but do not use them.
 CMOS_INV = cmos("cmos_inv", ("A",), {"Y": "!A"}, {"Y": "A"}, {"Y": "A"})
@@ -224,7 +243,7 @@ TIE = Topology(name="tie", inputs=(), outputs=("HI", "LO"), clocks=CLOCKS, suppl
 # Tap: ties nwell to VPWR and substrate to VGND; carries the power-clock tracks through.
 TAP = Topology(name="tap", inputs=(), outputs=(), clocks=CLOCKS, supplies=("VPWR", "VGND"))
 
-IECRL = {t.name: t for t in (IECRL_BUF, IECRL_NAND2, IECRL_XOR2, IECRL_DFF)}
+IECRL = {t.name: t for t in (IECRL_BUF, IECRL_NAND2, IECRL_XOR2, IECRL_DFF, IECRL_DFFPC)}
 # the cells after the central ones: the paper's other gates (in every drive and P1/P2 option,
 # serec.cells.variants) and the comparison gate
 IECRL_MORE = {t.name: t for t in (IECRL_OR2, IECRL_MUX2, N2N2P_NAND2)}

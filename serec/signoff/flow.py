@@ -93,13 +93,17 @@ def write_views(cv: Canvas, out: Path, mag: bool = True) -> dict[str, Path]:
     return views
 
 
-def abutment_layouts(cell, tap, out: Path) -> dict[str, tuple[Path, str]]:
-    """tap|cell|tap and a three-row array with a flipped row, as GDS files."""
+def abutment_layouts(cell, tap, out: Path, r: Rules | None = None) -> dict[str, tuple[Path, str]]:
+    """tap|cell|tap and a three-row array with a flipped row, as GDS files. With `r`, the array's
+    rows get a tap wherever a run of cells would pass twice the table's tap spacing, as the mixed
+    array's do (three iecrl_dffpc, 31.7 um, would leave the middle one's devices 15.9 um from a
+    tap: LU.2/LU.3); no cell narrower than 9.8 um gets one."""
     out.mkdir(parents=True, exist_ok=True)
     cell, tap = _as_drawn(cell, out / "cells"), _as_drawn(tap, out / "cells")
+    max_run = 2 * r.t("tap_spacing") if r is not None else None
     res = {}
     for kind, cells in (("row", between_taps(f"row_{cell.name}", cell, tap)),
-                        ("array", abutment_array(f"array_{cell.name}", [cell], tap))):
+                        ("array", abutment_array(f"array_{cell.name}", [cell], tap, max_run=max_run))):
         path = out / f"{kind}_{cell.name}.gds"
         write_gds(cells, path)
         res[kind] = (path, f"{kind}_{cell.name}")
@@ -110,9 +114,9 @@ def run_drc(gds: Path, top: str, out: Path) -> dict[str, dict[str, int]]:
     return {"magic": magic.drc(gds, top, out / "magic"), "klayout": klayout_drc.drc(gds, top, out / "klayout")}
 
 
-def drc(cell, tap, out: Path) -> dict[str, dict[str, dict[str, int]]]:
+def drc(cell, tap, out: Path, r: Rules | None = None) -> dict[str, dict[str, dict[str, int]]]:
     """{'row'|'array': {'magic': {rule: n}, 'klayout': {rule: n}}}; all empty when clean."""
-    return {kind: run_drc(gds, top, out / kind) for kind, (gds, top) in abutment_layouts(cell, tap, out).items()}
+    return {kind: run_drc(gds, top, out / kind) for kind, (gds, top) in abutment_layouts(cell, tap, out, r).items()}
 
 
 def mixed_array(cells: list, tap, out: Path, name: str = "array_mixed", r: Rules | None = None) -> tuple[Path, str]:
@@ -249,7 +253,7 @@ def cascade(r: Rules, out: Path, corners=("tt", "ss"), freqs_mhz=None,
     return pipeline.run(nets, specs, b or bench.Bench.from_rules(r), out / "sim", freqs_mhz, jobs)
 
 
-CHAR_CORE = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "cmos_inv", "tie")
+CHAR_CORE = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "iecrl_dffpc", "cmos_inv", "tie")
 # cells without devices: in the Liberty with their area and supplies only, as the kit's tap and fill
 CHAR_PHYSICAL = ("tap", *(f"fill{n}" for n in SITES))
 

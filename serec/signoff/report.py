@@ -27,7 +27,7 @@ def signoff(cell: str, views: Path, out: Path, r: Rules, corners=("tt", "ss"), d
     tap = flow.drawn(flow.draw(r, "tap"), out / "tap")
     s: dict = {"cell": cell, "width_um": d.width / 1e3, "sites": d.width // r.t("site.width"),
                "area_um2": d.width * d.height / 1e6}
-    s["drc"] = flow.drc(d, tap, out / "drc")
+    s["drc"] = flow.drc(d, tap, out / "drc", r)
     l = flow.lvs(d, out / "lvs", r=r)
     s["lvs"] = {k: l[k] for k in ("ok", "final", "property_errors")}
     lef_text = lef_file.read_text()

@@ -69,22 +69,26 @@ def sequence(topo: Topology) -> list[dict[str, int]]:
 
 
 def read_time(topo: Topology, out: str, cycle: int, b: Bench) -> float:
-    """When `out` is read for the vector of `cycle`: its clock's first peak at or after the
-    first stage's peak of that cycle."""
+    """When `out` is read for the vector of `cycle`: the first stage's peak of that cycle, then
+    each later stage up to `out`'s at its own clock's first peak after the stage before it
+    (iecrl_dff's Q at PC2's peak after PC's; iecrl_dffpc's Q at the next PC peak after that)."""
     T = 1 / b.freq
-    first = clk.peak_time(b.clocking[topo.stages[0].clock], cycle, T)
-    w = b.clocking[topo.stage_of(out).clock]
-    j = cycle - 2
-    while clk.peak_time(w, j, T) < first - 1e-15:
-        j += 1
-    return clk.peak_time(w, j, T)
+    t = clk.peak_time(b.clocking[topo.stages[0].clock], cycle, T)
+    last = topo.stages.index(topo.stage_of(out))
+    for st in topo.stages[1:last + 1]:
+        w = b.clocking[st.clock]
+        j = cycle - 2
+        while clk.peak_time(w, j, T) <= t + 1e-15:
+            j += 1
+        t = clk.peak_time(w, j, T)
+    return t
 
 
 def kept(topo: Topology, vectors) -> list[int]:
     """Cycles after which a flip-flop keeps its bit (the next D is the same): the stored level is
     read at the end of those low phases. When D changes, stage 1 writes the new bit while stage 2
     is low, so there is nothing to hold."""
-    if not topo.sequential:
+    if not topo.holding:
         return []
     return [i for i in range(len(vectors) - 1) if vectors[i + 1] == vectors[i]]
 
@@ -130,7 +134,7 @@ def deck(netlist: Path, topo: Topology, corner: dict, b: Bench, vectors) -> str:
     n = len(vectors)
     peak, vdd = corner["pc_peak"], corner["vpwr"]
     reads = {(o, i): read_time(topo, o, i, b) for i in range(n) for o in topo.outputs}
-    stores = {(o, i): stored_time(topo, o, i, b) for i in kept(topo, vectors) for o in topo.outputs}
+    stores = {(o, i): stored_time(topo, o, i, b) for i in kept(topo, vectors) for o in topo.holding}
     stop = max([*reads.values(), *stores.values()]) + T / 20
     sources = [f"V{c.lower()} {c.lower()} 0 PWL({_pwl(clk.points(w, T, stop, peak))})" for c, w in b.clocking.items()]
     for p in topo.true_inputs:
@@ -171,11 +175,11 @@ def run(netlist: Path, topo: Topology, corner: dict, workdir: Path, b: Bench, ve
     sp = ngspice.write(deck(netlist, topo, corner, b, vectors), workdir, f"{topo.name}_{corner['name']}")
     keep = kept(topo, vectors)
     vals = ngspice.run(sp, [f"{o.lower()}_{i}" for i in range(len(vectors)) for o in topo.outputs]
-                       + [f"stored_{o.lower()}_{i}" for i in keep for o in topo.outputs])
+                       + [f"stored_{o.lower()}_{i}" for i in keep for o in topo.holding])
     peaks, stored, failures = [], [], []
     for i, vec in enumerate(vectors):
         levels = {o: vals[f"{o.lower()}_{i}"] for o in topo.outputs}
-        held = {o: vals[f"stored_{o.lower()}_{i}"] for o in topo.outputs} if i in keep else {}
+        held = {o: vals[f"stored_{o.lower()}_{i}"] for o in topo.holding} if i in keep else {}
         peaks.append((vec, levels))
         failures += [f"cycle {i} {f}" for f in judge(topo, vec, levels, b)]
         if held:

@@ -131,6 +131,12 @@ class Cell:
     def peak_time(self, clock: str, cycle: int = 1) -> float:
         return clk.peak_time(self.spec.clocking[clock], cycle, self.T)
 
+    def out_cycle(self, o: str) -> int:
+        """The period of o's clock whose peak is o's read: the ramp its clock arcs are measured
+        from (iecrl_dff's Q: PC2's ramp from PC's peak; iecrl_dffpc's Q: the next PC ramp)."""
+        w = self.spec.clocking[self.topo.stage_of(o).clock]
+        return round(self.read(o) / self.T - w["offset"] - w["rise"] - w["high"] / 2)
+
     def read(self, out: str) -> float:
         return bench.read_time(self.topo, out, 1, _bench(self.spec, self.freq))
 
@@ -241,8 +247,8 @@ class Cell:
         for v in logicmod.vectors(self.topo.true_inputs):
             self.set_inputs(self.opposite(v), v)
             for y, o in self.high_rail(v).items():
-                c = self.topo.stage_of(o).clock
-                t0, tp = self.ramp_start(c), self.peak_time(c)
+                c, j = self.topo.stage_of(o).clock, self.out_cycle(o)
+                t0, tp = self.ramp_start(c, j), self.peak_time(c, j)
                 meas = {"r": self._cross(o, self.spec.high, "RISE", t0), "r0": self._start(o, lo, t0),
                         "r1": self._cross(o, hi, "RISE", t0), "f": self._cross(o, self.spec.high, "FALL", tp),
                         "f1": self._cross(o, fhi, "FALL", tp), "f0": self._cross(o, flo, "FALL", tp),

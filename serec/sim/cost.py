@@ -29,7 +29,7 @@ def _lag_and_levels(h: Harness, topo: Topology, b: bench.Bench) -> dict:
     used = {s.clock for s in topo.stages}
     reads = {(o, i): bench.read_time(topo, o, i, b) for i in range(len(vectors)) for o in topo.outputs}
     keep = bench.kept(topo, vectors)
-    stores = {(o, i): bench.stored_time(topo, o, i, b) for i in keep for o in topo.outputs}
+    stores = {(o, i): bench.stored_time(topo, o, i, b) for i in keep for o in topo.holding}
     stop = max([*reads.values(), *stores.values()]) + T / 20
     h.clocks({c: w for c, w in b.clocking.items() if c in used}, T, stop)
     vdd = h.corner["vpwr"]
@@ -59,7 +59,7 @@ def _lag_and_levels(h: Harness, topo: Topology, b: bench.Bench) -> dict:
         peaks.append((vec, levels))
         failures += [f"cycle {i} {f}" for f in bench.judge(topo, vec, levels, b)]
         if i in keep:
-            failures += [f"cycle {i} {f}" for f in bench.judge_stored({o: got[f"s_{o.lower()}_{i}"] for o in topo.outputs}, b)]
+            failures += [f"cycle {i} {f}" for f in bench.judge_stored({o: got[f"s_{o.lower()}_{i}"] for o in topo.holding}, b)]
     for (hi, i), tc in crossing.items():
         t = got[f"x_{hi.lower()}_{i}"]
         if t is None:

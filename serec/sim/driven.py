@@ -107,7 +107,7 @@ def build(cell: str, netlist: Path, drivers: list[Driver], corner: dict, b: benc
     vectors = bench.sequence(topo)
     reads_at = {(o, i): bench.read_time(topo, o, i, b) for i in range(len(vectors)) for o in topo.outputs}
     keep = bench.kept(topo, vectors)
-    stores = {(o, i): bench.stored_time(topo, o, i, b) for i in keep for o in topo.outputs}
+    stores = {(o, i): bench.stored_time(topo, o, i, b) for i in keep for o in topo.holding}
     stop = max([*reads_at.values(), *stores.values()]) + T / 20
     cas = Cascade(corner=corner, period=T, cycles=int(stop / T) + 1,
                   clocks={c.lower(): w for c, w in b.clocking.items()}, edge=b.edge, steps=STEPS)

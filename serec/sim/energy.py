@@ -250,12 +250,13 @@ def windows(h, clocking: dict, freq: float, activity: str, settles, cycles: int 
     T, wins = _windows(freq, cycles, settles)
     stop = max(t1 for _, t1 in wins)
     edges = _ramp_edges(topo, clocking, T, settles[0], cycles) if split else {}
-    stop = max([stop] + [e[-1][3] for e in edges.values()])
-    # the last window ends in the cycle after its last whole one
-    vecs, used = _stimulus(h, clocking, T, stop, activity, max(max(settles) + cycles, int(stop / T)) + 1, toggled)
     b = bench.Bench(freq=freq, load=0.0, high_min=0.0, low_max=0.0, clocking=clocking)
     measured = sorted({k for s in settles for k in range(s, s + cycles)})
     reads = {f"{o.lower()}_{k}": (o.lower(), bench.read_time(topo, o, k, b)) for k in measured for o in topo.outputs}
+    # the run holds every read too (iecrl_dffpc's Q of a cycle is read a period later)
+    stop = max([stop] + [e[-1][3] for e in edges.values()] + [t + T / 20 for _, t in reads.values()])
+    # the last window ends in the cycle after its last whole one
+    vecs, used = _stimulus(h, clocking, T, stop, activity, max(max(settles) + cycles, int(stop / T)) + 1, toggled)
     sources = {p.lower(): (p.lower(), f"v{p.lower()}") for p in h.driven}
     sources["vpwr"] = ("vpwr", "vvpwr")
     clocks = tuple(c.lower() for c in clocking if c in h.driven and c in used)
