@@ -7,18 +7,18 @@
 * Q/QB, with the cross-coupled pair N7/N8 from each output to VGND holding the low output after
 * S/SB have fallen.
 .subckt iecrl_dffpc D DB Q QB PC PC2 VPWR VGND VPB VNB
-XP1 M  MB PC   VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP2 MB M  PC   VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN1 MB D  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2 M  DB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP3 S  SB PC2  VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP4 SB S  PC2  VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN3 SB M  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN4 S  MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP5 Q  QB PC   VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP6 QB Q  PC   VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XN5 QB S  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN6 Q  SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN7 Q  QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN8 QB Q  VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP1 M  MB PC   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2 MB M  PC   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN1 MB D  VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN2 M  DB VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XP3 S  SB PC2  VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP4 SB S  PC2  VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN3 SB M  VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN4 S  MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XP5 Q  QB PC   VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP6 QB Q  PC   VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN5 QB S  VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN6 Q  SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN7 Q  QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XN8 QB Q  VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends iecrl_dffpc

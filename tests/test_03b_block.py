@@ -55,7 +55,7 @@ def test_every_row_cell_is_placed(run, blk):
     """The block uses every cell a row holds: the central logic cells, the CMOS inverter and the
     tie from the netlist, the tap and every fill cell from the flow."""
     placed = run["route"]["cells"]
-    for c in ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "cmos_inv", "tie", "tap"):
+    for c in ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "iecrl_dffpc", "cmos_inv", "tie", "tap"):
         assert placed.get(c, 0) > 0, f"no {c} in the block"
     assert {"fill1", "fill2", "fill4", "fill8"} & set(placed), "no fill cell placed"
     assert sum(placed[c] for c in blk.module.cells()) == len(blk.module.instances)

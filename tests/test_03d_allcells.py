@@ -9,7 +9,7 @@ agreeing. A cell that fails is a listed miss of SHORTFALLS.md with its figures, 
 
 The netlist itself is held to what the block is for: every logic cell at least once, hvt and
 long-L cells in rows beside standard ones, every gate kind and drive at depth 2 or more after a
-flip-flop's buffer, no gate fed only by the block's inputs, no net past limit.max_fanout."""
+flip-flop's output stage on PC, no gate fed only by the block's inputs, no net past limit.max_fanout."""
 from collections import defaultdict
 from pathlib import Path
 
@@ -44,9 +44,10 @@ def test_every_logic_cell_is_in_the_netlist(blk):
 
 
 def _depths(blk) -> dict[str, int | None]:
-    """I-ECRL gate instance -> its depth after a flip-flop's buffer: 0 for the gate reading a
-    flip-flop's Q (its buffer), one more than the deepest gate feeding it otherwise; None for a gate
-    no flip-flop reaches (and for flip-flops and static cells, which have no depth)."""
+    """I-ECRL gate instance -> its depth on PC's ramp after a flip-flop: 0 for the gate reading an
+    iecrl_dff's Q (its buffer: that Q is held on PC2), 1 for one reading an iecrl_dffpc's Q (its
+    third stage on PC is depth 0), one more than the deepest gate feeding it otherwise; None for a
+    gate no flip-flop reaches (and for flip-flops and static cells, which have no depth)."""
     drv = blk.module.drivers(lambda c: TOPOLOGIES[c].outputs)
     insts = {i.name: i for i in blk.module.instances}
     gate = lambda i: not TOPOLOGIES[i.cell].sequential and bool(TOPOLOGIES[i.cell].stages[0].clock)
@@ -58,7 +59,7 @@ def _depths(blk) -> dict[str, int | None]:
             for p in TOPOLOGIES[i.cell].inputs:
                 src = drv.get(i.conn[p])
                 s = insts[src[0].name] if src else None
-                v = 0 if s is not None and TOPOLOGIES[s.cell].sequential else (
+                v = (0 if TOPOLOGIES[s.cell].holding else 1) if s is not None and TOPOLOGIES[s.cell].sequential else (
                     d(s.name) + 1 if s is not None and gate(s) and d(s.name) is not None else None)
                 if v is not None:
                     best = v if best is None else max(best, v)
@@ -97,7 +98,7 @@ def overloaded(blk, limit: int) -> dict[str, int]:
     return {n: k for n, k in loads.items() if k > limit}
 
 
-def test_every_gate_kind_and_drive_at_depth_two_after_a_buffer(blk):
+def test_every_gate_kind_and_drive_at_depth_two_after_a_flip_flop(blk):
     assert shallow(blk) == {}
 
 

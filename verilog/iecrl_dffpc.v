@@ -92,10 +92,10 @@ module iecrl_dffpc (D, DB, Q, QB, PC, PC2
     assign QB = QB_r;
 
     specify
-        (posedge PC => (Q : D)) = (22.3291:22.3291:22.3526);
-        (posedge PC => (QB : !(D))) = (22.3568:22.3568:22.3924);
-        $setuphold(posedge PC, D, -27.7778:-27.7778:-27.7778, -2.70928:-2.70928:-3.97271);
-        $setuphold(posedge PC, DB, -27.7778:-27.7778:-27.7778, -2.15997:-2.15997:-3.02056);
+        (posedge PC => (Q : D)) = (22.4182:22.4182:22.4662);
+        (posedge PC => (QB : !(D))) = (22.4331:22.4331:22.4883);
+        $setuphold(posedge PC, D, -27.7778:-27.7778:-27.7778, 1.13593:1.13593:0.495063);
+        $setuphold(posedge PC, DB, -27.7778:-27.7778:-27.7778, 1.19086:1.19086:0.678168);
     endspecify
 endmodule
 `endcelldefine

@@ -658,23 +658,34 @@ def draw_cell(r: Rules, sizes: dict[str, int] | None = None, *, topo: Topology) 
 
 
 def _hvtp(r: Rules, topo: Topology, cv: Canvas, router) -> None:
-    """hvtp over the cell's whole width (abutting hvt cells merge; a standard neighbour has none),
-    from the n-well's bottom to half hvtp.2 below the row's edge (a flipped row's hvtp keeps
-    hvtp.2). Each hvt gate must lie hvtp.4 / 2 inside it (Magic grows hvtp that far around a gate)
-    and hvtp.4 from the cell's sides, where a neighbour's standard pfet gate may sit."""
+    """hvtp from the n-well's bottom to half hvtp.2 below the row's edge (a flipped row's hvtp keeps
+    hvtp.2), across the cell's whole width where every PMOS is hvt (abutting hvt cells merge; a
+    standard neighbour has none). Where only the first stages' latches are hvt (iecrl_dffpc), it
+    runs from the cell's left side to hvtp.4 / 2 past the last hvt gate, and the first standard
+    pfet gate must lie a further hvtp.4 / 2 beyond. Each hvt gate must lie hvtp.4 / 2 inside it
+    (Magic grows hvtp that far around a gate) and hvtp.4 from the cell's sides, where a
+    neighbour's standard pfet gate may sit."""
     y0, y1 = r.t("nwell.bottom"), cv.height - r["hvtp.2"] // 2
     enc = r["hvtp.4"] // 2
     hvt = {d.name for d in topo.devices if d.kind == HVT_KIND}
+    svt = {d.name for d in topo.devices if d.kind == "pfet"}
+    hvt_x1, svt_x0 = 0, cv.width
     for key, g in router.tags.items():
         dev = key.split(":", 1)[1].split(".")[0] if key.startswith("gate:") else None
+        if dev in svt:
+            svt_x0 = min(svt_x0, g.x0)
         if dev not in hvt:
             continue
+        hvt_x1 = max(hvt_x1, g.x1)
         # the gate is poly over the diffusion: poly.8 endcaps beyond it on both ends
         gy0, gy1 = g.y0 + r["poly.8"], g.y1 - r["poly.8"]
         if gy0 - enc < y0 or gy1 + enc > y1:
             raise NoLayout(f"{topo.name}: hvt gate {dev} lies within hvtp.4/2 of the hvtp edge")
         if g.x0 < r["hvtp.4"] or cv.width - g.x1 < r["hvtp.4"]:
             raise NoLayout(f"{topo.name}: hvt gate {dev} lies within hvtp.4 of the cell's side")
-    if y1 - y0 < r["hvtp.1"] or cv.width < r["hvtp.1"]:
+    x1 = cv.width if not svt else hvt_x1 + enc
+    if svt and svt_x0 - x1 < enc:
+        raise NoLayout(f"{topo.name}: a standard pfet gate lies within hvtp.4 of an hvt gate (or left of one)")
+    if y1 - y0 < r["hvtp.1"] or x1 < r["hvtp.1"]:
         raise NoLayout(f"{topo.name}: hvtp narrower than hvtp.1")
-    cv.rect("hvtp", 0, y0, cv.width, y1, None)
+    cv.rect("hvtp", 0, y0, x1, y1, None)

@@ -11,7 +11,7 @@ power clocks (Zhang/Hu/Yu, ../shared/reference/000_d1cb8df2b6ddee4f.txt lines 70
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import logic as logicmod
 
@@ -223,14 +223,18 @@ IECRL_DFF = Topology(
     logic={"Q": "D"})
 # D flip-flop read like a gate: iecrl_dff's two stages (D -> M on PC, M -> S on PC2), then a
 # 2N-2N2P buffer on PC (S -> Q), so Q is valid at PC's peak as every gate output is, one PC cycle
-# after D. S is good only early in PC's ramp (stage 1, taking the next D, discharges it); the third
-# stage decides on S then, and its cross-coupled NMOS hold its low rail once S has gone, where an
-# I-ECRL stage's low rail would float up (README, Cells: the flip-flop read on PC).
+# after D. The first two stages' latches are pfet_01v8_hvt: stage 1, taking the next D as PC rises,
+# rewrites stage 2 while PC2 falls; with their higher |Vtp| that comes later in PC's ramp and stage
+# 2's new rail rises less far, so the third stage, which decided on S at the ramp's start, is not
+# turned over (README, Cells: the flip-flop read on PC). Its cross-coupled NMOS hold the low rail.
 IECRL_DFFPC = Topology(
     name="iecrl_dffpc", inputs=("D", "DB"), outputs=("Q", "QB"), clocks=CLOCKS, supplies=SUPPLIES,
-    stages=(iecrl_stage({"M": "D"}, {"M": "DB", "MB": "D"}, "PC", ("P1", "P2")),
-            iecrl_stage({"S": "M"}, {"S": "MB", "SB": "M"}, "PC2", ("P3", "P4")),
-            iecrl_stage({"Q": "S"}, {"Q": "SB", "QB": "S"}, "PC", ("P5", "P6"), cross_n=True)),
+    stages=tuple(replace(st, devices=tuple(replace(d, kind="pfet_hvt") if d.kind == "pfet" and k < 2 else d
+                                           for d in st.devices))
+                 for k, st in enumerate((
+                     iecrl_stage({"M": "D"}, {"M": "DB", "MB": "D"}, "PC", ("P1", "P2")),
+                     iecrl_stage({"S": "M"}, {"S": "MB", "SB": "M"}, "PC2", ("P3", "P4")),
+                     iecrl_stage({"Q": "S"}, {"Q": "SB", "QB": "S"}, "PC", ("P5", "P6"), cross_n=True)))),
     logic={"Q": "D"})
 
 # Static CMOS on VPWR/VGND: they carry the power-clock tracks through but do not use them.
