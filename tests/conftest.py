@@ -90,7 +90,7 @@ def pytest_unconfigure(config):
 
 
 GATES = ["iecrl_buf", "iecrl_nand2", "iecrl_xor2"]      # combinational I-ECRL
-IECRL_CELLS = GATES + ["iecrl_dff"]
+IECRL_CELLS = GATES + ["iecrl_dff", "iecrl_dffpc"]
 CMOS_CELLS = ["cmos_inv", "tie"]
 WITH_DEVICES = IECRL_CELLS + CMOS_CELLS
 

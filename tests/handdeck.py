@@ -65,10 +65,14 @@ def parse(stdout: str) -> dict[str, float]:
 SEQ_2IN = [(0, 0), (0, 1), (1, 0), (1, 1), (1, 1), (1, 0), (0, 1), (0, 0)]
 SEQ_3IN = [(0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 0), (1, 1, 1),
            (1, 1, 1), (1, 1, 0), (1, 0, 1), (1, 0, 0), (0, 1, 1), (0, 1, 0), (0, 0, 1), (0, 0, 0)]   # A0 A1 S
+# the flip-flops' D, a value a cycle: iecrl_dff's Q read at PC2's peak after each, iecrl_dffpc's at
+# PC's next peak (no level stored across a low phase of its clock: its deck prints none)
+SEQ_D = [(d,) for d in (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0)]
 BY_HAND = {"iecrl_buf": ("levels_1in.sp", [(0,), (1,), (1,), (0,)], lambda a: a),
            "iecrl_nand2": ("levels_2in.sp", SEQ_2IN, lambda a, b: 1 - (a & b)),
            "iecrl_xor2": ("levels_2in.sp", SEQ_2IN, lambda a, b: a ^ b),
-           "iecrl_dff": ("levels_dff.sp", [(d,) for d in (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0)], lambda d: d),
+           "iecrl_dff": ("levels_dff.sp", SEQ_D, lambda d: d),
+           "iecrl_dffpc": ("levels_dffpc.sp", SEQ_D, lambda d: d),
            "iecrl_or2": ("levels_2in.sp", SEQ_2IN, lambda a, b: a | b),
            "n2n2p_nand2": ("levels_2in.sp", SEQ_2IN, lambda a, b: 1 - (a & b)),
            "iecrl_mux2": ("levels_3in.sp", SEQ_3IN, lambda a0, a1, s: a1 if s else a0)}
@@ -90,7 +94,8 @@ def base(name: str) -> str:
 
 def levels(name: str, netlist: Path, corner: dict, out: Path) -> tuple[list[tuple[float, float]], list[float]]:
     """(level the hand-written function says is high, the other) at each peak of the hand deck,
-    and the stored levels it prints (flip-flop only: the higher output at each)."""
+    and the stored levels it prints (iecrl_dff only: the higher output at each; none for a cell
+    whose outputs are on its first stage's clock, iecrl_dffpc among them)."""
     deck, seq, fn = BY_HAND[base(name)]
     stdout = run(deck, out, models=corner["models"], netlist=netlist, temp=corner["temp"],
                  xdut=instance("Xcell", name, netlist, WIRE))

@@ -12,21 +12,25 @@ them). Also shared: the cells are drawn and extracted by serec.signoff.flow (the
 test), the Liberty is read by serec.views.libparse, the decks are run by tests/handdeck.py.
 
 How the bench differs from the characterizer (one interactive session per cell that alters its
-sources point by point): one batch deck per cell with every figure in its own copy of the cell
-in one transient (its own sources, typed as repeated PWLs); steps of 20 ps, 50 ps in the setup
-and hold searches, 0.1 ns in the own-lag decks (their lags within 0.25 ps of 20 ps steps'; the
-characterizer: T/250, 0.2 ns at 20 MHz); the worst over the vectors taken here
-from each vector's own copy; energy over cycles 2 and 3 valley to valley (the characterizer:
-1.25 T to 3.25 T); leakage from one operating point of one copy per vector with its own supplies
-(the characterizer: an operating point per vector in its session), with the same rule for a mean
-below ngspice's current resolution (abstol 1 pA times VPWR, 1.8 pW: the figure is 0; the decks
-apply it, and print the mean as computed as res_leakage_op); the inverter from its operating
-point (the characterizer: from a discharged start); setup and hold found by bisections run side
-by side in ngspice's control loop, 13 halvings (setup reach/8192 = 0.7 ps, hold 37.5 ns/8192 =
-4.6 ps), on behavioural inputs of the characterizer's shapes (the late rail PC's ramp delayed by d
-and clipped by PC's fall, the dropping rail falling with PC's slope) moved by DC sources, the
-arrival measured on the waveform (the characterizer: 10 halvings, 5.4 ps and 37 ps at 20 MHz,
-the arrival computed from the PWL it wrote).
+sources point by point): one batch deck per cell with every figure in its own copy of the cell in
+one transient (its own sources, typed as repeated PWLs); steps of 20 ps, 50 ps in the setup and
+hold searches, 0.1 ns in the own-lag decks (their lags within 0.25 ps of 20 ps steps'; the
+characterizer: T/250, 0.2 ns at 20 MHz); the worst over the vectors taken here from each vector's
+own copy; energy over cycles 2 and 3 valley to valley (the characterizer: two periods from a
+quarter period after the cell's settling periods, the rule table's energy_settle, 1.25 T to 3.25 T
+after one, 2.25 T to 4.25 T after two as for the flip-flops); leakage from one operating point of
+one copy per vector with its own supplies (the characterizer: an operating point per vector in its
+session), with the same rule for a mean below ngspice's current resolution (abstol 1 pA times VPWR,
+1.8 pW: the figure is 0; the decks apply it, and print the mean as computed as res_leakage_op); the
+inverter from its operating point (the characterizer: from a discharged start); setup and hold
+found by bisections run side by side in ngspice's control loop, 13 halvings (setup reach/8192 = 0.7
+ps, hold 37.5 ns/8192 = 4.6 ps), on behavioural inputs of the characterizer's shapes (the late rail
+PC's ramp delayed by d and clipped by PC's fall, the dropping rail falling with PC's slope) moved
+by DC sources, the arrival measured on the waveform (the characterizer: 10 halvings, 5.4 ps and 37
+ps at 20 MHz, the arrival computed from the PWL it wrote).
+An output's clock arcs are measured from the ramp of its clock that ends in its read (the
+characterizer's definition): a gate's from PC's ramp of the inputs' cycle, iecrl_dff's Q from
+PC2's ramp that follows, iecrl_dffpc's Q (stage 3, on PC again) from PC's ramp of the next cycle.
 
 The cell's own lag (issue 15, item 2). An I-ECRL output follows its power clock's ramp, so its
 delay is mostly the ramp: at 20 MHz the ideal clock reaches level_high 22.22 ns after the ramp
@@ -37,7 +41,7 @@ threshold (`ideal_crossing`, from the rule table), against the bench's output cr
 own clock source's crossing (each deck measures both). The sign-off point's cell_rise and
 cell_fall comparisons (20 MHz, 10 fF) are own lags for that reason (cell_fall's ideal crossing is
 2.78 ns after the peak: 5 % of 2.94 ns is 147 ps, of its lag of 0.16 ns 8 ps); and one arc of
-every cell with an I-ECRL clock arc (the central gates and flip-flop and every cell of
+every cell with an I-ECRL clock arc (the central gates and flip-flops and every cell of
 serec.cells.MORE, each variant on its base's deck, tests/cases/resim_lag_*.sp) is compared at
 LAG_POINTS: 2 and 40 fF (the ends of the load axis) at 20 MHz (the sign-off frequency) and 40 MHz.
 40 MHz because it is the fastest of char.freqs_mhz at which every cell's output reaches the upper
@@ -74,9 +78,11 @@ REPO = Path(__file__).resolve().parent.parent
 LIB = REPO / "lib" / "serec_tt_025C_1v80.lib"
 CORNER = "tt"
 
-# deck -> the cell it simulates; xor2's searches first: the longest run after the longest drawing
+# deck -> the cell it simulates; the decks with setup and hold searches first (xor2's: the longest
+# run after the longest drawing; iecrl_dffpc's, about 50 s on one core)
 DECKS = {
     "resim_xor2_setup_hold.sp": "iecrl_xor2",
+    "resim_dffpc.sp": "iecrl_dffpc",
     "resim_xor2.sp": "iecrl_xor2",
     "resim_nand2.sp": "iecrl_nand2",
     "resim_dff.sp": "iecrl_dff",
@@ -85,11 +91,11 @@ DECKS = {
     "resim_tie.sp": "tie",
 }
 # drawn and extracted in this order (iecrl_xor2's generator takes the longest by far)
-CELLS = ("iecrl_xor2", "iecrl_nand2", "iecrl_dff", "iecrl_buf", "cmos_inv", "tie")
+CELLS = ("iecrl_xor2", "iecrl_nand2", "iecrl_dff", "iecrl_dffpc", "iecrl_buf", "cmos_inv", "tie")
 
 # The own-lag comparisons: (MHz, fF) points, and the cells with an I-ECRL clock arc compared there
 LAG_POINTS = [(20, 2), (20, 40), (40, 2), (40, 40)]
-LAG_CELLS = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", *MORE)
+LAG_CELLS = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "iecrl_dffpc", *MORE)
 # base cell (handdeck.base) -> its own-lag deck, the output rail compared and that rail's clock;
 # a drive or P1/P2 variant runs its base's deck on its own netlist (wired by port name)
 LAG_DECKS = {
@@ -97,6 +103,7 @@ LAG_DECKS = {
     "iecrl_nand2": ("resim_lag_nand2.sp", "Y", "PC"),
     "iecrl_xor2": ("resim_lag_xor2.sp", "Y", "PC"),
     "iecrl_dff": ("resim_lag_dff.sp", "Q", "PC2"),
+    "iecrl_dffpc": ("resim_lag_dffpc.sp", "Q", "PC"),     # Q on stage 3, on PC: the ramp of its read
     "iecrl_or2": ("resim_lag_or2.sp", "Y", "PC"),
     "iecrl_mux2": ("resim_lag_mux2.sp", "Y", "PC"),
     "n2n2p_nand2": ("resim_lag_nand2.sp", "Y", "PC"),      # iecrl_nand2's pins and function
@@ -361,6 +368,7 @@ class Figure:
 
 
 B, N, X, D, I, T = "resim_buf.sp", "resim_nand2.sp", "resim_xor2.sp", "resim_dff.sp", "resim_inv.sp", "resim_tie.sp"
+DP = "resim_dffpc.sp"
 XS = "resim_xor2_setup_hold.sp"
 FIGURES = [
     # iecrl_buf: PC -> Y both edges (one vector makes Y high), A/AB/PC/PC2 capacitance, leakage
@@ -404,6 +412,23 @@ FIGURES = [
     Figure("iecrl_dff PC internal_power rise_power", "iecrl_dff", "energy", _energy("iecrl_dff", "PC"), _one(D, "res_energy_pc"), False),
     Figure("iecrl_dff PC2 internal_power rise_power", "iecrl_dff", "energy", _energy("iecrl_dff", "PC2"), _one(D, "res_energy_pc2"), False),
     Figure("iecrl_dff cell_leakage_power", "iecrl_dff", "leakage", _leakage("iecrl_dff"), _one(D, "res_leakage"), False),
+    # iecrl_dffpc: PC -> Q both edges, measured on the PC ramp that ends in Q's read (one PC cycle
+    # after D); D/PC/PC2 capacitance, both clocks' energy, leakage; D's setup and hold against PC
+    # (one vector: D = 1 after D = 0)
+    Figure("iecrl_dffpc Q rising_edge cell_rise lag", "iecrl_dffpc", "delay", _lag("iecrl_dffpc", "Q", "PC"), _one(DP, "res_q_lag"), True, _ref("PC")),
+    Figure("iecrl_dffpc Q rising_edge rise_transition", "iecrl_dffpc", "transition", _arc("iecrl_dffpc", "Q", "PC", "rising_edge", "rise_transition"), _one(DP, "res_q_rise_tr"), True),
+    Figure("iecrl_dffpc Q falling_edge cell_fall lag", "iecrl_dffpc", "delay", _lag("iecrl_dffpc", "Q", "PC", "falling_edge"), _one(DP, "res_q_fall_lag"), True,
+           _ref("PC", "falling_edge")),
+    Figure("iecrl_dffpc Q falling_edge fall_transition", "iecrl_dffpc", "transition", _arc("iecrl_dffpc", "Q", "PC", "falling_edge", "fall_transition"), _one(DP, "res_q_fall_tr"), True),
+    Figure("iecrl_dffpc D capacitance", "iecrl_dffpc", "capacitance", _cap("iecrl_dffpc", "D"), _one(DP, "res_cap_d"), False),
+    Figure("iecrl_dffpc PC capacitance", "iecrl_dffpc", "capacitance", _cap("iecrl_dffpc", "PC"), _one(DP, "res_cap_pc"), False),
+    Figure("iecrl_dffpc PC2 capacitance", "iecrl_dffpc", "capacitance", _cap("iecrl_dffpc", "PC2"), _one(DP, "res_cap_pc2"), False),
+    Figure("iecrl_dffpc PC internal_power rise_power", "iecrl_dffpc", "energy", _energy("iecrl_dffpc", "PC"), _one(DP, "res_energy_pc"), False),
+    Figure("iecrl_dffpc PC2 internal_power rise_power", "iecrl_dffpc", "energy", _energy("iecrl_dffpc", "PC2"), _one(DP, "res_energy_pc2"), False),
+    Figure("iecrl_dffpc cell_leakage_power", "iecrl_dffpc", "leakage", _leakage("iecrl_dffpc"), _one(DP, "res_leakage"), False),
+    Figure("iecrl_dffpc D setup_rising", "iecrl_dffpc", "setup", _constraint("iecrl_dffpc", "D", "PC", "setup_rising", "rise_constraint"), _one(DP, "res_setup_rising_d"), True),
+    Figure("iecrl_dffpc D setup_falling", "iecrl_dffpc", "setup", _constraint("iecrl_dffpc", "D", "PC", "setup_falling", "rise_constraint"), _one(DP, "res_setup_falling_d"), True),
+    Figure("iecrl_dffpc D hold_rising", "iecrl_dffpc", "hold", _constraint("iecrl_dffpc", "D", "PC", "hold_rising", "fall_constraint"), _one(DP, "res_hold_rising_d"), True),
     # cmos_inv: A -> Y at the sign-off slew and load, leakage
     Figure("cmos_inv Y cell_rise", "cmos_inv", "delay", _arc("cmos_inv", "Y", "A", "combinational", "cell_rise", cmos=True), _one(I, "res_cell_rise"), True),
     Figure("cmos_inv Y cell_fall", "cmos_inv", "delay", _arc("cmos_inv", "Y", "A", "combinational", "cell_fall", cmos=True), _one(I, "res_cell_fall"), True),

@@ -1,6 +1,6 @@
 """The central cells with devices, each signed off: DRC (Magic full, KLayout deck) between taps and
 in an array, LVS against the hand schematic, pin access, committed LEF, no equal kit cell; and each
-I-ECRL cell (the gates and the flip-flop) simulated from its extraction at tt and ss against its
+I-ECRL cell (the gates and the two flip-flops) simulated from its extraction at tt and ss against its
 functional model. The CMOS cells' own DC and transient tests are in test_11_cmos.py."""
 import subprocess
 import sys
@@ -173,9 +173,11 @@ def test_cdl_matches_hand_schematic(rules, cell, tmp_path):
 
 
 def test_mixed_array_of_all_cells_is_clean(rules, tap_drawn, tmp_path):
-    """Every cell with devices side by side in three rows (middle row flipped, cells mirrored)."""
+    """Every cell with devices side by side in three rows (middle row flipped, cells mirrored), a tap
+    wherever a run of cells would pass flow.max_run (with iecrl_dffpc the row is too long for taps
+    at its ends alone: Magic found LU.2 and LU.3 in its middle)."""
     cells = [flow.drawn(flow.draw(rules, g), tmp_path / g) for g in WITH_DEVICES]
-    gds, top = flow.mixed_array(cells, tap_drawn, tmp_path)
+    gds, top = flow.mixed_array(cells, tap_drawn, tmp_path, r=rules)
     res = flow.run_drc(gds, top, tmp_path / "drc")
     assert res == {"magic": {}, "klayout": {}}, res
 

@@ -1,6 +1,7 @@
 """Energy per cycle of serec's I-ECRL cells beside the kit's CMOS cells (the central cells beside
-nand2_1, xor2_1 and dfxtp_1, n2n2p_nand2 beside nand2_1, every drive and P1/P2 option of iecrl_or2
-and iecrl_mux2 beside or2_1 and mux2_1), their leakage and their sites and area (serec.sim.energy
+nand2_1, xor2_1 and dfxtp_1, both flip-flop forms iecrl_dff and iecrl_dffpc beside dfxtp_1,
+n2n2p_nand2 beside nand2_1, every drive and P1/P2 option of iecrl_or2 and iecrl_mux2 beside or2_1
+and mux2_1), their leakage and their sites and area (serec.sim.energy
 through serec.sim.energy_report, every cell, corner, activity and frequency run once for this
 module, each cell drawn or written from the kit and extracted with R and C): every point ran with
 the stated activity and the outputs right, at the leakage point too; the committed
@@ -14,12 +15,14 @@ subtracted); the leakage of iecrl_or2_hvt at ss agrees with a transient written 
 (tests/cases/leak_hand.sp) and that comparison fails for a doubled figure, for the standard cell's
 figure and for VPWR's; the kit's footprints (from its LEF) are the boxes its GDS draws, and a
 damaged LEF is caught. Settling (issue 15): every point was taken after its cell's count in the rule
-table (energy_settle); on the run's extraction of iecrl_xor2 (tt) and iecrl_dff (ss) at 100 MHz,
-toggling, the figure after the table's count moves by at most the table's tolerance over two more
-periods while the one after a period fewer moves by more (a count one lower and one higher are each
-caught); the table's check refuses a missing section, a bad tolerance, a count that is not a whole
-number of periods from 1 and a library cell without a count. iecrl_dff's split by ramp (the report's
-explanation of its 5 MHz figure) adds up to each clock's net energy per cycle."""
+table (energy_settle); on the run's extraction of iecrl_xor2 (tt), iecrl_dff (ss) and iecrl_dffpc
+(tt) at 100 MHz, toggling, the figure after the table's count moves by at most the table's
+tolerance over two more periods while the one after a period fewer moves by more (a count one lower
+and one higher are each caught); the table's check refuses a missing section, a bad tolerance, a
+count that is not a whole number of periods from 1 and a library cell without a count. iecrl_dff's
+split by ramp (the report's explanation of its 5 MHz figure) adds up to each clock's net energy per
+cycle; iecrl_dffpc, not split, draws more toggling at every frequency than at the one below, at
+every corner. Of serec's cells only the flip-flops' PC2 delivers energy."""
 import copy
 import re
 import time
@@ -90,7 +93,7 @@ def test_every_new_cell_is_in_the_report():
 
 # The activity as the task states it, typed here: the input that toggles and what the others hold.
 ACTIVITY = {"iecrl_buf": ("A", {}), "iecrl_nand2": ("A", {"B": 1}), "iecrl_xor2": ("A", {"B": 0}),
-            "iecrl_dff": ("D", {}), "sky130_fd_sc_hd__nand2_1": ("A", {"B": 1}),
+            "iecrl_dff": ("D", {}), "iecrl_dffpc": ("D", {}), "sky130_fd_sc_hd__nand2_1": ("A", {"B": 1}),
             "sky130_fd_sc_hd__xor2_1": ("A", {"B": 0}), "sky130_fd_sc_hd__dfxtp_1": ("D", {}),
             "n2n2p_nand2": ("A", {"B": 1}), "sky130_fd_sc_hd__or2_1": ("A", {"B": 0}),
             "sky130_fd_sc_hd__mux2_1": ("A0", {"A1": 0, "S": 0}),
@@ -127,16 +130,31 @@ def test_outputs_right(run, rules):
     assert energy_report.levels_fail({**p, "worst_low": lo + 1e-3}, rules)
 
 
+# serec's cells with a stage on PC2, typed here: both flip-flop forms
+ON_PC2 = ("iecrl_dff", "iecrl_dffpc")
+
+
+def test_both_flip_flop_forms_beside_dfxtp_1():
+    """iecrl_dff and iecrl_dffpc, typed here, are the cells beside the kit's flip-flop, in the
+    central table and in the plot."""
+    kit = "sky130_fd_sc_hd__dfxtp_1"
+    assert {o for o, k in energy.PAIRS.items() if k == kit} == set(ON_PC2)
+    central = energy_report.GROUPS["central"]
+    assert central.index("iecrl_dff") < central.index("iecrl_dffpc") < central.index(kit)
+    assert set(ON_PC2) <= set(energy_report.PLOTTED) and energy_report.FLOPS == ON_PC2
+
+
 def test_what_is_counted(run):
-    """serec's figure is PC + PC2, a gate's PC2 delivers nothing, every clock took energy back
-    (gross above net), and toggling costs more than holding, for every cell and point."""
+    """serec's figure is PC + PC2, a gate's PC2 delivers nothing (only the flip-flops' delivers),
+    every clock took energy back (gross above net), and toggling costs more than holding, for
+    every cell and point."""
     for p in run["points"]:
         if p["kit"]:
             assert p["total"] == p["VPWR"]
             assert (p["CLK"] > 0) == (p["cell"] == "sky130_fd_sc_hd__dfxtp_1")
             continue
         assert p["total"] == pytest.approx(p["PC"] + p["PC2"], rel=1e-12, abs=0)
-        assert (p["PC2"] == 0.0) == (p["cell"] != "iecrl_dff")
+        assert (p["PC2"] == 0.0) == (p["cell"] not in ON_PC2)
         for c, g in p["gross"].items():
             assert g > p[c] > 0, (p["cell"], p["corner"], p["activity"], p["mhz"], c)
     for p in run["points"]:
@@ -150,8 +168,8 @@ def test_what_is_counted(run):
             assert p["total"] == p["VPWR"] > 0, p["cell"]
             continue
         assert p["total"] == pytest.approx(p["PC"] + p["PC2"], rel=1e-12, abs=0)
-        assert (p["PC2"] == 0.0) == (p["cell"] != "iecrl_dff"), p["cell"]
-        assert p["PC"] > 0 and (p["cell"] != "iecrl_dff" or p["PC2"] > 0), (p["cell"], p["corner"])
+        assert (p["PC2"] == 0.0) == (p["cell"] not in ON_PC2), p["cell"]
+        assert p["PC"] > 0 and (p["cell"] not in ON_PC2 or p["PC2"] > 0), (p["cell"], p["corner"])
 
 
 # ---- the committed report and plot ----------------------------------------------------------
@@ -375,10 +393,11 @@ def test_points_taken_after_the_tables_count(run, rules):
     assert unsettled(bad["points"], rules), "a point taken after one period fewer passes"
 
 
-# Points of reports/energy_settle.md that set a count above one: iecrl_xor2's largest move, and
-# iecrl_dff's at ss, just past the tolerance (0.18 % after one period, 0.003 % after two); 100 MHz
+# Points of reports/energy_settle.md that set a count above one: iecrl_xor2's largest move,
+# iecrl_dff's at ss, just past the tolerance (0.18 % after one period, 0.003 % after two), and
+# iecrl_dffpc's at tt (24 % after one period, 0.011 % after two, bench/energy_settle.py); 100 MHz
 # is also the cheapest transient.
-SETTLE_POINTS = (("iecrl_xor2", "tt"), ("iecrl_dff", "ss"))
+SETTLE_POINTS = (("iecrl_xor2", "tt"), ("iecrl_dff", "ss"), ("iecrl_dffpc", "tt"))
 SETTLE_MHZ = 100
 
 
@@ -500,3 +519,18 @@ def test_dff_split_by_ramp(run, rules):
         by = {x["mhz"]: x["clocks"]["PC2"] for x in run["ramps"] if (x["corner"], x["activity"]) == (c, "toggle")}
         slow, fast = by[lowest[0]], by[lowest[1]]
         assert -slow["fall"] < -fast["fall"] and slow["fall_gross"] > fast["fall_gross"], c
+
+
+def test_dffpc_figure_rises_with_the_frequency(run, rules):
+    """iecrl_dffpc is not split by ramp (energy_report.RAMPS) because, toggling, it draws more at
+    every frequency than at the one below, at every corner (unlike iecrl_dff from 5 to 10 MHz); the
+    report says so with its three lowest figures."""
+    assert "iecrl_dffpc" not in energy_report.RAMPS
+    freqs = sorted(rules.char("freqs_mhz"))
+    text = energy_report.report(run, rules)
+    for c in energy_report.CORNERS:
+        figs = [_point(run, "iecrl_dffpc", c, "toggle", f)["total"] for f in freqs]
+        assert all(a < b for a, b in zip(figs, figs[1:])), (c, figs)
+        low = f"{c}: " + ", ".join(energy_report._fj(e) for e in figs[:energy_report.RAMP_FREQS])
+        assert low in text, low
+    assert "iecrl_dffpc is not split: toggling, its figure rises with the frequency at every corner" in text

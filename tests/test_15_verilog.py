@@ -216,6 +216,17 @@ def _edges(w: dict, T: float, n: int) -> tuple[list[float], list[float]]:
     return ([(w["offset"] + k) * T for k in range(n)], [(w["offset"] + k + w["rise"] + w["high"]) * T for k in range(n)])
 
 
+def _through_stages(t, o: str, edges: dict, start: float, which: int) -> float:
+    """The edge (which: 0 rising, 1 falling) of o's stage for the data the first stage takes at its
+    edge `start`: each later stage takes it at its own clock's first such edge after the stage
+    before (iecrl_dff's Q at PC2's after PC's; iecrl_dffpc's at PC's after that)."""
+    at = start
+    last = t.stages.index(t.stage_of(o)) if t.stages else 0
+    for st in t.stages[1:last + 1]:
+        at = min(x for x in edges[st.clock][which] if x > at + 1e-9)
+    return at
+
+
 def _expect(cell: str, vec: dict) -> dict[str, str]:
     """Each output's value for the vector by the Python model ('x' for a non-complementary pair)."""
     t = TOPOLOGIES[cell]
@@ -271,9 +282,8 @@ def bench(cell: str, r) -> tuple[str, list[tuple[str, int, dict, dict]]]:
             times = {}
             for o in t.outputs:
                 oc = t.stage_of(o).clock or first
-                orr, of = edges[oc]
-                fall = min(x for x in of if x >= done - 1e-9)
-                times[o] = fall if kind == "P" else min(x for x in orr if x > fall)
+                fall = _through_stages(t, o, edges, done, 1)
+                times[o] = fall if kind == "P" else min(x for x in edges[oc][0] if x > fall)
             if kind == "H" and not clocked:
                 continue                              # static CMOS follows its inputs: nothing held
             at = min(times.values()) - EPS
@@ -402,7 +412,7 @@ def edge_delay_problems(view: Path, cell: str, libs: dict[str, lp.Group], r, wor
     for o in t.outputs:
         if o not in edge:
             return [f"{cell}: no rising-edge path to {o}"]
-        rise = min(x for x in _edges(r.clock(edge[o]), T, 4)[0] if x >= fr[1] - 1e-9)
+        rise = _through_stages(t, o, {c: _edges(r.clock(c), T, 4) for c in t.clocks}, fr[1], 0)
         d = entries[("edge", edge[o], o)][0][{"typ": "tt", "max": "ss"}[delays]]
         for dt, v in ((-GAP, "x"), (GAP, want[o])):
             reads.append((rise + d + dt, o, v))

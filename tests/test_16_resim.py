@@ -12,8 +12,10 @@ shown at its limits on each side; damaged copies of the Liberty text (tests/libd
 halved, cell_rise swapped with cell_fall, rising_edge with falling_edge, a setup value replaced by
 the hold value, an energy doubled, the best vector's capacitance for the worst's, the tie's
 leakage written as computed where it is below ngspice's resolution and so 0, the xor2's leakage
-of the earlier transient definition; and on every compared arc: the bare clock crossing written as
-the delay, the lag doubled, the 2 and 40 fF columns exchanged) are each caught by the comparisons
+of the earlier transient definition; iecrl_dffpc's delay halved on either edge, its edges swapped,
+its setup replaced by its hold, its PC energy doubled (DFFPC_DAMAGES, made with libdamage's
+helpers); and on every compared arc: the bare clock crossing written as the delay, the lag
+doubled, the 2 and 40 fF columns exchanged) are each caught by the comparisons
 aimed at them and by no other; every compared figure doubled or halved (a figure 0 on both sides:
 ngspice's resolution written instead), and each of a rise/fall, edge, setup/hold or PC/PC2 pair
 put in the other's place, fails the gate."""
@@ -76,19 +78,21 @@ def test_the_bench_drives_the_cells_right(sims, rules):
                           ["res_yb_read_00", "res_yb_read_01", "res_yb_read_10"]),
                          ("resim_xor2.sp", ["res_y_read_01", "res_y_read_10", "res_y100_read_01", "res_y100_read_10"],
                           ["res_yb_read_01", "res_yb_read_10", "res_yb100_read_01", "res_yb100_read_10"]),
-                         ("resim_dff.sp", ["res_q_read"], ["res_qb_read"])):
+                         ("resim_dff.sp", ["res_q_read"], ["res_qb_read"]),
+                         ("resim_dffpc.sp", ["res_q_read"], ["res_qb_read"])):
         for k in hi:
             assert sims[deck][k] >= rules.signoff("level_high"), (deck, k, sims[deck][k])
         for k in lo:
             assert sims[deck][k] <= rules.signoff("level_low"), (deck, k, sims[deck][k])
     _lag_copies_right(sims, rules)
     _searches_ran_right(sims["resim_xor2_setup_hold.sp"], rules)
+    _dffpc_searches_ran_right(sims["resim_dffpc.sp"], rules)
     assert sims["resim_buf.sp"]["res_lk_y41"] > 1.7 and sims["resim_buf.sp"]["res_lk_yb40"] > 1.7
     for v in ("00", "01", "10", "11"):
         assert sims["resim_xor2.sp"][f"res_lk_hi_{v}"] > 1.7 and sims["resim_xor2.sp"][f"res_lk_lo_{v}"] < 0.01
     assert sims["resim_tie.sp"]["res_hi"] > 1.7 and abs(sims["resim_tie.sp"]["res_lo"]) < 0.01
     floor = resim.leakage_resolution(rules)
-    for deck in ("resim_buf.sp", "resim_xor2.sp", "resim_dff.sp", "resim_inv.sp"):
+    for deck in ("resim_buf.sp", "resim_xor2.sp", "resim_dff.sp", "resim_dffpc.sp", "resim_inv.sp"):
         assert abs(sims[deck]["res_leakage_op"]) >= floor and sims[deck]["res_leakage"] == sims[deck]["res_leakage_op"]
     # the tie's operating-point power is noise below the resolution: its figure is 0
     assert abs(sims["resim_tie.sp"]["res_leakage_op"]) < floor and sims["resim_tie.sp"]["res_leakage"] == 0
@@ -115,33 +119,52 @@ def _lag_copies_right(sims: dict, rules) -> None:
         assert len(res) == 3 * len(want) * len(resim.LAG_POINTS) + len({f for f, _ in resim.LAG_POINTS}), sorted(res)
 
 
-def _searches_ran_right(xs: dict, rules) -> None:
-    """The setup and hold searches of resim_xor2_setup_hold.sp: both vectors right with the input
-    at its best and at the last right instants; a vector still right at its search's far end has
-    that end as its figure (setup d = reach, hold x = -up/2), any other converged to under 1 ps
-    (setup) and 5 ps (hold); the worst, which is compared, is a limit of the cell, not an end."""
-    assert xs["res_ends_pass"] == 1 and xs["res_last_right"] == 1
+def _search_ends(xs: dict, b: str, rules) -> tuple[bool, bool]:
+    """One vector `b` of a deck's setup and hold searches: still right at its search's far end, it
+    has that end as its figure (setup d = reach, hold x = -up/2), else it converged to under 1 ps
+    (setup) and 5 ps (hold). (setup at its end, hold at its end)."""
     f = rules.signoff("pc_freq_mhz") * 1e6
     up, down = rules.clock("PC")["rise"] / f, rules.clock("PC")["fall"] / f
     h = rules.signoff("level_high") / rules.corner(resim.CORNER)["pc_peak"]
     reach = (1 - h) * (up + down)
+    if xs[f"res_reach_right_{b}"]:
+        assert xs[f"res_setup_step_{b}"] == 0
+        assert abs(xs[f"res_setup_rising_{b}"] + reach + h * up) < 1e-12, xs[f"res_setup_rising_{b}"]
+    else:
+        assert 0 < xs[f"res_setup_step_{b}"] < 1e-3, xs[f"res_setup_step_{b}"]    # ns
+    if xs[f"res_early_right_{b}"]:
+        assert xs[f"res_hold_step_{b}"] == 0
+        assert abs(xs[f"res_hold_rising_{b}"] - (-up / 2 + (1 - h) * down)) < 1e-12, xs[f"res_hold_rising_{b}"]
+    else:
+        assert 0 < xs[f"res_hold_step_{b}"] < 5e-3, xs[f"res_hold_step_{b}"]
+    return bool(xs[f"res_reach_right_{b}"]), bool(xs[f"res_early_right_{b}"])
+
+
+def _searches_ran_right(xs: dict, rules) -> None:
+    """The setup and hold searches of resim_xor2_setup_hold.sp: both vectors right with the input
+    at its best and at the last right instants; each vector's search ended as `_search_ends` says;
+    the worst, which is compared, is a limit of the cell, not an end."""
+    assert xs["res_ends_pass"] == 1 and xs["res_last_right"] == 1
     worst_s = max(("b0", "b1"), key=lambda b: xs[f"res_setup_rising_{b}"])
     worst_h = max(("b0", "b1"), key=lambda b: xs[f"res_hold_rising_{b}"])
     for b in ("b0", "b1"):
-        if xs[f"res_reach_right_{b}"]:
-            assert xs[f"res_setup_step_{b}"] == 0 and b != worst_s
-            assert abs(xs[f"res_setup_rising_{b}"] + reach + h * up) < 1e-12, xs[f"res_setup_rising_{b}"]
-        else:
-            assert 0 < xs[f"res_setup_step_{b}"] < 1e-3, xs[f"res_setup_step_{b}"]    # ns
-        if xs[f"res_early_right_{b}"]:
-            assert xs[f"res_hold_step_{b}"] == 0 and b != worst_h
-            assert abs(xs[f"res_hold_rising_{b}"] - (-up / 2 + (1 - h) * down)) < 1e-12, xs[f"res_hold_rising_{b}"]
-        else:
-            assert 0 < xs[f"res_hold_step_{b}"] < 5e-3, xs[f"res_hold_step_{b}"]
+        setup_end, hold_end = _search_ends(xs, b, rules)
+        assert not (setup_end and b == worst_s) and not (hold_end and b == worst_h), b
+
+
+def _dffpc_searches_ran_right(xs: dict, rules) -> None:
+    """The setup and hold searches of resim_dffpc.sp (D's one vector, judged at Q's read a PC cycle
+    later): right with D at its best and at the last right instants, each search ended as
+    `_search_ends` says. Its hold is a limit of the cell (the Liberty's -2.7 ns at 20 MHz); its
+    setup may be the far end (the latest rail the bench can bring), which is then its figure."""
+    assert xs["res_ends_pass"] == 1 and xs["res_last_right"] == 1
+    _, hold_end = _search_ends(xs, "d", rules)
+    assert not hold_end
 
 
 def test_every_cell_and_entry_type_is_compared():
-    assert {f.cell for f in resim.FIGURES} >= {"iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "cmos_inv", "tie"}
+    assert {f.cell for f in resim.FIGURES} >= {"iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "iecrl_dffpc",
+                                               "cmos_inv", "tie"}
     assert {f.kind for f in resim.FIGURES} == set(resim.KINDS)
     names = [f.name for f in resim.FIGURES]
     assert len(names) == len(set(names))
@@ -240,12 +263,18 @@ SWAPS = [
     ("iecrl_buf Y rising_edge rise_transition", "iecrl_buf Y falling_edge fall_transition"),
     ("iecrl_dff Q rising_edge cell_rise lag", "iecrl_dff Q falling_edge cell_fall lag"),
     ("iecrl_dff Q rising_edge rise_transition", "iecrl_dff Q falling_edge fall_transition"),
+    ("iecrl_dffpc Q rising_edge cell_rise lag", "iecrl_dffpc Q falling_edge cell_fall lag"),
+    ("iecrl_dffpc Q rising_edge rise_transition", "iecrl_dffpc Q falling_edge fall_transition"),
     ("cmos_inv Y cell_rise", "cmos_inv Y cell_fall"),
     ("cmos_inv Y rise_transition", "cmos_inv Y fall_transition"),
     ("iecrl_xor2 A setup_rising", "iecrl_xor2 A hold_rising"),
     ("iecrl_xor2 A setup_rising", "iecrl_xor2 A setup_falling"),
+    ("iecrl_dffpc D setup_rising", "iecrl_dffpc D hold_rising"),
+    ("iecrl_dffpc D setup_rising", "iecrl_dffpc D setup_falling"),
     ("iecrl_dff PC internal_power rise_power", "iecrl_dff PC2 internal_power rise_power"),
     ("iecrl_dff PC capacitance", "iecrl_dff PC2 capacitance"),
+    ("iecrl_dffpc PC internal_power rise_power", "iecrl_dffpc PC2 internal_power rise_power"),
+    ("iecrl_dffpc PC capacitance", "iecrl_dffpc PC2 capacitance"),
 ]
 
 
@@ -321,7 +350,18 @@ def test_gate_at_its_limits_on_measured_figures(sims, name):
 
 
 # ---- damaged copies ---------------------------------------------------------------------------
-# each of libdamage.DAMAGES -> the comparisons that must catch it (and no other)
+# iecrl_dffpc's damaged copies, made by libdamage's helpers as libdamage.DAMAGES are: a delay halved
+# (each edge), its edges swapped, a setup value replaced by the hold value, a clock's energy doubled
+DFFPC_DAMAGES = {
+    "delay_halved_dffpc_rise": lambda t: libdamage.halve_delay(t, "iecrl_dffpc", "Q", "PC", "rising_edge"),
+    "delay_halved_dffpc_fall": lambda t: libdamage.halve_delay(t, "iecrl_dffpc", "Q", "PC", "falling_edge", "cell_fall"),
+    "edges_swapped_dffpc": lambda t: libdamage.swap_edges(t, "iecrl_dffpc", "Q", "PC"),
+    "setup_from_hold_dffpc": lambda t: libdamage.setup_from_hold(t, "iecrl_dffpc", "D", "PC"),
+    "energy_doubled_dffpc_pc": lambda t: libdamage.scale_energy(t, "iecrl_dffpc", "PC", 2.0),
+}
+DAMAGES = {**libdamage.DAMAGES, **DFFPC_DAMAGES}
+DFFPC_LAGS = {resim.lag_name("iecrl_dffpc", f, c) for f, c in resim.LAG_POINTS}
+# each of DAMAGES -> the comparisons that must catch it (and no other)
 CAUGHT_BY = {
     "delay_halved_nand2": {"iecrl_nand2 Y rising_edge cell_rise lag", *(resim.lag_name("iecrl_nand2", f, c) for f, c in resim.LAG_POINTS)},
     "delay_halved_inv": {"cmos_inv Y cell_rise"},
@@ -336,17 +376,22 @@ CAUGHT_BY = {
     "energy_doubled_dff_pc2": {"iecrl_dff PC2 internal_power rise_power"},
     "leakage_noise_tie": {"tie cell_leakage_power"},
     "leakage_transient_xor2": {"iecrl_xor2 cell_leakage_power"},
+    "delay_halved_dffpc_rise": {"iecrl_dffpc Q rising_edge cell_rise lag", *DFFPC_LAGS},
+    "delay_halved_dffpc_fall": {"iecrl_dffpc Q falling_edge cell_fall lag"},
+    "edges_swapped_dffpc": {"iecrl_dffpc Q rising_edge cell_rise lag", "iecrl_dffpc Q falling_edge cell_fall lag", *DFFPC_LAGS},
+    "setup_from_hold_dffpc": {"iecrl_dffpc D setup_rising"},
+    "energy_doubled_dffpc_pc": {"iecrl_dffpc PC internal_power rise_power"},
 }
 
 
 def test_every_damage_has_its_catcher():
-    assert set(CAUGHT_BY) == set(libdamage.DAMAGES)
+    assert set(CAUGHT_BY) == set(DAMAGES) and set(libdamage.DAMAGES) <= set(DAMAGES)
 
 
 @pytest.mark.parametrize("damage", list(CAUGHT_BY))
 def test_damaged_liberty_is_caught(libtext, lib, sims, damage):
     want = CAUGHT_BY[damage]
-    bad = libdamage.DAMAGES[damage](libtext)
+    bad = DAMAGES[damage](libtext)
     assert libdamage.changed_lines(libtext, bad), "the damage changed nothing"
     good_rows = {r.figure.name: r for r in resim.compare(lib, sims)}
     rows = resim.compare(libparse.parse(bad, "damaged"), sims)
@@ -368,7 +413,7 @@ def _crossing(clock, x1):
 
 LAG_ARCS = [(c, *resim.lag_deck(c)[1:]) for c in resim.LAG_CELLS]
 SIGNOFF_LAGS = {f"{c} {p} rising_edge cell_rise lag" for c, p in
-                (("iecrl_buf", "Y"), ("iecrl_nand2", "Y"), ("iecrl_xor2", "Y"), ("iecrl_dff", "Q"))}
+                (("iecrl_buf", "Y"), ("iecrl_nand2", "Y"), ("iecrl_xor2", "Y"), ("iecrl_dff", "Q"), ("iecrl_dffpc", "Q"))}
 # damage -> (the damaged text, the figures other than resim.LAGS it must move)
 LAG_DAMAGES = {
     "bare_crossing": (lambda t: libdamage.bare_crossing(t, LAG_ARCS, _crossing), SIGNOFF_LAGS),
@@ -398,13 +443,30 @@ def test_lag_damage_is_caught(libtext, lib, sims, damage):
     assert {r.figure.name for r in rows if r.lib != good[r.figure.name].lib} == want
 
 
+def _rows_alike(text: str) -> int:
+    """The compared arcs' cell_rise rows whose two LAG_POINTS loads hold the same words, which
+    exchanging those columns leaves as they were: a row written a period late at every load has
+    the same figure in every column (iecrl_dffpc's 100 MHz row, when it read late there)."""
+    lib = libparse.parse(text)
+    a, b = _lag_loads(text)
+    n = 0
+    for cell, pin, clock in LAG_ARCS:
+        t = libparse.table(resim.arc_group(lib, cell, pin, clock, "rising_edge", "cell_rise"))
+        ja, jb = (libparse.index_of(t.text_index_2, x) for x in (a, b))
+        n += sum(row[ja] == row[jb] for row in t.text_rows)
+    return n
+
+
 def test_lag_damages_change_only_the_clock_arcs(libtext):
     """Each lag damage rewrote exactly the compared arcs' cell_rise entries: a line of every table
-    row of each arc (6 frequencies), nothing else."""
+    row of each arc (6 frequencies), nothing else; the exchanged columns every row but those
+    whose two loads' entries are alike (`_rows_alike`)."""
     lines = libtext.split("\n")
+    rows = len(resim.LAG_CELLS) * len(resim.rules().char("freqs_mhz"))
     for name, (fn, _) in LAG_DAMAGES.items():
         changed = libdamage.changed_lines(libtext, fn(libtext))
-        assert len(changed) == len(resim.LAG_CELLS) * len(resim.rules().char("freqs_mhz")), (name, len(changed))
+        want = rows - (_rows_alike(libtext) if name == "loads_2_40_swapped" else 0)
+        assert len(changed) == want, (name, len(changed), want)
         assert all(lines[i - 1].lstrip().startswith('"') for i in changed), name
 
 

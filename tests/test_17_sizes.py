@@ -74,7 +74,9 @@ def sign_off(cell: str, sizes: dict[str, float], work: Path) -> dict:
 
 POINTS = ("wn_lo-wp_lo-lp_lo", "wn_lo-wp_hi-lp_lo", "wn_hi-wp_lo-lp_lo", "wn_hi-wp_hi-lp_lo",
           "wn_lo-wp_lo-lp_hi", "wn_hi-wp_hi-lp_hi", "inner")
-CASES = [(cell, name) for cell in IECRL_CELLS for name in POINTS]
+# the central I-ECRL cells the table gives a size box (iecrl_dffpc has none: SHORTFALLS row 23)
+SIZED = [c for c in IECRL_CELLS if c in rulesmod.load().data["sizing"]["cells"]]
+CASES = [(cell, name) for cell in SIZED for name in POINTS]
 
 
 @pytest.fixture(scope="module")
@@ -186,7 +188,7 @@ def test_sized_schematic_changes_only_sizes(tmp_path):
 # -- the box ------------------------------------------------------------------------------------
 
 def test_the_points_are_the_box_corners_and_one_inside(rules):
-    for cell in IECRL_CELLS:
+    for cell in SIZED:
         pts, box = points(rules, cell), rules.size_box(cell)
         assert set(pts) == set(POINTS)
         for name, s in pts.items():
@@ -198,7 +200,7 @@ def test_the_points_are_the_box_corners_and_one_inside(rules):
 
 def test_size_box_comes_from_the_table(rules):
     keys, own = rules.data["sizing"]["keys"], rules.data["sizing"].get("cell_max", {})
-    for cell in BASES:
+    for cell in rules.data["sizing"]["cells"]:
         box = rules.size_box(cell)
         assert set(box) == set(rules.data["cells"][cell])
         for k, (lo, hi, step) in box.items():
@@ -207,7 +209,11 @@ def test_size_box_comes_from_the_table(rules):
             top = e["max"] if "max" in e else e["max_x"] * rules.data["cells"][cell][k]
             assert hi == pytest.approx(min(top, own.get(cell, {}).get(k, top)))
     assert rules.size_box("iecrl_buf")["ln"][0] == rules.size_box("iecrl_buf")["ln"][1]   # ln is not sized
-    assert set(rules.data["sizing"]["cells"]) == set(BASES)      # every I-ECRL cell has a box
+    assert set(rules.data["sizing"]["cells"]) <= set(BASES)
+
+
+def test_every_iecrl_cell_has_a_size_box(rules):
+    assert sorted(set(BASES) - set(rules.data["sizing"]["cells"])) == []
 
 
 def test_with_sizes_keeps_the_rest(rules):

@@ -95,19 +95,27 @@ def write_views(cv: Canvas, out: Path, mag: bool = True) -> dict[str, Path]:
 
 def abutment_layouts(cell, tap, out: Path, r: Rules | None = None) -> dict[str, tuple[Path, str]]:
     """tap|cell|tap and a three-row array with a flipped row, as GDS files. With `r`, the array's
-    rows get a tap wherever a run of cells would pass twice the table's tap spacing, as the mixed
-    array's do (three iecrl_dffpc, 31.7 um, would leave the middle one's devices 15.9 um from a
-    tap: LU.2/LU.3); no cell narrower than 9.8 um gets one."""
+    rows get a tap wherever a run of cells would leave a device farther than the tap spacing from
+    a tap's centre (max_run), as the mixed array's do: three iecrl_dffpc, 31.7 um, would leave the
+    middle one's devices 15.9 um from a tap (LU.2/LU.3); no cell narrower than 9.2 um gets one."""
     out.mkdir(parents=True, exist_ok=True)
     cell, tap = _as_drawn(cell, out / "cells"), _as_drawn(tap, out / "cells")
-    max_run = 2 * r.t("tap_spacing") if r is not None else None
     res = {}
     for kind, cells in (("row", between_taps(f"row_{cell.name}", cell, tap)),
-                        ("array", abutment_array(f"array_{cell.name}", [cell], tap, max_run=max_run))):
+                        ("array", abutment_array(f"array_{cell.name}", [cell], tap, max_run=max_run(r, tap)))):
         path = out / f"{kind}_{cell.name}.gds"
         write_gds(cells, path)
         res[kind] = (path, f"{kind}_{cell.name}")
     return res
+
+
+def max_run(r: Rules | None, tap) -> int | None:
+    """nm: the longest run of cells between two taps of an array, so that every point of it lies
+    within the table's tap spacing of a tap's centre (LU.2/LU.3 measure from the tap's
+    diffusion, inside it): twice the spacing less the tap's width. At twice the spacing alone,
+    the mixed array of every central cell had a run of exactly 29.44 um and one LU.2 in its
+    middle (iecrl_dff, 15 um or more from both taps' diffusion). None without a table."""
+    return None if r is None else 2 * r.t("tap_spacing") - tap.width
 
 
 def run_drc(gds: Path, top: str, out: Path) -> dict[str, dict[str, int]]:
@@ -121,13 +129,13 @@ def drc(cell, tap, out: Path, r: Rules | None = None) -> dict[str, dict[str, dic
 
 def mixed_array(cells: list, tap, out: Path, name: str = "array_mixed", r: Rules | None = None) -> tuple[Path, str]:
     """Every given cell in one three-row array (flipped middle row, mirrored cells). With `r`, a
-    row longer than twice the table's tap spacing gets a tap wherever its run of cells would pass
-    that (every device within the tap spacing of a tap, as LU.2/LU.3 ask)."""
+    tap goes in wherever a run of cells would pass max_run (every device within the tap spacing of
+    a tap's centre, as LU.2/LU.3 ask)."""
     out.mkdir(parents=True, exist_ok=True)
     ds = [_as_drawn(c, out / "cells") for c in cells]
     path = out / f"{name}.gds"
-    max_run = 2 * r.t("tap_spacing") if r is not None else None
-    write_gds(abutment_array(name, ds, _as_drawn(tap, out / "cells"), rows=3, per_row=len(ds), max_run=max_run), path)
+    tap = _as_drawn(tap, out / "cells")
+    write_gds(abutment_array(name, ds, tap, rows=3, per_row=len(ds), max_run=max_run(r, tap)), path)
     return path, name
 
 

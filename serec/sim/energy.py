@@ -14,7 +14,7 @@ the input pins (`inputs`, both rails of a dual-rail input; the kit flip-flop's C
 and also on its own), and an I-ECRL clock's gross delivered energy (the integral of the positive
 part of its power, `gross`: net plus what it took back).
 
-**Activity.** "toggle": the first true input (A; the flip-flop's D; the mux's A0) changes every
+**Activity.** "toggle": the first true input (A; the flip-flops' D; the mux's A0) changes every
 cycle, 0 1 0 1 ..., the other true inputs held at the value that lets the output follow it
 (`held`: iecrl_nand2 and nand2_1 B = 1, iecrl_xor2 and xor2_1 B = 0, iecrl_or2 and or2_1 B = 0,
 iecrl_mux2 and mux2_1 A1 = 0 and S = 0), so every output changes every cycle. "constant": the
@@ -86,7 +86,8 @@ class KitCell:
 
 # The kit cells serec's cells are compared with (sky130_fd_sc_hd: Y = !(A & B), X = A ^ B, a
 # positive-edge D flip-flop, X = A | B and X = S ? A1 : A0), each beside the serec cell of the same
-# function (n2n2p_nand2 beside nand2_1 too). Their held inputs come from `held` as for serec's.
+# function (n2n2p_nand2 beside nand2_1 too, and both flip-flop forms, iecrl_dff and iecrl_dffpc,
+# beside dfxtp_1). Their held inputs come from `held` as for serec's.
 KIT_CELLS = {k.name: k for k in (
     KitCell("sky130_fd_sc_hd__nand2_1", ("A", "B"), {"Y": "!(A & B)"}),
     KitCell("sky130_fd_sc_hd__xor2_1", ("A", "B"), {"X": "A ^ B"}),
@@ -96,6 +97,7 @@ KIT_CELLS = {k.name: k for k in (
 )}
 PAIRS = {"iecrl_nand2": "sky130_fd_sc_hd__nand2_1", "n2n2p_nand2": "sky130_fd_sc_hd__nand2_1",
          "iecrl_xor2": "sky130_fd_sc_hd__xor2_1", "iecrl_dff": "sky130_fd_sc_hd__dfxtp_1",
+         "iecrl_dffpc": "sky130_fd_sc_hd__dfxtp_1",
          "iecrl_or2": "sky130_fd_sc_hd__or2_1", "iecrl_mux2": "sky130_fd_sc_hd__mux2_1"}
 
 
@@ -277,7 +279,7 @@ def windows(h, clocking: dict, freq: float, activity: str, settles, cycles: int 
 
 
 def _rails(topo, clock: str) -> list[str]:
-    """The cell's output pins driven by the stage on `clock` (none for the flip-flop's PC)."""
+    """The cell's output pins driven by the stages on `clock` (none for iecrl_dff's PC)."""
     return [o for s in topo.stages if s.clock == clock for o in s.outputs if o in topo.outputs]
 
 
