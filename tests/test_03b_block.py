@@ -273,13 +273,19 @@ def hand_worst(hand: dict, ref: dict) -> tuple[float, float]:
     return min(highs), max(lows)
 
 
+# Levels: 0.5 mV. The two benches simulate one extraction; with iecrl_dffpc the block's high rails
+# spread only 0.9 mV over its reads at tt (1.7871 to 1.7880 V), so 2 mV let the best level taken
+# for the worst pass.
+LEVEL_TOL = 0.5e-3
+
+
 def figures_agree(fig: dict, hand: dict, ref: dict) -> list[str]:
-    """The sign-off run's worst levels (2 mV) and energy a cycle (1 %) against the hand bench."""
+    """The sign-off run's worst levels (LEVEL_TOL) and energy a cycle (1 %) against the hand bench."""
     hi, lo = hand_worst(hand, ref)
     bad = []
-    if abs(fig["worst_high"] - hi) > 2e-3:
+    if abs(fig["worst_high"] - hi) > LEVEL_TOL:
         bad.append(f"worst high {fig['worst_high']} against {hi}")
-    if abs(fig["worst_low"] - lo) > 2e-3:
+    if abs(fig["worst_low"] - lo) > LEVEL_TOL:
         bad.append(f"worst low {fig['worst_low']} against {lo}")
     if abs(fig["energy"]["total"] - hand["energy"]) > 0.01 * hand["energy"]:
         bad.append(f"energy {fig['energy']['total']} J against {hand['energy']} J")
@@ -383,8 +389,8 @@ def _config(tmp_path, changes) -> Path:
 
 
 @pytest.mark.parametrize("changes, why", [
-    ({("floorplan", "utilisation", "max"): 0.64}, "utilisation 0.642"),          # just under the block's 64.2 %
-    ({("floorplan", "utilisation", "min"): 0.65}, "utilisation 0.642"),          # just over it
+    ({("floorplan", "utilisation", "max"): 0.68}, "utilisation 0.688"),          # just under the block's 68.8 %
+    ({("floorplan", "utilisation", "min"): 0.69}, "utilisation 0.688"),          # just over it
     ({("taps", "distance"): 7.82}, "more than template.tap_spacing"),            # 17 sites: taps 15.64 um apart
     ({("pdn", "strap_offset", "PC2"): 5.26}, "serec_check_clearance"),           # PC2's strap onto VGND's and PC's
 ], ids=["util_max", "util_min", "tap_spacing", "pc2_strap_clearance"])

@@ -246,15 +246,17 @@ def run_all(r, work: Path, corners=("tt", "ss"), lib_dir: Path | None = None,
             given: dict | None = None) -> dict[str, dict]:
     """corner -> {'sim': simulate(), 'sta': sta(), 'nets': the extractions}: every case at each
     corner (`given`: see extractions)."""
+    from concurrent.futures import ProcessPoolExecutor
     from ..rules import REPO
+    from . import ngspice
     lib_dir = lib_dir or REPO / "lib"
-    out = {}
-    for corner in corners:
-        nets = extractions(r, work, corner, given)
-        out[corner] = {"sim": simulate(r, nets, corner, Path(work) / f"sim_{corner}"),
-                       "sta": sta(r, corner, lib_dir / r.corner(corner)["liberty"], Path(work) / "sta"),
-                       "nets": nets}
-    return out
+    nets = {c: extractions(r, work, c, given) for c in corners}
+    # the corners' transients side by side, one ngspice thread each
+    with ProcessPoolExecutor(max_workers=max(1, min(len(corners), ngspice.cores()))) as ex:
+        sims = {c: ex.submit(simulate, r, nets[c], c, Path(work) / f"sim_{c}") for c in corners}
+        return {c: {"sim": sims[c].result(),
+                    "sta": sta(r, c, lib_dir / r.corner(c)["liberty"], Path(work) / "sta"),
+                    "nets": nets[c]} for c in corners}
 
 
 def main(argv=None) -> int:

@@ -130,7 +130,9 @@ i + 1 mod 4 where a flip-flop there needs the next one).
 sdc.pc_waveform), outputs valid at the peak. The flip-flop is two I-ECRL buffer stages: stage 1
 on PC (it samples the gates' outputs on the same ramp, like one more gate), stage 2 on PC2, the
 same triangle shifted by T/2, so Q peaks as PC returns to 0 and the next gates decide on Q early
-in their ramp, while it is still above 1.35 V: D of cycle k is seen by the gates in cycle k + 1.
+in their ramp, while it is still above 1.35 V: D of cycle k is seen by the gates in cycle k + 1. That read
+holds only while the first stage has not yet taken the next D; iecrl_dffpc adds a third stage
+on PC so that Q is valid at PC's peak like a gate's output (Cells, the flip-flop read on PC).
 The choice was measured, not assumed: `serec clocks --study reports/clocking.md` runs gate ->
 dff -> gate on the hand schematics for 14 candidate clockings at 5 to 100 MHz, tt and ss. The
 paper's zero-gap non-overlapping triangles failed at every frequency (stage 2 reads stage 1's
@@ -266,6 +268,7 @@ Speed: `bench/size_speed.sh` times one iterate on one core and the whole run on 
 | iecrl_nand2 | Y = !(A & B), YB = A & B | 8 | 3.68 | 20.02 | sky130_fd_sc_hd__nand2_1 3.75 um2 (5.3x) |
 | iecrl_xor2 | Y = A ^ B, YB = !(A ^ B) | 13 | 5.98 | 32.53 | sky130_fd_sc_hd__xor2_1 8.76 um2 (3.7x) |
 | iecrl_dff | Q/QB = D/DB of the previous PC cycle (stage 1 on PC, stage 2 on PC2) | 13 | 5.98 | 32.53 | sky130_fd_sc_hd__dfxtp_1 20.02 um2 (1.6x) |
+| iecrl_dffpc | Q/QB = D/DB of the previous PC cycle, valid at PC's peak like a gate's output (stages on PC, PC2, PC) | 23 | 10.58 | 57.56 | sky130_fd_sc_hd__dfxtp_1 20.02 um2 (2.9x) |
 | cmos_inv | Y = !A (static CMOS on VPWR/VGND) | 5 | 2.30 | 12.51 | sky130_fd_sc_hd__inv_1 3.75 um2 (3.3x) |
 | tie | HI = 1, LO = 0 (static CMOS) | 5 | 2.30 | 12.51 | |
 | tap | ties nwell to VPWR, substrate to VGND; PC, PC2 pass | 2 | 0.92 | 5.00 | |
@@ -278,6 +281,56 @@ w 0.42), sky130_fd_pr__pfet_01v8 latches w 0.42, all l 0.15; cmos_inv nfet w 0.6
 (a 1x drive), tie nfet and pfet w 0.42 (the pfet pulls HI up while LO is low, the nfet LO down
 while HI is high). The flip-flop is two buffer stages side by side in one cell, sharing the
 empty column between them; the generator draws it, like the CMOS cells, from its topology.
+iecrl_dffpc is three stages side by side (below).
+
+### The flip-flop read on PC (iecrl_dffpc)
+
+iecrl_dff's Q peaks with PC2 as PC's ramp starts and then follows PC2 down; a gate on PC reads it
+early in its ramp. Where the flip-flop's D is already there (settled in the valley, or early from
+a shallow gate), its first stage takes the next bit as soon as PC passes |Vtp| and rewrites the
+second stage while PC2 is still high: Q falls, and its complement rises towards PC2. A gate that
+decides on Q only when a rail from a gate on the same ramp arrives (Q in series with that rail)
+then reads the other value, and OpenSTA passes it (the timing model sees Q arrive before the
+ramp and never leave). The library's answer is a flip-flop whose output stage evaluates on PC, so
+Q is valid at PC's peak like every gate output and any read of it is timed like a read of a gate:
+
+- **iecrl_dffpc** (serec/cells/netlist.py): iecrl_dff's two stages (D -> M on PC, M -> S on PC2),
+  then a 2N-2N2P buffer on PC (S -> Q; "Energy efficient MOS digital circuit for low power VLSI
+  design", 5.2 2N-2N2P), whose cross-coupled NMOS keep the low rail at 0 V after S has gone. The
+  third stage decides on S at the start of PC's ramp; the first two stages' latch PMOS are
+  sky130_fd_pr__pfet_01v8_hvt (hvtp over those stages only, hvtp.4 / 2 past their last gate), so
+  stage 1's rewrite of stage 2 comes later in the ramp and stage 2's new rail rises less far: the
+  third stage is not turned over. iecrl_dff's sizes (pull-downs 0.84, latches 0.42 um); 23 sites.
+  Its Liberty `ff` group is clocked on PC: Q is launched by PC's rising edge and its
+  `rising_edge` arc is a gate's, D has the first stage's setup and hold; the Verilog view is three
+  level-sensitive stages.
+- Measured on the sign-off bench (its R+C extraction, D changing in the valley, every read at PC's
+  peak): at 20 MHz, in the cell's sign-off; at 5 to 100 MHz its Liberty (`serec char all` at
+  49df1d2) has late points only at 60 MHz and 40 fF and at 100 MHz and 20-40 fF, four and two
+  times the rated load, as the other X1 cells have. Two sizings were rejected on the way: with
+  every latch on pfet_01v8 at iecrl_dff's sizes, the third stage was turned over at 5 MHz, ss
+  (every read wrong); with pull-downs 0.42 and latches 0.84 um the reads were right, but the wide
+  stage-2 latch fought stage 1's rewrite through the whole ramp (82 fJ a cycle at 5 MHz, tt,
+  against 24 with the hvt latches) and blocks/allcells read wrong in 162 of 968 reads at tt.
+- The reads compared (`python3 -m serec.sim.flopread reports/flopread.md`, tests/test_13b_flopread.py):
+  a gate reading Q in series with a rail from a gate on the same ramp, the same with a buffer on
+  Q, a gate reading Q beside a primary input settled in the valley, and a chain of two gates after
+  Q, each behind each flip-flop form, simulated from the R+C extractions at 20 MHz (18 reads a case
+  and corner) and timed by OpenSTA with the committed Liberty and the corner's SDC. Every
+  iecrl_dffpc case reads right at tt and ss and STA meets it: the verdicts agree. Behind iecrl_dff,
+  the series case reads wrong (3 of 18 reads at tt, 4 at ss, the high rail at 0.07 / 0.06 V) while
+  STA meets it (setup +2.35 / +1.19 ns): the timing views do not catch a direct read of iecrl_dff's
+  Q, a listed miss (SHORTFALLS row 22); the buffered read, the valley read and the chain agree.
+  A deck written apart from serec/sim (tests/cases/flopread_hand.sp) re-simulates the series
+  case of both forms and agrees with serec's worst levels within 2 mV.
+- Energy per cycle, toggling, tt (reports/energy.md, `python3 -m serec.sim.energy_report
+  reports/energy.md` at 49df1d2): iecrl_dffpc 24.4 / 29.1 / 40.9 fJ at 5 / 20 / 100 MHz; iecrl_dff
+  18.6 / 19.2 / 27.1 fJ, and with the iecrl_buf its Q needs (10.1 / 13.0 / 19.5 fJ) 28.8 / 32.1 /
+  46.6; sky130_fd_sc_hd__dfxtp_1 88.1 / 87.2 / 86.9 fJ. Area 57.56 um2 against 32.53 + 17.52 =
+  50.05 for iecrl_dff and its buffer and 20.02 for dfxtp_1.
+- So iecrl_dff's Q is taken first by a buffer (an iecrl_buf, or a gate whose other inputs are
+  settled in the valley or tied): demo3ff's ff6 and allcells' ff3 are read so, and
+  every other flip-flop of blocks/ is an iecrl_dffpc read directly.
 CDL is written from the topology; the LVS reference is the hand-written SPICE in `schematics/`
 (subcircuit calls to sky130_fd_pr__*), never derived from the layout or the topology; a test
 also runs netgen between the CDL and it. The fill cells' schematics hold ports only.
@@ -370,13 +423,17 @@ that carry its label in the GDS.
 
 ## Sign-off, as the tests run it
 
-Central cells first (iecrl_buf, iecrl_nand2, iecrl_xor2, iecrl_dff, cmos_inv, tie), then the
+Central cells first (iecrl_buf, iecrl_nand2, iecrl_xor2, iecrl_dff, iecrl_dffpc, cmos_inv, tie), then the
 tap and fill cells, then the clocking, the CMOS benches and the cascade, then the Liberty (with
 the flip-flop's arcs), the energy report, the Verilog views and the re-simulation:
 - DRC: Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` with feol, beol and
   offgrid, on tap|cell|tap, on a 3-row array of each cell, and on a mixed 3-row array of every
   cell with devices (middle row flipped, middle cell of each row mirrored, each row starting one
-  cell further along); fill cells in a row of taps, gates and fills and in a 3-row array. Zero
+  cell further along; a tap goes in wherever a run of cells would leave a point farther than the
+  tap spacing from a tap's centre, twice the spacing less the tap's width: three iecrl_dffpc,
+  31.7 um, would leave the middle one's devices 15.9 um from a tap, LU.2/LU.3, and with a bound
+  of twice the spacing alone the mixed array of the central cells had a run of exactly 29.44 um
+  and one LU.2 in it); fill cells in a row of taps, gates and fills and in a 3-row array. Zero
   errors. The KLayout report's items are counted by us; a missing rule group (no poly.2, m1.2 or
   poly_OFFGRID category) is an error. A lone cell shows nwell.4/LU.2/LU.3 in full DRC, as it
   must; the tests assert this too.
@@ -397,9 +454,10 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   thread, 0.02 ns steps at 20 MHz), `.tran ... uic` from a discharged start. Power clocks from
   the table's `clocking:` at 20 MHz, 0 to 1.8 V. Gates: every vector of the true inputs, counted
   up then down; the flip-flop: D = 011001011100 (0->1, 1->1, 1->0, 0->0 each seen). Inputs
-  change in PC's valleys; each output carries 10 fF. Each output is read at its own clock's
-  first peak at or after PC's peak of the vector's cycle (Q/QB at PC2's peak): the output the
-  functional model says is high must be at least 1.60 V and the other at most 0.10 V.
+  change in PC's valleys; each output carries 10 fF. Each output is read at the first stage's
+  peak of the vector's cycle, then each later stage's clock's first peak after the stage before
+  (iecrl_dff's Q at PC2's peak, iecrl_dffpc's at the next PC peak): the output the functional
+  model says is high must be at least 1.60 V and the other at most 0.10 V.
 - The driven bench (`serec/sim/driven.py`), per corner on the same extraction: the cell's inputs
   are not ideal sources settled in the valley but library cells on the same PC ramp, whose
   outputs rise with the ramp the cell evaluates on, as in a block. Each input pair comes from a
@@ -414,7 +472,8 @@ the flip-flop's arcs), the energy report, the Verilog views and the re-simulatio
   90 % of the peak (char.slew_pct's upper fraction) between its ramp's start and its read, the
   instant after which the Liberty writes a through arc a full period late. The X2/X4 drives are
   sized with it (Cells, Drives).
-- The flip-flop's stored level: in each cycle after which it keeps its bit (the next D is the
+- The flip-flop's stored level (iecrl_dff, whose Q/QB are held on PC2; iecrl_dffpc's are on PC
+  again and are judged at every read): in each cycle after which it keeps its bit (the next D is the
   same), the higher of Q/QB at the end of PC2's low phase (its valley) must be at least
   `signoff.stored_min` = 0.69 V. The limit is what the next stage needs: the smallest DC input
   level an extracted iecrl_buf on PC still resolves is 0.686 V at tt and 0.664 V at ss
@@ -548,12 +607,13 @@ cells) through the outputs its fan-out reaches whose drivers are judged right.
 ## The block demo3ff (`serec block demo3ff`)
 
 The proof that the cells are a library: blocks/demo3ff/demo3ff.v, a structural netlist written in
-the style of ISCAS s27 (its header states the function): three iecrl_dff, eleven I-ECRL gates
-(2 iecrl_buf, 7 iecrl_nand2, 2 iecrl_xor2), a cmos_inv making the complement rail of the
-single-rail input G3, and a tie whose constant rails turn a NAND into the buffer of Q7. The
-state feeds back through the flip-flops; each Q is taken first by a gate of depth 1 (a
-flip-flop's Q is good only early in the next ramp, ../shared/TOOLS.md) and no path has more
-than three gates between flip-flops, inputs and outputs, as in the measured cascade.
+the style of ISCAS s27 (its header states the function): two iecrl_dffpc (ff5, ff7) and an
+iecrl_dff (ff6), ten I-ECRL gates (1 iecrl_buf, 7 iecrl_nand2, 2 iecrl_xor2), a cmos_inv making
+the complement rail of the single-rail input G3, and a tie whose constant rails turn a NAND into
+a reader of Q7. The state feeds back through the flip-flops; the iecrl_dffpc's Q is read directly
+(g14 reads Q5), the iecrl_dff's is taken first by its buffer (Cells: the flip-flop read on PC),
+and no path has more than four gates on PC between flip-flops, inputs and outputs (iecrl_dffpc's
+third stage counted), within the measured cascade depth.
 
 **Flow** (blocks/flow.tcl, one OpenROAD script for any block, its inputs from the rule table and
 blocks/demo3ff/config.yaml; serec/block/route.py runs it with one thread and refuses any
@@ -596,25 +656,28 @@ known value in all of them (G0 = G1 = 1 in cycle 0 and G0 = 1 in cycle 1 set the
 the run refuses the stimulus in one line before any other tool runs.
 
 Measured (reports/demo3ff.md, made by `python3 -m serec.signoff.block_report reports/demo3ff.md`
-at commit 6f3a390): 16 cells, 20 taps and 33 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
-utilisation 64.2 % with the taps (50.3 % logic); router violations 2 then 0; Magic 0, KLayout 0;
-LVS unique match, and the R+C extraction the same circuit; worst setup / hold slack 2.33 / 1.60
-ns at tt and 1.16 / 1.15 ns at ss; 96 of 96 reads right at tt and ss (worst high 1.786 V tt,
-1.781 V ss); `serec block demo3ff` took 69 s on 8 cores. Energy per cycle of the block (net, PC +
-PC2 + VPWR, from its flattened extraction) against the same function from sky130_fd_sc_hd cells
+at commit 49df1d2): 15 cells, 20 taps and 32 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
+utilisation 68.8 % with the taps (54.9 % logic); router violations 0; Magic 0, KLayout 0; LVS
+unique match, and the R+C extraction the same circuit; worst setup / hold slack 2.34 / 2.45 ns at
+tt and 1.16 / 2.58 ns at ss; 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
+ss); `serec block demo3ff` took 52 s on 8 cores. Energy per cycle of the block (net, PC + PC2 +
+VPWR, from its flattened extraction) against the same function from sky130_fd_sc_hd cells
 (blocks/demo3ff/kit: Yosys with the kit's Liberty, its drc_exclude.cells kept out; 3 dfxtp_1 and
-9 gates, 111.36 um2; the kit's SPICE, which has no wiring): at tt 123 / 159 / 284 fJ at 5 / 20 /
-100 MHz against the kit's 174 fJ at every frequency (1.42x / 1.09x / 0.61x); at ss 156 / 213 /
-363 fJ. The block reads every cycle right up to 60 MHz at tt (12 reads wrong at 100 MHz) and up to
-40 MHz at ss (11 wrong at 60, 25 at 100 MHz). These figures are 17 to 25 % above those of the
-block's earlier, hierarchical extraction (131 fJ at 20 MHz tt), which gave 66 of its 98 devices
-no junction areas (ad, as, pd, ps 0) and, in blocks/allcells, left one flip-flop's NMOS bodies
-joined to no VGND; the flattened extraction gives every device its junctions and matches the LVS
-extraction.
+9 gates, 111.36 um2; the kit's SPICE, which has no wiring): at tt 149 / 196 / 321 fJ at 5 / 20 /
+100 MHz against the kit's 174 fJ at every frequency (1.17x / 0.89x / 0.54x); at ss 191 / 263 /
+366 fJ. The block reads every cycle right up to 60 MHz at tt (1 read wrong at 60 MHz, 12 at 100)
+and up to 20 MHz at ss (1 wrong at 40, 12 at 60, 22 at 100 MHz). With three iecrl_dff (commit
+6f3a390, the same flow) it drew 123 / 159 / 284 fJ at tt and read right up to 60 MHz at tt and 40
+MHz at ss. The cells' own toggling figures (reports/energy.md at 20 MHz tt: iecrl_dffpc 29.1 fJ,
+iecrl_dff 19.2 and iecrl_buf 13.0) account for about 7 of the 36 fJ the block draws more at 20
+MHz tt (ff5's buffer is gone; ff7's Q goes through the stage-3 buffer and the NAND on the tie);
+the rest is not traced yet. The figures since 6f3a390 come from the flattened extraction, which gives every device
+its junctions and matches the LVS extraction (the block's earlier, hierarchical extraction gave
+66 of its 98 devices no junction areas and drew 131 fJ at 20 MHz tt).
 
 **Proof that can fail** (tests/test_03b_block.py, right after the central cells): the reported
-worst levels and energy against a hand-written bench on the same extraction
-(tests/cases/demo3ff_hand.sp, within 2 mV and 1 %); damaged copies of the routed DEF
+worst levels and energy against a bench written apart from serec/sim on the same extraction
+(tests/cases/demo3ff_hand.sp, within 0.5 mV and 1 %); damaged copies of the routed DEF
 (tests/blockdamage.py), each caught: a routed met1 wire of g8 moved onto its partner g8b (LVS),
 the one met4 strap of PC and of PC2 cut between rows (LVS; both DRC tools stay at 0), a fill
 cell removed where it leaves a gap (Magic nwell.2a, KLayout nwell.2a), one read of the
@@ -624,38 +687,37 @@ each limit.
 
 ## The block allcells (`serec block allcells`)
 
-blocks/allcells/allcells.v uses every logic cell of `serec cells` (25; the tap and the four fills
+blocks/allcells/allcells.v uses every logic cell of `serec cells` (26; the tap and the four fills
 come from the flow), written so that every gate is fed by other library cells on the same PC
 ramp, as in a design: inputs A, B, C (dual rail) and D (single rail, a cmos_inv makes DB) are
-registered in four iecrl_dff (the fourth holds state, its D the xor of a buffered Q and B); each
-Q is taken by its iecrl_buf; fourteen depth-1 gates (iecrl_nand2, iecrl_xor2, iecrl_or2,
-iecrl_buf, one NAND with a tie input) read a buffer and an input; the 22 depth-2 gates, every
+registered in three iecrl_dffpc, read directly, and an iecrl_dff (the fourth, holding state, its
+D the xor of the second flip-flop's Q and B) whose Q its iecrl_buf takes first; fourteen depth-1
+gates (iecrl_nand2, iecrl_xor2, iecrl_or2, iecrl_buf, one NAND with a tie input) read a
+flip-flop's Q (or that buffer) and an input; the 22 depth-2 gates, every
 kind and drive and P1/P2 option (nine iecrl_or2, nine iecrl_mux2, iecrl_nand2, iecrl_xor2,
 iecrl_buf, n2n2p_nand2), read the depth-1 gates and each drives one read output pair. No net
 drives more than four inputs. 8 rows of 108 sites; 24 cycles, the first two unread (the stateful
 flip-flop's start). tests/test_03d_allcells.py runs it right after demo3ff and holds the netlist
-to what it is for (every cell, depth 2 after a buffer for every kind and drive, no gate fed by
+to what it is for (every cell, depth 2 on PC's ramp after a flip-flop for every kind and drive, no gate fed by
 inputs alone, the fanout limit; each seen to fail on a damaged copy).
 
-Measured (`python3 -m serec.block.table reports/blocks.md` at commit 21396ba, reports/blocks.md,
-with the drives sized on the driven bench): 46 cells, 46 taps and 86 fills in 8 rows, core 49.68
-x 43.52 um, utilisation 66.3 % with the taps (55.7 % logic), router violations 5, 2, 5, 1, 1, 0;
-Magic 0, KLayout 0, LVS unique match, and its flattened R+C extraction the LVS extraction's
-circuit at tt and ss. Reads right for 18 of 25 cells at tt and 24 of 25 at ss; STA meets at both
-corners for every timed cell (worst setup slack +2.13 ns at tt) and agrees with the simulation
-on 17 of the 24 cells it times. The wrong reads left: seven at tt, all in cycle 4 and each wholly
-the other value (iecrl_or2_ll, iecrl_or2_4_hvt, iecrl_mux2, iecrl_mux2_hvt, iecrl_mux2_2,
-iecrl_mux2_4_ll, iecrl_xor2, every one in the fan-out of the flip-flops' buffers, not yet probed),
-and one at ss (iecrl_mux2_hvt in cycle 18, its high rail at 1.394 V). Before the drives were
-sized on the driven bench (commit 6f3a390): 7 of 25 right at tt and 1 of 25 at ss, STA's worst
-setup slack -35.0 ns at tt and -74.0 ns at ss through the X4 cells, agreeing on 7 of 24. Every
-failing case is a listed miss of SHORTFALLS.md with its figures. `serec block allcells` took
-351 s on 8 cores at 4c78f7e (other runs beside it for part of the time).
+Measured (`python3 -m serec.block.table reports/blocks.md` at commit 49df1d2, reports/blocks.md):
+43 cells, 46 taps and 84 fills in 8 rows, core 49.68 x 43.52 um, utilisation 67.4 % with the
+taps, router violations 8, 4, 7, 0; Magic 0, KLayout 0, LVS unique match, and its flattened R+C
+extraction the LVS extraction's circuit at tt and ss. Every read right, 968 of 968 at tt and at
+ss (worst high 1.782 V at tt, 1.628 V at ss; worst low 1.4 and 14.3 mV), so all 26 cells read
+right at both corners; STA meets at both corners for every timed cell (worst setup slack +2.11 ns
+at tt, +0.72 ns at ss) and agrees with the simulation on all 25 cells it times. Energy per cycle
+at 20 MHz: 1393 fJ at tt, 2043 fJ at ss. Before the three flip-flops that take the inputs were
+iecrl_dffpc (commit 21396ba: four iecrl_dff, each behind an iecrl_buf), 18 of 25 cells read right
+at tt and 24 of 25 at ss: the wrong reads, in cycle 4 at tt and cycle 18 at ss, were all in the
+fan-out of the flip-flops' buffers (not probed further; with iecrl_dffpc they are gone).
+`serec block allcells` took 259 s on 8 cores at 49df1d2 (other runs beside it).
 
 ## Liberty, Verilog and STA (`serec char all`)
 
 `serec char all --corners tt,ss` characterizes every cell with devices (the central iecrl_buf,
-iecrl_nand2, iecrl_xor2, iecrl_dff, cmos_inv, tie; then iecrl_or2 and iecrl_mux2 in every drive
+iecrl_nand2, iecrl_xor2, iecrl_dff, iecrl_dffpc, cmos_inv, tie; then iecrl_or2 and iecrl_mux2 in every drive
 and P1/P2 option, and n2n2p_nand2) on its Magic R+C extraction in each corner's style and writes
 lib/serec_tt_025C_1v80.lib and lib/serec_ss_100C_1v80.lib, with tap and fill as cells of area and
 supplies only (dont_use), so a flow reads one Liberty per corner; then verilog/<cell>.v from both.
@@ -720,7 +782,8 @@ and a characterization repeats exactly.
 - No point is late at 5, 10 or 20 MHz (the SDC's period) in either corner since the drives were
   sized on the driven bench (`serec char all` at commit 1226537; before, 131 points at tt,
   most of them the X4 cells' through arcs at every frequency); the late points left are at 40 MHz
-  and above: 781 at tt (52 at 40 MHz, 162 at 60, 567 at 100) and 1086 at ss (101, 294, 691),
+  and above: 787 at tt (52 at 40 MHz, 164 at 60, 571 at 100) and 1092 at ss (101, 296, 695;
+  `serec char all` at 49df1d2, iecrl_dffpc's six at each corner among them),
   each listed in the Liberty header with the output's lowest level at its read against 90 % of
   the peak: at 40 MHz only X1 cells at 40 fF, four times their rated load (at tt iecrl_nand2
   A -> YB: 1.297 V), then more loads and cells at 60 MHz, and most points at 100 MHz.
@@ -736,8 +799,10 @@ and a characterization repeats exactly.
   resolution (abstol, 1 pA, at VPWR) it is written 0 (the tie: both devices on at zero bias). Energy per cycle (serec/sim/energy.py, net of what
   returns, 10 fF per output, inputs toggling every cycle) is the clock pin's `internal_power`
   (rise_power; fall_power 0). max_capacitance 40 fF (the largest load) and max_fanout 4 on every
-  output. The flip-flop's `ff` group is clocked on PC2 with next_state D (stage 2 takes M, which
-  holds D, as PC2 rises at PC's peak).
+  output. A flip-flop's `ff` group is clocked on its output stage's clock with next_state D:
+  iecrl_dff's on PC2 (stage 2 takes M, which holds D, as PC2 rises at PC's peak), iecrl_dffpc's on
+  PC (its Q arcs are a gate's, from the PC ramp a period after D was taken). Every clock arc is
+  measured from the ramp of its output's read (serec.sim.char.Cell.out_cycle).
 - CMOS cells: ordinary combinational arcs over input transition (char.cmos_slews_ns) and load,
   measured at the same thresholds; internal power is the supply's energy per output edge less,
   rising, the load's C V^2.

@@ -6,12 +6,12 @@ Written by `python3 -m serec.signoff.block_report` from one `serec block demo3ff
 
 | figure | value |
 |---|---|
-| cells | 16: cmos_inv 1, iecrl_buf 2, iecrl_dff 3, iecrl_nand2 7, iecrl_xor2 2, tie 1 |
-| tap and fill | fill1 9, fill2 9, fill4 11, fill8 4, tap 20 |
+| cells | 15: cmos_inv 1, iecrl_buf 1, iecrl_dff 1, iecrl_dffpc 2, iecrl_nand2 7, iecrl_xor2 2, tie 1 |
+| tap and fill | fill1 10, fill2 8, fill4 12, fill8 2, tap 20 |
 | die, core (um) | [0.0, 0.0, 31.28, 43.52], [4.6, 5.44, 26.68, 38.08] (6 rows) |
 | core area | 720.69 um2 |
-| utilisation | 64.2% (logic and taps), 50.3% (logic) |
-| router violations per iteration | [2, 0] |
+| utilisation | 68.8% (logic and taps), 54.9% (logic) |
+| router violations per iteration | [0] |
 | Magic drc(full) on the merged GDS | 0 |
 | KLayout deck (feol, beol, offgrid) | 0 |
 | netgen LVS | Circuits match uniquely. |
@@ -20,15 +20,15 @@ Written by `python3 -m serec.signoff.block_report` from one `serec block demo3ff
 
 | corner | OpenRCX | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
 |---|---|---|---|---|---|
-| tt | nom | 2.3325 | g18i (rising edge-triggered flip-flop clocked by PC) -> G18 (output port clocked by PC) | 1.6004 | ff7 (falling edge-triggered flip-flop clocked by PC2) -> b7i (rising edge-triggered flip-flop clocked by PC) |
-| ss | max | 1.1573 | g18i (rising edge-triggered flip-flop clocked by PC) -> G18 (output port clocked by PC) | 1.1481 | ff7 (falling edge-triggered flip-flop clocked by PC2) -> b7i (rising edge-triggered flip-flop clocked by PC) |
+| tt | nom | 2.3387 | g17i (rising edge-triggered flip-flop clocked by PC) -> G17B (output port clocked by PC) | 2.4535 | ff6 (falling edge-triggered flip-flop clocked by PC2) -> b6i (rising edge-triggered flip-flop clocked by PC) |
+| ss | max | 1.1614 | g12i (rising edge-triggered flip-flop clocked by PC) -> G17B (output port clocked by PC) | 2.5823 | g18i (falling edge-triggered flip-flop clocked by PC) -> G18B (output port clocked by PC) |
 
 ## Simulated from the extracted GDS (Magic R+C, the corner's style; 20 MHz)
 
 | corner | reads right | worst high (V) | worst low (mV) |
 |---|---|---|---|
-| tt | 96 of 96 | 1.7861 | 0.735 |
-| ss | 96 of 96 | 1.7815 | 1.223 |
+| tt | 96 of 96 | 1.7871 | 0.836 |
+| ss | 96 of 96 | 1.7833 | 1.342 |
 
 ## Energy per cycle (fJ)
 
@@ -36,17 +36,17 @@ serec: net energy from PC + PC2 + VPWR over the cycles from the third on (the fl
 
 | MHz | corner | serec total | PC | PC2 | VPWR | serec reads wrong | kit | kit / serec |
 |---|---|---|---|---|---|---|---|---|
-| 5 | ss | 156.45 | 131.72 | 12.96 | 11.77 | 0 | 174.28 | 1.11 |
-| 5 | tt | 122.53 | 101.15 | 11.80 | 9.58 | 0 | 174.40 | 1.42 |
-| 10 | ss | 176.50 | 151.04 | 14.02 | 11.43 | 0 | 174.19 | 0.99 |
-| 10 | tt | 136.32 | 113.94 | 12.89 | 9.49 | 0 | 174.20 | 1.28 |
-| 20 | ss | 212.59 | 184.86 | 16.44 | 11.28 | 0 | 173.91 | 0.82 |
-| 20 | tt | 159.38 | 135.15 | 14.80 | 9.43 | 0 | 174.13 | 1.09 |
-| 40 | ss | 269.26 | 237.84 | 20.20 | 11.22 | 0 | 174.62 | 0.65 |
-| 40 | tt | 194.19 | 167.27 | 17.62 | 9.29 | 0 | 174.29 | 0.90 |
-| 60 | ss | 313.89 | 279.46 | 23.22 | 11.21 | 11 | 174.39 | 0.56 |
-| 60 | tt | 223.37 | 194.26 | 19.83 | 9.28 | 0 | 174.19 | 0.78 |
-| 100 | ss | 363.13 | 326.34 | 25.64 | 11.14 | 25 | 174.24 | 0.48 |
-| 100 | tt | 283.60 | 250.82 | 23.51 | 9.28 | 12 | 174.07 | 0.61 |
+| 5 | ss | 190.51 | 169.97 | 10.21 | 10.34 | 0 | 174.28 | 0.91 |
+| 5 | tt | 149.37 | 131.37 | 9.49 | 8.51 | 0 | 174.40 | 1.17 |
+| 10 | ss | 216.90 | 195.49 | 11.40 | 10.01 | 0 | 174.19 | 0.80 |
+| 10 | tt | 167.22 | 148.24 | 10.60 | 8.39 | 0 | 174.20 | 1.04 |
+| 20 | ss | 263.21 | 239.97 | 13.31 | 9.92 | 0 | 173.91 | 0.66 |
+| 20 | tt | 195.64 | 175.25 | 12.13 | 8.27 | 0 | 174.13 | 0.89 |
+| 40 | ss | 335.24 | 309.40 | 16.06 | 9.78 | 1 | 174.62 | 0.52 |
+| 40 | tt | 238.62 | 216.17 | 14.27 | 8.18 | 0 | 174.29 | 0.73 |
+| 60 | ss | 384.86 | 357.16 | 17.95 | 9.76 | 12 | 174.39 | 0.45 |
+| 60 | tt | 274.48 | 250.42 | 15.91 | 8.16 | 1 | 174.19 | 0.63 |
+| 100 | ss | 366.00 | 340.13 | 16.02 | 9.84 | 22 | 174.24 | 0.48 |
+| 100 | tt | 320.94 | 294.72 | 18.08 | 8.14 | 12 | 174.07 | 0.54 |
 
-Made by `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit 21396ba.
+Made by `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit 49df1d2 (the block and energy code of 0a948a8 are the same).
