@@ -49,4 +49,4 @@ serec: net energy from PC + PC2 + VPWR over the cycles from the third on (the fl
 | 100 | ss | 366.00 | 340.13 | 16.02 | 9.84 | 22 | 174.24 | 0.48 |
 | 100 | tt | 320.94 | 294.72 | 18.08 | 8.14 | 12 | 174.07 | 0.54 |
 
-Made by `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit 49df1d2 (the block and energy code of 0a948a8 are the same).
+Made by `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit 49df1d2 (its run; 42394ba, the commit it was written at, changed no code it runs).
