@@ -563,7 +563,8 @@ With the driven bench in every I-ECRL cell's sign-off and every sizing iterate, 
 1360 s (22.7 min) on 8 cores and 3077 s (51.3 min) on 2, nothing else running: within SPEC's 60
 minutes, past the 45 of 418e37d's headroom (test_20's two xor2 sizing runs 177 -> 352 s on 2
 cores, their workers drawing and extracting the driven bench's drivers again each batch; the
-cells' sign-off in test_14's fixtures 1195 -> 1387 s) (reports/ci_cost.md).
+cells' sign-off in test_14's fixtures 1195 -> 1387 s) (reports/ci_cost.md). With iecrl_dffpc and the flip-flop read bench, 5ba4f14 took 1591 s (26.5 min) on 8 cores and
+3081 s (51.3 min) on 2, nothing else running (reports/ci_cost.md, flop8 and flop2).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed

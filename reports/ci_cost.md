@@ -19,6 +19,8 @@ Runs, each a fresh clone:
 | drives8a | 45cd8e0 (the drives sized on the driven bench) | 8 | 1432 s (23.9 min), exit 2: 5 failed (test_20's xor2 front no longer dominating its start, the README's xor2 table, test_21's mixed array with KLayout nsdm/psdm errors, test_22's regeneration of iecrl_mux2_4 and the halved-delay case on it), 1740 passed and 16 listed misses | nothing |
 | drives8b | dcb341e | 8 | 1360 s (22.7 min), exit 0, 1744 passed and 17 listed misses; CPU of the whole run 6557 s | nothing |
 | drives2 | dcb341e | 2 (taskset -c 0,1) | 3077 s (51.3 min), exit 0, 1744 passed and 17 listed misses; CPU of the whole run 5612 s | nothing |
+| flop8 | 5ba4f14 (iecrl_dffpc, the flip-flop read bench) | 8 | 1591 s (26.5 min), exit 0, 1864 passed and 4 listed misses; CPU of the whole run 7062 s | nothing |
+| flop2 | 5ba4f14 | 2 (taskset -c 0,1) | 3081 s (51.3 min), exit 0, 1864 passed and 4 listed misses; CPU of the whole run 5561 s | nothing |
 
 
 With the driven bench (a step of every I-ECRL cell's sign-off and of every sizing iterate) and the
@@ -1345,3 +1347,348 @@ Tool runs per cell, side by side:
 | tap | 8 / 0 / 2 / 0 | 8 / 0 / 2 / 0 |
 | tie | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 |
 | (none) | 116 / 10 / 16 / 116 | 116 / 10 / 16 / 116 |
+
+With iecrl_dffpc (a central cell signed off and characterized with the others, its hand benches) and the flip-flop read bench (test_13b: 97 s on 2 cores, its two corners side by side), 5ba4f14 took 3081 s (51.3 min) on 2 cores, as dcb341e did (3077 s), and 1591 s (26.5 min) on 8, against 1360 s: on 8 cores test_03d's allcells run (one ngspice thread a corner, its critical path) took 359 s against 283 s on 2, the early runs at nice 19 beside it, and test_13b adds 108 s.
+
+## flop8: rev 5ba4f14, cpus all (8 cores)
+
+.ci/run: exit 0, wall 1591 s (26.5 min), CPU 7062 s in all; tests: {'passed': 1876, 'failed': 3}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_03d_allcells.py | 180 | 359.2 | 718.6 |
+| test_20_size_xor2.py | 10 | 249.1 | 786.2 |
+| test_03b_block.py | 55 | 114.3 | 181.6 |
+| test_13b_flopread.py | 40 | 108.1 | 178.4 |
+| test_02_gates.py | 123 | 105.4 | 287.1 |
+| test_16_resim.py | 233 | 83.0 | 140.3 |
+| test_13_liberty.py | 14 | 67.1 | 267.5 |
+| test_26_driven.py | 33 | 59.0 | 61.1 |
+| test_23_datasheet.py | 37 | 47.7 | 97.5 |
+| test_03c_block_energy.py | 5 | 43.5 | 81.8 |
+| test_12_cascade.py | 8 | 40.6 | 160.9 |
+| test_17_sizes.py | 142 | 36.3 | 219.2 |
+| test_14_energy.py | 27 | 34.9 | 234.6 |
+| test_21_more_cells.py | 328 | 30.8 | 34.8 |
+| test_04_damaged.py | 15 | 28.5 | 30.2 |
+| test_19_sizing.py | 22 | 25.6 | 37.3 |
+| test_01_rules.py | 50 | 21.0 | 53.1 |
+| test_15_verilog.py | 285 | 20.2 | 21.8 |
+| test_signoff_klayout.py | 11 | 18.6 | 18.7 |
+| test_08_generator.py | 31 | 13.3 | 13.3 |
+| test_09_clocking.py | 22 | 12.2 | 25.7 |
+| test_signoff_magic.py | 12 | 11.9 | 12.0 |
+| test_10_models.py | 4 | 9.5 | 9.5 |
+| test_05_limits.py | 28 | 8.0 | 8.0 |
+| test_03a_fill.py | 31 | 7.0 | 33.9 |
+| test_18_sizebench.py | 29 | 6.7 | 7.8 |
+| test_06_cli.py | 9 | 4.5 | 12.9 |
+| test_11_cmos.py | 29 | 4.2 | 4.2 |
+| test_25_listed.py | 10 | 2.8 | 7.4 |
+| test_03_tap.py | 6 | 2.5 | 2.5 |
+| test_22_liberty_more.py | 5 | 2.0 | 2.0 |
+| test_signoff_netgen.py | 7 | 1.5 | 1.5 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 359.1 | 718.5 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 202.9 | 723.8 |
+| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dffpc-series-tt] | 76.1 | 146.4 |
+| tests/test_16_resim.py::test_every_deck_ran | 73.4 | 130.7 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 61.2 | 261.5 |
+| tests/test_03b_block.py::test_block_passes | 59.1 | 117.0 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 45.1 | 212.5 |
+| tests/test_03c_block_energy.py::test_synthesis_uses_kit_cells_only | 38.6 | 38.5 |
+| tests/test_20_size_xor2.py::test_same_command_same_csv | 32.2 | 48.4 |
+| tests/test_03b_block.py::test_figures_equal_the_hand_bench | 31.4 | 31.4 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 56 | 21 | 20 | 13 | 116 |
+| iecrl_dff | 23 | 10 | 9 | 15 | 66 |
+| iecrl_dffpc | 9 | 2 | 2 | 13 | 32 |
+| iecrl_mux2 | 9 | 2 | 2 | 12 | 32 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 11 | 26 |
+| iecrl_mux2_hvt | 9 | 1 | 2 | 11 | 29 |
+| iecrl_mux2_ll | 9 | 1 | 2 | 11 | 29 |
+| iecrl_nand2 | 24 | 11 | 15 | 11 | 73 |
+| iecrl_or2 | 11 | 2 | 3 | 11 | 33 |
+| iecrl_or2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 11 | 26 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_4 | 9 | 3 | 4 | 13 | 35 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 11 | 26 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_hvt | 8 | 3 | 3 | 11 | 31 |
+| iecrl_or2_ll | 9 | 2 | 2 | 11 | 30 |
+| iecrl_xor2 | 185 | 29 | 29 | 98 | 347 |
+| n2n2p_nand2 | 5 | 2 | 2 | 11 | 27 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 116 | 10 | 16 | 120 | 302 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| (between tests) | 0 | 0 | 0 | 1 | 1 |
+| test_01_rules.py | 7 | 0 | 4 | 0 | 11 |
+| test_02_gates.py | 154 | 25 | 45 | 88 | 312 |
+| test_03_tap.py | 5 | 0 | 1 | 1 | 7 |
+| test_03a_fill.py | 11 | 1 | 7 | 1 | 20 |
+| test_03b_block.py | 63 | 16 | 17 | 74 | 219 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_03d_allcells.py | 5 | 3 | 1 | 32 | 78 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 14 | 31 |
+| test_13b_flopread.py | 0 | 0 | 0 | 6 | 9 |
+| test_14_energy.py | 10 | 0 | 0 | 65 | 75 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 191 |
+| test_16_resim.py | 0 | 0 | 0 | 32 | 32 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 10 | 3 | 3 | 3 | 19 |
+| test_20_size_xor2.py | 184 | 26 | 26 | 96 | 332 |
+| test_21_more_cells.py | 14 | 6 | 2 | 3 | 25 |
+| test_26_driven.py | 23 | 2 | 3 | 16 | 44 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 582, netgen 123, klayout 149, ngspice 505, openroad 10, sta 30, yosys 7, iverilog 259; of these on an input the same tool had already read (by digest): magic 22, netgen 16, ngspice 3
+
+## flop2: rev 5ba4f14, cpus 0,1 (2 cores)
+
+.ci/run: exit 0, wall 3081 s (51.3 min), CPU 5561 s in all; tests: {'passed': 1876, 'failed': 3}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_14_energy.py | 27 | 1333.2 | 2616.0 |
+| test_20_size_xor2.py | 10 | 361.8 | 647.5 |
+| test_03d_allcells.py | 180 | 282.7 | 539.4 |
+| test_17_sizes.py | 142 | 164.7 | 321.6 |
+| test_13_liberty.py | 14 | 124.4 | 237.4 |
+| test_02_gates.py | 123 | 117.0 | 185.0 |
+| test_13b_flopread.py | 40 | 97.1 | 161.7 |
+| test_03b_block.py | 55 | 87.4 | 131.5 |
+| test_12_cascade.py | 8 | 76.9 | 152.8 |
+| test_16_resim.py | 233 | 73.0 | 126.8 |
+| test_23_datasheet.py | 37 | 58.2 | 79.7 |
+| test_26_driven.py | 33 | 56.6 | 57.8 |
+| test_21_more_cells.py | 328 | 33.0 | 33.6 |
+| test_03c_block_energy.py | 5 | 27.1 | 52.9 |
+| test_04_damaged.py | 15 | 24.0 | 24.3 |
+| test_19_sizing.py | 22 | 21.9 | 23.6 |
+| test_signoff_klayout.py | 11 | 18.4 | 18.5 |
+| test_15_verilog.py | 285 | 15.3 | 15.6 |
+| test_03a_fill.py | 31 | 14.7 | 25.3 |
+| test_01_rules.py | 50 | 13.9 | 19.3 |
+| test_09_clocking.py | 22 | 13.7 | 23.9 |
+| test_signoff_magic.py | 12 | 10.7 | 10.8 |
+| test_08_generator.py | 31 | 10.0 | 10.0 |
+| test_10_models.py | 4 | 7.2 | 7.2 |
+| test_05_limits.py | 28 | 6.4 | 6.5 |
+| test_18_sizebench.py | 29 | 5.9 | 6.7 |
+| test_11_cmos.py | 29 | 3.5 | 3.5 |
+| test_06_cli.py | 9 | 3.2 | 4.4 |
+| test_25_listed.py | 10 | 2.5 | 3.2 |
+| test_22_liberty_more.py | 5 | 1.9 | 1.9 |
+| test_03_tap.py | 6 | 1.8 | 1.8 |
+| test_signoff_netgen.py | 7 | 1.0 | 1.0 |
+| test_kitxor.py | 11 | 0.0 | 0.0 |
+| test_24_ci_time.py | 6 | 0.0 | 0.0 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_14_energy.py::test_every_point_ran | 1328.1 | 2609.8 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 318.8 | 591.5 |
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 282.7 | 539.4 |
+| tests/test_17_sizes.py::test_sized_cell_is_drc_clean_between_taps[iecrl_buf-wn_lo-wp_lo-lp_lo] | 159.6 | 315.4 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 119.5 | 232.5 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 71.8 | 137.2 |
+| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dffpc-series-tt] | 66.8 | 131.4 |
+| tests/test_16_resim.py::test_every_deck_ran | 64.8 | 118.6 |
+| tests/test_12_cascade.py::test_every_point_ran | 57.4 | 114.0 |
+| tests/test_03b_block.py::test_block_passes | 49.0 | 91.6 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 44 | 21 | 20 | 13 | 104 |
+| iecrl_dff | 23 | 10 | 9 | 15 | 66 |
+| iecrl_dffpc | 9 | 2 | 2 | 13 | 32 |
+| iecrl_mux2 | 7 | 2 | 2 | 12 | 30 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 11 | 26 |
+| iecrl_mux2_hvt | 7 | 1 | 2 | 11 | 27 |
+| iecrl_mux2_ll | 7 | 1 | 2 | 11 | 27 |
+| iecrl_nand2 | 24 | 11 | 15 | 11 | 73 |
+| iecrl_or2 | 11 | 2 | 3 | 11 | 33 |
+| iecrl_or2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 11 | 26 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_4 | 9 | 3 | 4 | 13 | 35 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 11 | 26 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_hvt | 8 | 3 | 3 | 11 | 31 |
+| iecrl_or2_ll | 7 | 2 | 2 | 11 | 28 |
+| iecrl_xor2 | 141 | 29 | 29 | 98 | 303 |
+| n2n2p_nand2 | 5 | 2 | 2 | 11 | 27 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 116 | 10 | 16 | 120 | 302 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_02_gates.py | 81 | 15 | 27 | 40 | 163 |
+| test_03_tap.py | 4 | 0 | 0 | 0 | 4 |
+| test_03a_fill.py | 9 | 0 | 7 | 0 | 16 |
+| test_03b_block.py | 13 | 8 | 2 | 3 | 75 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_03d_allcells.py | 5 | 3 | 1 | 2 | 48 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 14 | 31 |
+| test_13b_flopread.py | 0 | 0 | 0 | 6 | 9 |
+| test_14_energy.py | 123 | 19 | 38 | 217 | 397 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 191 |
+| test_16_resim.py | 0 | 0 | 0 | 32 | 32 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 10 | 3 | 3 | 3 | 19 |
+| test_20_size_xor2.py | 140 | 26 | 26 | 96 | 288 |
+| test_21_more_cells.py | 14 | 6 | 2 | 3 | 25 |
+| test_26_driven.py | 23 | 2 | 3 | 16 | 44 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 518, netgen 123, klayout 149, ngspice 505, openroad 10, sta 30, yosys 7, iverilog 259; of these on an input the same tool had already read (by digest): magic 8, netgen 16, ngspice 3
+
+## Side by side
+
+| test file | flop8 wall s / CPU s | flop2 wall s / CPU s |
+|---|---|---|
+| test_14_energy.py | 35 / 235 | 1333 / 2616 |
+| test_20_size_xor2.py | 249 / 786 | 362 / 647 |
+| test_03d_allcells.py | 359 / 719 | 283 / 539 |
+| test_17_sizes.py | 36 / 219 | 165 / 322 |
+| test_13_liberty.py | 67 / 267 | 124 / 237 |
+| test_02_gates.py | 105 / 287 | 117 / 185 |
+| test_03b_block.py | 114 / 182 | 87 / 132 |
+| test_13b_flopread.py | 108 / 178 | 97 / 162 |
+| test_16_resim.py | 83 / 140 | 73 / 127 |
+| test_12_cascade.py | 41 / 161 | 77 / 153 |
+| test_26_driven.py | 59 / 61 | 57 / 58 |
+| test_23_datasheet.py | 48 / 98 | 58 / 80 |
+| test_03c_block_energy.py | 43 / 82 | 27 / 53 |
+| test_21_more_cells.py | 31 / 35 | 33 / 34 |
+| test_04_damaged.py | 29 / 30 | 24 / 24 |
+| test_19_sizing.py | 26 / 37 | 22 / 24 |
+| test_01_rules.py | 21 / 53 | 14 / 19 |
+| test_15_verilog.py | 20 / 22 | 15 / 16 |
+| test_signoff_klayout.py | 19 / 19 | 18 / 18 |
+| test_03a_fill.py | 7 / 34 | 15 / 25 |
+| test_09_clocking.py | 12 / 26 | 14 / 24 |
+| test_08_generator.py | 13 / 13 | 10 / 10 |
+| test_signoff_magic.py | 12 / 12 | 11 / 11 |
+| test_10_models.py | 9 / 9 | 7 / 7 |
+| test_05_limits.py | 8 / 8 | 6 / 6 |
+| test_18_sizebench.py | 7 / 8 | 6 / 7 |
+| test_06_cli.py | 4 / 13 | 3 / 4 |
+| test_11_cmos.py | 4 / 4 | 4 / 4 |
+| test_25_listed.py | 3 / 7 | 3 / 3 |
+| test_03_tap.py | 3 / 3 | 2 / 2 |
+| test_22_liberty_more.py | 2 / 2 | 2 / 2 |
+| test_signoff_netgen.py | 1 / 2 | 1 / 1 |
+| test_kitxor.py | 0 / 0 | 0 / 0 |
+| test_24_ci_time.py | 0 / 0 | 0 / 0 |
+| test_07_signoff_constants.py | 0 / 0 | 0 / 0 |
+| listed_cases.py | 0 / 0 | 0 / 0 |
+| all tests | 1579 / 3751 | 3069 / 5551 |
+
+Tool runs per cell, side by side:
+
+| cell | run: magic / netgen / klayout / ngspice | run: magic / netgen / klayout / ngspice |
+|---|---|---|
+| cmos_inv | 7 / 3 / 2 / 12 | 7 / 3 / 2 / 12 |
+| demo3ff | 9 / 8 / 2 / 2 | 9 / 8 / 2 / 2 |
+| fill1 | 4 / 0 / 2 / 0 | 4 / 0 / 2 / 0 |
+| fill2 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| fill4 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| fill8 | 3 / 0 / 2 / 0 | 3 / 0 / 2 / 0 |
+| iecrl_buf | 56 / 21 / 20 / 13 | 44 / 21 / 20 / 13 |
+| iecrl_dff | 23 / 10 / 9 / 15 | 23 / 10 / 9 / 15 |
+| iecrl_dffpc | 9 / 2 / 2 / 13 | 9 / 2 / 2 / 13 |
+| iecrl_mux2 | 9 / 2 / 2 / 12 | 7 / 2 / 2 / 12 |
+| iecrl_mux2_2 | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_2_hvt | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_2_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_4 | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_4_hvt | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_4_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_mux2_hvt | 9 / 1 / 2 / 11 | 7 / 1 / 2 / 11 |
+| iecrl_mux2_ll | 9 / 1 / 2 / 11 | 7 / 1 / 2 / 11 |
+| iecrl_nand2 | 24 / 11 / 15 / 11 | 24 / 11 / 15 / 11 |
+| iecrl_or2 | 11 / 2 / 3 / 11 | 11 / 2 / 3 / 11 |
+| iecrl_or2_2 | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_2_hvt | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_2_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_4 | 9 / 3 / 4 / 13 | 9 / 3 / 4 / 13 |
+| iecrl_or2_4_hvt | 6 / 1 / 2 / 11 | 6 / 1 / 2 / 11 |
+| iecrl_or2_4_ll | 5 / 1 / 2 / 11 | 5 / 1 / 2 / 11 |
+| iecrl_or2_hvt | 8 / 3 / 3 / 11 | 8 / 3 / 3 / 11 |
+| iecrl_or2_ll | 9 / 2 / 2 / 11 | 7 / 2 / 2 / 11 |
+| iecrl_xor2 | 185 / 29 / 29 / 98 | 141 / 29 / 29 / 98 |
+| n2n2p_nand2 | 5 / 2 / 2 / 11 | 5 / 2 / 2 / 11 |
+| tap | 8 / 0 / 2 / 0 | 8 / 0 / 2 / 0 |
+| tie | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 |
+| (none) | 116 / 10 / 16 / 120 | 116 / 10 / 16 / 120 |
+
