@@ -11,7 +11,19 @@ from pathlib import Path
 
 from .. import kit
 from ..signoff.magic import subckt_ports
-from . import clocks, ngspice
+from . import bench, clocks, ngspice
+
+
+def wire(topo, ins: dict[str, str], outs: dict[str, str], clocks) -> dict[str, str]:
+    """An I-ECRL cell's ports -> nodes: the rails and bodies as every bench wires them, each power
+    clock on its lower-case node, each true input p on ins[p] (its complement on ins[p] + 'b'),
+    each output y of the function on outs[y] (its complement on outs[y] + 'b')."""
+    conn = {**bench.RAILS, **{c: c.lower() for c in clocks}}
+    for p in topo.true_inputs:
+        conn[p], conn[p + "B"] = ins[p], ins[p] + "b"
+    for y in topo.logic:
+        conn[y], conn[y + "B"] = outs[y], outs[y] + "b"
+    return conn
 
 
 @dataclass(frozen=True)

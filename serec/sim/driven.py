@@ -27,8 +27,8 @@ from pathlib import Path
 
 from ..cells import TOPOLOGIES, logic as logicmod
 from ..cells.netlist import Topology
-from . import bench, clocks as clk
-from .cascade import Cascade, Inst
+from . import bench
+from .cascade import Cascade, Inst, wire
 
 DRIVERS = ("buf", "x1", "own")
 # Time steps a period: 0.05 ns at 20 MHz. Against the sign-off bench's 2500 (bench.STEPS), every
@@ -79,15 +79,6 @@ def _driver_bits(kind: Topology, bits: list[int]) -> dict[str, list[int]]:
     return out
 
 
-def _conn(topo: Topology, ins: dict[str, str], outs: dict[str, str], clocks) -> dict[str, str]:
-    conn = {**bench.RAILS, **{c: c.lower() for c in clocks}}
-    for p in topo.true_inputs:
-        conn[p], conn[p + "B"] = ins[p], ins[p] + "b"
-    for y in topo.logic:
-        conn[y], conn[y + "B"] = outs[y], outs[y] + "b"
-    return conn
-
-
 @dataclass(frozen=True)
 class Read:
     config: str                 # the driver configuration's label
@@ -122,10 +113,10 @@ def build(cell: str, netlist: Path, drivers: list[Driver], corner: dict, b: benc
                 dins[dp] = src = f"{q}_{p.lower()}_{dp.lower()}"
                 cas.inputs[src] = (seq + [seq[-1]] * (cas.cycles - len(seq)), b.clocking["PC"])
             cas.insts.append(Inst(f"{q}_drv_{p.lower()}", d.cell, d.netlist,
-                                  _conn(kind, dins, {next(iter(kind.logic)): node}, b.clocking)))
+                                  wire(kind, dins, {next(iter(kind.logic)): node}, b.clocking)))
             cas.loads.update({node: d.load, node + "b": d.load})
         outs = {y: f"{q}_{y.lower()}" for y in topo.logic}
-        cas.insts.append(Inst(f"{q}_dut", cell, netlist, _conn(topo, ins, outs, b.clocking)))
+        cas.insts.append(Inst(f"{q}_dut", cell, netlist, wire(topo, ins, outs, b.clocking)))
         for node in outs.values():
             cas.loads.update({node: load, node + "b": load})
         for i, vec in enumerate(vectors):

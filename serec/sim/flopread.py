@@ -24,7 +24,7 @@ from pathlib import Path
 
 from ..cells import TOPOLOGIES, logic as logicmod
 from . import bench
-from .cascade import Cascade, Inst
+from .cascade import Cascade, Inst, wire
 
 FORMS = ("iecrl_dffpc", "iecrl_dff")
 # Fixed inputs, one bit a PC cycle: D holds every transition; P and E meet every Q value both ways.
@@ -65,13 +65,9 @@ def output(form: str, case: str) -> str:
 
 
 def _conn(cell: str, ins: list[str], out: str, clocks) -> dict[str, str]:
+    """cascade.wire with the inputs in the cell's order and its one output pair on `out`."""
     topo = TOPOLOGIES[cell]
-    conn = {**bench.RAILS, **{c: c.lower() for c in clocks}}
-    for p, n in zip(topo.true_inputs, ins):
-        conn[p], conn[p + "B"] = n, n + "b"
-    y = next(iter(topo.logic))
-    conn[y], conn[y + "B"] = out, out + "b"
-    return conn
+    return wire(topo, dict(zip(topo.true_inputs, ins)), {next(iter(topo.logic)): out}, clocks)
 
 
 def instances(form: str, case: str) -> list[tuple[str, str, dict[str, str]]]:

@@ -15,21 +15,11 @@ from pathlib import Path
 
 from ..cells import TOPOLOGIES
 from . import bench, ngspice
-from .cascade import Cascade, Inst
+from .cascade import Cascade, Inst, wire
 
 CELLS = ("iecrl_dff", "iecrl_buf", "iecrl_nand2", "iecrl_xor2")
 # Fixed inputs, one bit a PC cycle: D holds every transition, E and F every pair with Q1.
 SEQ = {"d": "0110010111000110", "e": "1101101100111011", "f": "0011011000101101"}
-
-
-def _wire(cell: str, ins: tuple[str, ...], outs: tuple[str, ...], clocks: dict) -> dict[str, str]:
-    topo = TOPOLOGIES[cell]
-    conn = {**bench.RAILS, **{c: c.lower() for c in clocks}}
-    for port, node in zip(topo.inputs, [n for i in ins for n in (i, i + "b")]):
-        conn[port] = node
-    for port, node in zip(topo.outputs, [n for o in outs for n in (o, o + "b")]):
-        conn[port] = node
-    return conn
 
 
 def expected(cycles: int) -> dict[str, dict[int, int]]:
@@ -59,7 +49,9 @@ def build(netlists: dict[str, Path], corner: dict, freq: float, b: bench.Bench, 
              ("nand", "iecrl_nand2", ("y1", "e"), ("n1",)), ("xor", "iecrl_xor2", ("n1", "f"), ("x",)),
              ("dff2", "iecrl_dff", ("x",), ("q2",))]
     for name, cell, ins, outs in chain:
-        cas.insts.append(Inst(name, cell, netlists[cell], _wire(cell, ins, outs, b.clocking)))
+        topo = TOPOLOGIES[cell]
+        conn = wire(topo, dict(zip(topo.true_inputs, ins)), dict(zip(topo.logic, outs)), b.clocking)
+        cas.insts.append(Inst(name, cell, netlists[cell], conn))
         for o in outs:
             cas.loads.update({o: b.load, o + "b": b.load})
     for node, bits in SEQ.items():      # the last bit held to the end
