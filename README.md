@@ -872,7 +872,8 @@ swapped and a two-page PDF are each caught.
                             transient of its extraction (sim), each cell's verdicts (verdicts),
                             reports/blocks.md (table)
     serec/sim/              ngspice benches: cells (bench), clocks, multi-cell decks (cascade),
-                            the clocking study, the cascade (pipeline), CMOS cells (cmos); one
+                            the clocking study, the cascade (pipeline), the flip-flop read bench
+                            (flopread), CMOS cells (cmos); one
                             interactive session a cell (session, harness) for the characterization
                             (char) and the energy per cycle (energy, energy_report); the kit-cell
                             version of demo3ff (kitblock); the sizing loop's cost terms of one cell
