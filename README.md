@@ -564,7 +564,9 @@ With the driven bench in every I-ECRL cell's sign-off and every sizing iterate, 
 minutes, past the 45 of 418e37d's headroom (test_20's two xor2 sizing runs 177 -> 352 s on 2
 cores, their workers drawing and extracting the driven bench's drivers again each batch; the
 cells' sign-off in test_14's fixtures 1195 -> 1387 s) (reports/ci_cost.md). With iecrl_dffpc and the flip-flop read bench, 5ba4f14 took 1591 s (26.5 min) on 8 cores and
-3081 s (51.3 min) on 2, nothing else running (reports/ci_cost.md, flop8 and flop2).
+3081 s (51.3 min) on 2, nothing else running (reports/ci_cost.md, flop8 and flop2); a second
+2-core run, of adb333b, took 3424 s (57.1 min), every multi-process file's CPU time about a tenth
+higher on the same decks (flop2b).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed

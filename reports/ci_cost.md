@@ -21,6 +21,7 @@ Runs, each a fresh clone:
 | drives2 | dcb341e | 2 (taskset -c 0,1) | 3077 s (51.3 min), exit 0, 1744 passed and 17 listed misses; CPU of the whole run 5612 s | nothing |
 | flop8 | 5ba4f14 (iecrl_dffpc, the flip-flop read bench) | 8 | 1591 s (26.5 min), exit 0, 1864 passed and 4 listed misses; CPU of the whole run 7062 s | nothing |
 | flop2 | 5ba4f14 | 2 (taskset -c 0,1) | 3081 s (51.3 min), exit 0, 1864 passed and 4 listed misses; CPU of the whole run 5561 s | nothing |
+| flop2b | adb333b (the benches' one wiring function; the decks the same text) | 2 (taskset -c 0,1) | 3424 s (57.1 min), exit 0, 1864 passed and 4 listed misses | nothing |
 
 
 With the driven bench (a step of every I-ECRL cell's sign-off and of every sizing iterate) and the
@@ -1692,3 +1693,4 @@ Tool runs per cell, side by side:
 | tie | 7 / 2 / 2 / 9 | 7 / 2 / 2 / 9 |
 | (none) | 116 / 10 / 16 / 120 | 116 / 10 / 16 / 120 |
 
+flop2b, a second 2-core run of the same benches (adb333b: the decks are the same text as at 5ba4f14), took 3424 s against flop2's 3081 s, nothing else running: every file's CPU seconds rose by about the same share (test_14 2616 -> 2901, test_02 185 -> 264, test_12 153 -> 187) while the single-process ones did not (test_26 58 and 58 s), so the machine ran slower, not the code. Within SPEC's 60 minutes, with 3 minutes to spare.
