@@ -1,0 +1,823 @@
+"""Depth on one ramp (SPEC, Figures: Depth): how many I-ECRL gates on PC a chain holds and still
+reads right, measured from the cells' Magic R+C extractions, and what OpenSTA says of the same
+chains with the committed Liberty.
+
+A chain: an input iecrl_buf (the head) whose dual-rail input comes from sources that change in
+PC's valleys (as a flip-flop's output stage on PC has its input settled before the ramp), then
+gates on PC, each driving the next through one input (the chained pin). A gate's other inputs come
+from an iecrl_buf of their own on PC, its input held at the value under which the chained pin
+decides the output (`sides`), one buffer a gate and side input: every input a gate of the chain
+sees is a rail rising with PC from a driver of its own, as in a block. Every output rail carries signoff.load_ff besides the next gate's input. The head's
+input toggles every cycle (held data reads right at every depth; toggling data is the worst case,
+../shared/TOOLS.md "Single-ramp cascade depth"). The run is CYCLES periods from a discharged start
+(`uic`), at most T/STEPS a time step; each gate's output pair is read at PC's peak of cycles 1 to
+CYCLES - 1 against the function: the rail the function makes high at least signoff.level_high,
+the other at most signoff.level_low. A chain's depth: the number of gates before the first gate
+read wrong in any cycle (0: the first gate after the head is wrong). A run whose gates all read
+right is run again twice as long, so the depth found always has a wrong gate after it.
+
+Arrival (reported, not judged): when the rail the function makes high crosses ARRIVAL of the peak,
+rising, after its ramp starts; the latest over the cycles read.
+
+Chains measured (`chains`): every input of every I-ECRL gate of the library (a cell's depth is the
+least over its inputs) and the mixed chains of MIXED. The STA side (`sta`): the same chain at its
+depth and one gate longer as one gate-level netlist, OpenSTA with the committed Liberty and the
+corner's SDC at the chain's frequency; every internal rail carries the sign-off load (set_load),
+the last gate's outputs are block outputs due at PC's peak; a chain meets when the worst setup
+and hold slack to every input pin of its gates and to its outputs are at least 0.
+"""
+from __future__ import annotations
+
+import argparse
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from ..cells import TOPOLOGIES
+from ..cells import logic as logicmod
+from . import bench, clocks as clk
+from .cascade import Cascade, Inst, wire
+
+CYCLES = 5                 # periods a run: reads in cycles 1-4, each toggle direction twice
+STEPS = 500                # time steps a period at most (the same depths and arrivals within
+                           # 0.01 ns as at T/2000 on nand2 tt 20 MHz, xor2 ss 20, mux2 tt 40, buf ss 100)
+ARRIVAL = 0.5              # the arrival level: a fraction of the power clock's peak
+FIRST_LENGTH = {5: 34, 10: 18, 20: 10, 40: 6, 60: 4, 100: 3}   # gates in a chain's first run, by MHz,
+LOAD_LENGTH = {2: 2.0, 5: 1.5, 10: 1.0, 20: 0.8, 40: 0.6}       # times this by the load on every rail (fF)
+MAX_LENGTH = 160           # a chain still right at this length is an error, not a depth
+
+# mixed chains: these stages (cell, chained pin) repeated to the chain's length
+MIXED = {"mixed": (("iecrl_nand2", "A"), ("iecrl_xor2", "A"), ("iecrl_or2", "A"), ("iecrl_mux2", "A0"),
+                   ("n2n2p_nand2", "A"), ("iecrl_buf", "A"))}
+
+
+def gates() -> list[str]:
+    """The library's I-ECRL gates (no flip-flops), in the library's order."""
+    from ..cells import LIBRARY
+    return [c for c in LIBRARY if TOPOLOGIES[c].devices and TOPOLOGIES[c].stages
+            and TOPOLOGIES[c].stages[0].clock and not TOPOLOGIES[c].sequential]
+
+
+def sides(cell: str, pin: str) -> dict[str, int]:
+    """The other true inputs' values under which `pin` decides the output Y (the first such vector
+    in serec.cells.logic's order): nand2 B = 1, or2 B = 0, xor2 B = 0, mux2 through A0: S = 0."""
+    topo = TOPOLOGIES[cell]
+    others = [p for p in topo.true_inputs if p != pin]
+    y = next(iter(topo.logic))
+    for v in logicmod.vectors(tuple(others)) if others else [{}]:
+        if logicmod.evaluate(topo.logic[y], {**v, pin: 0}) != logicmod.evaluate(topo.logic[y], {**v, pin: 1}):
+            return dict(v)
+    raise ValueError(f"{cell}: {pin} decides no output")
+
+
+def chains() -> dict[str, tuple[tuple[str, str], ...]]:
+    """name -> the stages it repeats: '<cell>.<pin>' for every input of every gate, and MIXED."""
+    out = {f"{c}.{p}": ((c, p),) for c in gates() for p in TOPOLOGIES[c].true_inputs}
+    return {**out, **MIXED}
+
+
+def stages(pattern, n: int) -> list[tuple[str, str]]:
+    return [pattern[k % len(pattern)] for k in range(n)]
+
+
+def values(chain: list[tuple[str, str]], head: int) -> list[int]:
+    """Y of the head and of every gate for the head's input bit `head`."""
+    out = [head]
+    for cell, pin in chain:
+        topo = TOPOLOGIES[cell]
+        out.append(logicmod.evaluate(next(iter(topo.logic.values())), {**sides(cell, pin), pin: out[-1]}))
+    return out
+
+
+def node(k: int) -> str:
+    """The true rail of stage k's output (k = 0: the head)."""
+    return f"s{k}"
+
+
+def build(chain: list[tuple[str, str]], nets: dict[str, Path], corner: dict, freq: float, b: bench.Bench) -> Cascade:
+    b = replace(b, freq=freq)
+    T = 1 / freq
+    pc = b.clocking["PC"]
+    cas = Cascade(corner=corner, period=T, cycles=CYCLES, steps=STEPS,
+                  clocks={c.lower(): w for c, w in b.clocking.items()})
+    buf = TOPOLOGIES["iecrl_buf"]
+    cas.inputs["d"] = ([k % 2 for k in range(CYCLES)], pc)
+    cas.insts.append(Inst("head", "iecrl_buf", nets["iecrl_buf"], wire(buf, {"A": "d"}, {"Y": node(0)}, b.clocking)))
+    for k, (cell, pin) in enumerate(chain, 1):
+        topo = TOPOLOGIES[cell]
+        ins = {pin: node(k - 1)}
+        for p, v in sides(cell, pin).items():
+            # each side input from an iecrl_buf of its own (driving that one pin and the load, as
+            # the head drives the first gate), its input held at v
+            src, out = f"h{k}{p.lower()}", f"hy{k}{p.lower()}"
+            if src not in cas.inputs:
+                cas.inputs[src] = ([v] * CYCLES, pc)
+            cas.insts.append(Inst(f"hb{k}{p.lower()}", "iecrl_buf", nets["iecrl_buf"],
+                                  wire(buf, {"A": src}, {"Y": out}, b.clocking)))
+            cas.loads.update({out: b.load, out + "b": b.load})
+            ins[p] = out
+        cas.insts.append(Inst(f"g{k}", cell, nets[cell], wire(topo, ins, {next(iter(topo.logic)): node(k)}, b.clocking)))
+    for k in range(len(chain) + 1):
+        cas.loads.update({node(k): b.load, node(k) + "b": b.load})
+    return cas
+
+
+def _extra(chain, freq: float, b: bench.Bench, peak: float, cycles: int = CYCLES) -> tuple[list[str], list[str]]:
+    """The deck's reads (both rails at PC's peak) and arrivals (the rail due high): .meas lines and
+    their names."""
+    T, w = 1 / freq, b.clocking["PC"]
+    lines, names = [], []
+    for c in range(1, cycles):
+        t0, tp = clk.rise_time(w, c, T), clk.peak_time(w, c, T)
+        for k, v in enumerate(values(chain, c % 2)):
+            for rail in ("", "b"):
+                n = node(k) + rail
+                lines.append(f".meas tran lv_{n}_{c} FIND v({n}) AT={tp:.9g}")
+                names.append(f"lv_{n}_{c}")
+            hi = node(k) + ("" if v else "b")
+            lines.append(f".meas tran ar_{hi}_{c} WHEN v({hi})={ARRIVAL * peak:.6g} RISE=1 FROM={t0:.9g} TO={tp:.9g}")
+    return lines, names
+
+
+def _run(deck: str, work: Path, name: str) -> tuple[dict[str, float], Path]:
+    """One ngspice run of `deck` in `work` (one thread): every measured value by name, and the log.
+    A WHEN that never happens is an error line of ngspice's: the arrivals (ar_*) of rails that do
+    not rise, the low rail or a wrong one, are such; any other error line, a non-zero exit or an
+    empty log raises RuntimeError naming the log."""
+    import os
+    import re
+    import subprocess
+    from . import ngspice
+    sp = ngspice.write(deck, work, name)
+    log = sp.with_suffix(".log")
+    log.unlink(missing_ok=True)
+    p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=sp.parent, stdin=subprocess.DEVNULL,
+                       capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    text = log.read_text() if log.exists() else ""
+    bad = [ln for ln in text.splitlines() if re.search(r"\berror\b|failed", ln, re.I)
+           and not re.search(r"(measure\s+|\.meas tran )ar_s\d+b?_\d+\b", ln, re.I)]
+    if p.returncode != 0 or bad or not text:
+        raise RuntimeError(f"ngspice failed, log {log} (rc {p.returncode}): {bad[:5] or p.stderr[-300:]}")
+    return {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}, log
+
+
+def simulate(chain: list[tuple[str, str]], nets: dict[str, Path], corner: dict, freq: float, b: bench.Bench,
+             work: Path) -> list[dict]:
+    """One run of the chain: per stage (0: the head), whether every read was right, the worst
+    levels (lowest rail due high, highest due low) and the latest arrival after the ramp (s; None
+    where the rail due high never crossed the arrival level before the peak)."""
+    cas = build(chain, nets, corner, freq, b)
+    lines, names = _extra(chain, freq, b, corner["pc_peak"])
+    vals, log = _run(cas.deck("depth chain").replace(".end\n", "\n".join(lines) + "\n.end\n"), work, "chain")
+    missing = [n for n in names if n.startswith("lv_") and n not in vals]
+    if missing:
+        raise RuntimeError(f"{log}: reads missing: {missing[:5]}")
+    return _judge(chain, vals, freq, b, range(1, CYCLES))
+
+
+def _judge(chain, vals: dict, freq: float, b: bench.Bench, cycles) -> list[dict]:
+    """Per stage: every read right, the worst levels, the latest arrival (see simulate)."""
+    T, w = 1 / freq, b.clocking["PC"]
+    out = [{"ok": True, "worst_high": None, "worst_low": None, "arrival": None, "_arr": []} for _ in range(len(chain) + 1)]
+    for c in cycles:
+        t0 = clk.rise_time(w, c, T)
+        for k, v in enumerate(values(chain, c % 2)):
+            hi, lo = (node(k), node(k) + "b") if v else (node(k) + "b", node(k))
+            h, l = vals[f"lv_{hi}_{c}"], vals[f"lv_{lo}_{c}"]
+            s = out[k]
+            s["ok"] = s["ok"] and h >= b.high_min and l <= b.low_max
+            s["worst_high"] = h if s["worst_high"] is None else min(s["worst_high"], h)
+            s["worst_low"] = l if s["worst_low"] is None else max(s["worst_low"], l)
+            a = vals.get(f"ar_{hi}_{c}")
+            s["_arr"].append(None if a is None else a - t0)
+    for s in out:
+        arr = s.pop("_arr")
+        s["arrival"] = None if None in arr else max(arr)
+    return out
+
+
+def first_length(freq: float, load: float) -> int:
+    """Gates in a chain's first run: more at lower frequencies and lighter loads (the chains read
+    right deeper there); a fixed rule, so a run repeats exactly."""
+    n = FIRST_LENGTH.get(round(freq / 1e6), 12) * LOAD_LENGTH.get(round(load * 1e15), 1.0)
+    return max(3, int(n + 0.5))
+
+
+def measure(pattern, nets: dict[str, Path], corner: dict, freq: float, b: bench.Bench, work: Path) -> dict:
+    """{'depth': gates read right before the first wrong one, 'stages': simulate()'s list up to
+    the first wrong gate, 'length': gates in the run}: a chain of first_length() gates, doubled
+    while every gate reads right."""
+    n = first_length(freq, b.load)
+    while True:
+        st = simulate(stages(pattern, n), nets, corner, freq, b, work)
+        wrong = next((k for k in range(1, n + 1) if not st[k]["ok"]), None)
+        if not st[0]["ok"]:
+            raise RuntimeError(f"depth chain {pattern} at {corner['name']} {freq / 1e6:g} MHz: the head reads wrong "
+                               f"(high {st[0]['worst_high']:.3f} V, low {st[0]['worst_low']:.3f} V), {work}")
+        if wrong is not None:
+            return {"depth": wrong - 1, "stages": st[:wrong + 1], "length": n}
+        if n >= MAX_LENGTH:
+            raise RuntimeError(f"depth chain {pattern} at {corner['name']} {freq / 1e6:g} MHz: {n} gates all right")
+        n *= 2
+
+
+FLOPS = ("iecrl_dff", "iecrl_dffpc")
+FLOP_CYCLES = 6            # a flip-flop's Q of cycle c is read up to 1.5 periods later: reads of cycles 1-4
+
+
+def flop_window(flop: str, nets: dict[str, Path], corner: dict, freq: float, b: bench.Bench, work: Path) -> dict:
+    """A flip-flop's D against a chain of iecrl_buf: the head and n buffers, a copy of `flop` on
+    every stage's output (its D), each Q and QB carrying the load; each copy's Q read at its read
+    (serec.sim.bench.read_time) for cycles 1-4 against the D its stage held. {'stage': the first
+    stage whose flip-flop reads wrong (None where a buffer goes wrong first), 'buffer_wrong': that
+    buffer's stage, 'stages': the chain's stages up to either (simulate()'s figures of the buffers,
+    'flop_ok' added)}; n doubled while every stage reads right."""
+    b = replace(b, freq=freq)
+    T, w = 1 / freq, b.clocking["PC"]
+    ft = TOPOLOGIES[flop]
+    n = FIRST_LENGTH.get(round(freq / 1e6), 12)
+    while True:
+        chain = stages((("iecrl_buf", "A"),), n)
+        cas = build(chain, nets, corner, freq, b)
+        cas.cycles = FLOP_CYCLES
+        cas.inputs["d"] = ([k % 2 for k in range(FLOP_CYCLES)], w)
+        for k in range(n + 1):
+            cas.insts.append(Inst(f"f{k}", flop, nets[flop], wire(ft, {"D": node(k)}, {"Q": f"q{k}"}, b.clocking)))
+            cas.loads.update({f"q{k}": b.load, f"q{k}b": b.load})
+        lines, _ = _extra(chain, freq, b, corner["pc_peak"], FLOP_CYCLES)
+        reads = []
+        for c in range(1, FLOP_CYCLES):
+            t = bench.read_time(ft, "Q", c, b)
+            if t >= (FLOP_CYCLES - 0.05) * T:
+                continue
+            for k in range(n + 1):
+                for rail in ("", "b"):
+                    lines.append(f".meas tran fq_{k}{rail}_{c} FIND v(q{k}{rail}) AT={t:.9g}")
+                reads.append((c, k))
+        vals, log = _run(cas.deck("depth flop").replace(".end\n", "\n".join(lines) + "\n.end\n"), work, "flop")
+        st = _judge(chain, vals, freq, b, range(1, FLOP_CYCLES))
+        ok = [True] * (n + 1)
+        for c, k in reads:
+            v = values(chain, c % 2)[k]
+            hi, lo = (f"fq_{k}", f"fq_{k}b") if v else (f"fq_{k}b", f"fq_{k}")
+            if f"{hi}_{c}" not in vals or f"{lo}_{c}" not in vals:
+                raise RuntimeError(f"{log}: flip-flop reads missing ({hi}_{c})")
+            ok[k] = ok[k] and vals[f"{hi}_{c}"] >= b.high_min and vals[f"{lo}_{c}"] <= b.low_max
+        for k in range(n + 1):
+            st[k]["flop_ok"] = ok[k]
+        wrong = next((k for k in range(n + 1) if not ok[k]), None)
+        bwrong = next((k for k in range(n + 1) if not st[k]["ok"]), None)
+        if bwrong is not None and (wrong is None or bwrong <= wrong):
+            # the buffers go wrong first: every flip-flop before was right, the latest input the
+            # bench brings is the last right buffer's
+            return {"stage": None, "buffer_wrong": bwrong, "stages": st[:bwrong + 1], "length": n}
+        if wrong is not None:
+            return {"stage": wrong, "buffer_wrong": None, "stages": st[:wrong + 1], "length": n}
+        if n >= MAX_LENGTH:
+            raise RuntimeError(f"{flop} window at {corner['name']} {freq / 1e6:g} MHz: {n} stages all right")
+        n *= 2
+
+
+def extractions(r, cells, corner: str, work: Path) -> dict[str, Path]:
+    """cell -> its R+C extraction at `corner`, drawn and extracted in work/cells/<cell>."""
+    from ..signoff import flow
+    nets = {}
+    for cell in cells:
+        d = flow.drawn(flow.draw(r, cell), Path(work) / "cells" / cell)
+        nets[cell] = flow.extract(d, Path(work) / "cells" / cell, r, corner)
+    return nets
+
+
+def _cells_of(pattern) -> set[str]:
+    return {"iecrl_buf", *(c for c, _ in pattern)}
+
+
+def _extract_one(args):
+    from ..rules import load
+    table, cell, corner, work = args
+    return (cell, corner), extractions(load(table), [cell], corner, Path(work))[cell]
+
+
+def _measure_one(args):
+    from ..rules import load
+    table, name, corner, mhz, load_ff, nets, work = args
+    r = load(table)
+    b = replace(bench.Bench.from_rules(r), load=load_ff * 1e-15)
+    res = measure(chains()[name], nets, r.corner(corner), mhz * 1e6, b, Path(work))
+    return (name, corner, mhz, load_ff), res
+
+
+def run_all(r, work: Path, corners=("tt", "ss"), freqs_mhz=None, names=None, loads_ff=None,
+            jobs: int | None = None, table: Path | None = None) -> dict:
+    """(chain name, corner, MHz, load fF) -> measure(): every chain of `names` (default: all of
+    chains()) at every corner, frequency (default char.freqs_mhz) and load on every rail (default
+    signoff.load_ff alone), one ngspice run a worker."""
+    from ..rules import TABLE
+    from . import ngspice
+    table = table or TABLE
+    freqs_mhz = list(freqs_mhz or r.char("freqs_mhz"))
+    loads_ff = list(loads_ff or [r.signoff("load_ff")])
+    all_chains = chains()
+    names = list(names or all_chains)
+    cells = sorted(set().union(*(_cells_of(all_chains[n]) for n in names)))
+    work = Path(work).resolve()
+    with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
+        nets = dict(ex.map(_extract_one, [(str(table), c, k, str(work)) for c in cells for k in corners]))
+        tasks = [(str(table), n, k, f, ld, {c: nets[(c, k)] for c in _cells_of(all_chains[n])},
+                  str(work / "runs" / f"{n}_{k}_{f:g}_{ld:g}"))
+                 for n in names for k in corners for f in freqs_mhz for ld in loads_ff]
+        # the long chains (low frequencies, light loads) first, so the pool ends together
+        tasks.sort(key=lambda t: (t[3], t[4]))
+        return dict(ex.map(_measure_one, tasks))
+
+
+def verilog(named: dict[str, list[tuple[str, str]]]) -> tuple[str, dict]:
+    """One module `chains` holding each chain of `named` (prefix -> its gates) after its head:
+    ports <prefix>_d/_db (the head's input), <prefix>_h<k><pin>/..b (the held inputs of gate k's
+    side buffers), <prefix>_y/_yb (the last stage's outputs), PC, PC2. Returns the text and, per prefix,
+    {'outs': output ports, 'ins': input ports, 'nets': internal nets, 'pins': the gates' input pins
+    (inst/pin)}."""
+    body, info, wires = [], {}, []
+    for pre, chain in named.items():
+        n = len(chain)
+        net = lambda k: f"{pre}_y" if k == n else f"{pre}_s{k}"
+        ins, pins, nets = [f"{pre}_d", f"{pre}_db"], [], []
+        body.append(f"  iecrl_buf {pre}_head (.A({pre}_d), .AB({pre}_db), .PC(PC), .PC2(PC2), .Y({net(0)}), .YB({net(0)}b));")
+        for k, (cell, pin) in enumerate(chain, 1):
+            topo = TOPOLOGIES[cell]
+            conn = {pin: net(k - 1)}
+            for p, v in sides(cell, pin).items():
+                h = f"{pre}_h{k}{p.lower()}"
+                ins += [h, h + "b"]
+                body.append(f"  iecrl_buf {pre}_hb{k}{p.lower()} (.A({h}), .AB({h}b), .PC(PC), .PC2(PC2), "
+                            f".Y({pre}_hy{k}{p.lower()}), .YB({pre}_hy{k}{p.lower()}b));")
+                nets += [f"{pre}_hy{k}{p.lower()}", f"{pre}_hy{k}{p.lower()}b"]
+                conn[p] = f"{pre}_hy{k}{p.lower()}"
+            sig = {}
+            for p in topo.true_inputs:
+                sig[p], sig[p + "B"] = conn[p], conn[p] + "b"
+            y = next(iter(topo.logic))
+            sig.update({"PC": "PC", "PC2": "PC2", y: net(k), y + "B": net(k) + "b"})
+            body.append(f"  {cell} {pre}_g{k} ({', '.join(f'.{p}({s})' for p, s in sig.items())});")
+            pins += [f"{pre}_g{k}/{p}" for p in topo.inputs]
+        nets += [x for k in range(n) for x in (net(k), net(k) + "b")]
+        wires += nets
+        info[pre] = {"outs": [f"{pre}_y", f"{pre}_yb"], "ins": ins, "nets": nets, "pins": pins}
+    ins = [p for i in info.values() for p in i["ins"]]
+    outs = [p for i in info.values() for p in i["outs"]]
+    text = "\n".join(["// depth chains (serec.sim.depth.verilog)", f"module chains ({', '.join(ins + ['PC', 'PC2'] + outs)});",
+                      f"  input {', '.join(ins + ['PC', 'PC2'])};", f"  output {', '.join(outs)};",
+                      *([f"  wire {', '.join(wires)};"] if wires else []), *body, "endmodule", ""])
+    return text, info
+
+
+def sta(r, corner: str, mhz: float, named: dict[str, list[tuple[str, str]]], lib: Path, work: Path) -> dict[str, dict]:
+    """prefix -> {'setup', 'hold': the worst slack (ns) of the paths to any input pin of the
+    chain's gates or to its outputs, 'ok'}: OpenSTA on verilog(named) with `lib` and the corner's
+    SDC at `mhz`, every internal rail loaded with signoff.load_ff. A chain with no path, or a
+    report that is neither a path nor 'No paths found.', is an error (serec.signoff.sta.StaError),
+    not a pass."""
+    import re
+    from ..signoff import sta as stamod
+    from ..views.sdc import sdc
+    work = Path(work) / f"{corner}_{mhz:g}"
+    work.mkdir(parents=True, exist_ok=True)
+    text, info = verilog(named)
+    v = work / "chains.v"
+    v.write_text(text)
+    outs = {o: "PC" for i in info.values() for o in i["outs"]}
+    ins = [p for i in info.values() for p in i["ins"]]
+    nets = [x for i in info.values() for x in i["nets"]]
+    s = sdc(r, corner, outs, ins, mhz * 1e6)
+    if nets:
+        s += f"set_load {r.signoff('load_ff') / 1000:g} [get_nets {{{' '.join(nets)}}}]\n"
+    tcl = []
+    for pre, i in info.items():
+        ends = f"[concat [get_pins {{{' '.join(i['pins'])}}}] [get_ports {{{' '.join(i['outs'])}}}]]" if i["pins"] \
+            else f"[get_ports {{{' '.join(i['outs'])}}}]"
+        for t in ("max", "min"):
+            tcl += [f'puts "DEPTH_BEGIN {pre} {t}"', f"report_checks -to {ends} -path_delay {t} -format end -digits 4",
+                    'puts "DEPTH_END"']
+    res = stamod.run([lib], v, "chains", s, work, extra="\n".join(tcl))
+    got: dict = {}
+    for pre, t, body in re.findall(r"^DEPTH_BEGIN (\S+) (max|min)\n(.*?)^DEPTH_END$", res["report"], re.M | re.S):
+        rows = stamod._END_ROW.findall(body)
+        if len(rows) != 1:
+            raise stamod.StaError(f"sta: chain {pre} has {'no path' if not rows else 'an unread report'} ({t}) in {res['log']}")
+        got.setdefault(pre, {})[t] = float(rows[0][4])
+    out = {}
+    for pre in info:
+        if set(got.get(pre, {})) != {"max", "min"}:
+            raise stamod.StaError(f"sta: no report of chain {pre} in {res['log']}")
+        setup, hold = got[pre]["max"], got[pre]["min"]
+        out[pre] = {"setup": setup, "hold": hold, "ok": setup >= 0 and hold >= 0}
+    return out
+
+
+def _w(st: list[dict], k: int) -> float | None:
+    """The arrival (s) of stage k, 0 for k = -1 (an input set in the valley)."""
+    return 0.0 if k < 0 else st[k]["arrival"]
+
+
+def figures(res: dict) -> dict:
+    """A measured chain's figures: depth N, the arrival of its last right stage A_N (s), the
+    gates' mean lag per stage (A_N - A_0) / N (for N = 0, A_0: the head from an input set in the
+    valley), the latest right input arrival A_(N-1) and the earliest wrong one A_N."""
+    st, n = res["stages"], res["depth"]
+    a0, an = _w(st, 0), _w(st, n)
+    return {"depth": n, "stage": (an - a0) / n if n else a0, "last_right_in": _w(st, n - 1), "first_wrong_in": an,
+            "limit_high": st[n]["worst_high"], "limit_low": st[n]["worst_low"],
+            "past_high": st[n + 1]["worst_high"], "past_low": st[n + 1]["worst_low"]}
+
+
+def least(results: dict, cell: str, corner: str, mhz: float, load_ff: float) -> int:
+    """A cell's depth: the least over the chains through its inputs."""
+    return min(v["depth"] for (n, k, f, ld), v in results.items()
+               if n.split(".")[0] == cell and "." in n and k == corner and f == mhz and ld == load_ff)
+
+
+def flop_figures(res: dict) -> dict:
+    """A flip-flop's D against a buffer chain: the latest input arrival read right (s) and the
+    earliest read wrong (None where the buffers went wrong first)."""
+    st = res["stages"]
+    if res["stage"] is None:
+        return {"last_right_in": _w(st, res["buffer_wrong"] - 1), "first_wrong_in": None}
+    return {"last_right_in": _w(st, res["stage"] - 1), "first_wrong_in": _w(st, res["stage"])}
+
+
+def _ns(x):
+    return None if x is None else round(x * 1e9, 4)
+
+
+def _mv(x):
+    return None if x is None else round(x, 4)
+
+
+def data(r, results: dict, flops: dict, commit: str) -> str:
+    """lib/depth.yaml from run_all()'s results (every load) and run_flops()'s (the sign-off load):
+    each gate's depth per corner and frequency at the sign-off load (the least over its inputs);
+    per input, per frequency and load: the depth, the mean lag a stage adds, the latest right and
+    the earliest wrong input arrival (ns), and at the sign-off load the worst levels of the last
+    right gate and of the first wrong one; the mixed chains' depths and levels; each flip-flop's D
+    against a buffer chain."""
+    import yaml
+    freqs = sorted({f for _, _, f, _ in results})
+    loads = list(r.char("loads_ff"))              # a load not measured: null in every list
+    corners = list(dict.fromkeys(k for _, k, _, _ in results))
+    so = r.signoff("load_ff")
+
+    def levels(name, k):
+        fig = [figures(results[(name, k, f, so)]) for f in freqs]
+        return {key: [_mv(g[key]) for g in fig] for key in ("limit_high", "limit_low", "past_high", "past_low")}
+
+    cells: dict = {}
+    mixed: dict = {}
+    for name in chains():
+        if not any(n == name for n, _, _, _ in results):
+            continue
+        if "." not in name:
+            mixed[name] = {k: {"depth": [results[(name, k, f, so)]["depth"] for f in freqs], **levels(name, k)}
+                           for k in corners}
+            continue
+        cell, pin = name.split(".")
+        for k in corners:
+            c = cells.setdefault(cell, {}).setdefault(k, {"depth": [least(results, cell, k, f, so) for f in freqs],
+                                                          "pins": {}})
+            fig = {(f, ld): figures(results[(name, k, f, ld)]) for f in freqs for ld in loads
+                   if (name, k, f, ld) in results}
+            col = lambda f, ld, key, conv=lambda x: x: conv(fig[(f, ld)][key]) if (f, ld) in fig else None
+            c["pins"][pin] = {"depth": [[col(f, ld, "depth") for ld in loads] for f in freqs],
+                              "stage_ns": [[col(f, ld, "stage", _ns) for ld in loads] for f in freqs],
+                              "last_right_in_ns": [[col(f, ld, "last_right_in", _ns) for ld in loads] for f in freqs],
+                              "first_wrong_in_ns": [[col(f, ld, "first_wrong_in", _ns) for ld in loads] for f in freqs],
+                              **levels(name, k)}
+    for (flop, k, f), res in sorted(flops.items(), key=lambda x: (x[0][0], x[0][1], x[0][2])):
+        fig = flop_figures(res)
+        c = cells.setdefault(flop, {}).setdefault(k, {"pins": {"D": {"last_right_in_ns": [], "first_wrong_in_ns": []}}})
+        d = c["pins"]["D"]
+        d["last_right_in_ns"].append([_ns(fig["last_right_in"])])
+        d["first_wrong_in_ns"].append([_ns(fig["first_wrong_in"])])
+    doc = {"commit": commit, "arrival_pct": r.char("arrival_pct"), "freqs_mhz": freqs, "loads_ff": loads,
+           "signoff_load_ff": so, "cells": cells, "mixed": mixed}
+    head = ("# Depth on one ramp: written by `python3 -m serec.sim.depth measure` (serec/sim/depth.py); do not edit.\n"
+            "# cells.<gate>.<corner>.depth: the most gates of the kind after an input iecrl_buf that read right, per\n"
+            "# frequency of freqs_mhz, signoff_load_ff on every rail (the least over the gate's inputs).\n"
+            "# pins.<pin>: per frequency (rows) and load on every rail (columns, loads_ff): the chain's depth, the\n"
+            "# mean lag (ns) a stage adds to the rails' arrival at arrival_pct of the peak, the latest input arrival\n"
+            "# read right and the earliest read wrong (ns after the ramp starts; 0 right: an input set in the\n"
+            "# valley); limit_/past_high/low: the worst levels (V) of the last right gate and the first wrong one\n"
+            "# at signoff_load_ff. A flip-flop's D (one column, signoff_load_ff): the same against a chain of\n"
+            "# iecrl_buf, null where the buffers went wrong before any flip-flop. mixed: the MIXED chains.\n")
+    return head + yaml.safe_dump(doc, sort_keys=False, default_flow_style=None, width=200)
+
+
+def _flop_one(args):
+    from ..rules import load
+    table, flop, corner, mhz, nets, work = args
+    r = load(table)
+    return (flop, corner, mhz), flop_window(flop, nets, r.corner(corner), mhz * 1e6, bench.Bench.from_rules(r), Path(work))
+
+
+def run_flops(r, work: Path, corners=("tt", "ss"), freqs_mhz=None, jobs: int | None = None,
+              table: Path | None = None) -> dict:
+    """(flip-flop, corner, MHz) -> flop_window() at the sign-off load, every flip-flop of FLOPS."""
+    from ..rules import TABLE
+    from . import ngspice
+    table = table or TABLE
+    freqs_mhz = list(freqs_mhz or r.char("freqs_mhz"))
+    work = Path(work).resolve()
+    with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
+        cells = ["iecrl_buf", *FLOPS]
+        nets = dict(ex.map(_extract_one, [(str(table), c, k, str(work)) for c in cells for k in corners]))
+        tasks = [(str(table), fl, k, f, {c: nets[(c, k)] for c in ("iecrl_buf", fl)}, str(work / "flops" / f"{fl}_{k}_{f:g}"))
+                 for fl in FLOPS for k in corners for f in freqs_mhz]
+        tasks.sort(key=lambda t: t[3])
+        return dict(ex.map(_flop_one, tasks))
+
+
+class DepthDataError(RuntimeError):
+    pass
+
+
+def load_data(r, path: Path | None = None) -> dict:
+    """lib/depth.yaml (or `path`), checked against the rule table: the frequencies, loads and
+    arrival level it was measured at must be the table's; DepthDataError (one line) otherwise."""
+    import yaml
+    from ..rules import REPO
+    path = Path(path or REPO / "lib" / "depth.yaml")
+    if not path.is_file():
+        raise DepthDataError(f"{path}: missing (python3 -m serec.sim.depth measure writes it)")
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise DepthDataError(f"{path}: not YAML ({str(e).splitlines()[0]})") from None
+    want = {"freqs_mhz": list(r.char("freqs_mhz")), "loads_ff": list(r.char("loads_ff")),
+            "arrival_pct": r.char("arrival_pct"), "signoff_load_ff": r.signoff("load_ff")}
+    if not isinstance(doc, dict) or not isinstance(doc.get("cells"), dict):
+        raise DepthDataError(f"{path}: no cells")
+    for k, v in want.items():
+        if doc.get(k) != v:
+            raise DepthDataError(f"{path}: {k} {doc.get(k)!r}, the rule table's is {v!r} "
+                                 "(python3 -m serec.sim.depth measure measures it again)")
+    doc["path"] = str(path)
+    return doc
+
+
+def _pin(dep: dict, cell: str, corner: str, pin: str) -> dict:
+    try:
+        return dep["cells"][cell][corner]["pins"][pin]
+    except (KeyError, TypeError):
+        raise DepthDataError(f"{dep.get('path', 'depth data')}: no {cell} {pin} at {corner}") from None
+
+
+def window_ns(dep: dict, cell: str, corner: str, pin: str) -> list[float]:
+    """Per frequency: the latest arrival (ns after the ramp starts) of `pin` that the setups
+    allow, the midpoint between the latest input read right and the earliest read wrong, the
+    earliest over the loads; where nothing was read wrong (a flip-flop: its buffers went wrong
+    first), the latest read right."""
+    p = _pin(dep, cell, corner, pin)
+    out = []
+    for rights, wrongs in zip(p["last_right_in_ns"], p["first_wrong_in_ns"]):
+        got = [r if w is None else (r + w) / 2 for r, w in zip(rights, wrongs) if r is not None]
+        if not got:
+            raise DepthDataError(f"{dep.get('path', 'depth data')}: {cell} {pin} at {corner}: no load measured")
+        out.append(min(got))
+    return out
+
+
+def stage_ns(dep: dict, cell: str, corner: str, pin: str) -> list[list[float]]:
+    """Per frequency and load: the mean lag (ns) a gate adds to a chain through `pin`; at a load
+    not measured (null), the figure of the next heavier load measured: a gate adds more lag under
+    more load, so that is never less than the lag it stands for."""
+    out = []
+    for row in _pin(dep, cell, corner, pin)["stage_ns"]:
+        filled = []
+        for j in range(len(row)):
+            x = next((v for v in row[j:] if v is not None), None)
+            if x is None:
+                raise DepthDataError(f"{dep.get('path', 'depth data')}: {cell} {pin} at {corner}: "
+                                     f"no load measured from column {j} on")
+            filled.append(x)
+        out.append(filled)
+    return out
+
+
+def unmeasured_loads(dep: dict) -> list[float]:
+    """The loads (fF) no gate chain was measured at (their lags are a heavier load's)."""
+    cols = range(len(dep["loads_ff"]))
+    seen = {j for c in dep["cells"].values() for k in c.values() for p in k["pins"].values()
+            if "stage_ns" in p for row in p["stage_ns"] for j in cols if row[j] is not None}
+    return [dep["loads_ff"][j] for j in cols if j not in seen]
+
+
+def depths(dep: dict, cell: str, corner: str) -> list[int]:
+    """A gate's depth per frequency at the sign-off load (the least over its inputs)."""
+    try:
+        return dep["cells"][cell][corner]["depth"]
+    except (KeyError, TypeError):
+        raise DepthDataError(f"{dep.get('path', 'depth data')}: no depth of {cell} at {corner}") from None
+
+
+def deciding(topo) -> list[tuple[str, str, str]]:
+    """(true input p, input rail R, output rail O): R's rise raises O for some vector of the other
+    inputs (positive unate arcs of the dual-rail gate), each pair once, in the vectors' order."""
+    out = []
+    for v in logicmod.vectors(topo.true_inputs):
+        for p in topo.true_inputs:
+            u = {**v, p: 1 - v[p]}
+            for y, e in topo.logic.items():
+                if logicmod.evaluate(e, u) != logicmod.evaluate(e, v):
+                    rail = p if v[p] else p + "B"
+                    o = y if logicmod.evaluate(e, v) else y + "B"
+                    if (p, rail, o) not in out:
+                        out.append((p, rail, o))
+    return out
+
+
+def into_figures(fig: dict, dep: dict, r) -> dict:
+    """A cell's figures (serec.sim.char) with the chains' added: for an I-ECRL gate, a through arc
+    R -> O for every rail pair that decides (its delay the mean lag a stage adds to a chain through
+    R's pin, per frequency and load; its transition the clock's); for every I-ECRL input rail,
+    setup_rising (minus the window: the latest arrival after the ramp starts the chains allow) and
+    setup_falling (the peak's time after the ramp start, less the window), a period where the cell
+    is wrong however the rail comes. Other cells unchanged."""
+    if fig.get("kind") != "iecrl":
+        return fig
+    topo = TOPOLOGIES[fig["cell"]]
+    corner = fig["corner"]
+    first = topo.stages[0].clock
+    w = r.clock(first)
+    freqs = fig["freqs"]
+    fig = {**fig, "constraints": {k: dict(v) for k, v in fig["constraints"].items()}, "data_arcs": {}}
+    for p in topo.true_inputs:
+        win = [x * 1e-9 for x in window_ns(dep, fig["cell"], corner, p)]
+        for rail in (p, p + "B"):
+            c = fig["constraints"][rail]
+            su, sf = [], []
+            for i, f in enumerate(freqs):
+                T = 1 / f
+                t_pk = clk.peak_time(w, 1, T) - clk.rise_time(w, 1, T)
+                if c["wrong"][i]:
+                    su.append(T)
+                    sf.append(t_pk + T)
+                else:
+                    su.append(-win[i])
+                    sf.append(t_pk - win[i])
+            c["setup_rising"], c["setup_falling"] = su, sf
+    if not topo.sequential:
+        for p, rail, o in deciding(topo):
+            st = stage_ns(dep, fig["cell"], corner, p)
+            tr = fig["clock_tr"][first]
+            fig["data_arcs"][f"{rail}>{o}"] = {
+                "related": rail, "output": o, "in_tr": list(tr),
+                "rise": [[x * 1e-9 for x in row] for row in st],
+                "rise_tr": [[tr[i]] * len(row) for i, row in enumerate(st)]}
+    return fig
+
+
+def planted(dep: dict, corner: str) -> dict[tuple[str, float, str], list[tuple[str, str]]]:
+    """(chain name, MHz, 'limit' | 'past') -> the chain's gates: every chain of the data (each
+    input of each gate, the mixed chains) at its depth at the sign-off load and one gate longer."""
+    out = {}
+    for name, pattern in chains().items():
+        if "." in name:
+            cell, pin = name.split(".")
+            if cell not in dep["cells"]:
+                continue
+            so = dep["loads_ff"].index(dep["signoff_load_ff"])
+            ds = [row[so] for row in dep["cells"][cell][corner]["pins"][pin]["depth"]]
+        elif name in dep.get("mixed", {}):
+            ds = dep["mixed"][name][corner]["depth"]
+        else:
+            continue
+        for f, n in zip(dep["freqs_mhz"], ds):
+            out[(name, f, "limit")] = stages(pattern, n)
+            out[(name, f, "past")] = stages(pattern, n + 1)
+    return out
+
+
+def _prefix(name: str, side: str) -> str:
+    return f"{name.replace('.', '_')}_{side}"
+
+
+def sta_all(r, dep: dict, lib_dir: Path, work: Path, corners=("tt", "ss"), jobs: int | None = None) -> dict:
+    """(chain name, corner, MHz, 'limit' | 'past') -> sta()'s verdict of planted(): one OpenSTA run
+    per corner and frequency, with that corner's Liberty of `lib_dir`."""
+    from . import ngspice
+    todo = []
+    for k in corners:
+        pl = planted(dep, k)
+        for f in dep["freqs_mhz"]:
+            named = {_prefix(n, side): ch for (n, ff, side), ch in pl.items() if ff == f}
+            todo.append((k, f, named))
+    lib = lambda k: Path(lib_dir) / r.corner(k)["liberty"]
+    with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
+        futs = {(k, f): ex.submit(sta, r, k, f, named, lib(k), Path(work) / "sta") for k, f, named in todo}
+        out = {}
+        for (k, f), fut in futs.items():
+            res = fut.result()
+            for (n, ff, side) in planted(dep, k):
+                if ff == f:
+                    out[(n, k, f, side)] = res[_prefix(n, side)]
+        return out
+
+
+def report(r, dep: dict, timing: dict, commit: str) -> str:
+    """reports/depth.md from lib/depth.yaml and sta_all()'s verdicts."""
+    freqs = dep["freqs_mhz"]
+    corners = list(dict.fromkeys(k for _, k, _, _ in timing))
+    gates_ = [c for c in dep["cells"] if not TOPOLOGIES[c].sequential]
+    L = ["# Depth on one ramp: how many gates on PC read right, and what STA says of them", "",
+         f"`python3 -m serec.sim.depth report reports/depth.md` at commit {commit}, from lib/depth.yaml "
+         f"(`python3 -m serec.sim.depth measure` at commit {dep['commit']}) and OpenSTA with the committed "
+         "Liberty (lib/) and each corner's SDC at the chain's frequency. The bench (serec/sim/depth.py): an "
+         "input iecrl_buf whose input toggles every cycle, set in PC's valleys, then gates of one kind on PC, "
+         "each driving the next through one input, their other inputs from held iecrl_buf of their own; "
+         f"{dep['signoff_load_ff']:g} fF on every rail besides the next gate; each gate's output pair read at "
+         f"PC's peak in four cycles against {r.signoff('level_high')} / {r.signoff('level_low')} V; a chain's "
+         "depth is the number of gates before the first one read wrong. All cells are their Magic R+C "
+         "extractions.", "",
+         "## Depth (gates after the input buffer that read right)", "",
+         "A gate's depth is the least over its inputs; `mixed` repeats nand2 (A), xor2 (A), or2 (A), mux2 "
+         "(A0), n2n2p_nand2 (A), buf.", ""]
+    for k in corners:
+        L += [f"| {k} | " + " | ".join(f"{f:g} MHz" for f in freqs) + " |", "|---|" + "---|" * len(freqs)]
+        L += [f"| {c} | " + " | ".join(str(n) for n in depths(dep, c, k)) + " |" for c in gates_]
+        L += [f"| {m} | " + " | ".join(str(n) for n in v[k]["depth"]) + " |" for m, v in dep.get("mixed", {}).items()]
+        L.append("")
+    n = len(timing) // 2
+    optimistic = sorted(key[:3] for key, v in timing.items() if key[3] == "past" and v["ok"])
+    pessimistic = sorted(key[:3] for key, v in timing.items() if key[3] == "limit" and not v["ok"])
+    L += ["## STA on the same chains", "",
+          f"Each chain at its depth (limit) and one gate longer (past), {n} of each: STA must pass the first "
+          "and fail the second. Setup and hold: the worst slack (ns) of the paths to any input pin of the "
+          "chain's gates and to its last outputs (due at PC's peak).", "",
+          f"- past the limit and STA passes (STA optimistic): {len(optimistic)} of {n}",
+          f"- at the limit and STA fails (STA pessimistic): {len(pessimistic)} of {n}", "",
+          "| chain | corner | MHz | depth | limit: setup / hold | STA | past: setup / hold | STA | limit: worst high / low V | past: worst high / low V |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    so = dep["loads_ff"].index(dep["signoff_load_ff"])
+    for name in chains():
+        for k in corners:
+            if "." in name:
+                cell, pin = name.split(".")
+                if cell not in dep["cells"]:
+                    continue
+                d = dep["cells"][cell][k]["pins"][pin]
+                ds = [row[so] for row in d["depth"]]
+            elif name in dep.get("mixed", {}):
+                d = dep["mixed"][name][k]
+                ds = d["depth"]
+            else:
+                continue
+            for i, f in enumerate(freqs):
+                a, p = timing[(name, k, f, "limit")], timing[(name, k, f, "past")]
+                L.append(f"| {name} | {k} | {f:g} | {ds[i]} | {a['setup']:.4f} / {a['hold']:.4f} | "
+                         f"{'meets' if a['ok'] else 'fails'} | {p['setup']:.4f} / {p['hold']:.4f} | "
+                         f"{'meets' if p['ok'] else 'fails'} | {d['limit_high'][i]:.4f} / {d['limit_low'][i]:.4f} | "
+                         f"{d['past_high'][i]:.4f} / {d['past_low'][i]:.4f} |")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    from ..rules import REPO, head_commit, load
+    ap = argparse.ArgumentParser(prog="python3 -m serec.sim.depth", description=__doc__.split("\n\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    m = sub.add_parser("measure", help="simulate every chain at every corner, frequency and load; write lib/depth.yaml")
+    m.add_argument("--work", type=Path, default=Path("build/depth"))
+    m.add_argument("--data", type=Path, default=REPO / "lib" / "depth.yaml")
+    m.add_argument("--jobs", type=int)
+    m.add_argument("--loads", help="loads (fF) to measure, comma-separated (default char.loads_ff); "
+                   "the others are null in the data")
+    rp = sub.add_parser("report", help="STA on every chain at its depth and one past; write the report")
+    rp.add_argument("report", type=Path)
+    rp.add_argument("--work", type=Path, default=Path("build/depth"))
+    rp.add_argument("--data", type=Path, default=REPO / "lib" / "depth.yaml")
+    rp.add_argument("--lib-dir", type=Path, default=REPO / "lib")
+    rp.add_argument("--jobs", type=int)
+    a = ap.parse_args(argv)
+    r = load()
+    if a.cmd == "measure":
+        a.data.parent.mkdir(parents=True, exist_ok=True)
+        if a.data.exists() and not a.data.is_file():
+            raise SystemExit(f"python3 -m serec.sim.depth: {a.data} is not a file")
+        loads = [float(x) if "." in x else int(x) for x in a.loads.split(",")] if a.loads else r.char("loads_ff")
+        bad = [x for x in loads if x not in r.char("loads_ff")] + \
+            ([] if r.signoff("load_ff") in loads else [f"the sign-off load {r.signoff('load_ff')} is missing"])
+        if bad:
+            raise SystemExit(f"python3 -m serec.sim.depth: --loads {a.loads}: {bad[0]} is not one of char.loads_ff "
+                             f"{r.char('loads_ff')}" if not isinstance(bad[0], str) else f"python3 -m serec.sim.depth: {bad[0]}")
+        res = run_all(r, a.work, loads_ff=loads, jobs=a.jobs)
+        fl = run_flops(r, a.work, jobs=a.jobs)
+        a.data.write_text(data(r, res, fl, head_commit()))
+        print(f"wrote {a.data}")
+        return 0
+    dep = load_data(r, a.data)
+    timing = sta_all(r, dep, a.lib_dir, a.work, jobs=a.jobs)
+    a.report.write_text(report(r, dep, timing, head_commit()))
+    print(a.report.read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
