@@ -206,6 +206,33 @@ def test_a_setup_taken_from_the_hold_is_caught(dep, rules, damage):
     assert misses and all(m.startswith(f"{cell}/{pin} setup_rising") for m in misses), misses
 
 
+# ---- a measurement started again takes the runs it finished -----------------------------------
+def _no_ngspice(monkeypatch, tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+
+
+def test_a_finished_run_is_taken_again_and_a_cut_one_is_run(monkeypatch, tmp_path):
+    """_run takes a run already in its folder only with the same deck and a log holding every read
+    and no error line; else it runs ngspice (here not on PATH, so trying is an error)."""
+    deck = "* d\n.end\n"
+    (tmp_path / "chain.sp").write_text(deck)
+    (tmp_path / "chain.log").write_text("lv_s0_1 = 1.7e+00\nlv_s0b_1 = 1.0e-03\n")
+    _no_ngspice(monkeypatch, tmp_path)
+    vals, _ = depth._run(deck, tmp_path, "chain", ["lv_s0_1", "lv_s0b_1"])
+    assert vals == {"lv_s0_1": 1.7, "lv_s0b_1": 0.001}
+    full = "lv_s0_1 = 1.7e+00\nlv_s0b_1 = 1.0e-03\n"
+    for reads, log, sp in ((["lv_s0_1", "lv_s0b_1", "lv_s1_1"], full, deck),           # a read missing (cut off)
+                           (["lv_s0_1"], "lv_s0_1 = 1.7\nError: no such vector\n", deck),   # an error line
+                           (["lv_s0_1"], full, "* another\n.end\n"),                    # another deck
+                           ([], full, deck)):                                           # no reads asked
+        (tmp_path / "chain.log").write_text(log)
+        (tmp_path / "chain.sp").write_text(sp)
+        with pytest.raises((RuntimeError, FileNotFoundError)):
+            depth._run(deck, tmp_path, "chain", reads)
+
+
 # ---- STA on the planted chains ----------------------------------------------------------------
 @pytest.fixture(scope="module")
 def timing(rules, dep, tmp_path_factory):

@@ -139,26 +139,44 @@ def _extra(chain, freq: float, b: bench.Bench, peak: float, cycles: int = CYCLES
     return lines, names
 
 
-def _run(deck: str, work: Path, name: str) -> tuple[dict[str, float], Path]:
+def _bad_lines(text: str) -> list[str]:
+    import re
+    return [ln for ln in text.splitlines() if re.search(r"\berror\b|failed", ln, re.I)
+            and not re.search(r"(measure\s+|\.meas tran )ar_s\d+b?_\d+\b", ln, re.I)]
+
+
+def _values(text: str) -> dict[str, float]:
+    import re
+    return {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+
+
+def _run(deck: str, work: Path, name: str, reads: list[str] = ()) -> tuple[dict[str, float], Path]:
     """One ngspice run of `deck` in `work` (one thread): every measured value by name, and the log.
     A WHEN that never happens is an error line of ngspice's: the arrivals (ar_*) of rails that do
     not rise, the low rail or a wrong one, are such; any other error line, a non-zero exit or an
-    empty log raises RuntimeError naming the log."""
+    empty log raises RuntimeError naming the log. A measurement started again in the same work
+    folder takes a run already there instead of running it: the same deck text, a log with no
+    error line and every one of `reads` (ngspice prints the measurements only once the transient
+    has ended, so a run cut off is run again)."""
     import os
-    import re
     import subprocess
     from . import ngspice
-    sp = ngspice.write(deck, work, name)
+    sp = Path(work).resolve() / f"{name}.sp"
     log = sp.with_suffix(".log")
+    if reads and sp.is_file() and log.is_file() and sp.read_text() == deck:
+        text = log.read_text()
+        vals = _values(text)
+        if not _bad_lines(text) and all(n in vals for n in reads):
+            return vals, log
+    sp = ngspice.write(deck, work, name)
     log.unlink(missing_ok=True)
     p = subprocess.run(["ngspice", "-b", "-o", str(log), str(sp)], cwd=sp.parent, stdin=subprocess.DEVNULL,
                        capture_output=True, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     text = log.read_text() if log.exists() else ""
-    bad = [ln for ln in text.splitlines() if re.search(r"\berror\b|failed", ln, re.I)
-           and not re.search(r"(measure\s+|\.meas tran )ar_s\d+b?_\d+\b", ln, re.I)]
+    bad = _bad_lines(text)
     if p.returncode != 0 or bad or not text:
         raise RuntimeError(f"ngspice failed, log {log} (rc {p.returncode}): {bad[:5] or p.stderr[-300:]}")
-    return {m.group(1).lower(): float(m.group(2)) for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}, log
+    return _values(text), log
 
 
 def simulate(chain: list[tuple[str, str]], nets: dict[str, Path], corner: dict, freq: float, b: bench.Bench,
@@ -168,8 +186,9 @@ def simulate(chain: list[tuple[str, str]], nets: dict[str, Path], corner: dict, 
     where the rail due high never crossed the arrival level before the peak)."""
     cas = build(chain, nets, corner, freq, b)
     lines, names = _extra(chain, freq, b, corner["pc_peak"])
-    vals, log = _run(cas.deck("depth chain").replace(".end\n", "\n".join(lines) + "\n.end\n"), work, "chain")
-    missing = [n for n in names if n.startswith("lv_") and n not in vals]
+    reads = [n for n in names if n.startswith("lv_")]
+    vals, log = _run(cas.deck("depth chain").replace(".end\n", "\n".join(lines) + "\n.end\n"), work, "chain", reads)
+    missing = [n for n in reads if n not in vals]
     if missing:
         raise RuntimeError(f"{log}: reads missing: {missing[:5]}")
     return _judge(chain, vals, freq, b, range(1, CYCLES))
@@ -328,7 +347,8 @@ def run_all(r, work: Path, corners=("tt", "ss"), freqs_mhz=None, names=None, loa
                  for n in names for k in corners for f in freqs_mhz for ld in loads_ff]
         # the long chains (low frequencies, light loads) first, so the pool ends together
         tasks.sort(key=lambda t: (t[3], t[4]))
-        return dict(ex.map(_measure_one, tasks))
+        return _progress(ex, _measure_one, tasks, "chains",
+                         lambda k, v: f"{k[0]} {k[1]} {k[2]:g} MHz {k[3]:g} fF: depth {v['depth']}")
 
 
 def verilog(named: dict[str, list[tuple[str, str]]]) -> tuple[str, dict]:
@@ -532,7 +552,18 @@ def run_flops(r, work: Path, corners=("tt", "ss"), freqs_mhz=None, jobs: int | N
         tasks = [(str(table), fl, k, f, {c: nets[(c, k)] for c in ("iecrl_buf", fl)}, str(work / "flops" / f"{fl}_{k}_{f:g}"))
                  for fl in FLOPS for k in corners for f in freqs_mhz]
         tasks.sort(key=lambda t: t[3])
-        return dict(ex.map(_flop_one, tasks))
+        return _progress(ex, _flop_one, tasks, "flip-flop windows", lambda k, v: f"{k[0]} {k[1]} {k[2]:g} MHz")
+
+
+def _progress(ex, fn, tasks: list, what: str, line) -> dict:
+    """Every task of `tasks` run by `fn` in the pool `ex`, one line on stdout as each ends
+    ("depth: 12 of 1908 chains, NAME ..."), the results as a dict in the order of `tasks`."""
+    from concurrent.futures import as_completed
+    futs = [ex.submit(fn, t) for t in tasks]
+    for i, fut in enumerate(as_completed(futs), 1):
+        k, v = fut.result()
+        print(f"depth: {i} of {len(tasks)} {what}, {line(k, v)}", flush=True)
+    return dict(f.result() for f in futs)
 
 
 class DepthDataError(RuntimeError):
