@@ -414,7 +414,7 @@ def test_damaged_liberty_is_caught(libtext, lib, sims, damage):
     assert changed == want, changed
 
 
-# The own-lag damages (issue 15), each on every compared clock arc at once: each lag comparison
+# The own-lag damages, each on every compared clock arc at once: each lag comparison
 # sees its own table damaged. The bare crossing and the doubled lag also move the sign-off point's
 # cell_rise lags; the exchanged columns leave 10 fF where it was.
 def _crossing(clock, x1):

@@ -115,6 +115,33 @@ def test_a_load_not_measured_takes_the_next_heavier(row, want):
     assert depth.unmeasured_loads(dep) == [x for x, v in zip(dep["loads_ff"], row) if v is None]
 
 
+@pytest.mark.parametrize("row,wrong,want", [([1.0, None, 2.0, None, None], [[40, 40]], [1.0, 2.0, 2.0, 25.0, 25.0]),
+                                           ([1.0, None, 2.0, None, 3.0], [], [1.0, 2.0, 2.0, 3.0, 3.0])])
+def test_a_load_where_the_head_read_wrong_is_a_full_period(row, wrong, want):
+    """At 40 MHz: a load whose chain head read wrong takes one period (25 ns), and so does a
+    lighter load not measured whose next heavier measured load it is (20 fF here; 5 fF takes 10's)."""
+    dep = _dep(None, None, [row])
+    dep["cells"]["g"]["tt"]["pins"]["A"]["head_wrong"] = wrong
+    dep.update(loads_ff=[2, 5, 10, 20, 40], freqs_mhz=[40])
+    assert depth.stage_ns(dep, "g", "tt", "A") == [want]
+
+
+def test_a_head_read_wrong_has_no_figures_and_no_depth_at_the_signoff_load():
+    res = {"depth": None, "head_wrong": True, "stages": [{"ok": False}], "length": 4}
+    assert set(depth.figures(res).values()) == {None}
+    with pytest.raises(RuntimeError, match="head reads wrong"):
+        depth.least({("iecrl_nand2.A", "tt", 60, 10): res, ("iecrl_nand2.B", "tt", 60, 10): {"depth": 2}},
+                    "iecrl_nand2", "tt", 60, 10)
+
+
+def test_a_measurement_started_again_starts_at_the_stored_length(tmp_path):
+    """The folder's chain.sp of 24 gates: a first length of 6 doubles to it (6, 12, 24), one of
+    5 never reaches it and starts at 5."""
+    (tmp_path / "chain.sp").write_text("".join(f"Xg{k} a b iecrl_nand2\n" for k in range(1, 25)) + "Xhead a b\n")
+    assert depth._stored_length(tmp_path) == 24
+    assert depth._stored_length(tmp_path / "none") is None
+
+
 def test_no_heavier_load_measured_is_an_error():
     with pytest.raises(depth.DepthDataError, match="no load measured"):
         depth.stage_ns(_dep(None, None, [[1.0, None]]), "g", "tt", "A")

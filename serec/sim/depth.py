@@ -222,17 +222,36 @@ def first_length(freq: float, load: float) -> int:
     return max(3, int(n + 0.5))
 
 
+def _stored_length(work: Path) -> int | None:
+    """Gates in the chain run the folder holds (its chain.sp), None where it holds none."""
+    import re
+    sp = Path(work).resolve() / "chain.sp"
+    if not sp.is_file():
+        return None
+    return len(re.findall(r"^Xg\d+ ", sp.read_text(), re.M)) or None
+
+
 def measure(pattern, nets: dict[str, Path], corner: dict, freq: float, b: bench.Bench, work: Path) -> dict:
     """{'depth': gates read right before the first wrong one, 'stages': simulate()'s list up to
     the first wrong gate, 'length': gates in the run}: a chain of first_length() gates, doubled
-    while every gate reads right."""
+    while every gate reads right. Where the head itself reads wrong (the load on its rail and the
+    first gate's input more than it drives to level_high by the peak: at 40 fF from 60 MHz on)
+    there is no depth: {'depth': None, 'head_wrong': True, 'stages': the head's figures}.
+    A measurement started again in the same folder starts at the length of the run the folder
+    holds where the doubling reaches it (that run was started only after the shorter ones read
+    all right), and _run takes that run if it is whole."""
     n = first_length(freq, b.load)
+    stored = _stored_length(work)
+    m = n
+    while stored is not None and m < stored:
+        m *= 2
+    if m == stored:
+        n = m
     while True:
         st = simulate(stages(pattern, n), nets, corner, freq, b, work)
         wrong = next((k for k in range(1, n + 1) if not st[k]["ok"]), None)
         if not st[0]["ok"]:
-            raise RuntimeError(f"depth chain {pattern} at {corner['name']} {freq / 1e6:g} MHz: the head reads wrong "
-                               f"(high {st[0]['worst_high']:.3f} V, low {st[0]['worst_low']:.3f} V), {work}")
+            return {"depth": None, "head_wrong": True, "stages": st[:1], "length": n}
         if wrong is not None:
             return {"depth": wrong - 1, "stages": st[:wrong + 1], "length": n}
         if n >= MAX_LENGTH:
@@ -443,6 +462,9 @@ def figures(res: dict) -> dict:
     """A measured chain's figures: depth N, the arrival of its last right stage A_N (s), the
     gates' mean lag per stage (A_N - A_0) / N (for N = 0, A_0: the head from an input set in the
     valley), the latest right input arrival A_(N-1) and the earliest wrong one A_N."""
+    if res.get("head_wrong"):
+        return {k: None for k in ("depth", "stage", "last_right_in", "first_wrong_in", "limit_high", "limit_low",
+                                  "past_high", "past_low")}
     st, n = res["stages"], res["depth"]
     a0, an = _w(st, 0), _w(st, n)
     return {"depth": n, "stage": (an - a0) / n if n else a0, "last_right_in": _w(st, n - 1), "first_wrong_in": an,
@@ -451,9 +473,14 @@ def figures(res: dict) -> dict:
 
 
 def least(results: dict, cell: str, corner: str, mhz: float, load_ff: float) -> int:
-    """A cell's depth: the least over the chains through its inputs."""
-    return min(v["depth"] for (n, k, f, ld), v in results.items()
-               if n.split(".")[0] == cell and "." in n and k == corner and f == mhz and ld == load_ff)
+    """A cell's depth: the least over the chains through its inputs (a head read wrong at this
+    load is an error: the depth at the sign-off load is the library's figure)."""
+    got = {n: v for (n, k, f, ld), v in results.items()
+           if n.split(".")[0] == cell and "." in n and k == corner and f == mhz and ld == load_ff}
+    wrong = [n for n, v in got.items() if v.get("head_wrong")]
+    if wrong:
+        raise RuntimeError(f"depth chain {wrong[0]} at {corner} {mhz:g} MHz {load_ff:g} fF: the head reads wrong")
+    return min(v["depth"] for v in got.values())
 
 
 def flop_figures(res: dict) -> dict:
@@ -510,6 +537,8 @@ def data(r, results: dict, flops: dict, commit: str) -> str:
                               "stage_ns": [[col(f, ld, "stage", _ns) for ld in loads] for f in freqs],
                               "last_right_in_ns": [[col(f, ld, "last_right_in", _ns) for ld in loads] for f in freqs],
                               "first_wrong_in_ns": [[col(f, ld, "first_wrong_in", _ns) for ld in loads] for f in freqs],
+                              "head_wrong": [[f, ld] for f in freqs for ld in loads
+                                             if results.get((name, k, f, ld), {}).get("head_wrong")],
                               **levels(name, k)}
     for (flop, k, f), res in sorted(flops.items(), key=lambda x: (x[0][0], x[0][1], x[0][2])):
         fig = flop_figures(res)
@@ -526,7 +555,8 @@ def data(r, results: dict, flops: dict, commit: str) -> str:
             "# mean lag (ns) a stage adds to the rails' arrival at arrival_pct of the peak, the latest input arrival\n"
             "# read right and the earliest read wrong (ns after the ramp starts; 0 right: an input set in the\n"
             "# valley); limit_/past_high/low: the worst levels (V) of the last right gate and the first wrong one\n"
-            "# at signoff_load_ff. A flip-flop's D (one column, signoff_load_ff): the same against a chain of\n"
+            "# at signoff_load_ff; head_wrong: the [MHz, fF] where the input iecrl_buf itself read wrong (no\n"
+            "# depth, every figure null there). A flip-flop's D (one column, signoff_load_ff): the same against a chain of\n"
             "# iecrl_buf, null where the buffers went wrong before any flip-flop. mixed: the MIXED chains.\n")
     return head + yaml.safe_dump(doc, sort_keys=False, default_flow_style=None, width=200)
 
@@ -618,10 +648,16 @@ def window_ns(dep: dict, cell: str, corner: str, pin: str) -> list[float]:
 
 def stage_ns(dep: dict, cell: str, corner: str, pin: str) -> list[list[float]]:
     """Per frequency and load: the mean lag (ns) a gate adds to a chain through `pin`; at a load
-    not measured (null), the figure of the next heavier load measured: a gate adds more lag under
-    more load, so that is never less than the lag it stands for."""
+    not measured (null), the figure of the next heavier load measured (a gate adds more lag under
+    more load); where the chain's head read wrong (head_wrong), one full period, as the
+    characterization writes an output that misses its level (STA then fails any path there)."""
+    p = _pin(dep, cell, corner, pin)
+    wrong = {(f, ld) for f, ld in p.get("head_wrong") or []}
     out = []
-    for row in _pin(dep, cell, corner, pin)["stage_ns"]:
+    for i, row in enumerate(p["stage_ns"]):
+        if wrong:
+            f = dep["freqs_mhz"][i]
+            row = [round(1e3 / f, 4) if (f, ld) in wrong else v for ld, v in zip(dep["loads_ff"], row)]
         filled = []
         for j in range(len(row)):
             x = next((v for v in row[j:] if v is not None), None)

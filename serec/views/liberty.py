@@ -188,6 +188,11 @@ def depth_lines(corner: str, figs: list[dict], dep: dict, r) -> list[str]:
     if skipped:
         out += [f"Through arcs at {', '.join(f'{x:g}' for x in skipped)} fF: not measured (null in lib/depth.yaml); "
                 "written as the next", "heavier load's lag, which a gate's lag under less load never exceeds."]
+    wrong = sorted({(f, ld) for c in dep["cells"].values() for p in c.get(corner, {}).get("pins", {}).values()
+                    for f, ld in p.get("head_wrong") or []})
+    if wrong:
+        out += ["Through arcs written one full period where the chains' input iecrl_buf read wrong (its rail carrying the",
+                "load and the first gate's input): " + ", ".join(f"{f:g} MHz {ld:g} fF" for f, ld in wrong) + "."]
     return out
 
 

@@ -587,7 +587,9 @@ A block is a folder blocks/NAME/ (or any folder, `serec block NAME --dir DIR`) o
   ports, each named as the template's track), the floorplan (rows, sites a row, core origin and
   margin on the site and row grid, the utilisation range the flow must land in), `taps.distance`,
   the straps (`pdn`), placement density and pin layers, routing layers, `or_seed` and the
-  router's iteration count. blocks/demo3ff/config.yaml says what each one does.
+  router's iteration count, and optionally `pc_freq_mhz`, the block's power-clock frequency (one
+  of char.freqs_mhz; the sign-off frequency, 20 MHz, when absent), which its SDC, STA and
+  transient follow. blocks/demo3ff/config.yaml says what each one does.
 - **stimulus.yaml**: `inputs` (port: a string of 0 and 1, one bit a PC cycle), `dual_rail` (the
   inputs whose complement port, name + B, is driven as their inverse), `outputs` (the read outputs,
   each with its complement name + B, each driven by a gate on PC: reads are at PC's peak) and
