@@ -792,6 +792,33 @@ and a characterization repeats exactly.
   a chain where its arrival passes the next gate's window; reports/depth.md has, for every chain
   (each input of each gate and a mixed chain) at each corner and frequency, STA on the chain at its
   depth and one gate longer (tests/test_27_depth.py asserts it).
+- **Loads the chains were measured at.** lib/depth.yaml holds the chains at 10 and 40 fF only
+  (`python3 -m serec.sim.depth measure --loads 10,40`): all five loads of char.loads_ff would have
+  taken about three hours on 8 cores (the 5 MHz chains at 10 fF alone took 67 minutes, the 106 runs
+  of 53 chains at two corners). At 2 and 5 fF the Liberty writes 10 fF's lag, at 20 fF 40 fF's, and
+  each input's window is the earliest over 10 and 40 fF; at all 452 points where both were
+  measured (every input, corner and frequency) the lag at 40 fF is at least the lag at 10 fF, so
+  the lag written for a lighter load is not less than its own, but STA there can fail a chain the
+  simulation reads right (SHORTFALLS.md). At 60 and 100 MHz and 40 fF the chain's input iecrl_buf
+  itself reads wrong (its rail carries 40 fF and the first gate's input, past max_capacitance):
+  there is no depth there, and the through arcs at that load (and at 20 fF, which takes it) are
+  written one full period, as the characterization writes an output that misses its level.
+- **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
+  kind after an input iecrl_buf that read right, 10 fF on every rail, at 5 / 10 / 20 / 40 / 60 /
+  100 MHz:
+
+  | gate | tt | ss |
+  |---|---|---|
+  | iecrl_buf | 50 / 24 / 11 / 5 / 3 / 1 | 41 / 20 / 9 / 4 / 2 / 0 |
+  | iecrl_nand2 | 30 / 15 / 7 / 3 / 1 / 0 | 20 / 10 / 4 / 2 / 1 / 0 |
+  | iecrl_xor2 | 22 / 11 / 5 / 2 / 1 / 0 | 13 / 6 / 3 / 1 / 0 / 0 |
+  | iecrl_or2 | 26 / 12 / 6 / 2 / 1 / 0 | 16 / 8 / 3 / 1 / 1 / 0 |
+  | iecrl_mux2 | 24 / 11 / 5 / 2 / 1 / 0 | 14 / 7 / 3 / 1 / 0 / 0 |
+  | n2n2p_nand2 | 28 / 13 / 6 / 2 / 1 / 0 | 18 / 8 / 4 / 1 / 0 / 0 |
+  | mixed (nand2, xor2, or2, mux2, n2n2p_nand2, buf) | 28 / 14 / 6 / 2 / 1 / 0 | 19 / 8 / 3 / 1 / 0 / 0 |
+
+  The X2 and X4 drives hold about twice as many (iecrl_or2_4: 62 / 29 / 13 at tt to 20 MHz),
+  the hvt and long-L options a few fewer than their X1.
 - Each I-ECRL output: a `rising_edge` arc from its clock (the output arrived after the start of
   the ramp, inputs set in the valley before it, the latch flipping; the worst input vector) and a
   `falling_edge` arc (back below level_high after the peak). Its rising transition is written as
