@@ -164,7 +164,7 @@ def test_sdc_the_run_wrote_is_the_tables_and_the_specs(run, blk, rules, corner):
     assert text == blk.sdc(rules, corner)
     assert check_sdc(sdc_values(text), spec_sdc(table(FIXTURE.read_text())), rules.corner(corner)) == []
     for p in blk.module.outputs:
-        assert f"set_output_delay 0 -clock PC [get_ports {p}]" in text
+        assert f"set_output_delay 0 -clock PC -clock_fall [get_ports {p}]" in text
 
 
 # --- limits: just past fails, just inside passes ---------------------------------------------------

@@ -135,7 +135,7 @@ def sdc_values(text: str) -> dict:
             v["input_delay"].add(float(m.group(1)))
         elif m := re.match(r"set_load ([\d.]+) ", ln):
             v["load"].add(float(m.group(1)))
-        elif m := re.match(r"set_output_delay ([\d.]+) -clock (\w+)", ln):
+        elif m := re.match(r"set_output_delay ([\d.]+) -clock (\w+) -clock_fall", ln):
             v["output_delay"].add(float(m.group(1)))
         elif m := re.match(r"set_max_fanout ([\d.]+)", ln):
             v["max_fanout"] = float(m.group(1))

@@ -4,13 +4,8 @@ derate, the limits) and the table's clocking for the other power clocks.
 
 Each power clock's rising edge is the start of its ramp and its falling edge its peak; the
 clock transition given to STA is the ramp's, between the library's slew thresholds, which is
-the index of every I-ECRL table. A block output must have arrived (crossed the library's rising
-threshold) before the next ramp of the clock of the cell that drives it: an output delay of 0
-against that clock's rising edge. That it is right at the peak is what the driving gate's input
-checks say (its inputs within their windows, serec.sim.depth; a point whose output is not up by
-its read is written a full period late, which this delay fails); an arrival at half the swing
-before the peak says nothing more, as a rail that decided late rises to its clock within a
-fraction of a nanosecond. An input's data
+the index of every I-ECRL table. A block output is "valid at the peak" of the clock of the
+cell that drives it: an output delay of 0 against that clock's falling edge. An input's data
 arrives at PC's rising edge and is used on the ramp that edge starts (a zero-cycle path), so its
 hold check is moved back one cycle.
 """
@@ -24,8 +19,8 @@ def _fmt(v: float) -> str:
 
 
 def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float | None = None) -> str:
-    """outputs: port -> power clock of its driver (its next ramp is the output's deadline; None:
-    the port only carries the output load); inputs: the
+    """outputs: port -> power clock of its driver (its peak is the output's deadline; None: the
+    port only carries the output load); inputs: the
     data ports (their delay is from PC's rising edge). freq defaults to signoff.pc_freq_mhz."""
     c = r.corner(corner)
     freq = freq or r.signoff("pc_freq_mhz") * 1e6
@@ -48,7 +43,7 @@ def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float 
     for p, clock in outputs.items():
         out.append(f"set_load {_fmt(r.sdc('output_load_ff') / 1000)} [get_ports {p}]")
         if clock:
-            out.append(f"set_output_delay 0 -clock {clock} [get_ports {p}]")
+            out.append(f"set_output_delay 0 -clock {clock} -clock_fall [get_ports {p}]")
     out.append(f"set_max_fanout {r.char('max_fanout')} [current_design]")
     out.append(f"set_max_capacitance {_fmt(r.char('max_capacitance_ff') / 1000)} [current_design]")
     d = c["derate"]
