@@ -782,6 +782,12 @@ and a characterization repeats exactly.
   as in a cascade, its rails returning only to |Vtp|. STA then takes an output's arrival as the
   later of its clock arc and its inputs' arrivals plus the through arcs, and a block output must
   be valid at its clock's peak (SDC: output delay 0 against the falling edge).
+- These views do not see the depth of a chain on one ramp: every gate on PC evaluates during the
+  same ramp and each one decides a little later than the one before, so a chain reads right only
+  to a depth (iecrl_nand2 7 deep at tt and 4 at ss at 20 MHz, 10 fF on every rail), while the
+  through arcs, measured at level_high, add almost nothing a stage: STA passes 427 of 636 chains
+  one gate past their depth (SHORTFALLS.md row 24 has the figures and how a depth-aware Liberty
+  fared). Keep a block's gates on PC between flip-flops within reports/cascade.md's depth.
 - No point is late at 5, 10 or 20 MHz (the SDC's period) in either corner since the drives were
   sized on the driven bench (`serec char all` at commit 1226537; before, 131 points at tt,
   most of them the X4 cells' through arcs at every frequency); the late points left are at 40 MHz
