@@ -787,7 +787,8 @@ and a characterization repeats exactly.
   to a depth (iecrl_nand2 7 deep at tt and 4 at ss at 20 MHz, 10 fF on every rail), while the
   through arcs, measured at level_high, add almost nothing a stage: STA passes 427 of 636 chains
   one gate past their depth (SHORTFALLS.md row 24 has the figures and how a depth-aware Liberty
-  fared). Keep a block's gates on PC between flip-flops within reports/cascade.md's depth.
+  fared). Keep a block's chains of gates on PC between flip-flops within that depth at its corner
+  and frequency: every gate kind, drive, corner and frequency is in `git show 1bf96bf:reports/depth.md`.
 - No point is late at 5, 10 or 20 MHz (the SDC's period) in either corner since the drives were
   sized on the driven bench (`serec char all` at commit 1226537; before, 131 points at tt,
   most of them the X4 cells' through arcs at every frequency); the late points left are at 40 MHz
