@@ -566,7 +566,9 @@ cores, their workers drawing and extracting the driven bench's drivers again eac
 cells' sign-off in test_14's fixtures 1195 -> 1387 s) (reports/ci_cost.md). With iecrl_dffpc and the flip-flop read bench, 5ba4f14 took 1591 s (26.5 min) on 8 cores and
 3081 s (51.3 min) on 2, nothing else running (reports/ci_cost.md, flop8 and flop2); a second
 2-core run, of adb333b, took 3424 s (57.1 min), every multi-process file's CPU time about a tenth
-higher on the same decks (flop2b).
+higher on the same decks (flop2b). The same code on a fresh clone of d3bfa7f took 3297 s (55.0 min) on 8
+cores with every file's CPU time about twice flop8's, the single-process files' too: the machine ran
+slower per core that day (back8; no 2-core run was made then).
 
 Tool facts guarded against are in ../shared/TOOLS.md (Magic exits 0 on Tcl errors, netgen exits
 0 on mismatch, the KLayout deck checks nothing without its switches, ngspice exits 0 on failed
