@@ -663,10 +663,11 @@ known value in all of them (G0 = G1 = 1 in cycle 0 and G0 = 1 in cycle 1 set the
 the run refuses the stimulus in one line before any other tool runs.
 
 Measured (reports/demo3ff.md, made by `python3 -m serec.signoff.block_report reports/demo3ff.md`
-at commit 49df1d2): 15 cells, 20 taps and 32 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
+at commit 49df1d2, its timing again at f6f5b6e): 15 cells, 20 taps and 32 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
 utilisation 68.8 % with the taps (54.9 % logic); router violations 0; Magic 0, KLayout 0; LVS
-unique match, and the R+C extraction the same circuit; worst setup / hold slack 2.34 / 2.45 ns at
-tt and 1.16 / 2.58 ns at ss; 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
+unique match, and the R+C extraction the same circuit; worst setup / hold slack 5.73 / 2.45 ns at
+tt and 2.56 / 2.58 ns at ss (the Liberty with the depth chains' arcs; 2.34 and 1.16 ns of setup
+before them); 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
 ss); `serec block demo3ff` took 52 s on 8 cores. Energy per cycle of the block (net, PC + PC2 +
 VPWR, from its flattened extraction) against the same function from sky130_fd_sc_hd cells
 (blocks/demo3ff/kit: Yosys with the kit's Liberty, its drc_exclude.cells kept out; 3 dfxtp_1 and
@@ -708,7 +709,8 @@ flip-flop's start). tests/test_03d_allcells.py runs it right after demo3ff and h
 to what it is for (every cell, depth 2 on PC's ramp after a flip-flop for every kind and drive, no gate fed by
 inputs alone, the fanout limit; each seen to fail on a damaged copy).
 
-Measured (`python3 -m serec.block.table reports/blocks.md` at commit 49df1d2, reports/blocks.md):
+Measured (`python3 -m serec.block.table reports/blocks.md` at commit 49df1d2, reports/blocks.md;
+its timing again at f6f5b6e, below):
 43 cells, 46 taps and 84 fills in 8 rows, core 49.68 x 43.52 um, utilisation 67.4 % with the
 taps, router violations 8, 4, 7, 0; Magic 0, KLayout 0, LVS unique match, and its flattened R+C
 extraction the LVS extraction's circuit at tt and ss. Every read right, 968 of 968 at tt and at
@@ -720,6 +722,23 @@ iecrl_dffpc (commit 21396ba: four iecrl_dff, each behind an iecrl_buf), 18 of 25
 at tt and 24 of 25 at ss: the wrong reads, in cycle 4 at tt and cycle 18 at ss, were all in the
 fan-out of the flip-flops' buffers (not probed further; with iecrl_dffpc they are gone).
 `serec block allcells` took 259 s on 8 cores at 49df1d2 (other runs beside it).
+With the Liberty whose through arcs and setups come from the depth chains
+(`python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells,parity6` at f6f5b6e)
+the layout, the reads and the tt timing hold (worst setup +3.67 ns), but at ss STA fails five
+cells the simulation reads right (iecrl_mux2 m1 -1.58 ns, iecrl_or2_hvt o2 -1.57, iecrl_xor2 g2
+-0.64, iecrl_mux2_2_hvt m5 -0.14, iecrl_mux2_hvt m2 -0.09; listed misses, SHORTFALLS row 24): the
+worst path runs ff0's QB through u5 (an iecrl_xor2 whose rail carries 22 fF) and m1 to Y10, and the
+stimulus never toggled every net on it in one cycle. u5's arc there is the heavier-load term
+(6.72 ns: the peak less the window a chain at 20 fF on every rail allows), where its lag alone
+would leave the path 0.04 ns to spare.
+
+parity6 (blocks/parity6): six iecrl_dffpc registers feed five iecrl_xor2 in a row on one ramp, a
+seventh takes the end, at its own frequency of 10 MHz (config.yaml pc_freq_mhz), deeper than the
+xor2's depth at ss and 20 MHz (3). Measured at f6f5b6e (the same table run): routed, DRC 0 in
+both tools, LVS unique; 88 of 88 reads right at tt and ss, STA meets (worst setup +11.58 ns at tt,
++2.91 ns at ss). The same routed block at 20 MHz (serec.block.flow.at_frequency,
+tests/test_03e_parity6.py) reads wrong at both corners (the worst high rail 0.82 V at tt, 0.00 V
+at ss) and STA fails it at both (setup -0.12 / -7.16 ns).
 
 ## Liberty, Verilog and STA (`serec char all`)
 

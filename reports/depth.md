@@ -1,6 +1,6 @@
 # Depth on one ramp: how many gates on PC read right, and what STA says of them
 
-`python3 -m serec.sim.depth report reports/depth.md` at commit d00e5d1, from lib/depth.yaml (`python3 -m serec.sim.depth measure` at commit 839a07c) and OpenSTA with the committed Liberty (lib/) and each corner's SDC at the chain's frequency. The bench (serec/sim/depth.py): an input iecrl_buf whose input toggles every cycle, set in PC's valleys, then gates of one kind on PC, each driving the next through one input, their other inputs from held iecrl_buf of their own; 10 fF on every rail besides the next gate; each gate's output pair read at PC's peak in four cycles against 1.6 / 0.1 V; a chain's depth is the number of gates before the first one read wrong. All cells are their Magic R+C extractions.
+`python3 -m serec.sim.depth report reports/depth.md` at commit f6f5b6e, from lib/depth.yaml (`python3 -m serec.sim.depth measure` at commit 839a07c) and OpenSTA with the committed Liberty (lib/) and each corner's SDC at the chain's frequency. The bench (serec/sim/depth.py): an input iecrl_buf whose input toggles every cycle, set in PC's valleys, then gates of one kind on PC, each driving the next through one input, their other inputs from held iecrl_buf of their own; 10 fF on every rail besides the next gate; each gate's output pair read at PC's peak in four cycles against 1.6 / 0.1 V; a chain's depth is the number of gates before the first one read wrong. All cells are their Magic R+C extractions.
 
 ## Depth (gates after the input buffer that read right)
 
@@ -60,7 +60,7 @@ A gate's depth is the least over its inputs; `mixed` repeats nand2 (A), xor2 (A)
 
 ## STA on the same chains
 
-Each chain at its depth (limit) and one gate longer (past), 636 of each: STA must pass the first and fail the second. Setup and hold: the worst slack (ns) of the paths to any input pin of the chain's gates and to its last outputs (due at PC's peak).
+Each chain at its depth (limit) and one gate longer (past), 636 of each: STA must pass the first and fail the second. Setup and hold: the worst slack (ns) of the paths to any input pin of the chain's gates and to its last outputs (due at PC's peak). As in the measured run, every rail carries the sign-off load besides its reader, the last gate drives the next stage's input too, the input rails ride PC (their transition its ramp), and the held side inputs start no path.
 
 - past the limit and STA passes (STA optimistic): 0 of 636
 - at the limit and STA fails (STA pessimistic): 371 of 636
