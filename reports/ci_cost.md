@@ -23,6 +23,7 @@ Runs, each a fresh clone:
 | flop2 | 5ba4f14 | 2 (taskset -c 0,1) | 3081 s (51.3 min), exit 0, 1864 passed and 4 listed misses; CPU of the whole run 5561 s | nothing |
 | flop2b | adb333b (the benches' one wiring function; the decks the same text) | 2 (taskset -c 0,1) | 3424 s (57.1 min), exit 0, 1864 passed and 4 listed misses | nothing |
 | back8 | d3bfa7f (75712c5's code: the depth-aware Liberty taken back; text only after it) | 8 | 3297 s (55.0 min), exit 0, 1864 passed and 4 listed misses; CPU of the whole run 14058 s | nothing running; a depth measurement stopped (SIGSTOP) for its first 36 minutes, then ended, holding memory only |
+| ci9 | df2cbf9 (the load-aware depth views, taken back in 40f3ac2) | 8 | 4447 s (74.1 min), exit 1: 1 failed (test_13b_flopread's committed report, not made again with the new Liberty), 1915 passed and 26 listed misses; CPU of the whole run 13775 s | nothing |
 
 
 With the driven bench (a step of every I-ECRL cell's sign-off and of every sizing iterate) and the
@@ -1828,3 +1829,140 @@ Tool runs per test file:
 All runs: magic 582, netgen 123, klayout 149, ngspice 505, openroad 10, sta 30, yosys 7, iverilog 259; of these on an input the same tool had already read (by digest): magic 12, netgen 16, ngspice 3
 
 back8 ran the code flop8 ran (5ba4f14's benches, the same deck text since 00adcac) on a fresh clone of d3bfa7f and took 3297 s on 8 cores against flop8's 1591 s: the CPU seconds of the whole run doubled (7062 -> 14058), and those of files that run in one process rose too (test_05_limits 8.0 -> 17.5 s, test_21_more_cells 34.8 -> 57.4, test_15_verilog 21.8 -> 25.6), so the machine ran slower per core that day, not the code. No 2-core run was made then; at that rate one would pass SPEC's 60 minutes.
+
+## ci9: rev df2cbf9, cpus all (8 cores)
+
+.ci/run: exit 1, wall 4447 s (74.1 min), CPU 13775 s in all; tests: {'passed': 1949, 'failed': 4}
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_03d_allcells.py | 189 | 820.7 | 1624.7 |
+| test_20_size_xor2.py | 10 | 551.8 | 1711.1 |
+| test_23_datasheet.py | 37 | 536.0 | 673.8 |
+| test_03e_parity6.py | 9 | 493.0 | 956.6 |
+| test_13b_flopread.py | 40 | 278.7 | 472.2 |
+| test_02_gates.py | 123 | 207.0 | 537.3 |
+| test_03b_block.py | 55 | 194.7 | 312.5 |
+| test_27_depth.py | 56 | 178.6 | 323.1 |
+| test_16_resim.py | 225 | 171.9 | 266.3 |
+| test_26_driven.py | 33 | 125.2 | 128.7 |
+| test_13_liberty.py | 14 | 91.4 | 398.7 |
+| test_12_cascade.py | 8 | 79.3 | 348.7 |
+| test_21_more_cells.py | 328 | 76.4 | 79.7 |
+| test_03c_block_energy.py | 5 | 74.0 | 131.4 |
+| test_17_sizes.py | 142 | 70.3 | 383.6 |
+| test_14_energy.py | 27 | 69.0 | 450.3 |
+| test_04_damaged.py | 15 | 59.9 | 61.9 |
+| test_19_sizing.py | 22 | 55.2 | 66.7 |
+| test_01_rules.py | 58 | 45.3 | 85.2 |
+| test_signoff_klayout.py | 11 | 40.7 | 40.8 |
+| test_15_verilog.py | 285 | 34.2 | 36.3 |
+| test_09_clocking.py | 22 | 28.6 | 58.8 |
+| test_signoff_magic.py | 12 | 25.3 | 25.3 |
+| test_08_generator.py | 31 | 22.7 | 22.7 |
+| test_05_limits.py | 28 | 19.3 | 19.4 |
+| test_10_models.py | 4 | 14.8 | 14.8 |
+| test_18_sizebench.py | 29 | 13.2 | 14.8 |
+| test_03a_fill.py | 31 | 12.8 | 60.9 |
+| test_06_cli.py | 9 | 9.4 | 19.6 |
+| test_11_cmos.py | 29 | 9.4 | 9.4 |
+| test_25_listed.py | 10 | 6.1 | 11.6 |
+| test_03_tap.py | 6 | 5.7 | 5.7 |
+| test_22_liberty_more.py | 5 | 3.5 | 3.5 |
+| test_signoff_netgen.py | 7 | 2.0 | 2.0 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_24_ci_time.py | 6 | 0.1 | 0.1 |
+| test_07_signoff_constants.py | 10 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 820.5 | 1624.5 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 443.4 | 1567.7 |
+| tests/test_03e_parity6.py::test_block_signs_off_and_reads_right_at_its_frequency | 288.5 | 555.0 |
+| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dffpc-series-tt] | 204.9 | 398.5 |
+| tests/test_03e_parity6.py::test_sta_fails_it_at_20_mhz_where_the_simulation_reads_wrong | 203.1 | 400.2 |
+| tests/test_16_resim.py::test_every_deck_ran | 150.5 | 245.0 |
+| tests/test_03b_block.py::test_block_passes | 104.1 | 210.5 |
+| tests/test_02_gates.py::test_drc_clean[iecrl_buf-magic-row] | 86.0 | 398.5 |
+| tests/test_13_liberty.py::test_committed_liberty_equals_a_fresh_run | 77.7 | 385.1 |
+| tests/test_27_depth.py::test_sta_fails_every_chain_one_past_its_limit[tt-5] | 77.5 | 173.8 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 59 | 21 | 20 | 13 | 119 |
+| iecrl_dff | 23 | 10 | 9 | 15 | 66 |
+| iecrl_dffpc | 9 | 2 | 2 | 13 | 288 |
+| iecrl_mux2 | 12 | 2 | 2 | 13 | 36 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 11 | 26 |
+| iecrl_mux2_hvt | 9 | 1 | 2 | 11 | 29 |
+| iecrl_mux2_ll | 9 | 1 | 2 | 11 | 29 |
+| iecrl_nand2 | 29 | 11 | 15 | 12 | 79 |
+| iecrl_or2 | 12 | 2 | 3 | 11 | 34 |
+| iecrl_or2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 11 | 26 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_4 | 9 | 3 | 4 | 13 | 35 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 11 | 26 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_hvt | 8 | 3 | 3 | 11 | 31 |
+| iecrl_or2_ll | 9 | 2 | 2 | 11 | 30 |
+| iecrl_xor2 | 188 | 29 | 29 | 99 | 351 |
+| n2n2p_nand2 | 6 | 2 | 2 | 11 | 28 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 121 | 13 | 17 | 131 | 346 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| test_01_rules.py | 8 | 0 | 8 | 0 | 16 |
+| test_02_gates.py | 158 | 26 | 42 | 92 | 318 |
+| test_03_tap.py | 5 | 0 | 0 | 2 | 7 |
+| test_03a_fill.py | 11 | 0 | 8 | 2 | 21 |
+| test_03b_block.py | 56 | 16 | 16 | 69 | 206 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 2 | 11 |
+| test_03d_allcells.py | 5 | 3 | 1 | 32 | 78 |
+| test_03e_parity6.py | 7 | 3 | 1 | 4 | 280 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 14 | 31 |
+| test_13b_flopread.py | 0 | 0 | 0 | 6 | 9 |
+| test_14_energy.py | 10 | 0 | 0 | 65 | 75 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 191 |
+| test_16_resim.py | 0 | 0 | 0 | 32 | 32 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 10 | 3 | 3 | 3 | 19 |
+| test_20_size_xor2.py | 184 | 26 | 26 | 96 | 332 |
+| test_21_more_cells.py | 14 | 6 | 2 | 3 | 25 |
+| test_26_driven.py | 23 | 2 | 3 | 16 | 44 |
+| test_27_depth.py | 16 | 0 | 0 | 10 | 41 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 603, netgen 126, klayout 150, ngspice 519, openroad 15, sta 49, yosys 7, iverilog 515; of these on an input the same tool had already read (by digest): magic 17, netgen 16, ngspice 3
+
+ci9 used about the CPU of back8 (13775 against 14058 s) but took 1150 s more: parity6's block test (493 s) and test_27 (179 s) are new, and test_23_datasheet took 536 s of wall for 674 s of CPU, against 108 s in back8 (not traced).
