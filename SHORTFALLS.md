@@ -12,7 +12,7 @@ No release is cut while a row remains.
 | 21 | The sizing loop improves the cost over its starting point on iecrl_xor2 (SPEC, Figures; Sizing: a feasible point works after other gates) | not met since the driven bench is in the loop's feasibility: `serec size iecrl_xor2 --corners tt,ss --freq 20e6 --cost energy,delay,area,access` at 45cd8e0 stops after 13 iterates with the start on the front; every wider latch over X1's pull-downs at lp 0.15 reads wrong from an X1 iecrl_buf on the same ramp (iterates 2 and 5: Y 0.33 V at tt and 0.27 V at ss where 1.6 V was due), and the one that works, wn 0.42 wp 0.63 lp 0.16, lags 117.6 / 141.1 ps against 170.0 / 213.3 ps but takes 14.284 fJ at tt against the start's worst 14.27 fJ (README, Sizing). Listed miss below |
 | 22 | The timing views are the library's contract: OpenSTA never passes a block the extracted simulation gets wrong (SPEC, Depth and CI: STA's verdict agrees with the simulation's) | not met for a direct read of iecrl_dff's Q: a gate reading it in series with a rail from a gate on the same ramp reads wrong (3 of 18 reads at tt, 4 at ss; the high rail at 0.068 / 0.059 V) while STA meets it (setup +2.35 / +1.19 ns, hold +2.69 / +2.58 ns), because the Liberty has Q arrive before the ramp and never leave, while the flip-flop's first stage rewrites it as PC rises (`python3 -m serec.sim.flopread reports/flopread.md`). The library's flip-flop read on PC, iecrl_dffpc, reads right in every case with STA agreeing, and every block of blocks/ reads iecrl_dff's Q through a buffer; no check in the views yet makes STA fail the direct read. Listed misses below |
 | 23 | Size boxes for every I-ECRL cell (the sizing loop's boxes; `serec size CELL`, `serec draw CELL --sizes`) | iecrl_dffpc has none: the rule table's sizing.cells leaves it out, so `serec size iecrl_dffpc` and `serec draw iecrl_dffpc --sizes` are refused and tests/test_17_sizes.py draws none of its points. Measured (the generator at the box's points, drawn from a copy of the table with iecrl_dffpc in sizing.cells): at wp 0.42 and 1.68 um, no folding of pull-downs of wn 1.68, 2.1, 2.52, 2.94 or 3.36 um routes within the tap spacing ("no candidate routed"); wn 0.84 with wp 1.68 and lp 0.50 draws (23 sites). Listed miss below |
-| 24 | Depth: the library states the depth of a chain on one ramp (Liberty header, datasheet) and its timing views make OpenSTA fail every chain deeper than the extracted simulation allows, never one it allows; a block's frequency chosen in its own config (SPEC, Figures: Depth) | not met. The committed Liberty times a chain on one ramp as if depth cost nothing: of 636 chains one gate past their measured depth (each input of every I-ECRL gate and a mixed chain, tt and ss, 5 to 100 MHz, 10 fF on every rail), STA passes 427 (`python3 -m serec.sim.depth report` at 839a07c with --lib-dir holding this Liberty; the chains from the R+C extractions, lib/depth.yaml of commit 1bf96bf: iecrl_nand2 reads right 7 deep at tt and 4 at ss at 20 MHz, iecrl_xor2 5 and 3, iecrl_buf 11 and 9). A Liberty whose through arcs and setups come from those chains (commits 5a53100 to 1bf96bf, taken back in 32d0832) passed none of the 636, but failed 543 of the 636 at their depth and failed demo3ff at ss (setup -11.91 ns, `serec block demo3ff` at 1bf96bf) where its simulation read 96 of 96 right: a setup table cannot depend on the load, so each input's setup was the earliest window over the loads measured, and at 40 fF (10 fF and 40 fF measured) a gate after an input iecrl_buf already reads wrong at ss from 20 MHz on (iecrl_nand2 A: window 8.9 ns of a 25 ns ramp, against 23.0 ns at 10 fF); the 20 fF column took 40 fF's lag. No block sets its own frequency, the Liberty header and datasheets state no depth, and no block deeper than the ss depth at 20 MHz is built in the committed views. A load-aware Liberty (commits f6f5b6e and df2cbf9, taken back in the commit after them: the windows at the sign-off load; each chain's lag placed at its total load, the load plus the next gate's input; under a heavier load at least the peak less that load's window; chains measured at 10, 20 and 40 fF) failed all 636 chains one gate past their depth and 371 of the 636 at their depth (at ss 176 of them meet without SPEC's late derate of 1.05; 80 hvt and long-L chains at 5 and 10 MHz fail on the first gate's own clock arc, up to 6.4 ns later than its output in the chain; 115 by 0.003 to 6.06 ns); demo3ff passed (setup +5.73 / +2.56 ns, 96 of 96 reads right) and parity6 (blocks of that commit) read right and met at 10 MHz and failed both at 20 MHz, but allcells failed STA at ss on five cells its simulation reads right (-1.58 ns, a path the stimulus never toggled end to end), and .ci/run on a fresh clone of df2cbf9 took 4448 s on 8 cores (SPEC: 3600), with parity6's block test 493 s and test_27 about 210 s more, and reports/flopread.md not made again (`python3 bench/ci_cost.py run --rev df2cbf9`: 1 failed, 1915 passed, 26 listed misses). `git revert` of the take-back restores it; its CI needs those tests' cost shared or moved first |
+| 24 | Depth: the library states the depth of a chain on one ramp (Liberty header, datasheet) and its timing views make OpenSTA fail every chain deeper than the extracted simulation allows, never one it allows; a block's frequency chosen in its own config (SPEC, Figures: Depth) | not met. The committed Liberty times a chain on one ramp as if depth cost nothing: of 636 chains one gate past their measured depth (each input of every I-ECRL gate and a mixed chain, tt and ss, 5 to 100 MHz, 10 fF on every rail), STA passes 427 (`python3 -m serec.sim.depth report` at 839a07c with --lib-dir holding this Liberty; the chains from the R+C extractions, lib/depth.yaml of commit 1bf96bf: iecrl_nand2 reads right 7 deep at tt and 4 at ss at 20 MHz, iecrl_xor2 5 and 3, iecrl_buf 11 and 9). A Liberty whose through arcs and setups come from those chains (commits 5a53100 to 1bf96bf, taken back in 32d0832) passed none of the 636, but failed 543 of the 636 at their depth and failed demo3ff at ss (setup -11.91 ns, `serec block demo3ff` at 1bf96bf) where its simulation read 96 of 96 right: a setup table cannot depend on the load, so each input's setup was the earliest window over the loads measured, and at 40 fF (10 fF and 40 fF measured) a gate after an input iecrl_buf already reads wrong at ss from 20 MHz on (iecrl_nand2 A: window 8.9 ns of a 25 ns ramp, against 23.0 ns at 10 fF); the 20 fF column took 40 fF's lag. No block sets its own frequency, the Liberty header and datasheets state no depth, and no block deeper than the ss depth at 20 MHz is built in the committed views. A load-aware Liberty (commits f6f5b6e and df2cbf9, taken back in 40f3ac2: the windows at the sign-off load; each chain's lag placed at its total load, the load plus the next gate's input; under a heavier load at least the peak less that load's window; chains measured at 10, 20 and 40 fF) failed all 636 chains one gate past their depth and 371 of the 636 at their depth (at ss 176 of them meet without SPEC's late derate of 1.05; 80 hvt and long-L chains at 5 and 10 MHz fail on the first gate's own clock arc, up to 6.4 ns later than its output in the chain; 115 by 0.003 to 6.06 ns); demo3ff passed (setup +5.73 / +2.56 ns, 96 of 96 reads right) and parity6 (blocks of that commit) read right and met at 10 MHz and failed both at 20 MHz, but allcells failed STA at ss on five cells its simulation reads right (-1.58 ns, a path the stimulus never toggled end to end), and .ci/run on a fresh clone of df2cbf9 took 4448 s on 8 cores (SPEC: 3600), with parity6's block test (493 s) and test_27 (179 s) new, and reports/flopread.md not made again (`python3 bench/ci_cost.py run --rev df2cbf9`: 1 failed, 1915 passed, 26 listed misses). `git revert` of the take-back restores it; its CI needs those tests' cost shared or moved first |
 
 ## Listed misses
 
