@@ -7,7 +7,7 @@ PY         ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS       ?= $(shell nproc)
 
-.PHONY: setup library signoff block char test clean
+.PHONY: setup library signoff block char depth test clean
 setup: build/.setup
 	@# the datasheet tests read PDFs with poppler's pdftotext and pdfinfo (Debian's poppler-utils)
 	@command -v pdftotext >/dev/null || { export DEBIAN_FRONTEND=noninteractive; \
@@ -31,6 +31,13 @@ library: setup
 # the routed block: OpenROAD, then its sign-off steps in parallel (one tool run a core)
 block: setup
 	$(PY) -m serec block demo3ff --out build/block --jobs $(JOBS)
+
+# the chains on one ramp the Liberty takes its through arcs and setups from: `serec char` reads
+# the committed lib/depth.yaml; `make depth` measures them again into build/depth.yaml (every gate
+# input, corner and frequency at 10, 20 and 40 fF, as committed: hours on 8 cores, README), to
+# compare or to commit
+depth: setup
+	$(PY) -m serec.sim.depth measure --loads 10,20,40 --work build/depth --data build/depth.yaml --jobs $(JOBS)
 
 # cells and corners in parallel inside serec (one ngspice session each); `serec char all` without
 # --out/--verilog rewrites the committed lib/ and verilog/

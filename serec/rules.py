@@ -388,6 +388,9 @@ def check_char(data) -> list[str]:
     for k in CHAR_KEYS:
         if not _num(ch.get(k)) or ch[k] <= 0:
             errs.append(f"char.{k}: must be a positive number, got {ch.get(k)!r}")
+    ap = ch.get("arrival_pct")
+    if not (_num(ap) and 0 < ap < 100):
+        errs.append(f"char.arrival_pct: must be a percentage of the peak between 0 and 100, got {ap!r}")
     for k in ("slew_pct", "slew_fall_pct"):
         sl = ch.get(k)
         if not (isinstance(sl, list) and len(sl) == 2 and all(_num(x) for x in sl) and 0 < sl[0] < sl[1] < 100):

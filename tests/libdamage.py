@@ -1,8 +1,8 @@
 """Damaged copies of a Liberty text, each aimed at one check (SPEC's CI damaged copies: "a Liberty
-delay halved"; issue 7: a cell_rise swapped with the cell_fall, a setup value replaced by the hold
+delay halved"; and a cell_rise swapped with the cell_fall, a setup value replaced by the hold
 value, an energy figure doubled, and a figure of the best vector taken for the worst), and a
 leakage below ngspice's current resolution written as computed instead of 0. And for the own-lag
-comparisons (issue 15): the bare clock crossing written as the delay, a lag doubled, and two loads'
+comparisons: the bare clock crossing written as the delay, a lag doubled, and two loads'
 columns exchanged, over any number of clock arcs at once (tests/test_16_resim.py, LAG_DAMAGES).
 
 Each helper takes the Liberty text and returns a new text in which only the named table's (or
@@ -101,8 +101,9 @@ def _map_lag_tables(text: str, arcs, fn) -> str:
 
 def bare_crossing(text: str, arcs, crossing) -> str:
     """(f) A Liberty that wrote the bare clock crossing: each (cell, pin, clock) arc's rising_edge
-    cell_rise entry set to crossing(clock, index_1), the ideal clock's crossing of level_high at
-    that row's clock transition (library units): an own lag of 0 everywhere."""
+    cell_rise entry set to crossing(clock, index_1), the ideal clock's crossing of the rising
+    threshold (char.arrival_pct of the peak) at that row's clock transition (library units): an
+    own lag of 0 everywhere."""
     return _map_lag_tables(text, arcs, lambda c, t, i, j, w: f"{crossing(c, t.index_1[i]):.6g}")
 
 
@@ -204,7 +205,8 @@ def changed_lines(before: str, after: str) -> list[int]:
 
 
 # The damaged copies of a Liberty text, by name (tests/test_16_resim.py names the comparison each is
-# caught by; tests/test_13_liberty.py checks the regeneration compare catches each one too).
+# caught by, or, for the setup damage, that tests/test_27_depth.py compares the setups;
+# tests/test_13_liberty.py checks the regeneration compare catches each one too).
 DAMAGES = {
     # (a) a delay halved
     "delay_halved_nand2": lambda t: halve_delay(t, "iecrl_nand2", "Y", "PC", "rising_edge"),

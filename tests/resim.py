@@ -1,55 +1,62 @@
-"""The independent re-simulation bench of the Liberty (issue 7, items 4, 6 and 7; issue 15,
-item 2): SPEC's "one arc per cell re-simulates in a bench written separately from the
+"""The re-simulation bench of the Liberty, written apart from serec/sim: SPEC's "one arc per cell re-simulates in a bench written separately from the
 characterizer within 5 % or 2 ps, whichever is larger" (tol.resim), and at least one figure of
-every Liberty entry type.
+every Liberty entry type but the setups: setup_rising and setup_falling, like the gates'
+combinational through arcs, come from chains of gates on one ramp (serec/sim/depth.py,
+lib/depth.yaml) and are compared by tests/test_27_depth.py with its own hand deck
+(tests/cases/depth_hand.sp); `COMPARED_ELSEWHERE` says so.
 
 Written apart from serec/sim on purpose: nothing here or in the decks imports serec.sim.char,
 .harness, .session or .energy. What is shared with the characterizer is the *definitions* of the
 figures (serec/sim/char.py's text: thresholds, reference instants, criteria, the sign-off point),
 which the hand-written decks tests/cases/resim_*.sp state in their headers with the numbers
 typed in (`DECK_CONSTANTS` holds the rule-table values they were typed from; a test compares
-them). Also shared: the cells are drawn and extracted by serec.signoff.flow (the netlist under
-test), the Liberty is read by serec.views.libparse, the decks are run by tests/handdeck.py.
+them). The thresholds: a rising rail has arrived when it crosses char.arrival_pct of the peak
+(50 %: 0.9 V), a falling rail has gone when it falls below signoff.level_high (1.6 V); an I-ECRL
+output's rising transition is its clock's own ramp between the slew fractions (10 to 90 %: 20 ns
+at 20 MHz), which each deck measures on its own clock source. Also shared: the cells are drawn
+and extracted by serec.signoff.flow (the netlist under test), the Liberty is read by
+serec.views.libparse, the decks are run by tests/handdeck.py.
 
 How the bench differs from the characterizer (one interactive session per cell that alters its
 sources point by point): one batch deck per cell with every figure in its own copy of the cell in
-one transient (its own sources, typed as repeated PWLs); steps of 20 ps, 50 ps in the setup and
-hold searches, 0.1 ns in the own-lag decks (their lags within 0.25 ps of 20 ps steps'; the
+one transient (its own sources, typed as repeated PWLs); steps of 20 ps, 50 ps in the hold
+searches, 0.1 ns in the own-lag decks (their lags within 0.25 ps of 20 ps steps'; the
 characterizer: T/250, 0.2 ns at 20 MHz); the worst over the vectors taken here from each vector's
-own copy; energy over cycles 2 and 3 valley to valley (the characterizer: two periods from a
-quarter period after the cell's settling periods, the rule table's energy_settle, 1.25 T to 3.25 T
-after one, 2.25 T to 4.25 T after two as for the flip-flops); leakage from one operating point of
-one copy per vector with its own supplies (the characterizer: an operating point per vector in its
-session), with the same rule for a mean below ngspice's current resolution (abstol 1 pA times VPWR,
-1.8 pW: the figure is 0; the decks apply it, and print the mean as computed as res_leakage_op); the
-inverter from its operating point (the characterizer: from a discharged start); setup and hold
-found by bisections run side by side in ngspice's control loop, 13 halvings (setup reach/8192 = 0.7
-ps, hold 37.5 ns/8192 = 4.6 ps), on behavioural inputs of the characterizer's shapes (the late rail
-PC's ramp delayed by d and clipped by PC's fall, the dropping rail falling with PC's slope) moved
-by DC sources, the arrival measured on the waveform (the characterizer: 10 halvings, 5.4 ps and 37
-ps at 20 MHz, the arrival computed from the PWL it wrote).
+own copy; the rising transition measured on the deck's clock source (the characterizer writes the
+clock's ramp from the rule table); energy over cycles 2 and 3 valley to valley (the
+characterizer: two periods from a quarter period after the cell's settling periods, the rule
+table's energy_settle, 1.25 T to 3.25 T after one, 2.25 T to 4.25 T after two as for the
+flip-flops); leakage from one operating point of one copy per vector with its own supplies (the
+characterizer: an operating point per vector in its session), with the same rule for a mean below
+ngspice's current resolution (abstol 1 pA times VPWR, 1.8 pW: the figure is 0; the decks apply
+it, and print the mean as computed as res_leakage_op); the inverter from its operating point (the
+characterizer: from a discharged start); hold found by bisections run side by side in ngspice's
+control loop, 13 halvings (37.5 ns/8192 = 4.6 ps), on behavioural inputs of the characterizer's
+shape (the dropping rail falling with PC's slope) moved by DC sources, the instant measured on the
+waveform (the characterizer: 10 halvings, 37 ps at 20 MHz, the instant computed from the PWL it
+wrote).
 An output's clock arcs are measured from the ramp of its clock that ends in its read (the
 characterizer's definition): a gate's from PC's ramp of the inputs' cycle, iecrl_dff's Q from
 PC2's ramp that follows, iecrl_dffpc's Q (stage 3, on PC again) from PC's ramp of the next cycle.
 
-The cell's own lag (issue 15, item 2). An I-ECRL output follows its power clock's ramp, so its
-delay is mostly the ramp: at 20 MHz the ideal clock reaches level_high 22.22 ns after the ramp
-starts, of a cell_rise of about 22.4 ns; 5 % of the delay is 1.1 ns, while what the cell adds is
-53 to 190 ps at the sign-off point (25 ps to 1.2 ns over the points below). So an arc's delay is
-compared as the cell's OWN LAG: the Liberty's entry minus the ideal clock's crossing of the same
-threshold (`ideal_crossing`, from the rule table), against the bench's output crossing minus its
-own clock source's crossing (each deck measures both). The sign-off point's cell_rise and
-cell_fall comparisons (20 MHz, 10 fF) are own lags for that reason (cell_fall's ideal crossing is
+The cell's own lag. An I-ECRL output follows its power clock's ramp, so its
+delay is mostly the ramp: at 20 MHz the ideal clock crosses the arrival level (0.9 V) 12.5 ns
+after the ramp starts, of a cell_rise of about 15.5 ns; 5 % of the delay is about 0.8 ns, while
+what the cell adds is 3.0 to 3.3 ns at the sign-off point (1.0 to 7.1 ns over the points below),
+and 5 % of the whole delay would let a lag a quarter off pass. So an arc's delay is compared as the
+cell's OWN LAG: the Liberty's entry minus the ideal clock's crossing of the same threshold
+(`ideal_crossing`, from the rule table), against the bench's output crossing minus its own clock
+source's crossing (each deck measures both). The sign-off point's cell_rise and cell_fall
+comparisons (20 MHz, 10 fF) are own lags for that reason (cell_fall's ideal crossing of 1.6 V is
 2.78 ns after the peak: 5 % of 2.94 ns is 147 ps, of its lag of 0.16 ns 8 ps); and one arc of
 every cell with an I-ECRL clock arc (the central gates and flip-flops and every cell of
 serec.cells.MORE, each variant on its base's deck, tests/cases/resim_lag_*.sp) is compared at
 LAG_POINTS: 2 and 40 fF (the ends of the load axis) at 20 MHz (the sign-off frequency) and 40 MHz.
 40 MHz because it is the fastest of char.freqs_mhz at which every cell's output reaches the upper
 slew fraction before its read at 40 fF (at 60 MHz eight cells, and at 100 MHz more, are written a
-full period late there: a figure of no lag), and the lag at 40 fF of an X1 cell grows 26 to 59 %
-from 20 to 40 MHz (X2 hvt and ll 11 to 20 %), so a row of the other frequency is seen, where
-5, 10 and 20 MHz differ by 2 to 3 % (hvt X1 19 %). An X4 cell's lag hardly depends on the
-frequency (1 to 2 %): there the two frequencies check the same figure twice.
+full period late there: a figure of no lag), and an own lag at 0.9 V is 23 to 38 % shorter at
+40 MHz than at 20 MHz (measured by these decks on every cell, X1 to X4, standard, hvt and ll), so
+a row of the other frequency is seen.
 
 `within_resim(lib, sim, is_time)` is the gate; `run_all` draws, extracts and simulates;
 `FIGURES` lists every comparison (its Liberty lookup and its bench value), `compare` applies
@@ -78,11 +85,11 @@ REPO = Path(__file__).resolve().parent.parent
 LIB = REPO / "lib" / "serec_tt_025C_1v80.lib"
 CORNER = "tt"
 
-# deck -> the cell it simulates; the decks with setup and hold searches first (xor2's: the longest
-# run after the longest drawing; iecrl_dffpc's, about 50 s on one core)
+# deck -> the cell it simulates; the decks with hold searches first (iecrl_dffpc's, about 45 s on
+# one core, the longest run; xor2's after the longest drawing)
 DECKS = {
-    "resim_xor2_setup_hold.sp": "iecrl_xor2",
     "resim_dffpc.sp": "iecrl_dffpc",
+    "resim_xor2_hold.sp": "iecrl_xor2",
     "resim_xor2.sp": "iecrl_xor2",
     "resim_nand2.sp": "iecrl_nand2",
     "resim_dff.sp": "iecrl_dff",
@@ -123,7 +130,7 @@ DECK_CONSTANTS = {
     ("signoff", "level_high"): 1.6, ("signoff", "level_low"): 0.1, ("signoff", "load_ff"): 10,
     ("signoff", "pc_freq_mhz"): 20, ("char", "slew_pct"): [10, 90], ("char", "slew_fall_pct"): [80, 90],
     ("char", "freqs_mhz"): [5, 10, 20, 40, 60, 100], ("char", "loads_ff"): [2, 5, 10, 20, 40],
-    ("char", "cmos_signoff_slew_ns"): 0.1,
+    ("char", "cmos_signoff_slew_ns"): 0.1, ("char", "arrival_pct"): 50,
     ("clock", "PC"): {"offset": 0.0, "rise": 0.5, "high": 0.0, "fall": 0.5},
     ("clock", "PC2"): {"offset": 0.5, "rise": 0.5, "high": 0.0, "fall": 0.5},
     ("corner", "models"): "tt", ("corner", "temp"): 25, ("corner", "pc_peak"): 1.8, ("corner", "vpwr"): 1.8,
@@ -293,11 +300,14 @@ def _arc(cell, pin, related, ttype, table, cmos=False, point=signoff_point):
 
 
 def ideal_crossing(clock: str, mhz: float, edge: str = "rising_edge", r=None) -> float:
-    """When the ideal power clock crosses level_high (s): rising, after its ramp starts
-    ((1.6 / 1.8) of the ramp, 22.22 ns at 20 MHz); falling, after its peak (0.2 / 1.8 of the fall)."""
+    """When the ideal power clock crosses the library's threshold (s): rising, the arrival level
+    (char.arrival_pct of the peak) after its ramp starts (half the ramp, 12.5 ns at 20 MHz);
+    falling, level_high after its peak ((1.8 - 1.6) / 1.8 of the fall, 2.78 ns at 20 MHz)."""
     r = r or rules()
-    w, h = r.clock(clock), r.signoff("level_high") / r.corner(CORNER)["pc_peak"]
-    return (h * w["rise"] if edge == "rising_edge" else (1 - h) * w["fall"]) / (mhz * 1e6)
+    w = r.clock(clock)
+    if edge == "rising_edge":
+        return r.char("arrival_pct") / 100 * w["rise"] / (mhz * 1e6)
+    return (1 - r.signoff("level_high") / r.corner(CORNER)["pc_peak"]) * w["fall"] / (mhz * 1e6)
 
 
 def _lag(cell, pin, clock, edge="rising_edge", mhz=None, ff=None):
@@ -360,7 +370,7 @@ def _worst(deck, prefix, least=2):
 class Figure:
     name: str                              # what the Liberty calls it
     cell: str
-    kind: str                              # delay, transition, setup, hold, capacitance, energy, leakage
+    kind: str                              # one of KINDS
     lib: Callable                          # parsed Liberty -> SI value
     sim: Callable                          # {deck: results} -> SI value
     is_time: bool
@@ -369,9 +379,10 @@ class Figure:
 
 B, N, X, D, I, T = "resim_buf.sp", "resim_nand2.sp", "resim_xor2.sp", "resim_dff.sp", "resim_inv.sp", "resim_tie.sp"
 DP = "resim_dffpc.sp"
-XS = "resim_xor2_setup_hold.sp"
+XH = "resim_xor2_hold.sp"
 FIGURES = [
-    # iecrl_buf: PC -> Y both edges (one vector makes Y high), A/AB/PC/PC2 capacitance, leakage
+    # iecrl_buf: PC -> Y both edges (one vector makes Y high), A/AB/PC/PC2 capacitance, leakage;
+    # every I-ECRL rise_transition is the arc's clock's ramp, measured on the deck's own source
     Figure("iecrl_buf Y rising_edge cell_rise lag", "iecrl_buf", "delay", _lag("iecrl_buf", "Y", "PC"), _one(B, "res_y_lag"), True, _ref("PC")),
     Figure("iecrl_buf Y rising_edge rise_transition", "iecrl_buf", "transition", _arc("iecrl_buf", "Y", "PC", "rising_edge", "rise_transition"), _one(B, "res_y_rise_tr"), True),
     Figure("iecrl_buf Y falling_edge cell_fall lag", "iecrl_buf", "delay", _lag("iecrl_buf", "Y", "PC", "falling_edge"), _one(B, "res_y_fall_lag"), True,
@@ -382,21 +393,19 @@ FIGURES = [
     Figure("iecrl_buf PC capacitance", "iecrl_buf", "capacitance", _cap("iecrl_buf", "PC"), _one(B, "res_cap_pc"), False),
     Figure("iecrl_buf PC2 capacitance", "iecrl_buf", "capacitance", _cap("iecrl_buf", "PC2"), _one(B, "res_cap_pc2"), False),
     Figure("iecrl_buf cell_leakage_power", "iecrl_buf", "leakage", _leakage("iecrl_buf"), _one(B, "res_leakage"), False),
-    # iecrl_nand2: PC -> Y rising_edge, worst of the three vectors that make Y high; A's
+    # iecrl_nand2: PC -> Y rising_edge, the lag the worst of the three vectors that make Y high; A's
     # capacitance, the larger of B = 0 and B = 1; PC's energy per cycle
     Figure("iecrl_nand2 Y rising_edge cell_rise lag", "iecrl_nand2", "delay", _lag("iecrl_nand2", "Y", "PC"), _worst(N, "res_y_lag_"), True, _ref("PC")),
-    Figure("iecrl_nand2 Y rising_edge rise_transition", "iecrl_nand2", "transition", _arc("iecrl_nand2", "Y", "PC", "rising_edge", "rise_transition"), _worst(N, "res_y_rise_tr_"), True),
+    Figure("iecrl_nand2 Y rising_edge rise_transition", "iecrl_nand2", "transition", _arc("iecrl_nand2", "Y", "PC", "rising_edge", "rise_transition"), _one(N, "res_y_rise_tr"), True),
     Figure("iecrl_nand2 A capacitance", "iecrl_nand2", "capacitance", _cap("iecrl_nand2", "A"), _worst(N, "res_cap_a_"), False),
     Figure("iecrl_nand2 PC internal_power rise_power", "iecrl_nand2", "energy", _energy("iecrl_nand2", "PC"), _one(N, "res_energy_pc"), False),
-    # iecrl_xor2: PC -> Y rising_edge, worst of two vectors; A's setup and hold against PC, leakage
+    # iecrl_xor2: PC -> Y rising_edge, the lag the worst of two vectors; A's hold against PC, leakage
     Figure("iecrl_xor2 Y rising_edge cell_rise lag", "iecrl_xor2", "delay", _lag("iecrl_xor2", "Y", "PC"), _worst(X, "res_y_lag_"), True, _ref("PC")),
-    Figure("iecrl_xor2 Y rising_edge rise_transition", "iecrl_xor2", "transition", _arc("iecrl_xor2", "Y", "PC", "rising_edge", "rise_transition"), _worst(X, "res_y_rise_tr_"), True),
-    # ... and at 100 MHz, 2 fF, where the two vectors' transitions differ by more than the gate
+    Figure("iecrl_xor2 Y rising_edge rise_transition", "iecrl_xor2", "transition", _arc("iecrl_xor2", "Y", "PC", "rising_edge", "rise_transition"), _one(X, "res_y_rise_tr"), True),
+    # ... and at 100 MHz, 2 fF (the table's fastest row: a 100 MHz clock's ramp, 4 ns)
     Figure("iecrl_xor2 Y rising_edge rise_transition at 100 MHz, 2 fF", "iecrl_xor2", "transition",
-           _arc("iecrl_xor2", "Y", "PC", "rising_edge", "rise_transition", point=fastest_point), _worst(X, "res_y100_rise_tr_"), True),
-    Figure("iecrl_xor2 A setup_rising", "iecrl_xor2", "setup", _constraint("iecrl_xor2", "A", "PC", "setup_rising", "rise_constraint"), _worst(XS, "res_setup_rising_"), True),
-    Figure("iecrl_xor2 A setup_falling", "iecrl_xor2", "setup", _constraint("iecrl_xor2", "A", "PC", "setup_falling", "rise_constraint"), _worst(XS, "res_setup_falling_"), True),
-    Figure("iecrl_xor2 A hold_rising", "iecrl_xor2", "hold", _constraint("iecrl_xor2", "A", "PC", "hold_rising", "fall_constraint"), _worst(XS, "res_hold_rising_"), True),
+           _arc("iecrl_xor2", "Y", "PC", "rising_edge", "rise_transition", point=fastest_point), _one(X, "res_y100_rise_tr"), True),
+    Figure("iecrl_xor2 A hold_rising", "iecrl_xor2", "hold", _constraint("iecrl_xor2", "A", "PC", "hold_rising", "fall_constraint"), _worst(XH, "res_hold_rising_"), True),
     # ... and its leakage over the four vectors (where the operating-point definition moved the
     # figure most: the earlier Liberty's 100 ns transient mean was 263 pW)
     Figure("iecrl_xor2 cell_leakage_power", "iecrl_xor2", "leakage", _leakage("iecrl_xor2"), _one(X, "res_leakage"), False),
@@ -413,8 +422,8 @@ FIGURES = [
     Figure("iecrl_dff PC2 internal_power rise_power", "iecrl_dff", "energy", _energy("iecrl_dff", "PC2"), _one(D, "res_energy_pc2"), False),
     Figure("iecrl_dff cell_leakage_power", "iecrl_dff", "leakage", _leakage("iecrl_dff"), _one(D, "res_leakage"), False),
     # iecrl_dffpc: PC -> Q both edges, measured on the PC ramp that ends in Q's read (one PC cycle
-    # after D); D/PC/PC2 capacitance, both clocks' energy, leakage; D's setup and hold against PC
-    # (one vector: D = 1 after D = 0)
+    # after D); D/PC/PC2 capacitance, both clocks' energy, leakage; D's hold against PC (one
+    # vector: D = 1 after D = 0)
     Figure("iecrl_dffpc Q rising_edge cell_rise lag", "iecrl_dffpc", "delay", _lag("iecrl_dffpc", "Q", "PC"), _one(DP, "res_q_lag"), True, _ref("PC")),
     Figure("iecrl_dffpc Q rising_edge rise_transition", "iecrl_dffpc", "transition", _arc("iecrl_dffpc", "Q", "PC", "rising_edge", "rise_transition"), _one(DP, "res_q_rise_tr"), True),
     Figure("iecrl_dffpc Q falling_edge cell_fall lag", "iecrl_dffpc", "delay", _lag("iecrl_dffpc", "Q", "PC", "falling_edge"), _one(DP, "res_q_fall_lag"), True,
@@ -426,8 +435,6 @@ FIGURES = [
     Figure("iecrl_dffpc PC internal_power rise_power", "iecrl_dffpc", "energy", _energy("iecrl_dffpc", "PC"), _one(DP, "res_energy_pc"), False),
     Figure("iecrl_dffpc PC2 internal_power rise_power", "iecrl_dffpc", "energy", _energy("iecrl_dffpc", "PC2"), _one(DP, "res_energy_pc2"), False),
     Figure("iecrl_dffpc cell_leakage_power", "iecrl_dffpc", "leakage", _leakage("iecrl_dffpc"), _one(DP, "res_leakage"), False),
-    Figure("iecrl_dffpc D setup_rising", "iecrl_dffpc", "setup", _constraint("iecrl_dffpc", "D", "PC", "setup_rising", "rise_constraint"), _one(DP, "res_setup_rising_d"), True),
-    Figure("iecrl_dffpc D setup_falling", "iecrl_dffpc", "setup", _constraint("iecrl_dffpc", "D", "PC", "setup_falling", "rise_constraint"), _one(DP, "res_setup_falling_d"), True),
     Figure("iecrl_dffpc D hold_rising", "iecrl_dffpc", "hold", _constraint("iecrl_dffpc", "D", "PC", "hold_rising", "fall_constraint"), _one(DP, "res_hold_rising_d"), True),
     # cmos_inv: A -> Y at the sign-off slew and load, leakage
     Figure("cmos_inv Y cell_rise", "cmos_inv", "delay", _arc("cmos_inv", "Y", "A", "combinational", "cell_rise", cmos=True), _one(I, "res_cell_rise"), True),
@@ -450,7 +457,12 @@ LAGS = [Figure(lag_name(c, f, ff), c, "delay", _lag(c, lag_deck(c)[1], lag_deck(
                _worst(f"lag:{c}", f"res_lag_{f}_{ff}_", least=1), True, _ref(lag_deck(c)[2], mhz=f))
         for c in LAG_CELLS for f, ff in LAG_POINTS]
 FIGURES += LAGS
-KINDS = ("delay", "transition", "setup", "hold", "capacitance", "energy", "leakage")
+# The Liberty's entry types, and those compared here: all but the setups (setup_rising and
+# setup_falling), which the Liberty takes from chains of gates on one ramp (serec/sim/depth.py) and
+# tests/test_27_depth.py compares.
+ENTRY_TYPES = ("delay", "transition", "setup", "hold", "capacitance", "energy", "leakage")
+COMPARED_ELSEWHERE = {"setup": "tests/test_27_depth.py"}
+KINDS = tuple(k for k in ENTRY_TYPES if k not in COMPARED_ELSEWHERE)
 
 
 @dataclass(frozen=True)

@@ -65,3 +65,12 @@ def test_unknown_kit_says_nokit(tmp_path, monkeypatch):
         assert p.returncode != 0 and "nokit" in p.stderr
     finally:
         rulesmod.kit_minimums.cache_clear()
+
+
+@pytest.mark.parametrize("pct,ok", [(0.01, True), (99.99, True), (0, False), (100, False)])
+def test_arrival_level_just_inside_and_just_past(pct, ok):
+    """char.arrival_pct: a percentage of the peak strictly between 0 and 100."""
+    data = yaml.safe_load(rulesmod.TABLE.read_text())
+    data["char"]["arrival_pct"] = pct
+    errs = [e for e in rulesmod.check_char(data) if "arrival_pct" in e]
+    assert (errs == []) == ok, errs

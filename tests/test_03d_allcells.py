@@ -258,14 +258,16 @@ endmodule
 """
 
 
-def _small(slack: dict, fails=(), pair=None, d=None, db=None):
-    """A result of block `small` at tt: to-slacks of each output (both rails alike), its failures."""
+def _small(slack: dict, fails=(), pair=None, d=None, db=None, gate_in=None):
+    """A result of block `small` at tt: to-slacks of each output (both rails alike), its failures;
+    `gate_in`: instance -> the slack of the checks at its input pins A and AB (default met)."""
     from serec.views import structural
     mod = structural.parse(SMALL)
     blk = design.Block("small", Path("."), mod, {"inputs": {"A": "0110"}, "dual_rail": ["A"], "outputs": ["Y1", "Y2"]},
                        {"clocks": ["PC", "PC2"]})
     to = {r: dict(slack[o]) for o in ("Y1", "Y2") for r in (o, o + "B")}
     to.update({"ff/D": dict(d or {"max": 5.0, "min": 5.0}), "ff/DB": dict(db or {"max": 5.0, "min": 5.0})})
+    to.update({f"{b}/{p}": dict((gate_in or {}).get(b, {"max": 6.0, "min": 6.0})) for b in ("b1", "b2") for p in ("A", "AB")})
     pairs = {f"ff/{p}>{r}": dict((pair or {}).get(r[:2], {"max": 4.0, "min": 4.0})) for p in ("Q", "QB")
              for r in ("Y1", "Y1B", "Y2", "Y2B")}
     res = {"sim": {"tt": {"failures": list(fails)}}, "sta": {"tt": {"to": to, "pair": pairs}}}
@@ -311,7 +313,78 @@ def test_a_flip_flops_slack_is_its_worst_path(order):
     assert s["setup_ns"] == 4.0 and s["ok"] is True
 
 
+@pytest.mark.parametrize("which", ["b1", "b2"])
+def test_a_gates_own_input_check_fails_it(which):
+    """A gate whose input arrives past its window (the setup check at its input pin, where STA
+    sees a chain's depth) fails STA though every path to its output meets, whichever instance."""
+    ok = {"Y1": {"max": 1.0, "min": 1.0}, "Y2": {"max": 1.0, "min": 1.0}}
+    v = _small(ok, gate_in={which: {"max": -0.3, "min": 2.5}})["iecrl_buf"]["tt"]["sta"]
+    assert v["setup_ns"] == -0.3 and v["hold_ns"] == 1.0 and v["ok"] is False
+    assert _small(ok)["iecrl_buf"]["tt"]["sta"]["ok"] is True
+
+
 def test_an_unreadable_failure_line_is_refused():
     ok = {"Y1": {"max": 1.0, "min": 1.0}, "Y2": {"max": 1.0, "min": 1.0}}
     with pytest.raises(ValueError, match="cannot read"):
         _small(ok, fails=["Y1 wrong somewhere"])
+
+
+def _small_block(bits: str, unread: int = 0):
+    from serec.views import structural
+    return design.Block("small", Path("."), structural.parse(SMALL),
+                        {"inputs": {"A": bits}, "dual_rail": ["A"], "outputs": ["Y1", "Y2"], "unread": unread},
+                        {"clocks": ["PC", "PC2"]})
+
+
+REPORT = """Startpoint: ff (rising edge-triggered flip-flop clocked by PC2)
+Endpoint: Y1 (output port clocked by PC)
+Path Group: PC
+Path Type: max
+
+     Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------
+           20.000    0.000    0.000 ^ ff/PC2 (iecrl_dff)
+   0.018   20.000   16.251   16.251 ^ ff/Q (iecrl_dff)
+           20.000    0.000   16.251 ^ b1/A (iecrl_buf)
+   0.011   20.000    1.290   17.540 ^ b1/Y (iecrl_buf)
+           20.000    0.000   17.540 ^ Y1 (out)
+                             17.540   data arrival time
+                             -0.572   slack (VIOLATED)
+
+Startpoint: ff (rising edge-triggered flip-flop clocked by PC2)
+   0.011   20.000    1.290   17.540 ^ b2/Y (iecrl_buf)
+"""
+
+
+def test_path_pins_are_the_first_paths():
+    assert verdicts.path_pins(REPORT) == ["ff/PC2", "ff/Q", "b1/A", "b1/Y"]
+
+
+def test_cycle_values_follow_the_flip_flop():
+    vals = verdicts.cycle_values(_small_block("0110"), start=1)
+    assert [v["q"] for v in vals] == [1, 0, 1, 1]
+    assert [v["Y1B"] for v in vals] == [0, 1, 0, 0]
+
+
+@pytest.mark.parametrize("bits,unread,want", [("0110", 1, 2), ("0000", 1, None), ("0101", 2, 3), ("0110", 2, None)])
+def test_toggled_end_to_end(bits, unread, want):
+    """The first read cycle, after a read one, where q and Y1 both changed: 0110 (q 0 1 1 from
+    cycle 1) toggles them in cycle 2; 0000 never; 0101 read from cycle 2 (q 1 0) in cycle 3; 0110
+    read from cycle 2 (q 1 1) never: the change into cycle 1 follows the unknown start's cycle."""
+    blk = _small_block(bits, unread)
+    got = verdicts.toggled_end_to_end(blk, ["ff/PC2", "ff/Q", "b1/A", "b1/Y"])
+    assert got == want
+
+
+def test_sta_only_failures_name_the_path(tmp_path):
+    log = tmp_path / "sta.log"
+    log.write_text(REPORT)
+    blk = _small_block("0110", 1)
+    res = {"sim": {"tt": {"failures": []}, "ss": {"failures": ["cycle 2 Y1=1: y1 1.2 V, y1b 0.0 V"]}},
+           "sta": {"tt": {"setup_ns": -0.572, "hold_ns": 1.0, "log": str(log)},
+                   "ss": {"setup_ns": -0.6, "hold_ns": 1.0, "log": str(log)}}}
+    got = verdicts.sta_only_failures(blk, res)
+    assert set(got) == {"tt"}                      # at ss the simulation is wrong too: STA agrees
+    assert got["tt"]["path"] == ["ff/PC2", "ff/Q", "b1/A", "b1/Y"] and got["tt"]["toggled"] == 2
+    res["sta"]["tt"]["setup_ns"] = 0.0             # just met: nothing to name
+    assert verdicts.sta_only_failures(blk, res) == {}

@@ -1,24 +1,28 @@
-"""The Liberty against an independent re-simulation (issue 7, items 4, 6, 7; issue 15, item 2; SPEC
-tol.resim): the cells drawn afresh and extracted with R and C at tt (serec.signoff.flow; the
+"""The Liberty against a re-simulation written apart from serec/sim (SPEC tol.resim): the cells drawn afresh and extracted with R and C at tt (serec.signoff.flow; the
 session's sign-off runs' extractions where another test makes them anyway), simulated by the
 hand-written decks tests/cases/resim_*.sp (their own clocks, stimulus, searches and measurements,
 nothing from serec/sim; see tests/resim.py for what is shared), and every figure of resim.FIGURES
 compared with lib/serec_tt_025C_1v80.lib by the gate `within_resim` (5 % or, for a time, 2 ps,
-whichever is larger: char.resim_pct / resim_ps). Every Liberty entry type (delay, transition,
-setup, hold, capacitance, energy, leakage) at least once; an I-ECRL clock arc's delay as the cell's
-own lag (the entry minus the ideal clock's crossing of level_high), for one arc of every cell with
-one at 2 and 40 fF and 20 and 40 MHz (resim.LAG_POINTS), and at the sign-off point. The gate is
-shown at its limits on each side; damaged copies of the Liberty text (tests/libdamage.py: a delay
-halved, cell_rise swapped with cell_fall, rising_edge with falling_edge, a setup value replaced by
-the hold value, an energy doubled, the best vector's capacitance for the worst's, the tie's
-leakage written as computed where it is below ngspice's resolution and so 0, the xor2's leakage
-of the earlier transient definition; iecrl_dffpc's delay halved on either edge, its edges swapped,
-its setup replaced by its hold, its PC energy doubled (DFFPC_DAMAGES, made with libdamage's
-helpers); and on every compared arc: the bare clock crossing written as the delay, the lag
-doubled, the 2 and 40 fF columns exchanged) are each caught by the comparisons
-aimed at them and by no other; every compared figure doubled or halved (a figure 0 on both sides:
-ngspice's resolution written instead), and each of a rise/fall, edge, setup/hold or PC/PC2 pair
-put in the other's place, fails the gate."""
+whichever is larger: char.resim_pct / resim_ps). The thresholds the decks measure at: a rising
+rail at char.arrival_pct of the peak (0.9 V), a falling one at signoff.level_high (1.6 V); an
+I-ECRL rise_transition is the arc's clock's own ramp, 10 to 90 %, measured on the deck's clock
+source. Every Liberty entry type (delay, transition, hold, capacitance, energy, leakage) at least
+once but the setups, which the Liberty takes from chains of gates on one ramp and
+tests/test_27_depth.py compares (resim.COMPARED_ELSEWHERE); an I-ECRL clock arc's delay as the
+cell's own lag (the entry minus the ideal clock's crossing of the same threshold), for one arc of
+every cell with one at 2 and 40 fF and 20 and 40 MHz (resim.LAG_POINTS), and at the sign-off
+point. The gate is shown at its limits on each side; damaged copies of the Liberty text
+(tests/libdamage.py: a delay halved, cell_rise swapped with cell_fall, rising_edge with
+falling_edge, an energy doubled, the best vector's capacitance for the worst's, the tie's leakage
+written as computed where it is below ngspice's resolution and so 0, the xor2's leakage of the
+earlier transient definition; iecrl_dffpc's delay halved on either edge, its edges swapped, its
+PC energy doubled (DFFPC_DAMAGES, made with libdamage's helpers); and on every compared arc: the
+bare clock crossing written as the delay, the lag doubled, the 2 and 40 fF columns exchanged) are
+each caught by the comparisons aimed at them and by no other; the setup tables replaced by the
+hold's (libdamage's setup_from_hold, on iecrl_xor2 and iecrl_dffpc) move no figure compared here
+and are listed as left to tests/test_27_depth.py (SETUP_DAMAGES); every compared figure doubled or
+halved (a figure 0 on both sides: ngspice's resolution written instead), and each of a rise/fall,
+edge or PC/PC2 pair put in the other's place, fails the gate."""
 import time
 
 import pytest
@@ -76,8 +80,7 @@ def test_the_bench_drives_the_cells_right(sims, rules):
     for deck, hi, lo in (("resim_buf.sp", ["res_y_read"], ["res_yb_read"]),
                          ("resim_nand2.sp", ["res_y_read_00", "res_y_read_01", "res_y_read_10"],
                           ["res_yb_read_00", "res_yb_read_01", "res_yb_read_10"]),
-                         ("resim_xor2.sp", ["res_y_read_01", "res_y_read_10", "res_y100_read_01", "res_y100_read_10"],
-                          ["res_yb_read_01", "res_yb_read_10", "res_yb100_read_01", "res_yb100_read_10"]),
+                         ("resim_xor2.sp", ["res_y_read_01", "res_y_read_10"], ["res_yb_read_01", "res_yb_read_10"]),
                          ("resim_dff.sp", ["res_q_read"], ["res_qb_read"]),
                          ("resim_dffpc.sp", ["res_q_read"], ["res_qb_read"])):
         for k in hi:
@@ -85,7 +88,7 @@ def test_the_bench_drives_the_cells_right(sims, rules):
         for k in lo:
             assert sims[deck][k] <= rules.signoff("level_low"), (deck, k, sims[deck][k])
     _lag_copies_right(sims, rules)
-    _searches_ran_right(sims["resim_xor2_setup_hold.sp"], rules)
+    _searches_ran_right(sims["resim_xor2_hold.sp"], rules)
     _dffpc_searches_ran_right(sims["resim_dffpc.sp"], rules)
     assert sims["resim_buf.sp"]["res_lk_y41"] > 1.7 and sims["resim_buf.sp"]["res_lk_yb40"] > 1.7
     for v in ("00", "01", "10", "11"):
@@ -119,53 +122,48 @@ def _lag_copies_right(sims: dict, rules) -> None:
         assert len(res) == 3 * len(want) * len(resim.LAG_POINTS) + len({f for f, _ in resim.LAG_POINTS}), sorted(res)
 
 
-def _search_ends(xs: dict, b: str, rules) -> tuple[bool, bool]:
-    """One vector `b` of a deck's setup and hold searches: still right at its search's far end, it
-    has that end as its figure (setup d = reach, hold x = -up/2), else it converged to under 1 ps
-    (setup) and 5 ps (hold). (setup at its end, hold at its end)."""
+def _search_ends(xs: dict, b: str, rules) -> bool:
+    """One vector `b` of a deck's hold search: still right at the search's far end, it has that end
+    as its figure (x = -up/2), else it converged to under 5 ps. True where it ended at its end."""
     f = rules.signoff("pc_freq_mhz") * 1e6
     up, down = rules.clock("PC")["rise"] / f, rules.clock("PC")["fall"] / f
     h = rules.signoff("level_high") / rules.corner(resim.CORNER)["pc_peak"]
-    reach = (1 - h) * (up + down)
-    if xs[f"res_reach_right_{b}"]:
-        assert xs[f"res_setup_step_{b}"] == 0
-        assert abs(xs[f"res_setup_rising_{b}"] + reach + h * up) < 1e-12, xs[f"res_setup_rising_{b}"]
-    else:
-        assert 0 < xs[f"res_setup_step_{b}"] < 1e-3, xs[f"res_setup_step_{b}"]    # ns
     if xs[f"res_early_right_{b}"]:
         assert xs[f"res_hold_step_{b}"] == 0
         assert abs(xs[f"res_hold_rising_{b}"] - (-up / 2 + (1 - h) * down)) < 1e-12, xs[f"res_hold_rising_{b}"]
     else:
         assert 0 < xs[f"res_hold_step_{b}"] < 5e-3, xs[f"res_hold_step_{b}"]
-    return bool(xs[f"res_reach_right_{b}"]), bool(xs[f"res_early_right_{b}"])
+    return bool(xs[f"res_early_right_{b}"])
 
 
 def _searches_ran_right(xs: dict, rules) -> None:
-    """The setup and hold searches of resim_xor2_setup_hold.sp: both vectors right with the input
-    at its best and at the last right instants; each vector's search ended as `_search_ends` says;
-    the worst, which is compared, is a limit of the cell, not an end."""
+    """The hold searches of resim_xor2_hold.sp: both vectors right with the input at its best and
+    at the last right instants; each vector's search ended as `_search_ends` says; the worst, which
+    is compared, is a limit of the cell, not an end."""
     assert xs["res_ends_pass"] == 1 and xs["res_last_right"] == 1
-    worst_s = max(("b0", "b1"), key=lambda b: xs[f"res_setup_rising_{b}"])
-    worst_h = max(("b0", "b1"), key=lambda b: xs[f"res_hold_rising_{b}"])
+    worst = max(("b0", "b1"), key=lambda b: xs[f"res_hold_rising_{b}"])
     for b in ("b0", "b1"):
-        setup_end, hold_end = _search_ends(xs, b, rules)
-        assert not (setup_end and b == worst_s) and not (hold_end and b == worst_h), b
+        assert not (_search_ends(xs, b, rules) and b == worst), b
 
 
 def _dffpc_searches_ran_right(xs: dict, rules) -> None:
-    """The setup and hold searches of resim_dffpc.sp (D's one vector, judged at Q's read a PC cycle
-    later): right with D at its best and at the last right instants, each search ended as
-    `_search_ends` says. Its hold is a limit of the cell (the Liberty's -2.7 ns at 20 MHz); its
-    setup may be the far end (the latest rail the bench can bring), which is then its figure."""
+    """The hold search of resim_dffpc.sp (D's one vector, judged at Q's read a PC cycle later):
+    right with D at its best and at the last right instant, the search ended as `_search_ends`
+    says, at a limit of the cell (the Liberty's 1.14 ns at 20 MHz), not at its end."""
     assert xs["res_ends_pass"] == 1 and xs["res_last_right"] == 1
-    _, hold_end = _search_ends(xs, "d", rules)
-    assert not hold_end
+    assert not _search_ends(xs, "d", rules)
 
 
 def test_every_cell_and_entry_type_is_compared():
+    """Every entry type of the Liberty is compared here but those another test compares: the
+    setups, taken from chains of gates on one ramp, in tests/test_27_depth.py."""
     assert {f.cell for f in resim.FIGURES} >= {"iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "iecrl_dffpc",
                                                "cmos_inv", "tie"}
     assert {f.kind for f in resim.FIGURES} == set(resim.KINDS)
+    assert set(resim.KINDS) | set(resim.COMPARED_ELSEWHERE) == set(resim.ENTRY_TYPES)
+    assert not set(resim.KINDS) & set(resim.COMPARED_ELSEWHERE)
+    for kind, test in resim.COMPARED_ELSEWHERE.items():
+        assert f"{kind}_rising" in (resim.REPO / test).read_text(), (kind, test)
     names = [f.name for f in resim.FIGURES]
     assert len(names) == len(set(names))
 
@@ -182,20 +180,21 @@ def test_every_cell_with_a_clock_arc_has_its_own_lag_compared(rules):
     assert len(resim.LAG_POINTS) == 4 and len(resim.LAGS) == 4 * len(clocked)
 
 
-def test_ideal_crossing_is_the_clock_at_level_high(rules):
-    """22.22 ns after the ramp starts at 20 MHz (1.6 V of the 1.8 V peak, half a period ramp);
-    11.11 ns at 40 MHz; 2.78 ns after the peak falling; PC2 as PC."""
-    assert resim.ideal_crossing("PC", 20) == pytest.approx(22.2222e-9, abs=1e-13)
-    assert resim.ideal_crossing("PC", 40) == pytest.approx(11.1111e-9, abs=1e-13)
+def test_ideal_crossing_is_the_clock_at_the_thresholds(rules):
+    """Rising, the arrival level: 12.5 ns after the ramp starts at 20 MHz (0.9 V, half the 1.8 V
+    peak, on a ramp of half a period), 6.25 ns at 40 MHz; falling, level_high: 2.78 ns after the
+    peak at 20 MHz ((1.8 - 1.6) / 1.8 of the fall); PC2 as PC."""
+    assert resim.ideal_crossing("PC", 20) == pytest.approx(12.5e-9, abs=1e-13)
+    assert resim.ideal_crossing("PC", 40) == pytest.approx(6.25e-9, abs=1e-13)
     assert resim.ideal_crossing("PC2", 20) == resim.ideal_crossing("PC", 20)
     assert resim.ideal_crossing("PC", 20, "falling_edge") == pytest.approx(2.7778e-9, abs=1e-13)
     assert resim.clock_transition("PC", 20) == pytest.approx(20e-9) and resim.clock_transition("PC", 40) == pytest.approx(10e-9)
 
 
 def _lag_clocks_right(sims: dict, rules=None) -> None:
-    """Each lag deck's own clock source crosses level_high where `ideal_crossing` (the crossing
-    taken off the Liberty's entries) says, to the 7 digits the deck prints: the two sides of a lag
-    share their reference."""
+    """Each lag deck's own clock source crosses the arrival level where `ideal_crossing` (the
+    crossing taken off the Liberty's entries) says, to the 7 digits the deck prints: the two sides
+    of a lag share their reference."""
     for cell in resim.LAG_CELLS:
         for f in {f for f, _ in resim.LAG_POINTS}:
             got = sims[f"lag:{cell}"][f"res_clock_{f}"]
@@ -220,8 +219,9 @@ LAG_RUN_DAMAGES = {
     "rail_late": (lambda r: r.update(res_hi_40_40_111=1.619), _lag_copies_right),
     # the low rail not low at the read
     "low_not_low": (lambda r: r.update(res_lo_20_2_100=0.101), _lag_copies_right),
-    # a clock typed a picosecond off (the 40 MHz ramp of 12.5 ns written 12.501 ns: 0.9 ps later)
-    "clock_off": (lambda r: r.update(res_clock_40=r["res_clock_40"] + 0.9e-12), _lag_clocks_right),
+    # a clock typed a picosecond off (the 40 MHz ramp of 12.5 ns written 12.501 ns: its crossing
+    # of 0.9 V 0.5 ps later)
+    "clock_off": (lambda r: r.update(res_clock_40=r["res_clock_40"] + 0.5e-12), _lag_clocks_right),
 }
 
 
@@ -257,7 +257,7 @@ def test_a_factor_of_two_is_caught_on_every_figure(lib, sims):
             assert not resim.within_resim(k * row.lib, row.sim, row.figure.is_time), (row.figure.name, k)
 
 
-# Pairs a swap would exchange: rise/fall, rising/falling edge, setup/hold, the two clocks.
+# Pairs a swap would exchange: rise/fall, rising/falling edge, the two clocks.
 SWAPS = [
     ("iecrl_buf Y rising_edge cell_rise lag", "iecrl_buf Y falling_edge cell_fall lag"),
     ("iecrl_buf Y rising_edge rise_transition", "iecrl_buf Y falling_edge fall_transition"),
@@ -267,10 +267,6 @@ SWAPS = [
     ("iecrl_dffpc Q rising_edge rise_transition", "iecrl_dffpc Q falling_edge fall_transition"),
     ("cmos_inv Y cell_rise", "cmos_inv Y cell_fall"),
     ("cmos_inv Y rise_transition", "cmos_inv Y fall_transition"),
-    ("iecrl_xor2 A setup_rising", "iecrl_xor2 A hold_rising"),
-    ("iecrl_xor2 A setup_rising", "iecrl_xor2 A setup_falling"),
-    ("iecrl_dffpc D setup_rising", "iecrl_dffpc D hold_rising"),
-    ("iecrl_dffpc D setup_rising", "iecrl_dffpc D setup_falling"),
     ("iecrl_dff PC internal_power rise_power", "iecrl_dff PC2 internal_power rise_power"),
     ("iecrl_dff PC capacitance", "iecrl_dff PC2 capacitance"),
     ("iecrl_dffpc PC internal_power rise_power", "iecrl_dffpc PC2 internal_power rise_power"),
@@ -309,10 +305,10 @@ D = 1e-3          # "a little": a thousandth of the limit
     # 2 ps decides (a time of 10 ps: 5 % is 0.5 ps), above and below
     ((12 + 2 * D) * PS, 10 * PS, True, False), ((12 - 2 * D) * PS, 10 * PS, True, True),
     ((8 - 2 * D) * PS, 10 * PS, True, False), ((8 + 2 * D) * PS, 10 * PS, True, True),
-    # a negative time (cmos_inv's cell_fall is about -12 ps): 2 ps either side
+    # a negative time of 12 ps: 2 ps either side
     ((-12 + 2 + 2 * D) * PS, -12 * PS, True, False), ((-12 + 2 - 2 * D) * PS, -12 * PS, True, True),
     ((-12 - 2 - 2 * D) * PS, -12 * PS, True, False), ((-12 - 2 + 2 * D) * PS, -12 * PS, True, True),
-    # a long time (a setup of -24 ns): 5 % = 1.2 ns
+    # a long negative time (-24 ns): 5 % = 1.2 ns
     (-24e-9 * (1.05 + D), -24e-9, True, False), (-24e-9 * (1.05 - D), -24e-9, True, True),
     (-24e-9 * (0.95 - D), -24e-9, True, False), (-24e-9 * (0.95 + D), -24e-9, True, True),
     # not a time: 5 % only, no 2 ps (or 2e-12 of anything) floor
@@ -336,9 +332,10 @@ def test_gate_takes_its_limits_from_the_rule_table(rules):
                                   "iecrl_or2_4 Y rising_edge cell_rise lag at 20 MHz, 2 fF",
                                   "iecrl_mux2 Y rising_edge cell_rise lag at 40 MHz, 40 fF"])
 def test_gate_at_its_limits_on_measured_figures(sims, name):
-    """Just past and just inside the gate around the bench's own value; among them own lags where
-    the 2 ps floor decides (iecrl_or2_4 at 2 fF: about 26 ps) and where 5 % does (iecrl_buf at
-    2 fF, about 60 ps: 3 ps; iecrl_mux2 at 40 MHz, 40 fF, about 0.7 ns: 36 ps)."""
+    """Just past and just inside the gate around the bench's own value; among them a figure where
+    the 2 ps floor decides (cmos_inv's cell_fall, about 36 ps: 5 % is 1.8 ps) and own lags, where
+    5 % does (iecrl_buf at 20 MHz, 2 fF, about 1.7 ns: 84 ps; iecrl_or2_4 there, about 1.3 ns:
+    65 ps; iecrl_mux2 at 40 MHz, 40 fF, about 3.6 ns: 181 ps)."""
     (fig,) = [f for f in resim.FIGURES if f.name == name]
     sim = fig.sim(sims)
     lim = resim.rules().char("resim_pct") / 100 * abs(sim)
@@ -360,6 +357,10 @@ DFFPC_DAMAGES = {
     "energy_doubled_dffpc_pc": lambda t: libdamage.scale_energy(t, "iecrl_dffpc", "PC", 2.0),
 }
 DAMAGES = {**libdamage.DAMAGES, **DFFPC_DAMAGES}
+# The damages to the setup tables: setup_rising and setup_falling are not compared here (the
+# Liberty takes them from chains of gates on one ramp); tests/test_27_depth.py is where they are
+# compared, and this test shows only that no figure compared here moves with them.
+SETUP_DAMAGES = {"setup_from_hold_xor2": "tests/test_27_depth.py", "setup_from_hold_dffpc": "tests/test_27_depth.py"}
 DFFPC_LAGS = {resim.lag_name("iecrl_dffpc", f, c) for f, c in resim.LAG_POINTS}
 # each of DAMAGES -> the comparisons that must catch it (and no other)
 CAUGHT_BY = {
@@ -371,7 +372,6 @@ CAUGHT_BY = {
                           *(resim.lag_name("iecrl_dff", f, c) for f, c in resim.LAG_POINTS)},
     "edges_swapped_buf": {"iecrl_buf Y rising_edge cell_rise lag", "iecrl_buf Y falling_edge cell_fall lag",
                           *(resim.lag_name("iecrl_buf", f, c) for f, c in resim.LAG_POINTS)},
-    "setup_from_hold_xor2": {"iecrl_xor2 A setup_rising"},
     "energy_doubled_nand2": {"iecrl_nand2 PC internal_power rise_power"},
     "energy_doubled_dff_pc2": {"iecrl_dff PC2 internal_power rise_power"},
     "leakage_noise_tie": {"tie cell_leakage_power"},
@@ -379,13 +379,24 @@ CAUGHT_BY = {
     "delay_halved_dffpc_rise": {"iecrl_dffpc Q rising_edge cell_rise lag", *DFFPC_LAGS},
     "delay_halved_dffpc_fall": {"iecrl_dffpc Q falling_edge cell_fall lag"},
     "edges_swapped_dffpc": {"iecrl_dffpc Q rising_edge cell_rise lag", "iecrl_dffpc Q falling_edge cell_fall lag", *DFFPC_LAGS},
-    "setup_from_hold_dffpc": {"iecrl_dffpc D setup_rising"},
     "energy_doubled_dffpc_pc": {"iecrl_dffpc PC internal_power rise_power"},
 }
 
 
 def test_every_damage_has_its_catcher():
-    assert set(CAUGHT_BY) == set(DAMAGES) and set(libdamage.DAMAGES) <= set(DAMAGES)
+    """Every damage is caught here, or is a setup damage left to the test that compares the setups."""
+    assert set(CAUGHT_BY) | set(SETUP_DAMAGES) == set(DAMAGES) and not set(CAUGHT_BY) & set(SETUP_DAMAGES)
+    assert set(libdamage.DAMAGES) <= set(DAMAGES)
+
+
+@pytest.mark.parametrize("damage", list(SETUP_DAMAGES))
+def test_setup_damage_moves_nothing_compared_here(libtext, lib, sims, damage):
+    """A setup table replaced by the hold's changes the Liberty but no figure of resim.FIGURES:
+    these damages have no catcher in this test (see SETUP_DAMAGES)."""
+    bad = DAMAGES[damage](libtext)
+    assert libdamage.changed_lines(libtext, bad), "the damage changed nothing"
+    good = {r.figure.name: r.lib for r in resim.compare(lib, sims)}
+    assert {r.figure.name: r.lib for r in resim.compare(libparse.parse(bad, "damaged"), sims)} == good
 
 
 @pytest.mark.parametrize("damage", list(CAUGHT_BY))
@@ -403,7 +414,7 @@ def test_damaged_liberty_is_caught(libtext, lib, sims, damage):
     assert changed == want, changed
 
 
-# The own-lag damages (issue 15), each on every compared clock arc at once: each lag comparison
+# The own-lag damages, each on every compared clock arc at once: each lag comparison
 # sees its own table damaged. The bare crossing and the doubled lag also move the sign-off point's
 # cell_rise lags; the exchanged columns leave 10 fF where it was.
 def _crossing(clock, x1):
@@ -484,13 +495,13 @@ def test_best_vector_capacitance_is_caught(libtext, lib, sims):
 
 
 # A min taken for a max, as the best vector's bench value in the Liberty's place: the figures whose
-# vectors differ by more than the gate (at 20 MHz and 10 fF the clock arcs' vectors differ by under
-# 1 ps in delay and 2.1 % in transition, setup_rising's by 0.3 ns of 27.5 (1 %): there a min for a
-# max is within tol.resim; hold_rising's differ by 14 %, setup_falling's by 0.29 ns of 2.5)
+# vectors differ by more than the gate (at 20 MHz and 10 fF the clock arcs' own lags differ over
+# their vectors by 1.5 % (iecrl_xor2) and 3.4 % (iecrl_nand2): there a min for a max is within
+# tol.resim; at 2 fF iecrl_or2_4's by 20 % and iecrl_nand2's by 11 %; hold_rising's by 14 %)
 BEST_FOR_WORST = [("iecrl_nand2 A capacitance", "resim_nand2.sp", "res_cap_a_"),
-                  ("iecrl_xor2 Y rising_edge rise_transition at 100 MHz, 2 fF", "resim_xor2.sp", "res_y100_rise_tr_"),
-                  ("iecrl_xor2 A setup_falling", "resim_xor2_setup_hold.sp", "res_setup_falling_"),
-                  ("iecrl_xor2 A hold_rising", "resim_xor2_setup_hold.sp", "res_hold_rising_")]
+                  ("iecrl_xor2 A hold_rising", "resim_xor2_hold.sp", "res_hold_rising_"),
+                  (resim.lag_name("iecrl_or2_4", 20, 2), "lag:iecrl_or2_4", "res_lag_20_2_"),
+                  (resim.lag_name("iecrl_nand2", 20, 2), "lag:iecrl_nand2", "res_lag_20_2_")]
 
 
 @pytest.mark.parametrize("name,deck,prefix", BEST_FOR_WORST, ids=[n.replace(" ", "_") for n, _, _ in BEST_FOR_WORST])

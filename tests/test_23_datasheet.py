@@ -94,6 +94,10 @@ class Sources:
             if isinstance(v, dict):          # a DRC tool's counts per rule
                 return sum(v.values())
             return v * (1e3 if key[-1] in MV else 1e12 if key[-1] in PS else 1)
+        if kind == "depth":
+            corner, cell, mhz = key
+            doc = yaml.safe_load((LIB / "depth.yaml").read_text())
+            return doc["cells"][cell][corner]["depth"][doc["freqs_mhz"].index(mhz)]
         if kind == "energy":
             corner, col, mhz = key
             return self.energy[(corner, col)][mhz]
@@ -116,7 +120,7 @@ class Sources:
 
     def lag(self, corner: str, g, pin: str, mhz: float) -> float | None:
         """cell_rise of the pin's rising_edge arc at the load and the clock transition of `mhz`,
-        minus the ideal clock's crossing of level_high, in ps; None for a full period."""
+        minus the ideal clock's crossing of char.arrival_pct of its peak, in ps; None for a full period."""
         arc = [t for t in g.group("pin", pin).groups("timing") if t.get("timing_type", "") == "rising_edge"][0]
         clock = self.table["clocking"][arc.get("related_pin")]
         T = 1000.0 / mhz                                                      # ns
@@ -133,9 +137,8 @@ class Sources:
         assert math.isclose(i1[i], tr, rel_tol=1e-5), (i1, tr)
         if math.isclose(rows[i][j], T, rel_tol=1e-4):
             return None
-        peak = self.table["corners"][corner]["pc_peak"]
         unit = {"1ns": 1e3, "1ps": 1.0}[lib.get("time_unit")]
-        return (rows[i][j] - self.table["signoff"]["level_high"] / peak * clock["rise"] * T) * unit
+        return (rows[i][j] - self.table["char"]["arrival_pct"] / 100 * clock["rise"] * T) * unit
 
 
 def disagreements(pdf: Path, placed: list, src: Sources) -> list[str]:

@@ -36,7 +36,7 @@ module cmos_inv (A, Y, PC, PC2
     assign Y = !A;
 
     specify
-        (A -=> Y) = (0.262587:0.262587:0.288209, -0.012213:-0.012213:-0.004181);
+        (A -=> Y) = (0.159587:0.159587:0.168653, 0.036398:0.036398:0.04443);
     endspecify
 endmodule
 `endcelldefine

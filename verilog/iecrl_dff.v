@@ -82,10 +82,10 @@ module iecrl_dff (D, DB, Q, QB, PC, PC2
     assign QB = QB_r;
 
     specify
-        (posedge PC2 => (Q : D)) = (22.3957:22.3957:22.4393);
-        (posedge PC2 => (QB : !(D))) = (22.3886:22.3886:22.4298);
-        $setuphold(posedge PC, D, -27.7778:-27.7778:-27.7778, -1.09795:-1.09795:-2.23321);
-        $setuphold(posedge PC, DB, -27.7778:-27.7778:-27.7778, -1.20782:-1.20782:-2.54449);
+        (posedge PC2 => (Q : D)) = (15.5646:15.5646:15.4104);
+        (posedge PC2 => (QB : !(D))) = (15.5554:15.5554:15.4019);
+        $setuphold(posedge PC, D, -24.575:-24.575:-24.486, -1.09795:-1.09795:-2.23321);
+        $setuphold(posedge PC, DB, -24.575:-24.575:-24.486, -1.20782:-1.20782:-2.54449);
     endspecify
 endmodule
 `endcelldefine

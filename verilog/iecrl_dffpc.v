@@ -92,10 +92,10 @@ module iecrl_dffpc (D, DB, Q, QB, PC, PC2
     assign QB = QB_r;
 
     specify
-        (posedge PC => (Q : D)) = (22.4182:22.4182:22.4662);
-        (posedge PC => (QB : !(D))) = (22.4331:22.4331:22.4883);
-        $setuphold(posedge PC, D, -27.7778:-27.7778:-27.7778, 1.13593:1.13593:0.495063);
-        $setuphold(posedge PC, DB, -27.7778:-27.7778:-27.7778, 1.19086:1.19086:0.678168);
+        (posedge PC => (Q : D)) = (15.7531:15.7531:15.6489);
+        (posedge PC => (QB : !(D))) = (15.8135:15.8135:15.728);
+        $setuphold(posedge PC, D, -24.2763:-24.2763:-24.085, 1.13593:1.13593:0.495063);
+        $setuphold(posedge PC, DB, -24.2763:-24.2763:-24.085, 1.19086:1.19086:0.678168);
     endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,7 @@
 """A block's own files, read and checked before any tool runs: blocks/NAME/NAME.v (a structural
-netlist of cells of `serec cells`), config.yaml (floorplan, taps, straps, seeds and the block's
-power-clock ports) and stimulus.yaml (the input sequence and the outputs read).
+netlist of cells of `serec cells`), config.yaml (floorplan, taps, straps, seeds, the block's
+power-clock ports and, optionally, its power-clock frequency pc_freq_mhz, one of char.freqs_mhz;
+the sign-off frequency signoff.pc_freq_mhz when absent) and stimulus.yaml (the input sequence and the outputs read).
 
 Every problem is one line (BlockInputError) and nothing is written: an unknown cell, a pin its
 cell lacks or left open, a port the netlist lacks, a clock port that is not on a power-clock
@@ -83,12 +84,20 @@ class Block:
             out[p] = TOPOLOGIES[inst.cell].stage_of(pin).clock
         return out
 
-    def sdc(self, r: Rules, corner: str) -> str:
-        """The corner's SDC from the rule table (SPEC sdc.* rows, the corner's derate)."""
-        return sdcmod.sdc(r, corner, self.output_clocks(), self.inputs)
+    def freq_mhz(self, r: Rules) -> float:
+        """The block's power-clock frequency: config `pc_freq_mhz` (one of char.freqs_mhz), else
+        the sign-off frequency signoff.pc_freq_mhz."""
+        return self.config.get("pc_freq_mhz", r.signoff("pc_freq_mhz"))
 
-    def views(self) -> list[Path]:
-        return [VIEWS / f"{c}.v" for c in sorted(self.module.cells())]
+    def sdc(self, r: Rules, corner: str) -> str:
+        """The corner's SDC from the rule table (SPEC sdc.* rows, the corner's derate) at the
+        block's frequency."""
+        return sdcmod.sdc(r, corner, self.output_clocks(), self.inputs, self.freq_mhz(r) * 1e6)
+
+    def views(self, folder: Path | None = None) -> list[Path]:
+        """The cells' Verilog views: the committed ones (verilog/, at the sign-off frequency) or
+        those of `folder` (written at the block's frequency)."""
+        return [Path(folder or VIEWS) / f"{c}.v" for c in sorted(self.module.cells())]
 
 
 def _yaml(path: Path, what: str) -> dict:
@@ -146,6 +155,10 @@ def check_config(blk: Block, r: Rules) -> None:
                                   f"{', '.join(tracks)})")
         if c not in blk.module.inputs:
             raise BlockInputError(f"{where}: clock {c} is not an input port of {blk.name}")
+    f = blk.config.get("pc_freq_mhz")
+    if f is not None and f not in r.char("freqs_mhz"):
+        raise BlockInputError(f"{where}: pc_freq_mhz {f!r} is not a characterization frequency (char.freqs_mhz: "
+                              f"{', '.join(f'{x:g}' for x in r.char('freqs_mhz'))})")
     try:
         route.flow_env(blk.name, blk.folder, {**blk.config, "_dir": blk.folder}, r)
     except KeyError as e:

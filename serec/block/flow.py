@@ -16,7 +16,8 @@ nothing is written. Then, each step in its own folder under the run folder:
            the corner's Liberty and SDC
   sim_*    Magic R+C extraction of the merged GDS, flattened, in the corner's style; its devices on the nets
            its resistors join compared in netgen with the LVS extraction (the simulated circuit is
-           the signed-off one); the block's transient at the sign-off frequency over its input
+           the signed-off one); the block's transient at its frequency (config pc_freq_mhz, else
+           the sign-off one; its SDC and STA at the same) over its input
            sequence, every read from the stimulus's first read cycle on against the block's
            function (the gate-level simulation of the netlist with serec's Verilog views without
            their delays, iverilog)
@@ -33,6 +34,7 @@ import shutil
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from ..cells import TOPOLOGIES
@@ -46,18 +48,20 @@ from . import sim as blocksim
 from .design import Block, BlockInputError, load_block
 
 
-def reference(blk: Block, r: Rules, freq: float, work: Path, timed: bool = False) -> dict[int, dict[str, str]]:
+def reference(blk: Block, r: Rules, freq: float, work: Path, timed: bool = False,
+              views: Path | None = None) -> dict[int, dict[str, str]]:
     """The gate-level reads of every read cycle (the stimulus's `unread` start-up cycles left
     out), without the views' delays (the block's function) or with them (`timed`). The
     flip-flops' start is unknown (x in Verilog, discharged in the transient): the netlist is
     simulated from every start state and, without delays, every read must be the same known value in
     all of them, so the input sequence, not the start, sets every read (RuntimeError otherwise);
-    with delays a read that differs between start states is given as 'start-dependent'."""
+    with delays a read that differs between start states is given as 'start-dependent'. `views`: a
+    folder of the cells' Verilog views (default: the committed ones, verilog/)."""
     ff = rtlsim.flops(blk.module)
     runs = []
     for bits in itertools.product((0, 1), repeat=len(ff)):
         tag = "".join(map(str, bits)) or "none"
-        reads = rtlsim.run(blk.netlist, blk.views(), blk.module, blk.stimulus, r, freq,
+        reads = rtlsim.run(blk.netlist, blk.views(views), blk.module, blk.stimulus, r, freq,
                            Path(work) / f"{'timed' if timed else 'function'}_{tag}", dict(zip(ff, bits)), timed=timed)
         runs.append({k: v for k, v in reads.items() if k in blk.read_cycles})
     if timed:       # a read the start decides is a miss of the timed reads, not a refused stimulus
@@ -106,11 +110,11 @@ def _draw(args) -> None:
 
 
 def _sim(args) -> dict:
-    gds, top, table, corner, stim, ref, out = args
+    gds, top, table, corner, stim, ref, freq, out = args
     r = load_rules(table)
     c = r.corner(corner)
     net = magic.extract_pex(gds, top, Path(out) / "pex", style=c["magic_ext"], flatten=True)
-    b = bench.Bench.from_rules(r)
+    b = replace(bench.Bench.from_rules(r), freq=freq)
     return {**blocksim.run(net, top, stim, ref, c, b.freq, b, Path(out)), "netlist": net}
 
 
@@ -123,7 +127,7 @@ def _sta(args) -> dict:
     res = sta.run([REPO / "lib" / c["liberty"]], netlist, top, Path(sdc_file).read_text(), Path(out), spef=spef,
                   to=ends, pairs=pairs)
     return {"corner": corner, "setup_ns": res["setup"], "hold_ns": res["hold"], "paths": res["paths"],
-            "to": res["to"], "pair": res["pair"],
+            "to": res["to"], "pair": res["pair"], "log": str(res["log"]),
             "openrcx": c["openrcx"], "spef": str(spef), "sdc": str(sdc_file)}
 
 
@@ -166,7 +170,8 @@ def signoff(blk: Block, merged: Path, def_file: Path, odb: Path, r: Rules, out: 
     schematic = out / "lvs" / f"{top}.schematic.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
     schematic.write_text(structural.spice(blk.module, refs, phys, blk.clocks))
-    tasks = [(_sim, (merged, top, str(table), c, blk.stimulus, ref, out / f"sim_{c}")) for c in corners]
+    tasks = [(_sim, (merged, top, str(table), c, blk.stimulus, ref, blk.freq_mhz(r) * 1e6, out / f"sim_{c}"))
+             for c in corners]
     tasks += [(_lvs, (merged, top, schematic, out / "lvs"))]
     tasks += [(_drc, (t, merged, top, out / "drc" / t)) for t in ("magic", "klayout")]
     ends, pairs = verdicts.sta_requests(blk)
@@ -226,9 +231,17 @@ def run(name: str, out: Path, r: Rules | None = None, corners=("tt", "ss"), jobs
     t0 = time.time()
     with tempfile.TemporaryDirectory(prefix="serec_rtl_") as tmp:   # nothing in `out` before it is known good
         try:
-            freq = bench.Bench.from_rules(r).freq
+            freq = blk.freq_mhz(r) * 1e6
+            views = None
+            if blk.freq_mhz(r) != r.signoff("pc_freq_mhz"):
+                # the views' delays at the block's frequency (verilog/ holds the sign-off one's)
+                from ..views import verilog as vmod
+                views = Path(tmp) / "rtl" / "views"
+                rf = Rules({**r.data, "signoff": {**r.data["signoff"], "pc_freq_mhz": blk.freq_mhz(r)}})
+                vmod.write_all([REPO / "lib" / r.corner(c)["liberty"] for c in ("tt", "ss")], views,
+                               cells=sorted(blk.module.cells()), rules=rf)
             ref = reference(blk, r, freq, Path(tmp) / "rtl")
-            timed = reference(blk, r, freq, Path(tmp) / "rtl", timed=True)
+            timed = reference(blk, r, freq, Path(tmp) / "rtl", timed=True, views=views)
         except (RuntimeError, ValueError) as e:        # a read the stimulus leaves unknown
             raise BlockInputError(str(e)) from None
         out.mkdir(parents=True, exist_ok=True)
@@ -242,13 +255,38 @@ def run(name: str, out: Path, r: Rules | None = None, corners=("tt", "ss"), jobs
         list(ex.map(_draw, [(str(table), c, cells) for c in masters]))
     merged = magic.merge(routed["def"], cells, out / "merge" / f"{name}.gds", name)
     t_route = time.time() - t0
-    res = {"block": name, "route": {k: (str(v) if isinstance(v, Path) else v) for k, v in routed.items()},
+    res = {"block": name, "pc_freq_mhz": blk.freq_mhz(r), "route": {k: (str(v) if isinstance(v, Path) else v) for k, v in routed.items()},
            "cells": str(cells), "merged": str(merged)}
     res.update(signoff(blk, merged, routed["def"], routed["odb"], r, out, sdc, ref, corners, jobs, table))
     res["timed"] = {"reads": {str(k): v for k, v in timed.items()}, "misses": timing_misses(timed, ref)}
     res["verdicts"] = verdicts.cells(blk, res)
+    res["sta_only"] = verdicts.sta_only_failures(blk, res)
     res["wall_s"] = {"route_and_merge": t_route, "total": time.time() - t0}
     res["failures"] = verdict(res)
     res["ok"] = not res["failures"]
     (out / f"{name}.json").write_text(json.dumps(res, indent=1, default=str) + "\n")
     return res
+
+
+def at_frequency(blk: Block, res: dict, r: Rules, freq_mhz: float, out: Path, corners=("tt", "ss"),
+                 jobs: int | None = None, table: Path = TABLE) -> dict:
+    """A routed, signed-off block (`res` of run()) timed and simulated again at another
+    characterization frequency, its layout unchanged: per corner its SDC at `freq_mhz`, OpenSTA on
+    the routed parasitics, and the transient of its R+C extraction against the block's function.
+    {'sta': corner -> _sta's result, 'sim': corner -> the transient's judgement}."""
+    if freq_mhz not in r.char("freqs_mhz"):
+        raise BlockInputError(f"{blk.name}: {freq_mhz} MHz is not a characterization frequency")
+    out = Path(out).resolve()
+    at = Block(blk.name, blk.folder, blk.module, blk.stimulus, {**blk.config, "pc_freq_mhz": freq_mhz})
+    sdc = sdc_files(at, r, corners, out / "sdc")
+    ref = {int(k): v for k, v in res["reference"].items()}
+    ends, pairs = verdicts.sta_requests(at)
+    tasks = [(_sim, (Path(res["merged"]), blk.name, str(table), c, blk.stimulus, ref, freq_mhz * 1e6, out / f"sim_{c}"))
+             for c in corners]
+    tasks += [(_sta, (Path(res["route"]["odb"]), str(table), c, blk.netlist, blk.name, sdc[c], ends, pairs,
+                      out / f"sta_{c}")) for c in corners]
+    with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
+        futs = [(fn, ex.submit(fn, a)) for fn, a in tasks]
+        got = [(fn, f.result()) for fn, f in futs]
+    return {"pc_freq_mhz": freq_mhz, "sim": {v["corner"]: v for fn, v in got if fn is _sim},
+            "sta": {v["corner"]: v for fn, v in got if fn is _sta}}

@@ -73,8 +73,24 @@ def headline(res: dict) -> str:
             f"agrees with the simulation on {agree} of the {len(timed)} cells it times")
 
 
+def sta_only(res: dict) -> list[str]:
+    """A line for each corner where STA fails the block and the simulation read every output right:
+    STA's worst path and whether the stimulus toggled it end to end."""
+    out = []
+    for c, v in res.get("sta_only", {}).items():
+        path = " -> ".join(v["path"]) or "(no path in the report)"
+        tog = (f"the stimulus toggled every net on it in cycle {v['toggled']}" if v["toggled"] is not None
+               else "the stimulus never toggled every net on it in one cycle")
+        out.append(f"- STA fails at {c} (setup {v['setup_ns']:.3f} ns, hold {v['hold_ns']:.3f} ns) where the "
+                   f"simulation read every output right: worst path {path}; {tog}.")
+    return out
+
+
 def section(res: dict) -> str:
-    return "\n".join([f"## {res['block']}", "", headline(res), "", HEAD, "|" + "---|" * 8, *rows(res), ""])
+    freq = f" at {res['pc_freq_mhz']:g} MHz" if "pc_freq_mhz" in res else ""
+    extra = sta_only(res)
+    return "\n".join([f"## {res['block']}", "", headline(res) + freq, "", *(extra + [""] if extra else []),
+                      HEAD, "|" + "---|" * 8, *rows(res), ""])
 
 
 def section_of(text: str, block: str) -> str:
@@ -99,7 +115,7 @@ def report(results: list[dict], commit: str, command: str) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m serec.block.table", description=__doc__.splitlines()[0])
     ap.add_argument("out", type=Path)
-    ap.add_argument("--blocks", default="demo3ff,allcells")
+    ap.add_argument("--blocks", default="demo3ff,allcells,parity6")
     ap.add_argument("--work", type=Path, default=REPO / "build" / "blocks")
     a = ap.parse_args(argv)
     r = load_rules()

@@ -3,13 +3,15 @@ verdict on its paths agree with the simulation's.
 
 A block's reads are its outputs at PC's peak; a cell is judged by the instances of it the block has:
 - an instance that drives a read output pair is judged by its own reads (every read of its
-  outputs right) and by STA's worst setup and hold slack of the paths ending at those outputs;
+  outputs right) and by STA's worst setup and hold slack of the paths ending at those outputs
+  and at its own input pins (an I-ECRL gate's inputs must arrive within their windows, the
+  setup checks that carry a chain's depth: serec.sim.depth);
 - an instance that drives none (a flip-flop, the static CMOS cells) is judged through its fan-out:
   the read outputs its outputs reach, through any number of cells. Its reads are right when at
   least one output of its fan-out was read right in every cycle (a wrong value at its output would
   show there); the outputs whose driver is judged wrong say nothing of it. Its STA verdict is the
   worst slack of the paths through its output pins to the outputs whose driver STA judges right,
-  and, for a flip-flop, of the paths ending at its D (the setup and hold checks on it).
+  and of the paths ending at its own input pins (an I-ECRL cell's setup and hold checks).
 A cell with an instance that drives a read output is judged by those instances alone (the
 others' verdicts through their fan-out are in the result, not in the cell's); a cell with none by
 all its instances. STA has no verdict on a cell none of whose pins is on a timed path (the tie:
@@ -19,8 +21,10 @@ from __future__ import annotations
 
 import re
 from collections import defaultdict
+from pathlib import Path
 
 from ..cells import TOPOLOGIES
+from ..cells import logic as logicmod
 from .design import Block
 
 _FAIL = re.compile(r"^cycle (\d+) (\S+)=")
@@ -69,12 +73,12 @@ def fanout(blk: Block) -> dict[str, set[str]]:
 
 def sta_requests(blk: Block) -> tuple[list[str], list[tuple[str, str]]]:
     """What STA must report for the verdicts: ports and pins as endpoints (every output rail, every
-    flip-flop's D and DB), and (pin, output rail) pairs from each output pin of the instances that
+    input pin of every I-ECRL instance), and (pin, output rail) pairs from each output pin of the instances that
     drive no read output to every output rail of their fan-out."""
     mod = blk.module
     ends = list(mod.outputs)
     for i in mod.instances:
-        if TOPOLOGIES[i.cell].sequential:
+        if _iecrl(i.cell):
             ends += [f"{i.name}/{p}" for p in TOPOLOGIES[i.cell].inputs]
     d, fan = direct(blk), fanout(blk)
     pairs = []
@@ -85,6 +89,11 @@ def sta_requests(blk: Block) -> tuple[list[str], list[tuple[str, str]]]:
             if p in i.conn:
                 pairs += [(f"{i.name}/{p}", r) for o in sorted(fan[i.name]) for r in (o, o + "B")]
     return ends, pairs
+
+
+def _iecrl(cell: str) -> bool:
+    t = TOPOLOGIES[cell]
+    return bool(t.stages and t.stages[0].clock)
 
 
 def _worst(values) -> float | None:
@@ -128,7 +137,8 @@ def cells(blk: Block, res: dict) -> dict[str, dict]:
                 reads = {"right": not bad, "how": f"its own reads ({', '.join(outs)})",
                          "detail": f"{cycles * len(outs) - len({f.split(':')[0] for f in bad})} of {cycles * len(outs)} reads right"
                                    + (f"; {bad[0]}" if bad else "")}
-                slack = {t: _worst(port_slack(o, t) for o in outs) for t in ("max", "min")}
+                own = [f"{i.name}/{p}" for p in TOPOLOGIES[i.cell].inputs] if _iecrl(i.cell) else []
+                slack = {t: _worst([port_slack(o, t) for o in outs] + [to[p][t] for p in own]) for t in ("max", "min")}
             else:
                 reach = sorted(fan[i.name])
                 good = [o for o in reach if o in right_outputs]
@@ -139,7 +149,7 @@ def cells(blk: Block, res: dict) -> dict[str, dict]:
                 slack = {}
                 for t in ("max", "min"):
                     vals = [sta["pair"][f"{p}>{r}"][t] for p in pins for o in ends for r in (o, o + "B")]
-                    if TOPOLOGIES[i.cell].sequential:
+                    if _iecrl(i.cell):
                         vals += [to[f"{i.name}/{p}"][t] for p in TOPOLOGIES[i.cell].inputs]
                     slack[t] = _worst(vals)
             per_inst[i.name] = (i.cell, reads, slack)
@@ -158,4 +168,89 @@ def cells(blk: Block, res: dict) -> dict[str, dict]:
                 "sta": {"setup_ns": setup, "hold_ns": hold, "ok": ok},
                 "agree": None if ok is None else ok == right,
             }
+    return out
+
+
+def cycle_values(blk: Block, start: int = 0) -> list[dict[str, int]]:
+    """Every net's value in each cycle of the stimulus from the cells' functions: an input port's
+    from its bit string (a dual-rail input's complement its inverse); a gate's or the inverter's
+    outputs from its inputs in the same cycle (complement rails the inverse); a flip-flop's Q in
+    cycle c its D of cycle c - 1, `start` in cycle 0; the tie's HI 1 and LO 0."""
+    mod = blk.module
+    stim = blk.stimulus
+    seq = [i for i in mod.instances if TOPOLOGIES[i.cell].sequential]
+    comb = [i for i in mod.instances if not TOPOLOGIES[i.cell].sequential]
+    out: list[dict[str, int]] = []
+    for c in range(blk.cycles):
+        v: dict[str, int] = {}
+        for p, bits in stim["inputs"].items():
+            v[p] = int(bits[c])
+            if p in stim.get("dual_rail", []):
+                v[p + "B"] = 1 - v[p]
+        for i in seq:
+            q = start if c == 0 else out[-1][i.conn["D"]]
+            v[i.conn["Q"]] = q
+            if "QB" in i.conn:
+                v[i.conn["QB"]] = 1 - q
+        pending = list(comb)
+        while pending:
+            left = []
+            for i in pending:
+                t = TOPOLOGIES[i.cell]
+                if i.cell == "tie":
+                    v.update({i.conn[p]: int(p == "HI") for p in ("HI", "LO") if p in i.conn})
+                    continue
+                if any(i.conn[p] not in v for p in t.true_inputs):
+                    left.append(i)
+                    continue
+                vals = {p: v[i.conn[p]] for p in t.true_inputs}
+                for y, e in t.logic.items():
+                    x = logicmod.evaluate(e, vals)
+                    if y in i.conn:
+                        v[i.conn[y]] = x
+                    if y + "B" in i.conn:
+                        v[i.conn[y + "B"]] = 1 - x
+            if len(left) == len(pending):
+                raise ValueError(f"{blk.name}: instances {[i.name for i in left][:4]} have inputs no cell or port sets")
+            pending = left
+        out.append(v)
+    return out
+
+
+_PATH_PIN = re.compile(r"^\s+(?:-?[\d.]+\s+)*[\^v] (\S+) \((\w+)\)\s*$", re.M)
+
+
+def path_pins(report: str) -> list[str]:
+    """The pins (inst/pin) of the first path of an OpenSTA report_checks report, in order."""
+    first = report.split("slack (", 1)[0]
+    return [p for p, _ in _PATH_PIN.findall(first) if "/" in p]
+
+
+def toggled_end_to_end(blk: Block, pins: list[str]) -> int | None:
+    """The first read cycle in which every net on the path (the nets of its pins, the power clocks
+    left out) changed from the cycle before, that cycle read too (its values then do not depend
+    on the flip-flops' unknown start: the stimulus sets them); None where no cycle toggled it end
+    to end."""
+    insts = {i.name: i for i in blk.module.instances}
+    nets = [n for n in (insts[p.split("/")[0]].conn[p.split("/")[1]] for p in pins) if n not in blk.clocks]
+    vals = cycle_values(blk)
+    for c in blk.read_cycles:
+        if c - 1 in blk.read_cycles and all(vals[c][n] != vals[c - 1][n] for n in nets):
+            return c
+    return None
+
+
+def sta_only_failures(blk: Block, res: dict) -> dict[str, dict]:
+    """corner -> {'path': the pins of STA's worst setup path, 'toggled': the first read cycle that
+    toggled every net on it (None: none did)}, at each corner where STA fails the block (setup
+    or hold below 0) and every read of the simulation was right."""
+    out = {}
+    for corner, s in res["sta"].items():
+        sim = res["sim"].get(corner)
+        if sim is None or sim["failures"] or (s["setup_ns"] >= 0 and s["hold_ns"] >= 0):
+            continue
+        report = Path(s["log"]).read_text() if s.get("log") else s.get("report", "")
+        pins = path_pins(report)
+        out[corner] = {"path": pins, "toggled": toggled_end_to_end(blk, pins) if pins else None,
+                       "setup_ns": s["setup_ns"], "hold_ns": s["hold_ns"]}
     return out

@@ -1,7 +1,7 @@
 """`serec char`: cells characterized at each corner, then each corner's Liberty file written from
-their figures. Each cell is drawn once for every corner, the chains' iecrl_buf extracted once a
-corner; every (cell, corner) is one ngspice session in its own folder, one thread, in parallel,
-slowest first (a gate's run starts as soon as its drawing and its corner's buffer are there).
+their figures and the chains' (lib/depth.yaml, serec.sim.depth: through arcs and setups). Each
+cell is drawn once for every corner; every (cell, corner) is one ngspice session in its own
+folder, one thread, in parallel, slowest first (a run starts as soon as its drawing is there).
 
 The figures of each cell are kept as JSON beside its session (<work>/<corner>/<cell>.json): the
 Liberty is written from them, and the tests compare a fresh run with the committed file.
@@ -15,14 +15,13 @@ from pathlib import Path
 
 from ..cells import MORE, TOPOLOGIES
 from ..rules import TABLE, Rules, load
-from ..sim import ngspice
+from ..sim import depth, ngspice
 from ..views import liberty
 from . import flow
 
 # `serec char GROUP`: the central cells with devices and the physical ones; the issue-14 cells
 GROUPS = {"core": (*flow.CHAR_CORE, *flow.CHAR_PHYSICAL), "more": tuple(MORE)}
 GROUPS["all"] = GROUPS["core"] + GROUPS["more"]
-CHAIN = "iecrl_buf"
 
 
 def _draw(args) -> str:
@@ -32,18 +31,11 @@ def _draw(args) -> str:
     return str(flow.drawn(flow.draw(r, cell), Path(work)).gds), time.time() - t0
 
 
-def _extract(args) -> str:
-    gds, cell, corner, table, work = args
-    r = load(table)
-    return str(flow.extract(flow.from_gds(Path(gds), cell, r), Path(work), r, corner))
-
-
 def _one(args) -> dict:
-    cell, corner, table, work, gds, net, buf = args
+    cell, corner, table, work, gds, net = args
     t0 = time.time()
     Path(work).mkdir(parents=True, exist_ok=True)
-    fig = flow.characterize(cell, corner, load(table), Path(work), gds=gds and Path(gds), net=net and Path(net),
-                            buf=buf and Path(buf))
+    fig = flow.characterize(cell, corner, load(table), Path(work), gds=gds and Path(gds), net=net and Path(net))
     (Path(work) / f"{cell}.json").write_text(json.dumps(fig, indent=1))
     # one thread a run, one run a core: its wall time is its core-seconds (bench/char_cost.py)
     return {**fig, "seconds": time.time() - t0}
@@ -68,46 +60,29 @@ def run(r: Rules, corners, work: Path, out: Path, cells=GROUPS["core"], jobs: in
     t0 = time.time()
     gds = {c: str(v["gds"]) for c, v in given.items() if c in cells and v.get("gds")}
     nets = {(c, k): str(n) for c, v in given.items() if c in cells for k, n in v.get("nets", {}).items()}
-    gates = [c for c in cells if TOPOLOGIES[c].stages and TOPOLOGIES[c].stages[0].clock
-             and not TOPOLOGIES[c].sequential]
-    bufs: dict[str, str] = {}
     drawn_s: dict[str, float] = {}
     done: dict[str, float] = {}
     figs: dict[tuple[str, str], dict] = {}
     started: set = set()
+    dep = depth.load_data(r)                           # before any run: a missing file is one line
     with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
         pending = {}
 
         def submit(fn, a, what):
             pending[ex.submit(fn, a)] = what
 
-        to_draw = [c for c in cells if c not in gds]
-        if gates and CHAIN not in gds and CHAIN not in to_draw:
-            to_draw.insert(0, CHAIN)
-        for c in sorted(to_draw, key=lambda c: (c != CHAIN, -_cost(c))):
+        for c in sorted((c for c in cells if c not in gds), key=lambda c: -_cost(c)):
             submit(_draw, (c, str(table), str(work / "cells" / c)), ("draw", c))
 
         def ready():
-            """Start every (cell, corner) run whose inputs are there, the costliest first."""
+            """Start every (cell, corner) run whose drawing is there, the costliest first."""
             for c in sorted(cells, key=lambda c: -_cost(c)):
                 for k in names:
-                    if (c, k) in started or c not in gds or (c in gates and k not in bufs):
+                    if (c, k) in started or c not in gds:
                         continue
                     started.add((c, k))
-                    submit(_one, (c, k, str(table), str(work / k), gds[c], nets.get((c, k)),
-                                  bufs.get(k) if c in gates else None), ("char", (c, k)))
+                    submit(_one, (c, k, str(table), str(work / k), gds[c], nets.get((c, k))), ("char", (c, k)))
 
-        def chain_ready():
-            if gates and CHAIN in gds:
-                for k in names:
-                    if ("buf", k) not in started:
-                        started.add(("buf", k))
-                        if (CHAIN, k) in nets:
-                            bufs[k] = nets[(CHAIN, k)]
-                        else:
-                            submit(_extract, (gds[CHAIN], CHAIN, k, str(table), str(work / k / "chain_buf")), ("buf", k))
-
-        chain_ready()
         ready()
         while pending:
             fin, _ = wait(pending, return_when=FIRST_COMPLETED)
@@ -115,20 +90,17 @@ def run(r: Rules, corners, work: Path, out: Path, cells=GROUPS["core"], jobs: in
                 what, key = pending.pop(f)
                 if what == "draw":
                     gds[key], drawn_s[key] = f.result()
-                elif what == "buf":
-                    bufs[key] = f.result()
                 else:
                     figs[key] = f.result()
                     done[key[1]] = time.time() - t0
-            chain_ready()
             ready()
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     res = {}
     for c in corners:
         lib = out / c["liberty"]
-        cf = [figs[(cell, c["name"])] for cell in cells]
-        lib.write_text(liberty.library(c, cf, r))
+        cf = [depth.into_figures(figs[(cell, c["name"])], dep, r) for cell in cells]
+        lib.write_text(liberty.library(c, cf, r, dep))
         res[c["name"]] = {"liberty": lib, "cells": list(cells), "wall_s": done.get(c["name"], 0.0), "figs": cf,
                           "draw_s": drawn_s}
     return res

@@ -266,14 +266,10 @@ CHAR_CORE = ("iecrl_buf", "iecrl_nand2", "iecrl_xor2", "iecrl_dff", "iecrl_dffpc
 CHAR_PHYSICAL = ("tap", *(f"fill{n}" for n in SITES))
 
 
-def characterize(cell: str, corner: str, r: Rules, out: Path, gds: Path | None = None, net: Path | None = None,
-                 buf: Path | None = None) -> dict:
+def characterize(cell: str, corner: str, r: Rules, out: Path, gds: Path | None = None, net: Path | None = None) -> dict:
     """The Liberty figures of one cell at one corner (serec.sim.char) on its R+C extraction in the
-    corner's Magic style, every point in one ngspice session in its own folder; an I-ECRL gate's
-    through arcs on one more circuit per input in that session, with its driving chain of
-    iecrl_buf, drawn and extracted alike. `gds`: the cell as drawn already (else drawn here);
-    `net`: its extraction at this corner already made; `buf`: the chain's iecrl_buf extracted at
-    this corner (the corners' runs of every cell share one drawing and one buffer)."""
+    corner's Magic style, every point in one ngspice session in its own folder. `gds`: the cell as
+    drawn already (else drawn here); `net`: its extraction at this corner already made."""
     from ..sim import char, energy
     from ..sim.harness import Harness
     c = r.corner(corner)
@@ -288,16 +284,7 @@ def characterize(cell: str, corner: str, r: Rules, out: Path, gds: Path | None =
         if not (topo.stages and topo.stages[0].clock):
             fig = (char.cmos if topo.inputs else char.tie)(h, topo, spec, c)
         else:
-            chains = {}
-            if not topo.sequential:
-                buf = buf or (net if cell == "iecrl_buf" else
-                              extract(drawn(draw(r, "iecrl_buf"), work / "buf"), work / "buf", r, corner))
-                for p in topo.true_inputs:
-                    lines, sources = char.chain_deck(topo, p, magic.subckt_ports(net, cell),
-                                                     magic.subckt_ports(buf, "iecrl_buf"), spec.load)
-                    chains[p] = Harness(net, topo, c, work / f"chain_{p}", spec.load, includes=(buf,),
-                                        extra=tuple(lines), sources=tuple(sources), dut=False, session=h.session)
-            fig = char.iecrl(h, topo, spec, c, lambda h, f: energy.per_cycle(h, spec.clocking, f, "toggle"), chains)
+            fig = char.iecrl(h, topo, spec, c, lambda h, f: energy.per_cycle(h, spec.clocking, f, "toggle"))
     return {**fig, "area": d.width * d.height * 1e-6}          # um^2, from the prBoundary
 
 

@@ -1,46 +1,38 @@
 """Liberty characterization of one cell at one corner, every point in ONE ngspice session
-(serec.sim.harness; a gate's through arcs on circuits of their own in it): the figures
-serec.views.liberty writes.
+(serec.sim.harness): the figures serec.views.liberty writes with the chains' (serec.sim.depth).
 
 The timing model (README, Liberty header). A power clock is a clock pin; STA's rising edge of it
 is the start of its ramp and its falling edge the peak, as the SDC states them, and every figure
-related to a clock is measured from those instants. A data rail has *arrived* when it
-reaches signoff.level_high and has gone when it falls below it again (the library's thresholds
-are that fraction of the peak, rising and falling), so "valid at the peak" is an arrival at or
-before the peak.
-Per I-ECRL output rail O and clock C of its stage:
-  rising_edge C -> O    O valid after the start of C's ramp, inputs set in the valley before
-                        (cell_rise, rise_transition; the worst input vector, the latch flipping);
+related to a clock is measured from those instants. A rising data rail has *arrived* when it
+crosses char.arrival_pct of the peak (the library's rising thresholds: gates on one ramp decide
+one after another near half the swing, serec.sim.depth); a rail has *gone* when it falls below
+signoff.level_high (the falling thresholds).
+Per I-ECRL output rail O and clock C of its stage, measured here:
+  rising_edge C -> O    O arrived after the start of C's ramp, inputs set in the valley before
+                        (cell_rise; the worst input vector, the latch flipping); rise_transition
+                        is C's own ramp between the slew fractions (the rail rides its clock);
   falling_edge C -> O   O below level_high again after C's peak (cell_fall, fall_transition);
-  R -> O, combinational, positive unate, for each input rail R that decides O (a gate only):
-                        R and its complement driven by the second of two iecrl_buf on the same
-                        clock (chain_deck), the first's inputs set in the valley, so R arrives
-                        lagging as in a single-phase cascade; from R valid to O valid, indexed
-                        by R's measured transition: the cascade's through arc;
 Per input rail R, against the clock of the first stage (tables over the clock's transition):
-  setup_rising          minus the latest arrival of R after the ramp starts (R rising late with
-                        the clock's slope, as a single-phase cascade's rails do, its complement
-                        low) with every output still right at its read: negative, the input may
-                        arrive during the ramp; where the cell still works with the latest input
-                        the bench can bring (one that just reaches level_high as the clock turns,
-                        after the peak), that is the figure;
-  setup_falling         the same limit against the peak, so a path launched by this very edge
-                        (a gate feeding a gate on the same clock) is checked in the same cycle;
   hold_rising           the earliest R may fall below level_high after the ramp starts (falling
                         with the clock's slope, as a driver's rail recovers), every output still
                         right at its read: negative where it may start falling before the ramp.
-Where a cell is wrong even with its input at its best, setup and hold are a period (no path meets
-them).
+Where a cell is wrong even with its input held from the valley to the peak, setup and hold are a
+period (no path meets them). The through arcs R -> O and the setups (setup_rising against the ramp
+start, setup_falling against the peak) come from chains of gates on one ramp (serec.sim.depth,
+lib/depth.yaml), not from this bench.
 An output is right at its read (serec.sim.bench.read_time) when the rail the functional model
-makes high is at least level_high and the other at most level_low. Transitions are between
-char.slew_pct of the peak rising, char.slew_fall_pct falling. A point where an output does not
-reach the upper slew fraction before its read is written a full period late (Cell.late). Loads are char.loads_ff on every output at once; the tables index the
-clock transition (its ramp between the slew fractions) by frequency, char.freqs_mhz.
+makes high is at least level_high and the other at most level_low. Falling transitions are between
+char.slew_fall_pct of the peak. A point where an output does not reach the upper rising slew
+fraction (char.slew_pct) before its read is written a full period late (Cell.late). Loads are
+char.loads_ff on every output at once; the tables index the clock transition (its ramp between
+the slew fractions) by frequency, char.freqs_mhz.
 Pin capacitance: the charge an input's source delivers over its edge in the valley, over VPWR;
 a clock's, the charge its source delivers over the ramp with no load, over the peak. Leakage:
 the mean power from every source at the operating point with the clocks at their peak, over the
 input vectors (0 below ngspice's current resolution, ABSTOL at VPWR).
 Energy: serec.sim.energy.per_cycle at the sign-off load, inputs toggling every cycle.
+CMOS cells: delays from the input's crossing of its threshold (arrival_pct rising, level_high
+falling) to the output's, transitions between the slew fractions.
 """
 from __future__ import annotations
 
@@ -58,7 +50,8 @@ class Spec:
     loads: tuple[float, ...]        # F
     slew: tuple[float, float]       # fractions of the peak, rising
     slew_fall: tuple[float, float]  # fractions of the peak, falling
-    high: float                     # V: arrived high (the sign-off level)
+    high: float                     # V: the sign-off level (a read's high; a falling rail gone below it)
+    arrive: float                   # fraction of the peak: a rising rail has arrived (char.arrival_pct)
     low: float                      # V: right when low, at a read
     load: float                     # F: the sign-off load (setup, hold, energy, capacitance)
     freq: float                     # Hz: the sign-off frequency (capacitance)
@@ -75,7 +68,7 @@ class Spec:
         flo, fhi = r.char("slew_fall_pct")
         return cls(freqs=tuple(f * 1e6 for f in r.char("freqs_mhz")), loads=tuple(c * 1e-15 for c in r.char("loads_ff")),
                    slew=(lo / 100, hi / 100), slew_fall=(flo / 100, fhi / 100), high=r.signoff("level_high"),
-                   low=r.signoff("level_low"),
+                   arrive=r.char("arrival_pct") / 100, low=r.signoff("level_low"),
                    load=r.signoff("load_ff") * 1e-15, freq=r.signoff("pc_freq_mhz") * 1e6, clocking={n: r.clock(n) for n in r.clocks},
                    steps=r.char("steps"), search=r.char("search_steps"), cap_steps=r.char("cap_steps"),
                    cmos_slews=tuple(s * 1e-9 for s in r.char("cmos_slews_ns")))
@@ -111,7 +104,6 @@ class Cell:
         self.freq = None
         self.load = None
         self.missed: list[tuple] = []    # points written late (see `late`): (point, level at the read, upper slew level)
-        self.chained = None              # the true input a chain drives (data arcs), if any
         self.found: dict = {}            # (search, key) -> (period, boundary) last found (a guess)
 
     # ---- stimulus
@@ -140,29 +132,17 @@ class Cell:
     def read(self, out: str) -> float:
         return bench.read_time(self.topo, out, 1, _bench(self.spec, self.freq))
 
-    def set_inputs(self, v0: dict[str, int], v1: dict[str, int], late: str | None = None, delay: float = 0.0,
-                   drop: str | None = None, at: float = 0.0) -> None:
-        """Rails of vector v0 in cycle 0 and v1 in cycle 1, changed in the valley at T. `late`:
-        that rail instead stays low into cycle 1 and rises `delay` after the ramp starts with the
-        clock's slope (clipped by the clock's fall), its complement low all cycle. `drop`: that
+    def set_inputs(self, v0: dict[str, int], v1: dict[str, int], drop: str | None = None, at: float = 0.0) -> None:
+        """Rails of vector v0 in cycle 0 and v1 in cycle 1, changed in the valley at T. `drop`: that
         rail falls from `at` after the ramp starts (before it, if negative) with the clock's slope."""
         T, e, t1 = self.T, self.spec.edge, self.ramp_start()
         r0, r1 = _rails(v0), _rails(v1)
         w = self.spec.clocking[self.first]
-        up, down = w["rise"] * T, w["fall"] * T
+        down = w["fall"] * T
         for pin in self.topo.inputs:
             a, b = r0[pin] * self.vdd, r1[pin] * self.vdd
             pts = [(0.0, a), (t1 - e / 2, a), (t1 + e / 2, b)]
-            comp = late and (pin == late[:-1] if late.endswith("B") else pin == late + "B")
-            if pin == late:
-                # the delayed ramp meets the clock's fall at `top` and follows it down
-                pts = [(0.0, a), (t1 - e / 2, a), (t1 + e / 2, 0.0), (t1 + delay, 0.0)]
-                top = t1 + (1 + up / down + delay / up) / (1 / up + 1 / down)
-                v = self.peak * (top - t1 - delay) / up
-                pts += [(top, v), (top + v / self.peak * down, 0.0)]
-            elif comp:
-                pts[-1] = (t1 + e / 2, 0.0)
-            elif pin == drop:
+            if pin == drop:
                 # high from the valley (or, to fall before the ramp, from an edge just before),
                 # then falling with the clock's slope, as a driver's rail recovering with its clock
                 rise = min(t1, t1 + at - e)
@@ -229,19 +209,16 @@ class Cell:
     def _cross(self, o: str, v: float, edge: str, after: float) -> str:
         return f"tran WHEN v({o.lower()})={v:.6g} {edge}=1 TD={after:.9g}"
 
-    def _start(self, o: str, v: float, t0: float) -> str:
-        """The last rising crossing of v before the peak after t0: where a rail's rise begins (a
-        rail may already lift before its ramp, the flip-flop's stage 2 as stage 1 changes)."""
-        return (f"tran WHEN v({o.lower()})={v:.6g} RISE=LAST FROM={t0 - self.T / 2:.9g} "
-                f"TO={t0 + self.spec.clocking[self.first]['rise'] * self.T:.9g}")
-
     def clock_arcs(self, load: float) -> dict:
-        """Per output rail, the worst (largest) over the vectors that make it high: rise delay and
-        transition after its clock's ramp start; fall delay and transition after its peak."""
+        """Per output rail, the worst (largest) over the vectors that make it high: its arrival (the
+        rising crossing of char.arrival_pct of the peak) after its clock's ramp starts, its fall
+        below level_high after the peak and its falling transition. The rising transition written
+        is the clock's own ramp between the slew fractions (the rail rides its clock: every table
+        of an I-ECRL cell is indexed by that transition, so a rail keeps its frequency's row)."""
         for o in self.topo.outputs:
             self.h.load(o, load)
         self.load = load
-        lo, hi = (s * self.peak for s in self.spec.slew)
+        hi = self.spec.slew[1] * self.peak
         flo, fhi = (s * self.peak for s in self.spec.slew_fall)
         res: dict = {}
         for v in logicmod.vectors(self.topo.true_inputs):
@@ -249,7 +226,7 @@ class Cell:
             for y, o in self.high_rail(v).items():
                 c, j = self.topo.stage_of(o).clock, self.out_cycle(o)
                 t0, tp = self.ramp_start(c, j), self.peak_time(c, j)
-                meas = {"r": self._cross(o, self.spec.high, "RISE", t0), "r0": self._start(o, lo, t0),
+                meas = {"r": self._cross(o, self.spec.arrive * self.peak, "RISE", t0),
                         "r1": self._cross(o, hi, "RISE", t0), "f": self._cross(o, self.spec.high, "FALL", tp),
                         "f1": self._cross(o, fhi, "FALL", tp), "f0": self._cross(o, flo, "FALL", tp),
                         "lv": f"tran FIND v({o.lower()}) AT={self.read(o):.9g}"}
@@ -263,63 +240,9 @@ class Cell:
                     missing = [k for k, v in m.items() if v is None]
                     if missing:
                         raise RuntimeError(f"{self.topo.name}: {o} valid but {missing} not found, log {self.h.session.log}")
-                    fig = {"rise": m["r"] - t0, "rise_tr": m["r1"] - m["r0"], "fall": m["f"] - tp, "fall_tr": m["f0"] - m["f1"]}
+                    fig = {"rise": m["r"] - t0, "rise_tr": self.spec.transition(self.freq, c),
+                           "fall": m["f"] - tp, "fall_tr": m["f0"] - m["f1"]}
                 _worst(res, o, fig)
-        return res
-
-    def data_arcs(self, load: float) -> dict:
-        """(R, O) -> rise delay and transition, and R's own transition: R and its complement come
-        from the second of two iecrl_buf (the chain, `chain_deck`) whose first has its inputs set
-        in the valley, so R arrives as in a single-phase cascade, lagging, its rails returning
-        only to |Vtp|; the cell's other inputs are set in the valley. Delay: O valid after R is."""
-        lo, hi = (s * self.peak for s in self.spec.slew)
-        self.h.drive("PCC", clk.points(self.spec.clocking[self.first], self.T, 3 * self.T, self.peak))
-        res: dict = {}
-        t0 = self.ramp_start()
-        self.load = load
-        for r, o, v1, v0 in self.deciding():
-            p = r[:-1] if r.endswith("B") and r[:-1] in self.topo.inputs else r
-            if p != self.chained:
-                continue
-            rn, on = f"ch2_{p.lower()}{'b' if r != p else ''}", f"{o.lower()}_{p.lower()}"
-            for q in self.topo.outputs:
-                self.h.load(f"{q}_{p}", load)
-            self.set_inputs(v0, v1)
-            e = self.spec.edge
-            for rail, inv in (("", 0), ("B", 1)):
-                a, b = (v0[p] ^ inv) * self.vdd, (v1[p] ^ inv) * self.vdd
-                self.h.drive(f"CH_{p}{rail}", [(0.0, a), (t0 - e / 2, a), (t0 + e / 2, b)])
-            outs = {"o": self._cross(on, self.spec.high, "RISE", t0), "o0": self._start(on, lo, t0),
-                    "o1": self._cross(on, hi, "RISE", t0), "lv": f"tran FIND v({on}) AT={self.read(o):.9g}"}
-            # only rising crossings are looked at: the driving rail's may come after the read (it
-            # lags), but before its clock falls below level_high, (1 - high/peak) of the clock's
-            # fall after the peak (1/18 of a period for the table's triangle); the run goes on to a
-            # tenth of a period past the read. The time steps up to a crossing do not depend on
-            # where the run stops (ngspice's first step and largest step are set by the step given),
-            # so a longer tail (0.25 of a period, measured on iecrl_mux2 at ss) gives the same figures.
-            ins = {"i": self._cross(rn, self.spec.high, "RISE", t0), "i0": self._start(rn, lo, t0),
-                   "i1": self._cross(rn, hi, "RISE", t0)}
-            # the driving rail's own transition indexes the tables at the sign-off load only: there it
-            # must be measured; at another load the chain's X1 buffer may not bring it up to the upper
-            # slew level (or to level_high) before the run ends (iecrl_mux2_2_hvt's S at ss, 100 MHz,
-            # 40 fF): its transition is not measured (None), and a rail that never arrives makes
-            # the point late
-            at_signoff = abs(load - self.spec.load) < 1e-18
-            m = self.run({**ins, **outs}, optional=outs if at_signoff else {**outs, **ins}, tail=0.1)
-            in_tr = m["i1"] - m["i0"] if m["i1"] is not None and m["i0"] is not None else None
-            point = f"{r} -> {o} at {self.freq / 1e6:g} MHz, {self.load * 1e15:g} fF"
-            if m["i"] is None:
-                late = self.late(o)
-                fig = {"rise": late["rise"], "rise_tr": late["rise_tr"], "in_tr": None}
-                self.missed.append((f"{point}: {r} never reaches {self.spec.high:g} V", None, None))
-            elif m["o1"] is None or m["o1"] > self.read(o):
-                late = self.late(o)
-                fig = {"rise": t0 + late["rise"] - m["i"], "rise_tr": late["rise_tr"], "in_tr": in_tr}
-                self.missed.append((point, m["lv"], hi))
-            else:
-                fig = {"rise": m["o"] - m["i"], "rise_tr": m["o1"] - m["o0"], "in_tr": in_tr}
-            _worst(res, (r, o), fig)
-        self.h.drive("PCC", [(0.0, 0.0)])        # the chain rests: the other points do not need it
         return res
 
     def _search(self, ok, lo: float, hi: float, want_late: bool, guess: float | None, res: float) -> float:
@@ -377,8 +300,13 @@ class Cell:
         return None if f is None else f[1] * self.T / f[0]
 
     def constraints(self) -> dict:
-        """Per input rail: setup against the ramp start and against the peak, hold against the ramp
-        start (seconds; the worst over the vectors where the rail decides an output)."""
+        """Per input rail, against the ramp start of the first stage's clock (seconds; the worst
+        over the vectors where the rail decides an output): hold_rising, the earliest the rail may
+        fall below level_high (falling with the clock's slope, as a driver's rail recovers) with
+        every output still right at its read; and 'wrong' (1) where the cell is wrong even with the
+        rail held from the valley to the peak, the best the bench brings: its setup and hold are
+        then a period. The setups are the chains' (serec.sim.depth, lib/depth.yaml): a rail from a
+        gate on the same ramp has the shape a chain gives it, which no bench here makes."""
         for o in self.topo.outputs:
             self.h.load(o, self.spec.load)
         T = self.T
@@ -386,14 +314,13 @@ class Cell:
         up, down = w["rise"] * T, w["fall"] * T
         t_pk = self.peak_time(self.first) - self.ramp_start()
         h = self.spec.high / self.peak
-        reach = (1 - h) * (up + down)        # a later start meets the clock's fall below level_high
         res: dict = {}
         seen = set()
-        # per rail, the worst boundaries so far: the earliest latest start `d` and the latest
-        # earliest fall `t`; a further vector is searched only where it fails at them (it is then
-        # worse, its boundary on the passing side of theirs), so every rail's worst is still found
+        # per rail, the latest earliest fall so far: a further vector is searched only where it
+        # fails there (it is then worse, its boundary on the passing side), so every rail's worst
+        # is still found
         worst: dict[str, dict] = {}
-        setup_res, hold_res = reach / 2 ** self.spec.search, (t_pk + up / 2) / 2 ** self.spec.search
+        hold_res = (t_pk + up / 2) / 2 ** self.spec.search
         for r, o, v1, v0 in self.deciding():
             key = (r, tuple(sorted(v1.items())))
             if key in seen:
@@ -403,57 +330,34 @@ class Cell:
             if w_r is not None and w_r["wrong"]:
                 continue                                 # nothing is worse than wrong
 
-            # each point is run once: a search that starts from a guess at an end of its range, or
-            # from the worst boundary already tried, would otherwise run that same point again
-            # (a run is deterministic: the same point gives the same verdict)
+            # each point is run once: a run is deterministic, the same point gives the same verdict
             tried: dict = {}
 
-            def late_ok(d):
-                if ("late", d) not in tried:
-                    self.set_inputs(v0, v1, late=r, delay=d)
-                    tried[("late", d)] = self.right(v1)
-                return tried[("late", d)]
-
             def drop_ok(t):
-                if ("drop", t) not in tried:
+                if t not in tried:
                     self.set_inputs(v0, v1, drop=r, at=t)
-                    tried[("drop", t)] = self.right(v1)
-                return tried[("drop", t)]
+                    tried[t] = self.right(v1)
+                return tried[t]
 
-            # R rises late with the clock's slope (as the rails of a single-phase cascade do):
-            # the latest start the bench can make still reaches level_high as the clock turns
-            if w_r is None:
-                d = self._search(late_ok, 0.0, reach, True, self._guess("setup", key), setup_res)
-            elif late_ok(w_r["d"]):
-                d = w_r["d"]                             # no worse than the vectors before
-            else:
-                d = self._search(late_ok, 0.0, w_r["d"], True, self._guess("setup", key), setup_res)
             # from a rail half down as the ramp starts to one falling from the peak; an earlier
             # start is not tried (a rail gone before the ramp can pass by the charge the last
             # cycle left, which is no hold time)
-            if d is None:
-                t = None
-            elif w_r is None:
+            if w_r is None:
                 t = self._search(drop_ok, -up / 2, t_pk, False, self._guess("hold", key), hold_res)
             elif drop_ok(w_r["t"]):
                 t = w_r["t"]
             else:
                 t = self._search(drop_ok, w_r["t"], t_pk, False, self._guess("hold", key), hold_res)
-            if d is not None and (w_r is None or d != w_r["d"]):
-                self.found[("setup", key)] = (T, d)
             if t is not None and (w_r is None or t != w_r["t"]):
                 self.found[("hold", key)] = (T, t)
-            if d is None or t is None:
-                # the cell is wrong here however its input comes: a setup a period before the
-                # ramp and a hold a period after it, which no path meets
-                fig = {"setup_rising": T, "setup_falling": t_pk + T, "hold_rising": T}
+            if t is None:
+                # wrong however the rail comes: a hold a period after the ramp, which no path meets
+                fig = {"hold_rising": T, "wrong": 1}
                 self.missed.append((f"{r}: wrong at {self.freq / 1e6:g} MHz with the input at its best", None, None))
                 worst[r] = {"wrong": True}
             else:
-                arrive = d + h * up                                  # R reaches level_high
-                gone = t + (1 - h) * down                            # R back below level_high
-                fig = {"setup_rising": -arrive, "setup_falling": t_pk - arrive, "hold_rising": gone}
-                worst[r] = {"wrong": False, "d": d, "t": t}
+                fig = {"hold_rising": t + (1 - h) * down, "wrong": 0}   # R back below level_high
+                worst[r] = {"wrong": False, "t": t}
             _worst(res, r, fig)
         return res
 
@@ -473,31 +377,6 @@ def late_lines(missed: list[tuple]) -> list[str]:
             got = "not measured" if level is None else f"{level:.3f} V"
             out.append(f"{point}: {got} at its read, under {hi:.3f} V")
     return out
-
-
-def chain_deck(topo: Topology, p: str, ports: list[str], buf_ports: list[str], load: float) -> tuple[list[str], list[str]]:
-    """Deck lines and source names of the data-arc chain of true input p: two iecrl_buf on their
-    own clock `pcc` from sources CH_<p>/CH_<p>B, the second driving p and pB of a copy of the
-    cell whose other inputs are the harness's sources; the copy's outputs are <O>_<p>, loaded by
-    C<O>_<p>; each buffer output carries `load`. (A harness without the cell itself holds it.)"""
-    lines, sources = ["Vpcc pcc 0 PWL(0 0 1 0)"], ["PCC"]
-    rails = {**bench.RAILS, "PC2": "0"}
-    for p in (p,):
-        q = p.lower()
-        sources += [f"CH_{p}", f"CH_{p}B"]
-        lines += [f"Vch_{q} ch_{q} 0 PWL(0 0 1 0)", f"Vch_{q}b ch_{q}b 0 PWL(0 0 1 0)"]
-        prev = f"ch_{q}"
-        for k in (1, 2):
-            node = f"ch{k}_{q}"
-            conn = {**rails, "PC": "pcc", "A": prev, "AB": prev + "b", "Y": node, "YB": node + "b"}
-            lines += [f"Xch{k}_{q} {' '.join(conn[x] for x in buf_ports)} iecrl_buf",
-                      f"Cch{k}_{q} {node} 0 {load:.6g}", f"Cch{k}_{q}b {node}b 0 {load:.6g}"]
-            prev = node
-        conn = {**rails, "PC": "pcc", **{x: x.lower() for x in topo.inputs},
-                p: prev, p + "B": prev + "b", **{o: f"{o.lower()}_{q}" for o in topo.outputs}}
-        lines.append(f"Xcopy_{q} {' '.join(conn[x] for x in ports)} {topo.name}")
-        lines += [f"C{o.lower()}_{q} {o.lower()}_{q} 0 {load:.6g}" for o in topo.outputs]
-    return lines, sources
 
 
 def _charge(pin: str, t0: float, t1: float) -> str:
@@ -557,36 +436,23 @@ def _leakage(h: Harness, topo: Topology, vectors: list[dict], clock_peak: float)
     return 0.0 if abs(mean) < ABSTOL * h.corner["vpwr"] else mean
 
 
-def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chains: dict | None = None) -> dict:
-    """Every figure of an I-ECRL cell (see the module's text); `energy_of(h, freq)` gives the energy
-    per cycle of each clock (serec.sim.energy.per_cycle at the sign-off load, inputs toggling),
-    kept whole too ('energy_points', one per frequency: the energy report's toggling points).
-    `chains`: true input -> the harness of its data-arc chain (chain_deck), a circuit of its own
-    in the same session: simulating the chains at every point would cost five times the time."""
+def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of) -> dict:
+    """Every figure of an I-ECRL cell measured here (see the module's text); `energy_of(h, freq)`
+    gives the energy per cycle of each clock (serec.sim.energy.per_cycle at the sign-off load,
+    inputs toggling), kept whole too ('energy_points', one per frequency: the energy report's
+    toggling points). The through arcs and the setups are the chains' (serec.sim.depth)."""
     c = Cell(h, topo, spec, corner)
-    ccs = []
-    for p, hc in (chains or {}).items():
-        ccs.append(Cell(hc, topo, spec, corner))
-        ccs[-1].chained = p
     fig: dict = {"kind": "iecrl", "cell": topo.name, "corner": corner["name"], "freqs": list(spec.freqs),
                  "loads": list(spec.loads), "clock_tr": {k: [spec.transition(f, k) for f in spec.freqs] for k in ("PC", "PC2")},
-                 "clock_arcs": {}, "data_arcs": {}, "constraints": {}, "energy": {"PC": [], "PC2": []},
+                 "clock_arcs": {}, "constraints": {}, "energy": {"PC": [], "PC2": []},
                  "energy_points": []}
     for i, f in enumerate(spec.freqs):
         c.at(f)
-        for cc in ccs:
-            cc.at(f)
         for load in spec.loads:
             for o, v in c.clock_arcs(load).items():
                 d = fig["clock_arcs"].setdefault(o, {"clock": topo.stage_of(o).clock})
                 for k, x in v.items():
                     d.setdefault(k, [[] for _ in spec.freqs])[i].append(x)
-            for (r, o), v in (x for cc in ccs for x in cc.data_arcs(load).items()):
-                d = fig["data_arcs"].setdefault(f"{r}>{o}", {"related": r, "output": o, "in_tr": [None] * len(spec.freqs)})
-                for k in ("rise", "rise_tr"):
-                    d.setdefault(k, [[] for _ in spec.freqs])[i].append(v[k])
-                if load == spec.load:
-                    d["in_tr"][i] = v["in_tr"]
         for r, v in c.constraints().items():
             d = fig["constraints"].setdefault(r, {"clock": c.first})
             for k, x in v.items():
@@ -599,7 +465,7 @@ def iecrl(h: Harness, topo: Topology, spec: Spec, corner: dict, energy_of, chain
             fig["energy"][k].append(e[k])
         fig["energy_points"].append(e)        # the whole point, as serec.sim.energy_report takes it
     c.at(spec.freq)
-    fig["late"] = late_lines(c.missed + [m for cc in ccs for m in cc.missed])
+    fig["late"] = late_lines(c.missed)
     fig["cap"] = _caps(c)
     fig["leakage"] = _leakage(h, topo, logicmod.vectors(topo.true_inputs), corner["pc_peak"])
     return fig
@@ -642,10 +508,10 @@ def cmos(h: Harness, topo: Topology, spec: Spec, corner: dict) -> dict:
             h.load(y, load)
             yl = y.lower()
             m = h.tran(1e-12, stop, {
-                "ai": f"tran WHEN v({a.lower()})={spec.high:.6g} RISE=1 TD={ta:.9g}",
+                "ai": f"tran WHEN v({a.lower()})={spec.arrive * vdd:.6g} RISE=1 TD={ta:.9g}",
                 "af": f"tran WHEN v({a.lower()})={spec.high:.6g} FALL=1 TD={tb:.9g}",
                 "yf": f"tran WHEN v({yl})={spec.high:.6g} FALL=1 TD={ta:.9g}",
-                "yr": f"tran WHEN v({yl})={spec.high:.6g} RISE=1 TD={tb:.9g}",
+                "yr": f"tran WHEN v({yl})={spec.arrive * vdd:.6g} RISE=1 TD={tb:.9g}",
                 "f1": f"tran WHEN v({yl})={fhi:.6g} FALL=1 TD={ta:.9g}", "f0": f"tran WHEN v({yl})={flo:.6g} FALL=1 TD={ta:.9g}",
                 "r0": f"tran WHEN v({yl})={lo:.6g} RISE=1 TD={tb:.9g}", "r1": f"tran WHEN v({yl})={hi:.6g} RISE=1 TD={tb:.9g}",
                 "ef": f"tran INTEG pv FROM={ta:.9g} TO={mid:.9g}", "er": f"tran INTEG pv FROM={mid:.9g} TO={stop:.9g}",

@@ -27,7 +27,7 @@ from . import libparse
 SOURCES = {
     "liberty": "(corner, cell, 'area') um2 | (corner, cell, 'capacitance', pin) fF | "
                "(corner, cell, 'lag', pin, mhz) ps: the rising_edge arc's cell_rise at the load "
-               "signoff.load_ff and the clock transition of mhz, minus the ideal clock's crossing of level_high",
+               "signoff.load_ff and the clock transition of mhz, minus the ideal clock's crossing of char.arrival_pct of its peak",
     "energy": "(corner, column, mhz): the toggle table of the energy report, fJ",
     "energy_mhz": "(corner, column, mhz): a row of that table, its MHz",
     "signoff": "path of keys into CELL.json: as written, V in V, except worst_low/lo in mV, tphl/tplh in ps; "
@@ -85,6 +85,7 @@ class Inputs:
     signoff: Path               # CELL.json
     energy: Path                # reports/energy.md
     gds: Path | None = None     # None: draw the cell afresh
+    depth: Path | None = None   # the depth data (None: lib/depth.yaml)
 
 
 # ---- reading the sources ------------------------------------------------------------------------
@@ -166,7 +167,8 @@ def clock_arcs(cell_group) -> list[tuple[str, str]]:
 def lag_ns(r: Rules, corner: str, cell_group, pin: str, mhz: float) -> float | None:
     """The cell's own lag at `mhz` and the sign-off load, in the library's time unit: the
     rising_edge cell_rise at the clock's transition for that frequency minus the ideal clock's
-    crossing of level_high after its ramp starts. None where the Liberty writes a full period
+    crossing of char.arrival_pct of its peak after its ramp starts (the library's rising threshold).
+    None where the Liberty writes a full period
     (the output does not arrive before its read)."""
     arc = next(t for t in cell_group.group("pin", pin).groups("timing") if t.get("timing_type", "") == "rising_edge")
     clock = r.clock(arc.get("related_pin"))
@@ -176,7 +178,7 @@ def lag_ns(r: Rules, corner: str, cell_group, pin: str, mhz: float) -> float | N
     rise = tab.at((hi - lo) / 100 * clock["rise"] * T, r.signoff("load_ff") / 1e3)
     if math.isclose(rise, T, rel_tol=1e-4):
         return None
-    return rise - r.signoff("level_high") / r.corner(corner)["pc_peak"] * clock["rise"] * T
+    return rise - r.char("arrival_pct") / 100 * clock["rise"] * T
 
 
 def read_signoff(path: Path, cell: str) -> dict:
@@ -361,6 +363,20 @@ def gather(inp: Inputs, r: Rules) -> Sheet:
                            sh.num(f"lag of {p} {c} {f} MHz", lag * time_scale_ps(lib), ".1f", "liberty", c, cell, "lag", p, f))
             rows.append(row)
         b["lag"] = rows
+        # a gate's depth on one ramp per frequency (lib/depth.yaml): the most gates of its kind
+        # after an input iecrl_buf that read right
+        b["depth"] = None
+        if not topo.sequential:
+            from ..sim import depth as depthmod
+            try:
+                dep = depthmod.load_data(r, inp.depth)
+                b["depth"] = {"freqs": [sh.num(f"{f:g} MHz (depth)", f, "g", "table", f"char.freqs_mhz.{i}")
+                                        for i, f in enumerate(r.char("freqs_mhz"))],
+                              "rows": [[c] + [sh.num(f"depth {c} {f:g} MHz", n, "d", "depth", c, cell, f)
+                                              for f, n in zip(dep["freqs_mhz"], depthmod.depths(dep, cell, c))]
+                                       for c in corners]}
+            except depthmod.DepthDataError as e:
+                raise DatasheetError(str(e)) from None
     elif iecrl:
         raise DatasheetError(f"{inp.libs[c0]}: {cell} has no rising_edge arc")
     else:
@@ -421,7 +437,7 @@ def gather(inp: Inputs, r: Rules) -> Sheet:
                                               "signoff", "lvs", "property_errors")}
     if b["lag"] is not None:
         b["constants"] = {"load": sh.num("sign-off load", r.signoff("load_ff"), "g", "table", "signoff.load_ff"),
-                          "level_high": sh.num("level_high", r.signoff("level_high"), ".2f", "table", "signoff.level_high"),
+                          "arrival": sh.num("arrival level", r.char("arrival_pct"), "g", "table", "char.arrival_pct"),
                           "peak": sh.num("clock peak", r.corner(c0)["pc_peak"], ".2f", "table", f"corners.{c0}.pc_peak")}
     return sh
 
@@ -639,11 +655,17 @@ def render(sh: Sheet, inp: Inputs, r: Rules, pdf: Path, work: Path) -> list[Plac
         k = b["constants"]
         y = pg.line(L, y, ["the Liberty's rising_edge cell_rise from the clock (" + ", ".join(b["lag_clock"]) + ") at",
                            k["load"], "fF,"])
-        y = pg.line(L, y, ["minus the ideal clock's crossing of", k["level_high"], "V on its ramp to", k["peak"], "V"])
+        y = pg.line(L, y, ["minus the ideal clock's crossing of", k["arrival"], "% of its peak,", k["peak"], "V"])
         if any(v == "late" for row in b["lag"] for v in row):
             y = pg.line(L, y, ["late: the Liberty writes a full period (not ready before its read)"])
         cols = [("MHz", 14, "right")] + [(f"{p} {c}", 60 + 44 * i, "right") for i, (c, p) in enumerate(b["lag_cols"])]
         y = pg.table(L, y, cols, b["lag"])
+        if b.get("depth"):
+            d = b["depth"]
+            y = pg.line(L, y + 4, ["Depth on one ramp (lib/depth.yaml): gates of this cell after an input iecrl_buf"])
+            y = pg.line(L, y, ["that read right, at"] + [x for f in d["freqs"] for x in (f, "/")][:-1] + ["MHz:"])
+            for row in d["rows"]:
+                y = pg.line(L, y, [row[0] + ":"] + [x for n in row[1:] for x in (n, "/")][:-1])
     else:
         pg.text(L, y, "none: " + ("no devices" if not TOPOLOGIES[sh.cell].devices else
                                   "a static CMOS cell, no power clock (its delays: Sign-off, Worst levels)"))

@@ -18,21 +18,29 @@ NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 MODEL = """\
 Timing model (serec, README "Liberty"). A power clock (PC, PC2) is a clock pin. Its rising edge
 is the start of its ramp and its falling edge its peak, as the SDC states them; every figure
-related to a clock is measured from those instants. A data rail has arrived high when it reaches
-signoff.level_high ({high:g} V) and has gone when it falls below it again.
-I-ECRL outputs: rising_edge arc from their clock (the output valid after the start of the ramp,
+related to a clock is measured from those instants. A rising data rail has arrived when it crosses
+{arrive:g} % of the peak (the rising thresholds: gates on one ramp decide one after another near half
+the swing, and each adds its lag there); a rail has gone when it falls below signoff.level_high
+({high:g} V, the falling thresholds).
+I-ECRL outputs: rising_edge arc from their clock (the output arrived after the start of the ramp,
 inputs set before it; the worst input vector), falling_edge arc (the output returning with the
-clock after its peak). Inputs: setup_rising and hold_rising against the clock of the first stage
-(the latest arrival during the ramp, negative, and the earliest fall, with every output still
-right at its clock's peak), and setup_falling, the same limit against the peak, which checks a
-path launched on the same edge (gate to gate on one clock) in the same cycle. Gates also have
-combinational, positive-unate arcs from each input rail to the output rail it raises, measured
-with the rail driven by a chain of two iecrl_buf on the same clock (a single-phase cascade), so
-STA sees a cascade ripple through a cycle. Tables of I-ECRL cells are indexed by the clock's
-transition ({slew_lo:g}-{slew_hi:g} % of its ramp), one per characterization frequency, and the
-load on every output. Internal power on a clock pin: net energy per cycle (what returns
-subtracted) at {load:g} fF per output, inputs toggling every cycle, in rise_power. CMOS cells:
-ordinary combinational arcs. Tap and fill cells: area and supplies only (dont_use, dont_touch)."""
+clock after its peak). A rising transition is the clock's own ramp ({slew_lo:g}-{slew_hi:g} % of it): a
+rail rides its clock, and every table of an I-ECRL cell is indexed by that transition, one row per
+characterization frequency, so a chain's every stage reads its frequency's row. Gates have
+combinational, positive-unate arcs from each input rail to the output rail it raises: the mean lag
+a gate adds to a chain of its kind on one ramp (lib/depth.yaml, python3 -m serec.sim.depth),
+per frequency and load on every rail, each measured point placed at its total load (the load and
+the next gate's input); under more load than the sign-off load, at least the peak's time less the
+window at that load, so that a gate reading wrong there puts its output after the peak. Inputs:
+setup_rising against the clock of the first stage (minus the window: the latest arrival after the
+ramp starts that the chains allow at the sign-off load, halfway between the latest input a chain
+read right and the earliest it read wrong), setup_falling, the same window against the peak (a
+path launched on the same edge: gate to gate on one clock, in the same cycle), and hold_rising
+(the earliest fall with every output still right at its clock's peak). So STA adds a lag for every gate of a chain and fails the
+chain where its arrival passes the window of the next gate. Internal power on a clock pin: net
+energy per cycle (what returns subtracted) at {load:g} fF per output, inputs toggling every cycle,
+in rise_power. CMOS cells: ordinary combinational arcs. Tap and fill cells: area and supplies
+only (dont_use, dont_touch)."""
 
 
 def _fmt(v: float) -> str:
@@ -168,25 +176,50 @@ def _cmos(f: dict, limits: dict) -> list[str]:
     return out + ["  }"]
 
 
-def library(corner: dict, figs: list[dict], r) -> str:
-    """The Liberty text of one corner from the cells' figures (serec.sim.char), in the order given."""
+def depth_lines(corner: str, figs: list[dict], dep: dict, r) -> list[str]:
+    """The header's depth table: each I-ECRL gate's deepest chain after an input iecrl_buf that
+    reads right, per characterization frequency (lib/depth.yaml)."""
+    from ..sim import depth
+    gates = [f["cell"] for f in figs if f["kind"] == "iecrl" and not TOPOLOGIES[f["cell"]].sequential]
+    freqs = " / ".join(f"{f:g}" for f in dep["freqs_mhz"])
+    out = [f"Depth on one ramp (lib/depth.yaml, python3 -m serec.sim.depth at {dep['commit']}): the most gates of",
+           f"one kind after an input iecrl_buf, all on PC, that read right at {freqs} MHz, "
+           f"{dep['signoff_load_ff']:g} fF on every rail:"]
+    out += [f"  {c}: {' / '.join(str(n) for n in depth.depths(dep, c, corner))}" for c in gates]
+    skipped = depth.unmeasured_loads(dep)
+    if skipped:
+        out += [f"Chains not measured at {', '.join(f'{x:g}' for x in skipped)} fF (null in lib/depth.yaml): a lighter load",
+                "than the sign-off load takes its arc; a heavier one is read off the line through the loads measured."]
+    wrong = sorted({(f, ld) for c in dep["cells"].values() for p in c.get(corner, {}).get("pins", {}).values()
+                    for f, ld in p.get("head_wrong") or []})
+    if wrong:
+        out += ["Through arcs written one full period where the chains' input iecrl_buf read wrong (its rail carrying the",
+                "load and the first gate's input): " + ", ".join(f"{f:g} MHz {ld:g} fF" for f, ld in wrong) + "."]
+    return out
+
+
+def library(corner: dict, figs: list[dict], r, dep: dict) -> str:
+    """The Liberty text of one corner from the cells' figures (serec.sim.char, with the chains'
+    added: serec.sim.depth.into_figures), in the order given; `dep` the depth data (lib/depth.yaml)."""
     name = Path(corner["liberty"]).stem
     ch = r.char
     vdd = corner["vpwr"]
     limits = {"max_capacitance": ch("max_capacitance_ff") * 1e-15, "max_fanout": ch("max_fanout")}
     lo, hi = ch("slew_pct")
     flo, fhi = ch("slew_fall_pct")
-    rise_pct = 100 * r.signoff("level_high") / corner["pc_peak"]
+    rise_pct = r.char("arrival_pct")
+    fall_pct = 100 * r.signoff("level_high") / corner["pc_peak"]
     loads = [c * 1e-15 for c in ch("loads_ff")]
     iecrl = next(f for f in figs if f["kind"] == "iecrl")
     tr = sorted(iecrl["clock_tr"]["PC"])
     oc = f"{corner['name']}_{corner['temp']:03d}C_{str(vdd).replace('.', 'v')}"
-    text = MODEL.format(high=r.signoff("level_high"), slew_lo=lo, slew_hi=hi,
+    text = MODEL.format(high=r.signoff("level_high"), arrive=rise_pct, slew_lo=lo, slew_hi=hi,
                         load=r.signoff("load_ff"))
     out = ["/*", f" * {name}: serec I-ECRL cells for sky130A, corner {corner['name']} ({corner['models']} models, "
            f"{corner['temp']} C, VPWR and power-clock peak {vdd} V),",
            " * characterized by serec char (ngspice on the Magic R+C extraction, style " + corner["magic_ext"] + ").",
            " *", *[" * " + ln for ln in text.splitlines()],
+           " *", *[" * " + ln for ln in depth_lines(corner["name"], figs, dep, r)],
            " *", " * Points no path can meet (STA finds them late at any clock): an output not reaching 90 % of",
            " * the peak before its read is written a full period late (each line: the output's lowest level",
            " * at its read over the vectors that were late there, and 90 % of the peak); an input with which",
@@ -202,7 +235,7 @@ def library(corner: dict, figs: list[dict], r) -> str:
            f"  default_operating_conditions : {oc};",
            f"  voltage_map (VPWR, {_fmt(vdd)});", "  voltage_map (VGND, 0);",
            f"  input_threshold_pct_rise : {_fmt(rise_pct)};", f"  output_threshold_pct_rise : {_fmt(rise_pct)};",
-           f"  input_threshold_pct_fall : {_fmt(rise_pct)};", f"  output_threshold_pct_fall : {_fmt(rise_pct)};",
+           f"  input_threshold_pct_fall : {_fmt(fall_pct)};", f"  output_threshold_pct_fall : {_fmt(fall_pct)};",
            f"  slew_lower_threshold_pct_rise : {_fmt(lo)};", f"  slew_upper_threshold_pct_rise : {_fmt(hi)};",
            f"  slew_lower_threshold_pct_fall : {_fmt(flo)};", f"  slew_upper_threshold_pct_fall : {_fmt(fhi)};",
            "  slew_derate_from_library : 1;",

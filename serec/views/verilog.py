@@ -26,9 +26,10 @@ entry at the sign-off point, never interpolated (a point off the table is an err
   its ramp (its `rise` fraction of the period in the table's `clocking`), with the Liberty's own
   slew thresholds (which must equal char.slew_pct); a data rail's table on the template takes the
   transition of the clock of the cell's first stage;
-- a through arc's table (from an input rail) with its own index_1 (the input rail's measured
-  transition, one per characterization frequency, rising, so in falling frequency): the entry of
-  signoff.pc_freq_mhz by that order; the index must have one entry per frequency. Every table of
+- a through arc's table (from an input rail) with its own index_1 (one transition per
+  characterization frequency, rising, so in falling frequency: the clock's ramp, as every I-ECRL
+  rail's): the entry of signoff.pc_freq_mhz by that order; the index must have one entry per
+  frequency. Every table of
   an arc related to a clock is read at the clock's transition, whether its index_1 is the
   template's or its own;
 - static CMOS tables: the input transition char.cmos_signoff_slew_ns; every table: the load
@@ -195,7 +196,7 @@ def entry(pt: Point, topo: Topology, tg: lp.Group, arc: lp.Group, pin: str) -> s
     in ns, as the Liberty prints it (scaled by its time unit)."""
     t = lp.table(tg)
     rel = arc.get("related_pin").strip()
-    # a through arc of an I-ECRL cell with its own index: the input rail's transition per frequency
+    # a through arc of an I-ECRL cell with its own index: one transition per frequency
     own = tg.has("index_1") and any(s.clock for s in topo.stages) and rel not in topo.clocks
     pos = []
     try:

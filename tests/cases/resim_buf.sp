@@ -1,15 +1,19 @@
 * Liberty re-simulation bench for iecrl_buf at tt, written by hand apart from serec/sim
 * (tests/test_16_resim.py compares what it prints with lib/serec_tt_025C_1v80.lib).
 * Shared with the characterizer: only the definitions of the figures (serec/sim/char.py's text:
-* thresholds 1.6 V = signoff.level_high, 10/90 % rising and 80/90 % falling slews of the 1.8 V
-* peak, the clock's ramp start and peak as the reference instants, the sign-off point 20 MHz and
-* 10 fF on each output). The sources, the way the instances are laid out and the measurements
-* are this file's own.
+* a rising rail has arrived when it crosses 0.9 V (char.arrival_pct, 50 % of the 1.8 V peak), a
+* falling rail has gone when it falls below 1.6 V (signoff.level_high); the rising transition of
+* an I-ECRL output is its clock's own ramp from 10 to 90 % of the peak (0.18 to 1.62 V), the
+* falling transition the output's own from 90 to 80 % (1.62 to 1.44 V); the clock's ramp start
+* and peak as the reference instants, the sign-off point 20 MHz and 10 fF on each output). The
+* sources, the way the instances are laid out and the measurements are this file's own.
 * Every figure comes from its own copy of the cell in one transient (each copy has the sources
 * it needs), so one run covers them all; the leakage from a DC operating point.
-* The arcs' delays are compared as the cell's own lag: the output's crossing of 1.6 V minus the
-* ideal clock's crossing of 1.6 V on the same ramp (rising) or after the same peak (falling), both
-* measured here, the clock on its own source (22.22 ns after the ramp starts, 2.78 ns after the peak).
+* The arcs' delays are compared as the cell's own lag: rising, Y's crossing of 0.9 V minus the
+* ideal clock's crossing of 0.9 V on the same ramp (12.5 ns after the ramp starts); falling, Y's
+* crossing of 1.6 V minus the clock's crossing of 1.6 V after the same peak (2.78 ns after it);
+* both sides measured here, the clock on its own source. rise_transition: PC's source (the arc's
+* clock) from 0.18 V to 1.62 V on the ramp of cycle 1.
 * PC: 20 MHz triangle 0..1.8 V, ramp 0..25 ns, peak 25 ns, valley 50 ns (repeated PWL; ngspice 45's
 * PULSE with PW 0 does not return to 0 V). PC2: the same triangle 25 ns later.
 * Cycle 0 is 0..50 ns, cycle 1 50..100 ns; inputs move in the valley at 50 ns in 0.5 ns.
@@ -61,11 +65,11 @@ Cyb41 yb41 0 10f
 .control
 set numdgt=9
 tran 0.02n 110n 0 0.02n uic
-meas tran x WHEN v(clk)=1.6 RISE=1 TD=50n
+meas tran x WHEN v(clk)=0.9 RISE=1 TD=50n
 meas tran xf WHEN v(clk)=1.6 FALL=1 TD=75n
-meas tran r WHEN v(y1)=1.6 RISE=1 TD=50n
-meas tran r10 WHEN v(y1)=0.18 RISE=LAST FROM=25n TO=75n
-meas tran r90 WHEN v(y1)=1.62 RISE=1 TD=50n
+meas tran c10 WHEN v(clk)=0.18 RISE=1 TD=50n
+meas tran c90 WHEN v(clk)=1.62 RISE=1 TD=50n
+meas tran r WHEN v(y1)=0.9 RISE=1 TD=50n
 meas tran f WHEN v(y1)=1.6 FALL=1 TD=75n
 meas tran f90 WHEN v(y1)=1.62 FALL=1 TD=75n
 meas tran f80 WHEN v(y1)=1.44 FALL=1 TD=75n
@@ -76,7 +80,7 @@ meas tran qpc2 INTEG i(vpc23) FROM=75n TO=100n
 meas tran y1read FIND v(y1) AT=75n
 meas tran yb1read FIND v(yb1) AT=75n
 let res_y_lag = r - x
-let res_y_rise_tr = r90 - r10
+let res_y_rise_tr = c90 - c10
 let res_y_fall_lag = f - xf
 let res_y_fall_tr = f80 - f90
 let res_cap_a = -qa / 1.8

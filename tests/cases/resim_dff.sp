@@ -1,19 +1,22 @@
 * Liberty re-simulation bench for iecrl_dff at tt, written by hand apart from serec/sim
 * (tests/test_16_resim.py compares what it prints with lib/serec_tt_025C_1v80.lib).
 * Shared with the characterizer: only the definitions of the figures (serec/sim/char.py's text):
-* Q belongs to stage 2, on PC2, so its arcs are from PC2: rising_edge = Q reaching 1.6 V
-* (signoff.level_high) after the start of PC2's ramp, its transition from its last rise through
-* 10 % of the 1.8 V peak (between PC's valley and PC's next peak) to 90 %; falling_edge = Q back
-* below 1.6 V after PC2's peak, its transition from 90 % to 80 % of the peak; the vector D = 1
-* after a cycle of D = 0; a clock pin's capacitance = the charge its source delivers over its
-* ramp with no output load, over 1.8 V; an input's, the charge over its 0.5 ns edge (+-0.5 ns)
-* over 1.8 V; internal power = net energy per cycle each clock delivers, D toggling every cycle;
-* leakage = the mean over D = 0, 1 of the power every source delivers with both clocks at 1.8 V.
-* 20 MHz, 10 fF on each output. Sources, instances and measurements are this file's own; every
-* figure comes from its own copy of the cell in one transient, the leakage from an operating point.
-* The arcs' delays are compared as the cell's own lag: Q's crossing of 1.6 V minus the ideal
-* clock's (PC2's) crossing of 1.6 V on the same ramp (rising) or after the same peak (falling),
-* both measured here, PC2 on its own source (22.22 ns after the ramp starts, 2.78 after the peak).
+* Q belongs to stage 2, on PC2, so its arcs are from PC2: rising_edge = Q crossing 0.9 V
+* (char.arrival_pct, 50 % of the 1.8 V peak) after the start of PC2's ramp, its transition PC2's
+* own ramp from 10 to 90 % of the peak (0.18 to 1.62 V); falling_edge = Q back below 1.6 V
+* (signoff.level_high) after PC2's peak, its transition from 90 % to 80 % of the peak (1.62 to
+* 1.44 V); the vector D = 1 after a cycle of D = 0; a clock pin's capacitance = the charge its
+* source delivers over its ramp with no output load, over 1.8 V; an input's, the charge over its
+* 0.5 ns edge (+-0.5 ns) over 1.8 V; internal power = net energy per cycle each clock delivers,
+* D toggling every cycle; leakage = the mean over D = 0, 1 of the power every source delivers
+* with both clocks at 1.8 V. 20 MHz, 10 fF on each output. Sources, instances and measurements are
+* this file's own; every figure comes from its own copy of the cell in one transient, the leakage
+* from an operating point.
+* The arcs' delays are compared as the cell's own lag: rising, Q's crossing of 0.9 V minus the
+* ideal clock's (PC2's) crossing of 0.9 V on the same ramp (12.5 ns after the ramp starts);
+* falling, Q's crossing of 1.6 V minus PC2's crossing of 1.6 V after the same peak (2.78 ns after
+* it); both sides measured here, PC2 on its own source. rise_transition: PC2's source from 0.18 V
+* to 1.62 V on its ramp of cycle 1 (75..100 ns).
 * PC: 20 MHz triangle 0..1.8 V, ramp 0..25 ns, peak 25 ns, valley 50 ns (repeated PWL). PC2: the
 * same triangle 25 ns later (ramp 75..100 ns in cycle 1). D moves in PC's valleys in 0.5 ns.
 * The test fills in {lib}, {netlist} and the {xdut} line (the cell wired by port name).
@@ -59,11 +62,11 @@ X41 0 lkd lkc lkc2 lki 0 q41 qb41 dut
 .control
 set numdgt=9
 tran 0.02n 200n 0 0.02n uic
-meas tran x WHEN v(clk2)=1.6 RISE=1 TD=75n
+meas tran x WHEN v(clk2)=0.9 RISE=1 TD=75n
 meas tran xf WHEN v(clk2)=1.6 FALL=1 TD=100n
-meas tran r WHEN v(q1)=1.6 RISE=1 TD=75n
-meas tran r10 WHEN v(q1)=0.18 RISE=LAST FROM=50n TO=100n
-meas tran r90 WHEN v(q1)=1.62 RISE=1 TD=75n
+meas tran c10 WHEN v(clk2)=0.18 RISE=1 TD=75n
+meas tran c90 WHEN v(clk2)=1.62 RISE=1 TD=75n
+meas tran r WHEN v(q1)=0.9 RISE=1 TD=75n
 meas tran f WHEN v(q1)=1.6 FALL=1 TD=100n
 meas tran f90 WHEN v(q1)=1.62 FALL=1 TD=100n
 meas tran f80 WHEN v(q1)=1.44 FALL=1 TD=100n
@@ -79,7 +82,7 @@ let p2 = -v(pcb3) * i(vpcb3)
 meas tran e1 INTEG p1 FROM=100n TO=200n
 meas tran e2 INTEG p2 FROM=100n TO=200n
 let res_q_lag = r - x
-let res_q_rise_tr = r90 - r10
+let res_q_rise_tr = c90 - c10
 let res_q_fall_lag = f - xf
 let res_q_fall_tr = f80 - f90
 let res_cap_d = -qd / 1.8

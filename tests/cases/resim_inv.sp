@@ -3,9 +3,11 @@
 * by hand apart from serec/sim (tests/test_16_resim.py compares what it prints with
 * lib/serec_tt_025C_1v80.lib).
 * Shared with the characterizer: only the definitions (serec/sim/char.py's text): delays between
-* the library thresholds, 1.6 V (signoff.level_high) on the input and on the output, rising and
-* falling alike; rising transition 10 to 90 %, falling 90 to 80 % of 1.8 V; leakage = the mean over
-* A = 0, 1 of the power every source delivers, power clocks at 0 V.
+* the library thresholds, 0.9 V (char.arrival_pct, 50 % of 1.8 V) for a rising input or output
+* and 1.6 V (signoff.level_high) for a falling one: cell_rise = Y rising through 0.9 V minus A
+* falling through 1.6 V, cell_fall = Y falling through 1.6 V minus A rising through 0.9 V; rising
+* transition 10 to 90 %, falling 90 to 80 % of 1.8 V; leakage = the mean over A = 0, 1 of the
+* power every source delivers, power clocks at 0 V.
 * Own: the input is one PWL with straight 0.125 ns edges (0..100 %) at 2 ns (rising) and 5 ns
 * (falling); the transient starts from the operating point, not from a discharged circuit; the
 * leakage comes from an operating point of two more copies with their own supply.
@@ -30,10 +32,10 @@ X21 0 lkd 0 0 lki y21 dut
 .control
 set numdgt=9
 tran 0.5p 8n 0 0.5p
-meas tran ar WHEN v(a)=1.6 RISE=1
+meas tran ar WHEN v(a)=0.9 RISE=1
 meas tran af WHEN v(a)=1.6 FALL=1
 meas tran yf WHEN v(y)=1.6 FALL=1
-meas tran yr WHEN v(y)=1.6 RISE=1
+meas tran yr WHEN v(y)=0.9 RISE=1
 meas tran yr10 WHEN v(y)=0.18 RISE=1
 meas tran yr90 WHEN v(y)=1.62 RISE=1
 meas tran yf90 WHEN v(y)=1.62 FALL=1

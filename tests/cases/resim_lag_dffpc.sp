@@ -4,15 +4,15 @@
 * written apart from serec/sim (tests/test_16_resim.py compares what it prints with
 * lib/serec_tt_025C_1v80.lib).
 * Shared with the characterizer: only the definitions (serec/sim/char.py's text): the rail the
-* function makes high has arrived when it reaches 1.6 V (signoff.level_high) after the start of the
-* ramp of its clock that ends in its read; the worst (largest) over the vectors that make it high,
-* each after a cycle of a vector that makes it low, inputs changing in the valley before; the load
-* on both outputs; a point of the table is a frequency and a load. Sources, instances and
-* measurements are this file's own.
-* The figure compared is the cell's OWN LAG: the output's crossing of 1.6 V minus the ideal
-* power clock's crossing of 1.6 V on the same ramp, both measured here on this deck's waveforms
-* (the clock is an ideal source: (1.6 / 1.8) of its ramp after the ramp starts, 22.22 ns at 20 MHz,
-* 11.11 ns at 40 MHz). Each point and vector is its own copy of the cell, all in one transient;
+* function makes high has arrived when it crosses 0.9 V (char.arrival_pct, 50 % of the 1.8 V peak)
+* after the start of the ramp of its clock that ends in its read; the worst (largest) over the
+* vectors that make it high, each after a cycle of a vector that makes it low, inputs changing in
+* the valley before; the load on both outputs; a point of the table is a frequency and a load.
+* Sources, instances and measurements are this file's own.
+* The figure compared is the cell's OWN LAG: the output's crossing of 0.9 V minus the ideal
+* power clock's crossing of 0.9 V on the same ramp, both measured here on this deck's waveforms
+* (the clock is an ideal source: half its ramp after the ramp starts, 12.5 ns at 20 MHz, 6.25 ns
+* at 40 MHz). Each point and vector is its own copy of the cell, all in one transient;
 * res_lag_<MHz>_<fF>_<vector>, and the two rails at the read (PC's peak at 2.5 T): res_hi_ (the
 * rail that must be high), res_lo_; res_clock_<MHz>: the clock's crossing after its ramp starts.
 * Points: 20 and 40 MHz, 2 and 40 fF (see tests/resim.py, LAG_POINTS). D changes in the valley at
@@ -58,19 +58,19 @@ set numdgt=9
 tran 0.1n 125.5n 0 0.1n uic
 * every crossing timed from the start of PC's ramp of cycle 2 (TRIG AT): a meas result keeps 7
 * digits, 0.1 ps of an instant near 122 ns but 0.01 ps of a time from the ramp's start;
-* first the ideal clock's crossing of 1.6 V on that ramp, at each frequency
-meas tran x20 TRIG AT=100n TARG v(c20) VAL=1.6 RISE=1 TD=100n
-meas tran x40 TRIG AT=50n TARG v(c40) VAL=1.6 RISE=1 TD=50n
-meas tran t20_2_1 TRIG AT=100n TARG v(q20_2_1) VAL=1.6 RISE=1 TD=100n
+* first the ideal clock's crossing of 0.9 V on that ramp, at each frequency
+meas tran x20 TRIG AT=100n TARG v(c20) VAL=0.9 RISE=1 TD=100n
+meas tran x40 TRIG AT=50n TARG v(c40) VAL=0.9 RISE=1 TD=50n
+meas tran t20_2_1 TRIG AT=100n TARG v(q20_2_1) VAL=0.9 RISE=1 TD=100n
 meas tran h20_2_1 FIND v(q20_2_1) AT=125n
 meas tran l20_2_1 FIND v(qb20_2_1) AT=125n
-meas tran t20_40_1 TRIG AT=100n TARG v(q20_40_1) VAL=1.6 RISE=1 TD=100n
+meas tran t20_40_1 TRIG AT=100n TARG v(q20_40_1) VAL=0.9 RISE=1 TD=100n
 meas tran h20_40_1 FIND v(q20_40_1) AT=125n
 meas tran l20_40_1 FIND v(qb20_40_1) AT=125n
-meas tran t40_2_1 TRIG AT=50n TARG v(q40_2_1) VAL=1.6 RISE=1 TD=50n
+meas tran t40_2_1 TRIG AT=50n TARG v(q40_2_1) VAL=0.9 RISE=1 TD=50n
 meas tran h40_2_1 FIND v(q40_2_1) AT=62.5n
 meas tran l40_2_1 FIND v(qb40_2_1) AT=62.5n
-meas tran t40_40_1 TRIG AT=50n TARG v(q40_40_1) VAL=1.6 RISE=1 TD=50n
+meas tran t40_40_1 TRIG AT=50n TARG v(q40_40_1) VAL=0.9 RISE=1 TD=50n
 meas tran h40_40_1 FIND v(q40_40_1) AT=62.5n
 meas tran l40_40_1 FIND v(qb40_40_1) AT=62.5n
 let res_clock_20 = x20

@@ -3,14 +3,15 @@
 * written by hand apart from serec/sim (tests/test_16_resim.py compares what it prints with
 * lib/serec_tt_025C_1v80.lib).
 * Shared with the characterizer: only the definitions (serec/sim/char.py's text): the rail the
-* function makes high has arrived when it reaches 1.6 V (signoff.level_high) after the start of its
-* clock's ramp; the worst (largest) over the vectors that make it high, each after a cycle of a
-* vector that makes it low, inputs changing in the valley before; the load on both outputs; a point
-* of the table is a frequency and a load. Sources, instances and measurements are this file's own.
-* The figure compared is the cell's OWN LAG: the output's crossing of 1.6 V minus the ideal
-* power clock's crossing of 1.6 V on the same ramp, both measured here on this deck's waveforms
-* (the clock is an ideal source: (1.6 / 1.8) of its ramp after the ramp starts, 22.22 ns at 20 MHz,
-* 11.11 ns at 40 MHz). Each point and vector is its own copy of the cell, all in one transient;
+* function makes high has arrived when it crosses 0.9 V (char.arrival_pct, 50 % of the 1.8 V peak)
+* after the start of its clock's ramp; the worst (largest) over the vectors that make it high, each
+* after a cycle of a vector that makes it low, inputs changing in the valley before; the load on
+* both outputs; a point of the table is a frequency and a load. Sources, instances and measurements
+* are this file's own.
+* The figure compared is the cell's OWN LAG: the output's crossing of 0.9 V minus the ideal
+* power clock's crossing of 0.9 V on the same ramp, both measured here on this deck's waveforms
+* (the clock is an ideal source: half its ramp after the ramp starts, 12.5 ns at 20 MHz, 6.25 ns
+* at 40 MHz). Each point and vector is its own copy of the cell, all in one transient;
 * res_lag_<MHz>_<fF>_<vector>, and the two rails at the read (the clock's peak): res_hi_ (the rail
 * that must be high), res_lo_; res_clock_<MHz>: the clock's crossing after its ramp starts.
 * Points: 20 and 40 MHz, 2 and 40 fF (see tests/resim.py, LAG_POINTS). Inputs change in the
@@ -91,55 +92,55 @@ Cyb40_40_111 yb40_40_111 0 40f
 set numdgt=9
 * steps of at most 0.1 ns (T/500 at 20 MHz): the lags are within 0.25 ps of 20 ps steps' (iecrl_mux2)
 tran 0.1n 75.5n 0 0.1n uic
-* the ideal clock's crossing of 1.6 V on the output's ramp of cycle 1, at each frequency
-meas tran x20 WHEN v(c20)=1.6 RISE=1 TD=50n
-meas tran x40 WHEN v(c40)=1.6 RISE=1 TD=25n
-meas tran t20_2_100 WHEN v(y20_2_100)=1.6 RISE=1 TD=50n
+* the ideal clock's crossing of 0.9 V on the output's ramp of cycle 1, at each frequency
+meas tran x20 WHEN v(c20)=0.9 RISE=1 TD=50n
+meas tran x40 WHEN v(c40)=0.9 RISE=1 TD=25n
+meas tran t20_2_100 WHEN v(y20_2_100)=0.9 RISE=1 TD=50n
 meas tran h20_2_100 FIND v(y20_2_100) AT=75n
 meas tran l20_2_100 FIND v(yb20_2_100) AT=75n
-meas tran t20_2_110 WHEN v(y20_2_110)=1.6 RISE=1 TD=50n
+meas tran t20_2_110 WHEN v(y20_2_110)=0.9 RISE=1 TD=50n
 meas tran h20_2_110 FIND v(y20_2_110) AT=75n
 meas tran l20_2_110 FIND v(yb20_2_110) AT=75n
-meas tran t20_2_011 WHEN v(y20_2_011)=1.6 RISE=1 TD=50n
+meas tran t20_2_011 WHEN v(y20_2_011)=0.9 RISE=1 TD=50n
 meas tran h20_2_011 FIND v(y20_2_011) AT=75n
 meas tran l20_2_011 FIND v(yb20_2_011) AT=75n
-meas tran t20_2_111 WHEN v(y20_2_111)=1.6 RISE=1 TD=50n
+meas tran t20_2_111 WHEN v(y20_2_111)=0.9 RISE=1 TD=50n
 meas tran h20_2_111 FIND v(y20_2_111) AT=75n
 meas tran l20_2_111 FIND v(yb20_2_111) AT=75n
-meas tran t20_40_100 WHEN v(y20_40_100)=1.6 RISE=1 TD=50n
+meas tran t20_40_100 WHEN v(y20_40_100)=0.9 RISE=1 TD=50n
 meas tran h20_40_100 FIND v(y20_40_100) AT=75n
 meas tran l20_40_100 FIND v(yb20_40_100) AT=75n
-meas tran t20_40_110 WHEN v(y20_40_110)=1.6 RISE=1 TD=50n
+meas tran t20_40_110 WHEN v(y20_40_110)=0.9 RISE=1 TD=50n
 meas tran h20_40_110 FIND v(y20_40_110) AT=75n
 meas tran l20_40_110 FIND v(yb20_40_110) AT=75n
-meas tran t20_40_011 WHEN v(y20_40_011)=1.6 RISE=1 TD=50n
+meas tran t20_40_011 WHEN v(y20_40_011)=0.9 RISE=1 TD=50n
 meas tran h20_40_011 FIND v(y20_40_011) AT=75n
 meas tran l20_40_011 FIND v(yb20_40_011) AT=75n
-meas tran t20_40_111 WHEN v(y20_40_111)=1.6 RISE=1 TD=50n
+meas tran t20_40_111 WHEN v(y20_40_111)=0.9 RISE=1 TD=50n
 meas tran h20_40_111 FIND v(y20_40_111) AT=75n
 meas tran l20_40_111 FIND v(yb20_40_111) AT=75n
-meas tran t40_2_100 WHEN v(y40_2_100)=1.6 RISE=1 TD=25n
+meas tran t40_2_100 WHEN v(y40_2_100)=0.9 RISE=1 TD=25n
 meas tran h40_2_100 FIND v(y40_2_100) AT=37.5n
 meas tran l40_2_100 FIND v(yb40_2_100) AT=37.5n
-meas tran t40_2_110 WHEN v(y40_2_110)=1.6 RISE=1 TD=25n
+meas tran t40_2_110 WHEN v(y40_2_110)=0.9 RISE=1 TD=25n
 meas tran h40_2_110 FIND v(y40_2_110) AT=37.5n
 meas tran l40_2_110 FIND v(yb40_2_110) AT=37.5n
-meas tran t40_2_011 WHEN v(y40_2_011)=1.6 RISE=1 TD=25n
+meas tran t40_2_011 WHEN v(y40_2_011)=0.9 RISE=1 TD=25n
 meas tran h40_2_011 FIND v(y40_2_011) AT=37.5n
 meas tran l40_2_011 FIND v(yb40_2_011) AT=37.5n
-meas tran t40_2_111 WHEN v(y40_2_111)=1.6 RISE=1 TD=25n
+meas tran t40_2_111 WHEN v(y40_2_111)=0.9 RISE=1 TD=25n
 meas tran h40_2_111 FIND v(y40_2_111) AT=37.5n
 meas tran l40_2_111 FIND v(yb40_2_111) AT=37.5n
-meas tran t40_40_100 WHEN v(y40_40_100)=1.6 RISE=1 TD=25n
+meas tran t40_40_100 WHEN v(y40_40_100)=0.9 RISE=1 TD=25n
 meas tran h40_40_100 FIND v(y40_40_100) AT=37.5n
 meas tran l40_40_100 FIND v(yb40_40_100) AT=37.5n
-meas tran t40_40_110 WHEN v(y40_40_110)=1.6 RISE=1 TD=25n
+meas tran t40_40_110 WHEN v(y40_40_110)=0.9 RISE=1 TD=25n
 meas tran h40_40_110 FIND v(y40_40_110) AT=37.5n
 meas tran l40_40_110 FIND v(yb40_40_110) AT=37.5n
-meas tran t40_40_011 WHEN v(y40_40_011)=1.6 RISE=1 TD=25n
+meas tran t40_40_011 WHEN v(y40_40_011)=0.9 RISE=1 TD=25n
 meas tran h40_40_011 FIND v(y40_40_011) AT=37.5n
 meas tran l40_40_011 FIND v(yb40_40_011) AT=37.5n
-meas tran t40_40_111 WHEN v(y40_40_111)=1.6 RISE=1 TD=25n
+meas tran t40_40_111 WHEN v(y40_40_111)=0.9 RISE=1 TD=25n
 meas tran h40_40_111 FIND v(y40_40_111) AT=37.5n
 meas tran l40_40_111 FIND v(yb40_40_111) AT=37.5n
 let res_clock_20 = x20 - 50n

@@ -1,14 +1,18 @@
 * Liberty re-simulation bench for iecrl_nand2 at tt, written by hand apart from serec/sim
 * (tests/test_16_resim.py compares what it prints with lib/serec_tt_025C_1v80.lib).
-* Shared with the characterizer: only the definitions of the figures (serec/sim/char.py's text:
-* thresholds 1.6 V = signoff.level_high, 10/90 % rising slew of the 1.8 V peak, the clock's ramp
-* start as the reference instant, the worst input vector, 20 MHz and 10 fF on each output; the
-* clock pin's internal power is the net energy per cycle PC delivers with A toggling every cycle
-* and B held at 1). The sources, the instances and the measurements are this file's own.
+* Shared with the characterizer: only the definitions of the figures (serec/sim/char.py's text: a
+* rising rail has arrived when it crosses 0.9 V (char.arrival_pct, 50 % of the 1.8 V peak); the
+* rising transition of an I-ECRL output is its clock's own ramp from 10 to 90 % of the peak
+* (0.18 to 1.62 V); the clock's ramp start as the reference instant, the worst input vector,
+* 20 MHz and 10 fF on each output; the clock pin's internal power is the net energy per cycle PC
+* delivers with A toggling every cycle and B held at 1). The sources, the instances and the
+* measurements are this file's own.
 * Each figure comes from its own copy of the cell in one transient.
-* The arcs' delays are compared as the cell's own lag: the output's crossing of 1.6 V minus the
-* ideal clock's crossing of 1.6 V on the same ramp (rising) or after the same peak (falling), both
-* measured here, the clock on its own source (22.22 ns after the ramp starts, 2.78 ns after the peak).
+* The arc's delay is compared as the cell's own lag: Y's crossing of 0.9 V minus the ideal clock's
+* crossing of 0.9 V on the same ramp (12.5 ns after the ramp starts), both measured here, the
+* clock on its own source; the worst (largest) over the three vectors. rise_transition: PC's
+* source (the arc's clock) from 0.18 V to 1.62 V on the ramp of cycle 1, one figure for every
+* vector.
 * PC: 20 MHz triangle 0..1.8 V, ramp 0..25 ns, peak 25 ns, valley 50 ns (repeated PWL). PC2: the
 * same triangle 25 ns later. Inputs move in PC's valleys in 0.5 ns.
 * The test fills in {lib}, {netlist} and the {xdut} line (the cell wired by port name).
@@ -60,16 +64,12 @@ tran 0.02n 200n 0 0.02n uic
 * the whole cycles 2 and 3, valley to valley
 let ppc = -v(pce) * i(vpce)
 meas tran epc INTEG ppc FROM=100n TO=200n
-meas tran x WHEN v(clk)=1.6 RISE=1 TD=50n
-meas tran r00 WHEN v(y00)=1.6 RISE=1 TD=50n
-meas tran r01 WHEN v(y01)=1.6 RISE=1 TD=50n
-meas tran r10 WHEN v(y10)=1.6 RISE=1 TD=50n
-meas tran s00 WHEN v(y00)=0.18 RISE=LAST FROM=25n TO=75n
-meas tran s01 WHEN v(y01)=0.18 RISE=LAST FROM=25n TO=75n
-meas tran s10 WHEN v(y10)=0.18 RISE=LAST FROM=25n TO=75n
-meas tran e00 WHEN v(y00)=1.62 RISE=1 TD=50n
-meas tran e01 WHEN v(y01)=1.62 RISE=1 TD=50n
-meas tran e10 WHEN v(y10)=1.62 RISE=1 TD=50n
+meas tran x WHEN v(clk)=0.9 RISE=1 TD=50n
+meas tran c10 WHEN v(clk)=0.18 RISE=1 TD=50n
+meas tran c90 WHEN v(clk)=1.62 RISE=1 TD=50n
+meas tran r00 WHEN v(y00)=0.9 RISE=1 TD=50n
+meas tran r01 WHEN v(y01)=0.9 RISE=1 TD=50n
+meas tran r10 WHEN v(y10)=0.9 RISE=1 TD=50n
 meas tran qa0 INTEG i(vca0) FROM=49.5n TO=50.5n
 meas tran qa1 INTEG i(vca1) FROM=49.5n TO=50.5n
 meas tran read00 FIND v(y00) AT=75n
@@ -81,9 +81,7 @@ meas tran readb10 FIND v(yb10) AT=75n
 let res_y_lag_00 = r00 - x
 let res_y_lag_01 = r01 - x
 let res_y_lag_10 = r10 - x
-let res_y_rise_tr_00 = e00 - s00
-let res_y_rise_tr_01 = e01 - s01
-let res_y_rise_tr_10 = e10 - s10
+let res_y_rise_tr = c90 - c10
 let res_cap_a_b0 = -qa0 / 1.8
 let res_cap_a_b1 = -qa1 / 1.8
 let res_energy_pc = epc / 2
@@ -94,7 +92,7 @@ let res_yb_read_00 = readb00
 let res_yb_read_01 = readb01
 let res_yb_read_10 = readb10
 print res_y_lag_00 res_y_lag_01 res_y_lag_10
-print res_y_rise_tr_00 res_y_rise_tr_01 res_y_rise_tr_10
+print res_y_rise_tr
 print res_cap_a_b0 res_cap_a_b1 res_energy_pc
 print res_y_read_00 res_y_read_01 res_y_read_10 res_yb_read_00 res_yb_read_01 res_yb_read_10
 .endc

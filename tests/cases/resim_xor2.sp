@@ -2,17 +2,17 @@
 * hand apart from serec/sim (tests/test_16_resim.py compares what it prints with
 * lib/serec_tt_025C_1v80.lib).
 * Shared with the characterizer: only the definitions (serec/sim/char.py's text): Y has arrived
-* when it reaches 1.6 V (signoff.level_high) after the start of PC's ramp; its transition from
-* its last rise through 10 % of the 1.8 V peak before the peak to 90 %; the worst (largest) over
-* the vectors that make Y high (AB = 01, 10), each after a cycle of AB = 00 (Y low); 20 MHz,
-* 10 fF on each output. Sources, instances and measurements are this file's own: both vectors
-* run side by side in one transient, each in its own copy of the cell.
-* The arcs' delays are compared as the cell's own lag: the output's crossing of 1.6 V minus the
-* ideal clock's crossing of 1.6 V on the same ramp (rising) or after the same peak (falling), both
-* measured here, the clock on its own source (22.22 ns after the ramp starts, 2.78 ns after the peak).
-* Also the same two vectors at 100 MHz with 2 fF (the table's fastest clock and smallest load),
-* on their own clocks, where the two vectors' rise transitions differ by more than 5 %: a figure
-* of the better vector in place of the worse's shows there.
+* when it crosses 0.9 V (char.arrival_pct, 50 % of the 1.8 V peak) after the start of PC's ramp;
+* the worst (largest) over the vectors that make Y high (AB = 01, 10), each after a cycle of
+* AB = 00 (Y low); 20 MHz, 10 fF on each output; the rising transition of an I-ECRL output is its
+* clock's own ramp from 10 to 90 % of the peak (0.18 to 1.62 V). Sources, instances and
+* measurements are this file's own: both vectors run side by side in one transient, each in its
+* own copy of the cell.
+* The arc's delay is compared as the cell's own lag: Y's crossing of 0.9 V minus the ideal clock's
+* crossing of 0.9 V on the same ramp (12.5 ns after the ramp starts), both measured here, the
+* clock on its own source. rise_transition: PC's source (the arc's clock) from 0.18 V to 1.62 V
+* on the ramp of cycle 1; and the same of a 100 MHz PC source (the table's fastest clock; the
+* Liberty's row of 100 MHz and 2 fF is compared with it).
 * And the leakage: the mean over the four vectors of the power every source delivers at the
 * operating point with both clocks and VPWR at 1.8 V, one copy per vector with its own supplies.
 * A leakage mean whose magnitude is below ngspice's current resolution, abstol 1 pA times VPWR
@@ -43,15 +43,6 @@ Cy10 y10 0 10f
 Cyb10 yb10 0 10f
 * 100 MHz: PC ramps 0..5 ns, peaks at 5 ns, valley at 10 ns; cycle 1 is 10..20 ns
 Vclkf clkf 0 PWL(0 0 5n 1.8 10n 0) r=0
-Vclkf2 clkf2 0 PWL(0 0 5n 0 10n 1.8 15n 0) r=5n
-Vrf rf 0 PWL(0 0 9.75n 0 10.25n 1.8)
-Vff ff 0 PWL(0 1.8 9.75n 1.8 10.25n 0)
-Xf01 0 vdd clkf clkf2 0 h rf ff yf01 ybf01 dut
-Xf10 0 vdd clkf clkf2 rf ff 0 h yf10 ybf10 dut
-Cyf01 yf01 0 2f
-Cybf01 ybf01 0 2f
-Cyf10 yf10 0 2f
-Cybf10 ybf10 0 2f
 * leakage: VPWR, PC, PC2 and every high input rail at 1.8 V from their own sources; AB = 00 .. 11
 Vlkd lkd 0 1.8
 Vlkc lkc 0 1.8
@@ -72,42 +63,27 @@ Cyblk11 yblk11 0 10f
 .control
 set numdgt=9
 tran 0.02n 76n 0 0.02n uic
-meas tran x WHEN v(clk)=1.6 RISE=1 TD=50n
-meas tran r01 WHEN v(y01)=1.6 RISE=1 TD=50n
-meas tran r10 WHEN v(y10)=1.6 RISE=1 TD=50n
-meas tran s01 WHEN v(y01)=0.18 RISE=LAST FROM=25n TO=75n
-meas tran s10 WHEN v(y10)=0.18 RISE=LAST FROM=25n TO=75n
-meas tran e01 WHEN v(y01)=1.62 RISE=1 TD=50n
-meas tran e10 WHEN v(y10)=1.62 RISE=1 TD=50n
+meas tran x WHEN v(clk)=0.9 RISE=1 TD=50n
+meas tran c10 WHEN v(clk)=0.18 RISE=1 TD=50n
+meas tran c90 WHEN v(clk)=1.62 RISE=1 TD=50n
+meas tran r01 WHEN v(y01)=0.9 RISE=1 TD=50n
+meas tran r10 WHEN v(y10)=0.9 RISE=1 TD=50n
 meas tran read01 FIND v(y01) AT=75n
 meas tran read10 FIND v(y10) AT=75n
 meas tran readb01 FIND v(yb01) AT=75n
 meas tran readb10 FIND v(yb10) AT=75n
-meas tran sf01 WHEN v(yf01)=0.18 RISE=LAST FROM=5n TO=15n
-meas tran sf10 WHEN v(yf10)=0.18 RISE=LAST FROM=5n TO=15n
-meas tran ef01 WHEN v(yf01)=1.62 RISE=1 TD=10n
-meas tran ef10 WHEN v(yf10)=1.62 RISE=1 TD=10n
-meas tran readf01 FIND v(yf01) AT=15n
-meas tran readf10 FIND v(yf10) AT=15n
-meas tran readfb01 FIND v(ybf01) AT=15n
-meas tran readfb10 FIND v(ybf10) AT=15n
+meas tran cf10 WHEN v(clkf)=0.18 RISE=1 TD=10n
+meas tran cf90 WHEN v(clkf)=1.62 RISE=1 TD=10n
 let res_y_lag_01 = r01 - x
 let res_y_lag_10 = r10 - x
-let res_y_rise_tr_01 = e01 - s01
-let res_y_rise_tr_10 = e10 - s10
+let res_y_rise_tr = c90 - c10
+let res_y100_rise_tr = cf90 - cf10
 let res_y_read_01 = read01
 let res_y_read_10 = read10
 let res_yb_read_01 = readb01
 let res_yb_read_10 = readb10
-print res_y_lag_01 res_y_lag_10 res_y_rise_tr_01 res_y_rise_tr_10
-let res_y100_rise_tr_01 = ef01 - sf01
-let res_y100_rise_tr_10 = ef10 - sf10
-let res_y100_read_01 = readf01
-let res_y100_read_10 = readf10
-let res_yb100_read_01 = readfb01
-let res_yb100_read_10 = readfb10
+print res_y_lag_01 res_y_lag_10 res_y_rise_tr res_y100_rise_tr
 print res_y_read_01 res_y_read_10 res_yb_read_01 res_yb_read_10
-print res_y100_rise_tr_01 res_y100_rise_tr_10 res_y100_read_01 res_y100_read_10 res_yb100_read_01 res_yb100_read_10
 destroy all
 op
 let res_leakage_op = -(v(lkd)*i(vlkd) + v(lkc)*i(vlkc) + v(lkc2)*i(vlkc2) + v(lki)*i(vlki)) / 4

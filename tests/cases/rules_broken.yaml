@@ -24,6 +24,10 @@ loads_without_signoff: {path: [char, loads_ff], value: [2, 5, 20, 40], names: ch
 cmos_slew_off_list: {path: [char, cmos_signoff_slew_ns], value: 0.11}
 slew_upside_down: {path: [char, slew_pct], value: [90, 10]}
 slew_fall_at_100: {path: [char, slew_fall_pct], value: [80, 100]}
+arrival_at_0: {path: [char, arrival_pct], value: 0}
+arrival_at_100: {path: [char, arrival_pct], value: 100}
+arrival_not_a_number: {path: [char, arrival_pct], value: half}
+arrival_missing: {path: [char, arrival_pct], remove: true}
 no_search_steps: {path: [char, search_steps], remove: true}
 derate_early_late_swapped: {path: [corners, ss, derate], value: {early: 1.05, late: 0.95}}
 derate_word: {path: [corners, tt, derate], value: nothing}

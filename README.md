@@ -589,7 +589,9 @@ A block is a folder blocks/NAME/ (or any folder, `serec block NAME --dir DIR`) o
   ports, each named as the template's track), the floorplan (rows, sites a row, core origin and
   margin on the site and row grid, the utilisation range the flow must land in), `taps.distance`,
   the straps (`pdn`), placement density and pin layers, routing layers, `or_seed` and the
-  router's iteration count. blocks/demo3ff/config.yaml says what each one does.
+  router's iteration count, and optionally `pc_freq_mhz`, the block's power-clock frequency (one
+  of char.freqs_mhz; the sign-off frequency, 20 MHz, when absent), which its SDC, STA and
+  transient follow. blocks/demo3ff/config.yaml says what each one does.
 - **stimulus.yaml**: `inputs` (port: a string of 0 and 1, one bit a PC cycle), `dual_rail` (the
   inputs whose complement port, name + B, is driven as their inverse), `outputs` (the read outputs,
   each with its complement name + B, each driven by a gate on PC: reads are at PC's peak) and
@@ -661,10 +663,11 @@ known value in all of them (G0 = G1 = 1 in cycle 0 and G0 = 1 in cycle 1 set the
 the run refuses the stimulus in one line before any other tool runs.
 
 Measured (reports/demo3ff.md, made by `python3 -m serec.signoff.block_report reports/demo3ff.md`
-at commit 49df1d2): 15 cells, 20 taps and 32 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
+at commit 49df1d2, its timing again at f6f5b6e): 15 cells, 20 taps and 32 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
 utilisation 68.8 % with the taps (54.9 % logic); router violations 0; Magic 0, KLayout 0; LVS
-unique match, and the R+C extraction the same circuit; worst setup / hold slack 2.34 / 2.45 ns at
-tt and 1.16 / 2.58 ns at ss; 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
+unique match, and the R+C extraction the same circuit; worst setup / hold slack 5.73 / 2.45 ns at
+tt and 2.56 / 2.58 ns at ss (the Liberty with the depth chains' arcs; 2.34 and 1.16 ns of setup
+before them); 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
 ss); `serec block demo3ff` took 52 s on 8 cores. Energy per cycle of the block (net, PC + PC2 +
 VPWR, from its flattened extraction) against the same function from sky130_fd_sc_hd cells
 (blocks/demo3ff/kit: Yosys with the kit's Liberty, its drc_exclude.cells kept out; 3 dfxtp_1 and
@@ -706,7 +709,8 @@ flip-flop's start). tests/test_03d_allcells.py runs it right after demo3ff and h
 to what it is for (every cell, depth 2 on PC's ramp after a flip-flop for every kind and drive, no gate fed by
 inputs alone, the fanout limit; each seen to fail on a damaged copy).
 
-Measured (`python3 -m serec.block.table reports/blocks.md` at commit 49df1d2, reports/blocks.md):
+Measured (`python3 -m serec.block.table reports/blocks.md` at commit 49df1d2, reports/blocks.md;
+its timing again at f6f5b6e, below):
 43 cells, 46 taps and 84 fills in 8 rows, core 49.68 x 43.52 um, utilisation 67.4 % with the
 taps, router violations 8, 4, 7, 0; Magic 0, KLayout 0, LVS unique match, and its flattened R+C
 extraction the LVS extraction's circuit at tt and ss. Every read right, 968 of 968 at tt and at
@@ -718,6 +722,23 @@ iecrl_dffpc (commit 21396ba: four iecrl_dff, each behind an iecrl_buf), 18 of 25
 at tt and 24 of 25 at ss: the wrong reads, in cycle 4 at tt and cycle 18 at ss, were all in the
 fan-out of the flip-flops' buffers (not probed further; with iecrl_dffpc they are gone).
 `serec block allcells` took 259 s on 8 cores at 49df1d2 (other runs beside it).
+With the Liberty whose through arcs and setups come from the depth chains
+(`python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells,parity6` at f6f5b6e)
+the layout, the reads and the tt timing hold (worst setup +3.67 ns), but at ss STA fails five
+cells the simulation reads right (iecrl_mux2 m1 -1.58 ns, iecrl_or2_hvt o2 -1.57, iecrl_xor2 g2
+-0.64, iecrl_mux2_2_hvt m5 -0.14, iecrl_mux2_hvt m2 -0.09; listed misses, SHORTFALLS row 24): the
+worst path runs ff0's QB through u5 (an iecrl_xor2 whose rail carries 22 fF) and m1 to Y10, and the
+stimulus never toggled every net on it in one cycle. u5's arc there is the heavier-load term
+(6.72 ns: the peak less the window a chain at 20 fF on every rail allows), where its lag alone
+would leave the path 0.04 ns to spare.
+
+parity6 (blocks/parity6): six iecrl_dffpc registers feed five iecrl_xor2 in a row on one ramp, a
+seventh takes the end, at its own frequency of 10 MHz (config.yaml pc_freq_mhz), deeper than the
+xor2's depth at ss and 20 MHz (3). Measured at f6f5b6e (the same table run): routed, DRC 0 in
+both tools, LVS unique; 88 of 88 reads right at tt and ss, STA meets (worst setup +11.58 ns at tt,
++2.91 ns at ss). The same routed block at 20 MHz (serec.block.flow.at_frequency,
+tests/test_03e_parity6.py) reads wrong at both corners (the worst high rail 0.82 V at tt, 0.00 V
+at ss) and STA fails it at both (setup -0.12 / -7.16 ns).
 
 ## Liberty, Verilog and STA (`serec char all`)
 
@@ -726,26 +747,26 @@ iecrl_nand2, iecrl_xor2, iecrl_dff, iecrl_dffpc, cmos_inv, tie; then iecrl_or2 a
 and P1/P2 option, and n2n2p_nand2) on its Magic R+C extraction in each corner's style and writes
 lib/serec_tt_025C_1v80.lib and lib/serec_ss_100C_1v80.lib, with tap and fill as cells of area and
 supplies only (dont_use), so a flow reads one Liberty per corner; then verilog/<cell>.v from both.
-Each cell is drawn once for both corners and the chains' iecrl_buf extracted once a corner.
-Cells and corners run in parallel, one interactive ngspice session a cell and corner (pipe mode,
-one thread, `alter` between points, serec/sim/session.py and harness.py) for all its points; a
-gate's through arcs run on circuits of their own in that session (`setcirc`), one per input with
-the chain that drives it, so the chain is not simulated at every other point. The grid and limits are the
-table's `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
+Each cell is drawn once for both corners. Cells and corners run in parallel, one interactive
+ngspice session a cell and corner (pipe mode, one thread, `alter` between points,
+serec/sim/session.py and harness.py) for all its points. The gates' through arcs and every
+input's setup come from lib/depth.yaml, the chains of `python3 -m serec.sim.depth measure` (below,
+Timing model), which `serec char` reads and checks against the table first (frequencies, loads,
+arrival level): the order is `python3 -m serec.sim.depth measure --loads 10,20,40` (`make depth`), then `serec char all`, then
+`python3 -m serec.sim.depth report reports/depth.md`. The grid and limits are the table's
+`char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
 
 **What a characterization costs** (`python3 bench/char_cost.py [--rev REV] CELL ...` prints
 core-seconds per cell and corner, user + sys of the run and of the ngspice and Magic it starts). A
 run's cost is in proportion to its time steps (a two-cycle run of iecrl_or2: 184 / 95 / 50 ms at
 T/1000, T/500, T/250), so: steps of at most T/250 (char.steps; the capacitance runs, whose input
-edge is 0.5 ns, keep T/1000, char.cap_steps): against T/1000 every clock arc moved 0.4 ps at most,
-the through arcs 2.2 ps, setup 1.1 ps, hold less than its search's resolution. Runs end where
-nothing more is read: a setup or hold point one step after the outputs' read; a clock arc a quarter
-period after the peak (its fall is read down to 80 % of the peak, which the clock passes a tenth of a
-period after it), and a through arc a tenth of a period after the read (its driving rail, lagging,
-may reach 90 % after the read, at ss and 100 MHz, but not after its clock falls below level_high,
-1/18 of a period after the peak). Where a run stops does not change the time steps before it
-(ngspice's first and largest steps are set by the step given): through arcs run to a quarter period
-gave the same figures to the last digit (iecrl_mux2, ss). A setup or hold search starts from the boundary it
+edge is 0.5 ns, keep T/1000, char.cap_steps): against T/1000 every clock arc moved 0.4 ps at most
+and hold less than its search's resolution. Runs end where nothing more is read: a hold point one
+step after the outputs' read; a clock arc a quarter period after the peak (its fall is read down to
+80 % of the peak, which the clock passes a tenth of a period after it). Where a run stops does not
+change the time steps before it (ngspice's first and largest steps are set by the step given). The
+depth chains run at T/500 (serec.sim.depth.STEPS): at T/250 an iecrl_xor2 chain at ss and 5 MHz
+read right one gate deeper than at T/500, T/1000 and T/2000, which agree. A hold search starts from the boundary it
 found at the previous frequency, scaled to this period, and steps out from it until the verdict
 changes before bisecting, to the same resolution (1/1024 of the search range); a rail decided by
 several vectors is searched on a further vector only where that vector fails at the boundary found
@@ -759,53 +780,102 @@ steps: one through arc at 5 MHz and 2 fF moved 0.24 ns, some 60-100 MHz setups 3
 extractions of one GDS), so each extraction's elements are sorted (serec.signoff.magic.canonical)
 and a characterization repeats exactly.
 
-**Timing model** (also the Liberty header; serec/sim/char.py measures it):
+**Timing model** (also the Liberty header; serec/sim/char.py and serec/sim/depth.py measure it):
 - A power clock (PC, PC2) is a clock pin (`clock : true`). Its rising edge is the start of its
   ramp and its falling edge its peak, as the SDC states them, and every figure related to a clock
-  is measured from those instants. A data rail has *arrived* when it reaches level_high (1.60 V)
-  and is gone when it falls below it again: the library's thresholds are 88.9 % of the peak,
-  rising and falling; transitions are 10-90 % rising and, falling, 90-80 % (an I-ECRL rail
-  follows its clock down only to about |Vtp|, 0.73 V at tt and 20 MHz, and floats there).
-- Each I-ECRL output: a `rising_edge` arc from its clock (the output valid after the start of the
-  ramp, inputs set in the valley before it, the latch flipping; the worst input vector) and a
-  `falling_edge` arc (back below level_high after the peak).
-- Each input: `setup_rising` and `hold_rising` against the first stage's clock, and
-  `setup_falling`, the same limit against the peak. Setup is minus the latest arrival of an
-  input rising late with the clock's slope (as the rails of a single-phase cascade do) that still
-  leaves every output right at its read; where the cell still works with the latest such input
-  the bench can bring, the setup is that bench limit. Hold is the earliest the rail may fall
-  below level_high, falling with the clock's slope as a recovering driver's rail does.
-  setup_falling makes STA check a path launched by an edge (a gate feeding a gate on the same
-  clock) against the peak of the same cycle; STA checks setup_rising against the next edge.
-- What a single-phase cascade needs: each gate has combinational, positive-unate through arcs
-  from every input rail to the output rail it raises (in dual rail every arc is positive: A
-  raises YB of a NAND, AB raises Y). They are measured with the rail driven by a chain of two
-  iecrl_buf on the same clock whose first has its inputs set in the valley, so it arrives lagging
-  as in a cascade, its rails returning only to |Vtp|. STA then takes an output's arrival as the
-  later of its clock arc and its inputs' arrivals plus the through arcs, and a block output must
-  be valid at its clock's peak (SDC: output delay 0 against the falling edge).
-- These views do not see the depth of a chain on one ramp: every gate on PC evaluates during the
-  same ramp and each one decides a little later than the one before, so a chain reads right only
-  to a depth (iecrl_nand2 7 deep at tt and 4 at ss at 20 MHz, 10 fF on every rail), while the
-  through arcs, measured at level_high, add almost nothing a stage: STA passes 427 of 636 chains
-  one gate past their depth (SHORTFALLS.md row 24 has the figures and how a depth-aware Liberty
-  fared). Keep a block's chains of gates on PC between flip-flops within that depth at its corner
-  and frequency: every gate kind, drive, corner and frequency is in `git show 1bf96bf:reports/depth.md`
-  (10 fF; at 20 fF on every rail a chain holds about 60 % of that, `git show df2cbf9:reports/depth.md`).
-- No point is late at 5, 10 or 20 MHz (the SDC's period) in either corner since the drives were
-  sized on the driven bench (`serec char all` at commit 1226537; before, 131 points at tt,
-  most of them the X4 cells' through arcs at every frequency); the late points left are at 40 MHz
-  and above: 787 at tt (52 at 40 MHz, 164 at 60, 571 at 100) and 1092 at ss (101, 296, 695;
-  `serec char all` at 49df1d2, iecrl_dffpc's six at each corner among them),
-  each listed in the Liberty header with the output's lowest level at its read against 90 % of
-  the peak: at 40 MHz only X1 cells at 40 fF, four times their rated load (at tt iecrl_nand2
-  A -> YB: 1.297 V), then more loads and cells at 60 MHz, and most points at 100 MHz.
-- Tables of the I-ECRL cells are indexed by the clock transition (10-90 % of its ramp, one per
-  frequency of char.freqs_mhz) and the load on every output; through arcs by the measured
-  transition of the driving rail at each frequency. A point where an output does not reach 90 %
-  of the peak before its read is written one full period late (listed in the Liberty header), and
-  where a cell is wrong even with its input at its best (the flip-flop at 100 MHz) setup and
-  hold are a full period: STA finds both late at any clock.
+  is measured from those instants. A rising data rail has *arrived* when it crosses half the peak
+  (char.arrival_pct 50: the library's rising thresholds); a rail is *gone* when it falls below
+  level_high (1.60 V, 88.9 %: the falling thresholds); falling transitions are 90-80 % (an I-ECRL
+  rail follows its clock down only to about |Vtp|, 0.73 V at tt and 20 MHz, and floats there).
+- **Why STA sees depth.** Every gate on PC evaluates during the same ramp: a gate decides only when
+  its input's new high rail passes the NMOS threshold, while its old high rail (left at |Vtp| by
+  the last cycle) already climbs with the clock; each gate of a chain decides a little later than
+  the one before (about 1.3 ns for an iecrl_nand2 at tt and 20 MHz), and the first gate whose input
+  comes too close to the peak keeps last cycle's value at full levels (../shared/TOOLS.md,
+  "Single-ramp cascade depth"). At level_high that lag does not show: a gate that decided late
+  rises to its clock within a fraction of a nanosecond, so every stage of a chain crosses 1.6 V
+  within 0.2 ns of the clock until the chain is nearly at its end; the Liberty of that threshold
+  gave through arcs of -0.13 to +0.15 ns and STA passed chains of any depth. At half the swing the
+  lag adds up stage by stage, so the library measures there, and takes the through arcs and the
+  setups from chains of its own gates (serec/sim/depth.py, `python3 -m serec.sim.depth measure`,
+  lib/depth.yaml): an input iecrl_buf whose input toggles every cycle, then gates of one kind on
+  PC, each through one input, their other inputs from held iecrl_buf of their own, the load on
+  every rail, simulated from the R+C extractions at each corner, frequency and load. A gate's
+  through arc (every input rail to the output rail it raises) is the mean lag a gate adds along
+  its chain up to the chain's depth, (A_N - A_0) / N with A_k the arrival of gate k's output and
+  A_0 the input buffer's; an input's setup is its window at the sign-off load (10 fF), the latest
+  arrival the chains allow: halfway between the latest input arrival read right (A_(N-1)) and the
+  earliest read wrong (A_N) (setup_rising minus it, against the ramp start; setup_falling the
+  peak's time less it, so a gate fed on the same ramp is checked in the same cycle). A
+  flip-flop's D is measured against a chain of iecrl_buf with a copy of the flip-flop on every
+  stage: the buffers go wrong before any flip-flop at every corner and frequency, so its window is
+  the latest input the chain brought, read right. STA then adds one through arc per gate and fails
+  a chain where its arrival passes the next gate's window; reports/depth.md has, for every chain
+  (each input of each gate and a mixed chain) at each corner and frequency, STA on the chain at its
+  depth and one gate longer (tests/test_27_depth.py asserts it). The planted STA chain is the
+  measured one: every rail carries the sign-off load besides its reader, the last gate also
+  drives the next stage's input, the input rails ride PC (their transition its ramp), and the
+  held side inputs start no path (set_false_path).
+- **What STA says of the chains** (reports/depth.md, `python3 -m serec.sim.depth report
+  reports/depth.md`): of the 636 chains one gate past their depth STA fails every one, at both
+  corners and every frequency. Of the 636 at their depth it fails 371 (SHORTFALLS.md row 24 and
+  its listed misses): at ss 176 pass without SPEC's late derate of 1.05 (a 100 ns chain at 5 MHz
+  gains 5 ns from it, two to four stages); 80 are the hvt and long-L variants at 5 and 10 MHz,
+  whose first gate's own clock arc (its inputs set in the valley) is up to 6.4 ns later than its
+  output in the chain; the other 115 fail by 0.003 to 6.06 ns (median 0.59): the clock
+  uncertainty against a window that lies half a stage past the last right input, the
+  heavier-load term, which the interpolation carries partly to the sign-off load's total, and
+  at 100 MHz the full period written at 20 fF.
+- **Load.** A setup cannot depend on the load the gate drives, and a gate under more load reads
+  wrong from an earlier input (iecrl_nand2 A at ss and 20 MHz: window 23.0 ns at 10 fF, 8.9 ns at
+  40 fF). So each input keeps its window at the sign-off load, and a heavier load's is carried in
+  the gate's through arc at that load: there the arc is the larger of the lag and the peak's time
+  less that load's window, so a gate that reads wrong under that load, from an input its own
+  setup let pass, puts its output after the peak, where every reader's setup and every block
+  output's check fails. A chain's rail carries its load and the next gate's input, so each
+  measured point stands at that total (the load plus the next pin's Liberty capacitance, which is
+  how OpenSTA looks the table up); each column is read off the line through the measured points,
+  so a chain at its measured load meets exactly its measured lag. The lighter loads, 2 and 5 fF,
+  are not measured and take the sign-off column (a lighter load adds less lag: at every point
+  measured, the lag at a heavier load is the larger: 1018 pairs of neighbouring loads, every
+  input, corner and frequency). Where a chain's input iecrl_buf itself reads wrong (at 40 fF from
+  60 MHz on, at 20 fF at 100 MHz: its rail carries the load and the first gate's input) there is
+  no depth, and the columns read off that point are written one full period, as the
+  characterization writes an output that misses its level. lib/depth.yaml holds 10, 20 and
+  40 fF (`python3 -m serec.sim.depth measure --loads 10,20,40`, 1908 chain runs: about three hours
+  on 8 cores, the 5 MHz chains the longest).
+- **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
+  kind after an input iecrl_buf that read right, 10 fF on every rail, at 5 / 10 / 20 / 40 / 60 /
+  100 MHz:
+
+  | gate | tt | ss |
+  |---|---|---|
+  | iecrl_buf | 50 / 24 / 11 / 5 / 3 / 1 | 41 / 20 / 9 / 4 / 2 / 0 |
+  | iecrl_nand2 | 30 / 15 / 7 / 3 / 1 / 0 | 20 / 10 / 4 / 2 / 1 / 0 |
+  | iecrl_xor2 | 22 / 11 / 5 / 2 / 1 / 0 | 13 / 6 / 3 / 1 / 0 / 0 |
+  | iecrl_or2 | 26 / 12 / 6 / 2 / 1 / 0 | 16 / 8 / 3 / 1 / 1 / 0 |
+  | iecrl_mux2 | 24 / 11 / 5 / 2 / 1 / 0 | 14 / 7 / 3 / 1 / 0 / 0 |
+  | n2n2p_nand2 | 28 / 13 / 6 / 2 / 1 / 0 | 18 / 8 / 4 / 1 / 0 / 0 |
+  | mixed (nand2, xor2, or2, mux2, n2n2p_nand2, buf) | 28 / 14 / 6 / 2 / 1 / 0 | 19 / 8 / 3 / 1 / 0 / 0 |
+
+  The X2 and X4 drives hold about twice as many (iecrl_or2_4: 62 / 29 / 13 at tt to 20 MHz),
+  the hvt and long-L options a few fewer than their X1. At 20 fF on every rail a chain holds
+  about 60 % of that (iecrl_nand2 18 / 8 / 4 / 1 at tt to 40 MHz, 12 / 5 / 2 / 0 at ss).
+- Each I-ECRL output: a `rising_edge` arc from its clock (the output arrived after the start of
+  the ramp, inputs set in the valley before it, the latch flipping; the worst input vector) and a
+  `falling_edge` arc (back below level_high after the peak). Its rising transition is written as
+  its clock's own ramp (10-90 % of it): a rail rides its clock, every I-ECRL table is indexed by
+  that transition, one row per frequency of char.freqs_mhz, so every stage of a chain reads its
+  frequency's row (a measured transition shrinks along a chain and would slide to another
+  frequency's row).
+- Each input: `hold_rising` against the first stage's clock, the earliest the rail may fall below
+  level_high, falling with the clock's slope as a recovering driver's rail does, with every output
+  still right at its read; `setup_rising` and `setup_falling` as above.
+- A point where an output does not reach 90 % of the peak before its read is written one full
+  period late (listed in the Liberty header), and where a cell is wrong even with its input held
+  from the valley to the peak (the flip-flop at 100 MHz) setup and hold are a full period: STA
+  finds both late at any clock. The late points are at 40 MHz and above, as before the depth
+  model (the clock arcs' runs are the same).
 - Pin capacitance: the charge an input's source delivers over its edge, over VPWR; a clock's, over
   its ramp with no load, over the peak. Leakage: the mean power of every source at the operating
   point with the clocks at their peak, over the input vectors; below ngspice's current
@@ -817,8 +887,8 @@ and a characterization repeats exactly.
   PC (its Q arcs are a gate's, from the PC ramp a period after D was taken). Every clock arc is
   measured from the ramp of its output's read (serec.sim.char.Cell.out_cycle).
 - CMOS cells: ordinary combinational arcs over input transition (char.cmos_slews_ns) and load,
-  measured at the same thresholds; internal power is the supply's energy per output edge less,
-  rising, the load's C V^2.
+  between the same thresholds (a rising input at half the swing, a falling one at level_high);
+  internal power is the supply's energy per output edge less, rising, the load's C V^2.
 
 **Verilog** (serec/views/verilog.py, header of each file): an I-ECRL stage is level-sensitive on
 its clock, transparent while the clock is 1 (from the rising edge at the ramp start to the peak)
@@ -835,9 +905,13 @@ compares every specify number with the Liberty, and has Yosys read both files (`
 
 **STA.** serec/views/sdc.py writes the SDC from the table (SPEC sdc.*, derate, limit.*; test_07
 compares each value and sees each one changed): PC and PC2 with the table's waveforms, their
-ramp as the clock transition, uncertainty 0.25 ns, inputs 0 ns after PC's rise, 10 fF and
-"valid at the peak" (output delay 0 against the driving clock's falling edge) on block outputs,
-max fanout 4 and max capacitance 40 fF, and at ss `set_timing_derate -early 0.95 -late 1.05`.
+ramp as the clock transition, uncertainty 0.25 ns, inputs 0 ns after PC's rise, 10 fF on block
+outputs and an output delay of 0 against the driving clock's falling edge (an output is valid at
+its clock's peak, where it is read; a gate that reads wrong under more than the sign-off load has
+its output put after the peak by its through arc, Timing model), max fanout 4 and max capacitance
+40 fF, and at ss `set_timing_derate -early 0.95 -late 1.05`. The period is the block's own
+(config.yaml `pc_freq_mhz`, one of char.freqs_mhz; signoff.pc_freq_mhz, 20 MHz, when absent): its
+SDC, STA, transient and timed gate-level simulation (the views written at that frequency) follow it.
 An input changing at PC's rise is the data of the ramp that edge starts (a zero-cycle path), so
 its hold check is moved back one cycle (`set_multicycle_path -hold 1` from the inputs).
 tests/test_13_liberty.py runs OpenSTA (OpenROAD's sta 3.1) on the flip-flop cascade of reports/cascade.md
@@ -851,11 +925,13 @@ central ones, starting from their sign-off run's drawings and extractions. tests
 one arc of every cell and every entry type (delay, transition, setup, hold, capacitance, energy,
 leakage) in hand decks written apart from serec/sim (tests/cases/resim_*.sp) and holds the
 committed Liberty to them within 5 % or 2 ps, whichever is larger: a delay halved, cell_rise
-swapped with cell_fall, a setup replaced by the hold, an energy doubled and a best vector taken
-for the worst each fail it. An I-ECRL delay is mostly its clock's ramp (22.22 of the 22.4 ns
-cell_rise at 20 MHz), so the clock arcs are compared as the cell's **own lag**: the Liberty's
-table entry minus the ideal clock's crossing of level_high, against the output's crossing minus
-the deck's clock crossing. Every cell with a clock arc (the four central I-ECRL cells and the 19
+swapped with cell_fall, an energy doubled and a best vector taken for the worst each fail it (the
+setups come from the depth chains, and tests/test_27_depth.py holds every setup entry to
+lib/depth.yaml's windows and catches a setup replaced by the hold). An I-ECRL delay is mostly its
+clock's ramp (the ideal clock crosses half the peak 12.5 ns into the ramp at 20 MHz, of a
+cell_rise of about 15.5 ns), so the clock arcs are compared as the cell's **own lag**: the
+Liberty's table entry minus the ideal clock's crossing of the same threshold (the arrival level
+rising, level_high falling), against the output's crossing minus the deck's clock crossing. Every cell with a clock arc (the four central I-ECRL cells and the 19
 cells after them, each variant on its base's deck tests/cases/resim_lag_*.sp) is compared so at 2
 and 40 fF and at 20 and 40 MHz (40 MHz: the fastest frequency where every cell's output is still
 measured at 40 fF); a Liberty that wrote the bare clock crossing, a lag doubled and the 2 and
@@ -885,18 +961,22 @@ swapped and a two-page PDF are each caught.
                             reports/blocks.md (table)
     serec/sim/              ngspice benches: cells (bench), clocks, multi-cell decks (cascade),
                             the clocking study, the cascade (pipeline), the flip-flop read bench
-                            (flopread), CMOS cells (cmos); one
+                            (flopread), chains on one ramp: the depth, the through arcs and
+                            setups, STA on the chains (depth), CMOS cells (cmos); one
                             interactive session a cell (session, harness) for the characterization
                             (char) and the energy per cycle (energy, energy_report); the kit-cell
                             version of demo3ff (kitblock); the sizing loop's cost terms of one cell
                             at one corner in one session (cost)
     schematics/             hand-written reference schematics
     lef/                    committed LEF of each cell and the site
-    lib/                    committed Liberty, one file a corner (serec char all)
+    lib/                    committed Liberty, one file a corner (serec char all), and the chains'
+                            figures it takes its through arcs and setups from (depth.yaml,
+                            python3 -m serec.sim.depth measure)
     verilog/                committed Verilog view of each cell (written from lib/)
     tests/cases/            the rule table's broken entries (rules_broken.yaml: each applied to the
                             table by the test), a malformed table, the hand-written benches
     reports/                clocking study (serec clocks --study), cascade (python -m serec.sim.cascade_report),
+                            depth on one ramp (python3 -m serec.sim.depth report reports/depth.md),
                             energy per cycle (python -m serec.sim.energy_report, with energy.svg),
                             the xor2 front of serec size (size_iecrl_xor2.png; the table is in Sizing)
     bench/                  benchmark scripts, not tests (size_speed.sh: the sizing loop's speed)
@@ -904,4 +984,5 @@ swapped and a two-page PDF are each caught.
     blocks/                 blocks of serec cells: flow.tcl (OpenROAD), rcx.tcl (OpenRCX), platform/
                             (our platform: tech LEF by path, site, cells, Liberty, tracks, power grid),
                             demo3ff/ (netlist, config, input sequence, kit/: the kit-cell
-                            version's RTL and synthesis script), allcells/ (every logic cell)
+                            version's RTL and synthesis script), allcells/ (every logic cell),
+                            parity6/ (five xor2 on one ramp between registers, at 10 MHz)
