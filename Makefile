@@ -37,7 +37,7 @@ block: setup
 # input, corner and frequency at 10, 20 and 40 fF, as committed: hours on 8 cores, README), to
 # compare or to commit
 depth: setup
-	$(PY) -m serec.sim.depth measure --loads 10,20,40 --work build/depth --data build/depth.yaml --jobs $(JOBS)
+	$(PY) -m serec.depth measure --loads 10,20,40 --work build/depth --data build/depth.yaml --jobs $(JOBS)
 
 # cells and corners in parallel inside serec (one ngspice session each); `serec char all` without
 # --out/--verilog rewrites the committed lib/ and verilog/

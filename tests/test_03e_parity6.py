@@ -14,7 +14,7 @@ import pytest
 
 from serec.block import design, verdicts
 from serec.block import flow as block
-from serec.sim import depth
+from serec.views import depth
 
 NAME = "parity6"
 CORNERS = ("tt", "ss")

@@ -15,7 +15,8 @@ import handdeck
 from serec.cells import LIBRARY, TOPOLOGIES
 from serec.rules import REPO
 from serec.sim import bench, depth
-from serec.signoff import sta as stamod
+from serec.signoff import depth_sta, sta as stamod
+from serec.views import depth as model
 
 DATA = REPO / "lib" / "depth.yaml"
 CORNERS = ("tt", "ss")
@@ -24,7 +25,7 @@ HAND_TOL = 0.002            # V: the hand deck against serec's levels
 
 @pytest.fixture(scope="module")
 def dep(rules):
-    return depth.load_data(rules)
+    return model.load_data(rules)
 
 
 def test_data_holds_every_gate_and_flip_flop(dep, rules):
@@ -58,24 +59,24 @@ def test_data_for_another_table_is_refused(rules, tmp_path):
     text = DATA.read_text()
     bad = tmp_path / "depth.yaml"
     bad.write_text(text.replace("arrival_pct: 50", "arrival_pct: 60"))
-    with pytest.raises(depth.DepthDataError, match="arrival_pct"):
-        depth.load_data(rules, bad)
+    with pytest.raises(model.DepthDataError, match="arrival_pct"):
+        model.load_data(rules, bad)
     bad.write_text(re.sub(r"^freqs_mhz: .*$", "freqs_mhz: [5, 10, 20, 40, 60]", text, flags=re.M))
-    with pytest.raises(depth.DepthDataError, match="freqs_mhz"):
-        depth.load_data(rules, bad)
+    with pytest.raises(model.DepthDataError, match="freqs_mhz"):
+        model.load_data(rules, bad)
 
 
 def test_missing_or_garbled_data_is_one_line(rules, tmp_path):
-    with pytest.raises(depth.DepthDataError, match="missing"):
-        depth.load_data(rules, tmp_path / "none.yaml")
+    with pytest.raises(model.DepthDataError, match="missing"):
+        model.load_data(rules, tmp_path / "none.yaml")
     bad = tmp_path / "depth.yaml"
     bad.write_text("cells: [1, 2\n")
-    with pytest.raises(depth.DepthDataError, match="not YAML"):
-        depth.load_data(rules, bad)
+    with pytest.raises(model.DepthDataError, match="not YAML"):
+        model.load_data(rules, bad)
     bad.write_text(DATA.read_text().replace("iecrl_nand2:", "iecrl_nandx:"))
-    dep = depth.load_data(rules, bad)
-    with pytest.raises(depth.DepthDataError, match="no iecrl_nand2"):
-        depth.window_ns(dep, "iecrl_nand2", "tt", "A")
+    dep = model.load_data(rules, bad)
+    with pytest.raises(model.DepthDataError, match="no iecrl_nand2"):
+        model.window_ns(dep, "iecrl_nand2", "tt", "A")
 
 
 def test_committed_liberty_header_states_the_depths(dep, rules):
@@ -94,9 +95,9 @@ def _dep(rights, wrongs, stage=None, loads=(10,)):
 
 
 def test_window_is_the_midpoint_at_its_limits():
-    assert depth.window_ns(_dep([[10.0]], [[12.0]]), "g", "tt", "A") == [11.0]
+    assert model.window_ns(_dep([[10.0]], [[12.0]]), "g", "tt", "A") == [11.0]
     # a flip-flop: nothing read wrong, the latest right
-    assert depth.window_ns(_dep([[10.0]], [[None]]), "g", "tt", "A") == [10.0]
+    assert model.window_ns(_dep([[10.0]], [[None]]), "g", "tt", "A") == [10.0]
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -107,14 +108,14 @@ def test_window_is_the_signoff_loads_in_either_order(order):
     rights = [[pairs[i][0] for i in order]]
     wrongs = [[pairs[i][1] for i in order]]
     want = (pairs[order[0]][0] + pairs[order[0]][1]) / 2
-    assert depth.window_ns(_dep(rights, wrongs, loads=(10, 40)), "g", "tt", "A") == [want]
+    assert model.window_ns(_dep(rights, wrongs, loads=(10, 40)), "g", "tt", "A") == [want]
 
 
 def _arcs(stage, rights, wrongs, wrong=(), cap=1.0, peak=12.5):
     """arcs_ns at 40 MHz (period 25 ns) over loads 2, 5, 10, 20, 40 fF."""
     dep = _dep([rights], [wrongs], [stage], loads=(2, 5, 10, 20, 40))
     dep["cells"]["g"]["tt"]["pins"]["A"]["head_wrong"] = [list(w) for w in wrong]
-    return depth.arcs_ns(dep, "g", "tt", "A", cap, [peak])[0]
+    return model.arcs_ns(dep, "g", "tt", "A", cap, [peak])[0]
 
 
 def test_arcs_stand_at_the_total_load():
@@ -174,10 +175,10 @@ def test_a_measurement_started_again_starts_at_the_stored_length(tmp_path):
 
 
 def test_the_signoff_load_not_measured_is_an_error():
-    with pytest.raises(depth.DepthDataError, match="sign-off load"):
+    with pytest.raises(model.DepthDataError, match="sign-off load"):
         _arcs([None, None, None, 1.0, 2.0], [None, None, None, 11.0, 11.0], [None, None, None, 12.0, 12.0])
-    with pytest.raises(depth.DepthDataError, match="sign-off load"):
-        depth.window_ns(_dep([[None, 1.0]], [[None, 2.0]], loads=(10, 40)), "g", "tt", "A")
+    with pytest.raises(model.DepthDataError, match="sign-off load"):
+        model.window_ns(_dep([[None, 1.0]], [[None, 2.0]], loads=(10, 40)), "g", "tt", "A")
 
 
 def test_chain_figures_in_both_orders():
@@ -198,8 +199,8 @@ def test_into_figures_writes_the_windows_and_a_period_where_wrong(rules, dep):
            "constraints": {r: {"clock": "PC", "hold_rising": [0.0] * 6, "wrong": [0, 0, 0, 0, 0, 1]}
                            for r in ("A", "AB", "B", "BB")},
            "cap": {"B": 1e-15, "BB": 3e-15, "A": 2e-15, "AB": 2e-15}}
-    out = depth.into_figures(fig, dep, rules)
-    win = depth.window_ns(dep, "iecrl_nand2", "tt", "A")
+    out = model.into_figures(fig, dep, rules)
+    win = model.window_ns(dep, "iecrl_nand2", "tt", "A")
     T = 1 / 20e6
     assert out["constraints"]["A"]["setup_rising"][2] == pytest.approx(-win[2] * 1e-9)
     assert out["constraints"]["AB"]["setup_falling"][2] == pytest.approx(T / 2 - win[2] * 1e-9)
@@ -210,9 +211,9 @@ def test_into_figures_writes_the_windows_and_a_period_where_wrong(rules, dep):
     # or BB (into YB)
     peak = _peaks(rules)
     for rail, o, pin in (("BB", "Y", "B"), ("B", "YB", "BB")):
-        st = depth.arcs_ns(dep, "iecrl_nand2", "tt", "B", fig["cap"][pin] * 1e15, peak)
+        st = model.arcs_ns(dep, "iecrl_nand2", "tt", "B", fig["cap"][pin] * 1e15, peak)
         assert out["data_arcs"][f"{rail}>{o}"]["rise"][2] == pytest.approx([x * 1e-9 for x in st[2]])
-    assert depth.arcs_ns(dep, "iecrl_nand2", "tt", "B", 1.0, peak) != depth.arcs_ns(dep, "iecrl_nand2", "tt", "B", 3.0, peak)
+    assert model.arcs_ns(dep, "iecrl_nand2", "tt", "B", 1.0, peak) != model.arcs_ns(dep, "iecrl_nand2", "tt", "B", 3.0, peak)
 
 
 def _peaks(rules):
@@ -238,7 +239,7 @@ def _setup_misses(text: str, dep: dict, rules, corner: str) -> list[str]:
         topo = TOPOLOGIES[cell]
         w = rules.clock(topo.stages[0].clock)
         for p in topo.true_inputs:
-            win = dict(zip(rules.char("freqs_mhz"), depth.window_ns(dep, cell, corner, p)))
+            win = dict(zip(rules.char("freqs_mhz"), model.window_ns(dep, cell, corner, p)))
             for rail in (p, p + "B"):
                 pin = lib.group("cell", cell).group("pin", rail)
                 for ttype, kind in (("setup_rising", "rise_constraint"), ("setup_falling", "rise_constraint")):
@@ -307,7 +308,7 @@ def test_a_finished_run_is_taken_again_and_a_cut_one_is_run(monkeypatch, tmp_pat
 # ---- STA on the planted chains ----------------------------------------------------------------
 @pytest.fixture(scope="module")
 def timing(rules, dep, tmp_path_factory):
-    return depth.sta_all(rules, dep, REPO / "lib", tmp_path_factory.mktemp("depth_sta"))
+    return depth_sta.sta_all(rules, dep, REPO / "lib", tmp_path_factory.mktemp("depth_sta"))
 
 
 def _got(timing, corner, mhz, side):
@@ -347,9 +348,9 @@ def test_through_arcs_halved_pass_a_chain_past_its_limit(rules, dep, tmp_path):
     for pin, related in (("YB", "A"), ("Y", "AB")):
         text = libdamage.halve_delay(text, "iecrl_nand2", pin, related, "combinational")
     (tmp_path / "half.lib").write_text(text)
-    chain = depth.planted(dep, "tt")[("iecrl_nand2.A", 20, "past")]
-    good = depth.sta(rules, "tt", 20, {"c": chain}, REPO / "lib" / rules.corner("tt")["liberty"], tmp_path / "good")
-    bad = depth.sta(rules, "tt", 20, {"c": chain}, tmp_path / "half.lib", tmp_path / "half")
+    chain = depth_sta.planted(dep, "tt")[("iecrl_nand2.A", 20, "past")]
+    good = depth_sta.sta(rules, "tt", 20, {"c": chain}, REPO / "lib" / rules.corner("tt")["liberty"], tmp_path / "good")
+    bad = depth_sta.sta(rules, "tt", 20, {"c": chain}, tmp_path / "half.lib", tmp_path / "half")
     assert not good["c"]["ok"] and bad["c"]["ok"], (good, bad)
 
 
@@ -360,7 +361,7 @@ def test_sta_of_a_chain_with_no_path_is_an_error(rules, tmp_path):
     end = lib.index("  cell (", start + 10)
     (tmp_path / "cut.lib").write_text(lib[:start] + lib[end:])
     with pytest.raises(stamod.StaError):
-        depth.sta(rules, "tt", 20, {"c": [("iecrl_nand2", "A")]}, tmp_path / "cut.lib", tmp_path / "w")
+        depth_sta.sta(rules, "tt", 20, {"c": [("iecrl_nand2", "A")]}, tmp_path / "cut.lib", tmp_path / "w")
 
 
 # ---- the data simulated again -----------------------------------------------------------------

@@ -15,7 +15,8 @@ from pathlib import Path
 
 from ..cells import MORE, TOPOLOGIES
 from ..rules import TABLE, Rules, load
-from ..sim import depth, ngspice
+from ..sim import ngspice
+from ..views import depth
 from ..views import liberty
 from . import flow
 

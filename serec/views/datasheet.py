@@ -367,7 +367,7 @@ def gather(inp: Inputs, r: Rules) -> Sheet:
         # after an input iecrl_buf that read right
         b["depth"] = None
         if not topo.sequential:
-            from ..sim import depth as depthmod
+            from . import depth as depthmod
             try:
                 dep = depthmod.load_data(r, inp.depth)
                 b["depth"] = {"freqs": [sh.num(f"{f:g} MHz (depth)", f, "g", "table", f"char.freqs_mhz.{i}")

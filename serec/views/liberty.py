@@ -28,7 +28,7 @@ clock after its peak). A rising transition is the clock's own ramp ({slew_lo:g}-
 rail rides its clock, and every table of an I-ECRL cell is indexed by that transition, one row per
 characterization frequency, so a chain's every stage reads its frequency's row. Gates have
 combinational, positive-unate arcs from each input rail to the output rail it raises: the mean lag
-a gate adds to a chain of its kind on one ramp (lib/depth.yaml, python3 -m serec.sim.depth),
+a gate adds to a chain of its kind on one ramp (lib/depth.yaml, python3 -m serec.depth),
 per frequency and load on every rail, each measured point placed at its total load (the load and
 the next gate's input); under more load than the sign-off load, at least the peak's time less the
 window at that load, so that a gate reading wrong there puts its output after the peak. Inputs:
@@ -179,10 +179,10 @@ def _cmos(f: dict, limits: dict) -> list[str]:
 def depth_lines(corner: str, figs: list[dict], dep: dict, r) -> list[str]:
     """The header's depth table: each I-ECRL gate's deepest chain after an input iecrl_buf that
     reads right, per characterization frequency (lib/depth.yaml)."""
-    from ..sim import depth
+    from . import depth
     gates = [f["cell"] for f in figs if f["kind"] == "iecrl" and not TOPOLOGIES[f["cell"]].sequential]
     freqs = " / ".join(f"{f:g}" for f in dep["freqs_mhz"])
-    out = [f"Depth on one ramp (lib/depth.yaml, python3 -m serec.sim.depth at {dep['commit']}): the most gates of",
+    out = [f"Depth on one ramp (lib/depth.yaml, python3 -m serec.depth at {dep['commit']}): the most gates of",
            f"one kind after an input iecrl_buf, all on PC, that read right at {freqs} MHz, "
            f"{dep['signoff_load_ff']:g} fF on every rail:"]
     out += [f"  {c}: {' / '.join(str(n) for n in depth.depths(dep, c, corner))}" for c in gates]
@@ -200,7 +200,7 @@ def depth_lines(corner: str, figs: list[dict], dep: dict, r) -> list[str]:
 
 def library(corner: dict, figs: list[dict], r, dep: dict) -> str:
     """The Liberty text of one corner from the cells' figures (serec.sim.char, with the chains'
-    added: serec.sim.depth.into_figures), in the order given; `dep` the depth data (lib/depth.yaml)."""
+    added: serec.views.depth.into_figures), in the order given; `dep` the depth data (lib/depth.yaml)."""
     name = Path(corner["liberty"]).stem
     ch = r.char
     vdd = corner["vpwr"]

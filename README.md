@@ -750,10 +750,10 @@ supplies only (dont_use), so a flow reads one Liberty per corner; then verilog/<
 Each cell is drawn once for both corners. Cells and corners run in parallel, one interactive
 ngspice session a cell and corner (pipe mode, one thread, `alter` between points,
 serec/sim/session.py and harness.py) for all its points. The gates' through arcs and every
-input's setup come from lib/depth.yaml, the chains of `python3 -m serec.sim.depth measure` (below,
+input's setup come from lib/depth.yaml, the chains of `python3 -m serec.depth measure` (below,
 Timing model), which `serec char` reads and checks against the table first (frequencies, loads,
-arrival level): the order is `python3 -m serec.sim.depth measure --loads 10,20,40` (`make depth`), then `serec char all`, then
-`python3 -m serec.sim.depth report reports/depth.md`. The grid and limits are the table's
+arrival level): the order is `python3 -m serec.depth measure --loads 10,20,40` (`make depth`), then `serec char all`, then
+`python3 -m serec.depth report reports/depth.md`. The grid and limits are the table's
 `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
 
 **What a characterization costs** (`python3 bench/char_cost.py [--rev REV] CELL ...` prints
@@ -797,7 +797,7 @@ and a characterization repeats exactly.
   within 0.2 ns of the clock until the chain is nearly at its end; the Liberty of that threshold
   gave through arcs of -0.13 to +0.15 ns and STA passed chains of any depth. At half the swing the
   lag adds up stage by stage, so the library measures there, and takes the through arcs and the
-  setups from chains of its own gates (serec/sim/depth.py, `python3 -m serec.sim.depth measure`,
+  setups from chains of its own gates (serec/sim/depth.py, `python3 -m serec.depth measure`,
   lib/depth.yaml): an input iecrl_buf whose input toggles every cycle, then gates of one kind on
   PC, each through one input, their other inputs from held iecrl_buf of their own, the load on
   every rail, simulated from the R+C extractions at each corner, frequency and load. A gate's
@@ -816,7 +816,7 @@ and a characterization repeats exactly.
   measured one: every rail carries the sign-off load besides its reader, the last gate also
   drives the next stage's input, the input rails ride PC (their transition its ramp), and the
   held side inputs start no path (set_false_path).
-- **What STA says of the chains** (reports/depth.md, `python3 -m serec.sim.depth report
+- **What STA says of the chains** (reports/depth.md, `python3 -m serec.depth report
   reports/depth.md`): of the 636 chains one gate past their depth STA fails every one, at both
   corners and every frequency. Of the 636 at their depth it fails 371 (SHORTFALLS.md row 24 and
   its listed misses): at ss 176 pass without SPEC's late derate of 1.05 (a 100 ns chain at 5 MHz
@@ -842,7 +842,7 @@ and a characterization repeats exactly.
   60 MHz on, at 20 fF at 100 MHz: its rail carries the load and the first gate's input) there is
   no depth, and the columns read off that point are written one full period, as the
   characterization writes an output that misses its level. lib/depth.yaml holds 10, 20 and
-  40 fF (`python3 -m serec.sim.depth measure --loads 10,20,40`, 1908 chain runs: about three hours
+  40 fF (`python3 -m serec.depth measure --loads 10,20,40`, 1908 chain runs: about three hours
   on 8 cores, the 5 MHz chains the longest).
 - **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
   kind after an input iecrl_buf that read right, 10 fF on every rail, at 5 / 10 / 20 / 40 / 60 /
@@ -971,12 +971,12 @@ swapped and a two-page PDF are each caught.
     lef/                    committed LEF of each cell and the site
     lib/                    committed Liberty, one file a corner (serec char all), and the chains'
                             figures it takes its through arcs and setups from (depth.yaml,
-                            python3 -m serec.sim.depth measure)
+                            python3 -m serec.depth measure)
     verilog/                committed Verilog view of each cell (written from lib/)
     tests/cases/            the rule table's broken entries (rules_broken.yaml: each applied to the
                             table by the test), a malformed table, the hand-written benches
     reports/                clocking study (serec clocks --study), cascade (python -m serec.sim.cascade_report),
-                            depth on one ramp (python3 -m serec.sim.depth report reports/depth.md),
+                            depth on one ramp (python3 -m serec.depth report reports/depth.md),
                             energy per cycle (python -m serec.sim.energy_report, with energy.svg),
                             the xor2 front of serec size (size_iecrl_xor2.png; the table is in Sizing)
     bench/                  benchmark scripts, not tests (size_speed.sh: the sizing loop's speed)
