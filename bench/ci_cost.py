@@ -18,7 +18,8 @@ count for the process tree, as it is waited for) to DIR/run.json. A test file's 
 processes it waited for: work a test session starts early and waits for at its end (tests/warm.py,
 tests/more_cells.py) is in the run's total only.
 
-`report` reads such folders and prints, for each: .ci/run's wall time and exit, each test file's
+`report` reads such folders and prints, for each: .ci/run's wall time and exit (and, past SPEC's
+3600 s, a line saying so: .ci/run itself fails on no number of seconds), each test file's
 wall and CPU seconds (its tests' setup, call and teardown), the ten slowest tests, and the tool runs
 per cell and per test file, with the runs of one tool on one input more than once (by digest;
 ngspice's interactive sessions read their decks later and have none). A cell is the longest cell
@@ -40,6 +41,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 TOOLS = ("magic", "netgen", "klayout", "ngspice", "openroad", "sta", "yosys", "iverilog")
 COUNTED = ("magic", "netgen", "klayout", "ngspice")
+SPEC_S = 3600          # SPEC's CI section: CI ends within 60 minutes (a figure measured here, not a gate in CI)
 
 # The digest of what a run reads, where its arguments say: Magic's job script, extraction style and GDS,
 # netgen's two staged netlists, KLayout's input=GDS, ngspice -b's deck.
@@ -201,6 +203,9 @@ def report(folders: list[Path]) -> str:
         lines += [f"## {folder.name}: rev {i.get('rev', '?')}, cpus {i.get('cpus', '?')} ({i.get('ncpu', '?')} cores)", "",
                   f".ci/run: exit {i.get('exit', '?')}, wall {i.get('wall', 0):.0f} s ({i.get('wall', 0) / 60:.1f} min)"
                   + (f", CPU {i['cpu']:.0f} s in all" if "cpu" in i else "") + f"; tests: {dict(s['outcomes'])}", ""]
+        if i.get("wall", 0) > SPEC_S:
+            lines += [f"Past SPEC's 60 minutes: wall {i['wall']:.0f} s on {i.get('ncpu', '?')} cores against {SPEC_S} s, "
+                      f"{i['wall'] - SPEC_S:.0f} s over (SPEC: a row of SHORTFALLS.md, naming the run)", ""]
         files = sorted(s["per_file"].items(), key=lambda kv: -kv[1][0])
         lines += table([[f, n, f"{w:.1f}", f"{c:.1f}"] for f, (w, c, n) in files],
                        ["test file", "tests", "wall s", "CPU s"])
