@@ -8,7 +8,7 @@ cell lacks or left open, a port the netlist lacks, a clock port that is not on a
 track of the template or a cell's clock pin on another net than its track's port, an output that
 no gate on PC drives (reads are at PC's peak), an input without a sequence, sequences of unequal
 length or of other characters than 0 and 1, unread start-up cycles that leave nothing to read,
-a missing or unreadable file.
+a missing or unreadable file, and a direct read of iecrl_dff's Q or QB (check_flop_reads).
 
 stimulus.yaml:
   inputs:    port -> bit string, one bit a PC cycle (cycle 0 first)
@@ -24,7 +24,7 @@ from pathlib import Path
 
 import yaml
 
-from ..cells import DRAW, TOPOLOGIES
+from ..cells import DRAW, TOPOLOGIES, variant_of
 from ..rules import REPO, Rules
 from ..signoff.flow import SignoffInputError
 from ..views import sdc as sdcmod, structural
@@ -138,6 +138,7 @@ def load_block(name: str, r: Rules, folder: Path | None = None) -> Block:
     blk = Block(name, folder, mod, stim, cfg)
     check_config(blk, r)
     check_cells(blk)
+    check_flop_reads(blk)
     check_stimulus(blk)
     return blk
 
@@ -194,6 +195,72 @@ def check_cells(blk: Block) -> None:
             if n in drivers or n in blk.module.inputs:
                 raise BlockInputError(f"{blk.name}: net {n} has two drivers ({drivers.get(n, 'an input')}, {i.name})")
             drivers[n] = i.name
+
+
+# the flip-flop whose Q may not be read directly, and the cells that may read it: iecrl_buf at any
+# drive (iecrl_buf, iecrl_buf_2, iecrl_buf_4; `serec cells` holds iecrl_buf alone today, and
+# check_cells refuses a cell it lacks); not its hvt and long-L variants, reports/flopread.md
+# measured the buffered read with iecrl_buf only
+FLOP_UNREAD = "iecrl_dff"
+FLOP_READERS = {("iecrl_buf", 1, "svt"), ("iecrl_buf", 2, "svt"), ("iecrl_buf", 4, "svt")}
+FLOP_REMEDY = "use iecrl_dffpc (Q valid at PC's peak), or put an iecrl_buf on Q/QB and read the buffer"
+
+
+def check_flop_reads(blk: Block) -> None:
+    """No instance but an iecrl_buf (FLOP_READERS) reads iecrl_dff's Q or QB, and no output port
+    is on them. STA cannot see that hazard: the Liberty has Q arrive before PC's ramp and never
+    leave, while the flip-flop's first stage rewrites Q as PC rises, so a gate reading Q in series
+    with a rail from a gate on the same ramp reads wrong in simulation with STA meeting it
+    (SHORTFALLS.md row 22, reports/flopread.md). An output port on Q/QB is refused too: an output
+    is due at PC's peak, and whatever reads it outside the block has the same hazard (iecrl_dff's
+    Q is on PC2; check_stimulus refuses only the outputs the stimulus reads). iecrl_dffpc's Q is
+    valid at PC's peak and may be read directly. Every reader of a Q/QB net must be a known cell
+    whose pin on that net is one of its inputs or clocks: otherwise the read cannot be judged and
+    the block is refused. The first problem (output ports first, then the instances in netlist
+    order) is the one line (BlockInputError), with the count of the others."""
+    flop_nets: dict[str, tuple[str, str]] = {}          # net -> (flip-flop instance, Q or QB)
+    problems: list[str] = []
+    for i in blk.module.instances:
+        v = variant_of(i.cell)
+        if v is None or v[0] != FLOP_UNREAD:
+            continue
+        if i.cell not in TOPOLOGIES:
+            problems.append(f"instance {i.name}: {i.cell} has no topology in serec, so the reads of its Q/QB "
+                            f"cannot be judged")
+            continue
+        for pin in TOPOLOGIES[i.cell].outputs:
+            if pin in i.conn:
+                flop_nets[i.conn[pin]] = (i.name, pin)
+    for p in blk.module.outputs:
+        if p in flop_nets:
+            ff, pin = flop_nets[p]
+            problems.append(f"output port {p} is {FLOP_UNREAD} {ff}'s {pin} directly (an output is due at PC's "
+                            f"peak: whatever reads it outside {blk.name} reads the flip-flop's {pin} directly); "
+                            f"{FLOP_REMEDY}, and drive {p} from the buffer")
+    for i in blk.module.instances:
+        on_flop = [(pin, n) for pin, n in i.conn.items() if n in flop_nets]
+        if not on_flop:
+            continue
+        topo = TOPOLOGIES.get(i.cell)
+        if topo is None:
+            ff, fpin = flop_nets[on_flop[0][1]]
+            problems.append(f"instance {i.name}: {i.cell} is not a cell of `serec cells`, so its read of "
+                            f"{FLOP_UNREAD} {ff}'s {fpin} cannot be judged")
+            continue
+        for pin, n in on_flop:
+            ff, fpin = flop_nets[n]
+            if pin in topo.outputs and (i.name, pin) == (ff, fpin):
+                continue                                 # the flip-flop's own output
+            if pin not in topo.inputs and pin not in topo.clocks:
+                problems.append(f"instance {i.name} ({i.cell}): pin {pin} on {FLOP_UNREAD} {ff}'s {fpin} "
+                                f"(net {n}) is not an input of {i.cell}, so the read cannot be judged")
+            elif variant_of(i.cell) not in FLOP_READERS:
+                problems.append(f"instance {i.name} ({i.cell}) reads {FLOP_UNREAD} {ff}'s {fpin} directly (pin "
+                                f"{pin}, net {n}): the flip-flop's first stage rewrites {fpin} as PC rises and "
+                                f"STA does not see it; {FLOP_REMEDY}")
+    if problems:
+        more = f" ({len(problems) - 1} more like it)" if len(problems) > 1 else ""
+        raise BlockInputError(f"{blk.name}: {problems[0]}{more}")
 
 
 def check_stimulus(blk: Block) -> None:
