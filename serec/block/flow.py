@@ -110,20 +110,26 @@ def _draw(args) -> None:
 
 
 def _sim(args) -> dict:
-    gds, top, table, corner, stim, ref, freq, out = args
+    """The block's transient at one corner on its R+C extraction: `net`, one made already of the
+    same GDS in the corner's style (at_frequency: the run's own), else Magic's of `gds`, made here."""
+    gds, top, table, corner, stim, ref, freq, out, net = args
     r = load_rules(table)
     c = r.corner(corner)
-    net = magic.extract_pex(gds, top, Path(out) / "pex", style=c["magic_ext"], flatten=True)
+    if net is None:
+        net = magic.extract_pex(gds, top, Path(out) / "pex", style=c["magic_ext"], flatten=True)
     b = replace(bench.Bench.from_rules(r), freq=freq)
     return {**blocksim.run(net, top, stim, ref, c, b.freq, b, Path(out)), "netlist": net}
 
 
 def _sta(args) -> dict:
-    odb, table, corner, netlist, top, sdc_file, ends, pairs, out = args
+    """OpenSTA at one corner on the routed parasitics: `spef`, OpenRCX's of the same ODB at the
+    corner's OpenRCX corner made already (at_frequency: the run's own), else made here."""
+    odb, table, corner, netlist, top, sdc_file, ends, pairs, out, spef = args
     r = load_rules(table)
     c = r.corner(corner)
-    rules_file = tech_file("libs.tech", "openlane", f"rules.openrcx.sky130A.{c['openrcx']}.calibre")
-    spef = route.rcx(odb, rules_file, Path(out) / f"{top}.spef")
+    if spef is None:
+        rules_file = tech_file("libs.tech", "openlane", f"rules.openrcx.sky130A.{c['openrcx']}.calibre")
+        spef = route.rcx(odb, rules_file, Path(out) / f"{top}.spef")
     res = sta.run([REPO / "lib" / c["liberty"]], netlist, top, Path(sdc_file).read_text(), Path(out), spef=spef,
                   to=ends, pairs=pairs)
     return {"corner": corner, "setup_ns": res["setup"], "hold_ns": res["hold"], "paths": res["paths"],
@@ -170,12 +176,13 @@ def signoff(blk: Block, merged: Path, def_file: Path, odb: Path, r: Rules, out: 
     schematic = out / "lvs" / f"{top}.schematic.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
     schematic.write_text(structural.spice(blk.module, refs, phys, blk.clocks))
-    tasks = [(_sim, (merged, top, str(table), c, blk.stimulus, ref, blk.freq_mhz(r) * 1e6, out / f"sim_{c}"))
+    tasks = [(_sim, (merged, top, str(table), c, blk.stimulus, ref, blk.freq_mhz(r) * 1e6, out / f"sim_{c}", None))
              for c in corners]
     tasks += [(_lvs, (merged, top, schematic, out / "lvs"))]
     tasks += [(_drc, (t, merged, top, out / "drc" / t)) for t in ("magic", "klayout")]
     ends, pairs = verdicts.sta_requests(blk)
-    tasks += [(_sta, (odb, str(table), c, blk.netlist, top, sdc[c], ends, pairs, out / f"sta_{c}")) for c in corners]
+    tasks += [(_sta, (odb, str(table), c, blk.netlist, top, sdc[c], ends, pairs, out / f"sta_{c}", None))
+              for c in corners]
     with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
         futs = [(fn, ex.submit(fn, a)) for fn, a in tasks]
         results = [(fn, f.result()) for fn, f in futs]
@@ -268,23 +275,46 @@ def run(name: str, out: Path, r: Rules | None = None, corners=("tt", "ss"), jobs
     return res
 
 
+def run_extractions(res: dict, r: Rules, corners) -> tuple[dict[str, Path], dict[str, Path]]:
+    """A block run's own extractions at each corner (`res` of run()): corner -> its Magic R+C
+    extraction of the merged GDS, corner -> its OpenRCX SPEF. ValueError where the run has none at
+    a corner, its file is gone, or its SPEF is of another OpenRCX corner than the rule table's."""
+    nets, spefs = {}, {}
+    for c in corners:
+        sim, st = res.get("sim", {}).get(c), res.get("sta", {}).get(c)
+        if not sim or not st or not sim.get("netlist") or not st.get("spef"):
+            raise ValueError(f"{res.get('block', 'block')}: the run has no R+C extraction and SPEF at {c}")
+        if st.get("openrcx") != r.corner(c)["openrcx"]:
+            raise ValueError(f"{res.get('block', 'block')}: the run's SPEF at {c} is of OpenRCX corner "
+                             f"{st.get('openrcx')}, the rule table's is {r.corner(c)['openrcx']}")
+        nets[c], spefs[c] = Path(sim["netlist"]).resolve(), Path(st["spef"]).resolve()
+        for f in (nets[c], spefs[c]):
+            if not f.is_file():
+                raise ValueError(f"{res.get('block', 'block')}: the run's extraction {f} is gone")
+    return nets, spefs
+
+
 def at_frequency(blk: Block, res: dict, r: Rules, freq_mhz: float, out: Path, corners=("tt", "ss"),
                  jobs: int | None = None, table: Path = TABLE) -> dict:
     """A routed, signed-off block (`res` of run()) timed and simulated again at another
     characterization frequency, its layout unchanged: per corner its SDC at `freq_mhz`, OpenSTA on
     the routed parasitics, and the transient of its R+C extraction against the block's function.
-    {'sta': corner -> _sta's result, 'sim': corner -> the transient's judgement}."""
+    Neither extraction depends on the frequency, so both are the run's own (its Magic R+C extraction
+    of the merged GDS, res['sim'][corner]['netlist'], and its OpenRCX SPEF, res['sta'][corner]['spef']);
+    only STA and the transient run again. A corner the run did not extract, or whose files are gone,
+    is an error. {'sta': corner -> _sta's result, 'sim': corner -> the transient's judgement}."""
     if freq_mhz not in r.char("freqs_mhz"):
         raise BlockInputError(f"{blk.name}: {freq_mhz} MHz is not a characterization frequency")
     out = Path(out).resolve()
+    nets, spefs = run_extractions(res, r, corners)
     at = Block(blk.name, blk.folder, blk.module, blk.stimulus, {**blk.config, "pc_freq_mhz": freq_mhz})
     sdc = sdc_files(at, r, corners, out / "sdc")
     ref = {int(k): v for k, v in res["reference"].items()}
     ends, pairs = verdicts.sta_requests(at)
-    tasks = [(_sim, (Path(res["merged"]), blk.name, str(table), c, blk.stimulus, ref, freq_mhz * 1e6, out / f"sim_{c}"))
-             for c in corners]
+    tasks = [(_sim, (Path(res["merged"]), blk.name, str(table), c, blk.stimulus, ref, freq_mhz * 1e6, out / f"sim_{c}",
+                     nets[c])) for c in corners]
     tasks += [(_sta, (Path(res["route"]["odb"]), str(table), c, blk.netlist, blk.name, sdc[c], ends, pairs,
-                      out / f"sta_{c}")) for c in corners]
+                      out / f"sta_{c}", spefs[c])) for c in corners]
     with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
         futs = [(fn, ex.submit(fn, a)) for fn, a in tasks]
         got = [(fn, f.result()) for fn, f in futs]
