@@ -7,6 +7,7 @@ found at the place the generator printed it and compared with its source as prin
 digits); a number on the page that no figure accounts for is an error too, and so is a figure the
 sources hold that the page leaves out. Damaged copies: a changed figure in an input (the Liberty)
 and in the output, two figures swapped, a two-page PDF, a missing pdftotext."""
+import functools
 import html
 import json
 import math
@@ -55,6 +56,13 @@ def words(pdf: Path) -> list[tuple[str, float, float, float, float]]:
                                  out)]
 
 
+@functools.cache
+def depth_doc() -> dict:
+    """lib/depth.yaml, parsed once a session: 165 kB of YAML take about 1.6 s of CPU to parse, and a
+    cell's page prints 12 depth figures (2 corners, 6 frequencies); no test here changes the file."""
+    return yaml.safe_load((LIB / "depth.yaml").read_text())
+
+
 class Sources:
     """The sources of a cell's page, read here: value of a Number's source in the unit printed."""
 
@@ -96,7 +104,7 @@ class Sources:
             return v * (1e3 if key[-1] in MV else 1e12 if key[-1] in PS else 1)
         if kind == "depth":
             corner, cell, mhz = key
-            doc = yaml.safe_load((LIB / "depth.yaml").read_text())
+            doc = depth_doc()
             return doc["cells"][cell][corner]["depth"][doc["freqs_mhz"].index(mhz)]
         if kind == "energy":
             corner, col, mhz = key
