@@ -328,9 +328,12 @@ Q is valid at PC's peak like every gate output and any read of it is timed like 
   18.6 / 19.2 / 27.1 fJ, and with the iecrl_buf its Q needs (10.1 / 13.0 / 19.5 fJ) 28.8 / 32.1 /
   46.6; sky130_fd_sc_hd__dfxtp_1 88.1 / 87.2 / 86.9 fJ. Area 57.56 um2 against 32.53 + 17.52 =
   50.05 for iecrl_dff and its buffer and 20.02 for dfxtp_1.
-- So iecrl_dff's Q is taken first by a buffer (an iecrl_buf, or a gate whose other inputs are
-  settled in the valley or tied): demo3ff's ff6 and allcells' ff3 are read so, and
-  every other flip-flop of blocks/ is an iecrl_dffpc read directly.
+- So iecrl_dff's Q is taken first by an iecrl_buf: demo3ff's ff6 and allcells' ff3 are read so,
+  and every other flip-flop of blocks/ is an iecrl_dffpc read directly. `serec block`'s design
+  check refuses any other read of iecrl_dff's Q or QB (a gate, another flip-flop or an output
+  port on them) in one line naming the flip-flop, its reader and the remedy, before any tool
+  runs (serec.block.design.check_flop_reads; tests/test_03f_flop_reads.py), since STA does not
+  see that hazard.
 CDL is written from the topology; the LVS reference is the hand-written SPICE in `schematics/`
 (subcircuit calls to sky130_fd_pr__*), never derived from the layout or the topology; a test
 also runs netgen between the CDL and it. The fill cells' schematics hold ports only.
@@ -601,6 +604,7 @@ A block is a folder blocks/NAME/ (or any folder, `serec block NAME --dir DIR`) o
 `serec block` checks all three before any tool runs (serec/block/design.py): an unknown cell, a
 pin its cell lacks or left open, a port the netlist lacks, a clock that is not on a track or a
 cell's clock pin on another net, an output no gate on PC drives, an input without a sequence, a
+read of iecrl_dff's Q or QB other than by an iecrl_buf, a
 missing or garbled file each get one line and exit 1, and nothing is written. A stimulus that
 leaves a read to the flip-flops' unknown start is refused the same way after the gate-level
 function (iverilog, the only tool run before it) and before OpenROAD. Then the flow of the
