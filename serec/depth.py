@@ -28,6 +28,7 @@ def main(argv=None) -> int:
     rp.add_argument("--data", type=Path, default=REPO / "lib" / "depth.yaml")
     rp.add_argument("--lib-dir", type=Path, default=REPO / "lib")
     rp.add_argument("--jobs", type=int)
+    rp.add_argument("--stages", type=Path, help="a section of the fixes' counts (bench/depth_stages.py) to include")
     a = ap.parse_args(argv)
     r = load()
     if a.cmd == "measure":
@@ -49,7 +50,9 @@ def main(argv=None) -> int:
     timing = sta_all(r, dep, a.lib_dir, a.work, jobs=a.jobs)
     derated = [k for k in ("tt", "ss") if r.corner(k)["derate"] != "none"]
     plain = sta_all(r, dep, a.lib_dir, a.work, corners=derated, jobs=a.jobs, derate=False) if derated else {}
-    a.report.write_text(report(r, dep, timing, head_commit(), plain))
+    nounc = sta_all(r, dep, a.lib_dir, a.work, jobs=a.jobs, uncertainty=False)
+    stages = a.stages.read_text() if a.stages else ""
+    a.report.write_text(report(r, dep, timing, head_commit(), plain, nounc, stages))
     print(a.report.read_text())
     return 0
 

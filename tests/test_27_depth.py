@@ -111,53 +111,6 @@ def test_window_is_the_signoff_loads_in_either_order(order):
     assert model.window_ns(_dep(rights, wrongs, loads=(10, 40)), "g", "tt", "A") == [want]
 
 
-def _arcs(stage, rights, wrongs, wrong=(), cap=1.0, peak=12.5):
-    """arcs_ns at 40 MHz (period 25 ns) over loads 2, 5, 10, 20, 40 fF."""
-    dep = _dep([rights], [wrongs], [stage], loads=(2, 5, 10, 20, 40))
-    dep["cells"]["g"]["tt"]["pins"]["A"]["head_wrong"] = [list(w) for w in wrong]
-    return model.arcs_ns(dep, "g", "tt", "A", cap, [peak])[0]
-
-
-def test_arcs_stand_at_the_total_load():
-    """Lags 1.0 / 1.5 / 2.5 ns at 10 / 20 / 40 fF, each rail also carrying the next pin's 1 fF:
-    the points stand at 11, 21 and 41 fF, the columns read off the line through them (10 fF:
-    1.0 - 0.05, 20 fF: 1.0 + 0.05 * 9, 40 fF: 1.5 + 0.05 * 19); 2 and 5 fF take 10 fF's. Windows
-    early enough (peak - W below the lag) leave the lags alone."""
-    got = _arcs([None, None, 1.0, 1.5, 2.5], [None, None, 11.0, 11.0, 11.0], [None, None, 12.0, 12.0, 12.0])
-    assert got == pytest.approx([0.95, 0.95, 0.95, 1.45, 2.45])
-    # no pin capacitance: the measured lags themselves
-    got = _arcs([None, None, 1.0, 1.5, 2.5], [None, None, 11.0, 11.0, 11.0], [None, None, 12.0, 12.0, 12.0], cap=0.0)
-    assert got == pytest.approx([1.0, 1.0, 1.0, 1.5, 2.5])
-
-
-def test_a_lag_falling_with_load_is_not_extrapolated_down():
-    got = _arcs([None, None, 1.0, 0.8, 2.5], [None, None, 11.0, 11.0, 11.0], [None, None, 12.0, 12.0, 12.0])
-    assert got[:3] == [1.0, 1.0, 1.0]
-
-
-@pytest.mark.parametrize("heavy", ["lag", "window"])
-def test_a_heavier_load_takes_the_larger_of_lag_and_peak_less_window(heavy):
-    """At 20 fF (cap 0): lag 1.5 ns and window W; the arc is max(1.5, 12.5 - W), each term the
-    larger in one case: W 11.5 (12.5 - W = 1.0 < 1.5) and W 9.5 (3.0 > 1.5). At the sign-off load
-    the window never enters (its own setup checks it)."""
-    w20 = 11.5 if heavy == "lag" else 9.5
-    got = _arcs([None, None, 1.0, 1.5, 2.5], [None, None, 5.0, w20 - 0.5, 11.0], [None, None, 6.0, w20 + 0.5, 12.0],
-                cap=0.0)
-    assert got[2] == 1.0
-    assert got[3] == pytest.approx(1.5 if heavy == "lag" else 3.0)
-    assert got[4] == pytest.approx(2.5)
-
-
-@pytest.mark.parametrize("wrong,want", [([[40, 40]], [1.0, 1.0, 1.0, 1.5, 25.0]),
-                                        ([[40, 20], [40, 40]], [1.0, 1.0, 1.0, 25.0, 25.0])])
-def test_a_load_where_the_head_read_wrong_is_a_full_period(wrong, want):
-    """At 40 MHz: a load whose chain head read wrong takes one period (25 ns), and so does every
-    column read off a line through it."""
-    stage = [None, None, 1.0, None if [40, 20] in wrong else 1.5, None]
-    got = _arcs(stage, [None, None, 11.0, 11.0, None], [None, None, 12.0, 12.0, None], wrong=wrong, cap=0.0)
-    assert got == pytest.approx(want)
-
-
 def test_a_head_read_wrong_has_no_figures_and_no_depth_at_the_signoff_load():
     res = {"depth": None, "head_wrong": True, "stages": [{"ok": False}], "length": 4}
     assert set(depth.figures(res).values()) == {None}
@@ -175,8 +128,6 @@ def test_a_measurement_started_again_starts_at_the_stored_length(tmp_path):
 
 
 def test_the_signoff_load_not_measured_is_an_error():
-    with pytest.raises(model.DepthDataError, match="sign-off load"):
-        _arcs([None, None, None, 1.0, 2.0], [None, None, None, 11.0, 11.0], [None, None, None, 12.0, 12.0])
     with pytest.raises(model.DepthDataError, match="sign-off load"):
         model.window_ns(_dep([[None, 1.0]], [[None, 2.0]], loads=(10, 40)), "g", "tt", "A")
 
@@ -211,7 +162,8 @@ def test_into_figures_writes_the_windows_and_a_period_where_wrong(rules, dep):
     # or BB (into YB)
     peak = _peaks(rules)
     for rail, o, pin in (("BB", "Y", "B"), ("B", "YB", "BB")):
-        st = model.arcs_ns(dep, "iecrl_nand2", "tt", "B", fig["cap"][pin] * 1e15, peak)
+        loads, st = model.arcs_ns(dep, "iecrl_nand2", "tt", "B", fig["cap"][pin] * 1e15, peak)
+        assert out["data_arcs"][f"{rail}>{o}"]["loads_ff"] == pytest.approx(loads)
         assert out["data_arcs"][f"{rail}>{o}"]["rise"][2] == pytest.approx([x * 1e-9 for x in st[2]])
     assert model.arcs_ns(dep, "iecrl_nand2", "tt", "B", 1.0, peak) != model.arcs_ns(dep, "iecrl_nand2", "tt", "B", 3.0, peak)
 
@@ -320,14 +272,31 @@ def _got(timing, corner, mhz, side):
 FREQS = (5, 10, 20, 40, 60, 100)
 
 
+def _no_pass(got: dict, corner: str, mhz: float) -> None:
+    """No chain of `got` (chains one past their limit) meets STA."""
+    wrong = sorted(n for n, v in got.items() if v["ok"])
+    assert not wrong, (f"{len(wrong)} of {len(got)} chains one past their limit at {corner} {mhz} MHz: STA meets " +
+                       ", ".join(f"{n} (setup {got[n]['setup']:.3f} ns)" for n in wrong[:8]))
+
+
+@pytest.fixture(scope="module")
+def timing_no_derate(rules, dep, tmp_path_factory):
+    return depth_sta.sta_all(rules, dep, REPO / "lib", tmp_path_factory.mktemp("depth_sta_no_derate"), corners=("ss",),
+                             derate=False)
+
+
 @pytest.mark.parametrize("corner,mhz", [(k, f) for k in CORNERS for f in FREQS])
 def test_sta_fails_every_chain_one_past_its_limit(timing, corner, mhz):
     """Every chain (each input of each gate, the mixed chain) at `corner` and `mhz`, one gate longer
     than its depth: STA fails it (never optimistic)."""
-    got = _got(timing, corner, mhz, "past")
-    wrong = sorted(n for n, v in got.items() if v["ok"])
-    assert not wrong, (f"{len(wrong)} of {len(got)} chains one past their limit at {corner} {mhz} MHz: STA meets " +
-                       ", ".join(f"{n} (setup {got[n]['setup']:.3f} ns)" for n in wrong[:8]))
+    _no_pass(_got(timing, corner, mhz, "past"), corner, mhz)
+
+
+@pytest.mark.parametrize("mhz", FREQS)
+def test_sta_without_the_derate_still_fails_every_chain_one_past_its_limit(timing_no_derate, mhz):
+    """The same at ss without SPEC's derate (tt has none): the through arcs alone, not the margin,
+    make STA fail every chain one gate past its depth."""
+    _no_pass(_got(timing_no_derate, "ss", mhz, "past"), "ss", mhz)
 
 
 @pytest.mark.parametrize("corner,mhz", [(k, f) for k in CORNERS for f in FREQS])
@@ -337,6 +306,15 @@ def test_sta_meets_every_chain_at_its_limit(timing, corner, mhz):
     wrong = sorted(n for n, v in got.items() if not v["ok"])
     assert not wrong, (f"{len(wrong)} of {len(got)} chains at their limit at {corner} {mhz} MHz: STA fails " +
                        ", ".join(f"{n} (setup {got[n]['setup']:.3f} ns)" for n in wrong[:8]))
+
+
+@pytest.mark.parametrize("corner,mhz", [(k, f) for k in CORNERS for f in FREQS])
+def test_sta_meets_every_chain_one_less_than_its_limit(timing, corner, mhz):
+    """The same chains one gate shorter than their depth: STA meets each."""
+    got = _got(timing, corner, mhz, "less")
+    wrong = sorted(n for n, v in got.items() if not v["ok"])
+    assert not wrong, (f"{len(wrong)} of {len(got)} chains one less than their limit at {corner} {mhz} MHz: STA fails " +
+                       ", ".join(f"{n} (setup {got[n]['setup']:.3f} ns)" for n in wrong))
 
 
 def test_through_arcs_halved_pass_a_chain_past_its_limit(rules, dep, tmp_path):

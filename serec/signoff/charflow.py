@@ -95,13 +95,37 @@ def run(r: Rules, corners, work: Path, out: Path, cells=GROUPS["core"], jobs: in
                     figs[key] = f.result()
                     done[key[1]] = time.time() - t0
             ready()
+    res = write(r, names, figs, out, cells, dep)
+    for c in names:
+        res[c].update({"wall_s": done.get(c, 0.0), "draw_s": drawn_s})
+    return res
+
+
+def write(r: Rules, corners, figs: dict, out: Path, cells, dep: dict) -> dict[str, dict]:
+    """Each corner's Liberty file in `out` from the cells' figures (cell, corner) -> figures with
+    the chains' of `dep` added (serec.views.depth.into_figures). Per corner: its file, cells and
+    figures."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     res = {}
-    for c in corners:
+    for k in corners:
+        c = r.corner(k)
         lib = out / c["liberty"]
-        cf = [depth.into_figures(figs[(cell, c["name"])], dep, r) for cell in cells]
+        cf = [depth.into_figures(figs[(cell, k)], dep, r) for cell in cells]
         lib.write_text(liberty.library(c, cf, r, dep))
-        res[c["name"]] = {"liberty": lib, "cells": list(cells), "wall_s": done.get(c["name"], 0.0), "figs": cf,
-                          "draw_s": drawn_s}
+        res[k] = {"liberty": lib, "cells": list(cells), "figs": cf}
     return res
+
+
+def kept(work: Path, corners, cells) -> dict:
+    """(cell, corner) -> the figures a run of `run` kept in `work` (<work>/<corner>/<cell>.json);
+    a missing or unreadable one is a RuntimeError naming it."""
+    figs = {}
+    for k in corners:
+        for cell in cells:
+            f = Path(work) / k / f"{cell}.json"
+            try:
+                figs[(cell, k)] = json.loads(f.read_text())
+            except (OSError, ValueError) as e:
+                raise RuntimeError(f"{f}: no figures kept ({e.__class__.__name__})") from None
+    return figs

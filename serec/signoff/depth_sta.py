@@ -62,11 +62,13 @@ def verilog(named: dict[str, list[tuple[str, str]]], nexts: dict[str, tuple[str,
 
 
 def sta(r, corner: str, mhz: float, named: dict[str, list[tuple[str, str]]], lib: Path, work: Path,
-        derate: bool = True, nexts: dict[str, tuple[str, str]] | None = None) -> dict[str, dict]:
+        derate: bool = True, nexts: dict[str, tuple[str, str]] | None = None,
+        uncertainty: bool = True) -> dict[str, dict]:
     """prefix -> {'setup', 'hold': the worst slack (ns) of the paths to any input pin of the
     chain's gates or to its outputs, 'ok', 'start': the worst setup path's startpoint}: OpenSTA on
     verilog(named, nexts) with `lib` and the corner's SDC at `mhz` (without its derate where
-    `derate` is False: the report's analysis, never a verdict), every internal rail loaded with
+    `derate` is False, without its clock uncertainty where `uncertainty` is False: the report's
+    analyses, never a verdict), every internal rail loaded with
     signoff.load_ff; the held side inputs and their buffers start no path (set_false_path: the
     bench holds them). A chain with no path, or a report that is neither a path nor 'No paths
     found.', is an error (serec.signoff.sta.StaError), not a pass."""
@@ -89,6 +91,9 @@ def sta(r, corner: str, mhz: float, named: dict[str, list[tuple[str, str]]], lib
     if not derate:
         # the report's analysis of what the corner's derate alone takes (never a sign-off verdict)
         s = "".join(ln for ln in s.splitlines(keepends=True) if not ln.startswith("set_timing_derate"))
+    if not uncertainty:
+        # likewise for the clock uncertainty
+        s = "".join(ln for ln in s.splitlines(keepends=True) if not ln.startswith("set_clock_uncertainty"))
     if nets:
         s += f"set_load {r.signoff('load_ff') / 1000:g} [get_nets {{{' '.join(nets)}}}]\n"
     # the side inputs are held (the bench's `sides`): no path starts at them or their buffers
@@ -126,8 +131,9 @@ def sta(r, corner: str, mhz: float, named: dict[str, list[tuple[str, str]]], lib
 
 
 def planted(dep: dict, corner: str) -> dict[tuple[str, float, str], list[tuple[str, str]]]:
-    """(chain name, MHz, 'limit' | 'past') -> the chain's gates: every chain of the data (each
-    input of each gate, the mixed chains) at its depth at the sign-off load and one gate longer."""
+    """(chain name, MHz, 'limit' | 'past' | 'less') -> the chain's gates: every chain of the data
+    (each input of each gate, the mixed chains) at its depth at the sign-off load, one gate longer,
+    and one gate shorter where its depth is at least 1."""
     out = {}
     for name, pattern in chains().items():
         if "." in name:
@@ -143,6 +149,8 @@ def planted(dep: dict, corner: str) -> dict[tuple[str, float, str], list[tuple[s
         for f, n in zip(dep["freqs_mhz"], ds):
             out[(name, f, "limit")] = stages(pattern, n)
             out[(name, f, "past")] = stages(pattern, n + 1)
+            if n >= 1:
+                out[(name, f, "less")] = stages(pattern, n - 1)
     return out
 
 
@@ -157,9 +165,9 @@ def _prefix(name: str, side: str) -> str:
 
 
 def sta_all(r, dep: dict, lib_dir: Path, work: Path, corners=("tt", "ss"), jobs: int | None = None,
-            derate: bool = True) -> dict:
-    """(chain name, corner, MHz, 'limit' | 'past') -> sta()'s verdict of planted(): one OpenSTA run
-    per corner and frequency, with that corner's Liberty of `lib_dir`."""
+            derate: bool = True, uncertainty: bool = True) -> dict:
+    """(chain name, corner, MHz, 'limit' | 'past' | 'less') -> sta()'s verdict of planted(): one
+    OpenSTA run per corner and frequency, with that corner's Liberty of `lib_dir`."""
     from ..sim import ngspice
     todo = []
     for k in corners:
@@ -170,8 +178,8 @@ def sta_all(r, dep: dict, lib_dir: Path, work: Path, corners=("tt", "ss"), jobs:
             todo.append((k, f, named, nexts))
     lib = lambda k: Path(lib_dir) / r.corner(k)["liberty"]
     with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
-        sub = "sta" if derate else "sta_no_derate"
-        futs = {(k, f): ex.submit(sta, r, k, f, named, lib(k), Path(work) / sub, derate, nexts)
+        sub = "sta" + ("" if derate else "_no_derate") + ("" if uncertainty else "_no_uncertainty")
+        futs = {(k, f): ex.submit(sta, r, k, f, named, lib(k), Path(work) / sub, derate, nexts, uncertainty)
                 for k, f, named, nexts in todo}
         out = {}
         for (k, f), fut in futs.items():

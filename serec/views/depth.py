@@ -24,7 +24,7 @@ def load_data(r, path: Path | None = None) -> dict:
     if not path.is_file():
         raise DepthDataError(f"{path}: missing (python3 -m serec.depth measure writes it)")
     try:
-        doc = yaml.safe_load(path.read_text())
+        doc = yaml.load(path.read_text(), Loader=getattr(yaml, "CSafeLoader", yaml.SafeLoader))  # libyaml where it is there
     except yaml.YAMLError as e:
         raise DepthDataError(f"{path}: not YAML ({str(e).splitlines()[0]})") from None
     want = {"freqs_mhz": list(r.char("freqs_mhz")), "loads_ff": list(r.char("loads_ff")),
@@ -78,59 +78,86 @@ def _line(xs: list[float], ys: list[float], x: float) -> float:
     return ys[a] + (ys[a + 1] - ys[a]) * (x - xs[a]) / (xs[a + 1] - xs[a])
 
 
-def arcs_ns(dep: dict, cell: str, corner: str, pin: str, cap_ff: float, peak_ns: list[float]) -> list[list[float]]:
-    """Per frequency and load of loads_ff: the through arc (ns) a gate's input `pin` is written
-    with, from its chains. A chain measured at load L on every rail has each rail carry L and the
-    next gate's input, cap_ff (its Liberty pin capacitance), so its mean lag a stage s(L) and its
-    window W(L) stand at the total load L + cap_ff, where OpenSTA looks them up; the columns are
-    read off the lines through those points:
-    - at the sign-off load and the lighter ones: the lag at the sign-off load less cap_ff times
-      the slope to the next heavier load measured (the lag at that total exactly; the slope taken
-      0 where it falls), the same for the lighter columns, which were not measured (a lighter load
-      adds less lag);
-    - at a heavier load: the larger of the lag s and peak - W (peak: the peak's time after the ramp
-      starts, peak_ns): the setups check every input against the sign-off window, so where a gate
-      under more load reads wrong from an input that passed that check (W(L) earlier than the
-      sign-off's), the arc makes its output arrive after the peak and every reader's check fails;
-    - one full period where a measured point between which the column lies had its chain's input
-      iecrl_buf read wrong (head_wrong: no depth), as the characterization writes an output that
-      misses its level (STA then fails any path there)."""
+STEP_FF = 0.01   # fF: the width of a step in a through arc's table (at the sign-off point's total load,
+                 # where the late term starts, and beside a point with no depth)
+
+
+def _points(dep: dict, cell: str, corner: str, pin: str, cap_ff: float) -> list[list[tuple]]:
+    """Per frequency, the measured points of `pin`'s chains, lightest first: (total load x = load +
+    cap_ff, load, lag a stage adds (ns), window (ns), late) where late marks a point with no depth:
+    the chain's input iecrl_buf read wrong there (head_wrong) or its first gate did (depth 0, whose
+    'lag' is the head's own arrival, not a gate's)."""
     p = _pin(dep, cell, corner, pin)
     wrong = {(f, ld) for f, ld in p.get("head_wrong") or []}
-    loads, so = dep["loads_ff"], dep["signoff_load_ff"]
-    where = f"{dep.get('path', 'depth data')}: {cell} {pin} at {corner}"
     out = []
     for i, f in enumerate(dep["freqs_mhz"]):
-        T = round(1e3 / f, 4)
-        pts = []                       # (total load, lag, window, head wrong)
-        for j, ld in enumerate(loads):
+        pts = []
+        for j, ld in enumerate(dep["loads_ff"]):
             if (f, ld) in wrong:
-                pts.append((ld + cap_ff, None, None, True))
+                pts.append((ld + cap_ff, ld, None, None, True))
             elif p["stage_ns"][i][j] is not None:
                 r, w = p["last_right_in_ns"][i][j], p["first_wrong_in_ns"][i][j]
-                pts.append((ld + cap_ff, p["stage_ns"][i][j], (r + w) / 2, False))
-        k = next((n for n, x in enumerate(pts) if abs(x[0] - so - cap_ff) < 1e-9), None)
-        if k is None or pts[k][3]:
-            raise DepthDataError(f"{where}: the sign-off load {so:g} fF not measured at {f:g} MHz")
-        up = pts[k:]
-        s0 = up[0][1]
-        if len(up) > 1 and not up[1][3]:
-            s0 -= cap_ff * max(0.0, (up[1][1] - up[0][1]) / (up[1][0] - up[0][0]))
-        row = []
-        for ld in loads:
-            if ld <= so:
-                row.append(round(s0, 4))
-                continue
-            hi = next((n for n, x in enumerate(up) if x[0] >= ld), len(up) - 1)
-            seg = up[max(hi - 1, 0):hi + 1]
-            if any(x[3] for x in seg):
-                row.append(T)
-                continue
-            xs = [x[0] for x in seg]
-            lag, win = _line(xs, [x[1] for x in seg], ld), _line(xs, [x[2] for x in seg], ld)
-            row.append(round(max(lag, peak_ns[i] - win), 4))
-        out.append(row)
+                late = p["depth"][i][j] == 0
+                pts.append((ld + cap_ff, ld, p["stage_ns"][i][j], (r + w) / 2, late))
+        out.append(pts)
     return out
+
+
+def arc_at(pts: list[tuple], so: float, x: float, peak: float, period: float) -> float:
+    """A through arc's value (ns) at total load x, from one frequency's measured points (_points):
+    - at a measured point: its lag; one period where it has no depth (as the characterization
+      writes an output that misses its level: STA then fails any path there);
+    - between two points, the lag and the window read off the line between them; one period where
+      either has no depth (nothing says where between them the gate stops reading right);
+    - wherever the window there is earlier than the sign-off load's (the setups check every input
+      against that one), the larger of the lag and peak - window: a gate under that load reads wrong
+      from an input that passed the check, and this arc makes its output arrive after the peak, so
+      every reader's check fails. At the sign-off point itself, never: its own setup is the check;
+    - lighter than the lightest point: that point's value (a lighter load adds no more lag);
+      heavier than the heaviest: the line through the last two points."""
+    w_so = next(pt[3] for pt in pts if pt[1] == so)
+    exact = next((pt for pt in pts if abs(pt[0] - x) < 1e-6), None)
+    if exact is not None:
+        if exact[4]:
+            return period
+        lag, win = exact[2], exact[3]
+        return lag if exact[1] == so or win >= w_so else max(lag, peak - win)
+    if x < pts[0][0]:
+        return arc_at(pts, so, pts[0][0], peak, period)
+    hi = next((n for n, pt in enumerate(pts) if pt[0] > x), len(pts) - 1)
+    a, b = pts[max(hi - 1, 0)], pts[hi]
+    if a[4] or b[4]:
+        return period
+    t = (x - a[0]) / (b[0] - a[0])
+    lag, win = a[2] + t * (b[2] - a[2]), a[3] + t * (b[3] - a[3])
+    return lag if win >= w_so else max(lag, peak - win)
+
+
+def arcs_ns(dep: dict, cell: str, corner: str, pin: str, cap_ff: float, peak_ns: list[float]) -> tuple[list[float], list[list[float]]]:
+    """The through arc (ns) a gate's input `pin` is written with, from its chains: (the table's
+    loads in fF, one row a frequency). A chain measured at load L on every rail has each rail carry
+    L and the next gate's input, cap_ff (its Liberty pin capacitance), so its points stand at the
+    total load L + cap_ff, where OpenSTA looks the table up. The table's loads are those totals,
+    each point STEP_FF either side of them (the arc steps there: arc_at), and char.loads_ff (the
+    sign-off load among them, where the Verilog view reads its delays), each valued by arc_at: STA's
+    linear interpolation between them is arc_at's function but inside the steps."""
+    so = dep["signoff_load_ff"]
+    where = f"{dep.get('path', 'depth data')}: {cell} {pin} at {corner}"
+    rows_pts = _points(dep, cell, corner, pin, cap_ff)
+    xs = set(dep["loads_ff"])
+    for pts in rows_pts:
+        for pt in pts:
+            xs |= {pt[0], pt[0] - STEP_FF, pt[0] + STEP_FF}
+    xs = sorted({round(x, 9) for x in xs if x > 0})
+    rows = []
+    for i, (f, pts) in enumerate(zip(dep["freqs_mhz"], rows_pts)):
+        if not any(pt[1] == so for pt in pts):
+            raise DepthDataError(f"{where}: the sign-off load {so:g} fF not measured at {f:g} MHz")
+        if next(pt for pt in pts if pt[1] == so)[3] is None:
+            raise DepthDataError(f"{where}: the sign-off load {so:g} fF has no chain at {f:g} MHz (its head read wrong)")
+        T = round(1e3 / f, 4)
+        rows.append([round(arc_at(pts, so, x, peak_ns[i], T), 4) for x in xs])
+    return xs, rows
 
 
 def unmeasured_loads(dep: dict) -> list[float]:
@@ -169,7 +196,8 @@ def into_figures(fig: dict, dep: dict, r) -> dict:
     """A cell's figures (serec.sim.char) with the chains' added: for an I-ECRL gate, a through arc
     R -> O for every rail pair that decides (its delay arcs_ns() of R's pin, per frequency and
     load, with O's reader in the chain, the next gate's pin on that rail, as the capacitance each
-    measured point carries besides its load; its transition the clock's); for every I-ECRL input
+    measured point carries besides its load; the table's own loads in loads_ff; its transition the
+    clock's); for every I-ECRL input
     rail, setup_rising (minus the window at the sign-off load: the latest arrival after the ramp
     starts the chains allow) and
     setup_falling (the peak's time after the ramp start, less the window), a period where the cell
@@ -202,11 +230,12 @@ def into_figures(fig: dict, dep: dict, r) -> dict:
         outs = next(iter(topo.logic))
         for p, rail, o in deciding(topo):
             # the rail o drives the next gate's p (o true) or pB (o the complement) in the chain
-            cap = fig["cap"][p if o == outs else p + "B"] * 1e15
-            st = arcs_ns(dep, fig["cell"], corner, p, cap, peak)
+            # as the Liberty prints it (pF, six digits), which is what OpenSTA adds to the load
+            cap = float(f"{fig['cap'][p if o == outs else p + 'B'] * 1e12:.6g}") * 1e3
+            loads, st = arcs_ns(dep, fig["cell"], corner, p, cap, peak)
             tr = fig["clock_tr"][first]
             fig["data_arcs"][f"{rail}>{o}"] = {
-                "related": rail, "output": o, "in_tr": list(tr),
+                "related": rail, "output": o, "in_tr": list(tr), "loads_ff": loads,
                 "rise": [[x * 1e-9 for x in row] for row in st],
                 "rise_tr": [[tr[i]] * len(row) for i, row in enumerate(st)]}
     return fig

@@ -51,12 +51,17 @@ def _row(vs) -> str:
     return '"' + ", ".join(_fmt(v) for v in vs) + '"'
 
 
-def _table(kind: str, tmpl: str, rows, scale: float, index_1=None, ind: str = "") -> list[str]:
+def _table(kind: str, tmpl: str, rows, scale: float, index_1=None, ind: str = "", index_2=None) -> list[str]:
     """A table group; rows[i][j] (index_1 x index_2) or a 1-D list, scaled to library units;
-    index_1, when the table gives its own, is a transition in seconds."""
+    index_1, when the table gives its own, is a transition in seconds; index_2, when it gives its
+    own, a load in fF."""
     out = [f"{ind}{kind} ({tmpl}) {{"]
     if index_1 is not None:
         out.append(f"{ind}  index_1 ({_row([t * NS for t in index_1])});")
+    if index_2 is not None:
+        # ten digits: a step of the table (serec.views.depth.STEP_FF) must stand where OpenSTA's
+        # load, the net's load plus the printed pin capacitances, falls
+        out.append(f"{ind}  index_2 (\"{', '.join(f'{c * 1e-15 * PF:.10g}' for c in index_2)}\");")
     if rows and isinstance(rows[0], list):
         out.append(f"{ind}  values ( \\")
         out += [f"{ind}    {_row([v * scale for v in r])}{', ' if k < len(rows) - 1 else ''}\\" for k, r in enumerate(rows)]
@@ -136,7 +141,7 @@ def _iecrl(f: dict, limits: dict) -> list[str]:
                     f"{ind}    timing_sense : positive_unate;", f"{ind}    timing_type : combinational;"]
             for kind, key in (("cell_rise", "rise"), ("rise_transition", "rise_tr")):
                 idx, rows = _rising(arc["in_tr"], arc[key])
-                out += _table(kind, "serec_clock_load", rows, NS, idx, ind + "    ")
+                out += _table(kind, "serec_clock_load", rows, NS, idx, ind + "    ", arc["loads_ff"])
             out.append(f"{ind}  }}")
         out.append(f"{ind}}}")
     return out + ["  }"]
