@@ -243,6 +243,7 @@ def test_a_finished_run_is_taken_again_and_a_cut_one_is_run(monkeypatch, tmp_pat
     deck = "* d\n.end\n"
     (tmp_path / "chain.sp").write_text(deck)
     (tmp_path / "chain.log").write_text("lv_s0_1 = 1.7e+00\nlv_s0b_1 = 1.0e-03\n")
+    depth.write_key(tmp_path, "chain", deck, "abc1234")          # the key file a finished run leaves
     _no_ngspice(monkeypatch, tmp_path)
     vals, _ = depth._run(deck, tmp_path, "chain", ["lv_s0_1", "lv_s0b_1"])
     assert vals == {"lv_s0_1": 1.7, "lv_s0b_1": 0.001}
@@ -253,6 +254,7 @@ def test_a_finished_run_is_taken_again_and_a_cut_one_is_run(monkeypatch, tmp_pat
                            ([], full, deck)):                                           # no reads asked
         (tmp_path / "chain.log").write_text(log)
         (tmp_path / "chain.sp").write_text(sp)
+        depth.write_key(tmp_path, "chain", deck, "abc1234")      # each case but its own flaw a finished run
         with pytest.raises((RuntimeError, FileNotFoundError)):
             depth._run(deck, tmp_path, "chain", reads)
 
