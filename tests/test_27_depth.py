@@ -15,7 +15,7 @@ import handdeck
 from serec.cells import LIBRARY, TOPOLOGIES
 from serec.rules import REPO
 from serec.sim import bench, depth
-from serec.signoff import depth_sta, sta as stamod
+from serec.signoff import depth_report, depth_sta, sta as stamod
 from serec.views import depth as model
 
 DATA = REPO / "lib" / "depth.yaml"
@@ -301,13 +301,34 @@ def test_sta_without_the_derate_still_fails_every_chain_one_past_its_limit(timin
     _no_pass(_got(timing_no_derate, "ss", mhz, "past"), "ss", mhz)
 
 
-@pytest.mark.parametrize("corner,mhz", [(k, f) for k in CORNERS for f in FREQS])
-def test_sta_meets_every_chain_at_its_limit(timing, corner, mhz):
-    """The same chains at their depth: STA meets each."""
+@pytest.fixture(scope="module")
+def timing_no_uncertainty(rules, dep, tmp_path_factory):
+    return depth_sta.sta_all(rules, dep, REPO / "lib", tmp_path_factory.mktemp("depth_sta_no_unc"), uncertainty=False)
+
+
+@pytest.mark.parametrize("corner,mhz,cause", [(k, f, c) for k in CORNERS for f in FREQS for c in depth_report.CAUSES])
+def test_sta_meets_every_chain_at_its_limit(timing, timing_no_derate, timing_no_uncertainty, corner, mhz, cause):
+    """The same chains at their depth: STA meets each. One case a corner, frequency and cause of a
+    failure (serec.signoff.depth_report.cause: it meets without the corner's derate, without the
+    clock uncertainty, its worst path starts at a gate's own clock arc, or other), so that a cause
+    that is not listed fails CI where the others are listed misses."""
     got = _got(timing, corner, mhz, "limit")
-    wrong = sorted(n for n, v in got.items() if not v["ok"])
-    assert not wrong, (f"{len(wrong)} of {len(got)} chains at their limit at {corner} {mhz} MHz: STA fails " +
+    wrong = sorted(n for n, v in got.items() if not v["ok"] and
+                   depth_report.cause((n, corner, mhz, "limit"), v, timing_no_derate, timing_no_uncertainty) == cause)
+    assert not wrong, (f"{len(wrong)} of {len(got)} chains at their limit at {corner} {mhz} MHz fail STA ({cause}): " +
                        ", ".join(f"{n} (setup {got[n]['setup']:.3f} ns)" for n in wrong[:8]))
+
+
+def test_a_limit_fails_cause_is_the_first_that_holds():
+    """cause(): derate before uncertainty before the clock arc; 'other' where none holds."""
+    key = ("c", "ss", 20, "limit")
+    ok, bad = {key: {"ok": True}}, {key: {"ok": False}}
+    clocked, plain_start = {"start": "c_limit_g3"}, {"start": "c_limit_d"}
+    assert depth_report.cause(key, clocked, ok, ok) == "derate"
+    assert depth_report.cause(key, clocked, bad, ok) == "uncertainty"
+    assert depth_report.cause(key, clocked, bad, bad) == "clock arc"
+    assert depth_report.cause(key, plain_start, bad, bad) == "other"
+    assert depth_report.cause(key, plain_start, {}, {}) == "other"
 
 
 @pytest.mark.parametrize("corner,mhz", [(k, f) for k in CORNERS for f in FREQS])
