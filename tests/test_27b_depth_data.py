@@ -373,7 +373,7 @@ def test_the_signoff_load_merged_in_again_keeps_the_others(rules):
     assert third["extractions"] == {k: {c_: dg2[(c_, k)] for c_ in SOME_CELLS} for k in CORNERS}
     kept = [n for n, v in third["runs"].items() if v["commit"] != "ccccccc"]
     assert kept and all(set(third["runs"][n]["x"]) == set(third["run_cells"][n.split("|")[0]]) for n in kept)
-    assert depth.commits(third)[0] == "ccccccc" and set(depth.commits(third)) == {"ccccccc", "be44ace", "f2fb41f"}
+    assert model.commits(third)[0] == "ccccccc" and set(model.commits(third)) == {"ccccccc", "be44ace", "f2fb41f"}
 
 
 def test_data_read_back_is_written_the_same(rules):

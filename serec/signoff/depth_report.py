@@ -6,7 +6,7 @@ import re
 
 from ..cells import TOPOLOGIES
 from ..sim.depth import chains
-from ..views.depth import depths
+from ..views.depth import commits, depths
 
 
 CAUSES = ("derate", "uncertainty", "clock arc", "other")
@@ -55,10 +55,10 @@ def report(r, dep: dict, timing: dict, commit: str, plain: dict | None = None, n
     freqs = dep["freqs_mhz"]
     corners = list(dict.fromkeys(k for _, k, _, _ in timing))
     gates_ = [c for c in dep["cells"] if not TOPOLOGIES[c].sequential]
-    made = sorted({v["commit"] for v in (dep.get("runs") or {}).values() if isinstance(v, dict) and v.get("commit")})
+    made = commits(dep)
     L = ["# Depth on one ramp: how many gates on PC read right, and what STA says of them", "",
          f"`python3 -m serec.depth report reports/depth.md` at commit {commit}, from lib/depth.yaml "
-         f"(`python3 -m serec.depth measure`; its runs made at commits {', '.join(made) or dep.get('commit', '?')}, "
+         f"(`python3 -m serec.depth measure`; its runs made at commits {', '.join(made) or 'none recorded'}, "
          "each run's commit and digests in the file) and OpenSTA with the committed "
          "Liberty (lib/) and each corner's SDC at the chain's frequency. The bench (serec/sim/depth.py): an "
          "input iecrl_buf whose input toggles every cycle, set in PC's valleys, then gates of one kind on PC, "

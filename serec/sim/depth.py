@@ -847,13 +847,6 @@ def data(r, results: dict, flops: dict, prior: dict | None = None) -> str:
     return render(r, ents, base)
 
 
-def commits(dep: dict) -> list[str]:
-    """The commits that made the data's runs, the most runs first."""
-    from collections import Counter
-    got = Counter(v.get("commit") for v in (dep.get("runs") or {}).values() if v.get("commit"))
-    return sorted(got, key=lambda c: (-got[c], c))
-
-
 # ---- provenance of runs whose folders were not kept; runs of code that wrote no key file --------
 def lengths(first: int, depth: int | None, head_wrong: bool) -> list[int]:
     """The gates of the run that found a chain's depth, from its first length (first_length()):

@@ -168,6 +168,13 @@ def unmeasured_loads(dep: dict) -> list[float]:
     return [dep["loads_ff"][j] for j in cols if j not in seen]
 
 
+def commits(dep: dict) -> list[str]:
+    """The commits that made the data's runs, the most runs first."""
+    from collections import Counter
+    got = Counter(v.get("commit") for v in (dep.get("runs") or {}).values() if isinstance(v, dict) and v.get("commit"))
+    return sorted(got, key=lambda c: (-got[c], c))
+
+
 def depths(dep: dict, cell: str, corner: str) -> list[int]:
     """A gate's depth per frequency at the sign-off load (the least over its inputs)."""
     try:

@@ -187,7 +187,8 @@ def depth_lines(corner: str, figs: list[dict], dep: dict, r) -> list[str]:
     from . import depth
     gates = [f["cell"] for f in figs if f["kind"] == "iecrl" and not TOPOLOGIES[f["cell"]].sequential]
     freqs = " / ".join(f"{f:g}" for f in dep["freqs_mhz"])
-    out = [f"Depth on one ramp (lib/depth.yaml, python3 -m serec.depth at {dep['commit']}): the most gates of",
+    made = ", ".join(depth.commits(dep)) or "no commit recorded"
+    out = [f"Depth on one ramp (lib/depth.yaml, python3 -m serec.depth measure; its runs made at {made}): the most gates of",
            f"one kind after an input iecrl_buf, all on PC, that read right at {freqs} MHz, "
            f"{dep['signoff_load_ff']:g} fF on every rail:"]
     out += [f"  {c}: {' / '.join(str(n) for n in depth.depths(dep, c, corner))}" for c in gates]
