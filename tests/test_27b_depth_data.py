@@ -4,8 +4,10 @@ the provenance data() writes for every run, the merge of a load into data writte
 provenance rebuilt for runs whose folders were not kept, the key files adopted for runs of code
 that wrote none, and stale(): the cells whose extraction no longer matches the data. No ngspice and
 no Magic: the extractions are stand-in files with each cell's ports, and where a run must be made
-a stand-in `ngspice` on PATH writes its log."""
+a stand-in `ngspice` on PATH writes its log; but the last test, which reads the session's sign-off
+extractions of every cell against the committed data."""
 import stat
+from pathlib import Path
 
 import pytest
 import yaml
@@ -570,3 +572,17 @@ def test_stale_names_a_run_on_another_extraction(planted):
     name = next(n for n in doc["runs"] if n.startswith("iecrl_xor2.A|tt|"))
     doc["runs"][name]["x"] = {"iecrl_xor2": "fedcba9876543210"}
     assert depth.stale(doc, nets) == [("iecrl_xor2", "tt", "fedcba9876543210", dg[("iecrl_xor2", "tt")])]
+
+
+def test_every_cells_extraction_matches_the_committed_data(rules, signed_central, signed_more):
+    """The R+C extractions of this session's sign-off (every cell, tt and ss) against the digests
+    lib/depth.yaml holds for the runs it was measured from: a cell drawn or extracted otherwise
+    since then fails here, and its chains must be measured again."""
+    from conftest import _given
+    nets: dict = {}
+    for signed in (signed_central, signed_more):
+        for cell, v in _given(signed).items():
+            for corner, net in v["nets"].items():
+                nets.setdefault(corner, {})[cell] = Path(net)
+    bad = depth.stale(model.load_data(rules), nets)
+    assert bad == [], f"{len(bad)} extractions do not match lib/depth.yaml: {bad[:6]}"
