@@ -1965,4 +1965,4 @@ Tool runs per test file:
 
 All runs: magic 603, netgen 126, klayout 150, ngspice 519, openroad 15, sta 49, yosys 7, iverilog 515; of these on an input the same tool had already read (by digest): magic 17, netgen 16, ngspice 3
 
-ci9 used about the CPU of back8 (13775 against 14058 s) but took 1150 s more: parity6's block test (493 s) and test_27 (179 s) are new, and test_23_datasheet took 536 s of wall for 674 s of CPU, against 108 s in back8 (not traced).
+ci9 used about the CPU of back8 (13775 against 14058 s) but took 1150 s more: parity6's block test (493 s) and test_27 (179 s) are new, and test_23_datasheet took 536 s of wall for 674 s of CPU, against 108 s in back8. Traced at d6385f9: the datasheet test's source check parsed lib/depth.yaml (165 kB, about 1.6 s of CPU a parse) once for each of the 12 depth figures of each of the 22 pages that print them, about 390 s in the pytest process; back8 had no depth figures. d6385f9 parses it once a session, and serec.views.depth.load_data reads it with libyaml's parser where it is installed.
