@@ -830,24 +830,26 @@ and a characterization repeats exactly.
   uncertainty against a window that lies half a stage past the last right input, the
   heavier-load term, which the interpolation carries partly to the sign-off load's total, and
   at 100 MHz the full period written at 20 fF.
-- **Load.** A setup cannot depend on the load the gate drives, and a gate under more load reads
-  wrong from an earlier input (iecrl_nand2 A at ss and 20 MHz: window 23.0 ns at 10 fF, 8.9 ns at
-  40 fF). So each input keeps its window at the sign-off load, and a heavier load's is carried in
-  the gate's through arc at that load: there the arc is the larger of the lag and the peak's time
-  less that load's window, so a gate that reads wrong under that load, from an input its own
-  setup let pass, puts its output after the peak, where every reader's setup and every block
-  output's check fails. A chain's rail carries its load and the next gate's input, so each
-  measured point stands at that total (the load plus the next pin's Liberty capacitance, which is
-  how OpenSTA looks the table up); each column is read off the line through the measured points,
-  so a chain at its measured load meets exactly its measured lag. The lighter loads, 2 and 5 fF,
-  are not measured and take the sign-off column (a lighter load adds less lag: at every point
-  measured, the lag at a heavier load is the larger: 1018 pairs of neighbouring loads, every
-  input, corner and frequency). Where a chain's input iecrl_buf itself reads wrong (at 40 fF from
-  60 MHz on, at 20 fF at 100 MHz: its rail carries the load and the first gate's input) there is
-  no depth, and the columns read off that point are written one full period, as the
-  characterization writes an output that misses its level. lib/depth.yaml holds 10, 20 and
-  40 fF (`python3 -m serec.depth measure --loads 10,20,40`, 1908 chain runs: about three hours
-  on 8 cores, the 5 MHz chains the longest).
+- **Load** (serec/views/depth.py, the model that turns the chains into arcs). A setup cannot
+  depend on the load the gate drives, and a gate under more load reads wrong from an earlier input
+  (iecrl_nand2 A at ss and 20 MHz: window 23.0 ns at 10 fF, 8.9 ns at 40 fF). So each input keeps
+  its window at the sign-off load, and another load's is carried in the gate's through arc at that
+  load: wherever the window there is earlier than the sign-off load's, the arc is the larger of the
+  lag and the peak's time less that window, so a gate that reads wrong under that load, from an
+  input its own setup let pass, puts its output after the peak, where every reader's setup and
+  every block output's check fails. A chain's rail carries its load and the next gate's input, so
+  each measured point stands at that total, the load plus the next pin's Liberty capacitance,
+  which is how OpenSTA looks the table up: each through arc's table has loads of its own (index_2),
+  those totals and char.loads_ff (the sign-off load among them, where the Verilog view reads its
+  delays), so a chain at its measured load meets exactly its measured lag and no line between two
+  loads bends it. The late term starts a step (STEP_FF, 0.01 fF) past the sign-off point, not
+  spread over the segment to the next load; where a chain's input iecrl_buf itself read wrong
+  (its rail carries the load and the first gate's input: at 40 fF from 60 MHz on, at 20 fF at
+  100 MHz) or its first gate did (depth 0, where the 'lag' would be the head's own arrival), the
+  point has no depth, and the arc is one full period there and on the segments beside it, as the
+  characterization writes an output that misses its level. A load lighter than the lightest
+  measured takes that point's lag (a lighter load adds less lag: at every point measured, the lag
+  at a heavier load is the larger). lib/depth.yaml holds 5, 10, 20 and 40 fF; 2 fF is not measured.
 - **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
   kind after an input iecrl_buf that read right, 10 fF on every rail, at 5 / 10 / 20 / 40 / 60 /
   100 MHz:
