@@ -80,8 +80,8 @@ def test_a_heavier_load_takes_the_larger_of_lag_and_peak_less_window(order):
     loads, (row,) = _arcs(lags, LATE_W, 1.0)
     assert _at(loads, row, 21.0) == pytest.approx(3.0 if order == "window" else 3.5)
     assert _at(loads, row, 11.0) == pytest.approx(1.0)
-    # just past the sign-off point the late term holds (the window there is already earlier)
-    assert _at(loads, row, 11.0 + 2 * model.STEP_FF) > 1.4
+    # between the sign-off point and the next: the line between their values
+    assert _at(loads, row, 16.0) == pytest.approx((1.0 + (3.0 if order == "window" else 3.5)) / 2)
     # a lighter load whose window is later than the sign-off load's: the lag alone
     assert _at(loads, row, 6.0) == pytest.approx(0.8)
 
@@ -97,7 +97,7 @@ def test_the_sign_off_point_holds_between_two_late_neighbours():
 @pytest.mark.parametrize("late", ["head_wrong", "depth0"])
 def test_a_point_with_no_depth_is_a_full_period_and_its_neighbour_keeps_its_value(late):
     """At 20 fF the chain's head read wrong, or its first gate (depth 0, whose 'lag' is the head's
-    arrival): the arc is one period there and between it and its neighbours, while the sign-off
+    arrival): the arc is one period there and on the line to its neighbours, while the sign-off
     point keeps its lag."""
     lags, depth = list(LAGS), [None, 3, 3, 3, 3]
     kw = {}
@@ -110,9 +110,10 @@ def test_a_point_with_no_depth_is_a_full_period_and_its_neighbour_keeps_its_valu
         depth[3] = 0
     loads, (row,) = _arcs(lags, EARLY_W, 1.0, depth=depth, **kw)
     assert _at(loads, row, 21.0) == pytest.approx(T)
-    assert _at(loads, row, 16.0) == pytest.approx(T)
+    assert _at(loads, row, 16.0) == pytest.approx((1.0 + T) / 2)
+    assert _at(loads, row, 31.0) == pytest.approx((T + 2.5) / 2)
     assert _at(loads, row, 11.0) == pytest.approx(1.0)
-    assert _at(loads, row, 11.0 - model.STEP_FF / 2) == pytest.approx(1.0, abs=0.01)
+    assert _at(loads, row, 8.5) == pytest.approx(0.9)
 
 
 def test_the_sign_off_load_not_measured_is_an_error():

@@ -78,10 +78,6 @@ def _line(xs: list[float], ys: list[float], x: float) -> float:
     return ys[a] + (ys[a + 1] - ys[a]) * (x - xs[a]) / (xs[a + 1] - xs[a])
 
 
-STEP_FF = 0.01   # fF: the width of a step in a through arc's table (at the sign-off point's total load,
-                 # where the late term starts, and beside a point with no depth)
-
-
 def _points(dep: dict, cell: str, corner: str, pin: str, cap_ff: float) -> list[list[tuple]]:
     """Per frequency, the measured points of `pin`'s chains, lightest first: (total load x = load +
     cap_ff, load, lag a stage adds (ns), window (ns), late) where late marks a point with no depth:
@@ -103,51 +99,46 @@ def _points(dep: dict, cell: str, corner: str, pin: str, cap_ff: float) -> list[
     return out
 
 
-def arc_at(pts: list[tuple], so: float, x: float, peak: float, period: float) -> float:
-    """A through arc's value (ns) at total load x, from one frequency's measured points (_points):
-    - at a measured point: its lag; one period where it has no depth (as the characterization
-      writes an output that misses its level: STA then fails any path there);
-    - between two points, the lag and the window read off the line between them; one period where
-      either has no depth (nothing says where between them the gate stops reading right);
-    - wherever the window there is earlier than the sign-off load's (the setups check every input
-      against that one), the larger of the lag and peak - window: a gate under that load reads wrong
-      from an input that passed the check, and this arc makes its output arrive after the peak, so
-      every reader's check fails. At the sign-off point itself, never: its own setup is the check;
-    - lighter than the lightest point: that point's value (a lighter load adds no more lag);
-      heavier than the heaviest: the line through the last two points."""
-    w_so = next(pt[3] for pt in pts if pt[1] == so)
-    exact = next((pt for pt in pts if abs(pt[0] - x) < 1e-6), None)
-    if exact is not None:
-        if exact[4]:
-            return period
-        lag, win = exact[2], exact[3]
-        return lag if exact[1] == so or win >= w_so else max(lag, peak - win)
-    if x < pts[0][0]:
-        return arc_at(pts, so, pts[0][0], peak, period)
-    hi = next((n for n, pt in enumerate(pts) if pt[0] > x), len(pts) - 1)
-    a, b = pts[max(hi - 1, 0)], pts[hi]
-    if a[4] or b[4]:
+def point_value(pts: list[tuple], so: float, pt: tuple, peak: float, period: float) -> float:
+    """A through arc's value (ns) at a measured point (_points): one period where it has no depth
+    (as the characterization writes an output that misses its level: STA then fails any path
+    there); its lag at the sign-off load and wherever its window is no earlier than the sign-off
+    load's; else the larger of its lag and peak - window: the setups check every input against the
+    sign-off window, so a gate under this load reads wrong from an input that passed the check,
+    and the arc makes its output arrive after the peak, so every reader's check fails."""
+    if pt[4]:
         return period
-    t = (x - a[0]) / (b[0] - a[0])
-    lag, win = a[2] + t * (b[2] - a[2]), a[3] + t * (b[3] - a[3])
-    return lag if win >= w_so else max(lag, peak - win)
+    w_so = next(q[3] for q in pts if q[1] == so)
+    return pt[2] if pt[1] == so or pt[3] >= w_so else max(pt[2], peak - pt[3])
+
+
+def arc_at(pts: list[tuple], so: float, x: float, peak: float, period: float) -> float:
+    """A through arc's value (ns) at total load x from one frequency's measured points (_points):
+    point_value() at each point, on the line between two points between them (the sign-off point
+    is one, so nothing later than its lag reaches a lighter load, and a chain at its measured load
+    meets exactly its lag); lighter than the lightest point, that point's value (a lighter load adds
+    no more lag); heavier than the heaviest, the line through the last two points."""
+    vals = [point_value(pts, so, pt, peak, period) for pt in pts]
+    if x <= pts[0][0] or len(pts) == 1:
+        return vals[0]
+    hi = next((n for n, pt in enumerate(pts) if pt[0] >= x), len(pts) - 1)
+    lo = hi - 1
+    return vals[lo] + (vals[hi] - vals[lo]) * (x - pts[lo][0]) / (pts[hi][0] - pts[lo][0])
 
 
 def arcs_ns(dep: dict, cell: str, corner: str, pin: str, cap_ff: float, peak_ns: list[float]) -> tuple[list[float], list[list[float]]]:
     """The through arc (ns) a gate's input `pin` is written with, from its chains: (the table's
     loads in fF, one row a frequency). A chain measured at load L on every rail has each rail carry
     L and the next gate's input, cap_ff (its Liberty pin capacitance), so its points stand at the
-    total load L + cap_ff, where OpenSTA looks the table up. The table's loads are those totals,
-    each point STEP_FF either side of them (the arc steps there: arc_at), and char.loads_ff (the
-    sign-off load among them, where the Verilog view reads its delays), each valued by arc_at: STA's
-    linear interpolation between them is arc_at's function but inside the steps."""
+    total load L + cap_ff, where OpenSTA looks the table up. The table's loads are those totals and
+    char.loads_ff (the sign-off load among them, where the Verilog view reads its delays), each
+    valued by arc_at: STA's linear interpolation between them is arc_at's function."""
     so = dep["signoff_load_ff"]
     where = f"{dep.get('path', 'depth data')}: {cell} {pin} at {corner}"
     rows_pts = _points(dep, cell, corner, pin, cap_ff)
     xs = set(dep["loads_ff"])
     for pts in rows_pts:
-        for pt in pts:
-            xs |= {pt[0], pt[0] - STEP_FF, pt[0] + STEP_FF}
+        xs |= {pt[0] for pt in pts}
     xs = sorted({round(x, 9) for x in xs if x > 0})
     rows = []
     for i, (f, pts) in enumerate(zip(dep["freqs_mhz"], rows_pts)):

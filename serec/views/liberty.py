@@ -59,8 +59,8 @@ def _table(kind: str, tmpl: str, rows, scale: float, index_1=None, ind: str = ""
     if index_1 is not None:
         out.append(f"{ind}  index_1 ({_row([t * NS for t in index_1])});")
     if index_2 is not None:
-        # ten digits: a step of the table (serec.views.depth.STEP_FF) must stand where OpenSTA's
-        # load, the net's load plus the printed pin capacitances, falls
+        # ten digits: a breakpoint at a load plus a printed pin capacitance (serec.views.depth.arcs_ns)
+        # must stand where OpenSTA's load, the net's load plus that capacitance, falls
         out.append(f"{ind}  index_2 (\"{', '.join(f'{c * 1e-15 * PF:.10g}' for c in index_2)}\");")
     if rows and isinstance(rows[0], list):
         out.append(f"{ind}  values ( \\")

@@ -841,13 +841,14 @@ and a characterization repeats exactly.
   each measured point stands at that total, the load plus the next pin's Liberty capacitance,
   which is how OpenSTA looks the table up: each through arc's table has loads of its own (index_2),
   those totals and char.loads_ff (the sign-off load among them, where the Verilog view reads its
-  delays), so a chain at its measured load meets exactly its measured lag and no line between two
-  loads bends it. The late term starts a step (STEP_FF, 0.01 fF) past the sign-off point, not
-  spread over the segment to the next load; where a chain's input iecrl_buf itself read wrong
+  delays), so a chain at its measured load meets exactly its measured lag, and nothing later
+  than that lag is interpolated to a lighter load: between two points the arc is the line between
+  their values, and the late term of a heavier load grows from the sign-off point. Where a chain's
+  input iecrl_buf itself read wrong
   (its rail carries the load and the first gate's input: at 40 fF from 60 MHz on, at 20 fF at
   100 MHz) or its first gate did (depth 0, where the 'lag' would be the head's own arrival), the
-  point has no depth, and the arc is one full period there and on the segments beside it, as the
-  characterization writes an output that misses its level. A load lighter than the lightest
+  point has no depth, and the arc is one full period there (on the line to its neighbours), as
+  the characterization writes an output that misses its level. A load lighter than the lightest
   measured takes that point's lag (a lighter load adds less lag: at every point measured, the lag
   at a heavier load is the larger). lib/depth.yaml holds 5, 10, 20 and 40 fF; 2 fF is not measured.
 - **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
