@@ -82,8 +82,8 @@ def report(r, dep: dict, timing: dict, commit: str, plain: dict | None = None, n
           "limit or less chain it fails is pessimism: a listed miss, counted by cause). Setup and hold: the "
           "worst slack (ns) of the paths to any input pin of the chain's gates and to its last outputs (due at "
           "PC's peak). As in the measured run, every rail carries the sign-off load besides its reader, the "
-          "last gate drives the next stage's input too, the input rails ride PC (their transition its ramp), "
-          "and the held side inputs start no path. The causes of a limit fail, the first that holds: it meets "
+          "last gate drives the next stage's input too, and neither the held side inputs nor the head's input "
+          "(set in PC's valleys: the head's output is its clock arc) start a path. The causes of a limit fail, the first that holds: it meets "
           "without the corner's derate (SPEC's sign-off constant; STA run again without it, an analysis "
           "only), it meets without the clock uncertainty (likewise), its worst path starts at a gate of the "
           "chain by its own clock arc, or other.", "",

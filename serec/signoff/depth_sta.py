@@ -70,7 +70,8 @@ def sta(r, corner: str, mhz: float, named: dict[str, list[tuple[str, str]]], lib
     `derate` is False, without its clock uncertainty where `uncertainty` is False: the report's
     analyses, never a verdict), every internal rail loaded with
     signoff.load_ff; the held side inputs and their buffers start no path (set_false_path: the
-    bench holds them). A chain with no path, or a report that is neither a path nor 'No paths
+    bench holds them), nor the head's input (the bench sets it in PC's valleys: the head's output is
+    its clock arc). A chain with no path, or a report that is neither a path nor 'No paths
     found.', is an error (serec.signoff.sta.StaError), not a pass."""
     import re
     from . import sta as stamod
@@ -101,6 +102,11 @@ def sta(r, corner: str, mhz: float, named: dict[str, list[tuple[str, str]]], lib
     cells = [x for i in info.values() for x in i["held"] if x not in ins]
     if cells:
         s += f"set_false_path -from [concat [get_ports {{{' '.join(ports)}}}] [get_cells {{{' '.join(cells)}}}]]\n"
+    # the head's input is set in PC's valleys (the bench's source): it has settled before the ramp,
+    # so the head's output is its clock arc, and no path runs from that input through its through
+    # arcs (which describe an input rising with the ramp from a gate on it)
+    heads = [p for pre in info for p in (f"{pre}_d", f"{pre}_db")]
+    s += f"set_false_path -from [get_ports {{{' '.join(heads)}}}]\n"
     tcl = []
     for pre, i in info.items():
         ends = f"[concat [get_pins {{{' '.join(i['pins'])}}}] [get_ports {{{' '.join(i['outs'])}}}]]" if i["pins"] \

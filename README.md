@@ -816,10 +816,11 @@ and a characterization repeats exactly.
   the latest input the chain brought, read right. STA then adds one through arc per gate and fails
   a chain where its arrival passes the next gate's window; reports/depth.md has, for every chain
   (each input of each gate and a mixed chain) at each corner and frequency, STA on the chain at its
-  depth and one gate longer (tests/test_27_depth.py asserts it). The planted STA chain is the
-  measured one: every rail carries the sign-off load besides its reader, the last gate also
-  drives the next stage's input, the input rails ride PC (their transition its ramp), and the
-  held side inputs start no path (set_false_path).
+  depth, one gate longer and one gate shorter (tests/test_27_depth.py asserts it). The planted STA
+  chain is the measured one: every rail carries the sign-off load besides its reader, the last
+  gate also drives the next stage's input, and neither the held side inputs nor the head's input
+  start a path (set_false_path: the bench sets the head's input in PC's valleys, so the head's
+  output is its clock arc, not a through arc from an input rising with the ramp).
 - **What STA says of the chains** (reports/depth.md, `python3 -m serec.depth report
   reports/depth.md`): of the 636 chains one gate past their depth STA fails every one, at both
   corners and every frequency. Of the 636 at their depth it fails 371 (SHORTFALLS.md row 24 and
