@@ -29,9 +29,11 @@ rail rides its clock, and every table of an I-ECRL cell is indexed by that trans
 characterization frequency, so a chain's every stage reads its frequency's row. Gates have
 combinational, positive-unate arcs from each input rail to the output rail it raises: the mean lag
 a gate adds to a chain of its kind on one ramp (lib/depth.yaml, python3 -m serec.depth),
-per frequency and load on every rail, each measured point placed at its total load (the load and
-the next gate's input); under more load than the sign-off load, at least the peak's time less the
-window at that load, so that a gate reading wrong there puts its output after the peak. Inputs:
+per frequency and load on every rail, each table with loads of its own: each measured point at its
+total load (the load and the next gate's input) and the characterization loads, the line between
+two points between them; where the window at a load is earlier than the sign-off load's, at least
+the peak's time less that window, so that a gate reading wrong there puts its output after the
+peak; one period at a point with no depth. Inputs:
 setup_rising against the clock of the first stage (minus the window: the latest arrival after the
 ramp starts that the chains allow at the sign-off load, halfway between the latest input a chain
 read right and the earliest it read wrong), setup_falling, the same window against the peak (a
@@ -194,8 +196,8 @@ def depth_lines(corner: str, figs: list[dict], dep: dict, r) -> list[str]:
     out += [f"  {c}: {' / '.join(str(n) for n in depth.depths(dep, c, corner))}" for c in gates]
     skipped = depth.unmeasured_loads(dep)
     if skipped:
-        out += [f"Chains not measured at {', '.join(f'{x:g}' for x in skipped)} fF (null in lib/depth.yaml): a lighter load",
-                "than the sign-off load takes its arc; a heavier one is read off the line through the loads measured."]
+        out += [f"Chains not measured at {', '.join(f'{x:g}' for x in skipped)} fF (null in lib/depth.yaml): a load lighter",
+                "than the lightest measured takes that point's arc; one between two measured is on the line between them."]
     wrong = sorted({(f, ld) for c in dep["cells"].values() for p in c.get(corner, {}).get("pins", {}).values()
                     for f, ld in p.get("head_wrong") or []})
     if wrong:
