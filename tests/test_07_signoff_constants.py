@@ -196,3 +196,21 @@ def test_sdc_check_sees_each_change(rules, spec):
         assert check_sdc(sdc_values(text.replace(old, new)), want, rules.corner("ss")), f"{old} -> {new} not seen"
     tt = sdc(rules, "tt", {"x": "PC"}, ["d"])
     assert check_sdc(sdc_values(tt + "set_timing_derate -early 0.95\n"), want, rules.corner("tt"))
+
+
+def test_a_port_an_iecrl_gate_reads_rides_the_ramp(rules):
+    """sdc(ramp_inputs): those ports get PC's ramp as their transition (the row of the block's
+    frequency in an I-ECRL through arc's table), the others none; a block gives it the ports its
+    I-ECRL cells read (demo3ff: every input)."""
+    from serec.block import design
+    from serec.views.sdc import sdc
+    for mhz in (10, 20):
+        text = sdc(rules, "tt", {"x": "PC"}, ["d", "e"], mhz * 1e6, ["d"])
+        v = sdc_values(text)
+        want = v["transition"]["PC"]
+        assert f"set_input_transition {want:g} [get_ports {{d}}]" in text, text
+        assert "[get_ports {e}]" not in text.split("set_input_transition")[1]
+    assert "set_input_transition" not in sdc(rules, "tt", {"x": "PC"}, ["d", "e"])
+    blk = design.load_block("demo3ff", rules)
+    assert blk.ramp_inputs() == blk.inputs
+    assert "set_input_transition" in blk.sdc(rules, "ss")

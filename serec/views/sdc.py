@@ -18,10 +18,15 @@ def _fmt(v: float) -> str:
     return f"{v:.6g}"
 
 
-def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float | None = None) -> str:
+def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float | None = None,
+        ramp_inputs=()) -> str:
     """outputs: port -> power clock of its driver (its peak is the output's deadline; None: the
     port only carries the output load); inputs: the
-    data ports (their delay is from PC's rising edge). freq defaults to signoff.pc_freq_mhz."""
+    data ports (their delay is from PC's rising edge). freq defaults to signoff.pc_freq_mhz.
+    ramp_inputs: the data ports an I-ECRL gate reads, given PC's ramp as their transition: an
+    I-ECRL through arc's table has one row a frequency, indexed by the ramp its input rides, so a
+    port arriving at the ramp's start reads this frequency's row (its lag, far below the gate's own
+    clock arc, never decides), not a line extended below the fastest ramp characterized."""
     c = r.corner(corner)
     freq = freq or r.signoff("pc_freq_mhz") * 1e6
     T = 1e9 / freq
@@ -35,6 +40,9 @@ def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float 
     out.append(f"set_clock_uncertainty {_fmt(r.sdc('clock_uncertainty_ns'))} [all_clocks]")
     for p in inputs:
         out.append(f"set_input_delay {_fmt(r.sdc('input_delay_ns'))} -clock PC [get_ports {p}]")
+    ramp = [p for p in inputs if p in set(ramp_inputs)]
+    if ramp:
+        out.append(f"set_input_transition {_fmt(clk.transition(r.clock('PC'), T, slew))} [get_ports {{{' '.join(ramp)}}}]")
     if inputs:
         # an input that changes at PC's rising edge is the data of that very ramp (a gate samples
         # it on the ramp it starts): its change is no hold violation of the cycle before, so the
