@@ -198,19 +198,17 @@ def test_sdc_check_sees_each_change(rules, spec):
     assert check_sdc(sdc_values(tt + "set_timing_derate -early 0.95\n"), want, rules.corner("tt"))
 
 
-def test_a_port_an_iecrl_gate_reads_rides_the_ramp(rules):
-    """sdc(ramp_inputs): those ports get PC's ramp as their transition (the row of the block's
-    frequency in an I-ECRL through arc's table), the others none; a block gives it the ports its
-    I-ECRL cells read (demo3ff: every input)."""
+def test_no_path_from_a_data_input_runs_through_an_iecrl_output(rules):
+    """sdc(gate_outputs): one false path from every data input through those pins, none without
+    them; a block gives it every output pin of its I-ECRL cells (demo3ff: not the CMOS inverter's)."""
     from serec.block import design
     from serec.views.sdc import sdc
-    for mhz in (10, 20):
-        text = sdc(rules, "tt", {"x": "PC"}, ["d", "e"], mhz * 1e6, ["d"])
-        v = sdc_values(text)
-        want = v["transition"]["PC"]
-        assert f"set_input_transition {want:g} [get_ports {{d}}]" in text, text
-        assert "[get_ports {e}]" not in text.split("set_input_transition")[1]
-    assert "set_input_transition" not in sdc(rules, "tt", {"x": "PC"}, ["d", "e"])
+    text = sdc(rules, "tt", {"x": "PC"}, ["d", "e"], None, ["g1/Y", "g1/YB"])
+    assert "set_false_path -from [get_ports {d e}] -through [get_pins {g1/Y g1/YB}]" in text.splitlines()
+    assert "set_false_path" not in sdc(rules, "tt", {"x": "PC"}, ["d", "e"])
     blk = design.load_block("demo3ff", rules)
-    assert blk.ramp_inputs() == blk.inputs
-    assert "set_input_transition" in blk.sdc(rules, "ss")
+    pins = blk.gate_outputs()
+    cells = {i.name: i.cell for i in blk.module.instances}
+    assert pins and all(not cells[p.split("/")[0]].startswith("cmos") for p in pins)
+    assert {p.split("/")[0] for p in pins} == {n for n, c in cells.items() if c.startswith(("iecrl", "n2n2p"))}
+    assert f"-through [get_pins {{{' '.join(pins)}}}]" in blk.sdc(rules, "ss")

@@ -92,18 +92,17 @@ class Block:
     def sdc(self, r: Rules, corner: str) -> str:
         """The corner's SDC from the rule table (SPEC sdc.* rows, the corner's derate) at the
         block's frequency."""
-        return sdcmod.sdc(r, corner, self.output_clocks(), self.inputs, self.freq_mhz(r) * 1e6, self.ramp_inputs())
+        return sdcmod.sdc(r, corner, self.output_clocks(), self.inputs, self.freq_mhz(r) * 1e6, self.gate_outputs())
 
-    def ramp_inputs(self) -> list[str]:
-        """The data input ports an I-ECRL cell (one whose first stage is on a power clock) reads
-        on one of its inputs: the SDC gives them PC's ramp as their transition."""
-        out = set()
+    def gate_outputs(self) -> list[str]:
+        """The output pins (inst/pin) of the I-ECRL cells (those whose first stage is on a power
+        clock): no path from a data input runs through them (serec.views.sdc)."""
+        out = []
         for i in self.module.instances:
             topo = TOPOLOGIES[i.cell]
-            if not (topo.stages and topo.stages[0].clock):
-                continue
-            out |= {i.conn.get(p) for p in topo.inputs} & set(self.inputs)
-        return [p for p in self.inputs if p in out]
+            if topo.stages and topo.stages[0].clock:
+                out += [f"{i.name}/{p}" for p in topo.outputs]
+        return out
 
     def views(self, folder: Path | None = None) -> list[Path]:
         """The cells' Verilog views: the committed ones (verilog/, at the sign-off frequency) or

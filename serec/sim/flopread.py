@@ -179,8 +179,7 @@ def sta(r, corner: str, lib: Path, work: Path) -> dict[tuple[str, str], dict]:
     v = work / "flopread.v"
     v.write_text(verilog())
     outs = {o: "PC" for f in FORMS for c in CASES for o in (output(f, c), output(f, c) + "b")}
-    ins = [n for i in INPUTS for n in (i, i + "b")]
-    text = sdc(r, corner, outs, ins, ramp_inputs=ins)           # every input is read by an I-ECRL cell
+    text = sdc(r, corner, outs, [n for i in INPUTS for n in (i, i + "b")])
     res = stamod.run([lib], v, "flopread", text, work / corner, to=list(outs))
     out = {}
     for f in FORMS:

@@ -19,14 +19,17 @@ def _fmt(v: float) -> str:
 
 
 def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float | None = None,
-        ramp_inputs=()) -> str:
+        gate_outputs=()) -> str:
     """outputs: port -> power clock of its driver (its peak is the output's deadline; None: the
     port only carries the output load); inputs: the
     data ports (their delay is from PC's rising edge). freq defaults to signoff.pc_freq_mhz.
-    ramp_inputs: the data ports an I-ECRL gate reads, given PC's ramp as their transition: an
-    I-ECRL through arc's table has one row a frequency, indexed by the ramp its input rides, so a
-    port arriving at the ramp's start reads this frequency's row (its lag, far below the gate's own
-    clock arc, never decides), not a line extended below the fastest ramp characterized."""
+    gate_outputs: the output pins (inst/pin) of the block's I-ECRL cells. A data input has settled
+    when PC's ramp starts, as a flip-flop's output set in the valley has: the I-ECRL gate that reads
+    it puts its output out by its own clock arc, which STA times from PC, while its through arcs
+    are the lag a gate adds to an input rising with the ramp, one row a ramp, and an input's step
+    read them below the fastest ramp characterized (demo3ff's G0B -> g8i took 23.8 ns there). So no
+    path runs from a data input through an I-ECRL output (set_false_path -through); its checks at
+    the gates' inputs, and paths through CMOS cells alone, stay."""
     c = r.corner(corner)
     freq = freq or r.signoff("pc_freq_mhz") * 1e6
     T = 1e9 / freq
@@ -40,9 +43,8 @@ def sdc(r, corner: str, outputs: dict[str, str], inputs: list[str], freq: float 
     out.append(f"set_clock_uncertainty {_fmt(r.sdc('clock_uncertainty_ns'))} [all_clocks]")
     for p in inputs:
         out.append(f"set_input_delay {_fmt(r.sdc('input_delay_ns'))} -clock PC [get_ports {p}]")
-    ramp = [p for p in inputs if p in set(ramp_inputs)]
-    if ramp:
-        out.append(f"set_input_transition {_fmt(clk.transition(r.clock('PC'), T, slew))} [get_ports {{{' '.join(ramp)}}}]")
+    if inputs and gate_outputs:
+        out.append(f"set_false_path -from [get_ports {{{' '.join(inputs)}}}] -through [get_pins {{{' '.join(gate_outputs)}}}]")
     if inputs:
         # an input that changes at PC's rising edge is the data of that very ramp (a gate samples
         # it on the ramp it starts): its change is no hold violation of the cycle before, so the
