@@ -388,3 +388,34 @@ def test_sta_only_failures_name_the_path(tmp_path):
     assert got["tt"]["path"] == ["ff/PC2", "ff/Q", "b1/A", "b1/Y"] and got["tt"]["toggled"] == 2
     res["sta"]["tt"]["setup_ns"] = 0.0             # just met: nothing to name
     assert verdicts.sta_only_failures(blk, res) == {}
+
+
+INV = """module inv (A, PC, PC2, Y1, Y1B);
+  input A, PC, PC2;
+  output Y1, Y1B;
+  wire n;
+  cmos_inv i1 (.A(A), .Y(n));
+  iecrl_buf b1 (.A(n), .AB(A), .Y(Y1), .YB(Y1B), .PC(PC), .PC2(PC2));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("pin,order", [("A", "A_worse"), ("AB", "AB_worse")])
+def test_a_cmos_cell_is_judged_at_the_iecrl_pins_it_drives(pin, order):
+    """A static CMOS instance whose output an I-ECRL gate reads: its verdict takes the check at that
+    gate's input pin (none through the gate's output from a block input), the worse of the pins it
+    drives where there are several; the gate's other rail (from the input) says nothing of it."""
+    from serec.views import structural
+    blk = design.Block("inv", Path("."), structural.parse(INV),
+                       {"inputs": {"A": "0110"}, "outputs": ["Y1"]}, {"clocks": ["PC", "PC2"]})
+    bad, good = {"max": -0.4, "min": 1.5}, {"max": 2.0, "min": 1.0}
+    to = {"Y1": {"max": 3.0, "min": 3.0}, "Y1B": {"max": 3.0, "min": 3.0},
+          "b1/A": bad if pin == "A" else good, "b1/AB": good if pin == "A" else bad}
+    # no path from the block input runs on through b1's outputs: STA reports none to Y1
+    pair = {f"i1/Y>{r}": {"max": None, "min": None} for r in ("Y1", "Y1B")}
+    res = {"sim": {"tt": {"failures": []}}, "sta": {"tt": {"to": to, "pair": pair}}}
+    v = verdicts.cells(blk, res)["cmos_inv"]["tt"]["sta"]
+    if pin == "A":
+        assert v["setup_ns"] == -0.4 and v["hold_ns"] == 1.5 and v["ok"] is False
+    else:                                    # b1/AB is the input's rail, not the inverter's
+        assert v["setup_ns"] == 2.0 and v["hold_ns"] == 1.0 and v["ok"] is True

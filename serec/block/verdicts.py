@@ -12,6 +12,9 @@ A block's reads are its outputs at PC's peak; a cell is judged by the instances 
   show there); the outputs whose driver is judged wrong say nothing of it. Its STA verdict is the
   worst slack of the paths through its output pins to the outputs whose driver STA judges right,
   and of the paths ending at its own input pins (an I-ECRL cell's setup and hold checks).
+- a static CMOS instance is judged besides by the checks at the I-ECRL input pins its outputs
+  drive (a path from a block input through it ends there: none runs on through an I-ECRL
+  output, serec.views.sdc).
 A cell with an instance that drives a read output is judged by those instances alone (the
 others' verdicts through their fan-out are in the result, not in the cell's); a cell with none by
 all its instances. STA has no verdict on a cell none of whose pins is on a timed path (the tie:
@@ -152,6 +155,11 @@ def cells(blk: Block, res: dict) -> dict[str, dict]:
                     if _iecrl(i.cell):
                         vals += [to[f"{i.name}/{p}"][t] for p in TOPOLOGIES[i.cell].inputs]
                     slack[t] = _worst(vals)
+            if not _iecrl(i.cell):
+                fed = [f"{r.name}/{rp}" for p in TOPOLOGIES[i.cell].outputs if p in i.conn
+                       for r in blk.module.instances if _iecrl(r.cell)
+                       for rp in TOPOLOGIES[r.cell].inputs if r.conn.get(rp) == i.conn[p]]
+                slack = {t: _worst([slack[t]] + [to[x][t] for x in fed]) for t in ("max", "min")}
             per_inst[i.name] = (i.cell, reads, slack)
         for cell in sorted(blk.module.cells()):
             insts = [(n, v) for n, v in per_inst.items() if v[0] == cell]
