@@ -39,7 +39,12 @@ def cascade_verdicts() -> dict[tuple[str, float], bool]:
 
 
 def sta_at(rules, corner: str, lib: Path, freq_mhz: float, work: Path) -> dict:
-    text = sdc(rules, corner, OUTPUTS, INPUTS, freq_mhz * 1e6)
+    """OpenSTA on the cascade with the block SDC's rules: no path from its inputs (set in the
+    valley) through an I-ECRL output (serec.views.sdc)."""
+    from serec.block.design import gate_outputs
+    from serec.views import structural
+    gates = gate_outputs(structural.parse((CASES / "cascade_sta.v").read_text()))
+    text = sdc(rules, corner, OUTPUTS, INPUTS, freq_mhz * 1e6, gates)
     return sta.run([lib], CASES / "cascade_sta.v", "cascade", text, work / f"{corner}_{freq_mhz:g}")
 
 
@@ -100,7 +105,8 @@ def test_sta_sees_a_slower_xor(rules, tmp_path):
 def _scale_through_arcs(cell: str, k: float) -> str:
     """The cell's combinational cell_rise tables with every value times k (and at least +1 ns)."""
     out, pos = [], 0
-    for m in re.finditer(r"timing_type : combinational;\s*cell_rise \(\w+\) \{\s*index_1 \([^)]*\);\s*values \(([^;]*)\);", cell):
+    for m in re.finditer(r"timing_type : combinational;\s*cell_rise \(\w+\) \{\s*index_1 \([^)]*\);\s*"
+                         r"(?:index_2 \([^)]*\);\s*)?values \(([^;]*)\);", cell):
         vals = m.group(1)
         new = re.sub(r"-?[\d.]+(?:e-?\d+)?", lambda v: f"{max(float(v.group()) * k, float(v.group()) + 1):.6g}", vals)
         out.append(cell[pos:m.start(1)] + new)

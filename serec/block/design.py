@@ -95,19 +95,24 @@ class Block:
         return sdcmod.sdc(r, corner, self.output_clocks(), self.inputs, self.freq_mhz(r) * 1e6, self.gate_outputs())
 
     def gate_outputs(self) -> list[str]:
-        """The output pins (inst/pin) of the I-ECRL cells (those whose first stage is on a power
-        clock): no path from a data input runs through them (serec.views.sdc)."""
-        out = []
-        for i in self.module.instances:
-            topo = TOPOLOGIES[i.cell]
-            if topo.stages and topo.stages[0].clock:
-                out += [f"{i.name}/{p}" for p in topo.outputs]
-        return out
+        """The output pins of the block's I-ECRL cells (gate_outputs)."""
+        return gate_outputs(self.module)
 
     def views(self, folder: Path | None = None) -> list[Path]:
         """The cells' Verilog views: the committed ones (verilog/, at the sign-off frequency) or
         those of `folder` (written at the block's frequency)."""
         return [Path(folder or VIEWS) / f"{c}.v" for c in sorted(self.module.cells())]
+
+
+def gate_outputs(module) -> list[str]:
+    """The output pins (inst/pin) of a netlist's I-ECRL cells (those whose first stage is on a power
+    clock): no path from a data input runs through them (serec.views.sdc)."""
+    out = []
+    for i in module.instances:
+        topo = TOPOLOGIES[i.cell]
+        if topo.stages and topo.stages[0].clock:
+            out += [f"{i.name}/{p}" for p in topo.outputs]
+    return out
 
 
 def _yaml(path: Path, what: str) -> dict:
