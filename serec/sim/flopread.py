@@ -179,7 +179,11 @@ def sta(r, corner: str, lib: Path, work: Path) -> dict[tuple[str, str], dict]:
     v = work / "flopread.v"
     v.write_text(verilog())
     outs = {o: "PC" for f in FORMS for c in CASES for o in (output(f, c), output(f, c) + "b")}
-    text = sdc(r, corner, outs, [n for i in INPUTS for n in (i, i + "b")])
+    # as a block's SDC: no path from an input (settled in the valley) through an I-ECRL output
+    from ..block.design import gate_outputs
+    from ..views import structural
+    text = sdc(r, corner, outs, [n for i in INPUTS for n in (i, i + "b")], None,
+               gate_outputs(structural.parse(verilog())))
     res = stamod.run([lib], v, "flopread", text, work / corner, to=list(outs))
     out = {}
     for f in FORMS:

@@ -20,8 +20,8 @@ Written by `python3 -m serec.signoff.block_report` from one `serec block demo3ff
 
 | corner | OpenRCX | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
 |---|---|---|---|---|---|
-| tt | nom | 5.7318 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.4535 | ff6 (falling edge-triggered flip-flop clocked by PC2) -> b6i (rising edge-triggered flip-flop clocked by PC) |
-| ss | max | 2.5639 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.5823 | g18i (falling edge-triggered flip-flop clocked by PC) -> G18B (output port clocked by PC) |
+| tt | nom | 6.1664 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.4535 | ff6 (falling edge-triggered flip-flop clocked by PC2) -> b6i (rising edge-triggered flip-flop clocked by PC) |
+| ss | max | 3.5986 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.5823 | g18i (falling edge-triggered flip-flop clocked by PC) -> G18B (output port clocked by PC) |
 
 ## Simulated from the extracted GDS (Magic R+C, the corner's style; 20 MHz)
 
@@ -49,4 +49,4 @@ serec: net energy from PC + PC2 + VPWR over the cycles from the third on (the fl
 | 100 | ss | 366.00 | 340.13 | 16.02 | 9.84 | 22 | 174.24 | 0.48 |
 | 100 | tt | 320.94 | 294.72 | 18.08 | 8.14 | 12 | 174.07 | 0.54 |
 
-Made by `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit f6f5b6e.
+The sign-off part: the demo3ff run of `python3 -m serec.block.table reports/blocks.md` at commit 2b7e94b, its cell verdicts computed again at de57b31. The energy section: `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit f6f5b6e (energy does not read the Liberty; tests/test_03b_block.py compares its 20 MHz rows with a fresh run).
