@@ -669,9 +669,10 @@ the run refuses the stimulus in one line before any other tool runs.
 Measured (reports/demo3ff.md, made by `python3 -m serec.signoff.block_report reports/demo3ff.md`
 at commit 49df1d2, its timing again at f6f5b6e): 15 cells, 20 taps and 32 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
 utilisation 68.8 % with the taps (54.9 % logic); router violations 0; Magic 0, KLayout 0; LVS
-unique match, and the R+C extraction the same circuit; worst setup / hold slack 5.73 / 2.45 ns at
-tt and 2.56 / 2.58 ns at ss (the Liberty with the depth chains' arcs; 2.34 and 1.16 ns of setup
-before them); 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
+unique match, and the R+C extraction the same circuit; worst setup / hold slack 6.17 / 2.45 ns at
+tt and 3.60 / 2.58 ns at ss (the Liberty of this depth model, the block SDC with no path from a
+data input through an I-ECRL output: `python3 -m serec.block.table` at 2b7e94b; 2.34 and 1.16 ns
+of setup before the depth chains' arcs); 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
 ss); `serec block demo3ff` took 52 s on 8 cores. Energy per cycle of the block (net, PC + PC2 +
 VPWR, from its flattened extraction) against the same function from sky130_fd_sc_hd cells
 (blocks/demo3ff/kit: Yosys with the kit's Liberty, its drc_exclude.cells kept out; 3 dfxtp_1 and
@@ -727,22 +728,27 @@ at tt and 24 of 25 at ss: the wrong reads, in cycle 4 at tt and cycle 18 at ss, 
 fan-out of the flip-flops' buffers (not probed further; with iecrl_dffpc they are gone).
 `serec block allcells` took 259 s on 8 cores at 49df1d2 (other runs beside it).
 With the Liberty whose through arcs and setups come from the depth chains
-(`python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells,parity6` at f6f5b6e)
-the layout, the reads and the tt timing hold (worst setup +3.67 ns), but at ss STA fails five
-cells the simulation reads right (iecrl_mux2 m1 -1.58 ns, iecrl_or2_hvt o2 -1.57, iecrl_xor2 g2
--0.64, iecrl_mux2_2_hvt m5 -0.14, iecrl_mux2_hvt m2 -0.09; listed misses, SHORTFALLS row 24): the
-worst path runs ff0's QB through u5 (an iecrl_xor2 whose rail carries 22 fF) and m1 to Y10, and the
-stimulus never toggled every net on it in one cycle. u5's arc there is the heavier-load term
-(6.72 ns: the peak less the window a chain at 20 fF on every rail allows), where its lag alone
-would leave the path 0.04 ns to spare.
+(`python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells,parity6` at 2b7e94b,
+the verdicts computed again at de57b31) the layout, the reads and the tt timing hold (worst setup
++3.51 ns), but at ss STA fails five cells the simulation reads right (iecrl_or2_hvt o2 -1.91 ns,
+iecrl_mux2 m1 -1.86, iecrl_xor2 g2 -0.76, iecrl_mux2_2_hvt m5 -0.48, iecrl_mux2_hvt m2 -0.23;
+listed misses, SHORTFALLS row 24): the worst path runs ff0's QB through u5, an iecrl_xor2 whose
+rail carries 22 fF, and o2 to Y2, and the stimulus toggled every net on it in cycle 12, where the
+simulation reads it right. u5's arc there is 7.06 ns: past 20 fF plus its reader's pin, the
+chains' window at that load is earlier than the sign-off load's, and the arc carries the peak
+less it (the heavier-load term), where the lag a chain at that load adds is about a nanosecond.
 
 parity6 (blocks/parity6): six iecrl_dffpc registers feed five iecrl_xor2 in a row on one ramp, a
 seventh takes the end, at its own frequency of 10 MHz (config.yaml pc_freq_mhz), deeper than the
-xor2's depth at ss and 20 MHz (3). Measured at f6f5b6e (the same table run): routed, DRC 0 in
-both tools, LVS unique; 88 of 88 reads right at tt and ss, STA meets (worst setup +11.58 ns at tt,
-+2.91 ns at ss). The same routed block at 20 MHz (serec.block.flow.at_frequency,
-tests/test_03e_parity6.py) reads wrong at both corners (the worst high rail 0.82 V at tt, 0.00 V
-at ss) and STA fails it at both (setup -0.12 / -7.16 ns).
+xor2's depth at ss and 20 MHz (3). Measured at 2b7e94b (the same table run): routed, DRC 0 in
+both tools, LVS unique; 88 of 88 reads right at tt and ss, STA meets (worst setup +12.59 ns at tt,
++5.25 ns at ss). The same routed block at 20 MHz (serec.block.flow.at_frequency on the run's own
+extractions, tests/test_03e_parity6.py) reads wrong at both corners (the worst high rail 0.82 V
+at tt, 0.00 V at ss); STA fails it at ss (setup -6.67 ns) but meets it at tt (+1.02 ns): there
+the timing views are optimistic, a listed miss (SHORTFALLS row 24). Its chain differs from the
+measured ones: an iecrl_dffpc starts it, both inputs of every xor2 toggle (the chains hold the
+other input), its nets carry 5.9 to 8.1 fF (the lags between the 5 and 10 fF chains', 1.18 to
+1.29 ns a stage) and an iecrl_dffpc's D reads its end.
 
 ## Liberty, Verilog and STA (`serec char all`)
 
@@ -756,7 +762,7 @@ ngspice session a cell and corner (pipe mode, one thread, `alter` between points
 serec/sim/session.py and harness.py) for all its points. The gates' through arcs and every
 input's setup come from lib/depth.yaml, the chains of `python3 -m serec.depth measure` (below,
 Timing model), which `serec char` reads and checks against the table first (frequencies, loads,
-arrival level): the order is `python3 -m serec.depth measure --loads 10,20,40` (`make depth`), then `serec char all`, then
+arrival level): the order is `python3 -m serec.depth measure --loads 5,10,20,40` (`make depth`; `--loads 5 --merge` adds one load to the data; `python3 -m serec.depth stale` says whether every cell's extraction still matches it), then `serec char all`, then
 `python3 -m serec.depth report reports/depth.md`. The grid and limits are the table's
 `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
 
@@ -822,15 +828,23 @@ and a characterization repeats exactly.
   start a path (set_false_path: the bench sets the head's input in PC's valleys, so the head's
   output is its clock arc, not a through arc from an input rising with the ramp).
 - **What STA says of the chains** (reports/depth.md, `python3 -m serec.depth report
-  reports/depth.md`): of the 636 chains one gate past their depth STA fails every one, at both
-  corners and every frequency. Of the 636 at their depth it fails 371 (SHORTFALLS.md row 24 and
-  its listed misses): at ss 176 pass without SPEC's late derate of 1.05 (a 100 ns chain at 5 MHz
-  gains 5 ns from it, two to four stages); 80 are the hvt and long-L variants at 5 and 10 MHz,
-  whose first gate's own clock arc (its inputs set in the valley) is up to 6.4 ns later than its
-  output in the chain; the other 115 fail by 0.003 to 6.06 ns (median 0.59): the clock
-  uncertainty against a window that lies half a stage past the last right input, the
-  heavier-load term, which the interpolation carries partly to the sign-off load's total, and
-  at 100 MHz the full period written at 20 fF.
+  reports/depth.md`; the same STA in tests/test_27_depth.py): of the 636 chains one gate past
+  their depth STA fails every one, at both corners and every frequency, and at ss without SPEC's
+  derate too: the views are never optimistic on them. It also fails chains the simulation reads
+  right (SHORTFALLS.md row 24 and its listed misses, one case a corner, frequency and cause): at
+  their depth 73 of 318 at tt and 262 of 318 at ss, one gate shorter 29 of 294 and 110 of 262. By
+  cause at tt: 26 meet without the 0.25 ns clock uncertainty, 45 fail on a path from a gate's own
+  clock arc (the hvt and long-L variants at 5 and 10 MHz: with its inputs set in the valley the
+  gate's output comes up to 5 ns later than where the chain brings it), 2 other (the mixed
+  chain); at ss 184 meet without the late derate of 1.05, which multiplies clock arcs of up to
+  55 ns at 5 MHz, mostly the ramp's own time, 29 on a gate's own clock arc and 49 other (36 at
+  100 MHz). The cuts, one at a time, on the same chains and STA (reports/depth.md, "The cuts"):
+  the Liberty of df2cbf9 fails 104 / 263 at their depth (tt / ss; 14 / 61 other), each through
+  arc's own loads at the measured totals 74 / 262 (3 / 49 other), the 5 fF chains 73 / 262 (2 /
+  49 other: the planted chains carry 10 fF, so the light columns hardly enter them; they serve the
+  light nets of a routed block). A step variant, the late term from 0.01 fF past each point, failed
+  108 / 278 and was not taken: a reader heavier than the chain's own next pin took the whole late
+  term at once.
 - **Load** (serec/views/depth.py, the model that turns the chains into arcs). A setup cannot
   depend on the load the gate drives, and a gate under more load reads wrong from an earlier input
   (iecrl_nand2 A at ss and 20 MHz: window 23.0 ns at 10 fF, 8.9 ns at 40 fF). So each input keeps
@@ -852,6 +866,10 @@ and a characterization repeats exactly.
   the characterization writes an output that misses its level. A load lighter than the lightest
   measured takes that point's lag (a lighter load adds less lag: at every point measured, the lag
   at a heavier load is the larger). lib/depth.yaml holds 5, 10, 20 and 40 fF; 2 fF is not measured.
+  Each run carries the digest of its deck and of the extractions it reads and the commit that made
+  it; a run is taken again from its folder only where those match (a key file beside its deck),
+  and tests/test_27b_depth_data.py fails when a cell's extraction no longer matches the data. The
+  5 fF chains (636 runs) took 2 h 23 min on 7 cores (be44ace's measuring code).
 - **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
   kind after an input iecrl_buf that read right, 10 fF on every rail, at 5 / 10 / 20 / 40 / 60 /
   100 MHz:
@@ -868,7 +886,9 @@ and a characterization repeats exactly.
 
   The X2 and X4 drives hold about twice as many (iecrl_or2_4: 62 / 29 / 13 at tt to 20 MHz),
   the hvt and long-L options a few fewer than their X1. At 20 fF on every rail a chain holds
-  about 60 % of that (iecrl_nand2 18 / 8 / 4 / 1 at tt to 40 MHz, 12 / 5 / 2 / 0 at ss).
+  about 60 % of that (iecrl_nand2 18 / 8 / 4 / 1 at tt to 40 MHz, 12 / 5 / 2 / 0 at ss), at 5 fF
+  about 1.5 times as many (iecrl_nand2 43 / 22 / 10 / 5 / 3 / 1 at tt, 30 / 14 / 7 / 3 / 2 / 0 at
+  ss; iecrl_buf 75 / 37 / 18 / 8 / 5 / 2 and 61 / 30 / 14 / 6 / 4 / 2).
 - Each I-ECRL output: a `rising_edge` arc from its clock (the output arrived after the start of
   the ramp, inputs set in the valley before it, the latch flipping; the worst input vector) and a
   `falling_edge` arc (back below level_high after the peak). Its rising transition is written as
