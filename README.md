@@ -319,7 +319,7 @@ Q is valid at PC's peak like every gate output and any read of it is timed like 
   and corner) and timed by OpenSTA with the committed Liberty and the corner's SDC. Every
   iecrl_dffpc case reads right at tt and ss and STA meets it: the verdicts agree. Behind iecrl_dff,
   the series case reads wrong (3 of 18 reads at tt, 4 at ss, the high rail at 0.07 / 0.06 V) while
-  STA meets it (setup +2.35 / +1.19 ns): the timing views do not catch a direct read of iecrl_dff's
+  STA meets it (setup +9.14 / +8.31 ns, reports/flopread.md at 74df8c4): the timing views do not catch a direct read of iecrl_dff's
   Q, a listed miss (SHORTFALLS row 22); the buffered read, the valley read and the chain agree.
   A deck written apart from serec/sim (tests/cases/flopread_hand.sp) re-simulates the series
   case of both forms and agrees with serec's worst levels within 2 mV.

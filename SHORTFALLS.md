@@ -10,7 +10,7 @@ No release is cut while a row remains.
 | 17 | Size boxes of at least 0.42 um to 4x the X1 default (the sizing loop's boxes): iecrl_xor2's P1/P2 W; and so iecrl_xor2_4, the X4 drive of `serec draw iecrl_xor2 --drive 4` | its box ends at wp 1.26 um (3x): at wn 1.68 with wp 1.47 or 1.68 no folding routes within the tap spacing; wn up to 1.47 with wp 1.47/1.68 drew but is not in the box (sizing.cell_max). Measured again on the drive rule with the driven bench (`bash bench/drive_sizes.sh iecrl_xor2`, reports/drives/iecrl_xor2_x4_iterates.csv): at 40 fF, P1/P2 at the minimum L, wn 0.42 and 0.63 under wp 1.26 read wrong from an X1 iecrl_buf on the same ramp (0.05 V at tt, 0.14 V at ss where 1.6 V was due), and the fastest point that works, wn 1.05 wp 1.26, lags 198.0 / 234.5 ps (tt / ss) against X1's 170.0 / 213.3 ps at 10 fF: the table has no iecrl_xor2_4 and drawing it is refused |
 | 18 | Drives of every I-ECRL cell: iecrl_dff_2 and iecrl_dff_4 (`serec draw iecrl_dff --drive 2/4`) | not in the table, drawing them is refused. Measured again on the drive rule with the driven bench (`bash bench/drive_sizes.sh iecrl_dff`, reports/drives/iecrl_dff_x{2,4}_iterates.csv): with P1/P2 at the minimum L, at 20 fF every P1/P2 wider than 0.42 um loses the flip-flop's stored level at ss (0.662 to 0.671 V against stored_min 0.69 V, on both benches) and at 0.42 um it lags 300 to 350 / 368 to 440 ps (tt / ss); at 40 fF the points with wp 1.68 (145 to 156 / 171 to 186 ps) hold 0.686 to 0.689 V at ss and the fastest that works (wn 2.1, wp 1.26) lags 192.3 / 227.2 ps. X1 lags 173.5 / 217.0 ps at 10 fF: the drive rule finds no size. (Outside the rule's minimum L, wn 1.26 wp 1.26 at lp 0.2 works at 20 fF and lags 162.4 / 197.9 ps.) |
 | 21 | The sizing loop improves the cost over its starting point on iecrl_xor2 (SPEC, Figures; Sizing: a feasible point works after other gates) | not met since the driven bench is in the loop's feasibility: `serec size iecrl_xor2 --corners tt,ss --freq 20e6 --cost energy,delay,area,access` at 45cd8e0 stops after 13 iterates with the start on the front; every wider latch over X1's pull-downs at lp 0.15 reads wrong from an X1 iecrl_buf on the same ramp (iterates 2 and 5: Y 0.33 V at tt and 0.27 V at ss where 1.6 V was due), and the one that works, wn 0.42 wp 0.63 lp 0.16, lags 117.6 / 141.1 ps against 170.0 / 213.3 ps but takes 14.284 fJ at tt against the start's worst 14.27 fJ (README, Sizing). Listed miss below |
-| 22 | The timing views are the library's contract: OpenSTA never passes a block the extracted simulation gets wrong (SPEC, Depth and CI: STA's verdict agrees with the simulation's) | not met for a direct read of iecrl_dff's Q: a gate reading it in series with a rail from a gate on the same ramp reads wrong (3 of 18 reads at tt, 4 at ss; the high rail at 0.068 / 0.059 V) while STA meets it (setup +2.35 / +1.19 ns, hold +2.69 / +2.58 ns), because the Liberty has Q arrive before the ramp and never leave, while the flip-flop's first stage rewrites it as PC rises (`python3 -m serec.sim.flopread reports/flopread.md`). The library's flip-flop read on PC, iecrl_dffpc, reads right in every case with STA agreeing, and every block of blocks/ reads iecrl_dff's Q through a buffer. `serec block`'s design check refuses a netlist that reads iecrl_dff's Q or QB other than by an iecrl_buf (serec.block.design.check_flop_reads, tests/test_03f_flop_reads.py), so no block reaches STA with that read; the timing views themselves still do not make STA fail it (the flip-flop read bench's series case). Listed misses below |
+| 22 | The timing views are the library's contract: OpenSTA never passes a block the extracted simulation gets wrong (SPEC, Depth and CI: STA's verdict agrees with the simulation's) | not met for a direct read of iecrl_dff's Q: a gate reading it in series with a rail from a gate on the same ramp reads wrong (3 of 18 reads at tt, 4 at ss; the high rail at 0.068 / 0.059 V) while STA meets it (setup +9.14 / +8.31 ns, hold +2.69 / +2.58 ns), because the Liberty has Q arrive before the ramp and never leave, while the flip-flop's first stage rewrites it as PC rises (`python3 -m serec.sim.flopread reports/flopread.md`). The library's flip-flop read on PC, iecrl_dffpc, reads right in every case with STA agreeing, and every block of blocks/ reads iecrl_dff's Q through a buffer. `serec block`'s design check refuses a netlist that reads iecrl_dff's Q or QB other than by an iecrl_buf (serec.block.design.check_flop_reads, tests/test_03f_flop_reads.py), so no block reaches STA with that read; the timing views themselves still do not make STA fail it (the flip-flop read bench's series case). Listed misses below |
 | 23 | Size boxes for every I-ECRL cell (the sizing loop's boxes; `serec size CELL`, `serec draw CELL --sizes`) | iecrl_dffpc has none: the rule table's sizing.cells leaves it out, so `serec size iecrl_dffpc` and `serec draw iecrl_dffpc --sizes` are refused and tests/test_17_sizes.py draws none of its points. Measured (the generator at the box's points, drawn from a copy of the table with iecrl_dffpc in sizing.cells): at wp 0.42 and 1.68 um, no folding of pull-downs of wn 1.68, 2.1, 2.52, 2.94 or 3.36 um routes within the tap spacing ("no candidate routed"); wn 0.84 with wp 1.68 and lp 0.50 draws (23 sites). Listed miss below |
 | 24 | Depth: the library states the depth of a chain on one ramp (Liberty header, datasheet) and its timing views make OpenSTA fail every chain deeper than the extracted simulation allows, never one it allows; a chain it allows that STA fails is pessimism, a listed miss counted by cause (SPEC, Figures: Depth) | half met. Met: lib/depth.yaml (chains from the R+C extractions at 5, 10, 20 and 40 fF on every rail, each run's deck and extraction digests and commit) gives the depth in the Liberty header and every datasheet; STA fails every one of the 636 chains one gate past its depth, at tt and ss, with SPEC's derate and without it (`python3 -m serec.depth report reports/depth.md`); a block sets pc_freq_mhz in its config.yaml. Not met: STA also fails chains the simulation reads right (listed misses below): at their depth 73 of 318 at tt (26 meet without the clock uncertainty, 45 fail on a path from a gate's own clock arc, the hvt and long-L variants at 5 and 10 MHz, whose output with its inputs set in the valley comes later than where the chain brings it; 2 other: the mixed chain at 10 and 60 MHz, whose gates drive a reader of another kind, heavier than their own chain's next pin, so their arcs take part of the late term) and 262 of 318 at ss (184 meet without SPEC's late derate of 1.05, which acts on clock arcs of up to 55 ns at 5 MHz, mostly the ramp's own time; 29 on a gate's own clock arc; 49 other, by 0.01 to 7.6 ns: 36 at 100 MHz, where the chains are 0 to 2 gates deep and the input iecrl_buf's clock arc starts the worst path, 7 at 40, 4 at 20 and one each at 10 and 5 MHz, mostly the X2/X4 mux2 and the mixed chain, whose first gates' pins are heavier than the next pin of the input buffer's own chain); one gate shorter than their depth 29 of 294 at tt and 110 of 262 at ss. And STA is optimistic on one block: parity6 at 20 MHz (serec.block.flow.at_frequency on the routed block) reads wrong at tt (X5 in 5 reads: its high rail 0.82 V in cycle 5) while STA meets it (setup +1.02 ns, hold +2.76 ns); at ss both fail (setup -6.67 ns). Its chain is five iecrl_xor2 after an iecrl_dffpc on nets of 5.9 to 8.1 fF, read by an iecrl_dffpc's D, every xor2 with both inputs toggling, where the depth chains hold each gate's other input at one value from a buffer and start at an iecrl_buf; STA reads lags of 1.18 to 1.29 ns a stage there, the light nets' lags from the 5 fF chains. Listed miss below. In the blocks (`python3 -m serec.block.table reports/blocks.md`, every read right at both corners): demo3ff and parity6 meet; allcells meets at tt and at ss STA fails five cells its simulation reads right (worst setup -1.91 ns: ff0's QB through u5, an iecrl_xor2 whose rail carries 22 fF, whose arc takes the heavier-load term, 7.06 ns, and o2 to Y2; the stimulus toggled that path end to end in cycle 12). 2 fF is not measured (a lighter load than 5 fF takes the 5 fF lag) |
 
@@ -20,13 +20,13 @@ Test cases that fail today and stay in. Each runs on every CI run; tests/listed.
 listed case that fails an assertion as a listed miss (printed at the end of the run) and does not
 fail CI on it; a listed case that passes, or that errors (a check that could not run), fails CI,
 and so does a row naming a test that does not exist. A row leaves in the commit whose CI shows
-its case passing. Figures: test_20's from CI's run of 45cd8e0 (bench/ci_cost.py run); test_13b's from `python3 -m serec.sim.flopread reports/flopread.md` at commit 49df1d2; test_17's from its own run; test_27's from the STA of `python3 -m serec.depth report reports/depth.md` (the same planted chains, Liberty and SDC as the test) and test_03d's from `python3 -m serec.block.table reports/blocks.md`, each at the commit its header names.
+its case passing. Figures: test_20's from CI's run of 45cd8e0 (bench/ci_cost.py run); test_13b's from `python3 -m serec.sim.flopread reports/flopread.md` at commit 74df8c4; test_17's from its own run; test_27's from the STA of `python3 -m serec.depth report reports/depth.md` (the same planted chains, Liberty and SDC as the test) and test_03d's from `python3 -m serec.block.table reports/blocks.md`, each at the commit its header names.
 
 | test | what fails |
 |---|---|
 | tests/test_20_size_xor2.py::test_front_dominates_the_start | the 10-iterate run's front is the start (iterate 0, worst energy 14.27 fJ, lag 213.3 ps) and iterate 9 (14.284 fJ, 141.1 ps): no feasible point dominates the start (SHORTFALLS row 21) |
-| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dff-series-tt] | iecrl_dff series at tt: STA meets (setup 2.3545 ns, hold 2.6892 ns), the simulation reads wrong (15 of 18; the high rail at 0.0684 V) (SHORTFALLS row 22) |
-| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dff-series-ss] | iecrl_dff series at ss: STA meets (setup 1.1884 ns, hold 2.5795 ns), the simulation reads wrong (14 of 18; the high rail at 0.0590 V) (SHORTFALLS row 22) |
+| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dff-series-tt] | iecrl_dff series at tt: STA meets (setup 9.1430 ns, hold 2.6892 ns), the simulation reads wrong (15 of 18; the high rail at 0.0684 V) (SHORTFALLS row 22) |
+| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dff-series-ss] | iecrl_dff series at ss: STA meets (setup 8.3079 ns, hold 2.5795 ns), the simulation reads wrong (14 of 18; the high rail at 0.0590 V) (SHORTFALLS row 22) |
 | tests/test_17_sizes.py::test_every_iecrl_cell_has_a_size_box | iecrl_dffpc has no size box in the rule table (SHORTFALLS row 23) |
 | tests/test_03d_allcells.py::test_sta_meets[iecrl_xor2-ss] | iecrl_xor2 (g2) at ss: STA fails (setup -0.761 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
 | tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_hvt-ss] | iecrl_or2_hvt (o2) at ss: STA fails (setup -1.906 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
