@@ -4,8 +4,8 @@ the provenance data() writes for every run, the merge of a load into data writte
 provenance rebuilt for runs whose folders were not kept, the key files adopted for runs of code
 that wrote none, and stale(): the cells whose extraction no longer matches the data. No ngspice and
 no Magic: the extractions are stand-in files with each cell's ports, and where a run must be made
-a stand-in `ngspice` on PATH writes its log; but the last test, which reads the session's sign-off
-extractions of every cell against the committed data."""
+a stand-in `ngspice` on PATH writes its log; but the last test, which extracts every gate and
+flip-flop as the measurement does and holds the committed data to them."""
 import stat
 from pathlib import Path
 
@@ -574,15 +574,28 @@ def test_stale_names_a_run_on_another_extraction(planted):
     assert depth.stale(doc, nets) == [("iecrl_xor2", "tt", "fedcba9876543210", dg[("iecrl_xor2", "tt")])]
 
 
-def test_every_cells_extraction_matches_the_committed_data(rules, signed_central, signed_more):
-    """The R+C extractions of this session's sign-off (every cell, tt and ss) against the digests
-    lib/depth.yaml holds for the runs it was measured from: a cell drawn or extracted otherwise
-    since then fails here, and its chains must be measured again."""
-    from conftest import _given
+def _extract(args):
+    from serec.rules import load
+    cell, corner, work = args
+    # a folder of its own for each corner: both corners' runs draw the cell, and two runs writing one
+    # drawing at once is a race, not the cell
+    return (corner, cell), depth.extractions(load(), [cell], corner, Path(work) / corner)[cell]
+
+
+def test_every_cells_extraction_matches_the_committed_data(rules, tmp_path):
+    """Every gate's and flip-flop's R+C extraction, drawn and extracted now as the measurement does
+    (serec.sim.depth.extractions), against the digests lib/depth.yaml holds for the runs it was
+    measured from: a cell drawn or extracted otherwise since then fails here, and its chains must
+    be measured again."""
+    from concurrent.futures import ProcessPoolExecutor
+    from serec.sim import ngspice
+    dep = model.load_data(rules)
+    cells = list(dict.fromkeys([*depth.gates(), *depth.FLOPS]))
     nets: dict = {}
-    for signed in (signed_central, signed_more):
-        for cell, v in _given(signed).items():
-            for corner, net in v["nets"].items():
-                nets.setdefault(corner, {})[cell] = Path(net)
-    bad = depth.stale(model.load_data(rules), nets)
+    # one process a drawing: a process that has drawn other cells before can draw a cell otherwise
+    # (seen: iecrl_dffpc and n2n2p_nand2 extracted to other files in a pool's reused workers)
+    with ProcessPoolExecutor(max_workers=ngspice.cores(), max_tasks_per_child=1) as ex:
+        for (corner, cell), net in ex.map(_extract, [(c, k, str(tmp_path)) for c in cells for k in ("tt", "ss")]):
+            nets.setdefault(corner, {})[cell] = net
+    bad = depth.stale(dep, nets)
     assert bad == [], f"{len(bad)} extractions do not match lib/depth.yaml: {bad[:6]}"

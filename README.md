@@ -868,7 +868,10 @@ and a characterization repeats exactly.
   at a heavier load is the larger). lib/depth.yaml holds 5, 10, 20 and 40 fF; 2 fF is not measured.
   Each run carries the digest of its deck and of the extractions it reads and the commit that made
   it; a run is taken again from its folder only where those match (a key file beside its deck),
-  and tests/test_27b_depth_data.py fails when a cell's extraction no longer matches the data. The
+  and tests/test_27b_depth_data.py fails when a cell's extraction, drawn and extracted in a fresh
+  process, no longer matches the data: it does for n2n2p_nand2 (a listed miss: the measurement's
+  pool drew several cells a worker, and a process that has drawn other cells can draw a cell
+  otherwise; not traced). The
   5 fF chains (636 runs) took 2 h 23 min on 7 cores (be44ace's measuring code).
 - **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
   kind after an input iecrl_buf that read right, 10 fF on every rail, at 5 / 10 / 20 / 40 / 60 /

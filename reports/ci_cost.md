@@ -24,6 +24,7 @@ Runs, each a fresh clone:
 | flop2b | adb333b (the benches' one wiring function; the decks the same text) | 2 (taskset -c 0,1) | 3424 s (57.1 min), exit 0, 1864 passed and 4 listed misses | nothing |
 | back8 | d3bfa7f (75712c5's code: the depth-aware Liberty taken back; text only after it) | 8 | 3297 s (55.0 min), exit 0, 1864 passed and 4 listed misses; CPU of the whole run 14058 s | nothing running; a depth measurement stopped (SIGSTOP) for its first 36 minutes, then ended, holding memory only |
 | ci9 | df2cbf9 (the load-aware depth views, taken back in 40f3ac2) | 8 | 4447 s (74.1 min), exit 1: 1 failed (test_13b_flopread's committed report, not made again with the new Liberty), 1915 passed and 26 listed misses; CPU of the whole run 13775 s | nothing |
+| ci10 | 42653bf (the depth views landed: own-load through arcs, 5 fF chains, provenance; the block SDC's valley-input false path) | 8 | 4260 s (71.0 min), exit 2: 1 failed (test_27b's extraction check: iecrl_or2_2 and iecrl_dffpc at ss, the sign-off's extraction not the depth data's), 2031 passed and 44 listed misses; CPU of the whole run 13640 s | nothing |
 
 
 With the driven bench (a step of every I-ECRL cell's sign-off and of every sizing iterate) and the
@@ -1966,3 +1967,147 @@ Tool runs per test file:
 All runs: magic 603, netgen 126, klayout 150, ngspice 519, openroad 15, sta 49, yosys 7, iverilog 515; of these on an input the same tool had already read (by digest): magic 17, netgen 16, ngspice 3
 
 ci9 used about the CPU of back8 (13775 against 14058 s) but took 1150 s more: parity6's block test (493 s) and test_27 (179 s) are new, and test_23_datasheet took 536 s of wall for 674 s of CPU, against 108 s in back8. Traced at d6385f9: the datasheet test's source check parsed lib/depth.yaml (165 kB, about 1.6 s of CPU a parse) once for each of the 12 depth figures of each of the 22 pages that print them, about 390 s in the pytest process; back8 had no depth figures. d6385f9 parses it once a session, and serec.views.depth.load_data reads it with libyaml's parser where it is installed.
+
+## ci10: rev 42653bf, cpus all (8 cores)
+
+.ci/run: exit 2, wall 4260 s (71.0 min), CPU 13640 s in all; tests: {'passed': 2083, 'failed': 4}
+
+Past SPEC's 60 minutes: wall 4260 s on 8 cores against 3600 s, 660 s over (SPEC: a row of SHORTFALLS.md, naming the run)
+
+| test file | tests | wall s | CPU s |
+|---|---|---|---|
+| test_03d_allcells.py | 191 | 773.0 | 1480.6 |
+| test_27_depth.py | 105 | 638.3 | 1125.9 |
+| test_20_size_xor2.py | 10 | 572.8 | 1812.9 |
+| test_03e_parity6.py | 9 | 321.8 | 632.4 |
+| test_03b_block.py | 55 | 269.2 | 447.8 |
+| test_13b_flopread.py | 40 | 226.5 | 387.6 |
+| test_02_gates.py | 123 | 178.7 | 407.9 |
+| test_16_resim.py | 225 | 134.3 | 248.3 |
+| test_26_driven.py | 33 | 130.9 | 135.0 |
+| test_23_datasheet.py | 37 | 130.5 | 267.2 |
+| test_13_liberty.py | 14 | 85.2 | 379.9 |
+| test_12_cascade.py | 8 | 83.9 | 375.2 |
+| test_03c_block_energy.py | 5 | 81.5 | 148.3 |
+| test_21_more_cells.py | 328 | 77.2 | 81.0 |
+| test_14_energy.py | 27 | 66.4 | 443.0 |
+| test_04_damaged.py | 15 | 62.1 | 64.2 |
+| test_17_sizes.py | 142 | 58.3 | 350.5 |
+| test_19_sizing.py | 22 | 47.5 | 61.7 |
+| test_signoff_klayout.py | 11 | 41.4 | 41.6 |
+| test_15_verilog.py | 285 | 32.8 | 34.8 |
+| test_09_clocking.py | 22 | 31.1 | 65.0 |
+| test_01_rules.py | 58 | 29.6 | 71.0 |
+| test_signoff_magic.py | 12 | 26.6 | 26.7 |
+| test_08_generator.py | 31 | 24.9 | 24.9 |
+| test_10_models.py | 4 | 16.9 | 16.8 |
+| test_18_sizebench.py | 29 | 15.1 | 16.7 |
+| test_03a_fill.py | 31 | 15.0 | 75.1 |
+| test_05_limits.py | 28 | 14.3 | 14.3 |
+| test_27b_depth_data.py | 29 | 12.1 | 12.1 |
+| test_06_cli.py | 9 | 9.5 | 19.8 |
+| test_11_cmos.py | 29 | 8.6 | 8.7 |
+| test_25_listed.py | 10 | 6.0 | 11.0 |
+| test_03_tap.py | 6 | 5.6 | 5.6 |
+| test_22_liberty_more.py | 5 | 4.4 | 4.3 |
+| test_27c_depth_arcs.py | 20 | 3.9 | 3.9 |
+| test_signoff_netgen.py | 7 | 2.2 | 2.2 |
+| test_24_ci_time.py | 20 | 0.9 | 0.9 |
+| test_03f_flop_reads.py | 12 | 0.7 | 1.6 |
+| test_03g_refrequency.py | 7 | 0.4 | 0.4 |
+| test_kitxor.py | 11 | 0.1 | 0.1 |
+| test_07_signoff_constants.py | 11 | 0.0 | 0.0 |
+| listed_cases.py | 4 | 0.0 | 0.0 |
+
+Ten slowest tests (setup + call + teardown):
+
+| test | wall s | CPU s |
+|---|---|---|
+| tests/test_03d_allcells.py::test_router_converged_to_zero | 772.8 | 1480.4 |
+| tests/test_20_size_xor2.py::test_every_iterate_is_a_row_with_a_progress_line | 471.5 | 1678.9 |
+| tests/test_27_depth.py::test_sta_meets_every_chain_at_its_limit[tt-5-derate] | 230.6 | 422.7 |
+| tests/test_27_depth.py::test_sta_fails_every_chain_one_past_its_limit[tt-5] | 217.2 | 422.6 |
+| tests/test_03e_parity6.py::test_block_signs_off_and_reads_right_at_its_frequency | 174.3 | 338.7 |
+| tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dffpc-series-tt] | 172.5 | 333.6 |
+| tests/test_03b_block.py::test_block_passes | 166.0 | 333.4 |
+| tests/test_03e_parity6.py::test_sta_fails_it_at_20_mhz_where_the_simulation_reads_wrong | 146.6 | 292.8 |
+| tests/test_16_resim.py::test_every_deck_ran | 112.5 | 226.6 |
+| tests/test_27_depth.py::test_sta_without_the_derate_still_fails_every_chain_one_past_its_limit[5] | 88.1 | 128.7 |
+
+Tool runs per cell (all tests):
+
+| cell | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| cmos_inv | 7 | 3 | 2 | 12 | 63 |
+| demo3ff | 9 | 8 | 2 | 2 | 75 |
+| fill1 | 4 | 0 | 2 | 0 | 9 |
+| fill2 | 3 | 0 | 2 | 0 | 7 |
+| fill4 | 3 | 0 | 2 | 0 | 6 |
+| fill8 | 3 | 0 | 2 | 0 | 7 |
+| iecrl_buf | 59 | 21 | 20 | 13 | 119 |
+| iecrl_dff | 23 | 10 | 9 | 15 | 66 |
+| iecrl_dffpc | 9 | 2 | 2 | 13 | 288 |
+| iecrl_mux2 | 12 | 2 | 2 | 13 | 36 |
+| iecrl_mux2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_hvt | 5 | 1 | 2 | 11 | 25 |
+| iecrl_mux2_4_ll | 5 | 1 | 2 | 11 | 26 |
+| iecrl_mux2_hvt | 9 | 1 | 2 | 11 | 29 |
+| iecrl_mux2_ll | 9 | 1 | 2 | 11 | 29 |
+| iecrl_nand2 | 29 | 11 | 15 | 12 | 79 |
+| iecrl_or2 | 12 | 2 | 3 | 11 | 34 |
+| iecrl_or2_2 | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_2_hvt | 5 | 1 | 2 | 11 | 26 |
+| iecrl_or2_2_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_4 | 9 | 3 | 4 | 13 | 35 |
+| iecrl_or2_4_hvt | 6 | 1 | 2 | 11 | 26 |
+| iecrl_or2_4_ll | 5 | 1 | 2 | 11 | 25 |
+| iecrl_or2_hvt | 8 | 3 | 3 | 11 | 31 |
+| iecrl_or2_ll | 9 | 2 | 2 | 11 | 30 |
+| iecrl_xor2 | 188 | 29 | 29 | 99 | 351 |
+| n2n2p_nand2 | 6 | 2 | 2 | 11 | 28 |
+| tap | 8 | 0 | 2 | 0 | 13 |
+| tie | 7 | 2 | 2 | 9 | 25 |
+| (none) | 119 | 13 | 17 | 131 | 360 |
+
+Tool runs per test file:
+
+| test file | magic | netgen | klayout | ngspice | all tools |
+|---|---|---|---|---|---|
+| (between tests) | 0 | 0 | 0 | 1 | 1 |
+| test_01_rules.py | 10 | 0 | 8 | 0 | 18 |
+| test_02_gates.py | 149 | 25 | 41 | 84 | 299 |
+| test_03_tap.py | 5 | 0 | 0 | 3 | 8 |
+| test_03a_fill.py | 13 | 1 | 8 | 2 | 24 |
+| test_03b_block.py | 61 | 16 | 17 | 75 | 218 |
+| test_03c_block_energy.py | 0 | 0 | 0 | 7 | 16 |
+| test_03d_allcells.py | 5 | 3 | 1 | 27 | 73 |
+| test_03e_parity6.py | 5 | 3 | 1 | 4 | 276 |
+| test_04_damaged.py | 15 | 5 | 4 | 5 | 29 |
+| test_05_limits.py | 2 | 0 | 2 | 0 | 4 |
+| test_06_cli.py | 2 | 0 | 0 | 0 | 2 |
+| test_09_clocking.py | 2 | 0 | 0 | 28 | 30 |
+| test_10_models.py | 0 | 0 | 0 | 6 | 6 |
+| test_11_cmos.py | 0 | 0 | 0 | 13 | 13 |
+| test_12_cascade.py | 0 | 0 | 0 | 16 | 16 |
+| test_13_liberty.py | 0 | 0 | 0 | 14 | 31 |
+| test_13b_flopread.py | 0 | 0 | 0 | 6 | 9 |
+| test_14_energy.py | 10 | 0 | 0 | 65 | 75 |
+| test_15_verilog.py | 0 | 0 | 0 | 0 | 191 |
+| test_16_resim.py | 0 | 0 | 0 | 32 | 32 |
+| test_17_sizes.py | 59 | 29 | 28 | 0 | 116 |
+| test_18_sizebench.py | 1 | 0 | 0 | 2 | 3 |
+| test_19_sizing.py | 10 | 3 | 3 | 3 | 19 |
+| test_20_size_xor2.py | 184 | 26 | 26 | 96 | 332 |
+| test_21_more_cells.py | 14 | 6 | 2 | 3 | 25 |
+| test_26_driven.py | 23 | 2 | 3 | 16 | 44 |
+| test_27_depth.py | 16 | 0 | 0 | 10 | 59 |
+| test_signoff_klayout.py | 0 | 0 | 6 | 0 | 6 |
+| test_signoff_magic.py | 13 | 0 | 0 | 1 | 14 |
+| test_signoff_netgen.py | 2 | 7 | 0 | 0 | 9 |
+
+All runs: magic 601, netgen 126, klayout 150, ngspice 519, openroad 13, sta 67, yosys 7, iverilog 515; of these on an input the same tool had already read (by digest): magic 14, netgen 16, ngspice 3
+
+ci10 was `python3 bench/ci_cost.py run --rev 42653bf` on a fresh clone with nothing else running. Against ci9 (df2cbf9), test_23_datasheet took 130 s against 536 s (lib/depth.yaml parsed once a session); test_27_depth 638 s against 179 s (three OpenSTA sessions on the planted chains, with the derate, without it at ss and without the clock uncertainty, and chains one gate shorter); parity6 322 s against 493 s (its 20 MHz case on the run's own extractions).
