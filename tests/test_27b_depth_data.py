@@ -574,7 +574,7 @@ def test_stale_names_a_run_on_another_extraction(planted):
     assert depth.stale(doc, nets) == [("iecrl_xor2", "tt", "fedcba9876543210", dg[("iecrl_xor2", "tt")])]
 
 
-def _extract(args):
+def _fresh_extraction(args):
     from serec.rules import load
     cell, corner, work = args
     # a folder of its own for each corner: both corners' runs draw the cell, and two runs writing one
@@ -595,7 +595,7 @@ def test_every_cells_extraction_matches_the_committed_data(rules, tmp_path):
     # one process a drawing: a process that has drawn other cells before can draw a cell otherwise
     # (seen: iecrl_dffpc and n2n2p_nand2 extracted to other files in a pool's reused workers)
     with ProcessPoolExecutor(max_workers=ngspice.cores(), max_tasks_per_child=1) as ex:
-        for (corner, cell), net in ex.map(_extract, [(c, k, str(tmp_path)) for c in cells for k in ("tt", "ss")]):
+        for (corner, cell), net in ex.map(_fresh_extraction, [(c, k, str(tmp_path)) for c in cells for k in ("tt", "ss")]):
             nets.setdefault(corner, {})[cell] = net
     bad = depth.stale(dep, nets)
     assert bad == [], f"{len(bad)} extractions do not match lib/depth.yaml: {bad[:6]}"
