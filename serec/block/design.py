@@ -104,15 +104,16 @@ class Block:
         return [Path(folder or VIEWS) / f"{c}.v" for c in sorted(self.module.cells())]
 
 
+def is_iecrl(cell: str) -> bool:
+    """An I-ECRL cell: one whose first stage is on a power clock."""
+    t = TOPOLOGIES[cell]
+    return bool(t.stages and t.stages[0].clock)
+
+
 def gate_outputs(module) -> list[str]:
-    """The output pins (inst/pin) of a netlist's I-ECRL cells (those whose first stage is on a power
-    clock): no path from a data input runs through them (serec.views.sdc)."""
-    out = []
-    for i in module.instances:
-        topo = TOPOLOGIES[i.cell]
-        if topo.stages and topo.stages[0].clock:
-            out += [f"{i.name}/{p}" for p in topo.outputs]
-    return out
+    """The output pins (inst/pin) of a netlist's I-ECRL cells: no path from a data input runs
+    through them (serec.views.sdc)."""
+    return [f"{i.name}/{p}" for i in module.instances if is_iecrl(i.cell) for p in TOPOLOGIES[i.cell].outputs]
 
 
 def _yaml(path: Path, what: str) -> dict:

@@ -28,7 +28,7 @@ from pathlib import Path
 
 from ..cells import TOPOLOGIES
 from ..cells import logic as logicmod
-from .design import Block
+from .design import Block, is_iecrl
 
 _FAIL = re.compile(r"^cycle (\d+) (\S+)=")
 
@@ -94,9 +94,7 @@ def sta_requests(blk: Block) -> tuple[list[str], list[tuple[str, str]]]:
     return ends, pairs
 
 
-def _iecrl(cell: str) -> bool:
-    t = TOPOLOGIES[cell]
-    return bool(t.stages and t.stages[0].clock)
+_iecrl = is_iecrl
 
 
 def _worst(values) -> float | None:
