@@ -36,9 +36,11 @@ block: setup
 # the committed lib/depth.yaml; `make depth` measures them again into build/depth.yaml (every gate
 # input, corner and frequency at 5, 10, 20 and 40 fF, as committed: hours on 8 cores, README), to
 # compare or to commit; `python3 -m serec.depth stale` then says whether every cell's extraction
-# still matches the data
+# still matches the data, and `sources` records the drawings and extraction setup it came from (to
+# commit beside it as lib/depth_sources.yaml)
 depth: setup
 	$(PY) -m serec.depth measure --loads 5,10,20,40 --work build/depth --data build/depth.yaml --jobs $(JOBS)
+	$(PY) -m serec.depth sources --data build/depth.yaml --out build/depth_sources.yaml --work build/depth/sources --jobs $(JOBS)
 
 # cells and corners in parallel inside serec (one ngspice session each); `serec char all` without
 # --out/--verilog rewrites the committed lib/ and verilog/

@@ -5,7 +5,9 @@ them (serec.signoff.depth_sta) and writes the report (serec.signoff.depth_report
 The data's provenance: `measure --merge` measures the loads given and keeps the others from the
 data; `adopt` writes key files for the runs of a work folder made by code that wrote none (so
 `measure` takes them); `provenance` rebuilds it for runs whose folders were not kept; `stale` names
-the cells whose extraction in a work folder no longer matches the data."""
+the cells whose extraction in a work folder (or, with --fresh, drawn and extracted anew) no longer
+matches the data; `sources` records the drawings and the extraction setup the data's
+extractions came from (lib/depth_sources.yaml: serec/sim/depth_sources.py says why)."""
 from __future__ import annotations
 
 import argparse
@@ -44,6 +46,17 @@ def main(argv=None) -> int:
     st = sub.add_parser("stale", help="the cells whose extraction in the work folder does not match the data; exit 1 if any")
     st.add_argument("--work", type=Path, default=Path("build/depth"))
     st.add_argument("--data", type=Path, default=REPO / "lib" / "depth.yaml")
+    st.add_argument("--fresh", action="store_true",
+                    help="draw and extract every cell anew in --work/fresh, each in a process of its own and again "
+                         "while it is not the data's file (serec.sim.depth.fresh_extractions), instead of the "
+                         "extractions a measurement left in --work")
+    st.add_argument("--jobs", type=int)
+    so = sub.add_parser("sources", help="draw and extract every cell anew; where each reproduces the data's "
+                        "extractions, write the drawings and extraction setup they came from (lib/depth_sources.yaml)")
+    so.add_argument("--work", type=Path, default=Path("build/depth/sources"))
+    so.add_argument("--data", type=Path, default=REPO / "lib" / "depth.yaml")
+    so.add_argument("--out", type=Path, default=REPO / "lib" / "depth_sources.yaml")
+    so.add_argument("--jobs", type=int)
     rp = sub.add_parser("report", help="STA on every chain at its depth and one past; write the report")
     rp.add_argument("report", type=Path)
     rp.add_argument("--work", type=Path, default=Path("build/depth"))
@@ -90,11 +103,29 @@ def main(argv=None) -> int:
         a.data.write_text(text)
         print(f"wrote {a.data}")
         return 0
+    if a.cmd == "sources":
+        from .sim import depth_sources
+        dep = _prior(r, a.data)
+        cells, corners = simdepth.judged(dep)
+        nets = simdepth.fresh_extractions(dep, a.work / "extract", jobs=a.jobs, progress=print)
+        bad = simdepth.stale(dep, nets)
+        for c, k, was, now in bad:
+            print(f"{c} {k}: data {was or 'none'}, {simdepth.ATTEMPTS} extractions of the drawing now gave {now or 'none'}")
+        if bad:
+            print(f"depth sources: {len(bad)} of the data's extractions are not reproduced from today's drawings; "
+                  f"{a.out} not written")
+            return 1
+        got = depth_sources.now(r, cells, corners, a.work / "draw", jobs=a.jobs)
+        a.out.write_text(depth_sources.text(dep, got))
+        print(f"wrote {a.out}: {len(cells)} drawings, {len(corners)} extraction setups")
+        return 0
     if a.cmd == "stale":
         dep = _prior(r, a.data)
-        cells = sorted({c for c, _ in simdepth.recorded(dep)} | set(simdepth.gates()) | set(simdepth.FLOPS))
-        corners = sorted({k for _, k in simdepth.recorded(dep)} | set(dep.get("extractions") or {}))
-        nets = {k: {c: simdepth.pex_path(a.work, c, k) for c in cells} for k in corners}
+        cells, corners = simdepth.judged(dep)
+        if a.fresh:
+            nets = simdepth.fresh_extractions(dep, a.work / "fresh", jobs=a.jobs, progress=print)
+        else:
+            nets = {k: {c: simdepth.pex_path(a.work, c, k) for c in cells} for k in corners}
         bad = simdepth.stale(dep, nets)
         for c, k, was, now in bad:
             print(f"{c} {k}: data {was or 'none'}, {a.work} {now or 'no extraction'}")

@@ -2,10 +2,13 @@
 file a run leaves and the rule by which a measurement started again takes a run from its folder,
 the provenance data() writes for every run, the merge of a load into data written before, the
 provenance rebuilt for runs whose folders were not kept, the key files adopted for runs of code
-that wrote none, and stale(): the cells whose extraction no longer matches the data. No ngspice and
-no Magic: the extractions are stand-in files with each cell's ports, and where a run must be made
-a stand-in `ngspice` on PATH writes its log; but the last test, which extracts every gate and
-flip-flop as the measurement does and holds the committed data to them."""
+that wrote none, stale(): the cells whose extraction no longer matches the data, the extractions
+made again while they are not the data's file (fresh_extractions), and the record of the drawings
+and extraction setup the data came from (serec.sim.depth_sources). No ngspice and no Magic: the
+extractions are stand-in files with each cell's ports, and where a run must be made a stand-in
+`ngspice` on PATH writes its log; but the last test, which draws every gate and flip-flop as the
+measurement does and holds them and the extraction setup to lib/depth_sources.yaml."""
+import os
 import stat
 from pathlib import Path
 
@@ -13,7 +16,8 @@ import pytest
 import yaml
 
 from serec.cells import TOPOLOGIES
-from serec.sim import bench, depth
+from serec.rules import REPO
+from serec.sim import bench, depth, depth_sources
 from serec.views import depth as model
 
 CORNERS = ("tt", "ss")
@@ -574,28 +578,124 @@ def test_stale_names_a_run_on_another_extraction(planted):
     assert depth.stale(doc, nets) == [("iecrl_xor2", "tt", "fedcba9876543210", dg[("iecrl_xor2", "tt")])]
 
 
-def _fresh_extraction(args):
+LATE = "SEREC_TEST_LATE"      # this file's stand-in extraction: "cell:corner:attempt" (below)
+
+
+def _standin_attempt(args):
+    """A stand-in for depth.fresh_extractions' extraction (runs in its pool): the planted data's file
+    (the stand-in of tag ""), but for the cell and corner $SEREC_TEST_LATE names, whose attempts
+    before the one it names (0: the first) are another file, as Magic's last digit can be."""
     from serec.rules import load
-    cell, corner, work = args
-    # a folder of its own for each corner: both corners' runs draw the cell, and two runs writing one
-    # drawing at once is a race, not the cell
-    return (corner, cell), depth.extractions(load(), [cell], corner, Path(work) / corner)[cell]
+    table, cell, corner, folder = args
+    late_cell, late_corner, late = (os.environ.get(LATE) or "::0").split(":")
+    i = int(Path(folder).parent.name.removeprefix("attempt"))
+    tag = "jitter" if (cell, corner) == (late_cell, late_corner) and i < int(late) else ""
+    return _extract(load(), Path(folder), [cell], [corner], tag)[(cell, corner)]
 
 
-def test_every_cells_extraction_matches_the_committed_data(rules, tmp_path):
-    """Every gate's and flip-flop's R+C extraction, drawn and extracted now as the measurement does
-    (serec.sim.depth.extractions), against the digests lib/depth.yaml holds for the runs it was
-    measured from: a cell drawn or extracted otherwise since then fails here, and its chains must
-    be measured again."""
-    from concurrent.futures import ProcessPoolExecutor
-    from serec.sim import ngspice
+@pytest.mark.parametrize("late", [depth.ATTEMPTS - 1, depth.ATTEMPTS], ids=["last-attempt", "past-the-attempts"])
+def test_fresh_extractions_attempts(planted, tmp_path, monkeypatch, late):
+    """The data's file at the last attempt (index ATTEMPTS - 1) matches; one attempt later, that
+    cell and corner alone is stale, named with the file its attempts gave; every other cell took one
+    attempt."""
+    doc, _, dg = planted
+    monkeypatch.setenv(LATE, f"iecrl_xor2:ss:{late}")
+    got = depth.fresh_extractions(doc, tmp_path / "f", extract=_standin_attempt, jobs=4)
+    tries = {(c, k): len(fs) for k, cv in got.items() for c, fs in cv.items()}
+    assert tries.pop(("iecrl_xor2", "ss")) == depth.ATTEMPTS
+    assert set(tries.values()) == {1} and len(tries) == 2 * (len(depth.gates()) + len(depth.FLOPS)) - 1
+    bad = depth.stale(doc, got)
+    if late < depth.ATTEMPTS:
+        assert bad == []
+    else:
+        jitter = depth.file_digest(got["ss"]["iecrl_xor2"][0])
+        assert jitter != dg[("iecrl_xor2", "ss")]
+        assert bad == [("iecrl_xor2", "ss", dg[("iecrl_xor2", "ss")], jitter)]
+
+
+def test_fresh_extractions_of_a_cell_the_data_lacks_take_one_attempt(planted, tmp_path):
+    doc, _, dg = planted
+    del doc["extractions"]["tt"]["iecrl_or2_ll"]
+    for v in doc["runs"].values():
+        v.pop("x", None)
+    got = depth.fresh_extractions(doc, tmp_path / "f", extract=_standin_attempt, jobs=4)
+    assert len(got["tt"]["iecrl_or2_ll"]) == 1
+    assert depth.stale(doc, got) == [("iecrl_or2_ll", "tt", None, dg[("iecrl_or2_ll", "tt")])]
+
+
+# ---- the drawings and extraction setup the data came from (serec.sim.depth_sources) ---------
+def _sources(doc, cells=None):
+    """A sources record for planted data, and a now() that matches it."""
+    cells_, corners = depth.judged(doc)
+    got = {"drawings": {c: f"d{i:015d}" for i, c in enumerate(cells_)},
+           "setup": {k: f"s{i:015d}" for i, k in enumerate(corners)}}
+    return yaml.safe_load(depth_sources.text(doc, got)), got
+
+
+def test_sources_match_where_nothing_changed(planted):
+    doc, _, _ = planted
+    src, got = _sources(doc)
+    assert len(src["drawings"]) == len(depth.gates()) + len(depth.FLOPS) and list(src["setup"]) == list(CORNERS)
+    assert depth_sources.stale_sources(doc, src, got) == []
+
+
+@pytest.mark.parametrize("what", ["drawing", "setup", "data", "record"])
+def test_sources_name_the_one_thing_that_changed(planted, what):
+    """One cell's drawing, one corner's setup, one of the data's extraction digests, or one cell
+    the record lacks: that line alone."""
+    doc, _, dg = planted
+    src, got = _sources(doc)
+    if what == "drawing":
+        got["drawings"]["iecrl_mux2_2_hvt"] = "f" * 16
+        want = "iecrl_mux2_2_hvt: drawn as"
+    elif what == "setup":
+        got["setup"]["ss"] = "f" * 16
+        want = "ss: extraction setup"
+    elif what == "data":
+        doc["extractions"]["tt"]["iecrl_or2_ll"] = "f" * 16
+        want = "iecrl_or2_ll tt: the data's extraction digests"
+    else:
+        del src["drawings"]["iecrl_dffpc"]
+        want = "iecrl_dffpc: drawn as"
+    bad = depth_sources.stale_sources(doc, src, got)
+    assert len(bad) == 1 and bad[0].startswith(want), bad
+
+
+@pytest.mark.parametrize("garble", ["missing", "not yaml", "no setup"])
+def test_sources_file_that_cannot_be_read_is_refused(tmp_path, garble):
+    f = tmp_path / "depth_sources.yaml"
+    if garble == "not yaml":
+        f.write_text("drawings: [\n")
+    elif garble == "no setup":
+        f.write_text("drawings: {a: b}\nextractions: {}\n")
+    with pytest.raises(ValueError, match=str(f)):
+        depth_sources.load(f)
+
+
+def test_drawing_digest_follows_the_shapes_not_the_file(rules, tmp_path):
+    """The same drawing written twice (gdstk writes the time into the file) has one digest; one
+    shape moved by one grid step has another."""
+    import gdstk
+    from serec.signoff import flow
+    cv = flow.draw(rules, "iecrl_buf")
+    a = flow.drawn(cv, tmp_path / "a").gds
+    b = flow.drawn(cv, tmp_path / "b").gds
+    assert depth_sources.drawing_digest(a) == depth_sources.drawing_digest(b)
+    lib = gdstk.read_gds(str(b))
+    poly = lib.cells[0].polygons[0]
+    poly.translate(0.005, 0)
+    lib.write_gds(str(b))
+    assert depth_sources.drawing_digest(a) != depth_sources.drawing_digest(b)
+
+
+def test_every_cells_drawing_and_setup_are_the_ones_the_data_came_from(rules, tmp_path):
+    """Every gate and flip-flop drawn now (each in a process of its own, as the measurement draws)
+    and the extraction setup of each corner, against lib/depth_sources.yaml, whose extraction
+    digests must be the data's: a cell drawn otherwise since the chains were measured, an
+    extraction setup changed, or chains measured again without the record written again, fails
+    here (serec/sim/depth_sources.py says why the extraction's own digest is not what is held)."""
     dep = model.load_data(rules)
-    cells = list(dict.fromkeys([*depth.gates(), *depth.FLOPS]))
-    nets: dict = {}
-    # one process a drawing: a process that has drawn other cells before can draw a cell otherwise
-    # (seen: iecrl_dffpc and n2n2p_nand2 extracted to other files in a pool's reused workers)
-    with ProcessPoolExecutor(max_workers=ngspice.cores(), max_tasks_per_child=1) as ex:
-        for (corner, cell), net in ex.map(_fresh_extraction, [(c, k, str(tmp_path)) for c in cells for k in ("tt", "ss")]):
-            nets.setdefault(corner, {})[cell] = net
-    bad = depth.stale(dep, nets)
-    assert bad == [], f"{len(bad)} extractions do not match lib/depth.yaml: {bad[:6]}"
+    src = depth_sources.load(REPO / "lib" / depth_sources.SOURCES)
+    cells, corners = depth.judged(dep)
+    bad = depth_sources.stale_sources(dep, src, depth_sources.now(rules, cells, corners, tmp_path))
+    assert bad == [], f"{len(bad)} differ from lib/depth_sources.yaml: {bad[:6]}"

@@ -960,24 +960,84 @@ def recorded(dep: dict) -> dict:
     return out
 
 
-def stale(dep: dict, nets_by_corner: dict) -> list[tuple]:
-    """(cell, corner, recorded, now) for every cell whose R+C extraction now (nets_by_corner:
-    corner -> cell -> the .pex.spice file) does not match the data: a digest the data holds for it
-    that is not the file's (one tuple a digest), the data holding none (recorded None), or no file
-    given for it (now None). The cells: every gate and flip-flop the measurement covers (gates(),
-    FLOPS), every cell of the data and of its runs; the corners: the data's. [] where all match."""
+def judged(dep: dict) -> tuple[list[str], list[str]]:
+    """The cells and corners stale() judges: every gate and flip-flop the measurement covers
+    (gates(), FLOPS), every cell of the data and of its runs; the data's corners."""
     rec = recorded(dep)
     corners = list(dict.fromkeys([*(dep.get("extractions") or {}),
                                   *(k for cv in (dep.get("cells") or {}).values() for k in cv), *(k for _, k in rec)]))
     cells = list(dict.fromkeys([*gates(), *FLOPS, *(dep.get("cells") or {}), *(c for c, _ in rec)]))
+    return cells, corners
+
+
+def _files(net) -> list[Path]:
+    if net is None:
+        return []
+    return [Path(n) for n in net] if isinstance(net, (list, tuple)) else [Path(net)]
+
+
+def stale(dep: dict, nets_by_corner: dict) -> list[tuple]:
+    """(cell, corner, recorded, now) for every cell whose R+C extraction now does not match the
+    data. nets_by_corner: corner -> cell -> the .pex.spice file, or a list of them (attempts of one
+    drawing, fresh_extractions). A digest the data holds for a cell matches when one of its files
+    has it; else a tuple names it (recorded), beside the digests of the files given (now: one
+    digest, or the distinct ones in attempt order joined by ","); the data holding none (recorded
+    None) or no file given (now None) is a mismatch too. The cells and corners: judged(). [] where
+    all match."""
+    rec = recorded(dep)
+    cells, corners = judged(dep)
     out = []
     for k in corners:
         for c in cells:
-            net = (nets_by_corner.get(k) or {}).get(c)
-            now = file_digest(net) if net is not None and Path(net).is_file() else None
+            files = [f for f in _files((nets_by_corner.get(k) or {}).get(c)) if f.is_file()]
+            have = list(dict.fromkeys(file_digest(f) for f in files))
+            now = ",".join(have) or None
             for d in sorted(rec.get((c, k)) or {None}, key=str):
-                if d is None or now is None or d != now:
+                if d is None or d not in have:
                     out.append((c, k, d, now))
+    return out
+
+
+# Magic writes one drawing's R+C extraction as one of a few files that differ in the last printed
+# digit of a capacitance, run to run (iecrl_dff at tt: C39 0.36183f in 5 of 16 runs, 0.36184f in
+# 11; iecrl_mux2_2_hvt at ss: C110 2.23405f or 2.23406f): the order its sums run in follows where
+# its memory lands, which moves from run to run. Of the 48 cell and corner extractions the data
+# holds, 46 came out as the data's file at the first attempt and two at the second (every cell
+# drawn at 74df8c4's code, each attempt in a process of its own). A drawing that changed is never
+# the data's file, at any attempt.
+ATTEMPTS = 8
+
+
+def _fresh_one(args):
+    from ..rules import load
+    table, cell, corner, folder = args
+    return extractions(load(table) if table else load(), [cell], corner, Path(folder))[cell]
+
+
+def fresh_extractions(dep: dict, work: Path, table=None, attempts: int = ATTEMPTS, jobs: int | None = None,
+                      extract=_fresh_one, progress=None) -> dict:
+    """corner -> cell -> [the .pex.spice of each attempt]: every cell stale() judges drawn and R+C
+    extracted in a process of its own (work/attempt<i>/<corner>), again while no attempt is a file
+    the data records for it, `attempts` at most in all. stale() on the result names the cells
+    whose drawing no attempt turned into the data's file. `extract((table, cell, corner, folder))`
+    returns the file (a module-level function: it runs in the pool)."""
+    from . import ngspice
+    rec = recorded(dep)
+    cells, corners = judged(dep)
+    out: dict = {k: {c: [] for c in cells} for k in corners}
+    todo = [(c, k) for k in corners for c in cells]
+    for i in range(attempts):
+        if not todo:
+            break
+        args = [(None if table is None else str(table), c, k, str(Path(work) / f"attempt{i}" / k)) for c, k in todo]
+        with ProcessPoolExecutor(max_workers=jobs or ngspice.cores(), max_tasks_per_child=1) as ex:
+            for (c, k), f in zip(todo, ex.map(extract, args)):
+                out[k][c].append(Path(f))
+        # again: a cell the data records a digest for that no attempt has had yet
+        todo = [(c, k) for c, k in todo
+                if (rec.get((c, k), set()) - {None}) - {file_digest(f) for f in out[k][c]}]
+        if progress:
+            progress(f"depth: attempt {i + 1} of {attempts}: {len(todo)} cell extractions not yet the data's")
     return out
 
 

@@ -762,7 +762,7 @@ ngspice session a cell and corner (pipe mode, one thread, `alter` between points
 serec/sim/session.py and harness.py) for all its points. The gates' through arcs and every
 input's setup come from lib/depth.yaml, the chains of `python3 -m serec.depth measure` (below,
 Timing model), which `serec char` reads and checks against the table first (frequencies, loads,
-arrival level): the order is `python3 -m serec.depth measure --loads 5,10,20,40` (`make depth`; `--loads 5 --merge` adds one load to the data; `python3 -m serec.depth stale` says whether every cell's extraction still matches it), then `serec char all`, then
+arrival level): the order is `python3 -m serec.depth measure --loads 5,10,20,40` (`make depth`; `--loads 5 --merge` adds one load to the data; `python3 -m serec.depth stale` says whether every cell's extraction still matches it, `python3 -m serec.depth sources` records the drawings it came from), then `serec char all`, then
 `python3 -m serec.depth report reports/depth.md`. The grid and limits are the table's
 `char:` section (SPEC char.loads, char.freqs, limit.*), the SDC constants its `sdc:` section.
 
@@ -868,10 +868,15 @@ and a characterization repeats exactly.
   at a heavier load is the larger). lib/depth.yaml holds 5, 10, 20 and 40 fF; 2 fF is not measured.
   Each run carries the digest of its deck and of the extractions it reads and the commit that made
   it; a run is taken again from its folder only where those match (a key file beside its deck),
-  and tests/test_27b_depth_data.py fails when a cell's extraction, drawn and extracted in a fresh
-  process, no longer matches the data: it does for n2n2p_nand2 (a listed miss: the measurement's
-  pool drew several cells a worker, and a process that has drawn other cells can draw a cell
-  otherwise; not traced). The
+  Magic does not write one drawing's extraction as the same file twice (it numbers a net's pieces
+  and orders the devices otherwise from run to run, and a capacitance's last digit can move), so
+  lib/depth_sources.yaml (`python3 -m serec.depth sources`) records what the extractions came from:
+  each cell's drawing (its GDS's shapes and labels) and each corner's extraction setup (Magic's
+  version, the kit's Magic files, serec's extraction script and clean-up, the style). The command
+  writes it only where each cell drawn now, extracted in a process of its own up to 8 times,
+  reproduces the data's extraction file exactly (at a0b3a7b's code all 48 did, the last at the
+  third attempt), and tests/test_27b_depth_data.py fails when a cell is drawn otherwise, a corner's
+  setup changes, or the data no longer holds the extractions the record was made against. The
   5 fF chains (636 runs) took 2 h 23 min on 7 cores (be44ace's measuring code).
 - **Depth** (lib/depth.yaml at its commit; reports/depth.md has every cell): the most gates of one
   kind after an input iecrl_buf that read right, 10 fF on every rail, at 5 / 10 / 20 / 40 / 60 /
