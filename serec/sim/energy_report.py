@@ -61,15 +61,10 @@ FOOTPRINT_KIT = tuple(dict.fromkeys([*(_kit_drive(b, d) for b in LIBRARY_VARIANT
 
 # The paper's flip-flop saving against its conventional CMOS flip-flop, per MHz: the last column
 # of its Table 1 (quoted for comparison beside ours, never as a pass mark).
-PAPER = "reference/000_d1cb8df2b6ddee4f.txt"
-PAPER_TABLE1 = (115, 124)           # lines of Table 1
-PAPER_SETUP = 103                   # line stating its simulator, technology and 1.0 V peak
+PAPER = "Adiabatic Computing ... Gate-length Biasing Techniques"
 PAPER_SAVING = {5: 77.5, 10: 75.5, 20: 79.7, 40: 83.7, 60: 85.3, 100: 85.9}
-# The paper's leakage options, by line: long-L P1/P2 (gate-length biasing, Fig. 6), hvt P1/P2
-# (DTCMOS, Fig. 7), both used in its s27 and what they saved there (lines 145-151)
-PAPER_LL, PAPER_HVT, PAPER_S27 = 84, (91, 93), (145, 151)
 # the 2N-2N2P NAND2's description in the second reference
-PAPER_2N2P = ("reference/001_17dc90813353c147.txt", 91, 103)
+PAPER_2N2P = "Energy efficient MOS digital circuit for low power VLSI design, section 5.2 (Fig. 7(a))"
 
 
 def short(cell: str) -> str:
@@ -326,7 +321,7 @@ def report(res: dict, rules) -> str:
          "serec/sim/energy.py), with the plot reports/energy.svg; tests/test_14_energy.py regenerates both",
          "and compares every figure (within 1 %). Do not edit by hand.", "",
          f"**Cells.** serec's central cells ({_flops_text()}); n2n2p_nand2, the 2N-2N2P NAND2 of "
-         f"{PAPER_2N2P[0]} lines {PAPER_2N2P[1]}-{PAPER_2N2P[2]} (iecrl_nand2 with a cross-coupled NMOS pair); "
+         f"{PAPER_2N2P} (iecrl_nand2 with a cross-coupled NMOS pair); "
          "iecrl_or2 and iecrl_mux2 in every drive (X1, _2, _4) and P1/P2 option (standard pfet_01v8, _hvt "
          f"pfet_01v8_hvt, _ll L {rules.long_l():g} um). Beside them the kit's sky130_fd_sc_hd cells of the same "
          "function: " + ", ".join(short(k) for k in KITS) + f" ({_shared_text()}).", "",
@@ -383,13 +378,12 @@ def report(res: dict, rules) -> str:
                         cells.append(_fj(p["total"]) + (" *" if levels_fail(p, rules) else ""))
                     L.append(f"| {f:g} | " + " | ".join(cells) + " |")
                 L.append("")
-    a, b = PAPER_TABLE1
     L += ["## Against the kit, for comparison, never as a pass mark", "",
           "Saving = 1 - serec / kit, in %, toggling (serec's figure from PC + PC2, the kit's from VPWR), each "
           "X1 standard cell against the kit's _1 cell of its function. Beside it the paper's flip-flop saving "
           "against its transmission-gate CMOS flip-flop, the last "
-          f"column of its Table 1 ({PAPER} lines {a}-{b}); the paper simulates 45 nm devices with a 1.0 V "
-          f"peak ({PAPER} line {PAPER_SETUP}), so its figures compare in kind only.", ""]
+          f"column of its Table 1 ({PAPER}, Energy consumption comparisons); the paper simulates 45 nm devices "
+          "with a 1.0 V peak (the same section), so its figures compare in kind only.", ""]
     pairs = list(energy.PAIRS.items())
     L += ["| corner | MHz | " + " | ".join(f"{short(o)} vs {short(k)} %" for o, k in pairs) + " | paper Table 1, flip-flop % |",
           "|---|---|" + "---|" * (len(pairs) + 1)]
@@ -591,9 +585,9 @@ def _leakage_section(res: dict, rules, corners, lf) -> list[str]:
     at, lk = _at(res), _leak_at(res)
     ll = rules.long_l()
     L = ["", "## Leakage: standard, hvt and long-L P1/P2, for comparison, never as a pass mark", "",
-         f"The paper puts long P1/P2 gates ({PAPER} line {PAPER_LL}) and high-Vt P1/P2 ({PAPER} lines "
-         f"{PAPER_HVT[0]}-{PAPER_HVT[1]}) forward to cut leakage, and uses both in its s27 ({PAPER} lines "
-         f"{PAPER_S27[0]}-{PAPER_S27[1]}). What our process shows, for every drive of {' and '.join(LIBRARY_VARIANTS)}: "
+         f"The paper ({PAPER}) puts long P1/P2 gates (Leakage reductions of I-ECRL circuits, Fig. 6) and "
+         "high-Vt P1/P2 (the same section, Fig. 7) forward to cut leakage, and uses both in its s27 (Energy "
+         f"consumption comparisons, Fig. 11). What our process shows, for every drive of {' and '.join(LIBRARY_VARIANTS)}: "
          f"_hvt (P1/P2 sky130_fd_pr__pfet_01v8_hvt) and _ll (P1/P2 L {ll:g} um) beside the standard cell "
          "(pfet_01v8, the drive's L), at each corner. **leakage** = the DC point above (the clock held at "
          "its peak, the inputs at the constant vector; PC + PC2 for serec, VPWR for the kit), in nW; "
