@@ -60,12 +60,25 @@ def test_the_chain_is_past_the_ss_depth_at_20_mhz_and_within_it_at_10(blk, rules
 
 
 def test_block_signs_off_and_reads_right_at_its_frequency(run):
+    """Every check of the run but STA's verdict (test_sta_meets_at_its_frequency) passes."""
     assert run["pc_freq_mhz"] == 10
-    assert run["failures"] == [], run["failures"]
+    others = [f for f in run["failures"] if not f.startswith("STA ")]
+    assert others == [], others
+    assert len(run["failures"]) <= len(CORNERS)
     for c in CORNERS:
         assert run["sim"][c]["failures"] == [], (c, run["sim"][c]["failures"][:3])
-        assert run["sta"][c]["setup_ns"] >= 0 and run["sta"][c]["hold_ns"] >= 0, (c, run["sta"][c]["setup_ns"])
         assert "-period 100 " in Path(run["sta"][c]["sdc"]).read_text()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_meets_at_its_frequency(run, corner):
+    """At 10 MHz the simulation reads every output right (above): STA, on both views of the wires,
+    must meet the block."""
+    s = run["sta"][corner]
+    assert s["setup_ns"] >= 0 and s["hold_ns"] >= 0, \
+        (f"STA fails parity6 at {corner} and 10 MHz (setup {s['setup_ns']} ns on the {s['setup_from']} view, "
+         f"hold {s['hold_ns']} ns) where the simulation reads it right; OpenRCX's view "
+         f"{s['views']['openrcx']['setup_ns']} ns; worst path {s['paths']['max']}")
 
 
 def test_sta_fails_it_at_20_mhz_where_the_simulation_reads_wrong(at20):

@@ -49,9 +49,11 @@ def tools(monkeypatch):
         calls["sim"].append({"net": Path(net), "corner": corner["name"], "freq": freq, "bench_freq": b.freq})
         return {"corner": corner["name"], "freq_mhz": freq / 1e6, "failures": []}
 
-    def sta(libs, netlist, top, sdc_text, work, extra="", spef=None, to=(), pairs=()):
-        calls["sta"].append({"spef": Path(spef), "sdc": sdc_text, "libs": libs})
-        return {"setup": 1.0, "hold": 1.0, "paths": {}, "to": {}, "pair": {}, "log": Path(work) / "sta.log"}
+    def sta(libs, netlist, top, sdc_text, work, extra="", spef=None, to=(), pairs=(), loads=None):
+        calls["sta"].append({"spef": spef and Path(spef), "sdc": sdc_text, "libs": libs, "loads": loads})
+        # the extraction's loads one ns worse than the SPEF, at setup
+        return {"setup": 0.0 if loads else 1.0, "hold": 1.0, "paths": {}, "to": {}, "pair": {},
+                "log": Path(work) / "sta.log"}
 
     monkeypatch.setattr(flow, "ProcessPoolExecutor", Serial)
     monkeypatch.setattr(flow.blocksim, "run", sim)
@@ -79,7 +81,8 @@ def fake_run(rules, folder: Path) -> dict:
             f.parent.mkdir(parents=True, exist_ok=True)
             f.write_text(f"* {f.name} {c}\n")
         res["sim"][c] = {"corner": c, "netlist": net, "failures": []}
-        res["sta"][c] = {"corner": c, "spef": str(spef), "openrcx": rules.corner(c)["openrcx"]}
+        res["sta"][c] = {"corner": c, "spef": str(spef), "openrcx": rules.corner(c)["openrcx"],
+                         "pex_loads_ff": {"x1": 6.0 if c == "tt" else 7.5, "x2": 12.0}}
     return res
 
 
@@ -92,9 +95,14 @@ def test_at_frequency_reuses_the_runs_extractions(tools, blk, rules, tmp_path):
     for s in tools["sim"]:
         assert s["net"] == Path(res["sim"][s["corner"]]["netlist"]).resolve()
         assert s["freq"] == s["bench_freq"] == 20e6
-    # OpenSTA ran at each corner, on the run's own SPEF and an SDC at 20 MHz (50 ns)
-    assert sorted(str(s["spef"]) for s in tools["sta"]) == sorted(str(Path(res["sta"][c]["spef"]).resolve())
-                                                                 for c in CORNERS)
+    # OpenSTA ran at each corner on the run's own SPEF, and again on the run's own R+C extraction
+    # loads, each with an SDC at 20 MHz (50 ns)
+    on_spef = [s for s in tools["sta"] if s["spef"]]
+    on_loads = [s for s in tools["sta"] if s["loads"]]
+    assert len(on_spef) == len(on_loads) == len(CORNERS) == len(tools["sta"]) / 2
+    assert sorted(str(s["spef"]) for s in on_spef) == sorted(str(Path(res["sta"][c]["spef"]).resolve())
+                                                             for c in CORNERS)
+    assert sorted(s["loads"]["x1"] for s in on_loads) == sorted(res["sta"][c]["pex_loads_ff"]["x1"] for c in CORNERS)
     for s in tools["sta"]:
         assert "-period 50 " in s["sdc"] and "-period 100 " not in s["sdc"], s["sdc"][:300]
     for c in CORNERS:
@@ -102,9 +110,13 @@ def test_at_frequency_reuses_the_runs_extractions(tools, blk, rules, tmp_path):
         assert Path(got["sim"][c]["netlist"]) == Path(res["sim"][c]["netlist"]).resolve()
         assert Path(got["sta"][c]["spef"]) == Path(res["sta"][c]["spef"]).resolve()
         assert "-period 50 " in Path(got["sta"][c]["sdc"]).read_text()
+        # the verdict is the worse of the two views: the loads' setup
+        assert got["sta"][c]["setup_ns"] == 0.0 and got["sta"][c]["setup_from"] == "pex"
+        assert got["sta"][c]["views"]["openrcx"]["setup_ns"] == 1.0
 
 
-@pytest.mark.parametrize("damage", ["no ss sim", "no ss spef", "netlist gone", "spef gone", "other openrcx"])
+@pytest.mark.parametrize("damage", ["no ss sim", "no ss spef", "netlist gone", "spef gone", "other openrcx",
+                                    "no tt loads", "empty ss loads"])
 def test_at_frequency_without_the_runs_extraction_is_an_error(tools, blk, rules, tmp_path, damage):
     """A run without an extraction at a corner asked for is an error before anything runs, not a
     new extraction."""
@@ -117,6 +129,10 @@ def test_at_frequency_without_the_runs_extraction_is_an_error(tools, blk, rules,
         Path(res["sim"]["tt"]["netlist"]).unlink()
     elif damage == "spef gone":
         Path(res["sta"]["ss"]["spef"]).unlink()
+    elif damage == "no tt loads":
+        del res["sta"]["tt"]["pex_loads_ff"]
+    elif damage == "empty ss loads":
+        res["sta"]["ss"]["pex_loads_ff"] = {}
     else:
         res["sta"]["tt"]["openrcx"] = "an other corner"
     with pytest.raises(ValueError, match=NAME):

@@ -43,6 +43,7 @@ from ..rules import REPO, TABLE, Rules, load as load_rules
 from ..signoff import flow, klayout_drc, magic, netgen, sta
 from ..sim import bench, ngspice
 from ..views import structural
+from . import loads as blockloads
 from . import route, rtlsim, verdicts
 from . import sim as blocksim
 from .design import Block, BlockInputError, load_block
@@ -137,6 +138,52 @@ def _sta(args) -> dict:
             "openrcx": c["openrcx"], "spef": str(spef), "sdc": str(sdc_file)}
 
 
+def _own_pex(args) -> dict:
+    """One master cell's own R+C extraction at one corner, of the GDS the block was merged from."""
+    gds, cell, corner, style, out = args
+    return {"own_pex": (cell, corner, str(magic.extract_pex(gds, cell, Path(out), style=style)))}
+
+
+def _sta_pex(args) -> dict:
+    """OpenSTA at one corner on the block's net loads as its R+C extraction has them
+    (serec.block.loads.wire_loads: `loads`, net -> fF)."""
+    table, corner, netlist, top, sdc_file, ends, pairs, out, pex, loads = args
+    r = load_rules(table)
+    c = r.corner(corner)
+    res = sta.run([REPO / "lib" / c["liberty"]], netlist, top, Path(sdc_file).read_text(), Path(out), to=ends,
+                  pairs=pairs, loads=loads)
+    return {"corner": corner, "setup_ns": res["setup"], "hold_ns": res["hold"], "paths": res["paths"],
+            "to": res["to"], "pair": res["pair"], "log": str(res["log"]), "loads_ff": loads, "pex": str(pex),
+            "sdc": str(sdc_file)}
+
+
+def _least(a, b):
+    got = [x for x in (a, b) if x is not None]
+    return min(got) if got else None
+
+
+def worse(rcx: dict, pex: dict) -> dict:
+    """One corner's STA verdict from its two views of the wires, OpenRCX's SPEF (`rcx`, _sta) and
+    the R+C extraction's loads (`pex`, _sta_pex): each slack the lesser of the two (every endpoint's
+    and pair's too; None only where neither has a path), the worst paths and log of the view whose
+    setup (or hold) is the lesser; both views kept whole under 'views'."""
+    out = dict(rcx)
+    out["setup_ns"] = min(rcx["setup_ns"], pex["setup_ns"])
+    out["hold_ns"] = min(rcx["hold_ns"], pex["hold_ns"])
+    s_from = "pex" if pex["setup_ns"] < rcx["setup_ns"] else "openrcx"
+    h_from = "pex" if pex["hold_ns"] < rcx["hold_ns"] else "openrcx"
+    view = {"openrcx": rcx, "pex": pex}
+    out["paths"] = {"max": view[s_from]["paths"].get("max"), "min": view[h_from]["paths"].get("min")}
+    out["log"] = view[s_from]["log"]
+    out["setup_from"], out["hold_from"] = s_from, h_from
+    for kind in ("to", "pair"):
+        out[kind] = {n: {t: _least((rcx[kind].get(n) or {}).get(t), (pex[kind].get(n) or {}).get(t)) for t in ("max", "min")}
+                     for n in dict.fromkeys([*rcx[kind], *pex[kind]])}
+    out["views"] = {k: {x: v[x] for x in ("setup_ns", "hold_ns", "paths", "log")} for k, v in view.items()}
+    out["pex_loads_ff"] = pex["loads_ff"]
+    return out
+
+
 def _drc(args) -> dict:
     tool, gds, top, out = args
     return {tool: (magic.drc if tool == "magic" else klayout_drc.drc)(gds, top, Path(out))}
@@ -183,11 +230,16 @@ def signoff(blk: Block, merged: Path, def_file: Path, odb: Path, r: Rules, out: 
     ends, pairs = verdicts.sta_requests(blk)
     tasks += [(_sta, (odb, str(table), c, blk.netlist, top, sdc[c], ends, pairs, out / f"sta_{c}", None))
               for c in corners]
+    cells_dir = out / "cells"                           # run() drew every master there
+    masters = sorted(c for c in blk.module.cells() if TOPOLOGIES[c].devices)
+    tasks += [(_own_pex, (cells_dir / f"{m}.gds", m, c, r.corner(c)["magic_ext"], out / "own_pex" / c / m))
+              for c in corners for m in masters]
     with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
         futs = [(fn, ex.submit(fn, a)) for fn, a in tasks]
         results = [(fn, f.result()) for fn, f in futs]
     res: dict = {"reference": {str(k): v for k, v in ref.items()}, "physical_cells": phys,
                  "sim": {}, "sta": {}, "drc": {}}
+    own: dict = {}
     for fn, v in results:
         if fn is _sim:
             res["sim"][v["corner"]] = v
@@ -195,10 +247,20 @@ def signoff(blk: Block, merged: Path, def_file: Path, odb: Path, r: Rules, out: 
             res["sta"][v["corner"]] = v
         elif fn is _drc:
             res["drc"].update(v)
+        elif fn is _own_pex:
+            cell, c, f = v["own_pex"]
+            own.setdefault(c, {})[cell] = Path(f)
         else:
             res.update(v)
     for c, s in res["sim"].items():
         s["same_circuit"] = same_circuit(s["netlist"], Path(res["lvs"]["layout"]), top, out / f"sim_{c}" / "same")
+    # STA again on the R+C extraction's net loads; each corner's verdict the worse of the two
+    pex_tasks = [(str(table), c, blk.netlist, top, sdc[c], ends, pairs, out / f"sta_pex_{c}", res["sim"][c]["netlist"],
+                  blockloads.wire_loads(Path(res["sim"][c]["netlist"]), blk.module, own[c], blk.clocks))
+                 for c in corners]
+    with ProcessPoolExecutor(max_workers=min(jobs or ngspice.cores(), len(pex_tasks))) as ex:
+        for v in ex.map(_sta_pex, pex_tasks):
+            res["sta"][v["corner"]] = worse(res["sta"][v["corner"]], v)
     return res
 
 
@@ -307,6 +369,12 @@ def at_frequency(blk: Block, res: dict, r: Rules, freq_mhz: float, out: Path, co
         raise BlockInputError(f"{blk.name}: {freq_mhz} MHz is not a characterization frequency")
     out = Path(out).resolve()
     nets, spefs = run_extractions(res, r, corners)
+    loads = {}
+    for c in corners:
+        got = res["sta"][c].get("pex_loads_ff")
+        if not isinstance(got, dict) or not got:
+            raise ValueError(f"{blk.name}: the run has no R+C extraction loads at {c} (its STA on them)")
+        loads[c] = got
     at = Block(blk.name, blk.folder, blk.module, blk.stimulus, {**blk.config, "pc_freq_mhz": freq_mhz})
     sdc = sdc_files(at, r, corners, out / "sdc")
     ref = {int(k): v for k, v in res["reference"].items()}
@@ -315,8 +383,11 @@ def at_frequency(blk: Block, res: dict, r: Rules, freq_mhz: float, out: Path, co
                      nets[c])) for c in corners]
     tasks += [(_sta, (Path(res["route"]["odb"]), str(table), c, blk.netlist, blk.name, sdc[c], ends, pairs,
                       out / f"sta_{c}", spefs[c])) for c in corners]
+    tasks += [(_sta_pex, (str(table), c, blk.netlist, blk.name, sdc[c], ends, pairs, out / f"sta_pex_{c}", nets[c],
+                          loads[c])) for c in corners]
     with ProcessPoolExecutor(max_workers=jobs or ngspice.cores()) as ex:
         futs = [(fn, ex.submit(fn, a)) for fn, a in tasks]
         got = [(fn, f.result()) for fn, f in futs]
+    pexs = {v["corner"]: v for fn, v in got if fn is _sta_pex}
     return {"pc_freq_mhz": freq_mhz, "sim": {v["corner"]: v for fn, v in got if fn is _sim},
-            "sta": {v["corner"]: v for fn, v in got if fn is _sta}}
+            "sta": {v["corner"]: worse(v, pexs[v["corner"]]) for fn, v in got if fn is _sta}}

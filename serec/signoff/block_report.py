@@ -84,12 +84,17 @@ def summary(res: dict) -> str:
              f"| Magic drc(full) on the merged GDS | {sum(res['drc']['magic'].values())} |",
              f"| KLayout deck (feol, beol, offgrid) | {sum(res['drc']['klayout'].values())} |",
              f"| netgen LVS | {res['lvs']['final'].replace('Final result: ', '')} |", "",
-             "## Static timing (OpenSTA, our Liberty, OpenRCX parasitics, the committed SDC)", "",
-             "| corner | OpenRCX | worst setup slack (ns) | its path | worst hold slack (ns) | its path |",
+             "## Static timing (OpenSTA, our Liberty, the committed SDC)", "",
+             "Each corner is timed twice: on OpenRCX's parasitics (SPEF) and on the net loads of the block's "
+             "own R+C extraction (serec.block.loads); the verdict is the lesser slack of the two.", "",
+             "| corner | wires | worst setup slack (ns) | its path | worst hold slack (ns) | its path |",
              "|---|---|---|---|---|---|"]
     for c, s in res["sta"].items():
-        lines.append(f"| {c} | {s['openrcx']} | {s['setup_ns']:.4f} | {' -> '.join(s['paths']['max'])} | "
-                     f"{s['hold_ns']:.4f} | {' -> '.join(s['paths']['min'])} |")
+        views = s.get("views") or {"openrcx": s}
+        for k, v in views.items():
+            wires = f"OpenRCX {s['openrcx']}" if k == "openrcx" else "R+C extraction's loads"
+            lines.append(f"| {c} | {wires} | {v['setup_ns']:.4f} | {' -> '.join(v['paths']['max'])} | "
+                         f"{v['hold_ns']:.4f} | {' -> '.join(v['paths']['min'])} |")
     lines += ["", "## Simulated from the extracted GDS (Magic R+C, the corner's style; 20 MHz)", "",
               "| corner | reads right | worst high (V) | worst low (mV) |", "|---|---|---|---|"]
     for c, s in res["sim"].items():

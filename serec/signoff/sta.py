@@ -62,13 +62,17 @@ def _parse_items(text: str, to: list[str], log: Path, pairs: list[tuple[str, str
 
 
 def run(libs: list[Path], netlist: Path, top: str, sdc_text: str, work: Path, extra: str = "",
-        spef: Path | None = None, to: list[str] = (), pairs: list[tuple[str, str]] = ()) -> dict:
+        spef: Path | None = None, to: list[str] = (), pairs: list[tuple[str, str]] = (),
+        loads: dict[str, float] | None = None) -> dict:
     """Worst setup ('max') and hold ('min') slack in ns, the worst path of each ('paths': type ->
     (startpoint, endpoint)), the checks' report and the log. `spef`: the routed block's
     parasitics (read_spef), else the netlist's wires are ideal. `to` (ports, or pins inst/pin): the
     worst setup and hold slack of the paths ending at each, res['to'][port]['max'] (None where STA
     has no path); `pairs` (pin, endpoint): of the paths through the pin to the endpoint,
-    res['pair']['pin>endpoint']."""
+    res['pair']['pin>endpoint']. `loads`: net -> wire capacitance in fF (set_load on the net, after
+    the SDC), for a block timed on its R+C extraction's loads instead of a SPEF."""
+    if loads and spef:
+        raise ValueError("sta.run: loads and a SPEF both give the wires' capacitance: one or the other")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{top}.sdc").write_text(sdc_text)
@@ -79,6 +83,7 @@ def run(libs: list[Path], netlist: Path, top: str, sdc_text: str, work: Path, ex
         f"link_design {top}",
         *([f"read_spef {Path(spef).resolve()}"] if spef else []),
         f"read_sdc {work / f'{top}.sdc'}",
+        *[f"set_load {v / 1000:.6g} [get_nets {{{n}}}]" for n, v in sorted((loads or {}).items())],
         "report_checks -path_delay max -fields {slew cap input_pins} -digits 4",
         "report_checks -path_delay min -fields {slew cap input_pins} -digits 4",
         "puts \"worst max slack [sta::format_time [sta::worst_slack_cmd max] 4]\"",

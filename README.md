@@ -653,7 +653,14 @@ Verilog and each cell's LVS reference, the one its single-cell sign-off uses (th
 a variant's at its sizes; serec/views/structural.py; the tap and fill cells hold no device);
 OpenRCX on the routed database with the kit's rules of the corner (tt nom, ss max) and OpenSTA
 with our Liberty and the corner's SDC, which the run writes from the table (SPEC's sdc.* rows; ss
-with the derate; a test holds it to SPEC); the Magic R+C extraction of the whole block compared
+with the derate; a test holds it to SPEC); OpenSTA again with the same Liberty and SDC on the net
+loads of the block's own R+C extraction (serec/block/loads.py: each net's capacitance in Magic's
+extraction of the merged GDS less what the cells' own extractions hold on their pins), and each
+corner's verdict is the lesser slack of the two. Magic puts about twice OpenRCX's capacitance on
+a routed net (parity6 at tt: 3.5 to 13.9 fF on a chain net beyond the cells against OpenRCX's 2.6
+to 6.1; OpenRCX sees the routes over a field, Magic over the cells' shapes beneath them), and the
+transient runs on Magic's: on OpenRCX's loads alone STA met parity6 at 20 MHz and tt, which the
+extracted simulation reads wrong. The Magic R+C extraction of the whole block compared
 with the LVS extraction in netgen (its devices on the nets its resistors join: the simulated
 circuit must be the signed-off one), then simulated at tt and ss, 20 MHz, over the 24-cycle
 input sequence of blocks/demo3ff/stimulus.yaml (serec/block/sim.py: one ngspice run, one
