@@ -676,10 +676,11 @@ the run refuses the stimulus in one line before any other tool runs.
 Measured (reports/demo3ff.md, made by `python3 -m serec.signoff.block_report reports/demo3ff.md`
 at commit 49df1d2, its timing again at f6f5b6e): 15 cells, 20 taps and 32 fills in 6 rows, core 22.08 x 32.64 um (720.69 um2),
 utilisation 68.8 % with the taps (54.9 % logic); router violations 0; Magic 0, KLayout 0; LVS
-unique match, and the R+C extraction the same circuit; worst setup / hold slack 6.17 / 2.45 ns at
-tt and 3.60 / 2.58 ns at ss (the Liberty of this depth model, the block SDC with no path from a
-data input through an I-ECRL output: `python3 -m serec.block.table` at 2b7e94b; 2.34 and 1.16 ns
-of setup before the depth chains' arcs); 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
+unique match, and the R+C extraction the same circuit; worst setup / hold slack 5.53 / 2.45 ns at
+tt and 0.99 / 2.58 ns at ss, the lesser of the two views of the wires (on OpenRCX's alone 6.17 and
+3.60 ns of setup; the Liberty of this depth model, the block SDC with no path from a data input
+through an I-ECRL output: `python3 -m serec.block.table` at 8899eba; 2.34 and 1.16 ns of setup
+before the depth chains' arcs); 96 of 96 reads right at tt and ss (worst high 1.787 V tt, 1.783 V
 ss); `serec block demo3ff` took 52 s on 8 cores. Energy per cycle of the block (net, PC + PC2 +
 VPWR, from its flattened extraction) against the same function from sky130_fd_sc_hd cells
 (blocks/demo3ff/kit: Yosys with the kit's Liberty, its drc_exclude.cells kept out; 3 dfxtp_1 and
@@ -734,28 +735,29 @@ iecrl_dffpc (commit 21396ba: four iecrl_dff, each behind an iecrl_buf), 18 of 25
 at tt and 24 of 25 at ss: the wrong reads, in cycle 4 at tt and cycle 18 at ss, were all in the
 fan-out of the flip-flops' buffers (not probed further; with iecrl_dffpc they are gone).
 `serec block allcells` took 259 s on 8 cores at 49df1d2 (other runs beside it).
-With the Liberty whose through arcs and setups come from the depth chains
-(`python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells,parity6` at 2b7e94b,
-the verdicts computed again at de57b31) the layout, the reads and the tt timing hold (worst setup
-+3.51 ns), but at ss STA fails five cells the simulation reads right (iecrl_or2_hvt o2 -1.91 ns,
-iecrl_mux2 m1 -1.86, iecrl_xor2 g2 -0.76, iecrl_mux2_2_hvt m5 -0.48, iecrl_mux2_hvt m2 -0.23;
-listed misses, SHORTFALLS row 24): the worst path runs ff0's QB through u5, an iecrl_xor2 whose
-rail carries 22 fF, and o2 to Y2, and the stimulus toggled every net on it in cycle 12, where the
-simulation reads it right. u5's arc there is 7.06 ns: past 20 fF plus its reader's pin, the
-chains' window at that load is earlier than the sign-off load's, and the arc carries the peak
-less it (the heavier-load term), where the lag a chain at that load adds is about a nanosecond.
+With the Liberty whose through arcs and setups come from the depth chains, timed on both views of
+the wires (`python3 -m serec.block.table reports/blocks.md --blocks demo3ff,allcells,parity6` at
+8899eba) the layout, the reads and the tt timing hold (worst setup +2.06 ns; +3.51 on OpenRCX's
+view alone), but at ss STA fails 22 of the 25 timed cells the simulation reads right (listed
+misses, SHORTFALLS row 24; on OpenRCX's view alone it failed five, by -0.23 to -1.91 ns): the
+worst path (-43.42 ns) runs ff1's Q through u10, an iecrl_nand2 whose YB rail carries 39 fF in
+the extraction's loads, and m2 to Y11B, and the stimulus toggled every net on it in cycle 3. u10's
+arc there is 47.6 ns: its load lies between the 20 and 40 fF chains, and at 40 fF no gate of the
+chain reads right at ss and 20 MHz (depth 0), where the model takes one period.
 
 parity6 (blocks/parity6): six iecrl_dffpc registers feed five iecrl_xor2 in a row on one ramp, a
 seventh takes the end, at its own frequency of 10 MHz (config.yaml pc_freq_mhz), deeper than the
-xor2's depth at ss and 20 MHz (3). Measured at 2b7e94b (the same table run): routed, DRC 0 in
-both tools, LVS unique; 88 of 88 reads right at tt and ss, STA meets (worst setup +12.59 ns at tt,
-+5.25 ns at ss). The same routed block at 20 MHz (serec.block.flow.at_frequency on the run's own
-extractions, tests/test_03e_parity6.py) reads wrong at both corners (the worst high rail 0.82 V
-at tt, 0.00 V at ss); STA fails it at ss (setup -6.67 ns) but meets it at tt (+1.02 ns): there
-the timing views are optimistic, a listed miss (SHORTFALLS row 24). Its chain differs from the
-measured ones: an iecrl_dffpc starts it, both inputs of every xor2 toggle (the chains hold the
-other input), its nets carry 5.9 to 8.1 fF (the lags between the 5 and 10 fF chains', 1.18 to
-1.29 ns a stage) and an iecrl_dffpc's D reads its end.
+xor2's depth at ss and 20 MHz (3). Measured at 8899eba (the same table run): routed, DRC 0 in
+both tools, LVS unique; 88 of 88 reads right at tt and ss; STA meets at tt (worst setup +9.06 ns)
+and fails at ss (-2.90 ns on the extraction's loads, +5.25 on OpenRCX's; a listed miss: its worst
+path was never toggled end to end in one cycle by the stimulus). The same routed block at 20 MHz
+(serec.block.flow.at_frequency on the run's own extractions, tests/test_03e_parity6.py) reads
+wrong at both corners (the worst high rail 0.82 V at tt, 0.00 V at ss), and STA fails it at both
+(-3.21 ns at tt, -23.93 at ss). On OpenRCX's view alone STA met it at tt (+1.02 ns): the chain's
+nets carry 3.5 to 13.9 fF beyond the cells in the extraction the simulation runs on, about twice
+OpenRCX's 2.6 to 6.1 fF (varying the depth chain one way at a time, on a copy of the chain with
+lumped loads: the other input toggling or the chain started by an iecrl_dffpc left it right at
+tt; the extraction's loads and the 10 fF on X5 made it read wrong).
 
 ## Liberty, Verilog and STA (`serec char all`)
 

@@ -12,7 +12,7 @@ No release is cut while a row remains.
 | 21 | The sizing loop improves the cost over its starting point on iecrl_xor2 (SPEC, Figures; Sizing: a feasible point works after other gates) | not met since the driven bench is in the loop's feasibility: `serec size iecrl_xor2 --corners tt,ss --freq 20e6 --cost energy,delay,area,access` at 45cd8e0 stops after 13 iterates with the start on the front; every wider latch over X1's pull-downs at lp 0.15 reads wrong from an X1 iecrl_buf on the same ramp (iterates 2 and 5: Y 0.33 V at tt and 0.27 V at ss where 1.6 V was due), and the one that works, wn 0.42 wp 0.63 lp 0.16, lags 117.6 / 141.1 ps against 170.0 / 213.3 ps but takes 14.284 fJ at tt against the start's worst 14.27 fJ (README, Sizing). Listed miss below |
 | 22 | The timing views are the library's contract: OpenSTA never passes a block the extracted simulation gets wrong (SPEC, Depth and CI: STA's verdict agrees with the simulation's) | not met for a direct read of iecrl_dff's Q: a gate reading it in series with a rail from a gate on the same ramp reads wrong (3 of 18 reads at tt, 4 at ss; the high rail at 0.068 / 0.059 V) while STA meets it (setup +9.14 / +8.31 ns, hold +2.69 / +2.58 ns), because the Liberty has Q arrive before the ramp and never leave, while the flip-flop's first stage rewrites it as PC rises (`python3 -m serec.sim.flopread reports/flopread.md`). The library's flip-flop read on PC, iecrl_dffpc, reads right in every case with STA agreeing, and every block of blocks/ reads iecrl_dff's Q through a buffer. `serec block`'s design check refuses a netlist that reads iecrl_dff's Q or QB other than by an iecrl_buf (serec.block.design.check_flop_reads, tests/test_03f_flop_reads.py), so no block reaches STA with that read; the timing views themselves still do not make STA fail it (the flip-flop read bench's series case). Listed misses below |
 | 23 | Size boxes for every I-ECRL cell (the sizing loop's boxes; `serec size CELL`, `serec draw CELL --sizes`) | iecrl_dffpc has none: the rule table's sizing.cells leaves it out, so `serec size iecrl_dffpc` and `serec draw iecrl_dffpc --sizes` are refused and tests/test_17_sizes.py draws none of its points. Measured (the generator at the box's points, drawn from a copy of the table with iecrl_dffpc in sizing.cells): at wp 0.42 and 1.68 um, no folding of pull-downs of wn 1.68, 2.1, 2.52, 2.94 or 3.36 um routes within the tap spacing ("no candidate routed"); wn 0.84 with wp 1.68 and lp 0.50 draws (23 sites). Listed miss below |
-| 24 | Depth: the library states the depth of a chain on one ramp (Liberty header, datasheet) and its timing views make OpenSTA fail every chain deeper than the extracted simulation allows, never one it allows; a chain it allows that STA fails is pessimism, a listed miss counted by cause (SPEC, Figures: Depth) | half met. Met: lib/depth.yaml (chains from the R+C extractions at 5, 10, 20 and 40 fF on every rail, each run's deck and extraction digests and commit) gives the depth in the Liberty header and every datasheet; STA fails every one of the 636 chains one gate past its depth, at tt and ss, with SPEC's derate and without it (`python3 -m serec.depth report reports/depth.md`); a block sets pc_freq_mhz in its config.yaml. Not met: STA also fails chains the simulation reads right (listed misses below): at their depth 73 of 318 at tt (26 meet without the clock uncertainty, 45 fail on a path from a gate's own clock arc, the hvt and long-L variants at 5 and 10 MHz, whose output with its inputs set in the valley comes later than where the chain brings it; 2 other: the mixed chain at 10 and 60 MHz, whose gates drive a reader of another kind, heavier than their own chain's next pin, so their arcs take part of the late term) and 262 of 318 at ss (184 meet without SPEC's late derate of 1.05, which acts on clock arcs of up to 55 ns at 5 MHz, mostly the ramp's own time; 29 on a gate's own clock arc; 49 other, by 0.01 to 7.6 ns: 36 at 100 MHz, where the chains are 0 to 2 gates deep and the input iecrl_buf's clock arc starts the worst path, 7 at 40, 4 at 20 and one each at 10 and 5 MHz, mostly the X2/X4 mux2 and the mixed chain, whose first gates' pins are heavier than the next pin of the input buffer's own chain); one gate shorter than their depth 29 of 294 at tt and 110 of 262 at ss. And STA is optimistic on one block: parity6 at 20 MHz (serec.block.flow.at_frequency on the routed block) reads wrong at tt (X5 in 5 reads: its high rail 0.82 V in cycle 5) while STA meets it (setup +1.02 ns, hold +2.76 ns); at ss both fail (setup -6.67 ns). Its chain is five iecrl_xor2 after an iecrl_dffpc on nets of 5.9 to 8.1 fF, read by an iecrl_dffpc's D, every xor2 with both inputs toggling, where the depth chains hold each gate's other input at one value from a buffer and start at an iecrl_buf; STA reads lags of 1.18 to 1.29 ns a stage there, the light nets' lags from the 5 fF chains. Listed miss below. In the blocks (`python3 -m serec.block.table reports/blocks.md`, every read right at both corners): demo3ff and parity6 meet; allcells meets at tt and at ss STA fails five cells its simulation reads right (worst setup -1.91 ns: ff0's QB through u5, an iecrl_xor2 whose rail carries 22 fF, whose arc takes the heavier-load term, 7.06 ns, and o2 to Y2; the stimulus toggled that path end to end in cycle 12). 2 fF is not measured (a lighter load than 5 fF takes the 5 fF lag) |
+| 24 | Depth: the library states the depth of a chain on one ramp (Liberty header, datasheet) and its timing views make OpenSTA fail every chain deeper than the extracted simulation allows, never one it allows; a chain it allows that STA fails is pessimism, a listed miss counted by cause (SPEC, Figures: Depth) | half met. Met: lib/depth.yaml (chains from the R+C extractions at 5, 10, 20 and 40 fF on every rail, each run's deck and extraction digests and commit) gives the depth in the Liberty header and every datasheet; STA fails every one of the 636 chains one gate past its depth, at tt and ss, with SPEC's derate and without it (`python3 -m serec.depth report reports/depth.md`); a block sets pc_freq_mhz in its config.yaml. Not met: STA also fails chains the simulation reads right (listed misses below): at their depth 73 of 318 at tt (26 meet without the clock uncertainty, 45 fail on a path from a gate's own clock arc, the hvt and long-L variants at 5 and 10 MHz, whose output with its inputs set in the valley comes later than where the chain brings it; 2 other: the mixed chain at 10 and 60 MHz, whose gates drive a reader of another kind, heavier than their own chain's next pin, so their arcs take part of the late term) and 262 of 318 at ss (184 meet without SPEC's late derate of 1.05, which acts on clock arcs of up to 55 ns at 5 MHz, mostly the ramp's own time; 29 on a gate's own clock arc; 49 other, by 0.01 to 7.6 ns: 36 at 100 MHz, where the chains are 0 to 2 gates deep and the input iecrl_buf's clock arc starts the worst path, 7 at 40, 4 at 20 and one each at 10 and 5 MHz, mostly the X2/X4 mux2 and the mixed chain, whose first gates' pins are heavier than the next pin of the input buffer's own chain); one gate shorter than their depth 29 of 294 at tt and 110 of 262 at ss. The blocks are timed on both views of their wires, OpenRCX's SPEF and the net loads of their own R+C extraction (serec/block/loads.py), each corner's verdict the lesser slack: on OpenRCX's alone STA met parity6 at 20 MHz and tt (+1.02 ns), which its extracted simulation reads wrong (X5 in 5 reads), because Magic puts about twice OpenRCX's capacitance on a routed net (3.5 to 13.9 fF on the chain's nets beyond the cells against 2.6 to 6.1); on both it fails it (-3.21 ns at tt, -23.93 at ss; tests/test_03e_parity6.py at 8899eba). In the blocks (`python3 -m serec.block.table reports/blocks.md` at 8899eba, every read right at both corners): demo3ff meets (setup +5.53 / +0.99 ns at tt / ss); allcells meets at tt (+2.06) and at ss STA fails 22 of its 25 timed cells its simulation reads right (worst setup -43.42 ns: ff1's Q through u10, an iecrl_nand2 whose YB rail carries 39 fF in the extraction's loads, between the 20 and 40 fF chains, where at 40 fF no gate of the chain reads right at ss and 20 MHz and the model takes one period, so its arc is 47.6 ns; the stimulus toggled that path end to end in cycle 3); parity6 at its 10 MHz meets at tt (+9.06) and fails at ss (-2.90 ns on the extraction's loads, +5.25 on OpenRCX's) where the simulation reads right, on a path the stimulus never toggled end to end in one cycle. Listed misses below. 2 fF is not measured (a lighter load than 5 fF takes the 5 fF lag) |
 | 25 | CI ends within 60 minutes on the project's machine, 8 cores, nothing else running (SPEC, CI) | not met: .ci/run on a fresh clone of 42653bf took 4260 s (71.0 min; CPU 13640 s), `python3 bench/ci_cost.py run --rev 42653bf` (reports/ci_cost.md, ci10); the longest files test_03d_allcells 773 s, test_27_depth 638 s (three OpenSTA sessions on the planted depth chains), test_20_size_xor2 573 s, test_03e_parity6 322 s. The 2-core figure was not measured at this code |
 
 ## Listed misses
@@ -29,16 +29,51 @@ its case passing. Figures: test_20's from CI's run of 45cd8e0 (bench/ci_cost.py 
 | tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dff-series-tt] | iecrl_dff series at tt: STA meets (setup 9.1430 ns, hold 2.6892 ns), the simulation reads wrong (15 of 18; the high rail at 0.0684 V) (SHORTFALLS row 22) |
 | tests/test_13b_flopread.py::test_sta_agrees_with_the_simulation[iecrl_dff-series-ss] | iecrl_dff series at ss: STA meets (setup 8.3079 ns, hold 2.5795 ns), the simulation reads wrong (14 of 18; the high rail at 0.0590 V) (SHORTFALLS row 22) |
 | tests/test_17_sizes.py::test_every_iecrl_cell_has_a_size_box | iecrl_dffpc has no size box in the rule table (SHORTFALLS row 23) |
-| tests/test_03d_allcells.py::test_sta_meets[iecrl_xor2-ss] | iecrl_xor2 (g2) at ss: STA fails (setup -0.761 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_hvt-ss] | iecrl_or2_hvt (o2) at ss: STA fails (setup -1.906 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2-ss] | iecrl_mux2 (m1) at ss: STA fails (setup -1.859 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_hvt-ss] | iecrl_mux2_hvt (m2) at ss: STA fails (setup -0.228 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_2_hvt-ss] | iecrl_mux2_2_hvt (m5) at ss: STA fails (setup -0.476 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_xor2-ss] | iecrl_xor2 (g2) at ss: STA fails (setup -0.761 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_hvt-ss] | iecrl_or2_hvt (o2) at ss: STA fails (setup -1.906 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2-ss] | iecrl_mux2 (m1) at ss: STA fails (setup -1.859 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_hvt-ss] | iecrl_mux2_hvt (m2) at ss: STA fails (setup -0.228 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
-| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_2_hvt-ss] | iecrl_mux2_2_hvt (m5) at ss: STA fails (setup -0.476 ns) where the simulation reads it right; allcells' worst path at ss, ff0's QB through u5 (iecrl_xor2) and o2 to Y2, was toggled end to end by the stimulus in cycle 12 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_buf-ss] | iecrl_buf (g3) at ss: STA fails (setup -41.352 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2-ss] | iecrl_mux2 (m1) at ss: STA fails (setup -41.622 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_2-ss] | iecrl_mux2_2 (m4) at ss: STA fails (setup -32.402 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_2_hvt-ss] | iecrl_mux2_2_hvt (m5) at ss: STA fails (setup -40.220 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_2_ll-ss] | iecrl_mux2_2_ll (m6) at ss: STA fails (setup -21.940 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_4-ss] | iecrl_mux2_4 (m7) at ss: STA fails (setup -41.196 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_4_hvt-ss] | iecrl_mux2_4_hvt (m8) at ss: STA fails (setup -32.058 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_4_ll-ss] | iecrl_mux2_4_ll (m9) at ss: STA fails (setup -39.456 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_hvt-ss] | iecrl_mux2_hvt (m2) at ss: STA fails (setup -43.419 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_mux2_ll-ss] | iecrl_mux2_ll (m3) at ss: STA fails (setup -22.203 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_nand2-ss] | iecrl_nand2 (g1) at ss: STA fails (setup -22.671 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2-ss] | iecrl_or2 (o1) at ss: STA fails (setup -34.807 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_2-ss] | iecrl_or2_2 (o4) at ss: STA fails (setup -21.809 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_2_hvt-ss] | iecrl_or2_2_hvt (o5) at ss: STA fails (setup -41.505 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_2_ll-ss] | iecrl_or2_2_ll (o6) at ss: STA fails (setup -0.617 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_4-ss] | iecrl_or2_4 (o7) at ss: STA fails (setup -32.334 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_4_hvt-ss] | iecrl_or2_4_hvt (o8) at ss: STA fails (setup -22.415 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_4_ll-ss] | iecrl_or2_4_ll (o9) at ss: STA fails (setup -11.877 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_hvt-ss] | iecrl_or2_hvt (o2) at ss: STA fails (setup -41.503 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_or2_ll-ss] | iecrl_or2_ll (o3) at ss: STA fails (setup -22.364 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[iecrl_xor2-ss] | iecrl_xor2 (g2) at ss: STA fails (setup -25.013 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_meets[n2n2p_nand2-ss] | n2n2p_nand2 (g4) at ss: STA fails (setup -0.051 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_buf-ss] | iecrl_buf (g3) at ss: STA fails (setup -41.352 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2-ss] | iecrl_mux2 (m1) at ss: STA fails (setup -41.622 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_2-ss] | iecrl_mux2_2 (m4) at ss: STA fails (setup -32.402 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_2_hvt-ss] | iecrl_mux2_2_hvt (m5) at ss: STA fails (setup -40.220 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_2_ll-ss] | iecrl_mux2_2_ll (m6) at ss: STA fails (setup -21.940 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_4-ss] | iecrl_mux2_4 (m7) at ss: STA fails (setup -41.196 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_4_hvt-ss] | iecrl_mux2_4_hvt (m8) at ss: STA fails (setup -32.058 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_4_ll-ss] | iecrl_mux2_4_ll (m9) at ss: STA fails (setup -39.456 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_hvt-ss] | iecrl_mux2_hvt (m2) at ss: STA fails (setup -43.419 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_mux2_ll-ss] | iecrl_mux2_ll (m3) at ss: STA fails (setup -22.203 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_nand2-ss] | iecrl_nand2 (g1) at ss: STA fails (setup -22.671 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2-ss] | iecrl_or2 (o1) at ss: STA fails (setup -34.807 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_2-ss] | iecrl_or2_2 (o4) at ss: STA fails (setup -21.809 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_2_hvt-ss] | iecrl_or2_2_hvt (o5) at ss: STA fails (setup -41.505 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_2_ll-ss] | iecrl_or2_2_ll (o6) at ss: STA fails (setup -0.617 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_4-ss] | iecrl_or2_4 (o7) at ss: STA fails (setup -32.334 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_4_hvt-ss] | iecrl_or2_4_hvt (o8) at ss: STA fails (setup -22.415 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_4_ll-ss] | iecrl_or2_4_ll (o9) at ss: STA fails (setup -11.877 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_hvt-ss] | iecrl_or2_hvt (o2) at ss: STA fails (setup -41.503 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_or2_ll-ss] | iecrl_or2_ll (o3) at ss: STA fails (setup -22.364 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[iecrl_xor2-ss] | iecrl_xor2 (g2) at ss: STA fails (setup -25.013 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03d_allcells.py::test_sta_agrees_with_the_simulation[n2n2p_nand2-ss] | n2n2p_nand2 (g4) at ss: STA fails (setup -0.051 ns) where the simulation reads it right; allcells' worst path at ss on the R+C extraction's loads, ff1's Q through u10 (iecrl_nand2, its YB rail 39 fF, between the 20 and 40 fF chains, and at 40 fF no gate of the chain reads right at ss and 20 MHz (depth 0: the model takes one period there), so its arc is 47.6 ns) and m2 to Y11B, was toggled end to end by the stimulus in cycle 3 (reports/blocks.md) (SHORTFALLS row 24) |
+| tests/test_03e_parity6.py::test_sta_meets_at_its_frequency[ss] | parity6 at 10 MHz and ss: STA fails (setup -2.900 ns on the R+C extraction's loads; +5.251 ns on OpenRCX's) where the simulation reads every output right; the worst path, r1's QB through the five iecrl_xor2 to rp's D, was never toggled end to end in one cycle by the stimulus (reports/blocks.md) (SHORTFALLS row 24) |
 | tests/test_27_depth.py::test_sta_meets_every_chain_at_its_limit[tt-5-uncertainty] | 1 of 53 chains at their depth at tt 5 MHz fail STA, cause uncertainty (worst iecrl_or2_4.B: setup -0.029 ns) (row 24) |
 | tests/test_27_depth.py::test_sta_meets_every_chain_at_its_limit[tt-5-clock arc] | 30 of 53 chains at their depth at tt 5 MHz fail STA, cause clock arc (worst iecrl_or2_hvt.B: setup -5.248 ns) (row 24) |
 | tests/test_27_depth.py::test_sta_meets_every_chain_at_its_limit[tt-10-uncertainty] | 5 of 53 chains at their depth at tt 10 MHz fail STA, cause uncertainty (worst iecrl_or2_2_ll.A: setup -0.132 ns) (row 24) |
@@ -68,4 +103,3 @@ its case passing. Figures: test_20's from CI's run of 45cd8e0 (bench/ci_cost.py 
 | tests/test_27_depth.py::test_sta_meets_every_chain_one_less_than_its_limit[ss-10] | 35 of 53 chains one gate shorter than their depth at ss 10 MHz fail STA: iecrl_buf.A (-1.048 ns), iecrl_mux2_2.A0 (-0.729 ns), iecrl_mux2_2.A1 (-0.556 ns), iecrl_mux2_2.S (-1.181 ns), iecrl_mux2_2_hvt.A0 (-1.692 ns), iecrl_mux2_2_hvt.A1 (-1.458 ns), iecrl_mux2_2_hvt.S (-0.710 ns), iecrl_mux2_2_ll.A0 (-0.745 ns), iecrl_mux2_2_ll.A1 (-0.532 ns), iecrl_mux2_2_ll.S (-0.420 ns), iecrl_mux2_4.A0 (-1.036 ns), iecrl_mux2_4.A1 (-1.201 ns), iecrl_mux2_4.S (-1.416 ns), iecrl_mux2_4_hvt.A0 (-1.589 ns), iecrl_mux2_4_hvt.A1 (-1.742 ns), iecrl_mux2_4_hvt.S (-1.474 ns), iecrl_mux2_4_ll.A0 (-1.160 ns), iecrl_mux2_4_ll.A1 (-1.255 ns), iecrl_mux2_4_ll.S (-1.319 ns), iecrl_mux2_hvt.A0 (-0.842 ns), iecrl_mux2_hvt.A1 (-0.939 ns), iecrl_or2_2.A (-1.226 ns), iecrl_or2_2.B (-1.075 ns), iecrl_or2_2_hvt.A (-1.474 ns), iecrl_or2_2_hvt.B (-2.071 ns), iecrl_or2_2_ll.A (-0.639 ns), iecrl_or2_2_ll.B (-1.135 ns), iecrl_or2_4.A (-1.226 ns), iecrl_or2_4.B (-1.012 ns), iecrl_or2_4_hvt.A (-1.445 ns), iecrl_or2_4_hvt.B (-1.562 ns), iecrl_or2_4_ll.A (-0.911 ns), iecrl_or2_4_ll.B (-1.116 ns), iecrl_or2_hvt.A (-0.662 ns), iecrl_or2_hvt.B (-0.381 ns) (row 24) |
 | tests/test_27_depth.py::test_sta_meets_every_chain_one_less_than_its_limit[ss-20] | 12 of 53 chains one gate shorter than their depth at ss 20 MHz fail STA: iecrl_mux2_4.A1 (-0.038 ns), iecrl_mux2_4.S (-0.079 ns), iecrl_mux2_4_ll.A0 (-0.176 ns), iecrl_mux2_4_ll.A1 (-0.232 ns), iecrl_mux2_4_ll.S (-0.359 ns), iecrl_or2_2.A (-0.192 ns), iecrl_or2_2.B (-0.099 ns), iecrl_or2_2_hvt.A (-0.005 ns), iecrl_or2_4_hvt.A (-0.159 ns), iecrl_or2_4_hvt.B (-0.199 ns), iecrl_or2_4_ll.A (-0.117 ns), iecrl_or2_4_ll.B (-0.177 ns) (row 24) |
 | tests/test_27_depth.py::test_sta_meets_every_chain_one_less_than_its_limit[ss-100] | 11 of 11 chains one gate shorter than their depth at ss 100 MHz fail STA: iecrl_mux2_4.A0 (-1.263 ns), iecrl_mux2_4.A1 (-1.277 ns), iecrl_mux2_4_hvt.A0 (-1.292 ns), iecrl_mux2_4_hvt.A1 (-1.303 ns), iecrl_mux2_4_ll.A0 (-1.280 ns), iecrl_mux2_4_ll.A1 (-1.292 ns), iecrl_or2_2.B (-0.304 ns), iecrl_or2_4_hvt.A (-0.569 ns), iecrl_or2_4_hvt.B (-0.533 ns), iecrl_or2_4_ll.A (-0.559 ns), iecrl_or2_4_ll.B (-0.524 ns) (row 24) |
-| tests/test_03e_parity6.py::test_sta_never_passes_what_the_simulation_gets_wrong[20-tt] | parity6 at 20 MHz and tt: STA meets (setup +1.02 ns) where the R+C simulation reads X5 wrong (5 reads; high rail 0.82 V in cycle 5): the timing views are optimistic here (SHORTFALLS row 24) |

@@ -16,12 +16,16 @@ Written by `python3 -m serec.signoff.block_report` from one `serec block demo3ff
 | KLayout deck (feol, beol, offgrid) | 0 |
 | netgen LVS | Circuits match uniquely. |
 
-## Static timing (OpenSTA, our Liberty, OpenRCX parasitics, the committed SDC)
+## Static timing (OpenSTA, our Liberty, the committed SDC)
 
-| corner | OpenRCX | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
+Each corner is timed twice: on OpenRCX's parasitics (SPEF) and on the net loads of the block's own R+C extraction (serec.block.loads); the verdict is the lesser slack of the two.
+
+| corner | wires | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
 |---|---|---|---|---|---|
-| tt | nom | 6.1664 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.4535 | ff6 (falling edge-triggered flip-flop clocked by PC2) -> b6i (rising edge-triggered flip-flop clocked by PC) |
-| ss | max | 3.5986 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.5823 | g18i (falling edge-triggered flip-flop clocked by PC) -> G18B (output port clocked by PC) |
+| tt | OpenRCX nom | 6.1664 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.4535 | ff6 (falling edge-triggered flip-flop clocked by PC2) -> b6i (rising edge-triggered flip-flop clocked by PC) |
+| tt | R+C extraction's loads | 5.5284 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff7 (falling edge-triggered flip-flop clocked by PC) | 2.4649 | ff6 (falling edge-triggered flip-flop clocked by PC2) -> b6i (rising edge-triggered flip-flop clocked by PC) |
+| ss | OpenRCX max | 3.5986 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff5 (falling edge-triggered flip-flop clocked by PC) | 2.5823 | g18i (falling edge-triggered flip-flop clocked by PC) -> G18B (output port clocked by PC) |
+| ss | R+C extraction's loads | 0.9878 | ff7 (rising edge-triggered flip-flop clocked by PC) -> ff7 (falling edge-triggered flip-flop clocked by PC) | 2.5990 | g18i (falling edge-triggered flip-flop clocked by PC) -> G18B (output port clocked by PC) |
 
 ## Simulated from the extracted GDS (Magic R+C, the corner's style; 20 MHz)
 
@@ -49,4 +53,4 @@ serec: net energy from PC + PC2 + VPWR over the cycles from the third on (the fl
 | 100 | ss | 366.00 | 340.13 | 16.02 | 9.84 | 22 | 174.24 | 0.48 |
 | 100 | tt | 320.94 | 294.72 | 18.08 | 8.14 | 12 | 174.07 | 0.54 |
 
-The sign-off part: the demo3ff run of `python3 -m serec.block.table reports/blocks.md` at commit 2b7e94b, its cell verdicts computed again at de57b31. The energy section: `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit f6f5b6e (energy does not read the Liberty; tests/test_03b_block.py compares its 20 MHz rows with a fresh run).
+The sign-off part: the demo3ff run of `python3 -m serec.block.table reports/blocks.md` at commit 8899eba. The energy section: `python3 -m serec.signoff.block_report reports/demo3ff.md` at commit f6f5b6e (energy does not read the Liberty; tests/test_03b_block.py compares its 20 MHz rows with a fresh run).
