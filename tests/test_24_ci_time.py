@@ -33,7 +33,7 @@ def test_walltime_prints_the_seconds_and_no_seconds_fail_it(elapsed):
     wall = int(m.group(1))
     assert elapsed <= wall <= elapsed + 1, p.stdout          # the clock may tick once between the two reads
     assert (int(m.group(2)), int(m.group(3))) == divmod(wall, 60), p.stdout
-    assert int(m.group(4)) == os.cpu_count(), p.stdout
+    assert int(m.group(4)) == len(os.sched_getaffinity(0)), p.stdout   # nproc: the cores this run may use
     assert p.stderr == ""
 
 
