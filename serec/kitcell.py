@@ -45,7 +45,8 @@ def write_gds(name: str, out: Path, rename: str | None = None, move=None) -> Pat
     new.add(cell)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    new.write_gds(str(out))
+    from .layout.canvas import GDS_TIME
+    new.write_gds(str(out), timestamp=GDS_TIME)
     return out
 
 

@@ -68,6 +68,17 @@ def test_drawing_is_deterministic(rules, name, tmp_path):
     assert sorted(a.rects, key=repr) == sorted(b.rects, key=repr)
 
 
+def test_gds_is_the_same_file_whenever_written(rules, tmp_path):
+    """One drawing written twice, a second and more apart, is the same file byte for byte: the GDS
+    carries serec's fixed time (canvas.GDS_TIME), not the clock's (gdstk's default)."""
+    import time
+    cell = DRAW["iecrl_buf"](rules).to_gds_cell()
+    write_gds([cell], tmp_path / "a.gds")
+    time.sleep(1.1)
+    write_gds([cell], tmp_path / "b.gds")
+    assert (tmp_path / "a.gds").read_bytes() == (tmp_path / "b.gds").read_bytes()
+
+
 def test_cells_fit_the_row_and_the_site(rules):
     for name in CENTRAL:      # the other cells: tests/test_21_more_cells.py
         cv = DRAW[name](rules)

@@ -1,6 +1,7 @@
 """A cell under construction: rectangles in integer nm on named kit layers, tagged by net."""
 from __future__ import annotations
 
+import datetime
 from dataclasses import dataclass, field
 
 import gdstk
@@ -70,8 +71,13 @@ class Canvas:
         return cell
 
 
+# The time written into every GDS serec writes (gdstk writes the current time otherwise): one drawing
+# is then one file, byte for byte, whenever it is written.
+GDS_TIME = datetime.datetime(2000, 1, 1)
+
+
 def write_gds(cells: list[gdstk.Cell], path) -> None:
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     for c in cells:
         lib.add(c)
-    lib.write_gds(str(path))
+    lib.write_gds(str(path), timestamp=GDS_TIME)
